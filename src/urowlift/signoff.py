@@ -1,0 +1,341 @@
+"""Per-cell sign-off steps: schematic netlist, GDS + Magic DRC, KLayout DRC,
+extraction, LVS and LEF.  Each step is one command so that make can run
+every cell in parallel; each writes its result under build/<lib>/ and exits
+non-zero when the cell fails.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = PDK_ROOT / "sky130A"
+MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
+XSCHEMRC = PDK / "libs.tech/xschem/xschemrc"
+NETGEN_SETUP = PDK / "libs.tech/netgen/sky130A_setup.tcl"
+KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
+
+ROW_HEIGHT = {"urow272": 2.72, "urow333": 3.33}
+
+
+class SignoffError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    lib: str
+    name: str  # short name, e.g. inv_1
+    src: Path  # cells/<lib>/<name>/
+    build: Path  # build/<lib>/
+
+    @property
+    def full(self) -> str:
+        return f"{self.lib}__{self.name}"
+
+    @property
+    def mag(self) -> Path:
+        return self.src / f"{self.full}.mag"
+
+    @property
+    def sch(self) -> Path:
+        return self.src / f"{self.name}.sch"
+
+    @property
+    def work(self) -> Path:
+        return self.build / "work" / self.name
+
+    def out(self, kind: str, suffix: str) -> Path:
+        return self.build / kind / f"{self.full}{suffix}"
+
+
+def cell(lib: str, name: str, root: Path = ROOT, build: Path | None = None,
+         src: Path | None = None) -> Cell:
+    return Cell(lib, name, src or root / "cells" / lib / name,
+                build or root / "build" / lib)
+
+
+def cells_of(lib: str, root: Path = ROOT) -> list[str]:
+    d = root / "cells" / lib
+    return sorted(p.name for p in d.iterdir() if (p / f"{lib}__{p.name}.mag").exists())
+
+
+def run(cmd: list[str], log: Path, env: dict | None = None, cwd: Path | None = None,
+        timeout: int = 600) -> subprocess.CompletedProcess:
+    log.parent.mkdir(parents=True, exist_ok=True)
+    full_env = dict(os.environ)
+    full_env.setdefault("PDK_ROOT", str(PDK_ROOT))
+    if env:
+        full_env.update({k: str(v) for k, v in env.items()})
+    with open(log, "w") as fh:
+        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=full_env,
+                           cwd=cwd, timeout=timeout, stdin=subprocess.DEVNULL)
+    return p
+
+
+def magic(script: Path, log: Path, env: dict, cwd: Path) -> None:
+    p = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+            log, env=env, cwd=cwd)
+    if p.returncode != 0:
+        raise SignoffError(f"magic {script.name} failed (rc {p.returncode}), see {log}")
+
+
+def cellpath(c: Cell) -> str:
+    """Folders Magic searches for the cell and the row's tap cell."""
+    return ":".join(str(p) for p in sorted((c.src.parent).iterdir()) if p.is_dir()) \
+        + ":" + str(c.src)
+
+
+# ---------------------------------------------------------------- wrappers
+
+def _use(name: str, inst: str, a: int, b: int, c: int, d: int, e: int, f: int,
+         bbox: tuple[int, int, int, int]) -> str:
+    return (f"use {name} {inst}\ntimestamp 0\ntransform {a} {b} {c} {d} {e} {f}\n"
+            f"box {bbox[0]} {bbox[1]} {bbox[2]} {bbox[3]}\n")
+
+
+def fixed_bbox(mag: Path) -> tuple[int, int, int, int, int]:
+    """FIXED_BBOX of a .mag in the file's own units, and its magscale."""
+    text = mag.read_text()
+    scale = 1
+    m = re.search(r"^magscale (\d+) (\d+)", text, re.M)
+    if m:
+        scale = int(m.group(2)) // int(m.group(1))
+    m = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.M)
+    if not m:
+        raise SignoffError(f"{mag}: no FIXED_BBOX property")
+    x0, y0, x1, y1 = map(int, m.groups())
+    return x0, y0, x1, y1, scale
+
+
+def write_wrappers(c: Cell, tap: Cell) -> tuple[Path, Path]:
+    """Two DRC wrappers in internal units (magscale 1 2, 5 nm):
+    taps:  tap | cell | tap
+    array: tap | cell | cell mirrored in X | cell | tap, and the same row
+           mirrored in Y above it, sharing the VPWR rail and the nwell."""
+    def size(mag: Path) -> tuple[int, int]:
+        x0, y0, x1, y1, s = fixed_bbox(mag)
+        k = 2 // s  # to 5 nm units
+        return (x1 - x0) * k, (y1 - y0) * k
+
+    cw, ch = size(c.mag)
+    tw, th = size(tap.mag)
+    if ch != th:
+        raise SignoffError(f"{c.full}: height {ch} differs from the tap's {th}")
+    c.work.mkdir(parents=True, exist_ok=True)
+
+    def row(items: list[tuple[str, int, int]], mirror_y: bool) -> list[str]:
+        out, x = [], 0
+        for name, w, flip in items:
+            a, cc = (-1, x + w) if flip else (1, x)
+            e, f = (-1, 2 * ch) if mirror_y else (1, 0)
+            out.append((name, a, cc, e, f, w))
+            x += w
+        return out
+
+    def mag_text(rows: list[list], name: str) -> str:
+        parts = ["magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"]
+        n = 0
+        for r in rows:
+            for (cellname, a, cc, e, f, w) in r:
+                bb = (0, 0, w, ch)
+                parts.append(_use(cellname, f"I{n}", a, 0, cc, 0, e, f, bb))
+                n += 1
+        parts.append("<< end >>\n")
+        return "".join(parts)
+
+    taps = row([(tap.full, tw, 0), (c.full, cw, 0), (tap.full, tw, 0)], False)
+    base = [(tap.full, tw, 0), (c.full, cw, 0), (c.full, cw, 1), (c.full, cw, 0),
+            (tap.full, tw, 0)]
+    array = [row(base, False), row(base, True)]
+    p1 = c.work / f"{c.full}__taps.mag"
+    p2 = c.work / f"{c.full}__array.mag"
+    p1.write_text(mag_text([taps], p1.stem))
+    p2.write_text(mag_text(array, p2.stem))
+    return p1, p2
+
+
+# ---------------------------------------------------------------- steps
+
+def step_sch(c: Cell) -> Path:
+    out = c.out("sch", ".spice")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    home = c.build / "xschem_home"
+    home.mkdir(parents=True, exist_ok=True)
+    log = c.out("log", ".sch.log")
+    p = run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
+             "-o", str(out.parent), "--netlist_filename", out.name,
+             "--tcl", "set top_is_subckt 1; set lvs_netlist 1", str(c.sch)],
+            log, env={"HOME": home}, cwd=c.src)
+    if p.returncode != 0 or not out.exists():
+        raise SignoffError(f"{c.full}: xschem netlist failed, see {log}")
+    text = out.read_text()
+    # xschem names the subckt after the .sch file; the cell name is the lib's
+    text = re.sub(rf"^\.subckt {re.escape(c.name)}\b", f".subckt {c.full}", text,
+                  flags=re.M)
+    text = re.sub(rf"^\.ends {re.escape(c.name)}\b", ".ends", text, flags=re.M)
+    out.write_text(text)
+    if f".subckt {c.full}" not in text:
+        raise SignoffError(f"{c.full}: schematic netlist has no .subckt {c.full}")
+    return out
+
+
+def step_drc(c: Cell, tap: Cell) -> Path:
+    write_wrappers(c, tap)
+    gds = c.out("gds", ".gds")
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    rpt = c.out("drc", ".magic.txt")
+    rpt.parent.mkdir(parents=True, exist_ok=True)
+    if rpt.exists():
+        rpt.unlink()
+    magic(ROOT / "flow/magic/drc.tcl", c.out("log", ".drc.log"),
+          {"CELL": c.full, "CELLPATH": cellpath(c) + ":" + str(tap.src),
+           "WORK": c.work, "GDS": gds, "REPORT": rpt}, c.work)
+    if not rpt.exists():
+        raise SignoffError(f"{c.full}: Magic DRC wrote no report")
+    total = 0
+    for line in rpt.read_text().splitlines():
+        if not line.startswith(" "):
+            total += int(line.split()[1])
+    if total:
+        raise SignoffError(f"{c.full}: Magic DRC (full) {total} errors:\n{rpt.read_text()}")
+    return rpt
+
+
+def klayout_count(lyrdb: Path) -> dict[str, int]:
+    root = ET.parse(lyrdb).getroot()
+    counts: dict[str, int] = {}
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "?").strip("'\"")
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def step_klayout(c: Cell) -> Path:
+    out = c.out("drc", ".klayout.txt")
+    lines, total = [], 0
+    for wrap in ("taps", "array"):
+        gds = c.work / f"{c.full}__{wrap}.gds"
+        if not gds.exists():
+            raise SignoffError(f"{c.full}: {gds} missing (run the drc step first)")
+        db = c.work / f"{c.full}__{wrap}.lyrdb"
+        if db.exists():
+            db.unlink()
+        log = c.out("log", f".klayout.{wrap}.log")
+        p = run(["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={gds}",
+                 "-rd", f"top_cell={c.full}__{wrap}", "-rd", f"report={db}",
+                 "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"],
+                log)
+        if p.returncode != 0 or not db.exists():
+            raise SignoffError(f"{c.full}: KLayout deck failed on {wrap}, see {log}")
+        counts = klayout_count(db)
+        n = sum(counts.values())
+        total += n
+        lines.append(f"{c.full}__{wrap} {n}")
+        lines += [f"  {k}: {v}" for k, v in sorted(counts.items())]
+    out.write_text("\n".join(lines) + "\n")
+    if total:
+        raise SignoffError(f"{c.full}: KLayout DRC {total} errors:\n{out.read_text()}")
+    return out
+
+
+def step_ext(c: Cell) -> tuple[Path, Path]:
+    lvs = c.out("ext", ".lvs.spice")
+    sim = c.out("ext", ".spice")
+    lvs.parent.mkdir(parents=True, exist_ok=True)
+    c.work.mkdir(parents=True, exist_ok=True)
+    for p in (lvs, sim):
+        if p.exists():
+            p.unlink()
+    magic(ROOT / "flow/magic/ext.tcl", c.out("log", ".ext.log"),
+          {"CELL": c.full, "CELLPATH": cellpath(c), "WORK": c.work,
+           "LVS": lvs, "SIM": sim}, c.work)
+    for p in (lvs, sim):
+        if not p.exists():
+            raise SignoffError(f"{c.full}: extraction wrote no {p.name}")
+    return lvs, sim
+
+
+def subckt_ports(spice: Path, name: str) -> list[str]:
+    text = spice.read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise SignoffError(f"{spice}: no .subckt {name}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def step_lvs(c: Cell) -> Path:
+    lay = c.out("ext", ".lvs.spice")
+    sch = c.out("sch", ".spice")
+    out = c.out("lvs", ".out")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+    log = c.out("log", ".lvs.log")
+    run(["netgen", "-batch", "lvs", f"{lay} {c.full}", f"{sch} {c.full}",
+         str(NETGEN_SETUP), str(out)], log, cwd=c.work if c.work.exists() else None)
+    if not out.exists():
+        raise SignoffError(f"{c.full}: netgen wrote no report, see {log}")
+    text = out.read_text()
+    final = re.findall(r"Final result:\s*(.*)", text)
+    # netgen exits 0 even on a mismatch: read the verdict
+    if not final or "Circuits match uniquely" not in final[-1]:
+        raise SignoffError(f"{c.full}: LVS does not match ({final[-1] if final else 'no result'}), see {out}")
+    lp, sp = subckt_ports(lay, c.full), subckt_ports(sch, c.full)
+    if lp != sp:
+        raise SignoffError(f"{c.full}: port order differs: layout {lp} schematic {sp}")
+    return out
+
+
+def step_lef(c: Cell, libdir: Path) -> Path:
+    libdir.mkdir(parents=True, exist_ok=True)
+    lef = libdir / f"{c.full}.lef"
+    c.work.mkdir(parents=True, exist_ok=True)
+    tmp = c.work / f"{c.full}.lef"
+    magic(ROOT / "flow/magic/lef.tcl", c.out("log", ".lef.log"),
+          {"CELL": c.full, "CELLPATH": cellpath(c), "WORK": c.work, "LEF": tmp}, c.work)
+    if not tmp.exists():
+        raise SignoffError(f"{c.full}: Magic wrote no LEF")
+    shutil.copyfile(tmp, lef)
+    return lef
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="urowlift signoff")
+    ap.add_argument("step", choices=["sch", "drc", "klayout", "ext", "lvs", "lef"])
+    ap.add_argument("--lib", default="urow272")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--tap", default="tap_1")
+    a = ap.parse_args(argv)
+    c = cell(a.lib, a.cell)
+    try:
+        if a.step == "sch":
+            r = step_sch(c)
+        elif a.step == "drc":
+            r = step_drc(c, cell(a.lib, a.tap))
+        elif a.step == "klayout":
+            r = step_klayout(c)
+        elif a.step == "ext":
+            r = step_ext(c)
+        elif a.step == "lvs":
+            r = step_lvs(c)
+        else:
+            r = step_lef(c, ROOT / "lib" / a.lib)
+    except SignoffError as e:
+        print(f"FAIL {a.step} {c.full}: {e}", file=sys.stderr)
+        return 1
+    print(f"ok   {a.step:8s} {c.full}  {r if not isinstance(r, tuple) else r[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
