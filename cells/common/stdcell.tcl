@@ -216,3 +216,51 @@ proc sc_end {} {
     select top cell
     save $cellname
 }
+
+# Tie pair (conb, decap): the nfet's gate is held by the pfet's drain (HI)
+# and the pfet's gate by the nfet's drain (LO), so no gate sits on a rail.
+# Columns: c0 nfet source (VGND) | gate ln | c1 drains (LO below, HI above)
+# | gate lp | c2 pfet source (VPWR).  Returns {c0 c1 c2}.
+proc sc_tie {c0 ln lp wn wp} {
+    global row
+    set c1 [expr {$c0 + 0.31 + $ln}]
+    set c2 [expr {$c1 + 0.31 + $lp}]
+    set ny0 $row(ndiff_y0)
+    set ny1 [expr {$ny0 + $wn}]
+    set py1 $row(pdiff_y1)
+    set py0 [expr {$py1 - $wp}]
+    r ndiff [expr {$c0 - 0.145}] $ny0 [expr {$c1 + 0.145}] $ny1
+    r pdiff [expr {$c1 - 0.145}] $py0 [expr {$c2 + 0.145}] $py1
+    set g0l [expr {$c0 + 0.155}]; set g0r [expr {$c1 - 0.155}]
+    set g1l [expr {$c1 + 0.155}]; set g1r [expr {$c2 - 0.155}]
+    # nfet gate rises into the gap to its contact over c0
+    r poly $g0l [expr {$ny0 - 0.13}] $g0r $row(mid_po_y1)
+    r poly [expr {$c0 - 0.165}] $row(mid_po_y0) $g0r $row(mid_po_y1)
+    r nmoslvt $g0l $ny0 $g0r $ny1
+    r polycont [expr {$c0 - 0.085}] $row(mid_li_y0) [expr {$c0 + 0.085}] $row(mid_li_y1)
+    # pfet gate falls into the gap to its contact over c2
+    r poly $g1l $row(mid_po_y0) $g1r [expr {$py1 + 0.13}]
+    r poly $g1l $row(mid_po_y0) [expr {$c2 + 0.165}] $row(mid_po_y1)
+    r pmos $g1l $py0 $g1r $py1
+    r polycont [expr {$c2 - 0.085}] $row(mid_li_y0) [expr {$c2 + 0.085}] $row(mid_li_y1)
+    sc_column $c0 s $wn 0
+    sc_column $c2 s 0 $wp
+    # c1: drains, split into LO (below) and HI (above)
+    set xl [expr {$c1 - 0.085}]; set xr [expr {$c1 + 0.085}]
+    set nc0 [expr {max($ny0 + 0.06, $row(ndrain_c0))}]
+    set pc1 [expr {min($py1 - 0.06, $row(pdrain_c1))}]
+    r ndiffc $xl $nc0 $xr [expr {$ny1 - 0.06}]
+    r pdiffc $xl [expr {$py0 + 0.06}] $xr $pc1
+    # LO: drain strip up into the mid track, right to the pfet gate contact
+    r locali $xl [expr {$nc0 - 0.08}] $xr $row(mid_li_y1)
+    r locali $xl $row(mid_li_y0) [expr {$c2 + 0.17}] $row(mid_li_y1)
+    # HI: drain strip down to a track 0.22 above the mid track (li.3),
+    # left to c0 and down to the nfet gate contact
+    set hy0 [expr {$row(mid_li_y1) + 0.22}]
+    set hy1 [expr {$hy0 + 0.17}]
+    r locali $xl $hy0 $xr [expr {$pc1 + 0.08}]
+    r locali [expr {$c0 - 0.085}] $hy0 $xr $hy1
+    r locali [expr {$c0 - 0.085}] $row(mid_li_y0) [expr {$c0 + 0.085}] $hy1
+    sc_inpad $c0
+    return [list $c0 $c1 $c2]
+}

@@ -273,7 +273,66 @@ def subckt_ports(spice: Path, name: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
+# Cells without devices have nothing for netgen to compare; their check is
+# which ports the layout joins.  A tap joins each body to its rail (as the
+# kit's netgen setup assumes of a tap); a fill joins nothing.
+NO_DEVICE_NETS = {
+    "tap": [{"VGND", "VNB"}, {"VPB", "VPWR"}],
+    "fill": [{"VGND"}, {"VNB"}, {"VPB"}, {"VPWR"}],
+}
+
+
+def ext_port_nets(ext: Path) -> list[set[str]]:
+    """Partition of a cell's ports into nets, from Magic's .ext file."""
+    ports, parent = [], {}
+    for line in ext.read_text().splitlines():
+        t = line.split()
+        if t and t[0] == "port":
+            ports.append(t[1].strip('"'))
+        elif t and t[0] == "equiv":
+            a, b = t[1].strip('"'), t[2].strip('"')
+            parent.setdefault(a, a)
+            parent.setdefault(b, b)
+            ra, rb = a, b
+            while parent[ra] != ra:
+                ra = parent[ra]
+            while parent[rb] != rb:
+                rb = parent[rb]
+            parent[ra] = rb
+    groups: dict[str, set[str]] = {}
+    for p in ports:
+        r = p
+        while parent.get(r, r) != r:
+            r = parent[r]
+        groups.setdefault(r, set()).add(p)
+    return sorted(groups.values(), key=lambda g: sorted(g))
+
+
+def no_device_kind(name: str) -> str | None:
+    for kind in NO_DEVICE_NETS:
+        if name.startswith(kind + "_"):
+            return kind
+    return None
+
+
 def step_lvs(c: Cell) -> Path:
+    kind = no_device_kind(c.name)
+    if kind:
+        ext = c.work / f"{c.full}.ext"
+        out = c.out("lvs", ".out")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        got = ext_port_nets(ext)
+        want = sorted(NO_DEVICE_NETS[kind], key=lambda g: sorted(g))
+        sch_ports = subckt_ports(c.out("sch", ".spice"), c.full)
+        devices = [l for l in c.out("ext", ".lvs.spice").read_text().splitlines()
+                   if l[:1] and l[0] in "XMxm"]
+        ok = got == want and sorted(sch_ports) == sorted(set().union(*got)) and not devices
+        out.write_text(f"{kind} cell: port nets {[sorted(g) for g in got]}, expected "
+                       f"{[sorted(g) for g in want]}, devices {len(devices)}\n"
+                       f"Final result: {'Port nets match.' if ok else 'Port nets differ.'}\n")
+        if not ok:
+            raise SignoffError(f"{c.full}: {out.read_text()}")
+        return out
     lay = c.out("ext", ".lvs.spice")
     sch = c.out("sch", ".spice")
     out = c.out("lvs", ".out")

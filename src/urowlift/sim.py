@@ -86,7 +86,8 @@ class Result:
             lines.append(f"measure {k} = {v:.6g}")
         lines += [f"FAIL {f}" for f in self.failures]
         lines.append(f"runtime {self.runtime_s:.2f} s")
-        lines.append("regenerate: python -m urowlift.sim " + " ".join(_argv_hint))
+        if _argv_hint:
+            lines.append("regenerate: python -m urowlift.sim " + " ".join(_argv_hint))
         return "\n".join(lines) + "\n"
 
 
@@ -349,7 +350,8 @@ def _run_ngspice(deck: str, work: Path, name: str) -> str:
     (work / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|singular|too small|aborted", l, re.I)
-           and "no error" not in l.lower()]
+           and "no error" not in l.lower()
+           and "measure" not in l.lower()]   # a failed measure is reported by the caller
     if r.returncode or bad:
         raise SimError(f"ngspice failed ({work / (name + '.log')}): "
                        + "; ".join(bad[:5] or log.splitlines()[-5:]))
@@ -471,6 +473,9 @@ def check_logic(sub: Subckt, model: Model, corner: Corner, work: Path, res: Resu
             res.failures.append(f"{key} ({desc}) could not be measured")
         else:
             res.measures[f"{key}_ps"] = d * 1e12
+            if not 0 < d < PERIOD / 2:
+                # The crossing found lies outside its own vector: the edge never came.
+                res.failures.append(f"{key} ({desc}) = {d*1e12:.1f} ps, outside 0..{PERIOD/2*1e12:g} ps")
             res.info.append(f"{key}: {desc}, 50%-50%")
 
 
@@ -531,9 +536,9 @@ def check_conb(sub: Subckt, corner: Corner, work: Path, res: Result) -> None:
     if lo > TIE_LO_FRAC * vdd:
         res.failures.append(f"LO = {lo:.4f} V > {TIE_LO_FRAC * vdd:.4f} V")
     # Output resistance implied by the loaded drop: handy to compare tie cells.
-    if vdd - hi > 0:
+    if 0 < hi < vdd:
         res.measures["R_HI_ohm"] = TIE_LOAD * (vdd - hi) / hi
-    if lo > 0:
+    if 0 < lo < vdd:
         res.measures["R_LO_ohm"] = TIE_LOAD * lo / (vdd - lo)
 
 

@@ -1,0 +1,9 @@
+# urow272__buf_2: 0.42/0.64 input inverter, 2 x (0.65/1.00) output inverter.
+# Ports (schematic order): A VGND VNB VPB VPWR X
+sc_begin urow272__buf_2 6
+sc_implants
+lassign [sc_chain 6 {{1 0.42 0.64} {2 0.65 1.00}}] xa xx
+sc_pin A 1 $xa 1.16 input signal
+sc_rails 2 3 4 5
+sc_pin X 6 $xx 1.16 output signal
+sc_end
