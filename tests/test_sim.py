@@ -193,8 +193,8 @@ def test_conb_passes(tmp_path):
 
 @needs_tools
 def test_conb_weak_driver_fails(tmp_path):
-    # Pull-up shrunk from 12 um to 2 um: HI sags below 0.95*VDD into the 10 kOhm load.
-    ext = damaged(tmp_path, "sim_conb_1.spice", [("ps=24.5 w=12", "ps=24.5 w=2")])
+    # Pull-up shrunk from 12 um to 0.42 um: HI sags below 0.95*VDD into the 100 kOhm load.
+    ext = damaged(tmp_path, "sim_conb_1.spice", [("ps=24.5 w=12", "ps=24.5 w=0.42")])
     r = run(tmp_path, "conb_1", ext)
     assert r.passed is False
     assert any(f.startswith("HI =") for f in r.failures), r.report()
@@ -254,7 +254,7 @@ def test_tap_well_not_tied_fails(tmp_path):
 def test_tap_ext_disagrees_fails(tmp_path):
     # Same .subckt, but the .ext beside it says VPB is not joined to VPWR.
     ext = shutil.copy(case("sim_tap_1.spice"), tmp_path / "t.spice")
-    damaged(tmp_path, "sim_tap_1.ext", [('equiv "VPB" "VPWR"\n', "")], name="t.ext")
+    damaged(tmp_path, "sim_tap_1.magext", [('equiv "VPB" "VPWR"\n', "")], name="t.ext")
     r = run(tmp_path, "tap_1", Path(ext))
     assert r.passed is False
     assert any("VPWR and VPB not one net" in f for f in r.failures)

@@ -37,7 +37,7 @@ proc row_urow272 {} {
 
 # Cell frame: rails on li1 and met1 with mcon on every site, nwell, pwell,
 # rail and body labels, and the properties LEF and GDS need.
-proc sc_begin {name nsites} {
+proc sc_begin {name nsites {li_rails 1}} {
     global row cellname cellw
     set cellname $name
     set cellw [expr {$nsites * $row(site)}]
@@ -47,8 +47,9 @@ proc sc_begin {name nsites} {
     load $name -silent
     # rails (li1 0.17 tall, met1 0.48 tall) centred on the cell edges
     foreach y [list 0 $h] {
-        r locali 0 [expr {$y - $row(rail_li)}] $w [expr {$y + $row(rail_li)}]
         r metal1 0 [expr {$y - $row(rail_m1)}] $w [expr {$y + $row(rail_m1)}]
+        if {!$li_rails} continue
+        r locali 0 [expr {$y - $row(rail_li)}] $w [expr {$y + $row(rail_li)}]
         for {set i 0} {$i < $nsites} {incr i} {
             set xc [expr {($i + 0.5) * $row(site)}]
             r mcon [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
@@ -217,11 +218,14 @@ proc sc_end {} {
     save $cellname
 }
 
-# Tie pair (conb, decap): the nfet's gate is held by the pfet's drain (HI)
-# and the pfet's gate by the nfet's drain (LO), so no gate sits on a rail.
-# Columns: c0 nfet source (VGND) | gate ln | c1 drains (LO below, HI above)
-# | gate lp | c2 pfet source (VPWR).  Returns {c0 c1 c2}.
-proc sc_tie {c0 ln lp wn wp} {
+# Tie cell core (conb, decap).  A diode-connected pfet holds n2 near VPWR;
+# n2 turns the nfet on, which holds LO at VGND; LO turns the output pfet on,
+# which holds HI at VPWR.  Every node has one stable value whatever the load
+# (a cross-held pair has a second state), and no gate sits on a rail.
+# Columns: c0 (VGND below | n2 above) gate ln (nfet + diode pfet, gate n2)
+#          c1 (LO below | VPWR above) gate lp (pfet, gate LO) c2 (HI above).
+# Returns {c0 c1 c2}.
+proc sc_tie {c0 ln lp wn wp {nhi 1}} {
     global row
     set c1 [expr {$c0 + 0.31 + $ln}]
     set c2 [expr {$c1 + 0.31 + $lp}]
@@ -230,37 +234,45 @@ proc sc_tie {c0 ln lp wn wp} {
     set py1 $row(pdiff_y1)
     set py0 [expr {$py1 - $wp}]
     r ndiff [expr {$c0 - 0.145}] $ny0 [expr {$c1 + 0.145}] $ny1
-    r pdiff [expr {$c1 - 0.145}] $py0 [expr {$c2 + 0.145}] $py1
+    r pdiff [expr {$c0 - 0.145}] $py0 [expr {$c2 + 0.145}] $py1
     set g0l [expr {$c0 + 0.155}]; set g0r [expr {$c1 - 0.155}]
     set g1l [expr {$c1 + 0.155}]; set g1r [expr {$c2 - 0.155}]
-    # nfet gate rises into the gap to its contact over c0
-    r poly $g0l [expr {$ny0 - 0.13}] $g0r $row(mid_po_y1)
+    # gate n2: full height, contact over c0 in the gap
+    r poly $g0l [expr {$ny0 - 0.13}] $g0r [expr {$py1 + 0.13}]
     r poly [expr {$c0 - 0.165}] $row(mid_po_y0) $g0r $row(mid_po_y1)
     r nmoslvt $g0l $ny0 $g0r $ny1
+    r pmos $g0l $py0 $g0r $py1
     r polycont [expr {$c0 - 0.085}] $row(mid_li_y0) [expr {$c0 + 0.085}] $row(mid_li_y1)
-    # pfet gate falls into the gap to its contact over c2
-    r poly $g1l $row(mid_po_y0) $g1r [expr {$py1 + 0.13}]
-    r poly $g1l $row(mid_po_y0) [expr {$c2 + 0.165}] $row(mid_po_y1)
-    r pmos $g1l $py0 $g1r $py1
+    # gate LO: pfet only (nhi fingers), falls into the gap to its contact over c2
+    set c3 [expr {$c2 + ($nhi - 1) * (0.31 + $lp)}]
+    r pdiff [expr {$c0 - 0.145}] $py0 [expr {$c3 + 0.145}] $py1
+    for {set k 0} {$k < $nhi} {incr k} {
+        set gl [expr {$g1l + $k * (0.31 + $lp)}]
+        set gr [expr {$gl + $lp}]
+        r poly $gl $row(mid_po_y0) $gr [expr {$py1 + 0.13}]
+        r pmos $gl $py0 $gr $py1
+    }
+    r poly $g1l $row(mid_po_y0) [expr {max($c2 + 0.165, $gr)}] $row(mid_po_y1)
+    if {$nhi == 2} { sc_column $c3 s 0 $wp }
     r polycont [expr {$c2 - 0.085}] $row(mid_li_y0) [expr {$c2 + 0.085}] $row(mid_li_y1)
-    sc_column $c0 s $wn 0
-    sc_column $c2 s 0 $wp
-    # c1: drains, split into LO (below) and HI (above)
-    set xl [expr {$c1 - 0.085}]; set xr [expr {$c1 + 0.085}]
     set nc0 [expr {max($ny0 + 0.06, $row(ndrain_c0))}]
     set pc1 [expr {min($py1 - 0.06, $row(pdrain_c1))}]
-    r ndiffc $xl $nc0 $xr [expr {$ny1 - 0.06}]
+    # c0: VGND below (source strip), n2 above: down to its gate contact
+    sc_column $c0 s $wn 0
+    set xl [expr {$c0 - 0.085}]; set xr [expr {$c0 + 0.085}]
     r pdiffc $xl [expr {$py0 + 0.06}] $xr $pc1
-    # LO: drain strip up into the mid track, right to the pfet gate contact
+    r locali $xl $row(mid_li_y0) $xr [expr {$pc1 + 0.08}]
+    sc_inpad $c0
+    # c1: LO below, up into the mid track and right to the LO gate contact;
+    # VPWR above (source strip)
+    sc_column $c1 s 0 $wp
+    set xl [expr {$c1 - 0.085}]; set xr [expr {$c1 + 0.085}]
+    r ndiffc $xl $nc0 $xr [expr {$ny1 - 0.06}]
     r locali $xl [expr {$nc0 - 0.08}] $xr $row(mid_li_y1)
     r locali $xl $row(mid_li_y0) [expr {$c2 + 0.17}] $row(mid_li_y1)
-    # HI: drain strip down to a track 0.22 above the mid track (li.3),
-    # left to c0 and down to the nfet gate contact
-    set hy0 [expr {$row(mid_li_y1) + 0.22}]
-    set hy1 [expr {$hy0 + 0.17}]
-    r locali $xl $hy0 $xr [expr {$pc1 + 0.08}]
-    r locali [expr {$c0 - 0.085}] $hy0 $xr $hy1
-    r locali [expr {$c0 - 0.085}] $row(mid_li_y0) [expr {$c0 + 0.085}] $hy1
-    sc_inpad $c0
-    return [list $c0 $c1 $c2]
+    # c2: HI (drain strip above the gap)
+    set xl [expr {$c2 - 0.085}]; set xr [expr {$c2 + 0.085}]
+    r pdiffc $xl [expr {$py0 + 0.06}] $xr $pc1
+    r locali $xl [expr {$py0 + 0.06 - 0.08}] $xr [expr {$pc1 + 0.08}]
+    return [list $c0 $c1 $c2 $c3]
 }

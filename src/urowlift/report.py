@@ -33,8 +33,12 @@ def _sim(p: Path) -> str:
     if not p.exists():
         return "not run"
     text = p.read_text()
-    m = re.search(r"^(PASS|FAIL|N/A)\b.*$", text, re.M)
-    return m.group(0)[:40] if m else text.splitlines()[0][:40]
+    m = re.search(r"kind=\w+: (\S+)", text)
+    verdict = m.group(1) if m else "?"
+    d = dict(re.findall(r"measure (tp\w+_ps) = ([\d.]+)", text))
+    if d:
+        verdict += " (" + "/".join(f"{float(v):.0f}" for v in d.values()) + " ps)"
+    return verdict
 
 
 def _xor(report: Path) -> dict[str, str]:
@@ -44,14 +48,15 @@ def _xor(report: Path) -> dict[str, str]:
     for line in report.read_text().splitlines():
         t = line.split()
         if len(t) >= 4 and "__" in t[0] and not line.startswith("#"):
-            out[t[0]] = " ".join(t[1:4])
+            out[t[0]] = (f"{t[2].removeprefix('sky130_fd_sc_')} {t[3]} {t[4]}"
+                          + (" EQUAL" if t[1] == "YES" else ""))
     return out
 
 
 def table(lib: str, root: Path = ROOT) -> str:
     b = root / "build" / lib
     xor = _xor(b / "xor.txt")
-    rows = ["| cell | sites | Magic DRC (taps, array) | KLayout DRC | LVS | sim tt | sim ss | nearest kit cell (XOR) |",
+    rows = ["| cell | sites | Magic DRC (taps, array) | KLayout DRC | LVS | sim tt | sim ss | nearest kit cell, orientation, XOR/union |",
             "|---|---|---|---|---|---|---|---|"]
     for name in cells_of(lib, root):
         c = cell(lib, name, root)

@@ -44,7 +44,12 @@ SLEW = 50e-12          # 0-100 % input ramp
 C_LOAD = 10e-15        # on every output
 SAMPLE_BEFORE = 50e-12  # sample this long before the end of each period
 HI_FRAC, LO_FRAC = 0.9, 0.1
-TIE_LOAD = 10e3        # conb: each output loaded by 10 kOhm to the opposite rail
+# conb: each output loaded by 100 kOhm to the opposite rail (18 uA at 1.8 V).
+# A tie output drives only gate inputs (pA of leakage); 18 uA is some 10^6
+# times a real fanout's draw and still exposes a tie whose node is held only
+# by a diode or leakage (a cross-held pair flips into its wrong state, and a
+# floating output reads at the wrong rail).
+TIE_LOAD = 100e3
 TIE_HI_FRAC, TIE_LO_FRAC = 0.95, 0.05
 AC_FREQ = 1e6
 # Decap bound: half the oxide capacitance of all gate area. Cox from the thicker of the two

@@ -4,20 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {urow272__conb_1: HI = 1, LO = 0 (cross-held tie pair)} 0 -400 0 0 0.4 0.4 {}
+T {urow272__conb_1: HI = 1, LO = 0 (diode pfet holds n2, n2 holds LO, LO holds HI)} 0 -400 0 0 0.4 0.4 {}
 C {opin.sym} 0 -300 0 0 {name=p1 lab=HI}
 C {opin.sym} 0 -270 0 0 {name=p2 lab=LO}
 C {iopin.sym} 0 -240 0 0 {name=p3 lab=VGND}
 C {iopin.sym} 0 -210 0 0 {name=p4 lab=VNB}
 C {iopin.sym} 0 -180 0 0 {name=p5 lab=VPB}
 C {iopin.sym} 0 -150 0 0 {name=p6 lab=VPWR}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP0 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 -120 0 0 {name=lMP0g lab=LO}
-C {lab_pin.sym} 220 -90 0 1 {name=lMP0d lab=HI}
-C {lab_pin.sym} 220 -150 0 1 {name=lMP0s lab=VPWR}
-C {lab_pin.sym} 220 -120 0 1 {name=lMP0b lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 40 0 0 {name=MN0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 40 0 0 {name=lMN0g lab=HI}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MPD L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -120 0 0 {name=lMPDg lab=n2}
+C {lab_pin.sym} 220 -90 0 1 {name=lMPDd lab=n2}
+C {lab_pin.sym} 220 -150 0 1 {name=lMPDs lab=VPWR}
+C {lab_pin.sym} 220 -120 0 1 {name=lMPDb lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 40 0 0 {name=MN0 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 40 0 0 {name=lMN0g lab=n2}
 C {lab_pin.sym} 220 10 0 1 {name=lMN0d lab=LO}
 C {lab_pin.sym} 220 70 0 1 {name=lMN0s lab=VGND}
 C {lab_pin.sym} 220 40 0 1 {name=lMN0b lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=MP0 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -120 0 0 {name=lMP0g lab=LO}
+C {lab_pin.sym} 420 -90 0 1 {name=lMP0d lab=HI}
+C {lab_pin.sym} 420 -150 0 1 {name=lMP0s lab=VPWR}
+C {lab_pin.sym} 420 -120 0 1 {name=lMP0b lab=VPB}

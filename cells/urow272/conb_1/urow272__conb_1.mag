@@ -1,55 +1,71 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388700
+timestamp 1797388981
 << checkpaint >>
-rect -1260 1842 1628 1852
-rect -1298 -999 1666 1842
-rect -1260 -1308 1628 -999
+rect -1260 1842 1720 1852
+rect -1298 -999 1758 1842
+rect -1260 -1308 1720 -999
 << nwell >>
-rect -38 261 406 582
+rect -38 261 498 582
 << pwell >>
-rect 0 -17 368 261
+rect 0 -17 460 261
 << pmos >>
-rect 189 369 219 497
+rect 97 297 127 497
+rect 189 297 219 497
+rect 281 297 311 497
 << nmoslvt >>
-rect 97 47 127 131
+rect 97 47 127 177
 << ndiff >>
-rect 37 119 97 131
-rect 37 59 49 119
-rect 83 59 97 119
+rect 37 165 97 177
+rect 37 59 49 165
+rect 83 59 97 165
 rect 37 47 97 59
-rect 127 119 187 131
-rect 127 67 141 119
-rect 175 67 187 119
+rect 127 165 187 177
+rect 127 67 141 165
+rect 175 67 187 165
 rect 127 47 187 67
 << pdiff >>
-rect 129 477 189 497
-rect 129 381 141 477
-rect 175 381 189 477
-rect 129 369 189 381
-rect 219 485 279 497
-rect 219 381 233 485
-rect 267 381 279 485
-rect 219 369 279 381
+rect 37 477 97 497
+rect 37 309 49 477
+rect 83 309 97 477
+rect 37 297 97 309
+rect 127 485 189 497
+rect 127 309 141 485
+rect 175 309 189 485
+rect 127 297 189 309
+rect 219 477 281 497
+rect 219 309 233 477
+rect 267 309 281 477
+rect 219 297 281 309
+rect 311 485 371 497
+rect 311 309 325 485
+rect 359 309 371 485
+rect 311 297 371 309
 << ndiffc >>
-rect 49 59 83 119
-rect 141 67 175 119
+rect 49 59 83 165
+rect 141 67 175 165
 << pdiffc >>
-rect 141 381 175 477
-rect 233 381 267 485
+rect 49 309 83 477
+rect 141 309 175 485
+rect 233 309 267 477
+rect 325 309 359 485
 << poly >>
+rect 97 497 127 523
 rect 189 497 219 523
-rect 189 259 219 369
+rect 281 497 311 523
+rect 97 259 127 297
 rect 33 249 127 259
 rect 33 215 49 249
 rect 83 215 127 249
 rect 33 205 127 215
-rect 189 249 283 259
+rect 189 259 219 297
+rect 281 259 311 297
+rect 189 249 311 259
 rect 189 215 233 249
-rect 267 215 283 249
-rect 189 205 283 215
-rect 97 131 127 205
+rect 267 215 311 249
+rect 189 205 311 215
+rect 97 177 127 205
 rect 97 21 127 47
 << polycont >>
 rect 49 215 83 249
@@ -59,52 +75,60 @@ rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 305 561
-rect 339 527 368 561
-rect 141 477 175 493
-rect 141 327 175 381
-rect 233 485 267 527
-rect 233 365 267 381
-rect 49 293 175 327
-rect 49 249 83 293
+rect 339 527 397 561
+rect 431 527 460 561
+rect 49 477 83 493
+rect 49 249 83 309
+rect 141 485 175 527
+rect 141 293 175 309
+rect 233 477 267 493
+rect 233 293 267 309
+rect 325 485 359 527
+rect 325 293 359 309
 rect 32 215 49 249
 rect 83 215 100 249
 rect 141 215 233 249
 rect 267 215 284 249
-rect 49 119 83 135
+rect 49 165 83 181
 rect 49 17 83 59
-rect 141 119 175 215
+rect 141 165 175 215
 rect 141 51 175 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
-rect 339 -17 368 17
+rect 339 -17 397 17
+rect 431 -17 460 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
+rect 397 527 431 561
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
+rect 397 -17 431 17
 << metal1 >>
-rect 0 561 368 592
+rect 0 561 460 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 305 561
-rect 339 527 368 561
-rect 0 496 368 527
-rect 0 17 368 48
+rect 339 527 397 561
+rect 431 527 460 561
+rect 0 496 460 527
+rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
-rect 339 -17 368 17
-rect 0 -48 368 -17
+rect 339 -17 397 17
+rect 431 -17 460 17
+rect 0 -48 460 -17
 << labels >>
-flabel locali 141 403 175 437 0 FreeSans 320 0 0 0 HI
+flabel locali 233 403 267 437 0 FreeSans 320 0 0 0 HI
 port 1 nsew signal output
 flabel locali 141 83 175 117 0 FreeSans 320 0 0 0 LO
 port 2 nsew signal output
@@ -117,12 +141,12 @@ port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
 << properties >>
-string FIXED_BBOX 0 0 368 544
+string FIXED_BBOX 0 0 460 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 368 261
-string MASKHINTS_NSDM 0 -38 368 203
-string MASKHINTS_PSDM 0 271 368 582
-string MASKHINTS_STDCELL 0 0 368 544
+string MASKHINTS_LVTN 0 0 460 261
+string MASKHINTS_NSDM 0 -38 460 203
+string MASKHINTS_PSDM 0 271 460 582
+string MASKHINTS_STDCELL 0 0 460 544
 << end >>

@@ -1,5 +1,5 @@
-# urow272__decap_8: the conb pair with long gates (L = 1.0) as rail
-# decoupling: nfet_01v8_lvt 0.65/1.0, pfet_01v8 1.00/1.0.
+# urow272__decap_8: the conb core with long gates (L = 1.0) as rail
+# decoupling: nfet_01v8_lvt 0.65/1.0 and pfets 1.00/1.0.
 # Ports (schematic order): VGND VNB VPB VPWR
 sc_begin urow272__decap_8 8
 sc_implants

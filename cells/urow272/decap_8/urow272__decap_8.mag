@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388700
+timestamp 1797388981
 << checkpaint >>
 rect -1260 1842 1996 1852
 rect -1298 -999 2034 1842
@@ -11,6 +11,7 @@ rect -38 261 774 582
 << pwell >>
 rect 0 -17 736 261
 << pmos >>
+rect 127 297 327 497
 rect 389 297 589 497
 << nmoslvt >>
 rect 127 47 327 177
@@ -24,27 +25,34 @@ rect 327 67 341 165
 rect 375 67 387 165
 rect 327 47 387 67
 << pdiff >>
-rect 329 477 389 497
-rect 329 309 341 477
-rect 375 309 389 477
-rect 329 297 389 309
-rect 589 485 649 497
-rect 589 309 603 485
-rect 637 309 649 485
+rect 67 477 127 497
+rect 67 309 79 477
+rect 113 309 127 477
+rect 67 297 127 309
+rect 327 485 389 497
+rect 327 309 341 485
+rect 375 309 389 485
+rect 327 297 389 309
+rect 589 477 649 497
+rect 589 309 603 477
+rect 637 309 649 477
 rect 589 297 649 309
 << ndiffc >>
 rect 79 59 113 165
 rect 341 67 375 165
 << pdiffc >>
-rect 341 309 375 477
-rect 603 309 637 485
+rect 79 309 113 477
+rect 341 309 375 485
+rect 603 309 637 477
 << poly >>
+rect 127 497 327 523
 rect 389 497 589 523
-rect 389 259 589 297
+rect 127 259 327 297
 rect 63 249 327 259
 rect 63 215 79 249
 rect 113 215 327 249
 rect 63 205 327 215
+rect 389 259 589 297
 rect 389 249 653 259
 rect 389 215 603 249
 rect 637 215 653 249
@@ -64,12 +72,12 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 736 561
-rect 341 477 375 493
-rect 79 309 341 327
-rect 79 293 375 309
-rect 603 485 637 527
+rect 79 477 113 493
+rect 79 249 113 309
+rect 341 485 375 527
+rect 341 293 375 309
+rect 603 477 637 493
 rect 603 293 637 309
-rect 79 249 113 293
 rect 62 215 79 249
 rect 113 215 130 249
 rect 341 215 603 249

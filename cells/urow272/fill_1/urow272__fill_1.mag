@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388701
+timestamp 1797388981
 << checkpaint >>
 rect -1260 1842 1352 1852
 rect -1298 -999 1390 1842
@@ -10,23 +10,9 @@ rect -1260 -1308 1352 -999
 rect -38 261 130 582
 << pwell >>
 rect 0 -17 92 261
-<< locali >>
-rect 0 527 29 561
-rect 63 527 92 561
-rect 0 -17 29 17
-rect 63 -17 92 17
-<< viali >>
-rect 29 527 63 561
-rect 29 -17 63 17
 << metal1 >>
-rect 0 561 92 592
-rect 0 527 29 561
-rect 63 527 92 561
-rect 0 496 92 527
-rect 0 17 92 48
-rect 0 -17 29 17
-rect 63 -17 92 17
-rect 0 -48 92 -17
+rect 0 496 92 592
+rect 0 -48 92 48
 << labels >>
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 1 nsew ground bidirectional abutment

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388701
+timestamp 1797388982
 << checkpaint >>
 rect -1260 1842 1444 1852
 rect -1298 -999 1482 1842
@@ -10,29 +10,9 @@ rect -1260 -1308 1444 -999
 rect -38 261 222 582
 << pwell >>
 rect 0 -17 184 261
-<< locali >>
-rect 0 527 29 561
-rect 63 527 121 561
-rect 155 527 184 561
-rect 0 -17 29 17
-rect 63 -17 121 17
-rect 155 -17 184 17
-<< viali >>
-rect 29 527 63 561
-rect 121 527 155 561
-rect 29 -17 63 17
-rect 121 -17 155 17
 << metal1 >>
-rect 0 561 184 592
-rect 0 527 29 561
-rect 63 527 121 561
-rect 155 527 184 561
-rect 0 496 184 527
-rect 0 17 184 48
-rect 0 -17 29 17
-rect 63 -17 121 17
-rect 155 -17 184 17
-rect 0 -48 184 -17
+rect 0 496 184 592
+rect 0 -48 184 48
 << labels >>
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 1 nsew ground bidirectional abutment

@@ -1,0 +1,77 @@
+"""Planted faults: each damages a copy of a real cell and must be caught by
+the named check.  (The loosened rule-table spacing is in test_rules.py.)"""
+import pytest
+
+from urowlift.signoff import SignoffError, cell, step_drc, step_ext, step_klayout, step_lvs, step_sch
+from urowlift.sim import simulate
+
+LIB = "urow272"
+
+
+def test_spacing_cut_below_rule_fails_both_drc_decks(edit):
+    # li1 stub 0.135 from the output strip: li.3 needs 0.17
+    c = edit(LIB, "inv_1", "box values 0.63um 1.075um 0.70um 1.245um\npaint locali")
+    with pytest.raises(SignoffError, match=r"li\.3"):
+        step_drc(c, cell(LIB, "tap_1"))
+    with pytest.raises(SignoffError, match=r"li\.3"):
+        step_klayout(c)
+
+
+def test_undamaged_copy_passes_both_drc_decks(edit):
+    # the same harness on an untouched copy: the faults above are the cause
+    c = edit(LIB, "inv_1", "")
+    step_drc(c, cell(LIB, "tap_1"))
+    step_klayout(c)
+
+
+# buf_2: stage-2 gate contact at x 1.345..1.515; the track from stage 1's
+# drain (x 0.87) to it crosses the diffusion break at x 1.05..1.20.
+ONLY_CONTACT = ("box values 1.345um 1.075um 1.515um 1.245um\nerase polycont\n"
+                "paint poly\npaint locali")
+INNER_CUT = "box values 1.05um 1.075um 1.20um 1.245um\nerase locali"
+
+
+def _lvs(c):
+    step_sch(c)
+    step_ext(c)
+    return step_lvs(c)
+
+
+def test_undamaged_buf_2_passes_lvs(edit):
+    _lvs(edit(LIB, "buf_2", ""))
+
+
+def test_only_contact_of_a_node_removed_fails_lvs(edit):
+    c = edit(LIB, "buf_2", ONLY_CONTACT)
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        _lvs(c)
+
+
+def test_inner_node_cut_fails_lvs(edit):
+    c = edit(LIB, "buf_2", INNER_CUT)
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        _lvs(c)
+
+
+def test_inner_node_cut_fails_simulation(edit, tmp_path):
+    c = edit(LIB, "buf_2", INNER_CUT)
+    _, sim = step_ext(c)
+    res = simulate(c.full, "tt", sim, c.src / "buf_2.v", tmp_path / "sim")
+    assert res.passed is False, res.report()
+
+
+def test_undamaged_buf_2_passes_simulation(edit, tmp_path):
+    c = edit(LIB, "buf_2", "")
+    _, sim = step_ext(c)
+    res = simulate(c.full, "tt", sim, c.src / "buf_2.v", tmp_path / "sim")
+    assert res.passed, res.report()
+
+
+def test_tap_without_its_n_tap_contact_fails(edit):
+    # the n+ tap contact is the only join of VPB to VPWR
+    c = edit(LIB, "tap_1", "box values 0.145um 1.65um 0.315um 2.27um\nerase nsubdiffcont\n"
+             "paint nsubdiff\npaint locali")
+    step_sch(c)
+    step_ext(c)
+    with pytest.raises(SignoffError, match="Port nets differ"):
+        step_lvs(c)

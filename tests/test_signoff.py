@@ -1,0 +1,44 @@
+"""Every cell of every library passes every sign-off step.
+
+The steps run under make (make signoff, in parallel); each leaves
+build/<lib>/ok/<cell>.<step> only when the cell passed.  A new cell is
+checked the day its folder appears: nothing here lists cells by hand."""
+import pytest
+
+from urowlift import ROOT
+from urowlift.signoff import cells_of
+
+LIBS = ["urow272"]
+STEPS = ["sch", "drc", "klayout", "ext", "lvs", "sim_tt", "sim_ss", "lef"]
+CASES = [(lib, c, s) for lib in LIBS for c in cells_of(lib) for s in STEPS]
+
+
+@pytest.mark.parametrize("lib,name,step", CASES, ids=[f"{l}__{c}-{s}" for l, c, s in CASES])
+def test_cell_step(lib, name, step):
+    ok = ROOT / "build" / lib / "ok" / f"{name}.{step}"
+    assert ok.exists(), (f"{lib}__{name} did not pass '{step}' "
+                         f"(run: make signoff; logs in build/{lib}/log/)")
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_no_cell_equals_a_kit_cell(lib):
+    ok = ROOT / "build" / lib / "ok" / "xor"
+    assert ok.exists(), (ROOT / "build" / lib / "xor.txt").read_text() \
+        if (ROOT / "build" / lib / "xor.txt").exists() else "XOR not run"
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_library_has_the_template_cells(lib):
+    want = {"tap_1", "inv_1", "inv_4", "buf_2", "buf_8", "clkbuf_4", "conb_1",
+            "fill_1", "fill_2", "decap_8"}
+    assert want <= set(cells_of(lib))
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_committed_lef_matches_cells(lib):
+    """LEF is committed: every cell has one and its SITE is the row's."""
+    for name in cells_of(lib):
+        lef = ROOT / "lib" / lib / f"{lib}__{name}.lef"
+        text = lef.read_text()
+        assert f"SITE {lib}_site ;" in text
+        assert f"MACRO {lib}__{name}" in text
