@@ -156,7 +156,8 @@ def test_ambiguous_rule_needs_match(tmp_path):
 @pytest.mark.parametrize("field,value,what", [
     ("nwell_bottom", 1.60, "difftap.8"),      # pdiff 1.76 only 0.16 inside nwell
     ("nwell_bottom", 1.45, "difftap.9"),      # ndiff 1.16 only 0.29 from nwell
-    ("implant_split", 1.9, "implant split"),
+    ("implants", {"nsdm_top": 1.29, "psdm_bottom": 1.7}, "psdm bottom"),
+    ("implants", {"nsdm_top": 1.2, "psdm_bottom": 1.635}, "nsdm top"),
 ])
 def test_geometry_faults(tmp_path, field, value, what):
     data = copy.deepcopy(SHIPPED)
@@ -168,6 +169,7 @@ def test_geometry_faults(tmp_path, field, value, what):
 def test_poly_contact_channel_fault(tmp_path):
     data = copy.deepcopy(SHIPPED)
     data["templates"]["urow333"]["ndiff"]["top_max"] = 1.2   # gap 0.56 < 0.595
+    data["templates"]["urow333"]["implants"]["nsdm_top"] = 1.33  # keep nsd.5a satisfied
     with pytest.raises(R.RuleError, match="channel"):
         R.load_rules(_write(tmp_path, data))
 

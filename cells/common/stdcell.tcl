@@ -1,7 +1,7 @@
 # stdcell.tcl -- Magic procedures that draw urowlift standard cells.
 #
-# Every cell is drawn on a row template (row_* variables below, set by
-# row_urow272 from the rule table's values).  A logic cell is a chain of
+# Every cell is drawn on a row template (the Tcl array "row", made from the
+# rule table by flow/draw.sh).  A logic cell is a chain of
 # inverting stages; each stage is a run of contact columns 0.46 um apart
 # with a gate between each pair (source columns even, drain columns odd).
 # The N and P devices of a stage share one poly gate per finger; the gap
@@ -14,26 +14,10 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Geometry of the 2.72 um row.  Values are chosen from the rule table
-# (rules/rows.yaml, urow272); the comments name the rule that fixes each.
-proc row_urow272 {} {
-    global row
-    array set row {
-        lib urow272 h 2.72 site 0.46
-        rail_m1 0.24 rail_li 0.085
-        nwell_y0 1.305 nwell_ovh 0.19
-        nsdm_top 1.015 psdm_bot 1.355
-        ndiff_y0 0.235 ndiff_maxw 0.65
-        pdiff_y1 2.485 pdiff_maxw 1.00
-        mid_li_y0 1.075 mid_li_y1 1.245
-        mid_po_y0 1.025 mid_po_y1 1.295
-        ndrain_c0 0.335 pdrain_c1 2.385
-    }
-    # nsdm 0.125 (nsd.5a) beyond ndiff at most 0.885; psdm likewise below 1.485.
-    # ndiff_y0+maxw = 0.885: li over its contacts ends 0.17 (li.3) below the mid track.
-    # pdiff bottom 1.485 = nwell 1.305 + 0.18 (difftap.8).
-    # drain contact strips stop so their li stays 0.17 (li.3) off the li rails.
-}
+# The row template (array "row") comes from the rule table:
+#   python -m urowlift.rules --tcl urow272   (flow/draw.sh writes it to build/rows/)
+# It gives the rails, nwell and implant edges, the diffusion rows, the mid
+# li1/poly track in the N-P gap and how far drain contacts may reach.
 
 # Cell frame: rails on li1 and met1 with mcon on every site, nwell, pwell,
 # rail and body labels, and the properties LEF and GDS need.
@@ -77,8 +61,8 @@ proc sc_implants {{tap 0}} {
     set lo [expr {-$row(nwell_ovh)}]
     set hi [expr {$row(h) + $row(nwell_ovh)}]
     if {$tap} {
-        set t0 [expr {$row(nsdm_top) - 0.04}]
-        set t1 [expr {$row(psdm_bot) + 0.04}]
+        set t0 [expr {$row(nsdm_top) - $row(tap_implant_gap)}]
+        set t1 [expr {$row(psdm_bot) + $row(tap_implant_gap)}]
         property MASKHINTS_NSDM 0um ${lo}um ${w}um $row(nwell_ovh)um \
             0um ${t1}um ${w}um [expr {$row(h) - $row(nwell_ovh)}]um
         property MASKHINTS_PSDM 0um $row(nwell_ovh)um ${w}um ${t0}um \

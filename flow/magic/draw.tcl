@@ -1,7 +1,8 @@
-# Draw one cell from its script.  Usage (env): CELL_TCL=path/to/cell.tcl OUTDIR=dir
+# Draw one cell from its script.
+# env: ROW_TCL (the row template from the rule table), CELL_TCL, OUTDIR
 set root [file normalize [file dirname [info script]]/../..]
+source $env(ROW_TCL)
 source $root/cells/common/stdcell.tcl
-row_$env(ROW)
 cd $env(OUTDIR)
 source $env(CELL_TCL)
 quit -noprompt

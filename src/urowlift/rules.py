@@ -105,7 +105,8 @@ class RowTemplate:
     met1_rail_width: float
     li1_rail_width: float
     nwell_bottom: float
-    implant_split: float
+    nsdm_top: float
+    psdm_bottom: float
     ndiff_bottom: float
     ndiff_top_max: float
     pdiff_bottom_min: float
@@ -325,7 +326,7 @@ _TEMPLATE_KEYS = {
     "met1_tracks": ("pitch", "offset"),
     "li1_tracks": ("x_pitch", "x_offset", "y_pitch", "y_offset"),
     "rails": ("met1", "li1"),
-    "nwell_bottom": None, "implant_split": None,
+    "nwell_bottom": None, "implants": ("nsdm_top", "psdm_bottom"),
     "ndiff": ("bottom", "top_max"),
     "pdiff": ("bottom_min", "top"),
     "tap": ("cell", "max_distance", "rules"),
@@ -372,7 +373,8 @@ def _geometry(tname: str, t: dict, R: dict[str, Decimal]) -> None:
     need(_D(t["rails"]["li1"]["width"]) >= rule("li.1"), "li1 rail narrower than li.1")
     nb, nt = _D(t["ndiff"]["bottom"]), _D(t["ndiff"]["top_max"])
     pb, pt = _D(t["pdiff"]["bottom_min"]), _D(t["pdiff"]["top"])
-    nw, split = _D(t["nwell_bottom"]), _D(t["implant_split"])
+    nw = _D(t["nwell_bottom"])
+    ns, ps = _D(t["implants"]["nsdm_top"]), _D(t["implants"]["psdm_bottom"])
     need(nt - nb >= rule("difftap.1") and pt - pb >= rule("difftap.1"), "diffusion row narrower than difftap.1")
     need(nw - nt >= rule("difftap.9"), f"ndiff top {nt} is {nw - nt} from nwell {nw} < difftap.9 {rule('difftap.9')}")
     need(pb - nw >= rule("difftap.8"), f"pdiff bottom {pb} is {pb - nw} inside nwell {nw} < difftap.8 {rule('difftap.8')}")
@@ -381,7 +383,10 @@ def _geometry(tname: str, t: dict, R: dict[str, Decimal]) -> None:
          "diffusion to row edge < difftap.3/2 (mirrored rows)")
     need(2 * nw >= rule("nwell.2a"), "nwell of mirrored rows closer than nwell.2a")
     need(h - nw >= rule("nwell.1") / 2, "nwell narrower than nwell.1 across mirrored rows")
-    need(nt < split < pb, f"implant split {split} not between ndiff top {nt} and pdiff bottom {pb}")
+    # Magic grows nsdm/psdm nsd.5a/psd.5a around diffusion: the hints must hold it
+    need(ns >= nt + rule("nsd.5a"), f"nsdm top {ns} < ndiff top {nt} + nsd.5a")
+    need(ps <= pb - rule("psd.5a"), f"psdm bottom {ps} > pdiff bottom {pb} - psd.5a")
+    need(ns < ps, f"nsdm top {ns} above psdm bottom {ps}")
     # a poly contact must fit between the diffusion rows
     channel = rule("licon.14") + rule("licon.1") + R.get("licon.9+psdm.5a", rule("licon.14"))
     need(pb - nt >= channel, f"ndiff-pdiff gap {pb - nt} < poly contact channel {channel}")
@@ -404,7 +409,8 @@ def _template(tname: str, t: dict) -> RowTemplate:
         li1_y_offset=float(t["li1_tracks"]["y_offset"]),
         met1_rail_width=float(t["rails"]["met1"]["width"]),
         li1_rail_width=float(t["rails"]["li1"]["width"]),
-        nwell_bottom=float(t["nwell_bottom"]), implant_split=float(t["implant_split"]),
+        nwell_bottom=float(t["nwell_bottom"]), nsdm_top=float(t["implants"]["nsdm_top"]),
+        psdm_bottom=float(t["implants"]["psdm_bottom"]),
         ndiff_bottom=float(t["ndiff"]["bottom"]), ndiff_top_max=float(t["ndiff"]["top_max"]),
         pdiff_bottom_min=float(t["pdiff"]["bottom_min"]), pdiff_top=float(t["pdiff"]["top"]),
         tap_cell=t["tap"]["cell"], max_tap_distance=float(t["tap"]["max_distance"]),
@@ -468,22 +474,55 @@ def check(path=None, tech=None) -> RuleTable:
     return load_rules(path, tech)
 
 
+def magic_row(table: RuleTable, name: str) -> dict[str, float | str]:
+    """The row template as the Magic drawing procedures use it
+    (cells/common/stdcell.tcl); every derived value says which rules fix it."""
+    t, R = table.templates[name], table.rules
+    D = lambda x: _D(x)
+    nt = D(t.ndiff_top_max)
+    # mid li1 track: 0.17 (li.3) above the li over the top N contact, which
+    # ends li.5 above a contact licon.5c inside the diffusion
+    mid_li0 = nt - D(R["licon.5c"]) + D(R["li.5"]) + D(R["li.3"])
+    mid_li1 = mid_li0 + D(R["licon.1"])
+    # drain contacts stop so their li stays li.3 off the li1 rails
+    drain = D(t.li1_rail_width) / 2 + D(R["li.3"]) + D(R["li.5"])
+    row = {
+        "lib": name, "h": t.height, "site": t.site_width,
+        "rail_m1": D(t.met1_rail_width) / 2, "rail_li": D(t.li1_rail_width) / 2,
+        "nwell_y0": t.nwell_bottom, "nwell_ovh": D("0.19"),  # past the sides so abutted nwells merge
+        "nsdm_top": t.nsdm_top, "psdm_bot": t.psdm_bottom,
+        # the tap's opposite implants keep nsd.2 from the logic cells' ones
+        "tap_implant_gap": max(D(0), D(R["nsd.2"]) - (D(t.psdm_bottom) - D(t.nsdm_top))),
+        "ndiff_y0": t.ndiff_bottom, "ndiff_maxw": nt - D(t.ndiff_bottom),
+        "pdiff_y1": t.pdiff_top, "pdiff_maxw": D(t.pdiff_top) - D(t.pdiff_bottom_min),
+        "mid_li_y0": mid_li0, "mid_li_y1": mid_li1,
+        "mid_po_y0": mid_li0 - D(R["licon.8"]), "mid_po_y1": mid_li1 + D(R["licon.8"]),
+        "ndrain_c0": drain, "pdrain_c1": D(t.height) - drain,
+    }
+    return row
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Validate rules/rows.yaml against the kit")
     ap.add_argument("yaml", nargs="?", default=None)
     ap.add_argument("--tech", default=None)
+    ap.add_argument("--tcl", metavar="ROW", help="print the row as a Tcl 'array set row'")
     a = ap.parse_args(argv)
     try:
         t = check(a.yaml, a.tech)
     except RuleError as e:
         print(f"RuleError: {e}", file=sys.stderr)
         return 1
+    if a.tcl:
+        row = magic_row(t, a.tcl)
+        print("array set row {" + " ".join(f"{k} {v}" for k, v in row.items()) + "}")
+        return 0
     for name, v in t.rules.items():
         k = t.kit.get(name)
         print(f"{name:18s} {v:<8g} kit {str(k.value) if k else '-':<8s} {k.where if k else 'manual'}")
     for r in t.templates.values():
         print(f"{r.name}: h {r.height} site {r.site_name} {r.site_width}x{r.site_height} "
-              f"met1 {r.met1_tracks}x{r.met1_pitch} nwell {r.nwell_bottom} split {r.implant_split} "
+              f"met1 {r.met1_tracks}x{r.met1_pitch} nwell {r.nwell_bottom} nsdm<{r.nsdm_top} psdm>{r.psdm_bottom} "
               f"ndiff {r.ndiff_bottom}-{r.ndiff_top_max} pdiff {r.pdiff_bottom_min}-{r.pdiff_top}")
     return 0
 

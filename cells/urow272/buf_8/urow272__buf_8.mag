@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388980
+timestamp 1797389225
 << checkpaint >>
 rect -1260 1842 2548 1852
 rect -1298 -999 2586 1842

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388983
+timestamp 1797389229
 << checkpaint >>
 rect -1260 1842 1352 1852
 rect -1298 -999 1390 1842
