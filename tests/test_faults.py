@@ -75,3 +75,12 @@ def test_tap_without_its_n_tap_contact_fails(edit):
     step_ext(c)
     with pytest.raises(SignoffError, match="Port nets differ"):
         step_lvs(c)
+
+
+def test_device_size_differs_from_schematic_fails_lvs(edit):
+    # a unique topological match with a wrong W must still fail (property errors)
+    c = edit(LIB, "inv_1", "")
+    sch = c.src / "inv_1.sch"
+    sch.write_text(sch.read_text().replace("W=0.65", "W=0.42"))
+    with pytest.raises(SignoffError, match="property errors"):
+        _lvs(c)

@@ -349,6 +349,9 @@ def step_lvs(c: Cell) -> Path:
     # netgen exits 0 even on a mismatch: read the verdict
     if not final or "Circuits match uniquely" not in final[-1]:
         raise SignoffError(f"{c.full}: LVS does not match ({final[-1] if final else 'no result'}), see {out}")
+    # a unique match can still carry W/L mismatches: netgen says so after it
+    if "Property errors were found" in text:
+        raise SignoffError(f"{c.full}: LVS does not match (device property errors), see {out}")
     lp, sp = subckt_ports(lay, c.full), subckt_ports(sch, c.full)
     if lp != sp:
         raise SignoffError(f"{c.full}: port order differs: layout {lp} schematic {sp}")

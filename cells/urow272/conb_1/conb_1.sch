@@ -21,7 +21,7 @@ C {lab_pin.sym} 180 40 0 0 {name=lMN0g lab=n2}
 C {lab_pin.sym} 220 10 0 1 {name=lMN0d lab=LO}
 C {lab_pin.sym} 220 70 0 1 {name=lMN0s lab=VGND}
 C {lab_pin.sym} 220 40 0 1 {name=lMN0b lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=MP0 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=MP0 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -120 0 0 {name=lMP0g lab=LO}
 C {lab_pin.sym} 420 -90 0 1 {name=lMP0d lab=HI}
 C {lab_pin.sym} 420 -150 0 1 {name=lMP0s lab=VPWR}

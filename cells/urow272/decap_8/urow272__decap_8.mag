@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389227
+timestamp 1797389437
 << checkpaint >>
 rect -1260 1842 1996 1852
 rect -1298 -999 2034 1842
@@ -11,54 +11,54 @@ rect -38 261 774 582
 << pwell >>
 rect 0 -17 736 261
 << pmos >>
-rect 127 297 327 497
-rect 389 297 589 497
+rect 127 297 227 497
+rect 289 297 589 497
 << nmoslvt >>
-rect 127 47 327 177
+rect 127 47 227 177
 << ndiff >>
 rect 67 165 127 177
 rect 67 59 79 165
 rect 113 59 127 165
 rect 67 47 127 59
-rect 327 165 387 177
-rect 327 67 341 165
-rect 375 67 387 165
-rect 327 47 387 67
+rect 227 165 287 177
+rect 227 67 241 165
+rect 275 67 287 165
+rect 227 47 287 67
 << pdiff >>
 rect 67 477 127 497
 rect 67 309 79 477
 rect 113 309 127 477
 rect 67 297 127 309
-rect 327 485 389 497
-rect 327 309 341 485
-rect 375 309 389 485
-rect 327 297 389 309
+rect 227 485 289 497
+rect 227 309 241 485
+rect 275 309 289 485
+rect 227 297 289 309
 rect 589 477 649 497
 rect 589 309 603 477
 rect 637 309 649 477
 rect 589 297 649 309
 << ndiffc >>
 rect 79 59 113 165
-rect 341 67 375 165
+rect 241 67 275 165
 << pdiffc >>
 rect 79 309 113 477
-rect 341 309 375 485
+rect 241 309 275 485
 rect 603 309 637 477
 << poly >>
-rect 127 497 327 523
-rect 389 497 589 523
-rect 127 259 327 297
-rect 63 249 327 259
+rect 127 497 227 523
+rect 289 497 589 523
+rect 127 259 227 297
+rect 63 249 227 259
 rect 63 215 79 249
-rect 113 215 327 249
-rect 63 205 327 215
-rect 389 259 589 297
-rect 389 249 653 259
-rect 389 215 603 249
+rect 113 215 227 249
+rect 63 205 227 215
+rect 289 259 589 297
+rect 289 249 653 259
+rect 289 215 603 249
 rect 637 215 653 249
-rect 389 205 653 215
-rect 127 177 327 205
-rect 127 21 327 47
+rect 289 205 653 215
+rect 127 177 227 205
+rect 127 21 227 47
 << polycont >>
 rect 79 215 113 249
 rect 603 215 637 249
@@ -74,18 +74,18 @@ rect 615 527 673 561
 rect 707 527 736 561
 rect 79 477 113 493
 rect 79 249 113 309
-rect 341 485 375 527
-rect 341 293 375 309
+rect 241 485 275 527
+rect 241 293 275 309
 rect 603 477 637 493
 rect 603 293 637 309
 rect 62 215 79 249
 rect 113 215 130 249
-rect 341 215 603 249
+rect 241 215 603 249
 rect 637 215 654 249
 rect 79 165 113 181
 rect 79 17 113 59
-rect 341 165 375 215
-rect 341 51 375 67
+rect 241 165 275 215
+rect 241 51 275 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
