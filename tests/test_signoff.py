@@ -42,3 +42,27 @@ def test_committed_lef_matches_cells(lib):
         text = lef.read_text()
         assert f"SITE {lib}_site ;" in text
         assert f"MACRO {lib}__{name}" in text
+
+
+def _without_timestamps(text):
+    return [l for l in text.splitlines() if not l.startswith("timestamp")]
+
+
+@pytest.mark.parametrize("lib,name", [(l, c) for l in LIBS for c in cells_of(l)])
+def test_committed_mag_is_what_its_script_draws(lib, name, tmp_path):
+    """The drawing script and the committed layout never drift apart."""
+    import subprocess
+    subprocess.run([str(ROOT / "flow/draw.sh"), lib, name, str(tmp_path)], check=True,
+                   timeout=120)
+    full = f"{lib}__{name}.mag"
+    assert _without_timestamps((tmp_path / full).read_text()) == \
+        _without_timestamps((ROOT / "cells" / lib / name / full).read_text())
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_committed_lef_equals_regenerated(lib):
+    """make signoff rewrites lib/<lib>/*.lef from the layouts: git must see no change."""
+    import subprocess
+    r = subprocess.run(["git", "status", "--porcelain", "--", f"lib/{lib}"], cwd=ROOT,
+                       capture_output=True, text=True, check=True)
+    assert r.stdout == "", f"regenerated LEF differs from the committed one:\n{r.stdout}"
