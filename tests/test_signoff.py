@@ -66,3 +66,23 @@ def test_committed_lef_equals_regenerated(lib):
     r = subprocess.run(["git", "status", "--porcelain", "--", f"lib/{lib}"], cwd=ROOT,
                        capture_output=True, text=True, check=True)
     assert r.stdout == "", f"regenerated LEF differs from the committed one:\n{r.stdout}"
+
+
+@pytest.mark.parametrize("lib,name", [(l, c) for l in LIBS for c in cells_of(l)])
+def test_gds_has_areaid_standardc_over_the_cell(lib, name):
+    """areaid.standardc (81/4) covers exactly the cell's FIXED_BBOX."""
+    import klayout.db as db
+    from urowlift.signoff import cell, fixed_bbox
+    c = cell(lib, name)
+    gds = c.out("gds", ".gds")
+    assert gds.exists(), "run make signoff first"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(c.full)
+    li = layout.find_layer(81, 4)
+    assert li is not None, "no 81/4 layer in the GDS"
+    region = db.Region(top.begin_shapes_rec(li)).merged()
+    x0, y0, x1, y1, s = fixed_bbox(c.mag)
+    k = 5 * (2 // s)  # .mag units to nm
+    want = db.Region(db.Box(x0 * k, y0 * k, x1 * k, y1 * k))
+    assert (region ^ want).is_empty(), f"81/4 is {region.bbox()}, cell is {want.bbox()}"
