@@ -637,11 +637,20 @@ def check_tap(sub: Subckt, ext_path: Path, res: Result) -> None:
 
 
 # ---------------------------------------------------------------- entry points
+# Clocked families have their own protocols, each in its own module:
+# sim_domino.check_domino (precharge/evaluate) and sim_seq.check_seq
+# (latches and clock gates), both called as check(sub, model, corner, work, res).
+FAMILY_PREFIX = {"domor8": "domino", "dl": "seq", "sdl": "seq"}
+
+
 def cell_kind(cell: str) -> str:
     base = cell.split("__")[-1]
     for k in ("conb", "decap", "tap", "fill"):
         if base.startswith(k):
             return k
+    for prefix, kind in FAMILY_PREFIX.items():
+        if base.startswith(prefix):
+            return kind
     return "logic"
 
 
@@ -668,6 +677,12 @@ def simulate(cell: str, corner: str, ext: Path, model: Path | None, work: Path,
         check_decap(sub, c, work, res, width_um)
     elif kind == "tap":
         check_tap(sub, Path(ext), res)
+    elif kind == "domino":
+        from .sim_domino import check_domino
+        check_domino(sub, read_model(Path(model), cell), c, work, res)
+    elif kind == "seq":
+        from .sim_seq import check_seq
+        check_seq(sub, read_model(Path(model), cell), c, work, res)
     else:
         raise SimError(f"unknown kind {kind}")
     res.passed = not res.failures
@@ -682,7 +697,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--ext", required=True, type=Path, help="extracted C netlist")
     ap.add_argument("--model", type=Path, help="Verilog model (logic cells)")
-    ap.add_argument("--kind", choices=["logic", "conb", "decap", "tap", "fill"])
+    ap.add_argument("--kind", choices=["logic", "conb", "decap", "tap", "fill", "domino", "seq"])
     ap.add_argument("--width", type=float, help="cell width in um (decap figure per um)")
     ap.add_argument("--out", type=Path, help="report file")
     ap.add_argument("--work", type=Path, help="scratch dir (default build/<lib>/sim/work/..)")
