@@ -8,23 +8,28 @@
 #   make sim        extracted simulation at tt and ss against each cell's Verilog model
 #   make xor        KLayout XOR against every kit hd and hs cell
 #   make lef        LEF from Magic into lib/<lib>/
-#   make signoff    all of the above for every cell (make -j runs cells in parallel)
+#   make retarget   urow272 -> urow333 (build/urow333/cells/), by urowlift retarget
+#   make signoff    all of the above for every cell of both libraries
 #   make check      signoff, then the test suite (the README's test command)
 #
 # Each step leaves build/<lib>/ok/<cell>.<step> only when the cell passes.
 
 LIB    ?= urow272
+LIBS   := urow272 urow333
 PY     := .venv/bin/python
 NPROC  := $(shell nproc)
 B      := build/$(LIB)
-CELLS  := $(sort $(patsubst cells/$(LIB)/%/,%,$(dir $(wildcard cells/$(LIB)/*/*.tcl))))
+# urow333 is made by the retargeter from urow272: its cells are build products
+SRC_urow333 := urow272
+SRCLIB := $(or $(SRC_$(LIB)),$(LIB))
+CELLS  := $(sort $(patsubst cells/$(SRCLIB)/%/,%,$(dir $(wildcard cells/$(SRCLIB)/*/*.tcl))))
+CELLDIR := $(if $(SRC_$(LIB)),build/$(LIB)/cells,cells/$(LIB))
 TAP    := tap_1
 SIG    := $(PY) -m urowlift.signoff
-STEPS  := sch drc klayout ext lvs sim_tt sim_ss lef
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef xor signoff check test summary clean
+.PHONY: all setup cells sch drc lvs sim lef xor signoff retarget check test summary clean
 all: signoff
 
 setup: .venv/.done
@@ -38,24 +43,38 @@ cells:
 
 ok = $(B)/ok/$(1).$(2)
 
-define CELL_RULES
+ifeq ($(SRCLIB),$(LIB))
+define SCH_RULE
 $(call ok,$(1),sch): cells/$(LIB)/$(1)/$(1).sch | setup
 	@$(SIG) sch --lib $(LIB) --cell $(1) && mkdir -p $$(@D) && touch $$@
-$(call ok,$(1),drc): cells/$(LIB)/$(1)/$(LIB)__$(1).mag cells/$(LIB)/$(TAP)/$(LIB)__$(TAP).mag | setup
+$(CELLDIR)/$(1)/$(LIB)__$(1).mag: ;
+endef
+else
+# the retargeter writes the cell's .mag, model and schematic netlist together
+define SCH_RULE
+$(call ok,$(1),sch): cells/$(SRCLIB)/$(1)/$(SRCLIB)__$(1).mag build/$(SRCLIB)/ok/$(1).sch rules/rows.yaml | setup
+	@$(PY) -m urowlift.retarget $(1) --from $(SRCLIB) --to $(LIB) && mkdir -p $$(@D) && touch $$@
+$(CELLDIR)/$(1)/$(LIB)__$(1).mag: $(call ok,$(1),sch) ;
+endef
+endif
+
+define CELL_RULES
+$(call SCH_RULE,$(1))
+$(call ok,$(1),drc): $(CELLDIR)/$(1)/$(LIB)__$(1).mag $(CELLDIR)/$(TAP)/$(LIB)__$(TAP).mag | setup
 	@$(SIG) drc --lib $(LIB) --cell $(1) --tap $(TAP) && mkdir -p $$(@D) && touch $$@
 $(call ok,$(1),klayout): $(call ok,$(1),drc)
 	@$(SIG) klayout --lib $(LIB) --cell $(1) && touch $$@
-$(call ok,$(1),ext): cells/$(LIB)/$(1)/$(LIB)__$(1).mag | setup
+$(call ok,$(1),ext): $(CELLDIR)/$(1)/$(LIB)__$(1).mag | setup
 	@$(SIG) ext --lib $(LIB) --cell $(1) && mkdir -p $$(@D) && touch $$@
 $(call ok,$(1),lvs): $(call ok,$(1),ext) $(call ok,$(1),sch)
 	@$(SIG) lvs --lib $(LIB) --cell $(1) && touch $$@
-$(call ok,$(1),sim_tt): $(call ok,$(1),ext) cells/$(LIB)/$(1)/$(1).v
+$(call ok,$(1),sim_tt): $(call ok,$(1),ext)
 	@$(PY) -m urowlift.sim --lib $(LIB) --cell $(1) --corner tt --ext $(B)/ext/$(LIB)__$(1).spice \
-	  --model cells/$(LIB)/$(1)/$(1).v --out $(B)/sim/$(LIB)__$(1).tt.txt && touch $$@
-$(call ok,$(1),sim_ss): $(call ok,$(1),ext) cells/$(LIB)/$(1)/$(1).v
+	  --model $(CELLDIR)/$(1)/$(1).v --out $(B)/sim/$(LIB)__$(1).tt.txt && touch $$@
+$(call ok,$(1),sim_ss): $(call ok,$(1),ext)
 	@$(PY) -m urowlift.sim --lib $(LIB) --cell $(1) --corner ss --ext $(B)/ext/$(LIB)__$(1).spice \
-	  --model cells/$(LIB)/$(1)/$(1).v --out $(B)/sim/$(LIB)__$(1).ss.txt && touch $$@
-$(call ok,$(1),lef): cells/$(LIB)/$(1)/$(LIB)__$(1).mag | setup
+	  --model $(CELLDIR)/$(1)/$(1).v --out $(B)/sim/$(LIB)__$(1).ss.txt && touch $$@
+$(call ok,$(1),lef): $(CELLDIR)/$(1)/$(LIB)__$(1).mag | setup
 	@$(SIG) lef --lib $(LIB) --cell $(1) && mkdir -p $$(@D) && touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
@@ -72,12 +91,18 @@ $(B)/ok/xor: $(call oks,drc)
 	@$(PY) -m urowlift.xor $(foreach c,$(CELLS),$(B)/gds/$(LIB)__$(c).gds) --report $(B)/xor.txt && touch $@
 
 # -k: one failing cell does not hide the others; the summary says which.
+# The source library goes first: the retargeter reads its schematic netlists.
 signoff: setup
-	@$(MAKE) --no-print-directory -k -j$(NPROC) sch drc lvs sim lef xor; rc=$$?; \
-	  $(PY) -m urowlift.report --lib $(LIB); exit $$rc
+	@rc=0; for l in $(LIBS); do \
+	  $(MAKE) --no-print-directory -k -j$(NPROC) LIB=$$l sch drc lvs sim lef xor || rc=1; \
+	  $(PY) -m urowlift.report --lib $$l; done; exit $$rc
+
+retarget: setup
+	@$(MAKE) --no-print-directory -j$(NPROC) LIB=urow272 sch
+	@$(MAKE) --no-print-directory -j$(NPROC) LIB=urow333 sch
 
 summary:
-	@$(PY) -m urowlift.report --lib $(LIB)
+	@for l in $(LIBS); do $(PY) -m urowlift.report --lib $$l; done
 
 check: setup
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \

@@ -154,10 +154,10 @@ def test_ambiguous_rule_needs_match(tmp_path):
 
 
 @pytest.mark.parametrize("field,value,what", [
-    ("nwell_bottom", 1.60, "difftap.8"),      # pdiff 1.76 only 0.16 inside nwell
-    ("nwell_bottom", 1.45, "difftap.9"),      # ndiff 1.16 only 0.29 from nwell
-    ("implants", {"nsdm_top": 1.29, "psdm_bottom": 1.7}, "psdm bottom"),
-    ("implants", {"nsdm_top": 1.2, "psdm_bottom": 1.635}, "nsdm top"),
+    ("nwell_bottom", 1.685, "difftap.8"),     # pdiff 1.845 only 0.16 inside nwell
+    ("nwell_bottom", 1.50, "difftap.9"),      # ndiff 1.21 only 0.29 from nwell
+    ("implants", {"nsdm_top": 1.335, "psdm_bottom": 1.75}, "psdm bottom"),
+    ("implants", {"nsdm_top": 1.3, "psdm_bottom": 1.72}, "nsdm top"),
 ])
 def test_geometry_faults(tmp_path, field, value, what):
     data = copy.deepcopy(SHIPPED)
@@ -168,8 +168,8 @@ def test_geometry_faults(tmp_path, field, value, what):
 
 def test_poly_contact_channel_fault(tmp_path):
     data = copy.deepcopy(SHIPPED)
-    data["templates"]["urow333"]["ndiff"]["top_max"] = 1.2   # gap 0.56 < 0.595
-    data["templates"]["urow333"]["implants"]["nsdm_top"] = 1.33  # keep nsd.5a satisfied
+    data["templates"]["urow333"]["ndiff"]["top_max"] = 1.26   # gap 0.585 < 0.595
+    data["templates"]["urow333"]["implants"]["nsdm_top"] = 1.385  # keep nsd.5a satisfied
     with pytest.raises(R.RuleError, match="channel"):
         R.load_rules(_write(tmp_path, data))
 

@@ -58,15 +58,28 @@ class Cell:
         return self.build / kind / f"{self.full}{suffix}"
 
 
+# Libraries made by the retargeter from a drawn one; their cells live in
+# build/<lib>/cells/<cell>/ and are never committed.
+DERIVED = {"urow333": "urow272"}
+
+
+def cell_dir(lib: str, name: str, root: Path = ROOT) -> Path:
+    if lib in DERIVED:
+        return root / "build" / lib / "cells" / name
+    return root / "cells" / lib / name
+
+
 def cell(lib: str, name: str, root: Path = ROOT, build: Path | None = None,
          src: Path | None = None) -> Cell:
-    return Cell(lib, name, src or root / "cells" / lib / name,
+    return Cell(lib, name, src or cell_dir(lib, name, root),
                 build or root / "build" / lib)
 
 
 def cells_of(lib: str, root: Path = ROOT) -> list[str]:
-    d = root / "cells" / lib
-    return sorted(p.name for p in d.iterdir() if (p / f"{lib}__{p.name}.mag").exists())
+    """Cells of a library: the drawn ones, or for a derived library those of its source."""
+    base = DERIVED.get(lib, lib)
+    d = root / "cells" / base
+    return sorted(p.name for p in d.iterdir() if (p / f"{base}__{p.name}.mag").exists())
 
 
 def run(cmd: list[str], log: Path, env: dict | None = None, cwd: Path | None = None,
