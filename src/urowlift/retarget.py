@@ -166,7 +166,12 @@ def gap_weight(a: list, b: list, gap: int, axis: int, table: RuleTable) -> tuple
     """Weight of the edge between consecutive coordinates: the source gap, or
     the table's value where the source sits exactly at a rule."""
     best, why = gap, None
+    # li1 cut by Magic around a contact is one shape: the contact carries li1
+    bridged = any(l in CONT | {"viali", "mcon"} and e == "lo" and r[axis + 2] == r[axis] + gap
+                  for (l, e, r) in a)
     for la, ea, lb, eb, rule in RELATIONS:
+        if rule == "li.3" and bridged:
+            continue
         if rule not in table.rules or rule not in table.kit:
             continue
         kit = u(table.kit[rule].value)
@@ -322,11 +327,18 @@ def implant_hints(row: RowTemplate, w: int, tap: bool, table: RuleTable) -> dict
 
 # ---------------------------------------------------------------- main stage
 
+# rule values the retargeter reads directly (RELATIONS adds those it meets)
+REQUIRED_RULES = ["li.3", "nsd.2"] + sorted({r[4] for r in RELATIONS})
+
+
 def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleTable,
                  dst_cell: str) -> Result:
     t0 = time.monotonic()
-    mag = magfile.read(src_mag)
     cell = src_mag.stem
+    missing = [r for r in REQUIRED_RULES if r not in table.rules]
+    if missing:
+        raise RetargetError(f"{cell}: the rule table has no value for {', '.join(missing)}")
+    mag = magfile.read(src_mag)
     if mag.uses:
         raise RetargetError(f"{cell}: subcells are not retargeted (flatten the cell first)")
     if mag.magscale != (1, 2):

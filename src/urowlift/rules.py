@@ -417,8 +417,10 @@ def _template(tname: str, t: dict) -> RowTemplate:
         raw=t)
 
 
-def load_rules(path=None, tech=None, deck=None) -> RuleTable:
-    """Load rules/rows.yaml (or `path`) and validate it against the kit."""
+def load_rules(path=None, tech=None, deck=None, _unchecked: bool = False) -> RuleTable:
+    """Load rules/rows.yaml (or `path`) and validate it against the kit.
+    `_unchecked` exists for one test only: it shows that with the kit check
+    bypassed, DRC still catches a layout made from a loosened table."""
     path = Path(path) if path else DEFAULT_YAML
     tech_path = Path(tech) if tech else default_tech()
     deck = Path(deck) if deck else tech_path.parents[1] / "klayout" / "drc" / "sky130A_mr.drc"
@@ -447,7 +449,9 @@ def load_rules(path=None, tech=None, deck=None) -> RuleTable:
             raise RuleError(f"rule {name}: value {entry['value']!r} is not a number") from None
         kv = kit_value(name, entry, kt, deck)
         bound = entry.get("bound", "min")
-        if kv is not None:
+        if kv is not None and _unchecked:
+            kit[name] = kv
+        elif kv is not None:
             if bound == "min" and v < kv.value:
                 raise RuleError(f"rule {name}: YAML value {v} is below the kit value "
                                 f"{kv.value} ({kv.where})")
