@@ -29,7 +29,7 @@ SIG    := $(PY) -m urowlift.signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef xor signoff retarget check test summary clean
+.PHONY: all setup cells sch drc lvs sim lef xor signoff retarget before-after check test summary clean
 all: signoff
 
 setup: .venv/.done
@@ -100,6 +100,10 @@ signoff: setup
 retarget: setup
 	@$(MAKE) --no-print-directory -j$(NPROC) LIB=urow272 sch
 	@$(MAKE) --no-print-directory -j$(NPROC) LIB=urow333 sch
+
+# the before/after table of the retarget (needs make signoff)
+before-after: setup
+	$(PY) -m urowlift.compare_rows -j $(NPROC) --out docs/before_after.md
 
 summary:
 	@for l in $(LIBS); do $(PY) -m urowlift.report --lib $$l; done

@@ -86,3 +86,18 @@ def test_gds_has_areaid_standardc_over_the_cell(lib, name):
     k = 5 * (2 // s)  # .mag units to nm
     want = db.Region(db.Box(x0 * k, y0 * k, x1 * k, y1 * k))
     assert (region ^ want).is_empty(), f"81/4 is {region.bbox()}, cell is {want.bbox()}"
+
+
+@pytest.mark.parametrize("name", cells_of("urow333"))
+def test_urow333_pins_sit_on_the_site_grid(name):
+    """Every signal pin's label is centred on an x track (0.24 + k * 0.48)."""
+    from urowlift import magfile
+    from urowlift.signoff import cell
+    c = cell("urow333", name)
+    assert c.mag.exists(), "run make signoff first"
+    m = magfile.read(c.mag)
+    site = 96  # 0.48 um in 5 nm units
+    for lb in m.labels:
+        if lb.port and lb.port[2] == "signal":
+            cx = (lb.rect[0] + lb.rect[2]) // 2
+            assert cx % site == site // 2, f"{lb.text} at x={cx * 0.005:.3f} is off the 0.48 grid"
