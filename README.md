@@ -2,8 +2,8 @@
 
 A SKY130 standard-cell library and the Python tool that makes it.
 Cells are drawn in Magic on a 2.72 um row (`urow272`: 0.46 um site, met1
-pitch 0.34) and will be retargeted by `urowlift` to a 3.33 um high-speed row
-(`urow333`: 0.48 um site, met1 pitch 0.37).  Every cell starts as an xschem
+pitch 0.34) and retargeted by `urowlift retarget` to a 3.33 um high-speed row
+(`urow333`: 0.48 um site, met1 pitch 0.37; docs/retarget.md).  Every cell starts as an xschem
 schematic and is signed off against it: Magic DRC (full style) and the kit's
 KLayout deck between taps and in an abutment array, netgen LVS, ngspice on the
 extracted netlist against the cell's Verilog model at tt and ss, and a KLayout
@@ -13,10 +13,11 @@ XOR proving no cell equals a kit hd or hs cell.
 
 On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 
-    make signoff      # venv, then build and sign off every cell of the library
+    make signoff      # venv, then build, retarget and sign off every cell of both libraries
     make check        # the same sign-off, then the test suite (what CI runs)
 
-`make signoff` prints the sign-off table (also in `build/urow272/signoff.md`).
+`make signoff` prints one sign-off table per library (also in
+`build/<lib>/signoff.md`).
 
 ## Layout of the repository
 
@@ -26,9 +27,15 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 | `cells/common/stdcell.tcl` | Magic procedures that draw a cell on a row template |
 | `cells/<lib>/<cell>/` | `<cell>.tcl` (drawing script), `<lib>__<cell>.mag` (layout), `<cell>.sch` (schematic, the source of truth), `<cell>.v` (Verilog model) |
 | `flow/` | Magic batch scripts (draw, DRC + GDS, extraction, LEF) |
-| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `report.py` |
-| `lib/<lib>/` | committed views: LEF from Magic |
+| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `compare_rows.py` (before/after table), `report.py` |
+| `lib/<lib>/` | committed views: cell LEF from Magic, `<lib>_site.lef`, `<lib>_tracks.tcl` |
+| `bench/` | benchmarks (not tests) |
+| `docs/` | reports, each saying how to regenerate it |
 | `tests/` | the test suite; `tests/cases/` inputs the project wrote |
+
+urow333 cells are build products: `build/urow333/cells/<cell>/` holds the
+retargeted `.mag` and model, `build/urow333/sch/` the schematic netlists made
+from urow272's by the sizing policy.
 
 Build products live in `build/<lib>/` (git-ignored): `gds/CELL.gds`,
 `sch/CELL.spice` (schematic netlist), `ext/CELL.spice` (extracted, with C),
@@ -37,7 +44,8 @@ stamps that exist only for a step the cell passed.
 
 ## Make targets
 
-`make cells` redraws every `.mag` from its script; `make sch`, `make drc`,
+`make cells` redraws every urow272 `.mag` from its script; `make retarget`
+makes urow333; `make before-after` measures both rows; `make sch`, `make drc`,
 `make lvs`, `make sim`, `make lef`, `make xor` run one step for every cell
-(`make -j` runs cells in parallel); `make signoff` runs them all with
+of `LIB` (default urow272; `make LIB=urow333 drc`; `make -j` runs cells in parallel); `make signoff` runs them all with
 `-k -j$(nproc)` and prints the table; `make check` adds the tests.
