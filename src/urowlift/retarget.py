@@ -327,6 +327,42 @@ def implant_hints(row: RowTemplate, w: int, tap: bool, table: RuleTable) -> dict
 
 # ---------------------------------------------------------------- main stage
 
+def _solve_x(mag, table, xlower, xexact, xs, pin_left, site, cell) -> dict[int, int]:
+    """Horizontal positions; each pin label's left edge in pin_left is pushed
+    to the next track until all sit on one (pushes only move things right)."""
+    half = 17
+    pin_lb: dict[int, int] = {}
+    for _ in range(8):
+        low = dict(xlower)
+        for c, v in pin_lb.items():
+            low[c] = max(low.get(c, v), v)
+        gx = build_graph(mag, 0, table, low, xexact, xs)
+        for r in [r for l in NDEV | PDEV for r in mag.rects.get(l, [])]:
+            gx.g.add_edge(r[2], r[0], w=-(r[2] - r[0]))  # L is kept: right - left <= L
+            gx.why[(r[2], r[0])] = f"gate length {r[2] - r[0]}"
+        xpos = solve(gx, cell)
+        off = [c for c in pin_left if (xpos[c] + half - site // 2) % site]
+        if not off:
+            return xpos
+        for c in off:
+            t = xpos[c] + half
+            pin_lb[c] = t + (site // 2 - t) % site - half
+    raise RetargetError(f"{cell}: pins do not settle on the x tracks")
+
+
+def _map(mag, xpos, ypos, dst_cell) -> magfile.Mag:
+    out = magfile.Mag(Path(dst_cell + ".mag"), mag.tech, (1, 2))
+    for layer, rects in mag.rects.items():
+        if layer == "checkpaint":
+            continue
+        out.rects[layer] = [[xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]] for r in rects]
+    for lb in mag.labels:
+        r = lb.rect
+        out.labels.append(magfile.Label(lb.kind, lb.layer, [xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]],
+                                        list(lb.rest_pre), lb.text, list(lb.port) if lb.port else None))
+    return out
+
+
 # rule values the retargeter reads directly (RELATIONS adds those it meets)
 REQUIRED_RULES = ["li.3", "nsd.2"] + sorted({r[4] for r in RELATIONS})
 
@@ -367,10 +403,23 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
             exact[y] = y
         elif abs(y - u(src.height)) <= rail:
             exact[y] = y - u(src.height) + u(dst.height)
-    for layer in ("ndiff", "pdiff") + tuple(NDEV | PDEV):
+    # a gate keeps the edge on its row's fixed side (N: bottom, P: top) where
+    # the stretch puts it; its other edge is W' = policy(W) away
+    for devs, dev in ((NDEV, "n"), (PDEV, "p")):
+        ratio = width_ratio(src, dst, dev)
+        for layer in devs:
+            for r in mag.rects.get(layer, []):
+                w1 = scale_width(r[3] - r[1], ratio)
+                if dev == "n":
+                    exact.setdefault(r[1], ymap(r[1], pts))
+                    exact.setdefault(r[3], exact[r[1]] + w1)
+                else:
+                    exact.setdefault(r[3], ymap(r[3], pts))
+                    exact.setdefault(r[1], exact[r[3]] - w1)
+    for layer in ("ndiff", "pdiff"):
         for r in mag.rects.get(layer, []):
-            exact[r[1]] = ymap(r[1], pts)
-            exact[r[3]] = ymap(r[3], pts)
+            for y in (r[1], r[3]):
+                exact.setdefault(y, ymap(y, pts))
     for r in mag.rects.get("nwell", []):
         exact[r[1]] = u(dst.nwell_bottom)
     gy = build_graph(mag, 1, table, lower, exact, ys)
@@ -382,39 +431,39 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
     for layer in NDEV | PDEV:
         for r in mag.rects.get(layer, []):
             xlower[r[0]] = (r[0] * dst_site + src_site // 2) // src_site
+    # Pins onto the x tracks, in this order of preference, each tried with the
+    # source's site count and then one or two more: (grid) the pins' label
+    # edges are pushed in the graph until every label sits on a track; (stub)
+    # the plain solution, and li1 stubs from each pin to its nearest track.
+    pin_left = [lb.rect[0] for lb in mag.labels
+                if lb.port and lb.port[2] == "signal" and lb.layer == "locali"]
+    li3 = u(table.rules["li.3"])
     last_err = None
-    for extra in range(0, 3):
-        sites = nsites + extra
-        xexact_try = dict(xexact)
-        xexact_try[bx[2]] = sites * dst_site
+    for sites in (nsites, nsites + 1, nsites + 2):
+        xexact_s = dict(xexact)
+        xexact_s[bx[2]] = sites * dst_site
         # what lies outside the cell (the nwell overhang) keeps its distance to the edge
         for c in xs:
             if c < 0:
-                xexact_try[c] = c
+                xexact_s[c] = c
             elif c > bx[2]:
-                xexact_try[c] = sites * dst_site + c - bx[2]
-        gx = build_graph(mag, 0, table, xlower, xexact_try, xs)
-        for r in [r for l in NDEV | PDEV for r in mag.rects.get(l, [])]:
-            gx.g.add_edge(r[2], r[0], w=-(r[2] - r[0]))  # L is kept: right - left <= L
-            gx.why[(r[2], r[0])] = f"gate length {r[2] - r[0]}"
-        try:
-            xpos = solve(gx, cell)
+                xexact_s[c] = sites * dst_site + c - bx[2]
+        for mode in ("grid", "stub"):
+            try:
+                xpos = _solve_x(mag, table, xlower, xexact_s, xs, pin_left if mode == "grid" else [],
+                                dst_site, cell)
+                out = _map(mag, xpos, ypos, dst_cell)
+                notes = snap_pins(out, dst_site, dst_cell, li3)
+            except RetargetError as e:
+                last_err = e
+                continue
             break
-        except RetargetError as e:
-            last_err = e
+        else:
+            continue
+        break
     else:
         raise last_err
-    # ---- map everything
-    out = magfile.Mag(Path(dst_cell + ".mag"), mag.tech, (1, 2))
-    for layer, rects in mag.rects.items():
-        if layer == "checkpaint":
-            continue
-        out.rects[layer] = [[xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]] for r in rects]
-    for lb in mag.labels:
-        r = lb.rect
-        out.labels.append(magfile.Label(lb.kind, lb.layer, [xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]],
-                                        list(lb.rest_pre), lb.text, list(lb.port) if lb.port else None))
-    res = Result(dst_cell, out, sites, nsites)
+    res = Result(dst_cell, out, sites, nsites, notes=notes)
     if sites != nsites:
         res.notes.append(f"needs {sites} sites (source {nsites})")
     # ---- re-finger policy: every device's W follows the policy exactly
@@ -429,7 +478,6 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
                     raise RetargetError(f"{cell}: device at {r0} is W {w1} after the stretch, policy says "
                                         f"{scale_width(w0, ratio)}")
                 res.widths.append((dev, w0, w1))
-    res.notes += snap_pins(out, dst_site, dst_cell, u(table.rules["li.3"]))
     # ---- properties
     w = sites * dst_site
     out.props = {k: v for k, v in mag.props.items() if not k.startswith("MASKHINTS_")

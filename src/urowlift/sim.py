@@ -709,7 +709,10 @@ def main(argv: list[str] | None = None) -> int:
         res = simulate(cell, a.corner, a.ext, a.model, work, a.kind, a.width)
         text = res.report()
         rc = 1 if res.passed is False else 0
-    except SimError as e:
+    except Exception as e:
+        # run as __main__, the family modules raise urowlift.sim's SimError
+        if type(e).__name__ != "SimError":
+            raise
         text = f"sim {cell} corner={a.corner}: ERROR {e}\n"
         rc = 2
     sys.stdout.write(text)

@@ -1,0 +1,216 @@
+"""Domino OR8 benches on a cell's extracted (C) netlist.
+
+    python char/domino/bench.py delay  CELL   A0 rise -> X rise, tt 25 C 1.8 V, 5 fF; checks
+                                              the iso-delay target within 3 % (exit 1 if not)
+    python char/domino/bench.py ung    CELL   unity noise gain on A0 during evaluate
+    python char/domino/bench.py share  CELL   charge sharing, seven inputs low
+    python char/domino/bench.py power  CELL   average power, 110 C, 1.8 V, 50 MHz, 5 fF
+    python char/domino/bench.py all    CELL
+
+CELL is e.g. domor8_cd_1; the netlist is build/urow272/ext/urow272__CELL.spice (make lvs) or
+--ext PATH. Results go to build/urow272/char/CELL.<bench>.txt. The conditions are fixed
+here and stated in every report; they are never tuned toward anybody's published figures.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+from urowlift import ROOT
+from urowlift.sim import (CORNERS, SimError, _bench_netlist, _lib_line, _map_ports, _meas,
+                          _run_ngspice, read_subckt)
+
+TARGET_PS = 200.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C)
+TOL = 0.03
+C_LOAD = 5e-15
+SLEW = 50e-12
+INPUTS = [f"A{i}" for i in range(8)]
+# UNG: trapezoid noise pulse on A0 during evaluate (others low): 50 ps edges, NOISE_W at top
+NOISE_W = 200e-12
+UNG_STEPS = [round(0.05 * k, 3) for k in range(1, 37)]     # 0.05 .. 1.80 V
+POWER_T = 110.0
+POWER_F = 50e6
+
+
+def _deck(cell: str, ext: Path, work: Path, corner: str, temp: float | None,
+          sources: list[str], tran: str, control: list[str], probe_dyn: bool = False) -> str:
+    sub = read_subckt(ext, f"urow272__{cell}")
+    c = CORNERS[corner]
+    if temp is not None:
+        c = replace(c, temp=temp)
+    bench, ports = _bench_netlist(sub, work)
+    netmap, unknown = _map_ports(ports, {**{p: f"in_{p}" for p in INPUTS + ["CLK"]},
+                                         "X": "x"})
+    if unknown:
+        raise SimError(f"unknown ports {unknown}")
+    lines = [f"* domino bench {cell}", _lib_line(c), f".include {bench.name}",
+             f".temp {c.temp}", ".option rshunt=1e12", f"Vvdd vdd 0 {c.vdd}",
+             f"Cl x 0 {C_LOAD:g}", *sources,
+             "Xdut " + " ".join(netmap[p] for p in ports) + f" {sub.name}", tran,
+             ".control", "option numdgt=7", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _pwl(pts: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.7e} {v:g}" for t, v in pts) + ")"
+
+
+def _clk(vdd: float, period: float, ncyc: int) -> list[tuple[float, float]]:
+    """CLK low (precharge) for the first half of each period, high (evaluate) for the rest."""
+    pts = [(0.0, 0.0)]
+    for k in range(ncyc):
+        t0 = k * period
+        pts += [(t0 + period / 2, 0.0), (t0 + period / 2 + SLEW, vdd),
+                (t0 + period, vdd), (t0 + period + SLEW, 0.0)]
+    return pts
+
+
+def delay(cell: str, ext: Path, work: Path) -> tuple[float, str]:
+    vdd = CORNERS["tt"].vdd
+    # precharge 1 ns, CLK rises at 1 ns, A0 rises 0.3 ns into evaluate
+    src = [f"Vin_CLK in_CLK 0 {_pwl([(0, 0), (1e-9, 0), (1e-9 + SLEW, vdd)])}",
+           f"Vin_A0 in_A0 0 {_pwl([(0, 0), (1.3e-9, 0), (1.3e-9 + SLEW, vdd)])}"]
+    src += [f"Vin_{p} in_{p} 0 0" for p in INPUTS[1:]]
+    deck = _deck(cell, ext, work, "tt", None, src, ".tran 1p 2.5e-9",
+                 ["run", f"meas tran tpd trig v(in_A0) val={vdd/2} rise=1 "
+                         f"targ v(x) val={vdd/2} rise=1"])
+    d = _meas(_run_ngspice(deck, work, "delay"), "tpd")
+    if d is None:
+        raise SimError("delay not measured")
+    ps = d * 1e12
+    ok = abs(ps - TARGET_PS) <= TOL * TARGET_PS
+    txt = (f"delay {cell}: A0 rise -> X rise (50%-50%), A0 rising 0.3 ns into evaluate, "
+           f"others low; tt 25 C 1.8 V, {C_LOAD*1e15:g} fF, {SLEW*1e12:g} ps slews, "
+           f"extracted C netlist\n"
+           f"tpd_ps = {ps:.1f}\ntarget_ps = {TARGET_PS:g} +- {TOL*100:g} %\n"
+           f"{'PASS' if ok else 'FAIL'}\n")
+    return ps, txt
+
+
+def ung(cell: str, ext: Path, work: Path) -> tuple[float | None, str]:
+    """Unity noise gain: amplitude of a NOISE_W pulse on A0 (others low, during evaluate)
+    at which the peak of X equals the pulse amplitude."""
+    vdd = CORNERS["tt"].vdd
+    t1 = 1.2e-9     # pulse starts 0.2 ns into evaluate
+    pulse = f"PULSE(0 0.1 {t1:.4e} 50p 50p {NOISE_W:.4e} 1)"
+    src = [f"Vin_CLK in_CLK 0 {_pwl([(0, 0), (1e-9, 0), (1e-9 + SLEW, vdd)])}",
+           f"Vin_A0 in_A0 0 {pulse}"] + [f"Vin_{p} in_{p} 0 0" for p in INPUTS[1:]]
+    ctl = ["set amps = ( " + " ".join(str(a) for a in UNG_STEPS) + " )",
+           "foreach a $amps",
+           f"  alter @Vin_A0[pulse] = [ 0 $a {t1:.4e} 50p 50p {NOISE_W:.4e} 1 ]",
+           "  run", "  meas tran vpk max v(x) from=1e-9 to=3e-9",
+           "  echo UNG $a $&vpk", "  destroy all", "end"]
+    deck = _deck(cell, ext, work, "tt", None, src, ".tran 1p 3e-9", ctl)
+    log = _run_ngspice(deck, work, "ung")
+    pts = []
+    for line in log.splitlines():
+        if line.startswith("UNG "):
+            _, a, v = line.split()
+            pts.append((float(a), float(v)))
+    u = None
+    for (a0, v0), (a1, v1) in zip(pts, pts[1:]):
+        if v0 < a0 and v1 >= a1:
+            # interpolate where vout - vin crosses 0
+            f0, f1 = v0 - a0, v1 - a1
+            u = a0 + (a1 - a0) * (-f0) / (f1 - f0)
+            break
+    txt = (f"ung {cell}: trapezoid pulse on A0, 50 ps edges, {NOISE_W*1e12:g} ps at top, "
+           f"starting 0.2 ns into evaluate, A1..A7 low; amplitude swept "
+           f"{UNG_STEPS[0]}..{UNG_STEPS[-1]} V; output noise = peak of X in evaluate; "
+           f"tt 25 C 1.8 V, {C_LOAD*1e15:g} fF\n"
+           + "".join(f"  vin {a:.2f} V  vout_peak {v:.4f} V\n" for a, v in pts)
+           + (f"UNG_V = {u:.3f}\n" if u is not None else "UNG_V = none (no crossing)\n"))
+    return u, txt
+
+
+def share(cell: str, ext: Path, work: Path) -> tuple[float, str]:
+    """Charge sharing, seven inputs (A1..A7) low. Cycle 1 evaluates with A0 = 1, which
+    discharges dyn and every internal node below the PDN. Cycle 2 precharges with all
+    inputs low (internal nodes that are not reset stay low), then in evaluate A0 makes a
+    50 ps-wide pulse to VDD/2 (0.9 V): too small to switch, enough to open A0's nfet and
+    join dyn to the low node under it. Reported: the droop of dyn and the peak of X."""
+    vdd = CORNERS["tt"].vdd
+    per = 2e-9
+    clk = _clk(vdd, per, 2)
+    a0 = [(0, 0), (0.8e-9, 0), (0.8e-9 + SLEW, vdd), (2e-9, vdd), (2e-9 + SLEW, 0),
+          (3.2e-9, 0), (3.2e-9 + 25e-12, vdd / 2), (3.25e-9 + 25e-12, vdd / 2),
+          (3.25e-9 + 50e-12, 0)]
+    src = [f"Vin_CLK in_CLK 0 {_pwl(clk)}", f"Vin_A0 in_A0 0 {_pwl(a0)}"]
+    src += [f"Vin_{p} in_{p} 0 0" for p in INPUTS[1:]]
+    ctl = ["run", "meas tran vdyn0 find v(xdut.dyn) at=2.95e-9",
+           "meas tran vdynmin min v(xdut.dyn) from=3e-9 to=4e-9",
+           "meas tran vxpk max v(x) from=3e-9 to=4e-9"]
+    deck = _deck(cell, ext, work, "tt", None, src, ".tran 1p 4e-9", ctl)
+    log = _run_ngspice(deck, work, "share")
+    v0, vmin, vx = (_meas(log, k) for k in ("vdyn0", "vdynmin", "vxpk"))
+    if None in (v0, vmin, vx):
+        raise SimError("charge-sharing measures missing (is the dynamic node named dyn?)")
+    droop = v0 - vmin
+    glitch = vx > 0.1 * vdd
+    txt = (f"share {cell}: A1..A7 low; cycle 1 evaluates A0 = 1 (dyn and internal nodes "
+           f"discharged); cycle 2 precharges with all inputs low, then A0 pulses to VDD/2 "
+           f"for 50 ps (25 ps edges) 0.2 ns into evaluate\n"
+           f"tt 25 C 1.8 V, {C_LOAD*1e15:g} fF\n"
+           f"dyn_before_V = {v0:.4f}\ndyn_min_V = {vmin:.4f}\ndroop_mV = {droop*1e3:.1f}\n"
+           f"X_peak_V = {vx:.4f}\nX_glitch (>10% VDD) = {'yes' if glitch else 'no'}\n")
+    return droop, txt
+
+
+def power(cell: str, ext: Path, work: Path) -> tuple[float, str]:
+    vdd = CORNERS["tt"].vdd
+    per = 1 / POWER_F
+    ncyc = 4
+    clk = _clk(vdd, per, ncyc)
+    a0 = [(0.0, 0.0)]
+    for k in range(ncyc):
+        t0 = k * per
+        # A0 low in precharge, high in evaluate (applied 0.2 ns before CLK rises)
+        a0 += [(t0 + per / 2 - 0.2e-9, 0), (t0 + per / 2 - 0.2e-9 + SLEW, vdd),
+               (t0 + per + SLEW, vdd), (t0 + per + 2 * SLEW, 0)]
+    src = [f"Vin_CLK in_CLK 0 {_pwl(clk)}", f"Vin_A0 in_A0 0 {_pwl(a0)}"]
+    src += [f"Vin_{p} in_{p} 0 0" for p in INPUTS[1:]]
+    # average over the last 3 cycles (the first settles the start-up state)
+    ctl = ["run", f"meas tran iavg avg i(Vvdd) from={per:.4e} to={(ncyc - 0.5)*per:.4e}"]
+    deck = _deck(cell, ext, work, "tt", POWER_T, src, f".tran 5p {(ncyc - 0.5)*per:.4e} 0 10p",
+                 ctl)
+    log = _run_ngspice(deck, work, "power")
+    i = _meas(log, "iavg")
+    if i is None:
+        raise SimError("power not measured")
+    p = -i * vdd
+    txt = (f"power {cell}: average VPWR power over 2.5 cycles (from the end of cycle 1), {POWER_F/1e6:g} MHz clock "
+           f"(50 % duty), A0 low in precharge and high in evaluate, A1..A7 low; tt models, "
+           f"{POWER_T:g} C, 1.8 V, {C_LOAD*1e15:g} fF; input and clock drivers not counted\n"
+           f"P_uW = {p*1e6:.3f}\n")
+    return p, txt
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("bench", choices=["delay", "ung", "share", "power", "all"])
+    ap.add_argument("cell")
+    ap.add_argument("--ext", type=Path)
+    ap.add_argument("--out", type=Path, default=ROOT / "build/urow272/char")
+    a = ap.parse_args(argv)
+    ext = a.ext or ROOT / f"build/urow272/ext/urow272__{a.cell}.spice"
+    rc = 0
+    benches = ["delay", "ung", "share", "power"] if a.bench == "all" else [a.bench]
+    for b in benches:
+        work = a.out / "work" / f"{a.cell}.{b}"
+        work.mkdir(parents=True, exist_ok=True)
+        try:
+            val, txt = {"delay": delay, "ung": ung, "share": share, "power": power}[b](
+                a.cell, ext, work)
+        except SimError as e:
+            txt, rc = f"{b} {a.cell}: ERROR {e}\n", 2
+        if b == "delay" and "FAIL" in txt:
+            rc = max(rc, 1)
+        (a.out / f"{a.cell}.{b}.txt").write_text(txt)
+        sys.stdout.write(txt)
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

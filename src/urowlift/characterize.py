@@ -1,0 +1,382 @@
+"""urowlift characterize: Liberty (NLDM) for both libraries at three corners.
+
+One ngspice session per corner: the model library loads once, every cell of
+both libraries is instantiated side by side (each with its own supply, input
+source and load), and a .control script runs one transient per (slew, load)
+point of the 7 x 7 grid for all of them at once, then the leakage states.
+Corners run in parallel.  The Liberty writer is deterministic, so the
+committed files equal a regenerated run byte for byte.
+
+    python -m urowlift.characterize                 # all corners -> lib/<lib>/<lib>__<corner>.lib
+    python -m urowlift.characterize --corner tt_025C_1v80
+
+Conventions (as the kit's libraries): delays 50 %-50 %, transitions 20 %-80 %
+(slew_derate 1), internal energy = energy from VPWR over the edge less half
+of C_load * VDD^2 (the tool counts the net's switching power), units ns, pF,
+pJ (mW x ns), nW.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT
+from .magfile import write_atomic
+from .signoff import cell as signoff_cell, cells_of, fixed_bbox
+from .sim import (Corner, _bench_netlist, _run_ngspice, model_outputs, read_model,
+                  read_subckt)
+
+LIBS = ("urow272", "urow333")
+CORNERS = {
+    "tt_025C_1v80": Corner("tt", 1.80, 25.0),
+    "ss_100C_1v60": Corner("ss", 1.60, 100.0),
+    "ff_n40C_1v95": Corner("ff", 1.95, -40.0),
+}
+PROCESS = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
+# input transitions (20-80 %, ns) and output loads (pF) for a drive-1 cell;
+# loads scale with the drive strength in the cell's name
+SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
+LOADS_X1 = [0.0005, 0.0013, 0.0034, 0.0088, 0.0227, 0.0586, 0.1512]
+POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
+EDGE_WINDOW = 10e-9   # each input edge gets this long to settle
+T_RISE = 1e-9
+
+
+@dataclass
+class CellInfo:
+    lib: str
+    name: str
+    kind: str                    # comb1 | tie | phys | skip
+    ports: list[str]
+    inputs: list[str] = field(default_factory=list)
+    outputs: list[str] = field(default_factory=list)
+    functions: dict[str, str] = field(default_factory=dict)
+    area: float = 0.0
+    drive: int = 1
+    note: str = ""
+
+    @property
+    def full(self) -> str:
+        return f"{self.lib}__{self.name}"
+
+
+def classify(lib: str, name: str, work: Path) -> CellInfo:
+    c = signoff_cell(lib, name)
+    if any(name.startswith(p) for p in ("domor8", "dl", "sdl")):
+        return CellInfo(lib, name, "skip", [], note="clocked family: not characterised yet")
+    sub = read_subckt(c.out("ext", ".spice"), c.full)
+    x0, y0, x1, y1, s = fixed_bbox(c.mag)
+    k = 0.005 * (2 // s)
+    info = CellInfo(lib, name, "skip", sub.ports, area=round((x1 - x0) * k * (y1 - y0) * k, 6))
+    m = re.search(r"_(\d+)$", name)
+    info.drive = int(m.group(1)) if m else 1
+    model = read_model(c.src / f"{name}.v", c.full)
+    info.inputs, info.outputs = list(model.inputs), list(model.outputs)
+    if not info.outputs and not info.inputs:
+        info.kind = "phys"
+        return info
+    work.mkdir(parents=True, exist_ok=True)
+    vecs = list(range(1 << len(info.inputs)))
+    outs = model_outputs(model, vecs, work)
+    if not info.inputs:
+        info.kind = "tie"
+        info.functions = {o: str(outs[0][o]) for o in info.outputs}
+        return info
+    if len(info.inputs) == 1 and len(info.outputs) == 1:
+        a, y = info.inputs[0], info.outputs[0]
+        if [o[y] for o in outs] == [0, 1]:
+            info.functions = {y: f"({a})"}
+        elif [o[y] for o in outs] == [1, 0]:
+            info.functions = {y: f"(!{a})"}
+        else:
+            info.note = "constant output"
+            return info
+        info.kind = "comb1"
+        return info
+    info.note = "multi-input combinational: not characterised yet"
+    return info
+
+
+# ---------------------------------------------------------------- deck
+
+def _pwl(slew_2080_ns: float, vdd: float) -> str:
+    full = slew_2080_ns * 1e-9 / 0.6     # a linear ramp: 20-80 % is 0.6 of it
+    t2 = T_RISE + EDGE_WINDOW
+    return (f"0 0 {T_RISE:.6g} 0 {T_RISE + full:.6g} {vdd} {t2:.6g} {vdd} {t2 + full:.6g} 0")
+
+
+def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, list[str]]:
+    from .sim import _lib_line
+    lines = [f"* urowlift characterize {corner.name}", _lib_line(corner), f".temp {corner.temp}",
+             ".option rshunt=1e12"]
+    cells = [ci for ci in cells if ci.kind != "skip"]
+    for ci in cells:
+        c = signoff_cell(ci.lib, ci.name)
+        sub = read_subckt(c.out("ext", ".spice"), c.full)
+        bench, ports = _bench_netlist(sub, work)
+        lines.append(f".include {bench.name}")
+        i = ci.full
+        net = {"VPWR": f"vdd_{i}", "VPB": f"vdd_{i}", "VGND": "0", "VNB": "0", "VSUBS": "0"}
+        for p in ci.inputs:
+            net[p] = f"in_{i}"
+        for p in ci.outputs:
+            net[p] = f"out_{i}_{p}"
+        lines.append(f"Vdd_{i} vdd_{i} 0 {corner.vdd}")
+        lines.append(f"X_{i} {' '.join(net.get(p, f'nc_{i}_{p}') for p in ports)} {sub.name}")
+        if ci.kind == "comb1":
+            lines.append(f"Vin_{i} in_{i} 0 pwl({_pwl(SLEWS[0], corner.vdd)})")
+            lines.append(f"Cl_{i} out_{i}_{ci.outputs[0]} 0 {LOADS_X1[0] * ci.drive}p")
+        elif ci.kind == "tie":
+            for p in ci.outputs:
+                lines.append(f"Cl_{i}_{p} out_{i}_{p} 0 1f")
+    tend = T_RISE + 2 * EDGE_WINDOW
+    ctl = [".control", "set noaskquit", "option numdgt=8"]
+    comb = [c for c in cells if c.kind == "comb1"]
+    for si, slew in enumerate(SLEWS):
+        for li, load in enumerate(LOADS_X1):
+            for ci in comb:
+                ctl.append(f"alter @vin_{ci.full}[pwl] = [ {_pwl(slew, corner.vdd)} ]")
+                ctl.append(f"alter cl_{ci.full} = {load * ci.drive:.6g}p")
+            ctl.append(f"tran 2p {tend:.6g}")
+            v = corner.vdd
+            for ci in comb:
+                i, y = ci.full, f"out_{ci.full}_{ci.outputs[0]}"
+                inv = ci.functions[ci.outputs[0]].startswith("(!")
+                e1, e2 = ("fall", "rise") if inv else ("rise", "fall")
+                t2 = T_RISE + EDGE_WINDOW
+                ms = [
+                    f"meas tran d1 trig v(in_{i}) val={v / 2} rise=1 targ v({y}) val={v / 2} {e1}=1",
+                    f"meas tran d2 trig v(in_{i}) val={v / 2} fall=1 targ v({y}) val={v / 2} {e2}=1",
+                    f"meas tran s1 trig v({y}) val={v * (0.8 if inv else 0.2)} {e1}=1 "
+                    f"targ v({y}) val={v * (0.2 if inv else 0.8)} {e1}=1",
+                    f"meas tran s2 trig v({y}) val={v * (0.2 if inv else 0.8)} {e2}=1 "
+                    f"targ v({y}) val={v * (0.8 if inv else 0.2)} {e2}=1",
+                    f"meas tran q1 integ i(vdd_{i}) from={T_RISE * 0.9:.6g} to={t2 * 0.999:.6g}",
+                    f"meas tran q2 integ i(vdd_{i}) from={t2 * 0.999:.6g} to={tend * 0.999:.6g}",
+                    f"meas tran qa1 integ i(vin_{i}) from={T_RISE * 0.9:.6g} to={t2 * 0.999:.6g}",
+                    f"meas tran qa2 integ i(vin_{i}) from={t2 * 0.999:.6g} to={tend * 0.999:.6g}",
+                    f"meas tran il avg i(vdd_{i}) from={T_RISE * 0.2:.6g} to={T_RISE * 0.8:.6g}",
+                ]
+                ctl += ms
+                ctl.append(f"echo \"R {i} {si} {li} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&qa1 $&qa2 $&il\"")
+            ctl.append("destroy all")
+    # leakage: every input state, DC operating point
+    for state in (0, 1):
+        for ci in cells:
+            if ci.kind == "comb1":
+                lvl = corner.vdd * state
+                ctl.append(f"alter @vin_{ci.full}[pwl] = [ 0 {lvl} 1 {lvl} ]")
+        ctl.append("op")
+        for ci in cells:
+            ctl.append(f"let lk = i(vdd_{ci.full})")
+            ctl.append(f"echo \"L {ci.full} {state} $&lk\"")
+        ctl.append("destroy all")
+    ctl += [".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n", []
+
+
+def run_corner(corner_name: str, cells: list[CellInfo]) -> dict:
+    corner = CORNERS[corner_name]
+    work = ROOT / "build" / "char" / corner_name
+    work.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    deck, _ = build_deck(cells, corner, work)
+    log = _run_ngspice(deck, work, "char")
+    res: dict = {"arcs": {}, "leak": {}, "seconds": time.monotonic() - t0}
+    for line in log.splitlines():
+        t = line.split()
+        if t[:1] == ["R"] and len(t) == 13:
+            vals = [float(x) for x in t[4:]]
+            res["arcs"].setdefault(t[1], {})[(int(t[2]), int(t[3]))] = vals
+        elif t[:1] == ["L"] and len(t) == 4:
+            res["leak"].setdefault(t[1], {})[int(t[2])] = float(t[3])
+    for ci in cells:
+        if ci.kind == "comb1" and len(res["arcs"].get(ci.full, {})) != len(SLEWS) * len(LOADS_X1):
+            raise RuntimeError(f"{corner_name}: {ci.full} has {len(res['arcs'].get(ci.full, {}))} "
+                               f"of {len(SLEWS) * len(LOADS_X1)} points; see {work / 'char.log'}")
+    return res
+
+
+# ---------------------------------------------------------------- Liberty
+
+def _row(vals) -> str:
+    return ", ".join(f"{v:.6f}" for v in vals)
+
+
+def _table(name: str, template: str, slews, loads, grid) -> list[str]:
+    out = [f"{name} (\"{template}\") {{",
+           f"  index_1(\"{_row(slews)}\");",
+           f"  index_2(\"{_row(loads)}\");",
+           "  values(" + ", \\\n         ".join(f"\"{_row(r)}\"" for r in grid) + ");",
+           "}"]
+    return out
+
+
+def _indent(lines: list[str], n: int) -> list[str]:
+    return [" " * n + l for l in lines]
+
+
+def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str:
+    c = CORNERS[corner_name]
+    v = c.vdd
+    head = [f"library (\"{lib}__{corner_name}\") {{",
+            "  /* urowlift characterize: extracted netlists with C, ngspice; regenerate with make lib */",
+            "  technology (cmos);", "  delay_model : table_lookup;",
+            "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
+            "  leakage_power_unit : \"1nW\";", "  pulling_resistance_unit : \"1kohm\";",
+            "  capacitive_load_unit (1, pf);",
+            "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+            "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+            "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
+            "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
+            "  slew_derate_from_library : 1;",
+            f"  nom_process : {PROCESS[c.name]};", f"  nom_temperature : {c.temp:g};",
+            f"  nom_voltage : {v:g};",
+            f"  operating_conditions (\"{corner_name}\") {{",
+            f"    process : {PROCESS[c.name]};", f"    temperature : {c.temp:g};",
+            f"    voltage : {v:g};", "  }",
+            f"  default_operating_conditions : \"{corner_name}\";",
+            "  default_max_transition : 1.5;", "  default_fanout_load : 1;",
+            "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+            "  default_inout_pin_cap : 0;", "  default_cell_leakage_power : 0;",
+            "  default_leakage_power_density : 0;",
+            f"  voltage_map (VPWR, {v:g});", f"  voltage_map (VPB, {v:g});",
+            "  voltage_map (VGND, 0);", "  voltage_map (VNB, 0);",
+            "  lu_table_template (\"delay_7x7\") {",
+            "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+            "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");", "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");", "  }",
+            "  power_lut_template (\"energy_7x7\") {",
+            "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+            "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");", "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");", "  }"]
+    body = []
+    for ci in cells:
+        if ci.kind == "skip" or ci.lib != lib:
+            continue
+        leak = res["leak"].get(ci.full, {})
+        states = sorted(leak)
+        lk = {s: abs(leak[s]) * v * 1e9 for s in states}   # nW
+        cl = [f"cell (\"{ci.full}\") {{", f"  area : {ci.area:.6f};"]
+        if ci.kind == "phys":
+            tag = {"tap": "is_tap_cell : true;", "fill": "is_filler_cell : true;",
+                   "decap": "is_decap_cell : true;"}
+            for k, t in tag.items():
+                if ci.name.startswith(k):
+                    cl.append(f"  {t}")
+            cl.append("  dont_touch : true;")
+        if lk:
+            cl.append(f"  cell_leakage_power : {sum(lk.values()) / len(lk):.6f};")
+        if ci.kind == "comb1":
+            a = ci.inputs[0]
+            for s in states:
+                cl += ["  leakage_power () {", f"    value : {lk[s]:.6f};",
+                       f"    when : \"{'' if s else '!'}{a}\";", "  }"]
+        cl += _pg_pins()
+        if ci.kind == "tie":
+            for o in ci.outputs:
+                cl += [f"  pin (\"{o}\") {{", "    direction : output;",
+                       f"    function : \"{ci.functions[o]}\";",
+                       "    related_power_pin : \"VPWR\";", "    related_ground_pin : \"VGND\";", "  }"]
+        if ci.kind == "comb1":
+            cl += _comb_pins(ci, res["arcs"][ci.full], v)
+        cl.append("}")
+        body += _indent(cl, 2)
+    return "\n".join(head + body + ["}"]) + "\n"
+
+
+def _pg_pins() -> list[str]:
+    return ["  pg_pin (\"VGND\") {", "    pg_type : primary_ground;", "    voltage_name : \"VGND\";",
+            "    related_bias_pin : \"VNB\";", "  }",
+            "  pg_pin (\"VNB\") {", "    pg_type : pwell;", "    voltage_name : \"VNB\";",
+            "    physical_connection : device_layer;", "  }",
+            "  pg_pin (\"VPB\") {", "    pg_type : nwell;", "    voltage_name : \"VPB\";",
+            "    physical_connection : device_layer;", "  }",
+            "  pg_pin (\"VPWR\") {", "    pg_type : primary_power;", "    voltage_name : \"VPWR\";",
+            "    related_bias_pin : \"VPB\";", "  }"]
+
+
+def _comb_pins(ci: CellInfo, arcs: dict, vdd: float) -> list[str]:
+    a, y = ci.inputs[0], ci.outputs[0]
+    inv = ci.functions[y].startswith("(!")
+    loads = [l * ci.drive for l in LOADS_X1]
+    n, m = len(SLEWS), len(loads)
+
+    def grid(k, f=lambda x, li: x):
+        return [[f(arcs[(si, li)][k], li) for li in range(m)] for si in range(n)]
+    # arcs values: d1 d2 s1 s2 q1 q2 qa1 qa2 il ; edge 1 = input rise
+    d_rise, d_fall = (1, 0) if inv else (0, 1)       # output rise comes from edge 2 when inverting
+    ns = 1e9
+    half_cv2 = [0.5 * l * 1e-12 * vdd * vdd for l in loads]
+
+    def energy(k):
+        def f(q, li):
+            # energy from VPWR over the edge, leakage removed, less the net's half C V^2 (pJ)
+            il = arcs[(0, li)][8]
+            e = -(q - il * EDGE_WINDOW) * vdd
+            return (e - half_cv2[li]) * 1e12
+        return grid(k, f)
+    cin_r = sum(abs(arcs[(si, 0)][6]) for si in range(n)) / n / vdd * 1e12
+    cin_f = sum(abs(arcs[(si, 0)][7]) for si in range(n)) / n / vdd * 1e12
+    cin = (cin_r + cin_f) / 2
+    # when the output rises: edge (d_rise); power tables by output edge
+    rise_e, fall_e = (5, 4) if inv else (4, 5)
+    lines = [f"  pin (\"{a}\") {{", "    direction : input;", f"    capacitance : {cin:.6f};",
+             f"    rise_capacitance : {cin_r:.6f};", f"    fall_capacitance : {cin_f:.6f};",
+             "    max_transition : 1.5;",
+             "    related_power_pin : \"VPWR\";", "    related_ground_pin : \"VGND\";", "  }",
+             f"  pin (\"{y}\") {{", "    direction : output;", f"    function : \"{ci.functions[y]}\";",
+             f"    max_capacitance : {loads[-1]:.6f};",
+             "    related_power_pin : \"VPWR\";", "    related_ground_pin : \"VGND\";",
+             "    timing () {", f"      related_pin : \"{a}\";",
+             f"      timing_sense : {'negative_unate' if inv else 'positive_unate'};",
+             "      timing_type : combinational;"]
+    tbl = []
+    tbl += _table("cell_rise", "delay_7x7", SLEWS, loads, grid(d_rise, lambda x, li: x * ns))
+    tbl += _table("cell_fall", "delay_7x7", SLEWS, loads, grid(d_fall, lambda x, li: x * ns))
+    tbl += _table("rise_transition", "delay_7x7", SLEWS, loads, grid(2 + d_rise, lambda x, li: x * ns))
+    tbl += _table("fall_transition", "delay_7x7", SLEWS, loads, grid(2 + d_fall, lambda x, li: x * ns))
+    lines += _indent(tbl, 6) + ["    }", "    internal_power () {", f"      related_pin : \"{a}\";"]
+    pw = _table("rise_power", "energy_7x7", SLEWS, loads, energy(rise_e))
+    pw += _table("fall_power", "energy_7x7", SLEWS, loads, energy(fall_e))
+    lines += _indent(pw, 6) + ["    }", "  }"]
+    return lines
+
+
+# ---------------------------------------------------------------- driver
+
+def _corner_job(args):
+    corner_name, cells = args
+    return corner_name, run_corner(corner_name, cells)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="urowlift characterize", description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    ap.add_argument("--out", type=Path, default=ROOT / "lib")
+    a = ap.parse_args(argv)
+    corners = a.corner or list(CORNERS)
+    t0 = time.monotonic()
+    cells = [classify(lib, n, ROOT / "build" / "char" / "models" / f"{lib}__{n}")
+             for lib in LIBS for n in cells_of(lib)]
+    for ci in cells:
+        if ci.kind == "skip":
+            print(f"skip {ci.full}: {ci.note}", file=sys.stderr)
+    with ProcessPoolExecutor(len(corners)) as ex:
+        results = dict(ex.map(_corner_job, [(c, cells) for c in corners]))
+    narcs = sum(1 for c in cells if c.kind == "comb1") * len(SLEWS) * len(LOADS_X1) * 2
+    for corner_name, res in results.items():
+        for lib in LIBS:
+            p = a.out / lib / f"{lib}__{corner_name}.lib"
+            write_atomic(p, liberty(lib, corner_name, cells, res))
+        print(f"{corner_name}: {res['seconds']:.1f} s, {narcs} arc points "
+              f"({narcs / res['seconds']:.1f} per s)")
+    print(f"characterize: {time.monotonic() - t0:.1f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

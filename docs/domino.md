@@ -1,0 +1,139 @@
+# Domino OR8 family (issue 3), urow272
+
+Source: the dissertation in /work/shared/reference/000_210ff970ee90dc9f.txt, chapters 2 to 4.
+Status: **1 of 5 cells is done**, `domor8_cd_1`. The other four are specified below but
+have not been drawn (see "What remains").
+
+## Circuits (from the text; the figures are missing from the text copy)
+
+| cell | circuit | devices |
+|---|---|---|
+| `domor8_cd_1` | conventional domino, no foot (Fig. 2.1a/4.3): precharge pfet MP (CLK), keeper MK (gate X), 8 PDN nfets dyn to VGND, output inverter | 12 |
+| `domor8_cdf_1` (not done) | same with a footer nfet (gate CLK) between the PDN sources ("foot") and VGND | 13 |
+| `domor8_dfd_1` (not done) | diode-footed (Fig. 2.2): diode nfet M1 foot to VGND (gate = drain = foot), mirror M2 dyn to VGND (gate foot), M3 foot to VGND gated by CLKB (clock inverter: holds the mirror off in precharge), M4 foot to VGND gated by X (evaluation feedback), keeper, precharge, output inverter | 18 |
+| `domor8_k3_1` (not done) | Kumar et al. (Fig. 2.9): diode Mn1 in series with the PDN, Mn2 foot to VGND, keepers Mk1 (gate X) and Mk2, Mk3 (gates VGND) in series | 16 |
+| `domor8_sk2_1` (not done) | proposed design (Fig. 3.2): Mk1 (gate X) in series with Mk2 (gate VGND) from VPWR, diode Md1, mirror Mm1, M1 (CLKB), M2 (X), clock inverter | 19 |
+
+The device counts agree with the dissertation's Table 4.6 (12, 13, 18, 16, 19). The figures
+themselves are missing from the text copy, so two points are my reading of the text and
+nothing more: Kumar's Mn2 gate is X (the text says Mn2 "offers a path" when an input is
+high, and the diode has to stop leakage in standby, so Mn2 cannot be clocked), and in the
+series keepers the always-on devices sit on the VPWR side (source degeneration, eq. 3.7).
+Mirror ratio for dfd/sk2: M = (W/L)mirror / (W/L)diode, with every L = 0.15. It goes in
+the schematic title and here once those cells are sized.
+
+Pins: A0..A7 CLK VGND VNB VPB VPWR X (this order in the schematic, the Magic port indices
+and the Verilog model). Devices: pfet_01v8 and nfet_01v8_lvt, L = 0.15.
+
+## Function and timing rule (model, datasheet)
+
+X = 0 while CLK = 0 (precharge). While CLK = 1 (evaluate), X = A0 | ... | A7. The inputs
+must be low during precharge and stable (or only rising) before CLK rises. A footless cell
+(`cd`) fights its precharge pfet if an input is high while CLK is low. Once X has risen it
+stays high until CLK falls, and the Verilog model (`domor8_cd_1.v`) keeps that too.
+
+## Layout (cells/common/domino.tcl)
+
+From left to right:
+
+- **PDN strip.** One N diffusion with 9 contact columns at a 0.48 pitch. With 0.46 the
+  0.27-wide poly pads of neighbouring gates would break poly.2. Even columns are sources
+  (VGND, or foot in footed cells); odd columns are dyn. The gate contacts A0..A7 (li pins)
+  sit in one row above the strip.
+- **Routing.** dyn runs on a met1 strip at y 0.75..0.98, foot on a met1 strip at
+  0.38..0.61. Both are labelled, so the benches can probe `xdut.dyn`.
+- **Clock/keeper block.** The P row is VPWR | CLK | dyn | X | VPWR. The keeper gate contact
+  is above the mid track, so P is at most 0.65 wide there. Footed cells put their footer
+  under the CLK gate.
+- **Output inverter.** Its drain X is on its left, and X reaches the keeper gate on li.
+- `dom_or8_cd` draws both `cd` and `cdf` (wf > 0 adds the footer). The `cdf` path is
+  drawn but has not been run through any check.
+
+`domor8_cd_1`: 16 sites (7.36 um). Sizes: PDN 8 × 0.42, precharge 0.65, keeper 0.65,
+inverter N 0.42 / P 0.42.
+
+## Iso-delay
+
+Target: **200 ps** for A0 rising to X rising. Conditions: tt, 25 C, 1.8 V, 5 fF, A0 rising
+0.3 ns into evaluate, others low, on the extracted C netlist. Tolerance ±3 %.
+
+Why not the dissertation's 120 ps: the diode-footed variants are much slower in this
+process. Pre-layout exploration in sky130 with min-L devices gave these figures:
+
+- `k3` needs a diode of about 4 um for about 250 ps.
+- `dfd` and `sk2` sit near 200 to 250 ps with a mirror of 1.3 to 2.6 um.
+- The conventional cells are near 100 ps with minimum sizes, and can be slowed with the
+  keeper or the inverter.
+
+200 ps was the lowest target that looked reachable for all five without oversized devices.
+It is a pre-layout estimate. For `k3` in particular it may prove too low.
+
+| cell | knob | tpd extracted |
+|---|---|---|
+| domor8_cd_1 | output inverter P 0.50 → 0.42 (keeper 0.65 is the most the floor plan allows) | **195.9 ps** (−2.1 %, PASS) |
+
+## Keeper margin and power (extracted netlist, `char/domino/bench.py`)
+
+| bench | conditions | domor8_cd_1 |
+|---|---|---|
+| UNG | A0 trapezoid pulse: 50 ps edges, 200 ps top, 0.2 ns into evaluate; A1..A7 low; amplitude 0.05..1.80 V in 0.05 V steps; output noise = peak of X; tt 25 C | **1.437 V** |
+| charge sharing | A1..A7 low. Cycle 1 evaluates A0 = 1, so dyn and internal nodes are discharged. Cycle 2 precharges with all inputs low, then A0 pulses to VDD/2 for 50 ps (25 ps edges), 0.2 ns into evaluate | dyn droop **172.5 mV** (1.800 → 1.628 V), X peak 4.8 mV: **no glitch** |
+| power | 110 C, 1.8 V, tt models, 50 MHz, 50 % duty, 5 fF; A0 low in precharge and high in evaluate, others low; average VPWR power over 2.5 cycles; clock and input drivers not counted | **6.39 uW** |
+| transistors | | 12 |
+
+About the charge-sharing figure: `cd` has no node below its PDN. The droop there is A0's
+nfet conducting to VGND plus gate coupling, not true charge sharing. The same bench
+measures the foot node sharing in the footed variants.
+
+### Against the dissertation's Table 4.6 (180 nm, Cadence; not comparable absolutely)
+
+| | CD w/o foot | CD with foot | DFD | Kumar | proposed |
+|---|---|---|---|---|---|
+| dissertation PD (uW) | 66.52 | 49.41 | 15.95 | 49.12 | 12.36 |
+| ours PD (uW) | 6.39 | – | – | – | – |
+| dissertation UNM (V) | 0.949 | 0.783 | 1.081 | 1.095 | 1.102 |
+| ours UNG (V) | 1.437 | – | – | – | – |
+| transistors (both) | 12 | 13 | 18 | 16 | 19 |
+
+The dissertation claims 81.1 % less power than the conventional design (12.36 vs 66.52 uW,
+i.e. proposed against CD without foot) and 56 % better noise immunity. Our ratios need
+`sk2_1`, which is not done, so no comparison can be made yet. The benches were not tuned
+toward those figures.
+
+The pulse width used for UNG is not given in the dissertation. Ours (200 ps top) is
+stated above. A narrower pulse gives a higher UNG.
+
+## Sign-off of domor8_cd_1
+
+All steps pass (`make -j8 sch drc lvs sim lef xor`):
+
+- Magic full DRC and the KLayout deck: 0 errors in both wrappers.
+- LVS: circuits match uniquely.
+- Domino protocol: 256 cycles. tt: CLK→X 128 ps, A0→X 196 ps. ss (1.6 V, 100 C): CLK→X
+  260 ps, A0→X 330 ps.
+- LEF written; XOR shows no kit match.
+
+Planted faults, in `tests/test_domino.py` (each damages a copy):
+
+- **Keeper gate contact removed** (polycont at x 5.335..5.505, y 1.38..1.55): **LVS
+  fails**. The simulation's DC-path check also fails, because the keeper gate floats.
+- **Wrong model (AND8)** on the same netlist: the domino protocol fails in evaluate.
+
+## Regenerate
+
+```
+flow/draw.sh urow272 domor8_cd_1                  # .mag from the script
+make -j8 sch drc lvs sim lef xor                  # sign-off (writes build/urow272/ext/...)
+make -C char/domino                               # delay, UNG, charge sharing, power -> build/urow272/char/
+.venv/bin/python char/domino/bench.py delay domor8_cd_1   # iso-delay check alone (exit 1 outside 3 %)
+.venv/bin/pytest -q tests/test_domino.py
+```
+
+## What remains
+
+- `domor8_cdf_1`: `dom_or8_cd ... wf>0` already draws it. Still needed: a schematic
+  (add MF), a model (copy cd's), DRC/LVS, and sizing (knob: keeper width or inverter P).
+- `dfd_1`, `k3_1`, `sk2_1`: need a second block with the diode, mirror, reset/feedback
+  nfets and clock inverter, plus `k3`'s three-keeper stack. The PDN strip, foot strip and
+  benches can be reused as they are.
+- The Table 4.6 ratios (81.1 %, 56 %) need `sk2_1`.
