@@ -10,7 +10,8 @@
 #   make lef        LEF from Magic into lib/<lib>/
 #   make retarget   urow272 -> urow333 (build/urow333/cells/), by urowlift retarget
 #   make signoff    all of the above for every cell of both libraries
-#   make check      signoff, then the test suite (the README's test command)
+#   make lib        Liberty (3 corners), Verilog and datasheets from the extracted cells
+#   make check      signoff, lib, then the test suite (the README's test command)
 #
 # Each step leaves build/<lib>/ok/<cell>.<step> only when the cell passes.
 
@@ -29,7 +30,7 @@ SIG    := $(PY) -m urowlift.signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef xor signoff retarget before-after check test summary clean
+.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after check test summary clean
 all: signoff
 
 setup: .venv/.done
@@ -101,6 +102,10 @@ retarget: setup
 	@$(MAKE) --no-print-directory -j$(NPROC) LIB=urow272 sch
 	@$(MAKE) --no-print-directory -j$(NPROC) LIB=urow333 sch
 
+# Liberty, Verilog and datasheets for both libraries at three corners (needs make signoff)
+lib: setup
+	$(PY) -m urowlift.characterize
+
 # the before/after table of the retarget (needs make signoff)
 before-after: setup
 	$(PY) -m urowlift.compare_rows -j $(NPROC) --out docs/before_after.md
@@ -111,6 +116,8 @@ summary:
 check: setup
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
 	  echo "sign-off took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory lib; \
+	  echo "characterisation took $$(( $$(date +%s) - start )) s"
 	.venv/bin/pytest -n $(NPROC) -q
 
 test: check

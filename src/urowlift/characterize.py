@@ -43,7 +43,7 @@ PROCESS = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
 SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
 LOADS_X1 = [0.0005, 0.0013, 0.0034, 0.0088, 0.0227, 0.0586, 0.1512]
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
-EDGE_WINDOW = 10e-9   # each input edge gets this long to settle
+EDGE_WINDOW = 6e-9    # each input edge gets this long to settle
 T_RISE = 1e-9
 
 
@@ -142,7 +142,7 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
             for ci in comb:
                 ctl.append(f"alter @vin_{ci.full}[pwl] = [ {_pwl(slew, corner.vdd)} ]")
                 ctl.append(f"alter cl_{ci.full} = {load * ci.drive:.6g}p")
-            ctl.append(f"tran 2p {tend:.6g}")
+            ctl.append(f"tran 5p {tend:.6g} 0 50p")
             v = corner.vdd
             for ci in comb:
                 i, y = ci.full, f"out_{ci.full}_{ci.outputs[0]}"
@@ -346,6 +346,56 @@ def _comb_pins(ci: CellInfo, arcs: dict, vdd: float) -> list[str]:
     return lines
 
 
+# ---------------------------------------------------------------- Verilog
+
+NOMINAL = (2, 3)   # (slew, load) index of the specify delays: 0.053 ns, 0.0088 pF x drive
+
+
+def verilog_functional(lib: str, cells: list[CellInfo]) -> str:
+    """Every cell's own functional model (cells/<lib>/... or the retargeter's)."""
+    parts = [f"// {lib}: functional models, collected by urowlift characterize\n"]
+    for name in cells_of(lib):
+        c = signoff_cell(lib, name)
+        text = (c.src / f"{name}.v").read_text()
+        parts.append(re.sub(r"^`timescale.*\n", "", text, flags=re.M))
+    return "`timescale 1ns/1ps\n" + "\n".join(parts)
+
+
+def verilog_timing(lib: str, cells: list[CellInfo], res: dict) -> str:
+    """Timing models: the function with a specify block whose path delays are
+    the tt Liberty tables at a nominal point (input 0.053 ns, 0.0088 pF per drive)."""
+    out = [f"// {lib}: timing models (specify) from the tt_025C_1v80 Liberty, urowlift characterize",
+           "`timescale 1ns/1ps"]
+    pw = ["`ifdef USE_POWER_PINS", "  inout VGND, VNB, VPB, VPWR;", "`else",
+          "  supply0 VGND, VNB;", "  supply1 VPB, VPWR;", "`endif"]
+    for ci in cells:
+        if ci.lib != lib or ci.kind == "skip":
+            continue
+        pp = "VGND, VNB, VPB, VPWR"
+        ins, outs = ", ".join(ci.inputs), ", ".join(ci.outputs)
+        if ci.inputs and ci.outputs:
+            ports = f"{ins}, `ifdef USE_POWER_PINS {pp}, `endif {outs}"
+        elif ci.outputs:
+            ports = f"{outs} `ifdef USE_POWER_PINS , {pp} `endif"
+        else:
+            ports = f"`ifdef USE_POWER_PINS {pp} `endif"
+        body = [f"module {ci.full} ({ports});"]
+        body += [f"  input {p};" for p in ci.inputs] + [f"  output {p};" for p in ci.outputs] + pw
+        if ci.kind == "tie":
+            body += [f"  assign {o} = 1'b{ci.functions[o]};" for o in ci.outputs]
+        elif ci.kind == "comb1":
+            a, y = ci.inputs[0], ci.outputs[0]
+            inv = ci.functions[y].startswith("(!")
+            arcs = res["arcs"][ci.full][NOMINAL]
+            d1, d2 = arcs[0] * 1e9, arcs[1] * 1e9
+            rise, fall = (d2, d1) if inv else (d1, d2)
+            body += [f"  assign {y} = {'~' if inv else ''}{a};", "  specify",
+                     f"    ({a} => {y}) = ({rise:.4f}, {fall:.4f});", "  endspecify"]
+        body.append("endmodule")
+        out += body + [""]
+    return "\n".join(out)
+
+
 # ---------------------------------------------------------------- driver
 
 def _corner_job(args):
@@ -372,6 +422,10 @@ def main(argv=None) -> int:
         for lib in LIBS:
             p = a.out / lib / f"{lib}__{corner_name}.lib"
             write_atomic(p, liberty(lib, corner_name, cells, res))
+        if corner_name == "tt_025C_1v80":
+            for lib in LIBS:
+                write_atomic(a.out / lib / f"{lib}.v", verilog_functional(lib, cells))
+                write_atomic(a.out / lib / f"{lib}_timing.v", verilog_timing(lib, cells, res))
         print(f"{corner_name}: {res['seconds']:.1f} s, {narcs} arc points "
               f"({narcs / res['seconds']:.1f} per s)")
     print(f"characterize: {time.monotonic() - t0:.1f} s wall")
