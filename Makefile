@@ -105,6 +105,7 @@ retarget: setup
 # Liberty, Verilog and datasheets for both libraries at three corners (needs make signoff)
 lib: setup
 	$(PY) -m urowlift.characterize
+	$(PY) -m urowlift.datasheet
 
 # the before/after table of the retarget (needs make signoff)
 before-after: setup

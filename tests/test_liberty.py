@@ -106,3 +106,16 @@ endmodule
     assert len(times) == 2, r.stdout
     assert times[0] == pytest.approx(5 + first, abs=1e-3)
     assert times[1] == pytest.approx(10 + second, abs=1e-3)
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_every_cell_has_its_datasheet_and_it_is_current(lib):
+    """docs/datasheets/<lib>/<cell>.md exists for every cell and equals what
+    the committed Liberty and layout give now."""
+    from urowlift.datasheet import page
+    for name in cells_of(lib):
+        md, lay, sym = page(lib, name)
+        d = ROOT / "docs" / "datasheets" / lib
+        assert (d / f"{name}.md").read_text() == md, f"{lib}/{name}.md is stale: make lib"
+        assert (d / "img" / f"{name}.svg").read_text() == lay
+        assert (d / "img" / f"{name}.sym.svg").read_text() == sym

@@ -1,0 +1,153 @@
+"""One-page datasheet per cell: docs/datasheets/<lib>/<cell>.md with a layout
+picture and a symbol (SVG, drawn from the .mag and the ports), pins,
+function, area, delay and energy at three loads for tt/ss/ff from the
+committed Liberty, leakage, and the devices of the schematic netlist.
+
+    python -m urowlift.datasheet        (make lib runs it after characterisation)
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from . import ROOT, liberty, magfile
+from .characterize import CORNERS, LIBS
+from .magfile import write_atomic
+from .signoff import cell as signoff_cell, cells_of
+
+# drawing order and colours of the layout picture
+LAYERS = [("nwell", "#d9ead3"), ("pwell", "#fdf2d0"), ("ndiff", "#6aa84f"), ("pdiff", "#e69138"),
+          ("psubdiff", "#b6d7a8"), ("nsubdiff", "#f9cb9c"), ("poly", "#cc0000"),
+          ("nmoslvt", "#990000"), ("pmos", "#990000"), ("locali", "#3d85c6"),
+          ("metal1", "#8e7cc3"), ("ndiffc", "#111111"), ("pdiffc", "#111111"),
+          ("polycont", "#111111"), ("psubdiffcont", "#111111"), ("nsubdiffcont", "#111111"),
+          ("viali", "#444444"), ("mcon", "#444444")]
+SLEW_NS = 0.0375                 # 50 ps 10-90 % as 20-80 %
+LOADS_PF = (0.002, 0.010, 0.040)
+
+
+def layout_svg(mag: magfile.Mag, title: str) -> str:
+    xs = [v for rs in mag.rects.values() for r in rs for v in (r[0], r[2])]
+    ys = [v for rs in mag.rects.values() for r in rs for v in (r[1], r[3])]
+    x0, x1, y0, y1 = min(xs), max(xs), min(ys), max(ys)
+    k = 400 / max(y1 - y0, 1)
+    w, h = (x1 - x0) * k, (y1 - y0) * k
+    out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{w:.0f}" height="{h + 20:.0f}" '
+           f'viewBox="0 0 {w:.1f} {h + 20:.1f}">', f"<title>{title}</title>"]
+    for layer, colour in LAYERS:
+        op = 0.35 if layer in ("nwell", "pwell") else (0.85 if "c" in layer[-2:] else 0.55)
+        for r in mag.rects.get(layer, []):
+            out.append(f'<rect x="{(r[0] - x0) * k:.1f}" y="{(y1 - r[3]) * k:.1f}" '
+                       f'width="{(r[2] - r[0]) * k:.1f}" height="{(r[3] - r[1]) * k:.1f}" '
+                       f'fill="{colour}" fill-opacity="{op}"/>')
+    for lb in mag.labels:
+        r = lb.rect
+        out.append(f'<text x="{((r[0] + r[2]) / 2 - x0) * k:.1f}" y="{(y1 - (r[1] + r[3]) / 2) * k:.1f}" '
+                   f'font-size="12" text-anchor="middle" font-family="sans-serif">{lb.text}</text>')
+    out.append(f'<text x="4" y="{h + 15:.0f}" font-size="11" font-family="sans-serif">'
+               f'{title}: nwell, diffusion (N green, P orange), poly red, li1 blue, met1 violet</text>')
+    return "\n".join(out + ["</svg>"]) + "\n"
+
+
+def symbol_svg(name: str, inputs: list[str], outputs: list[str]) -> str:
+    n = max(len(inputs), len(outputs), 1)
+    h = 30 + 25 * n
+    out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="260" height="{h}" viewBox="0 0 260 {h}">',
+           f'<rect x="70" y="10" width="120" height="{h - 20}" fill="none" stroke="black"/>',
+           f'<text x="130" y="{h / 2:.0f}" font-size="11" text-anchor="middle" '
+           f'font-family="sans-serif">{name}</text>']
+    for i, p in enumerate(inputs):
+        y = 30 + 25 * i
+        out += [f'<line x1="30" y1="{y}" x2="70" y2="{y}" stroke="black"/>',
+                f'<text x="26" y="{y + 4}" font-size="12" text-anchor="end" font-family="sans-serif">{p}</text>']
+    for i, p in enumerate(outputs):
+        y = 30 + 25 * i
+        out += [f'<line x1="190" y1="{y}" x2="230" y2="{y}" stroke="black"/>',
+                f'<text x="234" y="{y + 4}" font-size="12" font-family="sans-serif">{p}</text>']
+    return "\n".join(out + ["</svg>"]) + "\n"
+
+
+def _cell_in(lib: str, corner: str, full: str) -> liberty.Group | None:
+    p = ROOT / "lib" / lib / f"{lib}__{corner}.lib"
+    found = liberty.read(p).find("cell", full)
+    return found[0] if found else None
+
+
+def page(lib: str, name: str) -> tuple[str, str, str]:
+    c = signoff_cell(lib, name)
+    mag = magfile.read(c.mag)
+    libs = {k: _cell_in(lib, k, c.full) for k in CORNERS}
+    tt = libs["tt_025C_1v80"]
+    pins = [lb for lb in mag.labels if lb.port]
+    inputs = [lb.text for lb in pins if lb.port[3] == "input"]
+    outputs = [lb.text for lb in pins if lb.port[3] == "output"]
+    bx = list(map(int, mag.props["FIXED_BBOX"]))
+    w, h = bx[2] * 0.005, bx[3] * 0.005
+    site = 0.46 if lib == "urow272" else 0.48
+    md = [f"# {c.full}", "",
+          f"![layout](img/{name}.svg) ![symbol](img/{name}.sym.svg)", "",
+          f"Size {w:.2f} x {h:.2f} um ({w / site:.0f} sites of {lib}_site), area {w * h:.4f} um^2.", ""]
+    md += ["## Pins", "", "| pin | direction | use | capacitance tt (fF) |", "|---|---|---|---|"]
+    for lb in pins:
+        cap = ""
+        if tt is not None and lb.port[3] == "input":
+            cap = f"{float(tt.one('pin', lb.text).attrs['capacitance']) * 1000:.2f}"
+        md.append(f"| {lb.text} | {lb.port[3]} | {lb.port[2]} | {cap} |")
+    md.append("")
+    md += ["## Function", ""]
+    if tt is None:
+        md += ["Not yet characterised: a clocked family whose Liberty comes with its own "
+               "characterisation (see docs/latch.md, docs/domino.md). The Verilog model is "
+               f"`{c.src.relative_to(ROOT) if c.src.is_relative_to(ROOT) else c.src}/{name}.v`.", ""]
+    else:
+        outs = [p for p in tt.find("pin") if p.attrs.get("direction") == "output"]
+        if outs:
+            md += [f"- {p.args[0]} = {p.attrs.get('function', '')}" for p in outs] + [""]
+        else:
+            md += ["No signal pins: the cell serves the row (wells, rails, fill or decoupling).", ""]
+        timed = [p for p in outs if p.find("timing")]
+        if timed:
+            md += ["## Delay and energy", "",
+                   f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
+                   "internal energy per output edge (pJ, the net's own C V^2/2 excluded).", "",
+                   "| corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |",
+                   "|---|---|---|---|---|---|"]
+            for corner, g in libs.items():
+                p = [q for q in g.find("pin") if q.attrs.get("direction") == "output"][0]
+                t, pw = p.one("timing"), p.one("internal_power")
+                for load in LOADS_PF:
+                    md.append(f"| {corner} | {load * 1000:g} | "
+                              f"{liberty.lookup(t.one('cell_rise'), SLEW_NS, load) * 1000:.1f} | "
+                              f"{liberty.lookup(t.one('cell_fall'), SLEW_NS, load) * 1000:.1f} | "
+                              f"{liberty.lookup(pw.one('rise_power'), SLEW_NS, load) * 1000:.2f} | "
+                              f"{liberty.lookup(pw.one('fall_power'), SLEW_NS, load) * 1000:.2f} |")
+            md.append("")
+        md += ["## Leakage", "", "| corner | average (nW) |", "|---|---|"]
+        for corner, g in libs.items():
+            md.append(f"| {corner} | {float(g.attrs.get('cell_leakage_power', 0)):.4f} |")
+        md.append("")
+    md += ["## Devices (schematic netlist)", "", "```"]
+    sch = c.out("sch", ".spice")
+    md += [l for l in sch.read_text().splitlines() if l[:1] in "Xx.M"] if sch.exists() else ["(run make sch)"]
+    md += ["```", "",
+           "Regenerate: `make signoff lib` (this page: `python -m urowlift.datasheet`).", ""]
+    return "\n".join(md), layout_svg(mag, c.full), symbol_svg(c.full, inputs, outputs)
+
+
+def write_all(root: Path = ROOT) -> list[Path]:
+    out = []
+    for lib in LIBS:
+        d = root / "docs" / "datasheets" / lib
+        for name in cells_of(lib):
+            md, lay, sym = page(lib, name)
+            for p, text in ((d / f"{name}.md", md), (d / "img" / f"{name}.svg", lay),
+                            (d / "img" / f"{name}.sym.svg", sym)):
+                write_atomic(p, text)
+                out.append(p)
+    return out
+
+
+if __name__ == "__main__":
+    files = write_all()
+    print(f"wrote {len(files)} files under docs/datasheets/")
+    sys.exit(0)

@@ -1,0 +1,35 @@
+# urow272__fill_2
+
+![layout](img/fill_2.svg) ![symbol](img/fill_2.sym.svg)
+
+Size 0.92 x 2.72 um (2 sites of urow272_site), area 2.5024 um^2.
+
+## Pins
+
+| pin | direction | use | capacitance tt (fF) |
+|---|---|---|---|
+| VGND | bidirectional | ground |  |
+| VNB | bidirectional | ground |  |
+| VPB | bidirectional | power |  |
+| VPWR | bidirectional | power |  |
+
+## Function
+
+No signal pins: the cell serves the row (wells, rails, fill or decoupling).
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 0.0032 |
+| ss_100C_1v60 | 0.0026 |
+| ff_n40C_1v95 | 0.0038 |
+
+## Devices (schematic netlist)
+
+```
+.subckt urow272__fill_2 VGND VNB VPB VPWR
+.ends
+```
+
+Regenerate: `make signoff lib` (this page: `python -m urowlift.datasheet`).

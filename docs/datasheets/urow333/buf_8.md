@@ -1,0 +1,57 @@
+# urow333__buf_8
+
+![layout](img/buf_8.svg) ![symbol](img/buf_8.sym.svg)
+
+Size 6.72 x 3.33 um (14 sites of urow333_site), area 22.3776 um^2.
+
+## Pins
+
+| pin | direction | use | capacitance tt (fF) |
+|---|---|---|---|
+| A | input | signal | 9.59 |
+| VGND | bidirectional | ground |  |
+| VNB | bidirectional | ground |  |
+| VPB | bidirectional | power |  |
+| VPWR | bidirectional | power |  |
+| X | output | signal |  |
+
+## Function
+
+- X = (A)
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+
+| corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 2 | 50.9 | 71.5 | 60.85 | 82.81 |
+| tt_025C_1v80 | 10 | 55.8 | 75.6 | 74.24 | 72.15 |
+| tt_025C_1v80 | 40 | 72.8 | 89.8 | 123.76 | 26.52 |
+| ss_100C_1v60 | 2 | 69.5 | 95.8 | 48.12 | 68.26 |
+| ss_100C_1v60 | 10 | 76.8 | 102.1 | 59.99 | 57.71 |
+| ss_100C_1v60 | 40 | 99.5 | 120.7 | 99.80 | 21.07 |
+| ff_n40C_1v95 | 2 | 40.1 | 57.2 | 79.55 | 105.59 |
+| ff_n40C_1v95 | 10 | 44.3 | 62.5 | 85.41 | 86.34 |
+| ff_n40C_1v95 | 40 | 58.9 | 73.5 | 142.08 | 30.19 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 3.2354 |
+| ss_100C_1v60 | 16.0294 |
+| ff_n40C_1v95 | 1.0042 |
+
+## Devices (schematic netlist)
+
+```
+.subckt urow333__buf_8 A VGND VNB VPB VPWR X
+XMP0 xb A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 m=1
+XMN0 xb A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.925 nf=1 m=1
+XMP1 X xb VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=1 m=1
+XMN1 X xb VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.8 nf=1 m=1
+.ends
+```
+
+Regenerate: `make signoff lib` (this page: `python -m urowlift.datasheet`).

@@ -1,0 +1,48 @@
+# urow333__dlclkp_1
+
+![layout](img/dlclkp_1.svg) ![symbol](img/dlclkp_1.sym.svg)
+
+Size 9.60 x 3.33 um (20 sites of urow333_site), area 31.9680 um^2.
+
+## Pins
+
+| pin | direction | use | capacitance tt (fF) |
+|---|---|---|---|
+| CLK | input | clock |  |
+| GATE | input | signal |  |
+| VGND | bidirectional | ground |  |
+| VNB | bidirectional | ground |  |
+| VPB | bidirectional | power |  |
+| VPWR | bidirectional | power |  |
+| GCLK | output | clock |  |
+
+## Function
+
+Not yet characterised: a clocked family whose Liberty comes with its own characterisation (see docs/latch.md, docs/domino.md). The Verilog model is `build/urow333/cells/dlclkp_1/dlclkp_1.v`.
+
+## Devices (schematic netlist)
+
+```
+.subckt urow333__dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK
+XMP0 CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN0 CKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP2a X CLK p2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN2a X CKB n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP2b p2 GATE VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN2b n2 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP1a p1 M VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN1a n1 M VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP1b X CKB p1 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN1b X CLK n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP3 M X VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 m=1
+XMN3 M X VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.35 nf=1 m=1
+XMP4a NB M VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4a nn M VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4b NB CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4b NB CLK nn VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP5 GCLK NB VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 m=1
+XMN5 GCLK NB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.35 nf=1 m=1
+.ends
+```
+
+Regenerate: `make signoff lib` (this page: `python -m urowlift.datasheet`).
