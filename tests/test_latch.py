@@ -124,3 +124,17 @@ def test_d_and_gate_swapped_on_dlxtp_1_fails(edit, tmp_path):
     r = _sim(c, tmp_path)
     assert r.passed is False
     assert any(f.startswith("step") for f in r.failures), r.report()
+
+
+DLXTN_D = ("D", 4.07, 0.96, 1, "signal")
+DLXTN_GATE_N = ("GATE_N", 1.59, 0.96, 2, "clock")
+
+
+@needs_tools
+def test_d_and_gate_n_swapped_on_dlxtn_1_fails(edit, tmp_path):
+    c = edit(LIB, "dlxtn_1", swap_pins(DLXTN_D, DLXTN_GATE_N))
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        _lvs(c)
+    r = _sim(c, tmp_path)
+    assert r.passed is False
+    assert any(f.startswith("step") for f in r.failures), r.report()

@@ -133,3 +133,57 @@ proc lt_pdrain {x y {wp ""}} {
     r pdiffc [expr {$x - 0.085}] $c0 [expr {$x + 0.085}] $c1
     r locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$c1 + 0.08}]
 }
+
+# Clock-gate output: NB = NAND(M, CLK), GCLK = NOT NB, drawn for speed.
+# nu NAND units side by side, each "B A A B" (B = CLK outside, A = M inside,
+# 2 fingers per input): columns u0 NB | u1 VPWR(P) | u2 VGND(N), NB(P) |
+# u3 VPWR(P) | u4 NB.  A contact at (u2, yl) from M on met1 (low row); B
+# gates jog in poly (high row) out to contacts beyond u0/u4, shared between
+# neighbouring units, joined by CLK on met1 (high row).  NB: li in the high
+# row inside a unit, in the low row between units and on to I2's input.
+# I2: nfo fingers from column s0, input contact over s0 (low row), GCLK drain
+# columns joined in the high row.  mx: x of an M column whose li crosses the
+# low row; cx: x of the CLK via already in the high row.
+# Returns {x of the first GCLK column, x of I2's last column}.
+proc lt_gate_out {c0 nu nfo mx cx} {
+    global lt
+    set yl $lt(yl); set yh $lt(yh)
+    set xb [expr {$c0 - 0.43}]
+    lt_hpoly $xb [expr {$c0 + 0.23}] $yh; lt_pcv $xb $yh; lt_via $xb $yh
+    set u0 $c0
+    for {set k 0} {$k < $nu} {incr k} {
+        set u4 [expr {$u0 + 1.84}]
+        lt_ndiff $u0 $u4; lt_pdiff $u0 $u4
+        lt_col $u0 d; lt_col $u4 d
+        foreach j {1 3} { sc_column [expr {$u0 + $j * 0.46}] s 0 $lt(wp) }
+        set u2 [expr {$u0 + 0.92}]
+        sc_column $u2 s $lt(wn) 0
+        lt_pdrain $u2 $yh
+        foreach j {0 1 2 3} { lt_gate [expr {$u0 + 0.23 + $j * 0.46}] }
+        lt_hpoly [expr {$u0 + 0.69}] [expr {$u0 + 1.15}] $yl; lt_pc $u2 $yl; lt_via $u2 $yl
+        lt_hli $u0 $u4 $yh
+        set xb [expr {$u4 + 0.43}]
+        # li pad sideways: lt_pcv's would come within li.3 of I2's first column
+        lt_hpoly [expr {$u4 - 0.23}] $xb $yh; lt_pc $xb $yh; lt_via $xb $yh
+        if {$k < $nu - 1} {
+            set nx [expr {$u4 + 0.86}]
+            lt_hpoly $xb [expr {$nx + 0.23}] $yh
+            lt_hli $u4 $nx $yl
+            set u0 $nx
+        }
+    }
+    lt_hm1 $mx $u2 $yl; lt_via $mx $yl
+    lt_hm1 $cx $xb $yh
+    # I2
+    set s0 [expr {$u4 + 0.66}]
+    set sl [expr {$s0 + $nfo * 0.46}]
+    lt_ndiff $s0 $sl; lt_pdiff $s0 $sl
+    for {set j 0} {$j <= $nfo} {incr j} { lt_col [expr {$s0 + $j * 0.46}] [expr {$j % 2 ? "d" : "s"}] }
+    for {set j 0} {$j < $nfo} {incr j} { lt_gate [expr {$s0 + 0.23 + $j * 0.46}] }
+    lt_pc $s0 $yl; lt_hpoly $s0 [expr {$sl - 0.23}] $yl
+    lt_hli $u4 $s0 $yl
+    set d1 [expr {$s0 + 0.46}]
+    set dl [expr {$s0 + (($nfo % 2) ? $nfo : $nfo - 1) * 0.46}]
+    if {$dl > $d1} { lt_hli $d1 $dl $yh }
+    return [list $d1 $sl]
+}

@@ -22,7 +22,7 @@ from urowlift import ROOT
 from urowlift.sim import (CORNERS, SimError, _bench_netlist, _lib_line, _map_ports, _meas,
                           _run_ngspice, read_subckt)
 
-TARGET_PS = 200.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C)
+TARGET_PS = 120.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C, 5 fF)
 TOL = 0.03
 C_LOAD = 5e-15
 SLEW = 50e-12

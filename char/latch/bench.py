@@ -1,8 +1,8 @@
 """Timing benches of the latches and clock gates on their extracted (C) netlists.
 
-    .venv/bin/python char/latch/bench.py dlxtp_1 dlclkp_1 [--corners tt ss] [--out FILE]
+    .venv/bin/python char/latch/bench.py dlxtp_1 dlclkp_1 [--lib urow333] [--corners tt ss] [--out FILE]
 
-Needs `make sim` (or the ext step) first: reads build/urow272/ext/urow272__<cell>.spice.
+Needs `make sim` (or the ext step) of that library first: reads build/<lib>/ext/<lib>__<cell>.spice.
 One ngspice session per cell and corner; setup and hold are found by bisection inside
 that session (ngspice control loop, BISECT halvings of the start interval).
 
@@ -220,11 +220,14 @@ def run(cell: str, corner: str) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
+    global LIB
     ap = argparse.ArgumentParser()
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--corners", nargs="+", default=["tt", "ss"])
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--lib", default="urow272", choices=["urow272", "urow333"])
     a = ap.parse_args(argv)
+    LIB = a.lib
     rows = []
     bad = 0
     for cell in a.cells:
@@ -237,16 +240,16 @@ def main(argv=None) -> int:
                 if k in ("gl_up", "gl_dn", "nbad"):
                     continue
                 kv = f"{kf[k]:.1f}" if k in kf and corner == "tt" else "-"
-                rows.append(f"| {cell} | {corner} | {load*1e15:g} fF | {k} | {v:.1f} | {kv} |")
+                rows.append(f"| {cell} | {LIB} | {corner} | {load*1e15:g} fF | {k} | {v:.1f} | {kv} |")
             if "nbad" in r:
                 ok = r["nbad"] == 0
                 bad += not ok
-                rows.append(f"| {cell} | {corner} | {load*1e15:g} fF | glitch (21 offsets x 2) | "
+                rows.append(f"| {cell} | {LIB} | {corner} | {load*1e15:g} fF | glitch (21 offsets x 2) | "
                             f"max GCLK when enabling {r['gl_up']/vdd*100:.1f} % VDD, min GCLK when "
                             f"disabling {r['gl_dn']/vdd*100:.1f} % VDD, failures {int(r['nbad'])}"
                             f" | {'PASS' if ok else 'FAIL'} |")
-    head = ["| cell | corner | load | figure | ours (ps) | kit hd tt (ps) |",
-            "|---|---|---|---|---|---|"]
+    head = ["| cell | lib | corner | load | figure | ours (ps) | kit hd tt (ps) |",
+            "|---|---|---|---|---|---|---|"]
     text = "\n".join(head + rows) + "\n"
     sys.stdout.write(text)
     if a.out:

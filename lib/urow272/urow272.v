@@ -80,6 +80,36 @@ module urow272__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   assign GCLK = CLK & en;
 endmodule
 
+// urow272__dlxbp_1: D latch, transparent while GATE is high; Q_N = !Q.  Port order follows
+// the schematic.
+module urow272__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif Q, Q_N);
+  input D, GATE;
+  output Q, Q_N;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+  reg Q;
+  always @* if (GATE) Q = D;
+  assign Q_N = ~Q;
+endmodule
+
+// urow272__dlxtn_1: D latch, transparent while GATE_N is low.  Port order follows the schematic.
+module urow272__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif Q);
+  input D, GATE_N;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+  reg Q;
+  always @* if (!GATE_N) Q = D;
+endmodule
+
 // urow272__dlxtp_1: D latch, transparent while GATE is high.  Port order follows the schematic.
 module urow272__dlxtp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif Q);
   input D, GATE;
@@ -100,6 +130,31 @@ endmodule
 // rises and while CLK is high; once X has risen it stays high until CLK
 // falls (the dynamic node does not recover), which the model keeps.
 module urow272__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK,
+`ifdef USE_POWER_PINS
+  VGND, VNB, VPB, VPWR,
+`endif
+  X);
+  input A0, A1, A2, A3, A4, A5, A6, A7, CLK;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+  reg x_r;
+  always @(*)
+    if (!CLK) x_r = 1'b0;
+    else if (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7) x_r = 1'b1;
+  assign X = x_r;
+endmodule
+
+// urow272__domor8_cdf_1: functional model of a domino OR8.  Port order follows the schematic.
+// CLK low: precharge, X = 0.  CLK high: evaluate, X = A0|..|A7.
+// Domino timing rule: the inputs must be stable (or only rise) before CLK
+// rises and while CLK is high; once X has risen it stays high until CLK
+// falls (the dynamic node does not recover), which the model keeps.
+module urow272__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK,
 `ifdef USE_POWER_PINS
   VGND, VNB, VPB, VPWR,
 `endif

@@ -133,7 +133,8 @@ def fixed_bbox(mag: Path) -> tuple[int, int, int, int, int]:
 def write_wrappers(c: Cell, tap: Cell) -> tuple[Path, Path]:
     """Two DRC wrappers in internal units (magscale 1 2, 5 nm):
     taps:  tap | cell | tap
-    array: tap | cell | cell mirrored in X | cell | tap, and the same row
+    array: tap | cell | cell mirrored in X | cell | tap (a tap between the
+           cells too where the tap policy needs one), and the same row
            mirrored in Y above it, sharing the VPWR rail and the nwell."""
     def size(mag: Path) -> tuple[int, int]:
         x0, y0, x1, y1, s = fixed_bbox(mag)
@@ -169,6 +170,14 @@ def write_wrappers(c: Cell, tap: Cell) -> tuple[Path, Path]:
     taps = row([(tap.full, tw, 0), (c.full, cw, 0), (tap.full, tw, 0)], False)
     base = [(tap.full, tw, 0), (c.full, cw, 0), (c.full, cw, 1), (c.full, cw, 0),
             (tap.full, tw, 0)]
+    # Taps as a placer would put them (the rule table's tap policy): when three
+    # cells between two taps would leave diffusion farther than the largest
+    # tap distance from both, a tap goes between each pair of cells.
+    from .rules import load_rules
+    lu = int(round(load_rules().templates[c.lib].max_tap_distance * 200))
+    if 3 * cw > 2 * lu:
+        base = [(tap.full, tw, 0), (c.full, cw, 0), (tap.full, tw, 0), (c.full, cw, 1),
+                (tap.full, tw, 0), (c.full, cw, 0), (tap.full, tw, 0)]
     array = [row(base, False), row(base, True)]
     p1 = c.work / f"{c.full}__taps.mag"
     p2 = c.work / f"{c.full}__array.mag"

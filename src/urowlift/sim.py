@@ -346,11 +346,14 @@ def _lib_line(corner: Corner) -> str:
 
 
 def _run_ngspice(deck: str, work: Path, name: str) -> str:
-    # hsa: the kit's models assume HSPICE-compatible nf/W handling; nomodcheck: faster load.
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # hsa: the kit's models assume HSPICE-compatible nf/W handling; nomodcheck: faster load;
+    # num_threads=1: make runs one session per core, and ngspice's OpenMP threads
+    # (sized to the machine) fight over the cores and change the summation order
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (work / f"{name}.spice").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=work,
-                       capture_output=True, text=True, timeout=600)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=work, env=env,
+                       capture_output=True, text=True, timeout=1800)
     log = r.stdout + r.stderr
     (work / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines()

@@ -1,0 +1,45 @@
+# urow272__dlxtn_1: D latch, transparent while GATE_N is low (dlclkp_1's latch alone).
+#   I0 GATE_N -> G; C2 clocked inverter D -> X (on while GATE_N=0: N G, P GATE_N);
+#   C1 clocked inverter Q -> X (on while GATE_N=1: N GATE_N, P G); I1 X -> Q (2 fingers).
+# Ports (schematic order): D GATE_N VGND VNB VPB VPWR Q
+sc_begin urow272__dlxtn_1 13
+sc_implants
+lt_init 0.45 0.72
+set yl $lt(yl); set yh $lt(yh)
+# C1: s0 | Q | CK1 | X1 ; CK1 contacts right of X1 (N GATE_N, P G)
+lt_ndiff 0.35 1.17; lt_pdiff 0.35 1.17
+lt_col 0.35 s; lt_col 1.17 d
+lt_gate 0.58
+lt_pc 0.35 1.2; lt_hpoly 0.35 0.58 1.2
+lt_ngate 0.94 [expr {$yl + 0.085}]; lt_hpoly 0.94 1.59 $yl; lt_pc 1.59 $yl
+lt_pgate 0.94 [expr {$yh - 0.085}]; lt_hpoly 0.94 1.59 $yh; lt_pc 1.59 $yh
+lt_hli 1.59 2.44 $yh
+# I0: GATE_N (poly from CK1's low row) -> G (a1); GATE_N poly on to CK2's P half
+lt_ndiff 1.98 2.44; lt_pdiff 1.98 2.44
+lt_col 1.98 s; lt_col 2.44 d
+lt_gate 2.21
+lt_hpoly 1.59 2.21 $yl
+lt_hpoly 2.21 3.48 $yh
+# C2: X2 | CK2 | D | s3 ; CK2 N half (G) contact left of X2
+lt_ndiff 3.25 4.07; lt_pdiff 3.25 4.07
+lt_col 3.25 d; lt_col 4.07 s
+lt_ngate 3.48 [expr {$yl + 0.085}]; lt_hpoly 2.83 3.48 $yl; lt_pc 2.83 $yl
+lt_hli 2.44 2.83 $yl
+lt_pgate 3.48 [expr {$yh - 0.085}]
+lt_gate 3.84
+lt_hpoly 3.84 4.07 $yl; lt_pc 4.07 $yl
+# I1: X -> Q, two fingers; X contact over b0 in the high row, li from X2
+lt_ndiff 4.63 5.55; lt_pdiff 4.63 5.55
+lt_col 4.63 s; lt_col 5.09 d; lt_col 5.55 s
+lt_gate 4.86; lt_gate 5.32
+lt_pc 4.63 $yh; lt_hpoly 4.63 5.32 $yh
+lt_hli 3.25 4.63 $yh
+# X1 - X2 on met1 over the P diffusion
+lt_via 1.17 2.1; lt_via 3.25 2.1; lt_hm1 1.17 3.25 2.1
+# Q back to C1's input on met1 over the N diffusion
+lt_via 0.35 1.2; lt_vm1 0.35 0.5 1.2; lt_via 5.09 0.5; lt_hm1 0.35 5.09 0.5
+sc_pin D 1 4.07 $yl input signal
+sc_pin GATE_N 2 1.59 $yl input clock
+sc_rails 3 4 5 6
+sc_pin Q 7 5.09 2.0 output signal
+sc_end

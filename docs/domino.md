@@ -1,8 +1,9 @@
 # Domino OR8 family (issue 3), urow272
 
 Source: the dissertation in /work/shared/reference/000_210ff970ee90dc9f.txt, chapters 2 to 4.
-Status: **1 of 5 cells is done**, `domor8_cd_1`. The other four are specified below but
-have not been drawn (see "What remains").
+Status: **2 of 5 cells are in the library**, `domor8_cd_1` (still at the old 200 ps sizing, see
+"Iso-delay") and `domor8_cdf_1` (sized to the 120 ps target, signed off on urow272 and
+urow333). `dfd_1`, `k3_1`, `sk2_1` are not drawn: see "What remains" for the blocker.
 
 ## Circuits (from the text; the figures are missing from the text copy)
 
@@ -137,3 +138,91 @@ make -C char/domino                               # delay, UNG, charge sharing, 
   nfets and clock inverter, plus `k3`'s three-keeper stack. The PDN strip, foot strip and
   benches can be reused as they are.
 - The Table 4.6 ratios (81.1 %, 56 %) need `sk2_1`.
+
+
+## Update (second helper): target 120 ps, `domor8_cdf_1`, generic generator
+
+**Target: 120 ps** (A0 rise -> X rise, tt 25 C 1.8 V, 5 fF, extracted C netlist, +-3 %),
+`TARGET_PS` in `char/domino/bench.py`. 120 ps is the slowest the brief allows. It is the
+fastest figure that the footless cell reaches while it still passes the domino protocol
+check of `sim_domino.py`. Measured on extracted netlists of the 2.72 row:
+
+| cell, sizes (um) | A0->X | why not faster |
+|---|---|---|
+| cd: PDN 0.42, MP 0.65, MK 0.42, inverter 0.42/0.80 (16 sites) | **121.0 ps (+0.8 %)** | faster sizes (PDN 0.5 / inv P 1.0: 103 ps; PDN 0.42 / P 1.0: 112 ps) let X rise *before* CLK in the protocol's timing cycle (A0 is applied 0.2 ns before CLK rises, so the footless PDN fights the 0.65 precharge). At 121 ps the margin is only 6.7 ps (t_clk_x) |
+| cdf: PDN 0.65, footer 0.65, MP/MK 0.42, inverter 0.42/1.0 (18 sites) | **121.0 ps (+0.8 %)** | the single series footer; a larger output inverter is *slower* (inv 2 fingers 113 ps, 4 fingers 122 ps, because its gate loads dyn) |
+
+The cd sizing above passes every step on urow272 but **fails `sim_tt` on urow333**: the
+retargeter widens N x1.5 and P x1.25, so the PDN gains on the precharge and X rises 55 ps
+*before* CLK in the timing cycle. So `domor8_cd_1` in `cells/urow272/` is still the old
+drawing (`dom_or8_cd`, 196 ps). It passes every sign-off step on both rows but now **fails
+`bench.py delay` against 120 ps**. The candidate sizing is kept in
+`build/wip2/specs.json` (not committed).
+
+Why the 20-site limit matters: the DRC array wrapper is tap | cell | cell | cell | tap. A
+cell wider than about 20 sites (9.2 um; 0.48 sites on urow333) puts diffusion in the middle
+cell more than 15 um from a tap (LU.2/LU.3). A 44-site `dfd` draft failed exactly that way.
+The rule is not waived. So every variant has to fit in about 20 sites. The PDN alone takes
+about 4.3 um (8 gates at a 0.48 pitch).
+
+### domor8_cdf_1 (signed off on both rows)
+
+`make -k -j8 LIB=urow272 sch drc lvs sim lef xor` and the same with `LIB=urow333`: all ok
+stamps. Magic and KLayout DRC 0, LVS unique match, XOR no kit match.
+
+| | urow272 | urow333 (retargeted) |
+|---|---|---|
+| CLK->X tt / ss | 132 / 205 ps | 114 / 171 ps |
+| A0->X tt / ss (protocol bench) | 121 / 187 ps | 103 / 155 ps |
+
+Benches (`char/domino/bench.py all domor8_cdf_1`, urow272, same conditions as above):
+
+| | domor8_cd_1 (old 196 ps drawing) | domor8_cdf_1 (121 ps) | cd at 121 ps (wip, urow272 only) |
+|---|---|---|---|
+| UNG (V) | 1.437 | **1.171** | 1.181 |
+| charge sharing: dyn droop / X peak | 172.5 mV / 4.8 mV | **236.7 mV / 4.2 mV, no glitch** | 217.7 mV / 4.3 mV |
+| power 110 C 1.8 V 50 MHz 5 fF | 6.39 uW | **3.36 uW** | 5.54 uW |
+| transistors | 12 | 13 | 12 |
+
+These figures are not at one common delay, because `cd_1` was not re-sized. So there is no
+Table 4.6 comparison yet, and the dissertation's 81.1 % (power) and 56 % (noise) claims
+cannot be checked: both need `sk2_1`. One thing can be said already: ours, like the
+dissertation's, puts the footed cell below the footless one in power (3.36 vs 5.54 uW at
+about 121 ps). Unlike the dissertation, the footed cell's UNG is close to the footless
+one's (1.171 vs 1.181 V), not 0.17 V lower.
+
+### Generic generator (`dom_or8` in cells/common/domino.tcl)
+
+`dom_or8 NAME NSITES {options}` draws every variant. The options are:
+
+- PDN fingers per input (`pdn_nf`) and width (`wpdn`); `footed`.
+- Left slot: `footer` or `clkinv`.
+- Precharge width `wp` and keeper width `wk` (a diffusion step between MP and MK1).
+- Keepers `1`/`2`/`3`: MK2 and MK3 have their gates on VGND through a poly contact on the rail.
+- Inverter fingers `inv_nf`, `winn`, `winp`.
+- `fblock`: the N strip with the diode, mirror, M3 (CLKB) and M4 (X).
+
+Tracks: met1 T1 foot, T2 dyn, T4 X (y 1.575) and T5 CLKB (y 2.05), so X and CLKB cross the
+clock block. `build/wip2/gen.py` writes the .tcl, .sch and .v of a variant from one spec
+(`build/wip2/specs.json`). The schematic gets the sizes and, for mirror cells, "mirror ratio
+M = (W/L)mirror / (W/L)diode" in its title. `build/wip2/dev.py` runs the sign-off steps
+and the retarget in that scratch tree. (Both are dev helpers under build/, not committed;
+copy them to char/domino/ if the lead wants them kept.)
+
+### What remains
+
+- `dfd_1`, `sk2_1`, `k3_1`: the generator draws them. A dfd draft at 44 sites passed Magic
+  DRC except LU.2/LU.3 (too wide), and was not taken further. The next step is to fold the
+  foot block into the N row under the clock/keeper block, where the N row under R0..R2 is
+  free, so that the cell fits in about 20 sites. With the PDN at about 4.3 um and the clock
+  block plus inverter at about 2.5 um, that leaves room for only about 4 foot-block gates,
+  so M stays small. That caps the speed of the diode-footed cells. Whether they reach
+  120 ps is **unmeasured**.
+- `cd_1` at 120 ps on both rows: precharge stronger than 0.65 (a second MP finger), or a
+  narrower-P inverter with a wider PDN. Then redraw, and update the planted-fault
+  coordinates in `tests/test_domino.py`.
+- Table 4.6 comparison and the 81.1 % / 56 % check: needs `sk2_1`.
+
+Regenerate (cdf): `flow/draw.sh urow272 domor8_cdf_1`, then
+`make -k -j8 LIB=urow272 sch drc lvs sim lef xor`, then the same with `LIB=urow333`, then
+`.venv/bin/python char/domino/bench.py all domor8_cdf_1`.
