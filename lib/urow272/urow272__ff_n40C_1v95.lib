@@ -82,9 +82,9 @@ library ("urow272__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001795;
+      capacitance : 0.001794;
       rise_capacitance : 0.001749;
-      fall_capacitance : 0.001842;
+      fall_capacitance : 0.001838;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,10 +160,10 @@ library ("urow272__ff_n40C_1v95") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.001000, 0.002600, 0.006800, 0.017600, 0.045400, 0.117200, 0.302400");
-          values("0.018514, 0.015360, 0.007324, -0.013011, -0.065333, -0.201586, -0.553690", \
-         "0.017421, 0.015098, 0.006800, -0.013120, -0.065640, -0.202542, -0.554221", \
-         "0.017799, 0.014660, 0.005966, -0.013390, -0.065763, -0.202197, -0.554043", \
-         "0.020461, 0.016422, 0.008760, -0.012684, -0.065213, -0.201442, -0.553411", \
+          values("0.018691, 0.014948, 0.007750, -0.013011, -0.065192, -0.201586, -0.553690", \
+         "0.018402, 0.014806, 0.006800, -0.013151, -0.065690, -0.202542, -0.554221", \
+         "0.017799, 0.014364, 0.005966, -0.013412, -0.065763, -0.202197, -0.554043", \
+         "0.020461, 0.016422, 0.008760, -0.012595, -0.065213, -0.201442, -0.553411", \
          "0.020964, 0.017389, 0.009016, -0.011403, -0.063827, -0.199915, -0.551934", \
          "0.029722, 0.025306, 0.015670, -0.005693, -0.058686, -0.195151, -0.547061", \
          "0.045571, 0.041839, 0.030861, 0.008160, -0.045727, -0.182647, -0.534663");
@@ -204,9 +204,9 @@ library ("urow272__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.007303;
+      capacitance : 0.007301;
       rise_capacitance : 0.007140;
-      fall_capacitance : 0.007466;
+      fall_capacitance : 0.007461;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -282,10 +282,10 @@ library ("urow272__ff_n40C_1v95") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.004000, 0.010400, 0.027200, 0.070400, 0.181600, 0.468800, 1.209600");
-          values("0.072163, 0.060938, 0.028273, -0.052849, -0.261883, -0.806939, -2.215390", \
-         "0.068587, 0.059851, 0.026174, -0.053065, -0.263500, -0.811504, -2.217636", \
-         "0.071556, 0.058591, 0.024870, -0.054109, -0.263581, -0.809308, -2.216228", \
-         "0.083703, 0.067665, 0.036958, -0.049321, -0.260059, -0.805052, -2.212921", \
+          values("0.073628, 0.058277, 0.030762, -0.052849, -0.261008, -0.806939, -2.215390", \
+         "0.072402, 0.057731, 0.026174, -0.053413, -0.263626, -0.811504, -2.217636", \
+         "0.071556, 0.057312, 0.024870, -0.054237, -0.263581, -0.809308, -2.216228", \
+         "0.083703, 0.067665, 0.036958, -0.048461, -0.260059, -0.805052, -2.212921", \
          "0.084278, 0.069886, 0.036569, -0.044717, -0.253751, -0.797465, -2.205257", \
          "0.126685, 0.110212, 0.071341, -0.013992, -0.226968, -0.772425, -2.180207", \
          "0.207549, 0.188728, 0.147813, 0.054898, -0.161093, -0.708401, -2.116238");
@@ -326,9 +326,9 @@ library ("urow272__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004189;
+      capacitance : 0.004209;
       rise_capacitance : 0.004108;
-      fall_capacitance : 0.004271;
+      fall_capacitance : 0.004309;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -404,10 +404,10 @@ library ("urow272__ff_n40C_1v95") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.030714, 0.027732, 0.011440, -0.029659, -0.133445, -0.405836, -1.110062", \
-         "0.032428, 0.026560, 0.009925, -0.029560, -0.134682, -0.408621, -1.111309", \
-         "0.030630, 0.026819, 0.011335, -0.029310, -0.134646, -0.407588, -1.111545", \
-         "0.034609, 0.028025, 0.013620, -0.025237, -0.131624, -0.404891, -1.109038", \
+          values("0.033155, 0.025655, 0.012644, -0.029659, -0.132473, -0.405836, -1.110062", \
+         "0.030641, 0.025529, 0.009925, -0.029641, -0.134592, -0.408621, -1.111309", \
+         "0.030630, 0.026047, 0.011335, -0.029482, -0.134646, -0.407588, -1.111545", \
+         "0.034609, 0.028025, 0.013620, -0.025168, -0.131624, -0.404891, -1.109038", \
          "0.040413, 0.034331, 0.018408, -0.022470, -0.127688, -0.400237, -1.104202", \
          "0.055128, 0.047882, 0.031047, -0.010377, -0.114864, -0.386873, -1.090426", \
          "0.102446, 0.090816, 0.071061, 0.027958, -0.078301, -0.350821, -1.054328");
@@ -562,9 +562,9 @@ library ("urow272__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002505;
+      capacitance : 0.002497;
       rise_capacitance : 0.002441;
-      fall_capacitance : 0.002569;
+      fall_capacitance : 0.002553;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -629,10 +629,10 @@ library ("urow272__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.000500, 0.001300, 0.003400, 0.008800, 0.022700, 0.058600, 0.151200");
-          values("0.009237, 0.010949, 0.015015, 0.024881, 0.051984, 0.120317, 0.296474", \
-         "0.008723, 0.010124, 0.014112, 0.024901, 0.051477, 0.119685, 0.296090", \
-         "0.008519, 0.010172, 0.014139, 0.024658, 0.051210, 0.119556, 0.295967", \
-         "0.011367, 0.012424, 0.015746, 0.025959, 0.051640, 0.119773, 0.295945", \
+          values("0.009105, 0.010619, 0.015055, 0.024881, 0.052060, 0.120317, 0.296474", \
+         "0.008720, 0.010245, 0.014112, 0.024877, 0.051541, 0.119685, 0.296090", \
+         "0.008519, 0.010206, 0.014139, 0.024676, 0.051210, 0.119556, 0.295967", \
+         "0.011367, 0.012424, 0.015746, 0.025944, 0.051640, 0.119773, 0.295945", \
          "0.014774, 0.015950, 0.019059, 0.028161, 0.053091, 0.120354, 0.295891", \
          "0.023917, 0.024750, 0.027498, 0.035836, 0.059922, 0.125264, 0.298699", \
          "0.046813, 0.047348, 0.049295, 0.055996, 0.078003, 0.140452, 0.309044");
@@ -684,9 +684,9 @@ library ("urow272__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.009625;
+      capacitance : 0.009640;
       rise_capacitance : 0.009409;
-      fall_capacitance : 0.009842;
+      fall_capacitance : 0.009871;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -751,10 +751,10 @@ library ("urow272__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.033037, 0.040056, 0.056658, 0.096493, 0.204841, 0.478165, 1.182811", \
-         "0.031637, 0.037243, 0.053340, 0.096486, 0.202856, 0.475786, 1.181309", \
-         "0.030926, 0.037667, 0.053441, 0.095585, 0.201815, 0.475199, 1.180861", \
-         "0.043283, 0.047282, 0.060047, 0.100905, 0.203570, 0.476057, 1.180744", \
+          values("0.033019, 0.039204, 0.056969, 0.096493, 0.205165, 0.478165, 1.182811", \
+         "0.031900, 0.037784, 0.053340, 0.096407, 0.203107, 0.475786, 1.181309", \
+         "0.030926, 0.037645, 0.053441, 0.095644, 0.201815, 0.475199, 1.180861", \
+         "0.043283, 0.047282, 0.060047, 0.100856, 0.203570, 0.476057, 1.180744", \
          "0.056981, 0.061681, 0.073722, 0.109830, 0.209416, 0.478395, 1.180529", \
          "0.094093, 0.097116, 0.107636, 0.140717, 0.236848, 0.498092, 1.191781", \
          "0.186125, 0.188016, 0.195401, 0.221638, 0.309287, 0.558949, 1.233238");

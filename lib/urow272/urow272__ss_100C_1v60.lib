@@ -82,9 +82,9 @@ library ("urow272__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001730;
+      capacitance : 0.001734;
       rise_capacitance : 0.001705;
-      fall_capacitance : 0.001755;
+      fall_capacitance : 0.001764;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,10 +160,10 @@ library ("urow272__ss_100C_1v60") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.001000, 0.002600, 0.006800, 0.017600, 0.045400, 0.117200, 0.302400");
-          values("0.012078, 0.010051, 0.005229, -0.008206, -0.044058, -0.135834, -0.372370", \
-         "0.011602, 0.010021, 0.004872, -0.008522, -0.044013, -0.135763, -0.372673", \
-         "0.011539, 0.009804, 0.004769, -0.008759, -0.044176, -0.135907, -0.372818", \
-         "0.011463, 0.009409, 0.004642, -0.009063, -0.044396, -0.136136, -0.372895", \
+          values("0.012493, 0.010445, 0.005146, -0.008206, -0.044058, -0.135834, -0.372370", \
+         "0.011602, 0.010021, 0.004853, -0.008507, -0.044013, -0.135763, -0.372673", \
+         "0.011401, 0.009804, 0.004769, -0.008803, -0.044176, -0.135907, -0.372818", \
+         "0.011463, 0.009543, 0.004642, -0.009063, -0.044396, -0.136136, -0.372895", \
          "0.011847, 0.009791, 0.004546, -0.009065, -0.044363, -0.136035, -0.372478", \
          "0.012736, 0.010496, 0.004834, -0.008680, -0.044019, -0.135645, -0.371188", \
          "0.014911, 0.012654, 0.006780, -0.007109, -0.042627, -0.134311, -0.365456");
@@ -204,9 +204,9 @@ library ("urow272__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.007058;
+      capacitance : 0.007089;
       rise_capacitance : 0.006948;
-      fall_capacitance : 0.007167;
+      fall_capacitance : 0.007231;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -282,10 +282,10 @@ library ("urow272__ss_100C_1v60") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.004000, 0.010400, 0.027200, 0.070400, 0.181600, 0.468800, 1.209600");
-          values("0.048111, 0.041365, 0.020067, -0.033445, -0.177057, -0.544197, -1.490256", \
-         "0.048797, 0.038977, 0.018719, -0.034736, -0.176441, -0.544086, -1.491926", \
-         "0.045886, 0.037125, 0.018325, -0.035956, -0.177651, -0.544308, -1.491974", \
-         "0.046025, 0.038723, 0.016811, -0.036399, -0.178027, -0.544938, -1.492070", \
+          values("0.047186, 0.040181, 0.020088, -0.033445, -0.177057, -0.544197, -1.490256", \
+         "0.048797, 0.038977, 0.019061, -0.035021, -0.176441, -0.544086, -1.491926", \
+         "0.045095, 0.037125, 0.018325, -0.035783, -0.177651, -0.544308, -1.491974", \
+         "0.046025, 0.038289, 0.016811, -0.036399, -0.178027, -0.544938, -1.492070", \
          "0.045575, 0.037801, 0.016966, -0.036916, -0.177659, -0.544281, -1.490152", \
          "0.054010, 0.044632, 0.021461, -0.033282, -0.174561, -0.541081, -1.483808", \
          "0.064500, 0.054778, 0.031557, -0.024446, -0.166007, -0.532571, -1.459608");
@@ -326,9 +326,9 @@ library ("urow272__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004112;
+      capacitance : 0.004111;
       rise_capacitance : 0.004026;
-      fall_capacitance : 0.004197;
+      fall_capacitance : 0.004196;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -404,10 +404,10 @@ library ("urow272__ss_100C_1v60") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.022792, 0.019207, 0.008690, -0.018225, -0.090517, -0.274264, -0.747147", \
-         "0.020948, 0.017713, 0.007768, -0.019066, -0.090282, -0.274127, -0.748121", \
-         "0.020730, 0.016890, 0.007396, -0.019623, -0.090723, -0.273871, -0.747679", \
-         "0.020555, 0.016844, 0.007040, -0.020220, -0.090816, -0.274342, -0.747954", \
+          values("0.021894, 0.018495, 0.008927, -0.018225, -0.090517, -0.274264, -0.747147", \
+         "0.020948, 0.017713, 0.008025, -0.019243, -0.090282, -0.274127, -0.748121", \
+         "0.020972, 0.016890, 0.007396, -0.019482, -0.090723, -0.273871, -0.747679", \
+         "0.020555, 0.016894, 0.007040, -0.020220, -0.090816, -0.274342, -0.747954", \
          "0.020707, 0.016866, 0.006643, -0.020325, -0.090789, -0.274110, -0.747134", \
          "0.023084, 0.019256, 0.008387, -0.018895, -0.089415, -0.272590, -0.743938", \
          "0.027936, 0.024061, 0.012867, -0.014541, -0.085042, -0.268201, -0.731128");
@@ -562,9 +562,9 @@ library ("urow272__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002421;
+      capacitance : 0.002443;
       rise_capacitance : 0.002394;
-      fall_capacitance : 0.002448;
+      fall_capacitance : 0.002491;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -629,9 +629,9 @@ library ("urow272__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.000500, 0.001300, 0.003400, 0.008800, 0.022700, 0.058600, 0.151200");
-          values("0.006510, 0.007718, 0.010507, 0.017527, 0.034885, 0.080868, 0.199470", \
-         "0.006106, 0.007376, 0.010099, 0.017149, 0.035042, 0.081008, 0.199193", \
-         "0.005959, 0.007010, 0.009835, 0.016934, 0.034869, 0.080904, 0.199086", \
+          values("0.006784, 0.007776, 0.010490, 0.017527, 0.034885, 0.080868, 0.199470", \
+         "0.006106, 0.007376, 0.010143, 0.017124, 0.035042, 0.081008, 0.199193", \
+         "0.005914, 0.007010, 0.009835, 0.016940, 0.034869, 0.080904, 0.199086", \
          "0.006123, 0.007027, 0.009626, 0.016500, 0.034416, 0.080445, 0.198605", \
          "0.006658, 0.007561, 0.010059, 0.016815, 0.034544, 0.080562, 0.198600", \
          "0.007907, 0.008750, 0.011360, 0.017790, 0.035141, 0.080853, 0.198216", \
@@ -684,9 +684,9 @@ library ("urow272__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.009391;
+      capacitance : 0.009466;
       rise_capacitance : 0.009249;
-      fall_capacitance : 0.009534;
+      fall_capacitance : 0.009683;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -751,10 +751,10 @@ library ("urow272__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.023347, 0.028180, 0.039392, 0.067574, 0.137084, 0.320986, 0.795436", \
-         "0.021910, 0.026678, 0.037830, 0.066058, 0.137697, 0.321527, 0.794308", \
-         "0.021159, 0.025327, 0.036675, 0.065205, 0.136991, 0.321132, 0.793892", \
-         "0.022270, 0.025684, 0.035992, 0.063465, 0.135159, 0.319276, 0.791967", \
+          values("0.024297, 0.028426, 0.039305, 0.067574, 0.137084, 0.320986, 0.795436", \
+         "0.021910, 0.026678, 0.037944, 0.065954, 0.137697, 0.321527, 0.794308", \
+         "0.021136, 0.025327, 0.036675, 0.065201, 0.136991, 0.321132, 0.793892", \
+         "0.022270, 0.025687, 0.035992, 0.063465, 0.135159, 0.319276, 0.791967", \
          "0.024494, 0.028107, 0.037820, 0.064786, 0.135669, 0.319749, 0.791965", \
          "0.029797, 0.032771, 0.043244, 0.068773, 0.138108, 0.320917, 0.790465", \
          "0.044617, 0.047189, 0.055739, 0.079701, 0.146847, 0.326306, 0.778213");

@@ -82,9 +82,9 @@ library ("urow272__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001749;
+      capacitance : 0.001758;
       rise_capacitance : 0.001721;
-      fall_capacitance : 0.001777;
+      fall_capacitance : 0.001795;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,10 +160,10 @@ library ("urow272__tt_025C_1v80") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.001000, 0.002600, 0.006800, 0.017600, 0.045400, 0.117200, 0.302400");
-          values("0.015159, 0.012950, 0.006584, -0.010693, -0.055299, -0.171807, -0.472027", \
-         "0.015128, 0.012597, 0.005869, -0.011273, -0.055843, -0.172149, -0.472064", \
-         "0.014720, 0.012549, 0.005612, -0.011437, -0.056041, -0.172398, -0.472255", \
-         "0.015131, 0.012712, 0.006140, -0.011304, -0.055980, -0.171988, -0.471963", \
+          values("0.014713, 0.013572, 0.006584, -0.010741, -0.055361, -0.171807, -0.472027", \
+         "0.015455, 0.013143, 0.006036, -0.011273, -0.055843, -0.172149, -0.472075", \
+         "0.014832, 0.012220, 0.005612, -0.011160, -0.056041, -0.172398, -0.472255", \
+         "0.015131, 0.012363, 0.005807, -0.011304, -0.055980, -0.171988, -0.471963", \
          "0.016216, 0.013433, 0.006485, -0.010931, -0.055703, -0.171772, -0.471582", \
          "0.020107, 0.016266, 0.008691, -0.008600, -0.053798, -0.169982, -0.469652", \
          "0.026192, 0.022827, 0.014594, -0.003643, -0.048834, -0.165282, -0.464298");
@@ -204,9 +204,9 @@ library ("urow272__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.007123;
+      capacitance : 0.007149;
       rise_capacitance : 0.007024;
-      fall_capacitance : 0.007221;
+      fall_capacitance : 0.007274;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -282,10 +282,10 @@ library ("urow272__tt_025C_1v80") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.004000, 0.010400, 0.027200, 0.070400, 0.181600, 0.468800, 1.209600");
-          values("0.059817, 0.051783, 0.026310, -0.042895, -0.221732, -0.688198, -1.888310", \
-         "0.059142, 0.049565, 0.022456, -0.045556, -0.224180, -0.689382, -1.888666", \
-         "0.057769, 0.047311, 0.022748, -0.046165, -0.224843, -0.689454, -1.889200", \
-         "0.059285, 0.048144, 0.021962, -0.045737, -0.224504, -0.688488, -1.887740", \
+          values("0.058655, 0.053225, 0.026310, -0.042620, -0.222109, -0.688198, -1.888310", \
+         "0.056994, 0.048352, 0.024197, -0.045556, -0.224180, -0.689382, -1.888839", \
+         "0.056368, 0.047898, 0.022748, -0.046231, -0.224843, -0.689454, -1.889200", \
+         "0.059285, 0.048947, 0.022563, -0.045737, -0.224504, -0.688488, -1.887740", \
          "0.063617, 0.052768, 0.026035, -0.042910, -0.221801, -0.686029, -1.885349", \
          "0.084909, 0.067068, 0.038414, -0.032190, -0.211792, -0.676099, -1.874642", \
          "0.116688, 0.100957, 0.071098, -0.003554, -0.184474, -0.649497, -1.845709");
@@ -326,9 +326,9 @@ library ("urow272__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004125;
+      capacitance : 0.004113;
       rise_capacitance : 0.004055;
-      fall_capacitance : 0.004194;
+      fall_capacitance : 0.004170;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -404,10 +404,10 @@ library ("urow272__tt_025C_1v80") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.026782, 0.023316, 0.010451, -0.023594, -0.113128, -0.346293, -0.946397", \
-         "0.027322, 0.022534, 0.009887, -0.025237, -0.114506, -0.346349, -0.946502", \
-         "0.026302, 0.021163, 0.008899, -0.025202, -0.114850, -0.346886, -0.946878", \
-         "0.028051, 0.022815, 0.009408, -0.024577, -0.114506, -0.346544, -0.946297", \
+          values("0.028585, 0.021838, 0.010451, -0.023500, -0.113148, -0.346293, -0.946397", \
+         "0.025844, 0.021321, 0.009425, -0.025237, -0.114506, -0.346349, -0.946458", \
+         "0.026300, 0.021957, 0.008899, -0.025669, -0.114850, -0.346886, -0.946878", \
+         "0.028051, 0.022642, 0.009357, -0.024577, -0.114506, -0.346544, -0.946297", \
          "0.026632, 0.021861, 0.009121, -0.024672, -0.113613, -0.345445, -0.945016", \
          "0.033502, 0.028277, 0.014903, -0.018962, -0.108039, -0.339983, -0.939239", \
          "0.052605, 0.046374, 0.032007, -0.003182, -0.092983, -0.325211, -0.923004");
@@ -562,9 +562,9 @@ library ("urow272__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002441;
+      capacitance : 0.002446;
       rise_capacitance : 0.002404;
-      fall_capacitance : 0.002478;
+      fall_capacitance : 0.002489;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -629,10 +629,10 @@ library ("urow272__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.000500, 0.001300, 0.003400, 0.008800, 0.022700, 0.058600, 0.151200");
-          values("0.007520, 0.009542, 0.013062, 0.021970, 0.044475, 0.102679, 0.252304", \
-         "0.007575, 0.008985, 0.012440, 0.021227, 0.043953, 0.102319, 0.252407", \
-         "0.007310, 0.008771, 0.012218, 0.021119, 0.043817, 0.102114, 0.252286", \
-         "0.008217, 0.009230, 0.012350, 0.021246, 0.043749, 0.102092, 0.252212", \
+          values("0.007537, 0.009274, 0.013062, 0.021917, 0.044459, 0.102679, 0.252304", \
+         "0.007855, 0.009025, 0.012530, 0.021227, 0.043953, 0.102319, 0.252425", \
+         "0.007319, 0.008735, 0.012218, 0.021112, 0.043817, 0.102114, 0.252286", \
+         "0.008217, 0.009233, 0.012352, 0.021246, 0.043749, 0.102092, 0.252212", \
          "0.009753, 0.010857, 0.013743, 0.021936, 0.043906, 0.101887, 0.251856", \
          "0.013553, 0.014585, 0.017317, 0.025140, 0.046294, 0.103340, 0.252489", \
          "0.023840, 0.024495, 0.026665, 0.033428, 0.053540, 0.108698, 0.254640");
@@ -684,9 +684,9 @@ library ("urow272__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.009411;
+      capacitance : 0.009344;
       rise_capacitance : 0.009249;
-      fall_capacitance : 0.009573;
+      fall_capacitance : 0.009439;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -751,10 +751,10 @@ library ("urow272__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.026788, 0.034866, 0.049146, 0.084910, 0.174977, 0.407789, 1.006343", \
-         "0.027411, 0.032817, 0.046894, 0.082032, 0.172947, 0.406355, 1.006757", \
-         "0.026274, 0.031990, 0.045843, 0.081575, 0.172389, 0.405608, 1.006307", \
-         "0.030538, 0.034441, 0.046579, 0.082112, 0.172123, 0.405489, 1.005983", \
+          values("0.026938, 0.034123, 0.049146, 0.084708, 0.174911, 0.407789, 1.006343", \
+         "0.027750, 0.033092, 0.047081, 0.082032, 0.172947, 0.406355, 1.006811", \
+         "0.026252, 0.032022, 0.045843, 0.081521, 0.172389, 0.405608, 1.006307", \
+         "0.030538, 0.034449, 0.046566, 0.082112, 0.172123, 0.405489, 1.005983", \
          "0.036649, 0.041186, 0.052397, 0.084989, 0.172787, 0.404675, 1.004561", \
          "0.052563, 0.056249, 0.066845, 0.097911, 0.182406, 0.410511, 1.007117", \
          "0.093798, 0.096308, 0.104639, 0.131275, 0.211472, 0.432012, 1.015811");

@@ -82,9 +82,9 @@ library ("urow333__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002385;
+      capacitance : 0.002383;
       rise_capacitance : 0.002329;
-      fall_capacitance : 0.002441;
+      fall_capacitance : 0.002437;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,10 +160,10 @@ library ("urow333__ff_n40C_1v95") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.001000, 0.002600, 0.006800, 0.017600, 0.045400, 0.117200, 0.302400");
-          values("0.027165, 0.022884, 0.014865, -0.006082, -0.058103, -0.194223, -0.546400", \
-         "0.025160, 0.022183, 0.013918, -0.006076, -0.058596, -0.195584, -0.547096", \
-         "0.025002, 0.021913, 0.012931, -0.006359, -0.058699, -0.195017, -0.546993", \
-         "0.028827, 0.024293, 0.016297, -0.005508, -0.057893, -0.193810, -0.545855", \
+          values("0.026538, 0.023222, 0.015236, -0.006082, -0.058046, -0.194223, -0.546400", \
+         "0.026136, 0.022417, 0.013918, -0.006237, -0.058717, -0.195584, -0.547096", \
+         "0.025002, 0.021637, 0.012931, -0.006432, -0.058699, -0.195017, -0.546993", \
+         "0.028827, 0.024293, 0.016297, -0.005098, -0.057893, -0.193810, -0.545855", \
          "0.030529, 0.027092, 0.018276, -0.002520, -0.055200, -0.191577, -0.543585", \
          "0.042260, 0.037787, 0.027840, 0.005427, -0.047880, -0.184604, -0.536750", \
          "0.065383, 0.062056, 0.050108, 0.026394, -0.029350, -0.166731, -0.519240");
@@ -204,9 +204,9 @@ library ("urow333__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.009775;
+      capacitance : 0.009774;
       rise_capacitance : 0.009557;
-      fall_capacitance : 0.009993;
+      fall_capacitance : 0.009990;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -282,10 +282,10 @@ library ("urow333__ff_n40C_1v95") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.004000, 0.010400, 0.027200, 0.070400, 0.181600, 0.468800, 1.209600");
-          values("0.103413, 0.090897, 0.055142, -0.024643, -0.232863, -0.777642, -2.186590", \
-         "0.095697, 0.090575, 0.053539, -0.024721, -0.235151, -0.784689, -2.189486", \
-         "0.100285, 0.087832, 0.054439, -0.026582, -0.235682, -0.780564, -2.187639", \
-         "0.117601, 0.099907, 0.066900, -0.020166, -0.230934, -0.774987, -2.183014", \
+          values("0.103393, 0.086624, 0.061193, -0.024643, -0.232564, -0.777642, -2.186590", \
+         "0.102263, 0.086240, 0.053539, -0.026103, -0.235158, -0.784689, -2.189486", \
+         "0.100285, 0.084448, 0.054439, -0.026239, -0.235682, -0.780564, -2.187639", \
+         "0.117601, 0.099907, 0.066900, -0.019217, -0.230934, -0.774987, -2.183014", \
          "0.119299, 0.104522, 0.069850, -0.012866, -0.222164, -0.766071, -2.172971", \
          "0.176289, 0.158709, 0.117529, 0.028908, -0.186590, -0.732124, -2.140403", \
          "0.282258, 0.266109, 0.221255, 0.124853, -0.096827, -0.646614, -2.055710");
@@ -295,13 +295,13 @@ library ("urow333__ff_n40C_1v95") {
   }
   cell ("urow333__clkbuf_4") {
     area : 14.385600;
-    cell_leakage_power : 0.550357;
+    cell_leakage_power : 0.550356;
     leakage_power () {
       value : 0.677625;
       when : "!A";
     }
     leakage_power () {
-      value : 0.423090;
+      value : 0.423088;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -326,9 +326,9 @@ library ("urow333__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.005511;
+      capacitance : 0.005540;
       rise_capacitance : 0.005414;
-      fall_capacitance : 0.005608;
+      fall_capacitance : 0.005667;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -404,10 +404,10 @@ library ("urow333__ff_n40C_1v95") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.041249, 0.039968, 0.022972, -0.018036, -0.120927, -0.393379, -1.097552", \
-         "0.044038, 0.037389, 0.021303, -0.017989, -0.122789, -0.396969, -1.099258", \
-         "0.042505, 0.038824, 0.021501, -0.017316, -0.122719, -0.395486, -1.099328", \
-         "0.048091, 0.041242, 0.027166, -0.010789, -0.118050, -0.391627, -1.095882", \
+          values("0.045165, 0.037158, 0.024861, -0.018036, -0.120090, -0.393379, -1.097552", \
+         "0.041626, 0.036906, 0.021303, -0.018201, -0.122576, -0.396969, -1.099258", \
+         "0.042505, 0.038896, 0.021501, -0.017089, -0.122719, -0.395486, -1.099328", \
+         "0.048091, 0.041242, 0.027166, -0.011247, -0.118050, -0.391627, -1.095882", \
          "0.055335, 0.049223, 0.033118, -0.007840, -0.113022, -0.385405, -1.089424", \
          "0.076710, 0.069190, 0.051539, 0.009058, -0.095107, -0.366853, -1.070496", \
          "0.143609, 0.129736, 0.110443, 0.063807, -0.043794, -0.316715, -1.020640");
@@ -562,9 +562,9 @@ library ("urow333__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.003345;
+      capacitance : 0.003335;
       rise_capacitance : 0.003260;
-      fall_capacitance : 0.003429;
+      fall_capacitance : 0.003409;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -629,10 +629,10 @@ library ("urow333__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.000500, 0.001300, 0.003400, 0.008800, 0.022700, 0.058600, 0.151200");
-          values("0.011694, 0.013406, 0.017431, 0.027425, 0.054759, 0.123144, 0.299366", \
-         "0.011084, 0.012330, 0.016405, 0.027292, 0.054082, 0.122302, 0.298859", \
-         "0.010813, 0.012540, 0.016442, 0.027071, 0.053716, 0.122066, 0.298666", \
-         "0.014653, 0.015648, 0.018677, 0.029058, 0.054556, 0.122427, 0.298619", \
+          values("0.011531, 0.013021, 0.017600, 0.027425, 0.054926, 0.123144, 0.299366", \
+         "0.011093, 0.012599, 0.016405, 0.027293, 0.054134, 0.122302, 0.298859", \
+         "0.010813, 0.012571, 0.016442, 0.027099, 0.053716, 0.122066, 0.298666", \
+         "0.014653, 0.015648, 0.018677, 0.029049, 0.054556, 0.122427, 0.298619", \
          "0.019141, 0.020276, 0.023283, 0.032160, 0.056843, 0.123579, 0.298732", \
          "0.031402, 0.032105, 0.034544, 0.042514, 0.066176, 0.130777, 0.303277", \
          "0.062268, 0.062662, 0.064148, 0.069782, 0.090369, 0.151864, 0.319178");
@@ -653,13 +653,13 @@ library ("urow333__ff_n40C_1v95") {
   }
   cell ("urow333__inv_4") {
     area : 9.590400;
-    cell_leakage_power : 0.368102;
+    cell_leakage_power : 0.368103;
     leakage_power () {
       value : 0.116030;
       when : "!A";
     }
     leakage_power () {
-      value : 0.620174;
+      value : 0.620176;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -684,9 +684,9 @@ library ("urow333__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.012915;
+      capacitance : 0.012947;
       rise_capacitance : 0.012636;
-      fall_capacitance : 0.013194;
+      fall_capacitance : 0.013259;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -751,10 +751,10 @@ library ("urow333__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.041453, 0.048507, 0.065148, 0.105494, 0.214817, 0.488369, 1.193263", \
-         "0.039965, 0.045188, 0.061375, 0.104931, 0.212157, 0.485194, 1.191293", \
-         "0.038961, 0.046052, 0.061719, 0.104129, 0.210736, 0.484143, 1.190552", \
-         "0.055705, 0.059416, 0.070747, 0.112284, 0.214174, 0.485588, 1.190357", \
+          values("0.041605, 0.047501, 0.065793, 0.105494, 0.215492, 0.488369, 1.193263", \
+         "0.040315, 0.046012, 0.061375, 0.104906, 0.212354, 0.485194, 1.191293", \
+         "0.038961, 0.045998, 0.061719, 0.104194, 0.210736, 0.484143, 1.190552", \
+         "0.055705, 0.059416, 0.070747, 0.112251, 0.214174, 0.485588, 1.190357", \
          "0.073789, 0.078270, 0.089866, 0.124840, 0.223424, 0.490241, 1.190825", \
          "0.123696, 0.126134, 0.135188, 0.166553, 0.260878, 0.519107, 1.209019", \
          "0.247776, 0.249081, 0.254531, 0.276283, 0.357869, 0.603593, 1.272706");

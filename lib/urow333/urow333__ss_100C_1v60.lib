@@ -82,9 +82,9 @@ library ("urow333__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002294;
+      capacitance : 0.002301;
       rise_capacitance : 0.002262;
-      fall_capacitance : 0.002326;
+      fall_capacitance : 0.002339;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,10 +160,10 @@ library ("urow333__ss_100C_1v60") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.001000, 0.002600, 0.006800, 0.017600, 0.045400, 0.117200, 0.302400");
-          values("0.016877, 0.014796, 0.010114, -0.003129, -0.039061, -0.130845, -0.367267", \
-         "0.016131, 0.014815, 0.009621, -0.003691, -0.039011, -0.130785, -0.367714", \
-         "0.016104, 0.014486, 0.009277, -0.003868, -0.039315, -0.131014, -0.368009", \
-         "0.016144, 0.013972, 0.009170, -0.004355, -0.039625, -0.131311, -0.368215", \
+          values("0.017529, 0.015378, 0.009939, -0.003129, -0.039061, -0.130845, -0.367267", \
+         "0.016131, 0.014815, 0.009550, -0.003464, -0.039011, -0.130785, -0.367714", \
+         "0.015913, 0.014486, 0.009277, -0.004171, -0.039315, -0.131014, -0.368009", \
+         "0.016144, 0.014153, 0.009170, -0.004355, -0.039625, -0.131311, -0.368215", \
          "0.016665, 0.014609, 0.009366, -0.004286, -0.039454, -0.131115, -0.367919", \
          "0.018240, 0.015903, 0.010005, -0.003495, -0.038808, -0.130410, -0.367006", \
          "0.021721, 0.019434, 0.013336, -0.000863, -0.036401, -0.128165, -0.363876");
@@ -204,9 +204,9 @@ library ("urow333__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.009462;
+      capacitance : 0.009508;
       rise_capacitance : 0.009328;
-      fall_capacitance : 0.009595;
+      fall_capacitance : 0.009688;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -282,10 +282,10 @@ library ("urow333__ss_100C_1v60") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.004000, 0.010400, 0.027200, 0.070400, 0.181600, 0.468800, 1.209600");
-          values("0.066789, 0.060443, 0.038716, -0.014840, -0.157528, -0.524558, -1.470075", \
-         "0.068174, 0.057101, 0.036572, -0.015762, -0.157197, -0.524555, -1.472485", \
-         "0.064014, 0.054551, 0.037203, -0.017907, -0.158635, -0.525119, -1.473084", \
-         "0.064425, 0.056843, 0.035363, -0.018088, -0.158983, -0.525927, -1.473622", \
+          values("0.066266, 0.058894, 0.039088, -0.014840, -0.157528, -0.524558, -1.470075", \
+         "0.068174, 0.057101, 0.037450, -0.016660, -0.157197, -0.524555, -1.472485", \
+         "0.062886, 0.054551, 0.037203, -0.017240, -0.158635, -0.525119, -1.473084", \
+         "0.064425, 0.056608, 0.035363, -0.018088, -0.158983, -0.525927, -1.473622", \
          "0.064002, 0.056171, 0.035316, -0.018434, -0.158712, -0.524994, -1.472110", \
          "0.075561, 0.065953, 0.041481, -0.013151, -0.154114, -0.520642, -1.467198", \
          "0.089725, 0.080542, 0.056102, -0.000364, -0.142213, -0.508836, -1.452180");
@@ -326,9 +326,9 @@ library ("urow333__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.005398;
+      capacitance : 0.005394;
       rise_capacitance : 0.005290;
-      fall_capacitance : 0.005505;
+      fall_capacitance : 0.005499;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -404,10 +404,10 @@ library ("urow333__ss_100C_1v60") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.031003, 0.027557, 0.016820, -0.010139, -0.082391, -0.266074, -0.738685", \
-         "0.028250, 0.025482, 0.015545, -0.010958, -0.081994, -0.265969, -0.740058", \
-         "0.028184, 0.024362, 0.015280, -0.011894, -0.082785, -0.265730, -0.739590", \
-         "0.028058, 0.024735, 0.014651, -0.012567, -0.082882, -0.266266, -0.740124", \
+          values("0.029585, 0.026442, 0.017243, -0.010139, -0.082391, -0.266074, -0.738685", \
+         "0.028250, 0.025482, 0.015946, -0.011456, -0.081994, -0.265969, -0.740058", \
+         "0.028605, 0.024362, 0.015280, -0.011518, -0.082785, -0.265730, -0.739590", \
+         "0.028058, 0.024428, 0.014651, -0.012567, -0.082882, -0.266266, -0.740124", \
          "0.028637, 0.024779, 0.014545, -0.012403, -0.082639, -0.265863, -0.739508", \
          "0.032122, 0.028277, 0.017329, -0.010082, -0.080532, -0.263573, -0.736808", \
          "0.039710, 0.035637, 0.023903, -0.003696, -0.074151, -0.257252, -0.728732");
@@ -562,9 +562,9 @@ library ("urow333__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.003233;
+      capacitance : 0.003262;
       rise_capacitance : 0.003200;
-      fall_capacitance : 0.003266;
+      fall_capacitance : 0.003323;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -629,10 +629,10 @@ library ("urow333__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.000500, 0.001300, 0.003400, 0.008800, 0.022700, 0.058600, 0.151200");
-          values("0.008328, 0.009580, 0.012432, 0.019560, 0.036909, 0.082818, 0.201889", \
-         "0.007807, 0.009137, 0.011856, 0.019005, 0.037008, 0.082974, 0.201532", \
-         "0.007605, 0.008637, 0.011504, 0.018656, 0.036786, 0.082815, 0.201403", \
-         "0.007869, 0.008760, 0.011333, 0.018172, 0.036113, 0.082187, 0.200820", \
+          values("0.008677, 0.009684, 0.012430, 0.019560, 0.036909, 0.082818, 0.201889", \
+         "0.007807, 0.009137, 0.011927, 0.018971, 0.037008, 0.082974, 0.201532", \
+         "0.007547, 0.008637, 0.011504, 0.018654, 0.036786, 0.082815, 0.201403", \
+         "0.007869, 0.008761, 0.011333, 0.018172, 0.036113, 0.082187, 0.200820", \
          "0.008596, 0.009496, 0.011963, 0.018675, 0.036280, 0.082316, 0.200944", \
          "0.010314, 0.011160, 0.013817, 0.020152, 0.037396, 0.082828, 0.201062", \
          "0.015303, 0.016038, 0.018134, 0.024036, 0.040570, 0.085100, 0.201323");
@@ -684,9 +684,9 @@ library ("urow333__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.012602;
+      capacitance : 0.012707;
       rise_capacitance : 0.012425;
-      fall_capacitance : 0.012778;
+      fall_capacitance : 0.012989;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -751,10 +751,10 @@ library ("urow333__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.029459, 0.034570, 0.046101, 0.074691, 0.144285, 0.327879, 0.804173", \
-         "0.027883, 0.032653, 0.043923, 0.072534, 0.144643, 0.328472, 0.802717", \
-         "0.026800, 0.030874, 0.042450, 0.071099, 0.143752, 0.327861, 0.802215", \
-         "0.028445, 0.031776, 0.041904, 0.069202, 0.140989, 0.325327, 0.799887", \
+          values("0.030812, 0.034987, 0.046010, 0.074691, 0.144285, 0.327879, 0.804173", \
+         "0.027883, 0.032653, 0.044078, 0.072326, 0.144643, 0.328472, 0.802717", \
+         "0.026772, 0.030874, 0.042450, 0.071130, 0.143752, 0.327861, 0.802215", \
+         "0.028445, 0.031781, 0.041904, 0.069202, 0.140989, 0.325327, 0.799887", \
          "0.031446, 0.035069, 0.044607, 0.071335, 0.141682, 0.325848, 0.800381", \
          "0.038724, 0.041633, 0.052207, 0.077431, 0.146290, 0.327911, 0.800867", \
          "0.059018, 0.061492, 0.069815, 0.093085, 0.159008, 0.337055, 0.802024");

@@ -82,9 +82,9 @@ library ("urow333__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002320;
+      capacitance : 0.002334;
       rise_capacitance : 0.002287;
-      fall_capacitance : 0.002353;
+      fall_capacitance : 0.002381;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,10 +160,10 @@ library ("urow333__tt_025C_1v80") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.001000, 0.002600, 0.006800, 0.017600, 0.045400, 0.117200, 0.302400");
-          values("0.021267, 0.019081, 0.012726, -0.004699, -0.048917, -0.165329, -0.465793", \
-         "0.021265, 0.018641, 0.011326, -0.005412, -0.049773, -0.165913, -0.465896", \
-         "0.020642, 0.018763, 0.011495, -0.005484, -0.050043, -0.166358, -0.466169", \
-         "0.021404, 0.018803, 0.012481, -0.005281, -0.049832, -0.165745, -0.465702", \
+          values("0.020941, 0.019965, 0.012726, -0.004656, -0.049087, -0.165329, -0.465793", \
+         "0.022105, 0.019520, 0.012010, -0.005412, -0.049773, -0.165913, -0.465899", \
+         "0.020880, 0.018114, 0.011495, -0.005435, -0.050043, -0.166358, -0.466169", \
+         "0.021404, 0.018537, 0.011871, -0.005281, -0.049832, -0.165745, -0.465702", \
          "0.023031, 0.020200, 0.013000, -0.004523, -0.049292, -0.165218, -0.465098", \
          "0.028890, 0.024672, 0.016770, -0.000779, -0.046296, -0.162545, -0.462346", \
          "0.037893, 0.034680, 0.025824, 0.006959, -0.038780, -0.155353, -0.455228");
@@ -204,9 +204,9 @@ library ("urow333__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.009555;
+      capacitance : 0.009589;
       rise_capacitance : 0.009445;
-      fall_capacitance : 0.009666;
+      fall_capacitance : 0.009734;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -282,10 +282,10 @@ library ("urow333__tt_025C_1v80") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.004000, 0.010400, 0.027200, 0.070400, 0.181600, 0.468800, 1.209600");
-          values("0.084080, 0.076046, 0.050740, -0.018904, -0.196921, -0.663189, -1.863637", \
-         "0.082829, 0.073028, 0.045432, -0.022495, -0.200284, -0.665096, -1.864418", \
-         "0.080789, 0.070101, 0.045919, -0.023425, -0.201065, -0.665768, -1.865235", \
-         "0.083320, 0.071816, 0.044478, -0.022148, -0.200468, -0.664271, -1.863011", \
+          values("0.081026, 0.078121, 0.050740, -0.018137, -0.197557, -0.663189, -1.863637", \
+         "0.081134, 0.071362, 0.047762, -0.022495, -0.200284, -0.665096, -1.864686", \
+         "0.079089, 0.070854, 0.045919, -0.022184, -0.201065, -0.665768, -1.865235", \
+         "0.083320, 0.072517, 0.046051, -0.022148, -0.200468, -0.664271, -1.863011", \
          "0.090749, 0.079722, 0.052514, -0.017062, -0.196233, -0.660133, -1.859795", \
          "0.118122, 0.098413, 0.069223, -0.002271, -0.182710, -0.647075, -1.846159", \
          "0.160454, 0.145095, 0.112998, 0.036330, -0.145302, -0.611300, -1.810754");
@@ -326,9 +326,9 @@ library ("urow333__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.005422;
+      capacitance : 0.005406;
       rise_capacitance : 0.005345;
-      fall_capacitance : 0.005498;
+      fall_capacitance : 0.005466;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -404,10 +404,10 @@ library ("urow333__tt_025C_1v80") {
         fall_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.036524, 0.033339, 0.020371, -0.013233, -0.102472, -0.335836, -0.935821", \
-         "0.037326, 0.032369, 0.020398, -0.015421, -0.104349, -0.335935, -0.936121", \
-         "0.035651, 0.030536, 0.018416, -0.015495, -0.104786, -0.336373, -0.936488", \
-         "0.038715, 0.032936, 0.020235, -0.014018, -0.104109, -0.335903, -0.935652", \
+          values("0.039190, 0.030846, 0.020371, -0.013027, -0.102481, -0.335836, -0.935821", \
+         "0.034958, 0.030445, 0.019107, -0.015421, -0.104349, -0.335935, -0.936054", \
+         "0.035904, 0.031635, 0.018416, -0.015678, -0.104786, -0.336373, -0.936488", \
+         "0.038715, 0.033209, 0.019639, -0.014018, -0.104109, -0.335903, -0.935652", \
          "0.036627, 0.031672, 0.018964, -0.014545, -0.103073, -0.334518, -0.934026", \
          "0.047371, 0.041675, 0.027742, -0.005775, -0.094962, -0.326814, -0.926244", \
          "0.075689, 0.066917, 0.051719, 0.015824, -0.074393, -0.306534, -0.905731");
@@ -562,9 +562,9 @@ library ("urow333__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.003254;
+      capacitance : 0.003262;
       rise_capacitance : 0.003200;
-      fall_capacitance : 0.003308;
+      fall_capacitance : 0.003324;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -629,10 +629,10 @@ library ("urow333__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.000500, 0.001300, 0.003400, 0.008800, 0.022700, 0.058600, 0.151200");
-          values("0.009548, 0.011773, 0.015339, 0.024403, 0.046989, 0.105199, 0.254801", \
-         "0.009651, 0.011061, 0.014524, 0.023403, 0.046258, 0.104704, 0.254892", \
-         "0.009303, 0.010826, 0.014228, 0.023195, 0.045992, 0.104407, 0.254718", \
-         "0.010592, 0.011573, 0.014618, 0.023478, 0.045963, 0.104317, 0.254590", \
+          values("0.009601, 0.011374, 0.015339, 0.024304, 0.046935, 0.105199, 0.254801", \
+         "0.010021, 0.011173, 0.014630, 0.023403, 0.046258, 0.104704, 0.254919", \
+         "0.009316, 0.010777, 0.014228, 0.023172, 0.045992, 0.104407, 0.254718", \
+         "0.010592, 0.011576, 0.014619, 0.023478, 0.045963, 0.104317, 0.254590", \
          "0.012633, 0.013727, 0.016557, 0.024644, 0.046438, 0.104169, 0.254163", \
          "0.017651, 0.018711, 0.021361, 0.029063, 0.049969, 0.106502, 0.255371", \
          "0.031541, 0.032079, 0.034064, 0.040441, 0.059992, 0.114572, 0.260366");
@@ -653,7 +653,7 @@ library ("urow333__tt_025C_1v80") {
   }
   cell ("urow333__inv_4") {
     area : 9.590400;
-    cell_leakage_power : 1.179015;
+    cell_leakage_power : 1.179016;
     leakage_power () {
       value : 0.117391;
       when : "!A";
@@ -684,9 +684,9 @@ library ("urow333__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.012675;
+      capacitance : 0.012591;
       rise_capacitance : 0.012502;
-      fall_capacitance : 0.012848;
+      fall_capacitance : 0.012679;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -751,10 +751,10 @@ library ("urow333__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1("0.010000, 0.023000, 0.053000, 0.122000, 0.282000, 0.651000, 1.500000");
           index_2("0.002000, 0.005200, 0.013600, 0.035200, 0.090800, 0.234400, 0.604800");
-          values("0.033648, 0.042521, 0.057080, 0.093490, 0.183966, 0.416829, 1.015289", \
-         "0.034695, 0.040020, 0.054068, 0.089606, 0.181110, 0.414847, 1.015649", \
-         "0.033184, 0.039104, 0.052861, 0.088771, 0.180024, 0.413749, 1.014983", \
-         "0.039205, 0.042968, 0.054659, 0.090017, 0.179940, 0.413349, 1.014461", \
+          values("0.033887, 0.041384, 0.057080, 0.093156, 0.183759, 0.416829, 1.015289", \
+         "0.035176, 0.040548, 0.054367, 0.089606, 0.181110, 0.414847, 1.015757", \
+         "0.033148, 0.039143, 0.052861, 0.088726, 0.180024, 0.413749, 1.014983", \
+         "0.039205, 0.042970, 0.054648, 0.090017, 0.179940, 0.413349, 1.014461", \
          "0.047343, 0.051844, 0.062828, 0.094841, 0.181918, 0.412773, 1.012751", \
          "0.068324, 0.072072, 0.082191, 0.112721, 0.196149, 0.422155, 1.017593", \
          "0.124135, 0.126182, 0.133658, 0.158577, 0.236357, 0.454533, 1.037627");

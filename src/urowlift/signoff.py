@@ -284,7 +284,29 @@ def step_ext(c: Cell) -> tuple[Path, Path]:
     for p in (lvs, sim):
         if not p.exists():
             raise SignoffError(f"{c.full}: extraction wrote no {p.name}")
+        p.write_text(canonical_netlist(p.read_text()))
     return lvs, sim
+
+
+def canonical_netlist(text: str) -> str:
+    """Magic's element order varies from run to run (its hash order); the
+    order of the elements is the order ngspice stamps its matrix in, which
+    moves the last digits of a result.  Sorted and renumbered, the same
+    layout always gives the same netlist, and the Liberty is reproducible."""
+    lines = text.replace("\n+", " ").splitlines()
+    out, body = [], []
+    for line in lines:
+        t = line.split()
+        if t and t[0][:1] in "XxCcRr" and not t[0].startswith("*"):
+            body.append(t)
+        else:
+            if body:
+                for kind in "XRC":
+                    els = sorted((b for b in body if b[0][0].upper() == kind), key=lambda b: b[1:])
+                    out += [f"{kind}{i} " + " ".join(b[1:]) for i, b in enumerate(els)]
+                body = []
+            out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def subckt_ports(spice: Path, name: str) -> list[str]:
