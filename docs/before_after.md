@@ -1,22 +1,28 @@
 # Before and after the retarget (urow272 -> urow333)
 
 Measured by `make before-after` (`python -m urowlift.compare_rows --out docs/before_after.md`) after `make signoff`.
-    python -m urowlift.compare_rows --out docs/before_after.md      (make before-after)
-
-Delay is the slower of the output's rise and fall (50 %-50 %); energy is the
-charge drawn from VDD over one input rise and fall, less leakage, times VDD.
+Delay is the slower of the output's rise and fall (50 %-50 %) on the cell's
+main arc (latches transparent, clock gates enabled, domino gates in evaluate
+after a precharge: A0 rise to X rise only); energy is the charge drawn from
+VDD over one input rise and fall, less leakage, times VDD.
 For a cell that got slower the table gives the measured cause: the extracted
 capacitance on the output and the internal nets, and the drawn device widths.
 
-| cell | delay 2.72 (ps) | delay 3.33 (ps) | change | energy 2.72 (fJ) | energy 3.33 (fJ) | C out 2.72/3.33 (fF) | C internal 2.72/3.33 (fF) | W n/p 2.72 | W n/p 3.33 | slower because |
-|---|---|---|---|---|---|---|---|---|---|---|
-| buf_2 | 106.6 | 100.7 | -5.6 % | 61.0 | 70.4 | 0.38 / 0.48 | 0.83 / 0.95 | 1.72 / 2.64 | 2.58 / 3.3 |  |
-| buf_8 | 78.3 | 76.7 | -2.1 % | 140.3 | 176.5 | 1.70 / 2.02 | 2.44 / 2.76 | 7.15 / 11 | 10.725 / 13.75 |  |
-| clkbuf_4 | 77.6 | 71.9 | -7.3 % | 81.3 | 96.0 | 0.79 / 0.93 | 1.38 / 1.57 | 2.52 / 6 | 3.78 / 7.5 |  |
-| conb_1 | no logic arc | | | | | | | | | |
-| decap_8 | no logic arc | | | | | | | | | |
-| fill_1 | no logic arc | | | | | | | | | |
-| fill_2 | no logic arc | | | | | | | | | |
-| inv_1 | 82.1 | 71.4 | -13.1 % | 38.6 | 40.4 | 0.31 / 0.40 | 0.00 / 0.00 | 0.65 / 1 | 0.975 / 1.25 |  |
-| inv_4 | 37.9 | 35.6 | -6.0 % | 49.3 | 54.5 | 0.82 / 0.99 | 0.00 / 0.00 | 2.6 / 4 | 3.9 / 5 |  |
-| tap_1 | no logic arc | | | | | | | | | |
+| cell | arc | delay 2.72 (ps) | delay 3.33 (ps) | change | energy 2.72 (fJ) | energy 3.33 (fJ) | C out 2.72/3.33 (fF) | C internal 2.72/3.33 (fF) | W n/p 2.72 | W n/p 3.33 | slower because |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| buf_2 | A->X | 106.6 | 100.7 | -5.6 % | 61.0 | 70.4 | 0.38 / 0.48 | 0.83 / 0.95 | 1.72 / 2.64 | 2.58 / 3.3 |  |
+| buf_8 | A->X | 78.3 | 76.7 | -2.1 % | 140.3 | 176.5 | 1.70 / 2.02 | 2.44 / 2.76 | 7.15 / 11 | 10.725 / 13.75 |  |
+| clkbuf_4 | A->X | 77.6 | 71.9 | -7.3 % | 81.3 | 96.0 | 0.79 / 0.93 | 1.38 / 1.57 | 2.52 / 6 | 3.78 / 7.5 |  |
+| conb_1 | no logic arc | | | | | | | | | | |
+| decap_8 | no logic arc | | | | | | | | | | |
+| dlclkp_1 | CLK->GCLK | 116.8 | 100.7 | -13.9 % | 67.5 | 77.9 | 0.36 / 0.43 | 6.38 / 7.10 | 4.95 / 7.92 | 7.425 / 9.9 |  |
+| dlxbp_1 | D->Q | 216.3 | 207.1 | -4.3 % | 81.7 | 98.6 | 1.28 / 1.40 | 2.82 / 3.13 | 3.6 / 5.76 | 5.4 / 7.2 |  |
+| dlxtn_1 | D->Q | 215.1 | 209.8 | -2.5 % | 74.8 | 89.5 | 1.79 / 2.03 | 2.88 / 3.34 | 3.15 / 5.04 | 4.725 / 6.3 |  |
+| dlxtp_1 | D->Q | 210.0 | 200.8 | -4.3 % | 71.0 | 82.9 | 0.84 / 0.96 | 2.80 / 3.11 | 3.15 / 5.04 | 4.725 / 6.3 |  |
+| domor8_cd_1 | A0->X | 280.2 | 222.9 | -20.4 % | 74.0 | 76.1 | 0.60 / 0.70 | 1.93 / 2.13 | 3.78 / 1.72 | 5.67 / 2.155 |  |
+| domor8_cdf_1 | A0->X | 157.3 | 131.8 | -16.2 % | 53.6 | 56.7 | 0.63 / 0.73 | 4.11 / 4.49 | 6.27 / 1.84 | 9.405 / 2.3 |  |
+| fill_1 | no logic arc | | | | | | | | | | |
+| fill_2 | no logic arc | | | | | | | | | | |
+| inv_1 | A->Y | 82.1 | 71.4 | -13.1 % | 38.6 | 40.4 | 0.31 / 0.40 | 0.00 / 0.00 | 0.65 / 1 | 0.975 / 1.25 |  |
+| inv_4 | A->Y | 37.9 | 35.6 | -6.0 % | 49.3 | 54.5 | 0.82 / 0.99 | 0.00 / 0.00 | 2.6 / 4 | 3.9 / 5 |  |
+| tap_1 | no logic arc | | | | | | | | | | |

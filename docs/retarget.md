@@ -44,19 +44,40 @@ The direction comes only from `rules/rows.yaml`: the code has no row height.
 
 ## Results (2026-12-16, this machine)
 
-Sign-off of urow333 (`make signoff`, table in build/urow333/signoff.md): all
-ten cells 0 Magic DRC errors (full, both wrappers), 0 KLayout errors, LVS
-match, simulation PASS at tt and ss, no cell equal to a kit hd or hs cell.
+Sign-off (`make signoff`; tables in build/<lib>/signoff.md): all 16 cells of
+each row (10 templates, 4 latches/clock gates, 2 domino gates) have 0 Magic
+DRC errors (full style, both wrappers), 0 KLayout errors, an LVS match
+without property errors, simulation PASS at tt and ss, and no cell equal to a
+kit hd or hs cell.  Every cell kept its site count; pins sit on the 0.48 grid
+(tests/test_signoff.py::test_urow333_pins_sit_on_the_site_grid).
 
-Benchmark (`bench/retarget_speed.py`, median of 5): the whole library in
-0.027 s of retargeter time (slowest cell buf_8, 5.0 ms); rule-table load 26
-ms; Magic's LEF step for all ten cells in one session 0.27 s.
+Benchmark (`bench/retarget_speed.py`, median of 5, 10 cells when measured):
+the whole library in 0.027 s of retargeter time (slowest cell buf_8, 5.0 ms);
+rule-table load 26 ms; Magic's LEF step for all ten cells in one session
+0.27 s.  With 16 cells `make retarget` spends about 0.15 s in the retargeter.
 
-Mission speed targets on the 3.33 row (docs/before_after.md, slower edge,
-10 fF, 50 ps slew): inv_1 71.4 ps against <= 61 ps (misses by 10.4 ps,
-17 %); buf_8 76.7 ps against <= 62 ps (misses by 14.7 ps, 24 %).  Both are
-held back by their rising edge: the P fingers grow only x1.25 with the row
-while the N fingers grow x1.5, and pfet_01v8 has about a third of the lvt
-nfet's drive, so tpLH stays near twice tpHL.  The cure is a larger P/N ratio
-at the source (inv_1 with two P fingers, buf_8's output stage with more P
-than N), not a different stretch.
+Every cell got faster on the 3.33 row (docs/before_after.md): the 1.5x / 1.25x
+wider fingers win more than the added diffusion and wire capacitance cost.
+
+Mission speed targets on the 3.33 row (docs/before_after.md: slower edge,
+10 fF, 50 ps slew, tt):
+
+| cell | measured | target | verdict |
+|---|---|---|---|
+| inv_1 | 71.4 ps | <= 61 ps | misses by 10.4 ps (17 %) |
+| buf_8 | 76.7 ps | <= 62 ps | misses by 14.7 ps (24 %) |
+| dlxtp_1 D->Q | 200.8 ps | <= 210 ps | met |
+| dlxtn_1 D->Q | 209.8 ps | <= 210 ps | met (0.2 ps margin) |
+| dlxbp_1 D->Q | 207.1 ps | <= 210 ps | met |
+| dlclkp_1 CLK->GCLK | 100.7 ps | <= 90 ps | misses by 10.7 ps (12 %) |
+| domor8_cdf_1 A0->X | 131.8 ps | <= 60 ps | misses by 71.8 ps |
+| domor8_cd_1 A0->X | 222.9 ps | <= 60 ps | misses (still sized for 200 ps at 5 fF) |
+
+Why: inv_1 and buf_8 are held back by their rising edge: the P fingers grow
+only x1.25 with the row while the N fingers grow x1.5, and pfet_01v8 has
+about a third of the lvt nfet's drive, so tpLH stays near twice tpHL; the cure
+is a larger P/N ratio at the source.  dlclkp_1's output stage is one finger
+(a two-finger variant reaches 86.5/76.2 ps on this row: char/latch/).  The
+domino gates were sized at the source to one 120 ps (cdf) or 200 ps (cd) delay
+at 5 fF (docs/domino.md); at 10 fF their single-finger output inverter and the
+eight-drain dynamic node are far from 60 ps.
