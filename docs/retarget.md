@@ -51,10 +51,11 @@ without property errors, simulation PASS at tt and ss, and no cell equal to a
 kit hd or hs cell.  Every cell kept its site count; pins sit on the 0.48 grid
 (tests/test_signoff.py::test_urow333_pins_sit_on_the_site_grid).
 
-Benchmark (`bench/retarget_speed.py`, median of 5, 10 cells when measured):
-the whole library in 0.027 s of retargeter time (slowest cell buf_8, 5.0 ms);
-rule-table load 26 ms; Magic's LEF step for all ten cells in one session
-0.27 s.  With 16 cells `make retarget` spends about 0.15 s in the retargeter.
+Benchmark (`bench/retarget_speed.py`, median of 5 per cell): the whole
+library (16 cells) in 0.15 s of retargeter time on 8 cores and on 2
+(`taskset -c 0,1`) alike, against the 30 s target; slowest cell dlxtn_1
+(30 ms: its latch has the most coordinates); rule-table load with the kit
+check 25 ms; Magic's LEF step for all 16 cells in one batch session 0.28 s.
 
 Every cell got faster on the 3.33 row (docs/before_after.md): the 1.5x / 1.25x
 wider fingers win more than the added diffusion and wire capacitance cost.
