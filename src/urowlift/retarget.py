@@ -259,7 +259,6 @@ def snap_pins(mag: magfile.Mag, site: int, cell: str, li3: int) -> list[str]:
         if lb.layer != "locali" or not lb.port or lb.port[2] != "signal":
             continue
         x1, y1, x2, y2 = lb.rect
-        yc = (y1 + y2) // 2
         cx = (x1 + x2) // 2
         # li1 rects at the label's height that touch it form its shape
         shape = [r for r in li if r[1] <= y1 and r[3] >= y2 and r[0] <= cx <= r[2]]
@@ -298,7 +297,6 @@ def snap_pins(mag: magfile.Mag, site: int, cell: str, li3: int) -> list[str]:
             li_paint.append(stub)
             notes.append(f"pin {lb.text}: li1 stub to track x={t * UNIT_NM / 1000:.3f}")
         lb.rect = [t - half, y1, t + half, y2]
-        assert (y1 + y2) // 2 == yc
     return notes
 
 
@@ -389,8 +387,6 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
         raise RetargetError(f"{cell}: width is not a whole number of {src.name} sites")
     nsites = bx[2] // src_site
     rows = split_rows(mag, src, cell)
-    for k in ("ndiff", "pdiff"):
-        pass
     # ---- vertical: stretch by the template key points, diffusion edges fixed
     pts = ymap_points(src, dst)
     ys = set(_edges_at(mag, 1)) | {y for lb in mag.labels for y in (lb.rect[1], lb.rect[3])}
