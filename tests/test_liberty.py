@@ -119,3 +119,16 @@ def test_every_cell_has_its_datasheet_and_it_is_current(lib):
         assert (d / f"{name}.md").read_text() == md, f"{lib}/{name}.md is stale: make lib"
         assert (d / "img" / f"{name}.svg").read_text() == lay
         assert (d / "img" / f"{name}.sym.svg").read_text() == sym
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_yosys_maps_onto_our_cells(lib, tmp_path):
+    """Yosys/ABC read the Liberty and map a netlist onto our cells."""
+    (tmp_path / "t.v").write_text("module top(input a, output y); assign y = ~a; endmodule\n")
+    f = _lib(lib, "tt_025C_1v80")
+    r = subprocess.run(["yosys", "-p", f"read_verilog {tmp_path / 't.v'}; synth -top top; "
+                        f"abc -liberty {f}; stat -liberty {f}"],
+                       capture_output=True, text=True, timeout=300, cwd=tmp_path,
+                       env={**__import__('os').environ, "TMPDIR": "/tmp"})
+    assert r.returncode == 0, r.stderr[-2000:]
+    assert f"{lib}__inv_" in r.stdout, r.stdout[-2000:]
