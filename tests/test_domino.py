@@ -9,10 +9,11 @@ from urowlift.sim import simulate
 
 LIB = "urow272"
 CELL = "domor8_cd_1"
-# domor8_cd_1: keeper gate contact at x 5.335..5.505, y 1.38..1.55 (cells/common/domino.tcl:
-# PDN from x 0.33, clock block R0 = 4.73, keeper gate R0 + 0.69).  Removing it leaves the
+# domor8_cd_1: keeper gate contact at x 5.925..6.095, y 1.38..1.55 (cells/common/domino.tcl
+# dom_or8: PDN from x 0.33 at a 0.48 pitch, second precharge finger C0 = 4.73, R0 = 5.19,
+# R1 = 5.65, keeper pad R1 + 0.36).  Removing it leaves the
 # keeper's poly unconnected to X: the keeper gate floats.
-NO_KEEPER_CONTACT = ("box values 5.335um 1.38um 5.505um 1.55um\nerase polycont\n"
+NO_KEEPER_CONTACT = ("box values 5.925um 1.38um 6.095um 1.55um\nerase polycont\n"
                      "paint poly\npaint locali")
 
 

@@ -138,3 +138,40 @@ def test_d_and_gate_n_swapped_on_dlxtn_1_fails(edit, tmp_path):
     r = _sim(c, tmp_path)
     assert r.passed is False
     assert any(f.startswith("step") for f in r.failures), r.report()
+
+
+SDLCLKP_CLK = ("CLK", 1.59, 0.96, 1, "clock")
+SDLCLKP_SCE = ("SCE", 5.98, 1.445, 3, "signal")
+
+
+@needs_tools
+def test_clk_and_sce_swapped_on_sdlclkp_1_fails(edit, tmp_path):
+    # GATE and SCE are interchangeable (EN = GATE | SCE): swap SCE with the clock instead
+    c = edit(LIB, "sdlclkp_1", swap_pins(SDLCLKP_CLK, SDLCLKP_SCE))
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        _lvs(c)
+    r = _sim(c, tmp_path)
+    assert r.passed is False
+    assert any(f.startswith("step") for f in r.failures), r.report()
+
+
+DLRTP_D = ("D", 0.35, 1.2, 1, "signal")
+DLRTP_RESET_B = ("RESET_B", 7.45, 0.96, 3, "signal")
+
+
+@needs_tools
+def test_d_and_reset_b_swapped_on_dlrtp_1_fails(edit, tmp_path):
+    c = edit(LIB, "dlrtp_1", swap_pins(DLRTP_D, DLRTP_RESET_B))
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        _lvs(c)
+    r = _sim(c, tmp_path)
+    assert r.passed is False
+    assert any(f.startswith("step") for f in r.failures), r.report()
+
+
+@needs_tools
+def test_undamaged_dlrtp_1_and_sdlclkp_1_copies_pass(edit, tmp_path):
+    for name in ("dlrtp_1", "sdlclkp_1"):
+        c = edit(LIB, name, "")
+        _lvs(c)
+        assert _sim(c, tmp_path / name).passed, name

@@ -294,7 +294,22 @@ proc dom_clk2 {r0 wp left wl keepers {wk ""}} {
     set r2 [expr {$glast + 0.23}]
     set c0 ""
     set xp0 [expr {$r0 - 0.145}]
-    if {$left ne ""} {
+    if {$left eq "mp2"} {
+        # second precharge finger (P only, gate CLK), drain C0 = dyn, li down
+        # to the dyn strip like R1: keeps the precharge ahead of a wide
+        # footless PDN when an input rises before CLK does
+        set c0 [expr {$r0 - 0.46}]
+        set gl [expr {$c0 + 0.23}]
+        set xp0 [expr {$c0 - 0.145}]
+        r poly [expr {$gl - 0.075}] $row(mid_po_y0) [expr {$gl + 0.075}] [expr {$py1 + 0.13}]
+        r pmos [expr {$gl - 0.075}] $py0 [expr {$gl + 0.075}] $py1
+        set cc0 [expr {$py0 + 0.06}]
+        r pdiffc [expr {$c0 - 0.085}] $cc0 [expr {$c0 + 0.085}] $row(pdrain_c1)
+        r locali [expr {$c0 - 0.085}] [expr {$dom(dyn_y) - 0.085}] [expr {$c0 + 0.085}] [expr {$row(pdrain_c1) + 0.08}]
+        dom_mcon $c0 $dom(dyn_y)
+        set bar0 [expr {$gl - 0.075}]
+        sc_column $r0 s 0 $wp
+    } elseif {$left ne ""} {
         set c0 [expr {$r0 - 0.46}]
         set gl [expr {$c0 + 0.23}]
         r ndiff [expr {$c0 - 0.145}] $ny0 [expr {$r0 + 0.145}] [expr {$ny0 + $wl}]

@@ -8,6 +8,7 @@ that session (ngspice control loop, BISECT halvings of the start interval).
 
 Conditions: 50 ps 0-100 % input ramps (= 30 ps 20-80 %, the Liberty figures are read at
 0.03 ns), 10 fF load (dlclkp_4: 40 fF), delays 50 %-50 %.  Times are 50 % to 50 %.
+RESET_B (dlrtp_1): held high; t_rb_q_fall = RESET_B fall -> Q fall with Q = 1 held.
 
 Latch (clock pin GATE, or GATE_N active low), closing edge of the clock at t_c:
   setup  D changes s before t_c; pass: Q holds the new D value 2.8 ns after t_c
@@ -93,9 +94,9 @@ def deck(cell: str, corner: str, work: Path) -> tuple[str, dict]:
     if kind_of(cell) == "latch":
         ck = "GATE_N" if "GATE_N" in ports else "GATE"
         act, ina = (0, vdd) if ck == "GATE_N" else (vdd, 0)
-        for p in ins:           # RESET_B (and any other) held inactive
-            if p not in (ck, "D"):
-                lines.append(f"V{p.lower()} {p.lower()} 0 {vdd}")
+        for p in ins:           # RESET_B (and any other) held inactive (a flat PULSE so
+            if p not in (ck, "D"):  # that the reset run below can alter it)
+                lines.append(f"V{p.lower()} {p.lower()} 0 PULSE({vdd} {vdd} 0 {SLEW} {SLEW} 20n 40n)")
         lines.append(f"Vck {ck.lower()} 0 PULSE({ina} {act} 0.5n {SLEW} {SLEW} 1n 2.5n)")
         lines.append(f"Vd d 0 PULSE(0 {vdd} 2n {SLEW} {SLEW} 2.5n 20n)")
         lines.append(".tran 2p 7n")
@@ -131,6 +132,16 @@ def deck(cell: str, corner: str, work: Path) -> tuple[str, dict]:
                            ["meas tran vq find v(q) at=5.8n",
                             f"meas tran vx {ext} v(q) from=3.2n to=5.8n",
                             f"let okv = {okexpr}"], tstop)
+        if "RESET_B" in ins:
+            # RESET_B -> Q fall: Q = 1 loaded (open 1..2 ns, D high), RESET_B falls at 3 ns
+            ctl += ["setplot const",
+                    f"alter @vck[pulse] = [ {ina} {act} 1n {SLEW} {SLEW} 1n 40n ]",
+                    f"alter @vd[pulse] = [ {vdd} {vdd} 0 {SLEW} {SLEW} 20n 40n ]",
+                    f"alter @vreset_b[pulse] = [ {vdd} 0 3n {SLEW} {SLEW} 20n 40n ]",
+                    "tran 2p 5n",
+                    f"meas tran t_rb_q_fall trig v(reset_b) val={half} td=2.9n fall=1 "
+                    f"targ v(q) val={half} td=2.9n fall=1",
+                    "destroy all"]
     else:
         for p in ins:
             if p not in ("CLK", "GATE"):
@@ -191,6 +202,8 @@ def kit(cell: str, load: float) -> dict[str, float]:
         for t, key in (("cell_rise", "rise"), ("cell_fall", "fall")):
             out[f"t_d_q_{key}"] = figure(KIT_LIB, k, "Q", "D", t, s, cl)
             out[f"t_ck_q_{key}"] = figure(KIT_LIB, k, "Q", ck, t, s, cl)
+        if cell.startswith("dlrtp"):
+            out["t_rb_q_fall"] = figure(KIT_LIB, k, "Q", "RESET_B", "cell_fall", s, cl)
         for t, key in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
             out[f"setup_{key}"] = figure(KIT_LIB, k, "D", ck, t, s, s, close)
             out[f"hold_{key}"] = figure(KIT_LIB, k, "D", ck, t, s, s, hold)
@@ -209,7 +222,7 @@ def run(cell: str, corner: str) -> dict[str, float]:
     text, info = deck(cell, corner, work)
     log = _run_ngspice(text, work, "bench")
     res: dict[str, float] = {}
-    names = ["t_ck_q_rise", "t_ck_q_fall", "t_d_q_rise", "t_d_q_fall", "t_clk_gclk_rise",
+    names = ["t_ck_q_rise", "t_ck_q_fall", "t_d_q_rise", "t_d_q_fall", "t_rb_q_fall", "t_clk_gclk_rise",
              "t_clk_gclk_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall",
              "gl_up", "gl_dn", "nbad"]
     for n in names:

@@ -5,7 +5,7 @@ RESET_B, GATE of a clock gate, SCE) never change at the same moment: every step 
 STEP seconds changes either the clock or the data, never both, so the zero-delay Verilog
 model has one unambiguous answer.  For each starting clock level c and each data vector v:
 
-    clock := c;  data := v;  clock := not c;  data walks all 2^n vectors (Gray order)
+    clock := c;  data := v;  clock := not c;  data walks all 2^n vectors (Gray order from v)
 
 so every data value is loaded through the open latch and then held (or passed) while the
 data walks with the clock at either level; for a clock gate the enable toggles with CLK
@@ -28,7 +28,7 @@ STEP = 2e-9             # one event per step; the slowest path (ss) settles in <
 SAMPLE_BEFORE = 50e-12
 CLOCKS = ("GATE_N", "CLK", "GATE")   # a clock gate's GATE is data: CLK is looked for first
 MAX_X_STEPS = 3         # the model may say x only until the latch is first opened
-LOADS = {"urow272__dlclkp_4": 40e-15}  # the x4 clock gate is characterised at 40 fF
+LOADS = {"dlclkp_4": 40e-15}  # the x4 clock gate is characterised at 40 fF (short name: both rows)
 
 
 def clock_pin(model: Model) -> str:
@@ -56,8 +56,10 @@ def stimulus(model: Model) -> list[dict[str, int]]:
             put(**{clk: c})
             put(**{p: (v >> i) & 1 for i, p in enumerate(data)})
             put(**{clk: 1 - c})
+            # Gray walk from v itself: the held value meets every single-input change
+            # (from 0 the walk would reset dlrtp_1 first and never hold a 1 against D=0)
             for g in gray:
-                put(**{p: (g >> i) & 1 for i, p in enumerate(data)})
+                put(**{p: ((g ^ v) >> i) & 1 for i, p in enumerate(data)})
     # drop steps that change nothing: each step is one event
     out = [steps[0]]
     for s in steps[1:]:
@@ -127,7 +129,7 @@ def check_seq(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result
     clk = clock_pin(model)
     steps = stimulus(model)
     expect = model_samples(model, steps, work)
-    load = LOADS.get(sub.name, C_LOAD)
+    load = LOADS.get(sub.name.split("__", 1)[-1], C_LOAD)
     res.info.append(f"clock {clk}, data {[p for p in model.inputs if p != clk]}, outputs "
                     f"{model.outputs}: {len(steps)} steps of {STEP*1e9:g} ns, one event per "
                     f"step (clock or data), slew {SLEW*1e12:g} ps, load {load*1e15:g} fF, "
@@ -152,7 +154,9 @@ def check_seq(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result
     for p in model.outputs:
         lines.append(f"Cl_{p} out_{p} 0 {load:g}")
     lines.append(_dut_line(sub.name, ports, netmap))
-    lines.append(f".tran 5p {len(steps) * STEP:.4e} 0 20p")
+    # tmax 19 ps, not 20: with 20 ps ngspice-45 ended sdlclkp_1's 100 ns run with
+    # "timestep too small" exactly at tstop (a step that does not divide the 2 ns grid)
+    lines.append(f".tran 5p {len(steps) * STEP:.4e} 0 19p")
 
     # delays of the first output: data->out and clock->out, each output edge
     out0 = model.outputs[0]

@@ -1,9 +1,9 @@
 # urow272__dlclkp_1: latch-based clock gate, GCLK = CLK & EN, EN = GATE latched while CLK low.
 #   I0 CLK -> CKB; C2 clocked inverter GATE -> X (on while CLK=0: N CKB, P CLK);
-#   C1 clocked inverter M -> X (on while CLK=1: N CLK, P CKB); I1 X -> M;
-#   NAND2 (M, CLK) -> NB; I2 NB -> GCLK (2 fingers).
+#   C1 clocked inverter M -> X (on while CLK=1: N CLK, P CKB); I1 X -> M (one finger);
+#   NAND2 (M, CLK) -> NB, 2 fingers per input; I2 NB -> GCLK (2 fingers).
 # Ports (schematic order): CLK GATE VGND VNB VPB VPWR GCLK
-sc_begin urow272__dlclkp_1 20
+sc_begin urow272__dlclkp_1 21
 sc_implants
 lt_init 0.45 0.72
 set yl $lt(yl); set yh $lt(yh)
@@ -31,35 +31,20 @@ lt_hli 2.44 2.83 $yl
 lt_pgate 3.48 [expr {$yh - 0.085}]
 lt_gate 3.84
 lt_hpoly 3.84 4.07 $yl; lt_pc 4.07 $yl
-# I1: X -> M, two fingers; X contact over b0 in the high row, li from X2
-lt_ndiff 4.63 5.55; lt_pdiff 4.63 5.55
-lt_col 4.63 s; lt_col 5.09 d; lt_col 5.55 s
-lt_gate 4.86; lt_gate 5.32
-lt_pc 4.63 $yh; lt_hpoly 4.63 5.32 $yh
+# I1: X -> M, one finger; X contact over b0 in the high row, li from X2
+lt_ndiff 4.63 5.09; lt_pdiff 4.63 5.09
+lt_col 4.63 s; lt_col 5.09 d
+lt_gate 4.86
+lt_pc 4.63 $yh; lt_hpoly 4.63 4.86 $yh
 lt_hli 3.25 4.63 $yh
 # X1 - X2 on met1 over the P diffusion
 lt_via 1.17 2.1; lt_via 3.25 2.1; lt_hm1 1.17 3.25 2.1
 # M back to C1's input on met1 over the N diffusion
 lt_via 0.35 1.2; lt_vm1 0.35 0.5 1.2; lt_via 5.09 0.5; lt_hm1 0.35 5.09 0.5
-# NAND2: c0 | A=M | c1 | B=CLK | c2 ; NB = c1 (P drain) + c2 (N drain)
-lt_ndiff 6.11 7.03; lt_pdiff 6.11 7.03
-lt_col 6.11 s
-lt_pdrain 6.57 $yh
-lt_ndrain 7.03 $yh; sc_column 7.03 s 0 $lt(wp)
-lt_hli 6.57 7.03 $yh
-lt_gate 6.34; lt_gate 6.80
-lt_pc 6.11 $yl; lt_hpoly 6.11 6.34 $yl
-lt_hli 5.09 6.11 $yl
-lt_hpoly 6.80 7.45 $yh; lt_pc 7.45 $yh
-lt_via 7.45 $yh; lt_hm1 2.85 7.45 $yh
-# I2: NB -> GCLK, two fingers
-lt_ndiff 7.84 8.76; lt_pdiff 7.84 8.76
-lt_col 7.84 s; lt_col 8.30 d; lt_col 8.76 s
-lt_gate 8.07; lt_gate 8.53
-lt_pc 7.84 $yl; lt_hpoly 7.84 8.53 $yl
-lt_hli 7.03 7.84 $yl
+# NAND2 + I2 (lt_gate_out): M from I1's drain column, CLK from the via at 2.85
+lassign [lt_gate_out 5.88 1 2 5.09 2.85] xg xe
 sc_pin CLK 1 1.59 $yl input clock
 sc_pin GATE 2 4.07 $yl input signal
 sc_rails 3 4 5 6
-sc_pin GCLK 7 8.30 2.0 output clock
+sc_pin GCLK 7 $xg 2.0 output clock
 sc_end

@@ -1,15 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797390424
+timestamp 1797393921
 << checkpaint >>
-rect -1260 1842 3100 1852
-rect -1298 -999 3138 1842
-rect -1260 -1308 3100 -999
+rect -1260 1842 3192 1852
+rect -1298 -999 3230 1842
+rect -1260 -1308 3192 -999
 << nwell >>
-rect -38 261 1878 582
+rect -38 261 1970 582
 << pwell >>
-rect 0 -17 1840 261
+rect 0 -17 1932 261
 << pmos >>
 rect 101 353 131 497
 rect 173 353 203 497
@@ -17,11 +17,12 @@ rect 427 353 457 497
 rect 681 353 711 497
 rect 753 353 783 497
 rect 957 353 987 497
-rect 1049 353 1079 497
-rect 1253 353 1283 497
-rect 1345 353 1375 497
-rect 1599 353 1629 497
-rect 1691 353 1721 497
+rect 1207 353 1237 497
+rect 1299 353 1329 497
+rect 1391 353 1421 497
+rect 1483 353 1513 497
+rect 1707 353 1737 497
+rect 1799 353 1829 497
 << nmoslvt >>
 rect 101 47 131 137
 rect 173 47 203 137
@@ -29,11 +30,12 @@ rect 427 47 457 137
 rect 681 47 711 137
 rect 753 47 783 137
 rect 957 47 987 137
-rect 1049 47 1079 137
-rect 1253 47 1283 137
-rect 1345 47 1375 137
-rect 1599 47 1629 137
-rect 1691 47 1721 137
+rect 1207 47 1237 137
+rect 1299 47 1329 137
+rect 1391 47 1421 137
+rect 1483 47 1513 137
+rect 1707 47 1737 137
+rect 1799 47 1829 137
 << ndiff >>
 rect 41 125 101 137
 rect 41 59 53 125
@@ -65,35 +67,36 @@ rect 897 125 957 137
 rect 897 59 909 125
 rect 943 59 957 125
 rect 897 47 957 59
-rect 987 125 1049 137
+rect 987 125 1047 137
 rect 987 67 1001 125
-rect 1035 67 1049 125
-rect 987 47 1049 67
-rect 1079 125 1139 137
-rect 1079 59 1093 125
-rect 1127 59 1139 125
-rect 1079 47 1139 59
-rect 1193 125 1253 137
-rect 1193 59 1205 125
-rect 1239 59 1253 125
-rect 1193 47 1253 59
-rect 1283 47 1345 137
-rect 1375 125 1435 137
-rect 1375 67 1389 125
-rect 1423 67 1435 125
-rect 1375 47 1435 67
-rect 1539 125 1599 137
-rect 1539 59 1551 125
-rect 1585 59 1599 125
-rect 1539 47 1599 59
-rect 1629 125 1691 137
-rect 1629 67 1643 125
-rect 1677 67 1691 125
-rect 1629 47 1691 67
-rect 1721 125 1781 137
-rect 1721 59 1735 125
-rect 1769 59 1781 125
-rect 1721 47 1781 59
+rect 1035 67 1047 125
+rect 987 47 1047 67
+rect 1147 125 1207 137
+rect 1147 67 1159 125
+rect 1193 67 1207 125
+rect 1147 47 1207 67
+rect 1237 47 1299 137
+rect 1329 125 1391 137
+rect 1329 59 1343 125
+rect 1377 59 1391 125
+rect 1329 47 1391 59
+rect 1421 47 1483 137
+rect 1513 125 1573 137
+rect 1513 67 1527 125
+rect 1561 67 1573 125
+rect 1513 47 1573 67
+rect 1647 125 1707 137
+rect 1647 59 1659 125
+rect 1693 59 1707 125
+rect 1647 47 1707 59
+rect 1737 125 1799 137
+rect 1737 67 1751 125
+rect 1785 67 1799 125
+rect 1737 47 1799 67
+rect 1829 125 1889 137
+rect 1829 59 1843 125
+rect 1877 59 1889 125
+rect 1829 47 1889 59
 << pdiff >>
 rect 41 485 101 497
 rect 41 365 53 485
@@ -125,38 +128,42 @@ rect 897 485 957 497
 rect 897 365 909 485
 rect 943 365 957 485
 rect 897 353 957 365
-rect 987 477 1049 497
+rect 987 477 1047 497
 rect 987 365 1001 477
-rect 1035 365 1049 477
-rect 987 353 1049 365
-rect 1079 485 1139 497
-rect 1079 365 1093 485
-rect 1127 365 1139 485
-rect 1079 353 1139 365
-rect 1193 485 1253 497
-rect 1193 365 1205 485
-rect 1239 365 1253 485
-rect 1193 353 1253 365
-rect 1283 477 1345 497
-rect 1283 365 1297 477
-rect 1331 365 1345 477
-rect 1283 353 1345 365
-rect 1375 485 1435 497
-rect 1375 365 1389 485
-rect 1423 365 1435 485
-rect 1375 353 1435 365
-rect 1539 485 1599 497
-rect 1539 365 1551 485
-rect 1585 365 1599 485
-rect 1539 353 1599 365
-rect 1629 477 1691 497
-rect 1629 365 1643 477
-rect 1677 365 1691 477
-rect 1629 353 1691 365
-rect 1721 485 1781 497
-rect 1721 365 1735 485
-rect 1769 365 1781 485
-rect 1721 353 1781 365
+rect 1035 365 1047 477
+rect 987 353 1047 365
+rect 1147 477 1207 497
+rect 1147 365 1159 477
+rect 1193 365 1207 477
+rect 1147 353 1207 365
+rect 1237 485 1299 497
+rect 1237 365 1251 485
+rect 1285 365 1299 485
+rect 1237 353 1299 365
+rect 1329 477 1391 497
+rect 1329 365 1343 477
+rect 1377 365 1391 477
+rect 1329 353 1391 365
+rect 1421 485 1483 497
+rect 1421 365 1435 485
+rect 1469 365 1483 485
+rect 1421 353 1483 365
+rect 1513 477 1573 497
+rect 1513 365 1527 477
+rect 1561 365 1573 477
+rect 1513 353 1573 365
+rect 1647 485 1707 497
+rect 1647 365 1659 485
+rect 1693 365 1707 485
+rect 1647 353 1707 365
+rect 1737 477 1799 497
+rect 1737 365 1751 477
+rect 1785 365 1799 477
+rect 1737 353 1799 365
+rect 1829 485 1889 497
+rect 1829 365 1843 485
+rect 1877 365 1889 485
+rect 1829 353 1889 365
 << ndiffc >>
 rect 53 59 87 125
 rect 217 67 251 125
@@ -166,12 +173,12 @@ rect 633 67 667 125
 rect 797 59 831 125
 rect 909 59 943 125
 rect 1001 67 1035 125
-rect 1093 59 1127 125
-rect 1205 59 1239 125
-rect 1389 67 1423 125
-rect 1551 59 1585 125
-rect 1643 67 1677 125
-rect 1735 59 1769 125
+rect 1159 67 1193 125
+rect 1343 59 1377 125
+rect 1527 67 1561 125
+rect 1659 59 1693 125
+rect 1751 67 1785 125
+rect 1843 59 1877 125
 << pdiffc >>
 rect 53 365 87 485
 rect 217 365 251 477
@@ -181,13 +188,14 @@ rect 633 365 667 477
 rect 797 365 831 485
 rect 909 365 943 485
 rect 1001 365 1035 477
-rect 1093 365 1127 485
-rect 1205 365 1239 485
-rect 1297 365 1331 477
-rect 1389 365 1423 485
-rect 1551 365 1585 485
-rect 1643 365 1677 477
-rect 1735 365 1769 485
+rect 1159 365 1193 477
+rect 1251 365 1285 485
+rect 1343 365 1377 477
+rect 1435 365 1469 485
+rect 1527 365 1561 477
+rect 1659 365 1693 485
+rect 1751 365 1785 477
+rect 1843 365 1877 485
 << poly >>
 rect 101 497 131 523
 rect 173 497 203 523
@@ -195,11 +203,12 @@ rect 427 497 457 523
 rect 681 497 711 523
 rect 753 497 783 523
 rect 957 497 987 523
-rect 1049 497 1079 523
-rect 1253 497 1283 523
-rect 1345 497 1375 523
-rect 1599 497 1629 523
-rect 1691 497 1721 523
+rect 1207 497 1237 523
+rect 1299 497 1329 523
+rect 1391 497 1421 523
+rect 1483 497 1513 523
+rect 1707 497 1737 523
+rect 1799 497 1829 523
 rect 101 267 131 353
 rect 173 306 203 353
 rect 285 306 351 316
@@ -222,10 +231,14 @@ rect 537 262 603 272
 rect 753 219 783 353
 rect 957 316 987 353
 rect 893 306 987 316
-rect 1049 306 1079 353
 rect 893 272 909 306
-rect 943 272 1079 306
+rect 943 272 987 306
 rect 893 262 987 272
+rect 1057 306 1123 316
+rect 1207 306 1237 353
+rect 1057 272 1073 306
+rect 1107 272 1237 306
+rect 1057 262 1123 272
 rect 173 175 301 209
 rect 335 175 457 209
 rect 173 137 203 175
@@ -242,49 +255,53 @@ rect 831 175 847 209
 rect 753 165 847 175
 rect 753 137 783 165
 rect 957 137 987 262
-rect 1049 137 1079 272
-rect 1253 219 1283 353
-rect 1189 209 1283 219
-rect 1189 175 1205 209
-rect 1239 175 1283 209
-rect 1189 165 1283 175
-rect 1253 137 1283 165
-rect 1345 306 1375 353
-rect 1457 306 1523 316
-rect 1345 272 1473 306
-rect 1507 272 1523 306
-rect 1345 137 1375 272
-rect 1457 262 1523 272
-rect 1599 219 1629 353
-rect 1535 209 1629 219
-rect 1691 209 1721 353
-rect 1535 175 1551 209
-rect 1585 175 1721 209
-rect 1535 165 1629 175
-rect 1599 137 1629 165
-rect 1691 137 1721 175
+rect 1207 137 1237 272
+rect 1299 219 1329 353
+rect 1391 219 1421 353
+rect 1299 209 1421 219
+rect 1299 175 1343 209
+rect 1377 175 1421 209
+rect 1299 165 1421 175
+rect 1299 137 1329 165
+rect 1391 137 1421 165
+rect 1483 306 1513 353
+rect 1597 306 1663 316
+rect 1483 272 1613 306
+rect 1647 272 1663 306
+rect 1483 137 1513 272
+rect 1597 262 1663 272
+rect 1707 219 1737 353
+rect 1643 209 1737 219
+rect 1799 209 1829 353
+rect 1643 175 1659 209
+rect 1693 175 1829 209
+rect 1643 165 1737 175
+rect 1707 137 1737 165
+rect 1799 137 1829 175
 rect 101 21 131 47
 rect 173 21 203 47
 rect 427 21 457 47
 rect 681 21 711 47
 rect 753 21 783 47
 rect 957 21 987 47
-rect 1049 21 1079 47
-rect 1253 21 1283 47
-rect 1345 21 1375 47
-rect 1599 21 1629 47
-rect 1691 21 1721 47
+rect 1207 21 1237 47
+rect 1299 21 1329 47
+rect 1391 21 1421 47
+rect 1483 21 1513 47
+rect 1707 21 1737 47
+rect 1799 21 1829 47
 << polycont >>
 rect 301 272 335 306
 rect 553 272 587 306
 rect 53 223 87 257
 rect 909 272 943 306
+rect 1073 272 1107 306
 rect 301 175 335 209
 rect 549 175 583 209
 rect 797 175 831 209
-rect 1205 175 1239 209
-rect 1473 272 1507 306
-rect 1551 175 1585 209
+rect 1343 175 1377 209
+rect 1613 272 1647 306
+rect 1659 175 1693 209
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -306,7 +323,8 @@ rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1685 561
 rect 1719 527 1777 561
-rect 1811 527 1840 561
+rect 1811 527 1869 561
+rect 1903 527 1932 561
 rect 53 485 87 527
 rect 53 349 87 365
 rect 217 477 251 493
@@ -344,27 +362,26 @@ rect 471 125 505 175
 rect 471 51 505 67
 rect 633 125 667 272
 rect 1001 209 1035 365
-rect 1093 485 1127 527
-rect 1093 349 1127 365
-rect 1205 485 1239 527
-rect 1205 349 1239 365
-rect 1297 477 1331 493
-rect 1297 306 1331 365
-rect 1389 485 1423 527
-rect 1389 349 1423 365
-rect 1551 485 1585 527
-rect 1551 349 1585 365
-rect 1643 477 1677 493
-rect 1297 272 1423 306
-rect 1457 272 1473 306
-rect 1507 272 1523 306
-rect 1389 209 1423 272
+rect 1159 477 1193 493
+rect 1073 306 1107 322
+rect 1073 256 1107 272
+rect 1159 306 1193 365
+rect 1251 485 1285 527
+rect 1251 349 1285 365
+rect 1343 477 1377 493
+rect 1343 306 1377 365
+rect 1435 485 1469 527
+rect 1435 349 1469 365
+rect 1527 477 1561 493
+rect 1527 306 1561 365
+rect 1659 485 1693 527
+rect 1659 349 1693 365
+rect 1751 477 1785 493
+rect 1159 272 1561 306
+rect 1597 272 1613 306
+rect 1647 272 1663 306
 rect 781 175 797 209
 rect 831 175 847 209
-rect 1001 175 1205 209
-rect 1239 175 1255 209
-rect 1389 175 1551 209
-rect 1585 175 1601 209
 rect 633 51 667 67
 rect 797 125 831 141
 rect 797 17 831 59
@@ -372,20 +389,25 @@ rect 909 125 943 141
 rect 909 17 943 59
 rect 1001 125 1035 175
 rect 1001 51 1035 67
-rect 1093 125 1127 141
-rect 1093 17 1127 59
-rect 1205 125 1239 141
-rect 1205 17 1239 59
-rect 1389 125 1423 175
-rect 1389 51 1423 67
-rect 1551 125 1585 141
-rect 1551 17 1585 59
-rect 1643 125 1677 365
-rect 1735 485 1769 527
-rect 1735 349 1769 365
-rect 1643 51 1677 67
-rect 1735 125 1769 141
-rect 1735 17 1769 59
+rect 1159 125 1193 272
+rect 1527 209 1561 272
+rect 1327 175 1343 209
+rect 1377 175 1393 209
+rect 1527 175 1659 209
+rect 1693 175 1709 209
+rect 1159 51 1193 67
+rect 1343 125 1377 141
+rect 1343 17 1377 59
+rect 1527 125 1561 175
+rect 1527 51 1561 67
+rect 1659 125 1693 141
+rect 1659 17 1693 59
+rect 1751 125 1785 365
+rect 1843 485 1877 527
+rect 1843 349 1877 365
+rect 1751 51 1785 67
+rect 1843 125 1877 141
+rect 1843 17 1877 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -406,7 +428,8 @@ rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1777 17
-rect 1811 -17 1840 17
+rect 1811 -17 1869 17
+rect 1903 -17 1932 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -428,12 +451,16 @@ rect 1501 527 1535 561
 rect 1593 527 1627 561
 rect 1685 527 1719 561
 rect 1777 527 1811 561
+rect 1869 527 1903 561
 rect 217 403 251 437
 rect 53 223 87 257
 rect 633 403 667 437
 rect 553 272 587 306
-rect 1473 272 1507 306
+rect 1073 272 1107 306
+rect 1613 272 1647 306
+rect 1001 175 1035 209
 rect 1001 83 1035 117
+rect 1343 175 1377 209
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -454,8 +481,9 @@ rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
 rect 1777 -17 1811 17
+rect 1869 -17 1903 17
 << metal1 >>
-rect 0 561 1840 592
+rect 0 561 1932 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -476,27 +504,34 @@ rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1685 561
 rect 1719 527 1777 561
-rect 1811 527 1840 561
-rect 0 496 1840 527
+rect 1811 527 1869 561
+rect 1903 527 1932 561
+rect 0 496 1932 527
 rect 205 437 679 443
 rect 205 403 217 437
 rect 251 403 633 437
 rect 667 403 679 437
 rect 205 397 679 403
-rect 541 306 1519 312
+rect 541 306 1659 312
 rect 541 272 553 306
-rect 587 272 1473 306
-rect 1507 272 1519 306
-rect 541 266 1519 272
+rect 587 272 1073 306
+rect 1107 272 1613 306
+rect 1647 272 1659 306
+rect 541 266 1659 272
 rect 41 257 99 263
 rect 41 223 53 257
 rect 87 223 99 257
 rect 41 123 99 223
+rect 989 209 1389 215
+rect 989 175 1001 209
+rect 1035 175 1343 209
+rect 1377 175 1389 209
+rect 989 169 1389 175
 rect 41 117 1047 123
 rect 41 83 1001 117
 rect 1035 83 1047 117
 rect 41 77 1047 83
-rect 0 17 1840 48
+rect 0 17 1932 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -517,8 +552,9 @@ rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1777 17
-rect 1811 -17 1840 17
-rect 0 -48 1840 -17
+rect 1811 -17 1869 17
+rect 1903 -17 1932 17
+rect 0 -48 1932 -17
 << labels >>
 flabel locali 301 175 335 209 0 FreeSans 320 0 0 0 CLK
 port 1 nsew clock input
@@ -532,15 +568,15 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali 1643 383 1677 417 0 FreeSans 320 0 0 0 GCLK
+flabel locali 1751 383 1785 417 0 FreeSans 320 0 0 0 GCLK
 port 7 nsew clock output
 << properties >>
-string FIXED_BBOX 0 0 1840 544
+string FIXED_BBOX 0 0 1932 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 1840 261
-string MASKHINTS_NSDM 0 -38 1840 203
-string MASKHINTS_PSDM 0 271 1840 582
-string MASKHINTS_STDCELL 0 0 1840 544
+string MASKHINTS_LVTN 0 0 1932 261
+string MASKHINTS_NSDM 0 -38 1932 203
+string MASKHINTS_PSDM 0 271 1932 582
+string MASKHINTS_STDCELL 0 0 1932 544
 << end >>

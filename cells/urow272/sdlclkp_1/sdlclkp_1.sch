@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {urow272__dlclkp_1: clock gate, GCLK = CLK & (GATE latched while CLK=0)} 0 -400 0 0 0.4 0.4 {}
+T {urow272__sdlclkp_1: scan clock gate, GCLK = CLK & ((GATE | SCE) latched while CLK=0)} 0 -400 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 0 -270 0 0 {name=p2 lab=GATE}
+C {ipin.sym} 0 -255 0 0 {name=p2s lab=SCE}
 C {iopin.sym} 0 -240 0 0 {name=p3 lab=VGND}
 C {iopin.sym} 0 -210 0 0 {name=p4 lab=VNB}
 C {iopin.sym} 0 -180 0 0 {name=p5 lab=VPB}
@@ -33,12 +34,12 @@ C {lab_pin.sym} 820 10 0 1 {name=lMN2ad lab=X}
 C {lab_pin.sym} 820 70 0 1 {name=lMN2as lab=n2}
 C {lab_pin.sym} 820 40 0 1 {name=lMN2ab lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -120 0 0 {name=MP2b L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -120 0 0 {name=lMP2bg lab=GATE}
+C {lab_pin.sym} 980 -120 0 0 {name=lMP2bg lab=ENB}
 C {lab_pin.sym} 1020 -90 0 1 {name=lMP2bd lab=p2}
 C {lab_pin.sym} 1020 -150 0 1 {name=lMP2bs lab=VPWR}
 C {lab_pin.sym} 1020 -120 0 1 {name=lMP2bb lab=VPB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 40 0 0 {name=MN2b L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 40 0 0 {name=lMN2bg lab=GATE}
+C {lab_pin.sym} 1180 40 0 0 {name=lMN2bg lab=ENB}
 C {lab_pin.sym} 1220 10 0 1 {name=lMN2bd lab=n2}
 C {lab_pin.sym} 1220 70 0 1 {name=lMN2bs lab=VGND}
 C {lab_pin.sym} 1220 40 0 1 {name=lMN2bb lab=VNB}
@@ -73,12 +74,12 @@ C {lab_pin.sym} 2420 10 0 1 {name=lMN3d lab=M}
 C {lab_pin.sym} 2420 70 0 1 {name=lMN3s lab=VGND}
 C {lab_pin.sym} 2420 40 0 1 {name=lMN3b lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 40 0 0 {name=MN4a0a L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2580 40 0 0 {name=lMN4a0ag lab=M}
+C {lab_pin.sym} 2580 40 0 0 {name=lMN4a0ag lab=X}
 C {lab_pin.sym} 2620 10 0 1 {name=lMN4a0ad lab=nn00}
 C {lab_pin.sym} 2620 70 0 1 {name=lMN4a0as lab=VGND}
 C {lab_pin.sym} 2620 40 0 1 {name=lMN4a0ab lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -120 0 0 {name=MP4a0a L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 -120 0 0 {name=lMP4a0ag lab=M}
+C {lab_pin.sym} 2780 -120 0 0 {name=lMP4a0ag lab=X}
 C {lab_pin.sym} 2820 -90 0 1 {name=lMP4a0ad lab=NB}
 C {lab_pin.sym} 2820 -150 0 1 {name=lMP4a0as lab=VPWR}
 C {lab_pin.sym} 2820 -120 0 1 {name=lMP4a0ab lab=VPB}
@@ -93,12 +94,12 @@ C {lab_pin.sym} 3220 -90 0 1 {name=lMP4b0ad lab=NB}
 C {lab_pin.sym} 3220 -150 0 1 {name=lMP4b0as lab=VPWR}
 C {lab_pin.sym} 3220 -120 0 1 {name=lMP4b0ab lab=VPB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 40 0 0 {name=MN4a0b L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3380 40 0 0 {name=lMN4a0bg lab=M}
+C {lab_pin.sym} 3380 40 0 0 {name=lMN4a0bg lab=X}
 C {lab_pin.sym} 3420 10 0 1 {name=lMN4a0bd lab=nn01}
 C {lab_pin.sym} 3420 70 0 1 {name=lMN4a0bs lab=VGND}
 C {lab_pin.sym} 3420 40 0 1 {name=lMN4a0bb lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -120 0 0 {name=MP4a0b L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3580 -120 0 0 {name=lMP4a0bg lab=M}
+C {lab_pin.sym} 3580 -120 0 0 {name=lMP4a0bg lab=X}
 C {lab_pin.sym} 3620 -90 0 1 {name=lMP4a0bd lab=NB}
 C {lab_pin.sym} 3620 -150 0 1 {name=lMP4a0bs lab=VPWR}
 C {lab_pin.sym} 3620 -120 0 1 {name=lMP4a0bb lab=VPB}
@@ -132,3 +133,23 @@ C {lab_pin.sym} 4780 40 0 0 {name=lMN5f1g lab=NB}
 C {lab_pin.sym} 4820 10 0 1 {name=lMN5f1d lab=GCLK}
 C {lab_pin.sym} 4820 70 0 1 {name=lMN5f1s lab=VGND}
 C {lab_pin.sym} 4820 40 0 1 {name=lMN5f1b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 40 0 0 {name=MN6a L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5980 40 0 0 {name=lMN6ag lab=GATE}
+C {lab_pin.sym} 6020 10 0 1 {name=lMN6ad lab=ENB}
+C {lab_pin.sym} 6020 70 0 1 {name=lMN6as lab=VGND}
+C {lab_pin.sym} 6020 40 0 1 {name=lMN6ab lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6200 40 0 0 {name=MN6b L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6180 40 0 0 {name=lMN6bg lab=SCE}
+C {lab_pin.sym} 6220 10 0 1 {name=lMN6bd lab=ENB}
+C {lab_pin.sym} 6220 70 0 1 {name=lMN6bs lab=VGND}
+C {lab_pin.sym} 6220 40 0 1 {name=lMN6bb lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 -120 0 0 {name=MP6a L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6380 -120 0 0 {name=lMP6ag lab=GATE}
+C {lab_pin.sym} 6420 -150 0 1 {name=lMP6ad lab=p6}
+C {lab_pin.sym} 6420 -90 0 1 {name=lMP6as lab=VPWR}
+C {lab_pin.sym} 6420 -120 0 1 {name=lMP6ab lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -120 0 0 {name=MP6b L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6580 -120 0 0 {name=lMP6bg lab=SCE}
+C {lab_pin.sym} 6620 -150 0 1 {name=lMP6bd lab=ENB}
+C {lab_pin.sym} 6620 -90 0 1 {name=lMP6bs lab=p6}
+C {lab_pin.sym} 6620 -120 0 1 {name=lMP6bb lab=VPB}

@@ -1,9 +1,9 @@
-# urow272__dlclkp_1: latch-based clock gate, GCLK = CLK & EN, EN = GATE latched while CLK low.
+# urow272__dlclkp_4: latch-based clock gate, GCLK = CLK & EN, EN = GATE latched while CLK low.
 #   I0 CLK -> CKB; C2 clocked inverter GATE -> X (on while CLK=0: N CKB, P CLK);
 #   C1 clocked inverter M -> X (on while CLK=1: N CLK, P CKB); I1 X -> M (one finger);
-#   NAND2 (M, CLK) -> NB, 2 fingers per input; I2 NB -> GCLK (2 fingers).
+#   NAND2 (M, CLK) -> NB, two units of 2 fingers per input; I2 NB -> GCLK (8 fingers, for 40 fF).
 # Ports (schematic order): CLK GATE VGND VNB VPB VPWR GCLK
-sc_begin urow272__dlclkp_1 21
+sc_begin urow272__dlclkp_4 33
 sc_implants
 lt_init 0.45 0.72
 set yl $lt(yl); set yh $lt(yh)
@@ -41,8 +41,8 @@ lt_hli 3.25 4.63 $yh
 lt_via 1.17 2.1; lt_via 3.25 2.1; lt_hm1 1.17 3.25 2.1
 # M back to C1's input on met1 over the N diffusion
 lt_via 0.35 1.2; lt_vm1 0.35 0.5 1.2; lt_via 5.09 0.5; lt_hm1 0.35 5.09 0.5
-# NAND2 + I2 (lt_gate_out): M from I1's drain column, CLK from the via at 2.85
-lassign [lt_gate_out 5.88 1 2 5.09 2.85] xg xe
+# NAND2 (2 units) + I2 (8 fingers) (lt_gate_out): M from I1's drain column, CLK from the via at 2.85
+lassign [lt_gate_out 5.88 2 8 5.09 2.85] xg xe
 sc_pin CLK 1 1.59 $yl input clock
 sc_pin GATE 2 4.07 $yl input signal
 sc_rails 3 4 5 6

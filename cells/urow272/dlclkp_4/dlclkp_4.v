@@ -1,0 +1,16 @@
+// urow272__dlclkp_4: clock gate.  EN follows GATE while CLK is low and holds while CLK is
+// high; GCLK = CLK & EN.  Port order follows the schematic.
+`timescale 1ns/1ps
+module urow272__dlclkp_4 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif GCLK);
+  input CLK, GATE;
+  output GCLK;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+  reg en;
+  always @* if (!CLK) en = GATE;
+  assign GCLK = CLK & en;
+endmodule

@@ -2,7 +2,7 @@
 
 ![layout](img/domor8_cd_1.svg) ![symbol](img/domor8_cd_1.sym.svg)
 
-Size 7.68 x 3.33 um (16 sites of urow333_site), area 25.5744 um^2.
+Size 8.16 x 3.33 um (17 sites of urow333_site), area 27.1728 um^2.
 
 ## Pins
 
@@ -31,17 +31,18 @@ Not yet characterised: a clocked family whose Liberty comes with its own charact
 
 ```
 .subckt urow333__domor8_cd_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
-XMP VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.815 nf=1 m=1
-XMK VPWR X dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.815 nf=1 m=1
-XMN0 dyn A0 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMN1 dyn A1 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMN2 dyn A2 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMN3 dyn A3 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMN4 dyn A4 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMN5 dyn A5 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMN6 dyn A6 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMN7 dyn A7 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.525 nf=1 m=1
+XMP VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.875 nf=1 m=1
+XMK1 VPWR X dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.525 nf=1 m=1
+XMN0 dyn A0 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMN1 dyn A1 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMN2 dyn A2 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMN3 dyn A3 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMN4 dyn A4 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMN5 dyn A5 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMN6 dyn A6 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMN7 dyn A7 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP2 VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.875 nf=1 m=1
+XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XMIN X dyn VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
 .ends
 ```
