@@ -44,11 +44,11 @@ The direction comes only from `rules/rows.yaml`: the code has no row height.
 
 ## Results (2026-12-16, this machine)
 
-Sign-off (`make signoff`; tables in build/<lib>/signoff.md): all 16 cells of
-each row (10 templates, 4 latches/clock gates, 2 domino gates) have 0 Magic
+Sign-off (`make signoff`; tables in build/<lib>/signoff.md): all 22 cells of
+each row (10 templates, 7 latches and clock gates, 5 domino gates) have 0 Magic
 DRC errors (full style, both wrappers), 0 KLayout errors, an LVS match
 without property errors, simulation PASS at tt and ss, and no cell equal to a
-kit hd or hs cell.  Every cell kept its site count; pins sit on the 0.48 grid
+kit hd or hs cell: 22/22 clean on each row.  Pins sit on the 0.48 grid
 (tests/test_signoff.py::test_urow333_pins_sit_on_the_site_grid).
 
 Benchmark (`bench/retarget_speed.py`, median of 5 per cell): the whole
@@ -67,18 +67,16 @@ Mission speed targets on the 3.33 row (docs/before_after.md: slower edge,
 |---|---|---|---|
 | inv_1 | 71.4 ps | <= 61 ps | misses by 10.4 ps (17 %) |
 | buf_8 | 76.7 ps | <= 62 ps | misses by 14.7 ps (24 %) |
-| dlxtp_1 D->Q | 200.8 ps | <= 210 ps | met |
-| dlxtn_1 D->Q | 209.8 ps | <= 210 ps | met (0.2 ps margin) |
-| dlxbp_1 D->Q | 207.1 ps | <= 210 ps | met |
-| dlclkp_1 CLK->GCLK | 100.7 ps | <= 90 ps | misses by 10.7 ps (12 %) |
-| domor8_cdf_1 A0->X | 131.8 ps | <= 60 ps | misses by 71.8 ps |
-| domor8_cd_1 A0->X | 222.9 ps | <= 60 ps | misses (still sized for 200 ps at 5 fF) |
+| dlxtp_1 / dlxtn_1 / dlxbp_1 / dlrtp_1 D->Q | 200.8 / 209.8 / 207.1 / 207.3 ps | <= 210 ps | met |
+| dlclkp_1 / sdlclkp_1 CLK->GCLK | 87.8 / 86.8 ps | <= 90 ps | met |
+| dlclkp_4 CLK->GCLK at 40 fF | 98.8 ps (docs/latch.md) | <= 123 ps | met |
+| domor8_cd_1 / cdf_1 A0->X | 137.2 / 131.8 ps | <= 60 ps | miss by 77 / 72 ps |
+| domor8_dfd_1 / k3_1 / sk2_1 A0->X | 220.6 / 232.5 / 214.9 ps | <= 60 ps | miss by 161 / 173 / 155 ps |
 
 Why: inv_1 and buf_8 are held back by their rising edge: the P fingers grow
 only x1.25 with the row while the N fingers grow x1.5, and pfet_01v8 has
 about a third of the lvt nfet's drive, so tpLH stays near twice tpHL; the cure
-is a larger P/N ratio at the source.  dlclkp_1's output stage is one finger
-(a two-finger variant reaches 86.5/76.2 ps on this row: char/latch/).  The
-domino gates were sized at the source to one 120 ps (cdf) or 200 ps (cd) delay
-at 5 fF (docs/domino.md); at 10 fF their single-finger output inverter and the
-eight-drain dynamic node are far from 60 ps.
+is a larger P/N ratio at the source.  The domino gates were sized at the source to one 120 ps delay at 5 fF
+(docs/domino.md; the diode-footed ones reach only ~219 ps because the diode
+holds their foot near 0.8 V); measured here at 10 fF with a 50 ps slew, their
+small output inverter and the eight-drain dynamic node are far from 60 ps.
