@@ -106,62 +106,26 @@ def test_undamaged_dlclkp_1_copy_passes_lvs_and_sim(edit, tmp_path):
     assert _sim(c, tmp_path).passed
 
 
-@needs_tools
-def test_clk_and_gate_swapped_on_dlclkp_1_fails(edit, tmp_path):
-    c = edit(LIB, "dlclkp_1", swap_pins(DLCLKP_CLK, DLCLKP_GATE))
-    with pytest.raises(SignoffError, match="LVS does not match"):
-        _lvs(c)
-    r = _sim(c, tmp_path)
-    assert r.passed is False
-    assert any(f.startswith("step") for f in r.failures), r.report()
-
-
-@needs_tools
-def test_d_and_gate_swapped_on_dlxtp_1_fails(edit, tmp_path):
-    c = edit(LIB, "dlxtp_1", swap_pins(DLXTP_D, DLXTP_GATE))
-    with pytest.raises(SignoffError, match="LVS does not match"):
-        _lvs(c)
-    r = _sim(c, tmp_path)
-    assert r.passed is False
-    assert any(f.startswith("step") for f in r.failures), r.report()
-
-
 DLXTN_D = ("D", 4.07, 0.96, 1, "signal")
 DLXTN_GATE_N = ("GATE_N", 1.59, 0.96, 2, "clock")
-
-
-@needs_tools
-def test_d_and_gate_n_swapped_on_dlxtn_1_fails(edit, tmp_path):
-    c = edit(LIB, "dlxtn_1", swap_pins(DLXTN_D, DLXTN_GATE_N))
-    with pytest.raises(SignoffError, match="LVS does not match"):
-        _lvs(c)
-    r = _sim(c, tmp_path)
-    assert r.passed is False
-    assert any(f.startswith("step") for f in r.failures), r.report()
-
-
 SDLCLKP_CLK = ("CLK", 1.59, 0.96, 1, "clock")
 SDLCLKP_SCE = ("SCE", 5.98, 1.445, 3, "signal")
-
-
-@needs_tools
-def test_clk_and_sce_swapped_on_sdlclkp_1_fails(edit, tmp_path):
-    # GATE and SCE are interchangeable (EN = GATE | SCE): swap SCE with the clock instead
-    c = edit(LIB, "sdlclkp_1", swap_pins(SDLCLKP_CLK, SDLCLKP_SCE))
-    with pytest.raises(SignoffError, match="LVS does not match"):
-        _lvs(c)
-    r = _sim(c, tmp_path)
-    assert r.passed is False
-    assert any(f.startswith("step") for f in r.failures), r.report()
-
-
 DLRTP_D = ("D", 0.35, 1.2, 1, "signal")
 DLRTP_RESET_B = ("RESET_B", 7.45, 0.96, 3, "signal")
 
 
+# Two inputs of an asymmetric cell swapped (labels exchanged in a copy): both
+# LVS and the clocked simulation must fail.  GATE and SCE of sdlclkp_1 are
+# interchangeable (EN = GATE | SCE), so SCE is swapped with the clock.
+SWAPS = [("dlclkp_1", DLCLKP_CLK, DLCLKP_GATE), ("dlxtp_1", DLXTP_D, DLXTP_GATE),
+         ("dlxtn_1", DLXTN_D, DLXTN_GATE_N), ("sdlclkp_1", SDLCLKP_CLK, SDLCLKP_SCE),
+         ("dlrtp_1", DLRTP_D, DLRTP_RESET_B)]
+
+
 @needs_tools
-def test_d_and_reset_b_swapped_on_dlrtp_1_fails(edit, tmp_path):
-    c = edit(LIB, "dlrtp_1", swap_pins(DLRTP_D, DLRTP_RESET_B))
+@pytest.mark.parametrize("name,p1,p2", SWAPS, ids=[f"{n}-{a[0]}-{b[0]}" for n, a, b in SWAPS])
+def test_two_inputs_swapped_fail_lvs_and_simulation(edit, tmp_path, name, p1, p2):
+    c = edit(LIB, name, swap_pins(p1, p2))
     with pytest.raises(SignoffError, match="LVS does not match"):
         _lvs(c)
     r = _sim(c, tmp_path)
