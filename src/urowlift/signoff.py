@@ -191,7 +191,8 @@ def write_wrappers(c: Cell, tap: Cell) -> tuple[Path, Path]:
 def step_sch(c: Cell) -> Path:
     out = c.out("sch", ".spice")
     out.parent.mkdir(parents=True, exist_ok=True)
-    home = c.build / "xschem_home"
+    # one HOME per cell: parallel xschem runs racing to create one ~/.xschem fail at random
+    home = c.work / "xschem_home"
     home.mkdir(parents=True, exist_ok=True)
     log = c.out("log", ".sch.log")
     p = run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
