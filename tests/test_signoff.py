@@ -101,3 +101,27 @@ def test_urow333_pins_sit_on_the_site_grid(name):
         if lb.port and lb.port[2] == "signal":
             cx = (lb.rect[0] + lb.rect[2]) // 2
             assert cx % site == site // 2, f"{lb.text} at x={cx * 0.005:.3f} is off the 0.48 grid"
+
+
+@pytest.mark.parametrize("lib", ["urow272", "urow333"])
+def test_rail_contacts_sit_on_every_site_centre(lib):
+    """In a placed block a row shares its rails with the mirrored rows above
+    and below at any site offset: rail contacts on the site grid coincide or
+    stay apart, anywhere else two mcons overlap partially (Magic: 'can't abut
+    or partially overlap between subcells')."""
+    from urowlift import magfile
+    from urowlift.rules import load_rules
+    from urowlift.signoff import cell, fixed_bbox
+    t = load_rules().templates[lib]
+    site, h = round(t.site_width * 200), round(t.height * 200)
+    for name in cells_of(lib):
+        c = cell(lib, name)
+        assert c.mag.exists(), "run make signoff first"
+        m = magfile.read(c.mag)
+        w = fixed_bbox(c.mag)[2]
+        for yc in (0, h):
+            xs = sorted((r[0] + r[2]) // 2 for r in m.rects.get("viali", [])
+                        if r[1] + r[3] == 2 * yc)
+            if xs:
+                assert xs == [i * site + site // 2 for i in range(w // site)], \
+                    f"{c.full}: rail contacts at {xs} (y={yc})"

@@ -361,6 +361,33 @@ def _map(mag, xpos, ypos, dst_cell) -> magfile.Mag:
     return out
 
 
+def rail_contacts(out: magfile.Mag, site: int, sites: int, height: int) -> None:
+    """Rail contacts on every target site centre, as the source row has them
+    on every source site centre.  In a placed block the rows above and below
+    share the rail at any site offset: contacts that follow the site grid
+    coincide exactly or not at all; contacts where the stretch put them
+    overlap partially (two merged mcons: ct.1, and Magic's 'can't abut or
+    partially overlap between subcells')."""
+    w = sites * site
+    for yc in (0, height):
+        strip = [r for r in out.rects.get("viali", []) if r[1] + r[3] == 2 * yc]
+        if not strip:
+            continue
+        y0, y1 = strip[0][1], strip[0][3]
+        half = (y1 - y0) // 2
+        cuts = [[i * site + site // 2 - half, y0, i * site + site // 2 + half, y1]
+                for i in range(sites)]
+        gaps, x = [], 0
+        for c in cuts:
+            gaps.append([x, y0, c[0], y1])
+            x = c[2]
+        gaps.append([x, y0, w, y1])
+        out.rects["viali"] = [r for r in out.rects["viali"] if r not in strip] + cuts
+        for layer in ("metal1", "locali"):
+            keep = [r for r in out.rects.get(layer, []) if not (r[1] >= y0 and r[3] <= y1)]
+            out.rects[layer] = keep + [g for g in gaps if g[2] > g[0]]
+
+
 # rule values the retargeter reads directly (RELATIONS adds those it meets)
 REQUIRED_RULES = ["li.3", "nsd.2"] + sorted({r[4] for r in RELATIONS})
 
@@ -459,6 +486,7 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
         break
     else:
         raise last_err
+    rail_contacts(out, dst_site, sites, u(dst.height))
     res = Result(dst_cell, out, sites, nsites, notes=notes)
     if sites != nsites:
         res.notes.append(f"needs {sites} sites (source {nsites})")
