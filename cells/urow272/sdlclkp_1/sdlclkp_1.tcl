@@ -55,7 +55,8 @@ lt_via 1.17 2.1; lt_via 3.25 2.1; lt_hm1 1.17 3.25 2.1
 lt_via 0.35 1.2; lt_vm1 0.35 0.5 1.2; lt_via 6.89 0.5; lt_hm1 0.35 6.89 0.5
 # NAND2 + I2 (lt_gate_out): X from C2's drain column (met1, low row, past I1's input),
 # CLK from the via at 2.85
-lassign [lt_gate_out 7.68 1 2 3.25 2.85] xg xe
+# CLK jogs up to the X1-X2 track (y 2.1) over GATE and SCE: their contacts stay reachable
+lassign [lt_gate_out 7.68 1 2 3.25 2.85 {3.9 2.1}] xg xe
 sc_pin CLK 1 1.59 $yl input clock
 sc_pin GATE 2 4.86 $yh input signal
 sc_pin SCE 3 5.98 $yh input signal

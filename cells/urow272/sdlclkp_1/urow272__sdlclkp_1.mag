@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797394056
+timestamp 1797399906
 << checkpaint >>
 rect -1260 1842 3560 1852
 rect -1298 -999 3598 1842
@@ -594,12 +594,18 @@ rect 205 403 217 437
 rect 251 403 633 437
 rect 667 403 679 437
 rect 205 397 679 403
-rect 541 306 2019 312
+rect 751 397 1479 443
+rect 751 312 809 397
+rect 541 306 809 312
 rect 541 272 553 306
-rect 587 272 1433 306
+rect 587 272 809 306
+rect 541 266 809 272
+rect 1421 312 1479 397
+rect 1421 306 2019 312
+rect 1421 272 1433 306
 rect 1467 272 1973 306
 rect 2007 272 2019 306
-rect 541 266 2019 272
+rect 1421 266 2019 272
 rect 41 257 99 263
 rect 41 223 53 257
 rect 87 223 99 257
