@@ -1,0 +1,5 @@
+# a virtual clock: inputs to outputs in one period
+create_clock -name vclk -period 1.0
+set_input_delay 0.2 -clock vclk [all_inputs]
+set_output_delay 0.2 -clock vclk [all_outputs]
+set_load 0.005 [all_outputs]

@@ -1,0 +1,519 @@
+"""Route a block on a urowlift platform and sign it off (issue 7).
+
+    python -m urowlift.block run or8bank          # flow + sign-off -> build/blocks/or8bank/
+    python -m urowlift.block run or8bank_hs       # the kit-hs comparison (sky130hs platform)
+    python -m urowlift.block report               # the table of every block built
+
+Stages, each timed (build/blocks/<block>/signoff.json):
+  flow     OpenROAD flow scripts: synthesis to the merged GDS (6_final.gds)
+  netlist  write_verilog -include_pwr_gnd from 6_final.odb, to SPICE with our
+           cells' schematic netlists (build/<lib>/sch/*.spice)
+  drc      Magic full-style DRC of the merged GDS (flow/magic/block_drc.tcl)
+  klayout  the kit's sky130A_mr.drc, feol beol offgrid on
+  ext      Magic extraction of the merged GDS (flow/magic/block_ext.tcl)
+  lvs      netgen, our setup (flow/netgen/urow333_setup.tcl)
+  sta      OpenSTA at tt and ss on our Liberty with the flow's SPEF; power at tt
+A block config (flow/blocks/<block>/config.mk) names its platform: urow333
+(build/platform/urow333, made by urowlift.platform) or a kit platform (for
+the comparison build, which is only routed and timed).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import ROOT
+from .platform import FLOW_HOME, PlatformError, build as build_platform
+from .signoff import KLAYOUT_DECK, MAGICRC, SignoffError, klayout_count, run
+
+BLOCKS = ROOT / "flow/blocks"
+BUILD = ROOT / "build/blocks"
+NETGEN_SETUP = ROOT / "flow/netgen/urow333_setup.tcl"
+CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+PHYSICAL = re.compile(r"__(tap|fill|decap|tapvpwrvgnd)_\d+$")
+
+
+class BlockError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- config
+
+def config(block: str) -> dict[str, str]:
+    """PLATFORM and DESIGN_NAME of a block config (simple `export K = V` lines)."""
+    cfg = BLOCKS / block / "config.mk"
+    if not cfg.exists():
+        raise BlockError(f"no block config {cfg}")
+    out = {}
+    for m in re.finditer(r"^export\s+(\w+)\s*\??=\s*(.*)$", cfg.read_text(), re.M):
+        out[m.group(1)] = m.group(2).strip()
+    return out
+
+
+class Block:
+    def __init__(self, name: str, root: Path = ROOT):
+        self.name = name
+        self.cfg = config(name)
+        self.platform = self.cfg["PLATFORM"]
+        self.top = self.cfg["DESIGN_NAME"]
+        self.ours = not self.platform.startswith("sky130")
+        self.lib = self.platform if self.ours else None
+        self.work = BUILD / name
+        self.res = self.work / "results" / self.platform / self.top / "base"
+        self.so = self.work / "signoff"
+
+    @property
+    def platform_dir(self) -> Path:
+        return (ROOT / "build/platform" / self.platform if self.ours
+                else FLOW_HOME / "platforms" / self.platform)
+
+    def out(self, suffix: str) -> Path:
+        return self.so / f"{self.top}{suffix}"
+
+
+# ---------------------------------------------------------------- stages
+
+def stage_flow(b: Block, cores: int) -> None:
+    if b.ours:
+        try:
+            build_platform(b.platform)
+        except PlatformError as e:
+            raise BlockError(str(e))
+        check_liberty(b)
+    if b.work.exists():
+        for d in ("results", "logs", "objects", "reports"):
+            shutil.rmtree(b.work / d, ignore_errors=True)
+    b.work.mkdir(parents=True, exist_ok=True)
+    env = {"TMPDIR": "/tmp", "TERM": "dumb", "WORK_HOME": b.work, "NUM_CORES": cores,
+           "PLATFORM_DIR": b.platform_dir, "FLOW_HOME": FLOW_HOME}
+    extra = os.environ.get("UROW_BLOCK_EXTRA_LIBS", "")
+    args = ["make", "-f", str(FLOW_HOME / "Makefile"),
+            f"DESIGN_CONFIG={BLOCKS / b.name / 'config.mk'}"]
+    if extra:
+        # flow-local stub Liberty (never committed): routing only, no timing
+        args += [f"ADDITIONAL_LIBS={extra}", "SKIP_CTS_REPAIR_TIMING=1", "SKIP_INCREMENTAL_REPAIR=1"]
+    log = b.work / "flow.log"
+    p = run(args, log, env=env, cwd=b.work, timeout=3600)
+    if p.returncode != 0 or not (b.res / "6_final.gds").exists():
+        tail = "".join(log.read_text().splitlines(True)[-15:])
+        raise BlockError(f"{b.name}: the flow failed (rc {p.returncode}), see {log}\n{tail}")
+
+
+def liberty_cells(lib: Path) -> set[str]:
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', lib.read_text(), re.M))
+
+
+def check_liberty(b: Block) -> None:
+    """A block may instantiate only cells the platform's Liberty describes:
+    say which are missing before yosys fails on an unknown module."""
+    lib = ROOT / "lib" / b.lib / f"{b.lib}__{CORNERS['tt']}.lib"
+    have = liberty_cells(lib)
+    for extra in filter(None, os.environ.get("UROW_BLOCK_EXTRA_LIBS", "").split()):
+        have |= liberty_cells(Path(extra))
+    used = set()
+    for v in (BLOCKS / b.name).glob("*.v"):
+        used |= set(re.findall(rf"\b({b.lib}__\w+)\s+\w+\s*\(", v.read_text()))
+    used |= {f"{b.lib}__{c}" for c in ("dlxtp_1", "dlxtn_1", "dlclkp_1")
+             if re.search(r"always\s*@\*|OPENROAD_CLKGATE",
+                          "".join(v.read_text() for v in (BLOCKS / b.name).glob("*.v")))}
+    missing = sorted(used - have)
+    if missing:
+        raise BlockError(f"{b.name}: {lib.relative_to(ROOT)} has no timing for "
+                         f"{', '.join(missing)} (the clocked Liberty is not merged yet)")
+
+
+OPENROAD_NETLIST = """read_db {odb}
+write_verilog -include_pwr_gnd {v}
+exit
+"""
+
+
+def stage_netlist(b: Block) -> Path:
+    b.so.mkdir(parents=True, exist_ok=True)
+    v = b.out(".pg.v")
+    tcl = b.so / "netlist.tcl"
+    tcl.write_text(OPENROAD_NETLIST.format(odb=b.res / "6_final.odb", v=v))
+    p = run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], b.so / "netlist.log",
+            cwd=b.so)
+    if p.returncode != 0 or not v.exists():
+        raise BlockError(f"{b.name}: write_verilog failed, see {b.so / 'netlist.log'}")
+    sp = b.out(".sch.spice")
+    sp.write_text(verilog_to_spice(v.read_text(), b.top, cell_netlists(b.lib)))
+    return sp
+
+
+def cell_netlists(lib: str) -> dict[str, tuple[list[str], str]]:
+    """{cell: (ports, .subckt text)} from build/<lib>/sch/."""
+    out = {}
+    for f in sorted((ROOT / "build" / lib / "sch").glob(f"{lib}__*.spice")):
+        text = f.read_text().replace("\n+", " ")
+        m = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)
+        if not m:
+            raise BlockError(f"{f}: no .subckt")
+        body = re.search(r"^\.subckt.*?^\.ends.*?$", text, re.M | re.S | re.I).group(0)
+        out[m.group(1)] = ([t for t in m.group(2).split() if "=" not in t], body)
+    return out
+
+
+def _ident(tok: str) -> str:
+    tok = tok.strip()
+    return tok[1:].strip() if tok.startswith("\\") else tok
+
+
+def verilog_to_spice(text: str, top: str, cells: dict) -> str:
+    """A flat structural netlist (OpenROAD's write_verilog) as SPICE: one X
+    line per instance, pins in the order of the cell's schematic .subckt,
+    the cells' schematic netlists included.  `assign a = b;` joins nets."""
+    text = re.sub(r"//.*", "", text)
+    m = re.search(rf"module\s+{re.escape(top)}\s*\((.*?)\);(.*?)endmodule", text, re.S)
+    if not m:
+        raise BlockError(f"no module {top}")
+    body = m.group(2)
+    ports = []
+    for kind, rng, names in re.findall(r"\b(input|output|inout)\s+(\[\d+:\d+\])?\s*([^;]+);", body):
+        for n in names.split(","):
+            n = _ident(n)
+            if rng:
+                hi, lo = map(int, rng[1:-1].split(":"))
+                ports += [f"{n}[{i}]" for i in range(min(hi, lo), max(hi, lo) + 1)]
+            else:
+                ports.append(n)
+    alias: dict[str, str] = {}
+
+    def find(n):
+        while alias.get(n, n) != n:
+            n = alias[n]
+        return n
+    for a, c in re.findall(r"\bassign\s+(\\\S+\s|[^=\s]+)\s*=\s*(\\\S+\s|[^;\s]+)\s*;", body):
+        ra, rc = find(_ident(a)), find(_ident(c))
+        if ra != rc:
+            # keep the port name as the net's name
+            if ra in ports:
+                alias[rc] = ra
+            else:
+                alias[ra] = rc
+    lines = [f"* {top}: from write_verilog -include_pwr_gnd (urowlift.block)"]
+    used = set()
+    inst_re = re.compile(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", re.M | re.S)
+    xl = []
+    for cell, inst, conns in inst_re.findall(body):
+        if cell in ("input", "output", "inout", "wire", "assign", "module"):
+            continue
+        if cell not in cells:
+            raise BlockError(f"instance {inst} of {cell}: no schematic netlist")
+        pins = {p: _ident(n) for p, n in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^)]*?)\s*\)", conns)}
+        order, _ = cells[cell]
+        nets = []
+        for i, p in enumerate(order):
+            n = pins.get(p, "")
+            if not n:
+                # an unconnected pin gets a net of its own
+                n = f"{_ident(inst)}.{p}.nc"
+            nets.append(find(n))
+        used.add(cell)
+        xl.append(f"X{_ident(inst)} {' '.join(nets)} {cell}")
+    for c in sorted(used):
+        lines.append(cells[c][1])
+    lines.append(f".subckt {top} {' '.join(ports)}")
+    lines += xl
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def stage_drc(b: Block) -> int:
+    rpt = b.out(".magic_drc.txt")
+    rpt.unlink(missing_ok=True)
+    b.so.mkdir(parents=True, exist_ok=True)
+    p = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+             str(ROOT / "flow/magic/block_drc.tcl")], b.so / "magic_drc.log",
+            env={"GDS": gds_of(b), "TOP": b.top, "REPORT": rpt}, cwd=b.so, timeout=3600)
+    if not rpt.exists():
+        raise BlockError(f"{b.name}: Magic DRC wrote no report (rc {p.returncode}), see {b.so}/magic_drc.log")
+    return magic_count(rpt)
+
+
+def magic_count(rpt: Path) -> int:
+    return int(rpt.read_text().split("\n", 1)[0].split()[1])
+
+
+def gds_of(b: Block) -> Path:
+    return b.res / "6_final.gds"
+
+
+def klayout_drc(gds: Path, top: str, db: Path, log: Path, threads: int = 2) -> dict[str, int]:
+    db.unlink(missing_ok=True)
+    p = run(["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={gds}",
+             "-rd", f"top_cell={top}", "-rd", f"report={db}", "-rd", "feol=1",
+             "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"], log, timeout=3600)
+    if p.returncode != 0 or not db.exists():
+        raise BlockError(f"KLayout deck failed on {gds}, see {log}")
+    return klayout_count(db)
+
+
+def stage_klayout(b: Block, threads: int) -> dict[str, int]:
+    b.so.mkdir(parents=True, exist_ok=True)
+    return klayout_drc(gds_of(b), b.top, b.out(".klayout.lyrdb"), b.so / "klayout.log", threads)
+
+
+def magic_extract(gds: Path, top: str, work: Path, spice: Path, log: Path) -> Path:
+    work.mkdir(parents=True, exist_ok=True)
+    spice.unlink(missing_ok=True)
+    run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+         str(ROOT / "flow/magic/block_ext.tcl")], log,
+        env={"GDS": gds, "TOP": top, "WORK": work, "SPICE": spice}, cwd=work, timeout=3600)
+    if not spice.exists():
+        raise BlockError(f"Magic extraction wrote no netlist, see {log}")
+    return spice
+
+
+def stage_ext(b: Block) -> Path:
+    return magic_extract(gds_of(b), b.top, b.so / "ext", b.out(".ext.spice"), b.so / "ext.log")
+
+
+def netgen_lvs(layout: Path, schematic: Path, top: str, out: Path, log: Path) -> str:
+    """netgen's verdict for the top cell: the last 'Final result' line."""
+    out.unlink(missing_ok=True)
+    run(["netgen", "-batch", "lvs", f"{layout} {top}", f"{schematic} {top}",
+         str(NETGEN_SETUP), str(out)], log, cwd=out.parent, timeout=3600)
+    if not out.exists():
+        raise BlockError(f"netgen wrote no report, see {log}")
+    final = re.findall(r"Final result:\s*(.*)", out.read_text())
+    return final[-1].strip() if final else "no result"
+
+
+def lvs_ok(verdict: str, report: Path) -> bool:
+    return "Circuits match uniquely" in verdict and \
+        "Property errors were found" not in report.read_text()
+
+
+def stage_lvs(b: Block) -> str:
+    return netgen_lvs(b.out(".ext.spice"), b.out(".sch.spice"), b.top, b.out(".lvs.out"),
+                      b.so / "lvs.log")
+
+
+STA_TCL = """read_liberty {lib}
+read_verilog {v}
+link_design {top}
+read_sdc {sdc}
+read_spef {spef}
+set_propagated_clock [all_clocks]
+puts "clock_period [get_property [lindex [all_clocks] 0] period]"
+puts "setup_ws [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "hold_ws [sta::format_time [sta::worst_slack_cmd min] 4]"
+puts "setup_tns [sta::format_time [sta::total_negative_slack_cmd max] 4]"
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_delay min -format full_clock_expanded -digits 3
+report_power -digits 6
+exit
+"""
+
+
+def sta(b: Block, corner: str, lib: Path) -> dict:
+    b.so.mkdir(parents=True, exist_ok=True)
+    tcl = b.so / f"sta_{corner}.tcl"
+    tcl.write_text(STA_TCL.format(lib=lib, v=b.res / "6_final.v", top=b.top,
+                                  sdc=b.res / "6_final.sdc", spef=b.res / "6_final.spef"))
+    log = b.so / f"sta_{corner}.log"
+    p = run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], log, cwd=b.so)
+    text = log.read_text()
+    vals = dict(re.findall(r"^(clock_period|setup_ws|hold_ws|setup_tns) (\S+)$", text, re.M))
+    pw = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+    if p.returncode != 0 or len(vals) < 4 or not pw or "Error" in text:
+        raise BlockError(f"{b.name}: OpenSTA failed at {corner}, see {log}")
+    r = {k: float(v) for k, v in vals.items()}
+    r["power_w"] = float(pw.group(4))
+    r["met"] = r["setup_ws"] >= 0 and r["hold_ws"] >= 0
+    return r
+
+
+def liberty_of(b: Block, corner: str) -> Path | None:
+    if b.ours:
+        return ROOT / "lib" / b.lib / f"{b.lib}__{CORNERS[corner]}.lib"
+    p = b.platform_dir / "lib" / f"sky130_fd_sc_{b.platform[-2:]}__{CORNERS[corner]}.lib"
+    return p if p.exists() else None
+
+
+def stage_sta(b: Block) -> dict:
+    if os.environ.get("UROW_BLOCK_EXTRA_LIBS"):
+        return {"note": "stub Liberty in the flow: no timing reported"}
+    out = {}
+    for corner in CORNERS:
+        lib = liberty_of(b, corner)
+        if lib is None:
+            out[corner] = {"note": f"{b.platform} has no {CORNERS[corner]} Liberty"}
+            continue
+        out[corner] = sta(b, corner, lib)
+    return out
+
+
+AREA_TCL = """read_db {odb}
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set ca [expr {{[$core dx] * [$core dy] / 1e6}}]
+set die [$block getDieArea]
+puts "die_um2 [expr {{[$die dx] * [$die dy] / 1e6}}]"
+puts "core_um2 $ca"
+foreach inst [$block getInsts] {{
+  set m [$inst getMaster]
+  puts "inst [$m getName] [expr {{[$m getWidth] * [$m getHeight] / 1e6}}]"
+}}
+exit
+"""
+
+
+def stage_area(b: Block) -> dict:
+    b.so.mkdir(parents=True, exist_ok=True)
+    tcl = b.so / "area.tcl"
+    tcl.write_text(AREA_TCL.format(odb=b.res / "6_final.odb"))
+    log = b.so / "area.log"
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], log, cwd=b.so)
+    text = log.read_text()
+    die = float(re.search(r"^die_um2 (\S+)", text, re.M).group(1))
+    core = float(re.search(r"^core_um2 (\S+)", text, re.M).group(1))
+    cells: dict[str, int] = {}
+    logic = phys = 0.0
+    for name, a in re.findall(r"^inst (\S+) (\S+)$", text, re.M):
+        cells[name] = cells.get(name, 0) + 1
+        if PHYSICAL.search(name) and "tap" not in name:
+            phys += float(a)
+        else:
+            logic += float(a)
+    return {"die_um2": die, "core_um2": core, "cell_um2": round(logic, 3),
+            "fill_decap_um2": round(phys, 3), "utilisation": round(logic / core, 4),
+            "cells": dict(sorted(cells.items()))}
+
+
+# ---------------------------------------------------------------- driver
+
+def stages_for(b: Block) -> list[str]:
+    if b.ours:
+        return ["flow", "area", "netlist", "drc", "klayout", "ext", "lvs", "sta"]
+    return ["flow", "area", "sta"]
+
+
+def run_block(name: str, cores: int, only: list[str] | None = None) -> dict:
+    b = Block(name)
+    res_file = b.work / "signoff.json"
+    result = json.loads(res_file.read_text()) if only and res_file.exists() else {}
+    result.update({"block": name, "top": b.top, "platform": b.platform})
+    result.setdefault("seconds", {})
+    if os.environ.get("UROW_BLOCK_EXTRA_LIBS"):
+        result["stub_liberty"] = os.environ["UROW_BLOCK_EXTRA_LIBS"]
+    else:
+        result.pop("stub_liberty", None)
+    for st in stages_for(b):
+        if only and st not in only:
+            continue
+        t0 = time.monotonic()
+        print(f"[{name}] {st} ...", flush=True)
+        if st == "flow":
+            stage_flow(b, cores)
+        elif st == "area":
+            result["area"] = stage_area(b)
+        elif st == "netlist":
+            stage_netlist(b)
+        elif st == "drc":
+            result["magic_drc"] = stage_drc(b)
+        elif st == "klayout":
+            result["klayout_drc"] = stage_klayout(b, min(cores, 4))
+        elif st == "ext":
+            stage_ext(b)
+        elif st == "lvs":
+            v = stage_lvs(b)
+            result["lvs"] = v
+            result["lvs_ok"] = lvs_ok(v, b.out(".lvs.out"))
+        elif st == "sta":
+            result["sta"] = stage_sta(b)
+        dt = round(time.monotonic() - t0, 1)
+        result["seconds"][st] = dt
+        print(f"[{name}] {st} {dt} s", flush=True)
+        res_file.parent.mkdir(parents=True, exist_ok=True)
+        res_file.write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def verdict(r: dict) -> list[str]:
+    """What fails in a block's sign-off (empty: signed off)."""
+    bad = []
+    if r.get("platform", "").startswith("sky130"):
+        return bad
+    if r.get("magic_drc") != 0:
+        bad.append(f"Magic DRC {r.get('magic_drc')}")
+    if r.get("klayout_drc") is None or sum(r["klayout_drc"].values()):
+        bad.append(f"KLayout DRC {r.get('klayout_drc')}")
+    if not r.get("lvs_ok"):
+        bad.append(f"LVS: {r.get('lvs')}")
+    for c in CORNERS:
+        s = (r.get("sta") or {}).get(c, {})
+        if not s.get("met"):
+            bad.append(f"timing {c}: {s or 'not reported'}")
+    return bad
+
+
+def table(results: list[dict]) -> str:
+    rows = ["| block | platform | cells (logic) | cell area um2 | core um2 | util | period ns | "
+            "tt setup/hold slack ns | ss setup/hold slack ns | power tt mW | Magic / KLayout DRC | LVS |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        a = r.get("area", {})
+        n = sum(v for k, v in a.get("cells", {}).items() if not PHYSICAL.search(k))
+        s = r.get("sta", {})
+
+        def sl(c):
+            x = s.get(c, {})
+            return f"{x['setup_ws']:.3f} / {x['hold_ws']:.3f}" if "setup_ws" in x else "-"
+        per = next((s[c]["clock_period"] for c in CORNERS if "clock_period" in s.get(c, {})), "-")
+        pw = s.get("tt", {}).get("power_w")
+        drc = "-" if "magic_drc" not in r else \
+            f"{r['magic_drc']} / {sum(r.get('klayout_drc', {}).values())}"
+        lvs = "-" if "lvs" not in r else ("match" if r.get("lvs_ok") else "FAIL")
+        rows.append(f"| {r['block']} | {r['platform']} | {n} | {a.get('cell_um2', '-')} | "
+                    f"{a.get('core_um2', '-')} | {a.get('utilisation', '-')} | {per} | {sl('tt')} | "
+                    f"{sl('ss')} | {pw * 1e3 if pw is not None else '-':.4} | {drc} | {lvs} |"
+                    if pw is not None else
+                    f"| {r['block']} | {r['platform']} | {n} | {a.get('cell_um2', '-')} | "
+                    f"{a.get('core_um2', '-')} | {a.get('utilisation', '-')} | {per} | {sl('tt')} | "
+                    f"{sl('ss')} | - | {drc} | {lvs} |")
+    return "\n".join(rows)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="urowlift block")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run")
+    r.add_argument("blocks", nargs="+")
+    r.add_argument("--cores", type=int, default=min(4, os.cpu_count() or 1))
+    r.add_argument("--only", nargs="*", help="stages to (re)run, default all")
+    sub.add_parser("report")
+    a = ap.parse_args(argv)
+    if a.cmd == "report":
+        rs = [json.loads(p.read_text()) for p in sorted(BUILD.glob("*/signoff.json"))]
+        print(table(rs))
+        return 0
+    rc = 0
+    for name in a.blocks:
+        try:
+            res = run_block(name, a.cores, a.only)
+        except (BlockError, SignoffError) as e:
+            print(f"FAIL block {name}: {e}", file=sys.stderr)
+            rc = 1
+            continue
+        bad = verdict(res)
+        t = sum(res["seconds"].values())
+        if bad:
+            print(f"FAIL block {name} ({t:.0f} s): " + "; ".join(bad), file=sys.stderr)
+            rc = 1
+        else:
+            print(f"ok   block {name} ({t:.0f} s): " + ", ".join(f"{k} {v} s" for k, v in res["seconds"].items()))
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())
