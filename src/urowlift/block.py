@@ -66,7 +66,8 @@ class Block:
         self.ours = not self.platform.startswith("sky130")
         self.lib = self.platform if self.ours else None
         self.work = BUILD / name
-        self.res = self.work / "results" / self.platform / self.top / "base"
+        nick = self.cfg.get("DESIGN_NICKNAME", self.top)
+        self.res = self.work / "results" / self.platform / nick / "base"
         self.so = self.work / "signoff"
 
     @property

@@ -8,3 +8,4 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.45
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
