@@ -11,7 +11,9 @@
 #   make retarget   urow272 -> urow333 (build/urow333/cells/), by urowlift retarget
 #   make signoff    all of the above for every cell of both libraries
 #   make lib        Liberty (3 corners), Verilog and datasheets from the extracted cells
-#   make check      signoff, lib, then the test suite (the README's test command)
+#   make block      route and sign off the urow333 blocks (docs/block.md; needs signoff, lib)
+#   make block-compare  the OR8 bank from the kit's hs cells on sky130hs (not in check)
+#   make check      signoff, lib, block, then the test suite (the README's test command)
 #
 # Each step leaves build/<lib>/ok/<cell>.<step> only when the cell passes.
 
@@ -30,7 +32,7 @@ SIG    := $(PY) -m urowlift.signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after check test summary clean
+.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after block block-compare check test summary clean
 all: signoff
 
 setup: .venv/.done
@@ -107,6 +109,18 @@ lib: setup
 	$(PY) -m urowlift.characterize
 	$(PY) -m urowlift.datasheet
 
+# Routed blocks on urow333_site (flow/blocks/, docs/block.md).  One block at a
+# time: the flow and the checks use the cores themselves (at most 4).
+BLOCKS ?= combo or8bank allcells
+BLOCK_CORES := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
+block: setup
+	@$(PY) -m urowlift.block run $(BLOCKS) --cores $(BLOCK_CORES); rc=$$?; \
+	  $(PY) -m urowlift.block report; exit $$rc
+
+block-compare: setup
+	@$(PY) -m urowlift.block run or8bank_hs --cores $(BLOCK_CORES); rc=$$?; \
+	  $(PY) -m urowlift.block report; exit $$rc
+
 # the before/after table of the retarget (needs make signoff)
 before-after: setup
 	$(PY) -m urowlift.compare_rows -j $(NPROC) --out docs/before_after.md
@@ -119,6 +133,8 @@ check: setup
 	  echo "sign-off took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory lib; \
 	  echo "characterisation took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory block; \
+	  echo "blocks took $$(( $$(date +%s) - start )) s"
 	.venv/bin/pytest -n $(NPROC) -q
 
 test: check

@@ -316,12 +316,13 @@ exit
 """
 
 
-def sta(b: Block, corner: str, lib: Path) -> dict:
-    b.so.mkdir(parents=True, exist_ok=True)
-    tcl = b.so / f"sta_{corner}.tcl"
+def sta(b: Block, corner: str, lib: Path, sdc: Path | None = None, work: Path | None = None) -> dict:
+    work = work or b.so
+    work.mkdir(parents=True, exist_ok=True)
+    tcl = work / f"sta_{corner}.tcl"
     tcl.write_text(STA_TCL.format(lib=lib, v=b.res / "6_final.v", top=b.top,
-                                  sdc=b.res / "6_final.sdc", spef=b.res / "6_final.spef"))
-    log = b.so / f"sta_{corner}.log"
+                                  sdc=sdc or b.res / "6_final.sdc", spef=b.res / "6_final.spef"))
+    log = work / f"sta_{corner}.log"
     p = run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], log, cwd=b.so)
     text = log.read_text()
     vals = dict(re.findall(r"^(clock_period|setup_ws|hold_ws|setup_tns) (\S+)$", text, re.M))
@@ -459,29 +460,28 @@ def verdict(r: dict) -> list[str]:
 
 
 def table(results: list[dict]) -> str:
-    rows = ["| block | platform | cells (logic) | cell area um2 | core um2 | util | period ns | "
-            "tt setup/hold slack ns | ss setup/hold slack ns | power tt mW | Magic / KLayout DRC | LVS |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    """One row per block: what docs/block.md reports."""
+    rows = ["| block | platform | logic cells | cell area (um2) | core (um2) | utilisation | "
+            "period (ns) | tt setup / hold slack (ns) | ss setup / hold slack (ns) | power tt (mW) | "
+            "DRC Magic / KLayout | LVS | seconds |",
+            "|" + "---|" * 13]
     for r in results:
-        a = r.get("area", {})
+        a, s = r.get("area", {}), r.get("sta", {})
         n = sum(v for k, v in a.get("cells", {}).items() if not PHYSICAL.search(k))
-        s = r.get("sta", {})
 
-        def sl(c):
+        def slack(c):
             x = s.get(c, {})
             return f"{x['setup_ws']:.3f} / {x['hold_ws']:.3f}" if "setup_ws" in x else "-"
-        per = next((s[c]["clock_period"] for c in CORNERS if "clock_period" in s.get(c, {})), "-")
-        pw = s.get("tt", {}).get("power_w")
-        drc = "-" if "magic_drc" not in r else \
-            f"{r['magic_drc']} / {sum(r.get('klayout_drc', {}).values())}"
-        lvs = "-" if "lvs" not in r else ("match" if r.get("lvs_ok") else "FAIL")
-        rows.append(f"| {r['block']} | {r['platform']} | {n} | {a.get('cell_um2', '-')} | "
-                    f"{a.get('core_um2', '-')} | {a.get('utilisation', '-')} | {per} | {sl('tt')} | "
-                    f"{sl('ss')} | {pw * 1e3 if pw is not None else '-':.4} | {drc} | {lvs} |"
-                    if pw is not None else
-                    f"| {r['block']} | {r['platform']} | {n} | {a.get('cell_um2', '-')} | "
-                    f"{a.get('core_um2', '-')} | {a.get('utilisation', '-')} | {per} | {sl('tt')} | "
-                    f"{sl('ss')} | - | {drc} | {lvs} |")
+        period = next((f"{s[c]['clock_period']:g}" for c in CORNERS if "clock_period" in s.get(c, {})), "-")
+        power = s.get("tt", {}).get("power_w")
+        drc = f"{r['magic_drc']} / {sum(r['klayout_drc'].values())}" if "magic_drc" in r else "-"
+        lvs = ("match" if r.get("lvs_ok") else "FAIL") if "lvs" in r else "-"
+        note = " (stub Liberty)" if r.get("stub_liberty") else ""
+        rows.append(f"| {r['block']}{note} | {r['platform']} | {n} | {a.get('cell_um2', '-')} | "
+                    f"{a.get('core_um2', 0):.0f} | {a.get('utilisation', 0):.1%} | {period} | "
+                    f"{slack('tt')} | {slack('ss')} | "
+                    f"{'-' if power is None else f'{power * 1e3:.3f}'} | {drc} | {lvs} | "
+                    f"{sum(r.get('seconds', {}).values()):.0f} |")
     return "\n".join(rows)
 
 
