@@ -81,7 +81,7 @@ class Block:
 
 # ---------------------------------------------------------------- stages
 
-def stage_flow(b: Block, cores: int) -> None:
+def stage_flow(b: Block, cores: int) -> dict[str, int]:
     if b.ours:
         try:
             build_platform(b.platform)
@@ -105,6 +105,14 @@ def stage_flow(b: Block, cores: int) -> None:
     if p.returncode != 0 or not (b.res / "6_final.gds").exists():
         tail = "".join(log.read_text().splitlines(True)[-15:])
         raise BlockError(f"{b.name}: the flow failed (rc {p.returncode}), see {log}\n{tail}")
+    return flow_stages(log.read_text())
+
+
+def flow_stages(text: str) -> dict[str, int]:
+    """The flow's own elapsed-time table (last one in its log), seconds per step."""
+    i = text.rfind("Log                        Elapsed/s")
+    return {m.group(1): int(m.group(2)) for m in
+            re.finditer(r"^(\d_\w+)\s+(\d+)\s+\d+", text[i:], re.M)} if i >= 0 else {}
 
 
 def liberty_cells(lib: Path) -> set[str]:
@@ -416,7 +424,7 @@ def run_block(name: str, cores: int, only: list[str] | None = None) -> dict:
         t0 = time.monotonic()
         print(f"[{name}] {st} ...", flush=True)
         if st == "flow":
-            stage_flow(b, cores)
+            result["flow_steps"] = stage_flow(b, cores)
         elif st == "area":
             result["area"] = stage_area(b)
         elif st == "netlist":
