@@ -115,7 +115,7 @@ def test_met1_spacing_cut_fails_magic_and_klayout(combo, tmp_path):
                    capture_output=True, timeout=600,
                    env={**__import__("os").environ, "GDS": str(gds), "TOP": combo.top, "REPORT": str(rpt)})
     assert magic_count(rpt) > 0, rpt.read_text()
-    assert "etal1 spacing" in rpt.read_text() or "met1" in rpt.read_text().lower()
+    assert "(met1.2)" in rpt.read_text(), rpt.read_text()
     counts = klayout_drc(gds, combo.top, tmp_path / "k.lyrdb", tmp_path / "k.log")
     assert any(k.startswith("m1.2") for k in counts), counts
 

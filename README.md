@@ -14,7 +14,7 @@ XOR proving no cell equals a kit hd or hs cell.
 On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 
     make signoff      # venv, then build, retarget and sign off every cell of both libraries
-    make check        # the same sign-off, Liberty/Verilog/datasheets (make lib), then the tests (what CI runs)
+    make check        # the same sign-off, Liberty/Verilog/datasheets (make lib), routed blocks (make block), then the tests (what CI runs)
 
 `make signoff` prints one sign-off table per library (also in
 `build/<lib>/signoff.md`).
@@ -26,9 +26,10 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 | `rules/rows.yaml` | the rule table: both row templates and every rule value, checked against the kit's Magic tech file at load time (`python -m urowlift.rules`) |
 | `cells/common/stdcell.tcl` | Magic procedures that draw a cell on a row template |
 | `cells/<lib>/<cell>/` | `<cell>.tcl` (drawing script), `<lib>__<cell>.mag` (layout), `<cell>.sch` (schematic, the source of truth), `<cell>.v` (Verilog model) |
-| `flow/` | Magic batch scripts (draw, DRC + GDS, extraction, LEF) |
+| `flow/` | Magic batch scripts (draw, DRC + GDS, extraction, LEF; block DRC and extraction) |
+| `flow/platform/`, `flow/blocks/`, `flow/netgen/` | the OpenROAD platform templates for urow333, the block configs (Verilog, SDC, config.mk), the netgen setup for blocks of our cells (docs/block.md) |
 | `cells/common/latch.tcl`, `domino.tcl` | the latch/clock-gate and domino families' own drawing procedures |
-| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py` |
+| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py`, `platform.py` + `block.py` (OpenROAD platform, routed-block sign-off) |
 | `char/` | family benches: `char/latch/` (setup/hold, D->Q, glitch sweep), `char/domino/` (sizing, UNG, charge sharing, power) |
 | `lib/<lib>/` | committed views: cell LEF from Magic, Liberty per corner, `<lib>.v`, `<lib>_timing.v`, `<lib>_site.lef`, `<lib>_tracks.tcl` |
 | `bench/` | benchmarks (not tests) |
@@ -51,4 +52,4 @@ makes urow333; `make before-after` measures both rows; `make sch`, `make drc`,
 `make lvs`, `make sim`, `make lef`, `make xor` run one step for every cell
 of `LIB` (default urow272; `make LIB=urow333 drc`; `make -j` runs cells in parallel); `make signoff` runs them all with
 `-k -j$(nproc)` and prints the table; `make lib` characterises (docs/characterization.md);
-`make check` adds the tests.
+`make block` builds the urow333 platform under build/platform/ and routes and signs off the blocks (docs/block.md); `make block-compare` builds the OR8 bank from the kit's hs cells for comparison; `make check` adds the blocks and the tests.
