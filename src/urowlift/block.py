@@ -101,7 +101,14 @@ def stage_flow(b: Block, cores: int) -> dict[str, int]:
         # flow-local stub Liberty (never committed): routing only, no timing
         args += [f"ADDITIONAL_LIBS={extra}", "SKIP_CTS_REPAIR_TIMING=1", "SKIP_INCREMENTAL_REPAIR=1"]
     log = b.work / "flow.log"
-    p = run(args, log, env=env, cwd=b.work, timeout=3600)
+    # a make above us (make block) must not pass its flags and command-line
+    # variables into the flow's make
+    saved = {k: os.environ.pop(k) for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+             if k in os.environ}
+    try:
+        p = run(args, log, env=env, cwd=b.work, timeout=3600)
+    finally:
+        os.environ.update(saved)
     if p.returncode != 0 or not (b.res / "6_final.gds").exists():
         tail = "".join(log.read_text().splitlines(True)[-15:])
         raise BlockError(f"{b.name}: the flow failed (rc {p.returncode}), see {log}\n{tail}")
@@ -411,6 +418,9 @@ def stages_for(b: Block) -> list[str]:
 def run_block(name: str, cores: int, only: list[str] | None = None) -> dict:
     b = Block(name)
     res_file = b.work / "signoff.json"
+    # a full run starts from nothing: a failed run must not leave an old result behind
+    if not only:
+        res_file.unlink(missing_ok=True)
     result = json.loads(res_file.read_text()) if only and res_file.exists() else {}
     result.update({"block": name, "top": b.top, "platform": b.platform})
     result.setdefault("seconds", {})
