@@ -99,7 +99,7 @@ def stage_flow(b: Block, cores: int) -> dict[str, int]:
             f"DESIGN_CONFIG={BLOCKS / b.name / 'config.mk'}"]
     if extra:
         # flow-local stub Liberty (never committed): routing only, no timing
-        args += [f"ADDITIONAL_LIBS={extra}", "SKIP_CTS_REPAIR_TIMING=1", "SKIP_INCREMENTAL_REPAIR=1"]
+        args += [f"ADDITIONAL_LIBS={extra}"]
     log = b.work / "flow.log"
     # a make above us (make block) must not pass its flags and command-line
     # variables into the flow's make

@@ -54,7 +54,14 @@ nothing of it is committed.
 | `allcells` | every urow333 cell: synthesised latches (dlxtn_1, dlxtp_1), clock gate (dlclkp_1), inverters, tie, port buffers; CTS clkbuf_4; by hand dlclkp_4, sdlclkp_1, dlrtp_1, dlxbp_1, the five domino gates, buf_8, inv_4, clkbuf_4; tap_1, fill_1, fill_2, decap_8 from the flow | all 22 |
 | `or8bank_hs` | comparison: the same bank from kit hs cells (dlclkp_1, dlxtn_1, dlxtp_1 by hand, a static OR8 per lane from synthesis) on `$FLOW_HOME/platforms/sky130hs`, same SDC, same core utilisation (40 %) | routed and timed only |
 
-Both banks use one SDC (`flow/blocks/or8bank/constraint.sdc`): clk 2.0 ns, inputs and outputs 0.4 ns, 5 fF loads.
+Both banks use one SDC (`flow/blocks/or8bank/constraint.sdc`): clk 2.0 ns,
+inputs 0.8 ns after the edge, outputs 0.4 ns, 5 fF loads. The input delay is
+set later than the clock's insertion delay through the clock gate and its
+tree. With 0.4 ns, the hs bank got 64 hold delay cells on its inputs. One
+exception applies only when the block has domino gates: no hold path through
+their A0..A7 pins. While CLK is low the gate is precharged and X stays low
+whatever the inputs do. The precharge itself (CLK falling, X falling) is
+still checked against the output latch's hold.
 
 ### Domino choice: `domor8_cdf_1`
 
@@ -119,44 +126,44 @@ still to come (see below).
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | combo | urow333 | 16 | 182.2 | 2305 | 7.9 % | 1.0 | 0.421 / 0.409 | 0.338 / 0.412 | 0.040 | 0 / 0 | match |
 | or8bank (stub) | urow333 | 91 | 2346.5 | 5169 | 45.4 % | 2.0 | pending | pending | pending | 0 / 0 | match |
-| allcells (stub) | urow333 | 85 | 1604.8 | 4635 | 34.6 % | 4.0 | pending | pending | pending | 0 / 0 | match |
-| or8bank_hs | sky130hs | 203 | 3249.5 | 4667 | 69.6 % | 2.0 | 0.495 / 0.089 | (no ss Liberty in the platform) | 2.348 | not signed off | - |
+| allcells (stub) | urow333 | 93 | 1681.5 | 4635 | 36.3 % | 4.0 | pending | pending | pending | 0 / 0 | match |
+| or8bank_hs | sky130hs | 139 | 2447.2 | 4667 | 52.4 % | 2.0 | 0.504 / 0.218 | (no ss Liberty in the platform) | 2.208 | not signed off | - |
 
 Cell area counts the logic cells and taps (not fill or decap). Utilisation
 is that area over the core area.
 
-- The hs bank's 203 cells are the 88 of the design, 27 clkbuf_4 (CTS), 8
-  nand2 + 16 nor4 (the static OR8s), and **64 dlygate4sd3 + 8 clkdlyinv3sd3
-  inserted for hold**. Those hold cells are on the input latches: the clock
-  arrives late through the clock gate and the CTS tree. They take up most of
-  its extra area.
-- The urow333 bank's 91 = 88 + 3 clkbuf_4. With the stub, the flow skipped
-  the post-CTS and post-route timing repair. The real Liberty will add its
-  hold repair, so its area is not yet comparable to the hs bank's.
+- The hs bank's 139 cells are the 88 of the design, 27 clkbuf_4 (CTS), 8
+  nand2 + 16 nor4 (the static OR8s), and 8 clock-delay inverters inserted
+  for hold. The static OR passes a new input to the output latch on the
+  same edge that closes the latch, which is a real race.
+- The urow333 bank's 91 = 88 + 3 clkbuf_4, from a stub run with the flow's
+  timing repair on. Its area, timing and power are stub figures until the
+  real Liberty lands, so they are not yet comparable with the hs bank's.
 
 ## Step times
 
-Seconds, from `signoff.json`. The 2-core column is `taskset -c 0,1 make
-block`; the other is the same with 4 cores on a shared 8-core machine.
+Seconds from `signoff.json`, all three blocks run with `taskset -c 0,1`
+(2 cores). or8bank and allcells were run with the stub Liberty, so there is
+no STA time for them.
 
-| step | combo (4 cores) | or8bank (2 cores) | allcells (2 cores) |
+| step | combo | or8bank | allcells |
 |---|---|---|---|
-| flow (synthesis to merged GDS) | 38 | 45 | 51 |
+| flow (synthesis to merged GDS) | 26.3 | 38.0 | 43.0 |
+| of which: CTS / global route / detailed route / GDS merge (the flow's own table) | 1 / 0 / 0 / 2 | 1 / 2 / 7 / 2 | 1 / 5 / 11 / 2 |
 | area, netlist | 0.4 | 0.4 | 0.4 |
-| Magic DRC (full) | 1.9 | 1.9 | 2.5 |
-| KLayout deck | 6.8 | 6.1 | 7.2 |
-| Magic extraction | 6.7 | 26.9 | 25.4 |
+| Magic DRC (full) | 1.3 | 1.9 | 2.2 |
+| KLayout deck | 4.0 | 5.8 | 5.5 |
+| Magic extraction | 5.0 | 24.0 | 20.8 |
 | netgen LVS | 0.1 | 0.1 | 0.2 |
-| OpenSTA tt + ss | 0.2 | - | - |
-| **block total** | 54 | 80 | 87 |
+| OpenSTA tt + ss | 0.1 | - | - |
+| **block total** | 37 | 70 | 72 |
 
-`taskset -c 0,1 make block` took 3 min 28 s for all three blocks. The rest
-of `make check` takes about 11 min on 2 cores, so make check stays near
-15 min against the 60-minute budget. Within the flow, detailed routing is the
-longest step (10 s for or8bank). Most of the flow's time is start-up of its
-many short steps. The real clocked Liberty will add the timing-repair steps,
-estimated at under a minute per block. The hs comparison takes 80 s (4 cores)
-and is not part of make check.
+`make block` therefore takes about 3 min on 2 cores. The rest of `make
+check` takes about 11 min on 2 cores, so the whole run is near 15 min
+against the 60-minute budget. Most of the flow's time is the start-up of its
+many short steps, not the work itself. The real Liberty adds OpenSTA (under
+1 s) and real timing repair; the stub run already included the repair steps.
+The hs comparison takes 88 s on 4 cores and is not part of make check.
 
 ## What the block found in the library (fixed)
 
