@@ -117,7 +117,7 @@ Produced by `make block` and `make block-compare` (`python -m urowlift.block rep
 **or8bank and allcells were routed with a stub Liberty for the clocked cells.**
 That stub was flow-local, in build/, never committed; it was passed as
 `UROW_BLOCK_EXTRA_LIBS=<lib> python -m urowlift.block run ...`, which marks
-the result `stub_liberty`, skips the flow's timing repair and OpenSTA, and
+the result `stub_liberty`, skips OpenSTA, and
 makes `test_block_is_signed_off` fail. Its timing is not
 reported. Their DRC and LVS are real; their timing, power and final area are
 still to come (see below).
