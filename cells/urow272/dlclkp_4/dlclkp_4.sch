@@ -72,6 +72,16 @@ C {lab_pin.sym} 2380 40 0 0 {name=lMN3g lab=X}
 C {lab_pin.sym} 2420 10 0 1 {name=lMN3d lab=M}
 C {lab_pin.sym} 2420 70 0 1 {name=lMN3s lab=VGND}
 C {lab_pin.sym} 2420 40 0 1 {name=lMN3b lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -120 0 0 {name=MP3b L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 -120 0 0 {name=lMP3bg lab=X}
+C {lab_pin.sym} 2620 -90 0 1 {name=lMP3bd lab=M}
+C {lab_pin.sym} 2620 -150 0 1 {name=lMP3bs lab=VPWR}
+C {lab_pin.sym} 2620 -120 0 1 {name=lMP3bb lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 40 0 0 {name=MN3b L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2780 40 0 0 {name=lMN3bg lab=X}
+C {lab_pin.sym} 2820 10 0 1 {name=lMN3bd lab=M}
+C {lab_pin.sym} 2820 70 0 1 {name=lMN3bs lab=VGND}
+C {lab_pin.sym} 2820 40 0 1 {name=lMN3bb lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5000 40 0 0 {name=MN4a0a L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4980 40 0 0 {name=lMN4a0ag lab=M}
 C {lab_pin.sym} 5020 10 0 1 {name=lMN4a0ad lab=nn0a}
@@ -232,3 +242,83 @@ C {lab_pin.sym} 11180 40 0 0 {name=lMN5f7g lab=NB}
 C {lab_pin.sym} 11220 10 0 1 {name=lMN5f7d lab=GCLK}
 C {lab_pin.sym} 11220 70 0 1 {name=lMN5f7s lab=VGND}
 C {lab_pin.sym} 11220 40 0 1 {name=lMN5f7b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 11400 40 0 0 {name=MN4a2a L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 11380 40 0 0 {name=lMN4a2ag lab=M}
+C {lab_pin.sym} 11420 10 0 1 {name=lMN4a2ad lab=nn2a}
+C {lab_pin.sym} 11420 70 0 1 {name=lMN4a2as lab=VGND}
+C {lab_pin.sym} 11420 40 0 1 {name=lMN4a2ab lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 11600 -120 0 0 {name=MP4a2a L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11580 -120 0 0 {name=lMP4a2ag lab=M}
+C {lab_pin.sym} 11620 -90 0 1 {name=lMP4a2ad lab=NB}
+C {lab_pin.sym} 11620 -150 0 1 {name=lMP4a2as lab=VPWR}
+C {lab_pin.sym} 11620 -120 0 1 {name=lMP4a2ab lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 11800 40 0 0 {name=MN4b2a L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 11780 40 0 0 {name=lMN4b2ag lab=CLK}
+C {lab_pin.sym} 11820 10 0 1 {name=lMN4b2ad lab=NB}
+C {lab_pin.sym} 11820 70 0 1 {name=lMN4b2as lab=nn2a}
+C {lab_pin.sym} 11820 40 0 1 {name=lMN4b2ab lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 12000 -120 0 0 {name=MP4b2a L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11980 -120 0 0 {name=lMP4b2ag lab=CLK}
+C {lab_pin.sym} 12020 -90 0 1 {name=lMP4b2ad lab=NB}
+C {lab_pin.sym} 12020 -150 0 1 {name=lMP4b2as lab=VPWR}
+C {lab_pin.sym} 12020 -120 0 1 {name=lMP4b2ab lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 12200 40 0 0 {name=MN4a2b L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 12180 40 0 0 {name=lMN4a2bg lab=M}
+C {lab_pin.sym} 12220 10 0 1 {name=lMN4a2bd lab=nn2b}
+C {lab_pin.sym} 12220 70 0 1 {name=lMN4a2bs lab=VGND}
+C {lab_pin.sym} 12220 40 0 1 {name=lMN4a2bb lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 12400 -120 0 0 {name=MP4a2b L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 12380 -120 0 0 {name=lMP4a2bg lab=M}
+C {lab_pin.sym} 12420 -90 0 1 {name=lMP4a2bd lab=NB}
+C {lab_pin.sym} 12420 -150 0 1 {name=lMP4a2bs lab=VPWR}
+C {lab_pin.sym} 12420 -120 0 1 {name=lMP4a2bb lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 12600 40 0 0 {name=MN4b2b L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 12580 40 0 0 {name=lMN4b2bg lab=CLK}
+C {lab_pin.sym} 12620 10 0 1 {name=lMN4b2bd lab=NB}
+C {lab_pin.sym} 12620 70 0 1 {name=lMN4b2bs lab=nn2b}
+C {lab_pin.sym} 12620 40 0 1 {name=lMN4b2bb lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 12800 -120 0 0 {name=MP4b2b L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 12780 -120 0 0 {name=lMP4b2bg lab=CLK}
+C {lab_pin.sym} 12820 -90 0 1 {name=lMP4b2bd lab=NB}
+C {lab_pin.sym} 12820 -150 0 1 {name=lMP4b2bs lab=VPWR}
+C {lab_pin.sym} 12820 -120 0 1 {name=lMP4b2bb lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 13000 40 0 0 {name=MN4a3a L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 12980 40 0 0 {name=lMN4a3ag lab=M}
+C {lab_pin.sym} 13020 10 0 1 {name=lMN4a3ad lab=nn3a}
+C {lab_pin.sym} 13020 70 0 1 {name=lMN4a3as lab=VGND}
+C {lab_pin.sym} 13020 40 0 1 {name=lMN4a3ab lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 13200 -120 0 0 {name=MP4a3a L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13180 -120 0 0 {name=lMP4a3ag lab=M}
+C {lab_pin.sym} 13220 -90 0 1 {name=lMP4a3ad lab=NB}
+C {lab_pin.sym} 13220 -150 0 1 {name=lMP4a3as lab=VPWR}
+C {lab_pin.sym} 13220 -120 0 1 {name=lMP4a3ab lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 13400 40 0 0 {name=MN4b3a L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 13380 40 0 0 {name=lMN4b3ag lab=CLK}
+C {lab_pin.sym} 13420 10 0 1 {name=lMN4b3ad lab=NB}
+C {lab_pin.sym} 13420 70 0 1 {name=lMN4b3as lab=nn3a}
+C {lab_pin.sym} 13420 40 0 1 {name=lMN4b3ab lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 13600 -120 0 0 {name=MP4b3a L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13580 -120 0 0 {name=lMP4b3ag lab=CLK}
+C {lab_pin.sym} 13620 -90 0 1 {name=lMP4b3ad lab=NB}
+C {lab_pin.sym} 13620 -150 0 1 {name=lMP4b3as lab=VPWR}
+C {lab_pin.sym} 13620 -120 0 1 {name=lMP4b3ab lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 13800 40 0 0 {name=MN4a3b L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 13780 40 0 0 {name=lMN4a3bg lab=M}
+C {lab_pin.sym} 13820 10 0 1 {name=lMN4a3bd lab=nn3b}
+C {lab_pin.sym} 13820 70 0 1 {name=lMN4a3bs lab=VGND}
+C {lab_pin.sym} 13820 40 0 1 {name=lMN4a3bb lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 14000 -120 0 0 {name=MP4a3b L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 13980 -120 0 0 {name=lMP4a3bg lab=M}
+C {lab_pin.sym} 14020 -90 0 1 {name=lMP4a3bd lab=NB}
+C {lab_pin.sym} 14020 -150 0 1 {name=lMP4a3bs lab=VPWR}
+C {lab_pin.sym} 14020 -120 0 1 {name=lMP4a3bb lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 14200 40 0 0 {name=MN4b3b L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 14180 40 0 0 {name=lMN4b3bg lab=CLK}
+C {lab_pin.sym} 14220 10 0 1 {name=lMN4b3bd lab=NB}
+C {lab_pin.sym} 14220 70 0 1 {name=lMN4b3bs lab=nn3b}
+C {lab_pin.sym} 14220 40 0 1 {name=lMN4b3bb lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 14400 -120 0 0 {name=MP4b3b L=0.15 W=0.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 14380 -120 0 0 {name=lMP4b3bg lab=CLK}
+C {lab_pin.sym} 14420 -90 0 1 {name=lMP4b3bd lab=NB}
+C {lab_pin.sym} 14420 -150 0 1 {name=lMP4b3bs lab=VPWR}
+C {lab_pin.sym} 14420 -120 0 1 {name=lMP4b3bb lab=VPB}

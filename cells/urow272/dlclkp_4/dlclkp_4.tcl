@@ -1,9 +1,10 @@
 # urow272__dlclkp_4: latch-based clock gate, GCLK = CLK & EN, EN = GATE latched while CLK low.
 #   I0 CLK -> CKB; C2 clocked inverter GATE -> X (on while CLK=0: N CKB, P CLK);
-#   C1 clocked inverter M -> X (on while CLK=1: N CLK, P CKB); I1 X -> M (one finger);
-#   NAND2 (M, CLK) -> NB, two units of 2 fingers per input; I2 NB -> GCLK (8 fingers, for 40 fF).
+#   C1 clocked inverter M -> X (on while CLK=1: N CLK, P CKB); I1 X -> M (two fingers);
+#   NAND2 (M, CLK) -> NB, four units of 2 fingers per input; I2 NB -> GCLK (8 fingers, for 40 fF).
+#   Sized so CLK->GCLK at 40 fF equals dlclkp_1's at 10 fF (4x load, 4x NAND and I2).
 # Ports (schematic order): CLK GATE VGND VNB VPB VPWR GCLK
-sc_begin urow272__dlclkp_4 33
+sc_begin urow272__dlclkp_4 46
 sc_implants
 lt_init 0.45 0.72
 set yl $lt(yl); set yh $lt(yh)
@@ -31,18 +32,19 @@ lt_hli 2.44 2.83 $yl
 lt_pgate 3.48 [expr {$yh - 0.085}]
 lt_gate 3.84
 lt_hpoly 3.84 4.07 $yl; lt_pc 4.07 $yl
-# I1: X -> M, one finger; X contact over b0 in the high row, li from X2
-lt_ndiff 4.63 5.09; lt_pdiff 4.63 5.09
-lt_col 4.63 s; lt_col 5.09 d
-lt_gate 4.86
-lt_pc 4.63 $yh; lt_hpoly 4.63 4.86 $yh
+# I1: X -> M, two fingers (M drives the four NAND units); X contact over b0 in the
+# high row, li from X2
+lt_ndiff 4.63 5.55; lt_pdiff 4.63 5.55
+lt_col 4.63 s; lt_col 5.09 d; lt_col 5.55 s
+lt_gate 4.86; lt_gate 5.32
+lt_pc 4.63 $yh; lt_hpoly 4.63 5.32 $yh
 lt_hli 3.25 4.63 $yh
 # X1 - X2 on met1 over the P diffusion
 lt_via 1.17 2.1; lt_via 3.25 2.1; lt_hm1 1.17 3.25 2.1
 # M back to C1's input on met1 over the N diffusion
 lt_via 0.35 1.2; lt_vm1 0.35 0.5 1.2; lt_via 5.09 0.5; lt_hm1 0.35 5.09 0.5
-# NAND2 (2 units) + I2 (8 fingers) (lt_gate_out): M from I1's drain column, CLK from the via at 2.85
-lassign [lt_gate_out 5.88 2 8 5.09 2.85] xg xe
+# NAND2 (4 units) + I2 (8 fingers) (lt_gate_out): M from I1's drain column, CLK from the via at 2.85
+lassign [lt_gate_out 6.34 4 8 5.09 2.85] xg xe
 sc_pin CLK 1 1.59 $yl input clock
 sc_pin GATE 2 4.07 $yl input signal
 sc_rails 3 4 5 6

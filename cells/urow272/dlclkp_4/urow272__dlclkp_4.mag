@@ -1,15 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393955
+timestamp 1797399564
 << checkpaint >>
-rect -1260 1842 4296 1852
-rect -1298 -999 4334 1842
-rect -1260 -1308 4296 -999
+rect -1260 1842 5492 1852
+rect -1298 -999 5530 1842
+rect -1260 -1308 5492 -999
 << nwell >>
-rect -38 261 3074 582
+rect -38 261 4270 582
 << pwell >>
-rect 0 -17 3036 261
+rect 0 -17 4232 261
 << pmos >>
 rect 101 353 131 497
 rect 173 353 203 497
@@ -17,22 +17,31 @@ rect 427 353 457 497
 rect 681 353 711 497
 rect 753 353 783 497
 rect 957 353 987 497
-rect 1207 353 1237 497
+rect 1049 353 1079 497
 rect 1299 353 1329 497
 rect 1391 353 1421 497
 rect 1483 353 1513 497
-rect 1747 353 1777 497
+rect 1575 353 1605 497
 rect 1839 353 1869 497
 rect 1931 353 1961 497
 rect 2023 353 2053 497
-rect 2247 353 2277 497
-rect 2339 353 2369 497
-rect 2431 353 2461 497
-rect 2523 353 2553 497
-rect 2615 353 2645 497
-rect 2707 353 2737 497
-rect 2799 353 2829 497
-rect 2891 353 2921 497
+rect 2115 353 2145 497
+rect 2379 353 2409 497
+rect 2471 353 2501 497
+rect 2563 353 2593 497
+rect 2655 353 2685 497
+rect 2919 353 2949 497
+rect 3011 353 3041 497
+rect 3103 353 3133 497
+rect 3195 353 3225 497
+rect 3419 353 3449 497
+rect 3511 353 3541 497
+rect 3603 353 3633 497
+rect 3695 353 3725 497
+rect 3787 353 3817 497
+rect 3879 353 3909 497
+rect 3971 353 4001 497
+rect 4063 353 4093 497
 << nmoslvt >>
 rect 101 47 131 137
 rect 173 47 203 137
@@ -40,22 +49,31 @@ rect 427 47 457 137
 rect 681 47 711 137
 rect 753 47 783 137
 rect 957 47 987 137
-rect 1207 47 1237 137
+rect 1049 47 1079 137
 rect 1299 47 1329 137
 rect 1391 47 1421 137
 rect 1483 47 1513 137
-rect 1747 47 1777 137
+rect 1575 47 1605 137
 rect 1839 47 1869 137
 rect 1931 47 1961 137
 rect 2023 47 2053 137
-rect 2247 47 2277 137
-rect 2339 47 2369 137
-rect 2431 47 2461 137
-rect 2523 47 2553 137
-rect 2615 47 2645 137
-rect 2707 47 2737 137
-rect 2799 47 2829 137
-rect 2891 47 2921 137
+rect 2115 47 2145 137
+rect 2379 47 2409 137
+rect 2471 47 2501 137
+rect 2563 47 2593 137
+rect 2655 47 2685 137
+rect 2919 47 2949 137
+rect 3011 47 3041 137
+rect 3103 47 3133 137
+rect 3195 47 3225 137
+rect 3419 47 3449 137
+rect 3511 47 3541 137
+rect 3603 47 3633 137
+rect 3695 47 3725 137
+rect 3787 47 3817 137
+rect 3879 47 3909 137
+rect 3971 47 4001 137
+rect 4063 47 4093 137
 << ndiff >>
 rect 41 125 101 137
 rect 41 59 53 125
@@ -87,74 +105,106 @@ rect 897 125 957 137
 rect 897 59 909 125
 rect 943 59 957 125
 rect 897 47 957 59
-rect 987 125 1047 137
+rect 987 125 1049 137
 rect 987 67 1001 125
-rect 1035 67 1047 125
-rect 987 47 1047 67
-rect 1147 125 1207 137
-rect 1147 67 1159 125
-rect 1193 67 1207 125
-rect 1147 47 1207 67
-rect 1237 47 1299 137
-rect 1329 125 1391 137
-rect 1329 59 1343 125
-rect 1377 59 1391 125
-rect 1329 47 1391 59
-rect 1421 47 1483 137
-rect 1513 125 1573 137
-rect 1513 67 1527 125
-rect 1561 67 1573 125
-rect 1513 47 1573 67
-rect 1687 125 1747 137
-rect 1687 67 1699 125
-rect 1733 67 1747 125
-rect 1687 47 1747 67
-rect 1777 47 1839 137
-rect 1869 125 1931 137
-rect 1869 59 1883 125
-rect 1917 59 1931 125
-rect 1869 47 1931 59
-rect 1961 47 2023 137
-rect 2053 125 2113 137
-rect 2053 67 2067 125
-rect 2101 67 2113 125
-rect 2053 47 2113 67
-rect 2187 125 2247 137
-rect 2187 59 2199 125
-rect 2233 59 2247 125
-rect 2187 47 2247 59
-rect 2277 125 2339 137
-rect 2277 67 2291 125
-rect 2325 67 2339 125
-rect 2277 47 2339 67
-rect 2369 125 2431 137
-rect 2369 59 2383 125
-rect 2417 59 2431 125
-rect 2369 47 2431 59
-rect 2461 125 2523 137
-rect 2461 67 2475 125
-rect 2509 67 2523 125
-rect 2461 47 2523 67
-rect 2553 125 2615 137
-rect 2553 59 2567 125
-rect 2601 59 2615 125
-rect 2553 47 2615 59
-rect 2645 125 2707 137
-rect 2645 67 2659 125
-rect 2693 67 2707 125
-rect 2645 47 2707 67
-rect 2737 125 2799 137
-rect 2737 59 2751 125
-rect 2785 59 2799 125
-rect 2737 47 2799 59
-rect 2829 125 2891 137
-rect 2829 67 2843 125
-rect 2877 67 2891 125
-rect 2829 47 2891 67
-rect 2921 125 2981 137
-rect 2921 59 2935 125
-rect 2969 59 2981 125
-rect 2921 47 2981 59
+rect 1035 67 1049 125
+rect 987 47 1049 67
+rect 1079 125 1139 137
+rect 1079 59 1093 125
+rect 1127 59 1139 125
+rect 1079 47 1139 59
+rect 1239 125 1299 137
+rect 1239 67 1251 125
+rect 1285 67 1299 125
+rect 1239 47 1299 67
+rect 1329 47 1391 137
+rect 1421 125 1483 137
+rect 1421 59 1435 125
+rect 1469 59 1483 125
+rect 1421 47 1483 59
+rect 1513 47 1575 137
+rect 1605 125 1665 137
+rect 1605 67 1619 125
+rect 1653 67 1665 125
+rect 1605 47 1665 67
+rect 1779 125 1839 137
+rect 1779 67 1791 125
+rect 1825 67 1839 125
+rect 1779 47 1839 67
+rect 1869 47 1931 137
+rect 1961 125 2023 137
+rect 1961 59 1975 125
+rect 2009 59 2023 125
+rect 1961 47 2023 59
+rect 2053 47 2115 137
+rect 2145 125 2205 137
+rect 2145 67 2159 125
+rect 2193 67 2205 125
+rect 2145 47 2205 67
+rect 2319 125 2379 137
+rect 2319 67 2331 125
+rect 2365 67 2379 125
+rect 2319 47 2379 67
+rect 2409 47 2471 137
+rect 2501 125 2563 137
+rect 2501 59 2515 125
+rect 2549 59 2563 125
+rect 2501 47 2563 59
+rect 2593 47 2655 137
+rect 2685 125 2745 137
+rect 2685 67 2699 125
+rect 2733 67 2745 125
+rect 2685 47 2745 67
+rect 2859 125 2919 137
+rect 2859 67 2871 125
+rect 2905 67 2919 125
+rect 2859 47 2919 67
+rect 2949 47 3011 137
+rect 3041 125 3103 137
+rect 3041 59 3055 125
+rect 3089 59 3103 125
+rect 3041 47 3103 59
+rect 3133 47 3195 137
+rect 3225 125 3285 137
+rect 3225 67 3239 125
+rect 3273 67 3285 125
+rect 3225 47 3285 67
+rect 3359 125 3419 137
+rect 3359 59 3371 125
+rect 3405 59 3419 125
+rect 3359 47 3419 59
+rect 3449 125 3511 137
+rect 3449 67 3463 125
+rect 3497 67 3511 125
+rect 3449 47 3511 67
+rect 3541 125 3603 137
+rect 3541 59 3555 125
+rect 3589 59 3603 125
+rect 3541 47 3603 59
+rect 3633 125 3695 137
+rect 3633 67 3647 125
+rect 3681 67 3695 125
+rect 3633 47 3695 67
+rect 3725 125 3787 137
+rect 3725 59 3739 125
+rect 3773 59 3787 125
+rect 3725 47 3787 59
+rect 3817 125 3879 137
+rect 3817 67 3831 125
+rect 3865 67 3879 125
+rect 3817 47 3879 67
+rect 3909 125 3971 137
+rect 3909 59 3923 125
+rect 3957 59 3971 125
+rect 3909 47 3971 59
+rect 4001 125 4063 137
+rect 4001 67 4015 125
+rect 4049 67 4063 125
+rect 4001 47 4063 67
+rect 4093 125 4153 137
+rect 4093 59 4107 125
+rect 4141 59 4153 125
+rect 4093 47 4153 59
 << pdiff >>
 rect 41 485 101 497
 rect 41 365 53 485
@@ -186,86 +236,130 @@ rect 897 485 957 497
 rect 897 365 909 485
 rect 943 365 957 485
 rect 897 353 957 365
-rect 987 477 1047 497
+rect 987 477 1049 497
 rect 987 365 1001 477
-rect 1035 365 1047 477
-rect 987 353 1047 365
-rect 1147 477 1207 497
-rect 1147 365 1159 477
-rect 1193 365 1207 477
-rect 1147 353 1207 365
-rect 1237 485 1299 497
-rect 1237 365 1251 485
-rect 1285 365 1299 485
-rect 1237 353 1299 365
-rect 1329 477 1391 497
-rect 1329 365 1343 477
-rect 1377 365 1391 477
+rect 1035 365 1049 477
+rect 987 353 1049 365
+rect 1079 485 1139 497
+rect 1079 365 1093 485
+rect 1127 365 1139 485
+rect 1079 353 1139 365
+rect 1239 477 1299 497
+rect 1239 365 1251 477
+rect 1285 365 1299 477
+rect 1239 353 1299 365
+rect 1329 485 1391 497
+rect 1329 365 1343 485
+rect 1377 365 1391 485
 rect 1329 353 1391 365
-rect 1421 485 1483 497
-rect 1421 365 1435 485
-rect 1469 365 1483 485
+rect 1421 477 1483 497
+rect 1421 365 1435 477
+rect 1469 365 1483 477
 rect 1421 353 1483 365
-rect 1513 477 1573 497
-rect 1513 365 1527 477
-rect 1561 365 1573 477
-rect 1513 353 1573 365
-rect 1687 477 1747 497
-rect 1687 365 1699 477
-rect 1733 365 1747 477
-rect 1687 353 1747 365
-rect 1777 485 1839 497
-rect 1777 365 1791 485
-rect 1825 365 1839 485
-rect 1777 353 1839 365
-rect 1869 477 1931 497
-rect 1869 365 1883 477
-rect 1917 365 1931 477
+rect 1513 485 1575 497
+rect 1513 365 1527 485
+rect 1561 365 1575 485
+rect 1513 353 1575 365
+rect 1605 477 1665 497
+rect 1605 365 1619 477
+rect 1653 365 1665 477
+rect 1605 353 1665 365
+rect 1779 477 1839 497
+rect 1779 365 1791 477
+rect 1825 365 1839 477
+rect 1779 353 1839 365
+rect 1869 485 1931 497
+rect 1869 365 1883 485
+rect 1917 365 1931 485
 rect 1869 353 1931 365
-rect 1961 485 2023 497
-rect 1961 365 1975 485
-rect 2009 365 2023 485
+rect 1961 477 2023 497
+rect 1961 365 1975 477
+rect 2009 365 2023 477
 rect 1961 353 2023 365
-rect 2053 477 2113 497
-rect 2053 365 2067 477
-rect 2101 365 2113 477
-rect 2053 353 2113 365
-rect 2187 485 2247 497
-rect 2187 365 2199 485
-rect 2233 365 2247 485
-rect 2187 353 2247 365
-rect 2277 477 2339 497
-rect 2277 365 2291 477
-rect 2325 365 2339 477
-rect 2277 353 2339 365
-rect 2369 485 2431 497
-rect 2369 365 2383 485
-rect 2417 365 2431 485
-rect 2369 353 2431 365
-rect 2461 477 2523 497
-rect 2461 365 2475 477
-rect 2509 365 2523 477
-rect 2461 353 2523 365
-rect 2553 485 2615 497
-rect 2553 365 2567 485
-rect 2601 365 2615 485
-rect 2553 353 2615 365
-rect 2645 477 2707 497
-rect 2645 365 2659 477
-rect 2693 365 2707 477
-rect 2645 353 2707 365
-rect 2737 485 2799 497
-rect 2737 365 2751 485
-rect 2785 365 2799 485
-rect 2737 353 2799 365
-rect 2829 477 2891 497
-rect 2829 365 2843 477
-rect 2877 365 2891 477
-rect 2829 353 2891 365
-rect 2921 485 2981 497
-rect 2921 365 2935 485
-rect 2969 365 2981 485
-rect 2921 353 2981 365
+rect 2053 485 2115 497
+rect 2053 365 2067 485
+rect 2101 365 2115 485
+rect 2053 353 2115 365
+rect 2145 477 2205 497
+rect 2145 365 2159 477
+rect 2193 365 2205 477
+rect 2145 353 2205 365
+rect 2319 477 2379 497
+rect 2319 365 2331 477
+rect 2365 365 2379 477
+rect 2319 353 2379 365
+rect 2409 485 2471 497
+rect 2409 365 2423 485
+rect 2457 365 2471 485
+rect 2409 353 2471 365
+rect 2501 477 2563 497
+rect 2501 365 2515 477
+rect 2549 365 2563 477
+rect 2501 353 2563 365
+rect 2593 485 2655 497
+rect 2593 365 2607 485
+rect 2641 365 2655 485
+rect 2593 353 2655 365
+rect 2685 477 2745 497
+rect 2685 365 2699 477
+rect 2733 365 2745 477
+rect 2685 353 2745 365
+rect 2859 477 2919 497
+rect 2859 365 2871 477
+rect 2905 365 2919 477
+rect 2859 353 2919 365
+rect 2949 485 3011 497
+rect 2949 365 2963 485
+rect 2997 365 3011 485
+rect 2949 353 3011 365
+rect 3041 477 3103 497
+rect 3041 365 3055 477
+rect 3089 365 3103 477
+rect 3041 353 3103 365
+rect 3133 485 3195 497
+rect 3133 365 3147 485
+rect 3181 365 3195 485
+rect 3133 353 3195 365
+rect 3225 477 3285 497
+rect 3225 365 3239 477
+rect 3273 365 3285 477
+rect 3225 353 3285 365
+rect 3359 485 3419 497
+rect 3359 365 3371 485
+rect 3405 365 3419 485
+rect 3359 353 3419 365
+rect 3449 477 3511 497
+rect 3449 365 3463 477
+rect 3497 365 3511 477
+rect 3449 353 3511 365
+rect 3541 485 3603 497
+rect 3541 365 3555 485
+rect 3589 365 3603 485
+rect 3541 353 3603 365
+rect 3633 477 3695 497
+rect 3633 365 3647 477
+rect 3681 365 3695 477
+rect 3633 353 3695 365
+rect 3725 485 3787 497
+rect 3725 365 3739 485
+rect 3773 365 3787 485
+rect 3725 353 3787 365
+rect 3817 477 3879 497
+rect 3817 365 3831 477
+rect 3865 365 3879 477
+rect 3817 353 3879 365
+rect 3909 485 3971 497
+rect 3909 365 3923 485
+rect 3957 365 3971 485
+rect 3909 353 3971 365
+rect 4001 477 4063 497
+rect 4001 365 4015 477
+rect 4049 365 4063 477
+rect 4001 353 4063 365
+rect 4093 485 4153 497
+rect 4093 365 4107 485
+rect 4141 365 4153 485
+rect 4093 353 4153 365
 << ndiffc >>
 rect 53 59 87 125
 rect 217 67 251 125
@@ -275,21 +369,28 @@ rect 633 67 667 125
 rect 797 59 831 125
 rect 909 59 943 125
 rect 1001 67 1035 125
-rect 1159 67 1193 125
-rect 1343 59 1377 125
-rect 1527 67 1561 125
-rect 1699 67 1733 125
-rect 1883 59 1917 125
-rect 2067 67 2101 125
-rect 2199 59 2233 125
-rect 2291 67 2325 125
-rect 2383 59 2417 125
-rect 2475 67 2509 125
-rect 2567 59 2601 125
-rect 2659 67 2693 125
-rect 2751 59 2785 125
-rect 2843 67 2877 125
-rect 2935 59 2969 125
+rect 1093 59 1127 125
+rect 1251 67 1285 125
+rect 1435 59 1469 125
+rect 1619 67 1653 125
+rect 1791 67 1825 125
+rect 1975 59 2009 125
+rect 2159 67 2193 125
+rect 2331 67 2365 125
+rect 2515 59 2549 125
+rect 2699 67 2733 125
+rect 2871 67 2905 125
+rect 3055 59 3089 125
+rect 3239 67 3273 125
+rect 3371 59 3405 125
+rect 3463 67 3497 125
+rect 3555 59 3589 125
+rect 3647 67 3681 125
+rect 3739 59 3773 125
+rect 3831 67 3865 125
+rect 3923 59 3957 125
+rect 4015 67 4049 125
+rect 4107 59 4141 125
 << pdiffc >>
 rect 53 365 87 485
 rect 217 365 251 477
@@ -299,25 +400,36 @@ rect 633 365 667 477
 rect 797 365 831 485
 rect 909 365 943 485
 rect 1001 365 1035 477
-rect 1159 365 1193 477
-rect 1251 365 1285 485
-rect 1343 365 1377 477
-rect 1435 365 1469 485
-rect 1527 365 1561 477
-rect 1699 365 1733 477
-rect 1791 365 1825 485
-rect 1883 365 1917 477
-rect 1975 365 2009 485
-rect 2067 365 2101 477
-rect 2199 365 2233 485
-rect 2291 365 2325 477
-rect 2383 365 2417 485
-rect 2475 365 2509 477
-rect 2567 365 2601 485
-rect 2659 365 2693 477
-rect 2751 365 2785 485
-rect 2843 365 2877 477
-rect 2935 365 2969 485
+rect 1093 365 1127 485
+rect 1251 365 1285 477
+rect 1343 365 1377 485
+rect 1435 365 1469 477
+rect 1527 365 1561 485
+rect 1619 365 1653 477
+rect 1791 365 1825 477
+rect 1883 365 1917 485
+rect 1975 365 2009 477
+rect 2067 365 2101 485
+rect 2159 365 2193 477
+rect 2331 365 2365 477
+rect 2423 365 2457 485
+rect 2515 365 2549 477
+rect 2607 365 2641 485
+rect 2699 365 2733 477
+rect 2871 365 2905 477
+rect 2963 365 2997 485
+rect 3055 365 3089 477
+rect 3147 365 3181 485
+rect 3239 365 3273 477
+rect 3371 365 3405 485
+rect 3463 365 3497 477
+rect 3555 365 3589 485
+rect 3647 365 3681 477
+rect 3739 365 3773 485
+rect 3831 365 3865 477
+rect 3923 365 3957 485
+rect 4015 365 4049 477
+rect 4107 365 4141 485
 << poly >>
 rect 101 497 131 523
 rect 173 497 203 523
@@ -325,22 +437,31 @@ rect 427 497 457 523
 rect 681 497 711 523
 rect 753 497 783 523
 rect 957 497 987 523
-rect 1207 497 1237 523
+rect 1049 497 1079 523
 rect 1299 497 1329 523
 rect 1391 497 1421 523
 rect 1483 497 1513 523
-rect 1747 497 1777 523
+rect 1575 497 1605 523
 rect 1839 497 1869 523
 rect 1931 497 1961 523
 rect 2023 497 2053 523
-rect 2247 497 2277 523
-rect 2339 497 2369 523
-rect 2431 497 2461 523
-rect 2523 497 2553 523
-rect 2615 497 2645 523
-rect 2707 497 2737 523
-rect 2799 497 2829 523
-rect 2891 497 2921 523
+rect 2115 497 2145 523
+rect 2379 497 2409 523
+rect 2471 497 2501 523
+rect 2563 497 2593 523
+rect 2655 497 2685 523
+rect 2919 497 2949 523
+rect 3011 497 3041 523
+rect 3103 497 3133 523
+rect 3195 497 3225 523
+rect 3419 497 3449 523
+rect 3511 497 3541 523
+rect 3603 497 3633 523
+rect 3695 497 3725 523
+rect 3787 497 3817 523
+rect 3879 497 3909 523
+rect 3971 497 4001 523
+rect 4063 497 4093 523
 rect 101 267 131 353
 rect 173 306 203 353
 rect 285 306 351 316
@@ -363,14 +484,10 @@ rect 537 262 603 272
 rect 753 219 783 353
 rect 957 316 987 353
 rect 893 306 987 316
+rect 1049 306 1079 353
 rect 893 272 909 306
-rect 943 272 987 306
+rect 943 272 1079 306
 rect 893 262 987 272
-rect 1057 306 1123 316
-rect 1207 306 1237 353
-rect 1057 272 1073 306
-rect 1107 272 1237 306
-rect 1057 262 1123 272
 rect 173 175 301 209
 rect 335 175 457 209
 rect 173 137 203 175
@@ -387,93 +504,144 @@ rect 831 175 847 209
 rect 753 165 847 175
 rect 753 137 783 165
 rect 957 137 987 262
-rect 1207 137 1237 272
-rect 1299 219 1329 353
+rect 1049 137 1079 272
+rect 1149 306 1215 316
+rect 1299 306 1329 353
+rect 1149 272 1165 306
+rect 1199 272 1329 306
+rect 1149 262 1215 272
+rect 1299 137 1329 272
 rect 1391 219 1421 353
-rect 1299 209 1421 219
-rect 1299 175 1343 209
-rect 1377 175 1421 209
-rect 1299 165 1421 175
-rect 1299 137 1329 165
+rect 1483 219 1513 353
+rect 1391 209 1513 219
+rect 1391 175 1435 209
+rect 1469 175 1513 209
+rect 1391 165 1513 175
 rect 1391 137 1421 165
-rect 1483 306 1513 353
-rect 1597 306 1663 316
-rect 1747 306 1777 353
-rect 1483 272 1613 306
-rect 1647 272 1777 306
-rect 1483 137 1513 272
-rect 1597 262 1663 272
-rect 1747 137 1777 272
-rect 1839 219 1869 353
+rect 1483 137 1513 165
+rect 1575 306 1605 353
+rect 1689 306 1755 316
+rect 1839 306 1869 353
+rect 1575 272 1705 306
+rect 1739 272 1869 306
+rect 1575 137 1605 272
+rect 1689 262 1755 272
+rect 1839 137 1869 272
 rect 1931 219 1961 353
-rect 1839 209 1961 219
-rect 1839 175 1883 209
-rect 1917 175 1961 209
-rect 1839 165 1961 175
-rect 1839 137 1869 165
+rect 2023 219 2053 353
+rect 1931 209 2053 219
+rect 1931 175 1975 209
+rect 2009 175 2053 209
+rect 1931 165 2053 175
 rect 1931 137 1961 165
-rect 2023 306 2053 353
-rect 2137 306 2203 316
-rect 2023 272 2153 306
-rect 2187 272 2203 306
-rect 2023 137 2053 272
-rect 2137 262 2203 272
-rect 2247 219 2277 353
-rect 2183 209 2277 219
-rect 2339 209 2369 353
-rect 2431 209 2461 353
-rect 2523 209 2553 353
-rect 2615 209 2645 353
-rect 2707 209 2737 353
-rect 2799 209 2829 353
-rect 2891 209 2921 353
-rect 2183 175 2199 209
-rect 2233 175 2921 209
-rect 2183 165 2277 175
-rect 2247 137 2277 165
-rect 2339 137 2369 175
-rect 2431 137 2461 175
-rect 2523 137 2553 175
-rect 2615 137 2645 175
-rect 2707 137 2737 175
-rect 2799 137 2829 175
-rect 2891 137 2921 175
+rect 2023 137 2053 165
+rect 2115 306 2145 353
+rect 2229 306 2295 316
+rect 2379 306 2409 353
+rect 2115 272 2245 306
+rect 2279 272 2409 306
+rect 2115 137 2145 272
+rect 2229 262 2295 272
+rect 2379 137 2409 272
+rect 2471 219 2501 353
+rect 2563 219 2593 353
+rect 2471 209 2593 219
+rect 2471 175 2515 209
+rect 2549 175 2593 209
+rect 2471 165 2593 175
+rect 2471 137 2501 165
+rect 2563 137 2593 165
+rect 2655 306 2685 353
+rect 2769 306 2835 316
+rect 2919 306 2949 353
+rect 2655 272 2785 306
+rect 2819 272 2949 306
+rect 2655 137 2685 272
+rect 2769 262 2835 272
+rect 2919 137 2949 272
+rect 3011 219 3041 353
+rect 3103 219 3133 353
+rect 3011 209 3133 219
+rect 3011 175 3055 209
+rect 3089 175 3133 209
+rect 3011 165 3133 175
+rect 3011 137 3041 165
+rect 3103 137 3133 165
+rect 3195 306 3225 353
+rect 3309 306 3375 316
+rect 3195 272 3325 306
+rect 3359 272 3375 306
+rect 3195 137 3225 272
+rect 3309 262 3375 272
+rect 3419 219 3449 353
+rect 3355 209 3449 219
+rect 3511 209 3541 353
+rect 3603 209 3633 353
+rect 3695 209 3725 353
+rect 3787 209 3817 353
+rect 3879 209 3909 353
+rect 3971 209 4001 353
+rect 4063 209 4093 353
+rect 3355 175 3371 209
+rect 3405 175 4093 209
+rect 3355 165 3449 175
+rect 3419 137 3449 165
+rect 3511 137 3541 175
+rect 3603 137 3633 175
+rect 3695 137 3725 175
+rect 3787 137 3817 175
+rect 3879 137 3909 175
+rect 3971 137 4001 175
+rect 4063 137 4093 175
 rect 101 21 131 47
 rect 173 21 203 47
 rect 427 21 457 47
 rect 681 21 711 47
 rect 753 21 783 47
 rect 957 21 987 47
-rect 1207 21 1237 47
+rect 1049 21 1079 47
 rect 1299 21 1329 47
 rect 1391 21 1421 47
 rect 1483 21 1513 47
-rect 1747 21 1777 47
+rect 1575 21 1605 47
 rect 1839 21 1869 47
 rect 1931 21 1961 47
 rect 2023 21 2053 47
-rect 2247 21 2277 47
-rect 2339 21 2369 47
-rect 2431 21 2461 47
-rect 2523 21 2553 47
-rect 2615 21 2645 47
-rect 2707 21 2737 47
-rect 2799 21 2829 47
-rect 2891 21 2921 47
+rect 2115 21 2145 47
+rect 2379 21 2409 47
+rect 2471 21 2501 47
+rect 2563 21 2593 47
+rect 2655 21 2685 47
+rect 2919 21 2949 47
+rect 3011 21 3041 47
+rect 3103 21 3133 47
+rect 3195 21 3225 47
+rect 3419 21 3449 47
+rect 3511 21 3541 47
+rect 3603 21 3633 47
+rect 3695 21 3725 47
+rect 3787 21 3817 47
+rect 3879 21 3909 47
+rect 3971 21 4001 47
+rect 4063 21 4093 47
 << polycont >>
 rect 301 272 335 306
 rect 553 272 587 306
 rect 53 223 87 257
 rect 909 272 943 306
-rect 1073 272 1107 306
 rect 301 175 335 209
 rect 549 175 583 209
 rect 797 175 831 209
-rect 1343 175 1377 209
-rect 1613 272 1647 306
-rect 1883 175 1917 209
-rect 2153 272 2187 306
-rect 2199 175 2233 209
+rect 1165 272 1199 306
+rect 1435 175 1469 209
+rect 1705 272 1739 306
+rect 1975 175 2009 209
+rect 2245 272 2279 306
+rect 2515 175 2549 209
+rect 2785 272 2819 306
+rect 3055 175 3089 209
+rect 3325 272 3359 306
+rect 3371 175 3405 209
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -508,7 +676,20 @@ rect 2639 527 2697 561
 rect 2731 527 2789 561
 rect 2823 527 2881 561
 rect 2915 527 2973 561
-rect 3007 527 3036 561
+rect 3007 527 3065 561
+rect 3099 527 3157 561
+rect 3191 527 3249 561
+rect 3283 527 3341 561
+rect 3375 527 3433 561
+rect 3467 527 3525 561
+rect 3559 527 3617 561
+rect 3651 527 3709 561
+rect 3743 527 3801 561
+rect 3835 527 3893 561
+rect 3927 527 3985 561
+rect 4019 527 4077 561
+rect 4111 527 4169 561
+rect 4203 527 4232 561
 rect 53 485 87 527
 rect 53 349 87 365
 rect 217 477 251 493
@@ -546,53 +727,81 @@ rect 471 125 505 175
 rect 471 51 505 67
 rect 633 125 667 272
 rect 1001 209 1035 365
-rect 1159 477 1193 493
-rect 1073 306 1107 322
-rect 1073 256 1107 272
-rect 1159 306 1193 365
-rect 1251 485 1285 527
-rect 1251 349 1285 365
-rect 1343 477 1377 493
-rect 1343 306 1377 365
-rect 1435 485 1469 527
-rect 1435 349 1469 365
-rect 1527 477 1561 493
-rect 1527 306 1561 365
-rect 1699 477 1733 493
-rect 1699 306 1733 365
-rect 1791 485 1825 527
-rect 1791 349 1825 365
-rect 1883 477 1917 493
-rect 1883 306 1917 365
-rect 1975 485 2009 527
-rect 1975 349 2009 365
-rect 2067 477 2101 493
-rect 2067 306 2101 365
-rect 2199 485 2233 527
-rect 2199 349 2233 365
-rect 2291 477 2325 493
-rect 2291 306 2325 365
-rect 2383 485 2417 527
-rect 2383 349 2417 365
-rect 2475 477 2509 493
-rect 2475 306 2509 365
-rect 2567 485 2601 527
-rect 2567 349 2601 365
-rect 2659 477 2693 493
-rect 2659 306 2693 365
-rect 2751 485 2785 527
-rect 2751 349 2785 365
-rect 2843 477 2877 493
-rect 2843 306 2877 365
-rect 2935 485 2969 527
-rect 2935 349 2969 365
-rect 1159 272 1561 306
-rect 1597 272 1613 306
-rect 1647 272 1663 306
-rect 1699 272 2101 306
-rect 2137 272 2153 306
-rect 2187 272 2203 306
-rect 2291 272 2877 306
+rect 1093 485 1127 527
+rect 1093 349 1127 365
+rect 1251 477 1285 493
+rect 1165 306 1199 322
+rect 1165 256 1199 272
+rect 1251 306 1285 365
+rect 1343 485 1377 527
+rect 1343 349 1377 365
+rect 1435 477 1469 493
+rect 1435 306 1469 365
+rect 1527 485 1561 527
+rect 1527 349 1561 365
+rect 1619 477 1653 493
+rect 1619 306 1653 365
+rect 1791 477 1825 493
+rect 1791 306 1825 365
+rect 1883 485 1917 527
+rect 1883 349 1917 365
+rect 1975 477 2009 493
+rect 1975 306 2009 365
+rect 2067 485 2101 527
+rect 2067 349 2101 365
+rect 2159 477 2193 493
+rect 2159 306 2193 365
+rect 2331 477 2365 493
+rect 2331 306 2365 365
+rect 2423 485 2457 527
+rect 2423 349 2457 365
+rect 2515 477 2549 493
+rect 2515 306 2549 365
+rect 2607 485 2641 527
+rect 2607 349 2641 365
+rect 2699 477 2733 493
+rect 2699 306 2733 365
+rect 2871 477 2905 493
+rect 2871 306 2905 365
+rect 2963 485 2997 527
+rect 2963 349 2997 365
+rect 3055 477 3089 493
+rect 3055 306 3089 365
+rect 3147 485 3181 527
+rect 3147 349 3181 365
+rect 3239 477 3273 493
+rect 3239 306 3273 365
+rect 3371 485 3405 527
+rect 3371 349 3405 365
+rect 3463 477 3497 493
+rect 3463 306 3497 365
+rect 3555 485 3589 527
+rect 3555 349 3589 365
+rect 3647 477 3681 493
+rect 3647 306 3681 365
+rect 3739 485 3773 527
+rect 3739 349 3773 365
+rect 3831 477 3865 493
+rect 3831 306 3865 365
+rect 3923 485 3957 527
+rect 3923 349 3957 365
+rect 4015 477 4049 493
+rect 4015 306 4049 365
+rect 4107 485 4141 527
+rect 4107 349 4141 365
+rect 1251 272 1653 306
+rect 1689 272 1705 306
+rect 1739 272 1755 306
+rect 1791 272 2193 306
+rect 2229 272 2245 306
+rect 2279 272 2295 306
+rect 2331 272 2733 306
+rect 2769 272 2785 306
+rect 2819 272 2835 306
+rect 2871 272 3273 306
+rect 3309 272 3325 306
+rect 3359 272 3375 306
+rect 3463 272 4049 306
 rect 781 175 797 209
 rect 831 175 847 209
 rect 633 51 667 67
@@ -602,46 +811,70 @@ rect 909 125 943 141
 rect 909 17 943 59
 rect 1001 125 1035 175
 rect 1001 51 1035 67
-rect 1159 125 1193 272
-rect 1527 209 1561 272
-rect 1699 209 1733 272
-rect 2067 209 2101 272
-rect 1327 175 1343 209
-rect 1377 175 1393 209
-rect 1527 175 1733 209
-rect 1867 175 1883 209
-rect 1917 175 1933 209
-rect 2067 175 2199 209
-rect 2233 175 2249 209
-rect 1159 51 1193 67
-rect 1343 125 1377 141
-rect 1343 17 1377 59
-rect 1527 125 1561 175
-rect 1527 51 1561 67
-rect 1699 125 1733 175
-rect 1699 51 1733 67
-rect 1883 125 1917 141
-rect 1883 17 1917 59
-rect 2067 125 2101 175
-rect 2067 51 2101 67
-rect 2199 125 2233 141
-rect 2199 17 2233 59
-rect 2291 125 2325 272
-rect 2291 51 2325 67
-rect 2383 125 2417 141
-rect 2383 17 2417 59
-rect 2475 125 2509 272
-rect 2475 51 2509 67
-rect 2567 125 2601 141
-rect 2567 17 2601 59
-rect 2659 125 2693 272
-rect 2659 51 2693 67
-rect 2751 125 2785 141
-rect 2751 17 2785 59
-rect 2843 125 2877 272
-rect 2843 51 2877 67
-rect 2935 125 2969 141
-rect 2935 17 2969 59
+rect 1093 125 1127 141
+rect 1093 17 1127 59
+rect 1251 125 1285 272
+rect 1619 209 1653 272
+rect 1791 209 1825 272
+rect 2159 209 2193 272
+rect 2331 209 2365 272
+rect 2699 209 2733 272
+rect 2871 209 2905 272
+rect 3239 209 3273 272
+rect 1419 175 1435 209
+rect 1469 175 1485 209
+rect 1619 175 1825 209
+rect 1959 175 1975 209
+rect 2009 175 2025 209
+rect 2159 175 2365 209
+rect 2499 175 2515 209
+rect 2549 175 2565 209
+rect 2699 175 2905 209
+rect 3039 175 3055 209
+rect 3089 175 3105 209
+rect 3239 175 3371 209
+rect 3405 175 3421 209
+rect 1251 51 1285 67
+rect 1435 125 1469 141
+rect 1435 17 1469 59
+rect 1619 125 1653 175
+rect 1619 51 1653 67
+rect 1791 125 1825 175
+rect 1791 51 1825 67
+rect 1975 125 2009 141
+rect 1975 17 2009 59
+rect 2159 125 2193 175
+rect 2159 51 2193 67
+rect 2331 125 2365 175
+rect 2331 51 2365 67
+rect 2515 125 2549 141
+rect 2515 17 2549 59
+rect 2699 125 2733 175
+rect 2699 51 2733 67
+rect 2871 125 2905 175
+rect 2871 51 2905 67
+rect 3055 125 3089 141
+rect 3055 17 3089 59
+rect 3239 125 3273 175
+rect 3239 51 3273 67
+rect 3371 125 3405 141
+rect 3371 17 3405 59
+rect 3463 125 3497 272
+rect 3463 51 3497 67
+rect 3555 125 3589 141
+rect 3555 17 3589 59
+rect 3647 125 3681 272
+rect 3647 51 3681 67
+rect 3739 125 3773 141
+rect 3739 17 3773 59
+rect 3831 125 3865 272
+rect 3831 51 3865 67
+rect 3923 125 3957 141
+rect 3923 17 3957 59
+rect 4015 125 4049 272
+rect 4015 51 4049 67
+rect 4107 125 4141 141
+rect 4107 17 4141 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -675,7 +908,20 @@ rect 2639 -17 2697 17
 rect 2731 -17 2789 17
 rect 2823 -17 2881 17
 rect 2915 -17 2973 17
-rect 3007 -17 3036 17
+rect 3007 -17 3065 17
+rect 3099 -17 3157 17
+rect 3191 -17 3249 17
+rect 3283 -17 3341 17
+rect 3375 -17 3433 17
+rect 3467 -17 3525 17
+rect 3559 -17 3617 17
+rect 3651 -17 3709 17
+rect 3743 -17 3801 17
+rect 3835 -17 3893 17
+rect 3927 -17 3985 17
+rect 4019 -17 4077 17
+rect 4111 -17 4169 17
+rect 4203 -17 4232 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -710,17 +956,34 @@ rect 2697 527 2731 561
 rect 2789 527 2823 561
 rect 2881 527 2915 561
 rect 2973 527 3007 561
+rect 3065 527 3099 561
+rect 3157 527 3191 561
+rect 3249 527 3283 561
+rect 3341 527 3375 561
+rect 3433 527 3467 561
+rect 3525 527 3559 561
+rect 3617 527 3651 561
+rect 3709 527 3743 561
+rect 3801 527 3835 561
+rect 3893 527 3927 561
+rect 3985 527 4019 561
+rect 4077 527 4111 561
+rect 4169 527 4203 561
 rect 217 403 251 437
 rect 53 223 87 257
 rect 633 403 667 437
 rect 553 272 587 306
-rect 1073 272 1107 306
-rect 1613 272 1647 306
-rect 2153 272 2187 306
+rect 1165 272 1199 306
+rect 1705 272 1739 306
+rect 2245 272 2279 306
+rect 2785 272 2819 306
+rect 3325 272 3359 306
 rect 1001 175 1035 209
 rect 1001 83 1035 117
-rect 1343 175 1377 209
-rect 1883 175 1917 209
+rect 1435 175 1469 209
+rect 1975 175 2009 209
+rect 2515 175 2549 209
+rect 3055 175 3089 209
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -754,8 +1017,21 @@ rect 2697 -17 2731 17
 rect 2789 -17 2823 17
 rect 2881 -17 2915 17
 rect 2973 -17 3007 17
+rect 3065 -17 3099 17
+rect 3157 -17 3191 17
+rect 3249 -17 3283 17
+rect 3341 -17 3375 17
+rect 3433 -17 3467 17
+rect 3525 -17 3559 17
+rect 3617 -17 3651 17
+rect 3709 -17 3743 17
+rect 3801 -17 3835 17
+rect 3893 -17 3927 17
+rect 3985 -17 4019 17
+rect 4077 -17 4111 17
+rect 4169 -17 4203 17
 << metal1 >>
-rect 0 561 3036 592
+rect 0 561 4232 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -789,35 +1065,52 @@ rect 2639 527 2697 561
 rect 2731 527 2789 561
 rect 2823 527 2881 561
 rect 2915 527 2973 561
-rect 3007 527 3036 561
-rect 0 496 3036 527
+rect 3007 527 3065 561
+rect 3099 527 3157 561
+rect 3191 527 3249 561
+rect 3283 527 3341 561
+rect 3375 527 3433 561
+rect 3467 527 3525 561
+rect 3559 527 3617 561
+rect 3651 527 3709 561
+rect 3743 527 3801 561
+rect 3835 527 3893 561
+rect 3927 527 3985 561
+rect 4019 527 4077 561
+rect 4111 527 4169 561
+rect 4203 527 4232 561
+rect 0 496 4232 527
 rect 205 437 679 443
 rect 205 403 217 437
 rect 251 403 633 437
 rect 667 403 679 437
 rect 205 397 679 403
-rect 541 306 2199 312
+rect 541 306 3371 312
 rect 541 272 553 306
-rect 587 272 1073 306
-rect 1107 272 1613 306
-rect 1647 272 2153 306
-rect 2187 272 2199 306
-rect 541 266 2199 272
+rect 587 272 1165 306
+rect 1199 272 1705 306
+rect 1739 272 2245 306
+rect 2279 272 2785 306
+rect 2819 272 3325 306
+rect 3359 272 3371 306
+rect 541 266 3371 272
 rect 41 257 99 263
 rect 41 223 53 257
 rect 87 223 99 257
 rect 41 123 99 223
-rect 989 209 1929 215
+rect 989 209 3101 215
 rect 989 175 1001 209
-rect 1035 175 1343 209
-rect 1377 175 1883 209
-rect 1917 175 1929 209
-rect 989 169 1929 175
+rect 1035 175 1435 209
+rect 1469 175 1975 209
+rect 2009 175 2515 209
+rect 2549 175 3055 209
+rect 3089 175 3101 209
+rect 989 169 3101 175
 rect 41 117 1047 123
 rect 41 83 1001 117
 rect 1035 83 1047 117
 rect 41 77 1047 83
-rect 0 17 3036 48
+rect 0 17 4232 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -851,8 +1144,21 @@ rect 2639 -17 2697 17
 rect 2731 -17 2789 17
 rect 2823 -17 2881 17
 rect 2915 -17 2973 17
-rect 3007 -17 3036 17
-rect 0 -48 3036 -17
+rect 3007 -17 3065 17
+rect 3099 -17 3157 17
+rect 3191 -17 3249 17
+rect 3283 -17 3341 17
+rect 3375 -17 3433 17
+rect 3467 -17 3525 17
+rect 3559 -17 3617 17
+rect 3651 -17 3709 17
+rect 3743 -17 3801 17
+rect 3835 -17 3893 17
+rect 3927 -17 3985 17
+rect 4019 -17 4077 17
+rect 4111 -17 4169 17
+rect 4203 -17 4232 17
+rect 0 -48 4232 -17
 << labels >>
 flabel locali 301 175 335 209 0 FreeSans 320 0 0 0 CLK
 port 1 nsew clock input
@@ -866,15 +1172,15 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali 2291 383 2325 417 0 FreeSans 320 0 0 0 GCLK
+flabel locali 3463 383 3497 417 0 FreeSans 320 0 0 0 GCLK
 port 7 nsew clock output
 << properties >>
-string FIXED_BBOX 0 0 3036 544
+string FIXED_BBOX 0 0 4232 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 3036 261
-string MASKHINTS_NSDM 0 -38 3036 203
-string MASKHINTS_PSDM 0 271 3036 582
-string MASKHINTS_STDCELL 0 0 3036 544
+string MASKHINTS_LVTN 0 0 4232 261
+string MASKHINTS_NSDM 0 -38 4232 203
+string MASKHINTS_PSDM 0 271 4232 582
+string MASKHINTS_STDCELL 0 0 4232 544
 << end >>
