@@ -109,7 +109,7 @@ def test_undamaged_dlclkp_1_copy_passes_lvs_and_sim(edit, tmp_path):
 DLXTN_D = ("D", 4.07, 0.96, 1, "signal")
 DLXTN_GATE_N = ("GATE_N", 1.59, 0.96, 2, "clock")
 SDLCLKP_CLK = ("CLK", 1.59, 0.96, 1, "clock")
-SDLCLKP_SCE = ("SCE", 5.98, 1.445, 3, "signal")
+SDLCLKP_SCE = ("SCE", 3.94, 1.445, 3, "signal")
 DLRTP_D = ("D", 0.35, 1.2, 1, "signal")
 DLRTP_RESET_B = ("RESET_B", 7.45, 0.96, 3, "signal")
 
