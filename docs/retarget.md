@@ -68,8 +68,8 @@ Mission speed targets on the 3.33 row (docs/before_after.md: slower edge,
 | inv_1 | 71.4 ps | <= 61 ps | misses by 10.4 ps (17 %) |
 | buf_8 | 76.7 ps | <= 62 ps | misses by 14.7 ps (24 %) |
 | dlxtp_1 / dlxtn_1 / dlxbp_1 / dlrtp_1 D->Q | 200.8 / 209.8 / 207.1 / 207.3 ps | <= 210 ps | met |
-| dlclkp_1 / sdlclkp_1 CLK->GCLK | 87.8 / 86.8 ps | <= 90 ps | met |
-| dlclkp_4 CLK->GCLK at 40 fF | 98.8 ps (docs/latch.md) | <= 123 ps | met |
+| dlclkp_1 / sdlclkp_1 CLK->GCLK | 87.8 / 87.8 ps | <= 90 ps | met |
+| dlclkp_4 CLK->GCLK at 40 fF | 84.5 ps (docs/latch.md) | <= 123 ps | met |
 | domor8_cd_1 / cdf_1 A0->X | 137.2 / 131.8 ps | <= 60 ps | miss by 77 / 72 ps |
 | domor8_dfd_1 / k3_1 / sk2_1 A0->X | 220.6 / 232.5 / 214.9 ps | <= 60 ps | miss by 161 / 173 / 155 ps |
 
