@@ -17,14 +17,16 @@ LVS, sim_tt, sim_ss, LEF, kit XOR): `dlxtp_1`, `dlxtn_1`, `dlxbp_1`, `dlclkp_1`,
   laid out B A A B (CLK on the outer gates, `lt_gate_out`) and I2 NB->GCLK, two fingers.
   24 devices, 21 sites (9.66 um; urow333 10.08 um).  (Was the 20-site variant with a
   1-finger NAND and a 2-finger I1: 98.5 ps on urow333; replaced by this faster one.)
-* **dlclkp_4** (same pins): dlclkp_1 with two NAND units (4 fingers per input) and I2 of
-  8 fingers (N 3.6 / P 5.76), sized for 40 fF.  44 devices, 33 sites (15.18 um; urow333
-  15.84 um).
-* **sdlclkp_1** (CLK GATE SCE VGND VNB VPB VPWR GCLK): EN = GATE | SCE.  A static NOR2
-  (GATE, SCE) -> ENB feeds C2 (so X = GATE | SCE while CLK=0), and the NAND takes X (on
-  met1 in the low row) instead of M: the NOR's inversion is undone by storing EN on X,
-  no extra inverter.  NOR2: N parallel 0.45 each, P series 0.72 each; NAND/I2 as dlclkp_1.
-  28 devices, 25 sites (11.5 um).
+* **dlclkp_4** (same pins): dlclkp_1 scaled x4 for 40 fF: four NAND units (8 fingers per
+  input), I2 of 8 fingers (N 3.6 / P 5.76), I1 two fingers (M drives the four units).
+  62 devices, 46 sites (21.16 um; urow333 22.08 um).
+* **sdlclkp_1** (CLK GATE SCE VGND VNB VPB VPWR GCLK): EN = GATE | SCE, the OR folded into
+  the latch's input stage: C2 is a clocked NOR2, N X-CKB-n2 then GATE || SCE to VGND,
+  P two chains X-CLK-SCE-GATE-VPWR and X-CLK-GATE-SCE-VPWR (the second a P-only stack
+  with no N under it).  X = !EN, M = EN, and the output side (NAND(M, CLK), I2) is
+  dlclkp_1's.  C2's N and I1's N are 0.565 wide (only li1 in the low row above them).
+  29 devices, 26 sites (11.96 um; urow333 12.48 um).  (Was a static NOR2 before C2 with
+  the NAND on X: GATE setup 246.0 / 207.2 ps.)
 * **dlrtp_1** (D GATE RESET_B VGND VNB VPB VPWR Q): dlxtp_1 with I1 (X->Q) replaced by
   NOR2(X, RST), RST = !RESET_B from an inverter I3.  Reset forces Q low in either GATE
   state, and C2 (input Q) then holds X high, so the reset value is held after RESET_B
@@ -51,7 +53,7 @@ two clocked inverters and the feedback net; pins are on li1.  Area was not minim
 (speed first): kit dlxtp_1 is 9 sites, dlclkp_1 8.  Cells wider than about 20 sites are
 fine since the DRC array wrapper puts a tap between cells when three cells between two
 taps would exceed the tap distance (as a placer does); the widest here, dlclkp_4, is
-15.84 um on urow333.
+22.08 um on urow333.
 
 ## Delay targets (tt 25 C 1.8 V, 10 fF, extracted C netlist)
 
@@ -63,18 +65,26 @@ One figure per family, the worse of the two output edges, each cell within 5 %:
 | | | dlxtn_1 | 212.7 (+3.8 %) | 207.4 (+1.2 %) |
 | | | dlxbp_1 | 213.9 (+4.3 %) | 204.7 (-0.1 %) |
 | | | dlrtp_1 | 212.9 (D fall, +3.9 %) | 204.9 (D fall, -0.0 %) |
-| clock gates, CLK->GCLK, 10 fF | <= 90 ps on urow333 | dlclkp_1 | 99.4 (rise) | 85.7 (rise) |
-| | | sdlclkp_1 | 98.6 (rise) | 84.8 (rise) |
-| clock gate x4, CLK->GCLK, 40 fF | <= 123 ps on urow333 | dlclkp_4 | 115.1 (rise) | 98.8 (rise) |
+| clock gates, CLK->GCLK (10 fF; dlclkp_4 40 fF) | dlclkp_1's 99.4 ps | dlclkp_1 | 99.4 (rise) | 85.7 (rise) |
+| | | sdlclkp_1 | 99.3 (rise, -0.1 %) | 85.6 (rise) |
+| | | dlclkp_4, 40 fF | 98.1 (rise, -1.3 %) | 84.5 (rise) |
 
 Against the mission's 3.33-row speed targets: all four latches meet D->Q <= 210 ps on
-urow333 (worst 207.4 ps, dlxtn_1); dlclkp_1 meets CLK->GCLK <= 90 ps (85.7 ps), sdlclkp_1
-too (84.8 ps); dlclkp_4 meets <= 123 ps at 40 fF (98.8 ps).  dlrtp_1 RESET_B->Q fall:
+urow333 (worst 207.4 ps, dlxtn_1); dlclkp_1 and sdlclkp_1 meet CLK->GCLK <= 90 ps (85.7 /
+85.6 ps); dlclkp_4 meets <= 123 ps at 40 fF (84.5 ps).  dlrtp_1 RESET_B->Q fall:
 109.0 ps (urow272) / 99.8 ps (urow333), kit hd 141.8 ps.
 
-Weak spot: sdlclkp_1's GATE setup is long (246.0 ps rise / 207.2 ps fall on urow272, kit
-99.8 / 178.4): the enable goes through the NOR2 (series P) before the latch.  Not a
-sign-off failure; a faster NOR (wider P) or a clocked NOR in C2 would shorten it.
+Clock-gate GATE setup (tt, 10 fF; dlclkp_4 40 fF), rise / fall, ps:
+
+| cell | urow272 | urow333 | kit hd |
+|---|---|---|---|
+| dlclkp_1 | 62.8 / 166.4 | 54.3 / 168.7 | 103.3 / 128.2 |
+| dlclkp_4 | 78.7 / 209.3 (was 70.0 / 183.9) | 68.7 / 212.7 | 131.9 / 124.2 |
+| sdlclkp_1 | 76.0 / 178.2 (was 246.0 / 207.2) | 64.2 / 181.5 (was 241.2 / 192.7) | 99.8 / 178.4 |
+
+The setup-fall figure (GATE falling, disabling) is the long one on every clock gate: X
+rises through C2's series P and M must be low before CLK rises or GCLK glitches above
+10 % VDD.  dlclkp_4 paid 25 ps of it for the x4 NAND on M.
 
 ## Benches (`char/latch/bench.py`, extracted netlist, tt and ss)
 
@@ -154,34 +164,34 @@ disabling: GCLK must stay > 0.9 VDD from its first 0.9 VDD crossing until CLK fa
 | dlclkp_1 | urow272 | ss | 10 fF | hold_rise | -112.7 | - |
 | dlclkp_1 | urow272 | ss | 10 fF | hold_fall | -227.8 | - |
 | dlclkp_1 | urow272 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.7 % VDD, failures 0 | PASS |
-| dlclkp_4 | urow272 | tt | 40 fF | t_clk_gclk_rise | 115.1 | 219.1 |
-| dlclkp_4 | urow272 | tt | 40 fF | t_clk_gclk_fall | 101.1 | 208.1 |
-| dlclkp_4 | urow272 | tt | 40 fF | setup_rise | 70.0 | 131.9 |
-| dlclkp_4 | urow272 | tt | 40 fF | setup_fall | 183.9 | 124.2 |
-| dlclkp_4 | urow272 | tt | 40 fF | hold_rise | -69.9 | -50.7 |
-| dlclkp_4 | urow272 | tt | 40 fF | hold_fall | -182.9 | -105.8 |
-| dlclkp_4 | urow272 | tt | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 91.0 % VDD, failures 0 | PASS |
-| dlclkp_4 | urow272 | ss | 40 fF | t_clk_gclk_rise | 177.1 | - |
-| dlclkp_4 | urow272 | ss | 40 fF | t_clk_gclk_fall | 146.1 | - |
-| dlclkp_4 | urow272 | ss | 40 fF | setup_rise | 125.6 | - |
-| dlclkp_4 | urow272 | ss | 40 fF | setup_fall | 258.5 | - |
-| dlclkp_4 | urow272 | ss | 40 fF | hold_rise | -125.4 | - |
-| dlclkp_4 | urow272 | ss | 40 fF | hold_fall | -242.5 | - |
-| dlclkp_4 | urow272 | ss | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.9 % VDD, failures 0 | PASS |
-| sdlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_rise | 98.6 | 164.1 |
+| dlclkp_4 | urow272 | tt | 40 fF | t_clk_gclk_rise | 98.1 | 219.1 |
+| dlclkp_4 | urow272 | tt | 40 fF | t_clk_gclk_fall | 82.9 | 208.1 |
+| dlclkp_4 | urow272 | tt | 40 fF | setup_rise | 78.7 | 131.9 |
+| dlclkp_4 | urow272 | tt | 40 fF | setup_fall | 209.3 | 124.2 |
+| dlclkp_4 | urow272 | tt | 40 fF | hold_rise | -78.7 | -50.7 |
+| dlclkp_4 | urow272 | tt | 40 fF | hold_fall | -208.7 | -105.8 |
+| dlclkp_4 | urow272 | tt | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.5 % VDD, failures 0 | PASS |
+| dlclkp_4 | urow272 | ss | 40 fF | t_clk_gclk_rise | 148.2 | - |
+| dlclkp_4 | urow272 | ss | 40 fF | t_clk_gclk_fall | 120.2 | - |
+| dlclkp_4 | urow272 | ss | 40 fF | setup_rise | 140.1 | - |
+| dlclkp_4 | urow272 | ss | 40 fF | setup_fall | 294.2 | - |
+| dlclkp_4 | urow272 | ss | 40 fF | hold_rise | -139.9 | - |
+| dlclkp_4 | urow272 | ss | 40 fF | hold_fall | -286.7 | - |
+| dlclkp_4 | urow272 | ss | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
+| sdlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_rise | 99.3 | 164.1 |
 | sdlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_fall | 84.0 | 141.9 |
-| sdlclkp_1 | urow272 | tt | 10 fF | setup_rise | 246.0 | 99.8 |
-| sdlclkp_1 | urow272 | tt | 10 fF | setup_fall | 207.2 | 178.4 |
-| sdlclkp_1 | urow272 | tt | 10 fF | hold_rise | -245.9 | -51.9 |
-| sdlclkp_1 | urow272 | tt | 10 fF | hold_fall | -203.6 | -172.0 |
-| sdlclkp_1 | urow272 | tt | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.4 % VDD, failures 0 | PASS |
-| sdlclkp_1 | urow272 | ss | 10 fF | t_clk_gclk_rise | 148.7 | - |
+| sdlclkp_1 | urow272 | tt | 10 fF | setup_rise | 76.0 | 99.8 |
+| sdlclkp_1 | urow272 | tt | 10 fF | setup_fall | 178.2 | 178.4 |
+| sdlclkp_1 | urow272 | tt | 10 fF | hold_rise | -76.0 | -51.9 |
+| sdlclkp_1 | urow272 | tt | 10 fF | hold_fall | -177.9 | -172.0 |
+| sdlclkp_1 | urow272 | tt | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
+| sdlclkp_1 | urow272 | ss | 10 fF | t_clk_gclk_rise | 150.4 | - |
 | sdlclkp_1 | urow272 | ss | 10 fF | t_clk_gclk_fall | 121.8 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | setup_rise | 358.7 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | setup_fall | 330.7 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | hold_rise | -358.6 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | hold_fall | -261.2 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
+| sdlclkp_1 | urow272 | ss | 10 fF | setup_rise | 133.6 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | setup_fall | 249.1 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | hold_rise | -133.4 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | hold_fall | -244.5 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.8 % VDD, failures 0 | PASS |
 | dlrtp_1 | urow272 | tt | 10 fF | t_ck_q_rise | 195.7 | 366.0 |
 | dlrtp_1 | urow272 | tt | 10 fF | t_ck_q_fall | 225.3 | 303.1 |
 | dlrtp_1 | urow272 | tt | 10 fF | t_d_q_rise | 205.3 | 405.7 |
@@ -200,7 +210,6 @@ disabling: GCLK must stay > 0.9 VDD from its first 0.9 VDD crossing until CLK fa
 | dlrtp_1 | urow272 | ss | 10 fF | setup_fall | 219.6 | - |
 | dlrtp_1 | urow272 | ss | 10 fF | hold_rise | -210.3 | - |
 | dlrtp_1 | urow272 | ss | 10 fF | hold_fall | -219.3 | - |
-
 | dlxtp_1 | urow333 | tt | 10 fF | t_ck_q_rise | 115.7 | 345.7 |
 | dlxtp_1 | urow333 | tt | 10 fF | t_ck_q_fall | 205.3 | 290.0 |
 | dlxtp_1 | urow333 | tt | 10 fF | t_d_q_rise | 124.1 | 362.6 |
@@ -263,34 +272,34 @@ disabling: GCLK must stay > 0.9 VDD from its first 0.9 VDD crossing until CLK fa
 | dlclkp_1 | urow333 | ss | 10 fF | hold_rise | -91.4 | - |
 | dlclkp_1 | urow333 | ss | 10 fF | hold_fall | -230.5 | - |
 | dlclkp_1 | urow333 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.9 % VDD, failures 0 | PASS |
-| dlclkp_4 | urow333 | tt | 40 fF | t_clk_gclk_rise | 98.8 | 219.1 |
-| dlclkp_4 | urow333 | tt | 40 fF | t_clk_gclk_fall | 92.7 | 208.1 |
-| dlclkp_4 | urow333 | tt | 40 fF | setup_rise | 61.2 | 131.9 |
-| dlclkp_4 | urow333 | tt | 40 fF | setup_fall | 185.4 | 124.2 |
-| dlclkp_4 | urow333 | tt | 40 fF | hold_rise | -61.1 | -50.7 |
-| dlclkp_4 | urow333 | tt | 40 fF | hold_fall | -184.9 | -105.8 |
-| dlclkp_4 | urow333 | tt | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.1 % VDD, failures 0 | PASS |
-| dlclkp_4 | urow333 | ss | 40 fF | t_clk_gclk_rise | 145.8 | - |
-| dlclkp_4 | urow333 | ss | 40 fF | t_clk_gclk_fall | 129.5 | - |
-| dlclkp_4 | urow333 | ss | 40 fF | setup_rise | 103.2 | - |
-| dlclkp_4 | urow333 | ss | 40 fF | setup_fall | 255.8 | - |
-| dlclkp_4 | urow333 | ss | 40 fF | hold_rise | -103.1 | - |
-| dlclkp_4 | urow333 | ss | 40 fF | hold_fall | -249.3 | - |
+| dlclkp_4 | urow333 | tt | 40 fF | t_clk_gclk_rise | 84.5 | 219.1 |
+| dlclkp_4 | urow333 | tt | 40 fF | t_clk_gclk_fall | 74.6 | 208.1 |
+| dlclkp_4 | urow333 | tt | 40 fF | setup_rise | 68.7 | 131.9 |
+| dlclkp_4 | urow333 | tt | 40 fF | setup_fall | 212.7 | 124.2 |
+| dlclkp_4 | urow333 | tt | 40 fF | hold_rise | -68.6 | -50.7 |
+| dlclkp_4 | urow333 | tt | 40 fF | hold_fall | -212.4 | -105.8 |
+| dlclkp_4 | urow333 | tt | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
+| dlclkp_4 | urow333 | ss | 40 fF | t_clk_gclk_rise | 122.8 | - |
+| dlclkp_4 | urow333 | ss | 40 fF | t_clk_gclk_fall | 104.4 | - |
+| dlclkp_4 | urow333 | ss | 40 fF | setup_rise | 114.8 | - |
+| dlclkp_4 | urow333 | ss | 40 fF | setup_fall | 293.9 | - |
+| dlclkp_4 | urow333 | ss | 40 fF | hold_rise | -114.7 | - |
+| dlclkp_4 | urow333 | ss | 40 fF | hold_fall | -290.4 | - |
 | dlclkp_4 | urow333 | ss | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
-| sdlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_rise | 84.8 | 164.1 |
-| sdlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_fall | 75.4 | 141.9 |
-| sdlclkp_1 | urow333 | tt | 10 fF | setup_rise | 241.2 | 99.8 |
-| sdlclkp_1 | urow333 | tt | 10 fF | setup_fall | 192.7 | 178.4 |
-| sdlclkp_1 | urow333 | tt | 10 fF | hold_rise | -241.2 | -51.9 |
-| sdlclkp_1 | urow333 | tt | 10 fF | hold_fall | -191.6 | -172.0 |
-| sdlclkp_1 | urow333 | tt | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
-| sdlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_rise | 123.0 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_fall | 105.4 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | setup_rise | 344.3 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | setup_fall | 293.1 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | hold_rise | -344.2 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | hold_fall | -258.9 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.3 % VDD, failures 0 | PASS |
+| sdlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_rise | 85.6 | 164.1 |
+| sdlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_fall | 75.8 | 141.9 |
+| sdlclkp_1 | urow333 | tt | 10 fF | setup_rise | 64.2 | 99.8 |
+| sdlclkp_1 | urow333 | tt | 10 fF | setup_fall | 181.5 | 178.4 |
+| sdlclkp_1 | urow333 | tt | 10 fF | hold_rise | -64.1 | -51.9 |
+| sdlclkp_1 | urow333 | tt | 10 fF | hold_fall | -181.3 | -172.0 |
+| sdlclkp_1 | urow333 | tt | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 91.5 % VDD, failures 0 | PASS |
+| sdlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_rise | 124.8 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_fall | 106.2 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | setup_rise | 106.8 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | setup_fall | 251.1 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | hold_rise | -106.6 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | hold_fall | -249.0 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 91.0 % VDD, failures 0 | PASS |
 | dlrtp_1 | urow333 | tt | 10 fF | t_ck_q_rise | 170.7 | 366.0 |
 | dlrtp_1 | urow333 | tt | 10 fF | t_ck_q_fall | 211.6 | 303.1 |
 | dlrtp_1 | urow333 | tt | 10 fF | t_d_q_rise | 178.9 | 405.7 |
@@ -330,14 +339,13 @@ allowed before the latch is first opened, at most 3 steps).  Pass >0.9 / <0.1 VD
 
 ## Planted faults (`tests/test_latch.py`)
 
-Both damage a copy of the .mag with Magic commands (labels erased and re-made so the two
+Each damages a copy of the .mag with Magic commands (labels erased and re-made so the two
 pins exchange nets while the port order stays put):
 
 | fault | caught by |
 |---|---|
 | CLK and GATE swapped on dlclkp_1 (pins at the same spots in the faster layout) | LVS (netgen: circuits do not match) and sim_seq (steps where GCLK differs) |
 | D and GATE swapped on dlxtp_1 | LVS and sim_seq |
-
 | D and GATE_N swapped on dlxtn_1 | LVS and sim_seq |
 | CLK and SCE swapped on sdlclkp_1 (GATE/SCE are interchangeable) | LVS and sim_seq |
 | D and RESET_B swapped on dlrtp_1 | LVS and sim_seq |
@@ -349,14 +357,15 @@ clock states; untouched copies (dlclkp_1, dlrtp_1, sdlclkp_1) pass LVS and simul
 ## Regenerate
 
     for c in dlxtp_1 dlxtn_1 dlxbp_1 dlrtp_1 dlclkp_1 dlclkp_4 sdlclkp_1; do flow/draw.sh urow272 $c; done
-    make -k -j8 LIB=urow272 sch drc lvs sim lef xor; make -k -j8 LIB=urow333 sch drc lvs sim lef xor
+    make -k -j4 LIB=urow272 sch drc lvs sim lef xor; make -k -j4 LIB=urow333 sch drc lvs sim lef xor
     .venv/bin/python char/latch/bench.py dlxtp_1 dlxtn_1 dlxbp_1 dlclkp_1 dlclkp_4 sdlclkp_1 dlrtp_1 --out build/urow272/char/latch_bench.md
     .venv/bin/python char/latch/bench.py dlxtp_1 dlxtn_1 dlxbp_1 dlclkp_1 dlclkp_4 sdlclkp_1 dlrtp_1 --lib urow333 --out build/urow333/char/latch_bench.md
     .venv/bin/pytest -q tests/test_latch.py
 
 ## What remains
 
-* sdlclkp_1's GATE setup (246 ps, see Delay targets).
+* GATE setup-fall of the clock gates (166-213 ps, kit 124-178 ps): a wider C2 P stack or
+  a stronger I1 pull-down would shorten it.
 * Area: every cell is larger than the kit's (speed first).
 * Setup and hold come out as one boundary (setup = -hold) because both criteria are the
   same capture decision in a noise-free simulation; a delay-degradation criterion (as in
