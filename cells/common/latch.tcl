@@ -145,14 +145,10 @@ proc lt_pdrain {x y {wp ""}} {
 # columns joined in the high row.  mx: x of an M column whose li crosses the
 # low row; cx: x of the CLK via already in the high row.
 # Returns {x of the first GCLK column, x of I2's last column}.
-# jog {xa yj}: CLK's met1 leaves the contact row at xa, runs at yj and comes
-# back down at the NAND, so that input contacts between them stay reachable
-# from met1 (a router cannot drop a via on a pin under another net's met1).
-proc lt_gate_out {c0 nu nfo mx cx {jog {}}} {
+proc lt_gate_out {c0 nu nfo mx cx} {
     global lt
     set yl $lt(yl); set yh $lt(yh)
     set xb [expr {$c0 - 0.43}]
-    set xb_in $xb
     lt_hpoly $xb [expr {$c0 + 0.23}] $yh; lt_pcv $xb $yh; lt_via $xb $yh
     set u0 $c0
     for {set k 0} {$k < $nu} {incr k} {
@@ -177,13 +173,7 @@ proc lt_gate_out {c0 nu nfo mx cx {jog {}}} {
         }
     }
     lt_hm1 $mx $u2 $yl; lt_via $mx $yl
-    if {[llength $jog]} {
-        lassign $jog xa yj
-        lt_hm1 $cx $xa $yh; lt_vm1 $xa $yh $yj; lt_hm1 $xa $xb_in $yj; lt_vm1 $xb_in $yj $yh
-        lt_hm1 $xb_in $xb $yh
-    } else {
-        lt_hm1 $cx $xb $yh
-    }
+    lt_hm1 $cx $xb $yh
     # I2
     set s0 [expr {$u4 + 0.66}]
     set sl [expr {$s0 + $nfo * 0.46}]

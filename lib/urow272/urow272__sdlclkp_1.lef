@@ -17,7 +17,10 @@ MACRO urow272__sdlclkp_1
         RECT 1.425 0.875 1.755 1.045 ;
         RECT 5.615 0.875 5.945 1.045 ;
       LAYER met1 ;
-        RECT 2.705 1.330 10.235 1.560 ;
+        RECT 2.705 1.075 2.995 1.560 ;
+        RECT 4.455 1.330 10.235 1.560 ;
+        RECT 4.455 1.075 4.745 1.330 ;
+        RECT 2.705 0.845 4.745 1.075 ;
         RECT 5.635 0.845 5.925 1.330 ;
     END
   END CLK

@@ -17,7 +17,10 @@ MACRO urow333__sdlclkp_1
         RECT 1.465 1.195 1.795 1.380 ;
         RECT 5.845 1.195 6.195 1.380 ;
       LAYER met1 ;
-        RECT 2.800 1.690 10.640 1.940 ;
+        RECT 2.800 1.410 3.090 1.940 ;
+        RECT 4.645 1.690 10.640 1.940 ;
+        RECT 4.645 1.410 4.935 1.690 ;
+        RECT 2.800 1.150 4.935 1.410 ;
         RECT 5.865 1.150 6.175 1.690 ;
     END
   END CLK

@@ -65,8 +65,12 @@ lt_hli 6.01 6.57 $yh
 lt_via 1.17 2.1; lt_via 3.25 2.1; lt_via 6.01 2.1; lt_hm1 1.17 6.01 2.1
 # M back to C1's input on met1 over the N diffusion
 lt_via 0.35 1.2; lt_vm1 0.35 0.5 1.2; lt_via 7.03 0.5; lt_hm1 0.35 7.03 0.5
-# NAND2 + I2 (lt_gate_out): M from I1's drain column, CLK from the via at 2.85
-lassign [lt_gate_out 7.82 1 2 7.03 2.85] xg xe
+# CLK from the via at 2.85 down to the low row, along it to 4.60 and back up: the
+# high-row wire then starts right of SCE's contact at 3.94, which stays reachable
+# from met1 (a router cannot drop a via on a pin under another net's met1)
+lt_vm1 2.85 $yl $yh; lt_hm1 2.85 4.60 $yl; lt_vm1 4.60 $yl $yh
+# NAND2 + I2 (lt_gate_out): M from I1's drain column, CLK from 4.60 in the high row
+lassign [lt_gate_out 7.82 1 2 7.03 4.60] xg xe
 sc_pin CLK 1 1.59 $yl input clock
 sc_pin GATE 2 5.09 $yl input signal
 sc_pin SCE 3 3.94 $yh input signal

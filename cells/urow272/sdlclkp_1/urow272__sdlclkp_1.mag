@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797399696
+timestamp 1797401880
 << checkpaint >>
 rect -1260 1842 3652 1852
 rect -1298 -999 3690 1842
@@ -598,16 +598,21 @@ rect 251 403 633 437
 rect 667 403 1185 437
 rect 1219 403 1231 437
 rect 205 397 1231 403
-rect 541 306 2047 312
+rect 541 306 599 312
 rect 541 272 553 306
-rect 587 272 1461 306
-rect 1495 272 2001 306
-rect 2035 272 2047 306
-rect 541 266 2047 272
+rect 587 272 599 306
 rect 41 257 99 263
 rect 41 223 53 257
 rect 87 223 99 257
 rect 41 123 99 223
+rect 541 215 599 272
+rect 891 306 2047 312
+rect 891 272 1461 306
+rect 1495 272 2001 306
+rect 2035 272 2047 306
+rect 891 266 2047 272
+rect 891 215 949 266
+rect 541 169 949 215
 rect 1127 209 1185 266
 rect 1127 175 1139 209
 rect 1173 175 1185 209

@@ -174,11 +174,16 @@ The hs comparison takes 88 s on 4 cores and is not part of make check.
   block. The retargeter now puts rail contacts on every target site centre,
   as the source row has them (`retarget.rail_contacts`;
   `tests/test_signoff.py::test_rail_contacts_sit_on_every_site_centre`).
-- **sdlclkp_1**: the li1 pins GATE and SCE lay under CLK's met1 strip, so no
-  via could reach them and the router stopped ("No access point for
-  u_scg/GATE"). CLK's met1 now jogs up to the X1-X2 track over them
-  (`lt_gate_out ... {jog}` in `cells/common/latch.tcl`). All sign-off steps
-  pass on both rows. CLK->GCLK on urow333 is 85.6 ps at tt (target 90).
+- **sdlclkp_1**: the router stopped on it ("No access point for
+  u_scg/GATE"). In the first drawing GATE and SCE lay under CLK's met1 strip
+  in the high contact row, so no via could reach them. The redrawn cell from
+  main (OR folded into the latch) has the same fault for SCE ("No access point
+  for u_scg/SCE"). CLK now leaves its via at 2.85 down to the low row, runs
+  there to 4.60 and comes back up, so the high-row strip starts right of
+  SCE's contact (`cells/urow272/sdlclkp_1/sdlclkp_1.tcl`). All sign-off steps
+  pass on both rows. CLK->GCLK at tt is 99.7 ps on urow272 and 86.1 ps on
+  urow333 (was 99.3 / 85.6; target 90 on urow333). GATE setup was not
+  re-measured (`char/latch`).
 
 ## Still to do when the clocked Liberty is merged
 
