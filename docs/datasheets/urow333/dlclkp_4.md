@@ -2,7 +2,7 @@
 
 ![layout](img/dlclkp_4.svg) ![symbol](img/dlclkp_4.sym.svg)
 
-Size 15.84 x 3.33 um (33 sites of urow333_site), area 52.7472 um^2.
+Size 22.08 x 3.33 um (46 sites of urow333_site), area 73.5264 um^2.
 
 ## Pins
 
@@ -36,6 +36,8 @@ XMP1b X CKB p1 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
 XMN1b X CLK n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
 XMP3 M X VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
 XMN3 M X VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP3b M X VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN3b M X VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
 XMN4a0a nn0a M VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
 XMP4a0a VPWR M NB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
 XMN4b0a NB CLK nn0a VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
@@ -68,6 +70,22 @@ XMP5f6 VPWR NB GCLK VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
 XMN5f6 GCLK NB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
 XMP5f7 VPWR NB GCLK VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
 XMN5f7 GCLK NB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMN4a2a nn2a M VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4a2a NB M VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4b2a NB CLK nn2a VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4b2a NB CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4a2b nn2b M VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4a2b NB M VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4b2b NB CLK nn2b VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4b2b NB CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4a3a nn3a M VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4a3a NB M VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4b3a NB CLK nn3a VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4b3a NB CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4a3b nn3b M VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4a3b NB M VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMN4b3b NB CLK nn3b VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.675 nf=1 m=1
+XMP4b3b NB CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
 .ends
 ```
 
