@@ -126,7 +126,7 @@ still to come (see below).
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | combo | urow333 | 16 | 182.2 | 2305 | 7.9 % | 1.0 | 0.421 / 0.409 | 0.338 / 0.412 | 0.040 | 0 / 0 | match |
 | or8bank (stub) | urow333 | 91 | 2346.5 | 5169 | 45.4 % | 2.0 | pending | pending | pending | 0 / 0 | match |
-| allcells (stub) | urow333 | 93 | 1681.5 | 4635 | 36.3 % | 4.0 | pending | pending | pending | 0 / 0 | match |
+| allcells (stub) | urow333 | 103 | 1804.6 | 4635 | 38.9 % | 4.0 | pending | pending | pending | 0 / 0 | match |
 | or8bank_hs | sky130hs | 139 | 2447.2 | 4667 | 52.4 % | 2.0 | 0.504 / 0.218 | (no ss Liberty in the platform) | 2.208 | not signed off | - |
 
 Cell area counts the logic cells and taps (not fill or decap). Utilisation
