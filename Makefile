@@ -46,6 +46,9 @@ cells:
 
 ok = $(B)/ok/$(1).$(2)
 
+# a change to the retargeter remakes every urow333 cell
+RETARGET_SRC := src/urowlift/retarget.py src/urowlift/magfile.py src/urowlift/rules.py
+
 ifeq ($(SRCLIB),$(LIB))
 define SCH_RULE
 $(call ok,$(1),sch): cells/$(LIB)/$(1)/$(1).sch | setup
@@ -55,7 +58,7 @@ endef
 else
 # the retargeter writes the cell's .mag, model and schematic netlist together
 define SCH_RULE
-$(call ok,$(1),sch): cells/$(SRCLIB)/$(1)/$(SRCLIB)__$(1).mag build/$(SRCLIB)/ok/$(1).sch rules/rows.yaml | setup
+$(call ok,$(1),sch): cells/$(SRCLIB)/$(1)/$(SRCLIB)__$(1).mag build/$(SRCLIB)/ok/$(1).sch rules/rows.yaml $(RETARGET_SRC) | setup
 	@$(PY) -m urowlift.retarget $(1) --from $(SRCLIB) --to $(LIB) && mkdir -p $$(@D) && touch $$@
 $(CELLDIR)/$(1)/$(LIB)__$(1).mag: $(call ok,$(1),sch) ;
 endef
