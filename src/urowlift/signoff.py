@@ -16,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT
+from .magfile import write_atomic
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = PDK_ROOT / "sky130A"
@@ -403,6 +404,11 @@ def step_lvs(c: Cell) -> Path:
     return out
 
 
+LEF_HEADER = ('VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR "/" ;\n'
+              '  BUSBITCHARS "[]" ;\n')
+LEF_HEADER_KEYS = ("VERSION ", "NOWIREEXTENSIONATPIN ", "DIVIDERCHAR ", "BUSBITCHARS ")
+
+
 def step_lef(c: Cell, libdir: Path) -> Path:
     libdir.mkdir(parents=True, exist_ok=True)
     lef = libdir / f"{c.full}.lef"
@@ -412,7 +418,12 @@ def step_lef(c: Cell, libdir: Path) -> Path:
           {"CELL": c.full, "CELLPATH": cellpath(c), "WORK": c.work, "LEF": tmp}, c.work)
     if not tmp.exists():
         raise SignoffError(f"{c.full}: Magic wrote no LEF")
-    shutil.copyfile(tmp, lef)
+    # Magic 8.3.629 now and then leaves out its four header lines (seen on
+    # large cells, not reproducible on demand); write one fixed header so the
+    # committed LEF equals a regenerated one
+    body = [l for l in tmp.read_text().splitlines(keepends=True)
+            if not l.lstrip().startswith(LEF_HEADER_KEYS)]
+    write_atomic(lef, LEF_HEADER + "".join(body))
     return lef
 
 
