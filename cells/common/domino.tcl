@@ -200,6 +200,7 @@ proc dom_or8_cd {name nsites wpdn wp wf winn winp} {
 #   foot block (optional): one N strip, columns G (VGND) F (foot) D (dyn)
 #     FG (foot, li up to the contact of the foot-gate poly bar), gates
 #     f (foot: diode/mirror) x (X, pad on T4) b (CLKB, pad on T5)
+#     c (CLK, pad on T5: footer fingers of a conventional footed cell)
 # met1 tracks: T1 foot y 0.495, T2 dyn 0.865, T4 X 1.575, T5 CLKB 2.05.
 set dom(t4) 1.575
 set dom(t5) 2.05
@@ -277,7 +278,7 @@ proc dom_pdn_nf {x0 nf wn footed} {
 
 # Clock/keeper block (see above).  Returns {c0 r0 r2 xk} (c0 = "" without a
 # left slot; xk = x of MK1's gate pad).
-proc dom_clk2 {r0 wp left wl keepers {wk ""}} {
+proc dom_clk2 {r0 wp left wl keepers {wk ""} {mpx 0}} {
     if {$wk eq ""} { set wk $wp }
     global row dom
     set ny0 $row(ndiff_y0)
@@ -294,7 +295,46 @@ proc dom_clk2 {r0 wp left wl keepers {wk ""}} {
     set r2 [expr {$glast + 0.23}]
     set c0 ""
     set xp0 [expr {$r0 - 0.145}]
-    if {$left eq "mp2"} {
+    if {$mpx > 0} {
+        # mpx more precharge fingers (P only, gate CLK) left of R0, columns
+        # alternately dyn (li down to the dyn strip) and VPWR; with "clkinv"
+        # the clock inverter shares the leftmost VPWR column (mpx even)
+        for {set k 1} {$k <= $mpx} {incr k} {
+            set xc [expr {$r0 - 0.46 * $k}]
+            set gx [expr {$xc + 0.23}]
+            r poly [expr {$gx - 0.075}] $row(mid_po_y0) [expr {$gx + 0.075}] [expr {$py1 + 0.13}]
+            r pmos [expr {$gx - 0.075}] $py0 [expr {$gx + 0.075}] $py1
+            if {$k % 2} {
+                set cc0 [expr {$py0 + 0.06}]
+                r pdiffc [expr {$xc - 0.085}] $cc0 [expr {$xc + 0.085}] $row(pdrain_c1)
+                r locali [expr {$xc - 0.085}] [expr {$dom(dyn_y) - 0.085}] [expr {$xc + 0.085}] [expr {$row(pdrain_c1) + 0.08}]
+                dom_mcon $xc $dom(dyn_y)
+            } elseif {$k < $mpx || $left ne "clkinv"} {
+                sc_column $xc s 0 $wp
+            }
+        }
+        set xv [expr {$r0 - 0.46 * $mpx}]
+        if {$left eq "clkinv"} {
+            if {$mpx % 2} { error "mpx with clkinv must be even" }
+            set c0 [expr {$xv - 0.46}]
+            set gl [expr {$c0 + 0.23}]
+            r ndiff [expr {$c0 - 0.145}] $ny0 [expr {$xv + 0.145}] [expr {$ny0 + $wl}]
+            r nmoslvt [expr {$gl - 0.075}] $ny0 [expr {$gl + 0.075}] [expr {$ny0 + $wl}]
+            r poly [expr {$gl - 0.075}] [expr {$ny0 - 0.13}] [expr {$gl + 0.075}] [expr {$py1 + 0.13}]
+            r pmos [expr {$gl - 0.075}] $py0 [expr {$gl + 0.075}] $py1
+            sc_column $c0 d $wl $wp
+            dom_mcon $c0 $dom(t5)
+            sc_column $xv s $wl $wp
+        } elseif {$left eq ""} {
+            set c0 $xv
+            set gl [expr {$xv + 0.23}]
+        } else {
+            error "mpx needs left \"\" or clkinv"
+        }
+        set xp0 [expr {$c0 - 0.145}]
+        set bar0 [expr {$gl - 0.075}]
+        sc_column $r0 s 0 $wp
+    } elseif {$left eq "mp2"} {
         # second precharge finger (P only, gate CLK), drain C0 = dyn, li down
         # to the dyn strip like R1: keeps the precharge ahead of a wide
         # footless PDN when an input rises before CLK does
@@ -373,17 +413,25 @@ proc dom_clk2 {r0 wp left wl keepers {wk ""}} {
 # Output inverter, nf fingers from xi (drain X at xi); input contact over the
 # first source column, reached from the dyn strip; drains on met1 T4; X on li
 # at keeper_y from MK1's pad xk to xi.  Returns the last column.
-proc dom_inv_nf {xi nf wn wp xk} {
+proc dom_inv_nf {xi nf wn wp xk {nn ""}} {
     global row dom
+    # nn < nf: only the first nn fingers have an nfet (the rest are P only), which
+    # raises the switching threshold: X rises while dyn is still high
+    if {$nn eq ""} { set nn $nf }
     set xl [expr {$xi + $nf * 0.46}]
+    set xn [expr {$xi + $nn * 0.46}]
     set ny0 $row(ndiff_y0)
     set py1 $row(pdiff_y1)
-    r ndiff [expr {$xi - 0.145}] $ny0 [expr {$xl + 0.145}] [expr {$ny0 + $wn}]
+    r ndiff [expr {$xi - 0.145}] $ny0 [expr {$xn + 0.145}] [expr {$ny0 + $wn}]
     r pdiff [expr {$xi - 0.145}] [expr {$py1 - $wp}] [expr {$xl + 0.145}] $py1
     for {set k 0} {$k < $nf} {incr k} {
         set g [expr {$xi + ($k + 0.5) * 0.46}]
-        r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] [expr {$py1 + 0.13}]
-        r nmoslvt [expr {$g - 0.075}] $ny0 [expr {$g + 0.075}] [expr {$ny0 + $wn}]
+        if {$k < $nn} {
+            r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] [expr {$py1 + 0.13}]
+            r nmoslvt [expr {$g - 0.075}] $ny0 [expr {$g + 0.075}] [expr {$ny0 + $wn}]
+        } else {
+            r poly [expr {$g - 0.075}] $row(mid_po_y0) [expr {$g + 0.075}] [expr {$py1 + 0.13}]
+        }
         r pmos [expr {$g - 0.075}] [expr {$py1 - $wp}] [expr {$g + 0.075}] $py1
     }
     set xs [expr {$xi + 0.46}]
@@ -396,10 +444,11 @@ proc dom_inv_nf {xi nf wn wp xk} {
     r metal1 [expr {$xs - 0.115}] [expr {$dom(dyn_y) - 0.115}] [expr {$xs + 0.115}] [expr {$yc + 0.145}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$xi + $k * 0.46}]
+        set wnk [expr {$k <= $nn ? $wn : 0}]
         if {$k % 2} {
-            sc_column $x s $wn $wp
+            sc_column $x s $wnk $wp
         } else {
-            sc_column $x d $wn $wp
+            sc_column $x d $wnk $wp
             if {$nf > 1} { dom_mcon $x $dom(t4) }
         }
     }
@@ -412,6 +461,7 @@ proc dom_inv_nf {xi nf wn wp xk} {
 # above).  Returns {x_last x_of_x_pad x_of_b_pad x_last_D x_last_F}.
 proc dom_fblock {x0 wn cols gates} {
     global row dom
+    set dom(fb_clk) 0
     set ny0 $row(ndiff_y0)
     set ny1 [expr {$ny0 + $wn}]
     set n [llength $gates]
@@ -427,6 +477,7 @@ proc dom_fblock {x0 wn cols gates} {
             f { r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $row(mid_po_y1); lappend fg $g }
             x { r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $dom(t4); dom_mpad $g $dom(t4); set xx $g }
             b { r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $dom(t5); dom_mpad $g $dom(t5); set xb $g }
+            c { r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $dom(t5); dom_mpad $g $dom(t5); set xb $g; set dom(fb_clk) 1 }
         }
     }
     if {[llength $fg]} {
@@ -470,6 +521,7 @@ proc dom_or8 {name nsites o} {
     set wk [dom_opt $o wk $wp]
     set keepers [dom_opt $o keepers 1]
     set inf [dom_opt $o inv_nf 1]
+    # inv_nn: fingers of the output inverter with an nfet (default all)
     set winn [dom_opt $o winn 0.42]
     set winp [dom_opt $o winp 0.42]
     set fb [dom_opt $o fblock {}]
@@ -479,10 +531,12 @@ proc dom_or8 {name nsites o} {
     set pd [dom_pdn_nf $x0 $nf $wpdn $footed]
     set cl [lindex $pd 0]
     set pads [lrange $pd 1 end]
-    set r0 [expr {$cl + 0.56 + ($left ne "" ? 0.46 : 0)}]
-    lassign [dom_clk2 $r0 $wp $left $wl $keepers $wk] c0 r0 r2 xk
+    # mpx: extra precharge fingers left of R0 (dom_clk2)
+    set mpx [dom_opt $o mpx 0]
+    set r0 [expr {$cl + 0.56 + ($left ne "" ? 0.46 : 0) + 0.46 * $mpx}]
+    lassign [dom_clk2 $r0 $wp $left $wl $keepers $wk $mpx] c0 r0 r2 xk
     set xi [expr {$r2 + 0.56}]
-    set xe [dom_inv_nf $xi $inf $winn $winp $xk]
+    set xe [dom_inv_nf $xi $inf $winn $winp $xk [dom_opt $o inv_nn $inf]]
     set dyn1 [expr {$xi + 0.46}]
     set foot1 [expr {$left eq "footer" ? $c0 : $cl}]
     set t4end [expr {$xi + 2 * (($inf) / 2) * 0.46}]
@@ -492,7 +546,15 @@ proc dom_or8 {name nsites o} {
         if {$xd ne ""} { set dyn1 [expr {max($dyn1, $xd)}] }
         if {$xf ne ""} { set foot1 [expr {max($foot1, $xf)}] }
         if {$xx ne ""} { set t4end $xx }
-        if {$xb ne ""} { dom_track $c0 $xb $dom(t5) }
+        if {$xb ne "" && $dom(fb_clk)} {
+            # footer fingers (gate CLK) in the foot block: CLK from its pin at
+            # R0 up on met1 to T5 (T5 is CLKB in the cells with a clock inverter)
+            if {$left eq "clkinv"} { error "gate c needs T5: not with clkinv" }
+            set yc [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]
+            dom_mcon $r0 $yc
+            r metal1 [expr {$r0 - 0.115}] [expr {$yc - 0.145}] [expr {$r0 + 0.115}] [expr {$dom(t5) + 0.115}]
+            dom_track $r0 $xb $dom(t5)
+        } elseif {$xb ne ""} { dom_track $c0 $xb $dom(t5) }
     }
     if {$xe + 0.28 > $cellw} { error "cell too narrow: needs [expr {$xe + 0.28}]" }
     # drains and the foot block's X gate on T4 (one drain alone: no track)

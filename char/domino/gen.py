@@ -24,12 +24,13 @@ L = 0.15
 N, P = "nfet_01v8_lvt", "pfet_01v8"
 PORTS = [f"A{i}" for i in range(8)] + ["CLK", "VGND", "VNB", "VPB", "VPWR", "X"]
 FOOT_NETS = {"G": "VGND", "F": "foot", "FG": "foot", "D": "dyn"}
-GATE_NETS = {"f": "foot", "x": "X", "b": "CLKB"}
+GATE_NETS = {"f": "foot", "x": "X", "b": "CLKB", "c": "CLK"}
 # foot-block roles: (gate, {drain, source}) -> role
 ROLES = {("foot", frozenset({"foot", "VGND"})): "diode",
          ("foot", frozenset({"dyn", "VGND"})): "mirror",
          ("CLKB", frozenset({"foot", "VGND"})): "clkb",
-         ("X", frozenset({"foot", "VGND"})): "xfb"}
+         ("X", frozenset({"foot", "VGND"})): "xfb",
+         ("CLK", frozenset({"foot", "VGND"})): "footer"}
 
 
 def w(x: float) -> float:
@@ -58,15 +59,18 @@ def devices(o: dict, names: dict) -> list[tuple[str, str, float, str, str, str, 
     if left == "mp2":
         d.append(("MP2", P, wp, "CLK", "dyn", "VPWR", "VPB"))
     elif left == "footer":
-        d.append(("MF", N, wl, "CLK", "foot", "VGND", "VNB"))
-    elif left in ("clkinv", "clkinv_mp2"):
-        if left == "clkinv_mp2":
-            d += [("MP2", P, wp, "CLK", "dyn", "VPWR", "VPB"),
-                  ("MP3", P, wp, "CLK", "dyn", "VPWR", "VPB")]
-        d += [("MCP", P, o.get("wcp", wp), "CLK", "CLKB", "VPWR", "VPB"),
+        # footer fingers in the foot block (gate c) are parallel to the left slot's: one MF
+        fb = o.get("fblock")
+        extra = fb[0] * fb[2].count("c") if fb else 0.0
+        d.append(("MF", N, w(wl + extra), "CLK", "foot", "VGND", "VNB"))
+    for k in range(o.get("mpx", 0)):
+        # more precharge fingers (dom_clk2 mpx)
+        d.append((f"MP{k + 2}", P, wp, "CLK", "dyn", "VPWR", "VPB"))
+    if left == "clkinv":
+        d += [("MCP", P, wp, "CLK", "CLKB", "VPWR", "VPB"),
               ("MCN", N, wl, "CLK", "CLKB", "VGND", "VNB")]
     d += [("MIP", P, w(o.get("winp", 0.42) * inf), "dyn", "X", "VPWR", "VPB"),
-          ("MIN", N, w(o.get("winn", 0.42) * inf), "dyn", "X", "VGND", "VNB")]
+          ("MIN", N, w(o.get("winn", 0.42) * o.get("inv_nn", inf)), "dyn", "X", "VGND", "VNB")]
     fb = o.get("fblock")
     if fb:
         fwn, cols, gates = fb
@@ -81,7 +85,7 @@ def devices(o: dict, names: dict) -> list[tuple[str, str, float, str, str, str, 
                 raise ValueError(f"fblock gate {k} ({g} between {cols[k]} and {cols[k + 1]}) "
                                  "is none of diode, mirror, clkb, xfb")
             acc[role] = acc.get(role, 0.0) + fwn
-        for role in ("diode", "mirror", "clkb", "xfb"):
+        for role in ("diode", "mirror", "clkb", "xfb"):     # "footer" is in MF above
             if role in acc:
                 drain = "dyn" if role == "mirror" else "foot"
                 d.append((names[role], N, w(acc[role]), {"diode": "foot", "mirror": "foot",
@@ -118,7 +122,7 @@ def tcl(cell: str, spec: dict, devs) -> str:
     def val(k, v):
         if k == "fblock":
             return f"{{{v[0]} {{{' '.join(v[1])}}} {{{' '.join(v[2])}}}}}"
-        return str(v)
+        return str(v) if v != "" else "{}"
     opts = " ".join(f"{k} {val(k, v)}" for k, v in o.items())
     lines.append(f"dom_or8 {LIB}__{cell} {spec['sites']} {{{opts}}}")
     return "\n".join(lines) + "\n"
