@@ -1,6 +1,6 @@
 # Domino OR8 benches on the extracted netlists (run from the repo root:
 #   make -C char/domino            every domino cell that has been extracted
-#   make -C char/domino delay      the iso-delay check only (fails outside 200 ps +- 3 %)
+#   make -C char/domino delay      the iso-delay check only (fails outside TARGET_PS +- 3 %, bench.py)
 # The extracted netlists come from the main flow: make lvs (build/urow272/ext/).
 ROOT  := $(abspath ../..)
 PY    := $(ROOT)/.venv/bin/python

@@ -22,7 +22,7 @@ from urowlift import ROOT
 from urowlift.sim import (CORNERS, SimError, _bench_netlist, _lib_line, _map_ports, _meas,
                           _run_ngspice, read_subckt)
 
-TARGET_PS = 120.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C, 5 fF)
+TARGET_PS = 135.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C, 5 fF); docs/domino.md says why
 TOL = 0.03
 C_LOAD = 5e-15
 SLEW = 50e-12
@@ -30,13 +30,14 @@ INPUTS = [f"A{i}" for i in range(8)]
 # UNG: trapezoid noise pulse on A0 during evaluate (others low): 50 ps edges, NOISE_W at top
 NOISE_W = 200e-12
 UNG_STEPS = [round(0.05 * k, 3) for k in range(1, 37)]     # 0.05 .. 1.80 V
+LIB = "urow272"         # --lib: the benches also run on the retargeted row
 POWER_T = 110.0
 POWER_F = 50e6
 
 
 def _deck(cell: str, ext: Path, work: Path, corner: str, temp: float | None,
           sources: list[str], tran: str, control: list[str], probe_dyn: bool = False) -> str:
-    sub = read_subckt(ext, f"urow272__{cell}")
+    sub = read_subckt(ext, f"{LIB}__{cell}")
     c = CORNERS[corner]
     if temp is not None:
         c = replace(c, temp=temp)
@@ -191,10 +192,14 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("bench", choices=["delay", "ung", "share", "power", "all"])
     ap.add_argument("cell")
+    ap.add_argument("--lib", default="urow272")
     ap.add_argument("--ext", type=Path)
-    ap.add_argument("--out", type=Path, default=ROOT / "build/urow272/char")
+    ap.add_argument("--out", type=Path, default=None, help="default build/LIB/char")
     a = ap.parse_args(argv)
-    ext = a.ext or ROOT / f"build/urow272/ext/urow272__{a.cell}.spice"
+    global LIB
+    LIB = a.lib
+    a.out = a.out or ROOT / f"build/{LIB}/char"
+    ext = a.ext or ROOT / f"build/{LIB}/ext/{LIB}__{a.cell}.spice"
     rc = 0
     benches = ["delay", "ung", "share", "power"] if a.bench == "all" else [a.bench]
     for b in benches:

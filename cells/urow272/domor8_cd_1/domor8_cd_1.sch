@@ -6,7 +6,7 @@ S {}
 E {}
 T {urow272__domor8_cd_1: domino OR8, conventional domino, no foot (dissertation Fig. 2.1a/4.3)} 0 -560 0 0 0.4 0.4 {}
 T {X = 0 while CLK = 0 (precharge); X = A0|..|A7 while CLK = 1; inputs low in precharge, stable before CLK rises} 0 -500 0 0 0.25 0.25 {}
-T {sizes (um, L = 0.15 everywhere): MP 0.7, MK1 0.42, MN0 0.45, MN1 0.45, MN2 0.45, MN3 0.45, MN4 0.45, MN5 0.45, MN6 0.45, MN7 0.45, MP2 0.7, MIP 0.8, MIN 0.42} 0 -470 0 0 0.2 0.2 {}
+T {sizes (um, L = 0.15 everywhere): MP 0.7, MK1 0.42, MN0 0.45, MN1 0.45, MN2 0.45, MN3 0.45, MN4 0.45, MN5 0.45, MN6 0.45, MN7 0.45, MP2 0.7, MIP 0.64, MIN 0.42} 0 -470 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=A0}
 C {ipin.sym} 0 -270 0 0 {name=p2 lab=A1}
 C {ipin.sym} 0 -240 0 0 {name=p3 lab=A2}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 980 140 0 0 {name=lMP2g lab=CLK}
 C {lab_pin.sym} 1020 110 0 1 {name=lMP2d lab=dyn}
 C {lab_pin.sym} 1020 170 0 1 {name=lMP2s lab=VPWR}
 C {lab_pin.sym} 1020 140 0 1 {name=lMP2b lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MIP L=0.15 W=0.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MIP L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 140 0 0 {name=lMIPg lab=dyn}
 C {lab_pin.sym} 1220 110 0 1 {name=lMIPd lab=X}
 C {lab_pin.sym} 1220 170 0 1 {name=lMIPs lab=VPWR}

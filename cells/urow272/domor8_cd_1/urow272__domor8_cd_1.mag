@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395036
+timestamp 1797402040
 << checkpaint >>
 rect -1260 1842 2824 1852
 rect -1298 -999 2862 1842
@@ -14,7 +14,7 @@ rect 0 -17 1564 261
 rect 977 357 1007 497
 rect 1069 357 1099 497
 rect 1165 413 1195 497
-rect 1369 337 1399 497
+rect 1369 369 1399 497
 << nmoslvt >>
 rect 99 47 129 137
 rect 195 47 225 137
@@ -89,13 +89,13 @@ rect 1243 425 1255 485
 rect 1195 413 1255 425
 rect 1309 477 1369 497
 rect 1099 357 1150 413
-rect 1309 349 1321 477
-rect 1355 349 1369 477
-rect 1309 337 1369 349
+rect 1309 381 1321 477
+rect 1355 381 1369 477
+rect 1309 369 1369 381
 rect 1399 485 1459 497
-rect 1399 349 1413 485
-rect 1447 349 1459 485
-rect 1399 337 1459 349
+rect 1399 381 1413 485
+rect 1447 381 1459 485
+rect 1399 369 1459 381
 << ndiffc >>
 rect 49 59 83 125
 rect 145 67 179 125
@@ -113,8 +113,8 @@ rect 929 369 963 477
 rect 1021 369 1055 485
 rect 1113 425 1147 477
 rect 1209 425 1243 485
-rect 1321 349 1355 477
-rect 1413 349 1447 485
+rect 1321 381 1355 477
+rect 1413 381 1447 485
 << poly >>
 rect 977 497 1007 523
 rect 1069 497 1099 523
@@ -172,7 +172,7 @@ rect 771 137 801 224
 rect 977 215 1021 249
 rect 1055 215 1099 249
 rect 977 205 1099 215
-rect 1369 259 1399 337
+rect 1369 259 1399 369
 rect 1369 249 1463 259
 rect 1369 215 1413 249
 rect 1447 215 1463 249
@@ -257,9 +257,9 @@ rect 1209 485 1243 527
 rect 1209 409 1243 425
 rect 1321 477 1355 493
 rect 1185 310 1219 326
-rect 1321 310 1355 349
+rect 1321 310 1355 381
 rect 1413 485 1447 527
-rect 1413 333 1447 349
+rect 1413 365 1447 381
 rect 1219 276 1355 310
 rect 1185 260 1219 276
 rect 529 51 563 67

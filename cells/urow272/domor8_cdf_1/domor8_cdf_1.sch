@@ -6,7 +6,7 @@ S {}
 E {}
 T {urow272__domor8_cdf_1: domino OR8, conventional domino with footer (evaluation) nfet MF (dissertation Fig. 2.1b/4.1)} 0 -560 0 0 0.4 0.4 {}
 T {X = 0 while CLK = 0 (precharge); X = A0|..|A7 while CLK = 1; inputs low in precharge, stable before CLK rises} 0 -500 0 0 0.25 0.25 {}
-T {sizes (um, L = 0.15 everywhere): MP 0.42, MK1 0.42, MN0 0.65, MN1 0.65, MN2 0.65, MN3 0.65, MN4 0.65, MN5 0.65, MN6 0.65, MN7 0.65, MF 0.65, MIP 1, MIN 0.42} 0 -470 0 0 0.2 0.2 {}
+T {sizes (um, L = 0.15 everywhere): MP 0.42, MK1 0.42, MN0 0.65, MN1 0.65, MN2 0.65, MN3 0.65, MN4 0.65, MN5 0.65, MN6 0.65, MN7 0.65, MF 0.65, MIP 0.74, MIN 0.42} 0 -470 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=A0}
 C {ipin.sym} 0 -270 0 0 {name=p2 lab=A1}
 C {ipin.sym} 0 -240 0 0 {name=p3 lab=A2}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 980 140 0 0 {name=lMFg lab=CLK}
 C {lab_pin.sym} 1020 110 0 1 {name=lMFd lab=foot}
 C {lab_pin.sym} 1020 170 0 1 {name=lMFs lab=VGND}
 C {lab_pin.sym} 1020 140 0 1 {name=lMFb lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MIP L=0.15 W=0.74 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 140 0 0 {name=lMIPg lab=dyn}
 C {lab_pin.sym} 1220 110 0 1 {name=lMIPd lab=X}
 C {lab_pin.sym} 1220 170 0 1 {name=lMIPs lab=VPWR}

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797391426
+timestamp 1797402040
 << checkpaint >>
 rect -1260 1842 2916 1852
 rect -1298 -999 2954 1842
@@ -13,7 +13,7 @@ rect 0 -17 1656 261
 << pmos >>
 rect 1069 413 1099 497
 rect 1165 413 1195 497
-rect 1369 297 1399 497
+rect 1369 349 1399 497
 << nmoslvt >>
 rect 99 47 129 177
 rect 195 47 225 177
@@ -92,13 +92,13 @@ rect 1195 425 1209 485
 rect 1243 425 1255 485
 rect 1195 413 1255 425
 rect 1309 477 1369 497
-rect 1309 309 1321 477
-rect 1355 309 1369 477
-rect 1309 297 1369 309
+rect 1309 361 1321 477
+rect 1355 361 1369 477
+rect 1309 349 1369 361
 rect 1399 485 1459 497
-rect 1399 309 1413 485
-rect 1447 309 1459 485
-rect 1399 297 1459 309
+rect 1399 361 1413 485
+rect 1447 361 1459 485
+rect 1399 349 1459 361
 << ndiffc >>
 rect 49 67 83 165
 rect 145 67 179 165
@@ -117,8 +117,8 @@ rect 1413 59 1447 119
 rect 1021 425 1055 485
 rect 1113 425 1147 477
 rect 1209 425 1243 485
-rect 1321 309 1355 477
-rect 1413 309 1447 485
+rect 1321 361 1355 477
+rect 1413 361 1447 485
 << poly >>
 rect 1069 497 1099 523
 rect 1165 497 1195 523
@@ -174,7 +174,7 @@ rect 771 177 801 224
 rect 977 215 1021 249
 rect 1055 215 1099 249
 rect 977 205 1099 215
-rect 1369 259 1399 297
+rect 1369 259 1399 349
 rect 1369 249 1463 259
 rect 1369 215 1413 249
 rect 1447 215 1463 249
@@ -249,10 +249,10 @@ rect 1209 485 1243 527
 rect 1209 409 1243 425
 rect 1321 477 1355 493
 rect 1185 310 1219 326
-rect 1219 309 1321 310
-rect 1219 276 1355 309
+rect 1321 310 1355 361
 rect 1413 485 1447 527
-rect 1413 293 1447 309
+rect 1413 345 1447 361
+rect 1219 276 1355 310
 rect 1185 260 1219 276
 rect 49 165 83 181
 rect 49 51 83 67

@@ -1,437 +1,587 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797394386
+timestamp 1797402041
 << checkpaint >>
-rect -1260 1842 5492 1852
-rect -1298 -999 5530 1842
-rect -1260 -1308 5492 -999
+rect -1260 1842 6596 1852
+rect -1298 -999 6634 1842
+rect -1260 -1308 6596 -999
 << nwell >>
-rect -38 261 4270 582
+rect -38 261 5374 582
 << pwell >>
-rect 0 -17 4232 261
+rect 0 -17 5336 261
 << pmos >>
-rect 1681 357 1711 497
-rect 1773 357 1803 497
-rect 1869 413 1899 497
-rect 2073 297 2103 497
-rect 2165 297 2195 497
-rect 2257 297 2287 497
-rect 2349 297 2379 497
+rect 977 387 1007 497
+rect 1069 387 1099 497
+rect 1161 387 1191 497
+rect 1253 387 1283 497
+rect 1349 413 1379 497
+rect 1553 297 1583 497
+rect 1645 297 1675 497
+rect 1737 297 1767 497
 << nmoslvt >>
-rect 97 47 127 157
-rect 189 47 219 157
-rect 281 47 311 157
-rect 373 47 403 157
-rect 465 47 495 157
-rect 557 47 587 157
-rect 649 47 679 157
-rect 741 47 771 157
-rect 833 47 863 157
-rect 925 47 955 157
-rect 1017 47 1047 157
-rect 1109 47 1139 157
-rect 1201 47 1231 157
-rect 1293 47 1323 157
-rect 1385 47 1415 157
-rect 1477 47 1507 157
-rect 1681 47 1711 131
-rect 2073 47 2103 131
-rect 2165 47 2195 131
-rect 2257 47 2287 131
-rect 2349 47 2379 131
-rect 2553 47 2583 131
-rect 2645 47 2675 131
-rect 2737 47 2767 131
-rect 2829 47 2859 131
-rect 2921 47 2951 131
-rect 3013 47 3043 131
-rect 3105 47 3135 131
-rect 3197 47 3227 131
-rect 3289 47 3319 131
-rect 3381 47 3411 131
-rect 3473 47 3503 131
+rect 99 47 129 177
+rect 195 47 225 177
+rect 291 47 321 177
+rect 387 47 417 177
+rect 483 47 513 177
+rect 579 47 609 177
+rect 675 47 705 177
+rect 771 47 801 177
+rect 977 47 1007 131
+rect 1553 47 1583 131
+rect 1941 47 1971 177
+rect 2033 47 2063 177
+rect 2125 47 2155 177
+rect 2217 47 2247 177
+rect 2309 47 2339 177
+rect 2401 47 2431 177
+rect 2493 47 2523 177
+rect 2585 47 2615 177
+rect 2677 47 2707 177
+rect 2769 47 2799 177
+rect 2861 47 2891 177
+rect 2953 47 2983 177
+rect 3045 47 3075 177
+rect 3137 47 3167 177
+rect 3229 47 3259 177
+rect 3321 47 3351 177
+rect 3413 47 3443 177
+rect 3505 47 3535 177
+rect 3597 47 3627 177
+rect 3689 47 3719 177
+rect 3781 47 3811 177
+rect 3873 47 3903 177
+rect 3965 47 3995 177
+rect 4057 47 4087 177
+rect 4149 47 4179 177
+rect 4241 47 4271 177
+rect 4333 47 4363 177
+rect 4425 47 4455 177
+rect 4517 47 4547 177
+rect 4609 47 4639 177
+rect 4701 47 4731 177
+rect 4793 47 4823 177
+rect 4885 47 4915 177
+rect 4977 47 5007 177
+rect 5069 47 5099 177
+rect 5161 47 5191 177
 << ndiff >>
-rect 37 145 97 157
-rect 37 67 49 145
-rect 83 67 97 145
-rect 37 47 97 67
-rect 127 145 189 157
-rect 127 67 141 145
-rect 175 67 189 145
-rect 127 47 189 67
-rect 219 145 281 157
-rect 219 67 233 145
-rect 267 67 281 145
-rect 219 47 281 67
-rect 311 145 373 157
-rect 311 67 325 145
-rect 359 67 373 145
-rect 311 47 373 67
-rect 403 145 465 157
-rect 403 67 417 145
-rect 451 67 465 145
-rect 403 47 465 67
-rect 495 145 557 157
-rect 495 67 509 145
-rect 543 67 557 145
-rect 495 47 557 67
-rect 587 145 649 157
-rect 587 67 601 145
-rect 635 67 649 145
-rect 587 47 649 67
-rect 679 145 741 157
-rect 679 67 693 145
-rect 727 67 741 145
-rect 679 47 741 67
-rect 771 145 833 157
-rect 771 67 785 145
-rect 819 67 833 145
-rect 771 47 833 67
-rect 863 145 925 157
-rect 863 67 877 145
-rect 911 67 925 145
-rect 863 47 925 67
-rect 955 145 1017 157
-rect 955 67 969 145
-rect 1003 67 1017 145
-rect 955 47 1017 67
-rect 1047 145 1109 157
-rect 1047 67 1061 145
-rect 1095 67 1109 145
-rect 1047 47 1109 67
-rect 1139 145 1201 157
-rect 1139 67 1153 145
-rect 1187 67 1201 145
-rect 1139 47 1201 67
-rect 1231 145 1293 157
-rect 1231 67 1245 145
-rect 1279 67 1293 145
-rect 1231 47 1293 67
-rect 1323 145 1385 157
-rect 1323 67 1337 145
-rect 1371 67 1385 145
-rect 1323 47 1385 67
-rect 1415 145 1477 157
-rect 1415 67 1429 145
-rect 1463 67 1477 145
-rect 1415 47 1477 67
-rect 1507 145 1567 157
-rect 1507 67 1521 145
-rect 1555 67 1567 145
-rect 1507 47 1567 67
-rect 1621 119 1681 131
-rect 1621 67 1633 119
-rect 1667 67 1681 119
-rect 1621 47 1681 67
-rect 1711 119 1771 131
-rect 1711 59 1725 119
-rect 1759 59 1771 119
-rect 1711 47 1771 59
-rect 2013 119 2073 131
-rect 2013 67 2025 119
-rect 2059 67 2073 119
-rect 2013 47 2073 67
-rect 2103 119 2165 131
-rect 2103 59 2117 119
-rect 2151 59 2165 119
-rect 2103 47 2165 59
-rect 2195 119 2257 131
-rect 2195 67 2209 119
-rect 2243 67 2257 119
-rect 2195 47 2257 67
-rect 2287 119 2349 131
-rect 2287 59 2301 119
-rect 2335 59 2349 119
-rect 2287 47 2349 59
-rect 2379 119 2439 131
-rect 2379 67 2393 119
-rect 2427 67 2439 119
-rect 2379 47 2439 67
-rect 2493 119 2553 131
-rect 2493 59 2505 119
-rect 2539 59 2553 119
-rect 2493 47 2553 59
-rect 2583 119 2645 131
-rect 2583 67 2597 119
-rect 2631 67 2645 119
-rect 2583 47 2645 67
-rect 2675 119 2737 131
-rect 2675 59 2689 119
-rect 2723 59 2737 119
-rect 2675 47 2737 59
-rect 2767 119 2829 131
-rect 2767 67 2781 119
-rect 2815 67 2829 119
-rect 2767 47 2829 67
-rect 2859 119 2921 131
-rect 2859 59 2873 119
-rect 2907 59 2921 119
-rect 2859 47 2921 59
-rect 2951 119 3013 131
-rect 2951 67 2965 119
-rect 2999 67 3013 119
-rect 2951 47 3013 67
-rect 3043 119 3105 131
-rect 3043 59 3057 119
-rect 3091 59 3105 119
-rect 3043 47 3105 59
-rect 3135 119 3197 131
-rect 3135 67 3149 119
-rect 3183 67 3197 119
-rect 3135 47 3197 67
-rect 3227 119 3289 131
-rect 3227 59 3241 119
-rect 3275 59 3289 119
-rect 3227 47 3289 59
-rect 3319 119 3381 131
-rect 3319 67 3333 119
-rect 3367 67 3381 119
-rect 3319 47 3381 67
-rect 3411 119 3473 131
-rect 3411 59 3425 119
-rect 3459 59 3473 119
-rect 3411 47 3473 59
-rect 3503 119 3563 131
-rect 3503 67 3517 119
-rect 3551 67 3563 119
-rect 3503 47 3563 67
+rect 37 165 99 177
+rect 37 67 49 165
+rect 83 67 99 165
+rect 37 47 99 67
+rect 129 165 195 177
+rect 129 67 145 165
+rect 179 67 195 165
+rect 129 47 195 67
+rect 225 165 291 177
+rect 225 67 241 165
+rect 275 67 291 165
+rect 225 47 291 67
+rect 321 165 387 177
+rect 321 67 337 165
+rect 371 67 387 165
+rect 321 47 387 67
+rect 417 165 483 177
+rect 417 67 433 165
+rect 467 67 483 165
+rect 417 47 483 67
+rect 513 165 579 177
+rect 513 67 529 165
+rect 563 67 579 165
+rect 513 47 579 67
+rect 609 165 675 177
+rect 609 67 625 165
+rect 659 67 675 165
+rect 609 47 675 67
+rect 705 165 771 177
+rect 705 67 721 165
+rect 755 67 771 165
+rect 705 47 771 67
+rect 801 165 863 177
+rect 801 67 817 165
+rect 851 67 863 165
+rect 1881 165 1941 177
+rect 801 47 863 67
+rect 917 119 977 131
+rect 917 67 929 119
+rect 963 67 977 119
+rect 917 47 977 67
+rect 1007 119 1067 131
+rect 1007 59 1021 119
+rect 1055 59 1067 119
+rect 1007 47 1067 59
+rect 1493 119 1553 131
+rect 1493 67 1505 119
+rect 1539 67 1553 119
+rect 1493 47 1553 67
+rect 1583 119 1643 131
+rect 1583 59 1597 119
+rect 1631 59 1643 119
+rect 1583 47 1643 59
+rect 1881 59 1893 165
+rect 1927 59 1941 165
+rect 1881 47 1941 59
+rect 1971 165 2033 177
+rect 1971 67 1985 165
+rect 2019 67 2033 165
+rect 1971 47 2033 67
+rect 2063 165 2125 177
+rect 2063 59 2077 165
+rect 2111 59 2125 165
+rect 2063 47 2125 59
+rect 2155 165 2217 177
+rect 2155 67 2169 165
+rect 2203 67 2217 165
+rect 2155 47 2217 67
+rect 2247 165 2309 177
+rect 2247 59 2261 165
+rect 2295 59 2309 165
+rect 2247 47 2309 59
+rect 2339 165 2401 177
+rect 2339 67 2353 165
+rect 2387 67 2401 165
+rect 2339 47 2401 67
+rect 2431 165 2493 177
+rect 2431 59 2445 165
+rect 2479 59 2493 165
+rect 2431 47 2493 59
+rect 2523 165 2585 177
+rect 2523 67 2537 165
+rect 2571 67 2585 165
+rect 2523 47 2585 67
+rect 2615 165 2677 177
+rect 2615 59 2629 165
+rect 2663 59 2677 165
+rect 2615 47 2677 59
+rect 2707 165 2769 177
+rect 2707 67 2721 165
+rect 2755 67 2769 165
+rect 2707 47 2769 67
+rect 2799 165 2861 177
+rect 2799 59 2813 165
+rect 2847 59 2861 165
+rect 2799 47 2861 59
+rect 2891 165 2953 177
+rect 2891 67 2905 165
+rect 2939 67 2953 165
+rect 2891 47 2953 67
+rect 2983 165 3045 177
+rect 2983 59 2997 165
+rect 3031 59 3045 165
+rect 2983 47 3045 59
+rect 3075 165 3137 177
+rect 3075 67 3089 165
+rect 3123 67 3137 165
+rect 3075 47 3137 67
+rect 3167 165 3229 177
+rect 3167 59 3181 165
+rect 3215 59 3229 165
+rect 3167 47 3229 59
+rect 3259 165 3321 177
+rect 3259 67 3273 165
+rect 3307 67 3321 165
+rect 3259 47 3321 67
+rect 3351 165 3413 177
+rect 3351 59 3365 165
+rect 3399 59 3413 165
+rect 3351 47 3413 59
+rect 3443 165 3505 177
+rect 3443 67 3457 165
+rect 3491 67 3505 165
+rect 3443 47 3505 67
+rect 3535 165 3597 177
+rect 3535 59 3549 165
+rect 3583 59 3597 165
+rect 3535 47 3597 59
+rect 3627 165 3689 177
+rect 3627 67 3641 165
+rect 3675 67 3689 165
+rect 3627 47 3689 67
+rect 3719 165 3781 177
+rect 3719 59 3733 165
+rect 3767 59 3781 165
+rect 3719 47 3781 59
+rect 3811 165 3873 177
+rect 3811 67 3825 165
+rect 3859 67 3873 165
+rect 3811 47 3873 67
+rect 3903 165 3965 177
+rect 3903 59 3917 165
+rect 3951 59 3965 165
+rect 3903 47 3965 59
+rect 3995 165 4057 177
+rect 3995 67 4009 165
+rect 4043 67 4057 165
+rect 3995 47 4057 67
+rect 4087 165 4149 177
+rect 4087 59 4101 165
+rect 4135 59 4149 165
+rect 4087 47 4149 59
+rect 4179 165 4241 177
+rect 4179 67 4193 165
+rect 4227 67 4241 165
+rect 4179 47 4241 67
+rect 4271 165 4333 177
+rect 4271 59 4285 165
+rect 4319 59 4333 165
+rect 4271 47 4333 59
+rect 4363 165 4425 177
+rect 4363 67 4377 165
+rect 4411 67 4425 165
+rect 4363 47 4425 67
+rect 4455 165 4517 177
+rect 4455 59 4469 165
+rect 4503 59 4517 165
+rect 4455 47 4517 59
+rect 4547 165 4609 177
+rect 4547 67 4561 165
+rect 4595 67 4609 165
+rect 4547 47 4609 67
+rect 4639 165 4701 177
+rect 4639 59 4653 165
+rect 4687 59 4701 165
+rect 4639 47 4701 59
+rect 4731 165 4793 177
+rect 4731 67 4745 165
+rect 4779 67 4793 165
+rect 4731 47 4793 67
+rect 4823 165 4885 177
+rect 4823 59 4837 165
+rect 4871 59 4885 165
+rect 4823 47 4885 59
+rect 4915 165 4977 177
+rect 4915 67 4929 165
+rect 4963 67 4977 165
+rect 4915 47 4977 67
+rect 5007 165 5069 177
+rect 5007 59 5021 165
+rect 5055 59 5069 165
+rect 5007 47 5069 59
+rect 5099 165 5161 177
+rect 5099 67 5113 165
+rect 5147 67 5161 165
+rect 5099 47 5161 67
+rect 5191 165 5251 177
+rect 5191 59 5205 165
+rect 5239 59 5251 165
+rect 5191 47 5251 59
 << pdiff >>
-rect 1621 477 1681 497
-rect 1621 369 1633 477
-rect 1667 369 1681 477
-rect 1621 357 1681 369
-rect 1711 485 1773 497
-rect 1711 369 1725 485
-rect 1759 369 1773 485
-rect 1711 357 1773 369
-rect 1803 477 1869 497
-rect 1803 425 1817 477
-rect 1851 425 1869 477
-rect 1803 413 1869 425
-rect 1899 485 1959 497
-rect 1899 425 1913 485
-rect 1947 425 1959 485
-rect 1899 413 1959 425
-rect 2013 477 2073 497
-rect 1803 357 1854 413
-rect 2013 309 2025 477
-rect 2059 309 2073 477
-rect 2013 297 2073 309
-rect 2103 485 2165 497
-rect 2103 309 2117 485
-rect 2151 309 2165 485
-rect 2103 297 2165 309
-rect 2195 477 2257 497
-rect 2195 309 2209 477
-rect 2243 309 2257 477
-rect 2195 297 2257 309
-rect 2287 485 2349 497
-rect 2287 309 2301 485
-rect 2335 309 2349 485
-rect 2287 297 2349 309
-rect 2379 477 2439 497
-rect 2379 309 2393 477
-rect 2427 309 2439 477
-rect 2379 297 2439 309
+rect 917 477 977 497
+rect 917 399 929 477
+rect 963 399 977 477
+rect 917 387 977 399
+rect 1007 485 1069 497
+rect 1007 399 1021 485
+rect 1055 399 1069 485
+rect 1007 387 1069 399
+rect 1099 477 1161 497
+rect 1099 399 1113 477
+rect 1147 399 1161 477
+rect 1099 387 1161 399
+rect 1191 485 1253 497
+rect 1191 399 1205 485
+rect 1239 399 1253 485
+rect 1191 387 1253 399
+rect 1283 477 1349 497
+rect 1283 425 1297 477
+rect 1331 425 1349 477
+rect 1283 413 1349 425
+rect 1379 485 1439 497
+rect 1379 425 1393 485
+rect 1427 425 1439 485
+rect 1379 413 1439 425
+rect 1493 477 1553 497
+rect 1283 387 1334 413
+rect 1493 309 1505 477
+rect 1539 309 1553 477
+rect 1493 297 1553 309
+rect 1583 485 1645 497
+rect 1583 309 1597 485
+rect 1631 309 1645 485
+rect 1583 297 1645 309
+rect 1675 477 1737 497
+rect 1675 309 1689 477
+rect 1723 309 1737 477
+rect 1675 297 1737 309
+rect 1767 485 1827 497
+rect 1767 309 1781 485
+rect 1815 309 1827 485
+rect 1767 297 1827 309
 << ndiffc >>
-rect 49 67 83 145
-rect 141 67 175 145
-rect 233 67 267 145
-rect 325 67 359 145
-rect 417 67 451 145
-rect 509 67 543 145
-rect 601 67 635 145
-rect 693 67 727 145
-rect 785 67 819 145
-rect 877 67 911 145
-rect 969 67 1003 145
-rect 1061 67 1095 145
-rect 1153 67 1187 145
-rect 1245 67 1279 145
-rect 1337 67 1371 145
-rect 1429 67 1463 145
-rect 1521 67 1555 145
-rect 1633 67 1667 119
-rect 1725 59 1759 119
-rect 2025 67 2059 119
-rect 2117 59 2151 119
-rect 2209 67 2243 119
-rect 2301 59 2335 119
-rect 2393 67 2427 119
-rect 2505 59 2539 119
-rect 2597 67 2631 119
-rect 2689 59 2723 119
-rect 2781 67 2815 119
-rect 2873 59 2907 119
-rect 2965 67 2999 119
-rect 3057 59 3091 119
-rect 3149 67 3183 119
-rect 3241 59 3275 119
-rect 3333 67 3367 119
-rect 3425 59 3459 119
-rect 3517 67 3551 119
+rect 49 67 83 165
+rect 145 67 179 165
+rect 241 67 275 165
+rect 337 67 371 165
+rect 433 67 467 165
+rect 529 67 563 165
+rect 625 67 659 165
+rect 721 67 755 165
+rect 817 67 851 165
+rect 929 67 963 119
+rect 1021 59 1055 119
+rect 1505 67 1539 119
+rect 1597 59 1631 119
+rect 1893 59 1927 165
+rect 1985 67 2019 165
+rect 2077 59 2111 165
+rect 2169 67 2203 165
+rect 2261 59 2295 165
+rect 2353 67 2387 165
+rect 2445 59 2479 165
+rect 2537 67 2571 165
+rect 2629 59 2663 165
+rect 2721 67 2755 165
+rect 2813 59 2847 165
+rect 2905 67 2939 165
+rect 2997 59 3031 165
+rect 3089 67 3123 165
+rect 3181 59 3215 165
+rect 3273 67 3307 165
+rect 3365 59 3399 165
+rect 3457 67 3491 165
+rect 3549 59 3583 165
+rect 3641 67 3675 165
+rect 3733 59 3767 165
+rect 3825 67 3859 165
+rect 3917 59 3951 165
+rect 4009 67 4043 165
+rect 4101 59 4135 165
+rect 4193 67 4227 165
+rect 4285 59 4319 165
+rect 4377 67 4411 165
+rect 4469 59 4503 165
+rect 4561 67 4595 165
+rect 4653 59 4687 165
+rect 4745 67 4779 165
+rect 4837 59 4871 165
+rect 4929 67 4963 165
+rect 5021 59 5055 165
+rect 5113 67 5147 165
+rect 5205 59 5239 165
 << pdiffc >>
-rect 1633 369 1667 477
-rect 1725 369 1759 485
-rect 1817 425 1851 477
-rect 1913 425 1947 485
-rect 2025 309 2059 477
-rect 2117 309 2151 485
-rect 2209 309 2243 477
-rect 2301 309 2335 485
-rect 2393 309 2427 477
+rect 929 399 963 477
+rect 1021 399 1055 485
+rect 1113 399 1147 477
+rect 1205 399 1239 485
+rect 1297 425 1331 477
+rect 1393 425 1427 485
+rect 1505 309 1539 477
+rect 1597 309 1631 485
+rect 1689 309 1723 477
+rect 1781 309 1815 485
 << poly >>
-rect 1681 497 1711 523
-rect 1773 497 1803 523
-rect 1869 497 1899 523
-rect 2073 497 2103 523
-rect 2165 497 2195 523
-rect 2257 497 2287 523
-rect 2349 497 2379 523
-rect 97 274 219 290
-rect 97 240 141 274
-rect 175 240 219 274
-rect 97 224 219 240
-rect 97 157 127 224
-rect 189 157 219 224
-rect 281 274 403 290
-rect 281 240 325 274
-rect 359 240 403 274
-rect 281 224 403 240
-rect 281 157 311 224
-rect 373 157 403 224
-rect 465 274 587 290
-rect 465 240 509 274
-rect 543 240 587 274
-rect 465 224 587 240
-rect 465 157 495 224
-rect 557 157 587 224
-rect 649 274 771 290
-rect 649 240 693 274
-rect 727 240 771 274
-rect 649 224 771 240
-rect 649 157 679 224
-rect 741 157 771 224
-rect 833 274 955 290
-rect 833 240 877 274
-rect 911 240 955 274
-rect 833 224 955 240
-rect 833 157 863 224
-rect 925 157 955 224
-rect 1017 274 1139 290
-rect 1017 240 1061 274
-rect 1095 240 1139 274
-rect 1017 224 1139 240
-rect 1017 157 1047 224
-rect 1109 157 1139 224
-rect 1201 274 1323 290
-rect 1201 240 1245 274
-rect 1279 240 1323 274
-rect 1201 224 1323 240
-rect 1201 157 1231 224
-rect 1293 157 1323 224
-rect 1385 274 1507 290
-rect 1385 240 1429 274
-rect 1463 240 1507 274
-rect 1385 224 1507 240
-rect 1385 157 1415 224
-rect 1477 157 1507 224
-rect 1681 259 1711 357
-rect 1773 259 1803 357
-rect 1869 326 1899 413
-rect 1869 310 1933 326
-rect 1869 293 1889 310
-rect 1879 276 1889 293
-rect 1923 276 1933 310
-rect 2541 427 2595 443
-rect 2541 393 2551 427
-rect 2585 393 2595 427
-rect 2541 377 2595 393
-rect 1879 260 1933 276
-rect 1681 249 1803 259
-rect 1681 215 1725 249
-rect 1759 215 1803 249
-rect 1681 205 1803 215
-rect 2073 259 2103 297
-rect 2165 259 2195 297
-rect 2257 259 2287 297
-rect 2349 259 2379 297
-rect 2073 249 2379 259
-rect 2073 215 2117 249
-rect 2151 215 2379 249
-rect 2073 205 2379 215
-rect 1681 131 1711 205
-rect 2073 131 2103 205
-rect 2165 131 2195 205
-rect 2257 131 2287 205
-rect 2349 131 2379 205
-rect 2553 131 2583 377
-rect 2633 332 2687 348
-rect 2633 298 2643 332
-rect 2677 298 2687 332
-rect 2633 282 2687 298
-rect 2645 131 2675 282
-rect 2737 249 3567 259
-rect 2737 215 3517 249
-rect 3551 215 3567 249
-rect 2737 205 3567 215
-rect 2737 131 2767 205
-rect 2829 131 2859 205
-rect 2921 131 2951 205
-rect 3013 131 3043 205
-rect 3105 131 3135 205
-rect 3197 131 3227 205
-rect 3289 131 3319 205
-rect 3381 131 3411 205
-rect 3473 131 3503 205
-rect 97 21 127 47
-rect 189 21 219 47
-rect 281 21 311 47
-rect 373 21 403 47
-rect 465 21 495 47
-rect 557 21 587 47
-rect 649 21 679 47
-rect 741 21 771 47
-rect 833 21 863 47
-rect 925 21 955 47
-rect 1017 21 1047 47
-rect 1109 21 1139 47
-rect 1201 21 1231 47
-rect 1293 21 1323 47
-rect 1385 21 1415 47
-rect 1477 21 1507 47
-rect 1681 21 1711 47
-rect 2073 21 2103 47
-rect 2165 21 2195 47
-rect 2257 21 2287 47
-rect 2349 21 2379 47
-rect 2553 21 2583 47
-rect 2645 21 2675 47
-rect 2737 21 2767 47
-rect 2829 21 2859 47
-rect 2921 21 2951 47
-rect 3013 21 3043 47
-rect 3105 21 3135 47
-rect 3197 21 3227 47
-rect 3289 21 3319 47
-rect 3381 21 3411 47
-rect 3473 21 3503 47
+rect 977 497 1007 523
+rect 1069 497 1099 523
+rect 1161 497 1191 523
+rect 1253 497 1283 523
+rect 1349 497 1379 523
+rect 1553 497 1583 523
+rect 1645 497 1675 523
+rect 1737 497 1767 523
+rect 87 274 141 290
+rect 87 240 97 274
+rect 131 240 141 274
+rect 87 224 141 240
+rect 183 274 237 290
+rect 183 240 193 274
+rect 227 240 237 274
+rect 183 224 237 240
+rect 279 274 333 290
+rect 279 240 289 274
+rect 323 240 333 274
+rect 279 224 333 240
+rect 375 274 429 290
+rect 375 240 385 274
+rect 419 240 429 274
+rect 375 224 429 240
+rect 471 274 525 290
+rect 471 240 481 274
+rect 515 240 525 274
+rect 471 224 525 240
+rect 567 274 621 290
+rect 567 240 577 274
+rect 611 240 621 274
+rect 567 224 621 240
+rect 663 274 717 290
+rect 663 240 673 274
+rect 707 240 717 274
+rect 663 224 717 240
+rect 759 274 813 290
+rect 759 240 769 274
+rect 803 240 813 274
+rect 759 224 813 240
+rect 977 259 1007 387
+rect 1069 259 1099 387
+rect 1161 259 1191 387
+rect 1253 259 1283 387
+rect 1349 326 1379 413
+rect 1349 310 1413 326
+rect 1349 293 1369 310
+rect 1359 276 1369 293
+rect 1403 276 1413 310
+rect 1929 427 1983 443
+rect 1929 393 1939 427
+rect 1973 393 1983 427
+rect 1929 377 1983 393
+rect 1359 260 1413 276
+rect 977 249 1283 259
+rect 99 177 129 224
+rect 195 177 225 224
+rect 291 177 321 224
+rect 387 177 417 224
+rect 483 177 513 224
+rect 579 177 609 224
+rect 675 177 705 224
+rect 771 177 801 224
+rect 977 215 1205 249
+rect 1239 215 1283 249
+rect 977 205 1283 215
+rect 1553 259 1583 297
+rect 1645 259 1675 297
+rect 1737 259 1767 297
+rect 1553 249 1767 259
+rect 1553 215 1597 249
+rect 1631 215 1767 249
+rect 1553 205 1767 215
+rect 977 131 1007 205
+rect 1553 131 1583 205
+rect 1941 177 1971 377
+rect 2021 332 2075 348
+rect 2021 298 2031 332
+rect 2065 298 2075 332
+rect 2021 282 2075 298
+rect 2033 177 2063 282
+rect 2125 249 5191 259
+rect 2125 215 2353 249
+rect 2387 215 2537 249
+rect 2571 215 2721 249
+rect 2755 215 2905 249
+rect 2939 215 3089 249
+rect 3123 215 3273 249
+rect 3307 215 3457 249
+rect 3491 215 3641 249
+rect 3675 215 3825 249
+rect 3859 215 4009 249
+rect 4043 215 4193 249
+rect 4227 215 4377 249
+rect 4411 215 4561 249
+rect 4595 215 4745 249
+rect 4779 215 4929 249
+rect 4963 215 5113 249
+rect 5147 215 5191 249
+rect 2125 205 5191 215
+rect 2125 177 2155 205
+rect 2217 177 2247 205
+rect 2309 177 2339 205
+rect 2401 177 2431 205
+rect 2493 177 2523 205
+rect 2585 177 2615 205
+rect 2677 177 2707 205
+rect 2769 177 2799 205
+rect 2861 177 2891 205
+rect 2953 177 2983 205
+rect 3045 177 3075 205
+rect 3137 177 3167 205
+rect 3229 177 3259 205
+rect 3321 177 3351 205
+rect 3413 177 3443 205
+rect 3505 177 3535 205
+rect 3597 177 3627 205
+rect 3689 177 3719 205
+rect 3781 177 3811 205
+rect 3873 177 3903 205
+rect 3965 177 3995 205
+rect 4057 177 4087 205
+rect 4149 177 4179 205
+rect 4241 177 4271 205
+rect 4333 177 4363 205
+rect 4425 177 4455 205
+rect 4517 177 4547 205
+rect 4609 177 4639 205
+rect 4701 177 4731 205
+rect 4793 177 4823 205
+rect 4885 177 4915 205
+rect 4977 177 5007 205
+rect 5069 177 5099 205
+rect 5161 177 5191 205
+rect 99 21 129 47
+rect 195 21 225 47
+rect 291 21 321 47
+rect 387 21 417 47
+rect 483 21 513 47
+rect 579 21 609 47
+rect 675 21 705 47
+rect 771 21 801 47
+rect 977 21 1007 47
+rect 1553 21 1583 47
+rect 1941 21 1971 47
+rect 2033 21 2063 47
+rect 2125 21 2155 47
+rect 2217 21 2247 47
+rect 2309 21 2339 47
+rect 2401 21 2431 47
+rect 2493 21 2523 47
+rect 2585 21 2615 47
+rect 2677 21 2707 47
+rect 2769 21 2799 47
+rect 2861 21 2891 47
+rect 2953 21 2983 47
+rect 3045 21 3075 47
+rect 3137 21 3167 47
+rect 3229 21 3259 47
+rect 3321 21 3351 47
+rect 3413 21 3443 47
+rect 3505 21 3535 47
+rect 3597 21 3627 47
+rect 3689 21 3719 47
+rect 3781 21 3811 47
+rect 3873 21 3903 47
+rect 3965 21 3995 47
+rect 4057 21 4087 47
+rect 4149 21 4179 47
+rect 4241 21 4271 47
+rect 4333 21 4363 47
+rect 4425 21 4455 47
+rect 4517 21 4547 47
+rect 4609 21 4639 47
+rect 4701 21 4731 47
+rect 4793 21 4823 47
+rect 4885 21 4915 47
+rect 4977 21 5007 47
+rect 5069 21 5099 47
+rect 5161 21 5191 47
 << polycont >>
-rect 141 240 175 274
-rect 325 240 359 274
-rect 509 240 543 274
-rect 693 240 727 274
-rect 877 240 911 274
-rect 1061 240 1095 274
-rect 1245 240 1279 274
-rect 1429 240 1463 274
-rect 1889 276 1923 310
-rect 2551 393 2585 427
-rect 1725 215 1759 249
-rect 2117 215 2151 249
-rect 2643 298 2677 332
-rect 3517 215 3551 249
+rect 97 240 131 274
+rect 193 240 227 274
+rect 289 240 323 274
+rect 385 240 419 274
+rect 481 240 515 274
+rect 577 240 611 274
+rect 673 240 707 274
+rect 769 240 803 274
+rect 1369 276 1403 310
+rect 1939 393 1973 427
+rect 1205 215 1239 249
+rect 1597 215 1631 249
+rect 2031 298 2065 332
+rect 2353 215 2387 249
+rect 2537 215 2571 249
+rect 2721 215 2755 249
+rect 2905 215 2939 249
+rect 3089 215 3123 249
+rect 3273 215 3307 249
+rect 3457 215 3491 249
+rect 3641 215 3675 249
+rect 3825 215 3859 249
+rect 4009 215 4043 249
+rect 4193 215 4227 249
+rect 4377 215 4411 249
+rect 4561 215 4595 249
+rect 4745 215 4779 249
+rect 4929 215 4963 249
+rect 5113 215 5147 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -479,123 +629,192 @@ rect 3835 527 3893 561
 rect 3927 527 3985 561
 rect 4019 527 4077 561
 rect 4111 527 4169 561
-rect 4203 527 4232 561
-rect 1633 477 1667 493
-rect 141 274 175 290
-rect 141 224 175 240
-rect 325 274 359 290
-rect 325 224 359 240
-rect 509 274 543 290
-rect 509 224 543 240
-rect 693 274 727 290
-rect 693 224 727 240
-rect 877 274 911 290
-rect 877 224 911 240
-rect 1061 274 1095 290
-rect 1061 224 1095 240
-rect 1245 274 1279 290
-rect 1245 224 1279 240
-rect 1429 274 1463 290
-rect 1429 224 1463 240
-rect 49 145 83 161
+rect 4203 527 4261 561
+rect 4295 527 4353 561
+rect 4387 527 4445 561
+rect 4479 527 4537 561
+rect 4571 527 4629 561
+rect 4663 527 4721 561
+rect 4755 527 4813 561
+rect 4847 527 4905 561
+rect 4939 527 4997 561
+rect 5031 527 5089 561
+rect 5123 527 5181 561
+rect 5215 527 5273 561
+rect 5307 527 5336 561
+rect 929 477 963 493
+rect 97 274 131 290
+rect 97 224 131 240
+rect 193 274 227 290
+rect 193 224 227 240
+rect 289 274 323 290
+rect 289 224 323 240
+rect 385 274 419 290
+rect 385 224 419 240
+rect 481 274 515 290
+rect 481 224 515 240
+rect 577 274 611 290
+rect 577 224 611 240
+rect 673 274 707 290
+rect 673 224 707 240
+rect 769 274 803 290
+rect 769 224 803 240
+rect 49 165 83 181
 rect 49 51 83 67
-rect 141 145 175 156
-rect 141 51 175 67
-rect 233 145 267 161
-rect 233 51 267 67
-rect 325 145 359 156
-rect 325 51 359 67
-rect 417 145 451 161
-rect 417 51 451 67
-rect 509 145 543 156
-rect 509 51 543 67
-rect 601 145 635 161
-rect 601 51 635 67
-rect 693 145 727 156
-rect 693 51 727 67
-rect 785 145 819 161
-rect 785 51 819 67
-rect 877 145 911 156
-rect 877 51 911 67
-rect 969 145 1003 161
-rect 969 51 1003 67
-rect 1061 145 1095 156
-rect 1061 51 1095 67
-rect 1153 145 1187 161
-rect 1153 51 1187 67
-rect 1245 145 1279 156
-rect 1245 51 1279 67
-rect 1337 145 1371 161
-rect 1337 51 1371 67
-rect 1429 145 1463 156
-rect 1429 51 1463 67
-rect 1521 145 1555 161
-rect 1521 51 1555 67
-rect 1633 119 1667 369
-rect 1725 485 1759 527
-rect 1725 353 1759 369
-rect 1817 477 1851 493
-rect 1708 215 1725 249
-rect 1759 215 1776 249
-rect 1817 190 1851 425
-rect 1913 485 1947 527
-rect 1913 409 1947 425
-rect 2025 477 2059 493
-rect 1889 310 1923 326
-rect 1923 298 2025 310
-rect 1923 276 2059 298
-rect 2117 485 2151 527
-rect 2117 293 2151 309
-rect 2209 477 2243 493
-rect 1889 260 1923 276
-rect 1633 51 1667 67
-rect 1725 119 1759 135
-rect 1725 17 1759 59
-rect 2025 119 2059 276
-rect 2100 215 2117 249
-rect 2151 215 2168 249
-rect 2025 51 2059 67
-rect 2117 119 2151 135
-rect 2117 17 2151 59
-rect 2209 119 2243 298
-rect 2301 485 2335 527
-rect 2301 293 2335 309
-rect 2393 477 2427 493
-rect 2551 427 2585 443
-rect 2551 377 2585 393
-rect 2209 51 2243 67
-rect 2301 119 2335 135
-rect 2301 17 2335 59
-rect 2393 119 2427 298
-rect 2643 332 2677 348
-rect 2643 282 2677 298
-rect 3500 215 3517 249
-rect 3551 215 3568 249
-rect 2393 51 2427 67
-rect 2505 119 2539 135
-rect 2505 17 2539 59
-rect 2597 119 2631 135
-rect 2597 51 2631 67
-rect 2689 119 2723 135
-rect 2689 17 2723 59
-rect 2781 119 2815 156
-rect 2781 51 2815 67
-rect 2873 119 2907 135
-rect 2873 17 2907 59
-rect 2965 119 2999 156
-rect 2965 51 2999 67
-rect 3057 119 3091 135
-rect 3057 17 3091 59
-rect 3149 119 3183 156
-rect 3149 51 3183 67
-rect 3241 119 3275 135
-rect 3241 17 3275 59
-rect 3333 119 3367 156
-rect 3333 51 3367 67
-rect 3425 119 3459 135
-rect 3425 17 3459 59
-rect 3517 119 3551 215
-rect 3517 51 3551 67
+rect 145 51 179 67
+rect 241 165 275 181
+rect 241 51 275 67
+rect 337 51 371 67
+rect 433 165 467 181
+rect 433 51 467 67
+rect 529 51 563 67
+rect 625 165 659 181
+rect 625 51 659 67
+rect 721 51 755 67
+rect 817 165 851 181
+rect 817 51 851 67
+rect 929 119 963 393
+rect 1021 485 1055 527
+rect 1021 383 1055 399
+rect 1113 477 1147 493
+rect 1113 190 1147 399
+rect 1205 485 1239 527
+rect 1205 383 1239 399
+rect 1297 477 1331 493
+rect 1188 215 1205 249
+rect 1239 215 1256 249
+rect 1297 190 1331 425
+rect 1393 485 1427 527
+rect 1393 409 1427 425
+rect 1505 477 1539 493
+rect 1369 310 1403 326
+rect 1403 298 1505 310
+rect 1403 276 1539 298
+rect 1597 485 1631 527
+rect 1597 293 1631 309
+rect 1689 477 1723 493
+rect 1369 260 1403 276
+rect 929 51 963 67
+rect 1021 119 1055 135
+rect 1021 17 1055 59
+rect 1505 119 1539 276
+rect 1580 215 1597 249
+rect 1631 215 1648 249
+rect 1505 51 1539 67
+rect 1597 119 1631 135
+rect 1597 17 1631 59
+rect 1689 51 1723 298
+rect 1781 485 1815 527
+rect 1939 427 1973 443
+rect 1939 377 1973 393
+rect 1781 293 1815 309
+rect 2031 332 2065 348
+rect 2031 282 2065 298
+rect 2336 215 2353 249
+rect 2387 215 2404 249
+rect 2520 215 2537 249
+rect 2571 215 2588 249
+rect 2704 215 2721 249
+rect 2755 215 2772 249
+rect 2888 215 2905 249
+rect 2939 215 2956 249
+rect 3072 215 3089 249
+rect 3123 215 3140 249
+rect 3256 215 3273 249
+rect 3307 215 3324 249
+rect 3440 215 3457 249
+rect 3491 215 3508 249
+rect 3624 215 3641 249
+rect 3675 215 3692 249
+rect 3808 215 3825 249
+rect 3859 215 3876 249
+rect 3992 215 4009 249
+rect 4043 215 4060 249
+rect 4176 215 4193 249
+rect 4227 215 4244 249
+rect 4360 215 4377 249
+rect 4411 215 4428 249
+rect 4544 215 4561 249
+rect 4595 215 4612 249
+rect 4728 215 4745 249
+rect 4779 215 4796 249
+rect 4912 215 4929 249
+rect 4963 215 4980 249
+rect 5096 215 5113 249
+rect 5147 215 5164 249
+rect 1893 165 1927 181
+rect 1893 17 1927 59
+rect 1985 165 2019 181
+rect 1985 51 2019 67
+rect 2077 165 2111 181
+rect 2077 17 2111 59
+rect 2169 51 2203 67
+rect 2261 165 2295 181
+rect 2261 17 2295 59
+rect 2353 165 2387 215
+rect 2353 51 2387 67
+rect 2445 165 2479 181
+rect 2445 17 2479 59
+rect 2537 165 2571 215
+rect 2537 51 2571 67
+rect 2629 165 2663 181
+rect 2629 17 2663 59
+rect 2721 165 2755 215
+rect 2721 51 2755 67
+rect 2813 165 2847 181
+rect 2813 17 2847 59
+rect 2905 165 2939 215
+rect 2905 51 2939 67
+rect 2997 165 3031 181
+rect 2997 17 3031 59
+rect 3089 165 3123 215
+rect 3089 51 3123 67
+rect 3181 165 3215 181
+rect 3181 17 3215 59
+rect 3273 165 3307 215
+rect 3273 51 3307 67
+rect 3365 165 3399 181
+rect 3365 17 3399 59
+rect 3457 165 3491 215
+rect 3457 51 3491 67
+rect 3549 165 3583 181
+rect 3549 17 3583 59
+rect 3641 165 3675 215
+rect 3641 51 3675 67
+rect 3733 165 3767 181
+rect 3733 17 3767 59
+rect 3825 165 3859 215
+rect 3825 51 3859 67
+rect 3917 165 3951 181
+rect 3917 17 3951 59
+rect 4009 165 4043 215
+rect 4009 51 4043 67
+rect 4101 165 4135 181
+rect 4101 17 4135 59
+rect 4193 165 4227 215
+rect 4193 51 4227 67
+rect 4285 165 4319 181
+rect 4285 17 4319 59
+rect 4377 165 4411 215
+rect 4377 51 4411 67
+rect 4469 165 4503 181
+rect 4469 17 4503 59
+rect 4561 165 4595 215
+rect 4561 51 4595 67
+rect 4653 165 4687 181
+rect 4653 17 4687 59
+rect 4745 165 4779 215
+rect 4745 51 4779 67
+rect 4837 165 4871 181
+rect 4837 17 4871 59
+rect 4929 165 4963 215
+rect 4929 51 4963 67
+rect 5021 165 5055 181
+rect 5021 17 5055 59
+rect 5113 165 5147 215
+rect 5113 51 5147 67
+rect 5205 165 5239 181
+rect 5205 17 5239 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -642,7 +861,19 @@ rect 3835 -17 3893 17
 rect 3927 -17 3985 17
 rect 4019 -17 4077 17
 rect 4111 -17 4169 17
-rect 4203 -17 4232 17
+rect 4203 -17 4261 17
+rect 4295 -17 4353 17
+rect 4387 -17 4445 17
+rect 4479 -17 4537 17
+rect 4571 -17 4629 17
+rect 4663 -17 4721 17
+rect 4755 -17 4813 17
+rect 4847 -17 4905 17
+rect 4939 -17 4997 17
+rect 5031 -17 5089 17
+rect 5123 -17 5181 17
+rect 5215 -17 5273 17
+rect 5307 -17 5336 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -690,40 +921,61 @@ rect 3893 527 3927 561
 rect 3985 527 4019 561
 rect 4077 527 4111 561
 rect 4169 527 4203 561
-rect 1633 393 1667 427
+rect 4261 527 4295 561
+rect 4353 527 4387 561
+rect 4445 527 4479 561
+rect 4537 527 4571 561
+rect 4629 527 4663 561
+rect 4721 527 4755 561
+rect 4813 527 4847 561
+rect 4905 527 4939 561
+rect 4997 527 5031 561
+rect 5089 527 5123 561
+rect 5181 527 5215 561
+rect 5273 527 5307 561
+rect 929 399 963 427
+rect 929 393 963 399
 rect 49 82 83 116
-rect 141 156 175 190
-rect 233 82 267 116
-rect 325 156 359 190
-rect 417 82 451 116
-rect 509 156 543 190
-rect 601 82 635 116
-rect 693 156 727 190
-rect 785 82 819 116
-rect 877 156 911 190
-rect 969 82 1003 116
-rect 1061 156 1095 190
-rect 1153 82 1187 116
-rect 1245 156 1279 190
-rect 1337 82 1371 116
-rect 1429 156 1463 190
-rect 1521 82 1555 116
-rect 2025 309 2059 332
-rect 2025 298 2059 309
-rect 2209 309 2243 332
-rect 2209 298 2243 309
-rect 1817 156 1851 190
-rect 2117 215 2151 249
-rect 2551 393 2585 427
-rect 2393 309 2427 332
-rect 2393 298 2427 309
-rect 2643 298 2677 332
-rect 2781 156 2815 190
-rect 2597 82 2631 116
-rect 2965 156 2999 190
-rect 3149 156 3183 190
-rect 3333 156 3367 190
-rect 3517 82 3551 116
+rect 145 165 179 190
+rect 145 156 179 165
+rect 241 82 275 116
+rect 337 165 371 190
+rect 337 156 371 165
+rect 433 82 467 116
+rect 529 165 563 190
+rect 529 156 563 165
+rect 625 82 659 116
+rect 721 165 755 190
+rect 721 156 755 165
+rect 817 82 851 116
+rect 1113 156 1147 190
+rect 1505 309 1539 332
+rect 1505 298 1539 309
+rect 1689 309 1723 332
+rect 1689 298 1723 309
+rect 1297 156 1331 190
+rect 1597 215 1631 249
+rect 1939 393 1973 427
+rect 2031 298 2065 332
+rect 1985 82 2019 116
+rect 2169 165 2203 190
+rect 2169 156 2203 165
+rect 2353 82 2387 116
+rect 2537 82 2571 116
+rect 2721 82 2755 116
+rect 2905 82 2939 116
+rect 3089 82 3123 116
+rect 3273 82 3307 116
+rect 3457 82 3491 116
+rect 3641 82 3675 116
+rect 3825 82 3859 116
+rect 4009 82 4043 116
+rect 4193 82 4227 116
+rect 4377 82 4411 116
+rect 4561 82 4595 116
+rect 4745 82 4779 116
+rect 4929 82 4963 116
+rect 5113 82 5147 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -770,8 +1022,20 @@ rect 3893 -17 3927 17
 rect 3985 -17 4019 17
 rect 4077 -17 4111 17
 rect 4169 -17 4203 17
+rect 4261 -17 4295 17
+rect 4353 -17 4387 17
+rect 4445 -17 4479 17
+rect 4537 -17 4571 17
+rect 4629 -17 4663 17
+rect 4721 -17 4755 17
+rect 4813 -17 4847 17
+rect 4905 -17 4939 17
+rect 4997 -17 5031 17
+rect 5089 -17 5123 17
+rect 5181 -17 5215 17
+rect 5273 -17 5307 17
 << metal1 >>
-rect 0 561 4232 592
+rect 0 561 5336 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -818,55 +1082,71 @@ rect 3835 527 3893 561
 rect 3927 527 3985 561
 rect 4019 527 4077 561
 rect 4111 527 4169 561
-rect 4203 527 4232 561
-rect 0 496 4232 527
-rect 1621 427 2597 433
-rect 1621 393 1633 427
-rect 1667 393 2551 427
-rect 2585 393 2597 427
-rect 1621 387 2597 393
-rect 2013 332 2689 338
-rect 2013 298 2025 332
-rect 2059 298 2209 332
-rect 2243 298 2393 332
-rect 2427 298 2643 332
-rect 2677 298 2689 332
-rect 2013 292 2689 298
-rect 2111 249 2157 261
-rect 2111 215 2117 249
-rect 2151 215 2157 249
-rect 2111 196 2157 215
-rect 129 190 3379 196
-rect 129 156 141 190
-rect 175 156 325 190
-rect 359 156 509 190
-rect 543 156 693 190
-rect 727 156 877 190
-rect 911 156 1061 190
-rect 1095 156 1245 190
-rect 1279 156 1429 190
-rect 1463 156 1817 190
-rect 1851 156 2781 190
-rect 2815 156 2965 190
-rect 2999 156 3149 190
-rect 3183 156 3333 190
-rect 3367 156 3379 190
-rect 129 150 3379 156
-rect 37 116 3563 122
+rect 4203 527 4261 561
+rect 4295 527 4353 561
+rect 4387 527 4445 561
+rect 4479 527 4537 561
+rect 4571 527 4629 561
+rect 4663 527 4721 561
+rect 4755 527 4813 561
+rect 4847 527 4905 561
+rect 4939 527 4997 561
+rect 5031 527 5089 561
+rect 5123 527 5181 561
+rect 5215 527 5273 561
+rect 5307 527 5336 561
+rect 0 496 5336 527
+rect 917 427 1985 433
+rect 917 393 929 427
+rect 963 393 1939 427
+rect 1973 393 1985 427
+rect 917 387 1985 393
+rect 1493 332 2077 338
+rect 1493 298 1505 332
+rect 1539 298 1689 332
+rect 1723 298 2031 332
+rect 2065 298 2077 332
+rect 1493 292 2077 298
+rect 1591 249 1637 261
+rect 1591 215 1597 249
+rect 1631 215 1637 249
+rect 1591 196 1637 215
+rect 133 190 2215 196
+rect 133 156 145 190
+rect 179 156 337 190
+rect 371 156 529 190
+rect 563 156 721 190
+rect 755 156 1113 190
+rect 1147 156 1297 190
+rect 1331 156 2169 190
+rect 2203 156 2215 190
+rect 133 150 2215 156
+rect 37 116 5159 122
 rect 37 82 49 116
-rect 83 82 233 116
-rect 267 82 417 116
-rect 451 82 601 116
-rect 635 82 785 116
-rect 819 82 969 116
-rect 1003 82 1153 116
-rect 1187 82 1337 116
-rect 1371 82 1521 116
-rect 1555 82 2597 116
-rect 2631 82 3517 116
-rect 3551 82 3563 116
-rect 37 76 3563 82
-rect 0 17 4232 48
+rect 83 82 241 116
+rect 275 82 433 116
+rect 467 82 625 116
+rect 659 82 817 116
+rect 851 82 1985 116
+rect 2019 82 2353 116
+rect 2387 82 2537 116
+rect 2571 82 2721 116
+rect 2755 82 2905 116
+rect 2939 82 3089 116
+rect 3123 82 3273 116
+rect 3307 82 3457 116
+rect 3491 82 3641 116
+rect 3675 82 3825 116
+rect 3859 82 4009 116
+rect 4043 82 4193 116
+rect 4227 82 4377 116
+rect 4411 82 4561 116
+rect 4595 82 4745 116
+rect 4779 82 4929 116
+rect 4963 82 5113 116
+rect 5147 82 5159 116
+rect 37 76 5159 82
+rect 0 17 5336 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -913,28 +1193,40 @@ rect 3835 -17 3893 17
 rect 3927 -17 3985 17
 rect 4019 -17 4077 17
 rect 4111 -17 4169 17
-rect 4203 -17 4232 17
-rect 0 -48 4232 -17
+rect 4203 -17 4261 17
+rect 4295 -17 4353 17
+rect 4387 -17 4445 17
+rect 4479 -17 4537 17
+rect 4571 -17 4629 17
+rect 4663 -17 4721 17
+rect 4755 -17 4813 17
+rect 4847 -17 4905 17
+rect 4939 -17 4997 17
+rect 5031 -17 5089 17
+rect 5123 -17 5181 17
+rect 5215 -17 5273 17
+rect 5307 -17 5336 17
+rect 0 -48 5336 -17
 << labels >>
-flabel metal1 325 156 359 190 0 FreeSans 160 0 0 0 dyn
-flabel metal1 141 82 175 116 0 FreeSans 160 0 0 0 foot
-flabel locali 141 240 175 274 0 FreeSans 320 0 0 0 A0
+flabel metal1 241 156 275 190 0 FreeSans 160 0 0 0 dyn
+flabel metal1 145 82 179 116 0 FreeSans 160 0 0 0 foot
+flabel locali 97 240 131 274 0 FreeSans 320 0 0 0 A0
 port 1 nsew signal input
-flabel locali 325 240 359 274 0 FreeSans 320 0 0 0 A1
+flabel locali 193 240 227 274 0 FreeSans 320 0 0 0 A1
 port 2 nsew signal input
-flabel locali 509 240 543 274 0 FreeSans 320 0 0 0 A2
+flabel locali 289 240 323 274 0 FreeSans 320 0 0 0 A2
 port 3 nsew signal input
-flabel locali 693 240 727 274 0 FreeSans 320 0 0 0 A3
+flabel locali 385 240 419 274 0 FreeSans 320 0 0 0 A3
 port 4 nsew signal input
-flabel locali 877 240 911 274 0 FreeSans 320 0 0 0 A4
+flabel locali 481 240 515 274 0 FreeSans 320 0 0 0 A4
 port 5 nsew signal input
-flabel locali 1061 240 1095 274 0 FreeSans 320 0 0 0 A5
+flabel locali 577 240 611 274 0 FreeSans 320 0 0 0 A5
 port 6 nsew signal input
-flabel locali 1245 240 1279 274 0 FreeSans 320 0 0 0 A6
+flabel locali 673 240 707 274 0 FreeSans 320 0 0 0 A6
 port 7 nsew signal input
-flabel locali 1429 240 1463 274 0 FreeSans 320 0 0 0 A7
+flabel locali 769 240 803 274 0 FreeSans 320 0 0 0 A7
 port 8 nsew signal input
-flabel locali 1725 215 1759 249 0 FreeSans 320 0 0 0 CLK
+flabel locali 1205 215 1239 249 0 FreeSans 320 0 0 0 CLK
 port 9 nsew clock input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 10 nsew ground bidirectional abutment
@@ -944,15 +1236,15 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 12 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 13 nsew power bidirectional abutment
-flabel locali 2025 215 2059 249 0 FreeSans 320 0 0 0 X
+flabel locali 1505 215 1539 249 0 FreeSans 320 0 0 0 X
 port 14 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 4232 544
+string FIXED_BBOX 0 0 5336 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 4232 261
-string MASKHINTS_NSDM 0 -38 4232 203
-string MASKHINTS_PSDM 0 271 4232 582
-string MASKHINTS_STDCELL 0 0 4232 544
+string MASKHINTS_LVTN 0 0 5336 261
+string MASKHINTS_NSDM 0 -38 5336 203
+string MASKHINTS_PSDM 0 271 5336 582
+string MASKHINTS_STDCELL 0 0 5336 544
 << end >>

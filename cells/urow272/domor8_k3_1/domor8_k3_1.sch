@@ -6,7 +6,7 @@ S {}
 E {}
 T {urow272__domor8_k3_1: domino OR8, A. Kumar et al. (dissertation Fig. 2.9/4.9): diode Mn1 (MDN1 here) in series with the PDN, Mn2 (MDN2 here, gate X) foot to VGND, keepers MK1 (X), MK2 and MK3 (VGND) in series} 0 -560 0 0 0.4 0.4 {}
 T {X = 0 while CLK = 0 (precharge); X = A0|..|A7 while CLK = 1; inputs low in precharge, stable before CLK rises} 0 -500 0 0 0.25 0.25 {}
-T {sizes (um, L = 0.15 everywhere): MP 0.7, MK1 0.42, MK2 0.42, MK3 0.42, MN0 1.3, MN1 1.3, MN2 1.3, MN3 1.3, MN4 1.3, MN5 1.3, MN6 1.3, MN7 1.3, MIP 4, MIN 1.68, MDN1 5.2, MDN2 0.65} 0 -470 0 0 0.2 0.2 {}
+T {sizes (um, L = 0.15 everywhere): MP 0.7, MK1 0.42, MK2 0.42, MK3 0.42, MN0 0.65, MN1 0.65, MN2 0.65, MN3 0.65, MN4 0.65, MN5 0.65, MN6 0.65, MN7 0.65, MIP 2.55, MIN 0.42, MDN1 13, MDN2 0.65} 0 -470 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=A0}
 C {ipin.sym} 0 -270 0 0 {name=p2 lab=A1}
 C {ipin.sym} 0 -240 0 0 {name=p3 lab=A2}
@@ -41,57 +41,57 @@ C {lab_pin.sym} 780 -120 0 0 {name=lMK3g lab=VGND}
 C {lab_pin.sym} 820 -150 0 1 {name=lMK3d lab=k2}
 C {lab_pin.sym} 820 -90 0 1 {name=lMK3s lab=VPWR}
 C {lab_pin.sym} 820 -120 0 1 {name=lMK3b lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -120 0 0 {name=MN0 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -120 0 0 {name=MN0 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -120 0 0 {name=lMN0g lab=A0}
 C {lab_pin.sym} 1020 -150 0 1 {name=lMN0d lab=dyn}
 C {lab_pin.sym} 1020 -90 0 1 {name=lMN0s lab=foot}
 C {lab_pin.sym} 1020 -120 0 1 {name=lMN0b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -120 0 0 {name=MN1 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -120 0 0 {name=MN1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -120 0 0 {name=lMN1g lab=A1}
 C {lab_pin.sym} 1220 -150 0 1 {name=lMN1d lab=dyn}
 C {lab_pin.sym} 1220 -90 0 1 {name=lMN1s lab=foot}
 C {lab_pin.sym} 1220 -120 0 1 {name=lMN1b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 140 0 0 {name=MN2 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 140 0 0 {name=MN2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 140 0 0 {name=lMN2g lab=A2}
 C {lab_pin.sym} 220 110 0 1 {name=lMN2d lab=dyn}
 C {lab_pin.sym} 220 170 0 1 {name=lMN2s lab=foot}
 C {lab_pin.sym} 220 140 0 1 {name=lMN2b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=MN3 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=MN3 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 140 0 0 {name=lMN3g lab=A3}
 C {lab_pin.sym} 420 110 0 1 {name=lMN3d lab=dyn}
 C {lab_pin.sym} 420 170 0 1 {name=lMN3s lab=foot}
 C {lab_pin.sym} 420 140 0 1 {name=lMN3b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 140 0 0 {name=MN4 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 140 0 0 {name=MN4 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 140 0 0 {name=lMN4g lab=A4}
 C {lab_pin.sym} 620 110 0 1 {name=lMN4d lab=dyn}
 C {lab_pin.sym} 620 170 0 1 {name=lMN4s lab=foot}
 C {lab_pin.sym} 620 140 0 1 {name=lMN4b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 140 0 0 {name=MN5 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 140 0 0 {name=MN5 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 140 0 0 {name=lMN5g lab=A5}
 C {lab_pin.sym} 820 110 0 1 {name=lMN5d lab=dyn}
 C {lab_pin.sym} 820 170 0 1 {name=lMN5s lab=foot}
 C {lab_pin.sym} 820 140 0 1 {name=lMN5b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 140 0 0 {name=MN6 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 140 0 0 {name=MN6 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 140 0 0 {name=lMN6g lab=A6}
 C {lab_pin.sym} 1020 110 0 1 {name=lMN6d lab=dyn}
 C {lab_pin.sym} 1020 170 0 1 {name=lMN6s lab=foot}
 C {lab_pin.sym} 1020 140 0 1 {name=lMN6b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 140 0 0 {name=MN7 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 140 0 0 {name=MN7 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 140 0 0 {name=lMN7g lab=A7}
 C {lab_pin.sym} 1220 110 0 1 {name=lMN7d lab=dyn}
 C {lab_pin.sym} 1220 170 0 1 {name=lMN7s lab=foot}
 C {lab_pin.sym} 1220 140 0 1 {name=lMN7b lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MIP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MIP L=0.15 W=2.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=lMIPg lab=dyn}
 C {lab_pin.sym} 220 370 0 1 {name=lMIPd lab=X}
 C {lab_pin.sym} 220 430 0 1 {name=lMIPs lab=VPWR}
 C {lab_pin.sym} 220 400 0 1 {name=lMIPb lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MIN L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=lMINg lab=dyn}
 C {lab_pin.sym} 420 370 0 1 {name=lMINd lab=X}
 C {lab_pin.sym} 420 430 0 1 {name=lMINs lab=VGND}
 C {lab_pin.sym} 420 400 0 1 {name=lMINb lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MDN1 L=0.15 W=5.2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MDN1 L=0.15 W=13 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=lMDN1g lab=foot}
 C {lab_pin.sym} 620 370 0 1 {name=lMDN1d lab=foot}
 C {lab_pin.sym} 620 430 0 1 {name=lMDN1s lab=VGND}

@@ -1,414 +1,426 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797394769
+timestamp 1797402041
 << checkpaint >>
-rect -1260 1842 5308 1852
-rect -1298 -999 5346 1842
-rect -1260 -1308 5308 -999
+rect -1260 1842 5124 1852
+rect -1298 -999 5162 1842
+rect -1260 -1308 5124 -999
 << nwell >>
-rect -38 261 4086 582
+rect -38 261 3902 582
 << pwell >>
-rect 0 -17 4048 261
+rect 0 -17 3864 261
 << pmos >>
-rect 1681 357 1711 497
-rect 1777 413 1807 497
-rect 1887 413 1917 497
-rect 1959 413 1989 497
-rect 2163 297 2193 497
-rect 2255 297 2285 497
-rect 2347 297 2377 497
-rect 2439 297 2469 497
+rect 977 357 1007 497
+rect 1073 413 1103 497
+rect 1183 413 1213 497
+rect 1255 413 1285 497
+rect 1459 327 1489 497
+rect 1551 327 1581 497
+rect 1643 327 1673 497
 << nmoslvt >>
-rect 97 47 127 177
-rect 189 47 219 177
-rect 281 47 311 177
-rect 373 47 403 177
-rect 465 47 495 177
-rect 557 47 587 177
-rect 649 47 679 177
-rect 741 47 771 177
-rect 833 47 863 177
-rect 925 47 955 177
-rect 1017 47 1047 177
-rect 1109 47 1139 177
-rect 1201 47 1231 177
-rect 1293 47 1323 177
-rect 1385 47 1415 177
-rect 1477 47 1507 177
-rect 2163 47 2193 131
-rect 2255 47 2285 131
-rect 2347 47 2377 131
-rect 2439 47 2469 131
-rect 2643 47 2673 177
-rect 2735 47 2765 177
-rect 2827 47 2857 177
-rect 2919 47 2949 177
-rect 3011 47 3041 177
-rect 3103 47 3133 177
-rect 3195 47 3225 177
-rect 3287 47 3317 177
-rect 3379 47 3409 177
+rect 99 47 129 177
+rect 195 47 225 177
+rect 291 47 321 177
+rect 387 47 417 177
+rect 483 47 513 177
+rect 579 47 609 177
+rect 675 47 705 177
+rect 771 47 801 177
+rect 1459 47 1489 131
+rect 1847 47 1877 177
+rect 1939 47 1969 177
+rect 2031 47 2061 177
+rect 2123 47 2153 177
+rect 2215 47 2245 177
+rect 2307 47 2337 177
+rect 2399 47 2429 177
+rect 2491 47 2521 177
+rect 2583 47 2613 177
+rect 2675 47 2705 177
+rect 2767 47 2797 177
+rect 2859 47 2889 177
+rect 2951 47 2981 177
+rect 3043 47 3073 177
+rect 3135 47 3165 177
+rect 3227 47 3257 177
+rect 3319 47 3349 177
+rect 3411 47 3441 177
+rect 3503 47 3533 177
+rect 3595 47 3625 177
+rect 3687 47 3717 177
 << ndiff >>
-rect 37 165 97 177
+rect 37 165 99 177
 rect 37 67 49 165
-rect 83 67 97 165
-rect 37 47 97 67
-rect 127 165 189 177
-rect 127 67 141 165
-rect 175 67 189 165
-rect 127 47 189 67
-rect 219 165 281 177
-rect 219 67 233 165
-rect 267 67 281 165
-rect 219 47 281 67
-rect 311 165 373 177
-rect 311 67 325 165
-rect 359 67 373 165
-rect 311 47 373 67
-rect 403 165 465 177
-rect 403 67 417 165
-rect 451 67 465 165
-rect 403 47 465 67
-rect 495 165 557 177
-rect 495 67 509 165
-rect 543 67 557 165
-rect 495 47 557 67
-rect 587 165 649 177
-rect 587 67 601 165
-rect 635 67 649 165
-rect 587 47 649 67
-rect 679 165 741 177
-rect 679 67 693 165
-rect 727 67 741 165
-rect 679 47 741 67
-rect 771 165 833 177
-rect 771 67 785 165
-rect 819 67 833 165
-rect 771 47 833 67
-rect 863 165 925 177
-rect 863 67 877 165
-rect 911 67 925 165
-rect 863 47 925 67
-rect 955 165 1017 177
-rect 955 67 969 165
-rect 1003 67 1017 165
-rect 955 47 1017 67
-rect 1047 165 1109 177
-rect 1047 67 1061 165
-rect 1095 67 1109 165
-rect 1047 47 1109 67
-rect 1139 165 1201 177
-rect 1139 67 1153 165
-rect 1187 67 1201 165
-rect 1139 47 1201 67
-rect 1231 165 1293 177
-rect 1231 67 1245 165
-rect 1279 67 1293 165
-rect 1231 47 1293 67
-rect 1323 165 1385 177
-rect 1323 67 1337 165
-rect 1371 67 1385 165
-rect 1323 47 1385 67
-rect 1415 165 1477 177
-rect 1415 67 1429 165
-rect 1463 67 1477 165
-rect 1415 47 1477 67
-rect 1507 165 1567 177
-rect 1507 67 1521 165
-rect 1555 67 1567 165
-rect 1507 47 1567 67
-rect 2583 165 2643 177
-rect 2103 119 2163 131
-rect 2103 67 2115 119
-rect 2149 67 2163 119
-rect 2103 47 2163 67
-rect 2193 119 2255 131
-rect 2193 59 2207 119
-rect 2241 59 2255 119
-rect 2193 47 2255 59
-rect 2285 119 2347 131
-rect 2285 67 2299 119
-rect 2333 67 2347 119
-rect 2285 47 2347 67
-rect 2377 119 2439 131
-rect 2377 59 2391 119
-rect 2425 59 2439 119
-rect 2377 47 2439 59
-rect 2469 119 2529 131
-rect 2469 67 2483 119
-rect 2517 67 2529 119
-rect 2469 47 2529 67
-rect 2583 59 2595 165
-rect 2629 59 2643 165
-rect 2583 47 2643 59
-rect 2673 165 2735 177
-rect 2673 67 2687 165
-rect 2721 67 2735 165
-rect 2673 47 2735 67
-rect 2765 165 2827 177
-rect 2765 59 2779 165
-rect 2813 59 2827 165
-rect 2765 47 2827 59
-rect 2857 165 2919 177
-rect 2857 67 2871 165
-rect 2905 67 2919 165
-rect 2857 47 2919 67
-rect 2949 165 3011 177
-rect 2949 59 2963 165
-rect 2997 59 3011 165
-rect 2949 47 3011 59
-rect 3041 165 3103 177
-rect 3041 67 3055 165
-rect 3089 67 3103 165
-rect 3041 47 3103 67
-rect 3133 165 3195 177
-rect 3133 59 3147 165
-rect 3181 59 3195 165
-rect 3133 47 3195 59
-rect 3225 165 3287 177
-rect 3225 67 3239 165
-rect 3273 67 3287 165
-rect 3225 47 3287 67
-rect 3317 165 3379 177
-rect 3317 59 3331 165
-rect 3365 59 3379 165
-rect 3317 47 3379 59
-rect 3409 165 3469 177
-rect 3409 67 3423 165
-rect 3457 67 3469 165
-rect 3409 47 3469 67
+rect 83 67 99 165
+rect 37 47 99 67
+rect 129 165 195 177
+rect 129 67 145 165
+rect 179 67 195 165
+rect 129 47 195 67
+rect 225 165 291 177
+rect 225 67 241 165
+rect 275 67 291 165
+rect 225 47 291 67
+rect 321 165 387 177
+rect 321 67 337 165
+rect 371 67 387 165
+rect 321 47 387 67
+rect 417 165 483 177
+rect 417 67 433 165
+rect 467 67 483 165
+rect 417 47 483 67
+rect 513 165 579 177
+rect 513 67 529 165
+rect 563 67 579 165
+rect 513 47 579 67
+rect 609 165 675 177
+rect 609 67 625 165
+rect 659 67 675 165
+rect 609 47 675 67
+rect 705 165 771 177
+rect 705 67 721 165
+rect 755 67 771 165
+rect 705 47 771 67
+rect 801 165 863 177
+rect 801 67 817 165
+rect 851 67 863 165
+rect 801 47 863 67
+rect 1787 165 1847 177
+rect 1399 119 1459 131
+rect 1399 67 1411 119
+rect 1445 67 1459 119
+rect 1399 47 1459 67
+rect 1489 119 1549 131
+rect 1489 59 1503 119
+rect 1537 59 1549 119
+rect 1489 47 1549 59
+rect 1787 59 1799 165
+rect 1833 59 1847 165
+rect 1787 47 1847 59
+rect 1877 165 1939 177
+rect 1877 67 1891 165
+rect 1925 67 1939 165
+rect 1877 47 1939 67
+rect 1969 165 2031 177
+rect 1969 59 1983 165
+rect 2017 59 2031 165
+rect 1969 47 2031 59
+rect 2061 165 2123 177
+rect 2061 67 2075 165
+rect 2109 67 2123 165
+rect 2061 47 2123 67
+rect 2153 165 2215 177
+rect 2153 59 2167 165
+rect 2201 59 2215 165
+rect 2153 47 2215 59
+rect 2245 165 2307 177
+rect 2245 67 2259 165
+rect 2293 67 2307 165
+rect 2245 47 2307 67
+rect 2337 165 2399 177
+rect 2337 59 2351 165
+rect 2385 59 2399 165
+rect 2337 47 2399 59
+rect 2429 165 2491 177
+rect 2429 67 2443 165
+rect 2477 67 2491 165
+rect 2429 47 2491 67
+rect 2521 165 2583 177
+rect 2521 59 2535 165
+rect 2569 59 2583 165
+rect 2521 47 2583 59
+rect 2613 165 2675 177
+rect 2613 67 2627 165
+rect 2661 67 2675 165
+rect 2613 47 2675 67
+rect 2705 165 2767 177
+rect 2705 59 2719 165
+rect 2753 59 2767 165
+rect 2705 47 2767 59
+rect 2797 165 2859 177
+rect 2797 67 2811 165
+rect 2845 67 2859 165
+rect 2797 47 2859 67
+rect 2889 165 2951 177
+rect 2889 59 2903 165
+rect 2937 59 2951 165
+rect 2889 47 2951 59
+rect 2981 165 3043 177
+rect 2981 67 2995 165
+rect 3029 67 3043 165
+rect 2981 47 3043 67
+rect 3073 165 3135 177
+rect 3073 59 3087 165
+rect 3121 59 3135 165
+rect 3073 47 3135 59
+rect 3165 165 3227 177
+rect 3165 67 3179 165
+rect 3213 67 3227 165
+rect 3165 47 3227 67
+rect 3257 165 3319 177
+rect 3257 59 3271 165
+rect 3305 59 3319 165
+rect 3257 47 3319 59
+rect 3349 165 3411 177
+rect 3349 67 3363 165
+rect 3397 67 3411 165
+rect 3349 47 3411 67
+rect 3441 165 3503 177
+rect 3441 59 3455 165
+rect 3489 59 3503 165
+rect 3441 47 3503 59
+rect 3533 165 3595 177
+rect 3533 67 3547 165
+rect 3581 67 3595 165
+rect 3533 47 3595 67
+rect 3625 165 3687 177
+rect 3625 59 3639 165
+rect 3673 59 3687 165
+rect 3625 47 3687 59
+rect 3717 165 3777 177
+rect 3717 67 3731 165
+rect 3765 67 3777 165
+rect 3717 47 3777 67
 << pdiff >>
-rect 1621 485 1681 497
-rect 1621 369 1633 485
-rect 1667 369 1681 485
-rect 1621 357 1681 369
-rect 1711 477 1777 497
-rect 1711 425 1725 477
-rect 1759 425 1777 477
-rect 1711 413 1777 425
-rect 1807 413 1887 497
-rect 1917 413 1959 497
-rect 1989 485 2049 497
-rect 1989 425 2003 485
-rect 2037 425 2049 485
-rect 1989 413 2049 425
-rect 2103 477 2163 497
-rect 1711 357 1762 413
-rect 2103 309 2115 477
-rect 2149 309 2163 477
-rect 2103 297 2163 309
-rect 2193 485 2255 497
-rect 2193 309 2207 485
-rect 2241 309 2255 485
-rect 2193 297 2255 309
-rect 2285 477 2347 497
-rect 2285 309 2299 477
-rect 2333 309 2347 477
-rect 2285 297 2347 309
-rect 2377 485 2439 497
-rect 2377 309 2391 485
-rect 2425 309 2439 485
-rect 2377 297 2439 309
-rect 2469 477 2529 497
-rect 2469 309 2483 477
-rect 2517 309 2529 477
-rect 2469 297 2529 309
+rect 917 485 977 497
+rect 917 369 929 485
+rect 963 369 977 485
+rect 917 357 977 369
+rect 1007 477 1073 497
+rect 1007 425 1021 477
+rect 1055 425 1073 477
+rect 1007 413 1073 425
+rect 1103 413 1183 497
+rect 1213 413 1255 497
+rect 1285 485 1345 497
+rect 1285 425 1299 485
+rect 1333 425 1345 485
+rect 1285 413 1345 425
+rect 1399 477 1459 497
+rect 1007 357 1058 413
+rect 1399 339 1411 477
+rect 1445 339 1459 477
+rect 1399 327 1459 339
+rect 1489 485 1551 497
+rect 1489 339 1503 485
+rect 1537 339 1551 485
+rect 1489 327 1551 339
+rect 1581 477 1643 497
+rect 1581 339 1595 477
+rect 1629 339 1643 477
+rect 1581 327 1643 339
+rect 1673 485 1733 497
+rect 1673 339 1687 485
+rect 1721 339 1733 485
+rect 1673 327 1733 339
 << ndiffc >>
 rect 49 67 83 165
-rect 141 67 175 165
-rect 233 67 267 165
-rect 325 67 359 165
-rect 417 67 451 165
-rect 509 67 543 165
-rect 601 67 635 165
-rect 693 67 727 165
-rect 785 67 819 165
-rect 877 67 911 165
-rect 969 67 1003 165
-rect 1061 67 1095 165
-rect 1153 67 1187 165
-rect 1245 67 1279 165
-rect 1337 67 1371 165
-rect 1429 67 1463 165
-rect 1521 67 1555 165
-rect 2115 67 2149 119
-rect 2207 59 2241 119
-rect 2299 67 2333 119
-rect 2391 59 2425 119
-rect 2483 67 2517 119
-rect 2595 59 2629 165
-rect 2687 67 2721 165
-rect 2779 59 2813 165
-rect 2871 67 2905 165
-rect 2963 59 2997 165
-rect 3055 67 3089 165
-rect 3147 59 3181 165
-rect 3239 67 3273 165
-rect 3331 59 3365 165
-rect 3423 67 3457 165
+rect 145 67 179 165
+rect 241 67 275 165
+rect 337 67 371 165
+rect 433 67 467 165
+rect 529 67 563 165
+rect 625 67 659 165
+rect 721 67 755 165
+rect 817 67 851 165
+rect 1411 67 1445 119
+rect 1503 59 1537 119
+rect 1799 59 1833 165
+rect 1891 67 1925 165
+rect 1983 59 2017 165
+rect 2075 67 2109 165
+rect 2167 59 2201 165
+rect 2259 67 2293 165
+rect 2351 59 2385 165
+rect 2443 67 2477 165
+rect 2535 59 2569 165
+rect 2627 67 2661 165
+rect 2719 59 2753 165
+rect 2811 67 2845 165
+rect 2903 59 2937 165
+rect 2995 67 3029 165
+rect 3087 59 3121 165
+rect 3179 67 3213 165
+rect 3271 59 3305 165
+rect 3363 67 3397 165
+rect 3455 59 3489 165
+rect 3547 67 3581 165
+rect 3639 59 3673 165
+rect 3731 67 3765 165
 << pdiffc >>
-rect 1633 369 1667 485
-rect 1725 425 1759 477
-rect 2003 425 2037 485
-rect 2115 309 2149 477
-rect 2207 309 2241 485
-rect 2299 309 2333 477
-rect 2391 309 2425 485
-rect 2483 309 2517 477
+rect 929 369 963 485
+rect 1021 425 1055 477
+rect 1299 425 1333 485
+rect 1411 339 1445 477
+rect 1503 339 1537 485
+rect 1595 339 1629 477
+rect 1687 339 1721 485
 << poly >>
-rect 1681 497 1711 523
-rect 1777 497 1807 523
-rect 1887 497 1917 523
-rect 1959 497 1989 523
-rect 2163 497 2193 523
-rect 2255 497 2285 523
-rect 2347 497 2377 523
-rect 2439 497 2469 523
-rect 97 274 219 290
-rect 97 240 141 274
-rect 175 240 219 274
-rect 97 224 219 240
-rect 97 177 127 224
-rect 189 177 219 224
-rect 281 274 403 290
-rect 281 240 325 274
-rect 359 240 403 274
-rect 281 224 403 240
-rect 281 177 311 224
-rect 373 177 403 224
-rect 465 274 587 290
-rect 465 240 509 274
-rect 543 240 587 274
-rect 465 224 587 240
-rect 465 177 495 224
-rect 557 177 587 224
-rect 649 274 771 290
-rect 649 240 693 274
-rect 727 240 771 274
-rect 649 224 771 240
-rect 649 177 679 224
-rect 741 177 771 224
-rect 833 274 955 290
-rect 833 240 877 274
-rect 911 240 955 274
-rect 833 224 955 240
-rect 833 177 863 224
-rect 925 177 955 224
-rect 1017 274 1139 290
-rect 1017 240 1061 274
-rect 1095 240 1139 274
-rect 1017 224 1139 240
-rect 1017 177 1047 224
-rect 1109 177 1139 224
-rect 1201 274 1323 290
-rect 1201 240 1245 274
-rect 1279 240 1323 274
-rect 1201 224 1323 240
-rect 1201 177 1231 224
-rect 1293 177 1323 224
-rect 1385 274 1507 290
-rect 1385 240 1429 274
-rect 1463 240 1507 274
-rect 1681 259 1711 357
-rect 1777 326 1807 413
-rect 1777 310 1841 326
-rect 1777 293 1797 310
-rect 1787 276 1797 293
-rect 1831 276 1841 310
-rect 1787 260 1841 276
-rect 1385 224 1507 240
-rect 1385 177 1415 224
-rect 1477 177 1507 224
-rect 1617 249 1711 259
-rect 1617 215 1633 249
-rect 1667 215 1711 249
-rect 1617 205 1711 215
-rect 1887 105 1917 413
-rect 1959 105 1989 413
-rect 2631 332 2685 348
-rect 2631 298 2641 332
-rect 2675 298 2685 332
-rect 2163 259 2193 297
-rect 2255 259 2285 297
-rect 2347 259 2377 297
-rect 2439 259 2469 297
-rect 2631 282 2685 298
-rect 2163 249 2469 259
-rect 2163 215 2207 249
-rect 2241 215 2469 249
-rect 2163 205 2469 215
-rect 2163 131 2193 205
-rect 2255 131 2285 205
-rect 2347 131 2377 205
-rect 2439 131 2469 205
-rect 2643 177 2673 282
-rect 2735 249 3473 259
-rect 2735 215 2871 249
-rect 2905 215 3055 249
-rect 3089 215 3239 249
-rect 3273 215 3423 249
-rect 3457 215 3473 249
-rect 2735 205 3473 215
-rect 2735 177 2765 205
-rect 2827 177 2857 205
-rect 2919 177 2949 205
-rect 3011 177 3041 205
-rect 3103 177 3133 205
-rect 3195 177 3225 205
-rect 3287 177 3317 205
-rect 3379 177 3409 205
-rect 1887 89 1989 105
-rect 1887 55 1921 89
-rect 1955 55 1989 89
-rect 97 21 127 47
-rect 189 21 219 47
-rect 281 21 311 47
-rect 373 21 403 47
-rect 465 21 495 47
-rect 557 21 587 47
-rect 649 21 679 47
-rect 741 21 771 47
-rect 833 21 863 47
-rect 925 21 955 47
-rect 1017 21 1047 47
-rect 1109 21 1139 47
-rect 1201 21 1231 47
-rect 1293 21 1323 47
-rect 1385 21 1415 47
-rect 1477 21 1507 47
-rect 1887 39 1989 55
-rect 2163 21 2193 47
-rect 2255 21 2285 47
-rect 2347 21 2377 47
-rect 2439 21 2469 47
-rect 2643 21 2673 47
-rect 2735 21 2765 47
-rect 2827 21 2857 47
-rect 2919 21 2949 47
-rect 3011 21 3041 47
-rect 3103 21 3133 47
-rect 3195 21 3225 47
-rect 3287 21 3317 47
-rect 3379 21 3409 47
+rect 977 497 1007 523
+rect 1073 497 1103 523
+rect 1183 497 1213 523
+rect 1255 497 1285 523
+rect 1459 497 1489 523
+rect 1551 497 1581 523
+rect 1643 497 1673 523
+rect 87 274 141 290
+rect 87 240 97 274
+rect 131 240 141 274
+rect 87 224 141 240
+rect 183 274 237 290
+rect 183 240 193 274
+rect 227 240 237 274
+rect 183 224 237 240
+rect 279 274 333 290
+rect 279 240 289 274
+rect 323 240 333 274
+rect 279 224 333 240
+rect 375 274 429 290
+rect 375 240 385 274
+rect 419 240 429 274
+rect 375 224 429 240
+rect 471 274 525 290
+rect 471 240 481 274
+rect 515 240 525 274
+rect 471 224 525 240
+rect 567 274 621 290
+rect 567 240 577 274
+rect 611 240 621 274
+rect 567 224 621 240
+rect 663 274 717 290
+rect 663 240 673 274
+rect 707 240 717 274
+rect 663 224 717 240
+rect 759 274 813 290
+rect 759 240 769 274
+rect 803 240 813 274
+rect 977 259 1007 357
+rect 1073 326 1103 413
+rect 1073 310 1137 326
+rect 1073 293 1093 310
+rect 1083 276 1093 293
+rect 1127 276 1137 310
+rect 1083 260 1137 276
+rect 759 224 813 240
+rect 913 249 1007 259
+rect 99 177 129 224
+rect 195 177 225 224
+rect 291 177 321 224
+rect 387 177 417 224
+rect 483 177 513 224
+rect 579 177 609 224
+rect 675 177 705 224
+rect 771 177 801 224
+rect 913 215 929 249
+rect 963 215 1007 249
+rect 913 205 1007 215
+rect 1183 105 1213 413
+rect 1255 105 1285 413
+rect 1835 332 1889 348
+rect 1459 259 1489 327
+rect 1551 259 1581 327
+rect 1643 259 1673 327
+rect 1835 298 1845 332
+rect 1879 298 1889 332
+rect 1835 282 1889 298
+rect 1459 249 1673 259
+rect 1459 215 1503 249
+rect 1537 215 1673 249
+rect 1459 205 1673 215
+rect 1459 131 1489 205
+rect 1847 177 1877 282
+rect 1939 249 3781 259
+rect 1939 215 2075 249
+rect 2109 215 2259 249
+rect 2293 215 2443 249
+rect 2477 215 2627 249
+rect 2661 215 2811 249
+rect 2845 215 2995 249
+rect 3029 215 3179 249
+rect 3213 215 3363 249
+rect 3397 215 3547 249
+rect 3581 215 3731 249
+rect 3765 215 3781 249
+rect 1939 205 3781 215
+rect 1939 177 1969 205
+rect 2031 177 2061 205
+rect 2123 177 2153 205
+rect 2215 177 2245 205
+rect 2307 177 2337 205
+rect 2399 177 2429 205
+rect 2491 177 2521 205
+rect 2583 177 2613 205
+rect 2675 177 2705 205
+rect 2767 177 2797 205
+rect 2859 177 2889 205
+rect 2951 177 2981 205
+rect 3043 177 3073 205
+rect 3135 177 3165 205
+rect 3227 177 3257 205
+rect 3319 177 3349 205
+rect 3411 177 3441 205
+rect 3503 177 3533 205
+rect 3595 177 3625 205
+rect 3687 177 3717 205
+rect 1183 89 1285 105
+rect 1183 55 1217 89
+rect 1251 55 1285 89
+rect 99 21 129 47
+rect 195 21 225 47
+rect 291 21 321 47
+rect 387 21 417 47
+rect 483 21 513 47
+rect 579 21 609 47
+rect 675 21 705 47
+rect 771 21 801 47
+rect 1183 39 1285 55
+rect 1459 21 1489 47
+rect 1847 21 1877 47
+rect 1939 21 1969 47
+rect 2031 21 2061 47
+rect 2123 21 2153 47
+rect 2215 21 2245 47
+rect 2307 21 2337 47
+rect 2399 21 2429 47
+rect 2491 21 2521 47
+rect 2583 21 2613 47
+rect 2675 21 2705 47
+rect 2767 21 2797 47
+rect 2859 21 2889 47
+rect 2951 21 2981 47
+rect 3043 21 3073 47
+rect 3135 21 3165 47
+rect 3227 21 3257 47
+rect 3319 21 3349 47
+rect 3411 21 3441 47
+rect 3503 21 3533 47
+rect 3595 21 3625 47
+rect 3687 21 3717 47
 << polycont >>
-rect 141 240 175 274
-rect 325 240 359 274
-rect 509 240 543 274
-rect 693 240 727 274
-rect 877 240 911 274
-rect 1061 240 1095 274
-rect 1245 240 1279 274
-rect 1429 240 1463 274
-rect 1797 276 1831 310
-rect 1633 215 1667 249
-rect 2641 298 2675 332
-rect 2207 215 2241 249
-rect 2871 215 2905 249
-rect 3055 215 3089 249
-rect 3239 215 3273 249
-rect 3423 215 3457 249
-rect 1921 55 1955 89
+rect 97 240 131 274
+rect 193 240 227 274
+rect 289 240 323 274
+rect 385 240 419 274
+rect 481 240 515 274
+rect 577 240 611 274
+rect 673 240 707 274
+rect 769 240 803 274
+rect 1093 276 1127 310
+rect 929 215 963 249
+rect 1845 298 1879 332
+rect 1503 215 1537 249
+rect 2075 215 2109 249
+rect 2259 215 2293 249
+rect 2443 215 2477 249
+rect 2627 215 2661 249
+rect 2811 215 2845 249
+rect 2995 215 3029 249
+rect 3179 215 3213 249
+rect 3363 215 3397 249
+rect 3547 215 3581 249
+rect 3731 215 3765 249
+rect 1217 55 1251 89
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -452,114 +464,132 @@ rect 3467 527 3525 561
 rect 3559 527 3617 561
 rect 3651 527 3709 561
 rect 3743 527 3801 561
-rect 3835 527 3893 561
-rect 3927 527 3985 561
-rect 4019 527 4048 561
-rect 1633 485 1667 527
-rect 1633 353 1667 369
-rect 1725 477 1759 493
-rect 141 274 175 290
-rect 141 224 175 240
-rect 325 274 359 290
-rect 325 224 359 240
-rect 509 274 543 290
-rect 509 224 543 240
-rect 693 274 727 290
-rect 693 224 727 240
-rect 877 274 911 290
-rect 877 224 911 240
-rect 1061 274 1095 290
-rect 1061 224 1095 240
-rect 1245 274 1279 290
-rect 1245 224 1279 240
-rect 1429 274 1463 290
-rect 1429 224 1463 240
-rect 1616 215 1633 249
-rect 1667 215 1684 249
-rect 1725 190 1759 425
-rect 2003 485 2037 527
-rect 2003 409 2037 425
-rect 2115 477 2149 493
-rect 1797 310 1831 326
-rect 1831 298 2115 310
-rect 1831 276 2149 298
-rect 2207 485 2241 527
-rect 2207 293 2241 309
-rect 2299 477 2333 493
-rect 1797 260 1831 276
+rect 3835 527 3864 561
+rect 929 485 963 527
+rect 929 353 963 369
+rect 1021 477 1055 493
+rect 97 274 131 290
+rect 97 224 131 240
+rect 193 274 227 290
+rect 193 224 227 240
+rect 289 274 323 290
+rect 289 224 323 240
+rect 385 274 419 290
+rect 385 224 419 240
+rect 481 274 515 290
+rect 481 224 515 240
+rect 577 274 611 290
+rect 577 224 611 240
+rect 673 274 707 290
+rect 673 224 707 240
+rect 769 274 803 290
+rect 769 224 803 240
+rect 912 215 929 249
+rect 963 215 980 249
+rect 1021 190 1055 425
+rect 1299 485 1333 527
+rect 1299 409 1333 425
+rect 1411 477 1445 493
+rect 1411 332 1445 339
+rect 1093 310 1127 326
+rect 1127 298 1411 310
+rect 1503 485 1537 527
+rect 1503 323 1537 339
+rect 1595 477 1629 493
+rect 1595 332 1629 339
+rect 1127 276 1445 298
+rect 1093 260 1127 276
 rect 49 165 83 181
 rect 49 51 83 67
-rect 141 51 175 67
-rect 233 165 267 181
-rect 233 51 267 67
-rect 325 51 359 67
-rect 417 165 451 181
-rect 417 51 451 67
-rect 509 51 543 67
-rect 601 165 635 181
-rect 601 51 635 67
-rect 693 51 727 67
-rect 785 165 819 181
-rect 785 51 819 67
-rect 877 51 911 67
-rect 969 165 1003 181
-rect 969 51 1003 67
-rect 1061 51 1095 67
-rect 1153 165 1187 181
-rect 1153 51 1187 67
-rect 1245 51 1279 67
-rect 1337 165 1371 181
-rect 1337 51 1371 67
-rect 1429 51 1463 67
-rect 1521 165 1555 181
-rect 2115 119 2149 276
-rect 2190 215 2207 249
-rect 2241 215 2258 249
-rect 1521 51 1555 67
-rect 1921 89 1955 105
-rect 1921 17 1955 55
-rect 2115 51 2149 67
-rect 2207 119 2241 135
-rect 2207 17 2241 59
-rect 2299 119 2333 298
-rect 2391 485 2425 527
-rect 2391 293 2425 309
-rect 2483 477 2517 493
-rect 2299 51 2333 67
-rect 2391 119 2425 135
-rect 2391 17 2425 59
-rect 2483 119 2517 298
-rect 2641 332 2675 348
-rect 2641 282 2675 298
-rect 2854 215 2871 249
-rect 2905 215 2922 249
-rect 3038 215 3055 249
-rect 3089 215 3106 249
-rect 3222 215 3239 249
-rect 3273 215 3290 249
-rect 3406 215 3423 249
-rect 3457 215 3474 249
-rect 2483 51 2517 67
-rect 2595 165 2629 181
-rect 2595 17 2629 59
-rect 2687 165 2721 181
-rect 2687 51 2721 67
-rect 2779 165 2813 181
-rect 2779 17 2813 59
-rect 2871 165 2905 215
-rect 2871 51 2905 67
-rect 2963 165 2997 181
-rect 2963 17 2997 59
-rect 3055 165 3089 215
-rect 3055 51 3089 67
-rect 3147 165 3181 181
-rect 3147 17 3181 59
-rect 3239 165 3273 215
-rect 3239 51 3273 67
-rect 3331 165 3365 181
-rect 3331 17 3365 59
-rect 3423 165 3457 215
-rect 3423 51 3457 67
+rect 145 51 179 67
+rect 241 165 275 181
+rect 241 51 275 67
+rect 337 51 371 67
+rect 433 165 467 181
+rect 433 51 467 67
+rect 529 51 563 67
+rect 625 165 659 181
+rect 625 51 659 67
+rect 721 51 755 67
+rect 817 165 851 181
+rect 1411 119 1445 276
+rect 1687 485 1721 527
+rect 1687 323 1721 339
+rect 1845 332 1879 348
+rect 1486 215 1503 249
+rect 1537 215 1554 249
+rect 817 51 851 67
+rect 1217 89 1251 105
+rect 1217 17 1251 55
+rect 1411 51 1445 67
+rect 1503 119 1537 135
+rect 1503 17 1537 59
+rect 1595 51 1629 298
+rect 1845 282 1879 298
+rect 2058 215 2075 249
+rect 2109 215 2126 249
+rect 2242 215 2259 249
+rect 2293 215 2310 249
+rect 2426 215 2443 249
+rect 2477 215 2494 249
+rect 2610 215 2627 249
+rect 2661 215 2678 249
+rect 2794 215 2811 249
+rect 2845 215 2862 249
+rect 2978 215 2995 249
+rect 3029 215 3046 249
+rect 3162 215 3179 249
+rect 3213 215 3230 249
+rect 3346 215 3363 249
+rect 3397 215 3414 249
+rect 3530 215 3547 249
+rect 3581 215 3598 249
+rect 3714 215 3731 249
+rect 3765 215 3782 249
+rect 1799 165 1833 181
+rect 1799 17 1833 59
+rect 1891 165 1925 181
+rect 1891 51 1925 67
+rect 1983 165 2017 181
+rect 1983 17 2017 59
+rect 2075 165 2109 215
+rect 2075 51 2109 67
+rect 2167 165 2201 181
+rect 2167 17 2201 59
+rect 2259 165 2293 215
+rect 2259 51 2293 67
+rect 2351 165 2385 181
+rect 2351 17 2385 59
+rect 2443 165 2477 215
+rect 2443 51 2477 67
+rect 2535 165 2569 181
+rect 2535 17 2569 59
+rect 2627 165 2661 215
+rect 2627 51 2661 67
+rect 2719 165 2753 181
+rect 2719 17 2753 59
+rect 2811 165 2845 215
+rect 2811 51 2845 67
+rect 2903 165 2937 181
+rect 2903 17 2937 59
+rect 2995 165 3029 215
+rect 2995 51 3029 67
+rect 3087 165 3121 181
+rect 3087 17 3121 59
+rect 3179 165 3213 215
+rect 3179 51 3213 67
+rect 3271 165 3305 181
+rect 3271 17 3305 59
+rect 3363 165 3397 215
+rect 3363 51 3397 67
+rect 3455 165 3489 181
+rect 3455 17 3489 59
+rect 3547 165 3581 215
+rect 3547 51 3581 67
+rect 3639 165 3673 181
+rect 3639 17 3673 59
+rect 3731 165 3765 215
+rect 3731 51 3765 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -602,9 +632,7 @@ rect 3467 -17 3525 17
 rect 3559 -17 3617 17
 rect 3651 -17 3709 17
 rect 3743 -17 3801 17
-rect 3835 -17 3893 17
-rect 3927 -17 3985 17
-rect 4019 -17 4048 17
+rect 3835 -17 3864 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -648,47 +676,35 @@ rect 3525 527 3559 561
 rect 3617 527 3651 561
 rect 3709 527 3743 561
 rect 3801 527 3835 561
-rect 3893 527 3927 561
-rect 3985 527 4019 561
-rect 2115 309 2149 332
-rect 2115 298 2149 309
-rect 2299 309 2333 332
-rect 2299 298 2333 309
+rect 1411 298 1445 332
 rect 49 82 83 116
-rect 141 165 175 190
-rect 141 156 175 165
-rect 233 82 267 116
-rect 325 165 359 190
-rect 325 156 359 165
-rect 417 82 451 116
-rect 509 165 543 190
-rect 509 156 543 165
-rect 601 82 635 116
-rect 693 165 727 190
-rect 693 156 727 165
-rect 785 82 819 116
-rect 877 165 911 190
-rect 877 156 911 165
-rect 969 82 1003 116
-rect 1061 165 1095 190
-rect 1061 156 1095 165
-rect 1153 82 1187 116
-rect 1245 165 1279 190
-rect 1245 156 1279 165
-rect 1337 82 1371 116
-rect 1429 165 1463 190
-rect 1429 156 1463 165
-rect 1725 156 1759 190
-rect 1521 82 1555 116
-rect 2207 215 2241 249
-rect 2483 309 2517 332
-rect 2483 298 2517 309
-rect 2641 298 2675 332
-rect 2687 82 2721 116
-rect 2871 82 2905 116
-rect 3055 82 3089 116
-rect 3239 82 3273 116
-rect 3423 82 3457 116
+rect 145 165 179 190
+rect 145 156 179 165
+rect 241 82 275 116
+rect 337 165 371 190
+rect 337 156 371 165
+rect 433 82 467 116
+rect 529 165 563 190
+rect 529 156 563 165
+rect 625 82 659 116
+rect 721 165 755 190
+rect 721 156 755 165
+rect 1021 156 1055 190
+rect 817 82 851 116
+rect 1595 298 1629 332
+rect 1503 215 1537 249
+rect 1845 298 1879 332
+rect 1891 82 1925 116
+rect 2075 82 2109 116
+rect 2259 82 2293 116
+rect 2443 82 2477 116
+rect 2627 82 2661 116
+rect 2811 82 2845 116
+rect 2995 82 3029 116
+rect 3179 82 3213 116
+rect 3363 82 3397 116
+rect 3547 82 3581 116
+rect 3731 82 3765 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -731,10 +747,8 @@ rect 3525 -17 3559 17
 rect 3617 -17 3651 17
 rect 3709 -17 3743 17
 rect 3801 -17 3835 17
-rect 3893 -17 3927 17
-rect 3985 -17 4019 17
 << metal1 >>
-rect 0 561 4048 592
+rect 0 561 3864 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -777,51 +791,46 @@ rect 3467 527 3525 561
 rect 3559 527 3617 561
 rect 3651 527 3709 561
 rect 3743 527 3801 561
-rect 3835 527 3893 561
-rect 3927 527 3985 561
-rect 4019 527 4048 561
-rect 0 496 4048 527
-rect 2103 332 2687 338
-rect 2103 298 2115 332
-rect 2149 298 2299 332
-rect 2333 298 2483 332
-rect 2517 298 2641 332
-rect 2675 298 2687 332
-rect 2103 292 2687 298
-rect 2201 249 2247 261
-rect 2201 215 2207 249
-rect 2241 215 2247 249
-rect 2201 196 2247 215
-rect 129 190 2253 196
-rect 129 156 141 190
-rect 175 156 325 190
-rect 359 156 509 190
-rect 543 156 693 190
-rect 727 156 877 190
-rect 911 156 1061 190
-rect 1095 156 1245 190
-rect 1279 156 1429 190
-rect 1463 156 1725 190
-rect 1759 156 2253 190
-rect 129 150 2253 156
-rect 37 116 3469 122
+rect 3835 527 3864 561
+rect 0 496 3864 527
+rect 1399 332 1891 338
+rect 1399 298 1411 332
+rect 1445 298 1595 332
+rect 1629 298 1845 332
+rect 1879 298 1891 332
+rect 1399 292 1891 298
+rect 1497 249 1543 261
+rect 1497 215 1503 249
+rect 1537 215 1543 249
+rect 1497 196 1543 215
+rect 133 190 1549 196
+rect 133 156 145 190
+rect 179 156 337 190
+rect 371 156 529 190
+rect 563 156 721 190
+rect 755 156 1021 190
+rect 1055 156 1549 190
+rect 133 150 1549 156
+rect 37 116 3777 122
 rect 37 82 49 116
-rect 83 82 233 116
-rect 267 82 417 116
-rect 451 82 601 116
-rect 635 82 785 116
-rect 819 82 969 116
-rect 1003 82 1153 116
-rect 1187 82 1337 116
-rect 1371 82 1521 116
-rect 1555 82 2687 116
-rect 2721 82 2871 116
-rect 2905 82 3055 116
-rect 3089 82 3239 116
-rect 3273 82 3423 116
-rect 3457 82 3469 116
-rect 37 76 3469 82
-rect 0 17 4048 48
+rect 83 82 241 116
+rect 275 82 433 116
+rect 467 82 625 116
+rect 659 82 817 116
+rect 851 82 1891 116
+rect 1925 82 2075 116
+rect 2109 82 2259 116
+rect 2293 82 2443 116
+rect 2477 82 2627 116
+rect 2661 82 2811 116
+rect 2845 82 2995 116
+rect 3029 82 3179 116
+rect 3213 82 3363 116
+rect 3397 82 3547 116
+rect 3581 82 3731 116
+rect 3765 82 3777 116
+rect 37 76 3777 82
+rect 0 17 3864 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -864,30 +873,28 @@ rect 3467 -17 3525 17
 rect 3559 -17 3617 17
 rect 3651 -17 3709 17
 rect 3743 -17 3801 17
-rect 3835 -17 3893 17
-rect 3927 -17 3985 17
-rect 4019 -17 4048 17
-rect 0 -48 4048 -17
+rect 3835 -17 3864 17
+rect 0 -48 3864 -17
 << labels >>
-flabel metal1 325 156 359 190 0 FreeSans 160 0 0 0 dyn
-flabel metal1 141 82 175 116 0 FreeSans 160 0 0 0 foot
-flabel locali 141 240 175 274 0 FreeSans 320 0 0 0 A0
+flabel metal1 241 156 275 190 0 FreeSans 160 0 0 0 dyn
+flabel metal1 145 82 179 116 0 FreeSans 160 0 0 0 foot
+flabel locali 97 240 131 274 0 FreeSans 320 0 0 0 A0
 port 1 nsew signal input
-flabel locali 325 240 359 274 0 FreeSans 320 0 0 0 A1
+flabel locali 193 240 227 274 0 FreeSans 320 0 0 0 A1
 port 2 nsew signal input
-flabel locali 509 240 543 274 0 FreeSans 320 0 0 0 A2
+flabel locali 289 240 323 274 0 FreeSans 320 0 0 0 A2
 port 3 nsew signal input
-flabel locali 693 240 727 274 0 FreeSans 320 0 0 0 A3
+flabel locali 385 240 419 274 0 FreeSans 320 0 0 0 A3
 port 4 nsew signal input
-flabel locali 877 240 911 274 0 FreeSans 320 0 0 0 A4
+flabel locali 481 240 515 274 0 FreeSans 320 0 0 0 A4
 port 5 nsew signal input
-flabel locali 1061 240 1095 274 0 FreeSans 320 0 0 0 A5
+flabel locali 577 240 611 274 0 FreeSans 320 0 0 0 A5
 port 6 nsew signal input
-flabel locali 1245 240 1279 274 0 FreeSans 320 0 0 0 A6
+flabel locali 673 240 707 274 0 FreeSans 320 0 0 0 A6
 port 7 nsew signal input
-flabel locali 1429 240 1463 274 0 FreeSans 320 0 0 0 A7
+flabel locali 769 240 803 274 0 FreeSans 320 0 0 0 A7
 port 8 nsew signal input
-flabel locali 1633 215 1667 249 0 FreeSans 320 0 0 0 CLK
+flabel locali 929 215 963 249 0 FreeSans 320 0 0 0 CLK
 port 9 nsew clock input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 10 nsew ground bidirectional abutment
@@ -897,15 +904,15 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 12 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 13 nsew power bidirectional abutment
-flabel locali 2115 215 2149 249 0 FreeSans 320 0 0 0 X
+flabel locali 1411 215 1445 249 0 FreeSans 320 0 0 0 X
 port 14 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 4048 544
+string FIXED_BBOX 0 0 3864 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 4048 261
-string MASKHINTS_NSDM 0 -38 4048 203
-string MASKHINTS_PSDM 0 271 4048 582
-string MASKHINTS_STDCELL 0 0 4048 544
+string MASKHINTS_LVTN 0 0 3864 261
+string MASKHINTS_NSDM 0 -38 3864 203
+string MASKHINTS_PSDM 0 271 3864 582
+string MASKHINTS_STDCELL 0 0 3864 544
 << end >>

@@ -6,8 +6,8 @@ S {}
 E {}
 T {urow272__domor8_sk2_1: domino OR8, proposed design (dissertation Fig. 3.2/4.11): series keepers MK1 (X) and MK2 (VGND), diode Md1, mirror Mm1, M1 (CLKB), M2 (X), clock inverter} 0 -560 0 0 0.4 0.4 {}
 T {X = 0 while CLK = 0 (precharge); X = A0|..|A7 while CLK = 1; inputs low in precharge, stable before CLK rises} 0 -500 0 0 0.25 0.25 {}
-T {sizes (um, L = 0.15 everywhere): MP 0.7, MK1 0.42, MK2 0.42, MN0 0.84, MN1 0.84, MN2 0.84, MN3 0.84, MN4 0.84, MN5 0.84, MN6 0.84, MN7 0.84, MCP 0.7, MCN 0.42, MIP 4, MIN 1.68, MD1 0.42, MM1 3.36, M1 0.42, M2 0.42} 0 -470 0 0 0.2 0.2 {}
-T {mirror ratio M = (W/L)MM1 / (W/L)MD1 = 8} 0 -440 0 0 0.25 0.25 {}
+T {sizes (um, L = 0.15 everywhere): MP 0.55, MK1 0.42, MK2 0.42, MN0 0.65, MN1 0.65, MN2 0.65, MN3 0.65, MN4 0.65, MN5 0.65, MN6 0.65, MN7 0.65, MP2 0.55, MP3 0.55, MCP 0.55, MCN 0.42, MIP 3, MIN 0.42, MD1 15.6, MM1 1.3, M1 0.65, M2 0.65} 0 -470 0 0 0.2 0.2 {}
+T {mirror ratio M = (W/L)MM1 / (W/L)MD1 = 0.083} 0 -440 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=A0}
 C {ipin.sym} 0 -270 0 0 {name=p2 lab=A1}
 C {ipin.sym} 0 -240 0 0 {name=p3 lab=A2}
@@ -22,7 +22,7 @@ C {iopin.sym} 0 0 0 0 {name=p11 lab=VNB}
 C {iopin.sym} 0 30 0 0 {name=p12 lab=VPB}
 C {iopin.sym} 0 60 0 0 {name=p13 lab=VPWR}
 C {opin.sym} 0 90 0 0 {name=p14 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP L=0.15 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -120 0 0 {name=lMPg lab=CLK}
 C {lab_pin.sym} 220 -150 0 1 {name=lMPd lab=dyn}
 C {lab_pin.sym} 220 -90 0 1 {name=lMPs lab=VPWR}
@@ -37,83 +37,93 @@ C {lab_pin.sym} 580 -120 0 0 {name=lMK2g lab=VGND}
 C {lab_pin.sym} 620 -150 0 1 {name=lMK2d lab=k1}
 C {lab_pin.sym} 620 -90 0 1 {name=lMK2s lab=VPWR}
 C {lab_pin.sym} 620 -120 0 1 {name=lMK2b lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -120 0 0 {name=MN0 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -120 0 0 {name=MN0 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -120 0 0 {name=lMN0g lab=A0}
 C {lab_pin.sym} 820 -150 0 1 {name=lMN0d lab=dyn}
 C {lab_pin.sym} 820 -90 0 1 {name=lMN0s lab=foot}
 C {lab_pin.sym} 820 -120 0 1 {name=lMN0b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -120 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -120 0 0 {name=MN1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -120 0 0 {name=lMN1g lab=A1}
 C {lab_pin.sym} 1020 -150 0 1 {name=lMN1d lab=dyn}
 C {lab_pin.sym} 1020 -90 0 1 {name=lMN1s lab=foot}
 C {lab_pin.sym} 1020 -120 0 1 {name=lMN1b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -120 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -120 0 0 {name=MN2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -120 0 0 {name=lMN2g lab=A2}
 C {lab_pin.sym} 1220 -150 0 1 {name=lMN2d lab=dyn}
 C {lab_pin.sym} 1220 -90 0 1 {name=lMN2s lab=foot}
 C {lab_pin.sym} 1220 -120 0 1 {name=lMN2b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 140 0 0 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 140 0 0 {name=MN3 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 140 0 0 {name=lMN3g lab=A3}
 C {lab_pin.sym} 220 110 0 1 {name=lMN3d lab=dyn}
 C {lab_pin.sym} 220 170 0 1 {name=lMN3s lab=foot}
 C {lab_pin.sym} 220 140 0 1 {name=lMN3b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=MN4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=MN4 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 140 0 0 {name=lMN4g lab=A4}
 C {lab_pin.sym} 420 110 0 1 {name=lMN4d lab=dyn}
 C {lab_pin.sym} 420 170 0 1 {name=lMN4s lab=foot}
 C {lab_pin.sym} 420 140 0 1 {name=lMN4b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 140 0 0 {name=MN5 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 140 0 0 {name=MN5 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 140 0 0 {name=lMN5g lab=A5}
 C {lab_pin.sym} 620 110 0 1 {name=lMN5d lab=dyn}
 C {lab_pin.sym} 620 170 0 1 {name=lMN5s lab=foot}
 C {lab_pin.sym} 620 140 0 1 {name=lMN5b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 140 0 0 {name=MN6 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 140 0 0 {name=MN6 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 140 0 0 {name=lMN6g lab=A6}
 C {lab_pin.sym} 820 110 0 1 {name=lMN6d lab=dyn}
 C {lab_pin.sym} 820 170 0 1 {name=lMN6s lab=foot}
 C {lab_pin.sym} 820 140 0 1 {name=lMN6b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 140 0 0 {name=MN7 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 140 0 0 {name=MN7 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 140 0 0 {name=lMN7g lab=A7}
 C {lab_pin.sym} 1020 110 0 1 {name=lMN7d lab=dyn}
 C {lab_pin.sym} 1020 170 0 1 {name=lMN7s lab=foot}
 C {lab_pin.sym} 1020 140 0 1 {name=lMN7b lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MCP L=0.15 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 140 0 0 {name=lMCPg lab=CLK}
-C {lab_pin.sym} 1220 110 0 1 {name=lMCPd lab=CLKB}
-C {lab_pin.sym} 1220 170 0 1 {name=lMCPs lab=VPWR}
-C {lab_pin.sym} 1220 140 0 1 {name=lMCPb lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MCN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 400 0 0 {name=lMCNg lab=CLK}
-C {lab_pin.sym} 220 370 0 1 {name=lMCNd lab=CLKB}
-C {lab_pin.sym} 220 430 0 1 {name=lMCNs lab=VGND}
-C {lab_pin.sym} 220 400 0 1 {name=lMCNb lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MIP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 400 0 0 {name=lMIPg lab=dyn}
-C {lab_pin.sym} 420 370 0 1 {name=lMIPd lab=X}
-C {lab_pin.sym} 420 430 0 1 {name=lMIPs lab=VPWR}
-C {lab_pin.sym} 420 400 0 1 {name=lMIPb lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MIN L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 400 0 0 {name=lMINg lab=dyn}
-C {lab_pin.sym} 620 370 0 1 {name=lMINd lab=X}
-C {lab_pin.sym} 620 430 0 1 {name=lMINs lab=VGND}
-C {lab_pin.sym} 620 400 0 1 {name=lMINb lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MD1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 400 0 0 {name=lMD1g lab=foot}
-C {lab_pin.sym} 820 370 0 1 {name=lMD1d lab=foot}
-C {lab_pin.sym} 820 430 0 1 {name=lMD1s lab=VGND}
-C {lab_pin.sym} 820 400 0 1 {name=lMD1b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MM1 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 400 0 0 {name=lMM1g lab=foot}
-C {lab_pin.sym} 1020 370 0 1 {name=lMM1d lab=dyn}
-C {lab_pin.sym} 1020 430 0 1 {name=lMM1s lab=VGND}
-C {lab_pin.sym} 1020 400 0 1 {name=lMM1b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 400 0 0 {name=lM1g lab=CLKB}
-C {lab_pin.sym} 1220 370 0 1 {name=lM1d lab=foot}
-C {lab_pin.sym} 1220 430 0 1 {name=lM1s lab=VGND}
-C {lab_pin.sym} 1220 400 0 1 {name=lM1b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 660 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 660 0 0 {name=lM2g lab=X}
-C {lab_pin.sym} 220 630 0 1 {name=lM2d lab=foot}
-C {lab_pin.sym} 220 690 0 1 {name=lM2s lab=VGND}
-C {lab_pin.sym} 220 660 0 1 {name=lM2b lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MP2 L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 140 0 0 {name=lMP2g lab=CLK}
+C {lab_pin.sym} 1220 110 0 1 {name=lMP2d lab=dyn}
+C {lab_pin.sym} 1220 170 0 1 {name=lMP2s lab=VPWR}
+C {lab_pin.sym} 1220 140 0 1 {name=lMP2b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP3 L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 400 0 0 {name=lMP3g lab=CLK}
+C {lab_pin.sym} 220 370 0 1 {name=lMP3d lab=dyn}
+C {lab_pin.sym} 220 430 0 1 {name=lMP3s lab=VPWR}
+C {lab_pin.sym} 220 400 0 1 {name=lMP3b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MCP L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 400 0 0 {name=lMCPg lab=CLK}
+C {lab_pin.sym} 420 370 0 1 {name=lMCPd lab=CLKB}
+C {lab_pin.sym} 420 430 0 1 {name=lMCPs lab=VPWR}
+C {lab_pin.sym} 420 400 0 1 {name=lMCPb lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MCN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 400 0 0 {name=lMCNg lab=CLK}
+C {lab_pin.sym} 620 370 0 1 {name=lMCNd lab=CLKB}
+C {lab_pin.sym} 620 430 0 1 {name=lMCNs lab=VGND}
+C {lab_pin.sym} 620 400 0 1 {name=lMCNb lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MIP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 400 0 0 {name=lMIPg lab=dyn}
+C {lab_pin.sym} 820 370 0 1 {name=lMIPd lab=X}
+C {lab_pin.sym} 820 430 0 1 {name=lMIPs lab=VPWR}
+C {lab_pin.sym} 820 400 0 1 {name=lMIPb lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 400 0 0 {name=lMINg lab=dyn}
+C {lab_pin.sym} 1020 370 0 1 {name=lMINd lab=X}
+C {lab_pin.sym} 1020 430 0 1 {name=lMINs lab=VGND}
+C {lab_pin.sym} 1020 400 0 1 {name=lMINb lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MD1 L=0.15 W=15.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 400 0 0 {name=lMD1g lab=foot}
+C {lab_pin.sym} 1220 370 0 1 {name=lMD1d lab=foot}
+C {lab_pin.sym} 1220 430 0 1 {name=lMD1s lab=VGND}
+C {lab_pin.sym} 1220 400 0 1 {name=lMD1b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 660 0 0 {name=MM1 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 660 0 0 {name=lMM1g lab=foot}
+C {lab_pin.sym} 220 630 0 1 {name=lMM1d lab=dyn}
+C {lab_pin.sym} 220 690 0 1 {name=lMM1s lab=VGND}
+C {lab_pin.sym} 220 660 0 1 {name=lMM1b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 660 0 0 {name=M1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 660 0 0 {name=lM1g lab=CLKB}
+C {lab_pin.sym} 420 630 0 1 {name=lM1d lab=foot}
+C {lab_pin.sym} 420 690 0 1 {name=lM1s lab=VGND}
+C {lab_pin.sym} 420 660 0 1 {name=lM1b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 660 0 0 {name=M2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 660 0 0 {name=lM2g lab=X}
+C {lab_pin.sym} 620 630 0 1 {name=lM2d lab=foot}
+C {lab_pin.sym} 620 690 0 1 {name=lM2s lab=VGND}
+C {lab_pin.sym} 620 660 0 1 {name=lM2b lab=VNB}

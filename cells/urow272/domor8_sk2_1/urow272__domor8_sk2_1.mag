@@ -1,446 +1,524 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395036
+timestamp 1797402042
 << checkpaint >>
-rect -1260 1842 5492 1852
-rect -1298 -999 5530 1842
-rect -1260 -1308 5492 -999
+rect -1260 1842 5952 1852
+rect -1298 -999 5990 1842
+rect -1260 -1308 5952 -999
 << nwell >>
-rect -38 261 4270 582
+rect -38 261 4730 582
 << pwell >>
-rect 0 -17 4232 261
+rect 0 -17 4692 261
 << pmos >>
-rect 1681 357 1711 497
-rect 1773 357 1803 497
-rect 1869 413 1899 497
-rect 1979 413 2009 497
-rect 2183 297 2213 497
-rect 2275 297 2305 497
-rect 2367 297 2397 497
-rect 2459 297 2489 497
+rect 977 387 1007 497
+rect 1069 387 1099 497
+rect 1161 387 1191 497
+rect 1253 387 1283 497
+rect 1349 413 1379 497
+rect 1459 413 1489 497
+rect 1663 297 1693 497
+rect 1755 297 1785 497
+rect 1847 297 1877 497
 << nmoslvt >>
-rect 97 47 127 131
-rect 189 47 219 131
-rect 281 47 311 131
-rect 373 47 403 131
-rect 465 47 495 131
-rect 557 47 587 131
-rect 649 47 679 131
-rect 741 47 771 131
-rect 833 47 863 131
-rect 925 47 955 131
-rect 1017 47 1047 131
-rect 1109 47 1139 131
-rect 1201 47 1231 131
-rect 1293 47 1323 131
-rect 1385 47 1415 131
-rect 1477 47 1507 131
-rect 1681 47 1711 131
-rect 2183 47 2213 131
-rect 2275 47 2305 131
-rect 2367 47 2397 131
-rect 2459 47 2489 131
-rect 2663 47 2693 131
-rect 2755 47 2785 131
-rect 2847 47 2877 131
-rect 2939 47 2969 131
-rect 3031 47 3061 131
-rect 3123 47 3153 131
-rect 3215 47 3245 131
-rect 3307 47 3337 131
-rect 3399 47 3429 131
-rect 3491 47 3521 131
-rect 3583 47 3613 131
+rect 99 47 129 177
+rect 195 47 225 177
+rect 291 47 321 177
+rect 387 47 417 177
+rect 483 47 513 177
+rect 579 47 609 177
+rect 675 47 705 177
+rect 771 47 801 177
+rect 977 47 1007 131
+rect 1663 47 1693 131
+rect 2051 47 2081 177
+rect 2143 47 2173 177
+rect 2235 47 2265 177
+rect 2327 47 2357 177
+rect 2419 47 2449 177
+rect 2511 47 2541 177
+rect 2603 47 2633 177
+rect 2695 47 2725 177
+rect 2787 47 2817 177
+rect 2879 47 2909 177
+rect 2971 47 3001 177
+rect 3063 47 3093 177
+rect 3155 47 3185 177
+rect 3247 47 3277 177
+rect 3339 47 3369 177
+rect 3431 47 3461 177
+rect 3523 47 3553 177
+rect 3615 47 3645 177
+rect 3707 47 3737 177
+rect 3799 47 3829 177
+rect 3891 47 3921 177
+rect 3983 47 4013 177
+rect 4075 47 4105 177
+rect 4167 47 4197 177
+rect 4259 47 4289 177
+rect 4351 47 4381 177
+rect 4443 47 4473 177
+rect 4535 47 4565 177
 << ndiff >>
-rect 37 119 97 131
-rect 37 67 49 119
-rect 83 67 97 119
-rect 37 47 97 67
-rect 127 119 189 131
-rect 127 67 141 119
-rect 175 67 189 119
-rect 127 47 189 67
-rect 219 119 281 131
-rect 219 67 233 119
-rect 267 67 281 119
-rect 219 47 281 67
-rect 311 119 373 131
-rect 311 67 325 119
-rect 359 67 373 119
-rect 311 47 373 67
-rect 403 119 465 131
-rect 403 67 417 119
-rect 451 67 465 119
-rect 403 47 465 67
-rect 495 119 557 131
-rect 495 67 509 119
-rect 543 67 557 119
-rect 495 47 557 67
-rect 587 119 649 131
-rect 587 67 601 119
-rect 635 67 649 119
-rect 587 47 649 67
-rect 679 119 741 131
-rect 679 67 693 119
-rect 727 67 741 119
-rect 679 47 741 67
-rect 771 119 833 131
-rect 771 67 785 119
-rect 819 67 833 119
-rect 771 47 833 67
-rect 863 119 925 131
-rect 863 67 877 119
-rect 911 67 925 119
-rect 863 47 925 67
-rect 955 119 1017 131
-rect 955 67 969 119
-rect 1003 67 1017 119
-rect 955 47 1017 67
-rect 1047 119 1109 131
-rect 1047 67 1061 119
-rect 1095 67 1109 119
-rect 1047 47 1109 67
-rect 1139 119 1201 131
-rect 1139 67 1153 119
-rect 1187 67 1201 119
-rect 1139 47 1201 67
-rect 1231 119 1293 131
-rect 1231 67 1245 119
-rect 1279 67 1293 119
-rect 1231 47 1293 67
-rect 1323 119 1385 131
-rect 1323 67 1337 119
-rect 1371 67 1385 119
-rect 1323 47 1385 67
-rect 1415 119 1477 131
-rect 1415 67 1429 119
-rect 1463 67 1477 119
-rect 1415 47 1477 67
-rect 1507 119 1567 131
-rect 1507 67 1521 119
-rect 1555 67 1567 119
-rect 1507 47 1567 67
-rect 1621 119 1681 131
-rect 1621 67 1633 119
-rect 1667 67 1681 119
-rect 1621 47 1681 67
-rect 1711 119 1771 131
-rect 1711 59 1725 119
-rect 1759 59 1771 119
-rect 2123 119 2183 131
-rect 1711 47 1771 59
-rect 2123 67 2135 119
-rect 2169 67 2183 119
-rect 2123 47 2183 67
-rect 2213 119 2275 131
-rect 2213 59 2227 119
-rect 2261 59 2275 119
-rect 2213 47 2275 59
-rect 2305 119 2367 131
-rect 2305 67 2319 119
-rect 2353 67 2367 119
-rect 2305 47 2367 67
-rect 2397 119 2459 131
-rect 2397 59 2411 119
-rect 2445 59 2459 119
-rect 2397 47 2459 59
-rect 2489 119 2549 131
-rect 2489 67 2503 119
-rect 2537 67 2549 119
-rect 2489 47 2549 67
-rect 2603 119 2663 131
-rect 2603 59 2615 119
-rect 2649 59 2663 119
-rect 2603 47 2663 59
-rect 2693 119 2755 131
-rect 2693 67 2707 119
-rect 2741 67 2755 119
-rect 2693 47 2755 67
-rect 2785 119 2847 131
-rect 2785 59 2799 119
-rect 2833 59 2847 119
-rect 2785 47 2847 59
-rect 2877 119 2939 131
-rect 2877 67 2891 119
-rect 2925 67 2939 119
-rect 2877 47 2939 67
-rect 2969 119 3031 131
-rect 2969 59 2983 119
-rect 3017 59 3031 119
-rect 2969 47 3031 59
-rect 3061 119 3123 131
-rect 3061 67 3075 119
-rect 3109 67 3123 119
-rect 3061 47 3123 67
-rect 3153 119 3215 131
-rect 3153 59 3167 119
-rect 3201 59 3215 119
-rect 3153 47 3215 59
-rect 3245 119 3307 131
-rect 3245 67 3259 119
-rect 3293 67 3307 119
-rect 3245 47 3307 67
-rect 3337 119 3399 131
-rect 3337 59 3351 119
-rect 3385 59 3399 119
-rect 3337 47 3399 59
-rect 3429 119 3491 131
-rect 3429 67 3443 119
-rect 3477 67 3491 119
-rect 3429 47 3491 67
-rect 3521 119 3583 131
-rect 3521 59 3535 119
-rect 3569 59 3583 119
-rect 3521 47 3583 59
-rect 3613 119 3673 131
-rect 3613 67 3627 119
-rect 3661 67 3673 119
-rect 3613 47 3673 67
+rect 37 165 99 177
+rect 37 67 49 165
+rect 83 67 99 165
+rect 37 47 99 67
+rect 129 165 195 177
+rect 129 67 145 165
+rect 179 67 195 165
+rect 129 47 195 67
+rect 225 165 291 177
+rect 225 67 241 165
+rect 275 67 291 165
+rect 225 47 291 67
+rect 321 165 387 177
+rect 321 67 337 165
+rect 371 67 387 165
+rect 321 47 387 67
+rect 417 165 483 177
+rect 417 67 433 165
+rect 467 67 483 165
+rect 417 47 483 67
+rect 513 165 579 177
+rect 513 67 529 165
+rect 563 67 579 165
+rect 513 47 579 67
+rect 609 165 675 177
+rect 609 67 625 165
+rect 659 67 675 165
+rect 609 47 675 67
+rect 705 165 771 177
+rect 705 67 721 165
+rect 755 67 771 165
+rect 705 47 771 67
+rect 801 165 863 177
+rect 801 67 817 165
+rect 851 67 863 165
+rect 801 47 863 67
+rect 917 119 977 131
+rect 917 67 929 119
+rect 963 67 977 119
+rect 917 47 977 67
+rect 1007 119 1067 131
+rect 1007 59 1021 119
+rect 1055 59 1067 119
+rect 1991 165 2051 177
+rect 1603 119 1663 131
+rect 1007 47 1067 59
+rect 1603 67 1615 119
+rect 1649 67 1663 119
+rect 1603 47 1663 67
+rect 1693 119 1753 131
+rect 1693 59 1707 119
+rect 1741 59 1753 119
+rect 1693 47 1753 59
+rect 1991 59 2003 165
+rect 2037 59 2051 165
+rect 1991 47 2051 59
+rect 2081 165 2143 177
+rect 2081 67 2095 165
+rect 2129 67 2143 165
+rect 2081 47 2143 67
+rect 2173 165 2235 177
+rect 2173 59 2187 165
+rect 2221 59 2235 165
+rect 2173 47 2235 59
+rect 2265 165 2327 177
+rect 2265 67 2279 165
+rect 2313 67 2327 165
+rect 2265 47 2327 67
+rect 2357 165 2419 177
+rect 2357 59 2371 165
+rect 2405 59 2419 165
+rect 2357 47 2419 59
+rect 2449 165 2511 177
+rect 2449 67 2463 165
+rect 2497 67 2511 165
+rect 2449 47 2511 67
+rect 2541 165 2603 177
+rect 2541 59 2555 165
+rect 2589 59 2603 165
+rect 2541 47 2603 59
+rect 2633 165 2695 177
+rect 2633 67 2647 165
+rect 2681 67 2695 165
+rect 2633 47 2695 67
+rect 2725 165 2787 177
+rect 2725 59 2739 165
+rect 2773 59 2787 165
+rect 2725 47 2787 59
+rect 2817 165 2879 177
+rect 2817 67 2831 165
+rect 2865 67 2879 165
+rect 2817 47 2879 67
+rect 2909 165 2971 177
+rect 2909 59 2923 165
+rect 2957 59 2971 165
+rect 2909 47 2971 59
+rect 3001 165 3063 177
+rect 3001 67 3015 165
+rect 3049 67 3063 165
+rect 3001 47 3063 67
+rect 3093 165 3155 177
+rect 3093 59 3107 165
+rect 3141 59 3155 165
+rect 3093 47 3155 59
+rect 3185 165 3247 177
+rect 3185 67 3199 165
+rect 3233 67 3247 165
+rect 3185 47 3247 67
+rect 3277 165 3339 177
+rect 3277 59 3291 165
+rect 3325 59 3339 165
+rect 3277 47 3339 59
+rect 3369 165 3431 177
+rect 3369 67 3383 165
+rect 3417 67 3431 165
+rect 3369 47 3431 67
+rect 3461 165 3523 177
+rect 3461 59 3475 165
+rect 3509 59 3523 165
+rect 3461 47 3523 59
+rect 3553 165 3615 177
+rect 3553 67 3567 165
+rect 3601 67 3615 165
+rect 3553 47 3615 67
+rect 3645 165 3707 177
+rect 3645 59 3659 165
+rect 3693 59 3707 165
+rect 3645 47 3707 59
+rect 3737 165 3799 177
+rect 3737 67 3751 165
+rect 3785 67 3799 165
+rect 3737 47 3799 67
+rect 3829 165 3891 177
+rect 3829 59 3843 165
+rect 3877 59 3891 165
+rect 3829 47 3891 59
+rect 3921 165 3983 177
+rect 3921 67 3935 165
+rect 3969 67 3983 165
+rect 3921 47 3983 67
+rect 4013 165 4075 177
+rect 4013 59 4027 165
+rect 4061 59 4075 165
+rect 4013 47 4075 59
+rect 4105 165 4167 177
+rect 4105 67 4119 165
+rect 4153 67 4167 165
+rect 4105 47 4167 67
+rect 4197 165 4259 177
+rect 4197 59 4211 165
+rect 4245 59 4259 165
+rect 4197 47 4259 59
+rect 4289 165 4351 177
+rect 4289 67 4303 165
+rect 4337 67 4351 165
+rect 4289 47 4351 67
+rect 4381 165 4443 177
+rect 4381 59 4395 165
+rect 4429 59 4443 165
+rect 4381 47 4443 59
+rect 4473 165 4535 177
+rect 4473 67 4487 165
+rect 4521 67 4535 165
+rect 4473 47 4535 67
+rect 4565 165 4625 177
+rect 4565 59 4579 165
+rect 4613 59 4625 165
+rect 4565 47 4625 59
 << pdiff >>
-rect 1621 477 1681 497
-rect 1621 369 1633 477
-rect 1667 369 1681 477
-rect 1621 357 1681 369
-rect 1711 485 1773 497
-rect 1711 369 1725 485
-rect 1759 369 1773 485
-rect 1711 357 1773 369
-rect 1803 477 1869 497
-rect 1803 425 1817 477
-rect 1851 425 1869 477
-rect 1803 413 1869 425
-rect 1899 413 1979 497
-rect 2009 485 2069 497
-rect 2009 425 2023 485
-rect 2057 425 2069 485
-rect 2009 413 2069 425
-rect 2123 477 2183 497
-rect 1803 357 1854 413
-rect 2123 309 2135 477
-rect 2169 309 2183 477
-rect 2123 297 2183 309
-rect 2213 485 2275 497
-rect 2213 309 2227 485
-rect 2261 309 2275 485
-rect 2213 297 2275 309
-rect 2305 477 2367 497
-rect 2305 309 2319 477
-rect 2353 309 2367 477
-rect 2305 297 2367 309
-rect 2397 485 2459 497
-rect 2397 309 2411 485
-rect 2445 309 2459 485
-rect 2397 297 2459 309
-rect 2489 477 2549 497
-rect 2489 309 2503 477
-rect 2537 309 2549 477
-rect 2489 297 2549 309
+rect 917 477 977 497
+rect 917 399 929 477
+rect 963 399 977 477
+rect 917 387 977 399
+rect 1007 485 1069 497
+rect 1007 399 1021 485
+rect 1055 399 1069 485
+rect 1007 387 1069 399
+rect 1099 477 1161 497
+rect 1099 399 1113 477
+rect 1147 399 1161 477
+rect 1099 387 1161 399
+rect 1191 485 1253 497
+rect 1191 399 1205 485
+rect 1239 399 1253 485
+rect 1191 387 1253 399
+rect 1283 477 1349 497
+rect 1283 425 1297 477
+rect 1331 425 1349 477
+rect 1283 413 1349 425
+rect 1379 413 1459 497
+rect 1489 485 1549 497
+rect 1489 425 1503 485
+rect 1537 425 1549 485
+rect 1489 413 1549 425
+rect 1603 477 1663 497
+rect 1283 387 1334 413
+rect 1603 309 1615 477
+rect 1649 309 1663 477
+rect 1603 297 1663 309
+rect 1693 485 1755 497
+rect 1693 309 1707 485
+rect 1741 309 1755 485
+rect 1693 297 1755 309
+rect 1785 477 1847 497
+rect 1785 309 1799 477
+rect 1833 309 1847 477
+rect 1785 297 1847 309
+rect 1877 485 1937 497
+rect 1877 309 1891 485
+rect 1925 309 1937 485
+rect 1877 297 1937 309
 << ndiffc >>
-rect 49 67 83 119
-rect 141 67 175 119
-rect 233 67 267 119
-rect 325 67 359 119
-rect 417 67 451 119
-rect 509 67 543 119
-rect 601 67 635 119
-rect 693 67 727 119
-rect 785 67 819 119
-rect 877 67 911 119
-rect 969 67 1003 119
-rect 1061 67 1095 119
-rect 1153 67 1187 119
-rect 1245 67 1279 119
-rect 1337 67 1371 119
-rect 1429 67 1463 119
-rect 1521 67 1555 119
-rect 1633 67 1667 119
-rect 1725 59 1759 119
-rect 2135 67 2169 119
-rect 2227 59 2261 119
-rect 2319 67 2353 119
-rect 2411 59 2445 119
-rect 2503 67 2537 119
-rect 2615 59 2649 119
-rect 2707 67 2741 119
-rect 2799 59 2833 119
-rect 2891 67 2925 119
-rect 2983 59 3017 119
-rect 3075 67 3109 119
-rect 3167 59 3201 119
-rect 3259 67 3293 119
-rect 3351 59 3385 119
-rect 3443 67 3477 119
-rect 3535 59 3569 119
-rect 3627 67 3661 119
+rect 49 67 83 165
+rect 145 67 179 165
+rect 241 67 275 165
+rect 337 67 371 165
+rect 433 67 467 165
+rect 529 67 563 165
+rect 625 67 659 165
+rect 721 67 755 165
+rect 817 67 851 165
+rect 929 67 963 119
+rect 1021 59 1055 119
+rect 1615 67 1649 119
+rect 1707 59 1741 119
+rect 2003 59 2037 165
+rect 2095 67 2129 165
+rect 2187 59 2221 165
+rect 2279 67 2313 165
+rect 2371 59 2405 165
+rect 2463 67 2497 165
+rect 2555 59 2589 165
+rect 2647 67 2681 165
+rect 2739 59 2773 165
+rect 2831 67 2865 165
+rect 2923 59 2957 165
+rect 3015 67 3049 165
+rect 3107 59 3141 165
+rect 3199 67 3233 165
+rect 3291 59 3325 165
+rect 3383 67 3417 165
+rect 3475 59 3509 165
+rect 3567 67 3601 165
+rect 3659 59 3693 165
+rect 3751 67 3785 165
+rect 3843 59 3877 165
+rect 3935 67 3969 165
+rect 4027 59 4061 165
+rect 4119 67 4153 165
+rect 4211 59 4245 165
+rect 4303 67 4337 165
+rect 4395 59 4429 165
+rect 4487 67 4521 165
+rect 4579 59 4613 165
 << pdiffc >>
-rect 1633 369 1667 477
-rect 1725 369 1759 485
-rect 1817 425 1851 477
-rect 2023 425 2057 485
-rect 2135 309 2169 477
-rect 2227 309 2261 485
-rect 2319 309 2353 477
-rect 2411 309 2445 485
-rect 2503 309 2537 477
+rect 929 399 963 477
+rect 1021 399 1055 485
+rect 1113 399 1147 477
+rect 1205 399 1239 485
+rect 1297 425 1331 477
+rect 1503 425 1537 485
+rect 1615 309 1649 477
+rect 1707 309 1741 485
+rect 1799 309 1833 477
+rect 1891 309 1925 485
 << poly >>
-rect 1681 497 1711 523
-rect 1773 497 1803 523
-rect 1869 497 1899 523
-rect 1979 497 2009 523
-rect 2183 497 2213 523
-rect 2275 497 2305 523
-rect 2367 497 2397 523
-rect 2459 497 2489 523
-rect 97 274 219 290
-rect 97 240 141 274
-rect 175 240 219 274
-rect 97 224 219 240
-rect 97 131 127 224
-rect 189 131 219 224
-rect 281 274 403 290
-rect 281 240 325 274
-rect 359 240 403 274
-rect 281 224 403 240
-rect 281 131 311 224
-rect 373 131 403 224
-rect 465 274 587 290
-rect 465 240 509 274
-rect 543 240 587 274
-rect 465 224 587 240
-rect 465 131 495 224
-rect 557 131 587 224
-rect 649 274 771 290
-rect 649 240 693 274
-rect 727 240 771 274
-rect 649 224 771 240
-rect 649 131 679 224
-rect 741 131 771 224
-rect 833 274 955 290
-rect 833 240 877 274
-rect 911 240 955 274
-rect 833 224 955 240
-rect 833 131 863 224
-rect 925 131 955 224
-rect 1017 274 1139 290
-rect 1017 240 1061 274
-rect 1095 240 1139 274
-rect 1017 224 1139 240
-rect 1017 131 1047 224
-rect 1109 131 1139 224
-rect 1201 274 1323 290
-rect 1201 240 1245 274
-rect 1279 240 1323 274
-rect 1201 224 1323 240
-rect 1201 131 1231 224
-rect 1293 131 1323 224
-rect 1385 274 1507 290
-rect 1385 240 1429 274
-rect 1463 240 1507 274
-rect 1385 224 1507 240
-rect 1385 131 1415 224
-rect 1477 131 1507 224
-rect 1681 259 1711 357
-rect 1773 259 1803 357
-rect 1869 326 1899 413
-rect 1869 310 1933 326
-rect 1869 293 1889 310
-rect 1879 276 1889 293
-rect 1923 276 1933 310
-rect 1879 260 1933 276
-rect 1681 249 1803 259
-rect 1681 215 1725 249
-rect 1759 215 1803 249
-rect 1681 205 1803 215
-rect 1681 131 1711 205
-rect 1979 105 2009 413
-rect 2651 427 2705 443
-rect 2651 393 2661 427
-rect 2695 393 2705 427
-rect 2651 377 2705 393
-rect 2183 259 2213 297
-rect 2275 259 2305 297
-rect 2367 259 2397 297
-rect 2459 259 2489 297
-rect 2183 249 2489 259
-rect 2183 215 2227 249
-rect 2261 215 2489 249
-rect 2183 205 2489 215
-rect 2183 131 2213 205
-rect 2275 131 2305 205
-rect 2367 131 2397 205
-rect 2459 131 2489 205
-rect 2663 131 2693 377
-rect 2743 332 2797 348
-rect 2743 298 2753 332
-rect 2787 298 2797 332
-rect 2743 282 2797 298
-rect 2755 131 2785 282
-rect 2847 249 3677 259
-rect 2847 215 3627 249
-rect 3661 215 3677 249
-rect 2847 205 3677 215
-rect 2847 131 2877 205
-rect 2939 131 2969 205
-rect 3031 131 3061 205
-rect 3123 131 3153 205
-rect 3215 131 3245 205
-rect 3307 131 3337 205
-rect 3399 131 3429 205
-rect 3491 131 3521 205
-rect 3583 131 3613 205
-rect 1967 89 2021 105
-rect 1967 55 1977 89
-rect 2011 55 2021 89
-rect 97 21 127 47
-rect 189 21 219 47
-rect 281 21 311 47
-rect 373 21 403 47
-rect 465 21 495 47
-rect 557 21 587 47
-rect 649 21 679 47
-rect 741 21 771 47
-rect 833 21 863 47
-rect 925 21 955 47
-rect 1017 21 1047 47
-rect 1109 21 1139 47
-rect 1201 21 1231 47
-rect 1293 21 1323 47
-rect 1385 21 1415 47
-rect 1477 21 1507 47
-rect 1681 21 1711 47
-rect 1967 39 2021 55
-rect 2183 21 2213 47
-rect 2275 21 2305 47
-rect 2367 21 2397 47
-rect 2459 21 2489 47
-rect 2663 21 2693 47
-rect 2755 21 2785 47
-rect 2847 21 2877 47
-rect 2939 21 2969 47
-rect 3031 21 3061 47
-rect 3123 21 3153 47
-rect 3215 21 3245 47
-rect 3307 21 3337 47
-rect 3399 21 3429 47
-rect 3491 21 3521 47
-rect 3583 21 3613 47
+rect 977 497 1007 523
+rect 1069 497 1099 523
+rect 1161 497 1191 523
+rect 1253 497 1283 523
+rect 1349 497 1379 523
+rect 1459 497 1489 523
+rect 1663 497 1693 523
+rect 1755 497 1785 523
+rect 1847 497 1877 523
+rect 87 274 141 290
+rect 87 240 97 274
+rect 131 240 141 274
+rect 87 224 141 240
+rect 183 274 237 290
+rect 183 240 193 274
+rect 227 240 237 274
+rect 183 224 237 240
+rect 279 274 333 290
+rect 279 240 289 274
+rect 323 240 333 274
+rect 279 224 333 240
+rect 375 274 429 290
+rect 375 240 385 274
+rect 419 240 429 274
+rect 375 224 429 240
+rect 471 274 525 290
+rect 471 240 481 274
+rect 515 240 525 274
+rect 471 224 525 240
+rect 567 274 621 290
+rect 567 240 577 274
+rect 611 240 621 274
+rect 567 224 621 240
+rect 663 274 717 290
+rect 663 240 673 274
+rect 707 240 717 274
+rect 663 224 717 240
+rect 759 274 813 290
+rect 759 240 769 274
+rect 803 240 813 274
+rect 759 224 813 240
+rect 977 259 1007 387
+rect 1069 259 1099 387
+rect 1161 259 1191 387
+rect 1253 259 1283 387
+rect 1349 326 1379 413
+rect 1349 310 1413 326
+rect 1349 293 1369 310
+rect 1359 276 1369 293
+rect 1403 276 1413 310
+rect 1359 260 1413 276
+rect 977 249 1283 259
+rect 99 177 129 224
+rect 195 177 225 224
+rect 291 177 321 224
+rect 387 177 417 224
+rect 483 177 513 224
+rect 579 177 609 224
+rect 675 177 705 224
+rect 771 177 801 224
+rect 977 215 1205 249
+rect 1239 215 1283 249
+rect 977 205 1283 215
+rect 977 131 1007 205
+rect 1459 105 1489 413
+rect 2039 427 2093 443
+rect 2039 393 2049 427
+rect 2083 393 2093 427
+rect 2039 377 2093 393
+rect 1663 259 1693 297
+rect 1755 259 1785 297
+rect 1847 259 1877 297
+rect 1663 249 1877 259
+rect 1663 215 1707 249
+rect 1741 215 1877 249
+rect 1663 205 1877 215
+rect 1663 131 1693 205
+rect 2051 177 2081 377
+rect 2131 332 2185 348
+rect 2131 298 2141 332
+rect 2175 298 2185 332
+rect 2131 282 2185 298
+rect 2143 177 2173 282
+rect 2235 249 4565 259
+rect 2235 215 2463 249
+rect 2497 215 2647 249
+rect 2681 215 2831 249
+rect 2865 215 3015 249
+rect 3049 215 3199 249
+rect 3233 215 3383 249
+rect 3417 215 3567 249
+rect 3601 215 3751 249
+rect 3785 215 3935 249
+rect 3969 215 4119 249
+rect 4153 215 4303 249
+rect 4337 215 4487 249
+rect 4521 215 4565 249
+rect 2235 205 4565 215
+rect 2235 177 2265 205
+rect 2327 177 2357 205
+rect 2419 177 2449 205
+rect 2511 177 2541 205
+rect 2603 177 2633 205
+rect 2695 177 2725 205
+rect 2787 177 2817 205
+rect 2879 177 2909 205
+rect 2971 177 3001 205
+rect 3063 177 3093 205
+rect 3155 177 3185 205
+rect 3247 177 3277 205
+rect 3339 177 3369 205
+rect 3431 177 3461 205
+rect 3523 177 3553 205
+rect 3615 177 3645 205
+rect 3707 177 3737 205
+rect 3799 177 3829 205
+rect 3891 177 3921 205
+rect 3983 177 4013 205
+rect 4075 177 4105 205
+rect 4167 177 4197 205
+rect 4259 177 4289 205
+rect 4351 177 4381 205
+rect 4443 177 4473 205
+rect 4535 177 4565 205
+rect 1447 89 1501 105
+rect 1447 55 1457 89
+rect 1491 55 1501 89
+rect 99 21 129 47
+rect 195 21 225 47
+rect 291 21 321 47
+rect 387 21 417 47
+rect 483 21 513 47
+rect 579 21 609 47
+rect 675 21 705 47
+rect 771 21 801 47
+rect 977 21 1007 47
+rect 1447 39 1501 55
+rect 1663 21 1693 47
+rect 2051 21 2081 47
+rect 2143 21 2173 47
+rect 2235 21 2265 47
+rect 2327 21 2357 47
+rect 2419 21 2449 47
+rect 2511 21 2541 47
+rect 2603 21 2633 47
+rect 2695 21 2725 47
+rect 2787 21 2817 47
+rect 2879 21 2909 47
+rect 2971 21 3001 47
+rect 3063 21 3093 47
+rect 3155 21 3185 47
+rect 3247 21 3277 47
+rect 3339 21 3369 47
+rect 3431 21 3461 47
+rect 3523 21 3553 47
+rect 3615 21 3645 47
+rect 3707 21 3737 47
+rect 3799 21 3829 47
+rect 3891 21 3921 47
+rect 3983 21 4013 47
+rect 4075 21 4105 47
+rect 4167 21 4197 47
+rect 4259 21 4289 47
+rect 4351 21 4381 47
+rect 4443 21 4473 47
+rect 4535 21 4565 47
 << polycont >>
-rect 141 240 175 274
-rect 325 240 359 274
-rect 509 240 543 274
-rect 693 240 727 274
-rect 877 240 911 274
-rect 1061 240 1095 274
-rect 1245 240 1279 274
-rect 1429 240 1463 274
-rect 1889 276 1923 310
-rect 1725 215 1759 249
-rect 2661 393 2695 427
-rect 2227 215 2261 249
-rect 2753 298 2787 332
-rect 3627 215 3661 249
-rect 1977 55 2011 89
+rect 97 240 131 274
+rect 193 240 227 274
+rect 289 240 323 274
+rect 385 240 419 274
+rect 481 240 515 274
+rect 577 240 611 274
+rect 673 240 707 274
+rect 769 240 803 274
+rect 1369 276 1403 310
+rect 1205 215 1239 249
+rect 2049 393 2083 427
+rect 1707 215 1741 249
+rect 2141 298 2175 332
+rect 2463 215 2497 249
+rect 2647 215 2681 249
+rect 2831 215 2865 249
+rect 3015 215 3049 249
+rect 3199 215 3233 249
+rect 3383 215 3417 249
+rect 3567 215 3601 249
+rect 3751 215 3785 249
+rect 3935 215 3969 249
+rect 4119 215 4153 249
+rect 4303 215 4337 249
+rect 4487 215 4521 249
+rect 1457 55 1491 89
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -488,125 +566,163 @@ rect 3835 527 3893 561
 rect 3927 527 3985 561
 rect 4019 527 4077 561
 rect 4111 527 4169 561
-rect 4203 527 4232 561
-rect 1633 477 1667 493
-rect 141 274 175 290
-rect 141 224 175 240
-rect 325 274 359 290
-rect 325 224 359 240
-rect 509 274 543 290
-rect 509 224 543 240
-rect 693 274 727 290
-rect 693 224 727 240
-rect 877 274 911 290
-rect 877 224 911 240
-rect 1061 274 1095 290
-rect 1061 224 1095 240
-rect 1245 274 1279 290
-rect 1245 224 1279 240
-rect 1429 274 1463 290
-rect 1429 224 1463 240
-rect 49 119 83 135
+rect 4203 527 4261 561
+rect 4295 527 4353 561
+rect 4387 527 4445 561
+rect 4479 527 4537 561
+rect 4571 527 4629 561
+rect 4663 527 4692 561
+rect 929 477 963 493
+rect 97 274 131 290
+rect 97 224 131 240
+rect 193 274 227 290
+rect 193 224 227 240
+rect 289 274 323 290
+rect 289 224 323 240
+rect 385 274 419 290
+rect 385 224 419 240
+rect 481 274 515 290
+rect 481 224 515 240
+rect 577 274 611 290
+rect 577 224 611 240
+rect 673 274 707 290
+rect 673 224 707 240
+rect 769 274 803 290
+rect 769 224 803 240
+rect 49 165 83 181
 rect 49 51 83 67
-rect 141 119 175 156
-rect 141 51 175 67
-rect 233 119 267 135
-rect 233 51 267 67
-rect 325 119 359 156
-rect 325 51 359 67
-rect 417 119 451 135
-rect 417 51 451 67
-rect 509 119 543 156
-rect 509 51 543 67
-rect 601 119 635 135
-rect 601 51 635 67
-rect 693 119 727 156
-rect 693 51 727 67
-rect 785 119 819 135
-rect 785 51 819 67
-rect 877 119 911 156
-rect 877 51 911 67
-rect 969 119 1003 135
-rect 969 51 1003 67
-rect 1061 119 1095 156
-rect 1061 51 1095 67
-rect 1153 119 1187 135
-rect 1153 51 1187 67
-rect 1245 119 1279 156
-rect 1245 51 1279 67
-rect 1337 119 1371 135
-rect 1337 51 1371 67
-rect 1429 119 1463 156
-rect 1429 51 1463 67
-rect 1521 119 1555 135
-rect 1521 51 1555 67
-rect 1633 119 1667 369
-rect 1725 485 1759 527
-rect 1725 353 1759 369
-rect 1817 477 1851 493
-rect 1708 215 1725 249
-rect 1759 215 1776 249
-rect 1817 190 1851 425
-rect 2023 485 2057 527
-rect 2023 409 2057 425
-rect 2135 477 2169 493
-rect 1889 310 1923 326
-rect 1923 298 2135 310
-rect 1923 276 2169 298
-rect 2227 485 2261 527
-rect 2227 293 2261 309
-rect 2319 477 2353 493
-rect 1889 260 1923 276
-rect 1633 51 1667 67
-rect 1725 119 1759 135
-rect 2135 119 2169 276
-rect 2210 215 2227 249
-rect 2261 215 2278 249
-rect 1725 17 1759 59
-rect 1977 89 2011 105
-rect 1977 17 2011 55
-rect 2135 51 2169 67
-rect 2227 119 2261 135
-rect 2227 17 2261 59
-rect 2319 119 2353 298
-rect 2411 485 2445 527
-rect 2411 293 2445 309
-rect 2503 477 2537 493
-rect 2661 427 2695 443
-rect 2661 377 2695 393
-rect 2319 51 2353 67
-rect 2411 119 2445 135
-rect 2411 17 2445 59
-rect 2503 119 2537 298
-rect 2753 332 2787 348
-rect 2753 282 2787 298
-rect 3610 215 3627 249
-rect 3661 215 3678 249
-rect 2503 51 2537 67
-rect 2615 119 2649 135
-rect 2615 17 2649 59
-rect 2707 119 2741 135
-rect 2707 51 2741 67
-rect 2799 119 2833 135
-rect 2799 17 2833 59
-rect 2891 119 2925 156
-rect 2891 51 2925 67
-rect 2983 119 3017 135
-rect 2983 17 3017 59
-rect 3075 119 3109 156
-rect 3075 51 3109 67
-rect 3167 119 3201 135
-rect 3167 17 3201 59
-rect 3259 119 3293 156
-rect 3259 51 3293 67
-rect 3351 119 3385 135
-rect 3351 17 3385 59
-rect 3443 119 3477 156
-rect 3443 51 3477 67
-rect 3535 119 3569 135
-rect 3535 17 3569 59
-rect 3627 119 3661 215
-rect 3627 51 3661 67
+rect 145 51 179 67
+rect 241 165 275 181
+rect 241 51 275 67
+rect 337 51 371 67
+rect 433 165 467 181
+rect 433 51 467 67
+rect 529 51 563 67
+rect 625 165 659 181
+rect 625 51 659 67
+rect 721 51 755 67
+rect 817 165 851 181
+rect 817 51 851 67
+rect 929 119 963 393
+rect 1021 485 1055 527
+rect 1021 383 1055 399
+rect 1113 477 1147 493
+rect 1113 190 1147 399
+rect 1205 485 1239 527
+rect 1205 383 1239 399
+rect 1297 477 1331 493
+rect 1188 215 1205 249
+rect 1239 215 1256 249
+rect 1297 190 1331 425
+rect 1503 485 1537 527
+rect 1503 409 1537 425
+rect 1615 477 1649 493
+rect 1369 310 1403 326
+rect 1403 298 1615 310
+rect 1403 276 1649 298
+rect 1707 485 1741 527
+rect 1707 293 1741 309
+rect 1799 477 1833 493
+rect 1369 260 1403 276
+rect 929 51 963 67
+rect 1021 119 1055 135
+rect 1615 119 1649 276
+rect 1690 215 1707 249
+rect 1741 215 1758 249
+rect 1021 17 1055 59
+rect 1457 89 1491 105
+rect 1457 17 1491 55
+rect 1615 51 1649 67
+rect 1707 119 1741 135
+rect 1707 17 1741 59
+rect 1799 51 1833 298
+rect 1891 485 1925 527
+rect 2049 427 2083 443
+rect 2049 377 2083 393
+rect 1891 293 1925 309
+rect 2141 332 2175 348
+rect 2141 282 2175 298
+rect 2446 215 2463 249
+rect 2497 215 2514 249
+rect 2630 215 2647 249
+rect 2681 215 2698 249
+rect 2814 215 2831 249
+rect 2865 215 2882 249
+rect 2998 215 3015 249
+rect 3049 215 3066 249
+rect 3182 215 3199 249
+rect 3233 215 3250 249
+rect 3366 215 3383 249
+rect 3417 215 3434 249
+rect 3550 215 3567 249
+rect 3601 215 3618 249
+rect 3734 215 3751 249
+rect 3785 215 3802 249
+rect 3918 215 3935 249
+rect 3969 215 3986 249
+rect 4102 215 4119 249
+rect 4153 215 4170 249
+rect 4286 215 4303 249
+rect 4337 215 4354 249
+rect 4470 215 4487 249
+rect 4521 215 4538 249
+rect 2003 165 2037 181
+rect 2003 17 2037 59
+rect 2095 165 2129 181
+rect 2095 51 2129 67
+rect 2187 165 2221 181
+rect 2187 17 2221 59
+rect 2279 51 2313 67
+rect 2371 165 2405 181
+rect 2371 17 2405 59
+rect 2463 165 2497 215
+rect 2463 51 2497 67
+rect 2555 165 2589 181
+rect 2555 17 2589 59
+rect 2647 165 2681 215
+rect 2647 51 2681 67
+rect 2739 165 2773 181
+rect 2739 17 2773 59
+rect 2831 165 2865 215
+rect 2831 51 2865 67
+rect 2923 165 2957 181
+rect 2923 17 2957 59
+rect 3015 165 3049 215
+rect 3015 51 3049 67
+rect 3107 165 3141 181
+rect 3107 17 3141 59
+rect 3199 165 3233 215
+rect 3199 51 3233 67
+rect 3291 165 3325 181
+rect 3291 17 3325 59
+rect 3383 165 3417 215
+rect 3383 51 3417 67
+rect 3475 165 3509 181
+rect 3475 17 3509 59
+rect 3567 165 3601 215
+rect 3567 51 3601 67
+rect 3659 165 3693 181
+rect 3659 17 3693 59
+rect 3751 165 3785 215
+rect 3751 51 3785 67
+rect 3843 165 3877 181
+rect 3843 17 3877 59
+rect 3935 165 3969 215
+rect 3935 51 3969 67
+rect 4027 165 4061 181
+rect 4027 17 4061 59
+rect 4119 165 4153 215
+rect 4119 51 4153 67
+rect 4211 165 4245 181
+rect 4211 17 4245 59
+rect 4303 165 4337 215
+rect 4303 51 4337 67
+rect 4395 165 4429 181
+rect 4395 17 4429 59
+rect 4487 165 4521 215
+rect 4487 51 4521 67
+rect 4579 165 4613 181
+rect 4579 17 4613 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -653,7 +769,12 @@ rect 3835 -17 3893 17
 rect 3927 -17 3985 17
 rect 4019 -17 4077 17
 rect 4111 -17 4169 17
-rect 4203 -17 4232 17
+rect 4203 -17 4261 17
+rect 4295 -17 4353 17
+rect 4387 -17 4445 17
+rect 4479 -17 4537 17
+rect 4571 -17 4629 17
+rect 4663 -17 4692 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -701,40 +822,50 @@ rect 3893 527 3927 561
 rect 3985 527 4019 561
 rect 4077 527 4111 561
 rect 4169 527 4203 561
-rect 1633 393 1667 427
-rect 141 156 175 190
+rect 4261 527 4295 561
+rect 4353 527 4387 561
+rect 4445 527 4479 561
+rect 4537 527 4571 561
+rect 4629 527 4663 561
+rect 929 399 963 427
+rect 929 393 963 399
 rect 49 82 83 116
-rect 325 156 359 190
-rect 233 82 267 116
-rect 509 156 543 190
-rect 417 82 451 116
-rect 693 156 727 190
-rect 601 82 635 116
-rect 877 156 911 190
-rect 785 82 819 116
-rect 1061 156 1095 190
-rect 969 82 1003 116
-rect 1245 156 1279 190
-rect 1153 82 1187 116
-rect 1429 156 1463 190
-rect 1337 82 1371 116
-rect 1521 82 1555 116
-rect 2135 309 2169 332
-rect 2135 298 2169 309
-rect 2319 309 2353 332
-rect 2319 298 2353 309
-rect 1817 156 1851 190
-rect 2227 215 2261 249
-rect 2661 393 2695 427
-rect 2503 309 2537 332
-rect 2503 298 2537 309
-rect 2753 298 2787 332
-rect 2891 156 2925 190
-rect 2707 82 2741 116
-rect 3075 156 3109 190
-rect 3259 156 3293 190
-rect 3443 156 3477 190
-rect 3627 82 3661 116
+rect 145 165 179 190
+rect 145 156 179 165
+rect 241 82 275 116
+rect 337 165 371 190
+rect 337 156 371 165
+rect 433 82 467 116
+rect 529 165 563 190
+rect 529 156 563 165
+rect 625 82 659 116
+rect 721 165 755 190
+rect 721 156 755 165
+rect 817 82 851 116
+rect 1113 156 1147 190
+rect 1615 309 1649 332
+rect 1615 298 1649 309
+rect 1799 309 1833 332
+rect 1799 298 1833 309
+rect 1297 156 1331 190
+rect 1707 215 1741 249
+rect 2049 393 2083 427
+rect 2141 298 2175 332
+rect 2095 82 2129 116
+rect 2279 165 2313 190
+rect 2279 156 2313 165
+rect 2463 82 2497 116
+rect 2647 82 2681 116
+rect 2831 82 2865 116
+rect 3015 82 3049 116
+rect 3199 82 3233 116
+rect 3383 82 3417 116
+rect 3567 82 3601 116
+rect 3751 82 3785 116
+rect 3935 82 3969 116
+rect 4119 82 4153 116
+rect 4303 82 4337 116
+rect 4487 82 4521 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -781,8 +912,13 @@ rect 3893 -17 3927 17
 rect 3985 -17 4019 17
 rect 4077 -17 4111 17
 rect 4169 -17 4203 17
+rect 4261 -17 4295 17
+rect 4353 -17 4387 17
+rect 4445 -17 4479 17
+rect 4537 -17 4571 17
+rect 4629 -17 4663 17
 << metal1 >>
-rect 0 561 4232 592
+rect 0 561 4692 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -829,55 +965,60 @@ rect 3835 527 3893 561
 rect 3927 527 3985 561
 rect 4019 527 4077 561
 rect 4111 527 4169 561
-rect 4203 527 4232 561
-rect 0 496 4232 527
-rect 1621 427 2707 433
-rect 1621 393 1633 427
-rect 1667 393 2661 427
-rect 2695 393 2707 427
-rect 1621 387 2707 393
-rect 2123 332 2799 338
-rect 2123 298 2135 332
-rect 2169 298 2319 332
-rect 2353 298 2503 332
-rect 2537 298 2753 332
-rect 2787 298 2799 332
-rect 2123 292 2799 298
-rect 2221 249 2267 261
-rect 2221 215 2227 249
-rect 2261 215 2267 249
-rect 2221 196 2267 215
-rect 129 190 3489 196
-rect 129 156 141 190
-rect 175 156 325 190
-rect 359 156 509 190
-rect 543 156 693 190
-rect 727 156 877 190
-rect 911 156 1061 190
-rect 1095 156 1245 190
-rect 1279 156 1429 190
-rect 1463 156 1817 190
-rect 1851 156 2891 190
-rect 2925 156 3075 190
-rect 3109 156 3259 190
-rect 3293 156 3443 190
-rect 3477 156 3489 190
-rect 129 150 3489 156
-rect 37 116 3673 122
+rect 4203 527 4261 561
+rect 4295 527 4353 561
+rect 4387 527 4445 561
+rect 4479 527 4537 561
+rect 4571 527 4629 561
+rect 4663 527 4692 561
+rect 0 496 4692 527
+rect 917 427 2095 433
+rect 917 393 929 427
+rect 963 393 2049 427
+rect 2083 393 2095 427
+rect 917 387 2095 393
+rect 1603 332 2187 338
+rect 1603 298 1615 332
+rect 1649 298 1799 332
+rect 1833 298 2141 332
+rect 2175 298 2187 332
+rect 1603 292 2187 298
+rect 1701 249 1747 261
+rect 1701 215 1707 249
+rect 1741 215 1747 249
+rect 1701 196 1747 215
+rect 133 190 2325 196
+rect 133 156 145 190
+rect 179 156 337 190
+rect 371 156 529 190
+rect 563 156 721 190
+rect 755 156 1113 190
+rect 1147 156 1297 190
+rect 1331 156 2279 190
+rect 2313 156 2325 190
+rect 133 150 2325 156
+rect 37 116 4533 122
 rect 37 82 49 116
-rect 83 82 233 116
-rect 267 82 417 116
-rect 451 82 601 116
-rect 635 82 785 116
-rect 819 82 969 116
-rect 1003 82 1153 116
-rect 1187 82 1337 116
-rect 1371 82 1521 116
-rect 1555 82 2707 116
-rect 2741 82 3627 116
-rect 3661 82 3673 116
-rect 37 76 3673 82
-rect 0 17 4232 48
+rect 83 82 241 116
+rect 275 82 433 116
+rect 467 82 625 116
+rect 659 82 817 116
+rect 851 82 2095 116
+rect 2129 82 2463 116
+rect 2497 82 2647 116
+rect 2681 82 2831 116
+rect 2865 82 3015 116
+rect 3049 82 3199 116
+rect 3233 82 3383 116
+rect 3417 82 3567 116
+rect 3601 82 3751 116
+rect 3785 82 3935 116
+rect 3969 82 4119 116
+rect 4153 82 4303 116
+rect 4337 82 4487 116
+rect 4521 82 4533 116
+rect 37 76 4533 82
+rect 0 17 4692 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -924,28 +1065,33 @@ rect 3835 -17 3893 17
 rect 3927 -17 3985 17
 rect 4019 -17 4077 17
 rect 4111 -17 4169 17
-rect 4203 -17 4232 17
-rect 0 -48 4232 -17
+rect 4203 -17 4261 17
+rect 4295 -17 4353 17
+rect 4387 -17 4445 17
+rect 4479 -17 4537 17
+rect 4571 -17 4629 17
+rect 4663 -17 4692 17
+rect 0 -48 4692 -17
 << labels >>
-flabel metal1 325 156 359 190 0 FreeSans 160 0 0 0 dyn
-flabel metal1 141 82 175 116 0 FreeSans 160 0 0 0 foot
-flabel locali 141 240 175 274 0 FreeSans 320 0 0 0 A0
+flabel metal1 241 156 275 190 0 FreeSans 160 0 0 0 dyn
+flabel metal1 145 82 179 116 0 FreeSans 160 0 0 0 foot
+flabel locali 97 240 131 274 0 FreeSans 320 0 0 0 A0
 port 1 nsew signal input
-flabel locali 325 240 359 274 0 FreeSans 320 0 0 0 A1
+flabel locali 193 240 227 274 0 FreeSans 320 0 0 0 A1
 port 2 nsew signal input
-flabel locali 509 240 543 274 0 FreeSans 320 0 0 0 A2
+flabel locali 289 240 323 274 0 FreeSans 320 0 0 0 A2
 port 3 nsew signal input
-flabel locali 693 240 727 274 0 FreeSans 320 0 0 0 A3
+flabel locali 385 240 419 274 0 FreeSans 320 0 0 0 A3
 port 4 nsew signal input
-flabel locali 877 240 911 274 0 FreeSans 320 0 0 0 A4
+flabel locali 481 240 515 274 0 FreeSans 320 0 0 0 A4
 port 5 nsew signal input
-flabel locali 1061 240 1095 274 0 FreeSans 320 0 0 0 A5
+flabel locali 577 240 611 274 0 FreeSans 320 0 0 0 A5
 port 6 nsew signal input
-flabel locali 1245 240 1279 274 0 FreeSans 320 0 0 0 A6
+flabel locali 673 240 707 274 0 FreeSans 320 0 0 0 A6
 port 7 nsew signal input
-flabel locali 1429 240 1463 274 0 FreeSans 320 0 0 0 A7
+flabel locali 769 240 803 274 0 FreeSans 320 0 0 0 A7
 port 8 nsew signal input
-flabel locali 1725 215 1759 249 0 FreeSans 320 0 0 0 CLK
+flabel locali 1205 215 1239 249 0 FreeSans 320 0 0 0 CLK
 port 9 nsew clock input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 10 nsew ground bidirectional abutment
@@ -955,15 +1101,15 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 12 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 13 nsew power bidirectional abutment
-flabel locali 2135 215 2169 249 0 FreeSans 320 0 0 0 X
+flabel locali 1615 215 1649 249 0 FreeSans 320 0 0 0 X
 port 14 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 4232 544
+string FIXED_BBOX 0 0 4692 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 4232 261
-string MASKHINTS_NSDM 0 -38 4232 203
-string MASKHINTS_PSDM 0 271 4232 582
-string MASKHINTS_STDCELL 0 0 4232 544
+string MASKHINTS_LVTN 0 0 4692 261
+string MASKHINTS_NSDM 0 -38 4692 203
+string MASKHINTS_PSDM 0 271 4692 582
+string MASKHINTS_STDCELL 0 0 4692 544
 << end >>
