@@ -477,8 +477,16 @@ proc dom_fblock {x0 wn cols gates} {
             f { r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $row(mid_po_y1); lappend fg $g }
             x { r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $dom(t4); dom_mpad $g $dom(t4); set xx $g }
             b { r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $dom(t5); dom_mpad $g $dom(t5); set xb $g }
-            c { r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $dom(t5); dom_mpad $g $dom(t5); set xb $g; set dom(fb_clk) 1 }
+            c {
+                # footer fingers: one poly bar at T5 joins them (pads 0.46 apart break poly.2), one pad
+                r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] [expr {$dom(t5) + 0.165}]
+                if {!$dom(fb_clk)} { dom_mpad $g $dom(t5); set xb $g; set dom(fb_clk) 1 }
+                set cx1 $g
+            }
         }
+    }
+    if {$dom(fb_clk)} {
+        r poly [expr {$xb - 0.075}] [expr {$dom(t5) - 0.165}] [expr {$cx1 + 0.075}] [expr {$dom(t5) + 0.165}]
     }
     if {[llength $fg]} {
         set bx0 [expr {[lindex $fg 0] - 0.075}]
@@ -550,7 +558,10 @@ proc dom_or8 {name nsites o} {
             # footer fingers (gate CLK) in the foot block: CLK from its pin at
             # R0 up on met1 to T5 (T5 is CLKB in the cells with a clock inverter)
             if {$left eq "clkinv"} { error "gate c needs T5: not with clkinv" }
-            set yc [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]
+            # the CLK pin's li goes up from the mid track to an mcon clear of the
+            # dyn strip (m1.2); VPWR's li above starts at the P contact
+            set yc [expr {$row(mid_li_y1) + 0.09}]
+            r locali [expr {$r0 - 0.085}] $row(mid_li_y0) [expr {$r0 + 0.085}] [expr {$yc + 0.085}]
             dom_mcon $r0 $yc
             r metal1 [expr {$r0 - 0.115}] [expr {$yc - 0.145}] [expr {$r0 + 0.115}] [expr {$dom(t5) + 0.115}]
             dom_track $r0 $xb $dom(t5)

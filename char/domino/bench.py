@@ -6,6 +6,8 @@
     python char/domino/bench.py share  CELL   charge sharing, seven inputs low
     python char/domino/bench.py power  CELL   average power, 110 C, 1.8 V, 50 MHz, 5 fF
     python char/domino/bench.py all    CELL
+    options: --lib urow333 (the retargeted row), --cload FF and --max PS (delay bench: a
+    speed target, e.g. the mission's 60 ps at 10 fF on urow333, instead of the iso-delay window)
 
 CELL is e.g. domor8_cd_1; the netlist is build/urow272/ext/urow272__CELL.spice (make lvs) or
 --ext PATH. Results go to build/urow272/char/CELL.<bench>.txt. The conditions are fixed
@@ -24,7 +26,8 @@ from urowlift.sim import (CORNERS, SimError, _bench_netlist, _lib_line, _map_por
 
 TARGET_PS = 135.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C, 5 fF); docs/domino.md says why
 TOL = 0.03
-C_LOAD = 5e-15
+MAX_PS = None           # --max: judge the delay against a speed target instead (fast drives)
+C_LOAD = 5e-15          # the dissertation's load; --cload changes it (delay bench only)
 SLEW = 50e-12
 INPUTS = [f"A{i}" for i in range(8)]
 # UNG: trapezoid noise pulse on A0 during evaluate (others low): 50 ps edges, NOISE_W at top
@@ -81,11 +84,17 @@ def delay(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     if d is None:
         raise SimError("delay not measured")
     ps = d * 1e12
-    ok = abs(ps - TARGET_PS) <= TOL * TARGET_PS
-    txt = (f"delay {cell}: A0 rise -> X rise (50%-50%), A0 rising 0.3 ns into evaluate, "
+    if MAX_PS is not None:
+        # a speed target (the mission's: at most MAX_PS), not the iso-delay window
+        ok = ps <= MAX_PS
+        goal = f"target_ps <= {MAX_PS:g}"
+    else:
+        ok = abs(ps - TARGET_PS) <= TOL * TARGET_PS
+        goal = f"target_ps = {TARGET_PS:g} +- {TOL*100:g} %"
+    txt = (f"delay {cell} ({LIB}): A0 rise -> X rise (50%-50%), A0 rising 0.3 ns into evaluate, "
            f"others low; tt 25 C 1.8 V, {C_LOAD*1e15:g} fF, {SLEW*1e12:g} ps slews, "
            f"extracted C netlist\n"
-           f"tpd_ps = {ps:.1f}\ntarget_ps = {TARGET_PS:g} +- {TOL*100:g} %\n"
+           f"tpd_ps = {ps:.1f}\n{goal}\n"
            f"{'PASS' if ok else 'FAIL'}\n")
     return ps, txt
 
@@ -195,9 +204,18 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--lib", default="urow272")
     ap.add_argument("--ext", type=Path)
     ap.add_argument("--out", type=Path, default=None, help="default build/LIB/char")
+    ap.add_argument("--cload", type=float, default=None, help="load in fF (default 5)")
+    ap.add_argument("--max", type=float, default=None,
+                    help="delay bench: pass if tpd <= MAX ps (speed target, e.g. 60 for the "
+                         "mission's domino target on urow333 at 10 fF)")
     a = ap.parse_args(argv)
-    global LIB
+    global LIB, C_LOAD, MAX_PS
     LIB = a.lib
+    MAX_PS = a.max
+    if a.cload is not None:
+        if a.bench != "delay":
+            ap.error("--cload applies to the delay bench only (the others use the 5 fF load)")
+        C_LOAD = a.cload * 1e-15
     a.out = a.out or ROOT / f"build/{LIB}/char"
     ext = a.ext or ROOT / f"build/{LIB}/ext/{LIB}__{a.cell}.spice"
     rc = 0

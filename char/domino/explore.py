@@ -6,7 +6,7 @@ For each spec (the format of char/domino/specs.json; a spec may name a "base" ce
 specs.json and give only the options it changes) this draws the cell in a scratch tree
 (build/explore/, never cells/), extracts it, retargets it to urow333 and extracts that too,
 then measures on both rows:
-  tpd     A0 rise -> X rise, the iso-delay bench of bench.py (tt 25 C 1.8 V, 5 fF)
+  tpd     A0 rise -> X rise, the iso-delay bench of bench.py (tt 25 C 1.8 V, 5 fF or --cload)
   fight   the domino protocol's timing cycle 1 (sim_domino.py): after an all-ones
           evaluate, precharge with every input low, A0 rises SETUP = 0.2 ns before CLK
           does; t_clk_x = X rise - CLK rise (50 %), negative when the pull-down beats the
@@ -77,22 +77,26 @@ def fight(lib: str, name: str, ext: Path, work: Path, corner: str) -> float | No
     return None if tc is None or tx is None else (tx - tc) * 1e12
 
 
-def measure(lib: str, name: str, ext: Path, work: Path) -> dict:
+def measure(lib: str, name: str, ext: Path, work: Path, cload: float | None) -> dict:
     work.mkdir(parents=True, exist_ok=True)
     bench.LIB = lib
     r = {}
     try:
+        if cload:
+            bench.C_LOAD = cload * 1e-15
         r["tpd"] = bench.delay(name, ext, work)[0]
     except Exception as e:  # noqa: BLE001
         r["tpd"] = None
         r["err"] = str(e)[:200]
+    finally:
+        bench.C_LOAD = 5e-15    # the protocol's load for the fight
     for corner in ("tt", "ss"):
         r[f"fight_{corner}"] = fight(lib, name, ext, work, corner)
     return r
 
 
-def one(args: tuple[str, dict, bool]) -> tuple[str, dict]:
-    name, spec, do333 = args
+def one(args: tuple[str, dict, bool, float | None]) -> tuple[str, dict]:
+    name, spec, do333, cload = args
     cells272 = SCRATCH / "cells/urow272"
     out: dict = {}
     try:
@@ -112,7 +116,7 @@ def one(args: tuple[str, dict, bool]) -> tuple[str, dict]:
         out["sites"] = spec["sites"]
         c = cell("urow272", name, src=cells272 / name, build=SCRATCH / "urow272")
         _, sim = step_ext(c)
-        out["urow272"] = measure("urow272", name, sim, SCRATCH / "urow272/bench" / name)
+        out["urow272"] = measure("urow272", name, sim, SCRATCH / "urow272/bench" / name, cload)
         if do333:
             table = load_rules()
             res = retarget_mag(cells272 / name / f"urow272__{name}.mag",
@@ -123,7 +127,7 @@ def one(args: tuple[str, dict, bool]) -> tuple[str, dict]:
             magfile.write_atomic(d333 / f"urow333__{name}.mag", magfile.dumps(res.mag))
             c3 = cell("urow333", name, src=d333, build=SCRATCH / "urow333")
             _, sim3 = step_ext(c3)
-            out["urow333"] = measure("urow333", name, sim3, SCRATCH / "urow333/bench" / name)
+            out["urow333"] = measure("urow333", name, sim3, SCRATCH / "urow333/bench" / name, cload)
     except Exception as e:  # noqa: BLE001
         out["error"] = str(e)[:300]
     return name, out
@@ -139,6 +143,7 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("-j", type=int, default=4)
     ap.add_argument("--no333", action="store_true")
+    ap.add_argument("--cload", type=float, default=None, help="tpd load in fF (default 5)")
     a = ap.parse_args(argv)
     base = json.loads(gen.SPECS.read_text())
     specs = json.loads(a.specs.read_text())
@@ -152,7 +157,7 @@ def main(argv=None) -> int:
                 if k in s:
                     b[k] = s[k]
             s = b
-        jobs.append((n, s, not a.no333))
+        jobs.append((n, s, not a.no333, a.cload))
     print(f"{'spec':28s} {'tpd272':>6s} {'ft272':>6s} {'fs272':>6s} | {'tpd333':>6s} "
           f"{'ft333':>6s} {'fs333':>6s}", flush=True)
     with ProcessPoolExecutor(a.j) as ex:
