@@ -1,0 +1,88 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {urow272__domor8_cdf_2: domino OR8, conventional domino with footer (evaluation) nfet MF (dissertation Fig. 2.1b/4.1), fast drive sized for 10 fF} 0 -560 0 0 0.4 0.4 {}
+T {X = 0 while CLK = 0 (precharge); X = A0|..|A7 while CLK = 1; inputs low in precharge, stable before CLK rises} 0 -500 0 0 0.25 0.25 {}
+T {sizes (um, L = 0.15 everywhere): MP 0.7, MK1 0.42, MN0 2.6, MN1 2.6, MN2 2.6, MN3 2.6, MN4 2.6, MN5 2.6, MN6 2.6, MN7 2.6, MF 5.85, MIP 6, MIN 0.42} 0 -470 0 0 0.2 0.2 {}
+C {ipin.sym} 0 -300 0 0 {name=p1 lab=A0}
+C {ipin.sym} 0 -270 0 0 {name=p2 lab=A1}
+C {ipin.sym} 0 -240 0 0 {name=p3 lab=A2}
+C {ipin.sym} 0 -210 0 0 {name=p4 lab=A3}
+C {ipin.sym} 0 -180 0 0 {name=p5 lab=A4}
+C {ipin.sym} 0 -150 0 0 {name=p6 lab=A5}
+C {ipin.sym} 0 -120 0 0 {name=p7 lab=A6}
+C {ipin.sym} 0 -90 0 0 {name=p8 lab=A7}
+C {ipin.sym} 0 -60 0 0 {name=p9 lab=CLK}
+C {iopin.sym} 0 -30 0 0 {name=p10 lab=VGND}
+C {iopin.sym} 0 0 0 0 {name=p11 lab=VNB}
+C {iopin.sym} 0 30 0 0 {name=p12 lab=VPB}
+C {iopin.sym} 0 60 0 0 {name=p13 lab=VPWR}
+C {opin.sym} 0 90 0 0 {name=p14 lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP L=0.15 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -120 0 0 {name=lMPg lab=CLK}
+C {lab_pin.sym} 220 -150 0 1 {name=lMPd lab=dyn}
+C {lab_pin.sym} 220 -90 0 1 {name=lMPs lab=VPWR}
+C {lab_pin.sym} 220 -120 0 1 {name=lMPb lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=MK1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -120 0 0 {name=lMK1g lab=X}
+C {lab_pin.sym} 420 -150 0 1 {name=lMK1d lab=dyn}
+C {lab_pin.sym} 420 -90 0 1 {name=lMK1s lab=VPWR}
+C {lab_pin.sym} 420 -120 0 1 {name=lMK1b lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -120 0 0 {name=MN0 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -120 0 0 {name=lMN0g lab=A0}
+C {lab_pin.sym} 620 -150 0 1 {name=lMN0d lab=dyn}
+C {lab_pin.sym} 620 -90 0 1 {name=lMN0s lab=foot}
+C {lab_pin.sym} 620 -120 0 1 {name=lMN0b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -120 0 0 {name=MN1 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 -120 0 0 {name=lMN1g lab=A1}
+C {lab_pin.sym} 820 -150 0 1 {name=lMN1d lab=dyn}
+C {lab_pin.sym} 820 -90 0 1 {name=lMN1s lab=foot}
+C {lab_pin.sym} 820 -120 0 1 {name=lMN1b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -120 0 0 {name=MN2 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 -120 0 0 {name=lMN2g lab=A2}
+C {lab_pin.sym} 1020 -150 0 1 {name=lMN2d lab=dyn}
+C {lab_pin.sym} 1020 -90 0 1 {name=lMN2s lab=foot}
+C {lab_pin.sym} 1020 -120 0 1 {name=lMN2b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -120 0 0 {name=MN3 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 -120 0 0 {name=lMN3g lab=A3}
+C {lab_pin.sym} 1220 -150 0 1 {name=lMN3d lab=dyn}
+C {lab_pin.sym} 1220 -90 0 1 {name=lMN3s lab=foot}
+C {lab_pin.sym} 1220 -120 0 1 {name=lMN3b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 140 0 0 {name=MN4 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 140 0 0 {name=lMN4g lab=A4}
+C {lab_pin.sym} 220 110 0 1 {name=lMN4d lab=dyn}
+C {lab_pin.sym} 220 170 0 1 {name=lMN4s lab=foot}
+C {lab_pin.sym} 220 140 0 1 {name=lMN4b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=MN5 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 140 0 0 {name=lMN5g lab=A5}
+C {lab_pin.sym} 420 110 0 1 {name=lMN5d lab=dyn}
+C {lab_pin.sym} 420 170 0 1 {name=lMN5s lab=foot}
+C {lab_pin.sym} 420 140 0 1 {name=lMN5b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 140 0 0 {name=MN6 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 140 0 0 {name=lMN6g lab=A6}
+C {lab_pin.sym} 620 110 0 1 {name=lMN6d lab=dyn}
+C {lab_pin.sym} 620 170 0 1 {name=lMN6s lab=foot}
+C {lab_pin.sym} 620 140 0 1 {name=lMN6b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 140 0 0 {name=MN7 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 140 0 0 {name=lMN7g lab=A7}
+C {lab_pin.sym} 820 110 0 1 {name=lMN7d lab=dyn}
+C {lab_pin.sym} 820 170 0 1 {name=lMN7s lab=foot}
+C {lab_pin.sym} 820 140 0 1 {name=lMN7b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 140 0 0 {name=MF L=0.15 W=5.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 140 0 0 {name=lMFg lab=CLK}
+C {lab_pin.sym} 1020 110 0 1 {name=lMFd lab=foot}
+C {lab_pin.sym} 1020 170 0 1 {name=lMFs lab=VGND}
+C {lab_pin.sym} 1020 140 0 1 {name=lMFb lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MIP L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 140 0 0 {name=lMIPg lab=dyn}
+C {lab_pin.sym} 1220 110 0 1 {name=lMIPd lab=X}
+C {lab_pin.sym} 1220 170 0 1 {name=lMIPs lab=VPWR}
+C {lab_pin.sym} 1220 140 0 1 {name=lMIPb lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 400 0 0 {name=lMINg lab=dyn}
+C {lab_pin.sym} 220 370 0 1 {name=lMINd lab=X}
+C {lab_pin.sym} 220 430 0 1 {name=lMINs lab=VGND}
+C {lab_pin.sym} 220 400 0 1 {name=lMINb lab=VNB}
