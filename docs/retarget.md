@@ -70,13 +70,14 @@ Mission speed targets on the 3.33 row (docs/before_after.md: slower edge,
 | dlxtp_1 / dlxtn_1 / dlxbp_1 / dlrtp_1 D->Q | 200.8 / 209.8 / 207.1 / 207.3 ps | <= 210 ps | met |
 | dlclkp_1 / sdlclkp_1 CLK->GCLK | 87.8 / 86.8 ps | <= 90 ps | met |
 | dlclkp_4 CLK->GCLK at 40 fF | 98.8 ps (docs/latch.md) | <= 123 ps | met |
-| domor8_cd_1 / cdf_1 A0->X | 137.2 / 131.8 ps | <= 60 ps | miss by 77 / 72 ps |
-| domor8_dfd_1 / k3_1 / sk2_1 A0->X | 220.6 / 232.5 / 214.9 ps | <= 60 ps | miss by 161 / 173 / 155 ps |
+| domor8_cdf_2 A0->X (the fast drive) | 59.1 ps | <= 60 ps | met |
+| domor8_cd_1 / cdf_1 A0->X | 153.2 / 152.0 ps | <= 60 ps | miss by 93 / 92 ps (iso-delay family) |
+| domor8_dfd_1 / k3_1 / sk2_1 A0->X | 132.4 / 143.8 / 137.7 ps | <= 60 ps | miss by 72 / 84 / 78 ps (iso-delay family) |
 
 Why: inv_1 and buf_8 are held back by their rising edge: the P fingers grow
 only x1.25 with the row while the N fingers grow x1.5, and pfet_01v8 has
 about a third of the lvt nfet's drive, so tpLH stays near twice tpHL; the cure
-is a larger P/N ratio at the source.  The domino gates were sized at the source to one 120 ps delay at 5 fF
-(docs/domino.md; the diode-footed ones reach only ~219 ps because the diode
-holds their foot near 0.8 V); measured here at 10 fF with a 50 ps slew, their
-small output inverter and the eight-drain dynamic node are far from 60 ps.
+is a larger P/N ratio at the source.  The five drive-1 domino gates are sized
+at the source to one iso-delay, 135 ps at 5 fF, set by the slowest variant that
+still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
+`domor8_cdf_2` is the footed gate sized for speed at 10 fF and meets it.
