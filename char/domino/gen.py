@@ -116,7 +116,9 @@ def tcl(cell: str, spec: dict, devs) -> str:
     mr = mirror_ratio(devs, spec.get("names", {}))
     if mr:
         lines.append(f"# {mr[0].upper() + mr[1:]}.")
-    lines += ["# Iso-delay: see docs/domino.md (char/domino/bench.py delay).",
+    lines += ["# Iso-delay: see docs/domino.md (char/domino/bench.py delay)." if cell.endswith("_1")
+              else "# Fast drive, sized for speed at 10 fF: see docs/domino.md "
+                   "(char/domino/bench.py delay --lib urow333 --cload 10 --max 60).",
               "# Written by char/domino/gen.py from char/domino/specs.json.",
               "# Ports (schematic order): A0..A7 CLK VGND VNB VPB VPWR X"]
     def val(k, v):

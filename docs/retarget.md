@@ -44,11 +44,11 @@ The direction comes only from `rules/rows.yaml`: the code has no row height.
 
 ## Results (2026-12-16, this machine)
 
-Sign-off (`make signoff`; tables in build/<lib>/signoff.md): all 22 cells of
-each row (10 templates, 7 latches and clock gates, 5 domino gates) have 0 Magic
+Sign-off (`make signoff`; tables in build/<lib>/signoff.md): all 23 cells of
+each row (10 templates, 7 latches and clock gates, 6 domino gates) have 0 Magic
 DRC errors (full style, both wrappers), 0 KLayout errors, an LVS match
 without property errors, simulation PASS at tt and ss, and no cell equal to a
-kit hd or hs cell: 22/22 clean on each row.  Pins sit on the 0.48 grid
+kit hd or hs cell: 23/23 clean on each row.  Pins sit on the 0.48 grid
 (tests/test_signoff.py::test_urow333_pins_sit_on_the_site_grid).
 
 Benchmark (`bench/retarget_speed.py`, median of 5 per cell): the whole
