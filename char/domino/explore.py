@@ -11,6 +11,9 @@ then measures on both rows:
           evaluate, precharge with every input low, A0 rises SETUP = 0.2 ns before CLK
           does; t_clk_x = X rise - CLK rise (50 %), negative when the pull-down beats the
           precharge; at tt and at ss (1.6 V, 100 C).
+  --drc   Magic full DRC of the urow333 cell in the sign-off's tap wrappers (a cell wider
+          than about 28 um breaks LU.2/LU.3: diffusion too far from the taps beside it).
+Columns: tpd, fight tt, fight ss on each row (ps), urow272 sites, DRC.
 The sign-off (make sim) stays the judge; this only narrows the search.
 """
 from __future__ import annotations
@@ -33,7 +36,7 @@ import gen  # noqa: E402
 from urowlift import ROOT, magfile  # noqa: E402
 from urowlift.rules import load_rules  # noqa: E402
 from urowlift.retarget import retarget_mag  # noqa: E402
-from urowlift.signoff import MAGICRC, cell, step_ext  # noqa: E402
+from urowlift.signoff import MAGICRC, SignoffError, cell, step_drc, step_ext  # noqa: E402
 from urowlift.sim import CORNERS, _meas, _run_ngspice  # noqa: E402
 
 SCRATCH = ROOT / "build/explore"
@@ -95,8 +98,8 @@ def measure(lib: str, name: str, ext: Path, work: Path, cload: float | None) -> 
     return r
 
 
-def one(args: tuple[str, dict, bool, float | None]) -> tuple[str, dict]:
-    name, spec, do333, cload = args
+def one(args: tuple[str, dict, bool, float | None, bool]) -> tuple[str, dict]:
+    name, spec, do333, cload, drc = args
     cells272 = SCRATCH / "cells/urow272"
     out: dict = {}
     try:
@@ -128,6 +131,14 @@ def one(args: tuple[str, dict, bool, float | None]) -> tuple[str, dict]:
             c3 = cell("urow333", name, src=d333, build=SCRATCH / "urow333")
             _, sim3 = step_ext(c3)
             out["urow333"] = measure("urow333", name, sim3, SCRATCH / "urow333/bench" / name, cload)
+            if drc:
+                # Magic full DRC between taps and in the array (the sign-off's wrappers)
+                try:
+                    step_drc(c3, cell("urow333", "tap_1"))
+                    out["drc"] = "drc333 0"
+                except SignoffError as e:
+                    rules = sorted(set(re.findall(r"\(([A-Za-z0-9]+\.[A-Za-z0-9.]+)\)", str(e))))
+                    out["drc"] = "drc333 FAIL " + ",".join(rules)
     except Exception as e:  # noqa: BLE001
         out["error"] = str(e)[:300]
     return name, out
@@ -144,6 +155,7 @@ def main(argv=None) -> int:
     ap.add_argument("-j", type=int, default=4)
     ap.add_argument("--no333", action="store_true")
     ap.add_argument("--cload", type=float, default=None, help="tpd load in fF (default 5)")
+    ap.add_argument("--drc", action="store_true", help="also Magic DRC of the urow333 cell")
     a = ap.parse_args(argv)
     base = json.loads(gen.SPECS.read_text())
     specs = json.loads(a.specs.read_text())
@@ -157,7 +169,7 @@ def main(argv=None) -> int:
                 if k in s:
                     b[k] = s[k]
             s = b
-        jobs.append((n, s, not a.no333, a.cload))
+        jobs.append((n, s, not a.no333, a.cload, a.drc))
     print(f"{'spec':28s} {'tpd272':>6s} {'ft272':>6s} {'fs272':>6s} | {'tpd333':>6s} "
           f"{'ft333':>6s} {'fs333':>6s}", flush=True)
     with ProcessPoolExecutor(a.j) as ex:
@@ -168,7 +180,7 @@ def main(argv=None) -> int:
             x, y = r.get("urow272", {}), r.get("urow333", {})
             print(f"{n:28s} {fmt(x.get('tpd'))} {fmt(x.get('fight_tt'))} "
                   f"{fmt(x.get('fight_ss'))} | {fmt(y.get('tpd'))} {fmt(y.get('fight_tt'))} "
-                  f"{fmt(y.get('fight_ss'))} {r.get('sites', '')}" + (f"  ERR {r['error']}" if "error" in r else ""),
+                  f"{fmt(y.get('fight_ss'))} {r.get('sites', '')} {r.get('drc', '')}" + (f"  ERR {r['error']}" if "error" in r else ""),
                   flush=True)
     return 0
 
