@@ -5,6 +5,7 @@
     python char/domino/bench.py ung    CELL   unity noise gain on A0 during evaluate
     python char/domino/bench.py share  CELL   charge sharing, seven inputs low
     python char/domino/bench.py power  CELL   average power, 110 C, 1.8 V, 50 MHz, 5 fF
+    python char/domino/bench.py idle   CELL   the same with every input low (standby)
     python char/domino/bench.py all    CELL
     options: --lib urow333 (the retargeted row), --cload FF and --max PS (delay bench: a
     speed target, e.g. the mission's 60 ps at 10 fF on urow333, instead of the iso-delay window)
@@ -168,13 +169,13 @@ def share(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     return droop, txt
 
 
-def power(cell: str, ext: Path, work: Path) -> tuple[float, str]:
+def power(cell: str, ext: Path, work: Path, idle: bool = False) -> tuple[float, str]:
     vdd = CORNERS["tt"].vdd
     per = 1 / POWER_F
     ncyc = 4
     clk = _clk(vdd, per, ncyc)
     a0 = [(0.0, 0.0)]
-    for k in range(ncyc):
+    for k in range(ncyc if not idle else 0):
         t0 = k * per
         # A0 low in precharge, high in evaluate (applied 0.2 ns before CLK rises)
         a0 += [(t0 + per / 2 - 0.2e-9, 0), (t0 + per / 2 - 0.2e-9 + SLEW, vdd),
@@ -185,21 +186,29 @@ def power(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     ctl = ["run", f"meas tran iavg avg i(Vvdd) from={per:.4e} to={(ncyc - 0.5)*per:.4e}"]
     deck = _deck(cell, ext, work, "tt", POWER_T, src, f".tran 5p {(ncyc - 0.5)*per:.4e} 0 10p",
                  ctl)
-    log = _run_ngspice(deck, work, "power")
+    log = _run_ngspice(deck, work, "idle" if idle else "power")
     i = _meas(log, "iavg")
     if i is None:
         raise SimError("power not measured")
     p = -i * vdd
-    txt = (f"power {cell}: average VPWR power over 2.5 cycles (from the end of cycle 1), {POWER_F/1e6:g} MHz clock "
-           f"(50 % duty), A0 low in precharge and high in evaluate, A1..A7 low; tt models, "
+    what = ("all inputs low (standby: the clock runs, nothing evaluates)" if idle else
+            "A0 low in precharge and high in evaluate, A1..A7 low")
+    txt = (f"{'idle' if idle else 'power'} {cell}: average VPWR power over 2.5 cycles (from the "
+           f"end of cycle 1), {POWER_F/1e6:g} MHz clock (50 % duty), {what}; tt models, "
            f"{POWER_T:g} C, 1.8 V, {C_LOAD*1e15:g} fF; input and clock drivers not counted\n"
            f"P_uW = {p*1e6:.3f}\n")
     return p, txt
 
 
+def idle(cell: str, ext: Path, work: Path) -> tuple[float, str]:
+    """The power bench with every input low: the clock's share (precharge, clock inverter)
+    plus leakage, without the evaluation's discharge."""
+    return power(cell, ext, work, idle=True)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["delay", "ung", "share", "power", "all"])
+    ap.add_argument("bench", choices=["delay", "ung", "share", "power", "idle", "all"])
     ap.add_argument("cell")
     ap.add_argument("--lib", default="urow272")
     ap.add_argument("--ext", type=Path)
@@ -219,12 +228,13 @@ def main(argv: list[str] | None = None) -> int:
     a.out = a.out or ROOT / f"build/{LIB}/char"
     ext = a.ext or ROOT / f"build/{LIB}/ext/{LIB}__{a.cell}.spice"
     rc = 0
-    benches = ["delay", "ung", "share", "power"] if a.bench == "all" else [a.bench]
+    benches = ["delay", "ung", "share", "power", "idle"] if a.bench == "all" else [a.bench]
     for b in benches:
         work = a.out / "work" / f"{a.cell}.{b}"
         work.mkdir(parents=True, exist_ok=True)
         try:
-            val, txt = {"delay": delay, "ung": ung, "share": share, "power": power}[b](
+            val, txt = {"delay": delay, "ung": ung, "share": share, "power": power,
+                        "idle": idle}[b](
                 a.cell, ext, work)
         except SimError as e:
             txt, rc = f"{b} {a.cell}: ERROR {e}\n", 2
