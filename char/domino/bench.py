@@ -5,7 +5,10 @@
     python char/domino/bench.py ung    CELL   unity noise gain on A0 during evaluate
     python char/domino/bench.py share  CELL   charge sharing, seven inputs low
     python char/domino/bench.py power  CELL   average power, 110 C, 1.8 V, 50 MHz, 5 fF
+    python char/domino/bench.py idle   CELL   the same with every input low (standby)
     python char/domino/bench.py all    CELL
+    options: --lib urow333 (the retargeted row), --cload FF and --max PS (delay bench: a
+    speed target, e.g. the mission's 60 ps at 10 fF on urow333, instead of the iso-delay window)
 
 CELL is e.g. domor8_cd_1; the netlist is build/urow272/ext/urow272__CELL.spice (make lvs) or
 --ext PATH. Results go to build/urow272/char/CELL.<bench>.txt. The conditions are fixed
@@ -22,21 +25,23 @@ from urowlift import ROOT
 from urowlift.sim import (CORNERS, SimError, _bench_netlist, _lib_line, _map_ports, _meas,
                           _run_ngspice, read_subckt)
 
-TARGET_PS = 120.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C, 5 fF)
+TARGET_PS = 135.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C, 5 fF); docs/domino.md says why
 TOL = 0.03
-C_LOAD = 5e-15
+MAX_PS = None           # --max: judge the delay against a speed target instead (fast drives)
+C_LOAD = 5e-15          # the dissertation's load; --cload changes it (delay bench only)
 SLEW = 50e-12
 INPUTS = [f"A{i}" for i in range(8)]
 # UNG: trapezoid noise pulse on A0 during evaluate (others low): 50 ps edges, NOISE_W at top
 NOISE_W = 200e-12
 UNG_STEPS = [round(0.05 * k, 3) for k in range(1, 37)]     # 0.05 .. 1.80 V
+LIB = "urow272"         # --lib: the benches also run on the retargeted row
 POWER_T = 110.0
 POWER_F = 50e6
 
 
 def _deck(cell: str, ext: Path, work: Path, corner: str, temp: float | None,
           sources: list[str], tran: str, control: list[str], probe_dyn: bool = False) -> str:
-    sub = read_subckt(ext, f"urow272__{cell}")
+    sub = read_subckt(ext, f"{LIB}__{cell}")
     c = CORNERS[corner]
     if temp is not None:
         c = replace(c, temp=temp)
@@ -80,11 +85,17 @@ def delay(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     if d is None:
         raise SimError("delay not measured")
     ps = d * 1e12
-    ok = abs(ps - TARGET_PS) <= TOL * TARGET_PS
-    txt = (f"delay {cell}: A0 rise -> X rise (50%-50%), A0 rising 0.3 ns into evaluate, "
+    if MAX_PS is not None:
+        # a speed target (the mission's: at most MAX_PS), not the iso-delay window
+        ok = ps <= MAX_PS
+        goal = f"target_ps <= {MAX_PS:g}"
+    else:
+        ok = abs(ps - TARGET_PS) <= TOL * TARGET_PS
+        goal = f"target_ps = {TARGET_PS:g} +- {TOL*100:g} %"
+    txt = (f"delay {cell} ({LIB}): A0 rise -> X rise (50%-50%), A0 rising 0.3 ns into evaluate, "
            f"others low; tt 25 C 1.8 V, {C_LOAD*1e15:g} fF, {SLEW*1e12:g} ps slews, "
            f"extracted C netlist\n"
-           f"tpd_ps = {ps:.1f}\ntarget_ps = {TARGET_PS:g} +- {TOL*100:g} %\n"
+           f"tpd_ps = {ps:.1f}\n{goal}\n"
            f"{'PASS' if ok else 'FAIL'}\n")
     return ps, txt
 
@@ -158,13 +169,13 @@ def share(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     return droop, txt
 
 
-def power(cell: str, ext: Path, work: Path) -> tuple[float, str]:
+def power(cell: str, ext: Path, work: Path, idle: bool = False) -> tuple[float, str]:
     vdd = CORNERS["tt"].vdd
     per = 1 / POWER_F
     ncyc = 4
     clk = _clk(vdd, per, ncyc)
     a0 = [(0.0, 0.0)]
-    for k in range(ncyc):
+    for k in range(ncyc if not idle else 0):
         t0 = k * per
         # A0 low in precharge, high in evaluate (applied 0.2 ns before CLK rises)
         a0 += [(t0 + per / 2 - 0.2e-9, 0), (t0 + per / 2 - 0.2e-9 + SLEW, vdd),
@@ -175,33 +186,55 @@ def power(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     ctl = ["run", f"meas tran iavg avg i(Vvdd) from={per:.4e} to={(ncyc - 0.5)*per:.4e}"]
     deck = _deck(cell, ext, work, "tt", POWER_T, src, f".tran 5p {(ncyc - 0.5)*per:.4e} 0 10p",
                  ctl)
-    log = _run_ngspice(deck, work, "power")
+    log = _run_ngspice(deck, work, "idle" if idle else "power")
     i = _meas(log, "iavg")
     if i is None:
         raise SimError("power not measured")
     p = -i * vdd
-    txt = (f"power {cell}: average VPWR power over 2.5 cycles (from the end of cycle 1), {POWER_F/1e6:g} MHz clock "
-           f"(50 % duty), A0 low in precharge and high in evaluate, A1..A7 low; tt models, "
+    what = ("all inputs low (standby: the clock runs, nothing evaluates)" if idle else
+            "A0 low in precharge and high in evaluate, A1..A7 low")
+    txt = (f"{'idle' if idle else 'power'} {cell}: average VPWR power over 2.5 cycles (from the "
+           f"end of cycle 1), {POWER_F/1e6:g} MHz clock (50 % duty), {what}; tt models, "
            f"{POWER_T:g} C, 1.8 V, {C_LOAD*1e15:g} fF; input and clock drivers not counted\n"
            f"P_uW = {p*1e6:.3f}\n")
     return p, txt
 
 
+def idle(cell: str, ext: Path, work: Path) -> tuple[float, str]:
+    """The power bench with every input low: the clock's share (precharge, clock inverter)
+    plus leakage, without the evaluation's discharge."""
+    return power(cell, ext, work, idle=True)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["delay", "ung", "share", "power", "all"])
+    ap.add_argument("bench", choices=["delay", "ung", "share", "power", "idle", "all"])
     ap.add_argument("cell")
+    ap.add_argument("--lib", default="urow272")
     ap.add_argument("--ext", type=Path)
-    ap.add_argument("--out", type=Path, default=ROOT / "build/urow272/char")
+    ap.add_argument("--out", type=Path, default=None, help="default build/LIB/char")
+    ap.add_argument("--cload", type=float, default=None, help="load in fF (default 5)")
+    ap.add_argument("--max", type=float, default=None,
+                    help="delay bench: pass if tpd <= MAX ps (speed target, e.g. 60 for the "
+                         "mission's domino target on urow333 at 10 fF)")
     a = ap.parse_args(argv)
-    ext = a.ext or ROOT / f"build/urow272/ext/urow272__{a.cell}.spice"
+    global LIB, C_LOAD, MAX_PS
+    LIB = a.lib
+    MAX_PS = a.max
+    if a.cload is not None:
+        if a.bench != "delay":
+            ap.error("--cload applies to the delay bench only (the others use the 5 fF load)")
+        C_LOAD = a.cload * 1e-15
+    a.out = a.out or ROOT / f"build/{LIB}/char"
+    ext = a.ext or ROOT / f"build/{LIB}/ext/{LIB}__{a.cell}.spice"
     rc = 0
-    benches = ["delay", "ung", "share", "power"] if a.bench == "all" else [a.bench]
+    benches = ["delay", "ung", "share", "power", "idle"] if a.bench == "all" else [a.bench]
     for b in benches:
         work = a.out / "work" / f"{a.cell}.{b}"
         work.mkdir(parents=True, exist_ok=True)
         try:
-            val, txt = {"delay": delay, "ung": ung, "share": share, "power": power}[b](
+            val, txt = {"delay": delay, "ung": ung, "share": share, "power": power,
+                        "idle": idle}[b](
                 a.cell, ext, work)
         except SimError as e:
             txt, rc = f"{b} {a.cell}: ERROR {e}\n", 2
