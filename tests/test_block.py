@@ -106,6 +106,7 @@ def combo():
     return Block("combo")
 
 
+@pytest.mark.damage("met1 spacing cut in the routed combo block", "block Magic DRC + KLayout deck")
 def test_met1_spacing_cut_fails_magic_and_klayout(combo, tmp_path):
     gds = tmp_path / "cut.gds"
     _cut_met1(combo.res / "6_final.gds", gds, combo.top)
@@ -120,6 +121,7 @@ def test_met1_spacing_cut_fails_magic_and_klayout(combo, tmp_path):
     assert any(k.startswith("m1.2") for k in counts), counts
 
 
+@pytest.mark.damage("swapped connection in the routed combo block netlist", "block netgen LVS")
 def test_swapped_connection_fails_lvs(combo, tmp_path):
     sch = combo.out(".sch.spice").read_text()
     # swap the input and output nets of one inverter
@@ -137,6 +139,7 @@ def test_swapped_connection_fails_lvs(combo, tmp_path):
                              tmp_path / "lvs2.log"), out2)
 
 
+@pytest.mark.damage("clock period 0.05 ns on the combo block", "OpenSTA setup check")
 def test_too_short_clock_fails_timing(combo, tmp_path):
     sdc = (combo.res / "6_final.sdc").read_text()
     sdc = re.sub(r"-period\s+\S+", "-period 0.05", sdc)

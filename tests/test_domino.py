@@ -27,12 +27,14 @@ def test_undamaged_domino_passes_lvs(edit):
     _lvs(edit(LIB, CELL, ""))
 
 
+@pytest.mark.damage("keeper gate contact removed (domor8_cd_1)", "netgen LVS")
 def test_keeper_gate_contact_removed_fails_lvs(edit):
     c = edit(LIB, CELL, NO_KEEPER_CONTACT)
     with pytest.raises(SignoffError, match="LVS does not match"):
         _lvs(c)
 
 
+@pytest.mark.damage("keeper gate contact removed (domor8_cd_1)", "extracted simulation (domino protocol, DC path)")
 def test_keeper_gate_contact_removed_fails_simulation(edit, tmp_path):
     # the floating keeper gate is also caught by the simulation's DC-path check
     c = edit(LIB, CELL, NO_KEEPER_CONTACT)
@@ -42,6 +44,7 @@ def test_keeper_gate_contact_removed_fails_simulation(edit, tmp_path):
     assert any("drives a gate but has no DC connection" in f for f in res.failures), res.report()
 
 
+@pytest.mark.damage("wrong model (AND8 for OR8)", "domino protocol simulation")
 def test_domino_protocol_catches_a_wrong_model(edit, tmp_path):
     # the same extracted cell against an AND8 model: the protocol must disagree
     c = edit(LIB, CELL, "")

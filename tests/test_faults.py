@@ -8,6 +8,7 @@ from urowlift.sim import simulate
 LIB = "urow272"
 
 
+@pytest.mark.damage("li1 spacing cut below li.3 (inv_1)", "Magic DRC full + KLayout deck")
 def test_spacing_cut_below_rule_fails_both_drc_decks(edit):
     # li1 stub 0.135 from the output strip: li.3 needs 0.17
     c = edit(LIB, "inv_1", "box values 0.63um 1.075um 0.70um 1.245um\npaint locali")
@@ -41,18 +42,21 @@ def test_undamaged_buf_2_passes_lvs(edit):
     _lvs(edit(LIB, "buf_2", ""))
 
 
+@pytest.mark.damage("only contact of a node removed (buf_2)", "netgen LVS")
 def test_only_contact_of_a_node_removed_fails_lvs(edit):
     c = edit(LIB, "buf_2", ONLY_CONTACT)
     with pytest.raises(SignoffError, match="LVS does not match"):
         _lvs(c)
 
 
+@pytest.mark.damage("inner node cut (buf_2)", "netgen LVS")
 def test_inner_node_cut_fails_lvs(edit):
     c = edit(LIB, "buf_2", INNER_CUT)
     with pytest.raises(SignoffError, match="LVS does not match"):
         _lvs(c)
 
 
+@pytest.mark.damage("inner node cut (buf_2)", "extracted simulation vs model")
 def test_inner_node_cut_fails_simulation(edit, tmp_path):
     c = edit(LIB, "buf_2", INNER_CUT)
     _, sim = step_ext(c)
@@ -67,6 +71,7 @@ def test_undamaged_buf_2_passes_simulation(edit, tmp_path):
     assert res.passed, res.report()
 
 
+@pytest.mark.damage("n-tap contact removed (tap_1)", "netgen LVS")
 def test_tap_without_its_n_tap_contact_fails(edit):
     # the n+ tap contact is the only join of VPB to VPWR
     c = edit(LIB, "tap_1", "box values 0.145um 1.65um 0.315um 2.27um\nerase nsubdiffcont\n"
@@ -77,6 +82,7 @@ def test_tap_without_its_n_tap_contact_fails(edit):
         step_lvs(c)
 
 
+@pytest.mark.damage("device W differs from schematic (inv_1)", "netgen LVS property check")
 def test_device_size_differs_from_schematic_fails_lvs(edit):
     # a unique topological match with a wrong W must still fail (property errors)
     c = edit(LIB, "inv_1", "")

@@ -122,6 +122,7 @@ SWAPS = [("dlclkp_1", DLCLKP_CLK, DLCLKP_GATE), ("dlxtp_1", DLXTP_D, DLXTP_GATE)
          ("dlrtp_1", DLRTP_D, DLRTP_RESET_B)]
 
 
+@pytest.mark.damage("two inputs of an asymmetric cell swapped", "netgen LVS + clocked extracted simulation")
 @needs_tools
 @pytest.mark.parametrize("name,p1,p2", SWAPS, ids=[f"{n}-{a[0]}-{b[0]}" for n, a, b in SWAPS])
 def test_two_inputs_swapped_fail_lvs_and_simulation(edit, tmp_path, name, p1, p2):

@@ -15,6 +15,7 @@ def test_lef_pins_lie_on_the_layout(lib, name):
     assert check(ROOT / "lib" / lib / f"{c.full}.lef", c.mag) == []
 
 
+@pytest.mark.damage("LEF pin moved off its shape (inv_1 A)", "LEF-on-layout check")
 def test_pin_moved_off_its_shape_is_caught(tmp_path):
     c = cell("urow333", "inv_1")
     text = (ROOT / "lib" / "urow333" / "urow333__inv_1.lef").read_text()

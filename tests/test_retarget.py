@@ -38,12 +38,14 @@ def need_source_sch():
         pytest.fail("run make signoff first (the retargeter reads the urow272 schematic netlists)")
 
 
+@pytest.mark.damage("rule table licon.5c loosened", "rule-table check against the kit tech")
 def test_loosened_spacing_is_refused_by_the_rule_check(tmp_path):
     # licon.5c: diffusion beyond a contact; the retargeter packs to it in x
     with pytest.raises(RuleError, match=r"licon\.5c"):
         load_rules(_table_with(tmp_path, **{"rules/licon.5c": 0.03}))
 
 
+@pytest.mark.damage("rule table licon.5c loosened, retargeter run with the check bypassed", "Magic DRC full")
 def test_loosened_spacing_with_the_check_bypassed_is_caught_by_drc(tmp_path, need_source_sch):
     bad = load_rules(_table_with(tmp_path, **{"rules/licon.5c": 0.03}), _unchecked=True)
     good = load_rules()
