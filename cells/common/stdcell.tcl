@@ -73,7 +73,8 @@ proc sc_implants {{tap 0}} {
     }
 }
 
-# Contact strip and its li1 for column x.  kind: s (to the rails) or d (mid).
+# Contact strip and its li1 for column x.  kind: s (to the rails), d (mid)
+# or dp (a pfet-only drain: mid track and up).
 proc sc_column {x kind wn wp} {
     global row
     set ny0 $row(ndiff_y0)
@@ -98,6 +99,9 @@ proc sc_column {x kind wn wp} {
     if {$kind eq "s"} {
         if {$wn > 0} { r locali $xl 0 $xr [expr {$nc1 + 0.08}] }
         if {$wp > 0} { r locali $xl [expr {$pc0 - 0.08}] $xr $row(h) }
+    } elseif {$kind eq "dp"} {
+        # a pfet-only drain (sc_stage): li1 down to the mid track, no further
+        r locali $xl $row(mid_li_y0) $xr [expr {$pc1 + 0.08}]
     } else {
         r locali $xl [expr {$nc0 - 0.08}] $xr [expr {$pc1 + 0.08}]
     }
@@ -107,25 +111,38 @@ proc sc_column {x kind wn wp} {
 # Returns the x of its last column.  Draws diffusion, gates (nfet_01v8_lvt,
 # pfet_01v8, L = 0.15), contacts, the poly bar with its contact at column 0
 # and the li1 output track from the first drain column to x_out_end.
-proc sc_stage {x0 nf wn wp {x_out_end ""}} {
+# nfn (default nf): only the first nfn fingers have an nfet; the others are
+# pfet-only, their poly coming down to the bar only, so that a stage can have
+# more P than N (pfet_01v8 has about a third of the lvt nfet's drive).
+proc sc_stage {x0 nf wn wp {x_out_end ""} {nfn ""}} {
     global row
     set pitch 0.46
+    if {$nfn eq ""} { set nfn $nf }
     set xl [expr {$x0 + $nf * $pitch}]
+    set xln [expr {$x0 + $nfn * $pitch}]
     set ny0 $row(ndiff_y0)
     set ny1 [expr {$ny0 + $wn}]
     set py1 $row(pdiff_y1)
     set py0 [expr {$py1 - $wp}]
-    r ndiff [expr {$x0 - 0.145}] $ny0 [expr {$xl + 0.145}] $ny1
+    r ndiff [expr {$x0 - 0.145}] $ny0 [expr {$xln + 0.145}] $ny1
     r pdiff [expr {$x0 - 0.145}] $py0 [expr {$xl + 0.145}] $py1
     for {set i 0} {$i < $nf} {incr i} {
         set g [expr {$x0 + ($i + 0.5) * $pitch}]
-        # poly.8: 0.13 end cap beyond diffusion
-        r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] [expr {$py1 + 0.13}]
-        r nmoslvt [expr {$g - 0.075}] $ny0 [expr {$g + 0.075}] $ny1
+        if {$i < $nfn} {
+            # poly.8: 0.13 end cap beyond diffusion
+            r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] [expr {$py1 + 0.13}]
+            r nmoslvt [expr {$g - 0.075}] $ny0 [expr {$g + 0.075}] $ny1
+        } else {
+            r poly [expr {$g - 0.075}] $row(mid_po_y0) [expr {$g + 0.075}] [expr {$py1 + 0.13}]
+        }
         r pmos [expr {$g - 0.075}] $py0 [expr {$g + 0.075}] $py1
     }
     for {set i 0} {$i <= $nf} {incr i} {
-        sc_column [expr {$x0 + $i * $pitch}] [expr {$i % 2 ? "d" : "s"}] $wn $wp
+        if {$i <= $nfn} {
+            sc_column [expr {$x0 + $i * $pitch}] [expr {$i % 2 ? "d" : "s"}] $wn $wp
+        } else {
+            sc_column [expr {$x0 + $i * $pitch}] [expr {$i % 2 ? "dp" : "s"}] 0 $wp
+        }
     }
     # poly bar in the N-P gap, contact over column 0 (licon.8a: 0.08 one way)
     set glast [expr {$x0 + ($nf - 0.5) * $pitch + 0.075}]
@@ -145,7 +162,8 @@ proc sc_inpad {x0} {
     r locali [expr {$x0 - 0.17}] $row(mid_li_y0) [expr {$x0 + 0.17}] $row(mid_li_y1)
 }
 
-# A chain of stages: spec is a list of {nf wn wp}; the last stage's output
+# A chain of stages: spec is a list of {nf wn wp ?nfn?} (nfn: fingers with an
+# nfet, default all; see sc_stage); the last stage's output
 # is the cell output.  Stages are 0.56 apart (0.29 of contact-to-diffusion
 # edge both sides plus difftap.3 0.27).  Returns {x_in x_out_left x_out_right}.
 proc sc_chain {nsites spec} {
@@ -160,12 +178,12 @@ proc sc_chain {nsites spec} {
     set xi $x0
     sc_inpad $x0
     for {set k 0} {$k < $n} {incr k} {
-        lassign [lindex $spec $k] nf wn wp
+        lassign [lindex $spec $k] nf wn wp nfn
         set xnext [expr {$xi + $nf * 0.46 + 0.56}]
         if {$k < $n - 1} {
-            set xl [sc_stage $xi $nf $wn $wp [expr {$xnext + 0.17}]]
+            set xl [sc_stage $xi $nf $wn $wp [expr {$xnext + 0.17}] $nfn]
         } else {
-            set xl [sc_stage $xi $nf $wn $wp]
+            set xl [sc_stage $xi $nf $wn $wp "" $nfn]
             set xo [expr {$xi + 0.46}]
         }
         set xi $xnext
