@@ -11,12 +11,12 @@ C {iopin.sym} 0 -240 0 0 {name=p3 lab=VNB}
 C {iopin.sym} 0 -210 0 0 {name=p4 lab=VPB}
 C {iopin.sym} 0 -180 0 0 {name=p5 lab=VPWR}
 C {opin.sym} 0 -150 0 0 {name=p6 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP0 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP0 L=0.15 W=6.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -120 0 0 {name=lMP0g lab=A}
 C {lab_pin.sym} 220 -90 0 1 {name=lMP0d lab=xb}
 C {lab_pin.sym} 220 -150 0 1 {name=lMP0s lab=VPWR}
 C {lab_pin.sym} 220 -120 0 1 {name=lMP0b lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 40 0 0 {name=MN0 L=0.15 W=1.95 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 40 0 0 {name=MN0 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 40 0 0 {name=lMN0g lab=A}
 C {lab_pin.sym} 220 10 0 1 {name=lMN0d lab=xb}
 C {lab_pin.sym} 220 70 0 1 {name=lMN0s lab=VGND}
