@@ -11,7 +11,7 @@ C {iopin.sym} 0 -240 0 0 {name=p3 lab=VNB}
 C {iopin.sym} 0 -210 0 0 {name=p4 lab=VPB}
 C {iopin.sym} 0 -180 0 0 {name=p5 lab=VPWR}
 C {opin.sym} 0 -150 0 0 {name=p6 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP0 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP0 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -120 0 0 {name=lMP0g lab=A}
 C {lab_pin.sym} 220 -90 0 1 {name=lMP0d lab=xb}
 C {lab_pin.sym} 220 -150 0 1 {name=lMP0s lab=VPWR}

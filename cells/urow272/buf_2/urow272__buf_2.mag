@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389225
+timestamp 1797404402
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -11,7 +11,7 @@ rect -38 261 590 582
 << pwell >>
 rect 0 -17 552 261
 << pmos >>
-rect 113 369 143 497
+rect 113 297 143 497
 rect 317 297 347 497
 rect 409 297 439 497
 << nmoslvt >>
@@ -41,13 +41,13 @@ rect 487 59 499 165
 rect 439 47 499 59
 << pdiff >>
 rect 53 485 113 497
-rect 53 381 65 485
-rect 99 381 113 485
-rect 53 369 113 381
+rect 53 309 65 485
+rect 99 309 113 485
+rect 53 297 113 309
 rect 143 477 203 497
-rect 143 381 157 477
-rect 191 381 203 477
-rect 143 369 203 381
+rect 143 309 157 477
+rect 191 309 203 477
+rect 143 297 203 309
 rect 257 485 317 497
 rect 257 309 269 485
 rect 303 309 317 485
@@ -67,8 +67,8 @@ rect 269 59 303 165
 rect 361 67 395 165
 rect 453 59 487 165
 << pdiffc >>
-rect 65 381 99 485
-rect 157 381 191 477
+rect 65 309 99 485
+rect 157 309 191 477
 rect 269 309 303 485
 rect 361 309 395 477
 rect 453 309 487 485
@@ -76,7 +76,7 @@ rect 453 309 487 485
 rect 113 497 143 523
 rect 317 497 347 523
 rect 409 497 439 523
-rect 113 259 143 369
+rect 113 259 143 297
 rect 317 259 347 297
 rect 409 259 439 297
 rect 49 249 143 259
@@ -105,9 +105,9 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 65 485 99 527
-rect 65 365 99 381
+rect 65 293 99 309
 rect 157 477 191 493
-rect 157 249 191 381
+rect 157 249 191 309
 rect 269 485 303 527
 rect 269 293 303 309
 rect 361 477 395 493
