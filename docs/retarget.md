@@ -65,19 +65,43 @@ Mission speed targets on the 3.33 row (docs/before_after.md: slower edge,
 
 | cell | measured | target | verdict |
 |---|---|---|---|
-| inv_1 | 71.4 ps | <= 61 ps | misses by 10.4 ps (17 %) |
-| buf_8 | 76.7 ps | <= 62 ps | misses by 14.7 ps (24 %) |
+| inv_1 | 45.1 ps | <= 61 ps | met (15.9 ps margin) |
+| buf_8 | 55.0 ps | <= 62 ps | met (7.0 ps margin) |
 | dlxtp_1 / dlxtn_1 / dlxbp_1 / dlrtp_1 D->Q | 200.8 / 209.8 / 207.1 / 207.3 ps | <= 210 ps | met |
-| dlclkp_1 / sdlclkp_1 CLK->GCLK | 87.8 / 87.8 ps | <= 90 ps | met |
+| dlclkp_1 / sdlclkp_1 CLK->GCLK | 87.8 / 87.7 ps | <= 90 ps | met |
 | dlclkp_4 CLK->GCLK at 40 fF | 84.5 ps (docs/latch.md) | <= 123 ps | met |
 | domor8_cdf_2 A0->X (the fast drive) | 59.1 ps | <= 60 ps | met |
 | domor8_cd_1 / cdf_1 A0->X | 153.2 / 152.0 ps | <= 60 ps | miss by 93 / 92 ps (iso-delay family) |
 | domor8_dfd_1 / k3_1 / sk2_1 A0->X | 132.4 / 143.8 / 137.7 ps | <= 60 ps | miss by 72 / 84 / 78 ps (iso-delay family) |
 
-Why: inv_1 and buf_8 are held back by their rising edge: the P fingers grow
-only x1.25 with the row while the N fingers grow x1.5, and pfet_01v8 has
-about a third of the lvt nfet's drive, so tpLH stays near twice tpHL; the cure
-is a larger P/N ratio at the source.  The five drive-1 domino gates are sized
+inv_1 and buf_8 met their targets only after a change at the source. The
+retargeter widens P fingers x1.25 and N fingers x1.5, and pfet_01v8 has about
+a third of the lvt nfet's drive. With the old drawings (P/N 1.00/0.65 per
+finger) the rising edge was slow: inv_1 tpLH 71.4 ps against tpHL 36.3 ps,
+and buf_8's A fall -> X fall 76.7 ps, because its 3-finger input stage's pfets
+charged the 8 output gates. The width policy stays as it is, since it is
+shared by 23 cells. The two drawings give their rising edges more P instead;
+`sc_stage`'s `nfn` makes the extra fingers pfet-only:
+
+- inv_1: pfet 2 x 1.00 (the second finger pfet-only), nfet 0.65, 4 sites
+  instead of 3. Edges 38.1 / 45.1 ps on urow333 and 49.1 / 50.4 ps on urow272.
+  The cost is input capacitance. The gate area on A (ANTENNAGATEAREA in
+  lib/urow333/*.lef) goes from 0.334 to 0.521 um^2, +56 %.
+- buf_8: input stage of 6 fingers, nfet on 4 (4 x 0.65) and pfet on all 6
+  (6 x 1.00), then the same 8 x (0.65/1.00) output stage; 17 sites instead of
+  14. Edges 51.3 / 55.0 ps on urow333 and 55.7 / 56.8 ps on urow272. The
+  gate area on A goes from 1.001 to 1.710 um^2, +71 %. Other input stages we
+  tried, each extracted and measured like docs/before_after.md (urow333):
+  5 fingers with N on 3: 59.2 ps; 6 fingers with N on 3: 58.1 ps; 6 full
+  fingers: 56.6 ps; 7 fingers with N on 4: 52.2 ps. Any of them can be
+  remeasured by changing the spec in buf_8.tcl, then `make signoff` and
+  `make before-after`.
+- buf_2 (no target) got the same kind of fix, in the same 6 sites: its input
+  stage's pfet went from 0.64 to a full 1.00 finger. That takes it from 100.7 to
+  81.8 ps on urow333 (106.6 -> 93.5 on urow272). The gate area on A goes
+  from 0.215 to 0.282 um^2.
+
+The five drive-1 domino gates are sized
 at the source to one iso-delay, 135 ps at 5 fF, set by the slowest variant that
 still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 `domor8_cdf_2` is the footed gate sized for speed at 10 fF and meets it.
