@@ -145,4 +145,4 @@ def test_schematic_and_layout_follow_one_width_policy(need_source_sch):
     assert ".subckt urow333__buf_2 " in text
     rn, rp = width_ratio(src, dst, "n"), width_ratio(src, dst, "p")
     assert scale_width(130, rn) == 195 and scale_width(200, rp) == 250   # 0.65 -> 0.975, 1.0 -> 1.25
-    assert "W=0.63" in text and "W=0.8 " in text and "W=1.95" in text and "W=2.5" in text
+    assert "W=0.63" in text and "W=1.25 " in text and "W=1.95" in text and "W=2.5" in text
