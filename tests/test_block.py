@@ -53,7 +53,7 @@ def test_allcells_places_every_cell():
 
 def test_or8bank_is_eight_domino_lanes():
     cells = result("or8bank")["area"]["cells"]
-    for c, n in (("dlclkp_1", 8), ("dlxtn_1", 64), ("domor8_cdf_1", 8), ("dlxtp_1", 8)):
+    for c, n in (("dlclkp_1", 8), ("dlxtn_1", 64), ("domor8_cdf_2", 8), ("dlxtp_1", 8)):
         assert cells.get(f"urow333__{c}") == n, f"{c}: {cells.get(f'urow333__{c}')}"
 
 

@@ -11,7 +11,7 @@ module allcells (
   input [7:0] d,
   input b,
   output [7:0] y,       // inverted latched inputs
-  output [4:0] dom,     // the five domino OR8 variants
+  output [5:0] dom,     // the six domino OR8 cells
   output r, xq, xqn,    // dlrtp_1, dlxbp_1
   output z, w,          // buf_8, inv_4
   output hi, lo         // conb_1
@@ -29,13 +29,13 @@ module allcells (
   assign y = q;
 
   // the domino gates evaluate the held inputs on gclk4
-  wire [4:0] x;
+  wire [5:0] x;
   urow333__domor8_cd_1  u_cd  (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[0]));
   urow333__domor8_cdf_1 u_cdf (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[1]));
   urow333__domor8_dfd_1 u_dfd (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[2]));
   urow333__domor8_sk2_1 u_sk2 (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[3]));
   urow333__domor8_k3_1  u_k3  (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[4]));
-  reg [4:0] xl;
+  reg [5:0] xl;
   always @* if (gclk4) xl = x;
   assign dom = xl;
 

@@ -1,12 +1,12 @@
 // OR8 bank (issue 7): eight lanes.  Lane i gates clk with dlclkp_1 on en[i];
 // eight dlxtn_1 hold its inputs stable while the gated clock is high
 // (transparent while it is low, i.e. during precharge); the footed domino
-// domor8_cdf_1 evaluates X = a[8i] | ... | a[8i+7] while the gated clock is
+// domor8_cdf_2 evaluates X = a[8i] | ... | a[8i+7] while the gated clock is
 // high; dlxtp_1 on the gated clock captures X (transparent in evaluate,
-// closed at the falling edge).  cdf_1, not cd_1: the inputs change during
+// closed at the falling edge).  Footed, because the inputs change during
 // precharge (the input latches are transparent then), which a footless gate
-// would fight; cdf_1 is also the faster of the two on urow333 at its margin
-// (docs/block.md).  Explicit instances only; names u_* are dont_touch.
+// would fight; cdf_2 is the library's fastest domino cell (docs/block.md).
+// Explicit instances only; names u_* are dont_touch.
 module or8bank (
   input clk,
   input [7:0] en,
@@ -25,7 +25,7 @@ module or8bank (
   urow333__dlxtn_1 u_in0_5 (.D(a[5]), .GATE_N(gclk0), .Q(q0[5]));
   urow333__dlxtn_1 u_in0_6 (.D(a[6]), .GATE_N(gclk0), .Q(q0[6]));
   urow333__dlxtn_1 u_in0_7 (.D(a[7]), .GATE_N(gclk0), .Q(q0[7]));
-  urow333__domor8_cdf_1 u_or0 (.A0(q0[0]), .A1(q0[1]), .A2(q0[2]), .A3(q0[3]), .A4(q0[4]), .A5(q0[5]), .A6(q0[6]), .A7(q0[7]), .CLK(gclk0), .X(dx0));
+  urow333__domor8_cdf_2 u_or0 (.A0(q0[0]), .A1(q0[1]), .A2(q0[2]), .A3(q0[3]), .A4(q0[4]), .A5(q0[5]), .A6(q0[6]), .A7(q0[7]), .CLK(gclk0), .X(dx0));
   urow333__dlxtp_1 u_out0 (.D(dx0), .GATE(gclk0), .Q(x[0]));
   // lane 1
   wire gclk1, dx1;
@@ -39,7 +39,7 @@ module or8bank (
   urow333__dlxtn_1 u_in1_5 (.D(a[13]), .GATE_N(gclk1), .Q(q1[5]));
   urow333__dlxtn_1 u_in1_6 (.D(a[14]), .GATE_N(gclk1), .Q(q1[6]));
   urow333__dlxtn_1 u_in1_7 (.D(a[15]), .GATE_N(gclk1), .Q(q1[7]));
-  urow333__domor8_cdf_1 u_or1 (.A0(q1[0]), .A1(q1[1]), .A2(q1[2]), .A3(q1[3]), .A4(q1[4]), .A5(q1[5]), .A6(q1[6]), .A7(q1[7]), .CLK(gclk1), .X(dx1));
+  urow333__domor8_cdf_2 u_or1 (.A0(q1[0]), .A1(q1[1]), .A2(q1[2]), .A3(q1[3]), .A4(q1[4]), .A5(q1[5]), .A6(q1[6]), .A7(q1[7]), .CLK(gclk1), .X(dx1));
   urow333__dlxtp_1 u_out1 (.D(dx1), .GATE(gclk1), .Q(x[1]));
   // lane 2
   wire gclk2, dx2;
@@ -53,7 +53,7 @@ module or8bank (
   urow333__dlxtn_1 u_in2_5 (.D(a[21]), .GATE_N(gclk2), .Q(q2[5]));
   urow333__dlxtn_1 u_in2_6 (.D(a[22]), .GATE_N(gclk2), .Q(q2[6]));
   urow333__dlxtn_1 u_in2_7 (.D(a[23]), .GATE_N(gclk2), .Q(q2[7]));
-  urow333__domor8_cdf_1 u_or2 (.A0(q2[0]), .A1(q2[1]), .A2(q2[2]), .A3(q2[3]), .A4(q2[4]), .A5(q2[5]), .A6(q2[6]), .A7(q2[7]), .CLK(gclk2), .X(dx2));
+  urow333__domor8_cdf_2 u_or2 (.A0(q2[0]), .A1(q2[1]), .A2(q2[2]), .A3(q2[3]), .A4(q2[4]), .A5(q2[5]), .A6(q2[6]), .A7(q2[7]), .CLK(gclk2), .X(dx2));
   urow333__dlxtp_1 u_out2 (.D(dx2), .GATE(gclk2), .Q(x[2]));
   // lane 3
   wire gclk3, dx3;
@@ -67,7 +67,7 @@ module or8bank (
   urow333__dlxtn_1 u_in3_5 (.D(a[29]), .GATE_N(gclk3), .Q(q3[5]));
   urow333__dlxtn_1 u_in3_6 (.D(a[30]), .GATE_N(gclk3), .Q(q3[6]));
   urow333__dlxtn_1 u_in3_7 (.D(a[31]), .GATE_N(gclk3), .Q(q3[7]));
-  urow333__domor8_cdf_1 u_or3 (.A0(q3[0]), .A1(q3[1]), .A2(q3[2]), .A3(q3[3]), .A4(q3[4]), .A5(q3[5]), .A6(q3[6]), .A7(q3[7]), .CLK(gclk3), .X(dx3));
+  urow333__domor8_cdf_2 u_or3 (.A0(q3[0]), .A1(q3[1]), .A2(q3[2]), .A3(q3[3]), .A4(q3[4]), .A5(q3[5]), .A6(q3[6]), .A7(q3[7]), .CLK(gclk3), .X(dx3));
   urow333__dlxtp_1 u_out3 (.D(dx3), .GATE(gclk3), .Q(x[3]));
   // lane 4
   wire gclk4, dx4;
@@ -81,7 +81,7 @@ module or8bank (
   urow333__dlxtn_1 u_in4_5 (.D(a[37]), .GATE_N(gclk4), .Q(q4[5]));
   urow333__dlxtn_1 u_in4_6 (.D(a[38]), .GATE_N(gclk4), .Q(q4[6]));
   urow333__dlxtn_1 u_in4_7 (.D(a[39]), .GATE_N(gclk4), .Q(q4[7]));
-  urow333__domor8_cdf_1 u_or4 (.A0(q4[0]), .A1(q4[1]), .A2(q4[2]), .A3(q4[3]), .A4(q4[4]), .A5(q4[5]), .A6(q4[6]), .A7(q4[7]), .CLK(gclk4), .X(dx4));
+  urow333__domor8_cdf_2 u_or4 (.A0(q4[0]), .A1(q4[1]), .A2(q4[2]), .A3(q4[3]), .A4(q4[4]), .A5(q4[5]), .A6(q4[6]), .A7(q4[7]), .CLK(gclk4), .X(dx4));
   urow333__dlxtp_1 u_out4 (.D(dx4), .GATE(gclk4), .Q(x[4]));
   // lane 5
   wire gclk5, dx5;
@@ -95,7 +95,7 @@ module or8bank (
   urow333__dlxtn_1 u_in5_5 (.D(a[45]), .GATE_N(gclk5), .Q(q5[5]));
   urow333__dlxtn_1 u_in5_6 (.D(a[46]), .GATE_N(gclk5), .Q(q5[6]));
   urow333__dlxtn_1 u_in5_7 (.D(a[47]), .GATE_N(gclk5), .Q(q5[7]));
-  urow333__domor8_cdf_1 u_or5 (.A0(q5[0]), .A1(q5[1]), .A2(q5[2]), .A3(q5[3]), .A4(q5[4]), .A5(q5[5]), .A6(q5[6]), .A7(q5[7]), .CLK(gclk5), .X(dx5));
+  urow333__domor8_cdf_2 u_or5 (.A0(q5[0]), .A1(q5[1]), .A2(q5[2]), .A3(q5[3]), .A4(q5[4]), .A5(q5[5]), .A6(q5[6]), .A7(q5[7]), .CLK(gclk5), .X(dx5));
   urow333__dlxtp_1 u_out5 (.D(dx5), .GATE(gclk5), .Q(x[5]));
   // lane 6
   wire gclk6, dx6;
@@ -109,7 +109,7 @@ module or8bank (
   urow333__dlxtn_1 u_in6_5 (.D(a[53]), .GATE_N(gclk6), .Q(q6[5]));
   urow333__dlxtn_1 u_in6_6 (.D(a[54]), .GATE_N(gclk6), .Q(q6[6]));
   urow333__dlxtn_1 u_in6_7 (.D(a[55]), .GATE_N(gclk6), .Q(q6[7]));
-  urow333__domor8_cdf_1 u_or6 (.A0(q6[0]), .A1(q6[1]), .A2(q6[2]), .A3(q6[3]), .A4(q6[4]), .A5(q6[5]), .A6(q6[6]), .A7(q6[7]), .CLK(gclk6), .X(dx6));
+  urow333__domor8_cdf_2 u_or6 (.A0(q6[0]), .A1(q6[1]), .A2(q6[2]), .A3(q6[3]), .A4(q6[4]), .A5(q6[5]), .A6(q6[6]), .A7(q6[7]), .CLK(gclk6), .X(dx6));
   urow333__dlxtp_1 u_out6 (.D(dx6), .GATE(gclk6), .Q(x[6]));
   // lane 7
   wire gclk7, dx7;
@@ -123,6 +123,6 @@ module or8bank (
   urow333__dlxtn_1 u_in7_5 (.D(a[61]), .GATE_N(gclk7), .Q(q7[5]));
   urow333__dlxtn_1 u_in7_6 (.D(a[62]), .GATE_N(gclk7), .Q(q7[6]));
   urow333__dlxtn_1 u_in7_7 (.D(a[63]), .GATE_N(gclk7), .Q(q7[7]));
-  urow333__domor8_cdf_1 u_or7 (.A0(q7[0]), .A1(q7[1]), .A2(q7[2]), .A3(q7[3]), .A4(q7[4]), .A5(q7[5]), .A6(q7[6]), .A7(q7[7]), .CLK(gclk7), .X(dx7));
+  urow333__domor8_cdf_2 u_or7 (.A0(q7[0]), .A1(q7[1]), .A2(q7[2]), .A3(q7[3]), .A4(q7[4]), .A5(q7[5]), .A6(q7[6]), .A7(q7[7]), .CLK(gclk7), .X(dx7));
   urow333__dlxtp_1 u_out7 (.D(dx7), .GATE(gclk7), .Q(x[7]));
 endmodule
