@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from urowlift import ROOT, liberty
+from urowlift.char_seq import family
 from urowlift.characterize import CORNERS
 from urowlift.compare_rows import measure
 from urowlift.signoff import cells_of
@@ -41,31 +42,47 @@ def test_opensta_warns_on_a_broken_liberty(tmp_path):
 
 
 ARC_CELLS = [(l, c) for l in LIBS for c in cells_of(l)
-             if c.startswith(("inv_", "buf_", "clkbuf_"))]
+             if c.startswith(("inv_", "buf_", "clkbuf_", "dl", "sdl", "domor8_"))]
+
+
+def _bench_vs_table(lib, name, m, scale=1.0):
+    """(table rise, bench rise, table fall, bench fall) in ps for compare_rows' arc, or
+    fall None for an arc that only rises (domino A0 -> X in evaluate)."""
+    a, y = m["arc"].split("->")
+    cell = liberty.read(_lib(lib, "tt_025C_1v80")).one("cell", f"{lib}__{name}")
+    t = [t for t in cell.one("pin", y).find("timing") if t.attrs["related_pin"] == a
+         and t.attrs["timing_type"] in ("combinational", "combinational_rise")]
+    assert len(t) == 1, f"{lib}__{name}: no combinational {a} -> {y} arc"
+    t = t[0]
+    rise = liberty.lookup(t.one("cell_rise"), 0.0375, 0.010) * 1e3 * scale
+    inv = t.attrs["timing_sense"] == "negative_unate"
+    bench_rise, bench_fall = (m["d2"], m["d1"]) if inv else (m["d1"], m["d2"])
+    if t.attrs["timing_type"] == "combinational_rise":
+        return rise, bench_rise, None, None
+    fall = liberty.lookup(t.one("cell_fall"), 0.0375, 0.010) * 1e3 * scale
+    return rise, bench_rise, fall, bench_fall
 
 
 @pytest.mark.parametrize("lib,name", ARC_CELLS)
 def test_independent_bench_agrees_with_the_table(lib, name):
     """compare_rows' own ngspice bench (not the characteriser) at 50 ps
-    (10-90 %, i.e. 37.5 ps 20-80 %) and 10 fF, against the tt table: within 10 %."""
+    (10-90 %, i.e. 37.5 ps 20-80 %) and 10 fF, against the tt table: within 10 %.
+    One arc per cell: the logic cells' A -> Y/X, the latches' D -> Q (open), the clock
+    gates' CLK -> GCLK (enabled), the domino gates' A0 -> X (rise, in evaluate)."""
     m = measure(lib, name)
-    cell = liberty.read(_lib(lib, "tt_025C_1v80")).one("cell", f"{lib}__{name}")
-    out = [p for p in cell.find("pin") if p.attrs.get("direction") == "output"][0]
-    t = out.one("timing")
-    rise = liberty.lookup(t.one("cell_rise"), 0.0375, 0.010) * 1e3
-    fall = liberty.lookup(t.one("cell_fall"), 0.0375, 0.010) * 1e3
-    inv = t.attrs["timing_sense"] == "negative_unate"
-    bench_rise, bench_fall = (m["d2"], m["d1"]) if inv else (m["d1"], m["d2"])
+    rise, bench_rise, fall, bench_fall = _bench_vs_table(lib, name, m)
     assert abs(rise / bench_rise - 1) < 0.10, (rise, bench_rise)
-    assert abs(fall / bench_fall - 1) < 0.10, (fall, bench_fall)
+    if fall is not None:
+        assert abs(fall / bench_fall - 1) < 0.10, (fall, bench_fall)
 
 
-def test_halved_delay_is_caught_by_the_independent_bench():
+@pytest.mark.parametrize("lib,name", [("urow272", "inv_1"), ("urow333", "dlxtp_1"),
+                                      ("urow272", "dlclkp_1"), ("urow333", "domor8_cd_1")])
+def test_halved_delay_is_caught_by_the_independent_bench(lib, name):
     """A Liberty delay halved (the damage CI plants) falls outside 10 %."""
-    m = measure("urow272", "inv_1")
-    cell = liberty.read(_lib("urow272", "tt_025C_1v80")).one("cell", "urow272__inv_1")
-    rise = liberty.lookup(cell.one("pin", "Y").one("timing").one("cell_rise"), 0.0375, 0.010) * 1e3
-    assert abs((rise / 2) / m["d2"] - 1) >= 0.10
+    m = measure(lib, name)
+    rise, bench_rise, _, _ = _bench_vs_table(lib, name, m, scale=0.5)
+    assert abs(rise / bench_rise - 1) >= 0.10
 
 
 @pytest.mark.parametrize("lib", LIBS)
@@ -77,7 +94,7 @@ def test_verilog_models_compile(lib, tmp_path):
             assert r.returncode == 0, r.stderr
 
 
-@pytest.mark.parametrize("lib,name", ARC_CELLS)
+@pytest.mark.parametrize("lib,name", [(l, c) for l, c in ARC_CELLS if not family(c)])
 def test_timing_model_delays_follow_the_specify_block(lib, name, tmp_path):
     """Simulate each timing model: the output moves the specify delay after the input."""
     import re
@@ -132,3 +149,118 @@ def test_yosys_maps_onto_our_cells(lib, tmp_path):
                        env={**__import__('os').environ, "TMPDIR": "/tmp"})
     assert r.returncode == 0, r.stderr[-2000:]
     assert f"{lib}__inv_" in r.stdout, r.stdout[-2000:]
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_opensta_times_every_clocked_family(lib, tmp_path):
+    """OpenSTA reads the Liberty, links a netlist with a clock gate driving a latch
+    feeding a domino gate, and reports a timed path through them, with no warning."""
+    nl = tmp_path / "top.v"
+    nl.write_text(f"""module top (clk, en, d, x);
+  input clk, en, d; output x; wire g, q;
+  {lib}__dlclkp_1 icg (.CLK(clk), .GATE(en), .GCLK(g));
+  {lib}__dlxtp_1 lat (.D(d), .GATE(g), .Q(q));
+  {lib}__domor8_cd_1 dom (.A0(q), .A1(1'b0), .A2(1'b0), .A3(1'b0), .A4(1'b0), .A5(1'b0),
+    .A6(1'b0), .A7(1'b0), .CLK(clk), .X(x));
+endmodule
+""")
+    (tmp_path / "t.tcl").write_text(f"""read_liberty {_lib(lib, "tt_025C_1v80")}
+read_verilog {nl}
+link_design top
+create_clock -name clk -period 2 [get_ports clk]
+set_input_delay 0.2 -clock clk [get_ports {{en d}}]
+set_output_delay 0.2 -clock clk [get_ports x]
+report_checks -path_delay max -through [get_pins lat/Q]
+report_checks -path_delay min -to [get_pins lat/D]
+report_checks -path_delay max -to [get_pins icg/GATE]
+puts DONE
+""")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "t.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert "DONE" in out and "Warning" not in out and "Error" not in out, out
+    assert out.count("slack (") == 3, out
+    assert "lat/Q" in out and "dom/X" in out and "library setup time" in out, out
+
+
+RTL_ENABLED_BANK = """module top (input clk, input en, input [7:0] d, output reg [7:0] q);
+  always @(posedge clk) if (en) q <= d;
+endmodule
+"""
+
+
+def _clockgate(lib_file, tmp_path):
+    (tmp_path / "bank.v").write_text(RTL_ENABLED_BANK)
+    r = subprocess.run(["yosys", "-p", f"read_verilog {tmp_path / 'bank.v'}; synth -top top; "
+                        f"clockgate -liberty {lib_file}; stat"],
+                       capture_output=True, text=True, timeout=300, cwd=tmp_path,
+                       env={**__import__('os').environ, "TMPDIR": "/tmp"})
+    assert r.returncode == 0, r.stderr[-2000:]
+    return r.stdout
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_yosys_clockgate_uses_our_clock_gate(lib, tmp_path):
+    """Yosys's clockgate pass finds our integrated clock gate from the Liberty alone
+    (clock_gating_integrated_cell and the clock_gate_*_pin attributes) and gates the
+    enabled register bank with it."""
+    out = _clockgate(_lib(lib, "tt_025C_1v80"), tmp_path)
+    assert f"Selected rising edge ICG \\{lib}__dlclkp_1" in out, out[-3000:]
+    assert "Converted 8 FFs" in out
+    stat = out[out.rindex("Printing statistics"):]
+    assert f"{lib}__dlclkp_1" in stat
+
+
+def test_yosys_clockgate_finds_nothing_without_the_icg_attribute(tmp_path):
+    """Planted fault: a copy without clock_gating_integrated_cell gives Yosys no clock gate."""
+    text = _lib("urow333", "tt_025C_1v80").read_text()
+    bad = "\n".join(l for l in text.splitlines() if "clock_gating_integrated_cell" not in l)
+    (tmp_path / "bad.lib").write_text(bad + "\n")
+    out = _clockgate(tmp_path / "bad.lib", tmp_path)
+    assert "dlclkp" not in out[out.rindex("Printing statistics"):]
+
+
+def _inverter_edge(tmp_path, models_line: str, vdd: float) -> str:
+    """An extracted inv_1 driving 10 fF: delay, slew and energy, printed to 10 digits."""
+    from urowlift.sim import _bench_netlist, _run_ngspice, read_subckt
+    sub = read_subckt(ROOT / "build/urow272/ext/urow272__inv_1.spice", "urow272__inv_1")
+    bench, ports = _bench_netlist(sub, tmp_path)
+    net = {"A": "a", "Y": "y", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "VSUBS": "0"}
+    deck = f"""* cut vs full
+{models_line}
+.include {bench.name}
+.temp 25
+Vdd vdd 0 {vdd}
+Va a 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+X1 {' '.join(net[p] for p in ports)} {sub.name}
+C1 y 0 10f
+.control
+option numdgt=10
+tran 5p 5n 0 50p
+meas tran d1 trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1
+meas tran d2 trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1
+meas tran e integ i(vdd) from=0 to=5n
+.endc
+.end
+"""
+    log = _run_ngspice(deck, tmp_path, "edge")
+    return "\n".join(l for l in log.splitlines() if l.startswith(("d1 ", "d2 ", "e ")))
+
+
+@pytest.mark.parametrize("section,vdd", [("tt", 1.8), ("ss", 1.6), ("ff", 1.95)])
+def test_cut_model_file_simulates_like_the_kit_library(section, vdd, tmp_path):
+    """The characteriser's cut-down model file (urowlift.models) gives the same figures,
+    to the last printed digit, as the kit's full .lib section."""
+    from urowlift import models
+    cut = models.write(section, tmp_path / f"models_{section}.spice")
+    full = _inverter_edge(tmp_path, f".lib {models.combined() / 'sky130.lib.spice'} {section}", vdd)
+    mine = _inverter_edge(tmp_path, f".include {cut}", vdd)
+    assert full.count("\n") == 2 and mine == full, (full, mine)
+
+
+def test_cut_model_file_of_another_corner_is_caught(tmp_path):
+    """Planted fault: the ff cut file in a tt run does not pass for the tt library."""
+    from urowlift import models
+    cut = models.write("ff", tmp_path / "models_ff.spice")
+    full = _inverter_edge(tmp_path, f".lib {models.combined() / 'sky130.lib.spice'} tt", 1.8)
+    assert _inverter_edge(tmp_path, f".include {cut}", 1.8) != full

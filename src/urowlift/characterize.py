@@ -11,9 +11,9 @@ committed files equal a regenerated run byte for byte.
     python -m urowlift.characterize --corner tt_025C_1v80
 
 Conventions (as the kit's libraries): delays 50 %-50 %, transitions 20 %-80 %
-(slew_derate 1), internal energy = energy from VPWR over the edge less half
-of C_load * VDD^2 (the tool counts the net's switching power), units ns, pF,
-pJ (mW x ns), nW.
+(slew_derate 1), internal energy = energy from VPWR over the edge, less
+C_load * VDD^2 on a rising output (the load's charge, which the tool counts as
+switching power), units ns, pF, pJ (mW x ns), nW.
 """
 from __future__ import annotations
 
@@ -22,7 +22,6 @@ import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT
@@ -30,6 +29,9 @@ from .magfile import write_atomic
 from .signoff import cell as signoff_cell, cells_of, fixed_bbox
 from .sim import (Corner, _bench_netlist, _run_ngspice, model_outputs, read_model,
                   read_subckt)
+from . import char_seq, liberty_seq, models
+from .chargrid import (EDGE_WINDOW, LOADS_X1, SLEWS, T_RISE, CellInfo, indent as _indent, pg_pins as _pg_pins,
+                       table as _table)
 
 LIBS = ("urow272", "urow333")
 CORNERS = {
@@ -38,37 +40,9 @@ CORNERS = {
     "ff_n40C_1v95": Corner("ff", 1.95, -40.0),
 }
 PROCESS = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
-# input transitions (20-80 %, ns) and output loads (pF) for a drive-1 cell;
-# loads scale with the drive strength in the cell's name
-SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
-LOADS_X1 = [0.0005, 0.0013, 0.0034, 0.0088, 0.0227, 0.0586, 0.1512]
-POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
-EDGE_WINDOW = 6e-9    # each input edge gets this long to settle
-T_RISE = 1e-9
-
-
-@dataclass
-class CellInfo:
-    lib: str
-    name: str
-    kind: str                    # comb1 | tie | phys | skip
-    ports: list[str]
-    inputs: list[str] = field(default_factory=list)
-    outputs: list[str] = field(default_factory=list)
-    functions: dict[str, str] = field(default_factory=dict)
-    area: float = 0.0
-    drive: int = 1
-    note: str = ""
-
-    @property
-    def full(self) -> str:
-        return f"{self.lib}__{self.name}"
-
 
 def classify(lib: str, name: str, work: Path) -> CellInfo:
     c = signoff_cell(lib, name)
-    if any(name.startswith(p) for p in ("domor8", "dl", "sdl")):
-        return CellInfo(lib, name, "skip", [], note="clocked family: not characterised yet")
     sub = read_subckt(c.out("ext", ".spice"), c.full)
     x0, y0, x1, y1, s = fixed_bbox(c.mag)
     k = 0.005 * (2 // s)
@@ -77,6 +51,9 @@ def classify(lib: str, name: str, work: Path) -> CellInfo:
     info.drive = int(m.group(1)) if m else 1
     model = read_model(c.src / f"{name}.v", c.full)
     info.inputs, info.outputs = list(model.inputs), list(model.outputs)
+    if char_seq.family(name):
+        info.kind = char_seq.family(name)      # latch | gate | domino: char_seq measures them
+        return info
     if not info.outputs and not info.inputs:
         info.kind = "phys"
         return info
@@ -110,16 +87,25 @@ def _pwl(slew_2080_ns: float, vdd: float) -> str:
     return (f"0 0 {T_RISE:.6g} 0 {T_RISE + full:.6g} {vdd} {t2:.6g} {vdd} {t2 + full:.6g} 0")
 
 
-def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, list[str]]:
-    from .sim import _lib_line
-    lines = [f"* urowlift characterize {corner.name}", _lib_line(corner), f".temp {corner.temp}",
-             ".option rshunt=1e12"]
-    cells = [ci for ci in cells if ci.kind != "skip"]
+def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, char_seq.Plan]:
+    """The session's deck: the logic cells' circuit with the control script that also
+    loads the clocked cells' circuits (char_seq) one after the other."""
+    benches = {}
     for ci in cells:
+        if ci.kind == "skip":
+            continue
         c = signoff_cell(ci.lib, ci.name)
         sub = read_subckt(c.out("ext", ".spice"), c.full)
         bench, ports = _bench_netlist(sub, work)
-        lines.append(f".include {bench.name}")
+        benches[ci.full] = (sub.name, ports, bench.name)
+    head = [models.lib_line(corner.name, work, [work / b[2] for b in benches.values()]),
+            f".temp {corner.temp}", ".option rshunt=1e12"]
+    lines = [f"* urowlift characterize {corner.name}", *head]
+    plan = char_seq.Plan(cells, corner.vdd)
+    cells = [ci for ci in cells if ci.kind in ("comb1", "tie", "phys")]
+    lines += [f".include {benches[ci.full][2]}" for ci in cells]
+    for ci in cells:
+        sub_name, ports, _ = benches[ci.full]
         i = ci.full
         net = {"VPWR": f"vdd_{i}", "VPB": f"vdd_{i}", "VGND": "0", "VNB": "0", "VSUBS": "0"}
         for p in ci.inputs:
@@ -127,21 +113,30 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
         for p in ci.outputs:
             net[p] = f"out_{i}_{p}"
         lines.append(f"Vdd_{i} vdd_{i} 0 {corner.vdd}")
-        lines.append(f"X_{i} {' '.join(net.get(p, f'nc_{i}_{p}') for p in ports)} {sub.name}")
+        lines.append(f"X_{i} {' '.join(net.get(p, f'nc_{i}_{p}') for p in ports)} {sub_name}")
         if ci.kind == "comb1":
             lines.append(f"Vin_{i} in_{i} 0 pwl({_pwl(SLEWS[0], corner.vdd)})")
             lines.append(f"Cl_{i} out_{i}_{ci.outputs[0]} 0 {LOADS_X1[0] * ci.drive}p")
         elif ci.kind == "tie":
             for p in ci.outputs:
                 lines.append(f"Cl_{i}_{p} out_{i}_{p} 0 1f")
+    lines += ["Vgrid ngrid 0 pwl(0 0 1e-09 0)", "Rgrid ngrid 0 1k"]      # time steps (char_seq)
     tend = T_RISE + 2 * EDGE_WINDOW
     ctl = [".control", "set noaskquit", "option numdgt=8"]
     comb = [c for c in cells if c.kind == "comb1"]
+    saves = [x for ci in comb for x in (f"v(in_{ci.full})", f"v(out_{ci.full}_{ci.outputs[0]})",
+                                        f"i(vdd_{ci.full})", f"i(vin_{ci.full})")]
+    saves += [f"i(vdd_{ci.full})" for ci in cells if ci.kind != "comb1"]
+    ctl += ["save " + " ".join(saves[k:k + 16]) for k in range(0, len(saves), 16)]
     for si, slew in enumerate(SLEWS):
         for li, load in enumerate(LOADS_X1):
             for ci in comb:
                 ctl.append(f"alter @vin_{ci.full}[pwl] = [ {_pwl(slew, corner.vdd)} ]")
                 ctl.append(f"alter cl_{ci.full} = {load * ci.drive:.6g}p")
+            full = slew * 1e-9 / 0.6
+            win = [(t - char_seq.E_PRE, t + full + char_seq.SETTLE) for t in (T_RISE, T_RISE + EDGE_WINDOW)]
+            dt = char_seq.DENSE_BY_LOAD[li]
+            ctl.append(f"alter @vgrid[pwl] = [ {char_seq.dense_pwl(win if dt else [], tend, dt or 1e-11)} ]")
             ctl.append(f"tran 5p {tend:.6g} 0 50p")
             v = corner.vdd
             for ci in comb:
@@ -164,6 +159,7 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
                 ]
                 ctl += ms
                 ctl.append(f"echo \"R {i} {si} {li} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&qa1 $&qa2 $&il\"")
+            ctl.append(f"echo \"P {si} {li}\"")
             ctl.append("destroy all")
     # leakage: every input state, DC operating point
     for state in (0, 1):
@@ -176,8 +172,11 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
             ctl.append(f"let lk = i(vdd_{ci.full})")
             ctl.append(f"echo \"L {ci.full} {state} $&lk\"")
         ctl.append("destroy all")
+    ctl += plan.circuit_files(head, lambda ci: benches[ci.full][:2],
+                              lambda ci: f".include {benches[ci.full][2]}", work)
+    ctl += ["echo \"P done\""]
     ctl += [".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n", []
+    return "\n".join(lines + ctl) + "\n", plan
 
 
 def run_corner(corner_name: str, cells: list[CellInfo]) -> dict:
@@ -185,9 +184,17 @@ def run_corner(corner_name: str, cells: list[CellInfo]) -> dict:
     work = ROOT / "build" / "char" / corner_name
     work.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
-    deck, _ = build_deck(cells, corner, work)
-    log = _run_ngspice(deck, work, "char")
-    res: dict = {"arcs": {}, "leak": {}, "seconds": time.monotonic() - t0}
+    deck, plan = build_deck(cells, corner, work)
+    t_last = [t0]
+
+    def progress(what: str):
+        # delay points come every few seconds: report about once a minute
+        if not what[0].isdigit() or time.monotonic() - t_last[0] > 60 or what == "0 0":
+            t_last[0] = time.monotonic()
+            print(f"{corner_name}: {time.monotonic() - t0:.0f} s, at {what}", file=sys.stderr, flush=True)
+    log = _run_ngspice(deck, work, "char", progress)
+    res: dict = {"arcs": {}, "leak": {}, "seconds": time.monotonic() - t0,
+                 "seq": plan.parse(log)}
     for line in log.splitlines():
         t = line.split()
         if t[:1] == ["R"] and len(t) == 13:
@@ -199,26 +206,16 @@ def run_corner(corner_name: str, cells: list[CellInfo]) -> dict:
         if ci.kind == "comb1" and len(res["arcs"].get(ci.full, {})) != len(SLEWS) * len(LOADS_X1):
             raise RuntimeError(f"{corner_name}: {ci.full} has {len(res['arcs'].get(ci.full, {}))} "
                                f"of {len(SLEWS) * len(LOADS_X1)} points; see {work / 'char.log'}")
+    res["notes"] = plan.check(res["seq"], f"{corner_name} ({work / 'char.log'})")
     return res
 
 
 # ---------------------------------------------------------------- Liberty
 
-def _row(vals) -> str:
-    return ", ".join(f"{v:.6f}" for v in vals)
 
 
-def _table(name: str, template: str, slews, loads, grid) -> list[str]:
-    out = [f"{name} (\"{template}\") {{",
-           f"  index_1(\"{_row(slews)}\");",
-           f"  index_2(\"{_row(loads)}\");",
-           "  values(" + ", \\\n         ".join(f"\"{_row(r)}\"" for r in grid) + ");",
-           "}"]
-    return out
 
 
-def _indent(lines: list[str], n: int) -> list[str]:
-    return [" " * n + l for l in lines]
 
 
 def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str:
@@ -253,9 +250,16 @@ def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str
             "  power_lut_template (\"energy_7x7\") {",
             "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
             "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");", "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");", "  }"]
+    head += liberty_seq.header()
+    plan = char_seq.Plan(cells, v)
     body = []
     for ci in cells:
         if ci.kind == "skip" or ci.lib != lib:
+            continue
+        if ci.kind in ("latch", "gate", "domino"):
+            cl = [f"cell (\"{ci.full}\") {{", f"  area : {ci.area:.6f};"]
+            cl += liberty_seq.cell_groups(ci, plan, res["seq"], v) + ["}"]
+            body += _indent(cl, 2)
             continue
         leak = res["leak"].get(ci.full, {})
         states = sorted(leak)
@@ -288,15 +292,6 @@ def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str
     return "\n".join(head + body + ["}"]) + "\n"
 
 
-def _pg_pins() -> list[str]:
-    return ["  pg_pin (\"VGND\") {", "    pg_type : primary_ground;", "    voltage_name : \"VGND\";",
-            "    related_bias_pin : \"VNB\";", "  }",
-            "  pg_pin (\"VNB\") {", "    pg_type : pwell;", "    voltage_name : \"VNB\";",
-            "    physical_connection : device_layer;", "  }",
-            "  pg_pin (\"VPB\") {", "    pg_type : nwell;", "    voltage_name : \"VPB\";",
-            "    physical_connection : device_layer;", "  }",
-            "  pg_pin (\"VPWR\") {", "    pg_type : primary_power;", "    voltage_name : \"VPWR\";",
-            "    related_bias_pin : \"VPB\";", "  }"]
 
 
 def _comb_pins(ci: CellInfo, arcs: dict, vdd: float) -> list[str]:
@@ -310,14 +305,14 @@ def _comb_pins(ci: CellInfo, arcs: dict, vdd: float) -> list[str]:
     # arcs values: d1 d2 s1 s2 q1 q2 qa1 qa2 il ; edge 1 = input rise
     d_rise, d_fall = (1, 0) if inv else (0, 1)       # output rise comes from edge 2 when inverting
     ns = 1e9
-    half_cv2 = [0.5 * l * 1e-12 * vdd * vdd for l in loads]
+    cv2 = [l * 1e-12 * vdd * vdd for l in loads]
 
-    def energy(k):
+    def energy(k, rising):
         def f(q, li):
-            # energy from VPWR over the edge, leakage removed, less the net's half C V^2 (pJ)
+            # energy from VPWR over the edge, leakage removed, less the load's C V^2 if it rose (pJ)
             il = arcs[(0, li)][8]
             e = -(q - il * EDGE_WINDOW) * vdd
-            return (e - half_cv2[li]) * 1e12
+            return (e - (cv2[li] if rising else 0.0)) * 1e12
         return grid(k, f)
     cin_r = sum(abs(arcs[(si, 0)][6]) for si in range(n)) / n / vdd * 1e12
     cin_f = sum(abs(arcs[(si, 0)][7]) for si in range(n)) / n / vdd * 1e12
@@ -340,8 +335,8 @@ def _comb_pins(ci: CellInfo, arcs: dict, vdd: float) -> list[str]:
     tbl += _table("rise_transition", "delay_7x7", SLEWS, loads, grid(2 + d_rise, lambda x, li: x * ns))
     tbl += _table("fall_transition", "delay_7x7", SLEWS, loads, grid(2 + d_fall, lambda x, li: x * ns))
     lines += _indent(tbl, 6) + ["    }", "    internal_power () {", f"      related_pin : \"{a}\";"]
-    pw = _table("rise_power", "energy_7x7", SLEWS, loads, energy(rise_e))
-    pw += _table("fall_power", "energy_7x7", SLEWS, loads, energy(fall_e))
+    pw = _table("rise_power", "energy_7x7", SLEWS, loads, energy(rise_e, True))
+    pw += _table("fall_power", "energy_7x7", SLEWS, loads, energy(fall_e, False))
     lines += _indent(pw, 6) + ["    }", "  }"]
     return lines
 
@@ -361,15 +356,21 @@ def verilog_functional(lib: str, cells: list[CellInfo]) -> str:
     return "`timescale 1ns/1ps\n" + "\n".join(parts)
 
 
-def verilog_timing(lib: str, cells: list[CellInfo], res: dict) -> str:
+def verilog_timing(lib: str, cells: list[CellInfo], res: dict, tt_lib: str) -> str:
     """Timing models: the function with a specify block whose path delays are
-    the tt Liberty tables at a nominal point (input 0.053 ns, 0.0088 pF per drive)."""
+    the tt Liberty tables at a nominal point (input 0.053 ns, 0.0088 pF per drive);
+    the clocked cells' checks come from the same Liberty (tt_lib, its text)."""
+    from . import liberty as libread
+    tt = libread.parse(tt_lib)
     out = [f"// {lib}: timing models (specify) from the tt_025C_1v80 Liberty, urowlift characterize",
            "`timescale 1ns/1ps"]
     pw = ["`ifdef USE_POWER_PINS", "  inout VGND, VNB, VPB, VPWR;", "`else",
           "  supply0 VGND, VNB;", "  supply1 VPB, VPWR;", "`endif"]
     for ci in cells:
         if ci.lib != lib or ci.kind == "skip":
+            continue
+        if ci.kind in ("latch", "gate", "domino"):
+            out += liberty_seq.verilog_model(ci, tt.one("cell", ci.full))
             continue
         pp = "VGND, VNB, VPB, VPWR"
         ins, outs = ", ".join(ci.inputs), ", ".join(ci.outputs)
@@ -398,6 +399,23 @@ def verilog_timing(lib: str, cells: list[CellInfo], res: dict) -> str:
 
 # ---------------------------------------------------------------- driver
 
+def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
+    """(delay arc points, constraint points) one corner measures: a delay arc point is
+    one output edge at one (transition, load); a constraint point one bisected figure
+    at one (clock, data) transition pair."""
+    plan = char_seq.Plan(cells, 1.8)
+    narcs = sum(1 for c in cells if c.kind == "comb1") * len(SLEWS) * len(LOADS_X1) * 2
+    ncons = 0
+    for n in range(len(plan.slots)):
+        r = plan.delay_role(n, 1e-10)
+        if r is not None:
+            narcs += sum(len(e.outs) for e in r.edges) * len(SLEWS) * len(r.loads)
+        c = plan.cons_role(n, 1e-10, 1e-10)
+        if c is not None:
+            ncons += len(char_seq.CSLEWS) ** (1 if c.what.startswith("mpw") else 2)
+    return narcs, ncons
+
+
 def _corner_job(args):
     corner_name, cells = args
     return corner_name, run_corner(corner_name, cells)
@@ -417,17 +435,19 @@ def main(argv=None) -> int:
             print(f"skip {ci.full}: {ci.note}", file=sys.stderr)
     with ProcessPoolExecutor(len(corners)) as ex:
         results = dict(ex.map(_corner_job, [(c, cells) for c in corners]))
-    narcs = sum(1 for c in cells if c.kind == "comb1") * len(SLEWS) * len(LOADS_X1) * 2
+    narcs, ncons = count_arcs(cells)
     for corner_name, res in results.items():
         for lib in LIBS:
             p = a.out / lib / f"{lib}__{corner_name}.lib"
-            write_atomic(p, liberty(lib, corner_name, cells, res))
-        if corner_name == "tt_025C_1v80":
-            for lib in LIBS:
+            text = liberty(lib, corner_name, cells, res)
+            write_atomic(p, text)
+            if corner_name == "tt_025C_1v80":
                 write_atomic(a.out / lib / f"{lib}.v", verilog_functional(lib, cells))
-                write_atomic(a.out / lib / f"{lib}_timing.v", verilog_timing(lib, cells, res))
-        print(f"{corner_name}: {res['seconds']:.1f} s, {narcs} arc points "
-              f"({narcs / res['seconds']:.1f} per s)")
+                write_atomic(a.out / lib / f"{lib}_timing.v", verilog_timing(lib, cells, res, text))
+        for note in res["notes"]:
+            print(f"{corner_name}: note: {note}", file=sys.stderr)
+        print(f"{corner_name}: {res['seconds']:.1f} s, {narcs} delay arc points and {ncons} "
+              f"constraint points ({(narcs + ncons) / res['seconds']:.1f} per s)")
     print(f"characterize: {time.monotonic() - t0:.1f} s wall")
     return 0
 

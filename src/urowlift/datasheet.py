@@ -73,6 +73,116 @@ def _cell_in(lib: str, corner: str, full: str) -> liberty.Group | None:
     return found[0] if found else None
 
 
+def _is_domino(cell: liberty.Group) -> bool:
+    return any(t.attrs.get("timing_type") == "combinational_rise"
+               for p in cell.find("pin") for t in p.find("timing"))
+
+
+FUNCTION_TEXT = {
+    "latch": "A D latch: Q follows D while the latch is open ({open}) and holds while it is "
+             "closed.{clear}",
+    "gate": "An integrated clock gate ({icg}): an enable latch, open while CLK is low, holds "
+            "{ens}; GCLK = CLK & latched enable, so GCLK pulses only in cycles whose enable "
+            "was set before CLK rose.",
+    "domino": "A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; "
+              "once X has risen it stays high until CLK falls. **The inputs must be low "
+              "during precharge and stable (or only rising) before CLK rises**; the "
+              "non-sequential setup and hold below say by how much. The Liberty gives X no "
+              "function (the tools time it from the arcs).",
+}
+
+
+def _timing_rows(pin: liberty.Group, corner: str) -> list[tuple[str, str, liberty.Group]]:
+    rows = []
+    for t in pin.find("timing"):
+        if t.find("cell_rise") or t.find("cell_fall"):
+            rows.append((t.attrs["related_pin"], t.attrs.get("timing_type", ""), t))
+    return rows
+
+
+def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
+    """Function, delays and energy per arc, setup/hold and pulse widths, keeper margins."""
+    md = []
+    if tt.find("latch"):
+        la = tt.one("latch")
+        clear = la.attrs.get("clear")
+        md.append(FUNCTION_TEXT["latch"].format(
+            open=la.attrs["enable"].replace("!", "low ") + (" high" if "!" not in la.attrs["enable"] else ""),
+            clear=f" {clear.lstrip('!')} low clears it (Q = 0) whatever the enable." if clear else ""))
+        md.append("")
+        md += [f"- Liberty: `latch (IQ, IQ_N)`, enable `{la.attrs['enable']}`, data_in "
+               f"`{la.attrs['data_in']}`" + (f", clear `{clear}`" if clear else "")]
+        md += [f"- {p.args[0]} = {p.attrs['function']}" for p in tt.find("pin") if "function" in p.attrs]
+    elif tt.attrs.get("clock_gating_integrated_cell"):
+        ens = [p.args[0] for p in tt.find("pin") if p.attrs.get("clock_gate_enable_pin")
+               or p.attrs.get("clock_gate_test_pin")]
+        md.append(FUNCTION_TEXT["gate"].format(icg=tt.attrs["clock_gating_integrated_cell"],
+                                               ens=" | ".join(ens)))
+        md += ["", f"- statetable: `{tt.one('statetable').attrs['table']}`",
+               f"- GCLK = {tt.one('pin', 'GCLK').attrs['state_function']}"]
+    else:
+        md.append(FUNCTION_TEXT["domino"])
+    md += ["", "## Delay and energy", "",
+           f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
+           "internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where "
+           "the arc has no such edge.", "",
+           "| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |",
+           "|---|---|---|---|---|---|---|---|"]
+
+    def val(g, k, load, scale=1000.0, fmt=".1f"):
+        return f"{liberty.lookup(g.one(k), SLEW_NS, load) * scale:{fmt}}" if g is not None and g.find(k) else "-"
+    for corner, g in libs.items():
+        for pin in [p for p in g.find("pin") if p.attrs.get("direction") == "output"]:
+            rows = _timing_rows(pin, corner)
+            if corner != "tt_025C_1v80":      # the other corners: the main arcs only
+                rows = [r for r in rows if r[1] != "combinational_rise" or r[0] == "A0"]
+            for rel, ttype, t in rows:
+                pws = [w for w in pin.find("internal_power") if w.attrs.get("related_pin") == rel]
+                pw = pws[0] if pws else None
+                for load in LOADS_PF:
+                    md.append(f"| {corner} | {pin.args[0]} | {rel} ({ttype}) | {load * 1000:g} | "
+                              f"{val(t, 'cell_rise', load)} | {val(t, 'cell_fall', load)} | "
+                              f"{val(pw, 'rise_power', load, 1e3, '.2f') if t.find('cell_rise') else '-'} | "
+                              f"{val(pw, 'fall_power', load, 1e3, '.2f') if t.find('cell_fall') else '-'} |")
+    md += ["", "## Setup, hold, recovery, removal, pulse width", "",
+           f"Both transitions {SLEW_NS * 1000:.1f} ps (interpolated in the 3 x 3 tables at 10, 500, "
+           "1500 ps); times from the 50 % point of the clock edge (positive: before it for "
+           "setup/recovery, after it for hold/removal). Found by bisection in ngspice on the "
+           "extracted netlist with the pass criteria of docs/characterization.md "
+           "(10 % delay push-out, 10 % VDD glitch).", "",
+           "| corner | pin | check | related | rise (ps) | fall (ps) |", "|---|---|---|---|---|---|"]
+    for corner, g in libs.items():
+        for pin in g.find("pin"):
+            for t in pin.find("timing"):
+                ttype = t.attrs.get("timing_type", "")
+                if ttype == "min_pulse_width":
+                    r = [f"{liberty.lookup1(t.one(k), SLEW_NS) * 1000:.1f}" if t.find(k) else "-"
+                         for k in ("rise_constraint", "fall_constraint")]
+                elif t.find("rise_constraint") or t.find("fall_constraint"):
+                    r = [f"{liberty.lookup(t.one(k), SLEW_NS, SLEW_NS) * 1000:.1f}" if t.find(k) else "-"
+                         for k in ("rise_constraint", "fall_constraint")]
+                else:
+                    continue
+                if pin.args[0] not in ("A1", "A2", "A3", "A4", "A5", "A6", "A7"):
+                    md.append(f"| {corner} | {pin.args[0]} | {ttype} | {t.attrs['related_pin']} | "
+                              f"{r[0]} | {r[1]} |")
+    if _is_domino(tt):
+        md += ["", "A0's checks stand for all eight inputs (each drives the same PDN device).", "",
+               "## Keeper margins", "",
+               "Measured by `urowlift characterize` in each corner's session under the conditions of "
+               "`char/domino/bench.py` (docs/domino.md): unity noise gain (UNG) = amplitude of a "
+               "pulse on A0 (50 ps edges, 200 ps top, 0.2 ns into evaluate, A1..A7 low, 5 fF) at "
+               "which the peak of X equals it; charge sharing: A0 evaluates in cycle 1, then a "
+               "VDD/2 50 ps pulse on A0 in cycle 2: droop of the dynamic node and peak of X.", "",
+               "| corner | UNG (V) | dyn droop (mV) | X peak (mV) |", "|---|---|---|---|"]
+        for corner, g in libs.items():
+            u = g.attrs.get("urowlift_ung_v", "none below VDD")
+            md.append(f"| {corner} | {u} | {g.attrs.get('urowlift_share_droop_mv', '-')} | "
+                      f"{g.attrs.get('urowlift_share_x_peak_mv', '-')} |")
+    md.append("")
+    return md
+
+
 def page(lib: str, name: str) -> tuple[str, str, str]:
     c = signoff_cell(lib, name)
     mag = magfile.read(c.mag)
@@ -96,9 +206,10 @@ def page(lib: str, name: str) -> tuple[str, str, str]:
     md.append("")
     md += ["## Function", ""]
     if tt is None:
-        md += ["Not yet characterised: a clocked family whose Liberty comes with its own "
-               "characterisation (see docs/latch.md, docs/domino.md). The Verilog model is "
+        md += ["Not characterised (run `make lib`). The Verilog model is "
                f"`{c.src.relative_to(ROOT) if c.src.is_relative_to(ROOT) else c.src}/{name}.v`.", ""]
+    elif tt.find("latch") or tt.attrs.get("clock_gating_integrated_cell") or _is_domino(tt):
+        md += clocked_sections(tt, libs)
     else:
         outs = [p for p in tt.find("pin") if p.attrs.get("direction") == "output"]
         if outs:
@@ -109,7 +220,7 @@ def page(lib: str, name: str) -> tuple[str, str, str]:
         if timed:
             md += ["## Delay and energy", "",
                    f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
-                   "internal energy per output edge (pJ, the net's own C V^2/2 excluded).", "",
+                   "internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).", "",
                    "| corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |",
                    "|---|---|---|---|---|---|"]
             for corner, g in libs.items():
@@ -122,6 +233,7 @@ def page(lib: str, name: str) -> tuple[str, str, str]:
                               f"{liberty.lookup(pw.one('rise_power'), SLEW_NS, load) * 1000:.2f} | "
                               f"{liberty.lookup(pw.one('fall_power'), SLEW_NS, load) * 1000:.2f} |")
             md.append("")
+    if tt is not None:
         md += ["## Leakage", "", "| corner | average (nW) |", "|---|---|"]
         for corner, g in libs.items():
             md.append(f"| {corner} | {float(g.attrs.get('cell_leakage_power', 0)):.4f} |")

@@ -102,3 +102,11 @@ def lookup(g: Group, x1: float, x2: float) -> float:
     s = (x2 - i2[b]) / (i2[b + 1] - i2[b])
     return ((1 - t) * (1 - s) * v[a][b] + t * (1 - s) * v[a + 1][b]
             + (1 - t) * s * v[a][b + 1] + t * s * v[a + 1][b + 1])
+
+
+def lookup1(g: Group, x: float) -> float:
+    """Linear interpolation (extrapolation at the ends) in a one-dimensional table."""
+    i1 = [float(v) for v in g.complex["index_1"][0][0].split(",")]
+    v = [float(x) for x in g.complex["values"][0][0].split(",")]
+    k = next((k for k in range(len(i1) - 2) if x < i1[k + 1]), len(i1) - 2)
+    return v[k] + (v[k + 1] - v[k]) * (x - i1[k]) / (i1[k + 1] - i1[k])

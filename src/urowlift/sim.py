@@ -15,6 +15,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -345,16 +346,29 @@ def _lib_line(corner: Corner) -> str:
     return f".lib {lib} {corner.name}"
 
 
-def _run_ngspice(deck: str, work: Path, name: str) -> str:
+def _run_ngspice(deck: str, work: Path, name: str, progress=None) -> str:
     # hsa: the kit's models assume HSPICE-compatible nf/W handling; nomodcheck: faster load;
     # num_threads=1: make runs one session per core, and ngspice's OpenMP threads
     # (sized to the machine) fight over the cores and change the summation order
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (work / f"{name}.spice").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=work, env=env,
-                       capture_output=True, text=True, timeout=1800)
-    log = r.stdout + r.stderr
+    if progress is None:
+        r = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=work, env=env,
+                           capture_output=True, text=True, timeout=1800)
+        log = r.stdout + r.stderr
+    else:
+        # a long session: hand the caller every line that starts with "P " as it comes
+        line_buffered = ["stdbuf", "-oL"] if shutil.which("stdbuf") else []
+        with subprocess.Popen([*line_buffered, "ngspice", "-b", f"{name}.spice"], cwd=work, env=env, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as pr:
+            lines = []
+            for line in pr.stdout:
+                lines.append(line)
+                if line.startswith("P "):
+                    progress(line[2:].strip())
+            r = subprocess.CompletedProcess(pr.args, pr.wait())
+        log = "".join(lines)
     (work / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|singular|too small|aborted", l, re.I)

@@ -1,0 +1,747 @@
+"""Clocked cells in the per-corner characterisation session: latches
+(dlxtp, dlxtn, dlxbp, dlrtp), clock gates (dlclkp, sdlclkp) and domino OR8.
+
+Each clocked cell gets instances ("slots") with their own supply, input
+sources and loads, in small circuits the session loads one after another
+(Plan explains why).  Each slot has a role:
+
+  delay roles (7 x 7 slew x load): one arc per slot, two measured edges per
+      transient (D->Q, GATE->Q, RESET_B->Q, CLK->GCLK, CLK->X, A_k->X and
+      A_k+4->X), delays 50 %-50 %, transitions 20 %-80 %, energy per edge,
+      input charge;
+  constraint roles (3 x 3 clock x data transition, CSLEWS): setup, hold,
+      recovery, removal and minimum pulse width, each by bisection inside
+      ngspice; the same circuits give the leakage (one DC operating point per
+      state whose DC solution is unique: a closed latch is bistable) and, for
+      domino, unity noise gain and charge sharing (char/domino/bench.py's
+      conditions).
+
+Pass criteria of the bisections (DEGRADE = 10 %, NEAR = 10 % VDD), each
+measured from 50 % points:
+  capture  the output crosses 50 % toward the expected level no later than
+           the reference delay plus DEGRADE (delays from the start of the
+           triggering ramp; the reference: the same slot with the
+           constrained edge far away), is within NEAR of the level
+           from then (after two reference 50->90 % times) until the check
+           time, and at the check time;
+  peak     (domino evaluate pulse) crosses as in capture and reaches within
+           NEAR of the level before the end;
+  steady   the output stays within NEAR of its level over a window.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .chargrid import EDGE_WINDOW, LOADS_X1, SLEWS, T_RISE, CellInfo
+
+T1 = T_RISE
+T2 = T_RISE + EDGE_WINDOW
+TEND = T_RISE + 2 * EDGE_WINDOW
+AUXR = 0.06e-9          # full ramp of the edges that only set a state up
+E_PRE = 0.05e-9         # energy windows open this long before an edge starts
+# constraint transients
+CSLEWS = [0.01, 0.5, 1.5]      # ns 20-80 %: related (clock) and constrained pin
+TC = 4.5e-9             # 50 % point of the clock edge the constraints refer to
+TP = 2.5e-9             # 50 % point of the leading edge of a measured pulse
+TEND_C = 11e-9
+TCHK = TEND_C - 0.1e-9
+SPAN = 2.5e-9           # setup/hold/recovery/removal bracket: -SPAN .. +SPAN
+PW_SPAN = 1.5e-9        # pulse width bracket: ramp .. ramp + PW_SPAN
+BISECT = 11             # halvings: 5 ns / 2^11 = 2.4 ps (pulse widths 0.7 ps)
+# time steps: 50 ps at most, 10 ps in the windows where outputs switch (forced by a PWL
+# source with a corner every DENSE_DT): a fast output after a slow input ramp takes one
+# or two 50 ps steps, and its 20-80 % time came out up to 70 % off; so did a constraint
+# by 10 ps (checked against 2 ps steps)
+DENSE_DT = 10e-12       # delay arcs into the smallest loads
+# delay arcs: step in the dense windows per load index (None: 50 ps will do, the output
+# transitions are slow enough there)
+DENSE_BY_LOAD = (10e-12, 10e-12, 10e-12, 20e-12, None, None, None)
+DENSE_DT_C = 20e-12     # constraints: within one bisection step of 2 ps steps
+SETTLE = 0.5e-9         # dense window after an input ramp ends
+DEGRADE = 0.10
+NEAR = 0.10
+NOM_LOAD = 3            # LOADS_X1 index of the load in the constraint runs (8.8 fF x drive)
+# margin loop (char/domino/bench.py's conditions)
+UNG_LOAD = 5e-15
+UNG_STEP = 0.05
+
+
+def dense_pwl(windows: list[tuple[float, float]], tend: float, dt: float = DENSE_DT) -> str:
+    """PWL text of the time-step source: a corner every dt inside each window."""
+    pts = [0.0]
+    for a, b in sorted(windows):
+        a = max(a, pts[-1] + dt)
+        k = 0
+        while a + k * dt <= b:
+            pts.append(a + k * dt)
+            k += 1
+    pts.append(max(tend, pts[-1] + dt))
+    return " ".join(f"{x:.6g} {1e-3 * (i % 2):g}" for i, x in enumerate(pts))
+
+
+def family(name: str) -> str | None:
+    if name.startswith("domor8"):
+        return "domino"
+    if "clkp" in name:
+        return "gate"
+    if name.startswith("dl"):
+        return "latch"
+    return None
+
+
+def ramp(slew_ns: float) -> float:
+    """Full duration (s) of a linear ramp whose 20-80 % time is slew_ns."""
+    return slew_ns * 1e-9 / 0.6
+
+
+# ---------------------------------------------------------------- waveforms
+
+@dataclass(frozen=True)
+class Aff:
+    """A time a + b * p, p the bisected parameter."""
+    a: float
+    b: float = 0.0
+
+    def __add__(self, x):
+        x = aff(x)
+        return Aff(self.a + x.a, self.b + x.b)
+
+    def at(self, p: float) -> float:
+        return self.a + self.b * p
+
+    def expr(self, var: str) -> str:
+        return f"{self.a:.6g}" if not self.b else f"({self.a:.6g} + {self.b:g} * {var})"
+
+
+def aff(t) -> Aff:
+    return t if isinstance(t, Aff) else Aff(float(t))
+
+
+@dataclass
+class Wave:
+    init: int
+    events: list = field(default_factory=list)     # (50 % time, level, full ramp)
+
+    def to(self, t50, level: int, r: float) -> "Wave":
+        self.events.append((aff(t50), level, r))
+        return self
+
+    def start(self, t0: float, level: int, r: float) -> "Wave":
+        """An edge whose ramp starts at t0."""
+        return self.to(t0 + r / 2, level, r)
+
+    def points(self) -> list[tuple[Aff, int]]:
+        pts, v = [(Aff(0.0), self.init)], self.init
+        for t, lvl, r in self.events:
+            pts += [(t + (-r / 2), v), (t + r / 2, lvl)]
+            v = lvl
+        return pts
+
+
+@dataclass
+class Edge:
+    """A measured input edge of a delay role: outs (pin, direction) switch after it."""
+    trig: str
+    tdir: str
+    t0: float                    # ramp start
+    outs: list[tuple[str, str]]
+    e_from: float                # energy window
+    e_to: float
+
+
+@dataclass
+class DelayRole:
+    arc: str
+    waves: dict[str, Wave]
+    edges: list[Edge] = field(default_factory=list)
+    caps: list[tuple[str, str, float, float]] = field(default_factory=list)   # pin, dir, window
+    loads: tuple[int, ...] = tuple(range(len(LOADS_X1)))    # grid columns it needs
+
+
+@dataclass
+class Check:
+    kind: str                    # capture | peak | steady
+    out: str
+    level: int
+    trig50: Aff | None = None    # capture/peak: the delay is measured from here
+    trig_ramp: float = 0.0
+    t_from: Aff | None = None    # steady: window start
+    t_chk: float = TCHK
+
+
+@dataclass
+class ConsRole:
+    what: str                    # setup_rise, hold_fall, recovery, removal, mpw_hi, mpw_lo, ...
+    pin: str                     # constrained pin (the pulsed pin for a pulse width)
+    related: str
+    waves: dict[str, Wave]
+    check: Check
+    lo: float
+    hi: float
+    ref: float
+
+
+def _dir(level: int) -> str:
+    return "rise" if level else "fall"
+
+
+def _outs(ci: CellInfo, level: int) -> list[tuple[str, str]]:
+    """Outputs and their direction when the cell's true output goes to level."""
+    return [(o, _dir(level if o != "Q_N" else 1 - level)) for o in ci.outputs]
+
+
+def _state(ci: CellInfo, **kw) -> dict[str, int]:
+    s = dict(kw)
+    if "Q" in s and "Q_N" in ci.outputs:
+        s["Q_N"] = 1 - s["Q"]
+    return s
+
+
+def enable_pin(ci: CellInfo) -> tuple[str, int]:
+    return ("GATE_N", 0) if "GATE_N" in ci.inputs else ("GATE", 1)
+
+
+def idle_waves(ci: CellInfo) -> dict[str, Wave]:
+    if ci.kind == "latch":
+        en, a = enable_pin(ci)
+        return {p: Wave(1 - a if p == en else int(p == "RESET_B")) for p in ci.inputs}
+    return {p: Wave(0) for p in ci.inputs}
+
+
+def _with_idle(ci: CellInfo, waves: dict[str, Wave]) -> dict[str, Wave]:
+    out = idle_waves(ci)
+    if ci.kind == "latch" and "RESET_B" in ci.inputs:
+        out["RESET_B"] = Wave(1)
+    out.update(waves)
+    return out
+
+
+def leak_states(ci: CellInfo) -> list[dict[str, int]]:
+    """Input states whose DC operating point is unique (a latch open or reset, a clock
+    gate with CLK low, a domino gate precharged or evaluated high), with the outputs."""
+    if ci.kind == "latch":
+        en, a = enable_pin(ci)
+        out = [_state(ci, D=d, **{en: a}, **({"RESET_B": 1} if "RESET_B" in ci.inputs else {}), Q=d)
+               for d in (0, 1)]
+        if "RESET_B" in ci.inputs:
+            out += [_state(ci, D=d, **{en: a}, RESET_B=0, Q=0) for d in (0, 1)]
+        return out
+    if ci.kind == "gate":
+        ens = [p for p in ci.inputs if p != "CLK"]
+        return [dict(CLK=0, **{p: (v >> i) & 1 for i, p in enumerate(ens)}, GCLK=0)
+                for v in range(1 << len(ens))]
+    if ci.kind == "domino":
+        low = {p: 0 for p in ci.inputs if p != "CLK"}
+        return [dict(low, CLK=0, X=0), dict(low, CLK=1, A0=1, X=1)]
+    return []
+
+
+# ---------------------------------------------------------------- delay roles
+
+def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
+    """s: full ramp (s) of the swept edge."""
+    W2 = TEND - E_PRE
+    if ci.kind == "latch":
+        en, a = enable_pin(ci)
+        na = 1 - a
+        roles = []
+        w = {en: Wave(a), "D": Wave(0).start(T1, 1, s).start(T2, 0, s)}
+        roles.append(DelayRole("D", _with_idle(ci, w), [
+            Edge("D", "rise", T1, _outs(ci, 1), T1 - E_PRE, T2 - E_PRE),
+            Edge("D", "fall", T2, _outs(ci, 0), T2 - E_PRE, W2)],
+            [("D", "rise", T1 - E_PRE, T2 - E_PRE), ("D", "fall", T2 - E_PRE, W2)]))
+        w = {en: Wave(a).start(0.2e-9, na, AUXR).start(T1, a, s).start(T2 - 1.2e-9, na, AUXR)
+             .start(T2, a, s),
+             "D": Wave(0).start(0.5e-9, 1, AUXR).start(T2 - 0.6e-9, 0, AUXR)}
+        roles.append(DelayRole(en, _with_idle(ci, w), [
+            Edge(en, _dir(a), T1, _outs(ci, 1), T1 - E_PRE, T2 - 1.25e-9),
+            Edge(en, _dir(a), T2, _outs(ci, 0), T2 - E_PRE, W2)],
+            [(en, _dir(a), T1 - E_PRE, T2 - 1.25e-9),
+             (en, _dir(na), T2 - 1.25e-9, T2 - 0.65e-9)]))
+        if "RESET_B" in ci.inputs:
+            w = {en: Wave(a), "D": Wave(1), "RESET_B": Wave(0).start(T1, 1, s).start(T2, 0, s)}
+            roles.append(DelayRole("RESET_B", _with_idle(ci, w), [
+                Edge("RESET_B", "rise", T1, _outs(ci, 1), T1 - E_PRE, T2 - E_PRE),
+                Edge("RESET_B", "fall", T2, _outs(ci, 0), T2 - E_PRE, W2)],
+                [("RESET_B", "rise", T1 - E_PRE, T2 - E_PRE), ("RESET_B", "fall", T2 - E_PRE, W2)]))
+        return roles
+    if ci.kind == "gate":
+        clk = Wave(0).start(T1, 1, s).start(T2, 0, s)
+        roles = [DelayRole("CLK", _with_idle(ci, {"CLK": clk, "GATE": Wave(1)}), [
+            Edge("CLK", "rise", T1, [("GCLK", "rise")], T1 - E_PRE, T2 - E_PRE),
+            Edge("CLK", "fall", T2, [("GCLK", "fall")], T2 - E_PRE, W2)],
+            [("CLK", "rise", T1 - E_PRE, T2 - E_PRE), ("CLK", "fall", T2 - E_PRE, W2)])]
+        # CLK toggling with the gate closed: the energy a gated clock still costs
+        clk = Wave(0).start(T1, 1, s).start(T2, 0, s)
+        roles.append(DelayRole("CLK_off", _with_idle(ci, {"CLK": clk}), [
+            Edge("CLK", "rise", T1, [], T1 - E_PRE, T2 - E_PRE),
+            Edge("CLK", "fall", T2, [], T2 - E_PRE, W2)], loads=(0,)))
+        # the enable pins' capacitance, CLK high (latch closed)
+        for p in [q for q in ci.inputs if q != "CLK"]:
+            w = {"CLK": Wave(1), p: Wave(0).start(T1, 1, s).start(T2, 0, s)}
+            roles.append(DelayRole(f"cap_{p}", _with_idle(ci, w), [],
+                                   [(p, "rise", T1 - E_PRE, T2 - E_PRE), (p, "fall", T2 - E_PRE, W2)],
+                                   loads=(0,)))
+        return roles
+    if ci.kind == "domino":
+        a_low = {p: 0 for p in ci.inputs if p != "CLK"}
+        w = {"CLK": Wave(0).start(T1, 1, s).start(T2, 0, s),
+             "A0": Wave(0).start(T1 - AUXR, 1, AUXR).start(T2 - 1.5e-9, 0, AUXR)}
+        roles = [DelayRole("CLK", _with_idle(ci, w), [
+            Edge("CLK", "rise", T1, [("X", "rise")], T1 - AUXR - E_PRE, T2 - 1.55e-9),
+            Edge("CLK", "fall", T2, [("X", "fall")], T2 - E_PRE, W2)],
+            [("CLK", "rise", T1 - E_PRE, T2 - 1.55e-9), ("CLK", "fall", T2 - E_PRE, W2)])]
+        for k in range(4):
+            a1, a2 = f"A{k}", f"A{k + 4}"
+            # evaluate, A_k rises; precharge of 2.9 ns (X falls into 151 fF at ss); A_k+4 rises
+            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR).start(T1 + 4.5e-9, 0, AUXR)
+                 .start(T2 - 0.6e-9, 1, AUXR),
+                 a1: Wave(0).start(T1, 1, s).start(T1 + 4.2e-9, 0, AUXR),
+                 a2: Wave(0).start(T2, 1, s)}
+            roles.append(DelayRole(f"{a1}_{a2}", _with_idle(ci, w), [
+                Edge(a1, "rise", T1, [("X", "rise")], T1 - E_PRE, T1 + 4.15e-9),
+                Edge(a2, "rise", T2, [("X", "rise")], T2 - E_PRE, W2)],
+                [(a1, "rise", T1 - E_PRE, T1 + 4.15e-9), (a2, "rise", T2 - E_PRE, W2)]))
+        return roles
+    return []
+
+
+# ---------------------------------------------------------------- constraint roles
+
+def cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
+    """rc, rd: full ramps (s) of the related (clock) and the constrained pin."""
+    P = Aff(0.0, 1.0)                # the bisected parameter itself
+    roles = []
+    if ci.kind == "latch":
+        en, a = enable_pin(ci)
+        na = 1 - a
+        close = {en: Wave(a).to(TC, na, rc)}
+        for kind, sign in (("setup", -1), ("hold", +1)):
+            for lvl in (1, 0):
+                t = Aff(TC, sign)
+                w = {**close, "D": Wave(1 - lvl).to(t, lvl, rd)}
+                chk = (Check("capture", "Q", lvl, t, rd) if kind == "setup"
+                       else Check("steady", "Q", 1 - lvl, t_from=Aff(0.7e-9)))
+                roles.append(ConsRole(f"{kind}_{_dir(lvl)}", "D", en, _with_idle(ci, w), chk,
+                                      -SPAN, SPAN, SPAN))
+        for lvl in (1, 0):          # a pulse of the enable that must capture D
+            w = {en: Wave(a).start(0.3e-9, na, AUXR).to(TP, a, rc).to(Aff(TP) + P, na, rc),
+                 "D": Wave(1 - lvl).start(0.6e-9, lvl, AUXR)}
+            roles.append(ConsRole(f"mpw_{lvl}", en, en, _with_idle(ci, w),
+                                  Check("capture", "Q", lvl, Aff(TP), rc), rc, rc + PW_SPAN,
+                                  rc + PW_SPAN))
+        if "RESET_B" in ci.inputs:
+            t = Aff(TC, -1)
+            w = {**close, "D": Wave(1), "RESET_B": Wave(0).to(t, 1, rd)}
+            roles.append(ConsRole("recovery", "RESET_B", en, _with_idle(ci, w),
+                                  Check("capture", "Q", 1, t, rd), -SPAN, SPAN, SPAN))
+            w = {**close, "D": Wave(1), "RESET_B": Wave(0).to(Aff(TC, 1), 1, rd)}
+            roles.append(ConsRole("removal", "RESET_B", en, _with_idle(ci, w),
+                                  Check("steady", "Q", 0, t_from=Aff(0.7e-9)), -SPAN, SPAN, SPAN))
+            w = {en: Wave(a).start(0.3e-9, na, AUXR), "D": Wave(1),
+                 "RESET_B": Wave(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc)}
+            roles.append(ConsRole("mpw_rb", "RESET_B", "RESET_B", _with_idle(ci, w),
+                                  Check("capture", "Q", 0, Aff(TP), rc), rc, rc + PW_SPAN,
+                                  rc + PW_SPAN))
+        return roles
+    if ci.kind == "gate":
+        clk = Wave(0).to(TC, 1, rc)      # and stays high: GCLK is checked to the end
+        t_chk = TCHK
+        for p in [q for q in ci.inputs if q != "CLK"]:
+            for kind, sign in (("setup", -1), ("hold", +1)):
+                for lvl in (1, 0):
+                    w = {"CLK": clk, p: Wave(1 - lvl).to(Aff(TC, sign), lvl, rd)}
+                    # the enable that must hold through the high phase: GCLK a full pulse
+                    full = lvl if kind == "setup" else 1 - lvl
+                    chk = (Check("capture", "GCLK", 1, Aff(TC), rc, t_chk=t_chk) if full
+                           else Check("steady", "GCLK", 0, t_from=Aff(0.7e-9)))
+                    roles.append(ConsRole(f"{kind}_{_dir(lvl)}", p, "CLK", _with_idle(ci, w), chk,
+                                          -SPAN, SPAN, SPAN))
+        w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR).to(TP, 0, rc).to(Aff(TP) + P, 1, rc),
+             "GATE": Wave(0).start(1.0e-9, 1, AUXR)}
+        roles.append(ConsRole("mpw_lo", "CLK", "CLK", _with_idle(ci, w),
+                              Check("capture", "GCLK", 1, Aff(TP) + P, rc), rc, rc + PW_SPAN,
+                              rc + PW_SPAN))
+        return roles
+    if ci.kind == "domino":
+        clk = Wave(0).to(TC, 1, rc)
+        w = {"CLK": clk, "A0": Wave(1).to(Aff(TC, -1), 0, rd)}
+        roles.append(ConsRole("setup_fall", "A0", "CLK", _with_idle(ci, w),
+                              Check("steady", "X", 0, t_from=Aff(TC - rc / 2)), -SPAN, SPAN, SPAN))
+        t_up = TC - rc / 2 - AUXR / 2      # A0 high when the clock ramp starts, not before:
+        #                                     a footless cell would fight its precharge
+        lo = t_up + AUXR / 2 + rd / 2 + 0.01e-9 - TC      # the fall may not start before the rise ends
+        w = {"CLK": clk, "A0": Wave(0).to(t_up, 1, AUXR).to(Aff(TC, 1), 0, rd)}
+        roles.append(ConsRole("hold_fall", "A0", "CLK", _with_idle(ci, w),
+                              Check("capture", "X", 1, Aff(TC), rc), max(lo, -SPAN), SPAN, SPAN))
+        w = {"CLK": Wave(0).to(TP, 1, rc).to(Aff(TP) + P, 0, rc),
+             "A0": Wave(0).to(TP - rc / 2 - AUXR / 2, 1, AUXR)}
+        roles.append(ConsRole("mpw_hi", "CLK", "CLK", _with_idle(ci, w),
+                              Check("peak", "X", 1, Aff(TP), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
+        w = {"CLK": Wave(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc),
+             "A0": Wave(1).start(0.3e-9, 0, AUXR)}
+        roles.append(ConsRole("mpw_lo", "CLK", "CLK", _with_idle(ci, w),
+                              Check("steady", "X", 0, t_from=Aff(TP + rc / 2 + 1e-9) + P),
+                              rc, rc + PW_SPAN, rc + PW_SPAN))
+        return roles
+    return []
+
+
+# ---------------------------------------------------------------- the session
+
+def _n(x: str) -> str:
+    return x.lower()
+
+
+class Plan:
+    """The slots of every clocked cell and the control lines that drive them.
+
+    A transient evaluates every device of its circuit at every time point any part of
+    the circuit needs, so each clocked cell's delay roles get a circuit of their own
+    (their edges coincide) and each constraint role one more (a bisection moves its
+    edge to a time no other role shares).  The circuits are small and load fast (the
+    cut-down model file of urowlift.models); the session loads them one after the
+    other, runs their loops and frees them."""
+
+    def __init__(self, cells: list[CellInfo], vdd: float):
+        self.vdd = vdd
+        self.cells = [c for c in cells if c.kind in ("latch", "gate", "domino")]
+        self.slots: list[tuple[CellInfo, int, str, str]] = []   # (cell, role index, loop, circuit)
+        for ci in self.cells:
+            self.slots += [(ci, k, "delay", f"d{'' if len(r.loads) == len(LOADS_X1) else '0'}_{ci.full}")
+                           for k, r in enumerate(delay_roles(ci, 1e-10))]
+        for ci in self.cells:
+            for k in range(len(cons_roles(ci, 1e-10, 1e-10))):
+                self.slots.append((ci, k, "cons", f"c{len(self.slots)}_{ci.full}"))
+
+    def circuits(self) -> list[str]:
+        return list(dict.fromkeys(c for *_, c in self.slots))
+
+    def in_circuit(self, circ: str) -> list[int]:
+        return [n for n, s in enumerate(self.slots) if s[3] == circ]
+
+    def slots_of(self, ci: CellInfo) -> list[int]:
+        return [n for n, s in enumerate(self.slots) if s[0] is ci]
+
+    def delay_role(self, n: int, s: float) -> DelayRole | None:
+        ci, k, loop, _ = self.slots[n]
+        return delay_roles(ci, s)[k] if loop == "delay" else None
+
+    def cons_role(self, n: int, rc: float, rd: float) -> ConsRole | None:
+        ci, k, loop, _ = self.slots[n]
+        return cons_roles(ci, rc, rd)[k] if loop == "cons" else None
+
+    # -- netlists
+    def netlist(self, ports_of, circ: str) -> list[str]:
+        """ports_of(ci) -> (subckt name, port list) of the cell's bench copy."""
+        out = []
+        for n in self.in_circuit(circ):
+            ci = self.slots[n][0]
+            name, ports = ports_of(ci)
+            net = {"VPWR": f"vdd{n}", "VPB": f"vdd{n}", "VGND": "0", "VNB": "0", "VSUBS": "0"}
+            net.update({p: f"n{n}_{_n(p)}" for p in ci.inputs})
+            net.update({p: f"o{n}_{_n(p)}" for p in ci.outputs})
+            out.append(f"Vdd{n} vdd{n} 0 {self.vdd}")
+            out.append(f"X{n} {' '.join(net.get(p, f'nc{n}_{p}') for p in ports)} {name}")
+            for p, w in idle_waves(ci).items():
+                out.append(f"V{n}_{_n(p)} n{n}_{_n(p)} 0 pwl({self._pwl(w)})")
+            for p in ci.outputs:
+                out.append(f"C{n}_{_n(p)} o{n}_{_n(p)} 0 {LOADS_X1[NOM_LOAD] * ci.drive}p")
+        return out + ["Vgrid ngrid 0 pwl(0 0 1e-09 0)", "Rgrid ngrid 0 1k"]
+
+    def circuit_files(self, head: list[str], ports_of, includes, work) -> list[str]:
+        """Write one netlist per circuit (head: model/.temp/.option lines; includes(ci) ->
+        the .include line of the cell) and return the control lines that load each in
+        turn, run its loops (delay grid; or leakage, bisections, domino margins) and free it."""
+        ctl = []
+        for circ in self.circuits():
+            slots = self.in_circuit(circ)
+            ci, k, loop, _ = self.slots[slots[0]]
+            text = [f"* urowlift characterize: {circ}", *head, includes(ci),
+                    *self.netlist(ports_of, circ), ".end"]
+            (work / f"{circ}.cir").write_text("\n".join(text) + "\n")
+            ctl += [f"echo \"P {circ}\"", f"source {circ}.cir"]
+            saves = self.saves(slots)
+            ctl += ["save " + " ".join(saves[j:j + 16]) for j in range(0, len(saves), 16)]
+            if loop == "delay":
+                for si in range(len(SLEWS)):
+                    for li in self.delay_role(slots[0], 1e-10).loads:
+                        ctl += self.delay_alters(si, li, slots) + [f"tran 5p {TEND:.6g} 0 50p"]
+                        ctl += self.delay_measures(si, li, slots) + ["destroy all"]
+            else:
+                ctl += self.leak_control(slots) + self.constraint_control(slots)
+                ctl += self.margin_control(slots)
+            ctl.append("remcirc")
+        return ctl
+
+    def saves(self, slots: list[int]) -> list[str]:
+        """The vectors the loops read (saving only these keeps the session small)."""
+        out = []
+        for n in slots:
+            ci = self.slots[n][0]
+            out += [f"v(n{n}_{_n(p)})" for p in ci.inputs] + [f"i(v{n}_{_n(p)})" for p in ci.inputs]
+            out += [f"v(o{n}_{_n(p)})" for p in ci.outputs] + [f"i(vdd{n})"]
+            if ci.kind == "domino":
+                out.append(f"v(x{n}.dyn)")
+        return out
+
+    def _pwl(self, w: Wave, var: str | None = None, p: float = 0.0) -> str:
+        """PWL text; with var, times that depend on the parameter become $&var_j vectors
+        (set by the lines _pwl_lets gives)."""
+        toks = []
+        for j, (t, lvl) in enumerate(w.points()):
+            ts = f"$&{var}x{j}" if (var and t.b) else f"{t.at(p):.6g}"
+            toks.append(f"{ts} {lvl * self.vdd:g}")
+        return " ".join(toks)
+
+    def _alter(self, n: int, waves: dict[str, Wave], var: str | None = None, p: float = 0.0,
+               pvar: str = "") -> list[str]:
+        lines = []
+        for pin, w in waves.items():
+            v = f"p{n}{_n(pin).replace('_', '')}"
+            if var:
+                lines += [f"let {v}x{j} = {t.expr(pvar)}" for j, (t, _) in enumerate(w.points()) if t.b]
+            lines.append(f"alter @v{n}_{_n(pin)}[pwl] = [ {self._pwl(w, v if var else None, p)} ]")
+        return lines
+
+    def _load(self, n: int, load_pf: float) -> list[str]:
+        ci = self.slots[n][0]
+        return [f"alter c{n}_{_n(p)} = {load_pf * ci.drive:.6g}p" for p in ci.outputs]
+
+    # -- delay loop
+    def delay_alters(self, si: int, li: int, slots: list[int]) -> list[str]:
+        s = ramp(SLEWS[si])
+        ctl, win = [], []
+        for n in slots:
+            r = self.delay_role(n, s)
+            if r is not None:
+                ctl += self._alter(n, r.waves) + self._load(n, LOADS_X1[li])
+                win += [(e.t0 - E_PRE, e.t0 + s + SETTLE) for e in r.edges]
+        dt = DENSE_BY_LOAD[li]
+        return ctl + [f"alter @vgrid[pwl] = [ {dense_pwl(win if dt else [], TEND, dt or DENSE_DT)} ]"]
+
+    def delay_fields(self, r: DelayRole) -> list[tuple]:
+        """Names of the values echoed per slot and grid point, in order."""
+        f = []
+        for j, e in enumerate(r.edges):
+            for o, _ in e.outs:
+                f += [("d", j, o), ("s", j, o)]
+            f.append(("q", j))
+        f += [("c", pin, d) for pin, d, _, _ in r.caps]
+        return f
+
+    def delay_measures(self, si: int, li: int, slots: list[int]) -> list[str]:
+        s = ramp(SLEWS[si])
+        v = self.vdd
+        ctl = []
+        for n in slots:
+            r = self.delay_role(n, s)
+            if r is None:
+                continue
+            names = []
+            for j, e in enumerate(r.edges):
+                td = f"td={e.t0 - 0.05e-9:.6g}"
+                for o, od in e.outs:
+                    y = f"v(o{n}_{_n(o)})"
+                    lo, hi = (0.2, 0.8) if od == "rise" else (0.8, 0.2)
+                    ctl += [f"meas tran d{j}{_n(o)}{n} trig v(n{n}_{_n(e.trig)}) val={v / 2} {td} "
+                            f"{e.tdir}=1 targ {y} val={v / 2} {td} {od}=1",
+                            f"meas tran s{j}{_n(o)}{n} trig {y} val={v * lo:.6g} {td} {od}=1 "
+                            f"targ {y} val={v * hi:.6g} {td} {od}=1"]
+                    names += [f"d{j}{_n(o)}{n}", f"s{j}{_n(o)}{n}"]
+                ctl.append(f"meas tran q{j}x{n} integ i(vdd{n}) from={e.e_from:.6g} to={e.e_to:.6g}")
+                names.append(f"q{j}x{n}")
+            for k, (pin, _, a, b) in enumerate(r.caps):
+                ctl.append(f"meas tran c{k}x{n} integ i(v{n}_{_n(pin)}) from={a:.6g} to={b:.6g}")
+                names.append(f"c{k}x{n}")
+            ctl.append(f"echo \"Q {n} {si} {li} " + " ".join(f"$&{x}" for x in names) + "\"")
+        return ctl
+
+    # -- leakage: one DC operating point, each slot of a cell in one of its states
+    def leak_control(self, slots: list[int]) -> list[str]:
+        ctl = []
+        for n in slots:
+            ci, k = self.slots[n][:2]
+            st = leak_states(ci)
+            waves = idle_waves(ci)
+            if k < len(st):
+                waves.update({p: Wave(st[k][p]) for p in ci.inputs})
+            ctl += self._alter(n, waves)
+        ctl.append("op")
+        for n in slots:
+            ci, k = self.slots[n][:2]
+            if k < len(leak_states(ci)):
+                ctl += [f"let lk = i(vdd{n})", f"echo \"K {n} $&lk\""]
+        ctl.append("destroy all")
+        return ctl
+
+    # -- constraint loop
+    def constraint_control(self, slots: list[int]) -> list[str]:
+        """A pulse width depends on its own transition only: it is bisected once per
+        related transition."""
+        v = self.vdd
+        ctl = []
+        for ci_, cs in enumerate(CSLEWS):
+            for di, ds in enumerate(CSLEWS):
+                rc, rd = ramp(cs), ramp(ds)
+                roles = {n: self.cons_role(n, rc, rd) for n in slots}
+                roles = {n: r for n, r in roles.items() if not (r.what.startswith("mpw") and di)}
+                if roles:
+                    ctl += self._cons_point(ci_, di, roles, v)
+        return ctl
+
+    def _cons_point(self, ci_: int, di: int, roles: dict[int, ConsRole], v: float) -> list[str]:
+        ctl = ["setplot const"]
+        rc, rd = ramp(CSLEWS[ci_]), ramp(CSLEWS[di])
+        win = []
+        for r in roles.values():
+            if r.what.startswith("mpw"):        # the whole range a pulse can span
+                win.append((TP - rc / 2 - 0.2e-9, TP + rc + PW_SPAN + rc / 2 + SETTLE))
+            else:                               # where the outputs switch near the threshold
+                win.append((TC - rc / 2 - rd / 2 - 0.6e-9, TC + rc / 2 + 0.8e-9))
+        ctl.append(f"alter @vgrid[pwl] = [ {dense_pwl(win, TEND_C, DENSE_DT_C)} ]")
+        # reference run (for the delay criteria): the constrained edge far away
+        refs = [n for n, r in roles.items() if r.check.kind in ("capture", "peak")]
+        for n in refs:
+            ctl += self._alter(n, roles[n].waves, p=roles[n].ref)
+        if refs:
+            ctl.append(f"tran 5p {TEND_C:.6g} 0 50p")
+        for n in refs:
+            c = roles[n].check
+            y = f"v(o{n}_{_n(c.out)})"
+            td = c.trig50.at(roles[n].ref) - c.trig_ramp / 2 - 0.05e-9
+            l90 = 0.9 if c.level else 0.1
+            ctl += [f"meas tran r50x{n} when {y}={v / 2} {_dir(c.level)}=1 td={td:.6g}",
+                    f"meas tran r90x{n} when {y}={v * l90:.6g} {_dir(c.level)}=1 td={td:.6g}"]
+        ctl.append("setplot const")
+        for n, r in roles.items():
+            ctl += [f"let lo{n} = {r.lo:.6g}", f"let hi{n} = {r.hi:.6g}", f"let dref{n} = 0"]
+        for n in refs:
+            c = roles[n].check
+            t0 = c.trig50.at(roles[n].ref) - c.trig_ramp / 2
+            ctl += [f"let dref{n} = tran.r50x{n} - {t0:.6g}",
+                    f"let sref{n} = abs(tran.r90x{n} - tran.r50x{n})"]
+        ctl += ["destroy all", "let kk = 0", f"while kk < {BISECT}", "setplot const"]
+        # one bisection step for every slot in the same transient
+        for n, r in roles.items():
+            c = r.check
+            ctl.append(f"let mid{n} = (lo{n} + hi{n}) / 2")
+            ctl += self._alter(n, r.waves, var=True, pvar=f"mid{n}")
+            if c.kind in ("capture", "peak"):
+                ctl += [f"let tq{n} = {c.trig50.expr(f'mid{n}')} - {c.trig_ramp / 2:.6g} + dref{n} "
+                        f"+ {DEGRADE} * abs(dref{n})",
+                        f"set tq{n} = \"$&tq{n}\"",
+                        f"let ta{n} = tq{n} + 2 * sref{n}", f"set ta{n} = \"$&ta{n}\""]
+            else:
+                ctl += [f"let ta{n} = {c.t_from.expr(f'mid{n}')}", f"set ta{n} = \"$&ta{n}\""]
+        ctl.append(f"tran 5p {TEND_C:.6g} 0 50p")
+        hi90, lo10 = v * (1 - NEAR), v * NEAR
+        for n, r in roles.items():
+            c = r.check
+            y = f"v(o{n}_{_n(c.out)})"
+            if c.kind == "peak":
+                ctl += [f"meas tran vq{n} find {y} at=$tq{n}",
+                        f"let w{n} = time ge {TP:.6g}",
+                        f"let wx{n} = vecmax({y} * w{n})"]
+                continue
+            if c.kind == "capture":
+                ctl += [f"meas tran vq{n} find {y} at=$tq{n}", f"meas tran vc{n} find {y} at={c.t_chk:.6g}"]
+            ctl.append(f"let w{n} = (time ge $ta{n}) * (time le {c.t_chk:.6g})")
+            ctl.append(f"let wx{n} = vecmin({y} * w{n} + 10 * (1 - w{n}))" if c.level
+                       else f"let wx{n} = vecmax({y} * w{n} - 10 * (1 - w{n}))")
+        ctl.append("setplot const")
+        for n, r in roles.items():
+            c = r.check
+            if c.kind == "peak":
+                ok = f"(tran.vq{n} gt {v / 2}) * (tran.wx{n} gt {hi90:.6g})"
+            elif c.kind == "capture" and c.level:
+                ok = f"(tran.vq{n} gt {v / 2}) * (tran.vc{n} gt {hi90:.6g}) * (tran.wx{n} gt {hi90:.6g})"
+            elif c.kind == "capture":
+                ok = f"(tran.vq{n} lt {v / 2}) * (tran.vc{n} lt {lo10:.6g}) * (tran.wx{n} lt {lo10:.6g})"
+            else:
+                ok = f"tran.wx{n} gt {hi90:.6g}" if c.level else f"tran.wx{n} lt {lo10:.6g}"
+            ctl += [f"let ok{n} = {ok}", f"if ok{n} gt 0.5", f"let hi{n} = mid{n}", "else",
+                    f"let lo{n} = mid{n}", "end"]
+        ctl += ["destroy all", "let kk = kk + 1", "end"]
+        ctl += [f"echo \"C {n} {ci_} {di} $&hi{n} $&lo{n} $&dref{n}\"" for n in roles]
+        return ctl
+
+    # -- domino keeper margins
+    def margin_control(self, slots: list[int]) -> list[str]:
+        """Domino keeper margins, spread over the cell's constraint slots: slot k runs
+        every n-th amplitude of the unity-noise-gain sweep, slot 0 also the charge sharing."""
+        v = self.vdd
+        ctl = []
+        for n in slots:
+            ci, k = self.slots[n][:2]
+            if ci.kind != "domino":
+                continue
+            width = len(cons_roles(ci, 1e-10, 1e-10))
+            amps = [round(UNG_STEP * a, 3) for a in range(1, int(round(v / UNG_STEP)) + 1)]
+            ctl += self._alter(n, idle_waves(ci)) + self._load(n, UNG_LOAD * 1e12)
+            # unity noise gain: a 50 ps-edged, 200 ps-topped pulse on A0 0.2 ns into evaluate
+            for a in amps[k::width]:
+                ctl += [f"alter @v{n}_clk[pwl] = [ 0 0 1e-09 0 1.05e-09 {v:g} ]",
+                        f"alter @v{n}_a0[pwl] = [ 0 0 1.2e-09 0 1.25e-09 {a:g} 1.45e-09 {a:g} 1.5e-09 0 ]",
+                        "tran 1p 3n 0 10p", f"meas tran u{n} max v(o{n}_x) from=1e-09 to=3e-09",
+                        f"echo \"U {n} {a:g} $&u{n}\"", "destroy all"]
+            if k:
+                continue
+            # charge sharing: A0 evaluates in cycle 1, then a VDD/2 50 ps pulse in cycle 2
+            clk = "0 0 1e-09 0 1.05e-09 {v} 2e-09 {v} 2.05e-09 0 3e-09 0 3.05e-09 {v}".format(v=f"{v:g}")
+            a0 = ("0 0 8e-10 0 8.5e-10 {v} 2e-09 {v} 2.05e-09 0 3.2e-09 0 3.225e-09 {h} 3.275e-09 {h} "
+                  "3.3e-09 0").format(v=f"{v:g}", h=f"{v / 2:g}")
+            ctl += [f"alter @v{n}_clk[pwl] = [ {clk} ]", f"alter @v{n}_a0[pwl] = [ {a0} ]",
+                    "tran 1p 4n 0 10p",
+                    f"meas tran h0x{n} find v(x{n}.dyn) at=2.95e-09",
+                    f"meas tran h1x{n} min v(x{n}.dyn) from=3e-09 to=4e-09",
+                    f"meas tran h2x{n} max v(o{n}_x) from=3e-09 to=4e-09",
+                    f"echo \"H {n} $&h0x{n} $&h1x{n} $&h2x{n}\"", "destroy all"]
+        return ctl
+
+    # -- results
+    def parse(self, log: str) -> dict:
+        res: dict = {"delay": {}, "leak": {}, "cons": {}, "ung": {}, "share": {}}
+        for line in log.splitlines():
+            t = line.split()
+            if not t or t[0] not in ("Q", "K", "C", "U", "H") or not t[1:2] or not t[1].isdigit():
+                continue
+            n = int(t[1])
+            if t[0] == "Q":
+                res["delay"].setdefault(n, {})[(int(t[2]), int(t[3]))] = [float(x) for x in t[4:]]
+            elif t[0] == "K":
+                res["leak"][n] = float(t[2])
+            elif t[0] == "C":
+                res["cons"].setdefault(n, {})[(int(t[2]), int(t[3]))] = tuple(float(x) for x in t[4:7])
+            elif t[0] == "U":
+                res["ung"].setdefault(n, []).append((float(t[2]), float(t[3])))
+            else:
+                res["share"][n] = tuple(float(x) for x in t[2:5])
+        return res
+
+    def check(self, res: dict, where: str) -> list[str]:
+        """Every expected figure is there; returns notes on bisections that hit a bracket end."""
+        notes = []
+        for n, (ci, k, *_) in enumerate(self.slots):
+            r = self.delay_role(n, 1e-10)
+            if r is not None:
+                pts = res["delay"].get(n, {})
+                want = len(self.delay_fields(r))
+                if len(pts) != len(SLEWS) * len(r.loads) or any(len(x) != want for x in pts.values()):
+                    raise RuntimeError(f"{where}: {ci.full} slot {n} ({r.arc}): delay points missing")
+            for ci_, cs in enumerate(CSLEWS):
+                for di, ds in enumerate(CSLEWS):
+                    c = self.cons_role(n, ramp(cs), ramp(ds))
+                    if c is None or (c.what.startswith("mpw") and di):
+                        continue
+                    got = res["cons"].get(n, {}).get((ci_, di))
+                    if got is None:
+                        raise RuntimeError(f"{where}: {ci.full} {c.what} ({ci_},{di}) missing")
+                    step = (c.hi - c.lo) / 2 ** BISECT
+                    if got[0] > c.hi - 1.5 * step:
+                        raise RuntimeError(f"{where}: {ci.full} {c.what} never passes at "
+                                           f"({cs}, {ds}) ns: see the check in char_seq")
+                    if got[0] < c.lo + 1.5 * step and not c.what.startswith("mpw"):
+                        notes.append(f"{ci.full} {c.what} ({cs}, {ds}) ns: passes at the bracket "
+                                     f"end {c.lo * 1e9:.3f} ns (an upper bound)")
+        return notes

@@ -28,7 +28,7 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 | `cells/<lib>/<cell>/` | `<cell>.tcl` (drawing script), `<lib>__<cell>.mag` (layout), `<cell>.sch` (schematic, the source of truth), `<cell>.v` (Verilog model) |
 | `flow/` | Magic batch scripts (draw, DRC + GDS, extraction, LEF) |
 | `cells/common/latch.tcl`, `domino.tcl` | the latch/clock-gate and domino families' own drawing procedures |
-| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py` |
+| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` (+ `char_seq.py`: clocked cells' arcs and bisected checks, `liberty_seq.py`: their Liberty groups and Verilog timing models, `chargrid.py`: the shared grid, `models.py`: the cut-down model file) + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py` |
 | `char/` | family benches: `char/latch/` (setup/hold, D->Q, glitch sweep), `char/domino/` (sizing, UNG, charge sharing, power) |
 | `lib/<lib>/` | committed views: cell LEF from Magic, Liberty per corner, `<lib>.v`, `<lib>_timing.v`, `<lib>_site.lef`, `<lib>_tracks.tcl` |
 | `bench/` | benchmarks (not tests) |

@@ -2,36 +2,146 @@
 
     make signoff lib          # extracted netlists, then Liberty, Verilog, datasheets
     .venv/bin/python -m urowlift.characterize [--corner tt_025C_1v80]
+    .venv/bin/python -m urowlift.datasheet
 
-One ngspice session per corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95):
-the model library loads once, every characterised cell of both libraries is
-instantiated side by side with its own supply, input source and load, and the
-.control script runs one transient per point of the 7 x 7 (input transition x
-load) grid for all of them at once, then the leakage states.  The corners run
-in parallel, each ngspice on one thread.  Extracted netlists are written in a
-canonical element order (signoff.canonical_netlist), so a regenerated Liberty
-equals the committed one byte for byte; CI regenerates it (`make check` runs
-`make lib`) and tests/test_signoff.py fails on any difference in lib/.
+Every cell of both libraries (urow272, urow333) at three corners
+(tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), from the extracted netlists with
+C (`build/<lib>/ext/`), whatever their sizes are when `make lib` runs.
 
-Outputs, committed: lib/<lib>/<lib>__<corner>.lib (NLDM cell_rise/cell_fall,
-rise/fall_transition, internal power, leakage per state, pin capacitance,
-area, function, pg_pins), lib/<lib>/<lib>.v (functional models),
-lib/<lib>/<lib>_timing.v (specify path delays from the tt tables at 0.053 ns,
-8.8 fF per drive), docs/datasheets/<lib>/<cell>.md.
+## What is characterised
 
-Checks (tests/test_liberty.py): OpenSTA reads all six files with no warning
-(and does warn on a damaged copy); an independent bench (compare_rows, not the
-characteriser) re-simulates each logic cell's arc at 50 ps / 10 fF and agrees
-with the table within 10 % (a halved delay does not); iverilog compiles both
-Verilog files and each timing model's output moves its specify delay after
-the input; each datasheet equals what the committed files give.
+| family | cells | Liberty | arcs (7 x 7 transition x load) | checks (3 x 3, bisection) |
+|---|---|---|---|---|
+| logic | inv, buf, clkbuf, conb, phys | function | A -> Y/X combinational | - |
+| latches | dlxtp_1, dlxtn_1, dlxbp_1, dlrtp_1 | `latch ("IQ", "IQ_N")` with `enable` (`!GATE_N` for dlxtn), `data_in`, `clear : "!RESET_B"` (dlrtp); Q = IQ, Q_N = IQ_N | D -> Q combinational positive_unate (Q_N negative_unate); GATE -> Q rising_edge (GATE_N falling_edge) non_unate; RESET_B -> Q clear | D setup/hold_falling (dlxtn: _rising) rise and fall; RESET_B recovery/removal_falling; min_pulse_width of GATE (high; GATE_N low) and RESET_B (low) |
+| clock gates | dlclkp_1, dlclkp_4, sdlclkp_1 | `clock_gating_integrated_cell : "latch_posedge"` (sdlclkp: `"latch_posedge_precontrol"`), `statetable ("CLK GATE [SCE]", "M0")`, internal pin M0, GCLK `state_function : "(CLK*M0)"`, `clock_gate_clock/enable/test/out_pin` | CLK -> GCLK combinational positive_unate; CLK pin power with the gate closed | GATE (and SCE) setup/hold_rising rise and fall; CLK min_pulse_width (low) |
+| domino OR8 | domor8_cd/cdf/dfd/k3/sk2_1 | X has no function (timed from its arcs); keeper margins as `urowlift_ung_v`, `urowlift_share_droop_mv`, `urowlift_share_x_peak_mv` (defined attributes) | CLK -> X rising_edge (evaluate) and falling_edge (precharge); A0..A7 -> X combinational_rise positive_unate, each input measured | A0 non_seq_setup_rising and non_seq_hold_rising (fall_constraint; A0 stands for all eight inputs, the same PDN device each); CLK min_pulse_width high and low |
 
-Speed (2026-12-16): 980 arc points per corner (10 logic cells x 49 points x 2
-edges); on 2 cores (`taskset -c 0,1 bash .ci/run`) the three corners took
-21 s wall (47-67 points per second per corner).
+The forms follow the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` for
+dlxtp_1, dlxtn_1, dlxbp_1, dlrtp_1, dlclkp_1 and sdlclkp_1 (same timing types,
+senses, latch/statetable groups, pin attributes). Units: ns, pF, pJ, nW.
+Delays 50 %-50 %, transitions 20 %-80 %; internal energy = energy from VPWR
+over the edge less leakage, less C_load VDD^2 on a rising output (the tool
+counts that as switching power). Leakage: DC operating points of states
+whose DC solution is unique (latch open or reset, clock gate with CLK low,
+domino precharged or evaluated high): a closed latch is bistable and its
+transient current takes microseconds to settle, so it is not given.
 
-Not yet characterised: the clocked families (latches, clock gates, domino
-gates).  They are in the Liberty neither as latch groups nor as
-clock_gating_integrated_cell, so Yosys's clockgate pass has nothing to find
-yet; their datasheets say so and point to docs/latch.md and docs/domino.md,
-whose benches measure them.
+## How
+
+One ngspice session per corner, the corners in parallel (one process each).
+The session loads the logic cells' circuit, runs the 7 x 7 grid for them,
+then loads, one after the other, a circuit per clocked cell for its delay
+arcs and a circuit per constraint figure, runs its `.control` loops and
+frees it (`remcirc`). A transient evaluates every device of its circuit at
+every time point that any part of the circuit needs, so a big shared circuit
+costs every idle instance and every other instance's edges: one session with
+all 162 instances took 10-30 s per grid point. The small circuits load fast
+because the models come from `build/char/<corner>/models_<tt|ss|ff>.spice`,
+the kit's combined library section cut to the two devices the netlists use
+(`urowlift.models`; it falls back to the full `.lib` if a netlist names any
+other device). tests/test_liberty.py checks that the cut file gives the same
+figures as the full library to the last printed digit at every corner.
+
+Time steps: at most 50 ps, and 10 ps (constraints: 20 ps) inside the windows
+where outputs switch, forced by a PWL source with a corner every step
+(`dense_pwl`). With 50 ps alone a fast output after a slow input ramp fell
+into one or two steps: a 27 ps transition came out as 54 ps and a clock-gate
+setup 10 ps high, against runs with 2 ps steps (the 10 ps windows agree with
+those to 0.5 %; the 20 ps constraint windows to one bisection step).
+
+Delay arcs (`src/urowlift/char_seq.py`, delay roles): each transient has two
+measured edges of one input, 8 ns apart, at the grid's transition (0.01 ..
+1.5 ns, 20-80 %) and load (0.5 .. 151 fF per drive); the other inputs set
+the state before each edge with 60 ps edges (a latch's GATE->Q: close, change
+D, reopen). Domino data arcs: CLK rises first, A_k rises in evaluate, then a
+precharge and A_k+4 rises. Domino CLK->X: A0 is high exactly when the CLK
+ramp starts (not earlier: a footless cell, or a diode-footed one whose foot is
+grounded in precharge, would fight its precharge device). Input capacitance:
+charge of the input source over the swept edges at the smallest load,
+averaged over the transitions.
+
+Constraints (constraint roles), at clock and data transitions 0.01, 0.5,
+1.5 ns (3 x 3, the kit's index; pulse widths 3 x 1): bisection in ngspice,
+11 halvings of a 5 ns bracket (2.4 ps; pulse widths: ramp .. ramp + 1.5 ns,
+0.7 ps), the output loaded with 8.8 fF per drive. The pass criterion
+(DEGRADE = 10 %, NEAR = 10 % VDD) is one of:
+
+* capture: the output crosses 50 % toward the expected level no later than
+  the reference delay plus 10 % (delays from the start of the triggering
+  ramp; the reference is the same circuit with the constrained edge 2.5 ns
+  away), stays within 10 % VDD of the level from two reference 50->90 %
+  times after that until the check time, and is there at the check time.
+  Used for setup (latch: D; clock gate: GATE/SCE, the GCLK pulse must be
+  full and on time), recovery, hold of an enable that must stay on (clock
+  gate hold_fall, domino hold_fall) and pulse widths that must capture.
+* steady: the output stays within 10 % VDD of its old level over the whole
+  window. Used for latch hold, removal, clock-gate setup_fall/hold_rise
+  (GCLK must stay low), domino setup_fall (X must not rise) and the domino
+  precharge width.
+* peak: as capture, but X need only reach 90 % VDD before the end (domino
+  evaluate width).
+
+So setup is where the D->Q (CLK->GCLK) delay has pushed out by 10 %, and hold
+where the old value begins to glitch by 10 % VDD: the window between them is
+positive (the older bench's capture-only criterion gave setup = -hold).
+A bisection that passes at the low end of its bracket is reported (the
+figure is then an upper bound); one that never passes stops the run.
+Minimum pulse widths are not below the ramp itself (a pulse at least as wide
+as its own edge), as in the kit's tables.
+
+Domino keeper margins (margin loop, each corner): unity noise gain (a pulse
+on A0 with 50 ps edges and 200 ps top, 0.2 ns into evaluate, amplitude in
+50 mV steps up to VDD, 5 fF; UNG = the amplitude at which X's peak equals
+it) and charge sharing (A0 evaluates in cycle 1, a VDD/2 50 ps pulse on A0 in
+cycle 2; droop of the dynamic node `dyn` and peak of X): the conditions of
+`char/domino/bench.py` (docs/domino.md).
+
+Verilog: `lib/<lib>/<lib>.v` collects the functional models;
+`lib/<lib>/<lib>_timing.v` has, per cell, specify path delays from the tt
+Liberty at 0.053 ns / 8.8 fF per drive, and for the clocked cells a notifier
+and `$setuphold`, `$recrem`, `$setup`/`$hold` (domino) and `$width` checks at
+the nominal transitions (negative limits clamped to 0: they need the
+delayed-signal form, which simulators treat differently). Icarus Verilog 13
+parses timing checks but does not run them ("Timing checks are not
+supported"), so each model repeats its limits in plain Verilog under
+`` `ifdef __ICARUS__ ``.
+
+## Checks (tests)
+
+| test | what | planted fault |
+|---|---|---|
+| test_liberty: opensta_reads_liberty_without_warnings | OpenSTA reads all six files, no warning | a damaged copy warns |
+| test_liberty: opensta_times_every_clocked_family | a clock gate driving a latch feeding a domino gate links and times (setup, hold, latch and domino arcs) | - |
+| test_liberty: independent_bench_agrees_with_the_table | compare_rows' own bench (not the characteriser) re-simulates one arc per cell (logic A->Y, latch D->Q open, clock gate CLK->GCLK enabled, domino A0->X rise in evaluate) at 50 ps / 10 fF: within 10 % of the tt table | a halved delay (inv_1, dlxtp_1, dlclkp_1, domor8_cd_1) is caught |
+| test_liberty: yosys_clockgate_uses_our_clock_gate | `clockgate -liberty <lib>` on an enabled 8-bit register bank picks `<lib>__dlclkp_1` and converts the 8 flops | without `clock_gating_integrated_cell` no clock gate is found |
+| test_liberty: cut_model_file_simulates_like_the_kit_library | the cut model file equals the full library at tt, ss, ff | the ff file in a tt run differs |
+| test_timing_models | every clocked cell's timing model in Icarus: specify delays at the output, and a setup (latch, clock gate) or hold (domino) violation makes the output x | with the Icarus check block cut out, no x |
+| test_liberty: verilog/datasheets | both Verilog files compile; logic cells' specify delays show; every datasheet equals what the committed files give | - |
+| test_signoff: committed_lef_equals_regenerated | `git status lib/` is clean after `make lib` (the Liberty is deterministic: one thread per ngspice, canonical netlists, fixed formats) | - |
+
+## Speed
+
+SPEED_TABLE
+
+## Key figures (tt_025C_1v80)
+
+KEY_TABLE
+
+## Known limits
+
+* Latch setup at a slow closing edge is large (about 1 ns at 1.5 ns GATE
+  transition): a D edge that arrives while GATE is still falling sees a
+  weakened pass gate and its D->Q delay pushes out by more than 10 %. The
+  kit's tables are smaller there; ours follow the stated criterion.
+* A0's constraints stand for A1..A7.
+* NOTES
+* The 1.5 ns data-transition domino hold figures that hit the bracket end
+  (listed above) are upper bounds: with a 2.5 ns ramp the fall of A0 cannot
+  start before its rise has ended.
+
+## Regenerate
+
+    make signoff              # build/<lib>/ext/ (extracted netlists)
+    make lib                  # characterize + datasheet; then git status lib/ docs/datasheets/
+    taskset -c 0,1 .venv/bin/python -m urowlift.characterize     # the 2-core timing above

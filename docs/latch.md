@@ -358,7 +358,8 @@ clock states; untouched copies (dlclkp_1, dlrtp_1, sdlclkp_1) pass LVS and simul
 
 * sdlclkp_1's GATE setup (246 ps, see Delay targets).
 * Area: every cell is larger than the kit's (speed first).
-* Setup and hold come out as one boundary (setup = -hold) because both criteria are the
-  same capture decision in a noise-free simulation; a delay-degradation criterion (as in
-  the kit's Liberty) would separate them.
-* RESET_B recovery/removal against GATE is not benched (only RESET_B -> Q).
+* Setup and hold come out as one boundary (setup = -hold) in this bench because both
+  criteria are the same capture decision in a noise-free simulation.  The Liberty
+  (`make lib`, docs/characterization.md) uses a 10 % delay push-out for setup and a
+  10 % VDD glitch for hold, which separates them, and characterises RESET_B
+  recovery/removal and the pulse widths as well.
