@@ -154,7 +154,8 @@ def test_yosys_maps_onto_our_cells(lib, tmp_path):
 @pytest.mark.parametrize("lib", LIBS)
 def test_opensta_times_every_clocked_family(lib, tmp_path):
     """OpenSTA reads the Liberty, links a netlist with a clock gate driving a latch
-    feeding a domino gate, and reports a timed path through them, with no warning."""
+    feeding a domino gate, and times it with the clocked cells' arcs and checks, with
+    no warning."""
     nl = tmp_path / "top.v"
     nl.write_text(f"""module top (clk, en, d, x);
   input clk, en, d; output x; wire g, q;
@@ -180,7 +181,11 @@ puts DONE
     out = r.stdout + r.stderr
     assert "DONE" in out and "Warning" not in out and "Error" not in out, out
     assert out.count("slack (") == 3, out
-    assert "lat/Q" in out and "dom/X" in out and "library setup time" in out, out
+    # the latch's D -> Q arc into the domino input's non-sequential setup, the latch's
+    # hold, and the clock gate's enable as a clock-gating check
+    for want in ("lat/Q (", "dom/A0 (", "library non-sequential setup time", "library hold time",
+                 "clock gating-check end-point", "library setup time"):
+        assert want in out, (want, out)
 
 
 RTL_ENABLED_BANK = """module top (input clk, input en, input [7:0] d, output reg [7:0] q);

@@ -48,15 +48,13 @@ TCHK = TEND_C - 0.1e-9
 SPAN = 2.5e-9           # setup/hold/recovery/removal bracket: -SPAN .. +SPAN
 PW_SPAN = 1.5e-9        # pulse width bracket: ramp .. ramp + PW_SPAN
 BISECT = 11             # halvings: 5 ns / 2^11 = 2.4 ps (pulse widths 0.7 ps)
-# time steps: 50 ps at most, 10 ps in the windows where outputs switch (forced by a PWL
-# source with a corner every DENSE_DT): a fast output after a slow input ramp takes one
-# or two 50 ps steps, and its 20-80 % time came out up to 70 % off; so did a constraint
-# by 10 ps (checked against 2 ps steps)
-DENSE_DT = 10e-12       # delay arcs into the smallest loads
-# delay arcs: step in the dense windows per load index (None: 50 ps will do, the output
-# transitions are slow enough there)
-DENSE_BY_LOAD = (10e-12, 10e-12, 10e-12, 20e-12, None, None, None)
-DENSE_DT_C = 20e-12     # constraints: within one bisection step of 2 ps steps
+# time steps: 50 ps at most; for the smallest loads 10 ps from each measured edge to
+# SETTLE after its ramp (a PWL source with a corner every DENSE_DT): a fast output after
+# a slow input ramp otherwise falls into one or two steps (errors per load index in
+# docs/characterization.md)
+DENSE_DT = 10e-12
+DENSE_BY_LOAD = (10e-12, 10e-12, None, None, None, None, None)   # per load index
+DENSE_DT_C = None       # constraints: 50 ps steps (a 20 ps window doubled the run time)
 SETTLE = 0.5e-9         # dense window after an input ramp ends
 DEGRADE = 0.10
 NEAR = 0.10
@@ -595,11 +593,12 @@ class Plan:
         rc, rd = ramp(CSLEWS[ci_]), ramp(CSLEWS[di])
         win = []
         for r in roles.values():
-            if r.what.startswith("mpw"):        # the whole range a pulse can span
-                win.append((TP - rc / 2 - 0.2e-9, TP + rc + PW_SPAN + rc / 2 + SETTLE))
-            else:                               # where the outputs switch near the threshold
-                win.append((TC - rc / 2 - rd / 2 - 0.6e-9, TC + rc / 2 + 0.8e-9))
-        ctl.append(f"alter @vgrid[pwl] = [ {dense_pwl(win, TEND_C, DENSE_DT_C)} ]")
+            if r.what.startswith("mpw"):        # the pulse's leading edge
+                win.append((TP - rc / 2 - 0.1e-9, TP + rc / 2 + SETTLE))
+            else:                               # the clock edge, where the outputs switch
+                win.append((TC - rc / 2 - 0.3e-9, TC + rc / 2 + SETTLE))
+        if DENSE_DT_C:
+            ctl.append(f"alter @vgrid[pwl] = [ {dense_pwl(win, TEND_C, DENSE_DT_C)} ]")
         # reference run (for the delay criteria): the constrained edge far away
         refs = [n for n, r in roles.items() if r.check.kind in ("capture", "peak")]
         for n in refs:

@@ -43,12 +43,25 @@ the kit's combined library section cut to the two devices the netlists use
 other device). tests/test_liberty.py checks that the cut file gives the same
 figures as the full library to the last printed digit at every corner.
 
-Time steps: at most 50 ps, and 10 ps (constraints: 20 ps) inside the windows
-where outputs switch, forced by a PWL source with a corner every step
-(`dense_pwl`). With 50 ps alone a fast output after a slow input ramp fell
-into one or two steps: a 27 ps transition came out as 54 ps and a clock-gate
-setup 10 ps high, against runs with 2 ps steps (the 10 ps windows agree with
-those to 0.5 %; the 20 ps constraint windows to one bisection step).
+Time steps: at most 50 ps. A fast output after a slow input ramp can fall
+into one or two such steps, so for the two smallest loads (0.5 and 1.3 fF per
+drive) a PWL source with a corner every 10 ps forces fine steps from each
+measured edge to 0.5 ns after its ramp ends (`dense_pwl`). Against runs with
+2-10 ps steps throughout (dlxtp_1 and domor8_cd_1, all 49 points, tt), the
+worst relative errors of 50 ps steps alone were:
+
+| load index (fF per drive) | 0 (0.5) | 1 (1.3) | 2 (3.4) | 3 (8.8) | 4 (22.7) | 5 (58.6) | 6 (151) |
+|---|---|---|---|---|---|---|---|
+| delay | 13.6 % | 17.3 % | 6.3 % | 3.6 % | 1.5 % | 0.9 % | 0.5 % |
+| transition (20-80 %) | 99.5 % | 82.9 % | 43.3 % | 21.1 % | 10.6 % | 2.8 % | 0.4 % |
+
+The worst cases are the slow input transitions (0.28-1.5 ns) into small
+loads, where the output edge is short; the 10 ps windows bring loads 0 and 1
+to within 0.5 %. Loads 2-4 keep the errors in the table (only at the slow
+input transitions): denser windows there, and 20 ps windows in the
+constraint runs (which brought a clock-gate setup from 168.5 ps to 158.7 ps,
+the 2 ps figure, i.e. 50 ps steps put constraints up to about 10 ps high),
+more than doubled the run time (45 min on 2 cores) and were left out for now.
 
 Delay arcs (`src/urowlift/char_seq.py`, delay roles): each transient has two
 measured edges of one input, 8 ns apart, at the grid's transition (0.01 ..
@@ -122,11 +135,72 @@ supported"), so each model repeats its limits in plain Verilog under
 
 ## Speed
 
-SPEED_TABLE
+Measured 2026-12-16 on this machine kind, `taskset -c 0,1 .venv/bin/python -m
+urowlift.characterize` (three corner processes on two cores, nothing else on
+them), after `make signoff`:
+
+| corner | wall (s) | delay arc points | constraint points | points per s |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1600.5 | 8624 | 924 | 6.0 |
+| ss_100C_1v60 | 1675.6 | 8624 | 924 | 5.7 |
+| ff_n40C_1v95 | 1627.2 | 8624 | 924 | 5.9 |
+| all three | 1684 (28 min) | | | |
+
+A delay arc point is one output edge at one (transition, load); a constraint
+point one bisected figure at one (clock, data) transition pair (12
+transients). Each corner process gets about two thirds of a core, so a
+corner alone on a core takes about 18 minutes.
+
+**The issue's target, all three corners in 15 minutes on 2 cores, is missed
+by 13 minutes (87 %).** Where the time goes (tt, one core): the delay
+circuits about 45 % (the domino cells' eight data arcs on the 7 x 7 grid are
+most of it: 5 slots of 37-40 devices each for dfd, k3, sk2), the bisections
+about 50 %, the logic cells and model loads the rest. What was measured on
+the way: one shared circuit for all 162 instances took 10-30 s per grid
+point (every device is evaluated at every time point any instance needs: 45
+minutes per corner); small circuits per cell and per constraint with the cut
+model file took the three corners to 17.5 minutes with 50 ps steps
+throughout; the 10 ps windows that fix the small-load transitions (table
+above) cost the rest, and 20 ps windows in the bisections as well would
+have taken 45 minutes. Ways to the target not yet taken: windows that follow
+the output edge instead of the whole input ramp, a shorter transient for the
+fast grid points, fewer bisection halvings with a bracket from the
+neighbouring point, and ngspice's OpenMP device evaluation (kept at one
+thread for bit-identical results).
+
 
 ## Key figures (tt_025C_1v80)
 
-KEY_TABLE
+| lib | cell | figure | value (ps) |
+|---|---|---|---|
+| urow272 | dlxtp_1 | D->Q rise / fall (37.5 ps, 10 fF) | 150.5 / 207.2 |
+| urow272 | dlxtp_1 | GATE->Q rise / fall | 140.1 / 219.8 |
+| urow272 | dlxtp_1 | setup_falling D rise / fall (37.5 ps both) | 118.1 / 152.6 |
+| urow272 | dlxtp_1 | hold_falling D rise / fall (37.5 ps both) | -79.5 / -111.4 |
+| urow272 | dlxtp_1 | min pulse width GATE high | 202.2 |
+| urow272 | dlclkp_1 | CLK->GCLK rise / fall | 101.9 / 86.4 |
+| urow272 | dlclkp_1 | setup_rising GATE rise / fall | 166.2 / 177.1 |
+| urow272 | domor8_cd_1 | A0->X rise | 164.6 |
+| urow272 | domor8_cd_1 | CLK->X rise | 127.8 |
+| urow272 | domor8_cd_1 | UNG (V) | 1.1783 |
+| urow333 | dlxtp_1 | D->Q rise / fall (37.5 ps, 10 fF) | 128.9 / 197.9 |
+| urow333 | dlxtp_1 | GATE->Q rise / fall | 119.8 / 202.5 |
+| urow333 | dlxtp_1 | setup_falling D rise / fall (37.5 ps both) | 98.4 / 150.0 |
+| urow333 | dlxtp_1 | hold_falling D rise / fall (37.5 ps both) | -65.9 / -115.6 |
+| urow333 | dlxtp_1 | min pulse width GATE high | 195.3 |
+| urow333 | dlclkp_1 | CLK->GCLK rise / fall | 88.5 / 78.5 |
+| urow333 | dlclkp_1 | setup_rising GATE rise / fall | 156.1 / 177.8 |
+| urow333 | domor8_cd_1 | A0->X rise | 139.4 |
+| urow333 | domor8_cd_1 | CLK->X rise | 98.3 |
+| urow333 | domor8_cd_1 | UNG (V) | 1.0787 |
+
+Input transitions 37.5 ps (20-80 %), 10 fF, from the committed tt Liberty
+(`lib/<lib>/<lib>__tt_025C_1v80.lib`). The domino keeper margins at tt
+agree with `char/domino/bench.py`'s own runs (docs/domino.md, urow272):
+UNG 1.178 / 1.170 / 1.646 / 1.699 / 1.646 V for cd / cdf / dfd / k3 / sk2
+(bench: 1.178 / 1.171 / 1.646 / 1.699 / 1.646 V), charge-sharing droop
+219.6 / 238.8 / 106.4 / 91.9 / 101.6 mV (bench: 216.4 / 236.7 / 105.9 / 90.0 /
+100.7 mV).
 
 ## Known limits
 
@@ -135,10 +209,15 @@ KEY_TABLE
   weakened pass gate and its D->Q delay pushes out by more than 10 %. The
   kit's tables are smaller there; ours follow the stated criterion.
 * A0's constraints stand for A1..A7.
-* NOTES
-* The 1.5 ns data-transition domino hold figures that hit the bracket end
-  (listed above) are upper bounds: with a 2.5 ns ramp the fall of A0 cannot
-  start before its rise has ended.
+* Constraints use 50 ps steps: they may be up to about 10 ps high (see the
+  time-step paragraph).
+* Domino hold_fall passes at the low end of its bracket at some points
+  (slow data transitions, 21-29 of the 90 per corner and library; the run
+  prints them): A0's fall cannot start before its rise has ended, so those
+  figures are upper bounds.
+* At ss (VDD 1.6 V) the diode-footed cells (dfd, k3, sk2) on both rows have
+  no unity-gain point below VDD ("none below VDD" in the datasheet): the peak
+  of X stays below the pulse amplitude up to a full-swing pulse.
 
 ## Regenerate
 

@@ -376,3 +376,17 @@ for c in cd cdf dfd sk2 k3; do .venv/bin/python char/domino/bench.py all domor8_
 - sk2's precharge margin on urow333 is only 5.5 ps.
 - `gen.py` and `specs.json` live under `build/wip2/` (git-ignored). If they should be kept,
   the lead can move them to `char/domino/`.
+
+## Update (characterisation): Liberty, timing models, datasheets
+
+`make lib` now characterises all five cells on both rows at tt, ss and ff
+(docs/characterization.md): CLK -> X (rising_edge in evaluate, falling_edge in
+precharge), A0..A7 -> X (combinational_rise, each input measured), A0's
+non-sequential setup (A0 must fall this long before CLK rises) and hold (A0 high
+at the CLK edge must stay high this long), CLK pulse widths, and the keeper
+margins of the UNG and charge-sharing benches above, re-run at every corner in
+the characterisation session (Liberty attributes `urowlift_ung_v`,
+`urowlift_share_droop_mv`, `urowlift_share_x_peak_mv`; the datasheets list them).
+In the CLK -> X arc A0 is high exactly when the CLK ramp starts: 0.3 ns earlier,
+the diode-footed cells on urow333 (foot grounded in precharge) and the footless
+cd already pulled X up before CLK rose.

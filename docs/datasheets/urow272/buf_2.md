@@ -8,7 +8,7 @@ Size 2.76 x 2.72 um (6 sites of urow272_site), area 7.5072 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.76 |
+| A | input | signal | 1.74 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 2.76 x 2.72 um (6 sites of urow272_site), area 7.5072 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 66.6 | 84.4 | 14.50 | 13.62 |
-| tt_025C_1v80 | 10 | 91.3 | 105.2 | 27.87 | 0.78 |
-| tt_025C_1v80 | 40 | 174.9 | 157.1 | 76.67 | -47.25 |
-| ss_100C_1v60 | 2 | 97.6 | 119.3 | 11.75 | 10.51 |
-| ss_100C_1v60 | 10 | 131.4 | 148.8 | 22.16 | 0.82 |
-| ss_100C_1v60 | 40 | 239.0 | 223.4 | 61.03 | -37.21 |
-| ff_n40C_1v95 | 2 | 51.0 | 64.2 | 16.95 | 15.91 |
-| ff_n40C_1v95 | 10 | 72.0 | 80.3 | 32.17 | 0.57 |
-| ff_n40C_1v95 | 40 | 148.0 | 119.2 | 89.38 | -55.54 |
+| tt_025C_1v80 | 2 | 66.4 | 85.9 | 11.18 | 16.47 |
+| tt_025C_1v80 | 10 | 91.3 | 105.2 | 11.68 | 16.96 |
+| tt_025C_1v80 | 40 | 174.9 | 157.1 | 11.92 | 17.50 |
+| ss_100C_1v60 | 2 | 98.0 | 121.4 | 9.15 | 13.00 |
+| ss_100C_1v60 | 10 | 131.4 | 148.8 | 9.35 | 13.62 |
+| ss_100C_1v60 | 40 | 239.0 | 223.4 | 9.80 | 14.05 |
+| ff_n40C_1v95 | 2 | 50.9 | 65.4 | 12.79 | 19.54 |
+| ff_n40C_1v95 | 10 | 72.0 | 80.3 | 13.19 | 19.90 |
+| ff_n40C_1v95 | 40 | 148.0 | 119.2 | 13.34 | 20.56 |
 
 ## Leakage
 

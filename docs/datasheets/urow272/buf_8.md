@@ -8,7 +8,7 @@ Size 6.44 x 2.72 um (14 sites of urow272_site), area 17.5168 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 7.15 |
+| A | input | signal | 7.08 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 6.44 x 2.72 um (14 sites of urow272_site), area 17.5168 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 54.5 | 71.4 | 46.58 | 59.37 |
-| tt_025C_1v80 | 10 | 60.6 | 77.5 | 59.93 | 48.67 |
-| tt_025C_1v80 | 40 | 82.3 | 95.3 | 109.90 | 2.94 |
-| ss_100C_1v60 | 2 | 74.4 | 96.8 | 37.02 | 49.80 |
-| ss_100C_1v60 | 10 | 85.2 | 104.7 | 48.57 | 38.64 |
-| ss_100C_1v60 | 40 | 114.4 | 130.2 | 87.84 | 2.68 |
-| ff_n40C_1v95 | 2 | 42.3 | 57.8 | 60.32 | 76.51 |
-| ff_n40C_1v95 | 10 | 47.7 | 64.2 | 69.12 | 58.43 |
-| ff_n40C_1v95 | 40 | 66.8 | 78.4 | 126.46 | 2.03 |
+| tt_025C_1v80 | 2 | 53.5 | 71.8 | 42.32 | 64.46 |
+| tt_025C_1v80 | 10 | 60.4 | 78.4 | 43.06 | 65.08 |
+| tt_025C_1v80 | 40 | 82.3 | 95.3 | 45.02 | 67.31 |
+| ss_100C_1v60 | 2 | 75.6 | 97.7 | 34.67 | 50.81 |
+| ss_100C_1v60 | 10 | 85.1 | 106.6 | 35.44 | 51.66 |
+| ss_100C_1v60 | 40 | 114.4 | 130.2 | 36.61 | 53.90 |
+| ff_n40C_1v95 | 2 | 41.4 | 59.9 | 48.30 | 77.73 |
+| ff_n40C_1v95 | 10 | 47.2 | 65.2 | 48.83 | 76.93 |
+| ff_n40C_1v95 | 40 | 66.8 | 78.4 | 49.66 | 78.93 |
 
 ## Leakage
 

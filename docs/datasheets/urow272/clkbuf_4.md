@@ -8,7 +8,7 @@ Size 4.14 x 2.72 um (9 sites of urow272_site), area 11.2608 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 4.11 |
+| A | input | signal | 4.10 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 4.14 x 2.72 um (9 sites of urow272_site), area 11.2608 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 56.8 | 62.8 | 21.14 | 26.06 |
-| tt_025C_1v80 | 10 | 69.6 | 77.4 | 35.04 | 14.51 |
-| tt_025C_1v80 | 40 | 112.2 | 114.7 | 83.11 | -33.15 |
-| ss_100C_1v60 | 2 | 82.2 | 87.7 | 17.12 | 20.96 |
-| ss_100C_1v60 | 10 | 101.4 | 107.6 | 28.00 | 11.83 |
-| ss_100C_1v60 | 40 | 156.7 | 166.2 | 66.28 | -25.50 |
-| ff_n40C_1v95 | 2 | 43.5 | 53.3 | 26.63 | 30.64 |
-| ff_n40C_1v95 | 10 | 54.4 | 62.8 | 40.34 | 17.11 |
-| ff_n40C_1v95 | 40 | 92.8 | 91.0 | 96.05 | -38.63 |
+| tt_025C_1v80 | 2 | 56.4 | 64.2 | 17.71 | 29.53 |
+| tt_025C_1v80 | 10 | 69.6 | 77.4 | 18.66 | 30.76 |
+| tt_025C_1v80 | 40 | 112.2 | 114.7 | 18.31 | 31.94 |
+| ss_100C_1v60 | 2 | 82.9 | 87.6 | 14.55 | 23.59 |
+| ss_100C_1v60 | 10 | 101.5 | 107.6 | 15.12 | 24.64 |
+| ss_100C_1v60 | 40 | 156.7 | 166.2 | 15.06 | 25.75 |
+| ff_n40C_1v95 | 2 | 43.0 | 53.4 | 20.13 | 34.49 |
+| ff_n40C_1v95 | 10 | 54.2 | 63.1 | 21.01 | 35.66 |
+| ff_n40C_1v95 | 40 | 92.8 | 91.0 | 19.68 | 37.55 |
 
 ## Leakage
 

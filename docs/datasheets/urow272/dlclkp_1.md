@@ -8,8 +8,8 @@ Size 9.66 x 2.72 um (21 sites of urow272_site), area 26.2752 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock |  |
-| GATE | input | signal |  |
+| CLK | input | clock | 8.70 |
+| GATE | input | signal | 1.71 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -18,7 +18,50 @@ Size 9.66 x 2.72 um (21 sites of urow272_site), area 26.2752 um^2.
 
 ## Function
 
-Not yet characterised: a clocked family whose Liberty comes with its own characterisation (see docs/latch.md, docs/domino.md). The Verilog model is `cells/urow272/dlclkp_1/dlclkp_1.v`.
+An integrated clock gate (latch_posedge): an enable latch, open while CLK is low, holds GATE; GCLK = CLK & latched enable, so GCLK pulses only in cycles whose enable was set before CLK rose.
+
+- statetable: `L L : - : L, L H : - : H, H - : - : N`
+- GCLK = (CLK*M0)
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where the arc has no such edge.
+
+| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 68.7 | 64.8 | 7.44 | 33.66 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.9 | 86.4 | 7.57 | 34.07 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 214.6 | 150.1 | 8.11 | 34.64 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 107.3 | 91.5 | 6.71 | 27.03 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 155.2 | 125.8 | 7.17 | 27.48 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 303.1 | 224.2 | 7.59 | 27.61 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 49.1 | 50.5 | 7.42 | 39.15 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 75.8 | 65.9 | 8.10 | 39.68 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 165.7 | 112.0 | 8.16 | 39.79 |
+
+## Setup, hold, recovery, removal, pulse width
+
+Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps); times from the 50 % point of the clock edge (positive: before it for setup/recovery, after it for hold/removal). Found by bisection in ngspice on the extracted netlist with the pass criteria of docs/characterization.md (10 % delay push-out, 10 % VDD glitch).
+
+| corner | pin | check | related | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 245.0 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 166.2 | 177.1 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -65.1 | -151.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 344.6 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 260.0 | 245.3 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -116.4 | -212.5 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 188.4 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 117.0 | 135.9 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -42.6 | -116.9 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 1.0025 |
+| ss_100C_1v60 | 5.3672 |
+| ff_n40C_1v95 | 0.4294 |
 
 ## Devices (schematic netlist)
 

@@ -8,8 +8,8 @@ Size 15.18 x 2.72 um (33 sites of urow272_site), area 41.2896 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock |  |
-| GATE | input | signal |  |
+| CLK | input | clock | 13.10 |
+| GATE | input | signal | 1.71 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -18,7 +18,50 @@ Size 15.18 x 2.72 um (33 sites of urow272_site), area 41.2896 um^2.
 
 ## Function
 
-Not yet characterised: a clocked family whose Liberty comes with its own characterisation (see docs/latch.md, docs/domino.md). The Verilog model is `cells/urow272/dlclkp_4/dlclkp_4.v`.
+An integrated clock gate (latch_posedge): an enable latch, open while CLK is low, holds GATE; GCLK = CLK & latched enable, so GCLK pulses only in cycles whose enable was set before CLK rose.
+
+- statetable: `L L : - : L, L H : - : H, H - : - : N`
+- GCLK = (CLK*M0)
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where the arc has no such edge.
+
+| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 73.2 | 72.7 | 32.93 | 72.00 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 84.8 | 80.9 | 33.30 | 73.19 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 117.9 | 103.5 | 32.85 | 74.39 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 115.8 | 102.5 | 27.68 | 57.25 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 132.5 | 116.1 | 28.00 | 58.18 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 179.8 | 149.5 | 29.94 | 59.21 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 52.3 | 56.4 | 36.65 | 84.51 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 60.9 | 62.3 | 36.99 | 85.96 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 86.5 | 79.4 | 35.47 | 86.82 |
+
+## Setup, hold, recovery, removal, pulse width
+
+Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps); times from the 50 % point of the clock edge (positive: before it for setup/recovery, after it for hold/removal). Found by bisection in ngspice on the extracted netlist with the pass criteria of docs/characterization.md (10 % delay push-out, 10 % VDD glitch).
+
+| corner | pin | check | related | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 281.7 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 203.8 | 196.1 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -72.6 | -165.7 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 400.6 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 314.8 | 271.4 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -128.6 | -229.1 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 218.8 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 147.7 | 152.4 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -47.6 | -128.9 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 2.8155 |
+| ss_100C_1v60 | 16.1826 |
+| ff_n40C_1v95 | 0.9486 |
 
 ## Devices (schematic netlist)
 

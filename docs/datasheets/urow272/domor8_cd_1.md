@@ -8,15 +8,15 @@ Size 7.82 x 2.72 um (17 sites of urow272_site), area 21.2704 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal |  |
-| A1 | input | signal |  |
-| A2 | input | signal |  |
-| A3 | input | signal |  |
-| A4 | input | signal |  |
-| A5 | input | signal |  |
-| A6 | input | signal |  |
-| A7 | input | signal |  |
-| CLK | input | clock |  |
+| A0 | input | signal | 0.87 |
+| A1 | input | signal | 0.91 |
+| A2 | input | signal | 0.91 |
+| A3 | input | signal | 0.91 |
+| A4 | input | signal | 0.91 |
+| A5 | input | signal | 0.91 |
+| A6 | input | signal | 0.91 |
+| A7 | input | signal | 0.91 |
+| CLK | input | clock | 2.08 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -25,7 +25,98 @@ Size 7.82 x 2.72 um (17 sites of urow272_site), area 21.2704 um^2.
 
 ## Function
 
-Not yet characterised: a clocked family whose Liberty comes with its own characterisation (see docs/latch.md, docs/domino.md). The Verilog model is `cells/urow272/domor8_cd_1/domor8_cd_1.v`.
+A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the non-sequential setup and hold below say by how much. The Liberty gives X no function (the tools time it from the arcs).
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where the arc has no such edge.
+
+| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 64.2 | - | 21.95 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 127.8 | - | 27.16 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 349.3 | - | 42.15 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 79.1 | - | 24.06 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 118.2 | - | 24.25 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 249.6 | - | 24.53 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 101.3 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 164.6 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 385.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 101.3 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 164.3 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 386.3 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 101.4 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 164.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 385.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 101.3 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 164.3 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 386.3 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 101.4 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 164.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 385.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 101.3 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 164.3 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 386.3 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 101.4 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 164.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 385.9 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 101.5 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 164.5 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 386.4 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 118.0 | - | 15.24 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 206.3 | - | 19.23 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 506.3 | - | 30.30 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 114.9 | - | 19.46 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 175.5 | - | 19.67 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 387.7 | - | 19.74 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 154.9 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 242.3 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 542.1 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.3 | - | 30.80 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 89.6 | - | 37.12 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 272.2 | - | 57.35 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 59.9 | - | 27.56 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 88.0 | - | 27.90 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 181.2 | - | 28.08 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 75.1 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 125.7 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 307.8 | - | - | - |
+
+## Setup, hold, recovery, removal, pulse width
+
+Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps); times from the 50 % point of the clock edge (positive: before it for setup/recovery, after it for hold/removal). Found by bisection in ngspice on the extracted netlist with the pass criteria of docs/characterization.md (10 % delay push-out, 10 % VDD glitch).
+
+| corner | pin | check | related | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | A0 | non_seq_setup_rising | CLK | - | -28.1 |
+| tt_025C_1v80 | A0 | non_seq_hold_rising | CLK | - | 89.9 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 221.5 | 75.7 |
+| ss_100C_1v60 | A0 | non_seq_setup_rising | CLK | - | -66.0 |
+| ss_100C_1v60 | A0 | non_seq_hold_rising | CLK | - | 142.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 316.3 | 90.2 |
+| ff_n40C_1v95 | A0 | non_seq_setup_rising | CLK | - | -8.6 |
+| ff_n40C_1v95 | A0 | non_seq_hold_rising | CLK | - | 67.2 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 111.6 | 68.8 |
+
+A0's checks stand for all eight inputs (each drives the same PDN device).
+
+## Keeper margins
+
+Measured by `urowlift characterize` in each corner's session under the conditions of `char/domino/bench.py` (docs/domino.md): unity noise gain (UNG) = amplitude of a pulse on A0 (50 ps edges, 200 ps top, 0.2 ns into evaluate, A1..A7 low, 5 fF) at which the peak of X equals it; charge sharing: A0 evaluates in cycle 1, then a VDD/2 50 ps pulse on A0 in cycle 2: droop of the dynamic node and peak of X.
+
+| corner | UNG (V) | dyn droop (mV) | X peak (mV) |
+|---|---|---|---|
+| tt_025C_1v80 | 1.1783 | 219.55 | 5.47 |
+| ss_100C_1v60 | 1.2398 | 58.96 | 7.50 |
+| ff_n40C_1v95 | 1.1247 | 426.38 | 6.47 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 0.5456 |
+| ss_100C_1v60 | 2.9592 |
+| ff_n40C_1v95 | 0.2035 |
 
 ## Devices (schematic netlist)
 

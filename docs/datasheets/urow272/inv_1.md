@@ -8,7 +8,7 @@ Size 1.38 x 2.72 um (3 sites of urow272_site), area 3.7536 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.45 |
+| A | input | signal | 2.42 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 1.38 x 2.72 um (3 sites of urow272_site), area 3.7536 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 36.4 | 22.2 | 10.05 | -4.16 |
-| tt_025C_1v80 | 10 | 82.0 | 46.2 | 23.13 | -16.88 |
-| tt_025C_1v80 | 40 | 247.4 | 128.1 | 72.00 | -65.33 |
-| ss_100C_1v60 | 2 | 44.5 | 31.8 | 8.13 | -3.10 |
-| ss_100C_1v60 | 10 | 102.1 | 65.6 | 18.58 | -13.16 |
-| ss_100C_1v60 | 40 | 313.9 | 189.8 | 57.13 | -51.45 |
-| ff_n40C_1v95 | 2 | 32.6 | 15.0 | 11.53 | -5.03 |
-| ff_n40C_1v95 | 10 | 74.2 | 34.8 | 27.08 | -20.02 |
-| ff_n40C_1v95 | 40 | 225.1 | 95.4 | 84.27 | -76.91 |
+| tt_025C_1v80 | 2 | 37.1 | 22.2 | 6.67 | -1.01 |
+| tt_025C_1v80 | 10 | 82.0 | 46.2 | 6.95 | -0.69 |
+| tt_025C_1v80 | 40 | 247.4 | 128.1 | 7.17 | -0.54 |
+| ss_100C_1v60 | 2 | 45.3 | 32.5 | 5.49 | -0.59 |
+| ss_100C_1v60 | 10 | 102.1 | 65.6 | 5.82 | -0.36 |
+| ss_100C_1v60 | 40 | 313.9 | 189.8 | 5.96 | -0.25 |
+| ff_n40C_1v95 | 2 | 33.1 | 15.5 | 7.67 | -1.37 |
+| ff_n40C_1v95 | 10 | 74.2 | 34.8 | 8.06 | -1.02 |
+| ff_n40C_1v95 | 40 | 225.1 | 95.4 | 8.25 | -0.85 |
 
 ## Leakage
 

@@ -8,7 +8,7 @@ Size 2.76 x 2.72 um (6 sites of urow272_site), area 7.5072 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 9.34 |
+| A | input | signal | 9.35 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 2.76 x 2.72 um (6 sites of urow272_site), area 7.5072 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 22.2 | 12.6 | 27.03 | -10.54 |
-| tt_025C_1v80 | 10 | 37.1 | 22.5 | 40.52 | -22.34 |
-| tt_025C_1v80 | 40 | 79.9 | 45.1 | 89.63 | -69.95 |
-| ss_100C_1v60 | 2 | 28.7 | 18.7 | 21.54 | -7.88 |
-| ss_100C_1v60 | 10 | 45.0 | 32.2 | 32.49 | -17.09 |
-| ss_100C_1v60 | 40 | 98.9 | 63.7 | 71.79 | -54.76 |
-| ff_n40C_1v95 | 2 | 18.9 | 10.0 | 31.43 | -12.12 |
-| ff_n40C_1v95 | 10 | 33.5 | 15.4 | 46.67 | -26.41 |
-| ff_n40C_1v95 | 40 | 72.4 | 34.0 | 105.23 | -82.60 |
+| tt_025C_1v80 | 2 | 24.9 | 13.9 | 23.15 | -7.36 |
+| tt_025C_1v80 | 10 | 37.5 | 22.5 | 24.02 | -6.34 |
+| tt_025C_1v80 | 40 | 79.9 | 45.1 | 24.88 | -5.18 |
+| ss_100C_1v60 | 2 | 30.2 | 22.4 | 18.64 | -5.38 |
+| ss_100C_1v60 | 10 | 45.6 | 32.4 | 19.62 | -4.41 |
+| ss_100C_1v60 | 40 | 98.9 | 63.7 | 20.76 | -3.54 |
+| ff_n40C_1v95 | 2 | 22.2 | 8.0 | 27.55 | -8.78 |
+| ff_n40C_1v95 | 10 | 33.8 | 15.9 | 27.63 | -7.81 |
+| ff_n40C_1v95 | 40 | 72.4 | 34.0 | 29.15 | -6.62 |
 
 ## Leakage
 

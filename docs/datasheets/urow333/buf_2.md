@@ -8,7 +8,7 @@ Size 2.88 x 3.33 um (6 sites of urow333_site), area 9.5904 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.33 |
+| A | input | signal | 2.31 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 2.88 x 3.33 um (6 sites of urow333_site), area 9.5904 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 60.6 | 83.2 | 18.03 | 19.84 |
-| tt_025C_1v80 | 10 | 79.8 | 99.2 | 31.59 | 6.67 |
-| tt_025C_1v80 | 40 | 146.6 | 138.5 | 80.57 | -41.26 |
-| ss_100C_1v60 | 2 | 85.3 | 115.6 | 14.58 | 15.17 |
-| ss_100C_1v60 | 10 | 111.8 | 137.9 | 25.18 | 5.50 |
-| ss_100C_1v60 | 40 | 197.3 | 191.9 | 64.10 | -32.29 |
-| ff_n40C_1v95 | 2 | 47.1 | 66.1 | 21.10 | 23.37 |
-| ff_n40C_1v95 | 10 | 63.3 | 78.8 | 36.23 | 7.58 |
-| ff_n40C_1v95 | 40 | 122.8 | 109.3 | 93.53 | -48.53 |
+| tt_025C_1v80 | 2 | 60.4 | 84.7 | 14.59 | 22.46 |
+| tt_025C_1v80 | 10 | 79.8 | 99.2 | 15.38 | 22.74 |
+| tt_025C_1v80 | 40 | 146.6 | 138.5 | 15.74 | 23.51 |
+| ss_100C_1v60 | 2 | 85.6 | 117.4 | 12.00 | 17.64 |
+| ss_100C_1v60 | 10 | 111.8 | 137.9 | 12.38 | 18.38 |
+| ss_100C_1v60 | 40 | 197.3 | 191.9 | 12.88 | 18.95 |
+| ff_n40C_1v95 | 2 | 46.7 | 67.0 | 16.60 | 27.09 |
+| ff_n40C_1v95 | 10 | 63.3 | 78.8 | 16.99 | 27.00 |
+| ff_n40C_1v95 | 40 | 122.8 | 109.3 | 17.45 | 27.63 |
 
 ## Leakage
 

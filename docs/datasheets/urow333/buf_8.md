@@ -8,7 +8,7 @@ Size 6.72 x 3.33 um (14 sites of urow333_site), area 22.3776 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 9.59 |
+| A | input | signal | 9.49 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 6.72 x 3.33 um (14 sites of urow333_site), area 22.3776 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 50.9 | 71.5 | 60.85 | 82.97 |
-| tt_025C_1v80 | 10 | 55.8 | 75.6 | 74.24 | 71.68 |
-| tt_025C_1v80 | 40 | 72.8 | 89.8 | 123.76 | 26.36 |
-| ss_100C_1v60 | 2 | 69.5 | 95.8 | 48.12 | 68.66 |
-| ss_100C_1v60 | 10 | 76.8 | 102.1 | 59.99 | 56.48 |
-| ss_100C_1v60 | 40 | 99.5 | 120.7 | 99.80 | 21.25 |
-| ff_n40C_1v95 | 2 | 40.1 | 57.2 | 79.55 | 106.29 |
-| ff_n40C_1v95 | 10 | 44.3 | 62.5 | 85.41 | 86.37 |
-| ff_n40C_1v95 | 40 | 58.9 | 73.5 | 142.08 | 30.23 |
+| tt_025C_1v80 | 2 | 50.2 | 71.8 | 55.39 | 87.95 |
+| tt_025C_1v80 | 10 | 55.5 | 76.7 | 56.22 | 88.21 |
+| tt_025C_1v80 | 40 | 72.8 | 89.8 | 58.77 | 90.54 |
+| ss_100C_1v60 | 2 | 69.2 | 97.0 | 45.59 | 69.05 |
+| ss_100C_1v60 | 10 | 76.5 | 103.7 | 46.46 | 69.80 |
+| ss_100C_1v60 | 40 | 99.5 | 120.7 | 48.57 | 72.15 |
+| ff_n40C_1v95 | 2 | 39.0 | 59.4 | 63.23 | 107.10 |
+| ff_n40C_1v95 | 10 | 43.5 | 63.4 | 63.77 | 105.49 |
+| ff_n40C_1v95 | 40 | 58.9 | 73.5 | 65.65 | 106.72 |
 
 ## Leakage
 

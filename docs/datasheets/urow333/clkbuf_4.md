@@ -8,7 +8,7 @@ Size 4.32 x 3.33 um (9 sites of urow333_site), area 14.3856 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 5.41 |
+| A | input | signal | 5.38 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 4.32 x 3.33 um (9 sites of urow333_site), area 14.3856 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 51.5 | 60.3 | 27.06 | 35.42 |
-| tt_025C_1v80 | 10 | 61.5 | 71.7 | 40.44 | 24.02 |
-| tt_025C_1v80 | 40 | 95.1 | 98.7 | 89.20 | -23.23 |
-| ss_100C_1v60 | 2 | 72.1 | 84.1 | 21.44 | 28.42 |
-| ss_100C_1v60 | 10 | 86.7 | 97.1 | 32.65 | 19.62 |
-| ss_100C_1v60 | 40 | 130.2 | 136.1 | 71.18 | -17.61 |
-| ff_n40C_1v95 | 2 | 40.2 | 51.2 | 34.36 | 42.05 |
-| ff_n40C_1v95 | 10 | 48.3 | 58.3 | 46.52 | 28.46 |
-| ff_n40C_1v95 | 40 | 78.8 | 79.5 | 103.09 | -26.73 |
+| tt_025C_1v80 | 2 | 51.2 | 62.0 | 22.86 | 39.05 |
+| tt_025C_1v80 | 10 | 61.4 | 71.5 | 23.92 | 40.46 |
+| tt_025C_1v80 | 40 | 95.1 | 98.7 | 24.15 | 41.98 |
+| ss_100C_1v60 | 2 | 72.3 | 83.3 | 18.84 | 31.17 |
+| ss_100C_1v60 | 10 | 86.4 | 97.7 | 19.69 | 32.31 |
+| ss_100C_1v60 | 40 | 130.2 | 136.1 | 19.97 | 33.70 |
+| ff_n40C_1v95 | 2 | 39.3 | 51.4 | 26.04 | 45.85 |
+| ff_n40C_1v95 | 10 | 48.0 | 58.7 | 26.84 | 47.00 |
+| ff_n40C_1v95 | 40 | 78.8 | 79.5 | 27.00 | 49.50 |
 
 ## Leakage
 

@@ -8,8 +8,8 @@ Size 10.08 x 3.33 um (21 sites of urow333_site), area 33.5664 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock |  |
-| GATE | input | signal |  |
+| CLK | input | clock | 10.97 |
+| GATE | input | signal | 2.23 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -18,7 +18,50 @@ Size 10.08 x 3.33 um (21 sites of urow333_site), area 33.5664 um^2.
 
 ## Function
 
-Not yet characterised: a clocked family whose Liberty comes with its own characterisation (see docs/latch.md, docs/domino.md). The Verilog model is `build/urow333/cells/dlclkp_1/dlclkp_1.v`.
+An integrated clock gate (latch_posedge): an enable latch, open while CLK is low, holds GATE; GCLK = CLK & latched enable, so GCLK pulses only in cycles whose enable was set before CLK rose.
+
+- statetable: `L L : - : L, L H : - : H, H - : - : N`
+- GCLK = (CLK*M0)
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where the arc has no such edge.
+
+| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 61.0 | 62.1 | 10.38 | 42.92 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 88.5 | 78.5 | 10.17 | 43.76 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.9 | 121.7 | 10.97 | 44.16 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 91.4 | 86.2 | 9.40 | 34.68 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 129.1 | 108.7 | 9.54 | 35.13 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.7 | 173.3 | 10.17 | 35.46 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 45.4 | 50.7 | 10.65 | 50.04 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.6 | 62.5 | 12.10 | 50.20 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.3 | 95.7 | 11.91 | 50.85 |
+
+## Setup, hold, recovery, removal, pulse width
+
+Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps); times from the 50 % point of the clock edge (positive: before it for setup/recovery, after it for hold/removal). Found by bisection in ngspice on the extracted netlist with the pass criteria of docs/characterization.md (10 % delay push-out, 10 % VDD glitch).
+
+| corner | pin | check | related | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 234.0 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 156.1 | 177.8 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -58.0 | -154.1 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 312.8 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 224.5 | 245.6 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -94.9 | -215.4 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 193.9 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 117.0 | 145.9 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -38.1 | -124.8 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 1.4252 |
+| ss_100C_1v60 | 7.1850 |
+| ff_n40C_1v95 | 0.5389 |
 
 ## Devices (schematic netlist)
 

@@ -8,8 +8,8 @@ Size 15.84 x 3.33 um (33 sites of urow333_site), area 52.7472 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock |  |
-| GATE | input | signal |  |
+| CLK | input | clock | 16.58 |
+| GATE | input | signal | 2.31 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -18,7 +18,50 @@ Size 15.84 x 3.33 um (33 sites of urow333_site), area 52.7472 um^2.
 
 ## Function
 
-Not yet characterised: a clocked family whose Liberty comes with its own characterisation (see docs/latch.md, docs/domino.md). The Verilog model is `build/urow333/cells/dlclkp_4/dlclkp_4.v`.
+An integrated clock gate (latch_posedge): an enable latch, open while CLK is low, holds GATE; GCLK = CLK & latched enable, so GCLK pulses only in cycles whose enable was set before CLK rose.
+
+- statetable: `L L : - : L, L H : - : H, H - : - : N`
+- GCLK = (CLK*M0)
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where the arc has no such edge.
+
+| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 65.9 | 71.8 | 43.55 | 94.08 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 74.9 | 77.9 | 44.26 | 94.59 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 101.4 | 94.5 | 44.56 | 96.12 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 99.3 | 99.0 | 36.65 | 74.78 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 112.6 | 108.4 | 37.15 | 75.73 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 149.3 | 134.1 | 37.87 | 77.59 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.7 | 58.5 | 48.34 | 111.57 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 56.0 | 63.0 | 49.58 | 111.12 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 78.4 | 77.0 | 52.57 | 111.13 |
+
+## Setup, hold, recovery, removal, pulse width
+
+Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps); times from the 50 % point of the clock edge (positive: before it for setup/recovery, after it for hold/removal). Found by bisection in ngspice on the extracted netlist with the pass criteria of docs/characterization.md (10 % delay push-out, 10 % VDD glitch).
+
+| corner | pin | check | related | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 277.5 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 196.6 | 196.8 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -63.2 | -166.3 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 377.8 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 290.9 | 269.3 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -107.2 | -227.3 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 224.3 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 152.5 | 160.4 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -43.1 | -137.0 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 4.1778 |
+| ss_100C_1v60 | 21.8578 |
+| ff_n40C_1v95 | 1.3080 |
 
 ## Devices (schematic netlist)
 

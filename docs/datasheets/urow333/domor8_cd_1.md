@@ -8,15 +8,15 @@ Size 8.16 x 3.33 um (17 sites of urow333_site), area 27.1728 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal |  |
-| A1 | input | signal |  |
-| A2 | input | signal |  |
-| A3 | input | signal |  |
-| A4 | input | signal |  |
-| A5 | input | signal |  |
-| A6 | input | signal |  |
-| A7 | input | signal |  |
-| CLK | input | clock |  |
+| A0 | input | signal | 1.26 |
+| A1 | input | signal | 1.29 |
+| A2 | input | signal | 1.29 |
+| A3 | input | signal | 1.29 |
+| A4 | input | signal | 1.29 |
+| A5 | input | signal | 1.29 |
+| A6 | input | signal | 1.29 |
+| A7 | input | signal | 1.29 |
+| CLK | input | clock | 2.53 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -25,7 +25,98 @@ Size 8.16 x 3.33 um (17 sites of urow333_site), area 27.1728 um^2.
 
 ## Function
 
-Not yet characterised: a clocked family whose Liberty comes with its own characterisation (see docs/latch.md, docs/domino.md). The Verilog model is `build/urow333/cells/domor8_cd_1/domor8_cd_1.v`.
+A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the non-sequential setup and hold below say by how much. The Liberty gives X no function (the tools time it from the arcs).
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where the arc has no such edge.
+
+| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 47.5 | - | 27.75 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 98.3 | - | 33.14 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 276.7 | - | 49.05 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 73.9 | - | 31.38 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 100.5 | - | 31.78 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 186.8 | - | 31.95 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 88.4 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 139.4 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 316.5 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 87.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 138.5 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 317.1 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 88.5 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 139.4 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 316.5 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 87.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 138.5 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 317.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 88.5 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 139.4 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 316.5 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 87.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 138.5 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 317.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 88.5 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 139.4 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 316.5 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 88.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 138.6 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 317.1 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 87.7 | - | 18.89 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 155.8 | - | 23.22 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 388.6 | - | 34.86 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 103.2 | - | 25.57 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 144.8 | - | 25.79 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 273.5 | - | 25.86 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 128.7 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 196.3 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 428.7 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.6 | - | 39.14 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 73.5 | - | 46.32 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 233.7 | - | 69.08 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 58.2 | - | 35.71 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 78.8 | - | 36.02 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 141.9 | - | 36.27 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 68.2 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 111.8 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 272.0 | - | - | - |
+
+## Setup, hold, recovery, removal, pulse width
+
+Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps); times from the 50 % point of the clock edge (positive: before it for setup/recovery, after it for hold/removal). Found by bisection in ngspice on the extracted netlist with the pass criteria of docs/characterization.md (10 % delay push-out, 10 % VDD glitch).
+
+| corner | pin | check | related | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | A0 | non_seq_setup_rising | CLK | - | 118.5 |
+| tt_025C_1v80 | A0 | non_seq_hold_rising | CLK | - | 70.8 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 116.5 | 76.4 |
+| ss_100C_1v60 | A0 | non_seq_setup_rising | CLK | - | 82.0 |
+| ss_100C_1v60 | A0 | non_seq_hold_rising | CLK | - | 104.8 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 162.8 | 88.8 |
+| ff_n40C_1v95 | A0 | non_seq_setup_rising | CLK | - | 99.3 |
+| ff_n40C_1v95 | A0 | non_seq_hold_rising | CLK | - | 56.2 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 93.7 | 70.1 |
+
+A0's checks stand for all eight inputs (each drives the same PDN device).
+
+## Keeper margins
+
+Measured by `urowlift characterize` in each corner's session under the conditions of `char/domino/bench.py` (docs/domino.md): unity noise gain (UNG) = amplitude of a pulse on A0 (50 ps edges, 200 ps top, 0.2 ns into evaluate, A1..A7 low, 5 fF) at which the peak of X equals it; charge sharing: A0 evaluates in cycle 1, then a VDD/2 50 ps pulse on A0 in cycle 2: droop of the dynamic node and peak of X.
+
+| corner | UNG (V) | dyn droop (mV) | X peak (mV) |
+|---|---|---|---|
+| tt_025C_1v80 | 1.0787 | 275.26 | 4.51 |
+| ss_100C_1v60 | 1.1332 | 82.84 | 6.18 |
+| ff_n40C_1v95 | 1.0568 | 524.43 | 7.49 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 0.8190 |
+| ss_100C_1v60 | 4.2957 |
+| ff_n40C_1v95 | 0.2700 |
 
 ## Devices (schematic netlist)
 

@@ -8,7 +8,7 @@ Size 1.44 x 3.33 um (3 sites of urow333_site), area 4.7952 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 3.26 |
+| A | input | signal | 3.23 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 1.44 x 3.33 um (3 sites of urow333_site), area 4.7952 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 34.7 | 18.6 | 12.13 | -4.41 |
-| tt_025C_1v80 | 10 | 71.7 | 35.3 | 25.26 | -17.09 |
-| tt_025C_1v80 | 40 | 203.4 | 89.3 | 74.29 | -65.46 |
-| ss_100C_1v60 | 2 | 42.3 | 26.6 | 9.84 | -3.27 |
-| ss_100C_1v60 | 10 | 89.1 | 48.4 | 20.38 | -13.29 |
-| ss_100C_1v60 | 40 | 257.5 | 126.7 | 59.07 | -51.53 |
-| ff_n40C_1v95 | 2 | 30.7 | 11.3 | 13.86 | -5.29 |
-| ff_n40C_1v95 | 10 | 63.5 | 27.1 | 29.51 | -20.28 |
-| ff_n40C_1v95 | 40 | 181.8 | 68.2 | 86.82 | -77.13 |
+| tt_025C_1v80 | 2 | 35.3 | 18.6 | 8.72 | -1.29 |
+| tt_025C_1v80 | 10 | 71.7 | 35.3 | 9.06 | -0.90 |
+| tt_025C_1v80 | 40 | 203.4 | 89.3 | 9.46 | -0.68 |
+| ss_100C_1v60 | 2 | 43.2 | 26.8 | 7.19 | -0.78 |
+| ss_100C_1v60 | 10 | 89.1 | 48.4 | 7.65 | -0.49 |
+| ss_100C_1v60 | 40 | 257.5 | 126.7 | 7.90 | -0.33 |
+| ff_n40C_1v95 | 2 | 31.2 | 12.0 | 10.00 | -1.71 |
+| ff_n40C_1v95 | 10 | 63.5 | 27.1 | 10.48 | -1.29 |
+| ff_n40C_1v95 | 40 | 181.8 | 68.2 | 10.83 | -1.08 |
 
 ## Leakage
 

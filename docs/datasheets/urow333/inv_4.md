@@ -8,7 +8,7 @@ Size 2.88 x 3.33 um (6 sites of urow333_site), area 9.5904 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A | input | signal | 12.59 |
+| A | input | signal | 12.55 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -21,19 +21,19 @@ Size 2.88 x 3.33 um (6 sites of urow333_site), area 9.5904 um^2.
 
 ## Delay and energy
 
-Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (pJ, the net's own C V^2/2 excluded).
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).
 
 | corner | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2 | 22.2 | 11.4 | 34.20 | -12.29 |
-| tt_025C_1v80 | 10 | 34.8 | 18.5 | 47.74 | -23.93 |
-| tt_025C_1v80 | 40 | 69.3 | 34.2 | 97.07 | -71.32 |
-| ss_100C_1v60 | 2 | 28.8 | 16.0 | 27.35 | -9.25 |
-| ss_100C_1v60 | 10 | 41.9 | 26.2 | 38.36 | -18.29 |
-| ss_100C_1v60 | 40 | 86.0 | 46.8 | 78.00 | -55.75 |
-| ff_n40C_1v95 | 2 | 18.6 | 8.2 | 39.66 | -13.77 |
-| ff_n40C_1v95 | 10 | 30.9 | 11.4 | 54.88 | -28.04 |
-| ff_n40C_1v95 | 40 | 61.8 | 26.4 | 113.80 | -84.20 |
+| tt_025C_1v80 | 2 | 24.9 | 11.6 | 30.20 | -9.15 |
+| tt_025C_1v80 | 10 | 35.1 | 18.4 | 31.21 | -8.03 |
+| tt_025C_1v80 | 40 | 69.3 | 34.2 | 32.25 | -6.56 |
+| ss_100C_1v60 | 2 | 30.3 | 19.3 | 24.37 | -6.74 |
+| ss_100C_1v60 | 10 | 42.6 | 26.2 | 25.49 | -5.64 |
+| ss_100C_1v60 | 40 | 86.0 | 46.8 | 27.09 | -4.53 |
+| ff_n40C_1v95 | 2 | 22.0 | 6.1 | 35.87 | -10.69 |
+| ff_n40C_1v95 | 10 | 31.1 | 11.8 | 35.80 | -9.63 |
+| ff_n40C_1v95 | 40 | 61.8 | 26.4 | 37.69 | -8.24 |
 
 ## Leakage
 
