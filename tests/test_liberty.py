@@ -151,11 +151,7 @@ def test_yosys_maps_onto_our_cells(lib, tmp_path):
     assert f"{lib}__inv_" in r.stdout, r.stdout[-2000:]
 
 
-@pytest.mark.parametrize("lib", LIBS)
-def test_opensta_times_every_clocked_family(lib, tmp_path):
-    """OpenSTA reads the Liberty, links a netlist with a clock gate driving a latch
-    feeding a domino gate, and times it with the clocked cells' arcs and checks, with
-    no warning."""
+def _sta_clocked(lib, lib_file, tmp_path) -> str:
     nl = tmp_path / "top.v"
     nl.write_text(f"""module top (clk, en, d, x);
   input clk, en, d; output x; wire g, q;
@@ -165,7 +161,7 @@ def test_opensta_times_every_clocked_family(lib, tmp_path):
     .A6(1'b0), .A7(1'b0), .CLK(clk), .X(x));
 endmodule
 """)
-    (tmp_path / "t.tcl").write_text(f"""read_liberty {_lib(lib, "tt_025C_1v80")}
+    (tmp_path / "t.tcl").write_text(f"""read_liberty {lib_file}
 read_verilog {nl}
 link_design top
 create_clock -name clk -period 2 [get_ports clk]
@@ -178,7 +174,28 @@ puts DONE
 """)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "t.tcl")],
                        capture_output=True, text=True, timeout=120)
-    out = r.stdout + r.stderr
+    return r.stdout + r.stderr
+
+
+def test_opensta_misses_the_domino_check_without_its_group(tmp_path):
+    """Planted fault: without the non_seq_setup_rising groups the domino input is no
+    timing end point, so the check the test above asserts is gone."""
+    import re
+    text = _lib("urow272", "tt_025C_1v80").read_text()
+    bad = re.sub(r"\n      timing \(\) \{\n        related_pin : \"CLK\";\n        timing_type : non_seq_setup_rising;"
+                 r".*?\n      \}", "", text, flags=re.S)
+    assert bad != text
+    (tmp_path / "bad.lib").write_text(bad)
+    out = _sta_clocked("urow272", tmp_path / "bad.lib", tmp_path)
+    assert "library non-sequential setup time" not in out, out
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_opensta_times_every_clocked_family(lib, tmp_path):
+    """OpenSTA reads the Liberty, links a netlist with a clock gate driving a latch
+    feeding a domino gate, and times it with the clocked cells' arcs and checks, with
+    no warning."""
+    out = _sta_clocked(lib, _lib(lib, "tt_025C_1v80"), tmp_path)
     assert "DONE" in out and "Warning" not in out and "Error" not in out, out
     assert out.count("slack (") == 3, out
     # the latch's D -> Q arc into the domino input's non-sequential setup, the latch's

@@ -125,7 +125,7 @@ supported"), so each model repeats its limits in plain Verilog under
 | test | what | planted fault |
 |---|---|---|
 | test_liberty: opensta_reads_liberty_without_warnings | OpenSTA reads all six files, no warning | a damaged copy warns |
-| test_liberty: opensta_times_every_clocked_family | a clock gate driving a latch feeding a domino gate links and times (setup, hold, latch and domino arcs) | - |
+| test_liberty: opensta_times_every_clocked_family | a clock gate driving a latch feeding a domino gate links and times: latch D->Q into the domino input's non-sequential setup, latch hold, the clock gate's enable as a clock-gating check | without the non_seq_setup_rising groups the domino check is gone |
 | test_liberty: independent_bench_agrees_with_the_table | compare_rows' own bench (not the characteriser) re-simulates one arc per cell (logic A->Y, latch D->Q open, clock gate CLK->GCLK enabled, domino A0->X rise in evaluate) at 50 ps / 10 fF: within 10 % of the tt table | a halved delay (inv_1, dlxtp_1, dlclkp_1, domor8_cd_1) is caught |
 | test_liberty: yosys_clockgate_uses_our_clock_gate | `clockgate -liberty <lib>` on an enabled 8-bit register bank picks `<lib>__dlclkp_1` and converts the 8 flops | without `clock_gating_integrated_cell` no clock gate is found |
 | test_liberty: cut_model_file_simulates_like_the_kit_library | the cut model file equals the full library at tt, ss, ff | the ff file in a tt run differs |
