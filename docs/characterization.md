@@ -47,7 +47,7 @@ Time steps: at most 50 ps. A fast output after a slow input ramp can fall
 into one or two such steps, so for the two smallest loads (0.5 and 1.3 fF per
 drive) a PWL source with a corner every 10 ps forces fine steps from each
 measured edge to 0.5 ns after its ramp ends (`dense_pwl`). Against runs with
-2-10 ps steps throughout (dlxtp_1 and domor8_cd_1, all 49 points, tt), the
+10 ps steps throughout (dlxtp_1 and domor8_cd_1, all 49 points, tt), the
 worst relative errors of 50 ps steps alone were:
 
 | load index (fF per drive) | 0 (0.5) | 1 (1.3) | 2 (3.4) | 3 (8.8) | 4 (22.7) | 5 (58.6) | 6 (151) |
@@ -56,8 +56,9 @@ worst relative errors of 50 ps steps alone were:
 | transition (20-80 %) | 99.5 % | 82.9 % | 43.3 % | 21.1 % | 10.6 % | 2.8 % | 0.4 % |
 
 The worst cases are the slow input transitions (0.28-1.5 ns) into small
-loads, where the output edge is short; the 10 ps windows bring loads 0 and 1
-to within 0.5 %. Loads 2-4 keep the errors in the table (only at the slow
+loads, where the output edge is short; with the 10 ps windows the worst
+point checked (domor8_cd_1, 0.28 ns, 0.5 fF: transition 43.6 ps, 2 ps steps
+43.5 ps; 50 ps steps alone 67.7 ps) is within 0.3 %. Loads 2-4 keep the errors in the table (only at the slow
 input transitions): denser windows there, and 20 ps windows in the
 constraint runs (which brought a clock-gate setup from 168.5 ps to 158.7 ps,
 the 2 ps figure, i.e. 50 ps steps put constraints up to about 10 ps high),
