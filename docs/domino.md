@@ -184,3 +184,17 @@ for c in cd_1 cdf_1 dfd_1 k3_1 sk2_1 cdf_2; do .venv/bin/python char/domino/benc
 grep measure build/urow333/sim/urow333__domor8_*.tt.txt                        # t_clk_x, t_a_x
 .venv/bin/pytest -q tests/test_domino.py
 ```
+
+## Liberty, timing models, datasheets
+
+`make lib` characterises every domino cell on both rows at tt, ss and ff
+(docs/characterization.md): CLK -> X (rising_edge in evaluate, falling_edge in
+precharge), A0..A7 -> X (combinational_rise, each input measured), A0's
+non-sequential setup (A0 must fall this long before CLK rises) and hold (A0 high
+at the CLK edge must stay high this long), CLK pulse widths, and the keeper
+margins of the UNG and charge-sharing benches above, re-run at every corner in
+the characterisation session (Liberty attributes `urowlift_ung_v`,
+`urowlift_share_droop_mv`, `urowlift_share_x_peak_mv`; the datasheets list them).
+In the CLK -> X arc A0 is high exactly when the CLK ramp starts: earlier, a
+footless cell or a diode-footed one (foot grounded in precharge) fights its
+precharge device.

@@ -367,7 +367,8 @@ clock states; untouched copies (dlclkp_1, dlrtp_1, sdlclkp_1) pass LVS and simul
 * GATE setup-fall of the clock gates (166-213 ps, kit 124-178 ps): a wider C2 P stack or
   a stronger I1 pull-down would shorten it.
 * Area: every cell is larger than the kit's (speed first).
-* Setup and hold come out as one boundary (setup = -hold) because both criteria are the
-  same capture decision in a noise-free simulation; a delay-degradation criterion (as in
-  the kit's Liberty) would separate them.
-* RESET_B recovery/removal against GATE is not benched (only RESET_B -> Q).
+* Setup and hold come out as one boundary (setup = -hold) in this bench because both
+  criteria are the same capture decision in a noise-free simulation.  The Liberty
+  (`make lib`, docs/characterization.md) uses a 10 % delay push-out for setup and a
+  10 % VDD glitch for hold, which separates them, and characterises RESET_B
+  recovery/removal and the pulse widths as well.
