@@ -132,13 +132,11 @@ summary:
 	@for l in $(LIBS); do $(PY) -m urowlift.report --lib $$l; done
 
 check: setup
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
-	  echo "sign-off took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory lib; \
-	  echo "characterisation took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory block; \
-	  echo "blocks took $$(( $$(date +%s) - start )) s"
-	.venv/bin/pytest -n $(NPROC) -q
+	@mkdir -p build; : > build/stage_times.txt; rc=0; for stage in signoff lib block; do start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage || { rc=1; echo "FAILED: make $$stage"; }; \
+	  echo "stage $$stage took $$(( $$(date +%s) - start )) s" | tee -a build/stage_times.txt; done; \
+	  start=$$(date +%s); .venv/bin/pytest -n $(NPROC) -q || rc=1; \
+	  echo "stage tests took $$(( $$(date +%s) - start )) s" | tee -a build/stage_times.txt; exit $$rc
 
 test: check
 

@@ -1,5 +1,6 @@
 """Characterisation: the committed Liberty and Verilog are readable by the
 tools, and an independent bench agrees with the tables."""
+import re
 import subprocess
 
 import pytest
@@ -167,7 +168,7 @@ link_design top
 create_clock -name clk -period 2 [get_ports clk]
 set_input_delay 0.2 -clock clk [get_ports {{en d}}]
 set_output_delay 0.2 -clock clk [get_ports x]
-report_checks -path_delay max -through [get_pins lat/Q]
+report_checks -path_delay max -through [get_pins lat/Q] -to [get_pins dom/A0]
 report_checks -path_delay min -to [get_pins lat/D]
 report_checks -path_delay max -to [get_pins icg/GATE]
 puts DONE
@@ -177,17 +178,62 @@ puts DONE
     return r.stdout + r.stderr
 
 
+@pytest.mark.damage("domino setup_rising groups removed from the Liberty", "OpenSTA domino input check")
 def test_opensta_misses_the_domino_check_without_its_group(tmp_path):
-    """Planted fault: without the non_seq_setup_rising groups the domino input is no
+    """Planted fault: without the setup_rising groups the domino input is no
     timing end point, so the check the test above asserts is gone."""
     import re
     text = _lib("urow272", "tt_025C_1v80").read_text()
-    bad = re.sub(r"\n      timing \(\) \{\n        related_pin : \"CLK\";\n        timing_type : non_seq_setup_rising;"
+    bad = re.sub(r"\n      timing \(\) \{\n        related_pin : \"CLK\";\n        timing_type : setup_rising;"
                  r".*?\n      \}", "", text, flags=re.S)
     assert bad != text
     (tmp_path / "bad.lib").write_text(bad)
     out = _sta_clocked("urow272", tmp_path / "bad.lib", tmp_path)
-    assert "library non-sequential setup time" not in out, out
+    assert "library setup time" not in out.split("Endpoint: dom")[-1], out
+
+
+def _sta_half_cycle(lib_file, tmp_path):
+    """An input latch that opens on the falling edge (dlxtn_1, as in the blocks)
+    feeding a domino gate that evaluates on the next rising edge."""
+    nl = tmp_path / "half.v"
+    nl.write_text("""module top (clk, d, x);
+  input clk, d; output x; wire q;
+  urow333__dlxtn_1 lat (.D(d), .GATE_N(clk), .Q(q));
+  urow333__domor8_cdf_1 dom (.A0(q), .A1(1'b0), .A2(1'b0), .A3(1'b0), .A4(1'b0), .A5(1'b0),
+    .A6(1'b0), .A7(1'b0), .CLK(clk), .X(x));
+endmodule
+""")
+    (tmp_path / "half.tcl").write_text(f"""read_liberty {lib_file}
+read_verilog {nl}
+link_design top
+create_clock -name clk -period 2 [get_ports clk]
+set_input_delay 0.2 -clock clk [get_ports d]
+report_checks -path_delay max -to [get_pins dom/A0] -format end
+puts "WS [sta::format_time [sta::worst_slack_cmd max] 4]"
+""")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "half.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    m = re.search(r"^WS (\S+)", r.stdout, re.M)
+    assert m, r.stdout + r.stderr
+    return float(m.group(1))
+
+
+def test_domino_input_from_a_falling_edge_latch_is_checked_at_the_next_evaluate(tmp_path):
+    """The latch opens at 1 ns and its Q reaches A0 in about 0.3 ns; the gate
+    evaluates at 2 ns: a positive slack of most of a half period."""
+    ws = _sta_half_cycle(_lib("urow333", "tt_025C_1v80"), tmp_path)
+    assert 0.2 < ws < 1.0, ws
+
+
+@pytest.mark.damage("domino input check written as non_seq_setup_rising", "OpenSTA edge pairing (half-cycle path)")
+def test_non_sequential_domino_check_pairs_the_wrong_edge(tmp_path):
+    """Planted fault: as non_seq_* the same path is checked against the rising
+    edge of the launching cycle, a false violation of about a half period."""
+    text = _lib("urow333", "tt_025C_1v80").read_text()
+    bad = re.sub(r"(related_pin : \"CLK\";\n\s+timing_type : )(setup|hold)_rising", r"\1non_seq_\2_rising", text)
+    assert bad != text
+    (tmp_path / "bad.lib").write_text(bad)
+    assert _sta_half_cycle(tmp_path / "bad.lib", tmp_path) < 0
 
 
 @pytest.mark.parametrize("lib", LIBS)
@@ -198,11 +244,13 @@ def test_opensta_times_every_clocked_family(lib, tmp_path):
     out = _sta_clocked(lib, _lib(lib, "tt_025C_1v80"), tmp_path)
     assert "DONE" in out and "Warning" not in out and "Error" not in out, out
     assert out.count("slack (") == 3, out
-    # the latch's D -> Q arc into the domino input's non-sequential setup, the latch's
+    # the latch's D -> Q arc into the domino input's setup on CLK, the latch's
     # hold, and the clock gate's enable as a clock-gating check
-    for want in ("lat/Q (", "dom/A0 (", "library non-sequential setup time", "library hold time",
-                 "clock gating-check end-point", "library setup time"):
-        assert want in out, (want, out)
+    dom, rest = out.split("Endpoint: lat", 1)
+    for want in ("lat/Q (", "dom/A0 (", "library setup time"):
+        assert want in dom, (want, out)
+    for want in ("library hold time", "clock gating-check end-point"):
+        assert want in rest, (want, out)
 
 
 RTL_ENABLED_BANK = """module top (input clk, input en, input [7:0] d, output reg [7:0] q);

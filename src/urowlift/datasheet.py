@@ -87,7 +87,7 @@ FUNCTION_TEXT = {
     "domino": "A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; "
               "once X has risen it stays high until CLK falls. **The inputs must be low "
               "during precharge and stable (or only rising) before CLK rises**; the "
-              "non-sequential setup and hold below say by how much. The Liberty gives X no "
+              "setup and hold on CLK below say by how much. The Liberty gives X no "
               "function (the tools time it from the arcs).",
 }
 

@@ -4,7 +4,7 @@ Liberty: latch groups with enable/data_in/clear, combinational D->Q and
 rising_edge (falling_edge) GATE->Q arcs, setup/hold on the closing edge;
 clock gates as clock_gating_integrated_cell with a statetable and the
 internal node M0; domino OR8 with rising_edge/falling_edge CLK->X,
-combinational_rise A->X and non-sequential setup/hold of the inputs."""
+combinational_rise A->X and setup/hold of the inputs on CLK (setup_rising, hold_rising)."""
 from __future__ import annotations
 
 from . import liberty as libread
@@ -259,11 +259,16 @@ def cell_groups(ci: CellInfo, plan: Plan, res: dict, vdd: float) -> list[str]:
             out[:0] = [f"  {a} : {v:.2f};" for a, v in zip(SHARE_ATTRS, share)]
         out += pg_pins()
         data = [p for p in ci.inputs if p != "CLK"]
-        # A0's bisections stand for every input (the same PDN device each)
+        # A0's bisections stand for every input (the same PDN device each).
+        # setup/hold_rising, not non_seq_*: OpenSTA pairs a non-sequential check
+        # with the related pin's edge of the launching cycle, so an input from a
+        # latch that opens on the falling edge was checked against the rising
+        # edge before it (-2.6 ns in the allcells block); the inputs must be
+        # stable at the evaluate edge, a sequential check on the clock pin CLK
         su, ho = fg.cons("setup_fall"), fg.cons("hold_fall")
         for p in data:
-            out += _in_pin(fg, p, _constraint("CLK", "non_seq_setup_rising", fall=su)
-                           + _constraint("CLK", "non_seq_hold_rising", fall=ho))
+            out += _in_pin(fg, p, _constraint("CLK", "setup_rising", fall=su)
+                           + _constraint("CLK", "hold_rising", fall=ho))
         out += _in_pin(fg, "CLK", _width("CLK", rise=fg.width("mpw_hi"), fall=fg.width("mpw_lo")), clock=True)
         clk = fg.arc("CLK", "X")
         body = ["direction : output;", *maxcap]
@@ -388,8 +393,8 @@ def verilog_model(ci: CellInfo, cell: libread.Group) -> list[str]:
             d = _d(t, "cell_rise", load)
             spec.append(f"    ({p} => X) = ({d:.4f}, {d:.4f});")
             pin = cell.one("pin", p)
-            su = _c(_timing_of(pin, "CLK", "non_seq_setup_rising"), "fall_constraint")
-            ho = _c(_timing_of(pin, "CLK", "non_seq_hold_rising"), "fall_constraint")
+            su = _c(_timing_of(pin, "CLK", "setup_rising"), "fall_constraint")
+            ho = _c(_timing_of(pin, "CLK", "hold_rising"), "fall_constraint")
             checks.append(("setup", "posedge", "CLK", "negedge", p, su, None))
             checks.append(("hold", "posedge", "CLK", "negedge", p, ho, None))
         pc = _timing_of(cell.one("pin", "CLK"), "CLK", "min_pulse_width")

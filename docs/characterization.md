@@ -15,7 +15,7 @@ C (`build/<lib>/ext/`), whatever their sizes are when `make lib` runs.
 | logic | inv, buf, clkbuf, conb, phys | function | A -> Y/X combinational | - |
 | latches | dlxtp_1, dlxtn_1, dlxbp_1, dlrtp_1 | `latch ("IQ", "IQ_N")` with `enable` (`!GATE_N` for dlxtn), `data_in`, `clear : "!RESET_B"` (dlrtp); Q = IQ, Q_N = IQ_N | D -> Q combinational positive_unate (Q_N negative_unate); GATE -> Q rising_edge (GATE_N falling_edge) non_unate; RESET_B -> Q clear | D setup/hold_falling (dlxtn: _rising) rise and fall; RESET_B recovery/removal_falling; min_pulse_width of GATE (high; GATE_N low) and RESET_B (low) |
 | clock gates | dlclkp_1, dlclkp_4, sdlclkp_1 | `clock_gating_integrated_cell : "latch_posedge"` (sdlclkp: `"latch_posedge_precontrol"`), `statetable ("CLK GATE [SCE]", "M0")`, internal pin M0, GCLK `state_function : "(CLK*M0)"`, `clock_gate_clock/enable/test/out_pin` | CLK -> GCLK combinational positive_unate; CLK pin power with the gate closed | GATE (and SCE) setup/hold_rising rise and fall; CLK min_pulse_width (low) |
-| domino OR8 | domor8_cd/cdf/dfd/k3/sk2_1 | X has no function (timed from its arcs); keeper margins as `urowlift_ung_v`, `urowlift_share_droop_mv`, `urowlift_share_x_peak_mv` (defined attributes) | CLK -> X rising_edge (evaluate) and falling_edge (precharge); A0..A7 -> X combinational_rise positive_unate, each input measured | A0 non_seq_setup_rising and non_seq_hold_rising (fall_constraint; A0 stands for all eight inputs, the same PDN device each); CLK min_pulse_width high and low |
+| domino OR8 | domor8_cd/cdf/dfd/k3/sk2_1 | X has no function (timed from its arcs); keeper margins as `urowlift_ung_v`, `urowlift_share_droop_mv`, `urowlift_share_x_peak_mv` (defined attributes) | CLK -> X rising_edge (evaluate) and falling_edge (precharge); A0..A7 -> X combinational_rise positive_unate, each input measured | A0 setup_rising and hold_rising on the clock pin CLK (not non_seq_*: OpenSTA then pairs the wrong edge for an input from a falling-edge latch, tests/test_liberty.py; fall_constraint; A0 stands for all eight inputs, the same PDN device each); CLK min_pulse_width high and low |
 
 The forms follow the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` for
 dlxtp_1, dlxtn_1, dlxbp_1, dlrtp_1, dlclkp_1 and sdlclkp_1 (same timing types,
@@ -126,7 +126,7 @@ supported"), so each model repeats its limits in plain Verilog under
 | test | what | planted fault |
 |---|---|---|
 | test_liberty: opensta_reads_liberty_without_warnings | OpenSTA reads all six files, no warning | a damaged copy warns |
-| test_liberty: opensta_times_every_clocked_family | a clock gate driving a latch feeding a domino gate links and times: latch D->Q into the domino input's non-sequential setup, latch hold, the clock gate's enable as a clock-gating check | without the non_seq_setup_rising groups the domino check is gone |
+| test_liberty: opensta_times_every_clocked_family, domino_input_from_a_falling_edge_latch | a clock gate driving a latch feeding a domino gate links and times: latch D->Q into the domino input's setup on CLK, latch hold, the clock gate's enable as a clock-gating check; a falling-edge latch into a domino input is checked at the next evaluate edge | without the setup_rising groups the domino check is gone; written as non_seq_* the half-cycle path shows a false violation |
 | test_liberty: independent_bench_agrees_with_the_table | compare_rows' own bench (not the characteriser) re-simulates one arc per cell (logic A->Y, latch D->Q open, clock gate CLK->GCLK enabled, domino A0->X rise in evaluate) at 50 ps / 10 fF: within 10 % of the tt table | a halved delay (inv_1, dlxtp_1, dlclkp_1, domor8_cd_1) is caught |
 | test_liberty: yosys_clockgate_uses_our_clock_gate | `clockgate -liberty <lib>` on an enabled 8-bit register bank picks `<lib>__dlclkp_1` and converts the 8 flops | without `clock_gating_integrated_cell` no clock gate is found |
 | test_liberty: cut_model_file_simulates_like_the_kit_library | the cut model file equals the full library at tt, ss, ff | the ff file in a tt run differs |

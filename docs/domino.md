@@ -190,7 +190,7 @@ grep measure build/urow333/sim/urow333__domor8_*.tt.txt                        #
 `make lib` characterises every domino cell on both rows at tt, ss and ff
 (docs/characterization.md): CLK -> X (rising_edge in evaluate, falling_edge in
 precharge), A0..A7 -> X (combinational_rise, each input measured), A0's
-non-sequential setup (A0 must fall this long before CLK rises) and hold (A0 high
+setup on CLK (A0 must fall this long before CLK rises) and hold (A0 high
 at the CLK edge must stay high this long), CLK pulse widths, and the keeper
 margins of the UNG and charge-sharing benches above, re-run at every corner in
 the characterisation session (Liberty attributes `urowlift_ung_v`,

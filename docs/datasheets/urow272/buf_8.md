@@ -2,7 +2,7 @@
 
 ![layout](img/buf_8.svg) ![symbol](img/buf_8.sym.svg)
 
-Size 6.44 x 2.72 um (14 sites of urow272_site), area 17.5168 um^2.
+Size 7.82 x 2.72 um (17 sites of urow272_site), area 21.2704 um^2.
 
 ## Pins
 
@@ -47,8 +47,8 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 ```
 .subckt urow272__buf_8 A VGND VNB VPB VPWR X
-XMP0 xb A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 nf=1 m=1
-XMN0 xb A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
+XMP0 xb A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=6.0 nf=1 m=1
+XMN0 xb A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.6 nf=1 m=1
 XMP1 X xb VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=8.0 nf=1 m=1
 XMN1 X xb VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.2 nf=1 m=1
 .ends

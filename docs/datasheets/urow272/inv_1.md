@@ -2,7 +2,7 @@
 
 ![layout](img/inv_1.svg) ![symbol](img/inv_1.sym.svg)
 
-Size 1.38 x 2.72 um (3 sites of urow272_site), area 3.7536 um^2.
+Size 1.84 x 2.72 um (4 sites of urow272_site), area 5.0048 um^2.
 
 ## Pins
 
@@ -47,7 +47,7 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 ```
 .subckt urow272__inv_1 A VGND VNB VPB VPWR Y
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 m=1
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 nf=1 m=1
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.65 nf=1 m=1
 .ends
 ```

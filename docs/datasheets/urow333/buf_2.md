@@ -47,7 +47,7 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 ```
 .subckt urow333__buf_2 A VGND VNB VPB VPWR X
-XMP0 xb A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 m=1
+XMP0 xb A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.25 nf=1 m=1
 XMN0 xb A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
 XMP1 X xb VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 m=1
 XMN1 X xb VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1

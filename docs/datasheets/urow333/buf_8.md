@@ -2,7 +2,7 @@
 
 ![layout](img/buf_8.svg) ![symbol](img/buf_8.sym.svg)
 
-Size 6.72 x 3.33 um (14 sites of urow333_site), area 22.3776 um^2.
+Size 8.16 x 3.33 um (17 sites of urow333_site), area 27.1728 um^2.
 
 ## Pins
 
@@ -47,8 +47,8 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 ```
 .subckt urow333__buf_8 A VGND VNB VPB VPWR X
-XMP0 xb A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 m=1
-XMN0 xb A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.925 nf=1 m=1
+XMP0 xb A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 m=1
+XMN0 xb A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.9 nf=1 m=1
 XMP1 X xb VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=1 m=1
 XMN1 X xb VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.8 nf=1 m=1
 .ends

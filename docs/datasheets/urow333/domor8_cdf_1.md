@@ -25,7 +25,7 @@ Size 8.64 x 3.33 um (18 sites of urow333_site), area 28.7712 um^2.
 
 ## Function
 
-A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the non-sequential setup and hold below say by how much. The Liberty gives X no function (the tools time it from the arcs).
+A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the setup and hold on CLK below say by how much. The Liberty gives X no function (the tools time it from the arcs).
 
 ## Delay and energy
 
@@ -88,14 +88,14 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | non_seq_setup_rising | CLK | - | -73.3 |
-| tt_025C_1v80 | A0 | non_seq_hold_rising | CLK | - | 96.8 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -73.3 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 96.8 |
 | tt_025C_1v80 | CLK | min_pulse_width | CLK | 150.3 | 145.5 |
-| ss_100C_1v60 | A0 | non_seq_setup_rising | CLK | - | -116.5 |
-| ss_100C_1v60 | A0 | non_seq_hold_rising | CLK | - | 141.5 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -116.5 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 141.5 |
 | ss_100C_1v60 | CLK | min_pulse_width | CLK | 196.7 | 200.8 |
-| ff_n40C_1v95 | A0 | non_seq_setup_rising | CLK | - | -48.7 |
-| ff_n40C_1v95 | A0 | non_seq_hold_rising | CLK | - | 75.7 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -48.7 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 75.7 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 131.0 | 113.7 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
@@ -133,7 +133,7 @@ XMN5 dyn A5 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 XMN6 dyn A6 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 XMN7 dyn A7 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 XMF foot CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
-XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.25 nf=1 m=1
+XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.925 nf=1 m=1
 XMIN X dyn VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
 .ends
 ```

@@ -2,7 +2,7 @@
 
 ![layout](img/domor8_dfd_1.svg) ![symbol](img/domor8_dfd_1.sym.svg)
 
-Size 22.56 x 3.33 um (47 sites of urow333_site), area 75.1248 um^2.
+Size 27.84 x 3.33 um (58 sites of urow333_site), area 92.7072 um^2.
 
 ## Pins
 
@@ -25,7 +25,7 @@ Size 22.56 x 3.33 um (47 sites of urow333_site), area 75.1248 um^2.
 
 ## Function
 
-A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the non-sequential setup and hold below say by how much. The Liberty gives X no function (the tools time it from the arcs).
+A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the setup and hold on CLK below say by how much. The Liberty gives X no function (the tools time it from the arcs).
 
 ## Delay and energy
 
@@ -88,14 +88,14 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | non_seq_setup_rising | CLK | - | 255.6 |
-| tt_025C_1v80 | A0 | non_seq_hold_rising | CLK | - | 84.1 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | 255.6 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 84.1 |
 | tt_025C_1v80 | CLK | min_pulse_width | CLK | 177.3 | 205.6 |
-| ss_100C_1v60 | A0 | non_seq_setup_rising | CLK | - | 349.7 |
-| ss_100C_1v60 | A0 | non_seq_hold_rising | CLK | - | 315.5 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | 349.7 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 315.5 |
 | ss_100C_1v60 | CLK | min_pulse_width | CLK | 484.2 | 281.0 |
-| ff_n40C_1v95 | A0 | non_seq_setup_rising | CLK | - | 209.9 |
-| ff_n40C_1v95 | A0 | non_seq_hold_rising | CLK | - | 46.5 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 209.9 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 46.5 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 105.4 | 171.1 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
@@ -122,24 +122,26 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 ```
 .subckt urow333__domor8_dfd_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
-XMP VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.875 nf=1 m=1
+XMP VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.69 nf=1 m=1
 XMK1 VPWR X dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.525 nf=1 m=1
-XMN0 dyn A0 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.65 nf=1 m=1
-XMN1 dyn A1 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.65 nf=1 m=1
-XMN2 dyn A2 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.65 nf=1 m=1
-XMN3 dyn A3 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.65 nf=1 m=1
-XMN4 dyn A4 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.65 nf=1 m=1
-XMN5 dyn A5 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.65 nf=1 m=1
-XMN6 dyn A6 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.65 nf=1 m=1
-XMN7 dyn A7 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.65 nf=1 m=1
-XMCP VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.875 nf=1 m=1
+XMN0 dyn A0 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN1 dyn A1 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN2 dyn A2 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN3 dyn A3 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN4 dyn A4 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN5 dyn A5 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN6 dyn A6 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN7 dyn A7 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMP2 VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.69 nf=1 m=1
+XMP3 VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.69 nf=1 m=1
+XMCP VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.69 nf=1 m=1
 XMCN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=1
-XMIN X dyn VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1 m=1
-XM1 foot foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XM2 dyn foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.04 nf=1 m=1
-XM3 foot CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XM4 foot X VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
+XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 m=1
+XMIN X dyn VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
+XM1 foot foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=31.2 nf=1 m=1
+XM2 dyn foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
+XM3 foot CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XM4 foot X VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 .ends
 ```
 

@@ -2,7 +2,7 @@
 
 ![layout](img/domor8_k3_1.svg) ![symbol](img/domor8_k3_1.sym.svg)
 
-Size 21.60 x 3.33 um (45 sites of urow333_site), area 71.9280 um^2.
+Size 20.16 x 3.33 um (42 sites of urow333_site), area 67.1328 um^2.
 
 ## Pins
 
@@ -25,7 +25,7 @@ Size 21.60 x 3.33 um (45 sites of urow333_site), area 71.9280 um^2.
 
 ## Function
 
-A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the non-sequential setup and hold below say by how much. The Liberty gives X no function (the tools time it from the arcs).
+A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the setup and hold on CLK below say by how much. The Liberty gives X no function (the tools time it from the arcs).
 
 ## Delay and energy
 
@@ -88,14 +88,14 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | non_seq_setup_rising | CLK | - | -26.4 |
-| tt_025C_1v80 | A0 | non_seq_hold_rising | CLK | - | 145.7 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -26.4 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 145.7 |
 | tt_025C_1v80 | CLK | min_pulse_width | CLK | 211.9 | 191.1 |
-| ss_100C_1v60 | A0 | non_seq_setup_rising | CLK | - | -345.9 |
-| ss_100C_1v60 | A0 | non_seq_hold_rising | CLK | - | 407.5 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -345.9 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 407.5 |
 | ss_100C_1v60 | CLK | min_pulse_width | CLK | 523.0 | 259.6 |
-| ff_n40C_1v95 | A0 | non_seq_setup_rising | CLK | - | 195.4 |
-| ff_n40C_1v95 | A0 | non_seq_hold_rising | CLK | - | 76.0 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 195.4 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 76.0 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 124.1 | 158.6 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
@@ -126,17 +126,17 @@ XMP VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.875 nf=1 m=1
 XMK1 k1 X dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.525 nf=1 m=1
 XMK2 k2 VGND k1 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.525 nf=1 m=1
 XMK3 VPWR VGND k2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.525 nf=1 m=1
-XMN0 dyn A0 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
-XMN1 dyn A1 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
-XMN2 dyn A2 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
-XMN3 dyn A3 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
-XMN4 dyn A4 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
-XMN5 dyn A5 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
-XMN6 dyn A6 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
-XMN7 dyn A7 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
-XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=1
-XMIN X dyn VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1 m=1
-XMDN1 foot foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7.8 nf=1 m=1
+XMN0 dyn A0 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN1 dyn A1 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN2 dyn A2 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN3 dyn A3 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN4 dyn A4 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN5 dyn A5 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN6 dyn A6 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMN7 dyn A7 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
+XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=3.19 nf=1 m=1
+XMIN X dyn VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
+XMDN1 foot foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=19.5 nf=1 m=1
 XMDN2 foot X VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 .ends
 ```

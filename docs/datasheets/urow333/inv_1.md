@@ -2,7 +2,7 @@
 
 ![layout](img/inv_1.svg) ![symbol](img/inv_1.sym.svg)
 
-Size 1.44 x 3.33 um (3 sites of urow333_site), area 4.7952 um^2.
+Size 1.92 x 3.33 um (4 sites of urow333_site), area 6.3936 um^2.
 
 ## Pins
 
@@ -47,7 +47,7 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 ```
 .subckt urow333__inv_1 A VGND VNB VPB VPWR Y
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.25 nf=1 m=1
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 m=1
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 .ends
 ```
