@@ -186,13 +186,16 @@ def run_corner(corner_name: str, cells: list[CellInfo]) -> dict:
     t0 = time.monotonic()
     deck, plan = build_deck(cells, corner, work)
     t_last = [t0]
+    marks: list[tuple[float, str]] = []      # (time, progress line): wall time per circuit
 
     def progress(what: str):
+        marks.append((time.monotonic(), what))
         # delay points come every few seconds: report about once a minute
         if not what[0].isdigit() or time.monotonic() - t_last[0] > 60 or what == "0 0":
             t_last[0] = time.monotonic()
             print(f"{corner_name}: {time.monotonic() - t0:.0f} s, at {what}", file=sys.stderr, flush=True)
     log = _run_ngspice(deck, work, "char", progress)
+    _write_profile(work / "profile.txt", t0, marks)
     res: dict = {"arcs": {}, "leak": {}, "seconds": time.monotonic() - t0,
                  "seq": plan.parse(log)}
     for line in log.splitlines():
@@ -208,6 +211,19 @@ def run_corner(corner_name: str, cells: list[CellInfo]) -> dict:
                                f"of {len(SLEWS) * len(LOADS_X1)} points; see {work / 'char.log'}")
     res["notes"] = plan.check(res["seq"], f"{corner_name} ({work / 'char.log'})")
     return res
+
+
+def _write_profile(path: Path, t0: float, marks: list[tuple[float, str]]) -> None:
+    """Wall seconds per stage of the session (logic grid points summed, then each
+    clocked cell's circuit), slowest first: where the time goes."""
+    spent: dict[str, float] = {}
+    prev_t, prev = t0, "start (deck, model load)"
+    for t, what in marks:
+        key = "logic grid" if prev[0].isdigit() else prev
+        spent[key] = spent.get(key, 0.0) + t - prev_t
+        prev_t, prev = t, what
+    rows = sorted(spent.items(), key=lambda kv: -kv[1])
+    path.write_text("".join(f"{v:9.1f} s  {k}\n" for k, v in rows))
 
 
 # ---------------------------------------------------------------- Liberty
