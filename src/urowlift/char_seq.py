@@ -32,7 +32,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .chargrid import EDGE_WINDOW, LOADS_X1, SLEWS, T_RISE, CellInfo
+from .chargrid import EDGE_WINDOW, FAST, LOADS_X1, SLEWS, T_RISE, CellInfo, Steps
 
 T1 = T_RISE
 T2 = T_RISE + EDGE_WINDOW
@@ -48,33 +48,13 @@ TCHK = TEND_C - 0.1e-9
 SPAN = 2.5e-9           # setup/hold/recovery/removal bracket: -SPAN .. +SPAN
 PW_SPAN = 1.5e-9        # pulse width bracket: ramp .. ramp + PW_SPAN
 BISECT = 11             # halvings: 5 ns / 2^11 = 2.4 ps (pulse widths 0.7 ps)
-# time steps: 50 ps at most; for the smallest loads 10 ps from each measured edge to
-# SETTLE after its ramp (a PWL source with a corner every DENSE_DT): a fast output after
-# a slow input ramp otherwise falls into one or two steps (errors per load index in
-# docs/characterization.md)
-DENSE_DT = 10e-12
-DENSE_BY_LOAD = (10e-12, 10e-12, None, None, None, None, None)   # per load index
-DENSE_DT_C = None       # constraints: 50 ps steps (a 20 ps window doubled the run time)
-SETTLE = 0.5e-9         # dense window after an input ramp ends
 DEGRADE = 0.10
 NEAR = 0.10
 NOM_LOAD = 3            # LOADS_X1 index of the load in the constraint runs (8.8 fF x drive)
 # margin loop (char/domino/bench.py's conditions)
 UNG_LOAD = 5e-15
+NOSWITCH = 9e30         # a delay or transition whose output edge never came
 UNG_STEP = 0.05
-
-
-def dense_pwl(windows: list[tuple[float, float]], tend: float, dt: float = DENSE_DT) -> str:
-    """PWL text of the time-step source: a corner every dt inside each window."""
-    pts = [0.0]
-    for a, b in sorted(windows):
-        a = max(a, pts[-1] + dt)
-        k = 0
-        while a + k * dt <= b:
-            pts.append(a + k * dt)
-            k += 1
-    pts.append(max(tend, pts[-1] + dt))
-    return " ".join(f"{x:.6g} {1e-3 * (i % 2):g}" for i, x in enumerate(pts))
 
 
 def family(name: str) -> str | None:
@@ -154,6 +134,7 @@ class DelayRole:
     edges: list[Edge] = field(default_factory=list)
     caps: list[tuple[str, str, float, float]] = field(default_factory=list)   # pin, dir, window
     loads: tuple[int, ...] = tuple(range(len(LOADS_X1)))    # grid columns it needs
+    group: str = ""              # roles of one group share a circuit (their edges coincide)
 
 
 @dataclass
@@ -248,14 +229,16 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
             Edge("D", "rise", T1, _outs(ci, 1), T1 - E_PRE, T2 - E_PRE),
             Edge("D", "fall", T2, _outs(ci, 0), T2 - E_PRE, W2)],
             [("D", "rise", T1 - E_PRE, T2 - E_PRE), ("D", "fall", T2 - E_PRE, W2)]))
-        w = {en: Wave(a).start(0.2e-9, na, AUXR).start(T1, a, s).start(T2 - 1.2e-9, na, AUXR)
-             .start(T2, a, s),
-             "D": Wave(0).start(0.5e-9, 1, AUXR).start(T2 - 0.6e-9, 0, AUXR)}
-        roles.append(DelayRole(en, _with_idle(ci, w), [
-            Edge(en, _dir(a), T1, _outs(ci, 1), T1 - E_PRE, T2 - 1.25e-9),
-            Edge(en, _dir(a), T2, _outs(ci, 0), T2 - E_PRE, W2)],
-            [(en, _dir(a), T1 - E_PRE, T2 - 1.25e-9),
-             (en, _dir(na), T2 - 1.25e-9, T2 - 0.65e-9)]))
+        # GATE->Q: close, change D, reopen (measured), one slot per output direction; a
+        # circuit of their own, whose three edges do not cost the D slot time points
+        # (the enable's closing-edge charge is taken before D changes)
+        for lvl in (1, 0):
+            w = {en: Wave(a).start(0.2e-9, na, AUXR).start(T1, a, s),
+                 "D": Wave(1 - lvl).start(0.8e-9, lvl, AUXR)}
+            caps = [(en, _dir(a), T1 - E_PRE, T2 - E_PRE), (en, _dir(na), 0.2e-9 - E_PRE, 0.8e-9 - E_PRE)]
+            roles.append(DelayRole(en, _with_idle(ci, w), [
+                Edge(en, _dir(a), T1, _outs(ci, lvl), T1 - E_PRE, T2 - E_PRE)],
+                caps if lvl else [], group="g"))
         if "RESET_B" in ci.inputs:
             w = {en: Wave(a), "D": Wave(1), "RESET_B": Wave(0).start(T1, 1, s).start(T2, 0, s)}
             roles.append(DelayRole("RESET_B", _with_idle(ci, w), [
@@ -282,24 +265,21 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
                                    loads=(0,)))
         return roles
     if ci.kind == "domino":
-        a_low = {p: 0 for p in ci.inputs if p != "CLK"}
         w = {"CLK": Wave(0).start(T1, 1, s).start(T2, 0, s),
              "A0": Wave(0).start(T1 - AUXR, 1, AUXR).start(T2 - 1.5e-9, 0, AUXR)}
         roles = [DelayRole("CLK", _with_idle(ci, w), [
             Edge("CLK", "rise", T1, [("X", "rise")], T1 - AUXR - E_PRE, T2 - 1.55e-9),
             Edge("CLK", "fall", T2, [("X", "fall")], T2 - E_PRE, W2)],
-            [("CLK", "rise", T1 - E_PRE, T2 - 1.55e-9), ("CLK", "fall", T2 - E_PRE, W2)])]
-        for k in range(4):
-            a1, a2 = f"A{k}", f"A{k + 4}"
-            # evaluate, A_k rises; precharge of 2.9 ns (X falls into 151 fF at ss); A_k+4 rises
-            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR).start(T1 + 4.5e-9, 0, AUXR)
-                 .start(T2 - 0.6e-9, 1, AUXR),
-                 a1: Wave(0).start(T1, 1, s).start(T1 + 4.2e-9, 0, AUXR),
-                 a2: Wave(0).start(T2, 1, s)}
-            roles.append(DelayRole(f"{a1}_{a2}", _with_idle(ci, w), [
-                Edge(a1, "rise", T1, [("X", "rise")], T1 - E_PRE, T1 + 4.15e-9),
-                Edge(a2, "rise", T2, [("X", "rise")], T2 - E_PRE, W2)],
-                [(a1, "rise", T1 - E_PRE, T1 + 4.15e-9), (a2, "rise", T2 - E_PRE, W2)]))
+            [("CLK", "rise", T1 - E_PRE, T2 - 1.55e-9), ("CLK", "fall", T2 - E_PRE, W2)], group="c")]
+        # each input's arc in a slot of its own: CLK rises (evaluate), then A_k rises
+        # (measured).  All eight slots switch at the same two times, so they share their
+        # time points; no precharge in between (that would be two more edges for all).
+        for k in range(8):
+            a = f"A{k}"
+            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR), a: Wave(0).start(T1, 1, s)}
+            roles.append(DelayRole(a, _with_idle(ci, w), [
+                Edge(a, "rise", T1, [("X", "rise")], T1 - E_PRE, T2 - E_PRE)],
+                [(a, "rise", T1 - E_PRE, T2 - E_PRE)]))
         return roles
     return []
 
@@ -401,12 +381,18 @@ class Plan:
     cut-down model file of urowlift.models); the session loads them one after the
     other, runs their loops and frees them."""
 
-    def __init__(self, cells: list[CellInfo], vdd: float):
+    def __init__(self, cells: list[CellInfo], vdd: float, steps: Steps = FAST,
+                 points: set | None = None, cpoints: set | None = None):
+        """points, cpoints: only these (slew, load) and (clock, data) index pairs, and no
+        leakage or keeper margins (a sample, for the accuracy check); None: all."""
         self.vdd = vdd
+        self.steps = steps
+        self.points, self.cpoints = points, cpoints
+        self.sample = points is not None or cpoints is not None
         self.cells = [c for c in cells if c.kind in ("latch", "gate", "domino")]
         self.slots: list[tuple[CellInfo, int, str, str]] = []   # (cell, role index, loop, circuit)
         for ci in self.cells:
-            self.slots += [(ci, k, "delay", f"d{'' if len(r.loads) == len(LOADS_X1) else '0'}_{ci.full}")
+            self.slots += [(ci, k, "delay", f"d{r.group or ('' if len(r.loads) == len(LOADS_X1) else '0')}_{ci.full}")
                            for k, r in enumerate(delay_roles(ci, 1e-10))]
         for ci in self.cells:
             for k in range(len(cons_roles(ci, 1e-10, 1e-10))):
@@ -445,7 +431,7 @@ class Plan:
                 out.append(f"V{n}_{_n(p)} n{n}_{_n(p)} 0 pwl({self._pwl(w)})")
             for p in ci.outputs:
                 out.append(f"C{n}_{_n(p)} o{n}_{_n(p)} 0 {LOADS_X1[NOM_LOAD] * ci.drive}p")
-        return out + ["Vgrid ngrid 0 pwl(0 0 1e-09 0)", "Rgrid ngrid 0 1k"]
+        return out
 
     def circuit_files(self, head: list[str], ports_of, includes, work) -> list[str]:
         """Write one netlist per circuit (head: model/.temp/.option lines; includes(ci) ->
@@ -464,11 +450,18 @@ class Plan:
             if loop == "delay":
                 for si in range(len(SLEWS)):
                     for li in self.delay_role(slots[0], 1e-10).loads:
-                        ctl += self.delay_alters(si, li, slots) + [f"tran 5p {TEND:.6g} 0 50p"]
+                        if self.sample and (si, li) not in (self.points or ()):
+                            continue
+                        ctl += self.delay_alters(si, li, slots)
+                        ctl += [self.steps.delay_option(li), self.steps.tran(TEND)]
                         ctl += self.delay_measures(si, li, slots) + ["destroy all"]
             else:
-                ctl += self.leak_control(slots) + self.constraint_control(slots)
-                ctl += self.margin_control(slots)
+                ctl.append(self.steps.cons_option())
+                if not self.sample:
+                    ctl += self.leak_control(slots)
+                ctl += self.constraint_control(slots)
+                if not self.sample:
+                    ctl += self.margin_control(slots)
             ctl.append("remcirc")
         return ctl
 
@@ -509,14 +502,12 @@ class Plan:
     # -- delay loop
     def delay_alters(self, si: int, li: int, slots: list[int]) -> list[str]:
         s = ramp(SLEWS[si])
-        ctl, win = [], []
+        ctl = []
         for n in slots:
             r = self.delay_role(n, s)
             if r is not None:
                 ctl += self._alter(n, r.waves) + self._load(n, LOADS_X1[li])
-                win += [(e.t0 - E_PRE, e.t0 + s + SETTLE) for e in r.edges]
-        dt = DENSE_BY_LOAD[li]
-        return ctl + [f"alter @vgrid[pwl] = [ {dense_pwl(win if dt else [], TEND, dt or DENSE_DT)} ]"]
+        return ctl
 
     def delay_fields(self, r: DelayRole) -> list[tuple]:
         """Names of the values echoed per slot and grid point, in order."""
@@ -542,7 +533,9 @@ class Plan:
                 for o, od in e.outs:
                     y = f"v(o{n}_{_n(o)})"
                     lo, hi = (0.2, 0.8) if od == "rise" else (0.8, 0.2)
-                    ctl += [f"meas tran d{j}{_n(o)}{n} trig v(n{n}_{_n(e.trig)}) val={v / 2} {td} "
+                    # NOSWITCH stays when the output never crosses (a meas that fails sets nothing)
+                    ctl += [f"let d{j}{_n(o)}{n} = {NOSWITCH:g}", f"let s{j}{_n(o)}{n} = {NOSWITCH:g}",
+                            f"meas tran d{j}{_n(o)}{n} trig v(n{n}_{_n(e.trig)}) val={v / 2} {td} "
                             f"{e.tdir}=1 targ {y} val={v / 2} {td} {od}=1",
                             f"meas tran s{j}{_n(o)}{n} trig {y} val={v * lo:.6g} {td} {od}=1 "
                             f"targ {y} val={v * hi:.6g} {td} {od}=1"]
@@ -581,6 +574,8 @@ class Plan:
         ctl = []
         for ci_, cs in enumerate(CSLEWS):
             for di, ds in enumerate(CSLEWS):
+                if self.sample and (ci_, di) not in (self.cpoints or ()):
+                    continue
                 rc, rd = ramp(cs), ramp(ds)
                 roles = {n: self.cons_role(n, rc, rd) for n in slots}
                 roles = {n: r for n, r in roles.items() if not (r.what.startswith("mpw") and di)}
@@ -590,21 +585,12 @@ class Plan:
 
     def _cons_point(self, ci_: int, di: int, roles: dict[int, ConsRole], v: float) -> list[str]:
         ctl = ["setplot const"]
-        rc, rd = ramp(CSLEWS[ci_]), ramp(CSLEWS[di])
-        win = []
-        for r in roles.values():
-            if r.what.startswith("mpw"):        # the pulse's leading edge
-                win.append((TP - rc / 2 - 0.1e-9, TP + rc / 2 + SETTLE))
-            else:                               # the clock edge, where the outputs switch
-                win.append((TC - rc / 2 - 0.3e-9, TC + rc / 2 + SETTLE))
-        if DENSE_DT_C:
-            ctl.append(f"alter @vgrid[pwl] = [ {dense_pwl(win, TEND_C, DENSE_DT_C)} ]")
         # reference run (for the delay criteria): the constrained edge far away
         refs = [n for n, r in roles.items() if r.check.kind in ("capture", "peak")]
         for n in refs:
             ctl += self._alter(n, roles[n].waves, p=roles[n].ref)
         if refs:
-            ctl.append(f"tran 5p {TEND_C:.6g} 0 50p")
+            ctl.append(self.steps.tran(TEND_C))
         for n in refs:
             c = roles[n].check
             y = f"v(o{n}_{_n(c.out)})"
@@ -620,6 +606,8 @@ class Plan:
             t0 = c.trig50.at(roles[n].ref) - c.trig_ramp / 2
             ctl += [f"let dref{n} = tran.r50x{n} - {t0:.6g}",
                     f"let sref{n} = abs(tran.r90x{n} - tran.r50x{n})"]
+        for n in roles:
+            ctl += [f"let hasl{n} = 0", f"let hash{n} = 0", f"let flo{n} = 0", f"let fhi{n} = 0"]
         ctl += ["destroy all", "let kk = 0", f"while kk < {BISECT}", "setplot const"]
         # one bisection step for every slot in the same transient
         for n, r in roles.items():
@@ -633,7 +621,7 @@ class Plan:
                         f"let ta{n} = tq{n} + 2 * sref{n}", f"set ta{n} = \"$&ta{n}\""]
             else:
                 ctl += [f"let ta{n} = {c.t_from.expr(f'mid{n}')}", f"set ta{n} = \"$&ta{n}\""]
-        ctl.append(f"tran 5p {TEND_C:.6g} 0 50p")
+        ctl.append(self.steps.tran(TEND_C))
         hi90, lo10 = v * (1 - NEAR), v * NEAR
         for n, r in roles.items():
             c = r.check
@@ -651,72 +639,104 @@ class Plan:
         ctl.append("setplot const")
         for n, r in roles.items():
             c = r.check
+            # the criterion's margins (V), each < 0 when it passes; f, the largest, < 0 on a pass
             if c.kind == "peak":
-                ok = f"(tran.vq{n} gt {v / 2}) * (tran.wx{n} gt {hi90:.6g})"
+                terms = [f"{v / 2} - tran.vq{n}", f"{hi90:.6g} - tran.wx{n}"]
             elif c.kind == "capture" and c.level:
-                ok = f"(tran.vq{n} gt {v / 2}) * (tran.vc{n} gt {hi90:.6g}) * (tran.wx{n} gt {hi90:.6g})"
+                terms = [f"{v / 2} - tran.vq{n}", f"{hi90:.6g} - tran.vc{n}", f"{hi90:.6g} - tran.wx{n}"]
             elif c.kind == "capture":
-                ok = f"(tran.vq{n} lt {v / 2}) * (tran.vc{n} lt {lo10:.6g}) * (tran.wx{n} lt {lo10:.6g})"
+                terms = [f"tran.vq{n} - {v / 2}", f"tran.vc{n} - {lo10:.6g}", f"tran.wx{n} - {lo10:.6g}"]
             else:
-                ok = f"tran.wx{n} gt {hi90:.6g}" if c.level else f"tran.wx{n} lt {lo10:.6g}"
-            ctl += [f"let ok{n} = {ok}", f"if ok{n} gt 0.5", f"let hi{n} = mid{n}", "else",
-                    f"let lo{n} = mid{n}", "end"]
+                terms = [f"{hi90:.6g} - tran.wx{n}" if c.level else f"tran.wx{n} - {lo10:.6g}"]
+            ctl.append(f"let f{n} = {terms[0]}")
+            for t in terms[1:]:
+                ctl += [f"let g{n} = {t}", f"if g{n} gt f{n}", f"let f{n} = g{n}", "end"]
+            ctl += [f"if f{n} lt 0", f"let hi{n} = mid{n}", f"let fhi{n} = f{n}", f"let hash{n} = 1",
+                    "else", f"let lo{n} = mid{n}", f"let flo{n} = f{n}", f"let hasl{n} = 1", "end"]
         ctl += ["destroy all", "let kk = kk + 1", "end"]
-        ctl += [f"echo \"C {n} {ci_} {di} $&hi{n} $&lo{n} $&dref{n}\"" for n in roles]
+        # the boundary: where the margin crosses 0, linear between the bracket's ends (both
+        # simulated); else its passing end
+        for n in roles:
+            ctl += [f"let pb{n} = hi{n}", f"if hasl{n} * hash{n} gt 0.5",
+                    f"let pb{n} = lo{n} + (hi{n} - lo{n}) * flo{n} / (flo{n} - fhi{n})", "end",
+                    f"echo \"C {n} {ci_} {di} $&hi{n} $&lo{n} $&dref{n} $&pb{n}\""]
         return ctl
 
     # -- domino keeper margins
     def margin_control(self, slots: list[int]) -> list[str]:
-        """Domino keeper margins, spread over the cell's constraint slots: slot k runs
-        every n-th amplitude of the unity-noise-gain sweep, slot 0 also the charge sharing."""
+        """Domino keeper margins, in the cell's first constraint slot.  Unity noise gain:
+        the first amplitude of the UNG_STEP grid whose peak at X reaches the amplitude,
+        found by bisection over the grid (the peak minus the amplitude changes sign once:
+        X stays low, then switches); the two grid points around it are echoed, as a
+        sweep of the whole grid would give them."""
         v = self.vdd
         ctl = []
         for n in slots:
             ci, k = self.slots[n][:2]
-            if ci.kind != "domino":
+            if ci.kind != "domino" or k:
                 continue
-            width = len(cons_roles(ci, 1e-10, 1e-10))
-            amps = [round(UNG_STEP * a, 3) for a in range(1, int(round(v / UNG_STEP)) + 1)]
             ctl += self._alter(n, idle_waves(ci)) + self._load(n, UNG_LOAD * 1e12)
             # unity noise gain: a 50 ps-edged, 200 ps-topped pulse on A0 0.2 ns into evaluate
-            for a in amps[k::width]:
-                ctl += [f"alter @v{n}_clk[pwl] = [ 0 0 1e-09 0 1.05e-09 {v:g} ]",
-                        f"alter @v{n}_a0[pwl] = [ 0 0 1.2e-09 0 1.25e-09 {a:g} 1.45e-09 {a:g} 1.5e-09 0 ]",
-                        "tran 1p 3n 0 10p", f"meas tran u{n} max v(o{n}_x) from=1e-09 to=3e-09",
-                        f"echo \"U {n} {a:g} $&u{n}\"", "destroy all"]
-            if k:
-                continue
+            ctl += ["setplot const", "let glo = 0", f"let ghi = {len(self.ung_amps()) + 1}",
+                    "let ulo = 0", "let uhi = 0", "while ghi - glo > 1",
+                    "setplot const", "let gm = floor((glo + ghi) / 2)", f"let ga = gm * {UNG_STEP}",
+                    f"alter @v{n}_clk[pwl] = [ 0 0 1e-09 0 1.05e-09 {v:g} ]",
+                    f"alter @v{n}_a0[pwl] = [ 0 0 1.2e-09 0 1.25e-09 $&ga 1.45e-09 $&ga 1.5e-09 0 ]",
+                    self.steps.tran(3e-9), f"meas tran u{n} max v(o{n}_x) from=1e-09 to=3e-09",
+                    "setplot const", f"if tran.u{n} ge ga", "let ghi = gm", f"let uhi = tran.u{n}",
+                    "else", "let glo = gm", f"let ulo = tran.u{n}", "end", "destroy all", "end",
+                    f"echo \"G {n} $&glo $&ulo $&ghi $&uhi\""]
             # charge sharing: A0 evaluates in cycle 1, then a VDD/2 50 ps pulse in cycle 2
             clk = "0 0 1e-09 0 1.05e-09 {v} 2e-09 {v} 2.05e-09 0 3e-09 0 3.05e-09 {v}".format(v=f"{v:g}")
             a0 = ("0 0 8e-10 0 8.5e-10 {v} 2e-09 {v} 2.05e-09 0 3.2e-09 0 3.225e-09 {h} 3.275e-09 {h} "
                   "3.3e-09 0").format(v=f"{v:g}", h=f"{v / 2:g}")
             ctl += [f"alter @v{n}_clk[pwl] = [ {clk} ]", f"alter @v{n}_a0[pwl] = [ {a0} ]",
-                    "tran 1p 4n 0 10p",
+                    self.steps.tran(4e-9),
                     f"meas tran h0x{n} find v(x{n}.dyn) at=2.95e-09",
                     f"meas tran h1x{n} min v(x{n}.dyn) from=3e-09 to=4e-09",
                     f"meas tran h2x{n} max v(o{n}_x) from=3e-09 to=4e-09",
                     f"echo \"H {n} $&h0x{n} $&h1x{n} $&h2x{n}\"", "destroy all"]
         return ctl
 
+    def ung_amps(self) -> list[float]:
+        """The unity-noise-gain amplitude grid (V): UNG_STEP .. VDD."""
+        return [round(UNG_STEP * a, 3) for a in range(1, int(round(self.vdd / UNG_STEP)) + 1)]
+
     # -- results
     def parse(self, log: str) -> dict:
         res: dict = {"delay": {}, "leak": {}, "cons": {}, "ung": {}, "share": {}}
         for line in log.splitlines():
             t = line.split()
-            if not t or t[0] not in ("Q", "K", "C", "U", "H") or not t[1:2] or not t[1].isdigit():
+            if not t or t[0] not in ("Q", "K", "C", "G", "H") or not t[1:2] or not t[1].isdigit():
                 continue
             n = int(t[1])
             if t[0] == "Q":
-                res["delay"].setdefault(n, {})[(int(t[2]), int(t[3]))] = [float(x) for x in t[4:]]
+                res["delay"].setdefault(n, {})[(int(t[2]), int(t[3]))] = \
+                    [None if float(x) >= NOSWITCH else float(x) for x in t[4:]]
             elif t[0] == "K":
                 res["leak"][n] = float(t[2])
             elif t[0] == "C":
-                res["cons"].setdefault(n, {})[(int(t[2]), int(t[3]))] = tuple(float(x) for x in t[4:7])
-            elif t[0] == "U":
-                res["ung"].setdefault(n, []).append((float(t[2]), float(t[3])))
+                res["cons"].setdefault(n, {})[(int(t[2]), int(t[3]))] = tuple(float(x) for x in t[4:8])
+            elif t[0] == "G":          # the bisection's last grid points below and at the gain 1
+                amps = self.ung_amps()
+                for i, u in ((int(float(t[2])), float(t[3])), (int(float(t[4])), float(t[5]))):
+                    if 1 <= i <= len(amps):
+                        res["ung"].setdefault(n, []).append((amps[i - 1], u))
             else:
                 res["share"][n] = tuple(float(x) for x in t[2:5])
         return res
+
+    def rows(self, res: dict, n: int) -> int:
+        """How many input transitions (from the smallest) slot n has complete, every load's
+        output edge measured: a slower one where some output does not switch is left out
+        of the tables, and the pin's max_transition says so (liberty_seq)."""
+        pts = res["delay"].get(n, {})
+        r = self.delay_role(n, 1e-10)
+        k = 0
+        while k < len(SLEWS) and all(pts.get((k, li)) is not None and None not in pts[(k, li)]
+                                     for li in r.loads):
+            k += 1
+        return k
 
     def check(self, res: dict, where: str) -> list[str]:
         """Every expected figure is there; returns notes on bisections that hit a bracket end."""
@@ -726,12 +746,24 @@ class Plan:
             if r is not None:
                 pts = res["delay"].get(n, {})
                 want = len(self.delay_fields(r))
-                if len(pts) != len(SLEWS) * len(r.loads) or any(len(x) != want for x in pts.values()):
+                npts = len(SLEWS) * len(r.loads) if not self.sample else \
+                    sum(1 for si, li in (self.points or ()) if li in r.loads)
+                if len(pts) != npts or any(len(x) != want for x in pts.values()):
                     raise RuntimeError(f"{where}: {ci.full} slot {n} ({r.arc}): delay points missing")
+                nr = self.rows(res, n) if not self.sample else len(SLEWS)
+                if nr == 0:
+                    raise RuntimeError(f"{where}: {ci.full} {r.arc}: an output does not switch "
+                                       f"even at {SLEWS[0]} ns input transition")
+                if nr < len(SLEWS):
+                    bad = sorted(p for p, x in pts.items() if None in x)
+                    notes.append(f"{ci.full} {r.arc}: the output does not switch at (slew, load) "
+                                 f"index {bad}: tables and max_transition stop at {SLEWS[nr - 1]} ns")
             for ci_, cs in enumerate(CSLEWS):
                 for di, ds in enumerate(CSLEWS):
                     c = self.cons_role(n, ramp(cs), ramp(ds))
                     if c is None or (c.what.startswith("mpw") and di):
+                        continue
+                    if self.sample and (ci_, di) not in (self.cpoints or ()):
                         continue
                     got = res["cons"].get(n, {}).get((ci_, di))
                     if got is None:

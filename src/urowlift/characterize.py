@@ -30,7 +30,7 @@ from .signoff import cell as signoff_cell, cells_of, fixed_bbox
 from .sim import (Corner, _bench_netlist, _run_ngspice, model_outputs, read_model,
                   read_subckt)
 from . import char_seq, liberty_seq, models
-from .chargrid import (EDGE_WINDOW, LOADS_X1, SLEWS, T_RISE, CellInfo, indent as _indent, pg_pins as _pg_pins,
+from .chargrid import (EDGE_WINDOW, FAST, LOADS_X1, SLEWS, T_RISE, CellInfo, Steps, indent as _indent, pg_pins as _pg_pins,
                        table as _table)
 
 LIBS = ("urow272", "urow333")
@@ -40,6 +40,7 @@ CORNERS = {
     "ff_n40C_1v95": Corner("ff", 1.95, -40.0),
 }
 PROCESS = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
+MERGE_SYMMETRIC = True
 
 def classify(lib: str, name: str, work: Path) -> CellInfo:
     c = signoff_cell(lib, name)
@@ -81,13 +82,51 @@ def classify(lib: str, name: str, work: Path) -> CellInfo:
 
 # ---------------------------------------------------------------- deck
 
+def merge_parallel(text: str, symmetric: bool = True) -> str:
+    """The netlist with each set of identical parallel transistors (fingers) as one
+    instance with m = their number: the same circuit (m multiplies a device's currents
+    and charges exactly as k copies add them) at a fraction of the device evaluations
+    (dfd: 54 -> 22).  Identical: the same gate, bulk, model and parameters and the same
+    drain/source pair; with symmetric, a pair listed the other way round counts too when
+    its geometry is symmetric (ad = as, pd = ps).  tests/test_char_accuracy.py checks
+    that a merged cell simulates like the extracted one."""
+    out, first, count = [], {}, {}
+    lines = text.splitlines()
+    for raw in lines:
+        tok = raw.split()
+        if not tok or tok[0][0].upper() != "X" or "sky130_fd_pr__" not in raw or raw.startswith("+"):
+            out.append(raw)
+            continue
+        plain = [t for t in tok[1:] if "=" not in t]
+        par = tuple(t for t in tok[1:] if "=" in t)
+        if len(plain) != 5 or any(t.lower().startswith("m=") for t in par):
+            out.append(raw)
+            continue
+        d, g, sn, b, model = plain
+        pp = dict(t.split("=", 1) for t in par)
+        if symmetric and pp.get("ad") == pp.get("as") and pp.get("pd") == pp.get("ps"):
+            d, sn = sorted((d, sn))
+        key = (d, g, sn, b, model, par)
+        if key in first:
+            count[key] += 1
+            continue
+        first[key], count[key] = len(out), 1
+        out.append(raw)
+    for key, i in first.items():
+        if count[key] > 1:
+            out[i] += f" m={count[key]}"
+    return "\n".join(out) + "\n"
+
+
+
 def _pwl(slew_2080_ns: float, vdd: float) -> str:
     full = slew_2080_ns * 1e-9 / 0.6     # a linear ramp: 20-80 % is 0.6 of it
     t2 = T_RISE + EDGE_WINDOW
     return (f"0 0 {T_RISE:.6g} 0 {T_RISE + full:.6g} {vdd} {t2:.6g} {vdd} {t2 + full:.6g} 0")
 
 
-def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, char_seq.Plan]:
+def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps = FAST,
+               points: set | None = None, cpoints: set | None = None) -> tuple[str, char_seq.Plan]:
     """The session's deck: the logic cells' circuit with the control script that also
     loads the clocked cells' circuits (char_seq) one after the other."""
     benches = {}
@@ -97,11 +136,12 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
         c = signoff_cell(ci.lib, ci.name)
         sub = read_subckt(c.out("ext", ".spice"), c.full)
         bench, ports = _bench_netlist(sub, work)
+        bench.write_text(merge_parallel(bench.read_text(), MERGE_SYMMETRIC))
         benches[ci.full] = (sub.name, ports, bench.name)
     head = [models.lib_line(corner.name, work, [work / b[2] for b in benches.values()]),
-            f".temp {corner.temp}", ".option rshunt=1e12"]
+            f".temp {corner.temp}", ".option rshunt=1e12", steps.option_line()]
     lines = [f"* urowlift characterize {corner.name}", *head]
-    plan = char_seq.Plan(cells, corner.vdd)
+    plan = char_seq.Plan(cells, corner.vdd, steps, points, cpoints)
     cells = [ci for ci in cells if ci.kind in ("comb1", "tie", "phys")]
     lines += [f".include {benches[ci.full][2]}" for ci in cells]
     for ci in cells:
@@ -120,7 +160,6 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
         elif ci.kind == "tie":
             for p in ci.outputs:
                 lines.append(f"Cl_{i}_{p} out_{i}_{p} 0 1f")
-    lines += ["Vgrid ngrid 0 pwl(0 0 1e-09 0)", "Rgrid ngrid 0 1k"]      # time steps (char_seq)
     tend = T_RISE + 2 * EDGE_WINDOW
     ctl = [".control", "set noaskquit", "option numdgt=8"]
     comb = [c for c in cells if c.kind == "comb1"]
@@ -130,14 +169,12 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
     ctl += ["save " + " ".join(saves[k:k + 16]) for k in range(0, len(saves), 16)]
     for si, slew in enumerate(SLEWS):
         for li, load in enumerate(LOADS_X1):
+            if not comb or (plan.sample and (si, li) not in (points or ())):
+                continue
             for ci in comb:
                 ctl.append(f"alter @vin_{ci.full}[pwl] = [ {_pwl(slew, corner.vdd)} ]")
                 ctl.append(f"alter cl_{ci.full} = {load * ci.drive:.6g}p")
-            full = slew * 1e-9 / 0.6
-            win = [(t - char_seq.E_PRE, t + full + char_seq.SETTLE) for t in (T_RISE, T_RISE + EDGE_WINDOW)]
-            dt = char_seq.DENSE_BY_LOAD[li]
-            ctl.append(f"alter @vgrid[pwl] = [ {char_seq.dense_pwl(win if dt else [], tend, dt or 1e-11)} ]")
-            ctl.append(f"tran 5p {tend:.6g} 0 50p")
+            ctl += [steps.delay_option(li), steps.tran(tend)]
             v = corner.vdd
             for ci in comb:
                 i, y = ci.full, f"out_{ci.full}_{ci.outputs[0]}"
@@ -162,7 +199,7 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
             ctl.append(f"echo \"P {si} {li}\"")
             ctl.append("destroy all")
     # leakage: every input state, DC operating point
-    for state in (0, 1):
+    for state in ((0, 1) if cells else ()):
         for ci in cells:
             if ci.kind == "comb1":
                 lvl = corner.vdd * state
@@ -179,12 +216,15 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path) -> tuple[str, 
     return "\n".join(lines + ctl) + "\n", plan
 
 
-def run_corner(corner_name: str, cells: list[CellInfo]) -> dict:
+def run_corner(corner_name: str, cells: list[CellInfo], steps: Steps = FAST,
+               work: Path | None = None, points: set | None = None, cpoints: set | None = None) -> dict:
+    """One corner's session; steps, work, points, cpoints: see build_deck and char_seq.Plan
+    (the accuracy check runs a sample with fine steps)."""
     corner = CORNERS[corner_name]
-    work = ROOT / "build" / "char" / corner_name
+    work = work or ROOT / "build" / "char" / corner_name
     work.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
-    deck, plan = build_deck(cells, corner, work)
+    deck, plan = build_deck(cells, corner, work, steps, points, cpoints)
     t_last = [t0]
     marks: list[tuple[float, str]] = []      # (time, progress line): wall time per circuit
 
@@ -206,7 +246,8 @@ def run_corner(corner_name: str, cells: list[CellInfo]) -> dict:
         elif t[:1] == ["L"] and len(t) == 4:
             res["leak"].setdefault(t[1], {})[int(t[2])] = float(t[3])
     for ci in cells:
-        if ci.kind == "comb1" and len(res["arcs"].get(ci.full, {})) != len(SLEWS) * len(LOADS_X1):
+        if ci.kind == "comb1" and not plan.sample and \
+                len(res["arcs"].get(ci.full, {})) != len(SLEWS) * len(LOADS_X1):
             raise RuntimeError(f"{corner_name}: {ci.full} has {len(res['arcs'].get(ci.full, {}))} "
                                f"of {len(SLEWS) * len(LOADS_X1)} points; see {work / 'char.log'}")
     res["notes"] = plan.check(res["seq"], f"{corner_name} ({work / 'char.log'})")

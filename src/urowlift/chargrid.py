@@ -13,6 +13,46 @@ EDGE_WINDOW = 8e-9    # each measured edge gets this long to settle (a latch at 
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
 
 
+@dataclass(frozen=True)
+class Steps:
+    """Time-step control of every transient of the characterisation.
+
+    ngspice picks each step from the local truncation error (LTE) of every charge,
+    tolerated up to trtol x max(reltol x |q|, chgtol).  Its default chgtol (1e-14 C)
+    is more than a small node's whole swing (0.5 fF x 1.8 V = 9e-16 C), so the LTE
+    never limited a step on our outputs: the steps came from tmax alone and a fast
+    edge fell into one or two of them.  With chgtol 1e-17 C the error control puts
+    fine steps wherever a node moves, at every load, and large ones (up to tmax) in
+    quiet time.  trtol (default 7) sets how fine: the delay grid uses trtol_delay per
+    load index (slow edges into the large loads need the finer steps: a 20-80 % point
+    is found by linear interpolation between steps), the bisections trtol_cons.
+    Accuracy against 1.9 ps steps: docs/characterization.md, tests/test_char_accuracy.py."""
+    tmax: float                  # largest step (s)
+    tstep: float                 # sets the first step (tstep / 100)
+    options: str = "klu chgtol=1e-17"                 # KLU: faster than Sparse 1.3 here
+    trtol_delay: tuple = (1, 1, 1, 1, 1, 0.5, 0.25)   # per load index
+    trtol_cons: float = 2
+
+    def tran(self, tend: float) -> str:
+        return f"tran {self.tstep:.6g} {tend:.6g} 0 {self.tmax:.6g}"
+
+    def option_line(self) -> str:
+        return f".options {self.options} trtol={self.trtol_cons:g}"
+
+    def delay_option(self, li: int) -> str:
+        """The control line that sets the delay grid's trtol before a point at load li."""
+        return f"option trtol={self.trtol_delay[li]:g}"
+
+    def cons_option(self) -> str:
+        return f"option trtol={self.trtol_cons:g}"
+
+
+FAST = Steps(1e-9, 2e-10)            # what make lib uses (a 2 ps first step: 12 % faster than 0.05 ps)
+FINE = Steps(1.9e-12, 1e-12)         # the reference (1.9 ps, not 2: steps that add up to a
+#                                      breakpoint time trip ngspice's "timestep too small")
+COARSE = Steps(50e-12, 5e-12, "klu", (7,) * 7, 7)  # ngspice's tolerances, 50 ps steps: the old settings
+
+
 @dataclass
 class CellInfo:
     lib: str

@@ -37,46 +37,53 @@ class Figures:
         lk = [res["leak"][n] for n in self.slots if n in res["leak"]]
         self.ileak = sum(lk) / len(lk)            # A, negative (into the source)
 
-    def delay_slot(self, arc: str) -> tuple[int, list]:
-        for n in self.slots:
-            r = self.plan.delay_role(n, 1e-10)
-            if r is not None and r.arc == arc:
-                return n, r
-        raise KeyError(f"{self.ci.full}: no delay role {arc}")
+    def delay_slots(self, arc: str) -> list[tuple[int, "DelayRole"]]:
+        """The slots measuring the arc (a latch's GATE->Q has one per output direction)."""
+        out = [(n, r) for n in self.slots
+               if (r := self.plan.delay_role(n, 1e-10)) is not None and r.arc == arc]
+        if not out:
+            raise KeyError(f"{self.ci.full}: no delay role {arc}")
+        return out
 
     def _grid(self, n: int, key: tuple, f=lambda x, li: x) -> list[list[float]]:
         fields = self.plan.delay_fields(self.plan.delay_role(n, 1e-10))
         k = fields.index(key)
         pts = self.res["delay"][n]
         loads = self.plan.delay_role(n, 1e-10).loads
-        return [[f(pts[(si, li)][k], li) for li in loads] for si in range(len(SLEWS))]
+        return [[f(pts[(si, li)][k], li) for li in loads] for si in range(self.plan.rows(self.res, n))]
+
+    def max_transition(self, pin: str) -> float:
+        """The slowest input transition at which every arc from pin was measured (ns)."""
+        nr = [self.plan.rows(self.res, n) for n in self.slots
+              if (r := self.plan.delay_role(n, 1e-10)) is not None and r.arc == pin]
+        return SLEWS[min(nr) - 1] if nr else SLEWS[-1]
 
     def arc(self, arc: str, out: str) -> dict[str, list]:
         """cell_rise/cell_fall/rise_transition/fall_transition (ns) of out after the arc's edges."""
-        n, r = self.delay_slot(arc)
         t = {}
-        for j, e in enumerate(r.edges):
-            for o, od in e.outs:
-                if o == out:
-                    t[f"cell_{od}"] = self._grid(n, ("d", j, o), lambda x, li: x * 1e9)
-                    t[f"{od}_transition"] = self._grid(n, ("s", j, o), lambda x, li: x * 1e9)
+        for n, r in self.delay_slots(arc):
+            for j, e in enumerate(r.edges):
+                for o, od in e.outs:
+                    if o == out:
+                        t[f"cell_{od}"] = self._grid(n, ("d", j, o), lambda x, li: x * 1e9)
+                        t[f"{od}_transition"] = self._grid(n, ("s", j, o), lambda x, li: x * 1e9)
         return t
 
     def energy(self, arc: str) -> dict[str, list]:
         """rise_power/fall_power (pJ) by the direction of the cell's first output; an
         edge that switches no output gives its input-pin energy under the input's direction."""
-        n, r = self.delay_slot(arc)
         loads = [l * self.ci.drive * 1e-12 for l in LOADS_X1]
         out = {}
-        for j, e in enumerate(r.edges):
-            dt = e.e_to - e.e_from
-            # the load's C V^2 comes from VPWR on a rising output: the tool counts it
-            sw = self.vdd ** 2 * sum(1 for _, d in e.outs if d == "rise")
+        for n, r in self.delay_slots(arc):
+            for j, e in enumerate(r.edges):
+                dt = e.e_to - e.e_from
+                # the load's C V^2 comes from VPWR on a rising output: the tool counts it
+                sw = self.vdd ** 2 * sum(1 for _, d in e.outs if d == "rise")
 
-            def f(q, li, dt=dt, sw=sw):
-                return (-(q - self.ileak * dt) * self.vdd - sw * loads[li]) * 1e12
-            key = f"{(e.outs[0][1] if e.outs else e.tdir)}_power"
-            out[key] = self._grid(n, ("q", j), f)
+                def f(q, li, dt=dt, sw=sw):
+                    return (-(q - self.ileak * dt) * self.vdd - sw * loads[li]) * 1e12
+                key = f"{(e.outs[0][1] if e.outs else e.tdir)}_power"
+                out[key] = self._grid(n, ("q", j), f)
         return out
 
     def caps(self) -> dict[str, tuple[float, float]]:
@@ -99,7 +106,8 @@ class Figures:
             if c is not None and c.what == what and (pin is None or c.pin == pin):
                 v = self.res["cons"][n]
                 cols = 1 if what.startswith("mpw") else len(CSLEWS)     # a width: one column
-                return [[v[(i, j)][0] * 1e9 for j in range(cols)] for i in range(len(CSLEWS))]
+                # (hi, lo, dref, boundary): the boundary, interpolated inside [lo, hi]
+                return [[v[(i, j)][3] * 1e9 for j in range(cols)] for i in range(len(CSLEWS))]
         raise KeyError(f"{self.ci.full}: no constraint {what} {pin or ''}")
 
     def width(self, *whats: str) -> list[float]:
@@ -143,7 +151,7 @@ def _timing(related: str, ttype: str, sense: str | None, tabs: dict, loads) -> l
     out.append(f"  timing_type : {ttype};")
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         if k in tabs:
-            out += indent(table(k, "delay_7x7", SLEWS, loads, tabs[k]), 2)
+            out += indent(table(k, "delay_7x7", SLEWS[:len(tabs[k])], loads, tabs[k]), 2)
     return out + ["}"]
 
 
@@ -169,7 +177,7 @@ def _power(related: str, tabs: dict, loads, when: str | None = None) -> list[str
         out.append(f"  when : \"{when}\";")
     for k in ("rise_power", "fall_power"):
         if k in tabs:
-            out += indent(table(k, "energy_7x7", SLEWS, loads, tabs[k]), 2)
+            out += indent(table(k, "energy_7x7", SLEWS[:len(tabs[k])], loads, tabs[k]), 2)
     return out + ["}"]
 
 
@@ -181,7 +189,7 @@ def _pin(name: str, body: list[str]) -> list[str]:
 def _in_pin(fg: Figures, p: str, extra: list[str], clock: bool = False) -> list[str]:
     r, f = fg.caps()[p]
     body = ["direction : input;", f"capacitance : {(r + f) / 2:.6f};", f"rise_capacitance : {r:.6f};",
-            f"fall_capacitance : {f:.6f};", "max_transition : 1.5;"]
+            f"fall_capacitance : {f:.6f};", f"max_transition : {fg.max_transition(p):g};"]
     if clock:
         body.insert(1, "clock : true;")
     return _pin(p, body + extra)
@@ -231,7 +239,7 @@ def cell_groups(ci: CellInfo, plan: Plan, res: dict, vdd: float) -> list[str]:
         off1 = {k: [row[0] for row in g] for k, g in off.items()}      # GCLK quiet: no load
         clk_pw = ["internal_power () {", f"  when : \"{'&'.join('!' + p for p in ens)}\";"]
         for k in ("rise_power", "fall_power"):
-            clk_pw += indent(table(k, "energy_7", SLEWS, None, off1[k]), 2)
+            clk_pw += indent(table(k, "energy_7", SLEWS[:len(off1[k])], None, off1[k]), 2)
         clk_pw.append("}")
         out += _in_pin(fg, "CLK", ["clock_gate_clock_pin : true;"] + clk_pw
                        + _width("CLK", fall=fg.width("mpw_lo")), clock=True)
@@ -274,13 +282,9 @@ def cell_groups(ci: CellInfo, plan: Plan, res: dict, vdd: float) -> list[str]:
         body = ["direction : output;", *maxcap]
         body += _timing("CLK", "rising_edge", None, {k: v for k, v in clk.items() if "rise" in k}, loads)
         body += _timing("CLK", "falling_edge", None, {k: v for k, v in clk.items() if "fall" in k}, loads)
-        for k in range(4):
-            arc = f"A{k}_A{k + 4}"
-            n, r = fg.delay_slot(arc)
-            for j, e in enumerate(r.edges):
-                tabs = {"cell_rise": fg._grid(n, ("d", j, "X"), lambda x, li: x * 1e9),
-                        "rise_transition": fg._grid(n, ("s", j, "X"), lambda x, li: x * 1e9)}
-                body += _timing(e.trig, "combinational_rise", "positive_unate", tabs, loads)
+        for p in data:
+            tabs = {k: v for k, v in fg.arc(p, "X").items() if "rise" in k}
+            body += _timing(p, "combinational_rise", "positive_unate", tabs, loads)
         body += _power("CLK", fg.energy("CLK"), loads)
         out += _pin("X", body)
         return out
