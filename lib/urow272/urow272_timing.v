@@ -11,7 +11,7 @@ module urow272__buf_2 (A, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif X);
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1177, 0.1266);
+    (A => X) = (0.1200, 0.1047);
   endspecify
 endmodule
 
@@ -26,7 +26,7 @@ module urow272__buf_8 (A, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif X);
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1081, 0.1153);
+    (A => X) = (0.1037, 0.0887);
   endspecify
 endmodule
 
@@ -41,7 +41,7 @@ module urow272__clkbuf_4 (A, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif 
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1100, 0.1148);
+    (A => X) = (0.1109, 0.1148);
   endspecify
 endmodule
 
@@ -86,10 +86,10 @@ module urow272__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   always @(notifier) en = 1'bx;
   and (GCLK, CLK, en);
   specify
-    (CLK => GCLK) = (0.1012, 0.0882);
-    $setuphold(posedge CLK, posedge GATE, 0.1663, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.1860, 0.0000, notifier);
-    $width(negedge CLK, 0.2648, 0, notifier);
+    (CLK => GCLK) = (0.1014, 0.0901);
+    $setuphold(posedge CLK, posedge GATE, 0.1580, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.1856, 0.0000, notifier);
+    $width(negedge CLK, 0.2531, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -98,7 +98,7 @@ module urow272__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   realtime t_pos_GATE = -1.0e9;
   realtime t_neg_GATE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1663) violation; if ($realtime - t_neg_GATE < 0.1860) violation; if ($realtime - t_neg_CLK < 0.2648) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1580) violation; if ($realtime - t_neg_GATE < 0.1856) violation; if ($realtime - t_neg_CLK < 0.2531) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(negedge CLK) begin t_neg_CLK = $realtime; end
@@ -124,10 +124,10 @@ module urow272__dlclkp_4 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   always @(notifier) en = 1'bx;
   and (GCLK, CLK, en);
   specify
-    (CLK => GCLK) = (0.1180, 0.1054);
-    $setuphold(posedge CLK, posedge GATE, 0.2031, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.2047, 0.0000, notifier);
-    $width(negedge CLK, 0.3002, 0, notifier);
+    (CLK => GCLK) = (0.1002, 0.0891);
+    $setuphold(posedge CLK, posedge GATE, 0.1960, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.2300, 0.0000, notifier);
+    $width(negedge CLK, 0.2883, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -136,7 +136,7 @@ module urow272__dlclkp_4 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   realtime t_pos_GATE = -1.0e9;
   realtime t_neg_GATE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.2031) violation; if ($realtime - t_neg_GATE < 0.2047) violation; if ($realtime - t_neg_CLK < 0.3002) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1960) violation; if ($realtime - t_neg_GATE < 0.2300) violation; if ($realtime - t_neg_CLK < 0.2883) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(negedge CLK) begin t_neg_CLK = $realtime; end
@@ -162,14 +162,14 @@ module urow272__dlrtp_1 (D, GATE, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.2026, 0.2131);
-    (posedge GATE => (Q +: D)) = (0.1937, 0.2235);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.1791, 0.1139);
-    $setuphold(negedge GATE, posedge D, 0.1526, 0.0000, notifier);
-    $setuphold(negedge GATE, negedge D, 0.1575, 0.0000, notifier);
-    $width(posedge GATE, 0.2280, 0, notifier);
-    $recrem(negedge GATE, posedge RESET_B, 0.1074, 0.0000, notifier);
-    $width(negedge RESET_B, 0.1946, 0, notifier);
+    (D => Q) = (0.2010, 0.2164);
+    (posedge GATE => (Q +: D)) = (0.1924, 0.2264);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1783, 0.1153);
+    $setuphold(negedge GATE, posedge D, 0.1530, 0.0000, notifier);
+    $setuphold(negedge GATE, negedge D, 0.1609, 0.0000, notifier);
+    $width(posedge GATE, 0.2306, 0, notifier);
+    $recrem(negedge GATE, posedge RESET_B, 0.1055, 0.0000, notifier);
+    $width(negedge RESET_B, 0.1978, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -180,11 +180,11 @@ module urow272__dlrtp_1 (D, GATE, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   realtime t_pos_GATE = -1.0e9;
   realtime t_pos_RESET_B = -1.0e9;
   realtime t_neg_RESET_B = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1526) violation; if ($realtime - t_neg_D < 0.1575) violation; if ($realtime - t_pos_GATE < 0.2280) violation; if ($realtime - t_pos_RESET_B < 0.1074) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1530) violation; if ($realtime - t_neg_D < 0.1609) violation; if ($realtime - t_pos_GATE < 0.2306) violation; if ($realtime - t_pos_RESET_B < 0.1055) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
-  always @(posedge RESET_B) begin if ($realtime - t_neg_GATE < 0.0000) violation; if ($realtime - t_neg_RESET_B < 0.1946) violation; t_pos_RESET_B = $realtime; end
+  always @(posedge RESET_B) begin if ($realtime - t_neg_GATE < 0.0000) violation; if ($realtime - t_neg_RESET_B < 0.1978) violation; t_pos_RESET_B = $realtime; end
   always @(negedge RESET_B) begin t_neg_RESET_B = $realtime; end
 `endif
 endmodule
@@ -209,12 +209,12 @@ module urow272__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   buf (Q, iq);
   not (Q_N, iq);
   specify
-    (D => Q) = (0.1569, 0.2147);
-    (D => Q_N) = (0.2147, 0.1569);
-    (posedge GATE => (Q +: D)) = (0.1478, 0.2261);
-    $setuphold(negedge GATE, posedge D, 0.1316, 0.0000, notifier);
-    $setuphold(negedge GATE, negedge D, 0.1595, 0.0000, notifier);
-    $width(posedge GATE, 0.2287, 0, notifier);
+    (D => Q) = (0.1539, 0.2175);
+    (D => Q_N) = (0.2175, 0.1539);
+    (posedge GATE => (Q +: D)) = (0.1448, 0.2276);
+    $setuphold(negedge GATE, posedge D, 0.1310, 0.0000, notifier);
+    $setuphold(negedge GATE, negedge D, 0.1618, 0.0000, notifier);
+    $width(posedge GATE, 0.2304, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -223,7 +223,7 @@ module urow272__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_pos_GATE = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1316) violation; if ($realtime - t_neg_D < 0.1595) violation; if ($realtime - t_pos_GATE < 0.2287) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1310) violation; if ($realtime - t_neg_D < 0.1618) violation; if ($realtime - t_pos_GATE < 0.2304) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
@@ -249,11 +249,11 @@ module urow272__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, 
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.1570, 0.2129);
-    (negedge GATE_N => (Q +: D)) = (0.2013, 0.1842);
-    $setuphold(posedge GATE_N, posedge D, 0.0923, 0.0000, notifier);
-    $setuphold(posedge GATE_N, negedge D, 0.2193, 0.0000, notifier);
-    $width(negedge GATE_N, 0.2153, 0, notifier);
+    (D => Q) = (0.1537, 0.2161);
+    (negedge GATE_N => (Q +: D)) = (0.1987, 0.1860);
+    $setuphold(posedge GATE_N, posedge D, 0.0953, 0.0000, notifier);
+    $setuphold(posedge GATE_N, negedge D, 0.2197, 0.0000, notifier);
+    $width(negedge GATE_N, 0.2172, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -262,7 +262,7 @@ module urow272__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, 
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_neg_GATE_N = -1.0e9;
-  always @(posedge GATE_N) begin if ($realtime - t_pos_D < 0.0923) violation; if ($realtime - t_neg_D < 0.2193) violation; if ($realtime - t_neg_GATE_N < 0.2153) violation; t_pos_GATE_N = $realtime; end
+  always @(posedge GATE_N) begin if ($realtime - t_pos_D < 0.0953) violation; if ($realtime - t_neg_D < 0.2197) violation; if ($realtime - t_neg_GATE_N < 0.2172) violation; t_pos_GATE_N = $realtime; end
   always @(posedge D) begin if ($realtime - t_pos_GATE_N < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_pos_GATE_N < 0.0000) violation; t_neg_D = $realtime; end
   always @(negedge GATE_N) begin t_neg_GATE_N = $realtime; end
@@ -288,11 +288,11 @@ module urow272__dlxtp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.1497, 0.2071);
-    (posedge GATE => (Q +: D)) = (0.1406, 0.2188);
-    $setuphold(negedge GATE, posedge D, 0.1277, 0.0000, notifier);
-    $setuphold(negedge GATE, negedge D, 0.1546, 0.0000, notifier);
-    $width(posedge GATE, 0.2234, 0, notifier);
+    (D => Q) = (0.1461, 0.2109);
+    (posedge GATE => (Q +: D)) = (0.1370, 0.2210);
+    $setuphold(negedge GATE, posedge D, 0.1269, 0.0000, notifier);
+    $setuphold(negedge GATE, negedge D, 0.1563, 0.0000, notifier);
+    $width(posedge GATE, 0.2262, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -301,7 +301,7 @@ module urow272__dlxtp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_pos_GATE = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1277) violation; if ($realtime - t_neg_D < 0.1546) violation; if ($realtime - t_pos_GATE < 0.2234) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1269) violation; if ($realtime - t_neg_D < 0.1563) violation; if ($realtime - t_pos_GATE < 0.2262) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
@@ -329,33 +329,33 @@ module urow272__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.1110, 0.1180);
-    (A0 => X) = (0.1612, 0.1612);
-    (A1 => X) = (0.1613, 0.1613);
-    (A2 => X) = (0.1613, 0.1613);
-    (A3 => X) = (0.1613, 0.1613);
-    (A4 => X) = (0.1619, 0.1619);
-    (A5 => X) = (0.1619, 0.1619);
-    (A6 => X) = (0.1619, 0.1619);
-    (A7 => X) = (0.1620, 0.1620);
+    (CLK => X) = (0.1287, 0.1169);
+    (A0 => X) = (0.1795, 0.1795);
+    (A1 => X) = (0.1796, 0.1796);
+    (A2 => X) = (0.1796, 0.1796);
+    (A3 => X) = (0.1796, 0.1796);
+    (A4 => X) = (0.1796, 0.1796);
+    (A5 => X) = (0.1796, 0.1796);
+    (A6 => X) = (0.1796, 0.1796);
+    (A7 => X) = (0.1797, 0.1797);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A0, 0.0955, notifier);
+    $hold(posedge CLK, negedge A0, 0.1053, notifier);
     $setup(negedge A1, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A1, 0.0955, notifier);
+    $hold(posedge CLK, negedge A1, 0.1053, notifier);
     $setup(negedge A2, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A2, 0.0955, notifier);
+    $hold(posedge CLK, negedge A2, 0.1053, notifier);
     $setup(negedge A3, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A3, 0.0955, notifier);
+    $hold(posedge CLK, negedge A3, 0.1053, notifier);
     $setup(negedge A4, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A4, 0.0955, notifier);
+    $hold(posedge CLK, negedge A4, 0.1053, notifier);
     $setup(negedge A5, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A5, 0.0955, notifier);
+    $hold(posedge CLK, negedge A5, 0.1053, notifier);
     $setup(negedge A6, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A6, 0.0955, notifier);
+    $hold(posedge CLK, negedge A6, 0.1053, notifier);
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A7, 0.0955, notifier);
-    $width(posedge CLK, 0.2421, 0, notifier);
-    $width(negedge CLK, 0.1011, 0, notifier);
+    $hold(posedge CLK, negedge A7, 0.1053, notifier);
+    $width(posedge CLK, 0.2784, 0, notifier);
+    $width(negedge CLK, 0.1010, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -370,16 +370,16 @@ module urow272__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1011) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0955) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0955) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0955) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.0955) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.0955) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0955) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0955) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0955) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2421) violation; t_neg_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1010) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A7 = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2784) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -404,33 +404,33 @@ module urow272__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.1611, 0.2220);
-    (A0 => X) = (0.1566, 0.1566);
-    (A1 => X) = (0.1566, 0.1566);
-    (A2 => X) = (0.1566, 0.1566);
-    (A3 => X) = (0.1566, 0.1566);
-    (A4 => X) = (0.1573, 0.1573);
-    (A5 => X) = (0.1573, 0.1573);
-    (A6 => X) = (0.1573, 0.1573);
-    (A7 => X) = (0.1573, 0.1573);
+    (CLK => X) = (0.1802, 0.2173);
+    (A0 => X) = (0.1760, 0.1760);
+    (A1 => X) = (0.1761, 0.1761);
+    (A2 => X) = (0.1761, 0.1761);
+    (A3 => X) = (0.1761, 0.1761);
+    (A4 => X) = (0.1761, 0.1761);
+    (A5 => X) = (0.1761, 0.1761);
+    (A6 => X) = (0.1761, 0.1761);
+    (A7 => X) = (0.1761, 0.1761);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A0, 0.1284, notifier);
+    $hold(posedge CLK, negedge A0, 0.1390, notifier);
     $setup(negedge A1, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A1, 0.1284, notifier);
+    $hold(posedge CLK, negedge A1, 0.1390, notifier);
     $setup(negedge A2, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A2, 0.1284, notifier);
+    $hold(posedge CLK, negedge A2, 0.1390, notifier);
     $setup(negedge A3, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A3, 0.1284, notifier);
+    $hold(posedge CLK, negedge A3, 0.1390, notifier);
     $setup(negedge A4, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A4, 0.1284, notifier);
+    $hold(posedge CLK, negedge A4, 0.1390, notifier);
     $setup(negedge A5, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A5, 0.1284, notifier);
+    $hold(posedge CLK, negedge A5, 0.1390, notifier);
     $setup(negedge A6, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A6, 0.1284, notifier);
+    $hold(posedge CLK, negedge A6, 0.1390, notifier);
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A7, 0.1284, notifier);
-    $width(posedge CLK, 0.2093, 0, notifier);
-    $width(negedge CLK, 0.1672, 0, notifier);
+    $hold(posedge CLK, negedge A7, 0.1390, notifier);
+    $width(posedge CLK, 0.2400, 0, notifier);
+    $width(negedge CLK, 0.1625, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -445,16 +445,91 @@ module urow272__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1672) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1284) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1284) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1284) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1284) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1284) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1284) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1284) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1284) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2093) violation; t_neg_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1625) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A7 = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2400) violation; t_neg_CLK = $realtime; end
+`endif
+endmodule
+
+module urow272__domor8_cdf_2 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif X);
+  input A0, A1, A2, A3, A4, A5, A6, A7, CLK;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+`ifdef __ICARUS__
+  reg notifier = 1'b0;
+`else
+  reg notifier;
+`endif
+  reg xr;
+  always @*
+    if (!CLK) xr = 1'b0;
+    else if (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7) xr = 1'b1;
+  always @(notifier) xr = 1'bx;
+  buf (X, xr);
+  specify
+    (CLK => X) = (0.0655, 0.4594);
+    (A0 => X) = (0.0788, 0.0788);
+    (A1 => X) = (0.0788, 0.0788);
+    (A2 => X) = (0.0788, 0.0788);
+    (A3 => X) = (0.0788, 0.0788);
+    (A4 => X) = (0.0788, 0.0788);
+    (A5 => X) = (0.0788, 0.0788);
+    (A6 => X) = (0.0788, 0.0788);
+    (A7 => X) = (0.0788, 0.0788);
+    $setup(negedge A0, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A0, 0.0679, notifier);
+    $setup(negedge A1, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A1, 0.0679, notifier);
+    $setup(negedge A2, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A2, 0.0679, notifier);
+    $setup(negedge A3, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A3, 0.0679, notifier);
+    $setup(negedge A4, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A4, 0.0679, notifier);
+    $setup(negedge A5, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A5, 0.0679, notifier);
+    $setup(negedge A6, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A6, 0.0679, notifier);
+    $setup(negedge A7, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A7, 0.0679, notifier);
+    $width(posedge CLK, 0.0997, 0, notifier);
+    $width(negedge CLK, 0.3066, 0, notifier);
+  endspecify
+`ifdef __ICARUS__
+  // Icarus Verilog does not run the checks above: the same limits here
+  task violation; notifier = (notifier === 1'b0); endtask
+  realtime t_pos_CLK = -1.0e9;
+  realtime t_neg_A0 = -1.0e9;
+  realtime t_neg_A1 = -1.0e9;
+  realtime t_neg_A2 = -1.0e9;
+  realtime t_neg_A3 = -1.0e9;
+  realtime t_neg_A4 = -1.0e9;
+  realtime t_neg_A5 = -1.0e9;
+  realtime t_neg_A6 = -1.0e9;
+  realtime t_neg_A7 = -1.0e9;
+  realtime t_neg_CLK = -1.0e9;
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.3066) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0679) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0679) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0679) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.0679) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.0679) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0679) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0679) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0679) violation; t_neg_A7 = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.0997) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -479,33 +554,33 @@ module urow272__domor8_dfd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.1854, 0.2362);
-    (A0 => X) = (0.2503, 0.2503);
-    (A1 => X) = (0.2503, 0.2503);
-    (A2 => X) = (0.2503, 0.2503);
-    (A3 => X) = (0.2503, 0.2503);
-    (A4 => X) = (0.2508, 0.2508);
-    (A5 => X) = (0.2508, 0.2508);
-    (A6 => X) = (0.2508, 0.2508);
-    (A7 => X) = (0.2508, 0.2508);
-    $setup(negedge A0, posedge CLK, 0.2585, notifier);
-    $hold(posedge CLK, negedge A0, 0.1071, notifier);
-    $setup(negedge A1, posedge CLK, 0.2585, notifier);
-    $hold(posedge CLK, negedge A1, 0.1071, notifier);
-    $setup(negedge A2, posedge CLK, 0.2585, notifier);
-    $hold(posedge CLK, negedge A2, 0.1071, notifier);
-    $setup(negedge A3, posedge CLK, 0.2585, notifier);
-    $hold(posedge CLK, negedge A3, 0.1071, notifier);
-    $setup(negedge A4, posedge CLK, 0.2585, notifier);
-    $hold(posedge CLK, negedge A4, 0.1071, notifier);
-    $setup(negedge A5, posedge CLK, 0.2585, notifier);
-    $hold(posedge CLK, negedge A5, 0.1071, notifier);
-    $setup(negedge A6, posedge CLK, 0.2585, notifier);
-    $hold(posedge CLK, negedge A6, 0.1071, notifier);
-    $setup(negedge A7, posedge CLK, 0.2585, notifier);
-    $hold(posedge CLK, negedge A7, 0.1071, notifier);
-    $width(posedge CLK, 0.2300, 0, notifier);
-    $width(negedge CLK, 0.2180, 0, notifier);
+    (CLK => X) = (0.0944, 0.1666);
+    (A0 => X) = (0.1699, 0.1699);
+    (A1 => X) = (0.1701, 0.1701);
+    (A2 => X) = (0.1701, 0.1701);
+    (A3 => X) = (0.1701, 0.1701);
+    (A4 => X) = (0.1701, 0.1701);
+    (A5 => X) = (0.1701, 0.1701);
+    (A6 => X) = (0.1701, 0.1701);
+    (A7 => X) = (0.1700, 0.1700);
+    $setup(negedge A0, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A0, 0.0999, notifier);
+    $setup(negedge A1, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A1, 0.0999, notifier);
+    $setup(negedge A2, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A2, 0.0999, notifier);
+    $setup(negedge A3, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A3, 0.0999, notifier);
+    $setup(negedge A4, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A4, 0.0999, notifier);
+    $setup(negedge A5, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A5, 0.0999, notifier);
+    $setup(negedge A6, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A6, 0.0999, notifier);
+    $setup(negedge A7, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A7, 0.0999, notifier);
+    $width(posedge CLK, 0.2290, 0, notifier);
+    $width(negedge CLK, 0.1223, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -520,16 +595,16 @@ module urow272__domor8_dfd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.2585) violation; if ($realtime - t_neg_A1 < 0.2585) violation; if ($realtime - t_neg_A2 < 0.2585) violation; if ($realtime - t_neg_A3 < 0.2585) violation; if ($realtime - t_neg_A4 < 0.2585) violation; if ($realtime - t_neg_A5 < 0.2585) violation; if ($realtime - t_neg_A6 < 0.2585) violation; if ($realtime - t_neg_A7 < 0.2585) violation; if ($realtime - t_neg_CLK < 0.2180) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1071) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1071) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1071) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1071) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1071) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1071) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1071) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1071) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2300) violation; t_neg_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1223) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0999) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0999) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0999) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.0999) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.0999) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0999) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0999) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0999) violation; t_neg_A7 = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2290) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -554,33 +629,33 @@ module urow272__domor8_k3_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.1962, 0.2196);
-    (A0 => X) = (0.2505, 0.2505);
-    (A1 => X) = (0.2505, 0.2505);
-    (A2 => X) = (0.2505, 0.2505);
-    (A3 => X) = (0.2505, 0.2505);
-    (A4 => X) = (0.2510, 0.2510);
-    (A5 => X) = (0.2510, 0.2510);
-    (A6 => X) = (0.2510, 0.2510);
-    (A7 => X) = (0.2511, 0.2511);
-    $setup(negedge A0, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A0, 0.1661, notifier);
-    $setup(negedge A1, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A1, 0.1661, notifier);
-    $setup(negedge A2, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A2, 0.1661, notifier);
-    $setup(negedge A3, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A3, 0.1661, notifier);
-    $setup(negedge A4, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A4, 0.1661, notifier);
-    $setup(negedge A5, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A5, 0.1661, notifier);
-    $setup(negedge A6, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A6, 0.1661, notifier);
-    $setup(negedge A7, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A7, 0.1661, notifier);
-    $width(posedge CLK, 0.2621, 0, notifier);
-    $width(negedge CLK, 0.2027, 0, notifier);
+    (CLK => X) = (0.1398, 0.2134);
+    (A0 => X) = (0.1707, 0.1707);
+    (A1 => X) = (0.1709, 0.1709);
+    (A2 => X) = (0.1709, 0.1709);
+    (A3 => X) = (0.1709, 0.1709);
+    (A4 => X) = (0.1709, 0.1709);
+    (A5 => X) = (0.1709, 0.1709);
+    (A6 => X) = (0.1709, 0.1709);
+    (A7 => X) = (0.1710, 0.1710);
+    $setup(negedge A0, posedge CLK, 0.2637, notifier);
+    $hold(posedge CLK, negedge A0, 0.1044, notifier);
+    $setup(negedge A1, posedge CLK, 0.2637, notifier);
+    $hold(posedge CLK, negedge A1, 0.1044, notifier);
+    $setup(negedge A2, posedge CLK, 0.2637, notifier);
+    $hold(posedge CLK, negedge A2, 0.1044, notifier);
+    $setup(negedge A3, posedge CLK, 0.2637, notifier);
+    $hold(posedge CLK, negedge A3, 0.1044, notifier);
+    $setup(negedge A4, posedge CLK, 0.2637, notifier);
+    $hold(posedge CLK, negedge A4, 0.1044, notifier);
+    $setup(negedge A5, posedge CLK, 0.2637, notifier);
+    $hold(posedge CLK, negedge A5, 0.1044, notifier);
+    $setup(negedge A6, posedge CLK, 0.2637, notifier);
+    $hold(posedge CLK, negedge A6, 0.1044, notifier);
+    $setup(negedge A7, posedge CLK, 0.2637, notifier);
+    $hold(posedge CLK, negedge A7, 0.1044, notifier);
+    $width(posedge CLK, 0.2045, 0, notifier);
+    $width(negedge CLK, 0.1567, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -595,16 +670,16 @@ module urow272__domor8_k3_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.2027) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1661) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1661) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1661) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1661) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1661) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1661) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1661) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1661) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2621) violation; t_neg_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.2637) violation; if ($realtime - t_neg_A1 < 0.2637) violation; if ($realtime - t_neg_A2 < 0.2637) violation; if ($realtime - t_neg_A3 < 0.2637) violation; if ($realtime - t_neg_A4 < 0.2637) violation; if ($realtime - t_neg_A5 < 0.2637) violation; if ($realtime - t_neg_A6 < 0.2637) violation; if ($realtime - t_neg_A7 < 0.2637) violation; if ($realtime - t_neg_CLK < 0.1567) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A7 = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2045) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -629,33 +704,33 @@ module urow272__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.1726, 0.2265);
-    (A0 => X) = (0.2484, 0.2484);
-    (A1 => X) = (0.2484, 0.2484);
-    (A2 => X) = (0.2484, 0.2484);
-    (A3 => X) = (0.2484, 0.2484);
-    (A4 => X) = (0.2489, 0.2489);
-    (A5 => X) = (0.2489, 0.2489);
-    (A6 => X) = (0.2489, 0.2489);
-    (A7 => X) = (0.2489, 0.2489);
-    $setup(negedge A0, posedge CLK, 0.2397, notifier);
-    $hold(posedge CLK, negedge A0, 0.1095, notifier);
-    $setup(negedge A1, posedge CLK, 0.2397, notifier);
-    $hold(posedge CLK, negedge A1, 0.1095, notifier);
-    $setup(negedge A2, posedge CLK, 0.2397, notifier);
-    $hold(posedge CLK, negedge A2, 0.1095, notifier);
-    $setup(negedge A3, posedge CLK, 0.2397, notifier);
-    $hold(posedge CLK, negedge A3, 0.1095, notifier);
-    $setup(negedge A4, posedge CLK, 0.2397, notifier);
-    $hold(posedge CLK, negedge A4, 0.1095, notifier);
-    $setup(negedge A5, posedge CLK, 0.2397, notifier);
-    $hold(posedge CLK, negedge A5, 0.1095, notifier);
-    $setup(negedge A6, posedge CLK, 0.2397, notifier);
-    $hold(posedge CLK, negedge A6, 0.1095, notifier);
-    $setup(negedge A7, posedge CLK, 0.2397, notifier);
-    $hold(posedge CLK, negedge A7, 0.1095, notifier);
-    $width(posedge CLK, 0.2294, 0, notifier);
-    $width(negedge CLK, 0.2100, 0, notifier);
+    (CLK => X) = (0.0831, 0.1673);
+    (A0 => X) = (0.1664, 0.1664);
+    (A1 => X) = (0.1666, 0.1666);
+    (A2 => X) = (0.1666, 0.1666);
+    (A3 => X) = (0.1666, 0.1666);
+    (A4 => X) = (0.1666, 0.1666);
+    (A5 => X) = (0.1666, 0.1666);
+    (A6 => X) = (0.1666, 0.1666);
+    (A7 => X) = (0.1665, 0.1665);
+    $setup(negedge A0, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A0, 0.0857, notifier);
+    $setup(negedge A1, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A1, 0.0857, notifier);
+    $setup(negedge A2, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A2, 0.0857, notifier);
+    $setup(negedge A3, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A3, 0.0857, notifier);
+    $setup(negedge A4, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A4, 0.0857, notifier);
+    $setup(negedge A5, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A5, 0.0857, notifier);
+    $setup(negedge A6, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A6, 0.0857, notifier);
+    $setup(negedge A7, posedge CLK, 0.0000, notifier);
+    $hold(posedge CLK, negedge A7, 0.0857, notifier);
+    $width(posedge CLK, 0.2181, 0, notifier);
+    $width(negedge CLK, 0.1228, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -670,16 +745,16 @@ module urow272__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.2397) violation; if ($realtime - t_neg_A1 < 0.2397) violation; if ($realtime - t_neg_A2 < 0.2397) violation; if ($realtime - t_neg_A3 < 0.2397) violation; if ($realtime - t_neg_A4 < 0.2397) violation; if ($realtime - t_neg_A5 < 0.2397) violation; if ($realtime - t_neg_A6 < 0.2397) violation; if ($realtime - t_neg_A7 < 0.2397) violation; if ($realtime - t_neg_CLK < 0.2100) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1095) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1095) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1095) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1095) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1095) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1095) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1095) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1095) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2294) violation; t_neg_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1228) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A7 = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2181) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -712,7 +787,7 @@ module urow272__inv_1 (A, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif Y);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0808, 0.0480);
+    (A => Y) = (0.0532, 0.0506);
   endspecify
 endmodule
 
@@ -727,7 +802,7 @@ module urow272__inv_4 (A, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif Y);
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.0786, 0.0469);
+    (A => Y) = (0.0792, 0.0474);
   endspecify
 endmodule
 
@@ -750,12 +825,12 @@ module urow272__sdlclkp_1 (CLK, GATE, SCE, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   always @(notifier) en = 1'bx;
   and (GCLK, CLK, en);
   specify
-    (CLK => GCLK) = (0.1006, 0.0882);
-    $setuphold(posedge CLK, posedge GATE, 0.3346, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.2209, 0.0000, notifier);
-    $setuphold(posedge CLK, posedge SCE, 0.3284, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge SCE, 0.2106, 0.0000, notifier);
-    $width(negedge CLK, 0.3336, 0, notifier);
+    (CLK => GCLK) = (0.1012, 0.0901);
+    $setuphold(posedge CLK, posedge GATE, 0.1796, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.1959, 0.0000, notifier);
+    $setuphold(posedge CLK, posedge SCE, 0.1800, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge SCE, 0.1961, 0.0000, notifier);
+    $width(negedge CLK, 0.2638, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -766,7 +841,7 @@ module urow272__sdlclkp_1 (CLK, GATE, SCE, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   realtime t_pos_SCE = -1.0e9;
   realtime t_neg_SCE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.3346) violation; if ($realtime - t_neg_GATE < 0.2209) violation; if ($realtime - t_pos_SCE < 0.3284) violation; if ($realtime - t_neg_SCE < 0.2106) violation; if ($realtime - t_neg_CLK < 0.3336) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1796) violation; if ($realtime - t_neg_GATE < 0.1959) violation; if ($realtime - t_pos_SCE < 0.1800) violation; if ($realtime - t_neg_SCE < 0.1961) violation; if ($realtime - t_neg_CLK < 0.2638) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(posedge SCE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_SCE = $realtime; end

@@ -8,8 +8,8 @@ Size 9.66 x 2.72 um (21 sites of urow272_site), area 26.2752 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 8.70 |
-| GATE | input | signal | 1.71 |
+| CLK | input | clock | 11.27 |
+| GATE | input | signal | 2.13 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,15 +29,15 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 68.7 | 64.8 | 7.44 | 33.66 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.9 | 86.4 | 7.57 | 34.07 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 214.6 | 150.1 | 8.11 | 34.64 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 107.3 | 91.5 | 6.71 | 27.03 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 155.2 | 125.8 | 7.17 | 27.48 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 303.1 | 224.2 | 7.59 | 27.61 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 49.1 | 50.5 | 7.42 | 39.15 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 75.8 | 65.9 | 8.10 | 39.68 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 165.7 | 112.0 | 8.16 | 39.79 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 68.2 | 65.0 | 1.72 | 39.99 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.5 | 86.8 | 2.56 | 39.66 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 214.4 | 150.0 | 2.38 | 39.62 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 106.4 | 91.3 | 1.90 | 31.76 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 153.0 | 124.4 | 5.60 | 32.00 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 303.4 | 224.2 | 3.29 | 30.56 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.8 | 50.6 | 0.99 | 46.89 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 74.8 | 66.7 | 0.85 | 46.27 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 165.9 | 112.1 | 1.53 | 46.65 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -45,23 +45,23 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 245.0 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 166.2 | 177.1 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -65.1 | -151.2 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 344.6 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 260.0 | 245.3 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -116.4 | -212.5 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 188.4 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 117.0 | 135.9 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -42.6 | -116.9 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 233.0 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 158.0 | 176.7 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -67.8 | -155.6 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 336.3 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 252.3 | 245.1 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -116.7 | -215.5 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 179.7 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 110.0 | 137.8 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -42.9 | -121.3 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.0025 |
-| ss_100C_1v60 | 5.3672 |
-| ff_n40C_1v95 | 0.4294 |
+| tt_025C_1v80 | 0.9863 |
+| ss_100C_1v60 | 5.3544 |
+| ff_n40C_1v95 | 0.4104 |
 
 ## Devices (schematic netlist)
 

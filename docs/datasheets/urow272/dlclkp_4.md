@@ -8,8 +8,8 @@ Size 21.16 x 2.72 um (46 sites of urow272_site), area 57.5552 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 13.10 |
-| GATE | input | signal | 1.71 |
+| CLK | input | clock | 28.06 |
+| GATE | input | signal | 2.20 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,15 +29,15 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 73.2 | 72.7 | 32.93 | 72.00 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 84.8 | 80.9 | 33.30 | 73.19 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 117.9 | 103.5 | 32.85 | 74.39 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 115.8 | 102.5 | 27.68 | 57.25 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 132.5 | 116.1 | 28.00 | 58.18 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 179.8 | 149.5 | 29.94 | 59.21 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 52.3 | 56.4 | 36.65 | 84.51 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 60.9 | 62.3 | 36.99 | 85.96 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 86.5 | 79.4 | 35.47 | 86.82 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 59.3 | 58.5 | 16.72 | 116.27 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 69.4 | 65.9 | 16.16 | 114.96 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 100.2 | 85.7 | 17.78 | 114.18 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 92.9 | 81.7 | 21.40 | 90.96 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 107.7 | 92.6 | 13.03 | 90.61 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 150.6 | 123.0 | 13.73 | 93.48 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 42.2 | 45.7 | 14.73 | 138.81 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 49.8 | 51.3 | 16.65 | 125.74 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 74.1 | 65.9 | 18.87 | 132.52 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -45,23 +45,23 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 281.7 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 203.8 | 196.1 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -72.6 | -165.7 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 400.6 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 314.8 | 271.4 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -128.6 | -229.1 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 218.8 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 147.7 | 152.4 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -47.6 | -128.9 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 269.4 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 195.8 | 221.0 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -83.1 | -194.4 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 393.6 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 312.2 | 305.9 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -144.0 | -268.9 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 205.9 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 137.1 | 170.1 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -55.7 | -151.6 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 2.8155 |
-| ss_100C_1v60 | 16.1826 |
-| ff_n40C_1v95 | 0.9486 |
+| tt_025C_1v80 | 2.8565 |
+| ss_100C_1v60 | 17.0281 |
+| ff_n40C_1v95 | 0.8573 |
 
 ## Devices (schematic netlist)
 

@@ -8,9 +8,9 @@ Size 8.28 x 2.72 um (18 sites of urow272_site), area 22.5216 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 1.81 |
-| GATE | input | clock | 3.80 |
-| RESET_B | input | signal | 1.93 |
+| D | input | signal | 2.35 |
+| GATE | input | clock | 4.40 |
+| RESET_B | input | signal | 2.48 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,33 +30,33 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 141.9 | 182.5 | 17.24 | 24.15 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 208.9 | 213.2 | 17.50 | 24.74 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 447.2 | 293.5 | 17.93 | 25.08 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 131.5 | 194.2 | 17.93 | 20.76 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 198.8 | 224.8 | 18.27 | 21.20 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 437.2 | 304.8 | 18.79 | 21.57 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 2 | 118.9 | 91.1 | 17.53 | 21.59 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 10 | 184.4 | 112.0 | 17.68 | 21.51 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 40 | 421.6 | 176.5 | 17.76 | 21.74 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 223.5 | 270.3 | 14.23 | 19.15 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 313.8 | 316.0 | 14.61 | 19.70 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 635.0 | 436.8 | 14.90 | 19.93 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 202.8 | 293.4 | 14.90 | 16.65 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 294.1 | 340.0 | 15.23 | 16.97 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 616.1 | 460.6 | 15.64 | 17.31 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 2 | 170.7 | 130.9 | 14.35 | 17.44 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 10 | 260.6 | 161.5 | 14.46 | 17.59 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 40 | 580.1 | 262.5 | 14.61 | 17.60 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 100.7 | 134.3 | 19.33 | 28.58 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 153.1 | 157.1 | 19.43 | 28.85 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 341.2 | 216.8 | 20.23 | 29.19 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 94.8 | 137.9 | 20.10 | 24.28 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 147.0 | 159.5 | 20.28 | 24.46 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 335.6 | 219.2 | 21.20 | 24.77 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 2 | 88.5 | 70.2 | 19.90 | 24.79 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 10 | 139.9 | 84.8 | 20.26 | 24.88 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 40 | 327.6 | 131.4 | 20.78 | 24.84 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 140.9 | 182.9 | 16.13 | 25.34 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 207.0 | 215.0 | 16.03 | 25.53 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 446.2 | 294.4 | 16.67 | 25.68 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 130.9 | 194.3 | 18.04 | 21.01 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 197.6 | 226.3 | 18.14 | 20.65 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 437.2 | 305.6 | 18.76 | 21.57 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 2 | 117.8 | 91.4 | 16.09 | 22.59 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 10 | 183.2 | 111.9 | 16.34 | 22.71 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 40 | 421.1 | 176.1 | 16.67 | 22.76 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 222.9 | 270.6 | 13.33 | 19.70 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 313.4 | 317.7 | 13.01 | 20.29 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 635.7 | 438.2 | 13.78 | 20.63 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 203.3 | 294.5 | 14.73 | 16.76 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 294.3 | 341.5 | 15.01 | 16.89 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 617.1 | 462.0 | 15.61 | 17.38 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 2 | 169.4 | 130.5 | 13.41 | 18.53 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 10 | 257.7 | 161.8 | 13.25 | 18.54 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 40 | 577.9 | 262.7 | 13.61 | 18.59 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 99.6 | 134.5 | 18.37 | 29.76 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 151.2 | 158.7 | 18.82 | 29.53 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 340.1 | 217.1 | 19.24 | 30.16 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 94.4 | 139.2 | 20.18 | 24.51 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 146.3 | 163.2 | 20.57 | 24.23 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 335.4 | 221.7 | 21.40 | 25.00 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 2 | 88.4 | 70.4 | 18.77 | 26.21 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 10 | 139.8 | 85.6 | 19.30 | 25.85 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 40 | 327.9 | 131.7 | 19.37 | 26.29 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -64,24 +64,24 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 144.5 | 155.3 |
-| tt_025C_1v80 | D | hold_falling | GATE | -86.9 | -111.2 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 207.0 | - |
-| tt_025C_1v80 | RESET_B | recovery_falling | GATE | 106.6 | - |
-| tt_025C_1v80 | RESET_B | removal_falling | GATE | -38.5 | - |
-| tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 172.5 |
-| ss_100C_1v60 | D | setup_falling | GATE | 229.9 | 228.7 |
-| ss_100C_1v60 | D | hold_falling | GATE | -147.0 | -172.7 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 290.7 | - |
-| ss_100C_1v60 | RESET_B | recovery_falling | GATE | 160.5 | - |
-| ss_100C_1v60 | RESET_B | removal_falling | GATE | -57.1 | - |
-| ss_100C_1v60 | RESET_B | min_pulse_width | RESET_B | - | 238.8 |
-| ff_n40C_1v95 | D | setup_falling | GATE | 101.4 | 117.7 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -55.4 | -83.4 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 163.5 | - |
-| ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 73.9 | - |
-| ff_n40C_1v95 | RESET_B | removal_falling | GATE | -23.9 | - |
-| ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 138.6 |
+| tt_025C_1v80 | D | setup_falling | GATE | 145.0 | 159.2 |
+| tt_025C_1v80 | D | hold_falling | GATE | -87.7 | -115.2 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 209.7 | - |
+| tt_025C_1v80 | RESET_B | recovery_falling | GATE | 104.8 | - |
+| tt_025C_1v80 | RESET_B | removal_falling | GATE | -35.3 | - |
+| tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 175.7 |
+| ss_100C_1v60 | D | setup_falling | GATE | 229.0 | 231.5 |
+| ss_100C_1v60 | D | hold_falling | GATE | -148.3 | -172.8 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 290.6 | - |
+| ss_100C_1v60 | RESET_B | recovery_falling | GATE | 158.6 | - |
+| ss_100C_1v60 | RESET_B | removal_falling | GATE | -58.1 | - |
+| ss_100C_1v60 | RESET_B | min_pulse_width | RESET_B | - | 243.4 |
+| ff_n40C_1v95 | D | setup_falling | GATE | 101.6 | 120.8 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -57.2 | -84.7 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 165.8 | - |
+| ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 73.5 | - |
+| ff_n40C_1v95 | RESET_B | removal_falling | GATE | -22.3 | - |
+| ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 140.1 |
 
 ## Leakage
 

@@ -8,8 +8,8 @@ Size 7.36 x 2.72 um (16 sites of urow272_site), area 20.0192 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 1.81 |
-| GATE | input | clock | 3.80 |
+| D | input | signal | 2.28 |
+| GATE | input | clock | 4.43 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -31,42 +31,42 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 123.0 | 184.9 | 20.68 | 28.70 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 158.1 | 214.4 | 21.54 | 28.73 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 270.6 | 293.4 | 21.73 | 29.69 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 112.0 | 195.6 | 21.24 | 25.03 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 147.5 | 226.9 | 21.95 | 24.96 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 260.0 | 304.7 | 22.52 | 26.24 |
-| tt_025C_1v80 | Q_N | D (combinational) | 2 | 231.8 | 154.3 | - | - |
-| tt_025C_1v80 | Q_N | D (combinational) | 10 | 338.5 | 241.5 | - | - |
-| tt_025C_1v80 | Q_N | D (combinational) | 40 | 675.5 | 548.7 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 2 | 244.0 | 143.9 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 10 | 349.0 | 230.7 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 40 | 686.5 | 538.1 | - | - |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 195.6 | 273.5 | 17.00 | 22.86 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 244.6 | 317.3 | 17.48 | 23.21 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 396.4 | 436.5 | 18.09 | 23.53 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 175.6 | 296.8 | 17.65 | 20.22 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 223.8 | 341.1 | 18.26 | 20.35 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 376.7 | 460.2 | 18.84 | 20.93 |
-| ss_100C_1v60 | Q_N | D (combinational) | 2 | 340.8 | 250.4 | - | - |
-| ss_100C_1v60 | Q_N | D (combinational) | 10 | 485.9 | 381.5 | - | - |
-| ss_100C_1v60 | Q_N | D (combinational) | 40 | 968.8 | 844.0 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 2 | 365.1 | 228.8 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 10 | 510.5 | 362.1 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 40 | 992.7 | 824.3 | - | - |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 85.7 | 136.3 | 23.69 | 33.93 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 113.8 | 159.5 | 24.26 | 33.13 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 204.3 | 217.2 | 24.50 | 33.74 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 79.8 | 140.4 | 24.52 | 29.37 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 106.7 | 161.4 | 25.29 | 28.55 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 197.8 | 219.6 | 25.41 | 29.21 |
-| ff_n40C_1v95 | Q_N | D (combinational) | 2 | 173.4 | 105.9 | - | - |
-| ff_n40C_1v95 | Q_N | D (combinational) | 10 | 254.4 | 170.6 | - | - |
-| ff_n40C_1v95 | Q_N | D (combinational) | 40 | 514.6 | 398.4 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 2 | 177.4 | 100.8 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 10 | 255.6 | 164.5 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 40 | 516.9 | 392.1 | - | - |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 121.3 | 185.6 | 19.39 | 29.77 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 155.0 | 216.1 | 20.32 | 30.23 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 269.0 | 294.2 | 20.95 | 30.41 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 111.0 | 197.0 | 21.51 | 25.14 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 144.9 | 227.4 | 21.62 | 25.17 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 259.2 | 305.5 | 22.40 | 25.63 |
+| tt_025C_1v80 | Q_N | D (combinational) | 2 | 231.6 | 152.2 | - | - |
+| tt_025C_1v80 | Q_N | D (combinational) | 10 | 333.9 | 239.0 | - | - |
+| tt_025C_1v80 | Q_N | D (combinational) | 40 | 674.8 | 547.7 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 2 | 242.9 | 142.1 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 10 | 345.1 | 229.0 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 40 | 686.1 | 537.7 | - | - |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 195.5 | 273.8 | 15.92 | 23.31 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 243.4 | 318.8 | 16.17 | 23.62 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 396.8 | 437.8 | 16.49 | 24.22 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 175.6 | 297.8 | 17.46 | 20.15 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 223.7 | 342.6 | 18.07 | 20.25 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 377.2 | 461.6 | 18.27 | 20.80 |
+| ss_100C_1v60 | Q_N | D (combinational) | 2 | 340.2 | 249.2 | - | - |
+| ss_100C_1v60 | Q_N | D (combinational) | 10 | 485.2 | 381.2 | - | - |
+| ss_100C_1v60 | Q_N | D (combinational) | 40 | 969.7 | 844.9 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 2 | 364.1 | 229.6 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 10 | 509.0 | 361.7 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 40 | 993.5 | 825.3 | - | - |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 84.9 | 136.9 | 22.24 | 35.08 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 111.0 | 159.7 | 23.05 | 34.72 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 202.4 | 217.1 | 23.33 | 35.12 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 79.3 | 141.6 | 24.48 | 29.22 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 105.6 | 164.3 | 25.15 | 29.46 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 197.2 | 221.7 | 25.82 | 29.86 |
+| ff_n40C_1v95 | Q_N | D (combinational) | 2 | 171.2 | 105.1 | - | - |
+| ff_n40C_1v95 | Q_N | D (combinational) | 10 | 249.9 | 168.7 | - | - |
+| ff_n40C_1v95 | Q_N | D (combinational) | 40 | 512.8 | 397.2 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 2 | 175.8 | 99.6 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 10 | 254.5 | 163.3 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 40 | 517.4 | 391.9 | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -74,15 +74,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 122.3 | 157.5 |
-| tt_025C_1v80 | D | hold_falling | GATE | -79.6 | -113.5 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 207.7 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 196.2 | 228.7 |
-| ss_100C_1v60 | D | hold_falling | GATE | -137.3 | -170.4 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 290.7 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 83.9 | 120.0 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -52.5 | -83.6 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 164.9 | - |
+| tt_025C_1v80 | D | setup_falling | GATE | 121.4 | 160.1 |
+| tt_025C_1v80 | D | hold_falling | GATE | -81.4 | -114.5 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 209.5 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 194.9 | 232.2 |
+| ss_100C_1v60 | D | hold_falling | GATE | -138.6 | -171.2 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 291.8 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 84.6 | 121.5 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -52.8 | -84.4 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.9 | - |
 
 ## Leakage
 

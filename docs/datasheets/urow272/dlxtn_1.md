@@ -8,8 +8,8 @@ Size 5.98 x 2.72 um (13 sites of urow272_site), area 16.2656 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 1.89 |
-| GATE_N | input | clock | 3.31 |
+| D | input | signal | 2.35 |
+| GATE_N | input | clock | 3.92 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,24 +29,24 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 122.7 | 182.6 | 19.86 | 22.52 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 158.7 | 212.8 | 19.94 | 22.67 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 271.1 | 292.9 | 20.58 | 22.67 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 2 | 164.7 | 152.0 | 33.96 | 27.99 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 10 | 201.0 | 184.4 | 34.65 | 28.55 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 40 | 312.7 | 263.4 | 33.89 | 28.34 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 195.8 | 270.1 | 16.51 | 17.55 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 246.1 | 315.0 | 16.84 | 17.97 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 398.5 | 435.4 | 17.29 | 18.14 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 2 | 249.5 | 230.5 | 26.84 | 22.21 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 10 | 300.5 | 276.8 | 27.12 | 22.73 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 40 | 452.9 | 396.6 | 27.20 | 22.98 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 85.0 | 134.1 | 23.18 | 26.00 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 113.5 | 155.8 | 23.08 | 26.05 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 204.0 | 216.4 | 23.31 | 26.09 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 2 | 120.1 | 110.6 | 38.50 | 32.45 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 10 | 148.7 | 135.3 | 38.07 | 32.51 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 40 | 238.2 | 193.0 | 38.54 | 32.69 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 120.6 | 183.2 | 19.16 | 23.17 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 155.0 | 214.8 | 19.73 | 23.78 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 269.3 | 293.8 | 19.51 | 23.86 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 2 | 162.8 | 153.6 | 33.31 | 27.74 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 10 | 197.2 | 185.2 | 33.71 | 28.21 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 40 | 311.6 | 264.1 | 34.04 | 28.58 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 195.7 | 270.4 | 15.40 | 18.29 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 244.8 | 316.8 | 14.94 | 18.26 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 398.9 | 436.8 | 16.01 | 18.81 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 2 | 249.4 | 231.5 | 26.80 | 22.08 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 10 | 298.5 | 278.0 | 27.09 | 22.53 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 40 | 452.4 | 397.9 | 27.49 | 23.17 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 83.8 | 135.0 | 21.83 | 27.14 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 110.3 | 158.6 | 21.87 | 26.95 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 201.9 | 216.8 | 22.77 | 26.89 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 2 | 119.2 | 111.6 | 38.58 | 32.75 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 10 | 145.8 | 135.2 | 38.81 | 32.61 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 40 | 237.3 | 193.3 | 39.13 | 32.68 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -54,15 +54,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_rising | GATE_N | 89.9 | 207.3 |
-| tt_025C_1v80 | D | hold_rising | GATE_N | -60.3 | -151.3 |
-| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 193.9 |
-| ss_100C_1v60 | D | setup_rising | GATE_N | 155.2 | 287.0 |
-| ss_100C_1v60 | D | hold_rising | GATE_N | -99.7 | -220.0 |
-| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 264.4 |
-| ff_n40C_1v95 | D | setup_rising | GATE_N | 60.3 | 161.3 |
-| ff_n40C_1v95 | D | hold_rising | GATE_N | -40.4 | -114.3 |
-| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 154.5 |
+| tt_025C_1v80 | D | setup_rising | GATE_N | 93.1 | 207.6 |
+| tt_025C_1v80 | D | hold_rising | GATE_N | -60.1 | -153.8 |
+| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 195.8 |
+| ss_100C_1v60 | D | setup_rising | GATE_N | 156.6 | 288.7 |
+| ss_100C_1v60 | D | hold_rising | GATE_N | -101.8 | -223.0 |
+| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 266.0 |
+| ff_n40C_1v95 | D | setup_rising | GATE_N | 62.1 | 162.3 |
+| ff_n40C_1v95 | D | hold_rising | GATE_N | -40.4 | -115.9 |
+| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 156.9 |
 
 ## Leakage
 

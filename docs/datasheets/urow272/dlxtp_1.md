@@ -8,8 +8,8 @@ Size 5.98 x 2.72 um (13 sites of urow272_site), area 16.2656 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 1.81 |
-| GATE | input | clock | 3.80 |
+| D | input | signal | 2.37 |
+| GATE | input | clock | 4.41 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,24 +29,24 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 114.0 | 176.6 | 15.21 | 23.72 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 150.5 | 207.2 | 14.71 | 23.88 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 263.2 | 288.5 | 15.80 | 23.79 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 102.3 | 186.8 | 15.84 | 20.25 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 140.1 | 219.8 | 15.54 | 20.24 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 252.7 | 299.7 | 16.60 | 20.33 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 182.6 | 260.9 | 12.71 | 18.36 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 234.0 | 307.4 | 13.01 | 18.81 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 386.7 | 429.2 | 13.43 | 18.99 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 162.2 | 284.0 | 13.30 | 15.89 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 213.1 | 332.1 | 13.78 | 16.15 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 366.9 | 452.9 | 14.17 | 16.36 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 78.8 | 129.5 | 17.33 | 27.65 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 107.2 | 154.2 | 16.81 | 27.70 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 198.2 | 213.5 | 17.49 | 27.67 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 72.8 | 133.4 | 18.09 | 23.30 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 100.2 | 156.6 | 17.89 | 23.28 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 191.5 | 215.9 | 18.39 | 23.18 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 112.1 | 176.7 | 14.11 | 24.27 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 147.2 | 209.6 | 13.84 | 24.05 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 261.6 | 289.4 | 14.88 | 24.47 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 101.8 | 188.1 | 16.12 | 19.92 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 137.1 | 220.9 | 16.16 | 19.76 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 251.8 | 300.6 | 16.55 | 20.15 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 182.3 | 261.1 | 11.55 | 19.08 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 232.7 | 309.4 | 12.05 | 19.61 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 387.0 | 430.5 | 12.28 | 19.59 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 162.3 | 285.0 | 13.20 | 15.83 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 213.0 | 333.3 | 13.50 | 16.08 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 367.4 | 454.3 | 13.45 | 16.22 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 77.8 | 130.1 | 16.08 | 28.72 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 104.8 | 154.7 | 15.78 | 28.33 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 196.4 | 213.5 | 16.14 | 28.59 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 72.2 | 134.8 | 18.10 | 23.40 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 99.3 | 159.3 | 18.49 | 22.85 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 191.2 | 218.1 | 18.84 | 23.22 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -54,15 +54,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 118.1 | 152.6 |
-| tt_025C_1v80 | D | hold_falling | GATE | -79.5 | -111.4 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 202.2 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 189.3 | 223.8 |
-| ss_100C_1v60 | D | hold_falling | GATE | -134.8 | -167.9 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 284.5 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 81.4 | 115.4 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -50.3 | -81.4 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 160.7 | - |
+| tt_025C_1v80 | D | setup_falling | GATE | 117.1 | 154.5 |
+| tt_025C_1v80 | D | hold_falling | GATE | -79.9 | -112.4 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 205.1 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 188.3 | 224.7 |
+| ss_100C_1v60 | D | hold_falling | GATE | -136.0 | -168.1 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 284.8 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 81.6 | 117.2 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -51.8 | -82.9 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 162.6 | - |
 
 ## Leakage
 

@@ -8,15 +8,15 @@ Size 7.82 x 2.72 um (17 sites of urow272_site), area 21.2704 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 0.87 |
+| A0 | input | signal | 0.86 |
 | A1 | input | signal | 0.91 |
 | A2 | input | signal | 0.91 |
 | A3 | input | signal | 0.91 |
 | A4 | input | signal | 0.91 |
 | A5 | input | signal | 0.91 |
 | A6 | input | signal | 0.91 |
-| A7 | input | signal | 0.91 |
-| CLK | input | clock | 2.08 |
+| A7 | input | signal | 0.90 |
+| CLK | input | clock | 2.37 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 64.2 | - | 21.95 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 127.8 | - | 27.16 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 349.3 | - | 42.15 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 79.1 | - | 24.06 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 118.2 | - | 24.25 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 249.6 | - | 24.53 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 101.3 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 164.6 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 385.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 101.3 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 164.3 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 386.3 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 101.4 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 164.6 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 385.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 101.3 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 164.3 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 386.3 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 101.4 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 164.6 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 385.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 101.3 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 164.3 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 386.3 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 101.4 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 164.6 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 385.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 101.5 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 164.5 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 386.4 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 118.0 | - | 15.24 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 206.3 | - | 19.23 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 506.3 | - | 30.30 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 114.9 | - | 19.46 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 175.5 | - | 19.67 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 387.7 | - | 19.74 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 154.9 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 242.3 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 542.1 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.3 | - | 30.80 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 89.6 | - | 37.12 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 272.2 | - | 57.35 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 59.9 | - | 27.56 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 88.0 | - | 27.90 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 181.2 | - | 28.08 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 75.1 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 125.7 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 307.8 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 70.4 | - | 21.75 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 147.3 | - | 27.46 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 425.4 | - | 45.67 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 77.2 | - | 25.07 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 115.9 | - | 25.80 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 248.1 | - | 26.18 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 107.6 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 184.9 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 184.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 184.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 184.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 184.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 184.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 184.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 107.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 185.1 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 463.0 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 128.9 | - | 15.17 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 237.5 | - | 19.73 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 621.8 | - | 33.83 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 111.1 | - | 20.40 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 172.2 | - | 20.53 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 385.2 | - | 20.73 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 166.3 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 275.2 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 659.3 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 41.4 | - | 30.31 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 99.9 | - | 37.14 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 313.8 | - | 60.15 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 58.8 | - | 27.80 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 86.7 | - | 29.36 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 180.2 | - | 28.85 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 77.8 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 136.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 350.4 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -28.1 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 89.9 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 221.5 | 75.7 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -66.0 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 142.2 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 316.3 | 90.2 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -8.6 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 67.2 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 111.6 | 68.8 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -32.6 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 100.1 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 259.1 | 75.5 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -72.5 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 159.5 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 372.0 | 88.7 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -12.0 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 73.3 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 120.3 | 68.7 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.1783 | 219.55 | 5.47 |
-| ss_100C_1v60 | 1.2398 | 58.96 | 7.50 |
-| ff_n40C_1v95 | 1.1247 | 426.38 | 6.47 |
+| tt_025C_1v80 | 1.1799 | 219.33 | 5.46 |
+| ss_100C_1v60 | 1.2855 | 58.30 | 7.46 |
+| ff_n40C_1v95 | 1.1260 | 429.56 | 6.24 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 0.5456 |
-| ss_100C_1v60 | 2.9592 |
-| ff_n40C_1v95 | 0.2035 |
+| tt_025C_1v80 | 0.4700 |
+| ss_100C_1v60 | 2.6207 |
+| ff_n40C_1v95 | 0.1861 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 8.28 x 2.72 um (18 sites of urow272_site), area 22.5216 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.14 |
-| A1 | input | signal | 1.18 |
-| A2 | input | signal | 1.18 |
-| A3 | input | signal | 1.18 |
-| A4 | input | signal | 1.18 |
-| A5 | input | signal | 1.18 |
-| A6 | input | signal | 1.18 |
-| A7 | input | signal | 1.16 |
-| CLK | input | clock | 1.70 |
+| A0 | input | signal | 1.38 |
+| A1 | input | signal | 1.42 |
+| A2 | input | signal | 1.42 |
+| A3 | input | signal | 1.42 |
+| A4 | input | signal | 1.42 |
+| A5 | input | signal | 1.42 |
+| A6 | input | signal | 1.42 |
+| A7 | input | signal | 1.39 |
+| CLK | input | clock | 1.98 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 105.1 | - | 18.16 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 161.9 | - | 22.92 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 349.5 | - | 35.74 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 169.8 | - | 24.15 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 222.0 | - | 24.14 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 365.4 | - | 24.49 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 101.6 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 159.0 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 346.5 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 101.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 159.4 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 347.0 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 101.7 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 159.1 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 346.6 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 101.8 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 159.4 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 347.0 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 101.7 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 159.1 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 346.6 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 101.8 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 159.4 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 347.0 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 101.7 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 159.1 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 346.6 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 101.8 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 159.4 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 347.0 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 161.2 | - | 14.43 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 240.1 | - | 17.85 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 492.3 | - | 27.62 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 262.5 | - | 19.66 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 343.2 | - | 19.93 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 570.3 | - | 20.17 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 157.5 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 237.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 489.2 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 78.6 | - | 22.75 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 126.9 | - | 28.25 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 292.3 | - | 46.64 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 119.6 | - | 27.01 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 159.3 | - | 27.30 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 261.3 | - | 27.47 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 75.7 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 123.4 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 289.2 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 112.3 | - | 18.07 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 183.3 | - | 23.39 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 430.7 | - | 40.07 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 163.5 | - | 24.05 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 216.9 | - | 24.05 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 359.6 | - | 24.17 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 108.9 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 180.5 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 428.0 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 109.0 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 180.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 109.0 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 180.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 109.0 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 180.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 109.0 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 180.6 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 109.0 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 180.6 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 109.0 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 180.6 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 109.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 180.6 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 428.1 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 174.5 | - | 14.30 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 276.3 | - | 18.59 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 616.7 | - | 31.21 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 252.6 | - | 19.51 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 334.3 | - | 19.83 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 560.8 | - | 20.20 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 170.6 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 273.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 613.5 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 80.8 | - | 21.79 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 136.0 | - | 28.40 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 332.5 | - | 49.67 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 116.2 | - | 27.22 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 154.8 | - | 27.44 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 256.8 | - | 27.55 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 78.1 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 133.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 330.4 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -85.2 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 114.9 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 187.7 | 144.1 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -140.6 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 172.6 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 248.5 | 206.3 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -57.9 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 89.1 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 162.1 | 113.0 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -90.8 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 125.8 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 219.4 | 139.2 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -149.3 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 191.1 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 302.1 | 198.3 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -61.0 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 93.6 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 180.8 | 110.1 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.1700 | 238.80 | 4.24 |
-| ss_100C_1v60 | 1.2356 | 81.04 | 5.64 |
-| ff_n40C_1v95 | 1.0782 | 455.57 | 6.93 |
+| tt_025C_1v80 | 1.1766 | 241.42 | 4.25 |
+| ss_100C_1v60 | 1.2789 | 81.30 | 5.64 |
+| ff_n40C_1v95 | 1.1155 | 462.31 | 6.71 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 0.3612 |
-| ss_100C_1v60 | 1.6877 |
-| ff_n40C_1v95 | 0.1607 |
+| tt_025C_1v80 | 0.2548 |
+| ss_100C_1v60 | 1.2067 |
+| ff_n40C_1v95 | 0.1323 |
 
 ## Devices (schematic netlist)
 

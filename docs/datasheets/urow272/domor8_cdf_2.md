@@ -8,15 +8,15 @@ Size 25.30 x 2.72 um (55 sites of urow272_site), area 68.8160 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal |  |
-| A1 | input | signal |  |
-| A2 | input | signal |  |
-| A3 | input | signal |  |
-| A4 | input | signal |  |
-| A5 | input | signal |  |
-| A6 | input | signal |  |
-| A7 | input | signal |  |
-| CLK | input | clock |  |
+| A0 | input | signal | 5.24 |
+| A1 | input | signal | 5.27 |
+| A2 | input | signal | 5.27 |
+| A3 | input | signal | 5.27 |
+| A4 | input | signal | 5.27 |
+| A5 | input | signal | 5.27 |
+| A6 | input | signal | 5.27 |
+| A7 | input | signal | 5.26 |
+| CLK | input | clock | 12.81 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -25,7 +25,98 @@ Size 25.30 x 2.72 um (55 sites of urow272_site), area 68.8160 um^2.
 
 ## Function
 
-Not characterised (run `make lib`). The Verilog model is `cells/urow272/domor8_cdf_2/domor8_cdf_2.v`.
+A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the setup and hold on CLK below say by how much. The Liberty gives X no function (the tools time it from the arcs).
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where the arc has no such edge.
+
+| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 44.1 | - | 35.41 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 54.3 | - | 36.48 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 84.7 | - | 38.92 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 350.4 | - | 84.29 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 406.5 | - | 81.79 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 567.4 | - | 84.46 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 55.1 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 65.2 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 95.7 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 55.1 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 65.2 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 95.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 55.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 65.2 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 95.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 55.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 65.2 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 95.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 55.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 65.2 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 95.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 55.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 65.2 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 95.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 55.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 65.2 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 95.7 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 55.1 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 65.2 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 95.7 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 69.8 | - | 26.47 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 84.0 | - | 27.16 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 125.3 | - | 28.93 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 531.6 | - | 69.32 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 616.0 | - | 69.69 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 864.7 | - | 69.98 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 81.0 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 95.3 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 136.4 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 30.6 | - | 45.12 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 39.0 | - | 46.77 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 65.7 | - | 49.71 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 253.4 | - | 94.10 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 294.9 | - | 94.34 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 412.0 | - | 94.62 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 41.2 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 49.7 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 76.4 | - | - | - |
+
+## Setup, hold, recovery, removal, pulse width
+
+Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps); times from the 50 % point of the clock edge (positive: before it for setup/recovery, after it for hold/removal). Found by bisection in ngspice on the extracted netlist with the pass criteria of docs/characterization.md (10 % delay push-out, 10 % VDD glitch).
+
+| corner | pin | check | related | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -33.7 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 56.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 74.2 | 288.3 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -58.1 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 81.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 91.6 | 427.4 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -18.7 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 43.7 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 65.6 | 220.3 |
+
+A0's checks stand for all eight inputs (each drives the same PDN device).
+
+## Keeper margins
+
+Measured by `urowlift characterize` in each corner's session under the conditions of `char/domino/bench.py` (docs/domino.md): unity noise gain (UNG) = amplitude of a pulse on A0 (50 ps edges, 200 ps top, 0.2 ns into evaluate, A1..A7 low, 5 fF) at which the peak of X equals it; charge sharing: A0 evaluates in cycle 1, then a VDD/2 50 ps pulse on A0 in cycle 2: droop of the dynamic node and peak of X.
+
+| corner | UNG (V) | dyn droop (mV) | X peak (mV) |
+|---|---|---|---|
+| tt_025C_1v80 | 0.8650 | 432.65 | 26.10 |
+| ss_100C_1v60 | 0.9230 | 115.80 | 34.44 |
+| ff_n40C_1v95 | 0.8070 | 854.43 | 153.40 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 1.8206 |
+| ss_100C_1v60 | 9.5925 |
+| ff_n40C_1v95 | 0.5604 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 26.68 x 2.72 um (58 sites of urow272_site), area 72.5696 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.91 |
-| A1 | input | signal | 1.93 |
-| A2 | input | signal | 1.93 |
-| A3 | input | signal | 1.93 |
-| A4 | input | signal | 1.93 |
-| A5 | input | signal | 1.93 |
-| A6 | input | signal | 1.93 |
-| A7 | input | signal | 1.92 |
-| CLK | input | clock | 2.79 |
+| A0 | input | signal | 1.53 |
+| A1 | input | signal | 1.57 |
+| A2 | input | signal | 1.57 |
+| A3 | input | signal | 1.57 |
+| A4 | input | signal | 1.57 |
+| A5 | input | signal | 1.57 |
+| A6 | input | signal | 1.57 |
+| A7 | input | signal | 1.55 |
+| CLK | input | clock | 4.64 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 147.2 | - | 56.43 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 199.8 | - | 59.16 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 390.8 | - | 73.88 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 212.0 | - | 70.91 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 233.9 | - | 70.56 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 292.8 | - | 70.72 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 200.7 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 250.2 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 443.5 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 200.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 250.5 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 443.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 200.8 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 250.2 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 443.6 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 200.8 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 250.5 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 443.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 200.8 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 250.2 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 443.6 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 200.8 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 250.5 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 443.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 200.8 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 250.2 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 443.6 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 200.8 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 250.5 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 443.9 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 626.5 | - | 70.81 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 744.0 | - | 75.33 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 1171.1 | - | 93.06 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 317.4 | - | 56.28 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 349.7 | - | 55.97 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 438.1 | - | 56.70 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 750.2 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 861.4 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 1289.6 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 68.3 | - | 63.83 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 101.7 | - | 67.61 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 219.4 | - | 82.30 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 154.4 | - | 84.12 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 172.1 | - | 81.52 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 215.9 | - | 81.01 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 116.1 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 144.2 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 265.0 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 73.3 | - | 38.48 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 112.3 | - | 41.28 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 286.2 | - | 51.50 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 125.1 | - | 51.13 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 165.8 | - | 52.78 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 301.4 | - | 53.77 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 120.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 170.7 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 381.2 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 120.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 170.8 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 120.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 170.8 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 120.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 170.8 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 120.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 170.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 120.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 170.8 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 120.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 170.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 120.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 170.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 381.3 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 138.5 | - | 28.51 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 205.6 | - | 31.21 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 531.5 | - | 41.22 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 185.5 | - | 40.43 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 249.9 | - | 42.19 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 468.4 | - | 43.81 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 185.7 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 264.0 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 656.9 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 43.9 | - | 50.46 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 71.4 | - | 53.35 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 191.6 | - | 64.99 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 92.1 | - | 60.00 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 121.1 | - | 59.78 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.0 | - | 63.13 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 89.7 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 127.0 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 268.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | 247.2 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 105.1 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 209.1 | 196.7 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -271.9 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 552.7 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 749.7 | 273.4 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 191.6 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 54.5 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 124.1 | 155.9 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -52.6 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 95.3 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 208.0 | 97.6 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -120.7 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 165.5 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 323.7 | 123.6 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -24.6 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 66.7 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 138.4 | 83.8 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.6463 | 106.37 | 2.80 |
-| ss_100C_1v60 | none below VDD | 48.46 | 3.76 |
-| ff_n40C_1v95 | 1.5880 | 151.13 | 2.05 |
+| tt_025C_1v80 | 1.4937 | 182.13 | 8.41 |
+| ss_100C_1v60 | 1.4471 | 60.88 | 10.92 |
+| ff_n40C_1v95 | 1.5380 | 315.67 | 6.62 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.5173 |
-| ss_100C_1v60 | 7.7863 |
-| ff_n40C_1v95 | 0.5320 |
+| tt_025C_1v80 | 1.1588 |
+| ss_100C_1v60 | 6.4300 |
+| ff_n40C_1v95 | 0.3990 |
 
 ## Devices (schematic netlist)
 

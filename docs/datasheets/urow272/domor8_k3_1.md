@@ -8,15 +8,15 @@ Size 19.32 x 2.72 um (42 sites of urow272_site), area 52.5504 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.21 |
-| A1 | input | signal | 2.23 |
-| A2 | input | signal | 2.23 |
-| A3 | input | signal | 2.23 |
-| A4 | input | signal | 2.23 |
-| A5 | input | signal | 2.23 |
-| A6 | input | signal | 2.23 |
-| A7 | input | signal | 2.22 |
-| CLK | input | clock | 1.12 |
+| A0 | input | signal | 1.32 |
+| A1 | input | signal | 1.38 |
+| A2 | input | signal | 1.38 |
+| A3 | input | signal | 1.38 |
+| A4 | input | signal | 1.38 |
+| A5 | input | signal | 1.38 |
+| A6 | input | signal | 1.38 |
+| A7 | input | signal | 1.35 |
+| CLK | input | clock | 1.28 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 163.5 | - | 45.73 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 210.4 | - | 45.27 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 366.1 | - | 49.56 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 194.3 | - | 55.79 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 215.8 | - | 55.71 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 271.4 | - | 55.68 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 203.5 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 248.6 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 405.0 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 205.5 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 248.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 401.7 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 203.6 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 248.7 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 405.0 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 205.5 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 248.8 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 401.8 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 203.6 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 248.7 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 405.0 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 205.5 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 248.8 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 401.8 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 203.6 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 248.7 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 405.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 205.6 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 248.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 401.8 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 516.4 | - | 44.78 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 616.6 | - | 45.53 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 925.0 | - | 48.90 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 291.0 | - | 43.96 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 323.1 | - | 44.26 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 405.8 | - | 44.65 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 512.6 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 604.3 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 914.1 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 74.9 | - | 52.96 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 104.5 | - | 54.24 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 203.8 | - | 57.38 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 142.3 | - | 64.86 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 158.7 | - | 64.27 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 200.0 | - | 63.30 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 120.9 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 147.5 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 248.9 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 88.1 | - | 26.57 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 152.4 | - | 28.19 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 367.4 | - | 33.22 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 167.9 | - | 31.35 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 213.0 | - | 31.89 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 351.8 | - | 32.92 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 115.5 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 172.5 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 380.7 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 115.7 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 172.7 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 380.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 115.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 172.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 380.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 115.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 172.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 380.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 115.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 172.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 380.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 115.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 172.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 380.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 115.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 172.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 380.9 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 115.7 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 172.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 381.0 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 147.1 | - | 19.35 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 247.2 | - | 20.87 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 620.2 | - | 25.62 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 247.4 | - | 25.35 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 316.9 | - | 26.23 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 538.2 | - | 26.49 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 174.4 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 258.2 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 593.7 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 50.3 | - | 34.36 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 91.0 | - | 35.63 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 229.6 | - | 40.75 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 125.1 | - | 36.04 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 158.1 | - | 36.58 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 257.2 | - | 37.12 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 83.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 123.4 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 262.1 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -58.5 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 161.1 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 242.3 | 180.8 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -498.7 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 511.1 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 647.4 | 249.2 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 44.1 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 82.3 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 135.8 | 143.4 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | 253.7 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 96.5 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 182.7 | 133.2 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | 369.0 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 162.9 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 296.0 | 177.1 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 194.6 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 65.2 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 116.0 | 110.8 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.6992 | 91.91 | 1.72 |
-| ss_100C_1v60 | none below VDD | 22.30 | 2.47 |
-| ff_n40C_1v95 | 1.5965 | 156.76 | 1.29 |
+| tt_025C_1v80 | 1.4368 | 188.21 | 4.91 |
+| ss_100C_1v60 | 1.3914 | 53.45 | 6.15 |
+| ff_n40C_1v95 | 1.4348 | 342.39 | 3.91 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.3627 |
-| ss_100C_1v60 | 6.8213 |
-| ff_n40C_1v95 | 0.4978 |
+| tt_025C_1v80 | 0.8819 |
+| ss_100C_1v60 | 4.5049 |
+| ff_n40C_1v95 | 0.3308 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 23.46 x 2.72 um (51 sites of urow272_site), area 63.8112 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.55 |
-| A1 | input | signal | 1.57 |
-| A2 | input | signal | 1.57 |
-| A3 | input | signal | 1.57 |
-| A4 | input | signal | 1.57 |
-| A5 | input | signal | 1.57 |
-| A6 | input | signal | 1.57 |
-| A7 | input | signal | 1.56 |
-| CLK | input | clock | 2.78 |
+| A0 | input | signal | 1.30 |
+| A1 | input | signal | 1.36 |
+| A2 | input | signal | 1.36 |
+| A3 | input | signal | 1.36 |
+| A4 | input | signal | 1.36 |
+| A5 | input | signal | 1.36 |
+| A6 | input | signal | 1.36 |
+| A7 | input | signal | 1.32 |
+| CLK | input | clock | 4.56 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 142.8 | - | 48.64 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 190.4 | - | 49.42 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 354.8 | - | 56.29 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 200.0 | - | 67.29 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 223.3 | - | 67.06 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 279.6 | - | 67.02 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 203.6 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 247.3 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 412.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 203.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 247.6 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 413.2 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 203.7 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 247.3 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 413.0 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 203.8 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 247.6 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 413.2 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 203.7 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 247.3 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 413.0 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 203.8 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 247.6 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 413.2 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 203.7 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 247.3 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 413.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 203.7 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 247.5 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 413.2 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 504.7 | - | 50.18 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 598.7 | - | 51.36 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 920.2 | - | 56.95 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 299.3 | - | 52.93 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 332.3 | - | 52.98 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 418.3 | - | 53.50 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 644.9 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 731.5 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 1054.3 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 66.1 | - | 56.01 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 97.3 | - | 57.15 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 202.6 | - | 64.71 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 146.5 | - | 79.13 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 164.9 | - | 77.26 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 205.9 | - | 76.92 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 118.6 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 144.5 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 251.6 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 66.3 | - | 34.44 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 100.6 | - | 35.88 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 237.2 | - | 40.62 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 125.9 | - | 50.96 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 166.5 | - | 54.32 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 302.2 | - | 54.68 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 119.4 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 167.3 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 348.5 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 119.5 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 167.4 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 348.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 119.5 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 167.4 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 348.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 119.5 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 167.4 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 348.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 119.5 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 167.4 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 348.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 119.5 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 167.4 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 348.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 119.5 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 167.4 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 348.7 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 119.4 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 167.4 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 348.6 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 125.2 | - | 24.97 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 182.1 | - | 26.32 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 406.6 | - | 30.45 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 186.7 | - | 43.18 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 251.1 | - | 44.18 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 469.6 | - | 44.09 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 181.2 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 252.5 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 537.8 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.9 | - | 45.70 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 63.6 | - | 47.21 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 162.2 | - | 52.66 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 92.6 | - | 60.72 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 121.7 | - | 63.97 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.6 | - | 64.14 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 89.0 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 125.0 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 252.9 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | 229.0 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 108.0 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 208.4 | 188.4 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | 320.0 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 426.0 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 626.0 | 260.3 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 180.6 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 59.0 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 125.5 | 149.6 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -28.2 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 80.9 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 196.8 | 98.2 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -71.2 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 136.9 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 300.9 | 124.5 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 129.9 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 57.0 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 129.4 | 83.9 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.6458 | 101.63 | 2.91 |
-| ss_100C_1v60 | none below VDD | 38.04 | 3.93 |
-| ff_n40C_1v95 | 1.5400 | 154.27 | 2.10 |
+| tt_025C_1v80 | 1.4370 | 181.52 | 8.93 |
+| ss_100C_1v60 | 1.3930 | 52.21 | 11.57 |
+| ff_n40C_1v95 | 1.4427 | 331.62 | 7.01 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.5302 |
-| ss_100C_1v60 | 7.7506 |
-| ff_n40C_1v95 | 0.5542 |
+| tt_025C_1v80 | 1.1783 |
+| ss_100C_1v60 | 6.4454 |
+| ff_n40C_1v95 | 0.4218 |
 
 ## Devices (schematic netlist)
 

@@ -8,9 +8,9 @@ Size 11.96 x 2.72 um (26 sites of urow272_site), area 32.5312 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 9.19 |
-| GATE | input | signal | 1.90 |
-| SCE | input | signal | 2.02 |
+| CLK | input | clock | 12.83 |
+| GATE | input | signal | 3.77 |
+| SCE | input | signal | 3.78 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,15 +30,15 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 67.9 | 64.8 | 6.17 | 35.29 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.1 | 86.4 | 6.29 | 35.82 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 213.7 | 150.1 | 6.73 | 36.20 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 104.9 | 91.6 | 5.53 | 28.44 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 153.1 | 125.9 | 5.90 | 28.91 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 300.6 | 224.2 | 6.44 | 29.02 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.8 | 50.5 | 6.54 | 40.90 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 75.5 | 66.0 | 7.28 | 41.36 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 165.5 | 112.0 | 7.37 | 41.54 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 68.0 | 65.0 | -1.60 | 41.79 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.3 | 86.8 | -0.50 | 43.11 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 214.2 | 150.0 | -0.25 | 43.02 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 106.0 | 91.4 | -0.53 | 33.89 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 152.6 | 124.5 | -1.36 | 34.96 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 302.8 | 224.2 | -0.12 | 34.22 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.7 | 50.6 | -2.65 | 50.58 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 74.8 | 66.7 | -1.80 | 50.10 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 165.8 | 112.1 | -1.71 | 51.13 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -46,29 +46,29 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 316.3 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 330.1 | 216.9 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -251.7 | -139.3 |
-| tt_025C_1v80 | SCE | setup_rising | CLK | 324.4 | 206.0 |
-| tt_025C_1v80 | SCE | hold_rising | CLK | -246.2 | -128.3 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 443.5 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 490.8 | 338.6 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -369.5 | -201.6 |
-| ss_100C_1v60 | SCE | setup_rising | CLK | 480.2 | 322.4 |
-| ss_100C_1v60 | SCE | hold_rising | CLK | -358.8 | -185.6 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 245.7 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 243.9 | 158.2 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -185.9 | -108.6 |
-| ff_n40C_1v95 | SCE | setup_rising | CLK | 240.8 | 149.4 |
-| ff_n40C_1v95 | SCE | hold_rising | CLK | -180.6 | -99.8 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 244.1 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 179.4 | 187.7 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -80.8 | -169.6 |
+| tt_025C_1v80 | SCE | setup_rising | CLK | 179.8 | 187.9 |
+| tt_025C_1v80 | SCE | hold_rising | CLK | -80.8 | -170.6 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 352.1 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 284.6 | 261.0 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -138.6 | -236.0 |
+| ss_100C_1v60 | SCE | setup_rising | CLK | 285.2 | 263.4 |
+| ss_100C_1v60 | SCE | hold_rising | CLK | -138.6 | -237.7 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 187.3 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 125.2 | 143.8 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -53.5 | -130.0 |
+| ff_n40C_1v95 | SCE | setup_rising | CLK | 125.4 | 143.8 |
+| ff_n40C_1v95 | SCE | hold_rising | CLK | -53.5 | -130.6 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.1850 |
-| ss_100C_1v60 | 6.3020 |
-| ff_n40C_1v95 | 0.5080 |
+| tt_025C_1v80 | 1.0458 |
+| ss_100C_1v60 | 5.6769 |
+| ff_n40C_1v95 | 0.4766 |
 
 ## Devices (schematic netlist)
 

@@ -8,8 +8,8 @@ Size 10.08 x 3.33 um (21 sites of urow333_site), area 33.5664 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 10.97 |
-| GATE | input | signal | 2.23 |
+| CLK | input | clock | 13.56 |
+| GATE | input | signal | 2.92 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,15 +29,15 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 61.0 | 62.1 | 10.38 | 42.92 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 88.5 | 78.5 | 10.17 | 43.76 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.9 | 121.7 | 10.97 | 44.16 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 91.4 | 86.2 | 9.40 | 34.68 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 129.1 | 108.7 | 9.54 | 35.13 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.7 | 173.3 | 10.17 | 35.46 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 45.4 | 50.7 | 10.65 | 50.04 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.6 | 62.5 | 12.10 | 50.20 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.3 | 95.7 | 11.91 | 50.85 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.7 | 62.5 | 3.09 | 47.82 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.7 | 78.6 | 4.15 | 50.05 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.7 | 121.5 | 4.77 | 49.37 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.8 | 85.7 | 4.07 | 39.38 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.3 | 108.7 | 4.83 | 38.96 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.7 | 172.4 | 5.29 | 40.61 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 45.0 | 51.0 | 1.81 | 54.26 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.1 | 63.5 | 2.19 | 58.43 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.7 | 95.6 | 3.73 | 56.36 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -45,23 +45,23 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 234.0 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 156.1 | 177.8 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -58.0 | -154.1 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 312.8 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 224.5 | 245.6 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -94.9 | -215.4 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 193.9 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 117.0 | 145.9 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -38.1 | -124.8 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 226.0 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 149.4 | 179.7 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -58.4 | -157.5 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 313.5 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 227.4 | 245.5 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -97.5 | -215.8 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 185.0 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 111.9 | 145.7 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -38.4 | -128.2 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.4252 |
-| ss_100C_1v60 | 7.1850 |
-| ff_n40C_1v95 | 0.5389 |
+| tt_025C_1v80 | 1.4090 |
+| ss_100C_1v60 | 7.1722 |
+| ff_n40C_1v95 | 0.5198 |
 
 ## Devices (schematic netlist)
 

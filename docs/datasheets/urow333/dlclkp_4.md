@@ -8,8 +8,8 @@ Size 22.08 x 3.33 um (46 sites of urow333_site), area 73.5264 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 16.58 |
-| GATE | input | signal | 2.31 |
+| CLK | input | clock | 34.53 |
+| GATE | input | signal | 3.03 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,15 +29,15 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 65.9 | 71.8 | 43.55 | 94.08 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 74.9 | 77.9 | 44.26 | 94.59 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 101.4 | 94.5 | 44.56 | 96.12 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 99.3 | 99.0 | 36.65 | 74.78 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 112.6 | 108.4 | 37.15 | 75.73 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 149.3 | 134.1 | 37.87 | 77.59 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.7 | 58.5 | 48.34 | 111.57 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 56.0 | 63.0 | 49.58 | 111.12 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 78.4 | 77.0 | 52.57 | 111.13 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 53.7 | 57.3 | 24.81 | 131.90 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 61.6 | 62.8 | 24.43 | 144.74 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 86.5 | 77.4 | 26.73 | 141.63 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 80.4 | 78.3 | 21.56 | 114.64 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 91.5 | 86.0 | 21.65 | 116.55 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 125.2 | 107.1 | 26.63 | 116.43 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 39.3 | 46.8 | 25.31 | 166.23 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 45.8 | 51.2 | 22.85 | 166.82 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 67.3 | 62.6 | 26.35 | 168.18 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -45,23 +45,23 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 277.5 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 196.6 | 196.8 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -63.2 | -166.3 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 377.8 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 290.9 | 269.3 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -107.2 | -227.3 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 224.3 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 152.5 | 160.4 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -43.1 | -137.0 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 262.4 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 187.0 | 223.9 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -73.7 | -197.3 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 367.7 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 283.7 | 306.3 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -120.0 | -269.4 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 213.2 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 140.8 | 182.6 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -49.0 | -160.9 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 4.1778 |
-| ss_100C_1v60 | 21.8578 |
-| ff_n40C_1v95 | 1.3080 |
+| tt_025C_1v80 | 4.3658 |
+| ss_100C_1v60 | 23.1105 |
+| ff_n40C_1v95 | 1.3140 |
 
 ## Devices (schematic netlist)
 

@@ -8,9 +8,9 @@ Size 8.64 x 3.33 um (18 sites of urow333_site), area 28.7712 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 2.38 |
-| GATE | input | clock | 4.90 |
-| RESET_B | input | signal | 2.58 |
+| D | input | signal | 3.00 |
+| GATE | input | clock | 5.62 |
+| RESET_B | input | signal | 3.22 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,33 +30,33 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 128.2 | 181.8 | 22.36 | 32.22 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 181.8 | 205.2 | 22.69 | 32.64 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 374.5 | 264.6 | 23.40 | 33.16 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 119.4 | 186.6 | 23.23 | 27.71 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 173.4 | 209.1 | 23.61 | 27.96 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 366.6 | 268.3 | 24.44 | 28.51 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 2 | 112.1 | 87.8 | 22.74 | 28.09 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 10 | 165.5 | 101.9 | 22.75 | 28.17 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 40 | 357.1 | 146.8 | 23.48 | 28.15 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 192.8 | 264.7 | 18.55 | 25.48 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 263.9 | 296.6 | 18.75 | 26.23 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 519.0 | 381.9 | 19.26 | 26.46 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 177.2 | 277.8 | 19.40 | 22.18 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 249.3 | 310.8 | 19.73 | 22.84 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 504.6 | 394.7 | 20.28 | 23.03 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 2 | 155.9 | 122.8 | 18.72 | 22.56 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 10 | 227.2 | 143.5 | 18.92 | 22.94 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 40 | 480.7 | 207.8 | 19.12 | 22.91 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 95.3 | 140.1 | 25.32 | 38.39 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 140.2 | 158.6 | 25.33 | 38.16 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 302.8 | 204.7 | 26.33 | 38.35 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 89.8 | 138.4 | 26.30 | 32.78 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 134.7 | 155.3 | 26.49 | 32.32 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 297.9 | 201.6 | 27.58 | 32.42 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 2 | 87.7 | 71.2 | 25.92 | 32.22 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 10 | 132.0 | 81.9 | 26.21 | 32.23 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 40 | 294.1 | 115.6 | 27.00 | 32.44 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 127.4 | 182.8 | 20.94 | 33.23 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 180.6 | 207.1 | 21.48 | 33.48 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 374.0 | 266.2 | 22.27 | 34.30 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 118.8 | 188.1 | 23.39 | 27.76 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 172.5 | 212.3 | 23.38 | 27.70 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 366.7 | 271.3 | 24.53 | 28.45 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 2 | 111.3 | 88.0 | 21.10 | 29.14 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 10 | 164.3 | 102.7 | 21.61 | 28.96 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 40 | 356.7 | 146.3 | 22.20 | 29.60 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 192.6 | 265.0 | 17.49 | 26.43 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 263.7 | 299.0 | 17.96 | 26.69 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 519.4 | 383.6 | 18.33 | 27.19 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 176.8 | 278.8 | 19.17 | 22.09 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 248.4 | 312.7 | 19.47 | 22.15 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 504.9 | 397.2 | 20.20 | 22.86 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 2 | 155.7 | 121.9 | 17.54 | 24.06 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 10 | 225.7 | 142.9 | 17.88 | 24.08 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 40 | 479.7 | 207.4 | 17.87 | 23.99 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 94.4 | 140.8 | 23.57 | 39.86 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 138.7 | 159.9 | 23.63 | 39.34 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 301.7 | 205.6 | 24.75 | 39.57 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 89.6 | 140.0 | 26.21 | 33.00 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 134.3 | 159.0 | 26.61 | 31.99 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 297.6 | 204.6 | 27.55 | 32.42 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 2 | 87.6 | 71.4 | 23.97 | 33.66 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 10 | 132.0 | 82.9 | 24.21 | 34.01 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 40 | 294.4 | 115.7 | 25.05 | 34.11 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -64,24 +64,24 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 121.9 | 154.8 |
-| tt_025C_1v80 | D | hold_falling | GATE | -73.5 | -115.7 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 200.1 | - |
-| tt_025C_1v80 | RESET_B | recovery_falling | GATE | 88.8 | - |
-| tt_025C_1v80 | RESET_B | removal_falling | GATE | -30.1 | - |
-| tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 167.6 |
-| ss_100C_1v60 | D | setup_falling | GATE | 186.4 | 223.7 |
-| ss_100C_1v60 | D | hold_falling | GATE | -118.6 | -170.1 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 273.4 | - |
-| ss_100C_1v60 | RESET_B | recovery_falling | GATE | 132.7 | - |
-| ss_100C_1v60 | RESET_B | removal_falling | GATE | -41.2 | - |
-| ss_100C_1v60 | RESET_B | min_pulse_width | RESET_B | - | 228.5 |
-| ff_n40C_1v95 | D | setup_falling | GATE | 88.5 | 122.3 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -46.9 | -88.3 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 163.5 | - |
-| ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 63.2 | - |
-| ff_n40C_1v95 | RESET_B | removal_falling | GATE | -17.7 | - |
-| ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 142.7 |
+| tt_025C_1v80 | D | setup_falling | GATE | 122.2 | 158.7 |
+| tt_025C_1v80 | D | hold_falling | GATE | -73.7 | -116.8 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.1 | - |
+| tt_025C_1v80 | RESET_B | recovery_falling | GATE | 88.1 | - |
+| tt_025C_1v80 | RESET_B | removal_falling | GATE | -25.3 | - |
+| tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 171.8 |
+| ss_100C_1v60 | D | setup_falling | GATE | 186.0 | 227.1 |
+| ss_100C_1v60 | D | hold_falling | GATE | -119.5 | -171.6 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 276.3 | - |
+| ss_100C_1v60 | RESET_B | recovery_falling | GATE | 130.9 | - |
+| ss_100C_1v60 | RESET_B | removal_falling | GATE | -41.1 | - |
+| ss_100C_1v60 | RESET_B | min_pulse_width | RESET_B | - | 229.7 |
+| ff_n40C_1v95 | D | setup_falling | GATE | 87.8 | 125.0 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -48.8 | -89.9 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.2 | - |
+| ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 64.1 | - |
+| ff_n40C_1v95 | RESET_B | removal_falling | GATE | -15.4 | - |
+| ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 144.2 |
 
 ## Leakage
 

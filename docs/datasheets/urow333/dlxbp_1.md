@@ -8,8 +8,8 @@ Size 8.64 x 3.33 um (18 sites of urow333_site), area 28.7712 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 2.47 |
-| GATE | input | clock | 4.89 |
+| D | input | signal | 3.17 |
+| GATE | input | clock | 5.66 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -31,42 +31,42 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 108.5 | 183.1 | 27.54 | 39.10 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 136.6 | 205.1 | 28.16 | 38.55 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 228.1 | 263.2 | 28.40 | 39.50 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 99.3 | 187.9 | 28.52 | 34.49 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 127.7 | 209.2 | 29.07 | 33.83 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 219.4 | 267.1 | 29.53 | 34.81 |
-| tt_025C_1v80 | Q_N | D (combinational) | 2 | 230.7 | 135.0 | - | - |
-| tt_025C_1v80 | Q_N | D (combinational) | 10 | 312.4 | 199.0 | - | - |
-| tt_025C_1v80 | Q_N | D (combinational) | 40 | 573.1 | 424.8 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 2 | 236.2 | 126.4 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 10 | 316.0 | 190.3 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 40 | 577.0 | 416.0 | - | - |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 165.4 | 265.5 | 22.54 | 31.29 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 202.8 | 295.5 | 23.10 | 31.88 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 322.6 | 379.0 | 23.67 | 31.91 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 148.8 | 278.8 | 23.50 | 27.87 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 187.8 | 308.5 | 24.07 | 28.31 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 307.3 | 391.9 | 24.71 | 28.36 |
-| ss_100C_1v60 | Q_N | D (combinational) | 2 | 331.1 | 211.8 | - | - |
-| ss_100C_1v60 | Q_N | D (combinational) | 10 | 439.3 | 302.3 | - | - |
-| ss_100C_1v60 | Q_N | D (combinational) | 40 | 795.7 | 628.2 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 2 | 344.0 | 194.4 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 10 | 453.9 | 288.7 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 40 | 808.9 | 613.2 | - | - |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 80.4 | 142.0 | 31.37 | 46.38 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 104.1 | 159.2 | 32.17 | 44.86 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 185.3 | 204.1 | 32.62 | 45.24 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 74.8 | 140.7 | 32.62 | 40.53 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 98.0 | 155.7 | 33.37 | 38.57 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 179.4 | 201.2 | 34.07 | 39.47 |
-| ff_n40C_1v95 | Q_N | D (combinational) | 2 | 180.8 | 98.0 | - | - |
-| ff_n40C_1v95 | Q_N | D (combinational) | 10 | 247.6 | 147.3 | - | - |
-| ff_n40C_1v95 | Q_N | D (combinational) | 40 | 467.9 | 326.4 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 2 | 179.3 | 92.3 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 10 | 243.2 | 141.6 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 40 | 465.1 | 320.6 | - | - |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 107.5 | 184.2 | 26.07 | 39.93 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 134.3 | 206.9 | 26.55 | 40.04 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 227.0 | 264.5 | 27.50 | 40.73 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 98.7 | 189.6 | 28.36 | 34.24 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 125.7 | 212.3 | 29.26 | 34.46 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 218.7 | 269.8 | 29.98 | 35.06 |
+| tt_025C_1v80 | Q_N | D (combinational) | 2 | 229.7 | 134.2 | - | - |
+| tt_025C_1v80 | Q_N | D (combinational) | 10 | 308.8 | 197.6 | - | - |
+| tt_025C_1v80 | Q_N | D (combinational) | 40 | 572.4 | 424.1 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 2 | 235.1 | 125.6 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 10 | 314.2 | 189.1 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 40 | 577.7 | 415.8 | - | - |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 164.6 | 265.8 | 21.33 | 31.98 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 201.2 | 297.8 | 21.49 | 32.42 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 322.4 | 380.5 | 22.13 | 32.75 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 148.6 | 279.9 | 23.42 | 27.63 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 185.4 | 311.8 | 24.22 | 28.22 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 306.8 | 394.4 | 24.44 | 28.41 |
+| ss_100C_1v60 | Q_N | D (combinational) | 2 | 330.1 | 209.8 | - | - |
+| ss_100C_1v60 | Q_N | D (combinational) | 10 | 437.8 | 302.1 | - | - |
+| ss_100C_1v60 | Q_N | D (combinational) | 40 | 796.2 | 628.7 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 2 | 344.1 | 194.1 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 10 | 451.8 | 286.6 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 40 | 810.1 | 613.2 | - | - |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 79.4 | 142.5 | 29.89 | 47.16 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 102.2 | 160.2 | 30.00 | 47.07 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 184.0 | 204.6 | 31.13 | 46.98 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 74.3 | 141.8 | 32.60 | 40.23 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 97.3 | 159.4 | 32.79 | 39.65 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 179.3 | 203.8 | 34.00 | 39.83 |
+| ff_n40C_1v95 | Q_N | D (combinational) | 2 | 178.8 | 96.8 | - | - |
+| ff_n40C_1v95 | Q_N | D (combinational) | 10 | 244.6 | 146.3 | - | - |
+| ff_n40C_1v95 | Q_N | D (combinational) | 40 | 466.0 | 325.1 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 2 | 178.0 | 91.8 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 10 | 243.8 | 141.4 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 40 | 465.1 | 320.3 | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -74,15 +74,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 102.9 | 154.8 |
-| tt_025C_1v80 | D | hold_falling | GATE | -66.2 | -115.7 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 200.1 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 157.6 | 221.2 |
-| ss_100C_1v60 | D | hold_falling | GATE | -109.1 | -167.7 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 272.0 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 74.4 | 124.5 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -44.1 | -88.4 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 164.2 | - |
+| tt_025C_1v80 | D | setup_falling | GATE | 103.0 | 158.3 |
+| tt_025C_1v80 | D | hold_falling | GATE | -68.2 | -115.6 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.5 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 157.8 | 225.3 |
+| ss_100C_1v60 | D | hold_falling | GATE | -111.0 | -169.0 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 275.3 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 74.1 | 125.4 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -44.9 | -89.3 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.7 | - |
 
 ## Leakage
 

@@ -8,8 +8,8 @@ Size 7.20 x 3.33 um (15 sites of urow333_site), area 23.9760 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 2.56 |
-| GATE_N | input | clock | 4.22 |
+| D | input | signal | 3.28 |
+| GATE_N | input | clock | 4.97 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,24 +29,24 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 111.2 | 185.0 | 26.47 | 31.09 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 141.5 | 206.6 | 26.12 | 30.89 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 231.4 | 267.1 | 27.22 | 30.96 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 2 | 152.8 | 151.2 | 43.31 | 37.70 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 10 | 183.1 | 176.0 | 42.74 | 37.98 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 40 | 273.5 | 233.8 | 43.99 | 38.12 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 170.3 | 269.3 | 22.06 | 24.24 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 207.8 | 300.0 | 22.62 | 24.75 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 328.4 | 384.9 | 23.04 | 24.83 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 2 | 224.1 | 226.5 | 35.14 | 30.02 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 10 | 262.1 | 258.1 | 35.41 | 30.34 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 40 | 382.5 | 343.0 | 35.98 | 30.92 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 81.0 | 142.0 | 30.61 | 36.39 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 105.2 | 159.5 | 30.71 | 36.08 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 186.5 | 206.3 | 30.85 | 35.79 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 2 | 118.9 | 114.1 | 49.71 | 43.92 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 10 | 143.5 | 132.7 | 49.09 | 42.86 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 40 | 223.6 | 177.1 | 49.86 | 43.09 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 109.5 | 186.0 | 25.12 | 31.82 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 136.7 | 209.6 | 25.70 | 31.57 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 229.6 | 268.4 | 26.16 | 31.77 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 2 | 152.0 | 153.2 | 43.25 | 37.49 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 10 | 179.3 | 176.9 | 43.58 | 37.60 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 40 | 272.2 | 235.6 | 44.01 | 38.03 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 169.6 | 269.6 | 20.68 | 25.26 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 206.9 | 302.6 | 21.39 | 25.44 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 328.5 | 386.7 | 21.71 | 25.81 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 2 | 223.4 | 227.6 | 35.16 | 30.23 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 10 | 260.6 | 260.7 | 35.32 | 30.44 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 40 | 382.2 | 344.8 | 35.63 | 30.88 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 79.7 | 143.3 | 29.13 | 37.50 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 102.8 | 161.8 | 29.05 | 36.71 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 184.6 | 207.3 | 29.34 | 36.75 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 2 | 117.7 | 115.2 | 50.10 | 44.36 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 10 | 140.9 | 133.6 | 50.29 | 43.64 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 40 | 222.7 | 179.0 | 50.78 | 43.74 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -54,15 +54,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_rising | GATE_N | 80.4 | 208.0 |
-| tt_025C_1v80 | D | hold_rising | GATE_N | -53.3 | -154.2 |
-| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 191.8 |
-| ss_100C_1v60 | D | setup_rising | GATE_N | 129.0 | 285.0 |
-| ss_100C_1v60 | D | hold_rising | GATE_N | -83.0 | -222.7 |
-| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 260.9 |
-| ff_n40C_1v95 | D | setup_rising | GATE_N | 56.1 | 169.6 |
-| ff_n40C_1v95 | D | hold_rising | GATE_N | -35.8 | -122.2 |
-| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 157.9 |
+| tt_025C_1v80 | D | setup_rising | GATE_N | 81.6 | 209.5 |
+| tt_025C_1v80 | D | hold_rising | GATE_N | -52.8 | -156.3 |
+| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 195.5 |
+| ss_100C_1v60 | D | setup_rising | GATE_N | 130.8 | 287.5 |
+| ss_100C_1v60 | D | hold_rising | GATE_N | -84.2 | -224.0 |
+| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 262.8 |
+| ff_n40C_1v95 | D | setup_rising | GATE_N | 56.7 | 169.7 |
+| ff_n40C_1v95 | D | hold_rising | GATE_N | -36.9 | -122.8 |
+| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 159.8 |
 
 ## Leakage
 

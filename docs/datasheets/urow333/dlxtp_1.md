@@ -8,8 +8,8 @@ Size 6.72 x 3.33 um (14 sites of urow333_site), area 22.3776 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 2.47 |
-| GATE | input | clock | 4.89 |
+| D | input | signal | 3.21 |
+| GATE | input | clock | 5.63 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,24 +29,24 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 99.6 | 174.8 | 19.36 | 31.91 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 128.9 | 197.9 | 19.21 | 31.71 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 220.8 | 258.7 | 19.78 | 31.79 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 90.3 | 179.5 | 20.34 | 27.31 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 119.8 | 202.5 | 20.30 | 26.99 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 212.0 | 262.5 | 20.91 | 27.13 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 152.6 | 253.3 | 15.82 | 24.59 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 193.1 | 287.4 | 16.34 | 25.05 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 313.3 | 372.7 | 16.84 | 25.34 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 136.8 | 267.6 | 16.72 | 21.21 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 177.2 | 299.6 | 17.24 | 21.67 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 297.7 | 385.6 | 17.88 | 21.76 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 73.0 | 134.9 | 22.07 | 37.66 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 97.3 | 154.0 | 22.27 | 36.66 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 178.4 | 200.6 | 22.32 | 36.63 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 67.2 | 133.6 | 23.13 | 31.81 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 91.4 | 150.9 | 23.63 | 30.67 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 172.7 | 197.5 | 23.78 | 30.83 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 98.7 | 175.7 | 17.98 | 32.38 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 126.5 | 200.6 | 18.49 | 32.03 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 219.5 | 260.0 | 18.77 | 32.54 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 89.8 | 181.1 | 20.47 | 26.66 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 117.9 | 206.0 | 20.77 | 26.64 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 211.2 | 265.3 | 21.40 | 26.97 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 152.5 | 254.2 | 14.77 | 25.61 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 190.9 | 289.1 | 15.06 | 25.53 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 312.8 | 374.1 | 15.72 | 26.06 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 136.4 | 268.3 | 16.71 | 21.24 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 175.1 | 303.1 | 17.23 | 21.43 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 297.2 | 388.0 | 17.50 | 21.70 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 71.9 | 135.7 | 20.45 | 39.14 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 95.4 | 155.2 | 20.48 | 37.89 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 177.2 | 201.1 | 21.06 | 37.86 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 66.8 | 135.0 | 23.13 | 31.97 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 90.4 | 154.4 | 23.40 | 31.24 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 172.5 | 200.2 | 24.21 | 30.86 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -54,15 +54,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 98.4 | 150.0 |
-| tt_025C_1v80 | D | hold_falling | GATE | -65.9 | -115.6 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 195.3 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 152.8 | 214.2 |
-| ss_100C_1v60 | D | hold_falling | GATE | -106.7 | -165.2 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 265.1 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 72.1 | 119.9 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -44.1 | -88.3 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 160.0 | - |
+| tt_025C_1v80 | D | setup_falling | GATE | 99.2 | 153.4 |
+| tt_025C_1v80 | D | hold_falling | GATE | -66.9 | -113.4 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 198.6 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 152.1 | 217.9 |
+| ss_100C_1v60 | D | hold_falling | GATE | -108.8 | -165.8 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 269.5 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 71.2 | 121.5 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -44.1 | -87.7 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 162.6 | - |
 
 ## Leakage
 

@@ -8,15 +8,15 @@ Size 8.16 x 3.33 um (17 sites of urow333_site), area 27.1728 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.26 |
-| A1 | input | signal | 1.29 |
-| A2 | input | signal | 1.29 |
-| A3 | input | signal | 1.29 |
-| A4 | input | signal | 1.29 |
-| A5 | input | signal | 1.29 |
-| A6 | input | signal | 1.29 |
-| A7 | input | signal | 1.29 |
-| CLK | input | clock | 2.53 |
+| A0 | input | signal | 1.58 |
+| A1 | input | signal | 1.62 |
+| A2 | input | signal | 1.62 |
+| A3 | input | signal | 1.62 |
+| A4 | input | signal | 1.62 |
+| A5 | input | signal | 1.62 |
+| A6 | input | signal | 1.62 |
+| A7 | input | signal | 1.61 |
+| CLK | input | clock | 2.89 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 47.5 | - | 27.75 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 98.3 | - | 33.14 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 276.7 | - | 49.05 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 73.9 | - | 31.38 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 100.5 | - | 31.78 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 186.8 | - | 31.95 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 88.4 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 139.4 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 316.5 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 87.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 138.5 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 317.1 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 88.5 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 139.4 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 316.5 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 87.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 138.5 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 317.1 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 88.5 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 139.4 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 316.5 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 87.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 138.5 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 317.1 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 88.5 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 139.4 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 316.5 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 88.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 138.6 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 317.1 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 87.7 | - | 18.89 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 155.8 | - | 23.22 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 388.6 | - | 34.86 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 103.2 | - | 25.57 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 144.8 | - | 25.79 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 273.5 | - | 25.86 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 128.7 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 196.3 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 428.7 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.6 | - | 39.14 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 73.5 | - | 46.32 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 233.7 | - | 69.08 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 58.2 | - | 35.71 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 78.8 | - | 36.02 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 141.9 | - | 36.27 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 68.2 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 111.8 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 272.0 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 52.6 | - | 28.54 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 112.8 | - | 32.91 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 331.4 | - | 51.72 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 72.1 | - | 32.95 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 99.0 | - | 33.23 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 185.1 | - | 32.97 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 92.9 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 153.3 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 371.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 92.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 153.4 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 92.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 153.4 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 92.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 153.4 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 92.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 153.4 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 92.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 153.4 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 92.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 153.4 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 93.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 153.5 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 372.1 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 95.6 | - | 18.65 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 177.6 | - | 23.41 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 470.9 | - | 38.15 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 100.5 | - | 26.92 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 140.3 | - | 26.51 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 270.7 | - | 27.03 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 136.5 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 218.7 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 511.8 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 30.1 | - | 37.58 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 79.2 | - | 45.44 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 259.9 | - | 70.79 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 57.2 | - | 37.07 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 77.5 | - | 37.89 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 140.7 | - | 37.65 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 70.2 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 119.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 300.3 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | 118.5 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 70.8 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 116.5 | 76.4 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | 82.0 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 104.8 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 162.8 | 88.8 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 99.3 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 56.2 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 93.7 | 70.1 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | 114.7 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 76.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 128.1 | 75.6 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | 85.3 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 115.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 180.6 | 88.0 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 95.7 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 59.3 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 99.3 | 70.0 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.0787 | 275.26 | 4.51 |
-| ss_100C_1v60 | 1.1332 | 82.84 | 6.18 |
-| ff_n40C_1v95 | 1.0568 | 524.43 | 7.49 |
+| tt_025C_1v80 | 1.0948 | 275.49 | 4.40 |
+| ss_100C_1v60 | 1.1674 | 81.91 | 6.09 |
+| ff_n40C_1v95 | 1.0658 | 528.80 | 7.09 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 0.8190 |
-| ss_100C_1v60 | 4.2957 |
-| ff_n40C_1v95 | 0.2700 |
+| tt_025C_1v80 | 0.7397 |
+| ss_100C_1v60 | 3.9289 |
+| ff_n40C_1v95 | 0.2482 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 8.64 x 3.33 um (18 sites of urow333_site), area 28.7712 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.68 |
-| A1 | input | signal | 1.69 |
-| A2 | input | signal | 1.69 |
-| A3 | input | signal | 1.69 |
-| A4 | input | signal | 1.69 |
-| A5 | input | signal | 1.69 |
-| A6 | input | signal | 1.69 |
-| A7 | input | signal | 1.68 |
-| CLK | input | clock | 2.29 |
+| A0 | input | signal | 1.96 |
+| A1 | input | signal | 1.99 |
+| A2 | input | signal | 1.99 |
+| A3 | input | signal | 1.99 |
+| A4 | input | signal | 1.99 |
+| A5 | input | signal | 1.99 |
+| A6 | input | signal | 1.99 |
+| A7 | input | signal | 1.96 |
+| CLK | input | clock | 2.66 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 92.1 | - | 22.50 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 137.4 | - | 26.69 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 282.0 | - | 39.99 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 165.4 | - | 32.33 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 203.3 | - | 33.00 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 305.7 | - | 32.74 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 88.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 134.2 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 279.0 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 89.2 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 134.7 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 279.6 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 88.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 134.2 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 279.0 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 89.2 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 134.7 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 279.6 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 88.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 134.2 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 279.0 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 89.2 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 134.7 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 279.6 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 88.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 134.2 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 279.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 89.2 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 134.7 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 279.6 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 136.8 | - | 17.41 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 197.8 | - | 21.18 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 391.6 | - | 31.25 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 247.4 | - | 26.54 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 304.6 | - | 27.00 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 455.0 | - | 27.19 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 133.2 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 194.7 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 388.5 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 69.8 | - | 27.79 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 106.3 | - | 33.37 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 234.3 | - | 51.48 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 116.3 | - | 36.32 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 146.3 | - | 36.52 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 221.2 | - | 36.76 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 66.3 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 102.8 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 231.2 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 98.9 | - | 21.90 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 155.0 | - | 27.35 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 351.6 | - | 44.67 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 159.5 | - | 32.14 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 200.0 | - | 32.54 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 300.6 | - | 32.71 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 95.5 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 152.1 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 349.1 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 95.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 152.2 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 349.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 95.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 152.2 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 349.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 95.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 152.2 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 349.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 95.6 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 152.2 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 349.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 95.6 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 152.2 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 349.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 95.6 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 152.2 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 349.1 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 95.6 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 152.2 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 349.1 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 147.6 | - | 17.18 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 225.0 | - | 21.59 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 487.2 | - | 35.03 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 239.1 | - | 26.57 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 297.7 | - | 26.25 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 446.7 | - | 26.95 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 143.7 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 221.9 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 484.0 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 75.2 | - | 27.15 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 123.5 | - | 34.37 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 297.4 | - | 58.65 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 113.3 | - | 35.99 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 143.4 | - | 36.65 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.6 | - | 36.96 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 72.3 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 120.8 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 295.1 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -73.3 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 96.8 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 150.3 | 145.5 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -116.5 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 141.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 196.7 | 200.8 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -48.7 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 75.7 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 131.0 | 113.7 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -76.8 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 105.2 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 176.8 | 140.6 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -122.4 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 153.8 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 233.7 | 194.0 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -52.8 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 82.5 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 158.6 | 110.8 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.0769 | 288.88 | 4.19 |
-| ss_100C_1v60 | 1.1329 | 102.06 | 4.48 |
-| ff_n40C_1v95 | 1.0245 | 543.49 | 7.73 |
+| tt_025C_1v80 | 1.0779 | 291.27 | 4.14 |
+| ss_100C_1v60 | 1.1412 | 101.67 | 4.55 |
+| ff_n40C_1v95 | 1.0252 | 551.02 | 7.32 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 0.4459 |
-| ss_100C_1v60 | 2.2476 |
-| ff_n40C_1v95 | 0.1816 |
+| tt_025C_1v80 | 0.3986 |
+| ss_100C_1v60 | 2.0717 |
+| ff_n40C_1v95 | 0.1644 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 26.88 x 3.33 um (56 sites of urow333_site), area 89.5104 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal |  |
-| A1 | input | signal |  |
-| A2 | input | signal |  |
-| A3 | input | signal |  |
-| A4 | input | signal |  |
-| A5 | input | signal |  |
-| A6 | input | signal |  |
-| A7 | input | signal |  |
-| CLK | input | clock |  |
+| A0 | input | signal | 7.80 |
+| A1 | input | signal | 7.74 |
+| A2 | input | signal | 7.74 |
+| A3 | input | signal | 7.74 |
+| A4 | input | signal | 7.74 |
+| A5 | input | signal | 7.74 |
+| A6 | input | signal | 7.74 |
+| A7 | input | signal | 7.73 |
+| CLK | input | clock | 17.73 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -25,7 +25,98 @@ Size 26.88 x 3.33 um (56 sites of urow333_site), area 89.5104 um^2.
 
 ## Function
 
-Not characterised (run `make lib`). The Verilog model is `build/urow333/cells/domor8_cdf_2/domor8_cdf_2.v`.
+A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; once X has risen it stays high until CLK falls. **The inputs must be low during precharge and stable (or only rising) before CLK rises**; the setup and hold on CLK below say by how much. The Liberty gives X no function (the tools time it from the arcs).
+
+## Delay and energy
+
+Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where the arc has no such edge.
+
+| corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 40.6 | - | 45.19 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 48.5 | - | 46.19 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 72.8 | - | 48.85 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 354.4 | - | 113.77 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 395.4 | - | 113.48 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 512.5 | - | 113.57 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 50.9 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 58.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 83.0 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 50.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 58.8 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 83.0 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 50.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 58.8 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 83.0 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 50.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 58.8 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 83.0 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 50.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 58.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 83.0 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 50.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 58.8 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 83.0 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 50.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 58.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 83.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 50.9 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 58.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 83.0 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 62.7 | - | 34.04 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 73.6 | - | 34.79 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 106.2 | - | 36.73 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 523.7 | - | 94.20 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 582.6 | - | 94.48 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 752.5 | - | 94.45 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 73.2 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 84.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 116.6 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.3 | - | 57.41 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 34.8 | - | 58.19 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 55.8 | - | 61.68 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 273.5 | - | 129.07 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 304.8 | - | 127.93 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 394.1 | - | 126.76 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 38.1 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 44.7 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 65.8 | - | - | - |
+
+## Setup, hold, recovery, removal, pulse width
+
+Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps); times from the 50 % point of the clock edge (positive: before it for setup/recovery, after it for hold/removal). Found by bisection in ngspice on the extracted netlist with the pass criteria of docs/characterization.md (10 % delay push-out, 10 % VDD glitch).
+
+| corner | pin | check | related | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -30.2 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 52.1 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 69.9 | 296.4 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -51.7 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 72.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 83.2 | 422.0 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -16.4 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 41.0 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 63.2 | 242.7 |
+
+A0's checks stand for all eight inputs (each drives the same PDN device).
+
+## Keeper margins
+
+Measured by `urowlift characterize` in each corner's session under the conditions of `char/domino/bench.py` (docs/domino.md): unity noise gain (UNG) = amplitude of a pulse on A0 (50 ps edges, 200 ps top, 0.2 ns into evaluate, A1..A7 low, 5 fF) at which the peak of X equals it; charge sharing: A0 evaluates in cycle 1, then a VDD/2 50 ps pulse on A0 in cycle 2: droop of the dynamic node and peak of X.
+
+| corner | UNG (V) | dyn droop (mV) | X peak (mV) |
+|---|---|---|---|
+| tt_025C_1v80 | 0.8213 | 504.85 | 20.28 |
+| ss_100C_1v60 | 0.8751 | 150.40 | 26.42 |
+| ff_n40C_1v95 | 0.7683 | 971.89 | 386.40 |
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 2.0754 |
+| ss_100C_1v60 | 10.3112 |
+| ff_n40C_1v95 | 0.6808 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 27.84 x 3.33 um (58 sites of urow333_site), area 92.7072 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.86 |
-| A1 | input | signal | 2.82 |
-| A2 | input | signal | 2.82 |
-| A3 | input | signal | 2.82 |
-| A4 | input | signal | 2.82 |
-| A5 | input | signal | 2.82 |
-| A6 | input | signal | 2.82 |
-| A7 | input | signal | 2.81 |
-| CLK | input | clock | 3.59 |
+| A0 | input | signal | 2.05 |
+| A1 | input | signal | 2.06 |
+| A2 | input | signal | 2.06 |
+| A3 | input | signal | 2.06 |
+| A4 | input | signal | 2.06 |
+| A5 | input | signal | 2.06 |
+| A6 | input | signal | 2.06 |
+| A7 | input | signal | 2.05 |
+| CLK | input | clock | 5.89 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 120.0 | - | 68.19 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 161.7 | - | 72.09 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 306.3 | - | 85.75 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 220.6 | - | 98.38 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 234.7 | - | 97.66 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 281.6 | - | 97.44 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 179.8 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 216.5 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 362.3 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 180.3 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 217.4 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 362.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 179.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 216.5 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 362.4 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 180.3 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 217.4 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 362.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 179.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 216.5 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 362.4 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 180.3 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 217.4 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 362.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 179.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 216.5 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 362.4 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 180.2 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 217.4 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 362.9 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 390.7 | - | 71.32 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 471.6 | - | 75.34 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 766.5 | - | 90.85 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 323.0 | - | 78.66 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 345.3 | - | 78.23 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 410.9 | - | 78.30 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 505.2 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 579.0 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 875.2 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 53.5 | - | 77.38 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 79.6 | - | 81.04 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 168.6 | - | 93.14 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 171.4 | - | 116.98 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 182.0 | - | 113.85 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.9 | - | 111.54 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 107.8 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 129.5 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 220.3 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 52.9 | - | 47.37 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 78.3 | - | 49.97 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 182.1 | - | 58.14 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 114.2 | - | 66.97 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 141.7 | - | 68.81 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 230.7 | - | 69.71 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 99.9 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 133.0 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 271.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 100.0 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 133.1 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 272.0 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 100.0 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 133.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 272.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 100.0 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 133.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 272.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 100.0 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 133.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 272.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 100.0 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 133.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 272.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 100.0 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 133.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 272.1 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 100.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 133.1 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 272.0 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 99.4 | - | 34.63 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 140.6 | - | 36.92 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 310.1 | - | 44.46 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 163.6 | - | 55.28 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 204.6 | - | 55.60 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 339.0 | - | 56.26 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 147.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 195.5 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 404.2 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 29.9 | - | 62.85 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 48.5 | - | 65.54 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 124.3 | - | 75.13 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 86.4 | - | 78.16 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 106.8 | - | 80.96 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 171.9 | - | 81.00 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 75.9 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 101.8 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 205.0 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | 255.6 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 84.1 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 177.3 | 205.6 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | 349.7 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 315.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 484.2 | 281.0 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 209.9 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 46.5 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 105.4 | 171.1 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -24.0 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 69.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 132.9 | 95.9 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -65.0 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 112.5 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 229.3 | 118.3 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 1.1 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 51.1 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 87.6 | 83.9 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.5958 | 117.99 | 2.11 |
-| ss_100C_1v60 | none below VDD | 57.23 | 2.91 |
-| ff_n40C_1v95 | 1.5390 | 163.33 | 1.66 |
+| tt_025C_1v80 | 1.3949 | 220.30 | 6.92 |
+| ss_100C_1v60 | 1.3422 | 79.72 | 9.03 |
+| ff_n40C_1v95 | 1.4386 | 371.75 | 5.36 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.8052 |
-| ss_100C_1v60 | 8.9414 |
-| ff_n40C_1v95 | 0.6215 |
+| tt_025C_1v80 | 1.5343 |
+| ss_100C_1v60 | 8.2679 |
+| ff_n40C_1v95 | 0.4922 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 20.16 x 3.33 um (42 sites of urow333_site), area 67.1328 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 3.30 |
-| A1 | input | signal | 3.26 |
-| A2 | input | signal | 3.26 |
-| A3 | input | signal | 3.26 |
-| A4 | input | signal | 3.26 |
-| A5 | input | signal | 3.26 |
-| A6 | input | signal | 3.26 |
-| A7 | input | signal | 3.26 |
-| CLK | input | clock | 1.35 |
+| A0 | input | signal | 2.02 |
+| A1 | input | signal | 2.05 |
+| A2 | input | signal | 2.05 |
+| A3 | input | signal | 2.05 |
+| A4 | input | signal | 2.05 |
+| A5 | input | signal | 2.05 |
+| A6 | input | signal | 2.04 |
+| A7 | input | signal | 2.02 |
+| CLK | input | clock | 1.54 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 150.6 | - | 59.14 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 186.5 | - | 58.58 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 307.6 | - | 63.47 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 204.7 | - | 79.79 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 221.7 | - | 79.54 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 262.5 | - | 78.56 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 194.6 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 228.8 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 350.2 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 194.2 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 227.7 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 347.3 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 194.7 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 228.8 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 350.2 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 194.2 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 227.7 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 347.3 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 194.7 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 228.8 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 350.2 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 194.2 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 227.7 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 347.3 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 194.7 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 228.8 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 350.2 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 194.2 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 227.7 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 347.4 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 424.2 | - | 54.51 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 496.0 | - | 55.56 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 724.7 | - | 58.63 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 299.6 | - | 63.13 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 322.7 | - | 63.41 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 383.4 | - | 63.44 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 442.0 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 508.0 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 737.3 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 70.2 | - | 69.21 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 93.1 | - | 68.04 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 170.3 | - | 73.64 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 159.4 | - | 94.97 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 170.5 | - | 93.39 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 203.8 | - | 90.01 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 118.4 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 137.6 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 217.2 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 66.8 | - | 33.23 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 115.7 | - | 34.83 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 282.0 | - | 39.94 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 160.9 | - | 41.32 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 193.0 | - | 39.55 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 287.0 | - | 43.07 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 101.0 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 143.7 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 301.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 101.1 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 143.8 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 302.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 101.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 143.8 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 302.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 101.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 143.8 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 302.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 101.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 143.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 302.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 101.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 143.8 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 302.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 101.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 143.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 302.1 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 101.2 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 143.9 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 302.3 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 110.0 | - | 24.30 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 179.7 | - | 25.72 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 441.3 | - | 30.30 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 230.3 | - | 33.70 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 277.0 | - | 33.78 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 417.2 | - | 34.62 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 145.7 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 205.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 437.7 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.2 | - | 42.93 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 71.5 | - | 44.22 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 185.9 | - | 49.44 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 126.4 | - | 46.46 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 151.1 | - | 46.75 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 221.2 | - | 47.69 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 76.2 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 108.4 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 222.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -26.4 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 145.7 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 211.9 | 191.1 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -345.9 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 407.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 523.0 | 259.6 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 195.4 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 76.0 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 124.1 | 158.6 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -51.8 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 71.8 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 136.5 | 133.8 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | 313.1 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 114.5 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 210.3 | 174.2 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 184.7 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 50.9 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 98.3 | 116.3 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.6902 | 110.93 | 1.34 |
-| ss_100C_1v60 | none below VDD | 35.60 | 1.86 |
-| ff_n40C_1v95 | 1.5948 | 177.29 | 1.06 |
+| tt_025C_1v80 | 1.3836 | 227.85 | 3.92 |
+| ss_100C_1v60 | 1.3228 | 76.99 | 4.99 |
+| ff_n40C_1v95 | 1.3900 | 393.53 | 3.06 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.5553 |
-| ss_100C_1v60 | 7.5246 |
-| ff_n40C_1v95 | 0.5661 |
+| tt_025C_1v80 | 1.1851 |
+| ss_100C_1v60 | 5.9882 |
+| ff_n40C_1v95 | 0.4134 |
 
 ## Devices (schematic netlist)
 

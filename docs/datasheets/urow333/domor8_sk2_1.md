@@ -8,15 +8,15 @@ Size 24.48 x 3.33 um (51 sites of urow333_site), area 81.5184 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.32 |
-| A1 | input | signal | 2.28 |
-| A2 | input | signal | 2.28 |
-| A3 | input | signal | 2.28 |
-| A4 | input | signal | 2.28 |
-| A5 | input | signal | 2.28 |
-| A6 | input | signal | 2.28 |
-| A7 | input | signal | 2.26 |
-| CLK | input | clock | 3.58 |
+| A0 | input | signal | 2.08 |
+| A1 | input | signal | 2.10 |
+| A2 | input | signal | 2.10 |
+| A3 | input | signal | 2.10 |
+| A4 | input | signal | 2.10 |
+| A5 | input | signal | 2.10 |
+| A6 | input | signal | 2.10 |
+| A7 | input | signal | 2.08 |
+| CLK | input | clock | 5.85 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 112.2 | - | 58.74 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 150.2 | - | 60.65 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 276.9 | - | 66.63 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 205.3 | - | 92.45 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 222.8 | - | 92.05 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 264.9 | - | 91.05 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 179.1 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 211.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 338.7 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 180.0 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 213.6 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 339.8 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 179.2 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 212.0 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 338.7 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 180.0 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 213.6 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 339.8 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 179.2 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 212.0 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 338.7 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 180.0 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 213.6 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 339.8 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 179.2 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 212.0 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 338.7 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 179.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 213.6 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 339.8 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 335.1 | - | 54.73 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 404.1 | - | 56.35 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 641.3 | - | 62.15 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 299.8 | - | 72.75 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 323.7 | - | 72.88 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 386.0 | - | 72.93 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 462.0 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 522.8 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 760.1 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 50.6 | - | 68.00 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 74.2 | - | 69.75 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 154.3 | - | 75.29 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 161.5 | - | 110.11 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 171.9 | - | 107.04 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 208.4 | - | 104.02 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 108.3 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 128.0 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 209.4 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 51.0 | - | 44.39 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 74.6 | - | 45.90 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 164.6 | - | 50.12 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 117.3 | - | 69.13 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 144.6 | - | 71.52 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 233.4 | - | 72.00 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 103.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 137.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 269.0 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 103.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 137.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 269.2 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 103.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 137.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 269.2 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 103.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 137.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 269.2 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 103.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 137.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 269.2 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 103.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 137.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 269.2 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 103.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 137.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 269.2 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 103.9 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 137.9 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 269.2 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 97.1 | - | 32.16 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 134.8 | - | 33.56 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 278.1 | - | 37.28 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 168.7 | - | 57.05 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 209.2 | - | 56.93 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 343.5 | - | 57.32 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 152.6 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 201.0 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 389.7 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.0 | - | 58.95 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 45.4 | - | 60.47 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 111.2 | - | 65.36 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 88.5 | - | 78.23 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 108.7 | - | 79.88 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 173.7 | - | 81.85 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 78.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 105.0 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 202.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | 233.1 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 87.3 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 176.6 | 194.6 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | 321.7 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 265.7 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 434.5 | 263.7 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 196.8 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 50.1 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 106.1 | 162.8 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -4.2 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 62.9 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 131.5 | 96.4 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -36.8 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 100.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 228.7 | 119.5 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 125.3 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 46.3 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 86.1 | 84.5 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -106,17 +106,17 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.5947 | 115.51 | 2.20 |
-| ss_100C_1v60 | none below VDD | 47.99 | 3.03 |
-| ff_n40C_1v95 | 1.4916 | 171.41 | 1.71 |
+| tt_025C_1v80 | 1.3713 | 219.63 | 7.33 |
+| ss_100C_1v60 | 1.3318 | 72.33 | 9.46 |
+| ff_n40C_1v95 | 1.3858 | 386.46 | 5.78 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.8146 |
-| ss_100C_1v60 | 8.8707 |
-| ff_n40C_1v95 | 0.6431 |
+| tt_025C_1v80 | 1.5537 |
+| ss_100C_1v60 | 8.2846 |
+| ff_n40C_1v95 | 0.5150 |
 
 ## Devices (schematic netlist)
 

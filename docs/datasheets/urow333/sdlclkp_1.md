@@ -8,9 +8,9 @@ Size 12.48 x 3.33 um (26 sites of urow333_site), area 41.5584 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 11.42 |
-| GATE | input | signal | 2.51 |
-| SCE | input | signal | 2.66 |
+| CLK | input | clock | 15.82 |
+| GATE | input | signal | 4.52 |
+| SCE | input | signal | 4.51 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,15 +30,15 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.1 | 61.7 | 8.97 | 44.23 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.5 | 78.0 | 8.87 | 45.19 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.0 | 121.1 | 9.68 | 45.46 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 89.4 | 85.4 | 8.10 | 35.73 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 126.9 | 107.3 | 8.30 | 36.29 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 244.3 | 173.0 | 8.90 | 36.83 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 44.9 | 50.5 | 9.80 | 51.40 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.1 | 62.2 | 11.39 | 51.50 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 148.8 | 95.3 | 10.91 | 52.26 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.7 | 62.5 | 0.07 | 53.59 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.6 | 78.6 | 0.32 | 54.00 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.6 | 121.6 | 1.22 | 54.62 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.6 | 85.7 | 2.19 | 43.04 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.1 | 108.8 | 2.16 | 41.93 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.5 | 172.5 | 2.59 | 43.99 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 44.9 | 51.0 | -2.16 | 63.72 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.0 | 63.5 | -1.38 | 63.48 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.7 | 95.7 | -0.57 | 62.44 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -46,29 +46,29 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 316.9 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 329.3 | 203.4 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -246.4 | -139.9 |
-| tt_025C_1v80 | SCE | setup_rising | CLK | 324.0 | 192.4 |
-| tt_025C_1v80 | SCE | hold_rising | CLK | -240.9 | -128.7 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 420.6 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 461.7 | 301.0 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -353.9 | -199.1 |
-| ss_100C_1v60 | SCE | setup_rising | CLK | 453.5 | 287.1 |
-| ss_100C_1v60 | SCE | hold_rising | CLK | -345.9 | -183.3 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 261.6 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 259.9 | 156.9 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -190.4 | -110.1 |
-| ff_n40C_1v95 | SCE | setup_rising | CLK | 256.7 | 145.5 |
-| ff_n40C_1v95 | SCE | hold_rising | CLK | -187.3 | -103.1 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 236.0 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 167.7 | 190.6 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -68.8 | -171.8 |
+| tt_025C_1v80 | SCE | setup_rising | CLK | 167.9 | 190.7 |
+| tt_025C_1v80 | SCE | hold_rising | CLK | -68.8 | -172.5 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 327.9 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 254.5 | 261.5 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -112.7 | -237.6 |
+| ss_100C_1v60 | SCE | setup_rising | CLK | 254.8 | 263.8 |
+| ss_100C_1v60 | SCE | hold_rising | CLK | -112.5 | -238.8 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 192.4 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 125.1 | 151.5 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -46.6 | -136.4 |
+| ff_n40C_1v95 | SCE | setup_rising | CLK | 125.3 | 151.7 |
+| ff_n40C_1v95 | SCE | hold_rising | CLK | -46.7 | -137.0 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.6871 |
-| ss_100C_1v60 | 8.4506 |
-| ff_n40C_1v95 | 0.6384 |
+| tt_025C_1v80 | 1.4544 |
+| ss_100C_1v60 | 7.5127 |
+| ff_n40C_1v95 | 0.5793 |
 
 ## Devices (schematic netlist)
 
