@@ -35,6 +35,7 @@ module allcells (
   urow333__domor8_dfd_1 u_dfd (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[2]));
   urow333__domor8_sk2_1 u_sk2 (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[3]));
   urow333__domor8_k3_1  u_k3  (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[4]));
+  urow333__domor8_cdf_2 u_cdf2 (.A0(dl[0]), .A1(dl[1]), .A2(dl[2]), .A3(dl[3]), .A4(dl[4]), .A5(dl[5]), .A6(dl[6]), .A7(dl[7]), .CLK(gclk4), .X(x[5]));
   reg [5:0] xl;
   always @* if (gclk4) xl = x;
   assign dom = xl;

@@ -9,3 +9,6 @@ export DIE_AREA = 0 0 80 80
 export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.45
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+# the flow repairs hold on the tt Liberty only; this margin covers the ss corner
+# (without it the input-to-latch path d[7] -> dlxtn_1 missed hold at ss by 86 ps)
+export HOLD_SLACK_MARGIN = 0.2
