@@ -151,6 +151,28 @@ is that area over the core area.
   hold with the tt Liberty only; without the margin the input path d[7] ->
   dlxtn_1 met hold at tt (+0.092) and missed it at ss by 86 ps.
 
+## Step times
+
+Seconds from `signoff.json`, from a clean clone's `taskset -c 0,1 bash .ci/run`
+(2 cores), 2026-12-16.
+
+| step | combo | or8bank | allcells |
+|---|---|---|---|
+| flow (synthesis to merged GDS) | 34.1 | 43.0 | 65.4 |
+| of which: CTS / global route / detailed route / GDS merge (the flow's own table) | 1 / 0 / 1 / 2 | 1 / 3 / 8 / 2 | 1 / 13 / 20 / 2 |
+| area, netlist | 0.4 | 0.4 | 0.4 |
+| Magic DRC (full) | 1.7 | 2.0 | 2.4 |
+| KLayout deck | 4.8 | 6.1 | 7.0 |
+| Magic extraction | 6.4 | 29.1 | 26.9 |
+| netgen LVS | 0.1 | 0.2 | 0.2 |
+| OpenSTA tt + ss | 0.2 | 0.2 | 0.2 |
+| **block total** | 48 | 81 | 103 |
+
+The whole `make block` stage took 232 s. The stages of that CI run
+(`build/stage_times.txt`): signoff 684 s, lib 1361 s, block 232 s, tests
+295 s; 43 min in all against the 60-minute budget. The hs comparison
+(`make block-compare`) is not part of make check.
+
 ## What the block found in the library (fixed)
 
 - **Rail contacts** of every retargeted urow333 cell sat where the stretch
