@@ -79,6 +79,7 @@ def test_independent_bench_agrees_with_the_table(lib, name):
 
 @pytest.mark.parametrize("lib,name", [("urow272", "inv_1"), ("urow333", "dlxtp_1"),
                                       ("urow272", "dlclkp_1"), ("urow333", "domor8_cd_1")])
+@pytest.mark.damage("Liberty delay halved (cell_rise of the bench's arc)", "independent ngspice bench vs table")
 def test_halved_delay_is_caught_by_the_independent_bench(lib, name):
     """A Liberty delay halved (the damage CI plants) falls outside 10 %."""
     m = measure(lib, name)
