@@ -20,7 +20,7 @@ POINTS = {(6, 0), (6, 6), (3, 3), (0, 6)}
 CPOINTS = {(2, 1)}
 DELAY_BOUND = 0.02           # relative, figures below 20 ps against 20 ps
 TRANSITION_BOUND = 0.03
-CONSTRAINT_BOUND = 5e-12     # s: two bisection resolutions (2.44 ps each)
+CONSTRAINT_BOUND = 5e-12     # s: about two search resolutions (char_seq.TOL 2 ps; 11 halvings gave 2.44 ps)
 
 
 @pytest.fixture(scope="module")

@@ -10,13 +10,13 @@ sources and loads, in small circuits the session loads one after another
       A_k+4->X), delays 50 %-50 %, transitions 20 %-80 %, energy per edge,
       input charge;
   constraint roles (3 x 3 clock x data transition, CSLEWS): setup, hold,
-      recovery, removal and minimum pulse width, each by bisection inside
-      ngspice; the same circuits give the leakage (one DC operating point per
+      recovery, removal and minimum pulse width, each by a search inside
+      ngspice (Plan._search_next: seeded, regula falsi / bisection, to 2 ps); the same circuits give the leakage (one DC operating point per
       state whose DC solution is unique: a closed latch is bistable) and, for
       domino, unity noise gain and charge sharing (char/domino/bench.py's
       conditions).
 
-Pass criteria of the bisections (DEGRADE = 10 %, NEAR = 10 % VDD), each
+Pass criteria of the searches (DEGRADE = 10 %, NEAR = 10 % VDD), each
 measured from 50 % points:
   capture  the output crosses 50 % toward the expected level no later than
            the reference delay plus DEGRADE (delays from the start of the
@@ -30,6 +30,7 @@ measured from 50 % points:
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 
 from .chargrid import EDGE_WINDOW, FAST, LOADS_X1, SLEWS, T_RISE, CellInfo, Steps
@@ -47,7 +48,11 @@ TEND_C = 11e-9
 TCHK = TEND_C - 0.1e-9
 SPAN = 2.5e-9           # setup/hold/recovery/removal bracket: -SPAN .. +SPAN
 PW_SPAN = 1.5e-9        # pulse width bracket: ramp .. ramp + PW_SPAN
-BISECT = 11             # halvings: 5 ns / 2^11 = 2.4 ps (pulse widths 0.7 ps)
+TOL = 2e-12             # a search stops when its pass/fail bracket is this narrow
+SEED_STEP = 10e-12      # first step away from a seed (doubles until the boundary is bracketed)
+TWIN_STEP = 3e-12       # ... from the other library's boundary of the same cell
+FSAT = 0.06             # margins beyond FSAT x VDD at both ends: bisect, not interpolate
+MAXIT = 30              # a search that needs more stops there (about 6 a point, 18 the most seen)
 DEGRADE = 0.10
 NEAR = 0.10
 NOM_LOAD = 3            # LOADS_X1 index of the load in the constraint runs (8.8 fF x drive)
@@ -388,6 +393,8 @@ class Plan:
         self.vdd = vdd
         self.steps = steps
         self.points, self.cpoints = points, cpoints
+        self.cons_done: dict[int, dict] = {}     # slot -> {(clock, data index): bracket low}
+        self.cons_refs: dict[int, dict] = {}     # slot -> {trigger ramp (fs): point of its run}
         self.sample = points is not None or cpoints is not None
         self.cells = [c for c in cells if c.kind in ("latch", "gate", "domino")]
         self.slots: list[tuple[CellInfo, int, str, str]] = []   # (cell, role index, loop, circuit)
@@ -445,6 +452,7 @@ class Plan:
                     *self.netlist(ports_of, circ), ".end"]
             (work / f"{circ}.cir").write_text("\n".join(text) + "\n")
             ctl += [f"echo \"P {circ}\"", f"source {circ}.cir"]
+            start = len(ctl)
             saves = self.saves(slots)
             ctl += ["save " + " ".join(saves[j:j + 16]) for j in range(0, len(saves), 16)]
             if loop == "delay":
@@ -462,8 +470,22 @@ class Plan:
                 ctl += self.constraint_control(slots)
                 if not self.sample:
                     ctl += self.margin_control(slots)
+                ctl += self._forget(slots, ctl[start:])
             ctl.append("remcirc")
         return ctl
+
+    def _forget(self, slots: list[int], lines: list[str]) -> list[str]:
+        """Delete the vectors the circuit's loops left in the const plot, except the
+        boundaries a later twin (see twin) still needs, and the boundaries of the twins
+        that these slots were the last to need.  Every control line costs time in
+        proportion to the vectors of the plot (0.35 ms a line with 3000 vectors): kept,
+        they made the bisections of the last circuits several times slower."""
+        names = {m.group(1) for x in lines for m in [re.match(r"let (\w+) =", x)] if m}
+        later = {self.twin(n) for n in range(max(slots) + 1, len(self.slots))}
+        keep = {f"pbp{n}" for n in slots if n in later}
+        names |= {f"pbp{m}" for n in slots for m in [self.twin(n)] if m is not None and m not in later}
+        names = sorted(names - keep)
+        return ["setplot const"] + [f"unlet {' '.join(names[j:j + 20])}" for j in range(0, len(names), 20)]
 
     def saves(self, slots: list[int]) -> list[str]:
         """The vectors the loops read (saving only these keeps the session small)."""
@@ -571,7 +593,9 @@ class Plan:
         """A pulse width depends on its own transition only: it is bisected once per
         related transition."""
         v = self.vdd
-        ctl = []
+        # per slot, the boundary and the reference run's figures of each point (3 ci + di)
+        ctl = ["setplot const"] + [f"let {x}{n} = vector({len(CSLEWS) ** 2}) * 0"
+                                   for n in slots for x in ("pbp", "drefp", "srefp")]
         for ci_, cs in enumerate(CSLEWS):
             for di, ds in enumerate(CSLEWS):
                 if self.sample and (ci_, di) not in (self.cpoints or ()):
@@ -579,14 +603,36 @@ class Plan:
                 rc, rd = ramp(cs), ramp(ds)
                 roles = {n: self.cons_role(n, rc, rd) for n in slots}
                 roles = {n: r for n, r in roles.items() if not (r.what.startswith("mpw") and di)}
-                if roles:
-                    ctl += self._cons_point(ci_, di, roles, v)
+                if not roles:
+                    continue
+                seeds, refs = {}, {}
+                for n, r in roles.items():
+                    seeds[n] = self._seed(n, ci_, di, r.lo)
+                    self.cons_done.setdefault(n, {})[(ci_, di)] = r.lo
+                    # the reference delay depends on the triggering edge's ramp only (the
+                    # constrained edge is 2.5 ns away: 0.1 ps at most in make lib's runs):
+                    # one reference run per slot and ramp
+                    if r.check.kind in ("capture", "peak"):
+                        known = self.cons_refs.setdefault(n, {})
+                        key = round(r.check.trig_ramp * 1e15)
+                        refs[n] = known.get(key)
+                        known.setdefault(key, 3 * ci_ + di)
+                ctl += self._cons_point(ci_, di, roles, v, seeds, refs)
         return ctl
 
-    def _cons_point(self, ci_: int, di: int, roles: dict[int, ConsRole], v: float) -> list[str]:
+    def _cons_point(self, ci_: int, di: int, roles: dict[int, ConsRole], v: float,
+                    seeds: dict[int, tuple[str, float] | None] | None = None,
+                    known: dict[int, int | None] | None = None) -> list[str]:
+        """One constraint point: a reference run, then per slot a search for the parameter
+        where the criterion's margin f (V, < 0 on a pass) crosses 0; see _search_next.
+        known: per slot with a delay criterion, the point (3 ci + di) whose reference
+        run it reuses, None to run it here."""
+        seeds = seeds or {}
+        known = known if known is not None else \
+            {n: None for n, r in roles.items() if r.check.kind in ("capture", "peak")}
         ctl = ["setplot const"]
         # reference run (for the delay criteria): the constrained edge far away
-        refs = [n for n, r in roles.items() if r.check.kind in ("capture", "peak")]
+        refs = [n for n, k in known.items() if k is None]
         for n in refs:
             ctl += self._alter(n, roles[n].waves, p=roles[n].ref)
         if refs:
@@ -605,14 +651,24 @@ class Plan:
             c = roles[n].check
             t0 = c.trig50.at(roles[n].ref) - c.trig_ramp / 2
             ctl += [f"let dref{n} = tran.r50x{n} - {t0:.6g}",
-                    f"let sref{n} = abs(tran.r90x{n} - tran.r50x{n})"]
-        for n in roles:
-            ctl += [f"let hasl{n} = 0", f"let hash{n} = 0", f"let flo{n} = 0", f"let fhi{n} = 0"]
-        ctl += ["destroy all", "let kk = 0", f"while kk < {BISECT}", "setplot const"]
-        # one bisection step for every slot in the same transient
+                    f"let sref{n} = abs(tran.r90x{n} - tran.r50x{n})",
+                    f"let drefp{n}[{3 * ci_ + di}] = dref{n}", f"let srefp{n}[{3 * ci_ + di}] = sref{n}"]
+        for n, k in known.items():
+            if k is not None:
+                ctl += [f"let dref{n} = drefp{n}[{k}]", f"let sref{n} = srefp{n}[{k}]"]
+        for n, r in roles.items():
+            ctl += [f"let hasl{n} = 0", f"let hash{n} = 0", f"let flo{n} = 0", f"let fhi{n} = 0",
+                    f"let glo{n} = 0", f"let ghi{n} = 0", f"let side{n} = 0", f"let cnt{n} = 0",
+                    f"let wref{n} = 0", f"let it{n} = 0"]
+            if seeds.get(n):
+                ctl += [f"let sd{n} = {seeds[n][0]}", f"let dst{n} = {seeds[n][1]:g}"]
+            else:                    # no seed: the middle, then steps of a quarter bracket
+                ctl += [f"let sd{n} = {(r.lo + r.hi) / 2:.6g}", f"let dst{n} = {(r.hi - r.lo) / 4:.6g}"]
+        ctl += ["destroy all", "let go = 1", "while go > 0.5", "setplot const"]
+        # one search step for every slot in the same transient
         for n, r in roles.items():
             c = r.check
-            ctl.append(f"let mid{n} = (lo{n} + hi{n}) / 2")
+            ctl += self._search_next(n)
             ctl += self._alter(n, r.waves, var=True, pvar=f"mid{n}")
             if c.kind in ("capture", "peak"):
                 ctl += [f"let tq{n} = {c.trig50.expr(f'mid{n}')} - {c.trig_ramp / 2:.6g} + dref{n} "
@@ -651,16 +707,119 @@ class Plan:
             ctl.append(f"let f{n} = {terms[0]}")
             for t in terms[1:]:
                 ctl += [f"let g{n} = {t}", f"if g{n} gt f{n}", f"let f{n} = g{n}", "end"]
-            ctl += [f"if f{n} lt 0", f"let hi{n} = mid{n}", f"let fhi{n} = f{n}", f"let hash{n} = 1",
-                    "else", f"let lo{n} = mid{n}", f"let flo{n} = f{n}", f"let hasl{n} = 1", "end"]
-        ctl += ["destroy all", "let kk = kk + 1", "end"]
+            # g: f with the Illinois halving of an end that stayed twice in a row
+            ctl += [f"let it{n} = it{n} + 1",
+                    f"if f{n} lt 0", f"let hi{n} = mid{n}", f"let fhi{n} = f{n}", f"let hash{n} = 1",
+                    f"if side{n} gt 1.5", f"let glo{n} = glo{n} / 2", "end",
+                    f"let ghi{n} = f{n}", f"let side{n} = 2",
+                    "else", f"let lo{n} = mid{n}", f"let flo{n} = f{n}", f"let hasl{n} = 1",
+                    f"if side{n} lt 1.5", f"if side{n} gt 0.5", f"let ghi{n} = ghi{n} / 2", "end", "end",
+                    f"let glo{n} = f{n}", f"let side{n} = 1", "end"]
+        ctl += ["destroy all", "let go = 0"]
+        for n in roles:
+            # done: the bracket is under TOL (not when a margin is merely near 0: it can stay
+            # near 0 over several ps, ss dlrtp_1 recovery, 5 ps off)
+            ctl += [f"if hi{n} - lo{n} gt {TOL:g}", f"if it{n} lt {MAXIT}", "let go = 1", "end", "end"]
+        ctl.append("end")
         # the boundary: where the margin crosses 0, linear between the bracket's ends (both
         # simulated); else its passing end
+        ctl.append("setplot const")
         for n in roles:
             ctl += [f"let pb{n} = hi{n}", f"if hasl{n} * hash{n} gt 0.5",
                     f"let pb{n} = lo{n} + (hi{n} - lo{n}) * flo{n} / (flo{n} - fhi{n})", "end",
-                    f"echo \"C {n} {ci_} {di} $&hi{n} $&lo{n} $&dref{n} $&pb{n}\""]
+                    f"let pbp{n}[{3 * ci_ + di}] = pb{n}",
+                    f"echo \"C {n} {ci_} {di} $&hi{n} $&lo{n} $&dref{n} $&pb{n} $&it{n}\""]
         return ctl
+
+    def twin(self, n: int) -> int | None:
+        """The same constraint role of the same cell in the other library, if its slot
+        comes earlier in the session (urow333 is urow272 retargeted: their boundaries
+        differ by a few ps)."""
+        if not hasattr(self, "_twins"):
+            first: dict = {}
+            self._twins = {}
+            for i, (ci, k, loop, _) in enumerate(self.slots):
+                key = (ci.name, k, loop)
+                if key in first and self.slots[first[key]][0].lib != ci.lib:
+                    self._twins[i] = first[key]
+                first.setdefault(key, i)
+        return self._twins.get(n)
+
+    def _seed(self, n: int, ci_: int, di: int, lo: float) -> tuple[str, float] | None:
+        """Where slot n's search at (ci_, di) starts and its first step: an expression of
+        the boundaries (pbp<n>[3 ci + di]) of points already done.  Best, the twin's
+        (see twin) at the same point.  Else the neighbours: the boundary moves with the
+        clock and the data transition nearly independently, so (ci-1, di), (ci, di-1) and
+        (ci-1, di-1) predict it; with fewer, the nearest one (shifted as its bracket
+        differs: a pulse width's bracket starts at its ramp)."""
+        m = self.twin(n)
+        tw = self.cons_done.get(m, {}) if m is not None else {}
+        done = self.cons_done.get(n, {})
+
+        def pb(k):
+            return f"pbp{n}[{3 * k[0] + k[1]}]"
+        a, b, c = (ci_ - 1, di), (ci_, di - 1), (ci_ - 1, di - 1)
+        if (ci_, di) in tw:
+            # the twin's boundary plus the difference between the two at the neighbours
+            def e(k):
+                return f"(pbp{n}[{3 * k[0] + k[1]}] - pbp{m}[{3 * k[0] + k[1]}])"
+            near = [k for k in (a, b, c) if k in done and k in tw]
+            if len(near) == 3:
+                return f"pbp{m}[{3 * ci_ + di}] + {e(a)} + {e(b)} - {e(c)}", TWIN_STEP
+            if near:
+                return f"pbp{m}[{3 * ci_ + di}] + {e(near[0])}", TWIN_STEP
+            return f"pbp{m}[{3 * ci_ + di}]", SEED_STEP
+        if a in done and b in done and c in done:
+            return f"{pb(a)} + {pb(b)} - {pb(c)}", SEED_STEP
+        for k in (b, a) + tuple(reversed(list(done))):
+            if k in done:
+                return f"{pb(k)} + {lo - done[k]:.6g}", SEED_STEP
+        return None
+
+    def _search_next(self, n: int) -> list[str]:
+        """Control lines that set mid<n>, the next parameter of slot n's search for the
+        boundary inside [lo, hi] (the bracket; hasl/hash: that end was simulated).
+        First the seed (see _seed; without one the middle), then steps away from it that
+        double (from the seed's step) until the boundary is bracketed, never past the
+        bracket's ends.  Then regula falsi with the Illinois rule (the margin of an end
+        that stayed twice is halved), kept at least 0.4 TOL inside the bracket (so that
+        a good estimate gives a bracket under TOL next); a bisection instead whenever two
+        steps did not halve the bracket or both ends' margins are beyond FSAT x VDD (a
+        margin that jumps).  The search stops when the bracket is under TOL; the
+        boundary is then the linear interpolation of the margin between its ends, as
+        with plain bisection."""
+        lo, hi, m = f"lo{n}", f"hi{n}", f"mid{n}"
+        return [
+            f"if hasl{n} * hash{n} gt 0.5",
+            f"if cnt{n} lt 0.5", f"let wref{n} = {hi} - {lo}", "end",
+            f"let cnt{n} = cnt{n} + 1",
+            f"let {m} = {lo} + ({hi} - {lo}) * glo{n} / (glo{n} - ghi{n})",
+            # both ends far from the boundary (a margin that jumps): bisection
+            f"if abs(flo{n}) gt {FSAT * self.vdd:.6g}", f"if abs(fhi{n}) gt {FSAT * self.vdd:.6g}",
+            f"let {m} = ({lo} + {hi}) / 2", "end", "end",
+            f"if cnt{n} gt 2.5",
+            f"if {hi} - {lo} gt 0.5 * wref{n}", f"let {m} = ({lo} + {hi}) / 2", "end",
+            f"let wref{n} = {hi} - {lo}", f"let cnt{n} = 1", "end",
+            f"let dm{n} = {0.4 * TOL:g}",
+            f"if dm{n} gt 0.5 * ({hi} - {lo})", f"let dm{n} = 0.5 * ({hi} - {lo})", "end",
+            f"if {m} lt {lo} + dm{n}", f"let {m} = {lo} + dm{n}", "end",
+            f"if {m} gt {hi} - dm{n}", f"let {m} = {hi} - dm{n}", "end",
+            "else",
+            f"if it{n} lt 0.5",
+            f"let {m} = sd{n}",
+            f"if {m} lt {lo} + {0.4 * TOL:g}", f"let {m} = {lo} + {0.4 * TOL:g}", "end",
+            f"if {m} gt {hi} - {TOL:g}", f"let {m} = ({lo} + {hi}) / 2", "end",
+            "else",
+            f"if hash{n} gt 0.5",
+            f"let {m} = {hi} - dst{n}",
+            f"if {m} lt {lo} + {0.4 * TOL:g}", f"let {m} = {lo} + {0.4 * TOL:g}", "end",
+            "else",
+            f"let {m} = {lo} + dst{n}",
+            f"if {m} gt {hi} - {0.4 * TOL:g}", f"let {m} = {hi} - {0.4 * TOL:g}", "end",
+            "end",
+            f"let dst{n} = 2 * dst{n}",
+            "end",
+            "end"]
 
     # -- domino keeper margins
     def margin_control(self, slots: list[int]) -> list[str]:
@@ -716,7 +875,7 @@ class Plan:
             elif t[0] == "K":
                 res["leak"][n] = float(t[2])
             elif t[0] == "C":
-                res["cons"].setdefault(n, {})[(int(t[2]), int(t[3]))] = tuple(float(x) for x in t[4:8])
+                res["cons"].setdefault(n, {})[(int(t[2]), int(t[3]))] = tuple(float(x) for x in t[4:9])
             elif t[0] == "G":          # the bisection's last grid points below and at the gain 1
                 amps = self.ung_amps()
                 for i, u in ((int(float(t[2])), float(t[3])), (int(float(t[4])), float(t[5]))):
@@ -768,7 +927,7 @@ class Plan:
                     got = res["cons"].get(n, {}).get((ci_, di))
                     if got is None:
                         raise RuntimeError(f"{where}: {ci.full} {c.what} ({ci_},{di}) missing")
-                    step = (c.hi - c.lo) / 2 ** BISECT
+                    step = TOL
                     if got[0] > c.hi - 1.5 * step:
                         raise RuntimeError(f"{where}: {ci.full} {c.what} never passes at "
                                            f"({cs}, {ds}) ns: see the check in char_seq")
