@@ -87,8 +87,8 @@ module urow272__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   and (GCLK, CLK, en);
   specify
     (CLK => GCLK) = (0.1014, 0.0901);
-    $setuphold(posedge CLK, posedge GATE, 0.1580, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.1856, 0.0000, notifier);
+    $setuphold(posedge CLK, posedge GATE, 0.1579, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.1847, 0.0000, notifier);
     $width(negedge CLK, 0.2531, 0, notifier);
   endspecify
 `ifdef __ICARUS__
@@ -98,7 +98,7 @@ module urow272__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   realtime t_pos_GATE = -1.0e9;
   realtime t_neg_GATE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1580) violation; if ($realtime - t_neg_GATE < 0.1856) violation; if ($realtime - t_neg_CLK < 0.2531) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1579) violation; if ($realtime - t_neg_GATE < 0.1847) violation; if ($realtime - t_neg_CLK < 0.2531) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(negedge CLK) begin t_neg_CLK = $realtime; end
@@ -125,9 +125,9 @@ module urow272__dlclkp_4 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   and (GCLK, CLK, en);
   specify
     (CLK => GCLK) = (0.1002, 0.0891);
-    $setuphold(posedge CLK, posedge GATE, 0.1960, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.2300, 0.0000, notifier);
-    $width(negedge CLK, 0.2883, 0, notifier);
+    $setuphold(posedge CLK, posedge GATE, 0.1959, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.2290, 0.0000, notifier);
+    $width(negedge CLK, 0.2884, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -136,7 +136,7 @@ module urow272__dlclkp_4 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   realtime t_pos_GATE = -1.0e9;
   realtime t_neg_GATE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1960) violation; if ($realtime - t_neg_GATE < 0.2300) violation; if ($realtime - t_neg_CLK < 0.2883) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1959) violation; if ($realtime - t_neg_GATE < 0.2290) violation; if ($realtime - t_neg_CLK < 0.2884) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(negedge CLK) begin t_neg_CLK = $realtime; end
@@ -166,8 +166,8 @@ module urow272__dlrtp_1 (D, GATE, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB,
     (posedge GATE => (Q +: D)) = (0.1924, 0.2264);
     (negedge RESET_B => (Q +: 1'b0)) = (0.1783, 0.1153);
     $setuphold(negedge GATE, posedge D, 0.1530, 0.0000, notifier);
-    $setuphold(negedge GATE, negedge D, 0.1609, 0.0000, notifier);
-    $width(posedge GATE, 0.2306, 0, notifier);
+    $setuphold(negedge GATE, negedge D, 0.1603, 0.0000, notifier);
+    $width(posedge GATE, 0.2301, 0, notifier);
     $recrem(negedge GATE, posedge RESET_B, 0.1055, 0.0000, notifier);
     $width(negedge RESET_B, 0.1978, 0, notifier);
   endspecify
@@ -180,7 +180,7 @@ module urow272__dlrtp_1 (D, GATE, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   realtime t_pos_GATE = -1.0e9;
   realtime t_pos_RESET_B = -1.0e9;
   realtime t_neg_RESET_B = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1530) violation; if ($realtime - t_neg_D < 0.1609) violation; if ($realtime - t_pos_GATE < 0.2306) violation; if ($realtime - t_pos_RESET_B < 0.1055) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1530) violation; if ($realtime - t_neg_D < 0.1603) violation; if ($realtime - t_pos_GATE < 0.2301) violation; if ($realtime - t_pos_RESET_B < 0.1055) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
@@ -212,9 +212,9 @@ module urow272__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
     (D => Q) = (0.1539, 0.2175);
     (D => Q_N) = (0.2175, 0.1539);
     (posedge GATE => (Q +: D)) = (0.1448, 0.2276);
-    $setuphold(negedge GATE, posedge D, 0.1310, 0.0000, notifier);
-    $setuphold(negedge GATE, negedge D, 0.1618, 0.0000, notifier);
-    $width(posedge GATE, 0.2304, 0, notifier);
+    $setuphold(negedge GATE, posedge D, 0.1309, 0.0000, notifier);
+    $setuphold(negedge GATE, negedge D, 0.1614, 0.0000, notifier);
+    $width(posedge GATE, 0.2307, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -223,7 +223,7 @@ module urow272__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_pos_GATE = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1310) violation; if ($realtime - t_neg_D < 0.1618) violation; if ($realtime - t_pos_GATE < 0.2304) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1309) violation; if ($realtime - t_neg_D < 0.1614) violation; if ($realtime - t_pos_GATE < 0.2307) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
@@ -252,8 +252,8 @@ module urow272__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, 
     (D => Q) = (0.1537, 0.2161);
     (negedge GATE_N => (Q +: D)) = (0.1987, 0.1860);
     $setuphold(posedge GATE_N, posedge D, 0.0953, 0.0000, notifier);
-    $setuphold(posedge GATE_N, negedge D, 0.2197, 0.0000, notifier);
-    $width(negedge GATE_N, 0.2172, 0, notifier);
+    $setuphold(posedge GATE_N, negedge D, 0.2196, 0.0000, notifier);
+    $width(negedge GATE_N, 0.2180, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -262,7 +262,7 @@ module urow272__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, 
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_neg_GATE_N = -1.0e9;
-  always @(posedge GATE_N) begin if ($realtime - t_pos_D < 0.0953) violation; if ($realtime - t_neg_D < 0.2197) violation; if ($realtime - t_neg_GATE_N < 0.2172) violation; t_pos_GATE_N = $realtime; end
+  always @(posedge GATE_N) begin if ($realtime - t_pos_D < 0.0953) violation; if ($realtime - t_neg_D < 0.2196) violation; if ($realtime - t_neg_GATE_N < 0.2180) violation; t_pos_GATE_N = $realtime; end
   always @(posedge D) begin if ($realtime - t_pos_GATE_N < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_pos_GATE_N < 0.0000) violation; t_neg_D = $realtime; end
   always @(negedge GATE_N) begin t_neg_GATE_N = $realtime; end
@@ -290,8 +290,8 @@ module urow272__dlxtp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   specify
     (D => Q) = (0.1461, 0.2109);
     (posedge GATE => (Q +: D)) = (0.1370, 0.2210);
-    $setuphold(negedge GATE, posedge D, 0.1269, 0.0000, notifier);
-    $setuphold(negedge GATE, negedge D, 0.1563, 0.0000, notifier);
+    $setuphold(negedge GATE, posedge D, 0.1268, 0.0000, notifier);
+    $setuphold(negedge GATE, negedge D, 0.1561, 0.0000, notifier);
     $width(posedge GATE, 0.2262, 0, notifier);
   endspecify
 `ifdef __ICARUS__
@@ -301,7 +301,7 @@ module urow272__dlxtp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_pos_GATE = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1269) violation; if ($realtime - t_neg_D < 0.1563) violation; if ($realtime - t_pos_GATE < 0.2262) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1268) violation; if ($realtime - t_neg_D < 0.1561) violation; if ($realtime - t_pos_GATE < 0.2262) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
@@ -355,7 +355,7 @@ module urow272__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A7, 0.1053, notifier);
     $width(posedge CLK, 0.2784, 0, notifier);
-    $width(negedge CLK, 0.1010, 0, notifier);
+    $width(negedge CLK, 0.1009, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -370,7 +370,7 @@ module urow272__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1010) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1009) violation; t_pos_CLK = $realtime; end
   always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A0 = $realtime; end
   always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A1 = $realtime; end
   always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1053) violation; t_neg_A2 = $realtime; end
@@ -414,21 +414,21 @@ module urow272__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
     (A6 => X) = (0.1761, 0.1761);
     (A7 => X) = (0.1761, 0.1761);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A0, 0.1390, notifier);
+    $hold(posedge CLK, negedge A0, 0.1389, notifier);
     $setup(negedge A1, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A1, 0.1390, notifier);
+    $hold(posedge CLK, negedge A1, 0.1389, notifier);
     $setup(negedge A2, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A2, 0.1390, notifier);
+    $hold(posedge CLK, negedge A2, 0.1389, notifier);
     $setup(negedge A3, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A3, 0.1390, notifier);
+    $hold(posedge CLK, negedge A3, 0.1389, notifier);
     $setup(negedge A4, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A4, 0.1390, notifier);
+    $hold(posedge CLK, negedge A4, 0.1389, notifier);
     $setup(negedge A5, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A5, 0.1390, notifier);
+    $hold(posedge CLK, negedge A5, 0.1389, notifier);
     $setup(negedge A6, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A6, 0.1390, notifier);
+    $hold(posedge CLK, negedge A6, 0.1389, notifier);
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A7, 0.1390, notifier);
+    $hold(posedge CLK, negedge A7, 0.1389, notifier);
     $width(posedge CLK, 0.2400, 0, notifier);
     $width(negedge CLK, 0.1625, 0, notifier);
   endspecify
@@ -446,14 +446,14 @@ module urow272__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
   always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1625) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1390) violation; t_neg_A7 = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1389) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1389) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1389) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1389) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1389) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1389) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1389) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1389) violation; t_neg_A7 = $realtime; end
   always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2400) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
@@ -639,23 +639,23 @@ module urow272__domor8_k3_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
     (A6 => X) = (0.1709, 0.1709);
     (A7 => X) = (0.1710, 0.1710);
     $setup(negedge A0, posedge CLK, 0.2637, notifier);
-    $hold(posedge CLK, negedge A0, 0.1044, notifier);
+    $hold(posedge CLK, negedge A0, 0.1041, notifier);
     $setup(negedge A1, posedge CLK, 0.2637, notifier);
-    $hold(posedge CLK, negedge A1, 0.1044, notifier);
+    $hold(posedge CLK, negedge A1, 0.1041, notifier);
     $setup(negedge A2, posedge CLK, 0.2637, notifier);
-    $hold(posedge CLK, negedge A2, 0.1044, notifier);
+    $hold(posedge CLK, negedge A2, 0.1041, notifier);
     $setup(negedge A3, posedge CLK, 0.2637, notifier);
-    $hold(posedge CLK, negedge A3, 0.1044, notifier);
+    $hold(posedge CLK, negedge A3, 0.1041, notifier);
     $setup(negedge A4, posedge CLK, 0.2637, notifier);
-    $hold(posedge CLK, negedge A4, 0.1044, notifier);
+    $hold(posedge CLK, negedge A4, 0.1041, notifier);
     $setup(negedge A5, posedge CLK, 0.2637, notifier);
-    $hold(posedge CLK, negedge A5, 0.1044, notifier);
+    $hold(posedge CLK, negedge A5, 0.1041, notifier);
     $setup(negedge A6, posedge CLK, 0.2637, notifier);
-    $hold(posedge CLK, negedge A6, 0.1044, notifier);
+    $hold(posedge CLK, negedge A6, 0.1041, notifier);
     $setup(negedge A7, posedge CLK, 0.2637, notifier);
-    $hold(posedge CLK, negedge A7, 0.1044, notifier);
-    $width(posedge CLK, 0.2045, 0, notifier);
-    $width(negedge CLK, 0.1567, 0, notifier);
+    $hold(posedge CLK, negedge A7, 0.1041, notifier);
+    $width(posedge CLK, 0.2049, 0, notifier);
+    $width(negedge CLK, 0.1568, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -670,16 +670,16 @@ module urow272__domor8_k3_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.2637) violation; if ($realtime - t_neg_A1 < 0.2637) violation; if ($realtime - t_neg_A2 < 0.2637) violation; if ($realtime - t_neg_A3 < 0.2637) violation; if ($realtime - t_neg_A4 < 0.2637) violation; if ($realtime - t_neg_A5 < 0.2637) violation; if ($realtime - t_neg_A6 < 0.2637) violation; if ($realtime - t_neg_A7 < 0.2637) violation; if ($realtime - t_neg_CLK < 0.1567) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1044) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2045) violation; t_neg_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.2637) violation; if ($realtime - t_neg_A1 < 0.2637) violation; if ($realtime - t_neg_A2 < 0.2637) violation; if ($realtime - t_neg_A3 < 0.2637) violation; if ($realtime - t_neg_A4 < 0.2637) violation; if ($realtime - t_neg_A5 < 0.2637) violation; if ($realtime - t_neg_A6 < 0.2637) violation; if ($realtime - t_neg_A7 < 0.2637) violation; if ($realtime - t_neg_CLK < 0.1568) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1041) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1041) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1041) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.1041) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.1041) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1041) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1041) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1041) violation; t_neg_A7 = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2049) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -729,8 +729,8 @@ module urow272__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
     $hold(posedge CLK, negedge A6, 0.0857, notifier);
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A7, 0.0857, notifier);
-    $width(posedge CLK, 0.2181, 0, notifier);
-    $width(negedge CLK, 0.1228, 0, notifier);
+    $width(posedge CLK, 0.2182, 0, notifier);
+    $width(negedge CLK, 0.1232, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -745,7 +745,7 @@ module urow272__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1228) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1232) violation; t_pos_CLK = $realtime; end
   always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A0 = $realtime; end
   always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A1 = $realtime; end
   always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A2 = $realtime; end
@@ -754,7 +754,7 @@ module urow272__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A5 = $realtime; end
   always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A6 = $realtime; end
   always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0857) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2181) violation; t_neg_CLK = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.2182) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -827,10 +827,10 @@ module urow272__sdlclkp_1 (CLK, GATE, SCE, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   specify
     (CLK => GCLK) = (0.1012, 0.0901);
     $setuphold(posedge CLK, posedge GATE, 0.1796, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.1959, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.1950, 0.0000, notifier);
     $setuphold(posedge CLK, posedge SCE, 0.1800, 0.0000, notifier);
     $setuphold(posedge CLK, negedge SCE, 0.1961, 0.0000, notifier);
-    $width(negedge CLK, 0.2638, 0, notifier);
+    $width(negedge CLK, 0.2639, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -841,7 +841,7 @@ module urow272__sdlclkp_1 (CLK, GATE, SCE, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   realtime t_pos_SCE = -1.0e9;
   realtime t_neg_SCE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1796) violation; if ($realtime - t_neg_GATE < 0.1959) violation; if ($realtime - t_pos_SCE < 0.1800) violation; if ($realtime - t_neg_SCE < 0.1961) violation; if ($realtime - t_neg_CLK < 0.2638) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1796) violation; if ($realtime - t_neg_GATE < 0.1950) violation; if ($realtime - t_pos_SCE < 0.1800) violation; if ($realtime - t_neg_SCE < 0.1961) violation; if ($realtime - t_neg_CLK < 0.2639) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(posedge SCE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_SCE = $realtime; end

@@ -88,7 +88,7 @@ module urow333__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   specify
     (CLK => GCLK) = (0.0883, 0.0826);
     $setuphold(posedge CLK, posedge GATE, 0.1496, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.1889, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.1877, 0.0000, notifier);
     $width(negedge CLK, 0.2463, 0, notifier);
   endspecify
 `ifdef __ICARUS__
@@ -98,7 +98,7 @@ module urow333__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   realtime t_pos_GATE = -1.0e9;
   realtime t_neg_GATE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1496) violation; if ($realtime - t_neg_GATE < 0.1889) violation; if ($realtime - t_neg_CLK < 0.2463) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1496) violation; if ($realtime - t_neg_GATE < 0.1877) violation; if ($realtime - t_neg_CLK < 0.2463) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(negedge CLK) begin t_neg_CLK = $realtime; end
@@ -126,7 +126,7 @@ module urow333__dlclkp_4 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   specify
     (CLK => GCLK) = (0.0872, 0.0814);
     $setuphold(posedge CLK, posedge GATE, 0.1873, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.2333, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.2322, 0.0000, notifier);
     $width(negedge CLK, 0.2816, 0, notifier);
   endspecify
 `ifdef __ICARUS__
@@ -136,7 +136,7 @@ module urow333__dlclkp_4 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   realtime t_pos_GATE = -1.0e9;
   realtime t_neg_GATE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1873) violation; if ($realtime - t_neg_GATE < 0.2333) violation; if ($realtime - t_neg_CLK < 0.2816) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1873) violation; if ($realtime - t_neg_GATE < 0.2322) violation; if ($realtime - t_neg_CLK < 0.2816) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(negedge CLK) begin t_neg_CLK = $realtime; end
@@ -167,9 +167,9 @@ module urow333__dlrtp_1 (D, GATE, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB,
     (negedge RESET_B => (Q +: 1'b0)) = (0.1610, 0.1068);
     $setuphold(negedge GATE, posedge D, 0.1301, 0.0000, notifier);
     $setuphold(negedge GATE, negedge D, 0.1604, 0.0000, notifier);
-    $width(posedge GATE, 0.2243, 0, notifier);
+    $width(posedge GATE, 0.2244, 0, notifier);
     $recrem(negedge GATE, posedge RESET_B, 0.0884, 0.0000, notifier);
-    $width(negedge RESET_B, 0.1940, 0, notifier);
+    $width(negedge RESET_B, 0.1939, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -180,11 +180,11 @@ module urow333__dlrtp_1 (D, GATE, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   realtime t_pos_GATE = -1.0e9;
   realtime t_pos_RESET_B = -1.0e9;
   realtime t_neg_RESET_B = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1301) violation; if ($realtime - t_neg_D < 0.1604) violation; if ($realtime - t_pos_GATE < 0.2243) violation; if ($realtime - t_pos_RESET_B < 0.0884) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1301) violation; if ($realtime - t_neg_D < 0.1604) violation; if ($realtime - t_pos_GATE < 0.2244) violation; if ($realtime - t_pos_RESET_B < 0.0884) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
-  always @(posedge RESET_B) begin if ($realtime - t_neg_GATE < 0.0000) violation; if ($realtime - t_neg_RESET_B < 0.1940) violation; t_pos_RESET_B = $realtime; end
+  always @(posedge RESET_B) begin if ($realtime - t_neg_GATE < 0.0000) violation; if ($realtime - t_neg_RESET_B < 0.1939) violation; t_pos_RESET_B = $realtime; end
   always @(negedge RESET_B) begin t_neg_RESET_B = $realtime; end
 `endif
 endmodule
@@ -213,7 +213,7 @@ module urow333__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
     (D => Q_N) = (0.2091, 0.1342);
     (posedge GATE => (Q +: D)) = (0.1265, 0.2126);
     $setuphold(negedge GATE, posedge D, 0.1124, 0.0000, notifier);
-    $setuphold(negedge GATE, negedge D, 0.1599, 0.0000, notifier);
+    $setuphold(negedge GATE, negedge D, 0.1601, 0.0000, notifier);
     $width(posedge GATE, 0.2246, 0, notifier);
   endspecify
 `ifdef __ICARUS__
@@ -223,7 +223,7 @@ module urow333__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_pos_GATE = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1124) violation; if ($realtime - t_neg_D < 0.1599) violation; if ($realtime - t_pos_GATE < 0.2246) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1124) violation; if ($realtime - t_neg_D < 0.1601) violation; if ($realtime - t_pos_GATE < 0.2246) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
@@ -253,7 +253,7 @@ module urow333__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, 
     (negedge GATE_N => (Q +: D)) = (0.1816, 0.1783);
     $setuphold(posedge GATE_N, posedge D, 0.0841, 0.0000, notifier);
     $setuphold(posedge GATE_N, negedge D, 0.2218, 0.0000, notifier);
-    $width(negedge GATE_N, 0.2169, 0, notifier);
+    $width(negedge GATE_N, 0.2159, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -262,7 +262,7 @@ module urow333__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, 
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_neg_GATE_N = -1.0e9;
-  always @(posedge GATE_N) begin if ($realtime - t_pos_D < 0.0841) violation; if ($realtime - t_neg_D < 0.2218) violation; if ($realtime - t_neg_GATE_N < 0.2169) violation; t_pos_GATE_N = $realtime; end
+  always @(posedge GATE_N) begin if ($realtime - t_pos_D < 0.0841) violation; if ($realtime - t_neg_D < 0.2218) violation; if ($realtime - t_neg_GATE_N < 0.2159) violation; t_pos_GATE_N = $realtime; end
   always @(posedge D) begin if ($realtime - t_pos_GATE_N < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_pos_GATE_N < 0.0000) violation; t_neg_D = $realtime; end
   always @(negedge GATE_N) begin t_neg_GATE_N = $realtime; end
@@ -290,9 +290,9 @@ module urow333__dlxtp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   specify
     (D => Q) = (0.1264, 0.2027);
     (posedge GATE => (Q +: D)) = (0.1186, 0.2062);
-    $setuphold(negedge GATE, posedge D, 0.1089, 0.0000, notifier);
-    $setuphold(negedge GATE, negedge D, 0.1551, 0.0000, notifier);
-    $width(posedge GATE, 0.2199, 0, notifier);
+    $setuphold(negedge GATE, posedge D, 0.1088, 0.0000, notifier);
+    $setuphold(negedge GATE, negedge D, 0.1547, 0.0000, notifier);
+    $width(posedge GATE, 0.2191, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -301,7 +301,7 @@ module urow333__dlxtp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   realtime t_pos_D = -1.0e9;
   realtime t_neg_D = -1.0e9;
   realtime t_pos_GATE = -1.0e9;
-  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1089) violation; if ($realtime - t_neg_D < 0.1551) violation; if ($realtime - t_pos_GATE < 0.2199) violation; t_neg_GATE = $realtime; end
+  always @(negedge GATE) begin if ($realtime - t_pos_D < 0.1088) violation; if ($realtime - t_neg_D < 0.1547) violation; if ($realtime - t_pos_GATE < 0.2191) violation; t_neg_GATE = $realtime; end
   always @(posedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_pos_D = $realtime; end
   always @(negedge D) begin if ($realtime - t_neg_GATE < 0.0000) violation; t_neg_D = $realtime; end
   always @(posedge GATE) begin t_pos_GATE = $realtime; end
@@ -338,24 +338,24 @@ module urow333__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
     (A5 => X) = (0.1502, 0.1502);
     (A6 => X) = (0.1502, 0.1502);
     (A7 => X) = (0.1502, 0.1502);
-    $setup(negedge A0, posedge CLK, 0.1209, notifier);
-    $hold(posedge CLK, negedge A0, 0.0827, notifier);
-    $setup(negedge A1, posedge CLK, 0.1209, notifier);
-    $hold(posedge CLK, negedge A1, 0.0827, notifier);
-    $setup(negedge A2, posedge CLK, 0.1209, notifier);
-    $hold(posedge CLK, negedge A2, 0.0827, notifier);
-    $setup(negedge A3, posedge CLK, 0.1209, notifier);
-    $hold(posedge CLK, negedge A3, 0.0827, notifier);
-    $setup(negedge A4, posedge CLK, 0.1209, notifier);
-    $hold(posedge CLK, negedge A4, 0.0827, notifier);
-    $setup(negedge A5, posedge CLK, 0.1209, notifier);
-    $hold(posedge CLK, negedge A5, 0.0827, notifier);
-    $setup(negedge A6, posedge CLK, 0.1209, notifier);
-    $hold(posedge CLK, negedge A6, 0.0827, notifier);
-    $setup(negedge A7, posedge CLK, 0.1209, notifier);
-    $hold(posedge CLK, negedge A7, 0.0827, notifier);
+    $setup(negedge A0, posedge CLK, 0.1208, notifier);
+    $hold(posedge CLK, negedge A0, 0.0828, notifier);
+    $setup(negedge A1, posedge CLK, 0.1208, notifier);
+    $hold(posedge CLK, negedge A1, 0.0828, notifier);
+    $setup(negedge A2, posedge CLK, 0.1208, notifier);
+    $hold(posedge CLK, negedge A2, 0.0828, notifier);
+    $setup(negedge A3, posedge CLK, 0.1208, notifier);
+    $hold(posedge CLK, negedge A3, 0.0828, notifier);
+    $setup(negedge A4, posedge CLK, 0.1208, notifier);
+    $hold(posedge CLK, negedge A4, 0.0828, notifier);
+    $setup(negedge A5, posedge CLK, 0.1208, notifier);
+    $hold(posedge CLK, negedge A5, 0.0828, notifier);
+    $setup(negedge A6, posedge CLK, 0.1208, notifier);
+    $hold(posedge CLK, negedge A6, 0.0828, notifier);
+    $setup(negedge A7, posedge CLK, 0.1208, notifier);
+    $hold(posedge CLK, negedge A7, 0.0828, notifier);
     $width(posedge CLK, 0.1518, 0, notifier);
-    $width(negedge CLK, 0.1010, 0, notifier);
+    $width(negedge CLK, 0.1008, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -370,15 +370,15 @@ module urow333__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.1209) violation; if ($realtime - t_neg_A1 < 0.1209) violation; if ($realtime - t_neg_A2 < 0.1209) violation; if ($realtime - t_neg_A3 < 0.1209) violation; if ($realtime - t_neg_A4 < 0.1209) violation; if ($realtime - t_neg_A5 < 0.1209) violation; if ($realtime - t_neg_A6 < 0.1209) violation; if ($realtime - t_neg_A7 < 0.1209) violation; if ($realtime - t_neg_CLK < 0.1010) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0827) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0827) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0827) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.0827) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.0827) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0827) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0827) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0827) violation; t_neg_A7 = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.1208) violation; if ($realtime - t_neg_A1 < 0.1208) violation; if ($realtime - t_neg_A2 < 0.1208) violation; if ($realtime - t_neg_A3 < 0.1208) violation; if ($realtime - t_neg_A4 < 0.1208) violation; if ($realtime - t_neg_A5 < 0.1208) violation; if ($realtime - t_neg_A6 < 0.1208) violation; if ($realtime - t_neg_A7 < 0.1208) violation; if ($realtime - t_neg_CLK < 0.1008) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0828) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0828) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0828) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.0828) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.0828) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0828) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0828) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0828) violation; t_neg_A7 = $realtime; end
   always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1518) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
@@ -429,8 +429,8 @@ module urow333__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
     $hold(posedge CLK, negedge A6, 0.1184, notifier);
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A7, 0.1184, notifier);
-    $width(posedge CLK, 0.1988, 0, notifier);
-    $width(negedge CLK, 0.1638, 0, notifier);
+    $width(posedge CLK, 0.1986, 0, notifier);
+    $width(negedge CLK, 0.1640, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -445,7 +445,7 @@ module urow333__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1638) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1640) violation; t_pos_CLK = $realtime; end
   always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.1184) violation; t_neg_A0 = $realtime; end
   always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.1184) violation; t_neg_A1 = $realtime; end
   always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.1184) violation; t_neg_A2 = $realtime; end
@@ -454,7 +454,7 @@ module urow333__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.1184) violation; t_neg_A5 = $realtime; end
   always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.1184) violation; t_neg_A6 = $realtime; end
   always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.1184) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1988) violation; t_neg_CLK = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1986) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -505,7 +505,7 @@ module urow333__domor8_cdf_2 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A7, 0.0632, notifier);
     $width(posedge CLK, 0.0955, 0, notifier);
-    $width(negedge CLK, 0.3144, 0, notifier);
+    $width(negedge CLK, 0.3150, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -520,7 +520,7 @@ module urow333__domor8_cdf_2 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.3144) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.3150) violation; t_pos_CLK = $realtime; end
   always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0632) violation; t_neg_A0 = $realtime; end
   always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0632) violation; t_neg_A1 = $realtime; end
   always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0632) violation; t_neg_A2 = $realtime; end
@@ -579,8 +579,8 @@ module urow333__domor8_dfd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
     $hold(posedge CLK, negedge A6, 0.0748, notifier);
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A7, 0.0748, notifier);
-    $width(posedge CLK, 0.1564, 0, notifier);
-    $width(negedge CLK, 0.1206, 0, notifier);
+    $width(posedge CLK, 0.1557, 0, notifier);
+    $width(negedge CLK, 0.1209, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -595,7 +595,7 @@ module urow333__domor8_dfd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1206) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1209) violation; t_pos_CLK = $realtime; end
   always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0748) violation; t_neg_A0 = $realtime; end
   always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0748) violation; t_neg_A1 = $realtime; end
   always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0748) violation; t_neg_A2 = $realtime; end
@@ -604,7 +604,7 @@ module urow333__domor8_dfd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0748) violation; t_neg_A5 = $realtime; end
   always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0748) violation; t_neg_A6 = $realtime; end
   always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0748) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1564) violation; t_neg_CLK = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1557) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -639,23 +639,23 @@ module urow333__domor8_k3_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
     (A6 => X) = (0.1441, 0.1441);
     (A7 => X) = (0.1441, 0.1441);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A0, 0.0794, notifier);
+    $hold(posedge CLK, negedge A0, 0.0793, notifier);
     $setup(negedge A1, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A1, 0.0794, notifier);
+    $hold(posedge CLK, negedge A1, 0.0793, notifier);
     $setup(negedge A2, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A2, 0.0794, notifier);
+    $hold(posedge CLK, negedge A2, 0.0793, notifier);
     $setup(negedge A3, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A3, 0.0794, notifier);
+    $hold(posedge CLK, negedge A3, 0.0793, notifier);
     $setup(negedge A4, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A4, 0.0794, notifier);
+    $hold(posedge CLK, negedge A4, 0.0793, notifier);
     $setup(negedge A5, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A5, 0.0794, notifier);
+    $hold(posedge CLK, negedge A5, 0.0793, notifier);
     $setup(negedge A6, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A6, 0.0794, notifier);
+    $hold(posedge CLK, negedge A6, 0.0793, notifier);
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
-    $hold(posedge CLK, negedge A7, 0.0794, notifier);
-    $width(posedge CLK, 0.1599, 0, notifier);
-    $width(negedge CLK, 0.1572, 0, notifier);
+    $hold(posedge CLK, negedge A7, 0.0793, notifier);
+    $width(posedge CLK, 0.1601, 0, notifier);
+    $width(negedge CLK, 0.1577, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -670,16 +670,16 @@ module urow333__domor8_k3_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1572) violation; t_pos_CLK = $realtime; end
-  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0794) violation; t_neg_A0 = $realtime; end
-  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0794) violation; t_neg_A1 = $realtime; end
-  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0794) violation; t_neg_A2 = $realtime; end
-  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.0794) violation; t_neg_A3 = $realtime; end
-  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.0794) violation; t_neg_A4 = $realtime; end
-  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0794) violation; t_neg_A5 = $realtime; end
-  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0794) violation; t_neg_A6 = $realtime; end
-  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0794) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1599) violation; t_neg_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1577) violation; t_pos_CLK = $realtime; end
+  always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0793) violation; t_neg_A0 = $realtime; end
+  always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0793) violation; t_neg_A1 = $realtime; end
+  always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0793) violation; t_neg_A2 = $realtime; end
+  always @(negedge A3) begin if ($realtime - t_pos_CLK < 0.0793) violation; t_neg_A3 = $realtime; end
+  always @(negedge A4) begin if ($realtime - t_pos_CLK < 0.0793) violation; t_neg_A4 = $realtime; end
+  always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0793) violation; t_neg_A5 = $realtime; end
+  always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0793) violation; t_neg_A6 = $realtime; end
+  always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0793) violation; t_neg_A7 = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1601) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -729,8 +729,8 @@ module urow333__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
     $hold(posedge CLK, negedge A6, 0.0680, notifier);
     $setup(negedge A7, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A7, 0.0680, notifier);
-    $width(posedge CLK, 0.1550, 0, notifier);
-    $width(negedge CLK, 0.1211, 0, notifier);
+    $width(posedge CLK, 0.1552, 0, notifier);
+    $width(negedge CLK, 0.1217, 0, notifier);
   endspecify
 `ifdef __ICARUS__
   // Icarus Verilog does not run the checks above: the same limits here
@@ -745,7 +745,7 @@ module urow333__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   realtime t_neg_A6 = -1.0e9;
   realtime t_neg_A7 = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1211) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_neg_A0 < 0.0000) violation; if ($realtime - t_neg_A1 < 0.0000) violation; if ($realtime - t_neg_A2 < 0.0000) violation; if ($realtime - t_neg_A3 < 0.0000) violation; if ($realtime - t_neg_A4 < 0.0000) violation; if ($realtime - t_neg_A5 < 0.0000) violation; if ($realtime - t_neg_A6 < 0.0000) violation; if ($realtime - t_neg_A7 < 0.0000) violation; if ($realtime - t_neg_CLK < 0.1217) violation; t_pos_CLK = $realtime; end
   always @(negedge A0) begin if ($realtime - t_pos_CLK < 0.0680) violation; t_neg_A0 = $realtime; end
   always @(negedge A1) begin if ($realtime - t_pos_CLK < 0.0680) violation; t_neg_A1 = $realtime; end
   always @(negedge A2) begin if ($realtime - t_pos_CLK < 0.0680) violation; t_neg_A2 = $realtime; end
@@ -754,7 +754,7 @@ module urow333__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(negedge A5) begin if ($realtime - t_pos_CLK < 0.0680) violation; t_neg_A5 = $realtime; end
   always @(negedge A6) begin if ($realtime - t_pos_CLK < 0.0680) violation; t_neg_A6 = $realtime; end
   always @(negedge A7) begin if ($realtime - t_pos_CLK < 0.0680) violation; t_neg_A7 = $realtime; end
-  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1550) violation; t_neg_CLK = $realtime; end
+  always @(negedge CLK) begin if ($realtime - t_pos_CLK < 0.1552) violation; t_neg_CLK = $realtime; end
 `endif
 endmodule
 
@@ -827,9 +827,9 @@ module urow333__sdlclkp_1 (CLK, GATE, SCE, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   specify
     (CLK => GCLK) = (0.0883, 0.0826);
     $setuphold(posedge CLK, posedge GATE, 0.1680, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge GATE, 0.1990, 0.0000, notifier);
-    $setuphold(posedge CLK, posedge SCE, 0.1682, 0.0000, notifier);
-    $setuphold(posedge CLK, negedge SCE, 0.1992, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge GATE, 0.1980, 0.0000, notifier);
+    $setuphold(posedge CLK, posedge SCE, 0.1681, 0.0000, notifier);
+    $setuphold(posedge CLK, negedge SCE, 0.1991, 0.0000, notifier);
     $width(negedge CLK, 0.2561, 0, notifier);
   endspecify
 `ifdef __ICARUS__
@@ -841,7 +841,7 @@ module urow333__sdlclkp_1 (CLK, GATE, SCE, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   realtime t_pos_SCE = -1.0e9;
   realtime t_neg_SCE = -1.0e9;
   realtime t_neg_CLK = -1.0e9;
-  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1680) violation; if ($realtime - t_neg_GATE < 0.1990) violation; if ($realtime - t_pos_SCE < 0.1682) violation; if ($realtime - t_neg_SCE < 0.1992) violation; if ($realtime - t_neg_CLK < 0.2561) violation; t_pos_CLK = $realtime; end
+  always @(posedge CLK) begin if ($realtime - t_pos_GATE < 0.1680) violation; if ($realtime - t_neg_GATE < 0.1980) violation; if ($realtime - t_pos_SCE < 0.1681) violation; if ($realtime - t_neg_SCE < 0.1991) violation; if ($realtime - t_neg_CLK < 0.2561) violation; t_pos_CLK = $realtime; end
   always @(posedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_GATE = $realtime; end
   always @(negedge GATE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_neg_GATE = $realtime; end
   always @(posedge SCE) begin if ($realtime - t_pos_CLK < 0.0000) violation; t_pos_SCE = $realtime; end

@@ -10,7 +10,7 @@ C (`build/<lib>/ext/`), whatever their sizes are when `make lib` runs.
 
 ## What is characterised
 
-| family | cells | Liberty | arcs (7 x 7 transition x load) | checks (3 x 3, bisection) |
+| family | cells | Liberty | arcs (7 x 7 transition x load) | checks (3 x 3, searched) |
 |---|---|---|---|---|
 | logic | inv, buf, clkbuf, conb, phys | function | A -> Y/X combinational | - |
 | latches | dlxtp_1, dlxtn_1, dlxbp_1, dlrtp_1 | `latch ("IQ", "IQ_N")` with `enable` (`!GATE_N` for dlxtn), `data_in`, `clear : "!RESET_B"` (dlrtp); Q = IQ, Q_N = IQ_N | D -> Q combinational positive_unate (Q_N negative_unate); GATE -> Q rising_edge (GATE_N falling_edge) non_unate; RESET_B -> Q clear | D setup/hold_falling (dlxtn: _rising) rise and fall; RESET_B recovery/removal_falling; min_pulse_width of GATE (high; GATE_N low) and RESET_B (low) |
@@ -43,26 +43,35 @@ the kit's combined library section cut to the two devices the netlists use
 other device). tests/test_liberty.py checks that the cut file gives the same
 figures as the full library to the last printed digit at every corner.
 
-Time steps: at most 50 ps. A fast output after a slow input ramp can fall
-into one or two such steps, so for the two smallest loads (0.5 and 1.3 fF per
-drive) a PWL source with a corner every 10 ps forces fine steps from each
-measured edge to 0.5 ns after its ramp ends (`dense_pwl`). Against runs with
-10 ps steps throughout (dlxtp_1 and domor8_cd_1, all 49 points, tt), the
-worst relative errors of 50 ps steps alone were:
+Time steps (`chargrid.Steps`, the `FAST` set): ngspice's own error control,
+with a charge tolerance that sees our nodes. ngspice picks each step from the
+local truncation error of every charge, tolerated up to trtol x max(reltol x
+|q|, chgtol); its default chgtol (1e-14 C) is more than a small output's whole
+swing (0.5 fF x 1.8 V = 9e-16 C), so with the defaults the steps came from
+tmax alone and a fast edge fell into one or two of them. With `chgtol=1e-17`
+the steps are fine wherever a node moves, at every load, and up to tmax = 1 ns
+in quiet time (first step 2 ps). trtol (ngspice's default 7) sets how fine: 1
+for the delay grid at loads 0-4, 0.5 and 0.25 at the two largest (a slow edge
+into a large load: the 20-80 % points are interpolated linearly between
+steps), 2 in the constraint searches. KLU solves the matrix. Against 1.9 ps
+steps throughout (`chargrid.FINE`), `python -m urowlift.char_accuracy`
+(urow272 inv_1, buf_8, dlxtp_1, dlrtp_1, dlclkp_1, domor8_cd_1, domor8_dfd_1;
+input transitions 0.01, 0.122 and 1.5 ns at every load; constraint points
+(clock, data index) (0,0), (1,2), (2,1); tt; 52 s against 995 s) gives these
+worst relative errors:
 
-| load index (fF per drive) | 0 (0.5) | 1 (1.3) | 2 (3.4) | 3 (8.8) | 4 (22.7) | 5 (58.6) | 6 (151) |
+| load index (fF per drive) | 0 (0.5) | 1 (1.3) | 2 (3.4) | 3 (8.8) | 4 (22.7) | 5 (58.6) | 6 (151.2) |
 |---|---|---|---|---|---|---|---|
-| delay | 13.6 % | 17.3 % | 6.3 % | 3.6 % | 1.5 % | 0.9 % | 0.5 % |
-| transition (20-80 %) | 99.5 % | 82.9 % | 43.3 % | 21.1 % | 10.6 % | 2.8 % | 0.4 % |
+| delay | 0.4 % | 0.4 % | 0.4 % | 0.3 % | 0.3 % | 5.4 % | 0.2 % |
+| transition (20-80 %) | 1.8 % | 1.9 % | 2.0 % | 1.9 % | 1.1 % | 0.7 % | 0.4 % |
 
-The worst cases are the slow input transitions (0.28-1.5 ns) into small
-loads, where the output edge is short; with the 10 ps windows the worst
-point checked (domor8_cd_1, 0.28 ns, 0.5 fF: transition 43.6 ps, 2 ps steps
-43.5 ps; 50 ps steps alone 67.7 ps) is within 0.3 %. Loads 2-4 keep the errors in the table (only at the slow
-input transitions): denser windows there, and 20 ps windows in the
-constraint runs (which brought a clock-gate setup from 168.5 ps to 158.7 ps,
-the 2 ps figure, i.e. 50 ps steps put constraints up to about 10 ps high),
-more than doubled the run time (45 min on 2 cores) and were left out for now.
+and 2.45 ps for the constraints (domor8_dfd_1 setup_fall at (1,2); the
+search stops at a 2 ps bracket, see below). The one outlier, 5.4 % at load 5,
+is domor8_cd_1 CLK->X rise at 1.5 ns CLK transition (every other delay of the
+sample is within 0.41 %); it is not understood yet and not in the smaller
+sample of tests/test_char_accuracy.py, which bounds delays at 2 %,
+transitions at 3 % and constraints at 5 ps (planted fault: the old 50 ps
+steps with ngspice's default tolerances).
 
 Delay arcs (`src/urowlift/char_seq.py`, delay roles): each transient has two
 measured edges of one input, 8 ns apart, at the grid's transition (0.01 ..
@@ -76,10 +85,31 @@ charge of the input source over the swept edges at the smallest load,
 averaged over the transitions.
 
 Constraints (constraint roles), at clock and data transitions 0.01, 0.5,
-1.5 ns (3 x 3, the kit's index; pulse widths 3 x 1): bisection in ngspice,
-11 halvings of a 5 ns bracket (2.4 ps; pulse widths: ramp .. ramp + 1.5 ns,
-0.7 ps), the output loaded with 8.8 fF per drive. The pass criterion
-(DEGRADE = 10 %, NEAR = 10 % VDD) is one of:
+1.5 ns (3 x 3, the kit's index; pulse widths 3 x 1): a search in ngspice
+inside a -2.5 .. 2.5 ns bracket (pulse widths: ramp .. ramp + 1.5 ns), the
+output loaded with 8.8 fF per drive. Each criterion gives a margin f (V, the
+largest of its terms, < 0 on a pass); the search looks for where f changes
+sign (`char_seq.Plan._search_next`). It starts from a seed: the same figure
+of the same cell in the other library where that ran first (urow333 is
+urow272 retargeted: the two differ by a few to a few tens of ps), corrected
+by the difference the two showed at the neighbouring points; else the
+neighbours' own boundaries ((ci-1, di) + (ci, di-1) - (ci-1, di-1): clock and
+data transition act nearly independently); else the nearest point done;
+the very first point of a figure starts in the middle. From the seed it
+steps away (3 ps after a twin's seed, else 10 ps, doubling) until the
+boundary is bracketed, then uses regula falsi with the Illinois rule, a
+bisection whenever two steps did not halve the bracket or both ends' margins
+are beyond 6 % of VDD (a margin that jumps: a GCLK pulse either comes or
+not), and every new point at least 0.8 ps inside the bracket. It stops when
+the bracket is under 2 ps (`TOL`; 30 steps at most, 18 the most seen); the
+figure is the linear interpolation of f between the bracket's ends, as
+before. 6.5 transients a point on average (tt: urow272 8.0, urow333 4.9) instead
+of 11, and the reference run
+(below) once per slot and triggering ramp instead of once per point: the
+reference delay moved by 0.1 ps at most across the other pin's three
+transitions in the 11-halving tt run. Against the 11-halving figures (HEAD before
+this change, all 7380 constraint values of the six files): see Speed.
+The pass criterion (DEGRADE = 10 %, NEAR = 10 % VDD) is one of:
 
 * capture: the output crosses 50 % toward the expected level no later than
   the reference delay plus 10 % (delays from the start of the triggering
@@ -99,7 +129,7 @@ Constraints (constraint roles), at clock and data transitions 0.01, 0.5,
 So setup is where the D->Q (CLK->GCLK) delay has pushed out by 10 %, and hold
 where the old value begins to glitch by 10 % VDD: the window between them is
 positive (the older bench's capture-only criterion gave setup = -hold).
-A bisection that passes at the low end of its bracket is reported (the
+A search that passes at the low end of its bracket is reported (the
 figure is then an upper bound); one that never passes stops the run.
 Minimum pulse widths are not below the ramp itself (a pulse at least as wide
 as its own edge), as in the kit's tables.
@@ -136,39 +166,64 @@ supported"), so each model repeats its limits in plain Verilog under
 
 ## Speed
 
-Measured 2026-12-16 on this machine kind, `taskset -c 0,1 .venv/bin/python -m
-urowlift.characterize` (three corner processes on two cores, nothing else on
-them), after `make signoff`:
+Measured 2026-12-16 on this machine kind (8 cores shared with other jobs,
+load 3-7 during the runs), after `make signoff`.
+
+Two cores, `taskset -c 0,1 .venv/bin/python -m urowlift.characterize` (three
+corner processes on two cores; a pytest run shared the machine for its
+first 80 s):
 
 | corner | wall (s) | delay arc points | constraint points | points per s |
 |---|---|---|---|---|
-| tt_025C_1v80 | 1600.5 | 8624 | 924 | 6.0 |
-| ss_100C_1v60 | 1675.6 | 8624 | 924 | 5.7 |
-| ff_n40C_1v95 | 1627.2 | 8624 | 924 | 5.9 |
-| all three | 1684 (28 min) | | | |
+| tt_025C_1v80 | 864.0 | 9604 | 972 | 12.2 |
+| ss_100C_1v60 | 842.5 | 9604 | 972 | 12.6 |
+| ff_n40C_1v95 | 778.3 | 9604 | 972 | 13.6 |
+| all three | 867.4 (14.5 min) | | | |
 
+**The issue's target, all three corners in 15 minutes on 2 cores, is met,
+by 33 s (4 %)**: a thin margin, which a slower CI machine can eat.
+
+`make lib` (three processes, a core each): 581 s wall for the
+characterisation (tt 548 s, ss 541 s, ff 577 s; 18-20 points per s), against
+882 s (each corner 840-880 s) in the last run with 11-halving bisections:
+34 % less. Where a
+corner's time goes now (tt, `build/char/tt_025C_1v80/profile.txt`, the
+`make lib` run): constraint circuits 193 s (were about 480 s), delay
+circuits and logic cells 353 s (unchanged; the domino cells' eight data
+slots on the 7 x 7 grid are 200 s of it, 10-31 s per cell), model loads 4 s.
 A delay arc point is one output edge at one (transition, load); a constraint
-point one bisected figure at one (clock, data) transition pair (12
-transients). Each corner process gets about two thirds of a core, so a
-corner alone on a core takes about 18 minutes.
+point one figure at one (clock, data) transition pair (6.5 searching
+transients and a shared reference run, against 12 transients before).
 
-**The issue's target, all three corners in 15 minutes on 2 cores, is missed
-by 13 minutes (87 %).** Where the time goes (tt, one core): the delay
-circuits about 45 % (the domino cells' eight data arcs on the 7 x 7 grid are
-most of it: 5 slots of 37-40 devices each for dfd, k3, sk2), the bisections
-about 50 %, the logic cells and model loads the rest. What was measured on
-the way: one shared circuit for all 162 instances took 10-30 s per grid
-point (every device is evaluated at every time point any instance needs: 45
-minutes per corner); small circuits per cell and per constraint with the cut
-model file took the three corners to 17.5 minutes with 50 ps steps
-throughout; the 10 ps windows that fix the small-load transitions (table
-above) cost the rest, and 20 ps windows in the bisections as well would
-have taken 45 minutes. Ways to the target not yet taken: windows that follow
-the output edge instead of the whole input ramp, a shorter transient for the
-fast grid points, fewer bisection halvings with a bracket from the
-neighbouring point, and ngspice's OpenMP device evaluation (kept at one
-thread for bit-identical results).
+What the constraint time went down by: the seeded regula falsi search (6.5
+transients a point instead of 11; the first library's figures seed the
+second library's, whose searches take 4.9), one reference run per
+triggering ramp, and freeing the vectors each constraint circuit's loops
+leave in ngspice's const plot: every control line costs time in proportion
+to the vectors of the plot (0.35 ms a line with 3000 of them, 0.01 ms with
+none), and the session used to keep about 15 per constraint slot to the end,
+so the last circuits' loops ran several times slower than the first ones'.
+Against the 11-halving figures (the Liberty before this change): delays,
+transitions, energies, capacitances and leakage are byte-identical; of the
+7380 constraint values of the six files the mean change is 0.16 ps, 11 move
+by more than 2 ps and 2 by more than 3 ps: domor8_cdf_2 min_pulse_width low
+at ss (urow333 397.4 -> 401.6 ps, urow272 403.2 -> 406.5 ps, 1 %), where
+the precharge-width margin changes sign more than once (it passes at 403.4
+ps, fails at 405.5 ps and passes at 407.2 ps in urow272): each method finds
+one of the crossings. Two runs give byte-identical files.
 
+Earlier steps on the way, measured then: one shared circuit for all 162
+instances took 10-30 s per grid point (every device is evaluated at every
+time point any instance needs: 45 minutes per corner); small circuits per
+cell and per constraint with the cut model file took the three corners to
+17.5 minutes with 50 ps steps throughout. Ways still open: the domino data
+slots (a third of a corner: eight copies of the cell per grid point, their
+first 40 % of time points spent on the clock edge that only sets up
+evaluate), ngspice's OpenMP device evaluation (kept at one thread for
+bit-identical results). A shorter transient for the one-edge delay circuits
+moved delays by up to 0.7 % (ngspice's step choice depends on the stop
+time) for 4 % fewer time points and was left out; trtol 4 in the constraint
+searches moved figures by up to 5.4 ps and was left out.
 
 ## Key figures (tt_025C_1v80)
 
@@ -210,8 +265,10 @@ UNG 1.178 / 1.170 / 1.646 / 1.699 / 1.646 V for cd / cdf / dfd / k3 / sk2
   weakened pass gate and its D->Q delay pushes out by more than 10 %. The
   kit's tables are smaller there; ours follow the stated criterion.
 * A0's constraints stand for A1..A7.
-* Constraints use 50 ps steps: they may be up to about 10 ps high (see the
-  time-step paragraph).
+* Constraint figures are found to 2 ps (the search's bracket; where the
+  margin jumps, as for a GCLK pulse that comes or not, the figure is only
+  known inside it) and are within 2.5 ps of 1.9 ps time steps in the sample
+  above.
 * Domino hold_fall passes at the low end of its bracket at some points
   (slow data transitions, 21-29 of the 90 per corner and library; the run
   prints them): A0's fall cannot start before its rise has ended, so those

@@ -45,15 +45,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 233.0 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 158.0 | 176.7 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -67.8 | -155.6 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 336.3 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 252.3 | 245.1 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -116.7 | -215.5 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 232.9 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 157.9 | 175.8 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -67.7 | -155.6 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 336.1 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 252.6 | 245.2 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -117.8 | -215.6 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 179.7 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 110.0 | 137.8 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -42.9 | -121.3 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 110.0 | 136.7 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -44.0 | -121.4 |
 
 ## Leakage
 

@@ -45,15 +45,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 269.4 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 195.8 | 221.0 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -83.1 | -194.4 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 393.6 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 312.2 | 305.9 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -144.0 | -268.9 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 205.9 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 269.5 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 195.8 | 219.9 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -84.2 | -194.4 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 393.3 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 312.1 | 305.9 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -145.0 | -268.9 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 206.0 |
 | ff_n40C_1v95 | GATE | setup_rising | CLK | 137.1 | 170.1 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -55.7 | -151.6 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -55.7 | -151.7 |
 
 ## Leakage
 

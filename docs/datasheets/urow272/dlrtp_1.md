@@ -64,21 +64,21 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 145.0 | 159.2 |
+| tt_025C_1v80 | D | setup_falling | GATE | 145.0 | 158.6 |
 | tt_025C_1v80 | D | hold_falling | GATE | -87.7 | -115.2 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 209.7 | - |
-| tt_025C_1v80 | RESET_B | recovery_falling | GATE | 104.8 | - |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 209.2 | - |
+| tt_025C_1v80 | RESET_B | recovery_falling | GATE | 104.7 | - |
 | tt_025C_1v80 | RESET_B | removal_falling | GATE | -35.3 | - |
 | tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 175.7 |
-| ss_100C_1v60 | D | setup_falling | GATE | 229.0 | 231.5 |
+| ss_100C_1v60 | D | setup_falling | GATE | 229.0 | 231.4 |
 | ss_100C_1v60 | D | hold_falling | GATE | -148.3 | -172.8 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 290.6 | - |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 292.5 | - |
 | ss_100C_1v60 | RESET_B | recovery_falling | GATE | 158.6 | - |
-| ss_100C_1v60 | RESET_B | removal_falling | GATE | -58.1 | - |
+| ss_100C_1v60 | RESET_B | removal_falling | GATE | -58.2 | - |
 | ss_100C_1v60 | RESET_B | min_pulse_width | RESET_B | - | 243.4 |
-| ff_n40C_1v95 | D | setup_falling | GATE | 101.6 | 120.8 |
+| ff_n40C_1v95 | D | setup_falling | GATE | 101.5 | 120.7 |
 | ff_n40C_1v95 | D | hold_falling | GATE | -57.2 | -84.7 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 165.8 | - |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 165.9 | - |
 | ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 73.5 | - |
 | ff_n40C_1v95 | RESET_B | removal_falling | GATE | -22.3 | - |
 | ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 140.1 |

@@ -74,15 +74,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 121.4 | 160.1 |
-| tt_025C_1v80 | D | hold_falling | GATE | -81.4 | -114.5 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 209.5 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 194.9 | 232.2 |
-| ss_100C_1v60 | D | hold_falling | GATE | -138.6 | -171.2 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 291.8 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 84.6 | 121.5 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -52.8 | -84.4 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.9 | - |
+| tt_025C_1v80 | D | setup_falling | GATE | 121.4 | 159.7 |
+| tt_025C_1v80 | D | hold_falling | GATE | -81.5 | -114.5 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 209.8 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 194.8 | 231.4 |
+| ss_100C_1v60 | D | hold_falling | GATE | -138.6 | -171.3 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 291.7 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 84.5 | 121.4 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -52.8 | -84.5 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.7 | - |
 
 ## Leakage
 

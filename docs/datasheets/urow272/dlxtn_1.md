@@ -54,15 +54,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_rising | GATE_N | 93.1 | 207.6 |
+| tt_025C_1v80 | D | setup_rising | GATE_N | 93.1 | 207.5 |
 | tt_025C_1v80 | D | hold_rising | GATE_N | -60.1 | -153.8 |
-| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 195.8 |
-| ss_100C_1v60 | D | setup_rising | GATE_N | 156.6 | 288.7 |
-| ss_100C_1v60 | D | hold_rising | GATE_N | -101.8 | -223.0 |
-| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 266.0 |
-| ff_n40C_1v95 | D | setup_rising | GATE_N | 62.1 | 162.3 |
+| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 196.6 |
+| ss_100C_1v60 | D | setup_rising | GATE_N | 156.5 | 288.6 |
+| ss_100C_1v60 | D | hold_rising | GATE_N | -101.8 | -223.1 |
+| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 267.9 |
+| ff_n40C_1v95 | D | setup_rising | GATE_N | 62.1 | 162.0 |
 | ff_n40C_1v95 | D | hold_rising | GATE_N | -40.4 | -115.9 |
-| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 156.9 |
+| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 157.0 |
 
 ## Leakage
 

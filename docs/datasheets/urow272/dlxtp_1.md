@@ -54,13 +54,13 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 117.1 | 154.5 |
-| tt_025C_1v80 | D | hold_falling | GATE | -79.9 | -112.4 |
+| tt_025C_1v80 | D | setup_falling | GATE | 117.1 | 154.3 |
+| tt_025C_1v80 | D | hold_falling | GATE | -80.0 | -112.4 |
 | tt_025C_1v80 | GATE | min_pulse_width | GATE | 205.1 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 188.3 | 224.7 |
-| ss_100C_1v60 | D | hold_falling | GATE | -136.0 | -168.1 |
+| ss_100C_1v60 | D | setup_falling | GATE | 188.3 | 224.8 |
+| ss_100C_1v60 | D | hold_falling | GATE | -136.0 | -168.0 |
 | ss_100C_1v60 | GATE | min_pulse_width | GATE | 284.8 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 81.6 | 117.2 |
+| ff_n40C_1v95 | D | setup_falling | GATE | 81.5 | 117.1 |
 | ff_n40C_1v95 | D | hold_falling | GATE | -51.8 | -82.9 |
 | ff_n40C_1v95 | GATE | min_pulse_width | GATE | 162.6 | - |
 

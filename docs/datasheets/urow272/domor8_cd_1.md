@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -32.6 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -32.7 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 100.1 |
 | tt_025C_1v80 | CLK | min_pulse_width | CLK | 259.1 | 75.5 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -72.5 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 159.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 372.0 | 88.7 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -12.0 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 73.3 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 120.3 | 68.7 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -72.9 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 159.6 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 372.0 | 89.0 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -11.9 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 73.4 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 120.3 | 68.6 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

@@ -89,14 +89,14 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | A0 | setup_rising | CLK | - | -90.8 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 125.8 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 125.7 |
 | tt_025C_1v80 | CLK | min_pulse_width | CLK | 219.4 | 139.2 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | -149.3 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 191.1 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 302.1 | 198.3 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 191.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 302.2 | 198.7 |
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -61.0 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 93.6 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 180.8 | 110.1 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 180.8 | 110.0 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -52.6 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -52.7 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 95.3 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 208.0 | 97.6 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -120.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 208.1 | 97.6 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -120.8 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 165.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 323.7 | 123.6 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -24.6 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 323.8 | 123.3 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -24.7 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 66.7 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 138.4 | 83.8 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 138.6 | 83.8 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

@@ -47,20 +47,20 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 244.1 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 179.4 | 187.7 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -80.8 | -169.6 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 179.4 | 186.7 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -81.8 | -169.6 |
 | tt_025C_1v80 | SCE | setup_rising | CLK | 179.8 | 187.9 |
-| tt_025C_1v80 | SCE | hold_rising | CLK | -80.8 | -170.6 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 352.1 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 284.6 | 261.0 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -138.6 | -236.0 |
-| ss_100C_1v60 | SCE | setup_rising | CLK | 285.2 | 263.4 |
-| ss_100C_1v60 | SCE | hold_rising | CLK | -138.6 | -237.7 |
+| tt_025C_1v80 | SCE | hold_rising | CLK | -81.7 | -170.7 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 352.2 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 284.5 | 260.1 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -138.5 | -236.1 |
+| ss_100C_1v60 | SCE | setup_rising | CLK | 285.3 | 262.4 |
+| ss_100C_1v60 | SCE | hold_rising | CLK | -139.6 | -237.8 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 187.3 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 125.2 | 143.8 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -53.5 | -130.0 |
-| ff_n40C_1v95 | SCE | setup_rising | CLK | 125.4 | 143.8 |
-| ff_n40C_1v95 | SCE | hold_rising | CLK | -53.5 | -130.6 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 125.1 | 143.8 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -53.4 | -130.0 |
+| ff_n40C_1v95 | SCE | setup_rising | CLK | 125.4 | 143.9 |
+| ff_n40C_1v95 | SCE | hold_rising | CLK | -53.4 | -130.7 |
 
 ## Leakage
 

@@ -46,14 +46,14 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 226.0 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 149.4 | 179.7 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -58.4 | -157.5 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 149.4 | 178.6 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -58.1 | -157.5 |
 | ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 313.5 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 227.4 | 245.5 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -97.5 | -215.8 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 227.5 | 244.2 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -97.0 | -215.9 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 185.0 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 111.9 | 145.7 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -38.4 | -128.2 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 111.9 | 144.7 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -39.5 | -128.3 |
 
 ## Leakage
 

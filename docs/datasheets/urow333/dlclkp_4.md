@@ -46,14 +46,14 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 262.4 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 187.0 | 223.9 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -73.7 | -197.3 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 367.7 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 283.7 | 306.3 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -120.0 | -269.4 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 187.1 | 222.8 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -73.5 | -197.4 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 367.8 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 283.7 | 305.1 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -120.7 | -269.4 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 213.2 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 140.8 | 182.6 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -49.0 | -160.9 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 140.7 | 181.7 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -50.0 | -161.0 |
 
 ## Leakage
 

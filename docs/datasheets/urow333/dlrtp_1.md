@@ -65,23 +65,23 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | D | setup_falling | GATE | 122.2 | 158.7 |
-| tt_025C_1v80 | D | hold_falling | GATE | -73.7 | -116.8 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.1 | - |
+| tt_025C_1v80 | D | hold_falling | GATE | -73.7 | -116.9 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.3 | - |
 | tt_025C_1v80 | RESET_B | recovery_falling | GATE | 88.1 | - |
 | tt_025C_1v80 | RESET_B | removal_falling | GATE | -25.3 | - |
-| tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 171.8 |
-| ss_100C_1v60 | D | setup_falling | GATE | 186.0 | 227.1 |
+| tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 171.7 |
+| ss_100C_1v60 | D | setup_falling | GATE | 186.0 | 227.3 |
 | ss_100C_1v60 | D | hold_falling | GATE | -119.5 | -171.6 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 276.3 | - |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 276.8 | - |
 | ss_100C_1v60 | RESET_B | recovery_falling | GATE | 130.9 | - |
 | ss_100C_1v60 | RESET_B | removal_falling | GATE | -41.1 | - |
 | ss_100C_1v60 | RESET_B | min_pulse_width | RESET_B | - | 229.7 |
 | ff_n40C_1v95 | D | setup_falling | GATE | 87.8 | 125.0 |
 | ff_n40C_1v95 | D | hold_falling | GATE | -48.8 | -89.9 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.2 | - |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.4 | - |
 | ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 64.1 | - |
-| ff_n40C_1v95 | RESET_B | removal_falling | GATE | -15.4 | - |
-| ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 144.2 |
+| ff_n40C_1v95 | RESET_B | removal_falling | GATE | -15.5 | - |
+| ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 144.1 |
 
 ## Leakage
 

@@ -74,15 +74,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 103.0 | 158.3 |
+| tt_025C_1v80 | D | setup_falling | GATE | 103.0 | 158.5 |
 | tt_025C_1v80 | D | hold_falling | GATE | -68.2 | -115.6 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.5 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 157.8 | 225.3 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.4 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 157.9 | 225.1 |
 | ss_100C_1v60 | D | hold_falling | GATE | -111.0 | -169.0 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 275.3 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 74.1 | 125.4 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -44.9 | -89.3 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.7 | - |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 275.8 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 74.0 | 125.4 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -45.0 | -89.3 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.6 | - |
 
 ## Leakage
 

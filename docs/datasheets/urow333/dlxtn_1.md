@@ -56,13 +56,13 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 |---|---|---|---|---|---|
 | tt_025C_1v80 | D | setup_rising | GATE_N | 81.6 | 209.5 |
 | tt_025C_1v80 | D | hold_rising | GATE_N | -52.8 | -156.3 |
-| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 195.5 |
-| ss_100C_1v60 | D | setup_rising | GATE_N | 130.8 | 287.5 |
-| ss_100C_1v60 | D | hold_rising | GATE_N | -84.2 | -224.0 |
-| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 262.8 |
-| ff_n40C_1v95 | D | setup_rising | GATE_N | 56.7 | 169.7 |
+| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 194.5 |
+| ss_100C_1v60 | D | setup_rising | GATE_N | 130.8 | 287.2 |
+| ss_100C_1v60 | D | hold_rising | GATE_N | -84.3 | -224.0 |
+| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 262.7 |
+| ff_n40C_1v95 | D | setup_rising | GATE_N | 56.6 | 169.7 |
 | ff_n40C_1v95 | D | hold_rising | GATE_N | -36.9 | -122.8 |
-| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 159.8 |
+| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 160.0 |
 
 ## Leakage
 

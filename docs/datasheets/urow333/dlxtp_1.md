@@ -54,15 +54,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 99.2 | 153.4 |
-| tt_025C_1v80 | D | hold_falling | GATE | -66.9 | -113.4 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 198.6 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 152.1 | 217.9 |
-| ss_100C_1v60 | D | hold_falling | GATE | -108.8 | -165.8 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 269.5 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 71.2 | 121.5 |
+| tt_025C_1v80 | D | setup_falling | GATE | 99.2 | 153.0 |
+| tt_025C_1v80 | D | hold_falling | GATE | -67.0 | -113.4 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 197.7 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 152.1 | 217.7 |
+| ss_100C_1v60 | D | hold_falling | GATE | -108.8 | -165.9 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 268.4 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 71.2 | 120.9 |
 | ff_n40C_1v95 | D | hold_falling | GATE | -44.1 | -87.7 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 162.6 | - |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 162.5 | - |
 
 ## Leakage
 

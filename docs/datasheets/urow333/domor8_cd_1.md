@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | 114.7 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 76.7 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 128.1 | 75.6 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | 114.6 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 76.8 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 128.1 | 75.4 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | 85.3 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 115.2 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 180.6 | 88.0 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 95.7 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 59.3 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 99.3 | 70.0 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 115.5 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 180.6 | 87.8 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 95.6 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 59.4 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 99.3 | 69.7 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

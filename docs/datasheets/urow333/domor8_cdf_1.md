@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -76.8 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -76.9 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 105.2 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 176.8 | 140.6 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 176.6 | 140.8 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | -122.4 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 153.8 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 233.7 | 194.0 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -52.8 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 233.5 | 193.5 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -52.9 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 82.5 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 158.6 | 110.8 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 158.7 | 111.0 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

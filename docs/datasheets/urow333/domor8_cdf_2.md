@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -30.2 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -30.3 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 52.1 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 69.9 | 296.4 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -51.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 69.9 | 297.0 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -51.8 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 72.2 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 83.2 | 422.0 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -16.4 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 83.2 | 425.9 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -16.7 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 41.0 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 63.2 | 242.7 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 63.3 | 242.4 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

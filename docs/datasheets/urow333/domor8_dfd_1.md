@@ -90,13 +90,13 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 |---|---|---|---|---|---|
 | tt_025C_1v80 | A0 | setup_rising | CLK | - | -24.0 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 69.7 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 132.9 | 95.9 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -65.0 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 112.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 229.3 | 118.3 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 132.2 | 96.2 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -65.2 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 112.4 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 228.4 | 118.3 |
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 1.1 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 51.1 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 87.6 | 83.9 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 51.0 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 87.6 | 83.6 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

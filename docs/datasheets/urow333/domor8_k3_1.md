@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -51.8 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 71.8 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 136.5 | 133.8 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -51.7 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 71.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 136.7 | 134.2 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | 313.1 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 114.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 210.3 | 174.2 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 184.7 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 50.9 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 98.3 | 116.3 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 210.9 | 174.0 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 184.6 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 51.0 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 98.3 | 116.5 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

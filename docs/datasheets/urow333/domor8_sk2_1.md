@@ -88,15 +88,15 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -4.2 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -4.3 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 62.9 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 131.5 | 96.4 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 131.6 | 97.0 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | -36.8 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 100.2 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 228.7 | 119.5 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 100.0 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 229.2 | 119.6 |
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 125.3 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 46.3 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 86.1 | 84.5 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 86.1 | 84.8 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 

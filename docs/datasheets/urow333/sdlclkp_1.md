@@ -46,21 +46,21 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 236.0 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 167.7 | 190.6 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -68.8 | -171.8 |
-| tt_025C_1v80 | SCE | setup_rising | CLK | 167.9 | 190.7 |
-| tt_025C_1v80 | SCE | hold_rising | CLK | -68.8 | -172.5 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 236.1 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 167.7 | 189.5 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -69.8 | -171.8 |
+| tt_025C_1v80 | SCE | setup_rising | CLK | 167.8 | 190.7 |
+| tt_025C_1v80 | SCE | hold_rising | CLK | -69.8 | -172.6 |
 | ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 327.9 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 254.5 | 261.5 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -112.7 | -237.6 |
-| ss_100C_1v60 | SCE | setup_rising | CLK | 254.8 | 263.8 |
-| ss_100C_1v60 | SCE | hold_rising | CLK | -112.5 | -238.8 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 192.4 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 125.1 | 151.5 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -46.6 | -136.4 |
-| ff_n40C_1v95 | SCE | setup_rising | CLK | 125.3 | 151.7 |
-| ff_n40C_1v95 | SCE | hold_rising | CLK | -46.7 | -137.0 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 254.6 | 262.6 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -113.2 | -237.7 |
+| ss_100C_1v60 | SCE | setup_rising | CLK | 254.8 | 262.7 |
+| ss_100C_1v60 | SCE | hold_rising | CLK | -113.2 | -238.9 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 192.3 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 125.1 | 150.6 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -47.6 | -136.5 |
+| ff_n40C_1v95 | SCE | setup_rising | CLK | 125.3 | 151.8 |
+| ff_n40C_1v95 | SCE | hold_rising | CLK | -47.6 | -137.1 |
 
 ## Leakage
 
