@@ -225,38 +225,17 @@ moved delays by up to 0.7 % (ngspice's step choice depends on the stop
 time) for 4 % fewer time points and was left out; trtol 4 in the constraint
 searches moved figures by up to 5.4 ps and was left out.
 
-## Key figures (tt_025C_1v80)
+## Key figures
 
-| lib | cell | figure | value (ps) |
-|---|---|---|---|
-| urow272 | dlxtp_1 | D->Q rise / fall (37.5 ps, 10 fF) | 150.5 / 207.2 |
-| urow272 | dlxtp_1 | GATE->Q rise / fall | 140.1 / 219.8 |
-| urow272 | dlxtp_1 | setup_falling D rise / fall (37.5 ps both) | 118.1 / 152.6 |
-| urow272 | dlxtp_1 | hold_falling D rise / fall (37.5 ps both) | -79.5 / -111.4 |
-| urow272 | dlxtp_1 | min pulse width GATE high | 202.2 |
-| urow272 | dlclkp_1 | CLK->GCLK rise / fall | 101.9 / 86.4 |
-| urow272 | dlclkp_1 | setup_rising GATE rise / fall | 166.2 / 177.1 |
-| urow272 | domor8_cd_1 | A0->X rise | 164.6 |
-| urow272 | domor8_cd_1 | CLK->X rise | 127.8 |
-| urow272 | domor8_cd_1 | UNG (V) | 1.1783 |
-| urow333 | dlxtp_1 | D->Q rise / fall (37.5 ps, 10 fF) | 128.9 / 197.9 |
-| urow333 | dlxtp_1 | GATE->Q rise / fall | 119.8 / 202.5 |
-| urow333 | dlxtp_1 | setup_falling D rise / fall (37.5 ps both) | 98.4 / 150.0 |
-| urow333 | dlxtp_1 | hold_falling D rise / fall (37.5 ps both) | -65.9 / -115.6 |
-| urow333 | dlxtp_1 | min pulse width GATE high | 195.3 |
-| urow333 | dlclkp_1 | CLK->GCLK rise / fall | 88.5 / 78.5 |
-| urow333 | dlclkp_1 | setup_rising GATE rise / fall | 156.1 / 177.8 |
-| urow333 | domor8_cd_1 | A0->X rise | 139.4 |
-| urow333 | domor8_cd_1 | CLK->X rise | 98.3 |
-| urow333 | domor8_cd_1 | UNG (V) | 1.0787 |
-
-Input transitions 37.5 ps (20-80 %), 10 fF, from the committed tt Liberty
-(`lib/<lib>/<lib>__tt_025C_1v80.lib`). The domino keeper margins at tt
-agree with `char/domino/bench.py`'s own runs (docs/domino.md, urow272):
-UNG 1.178 / 1.170 / 1.646 / 1.699 / 1.646 V for cd / cdf / dfd / k3 / sk2
-(bench: 1.178 / 1.171 / 1.646 / 1.699 / 1.646 V), charge-sharing droop
-219.6 / 238.8 / 106.4 / 91.9 / 101.6 mV (bench: 216.4 / 236.7 / 105.9 / 90.0 /
-100.7 mV).
+Every cell's figures at tt, ss and ff (delay and energy at three loads,
+setup/hold, pulse widths, domino keeper margins) are in its datasheet,
+`docs/datasheets/<lib>/<cell>.md`, written from the committed Liberty by
+`python -m urowlift.datasheet` (test_liberty checks they equal what the
+committed files give). The domino keeper margins at tt agree with
+`char/domino/bench.py`'s own runs (docs/domino.md, urow272): UNG 1.180 /
+1.177 / 1.494 / 1.437 / 1.437 V for cd / cdf / dfd / k3 / sk2 (bench: 1.180
+/ 1.177 / 1.495 / 1.437 / 1.437 V), charge-sharing droop 219.3 / 241.4 /
+182.1 / 188.2 / 181.5 mV (bench: 219.0 / 241.1 / 182.0 / 187.3 / 181.1 mV).
 
 ## Known limits
 
