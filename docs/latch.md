@@ -66,12 +66,12 @@ One figure per family, the worse of the two output edges, each cell within 5 %:
 | | | dlxbp_1 | 213.9 (+4.3 %) | 204.7 (-0.1 %) |
 | | | dlrtp_1 | 212.9 (D fall, +3.9 %) | 204.9 (D fall, -0.0 %) |
 | clock gates, CLK->GCLK (10 fF; dlclkp_4 40 fF) | dlclkp_1's 99.4 ps | dlclkp_1 | 99.4 (rise) | 85.7 (rise) |
-| | | sdlclkp_1 | 99.3 (rise, -0.1 %) | 85.6 (rise) |
+| | | sdlclkp_1 | 99.7 (rise, +0.3 %; CLK rerouted for SCE access, docs/block.md) | 86.1 (rise) |
 | | | dlclkp_4, 40 fF | 98.1 (rise, -1.3 %) | 84.5 (rise) |
 
 Against the mission's 3.33-row speed targets: all four latches meet D->Q <= 210 ps on
 urow333 (worst 207.4 ps, dlxtn_1); dlclkp_1 and sdlclkp_1 meet CLK->GCLK <= 90 ps (85.7 /
-85.6 ps); dlclkp_4 meets <= 123 ps at 40 fF (84.5 ps).  dlrtp_1 RESET_B->Q fall:
+86.1 ps); dlclkp_4 meets <= 123 ps at 40 fF (84.5 ps).  dlrtp_1 RESET_B->Q fall:
 109.0 ps (urow272) / 99.8 ps (urow333), kit hd 141.8 ps.
 
 Clock-gate GATE setup (tt, 10 fF; dlclkp_4 40 fF), rise / fall, ps:
