@@ -168,9 +168,10 @@ Seconds from `signoff.json`, from a clean clone's `taskset -c 0,1 bash .ci/run`
 | OpenSTA tt + ss | 0.2 | 0.2 | 0.2 |
 | **block total** | 48 | 81 | 103 |
 
-The whole `make block` stage took 232 s. The stages of that CI run
-(`build/stage_times.txt`): signoff 684 s, lib 1361 s, block 232 s, tests
-295 s; 43 min in all against the 60-minute budget. The hs comparison
+The whole `make block` stage took 232 s. The last clean-clone CI run on 2
+cores (`build/stage_times.txt`, after the faster characteriser): signoff
+589 s, lib 897 s, block 209 s, tests 241 s; 32.5 min in all against the
+60-minute budget. The hs comparison
 (`make block-compare`) is not part of make check.
 
 ## What the block found in the library (fixed)

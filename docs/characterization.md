@@ -181,7 +181,9 @@ first 80 s):
 | all three | 867.4 (14.5 min) | | | |
 
 **The issue's target, all three corners in 15 minutes on 2 cores, is met,
-by 33 s (4 %)**: a thin margin, which a slower CI machine can eat.
+by 33 s (4 %)**: a thin margin, which a slower CI machine can eat. In a
+clean clone's `taskset -c 0,1 bash .ci/run` (nothing else on those two
+cores, after the signoff stage) the characterisation took 892.5 s (14.9 min).
 
 `make lib` (three processes, a core each): 581 s wall for the
 characterisation (tt 548 s, ss 541 s, ff 577 s; 18-20 points per s), against
