@@ -67,8 +67,10 @@ worst relative errors:
 
 and 2.45 ps for the constraints (domor8_dfd_1 setup_fall at (1,2); the
 search stops at a 2 ps bracket, see below). The one outlier, 5.4 % at load 5,
-is domor8_cd_1 CLK->X rise at 1.5 ns CLK transition (every other delay of the
-sample is within 0.41 %); it is not understood yet and not in the smaller
+is domor8_cd_1 CLK->X rise at 1.5 ns CLK transition, an absolute error: the
+delay is near zero (X crosses 50 % before the slow CLK ramp does: -5.28 ps,
+fine steps -6.37 ps), so 1.1 ps counts against the 20 ps floor. At loads 4
+and 6 the same arc is off by 0.26 and 1.3 ps. It is not in the smaller
 sample of tests/test_char_accuracy.py, which bounds delays at 2 %,
 transitions at 3 % and constraints at 5 ps (planted fault: the old 50 ps
 steps with ngspice's default tolerances).
