@@ -260,6 +260,18 @@ committed files give). The domino keeper margins at tt agree with
   no unity-gain point below VDD ("none below VDD" in the datasheet): the peak
   of X stays below the pulse amplitude up to a full-swing pulse.
 
+* urow272 `domor8_dfd_1` at ss (1.60 V, 100 C) does not evaluate when its
+  data input rises slowly: X never rises for a 0.282 ns (20-80 %) A edge into
+  151 fF per drive, nor for 0.651 and 1.5 ns edges at any load. Fine 1.9 ps
+  steps agree (A0 at 0.122 ns / 0.5 fF: 214 ps either way; at 0.282 ns /
+  151 fF and 1.5 ns / 0.5 fF no edge with either). The run notes it, and the
+  Liberty's A0..A7 tables and `max_transition` stop at 0.122 ns in that one
+  file (`lib/urow272/urow272__ss_100C_1v60.lib`), so a timing tool keeps the
+  inputs faster. A cell weakness, not fixed here: the diode foot needs the
+  fast edge to switch against the keeper at 1.6 V. The urow333 cell and the
+  other corners switch at every grid point. Remeasure: `char_accuracy.run("ss_100C_1v60",
+  ["domor8_dfd_1"], FINE, <dir>, {(4, 6), (6, 0)}, set())`.
+
 ## Regenerate
 
     make signoff              # build/<lib>/ext/ (extracted netlists)

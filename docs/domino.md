@@ -198,3 +198,12 @@ the characterisation session (Liberty attributes `urowlift_ung_v`,
 In the CLK -> X arc A0 is high exactly when the CLK ramp starts: earlier, a
 footless cell or a diode-footed one (foot grounded in precharge) fights its
 precharge device.
+
+## Known weakness: dfd_1 at ss with slow inputs
+
+urow272 `domor8_dfd_1` at ss (1.60 V, 100 C) does not evaluate when an input
+rises in 0.282 ns (20-80 %) or slower at the largest loads, or in 0.651 ns or
+slower at any load: X stays low (checked with 1.9 ps steps). Its Liberty tables at ss stop at
+0.122 ns (`max_transition`); docs/characterization.md, Known limits. Not yet
+resized.
+
