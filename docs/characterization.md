@@ -262,7 +262,8 @@ committed files give). The domino keeper margins at tt agree with
 
 * urow272 `domor8_dfd_1` at ss (1.60 V, 100 C) does not evaluate when its
   data input rises slowly: X never rises for a 0.282 ns (20-80 %) A edge into
-  151 fF per drive, nor for 0.651 and 1.5 ns edges at any load. Fine 1.9 ps
+  151 fF per drive, a 0.651 ns edge into 8.8 fF per drive or more, nor a 1.5 ns
+  edge at any load. Fine 1.9 ps
   steps agree (A0 at 0.122 ns / 0.5 fF: 214 ps either way; at 0.282 ns /
   151 fF and 1.5 ns / 0.5 fF no edge with either). The run notes it, and the
   Liberty's A0..A7 tables and `max_transition` stop at 0.122 ns in that one

@@ -202,8 +202,8 @@ precharge device.
 ## Known weakness: dfd_1 at ss with slow inputs
 
 urow272 `domor8_dfd_1` at ss (1.60 V, 100 C) does not evaluate when an input
-rises in 0.282 ns (20-80 %) or slower at the largest loads, or in 0.651 ns or
-slower at any load: X stays low (checked with 1.9 ps steps). Its Liberty tables at ss stop at
+rises in 0.282 ns (20-80 %) into 151 fF, in 0.651 ns into 8.8 fF or more, or
+in 1.5 ns at any load (loads per drive): X stays low (checked with 1.9 ps steps). Its Liberty tables at ss stop at
 0.122 ns (`max_transition`); docs/characterization.md, Known limits. Not yet
 resized.
 
