@@ -1,4 +1,5 @@
-"""Extracted-netlist check of latches and clock gates (dl*, sdl*) with clocked vectors.
+"""Extracted-netlist check of latches, clock gates and flip-flops (dl*, sdl*, df*, edf*,
+sdf*) with clocked vectors.
 
 Protocol.  The cell's clock pin (GATE, GATE_N or CLK) and its other inputs ("data": D,
 RESET_B, GATE of a clock gate, SCE) never change at the same moment: every step of
@@ -7,7 +8,10 @@ model has one unambiguous answer.  For each starting clock level c and each data
 
     clock := c;  data := v;  clock := not c;  data walks all 2^n vectors (Gray order from v)
 
-so every data value is loaded through the open latch and then held (or passed) while the
+(a flip-flop starts with c = 0 and loads the complement of v first, so that every
+vector's rising edge moves the output; its data walks with CLK high after the rising
+edge and with CLK low after the falling edge, so asynchronous RESET_B / SET_B act
+against either clock level), so every data value is loaded through the open latch and then held (or passed) while the
 data walks with the clock at either level; for a clock gate the enable toggles with CLK
 high and with CLK low.  The same timed stimulus runs in iverilog on the cell's Verilog
 model; its outputs sampled SAMPLE_BEFORE the end of every step are the expected values
@@ -31,6 +35,13 @@ MAX_X_STEPS = 3         # the model may say x only until the latch is first open
 LOADS = {"dlclkp_4": 40e-15}  # the x4 clock gate is characterised at 40 fF (short name: both rows)
 
 
+FLOPS = ("df", "edf", "sdf")  # edge-triggered: the first clock step is a rising edge
+
+
+def is_flop(module: str) -> bool:
+    return module.split("__")[-1].startswith(FLOPS)
+
+
 def clock_pin(model: Model) -> str:
     for c in CLOCKS:
         if c in model.inputs:
@@ -51,8 +62,16 @@ def stimulus(model: Model) -> list[dict[str, int]]:
         cur.update(kw)
         steps.append(dict(cur))
 
-    for c in (1, 0):
+    # a flip-flop starts with CLK low so that its first clock step is a rising edge
+    # (the model says x until then); its data is then loaded at every rising edge
+    # and walked with CLK high, then walked with CLK low after each falling edge
+    for c in ((0, 1) if is_flop(model.module) else (1, 0)):
         for v in range(1 << n):
+            if c == 0 and is_flop(model.module):
+                # load the complement first: each vector's rising edge moves the output
+                put(**{clk: 0})
+                put(**{p: 1 - ((v >> i) & 1) for i, p in enumerate(data)})
+                put(**{clk: 1})
             put(**{clk: c})
             put(**{p: (v >> i) & 1 for i, p in enumerate(data)})
             put(**{clk: 1 - c})

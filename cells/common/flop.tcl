@@ -1,0 +1,136 @@
+# flop.tcl -- Magic procedures for the flip-flop family (df*, edf*, sdf*).
+#
+# A flip-flop is two latches of the latch family's parts (cells/common/latch.tcl:
+# split gates with N halves contacted in the low row lt(yl), P halves in the high
+# row lt(yh)), drawn for speed:
+#   master  TG1 D -> X (N CKB, P CLK), I_m X -> M, C2 M -> X (on while CLK = 1)
+#   slave   TG2 M -> Y (N CLK, P CKB2), C4 Q -> Y (on while CLK = 0), I_s Y -> Q
+# CLK -> Q is TG2 (its N half on CLK itself) and I_s: the slave takes M from a static
+# inverter, not from a clocked stage, and there is no clock buffer in the path.
+# Each half has its own clock inverter between the two split gates it feeds (as
+# dlxtp_1's I0): the inverter's gate poly runs on to one split gate, its output li
+# to the other, so the clocks need met1 only for CLK from one half to the other.
+#
+# Every gate needs a way out to a poly contact: a split gate next to a drain column
+# at the end of a strip jogs under that column's li into the gap beyond it; a full
+# gate next to a source column takes a contact over it (nothing beyond it in that
+# row).  met1: X on the low track (y 0.5, over the N diffusion), M-Y on the high
+# track (y 2.1, over the P diffusion), CLK in the high contact row.
+# Procedures are prefixed ff_.
+
+# Transmission gate a | g | y (N half gn, P half gp) with both halves jogging
+# right under y's column to contacts at y + 0.42 (low row N, high row P).
+# Returns the x of the contacts.
+proc ff_tg_right {xa} {
+    global lt
+    set yl $lt(yl); set yh $lt(yh)
+    set g [expr {$xa + 0.23}]; set xy [expr {$xa + 0.46}]; set xc [expr {$xy + 0.42}]
+    lt_ndiff $xa $xy; lt_pdiff $xa $xy
+    lt_col $xa d; lt_col $xy d
+    lt_ngate $g [expr {$yl + 0.085}]; lt_hpoly $g $xc $yl; lt_pc $xc $yl
+    lt_pgate $g [expr {$yh - 0.085}]; lt_hpoly $g $xc $yh; lt_pc $xc $yh
+    return $xc
+}
+
+# Clock inverter s | g | out right of a contact pair at xc (as dlxtp_1's I0):
+# its input arrives in poly from the contact in row `in_row` (yl or yh), its output
+# li goes back to the contact in the other row; its gate poly runs on to the right
+# in row `on_row`, under the output column, to x_to.  Returns the output column.
+proc ff_ckinv {xc in_row on_row x_to} {
+    global lt
+    set yin $lt($in_row)
+    set yout [expr {$in_row eq "yl" ? $lt(yh) : $lt(yl)}]
+    set s [expr {$xc + 0.39}]; set g [expr {$s + 0.23}]; set o [expr {$s + 0.46}]
+    lt_ndiff $s $o; lt_pdiff $s $o
+    lt_col $s s; lt_col $o d
+    lt_gate $g
+    lt_hpoly $xc $g $yin
+    lt_hli $xc $o $yout
+    lt_hpoly $g $x_to $lt($on_row)
+    return $o
+}
+
+# Clocked inverter xo | gc | ga | s with gc's halves fed from the left (the N half
+# in poly from the low row, the P half from the high row, both passing under xo's
+# column) and ga contacted over s in row `a_row`.  Returns s.
+proc ff_cinv_left {xo a_row} {
+    global lt
+    set gc [expr {$xo + 0.23}]; set ga [expr {$xo + 0.59}]; set s [expr {$xo + 0.82}]
+    lt_ndiff $xo $s; lt_pdiff $xo $s
+    lt_col $xo d; lt_col $s s
+    lt_ngate $gc [expr {$lt(yl) + 0.085}]
+    lt_pgate $gc [expr {$lt(yh) - 0.085}]
+    lt_gate $ga
+    lt_hpoly $ga $s $lt($a_row); lt_pc $s $lt($a_row)
+    return $s
+}
+
+# Inverter of nf fingers s | g | d | g | s ..., input contact over the first source
+# column in row `in_row`, fingers joined in poly in that row.  Returns the x of the
+# first drain column and of the last column.
+proc ff_inv {x0 nf in_row} {
+    global lt
+    set xl [expr {$x0 + $nf * 0.46}]
+    lt_ndiff $x0 $xl; lt_pdiff $x0 $xl
+    for {set j 0} {$j <= $nf} {incr j} { lt_col [expr {$x0 + $j * 0.46}] [expr {$j % 2 ? "d" : "s"}] }
+    for {set j 0} {$j < $nf} {incr j} { lt_gate [expr {$x0 + 0.23 + $j * 0.46}] }
+    lt_pc $x0 $lt($in_row); lt_hpoly $x0 [expr {$xl - 0.23}] $lt($in_row)
+    set dl [expr {$x0 + (($nf % 2) ? $nf : $nf - 1) * 0.46}]
+    if {$dl > $x0 + 0.46} { lt_hli [expr {$x0 + 0.46}] $dl [expr {$in_row eq "yl" ? $lt(yh) : $lt(yl)}] }
+    return [list [expr {$x0 + 0.46}] $xl]
+}
+
+# The D flip-flop core (dfxtp, dfxbp): pins CLK D Q from column x0 = D.
+# nfo: I_s fingers.  Returns a dict of the x of the nets' columns.
+proc ff_dfx {x0 nfo} {
+    global lt
+    set yl $lt(yl); set yh $lt(yh)
+    # master: TG1 D | tg1 | X_A, contacts G1 (low CKB, high CLK)
+    set g1 [ff_tg_right $x0]
+    set xa [expr {$x0 + 0.46}]
+    # clock inverter: CLK from G1's high contact, CKB back to G1's low contact;
+    # its gate poly runs on in the low row to C2's N half
+    set xo [expr {$g1 + 0.85 + 0.39 + 0.42}]
+    set ckb [ff_ckinv $g1 yh yl [expr {$xo + 0.23}]]
+    # G2: CKB contact in the high row for C2's P half
+    set g2 [expr {$ckb + 0.39}]
+    lt_pc $g2 $yh; lt_hli $ckb $g2 $yh; lt_hpoly $g2 [expr {$xo + 0.23}] $yh
+    # C2: X_C | CLK/CKB | M | s, M contact over s in the high row
+    set xo [expr {$g2 + 0.42}]
+    set sc [ff_cinv_left $xo yh]
+    # I_m + TG2: s | X | M | tg2 | Y, X contact over s in the low row, M li in the
+    # high row from C2's M contact; TG2's contacts G3 beyond Y (low CLK, high CKB2)
+    set sm [expr {$sc + 0.56}]
+    lt_ndiff $sm [expr {$sm + 0.46}]; lt_pdiff $sm [expr {$sm + 0.46}]
+    lt_col $sm s
+    lt_gate [expr {$sm + 0.23}]
+    lt_pc $sm $yl; lt_hpoly $sm [expr {$sm + 0.23}] $yl
+    set xm [expr {$sm + 0.46}]
+    set g3 [ff_tg_right $xm]
+    set xy [expr {$xm + 0.46}]
+    lt_hli $sc $xm $yh
+    # slave clock inverter: CLK from G3's low contact, CKB2 back to G3's high
+    # contact; its gate poly runs on in the high row to C4's P half
+    set xf [expr {$g3 + 0.85 + 0.39 + 0.42}]
+    set ckb2 [ff_ckinv $g3 yl yh [expr {$xf + 0.23}]]
+    # G4: CKB2 contact in the low row for C4's N half
+    set g4 [expr {$ckb2 + 0.39}]
+    lt_pc $g4 $yl; lt_hli $ckb2 $g4 $yl; lt_hpoly $g4 [expr {$xf + 0.23}] $yl
+    # C4: Y_F | CKB2/CLK | Q | s, Q contact over s in the low row
+    set xf [expr {$g4 + 0.42}]
+    set sf [ff_cinv_left $xf yl]
+    # I_s: Y -> Q, input contact over its first source column in the high row
+    set si [expr {$sf + 0.56}]
+    lassign [ff_inv $si $nfo yh] xq xend
+    lt_hli $sf $xq $yl
+    # met1: X (X_A, X_C, I_m's input contact) on the low track
+    lt_via $xa 0.5; lt_via $xo 0.5; lt_hm1 $xa $sm 0.5
+    lt_vm1 $sm 0.5 $yl; lt_via $sm $yl
+    # M-Y on the high track (Y, Y_F, I_s's input contact)
+    lt_via $xy 2.1; lt_via $xf 2.1; lt_hm1 $xy $si 2.1
+    lt_vm1 $si $yh 2.1; lt_via $si $yh
+    # CLK: G1's high contact to G3's low contact in the high row
+    lt_via $g1 $yh; lt_hm1 $g1 $g3 $yh
+    lt_vm1 $g3 $yl $yh; lt_via $g3 $yl
+    return [dict create d $x0 clk $g1 q $xq end $xend]
+}

@@ -1,0 +1,119 @@
+"""Write a flip-flop's schematic and Verilog model from its stage list.
+
+    python char/flop/gen.py              every cell in CELLS
+    python char/flop/gen.py dfxtp_1      one cell
+
+A flip-flop is a list of stages (cells as data); each stage is one of
+  inv   a -> y                       (nf fingers: W per finger x nf)
+  tg    a <-> y, N gate gn, P gate gp (transmission gate)
+  cinv  a -> y, on while gn = 1 / gp = 0: y-[gn]-n-[a]-VGND, y-[gp]-p-[a]-VPWR
+  nor2  a, b -> y (nor2 N in parallel, P in series: y-[a]-p-[b]-VPWR)
+  nand2 a, b -> y
+The drawing (cells/urow272/<cell>/<cell>.tcl with cells/common/flop.tcl) follows the
+same stages; LVS (make lvs) is what proves they agree.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIB = "urow272"
+L = 0.15
+N, P = "nfet_01v8_lvt", "pfet_01v8"
+WN, WP = 0.45, 0.72          # the latch family's split-gate diffusions (cells/common/latch.tcl)
+RAILS = ["VGND", "VNB", "VPB", "VPWR"]
+
+
+def inv(n, a, y, nf=1, wn=WN, wp=WP):
+    return [(f"MN{n}", N, wn * nf, a, y, "VGND"), (f"MP{n}", P, wp * nf, a, y, "VPWR")]
+
+
+def tg(n, a, y, gn, gp, wn=WN, wp=WP):
+    return [(f"MN{n}", N, wn, gn, y, a), (f"MP{n}", P, wp, gp, y, a)]
+
+
+def cinv(n, a, y, gn, gp, wn=WN, wp=WP):
+    return [(f"MN{n}a", N, wn, gn, y, f"n{n}"), (f"MN{n}b", N, wn, a, f"n{n}", "VGND"),
+            (f"MP{n}a", P, wp, gp, y, f"p{n}"), (f"MP{n}b", P, wp, a, f"p{n}", "VPWR")]
+
+
+# The master-slave core shared by the family.  Master (transparent while CLK = 0):
+# TG1 D -> X (N CKB, P CLK), I_m X -> M, C2 M -> X (on while CLK = 1).  Slave: TG2
+# M -> Y (N CLK, P CKB2), C4 Q -> Y (on while CLK = 0), I_s Y -> Q.  Each half has its
+# own clock inverter (CKB, CKB2) next to the gates it drives.
+def dfx_core(out_nf=2):
+    return (tg("t1", "D", "X", "CKB", "CLK") + inv("ck", "CLK", "CKB")
+            + cinv("c2", "M", "X", "CLK", "CKB") + inv("m", "X", "M")
+            + tg("t2", "M", "Y", "CLK", "CKB2") + inv("ck2", "CLK", "CKB2")
+            + cinv("c4", "Q", "Y", "CKB2", "CLK") + inv("s", "Y", "Q", out_nf))
+
+
+# cell: (title, inputs in the kit's order, outputs, devices, Verilog body)
+CELLS = {
+    "dfxtp_1": ("D flip-flop, rising edge, Q", ["CLK", "D"], ["Q"], dfx_core(2),
+                "  always @(posedge CLK) Q <= D;"),
+}
+
+
+def fmt(x: float) -> str:
+    return f"{x:.4f}".rstrip("0").rstrip(".")
+
+
+def sch(cell: str, title: str, ports: list[str], outs: list[str], devs) -> str:
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+           f"T {{{LIB}__{cell}: {title} (char/flop/gen.py)}} 0 -400 0 0 0.4 0.4 {{}}"]
+    for i, p in enumerate(ports):
+        sym = "opin" if p in outs else ("iopin" if p in RAILS else "ipin")
+        out.append(f"C {{{sym}.sym}} 0 {-300 + 30 * i} 0 0 {{name=p{i + 1} lab={p}}}")
+    for k, (n, model, wd, g, dr, s) in enumerate(devs):
+        b = "VNB" if model == N else "VPB"
+        x, y = 200 + 200 * (k % 8), -120 + 260 * (k // 8)
+        out += [f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={n} L={L} W={fmt(wd)} nf=1 "
+                f"mult=1 model={model} spiceprefix=X}}",
+                f"C {{lab_pin.sym}} {x - 20} {y} 0 0 {{name=l{n}g lab={g}}}",
+                f"C {{lab_pin.sym}} {x + 20} {y - 30} 0 1 {{name=l{n}d lab={dr}}}",
+                f"C {{lab_pin.sym}} {x + 20} {y + 30} 0 1 {{name=l{n}s lab={s}}}",
+                f"C {{lab_pin.sym}} {x + 20} {y} 0 1 {{name=l{n}b lab={b}}}"]
+    return "\n".join(out) + "\n"
+
+
+def verilog(cell: str, title: str, ins: list[str], outs: list[str], body: str) -> str:
+    regs = ", ".join(outs)
+    return f"""// {LIB}__{cell}: {title}.  Port order follows the schematic (char/flop/gen.py).
+`timescale 1ns/1ps
+module {LIB}__{cell} ({", ".join(ins)}, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif {regs});
+  input {", ".join(ins)};
+  output {regs};
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+  reg {regs};
+{body}
+endmodule
+"""
+
+
+def write(cell: str) -> None:
+    title, ins, outs, devs, body = CELLS[cell]
+    d = ROOT / "cells" / LIB / cell
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{cell}.sch").write_text(sch(cell, title, ins + RAILS + outs, outs, devs))
+    (d / f"{cell}.v").write_text(verilog(cell, title, ins, outs, body))
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    for c in a.cells or list(CELLS):
+        write(c)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
