@@ -65,11 +65,17 @@ UNG_STEP = 0.05
 def family(name: str) -> str | None:
     if name.startswith("domor8"):
         return "domino"
+    if name.startswith(FLOP_PREFIX):
+        return "flop"
     if "clkp" in name:
         return "gate"
     if name.startswith("dl"):
         return "latch"
     return None
+
+
+FLOP_PREFIX = ("df", "edf", "sdf")
+ASYNC = {"RESET_B": 0, "SET_B": 1}     # an asynchronous pin (active low) -> the Q it forces
 
 
 def ramp(slew_ns: float) -> float:
@@ -186,6 +192,8 @@ def enable_pin(ci: CellInfo) -> tuple[str, int]:
 
 
 def idle_waves(ci: CellInfo) -> dict[str, Wave]:
+    if ci.kind == "flop":
+        return {p: Wave(int(p in ASYNC)) for p in ci.inputs}
     if ci.kind == "latch":
         en, a = enable_pin(ci)
         return {p: Wave(1 - a if p == en else int(p == "RESET_B")) for p in ci.inputs}
@@ -210,6 +218,17 @@ def leak_states(ci: CellInfo) -> list[dict[str, int]]:
         if "RESET_B" in ci.inputs:
             out += [_state(ci, D=d, **{en: a}, RESET_B=0, Q=0) for d in (0, 1)]
         return out
+    if ci.kind == "flop":
+        # no state of a flip-flop has a unique DC solution (one of its latches is always
+        # closed) unless an asynchronous pin forces it: the operating point settles in one
+        # of the stored values; the states name the inputs only
+        out = [{"CLK": c, "D": d, **{p: 1 for p in ci.inputs if p in ASYNC}}
+               for c in (0, 1) for d in (0, 1)]
+        for p, q in ASYNC.items():
+            if p in ci.inputs:
+                out.append({"CLK": 0, "D": 1 - q, **{r: int(r != p) for r in ci.inputs if r in ASYNC},
+                            **_state(ci, Q=q)})
+        return out
     if ci.kind == "gate":
         ens = [p for p in ci.inputs if p != "CLK"]
         return [dict(CLK=0, **{p: (v >> i) & 1 for i, p in enumerate(ens)}, GCLK=0)
@@ -225,6 +244,8 @@ def leak_states(ci: CellInfo) -> list[dict[str, int]]:
 def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
     """s: full ramp (s) of the swept edge."""
     W2 = TEND - E_PRE
+    if ci.kind == "flop":
+        return flop_delay_roles(ci, s)
     if ci.kind == "latch":
         en, a = enable_pin(ci)
         na = 1 - a
@@ -295,6 +316,8 @@ def cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
     """rc, rd: full ramps (s) of the related (clock) and the constrained pin."""
     P = Aff(0.0, 1.0)                # the bisected parameter itself
     roles = []
+    if ci.kind == "flop":
+        return flop_cons_roles(ci, rc, rd)
     if ci.kind == "latch":
         en, a = enable_pin(ci)
         na = 1 - a
@@ -370,6 +393,103 @@ def cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
     return []
 
 
+# ---------------------------------------------------------------- flip-flops
+# Rising-edge D flip-flops (df*): Q takes D at CLK's rising edge; RESET_B / SET_B
+# (active low, asynchronous) force Q to 0 / 1.  Every run first loads a known Q with a
+# short CLK pulse (PRE: rising edge at 0.1 ns, falling at 0.4 ns, D changing at
+# 0.55 ns with CLK low), so that no role depends on the bistable start.
+PRE_RISE, PRE_FALL, PRE_D = 0.1e-9, 0.4e-9, 0.55e-9
+
+
+def _pre_clk(start: int = 0) -> Wave:
+    """CLK with the loading pulse: low-high-low (start 0), or high-low-high (start 1).
+    The flat 'edge' at 0.85 ns is a breakpoint: without a time point there, one long
+    step from the end of D's loading edge (0.61 ns, supply current still flowing) to
+    the measured edge put a ramp of current into the energy window (9 fC at one load)."""
+    return (Wave(start).start(PRE_RISE, 1 - start, AUXR).start(PRE_FALL, start, AUXR)
+            .start(0.85e-9, start, 0.01e-9))
+
+
+def flop_delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
+    W2 = TEND - E_PRE
+    roles = []
+    # CLK -> Q, one slot per output direction: Q loaded with the complement, D changed
+    # with CLK low, then the measured rising edge
+    for lvl in (1, 0):
+        w = {"CLK": _pre_clk().start(T1, 1, s), "D": Wave(1 - lvl).start(PRE_D, lvl, AUXR)}
+        caps = [("CLK", "rise", T1 - E_PRE, T2 - E_PRE),
+                ("CLK", "fall", PRE_FALL - E_PRE, PRE_D - E_PRE)]
+        roles.append(DelayRole("CLK", _with_idle(ci, w), [
+            Edge("CLK", "rise", T1, _outs(ci, lvl), T1 - E_PRE, T2 - E_PRE)],
+            caps if lvl else []))
+    # asynchronous pins: the forced value from the other one, then released (no output edge)
+    for p, q in ASYNC.items():
+        if p not in ci.inputs:
+            continue
+        w = {"CLK": _pre_clk(), "D": Wave(1 - q), p: Wave(1).start(T1, 0, s).start(T2, 1, s)}
+        roles.append(DelayRole(p, _with_idle(ci, w), [
+            Edge(p, "fall", T1, _outs(ci, q), T1 - E_PRE, T2 - E_PRE),
+            Edge(p, "rise", T2, [], T2 - E_PRE, W2)],
+            [(p, "fall", T1 - E_PRE, T2 - E_PRE), (p, "rise", T2 - E_PRE, W2)]))
+    # the data pins' capacitance and energy, CLK low (the master open)
+    for p in [x for x in ci.inputs if x not in ASYNC and x != "CLK"]:
+        w = {p: Wave(0).start(T1, 1, s).start(T2, 0, s)}
+        roles.append(DelayRole(f"cap_{p}", _with_idle(ci, w), [
+            Edge(p, "rise", T1, [], T1 - E_PRE, T2 - E_PRE),
+            Edge(p, "fall", T2, [], T2 - E_PRE, W2)],
+            [(p, "rise", T1 - E_PRE, T2 - E_PRE), (p, "fall", T2 - E_PRE, W2)], loads=(0,)))
+    return roles
+
+
+def flop_cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
+    """Setup and hold of D on CLK's rising edge (capture: CLK -> Q no more than DEGRADE
+    slower than with D far from the edge), minimum CLK pulse widths (high: the slave must
+    pass the new value; low: the master must take it), recovery/removal and pulse width of
+    RESET_B / SET_B."""
+    P = Aff(0.0, 1.0)
+    roles = []
+    edge = _pre_clk().to(TC, 1, rc)
+    for lvl in (1, 0):
+        # setup: Q loaded 1-lvl, D moves to lvl s before the edge, Q must take lvl
+        w = {"CLK": edge, "D": Wave(1 - lvl).to(Aff(TC, -1), lvl, rd)}
+        roles.append(ConsRole(f"setup_{_dir(lvl)}", "D", "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", lvl, Aff(TC), rc), -SPAN, SPAN, SPAN))
+    for lvl in (1, 0):
+        # hold: D = 1-lvl through the edge (Q loaded lvl before), moving to lvl h after
+        # it; Q must take 1-lvl
+        w = {"CLK": edge, "D": Wave(lvl).start(PRE_D, 1 - lvl, AUXR).to(Aff(TC, 1), lvl, rd)}
+        roles.append(ConsRole(f"hold_{_dir(lvl)}", "D", "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", 1 - lvl, Aff(TC), rc), -SPAN, SPAN, SPAN))
+    for lvl in (1, 0):
+        # CLK high pulse (rising edge at TP): Q must take lvl and keep it
+        w = {"CLK": _pre_clk().to(TP, 1, rc).to(Aff(TP) + P, 0, rc),
+             "D": Wave(1 - lvl).start(PRE_D, lvl, AUXR)}
+        roles.append(ConsRole(f"mpw_hi{lvl}", "CLK", "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", lvl, Aff(TP), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
+        # CLK low pulse (from high): the master must take lvl for the rising edge after it
+        w = {"CLK": _pre_clk(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc),
+             "D": Wave(1 - lvl).start(PRE_D, lvl, AUXR)}
+        roles.append(ConsRole(f"mpw_lo{lvl}", "CLK", "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", lvl, Aff(TP) + P, rc), rc, rc + PW_SPAN,
+                              rc + PW_SPAN))
+    for p, q in ASYNC.items():
+        if p not in ci.inputs:
+            continue
+        # recovery: released s before the edge, which must load D = 1-q
+        w = {"CLK": Wave(0).to(TC, 1, rc), "D": Wave(1 - q), p: Wave(0).to(Aff(TC, -1), 1, rd)}
+        roles.append(ConsRole(f"recovery_{p}", p, "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", 1 - q, Aff(TC), rc), -SPAN, SPAN, SPAN))
+        # removal: released h after the edge, which then must not load D
+        w = {"CLK": Wave(0).to(TC, 1, rc), "D": Wave(1 - q), p: Wave(0).to(Aff(TC, 1), 1, rd)}
+        roles.append(ConsRole(f"removal_{p}", p, "CLK", _with_idle(ci, w),
+                              Check("steady", "Q", q, t_from=Aff(0.7e-9)), -SPAN, SPAN, SPAN))
+        # pulse width: Q loaded 1-q (D = 1-q), a pulse of p must force q for good
+        w = {"CLK": _pre_clk(), "D": Wave(1 - q), p: Wave(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc)}
+        roles.append(ConsRole(f"mpw_{p}", p, p, _with_idle(ci, w),
+                              Check("capture", "Q", q, Aff(TP), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
+    return roles
+
+
 # ---------------------------------------------------------------- the session
 
 def _n(x: str) -> str:
@@ -396,7 +516,7 @@ class Plan:
         self.cons_done: dict[int, dict] = {}     # slot -> {(clock, data index): bracket low}
         self.cons_refs: dict[int, dict] = {}     # slot -> {trigger ramp (fs): point of its run}
         self.sample = points is not None or cpoints is not None
-        self.cells = [c for c in cells if c.kind in ("latch", "gate", "domino")]
+        self.cells = [c for c in cells if c.kind in ("latch", "gate", "domino", "flop")]
         self.slots: list[tuple[CellInfo, int, str, str]] = []   # (cell, role index, loop, circuit)
         for ci in self.cells:
             self.slots += [(ci, k, "delay", f"d{r.group or ('' if len(r.loads) == len(LOADS_X1) else '0')}_{ci.full}")
@@ -572,6 +692,8 @@ class Plan:
 
     # -- leakage: one DC operating point, each slot of a cell in one of its states
     def leak_control(self, slots: list[int]) -> list[str]:
+        if all(self.slots[n][0].kind == "flop" for n in slots):
+            return self.flop_leak_control(slots)
         ctl = []
         for n in slots:
             ci, k = self.slots[n][:2]
@@ -585,6 +707,32 @@ class Plan:
             ci, k = self.slots[n][:2]
             if k < len(leak_states(ci)):
                 ctl += [f"let lk = i(vdd{n})", f"echo \"K {n} $&lk\""]
+        ctl.append("destroy all")
+        return ctl
+
+    def flop_leak_control(self, slots: list[int]) -> list[str]:
+        """A flip-flop's states have no unique DC solution (the operating point of a
+        closed latch can settle at its metastable point, a crowbar current): the state is
+        loaded in a transient instead (D from the start, the loading CLK pulse, CLK at
+        its level from 1 ns) and the supply current averaged over its last 0.5 ns."""
+        ctl = []
+        for n in slots:
+            ci, k = self.slots[n][:2]
+            st = leak_states(ci)
+            if k >= len(st):
+                continue
+            waves = idle_waves(ci)
+            waves.update({p: Wave(st[k][p]) for p in ci.inputs if p != "CLK"})
+            clk = _pre_clk()
+            waves["CLK"] = clk.start(1e-9, 1, AUXR) if st[k]["CLK"] else clk
+            ctl += self._alter(n, waves)
+        # tmax 0.1 ns: with the delay grid's 1 ns no time point may fall in the window
+        ctl.append(f"tran {self.steps.tstep:.6g} 3.2e-09 0 1e-10")
+        for n in slots:
+            ci, k = self.slots[n][:2]
+            if k < len(leak_states(ci)):
+                ctl += [f"meas tran lk{n} avg i(vdd{n}) from=2.5e-09 to=3e-09",
+                        f"echo \"K {n} $&lk{n}\""]
         ctl.append("destroy all")
         return ctl
 

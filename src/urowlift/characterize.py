@@ -53,7 +53,7 @@ def classify(lib: str, name: str, work: Path) -> CellInfo:
     model = read_model(c.src / f"{name}.v", c.full)
     info.inputs, info.outputs = list(model.inputs), list(model.outputs)
     if char_seq.family(name):
-        info.kind = char_seq.family(name)      # latch | gate | domino: char_seq measures them
+        info.kind = char_seq.family(name)      # latch | gate | domino | flop: char_seq measures them
         return info
     if not info.outputs and not info.inputs:
         info.kind = "phys"
@@ -313,7 +313,7 @@ def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str
     for ci in cells:
         if ci.kind == "skip" or ci.lib != lib:
             continue
-        if ci.kind in ("latch", "gate", "domino"):
+        if ci.kind in ("latch", "gate", "domino", "flop"):
             cl = [f"cell (\"{ci.full}\") {{", f"  area : {ci.area:.6f};"]
             cl += liberty_seq.cell_groups(ci, plan, res["seq"], v) + ["}"]
             body += _indent(cl, 2)
@@ -426,7 +426,7 @@ def verilog_timing(lib: str, cells: list[CellInfo], res: dict, tt_lib: str) -> s
     for ci in cells:
         if ci.lib != lib or ci.kind == "skip":
             continue
-        if ci.kind in ("latch", "gate", "domino"):
+        if ci.kind in ("latch", "gate", "domino", "flop"):
             out += liberty_seq.verilog_model(ci, tt.one("cell", ci.full))
             continue
         pp = "VGND, VNB, VPB, VPWR"

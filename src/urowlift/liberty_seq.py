@@ -4,11 +4,14 @@ Liberty: latch groups with enable/data_in/clear, combinational D->Q and
 rising_edge (falling_edge) GATE->Q arcs, setup/hold on the closing edge;
 clock gates as clock_gating_integrated_cell with a statetable and the
 internal node M0; domino OR8 with rising_edge/falling_edge CLK->X,
-combinational_rise A->X and setup/hold of the inputs on CLK (setup_rising, hold_rising)."""
+combinational_rise A->X and setup/hold of the inputs on CLK (setup_rising, hold_rising);
+flip-flops as ff groups (clocked_on, next_state, clear/preset) with rising_edge
+CLK->Q, clear/preset arcs, setup/hold_rising of D, recovery/removal_rising of
+RESET_B / SET_B and min_pulse_width of CLK and of the asynchronous pins."""
 from __future__ import annotations
 
 from . import liberty as libread
-from .char_seq import CSLEWS, NOM_LOAD, Plan, enable_pin, leak_states
+from .char_seq import ASYNC, CSLEWS, NOM_LOAD, Plan, enable_pin, leak_states
 from .chargrid import LOADS_X1, SLEWS, CellInfo, indent, pg_pins, table
 
 UNG_ATTR = "urowlift_ung_v"
@@ -259,6 +262,8 @@ def cell_groups(ci: CellInfo, plan: Plan, res: dict, vdd: float) -> list[str]:
                 + [f"H {' '.join('-' for _ in ens)} : - : N"])
         out += [f"  statetable (\"CLK {' '.join(ens)}\", \"M0\") {{", f"    table : \"{', '.join(rows)}\";", "  }"]
         return out
+    if ci.kind == "flop":
+        return out + flop_groups(ci, fg, loads, maxcap)
     if ci.kind == "domino":
         ung, share = fg.ung(), fg.share()
         if ung is not None:
@@ -289,6 +294,42 @@ def cell_groups(ci: CellInfo, plan: Plan, res: dict, vdd: float) -> list[str]:
         out += _pin("X", body)
         return out
     raise ValueError(ci.kind)
+
+
+def flop_groups(ci: CellInfo, fg: Figures, loads, maxcap) -> list[str]:
+    asy = [p for p in ASYNC if p in ci.inputs]
+    ff = ["  ff (\"IQ\", \"IQ_N\") {", "    clocked_on : \"CLK\";", "    next_state : \"D\";"]
+    if "RESET_B" in asy:
+        ff.append("    clear : \"!RESET_B\";")
+    if "SET_B" in asy:
+        ff.append("    preset : \"!SET_B\";")
+    if len(asy) == 2:
+        ff += ["    clear_preset_var1 : L;", "    clear_preset_var2 : H;"]
+    out = ff + ["  }"] + pg_pins()
+    clk_w = _width("CLK", rise=fg.width("mpw_hi1", "mpw_hi0"), fall=fg.width("mpw_lo1", "mpw_lo0"))
+    out += _in_pin(fg, "CLK", clk_w, clock=True)
+    out += _in_pin(fg, "D", _constraint("CLK", "setup_rising", fg.cons("setup_rise"), fg.cons("setup_fall"))
+                   + _constraint("CLK", "hold_rising", fg.cons("hold_rise"), fg.cons("hold_fall")))
+    for p in asy:
+        out += _in_pin(fg, p, _constraint("CLK", "recovery_rising", rise=fg.cons(f"recovery_{p}"))
+                       + _constraint("CLK", "removal_rising", rise=fg.cons(f"removal_{p}"))
+                       + _width(p, fall=fg.width(f"mpw_{p}")))
+    for o in ci.outputs:
+        inv = o == "Q_N"
+        body = ["direction : output;", f"function : \"{'IQ_N' if inv else 'IQ'}\";", *maxcap]
+        body += _timing("CLK", "rising_edge", None, fg.arc("CLK", o), loads)
+        for p in asy:
+            # RESET_B low: Q falls (clear, positive unate); SET_B low: Q rises (preset)
+            ttype = "clear" if p == "RESET_B" else "preset"
+            sense = ("positive_unate" if p == "RESET_B" else "negative_unate")
+            if inv:
+                sense = "negative_unate" if sense == "positive_unate" else "positive_unate"
+            body += _timing(p, ttype, sense, fg.arc(p, o), loads)
+        if not inv:
+            for arc in ["CLK"] + asy:
+                body += _power(arc, fg.energy(arc), loads)
+        out += _pin(o, body)
+    return out
 
 
 # ---------------------------------------------------------------- Verilog timing models
@@ -384,6 +425,39 @@ def verilog_model(ci: CellInfo, cell: libread.Group) -> list[str]:
                 checks.append(("setuphold", "posedge", "CLK", edge, p, _c(su, k), _c(ho, k)))
         w = _timing_of(cell.one("pin", "CLK"), "CLK", "min_pulse_width").one("fall_constraint")
         checks.append(("width", "negedge", "CLK", None, None, _lut1(w, SLEW_NOM), None))
+    elif ci.kind == "flop":
+        asy = [p for p in ASYNC if p in ci.inputs]
+        q = cell.one("pin", "Q")
+        sens = " or ".join(["posedge CLK"] + [f"negedge {p}" for p in asy])
+        force = "".join(f"if (!{p}) iq <= 1'b{ASYNC[p]}; else " for p in asy)
+        m += ["  reg iq;", f"  always @({sens}) {force}iq <= D;",
+              "  always @(notifier) iq <= 1'bx;", "  buf (Q, iq);"]
+        if "Q_N" in ci.outputs:
+            m.append("  not (Q_N, iq);")
+        te = _timing_of(q, "CLK", "rising_edge")
+        spec.append(f"    (posedge CLK => (Q +: D)) = ({_d(te, 'cell_rise', load):.4f}, "
+                    f"{_d(te, 'cell_fall', load):.4f});")
+        if "Q_N" in ci.outputs:
+            spec.append(f"    (posedge CLK => (Q_N -: D)) = ({_d(te, 'cell_fall', load):.4f}, "
+                        f"{_d(te, 'cell_rise', load):.4f});")
+        pd = cell.one("pin", "D")
+        su, ho = _timing_of(pd, "CLK", "setup_rising"), _timing_of(pd, "CLK", "hold_rising")
+        for edge, k in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            checks.append(("setuphold", "posedge", "CLK", edge, "D", _c(su, k), _c(ho, k)))
+        w = _timing_of(cell.one("pin", "CLK"), "CLK", "min_pulse_width")
+        checks.append(("width", "posedge", "CLK", None, None, _lut1(w.one("rise_constraint"), SLEW_NOM), None))
+        checks.append(("width", "negedge", "CLK", None, None, _lut1(w.one("fall_constraint"), SLEW_NOM), None))
+        for p in asy:
+            t = _timing_of(q, p, "clear" if p == "RESET_B" else "preset")
+            val = ASYNC[p]
+            k = "cell_fall" if val == 0 else "cell_rise"
+            spec.append(f"    (negedge {p} => (Q +: 1'b{val})) = ({_d(t, k, load):.4f}, {_d(t, k, load):.4f});")
+            pr = cell.one("pin", p)
+            rec, rem = _timing_of(pr, "CLK", "recovery_rising"), _timing_of(pr, "CLK", "removal_rising")
+            checks.append(("recrem", "posedge", "CLK", "posedge", p, _c(rec, "rise_constraint"),
+                           _c(rem, "rise_constraint")))
+            w = _timing_of(pr, p, "min_pulse_width").one("fall_constraint")
+            checks.append(("width", "negedge", p, None, None, _lut1(w, SLEW_NOM), None))
     elif ci.kind == "domino":
         data = [p for p in ci.inputs if p != "CLK"]
         x = cell.one("pin", "X")
