@@ -80,26 +80,60 @@ proc ff_inv {x0 nf in_row} {
     return [list [expr {$x0 + 0.46}] $xl]
 }
 
-# The D flip-flop core (dfxtp, dfxbp): pins CLK D Q from column x0 = D.
-# nfo: I_s fingers.  Returns a dict of the x of the nets' columns.
+# Master: TG1 D | tg1 | X_A (contacts G1: low CKB, high CLK), the clock inverter
+# (CLK from G1's high contact, CKB back to its low one, its gate poly on in the low
+# row to C2's N half), G2 (CKB contact in the high row for C2's P half), C2
+# X_C | CLK/CKB | M | s_C with M's contact over s_C in the high row.
+# Returns {x_a g1 x_c s_c}.
+proc ff_master {x0} {
+    global lt
+    set yh $lt(yh)
+    set g1 [ff_tg_right $x0]
+    set xo [expr {$g1 + 0.85 + 0.39 + 0.42}]
+    set ckb [ff_ckinv $g1 yh yl [expr {$xo + 0.23}]]
+    set g2 [expr {$ckb + 0.39}]
+    lt_pc $g2 $yh; lt_hli $ckb $g2 $yh; lt_hpoly $g2 [expr {$xo + 0.23}] $yh
+    set sc [ff_cinv_left $xo yh]
+    return [list [expr {$x0 + 0.46}] $g1 $xo $sc]
+}
+
+# Slave clocking and feedback right of TG2's contacts G3 (low CLK, high CKB2):
+# the slave clock inverter (CLK from G3's low contact, CKB2 back to its high one,
+# gate poly on in the high row to C4's P half), G4 (CKB2 contact in the low row for
+# C4's N half), C4 Y_F | CKB2/CLK | Q | s_F with Q's contact over s_F in the low row.
+# Returns {y_f s_f}.
+proc ff_slave {g3} {
+    global lt
+    set yl $lt(yl)
+    set xf [expr {$g3 + 0.85 + 0.39 + 0.42}]
+    set ckb2 [ff_ckinv $g3 yl yh [expr {$xf + 0.23}]]
+    set g4 [expr {$ckb2 + 0.39}]
+    lt_pc $g4 $yl; lt_hli $ckb2 $g4 $yl; lt_hpoly $g4 [expr {$xf + 0.23}] $yl
+    set sf [ff_cinv_left $xf yl]
+    return [list $xf $sf]
+}
+
+# met1 shared by the family: X (X_A, X_C, the X input contact at xi in the low row)
+# on the low track; Y (Y, Y_F, the output stage's Y contact at yi in the high row) on
+# the high track; CLK from G1's high contact to G3's low contact in the high row.
+proc ff_met1 {xa xc xi xy xf yi g1 g3 {yrow yh}} {
+    global lt
+    set yl $lt(yl); set yh $lt(yh)
+    lt_via $xa 0.5; lt_via $xc 0.5; lt_hm1 $xa $xi 0.5
+    lt_vm1 $xi 0.5 $yl; lt_via $xi $yl
+    lt_via $xy 2.1; lt_via $xf 2.1; lt_hm1 $xy $yi 2.1
+    lt_vm1 $yi $lt($yrow) 2.1; lt_via $yi $lt($yrow)
+    lt_via $g1 $yh; lt_hm1 $g1 $g3 $yh
+    lt_vm1 $g3 $yl $yh; lt_via $g3 $yl
+}
+
+# The D flip-flop (dfxtp, dfxbp): pins CLK D Q from column x0 = D; nfo: I_s
+# fingers.  I_m and TG2 share M: s_m | X | M | tg2 | Y, X's contact over s_m in the
+# low row, M li in the high row from C2's M contact.  Returns a dict of pin columns.
 proc ff_dfx {x0 nfo} {
     global lt
     set yl $lt(yl); set yh $lt(yh)
-    # master: TG1 D | tg1 | X_A, contacts G1 (low CKB, high CLK)
-    set g1 [ff_tg_right $x0]
-    set xa [expr {$x0 + 0.46}]
-    # clock inverter: CLK from G1's high contact, CKB back to G1's low contact;
-    # its gate poly runs on in the low row to C2's N half
-    set xo [expr {$g1 + 0.85 + 0.39 + 0.42}]
-    set ckb [ff_ckinv $g1 yh yl [expr {$xo + 0.23}]]
-    # G2: CKB contact in the high row for C2's P half
-    set g2 [expr {$ckb + 0.39}]
-    lt_pc $g2 $yh; lt_hli $ckb $g2 $yh; lt_hpoly $g2 [expr {$xo + 0.23}] $yh
-    # C2: X_C | CLK/CKB | M | s, M contact over s in the high row
-    set xo [expr {$g2 + 0.42}]
-    set sc [ff_cinv_left $xo yh]
-    # I_m + TG2: s | X | M | tg2 | Y, X contact over s in the low row, M li in the
-    # high row from C2's M contact; TG2's contacts G3 beyond Y (low CLK, high CKB2)
+    lassign [ff_master $x0] xa g1 xc sc
     set sm [expr {$sc + 0.56}]
     lt_ndiff $sm [expr {$sm + 0.46}]; lt_pdiff $sm [expr {$sm + 0.46}]
     lt_col $sm s
@@ -109,28 +143,71 @@ proc ff_dfx {x0 nfo} {
     set g3 [ff_tg_right $xm]
     set xy [expr {$xm + 0.46}]
     lt_hli $sc $xm $yh
-    # slave clock inverter: CLK from G3's low contact, CKB2 back to G3's high
-    # contact; its gate poly runs on in the high row to C4's P half
-    set xf [expr {$g3 + 0.85 + 0.39 + 0.42}]
-    set ckb2 [ff_ckinv $g3 yl yh [expr {$xf + 0.23}]]
-    # G4: CKB2 contact in the low row for C4's N half
-    set g4 [expr {$ckb2 + 0.39}]
-    lt_pc $g4 $yl; lt_hli $ckb2 $g4 $yl; lt_hpoly $g4 [expr {$xf + 0.23}] $yl
-    # C4: Y_F | CKB2/CLK | Q | s, Q contact over s in the low row
-    set xf [expr {$g4 + 0.42}]
-    set sf [ff_cinv_left $xf yl]
+    lassign [ff_slave $g3] xf sf
     # I_s: Y -> Q, input contact over its first source column in the high row
     set si [expr {$sf + 0.56}]
     lassign [ff_inv $si $nfo yh] xq xend
     lt_hli $sf $xq $yl
-    # met1: X (X_A, X_C, I_m's input contact) on the low track
-    lt_via $xa 0.5; lt_via $xo 0.5; lt_hm1 $xa $sm 0.5
-    lt_vm1 $sm 0.5 $yl; lt_via $sm $yl
-    # M-Y on the high track (Y, Y_F, I_s's input contact)
-    lt_via $xy 2.1; lt_via $xf 2.1; lt_hm1 $xy $si 2.1
-    lt_vm1 $si $yh 2.1; lt_via $si $yh
-    # CLK: G1's high contact to G3's low contact in the high row
-    lt_via $g1 $yh; lt_hm1 $g1 $g3 $yh
-    lt_vm1 $g3 $yl $yh; lt_via $g3 $yl
+    ff_met1 $xa $xc $sm $xy $xf $si $g1 $g3
     return [dict create d $x0 clk $g1 q $xq end $xend]
+}
+
+# The D flip-flop with active-low reset (dfrtp): RESET_B low forces M = 1 and Y = 1
+# (Q = 0) in either clock phase; no inverter of RESET_B is needed.
+#   I_m becomes NAND2(X, RESET_B) -> M: c0 | X | c1 | RB | c2, c0 N VGND / P M,
+#   c1 P VPWR only, c2 M; X's contact over c0 in the low row, RB's beyond c2 (low
+#   row); then TG2 M2 | tg2 | Y.
+#   C4 becomes a clocked NAND: Y_F | CKB2/CLK | Q | RB (N only) | s_F, the N stack
+#   Y-CKB2-Q-RESET_B-VGND; RB's contact over s_F in the low row, Q's in the high row
+#   (its poly passes over the N-only RB gate).
+#   The pull-up of Y in reset: a P-only gate after I_s, VPWR (I_s's last source) |
+#   RB | Y_P, its contact right under it in the low row; Y_P joins Y on the high track.
+#   I_s (Y -> Q, nfo fingers) takes Y in the low row; Q li in the high row to C4.
+#   RESET_B: the three contacts on the low track.
+proc ff_dfr {x0 nfo} {
+    global lt row
+    set yl $lt(yl); set yh $lt(yh)
+    lassign [ff_master $x0] xa g1 xc sc
+    set c0 [expr {$sc + 0.56}]
+    set c1 [expr {$c0 + 0.46}]; set c2 [expr {$c1 + 0.46}]
+    lt_ndiff $c0 $c2; lt_pdiff $c0 $c2
+    sc_column $c0 s $lt(wn) 0; lt_pdrain $c0 $yh
+    sc_column $c1 s 0 $lt(wp)
+    lt_col $c2 d
+    lt_gate [expr {$c0 + 0.23}]; lt_gate [expr {$c1 + 0.23}]
+    lt_pc $c0 $yl; lt_hpoly $c0 [expr {$c0 + 0.23}] $yl
+    set rb [expr {$c2 + 0.42}]
+    lt_hpoly [expr {$c1 + 0.23}] $rb $yl; lt_pc $rb $yl
+    set xm [expr {$c2 + 0.84}]
+    set g3 [ff_tg_right $xm]
+    set xy [expr {$xm + 0.46}]
+    lt_hli $sc $xm $yh
+    # slave clock inverter and G4 as ff_slave; C4 with the N-only RB gate
+    set xf [expr {$g3 + 0.85 + 0.39 + 0.42}]
+    set ckb2 [ff_ckinv $g3 yl yh [expr {$xf + 0.23}]]
+    set g4 [expr {$ckb2 + 0.39}]
+    lt_pc $g4 $yl; lt_hli $ckb2 $g4 $yl; lt_hpoly $g4 [expr {$xf + 0.23}] $yl
+    set sf [expr {$xf + 1.18}]
+    lt_ndiff $xf $sf; lt_pdiff $xf $sf
+    lt_col $xf d; lt_col $sf s
+    lt_ngate [expr {$xf + 0.23}] [expr {$yl + 0.085}]
+    lt_pgate [expr {$xf + 0.23}] [expr {$yh - 0.085}]
+    lt_gate [expr {$xf + 0.59}]
+    lt_ngate [expr {$xf + 0.95}] [expr {$yl + 0.085}]
+    lt_hpoly [expr {$xf + 0.59}] $sf $yh; lt_pc $sf $yh
+    lt_hpoly [expr {$xf + 0.95}] $sf $yl; lt_pc $sf $yl
+    # I_s, then the P-only pull-up
+    set si [expr {$sf + 0.56}]
+    lassign [ff_inv $si $nfo yl] xq xend
+    lt_hli $sf $xq $yh
+    set gp [expr {$xend + 0.23}]; set yp [expr {$xend + 0.46}]
+    lt_pdiff $xend $yp
+    lt_pgate $gp $yl; lt_pc $gp $yl
+    lt_pdrain $yp 1.83
+    ff_met1 $xa $xc $c0 $xy $xf $si $g1 $g3 yl
+    lt_via $yp 2.1; lt_hm1 $si $yp 2.1
+    # RESET_B on the low track
+    foreach x [list $rb $sf $gp] { lt_via $x $yl; lt_vm1 $x 0.5 $yl }
+    lt_hm1 $rb $gp 0.5
+    return [dict create d $x0 clk $g1 q $xq rb $gp end $yp]
 }

@@ -39,6 +39,18 @@ def cinv(n, a, y, gn, gp, wn=WN, wp=WP):
             (f"MP{n}a", P, wp, gp, y, f"p{n}"), (f"MP{n}b", P, wp, a, f"p{n}", "VPWR")]
 
 
+def nand2(n, a, b, y, wn=WN, wp=WP):
+    """y = !(a & b); the N stack y-[b]-n-[a]-VGND (a next to the rail)."""
+    return [(f"MN{n}a", N, wn, b, y, f"n{n}"), (f"MN{n}b", N, wn, a, f"n{n}", "VGND"),
+            (f"MP{n}a", P, wp, a, y, "VPWR"), (f"MP{n}b", P, wp, b, y, "VPWR")]
+
+
+def nor2(n, a, b, y, wn=2 * WN, wp=2 * WP):
+    """y = !(a | b); the P stack y-[a]-p-[b]-VPWR (b next to the rail)."""
+    return [(f"MN{n}a", N, wn, a, y, "VGND"), (f"MN{n}b", N, wn, b, y, "VGND"),
+            (f"MP{n}a", P, wp, a, y, f"p{n}"), (f"MP{n}b", P, wp, b, f"p{n}", "VPWR")]
+
+
 # The master-slave core shared by the family.  Master (transparent while CLK = 0):
 # TG1 D -> X (N CKB, P CLK), I_m X -> M, C2 M -> X (on while CLK = 1).  Slave: TG2
 # M -> Y (N CLK, P CKB2), C4 Q -> Y (on while CLK = 0), I_s Y -> Q.  Each half has its
@@ -50,10 +62,28 @@ def dfx_core(out_nf=2):
             + cinv("c4", "Q", "Y", "CKB2", "CLK") + inv("s", "Y", "Q", out_nf))
 
 
+# With RESET_B (no inverter of it): I_m becomes NAND2(X, RESET_B) (M = 1 in reset), C4 a
+# clocked NAND (N stack Y-CKB2-Q-RESET_B-VGND) and a pull-up P (RESET_B) holds Y = 1
+# while CLK = 0, so Q = !Y = 0 in either clock phase.
+def dfr_core(out_nf=2):
+    return (tg("t1", "D", "X", "CKB", "CLK") + inv("ck", "CLK", "CKB")
+            + cinv("c2", "M", "X", "CLK", "CKB") + nand2("m", "X", "RESET_B", "M")
+            + tg("t2", "M", "Y", "CLK", "CKB2") + inv("ck2", "CLK", "CKB2")
+            + [("MNc4a", N, WN, "CKB2", "Y", "nc4"), ("MNc4b", N, WN, "Q", "nc4", "nc4r"),
+               ("MNc4c", N, WN, "RESET_B", "nc4r", "VGND"),
+               ("MPc4a", P, WP, "CLK", "Y", "pc4"), ("MPc4b", P, WP, "Q", "pc4", "VPWR"),
+               ("MPrb", P, WP, "RESET_B", "Y", "VPWR")]
+            + inv("s", "Y", "Q", out_nf))
+
+
 # cell: (title, inputs in the kit's order, outputs, devices, Verilog body)
 CELLS = {
     "dfxtp_1": ("D flip-flop, rising edge, Q", ["CLK", "D"], ["Q"], dfx_core(2),
                 "  always @(posedge CLK) Q <= D;"),
+    "dfrtp_1": ("D flip-flop, rising edge, active-low asynchronous reset, Q",
+                ["CLK", "D", "RESET_B"], ["Q"], dfr_core(),
+                "  always @(posedge CLK or negedge RESET_B)\n"
+                "    if (!RESET_B) Q <= 1'b0; else Q <= D;"),
 }
 
 

@@ -36,6 +36,7 @@ LOADS = {"dlclkp_4": 40e-15}  # the x4 clock gate is characterised at 40 fF (sho
 
 
 FLOPS = ("df", "edf", "sdf")  # edge-triggered: the first clock step is a rising edge
+ASYNC = ("RESET_B", "SET_B")  # a flip-flop's asynchronous (active-low) pins
 
 
 def is_flop(module: str) -> bool:
@@ -69,8 +70,9 @@ def stimulus(model: Model) -> list[dict[str, int]]:
         for v in range(1 << n):
             if c == 0 and is_flop(model.module):
                 # load the complement first: each vector's rising edge moves the output
+                # (asynchronous pins inactive, so that the clock loads it)
                 put(**{clk: 0})
-                put(**{p: 1 - ((v >> i) & 1) for i, p in enumerate(data)})
+                put(**{p: 1 if p in ASYNC else 1 - ((v >> i) & 1) for i, p in enumerate(data)})
                 put(**{clk: 1})
             put(**{clk: c})
             put(**{p: (v >> i) & 1 for i, p in enumerate(data)})
