@@ -128,9 +128,11 @@ proc ff_met1 {xa xc xi xy xf yi g1 g3 {yrow yh}} {
 }
 
 # The D flip-flop (dfxtp, dfxbp): pins CLK D Q from column x0 = D; nfo: I_s
-# fingers.  I_m and TG2 share M: s_m | X | M | tg2 | Y, X's contact over s_m in the
-# low row, M li in the high row from C2's M contact.  Returns a dict of pin columns.
-proc ff_dfx {x0 nfo} {
+# fingers; qn: add I_q Q -> Q_N (one finger, Q's contact over its source column in
+# the low row, Q li on from I_s).  I_m and TG2 share M: s_m | X | M | tg2 | Y, X's
+# contact over s_m in the low row, M li in the high row from C2's M contact.
+# Returns a dict of pin columns.
+proc ff_dfx {x0 nfo {qn 0}} {
     global lt
     set yl $lt(yl); set yh $lt(yh)
     lassign [ff_master $x0] xa g1 xc sc
@@ -148,8 +150,16 @@ proc ff_dfx {x0 nfo} {
     set si [expr {$sf + 0.56}]
     lassign [ff_inv $si $nfo yh] xq xend
     lt_hli $sf $xq $yl
+    set r [dict create d $x0 clk $g1 q $xq end $xend]
+    if {$qn} {
+        set sq [expr {$xend + 0.56}]
+        lassign [ff_inv $sq 1 yl] xqn xend
+        lt_hli $xq $sq $yl
+        dict set r qn $xqn
+        dict set r end $xend
+    }
     ff_met1 $xa $xc $sm $xy $xf $si $g1 $g3
-    return [dict create d $x0 clk $g1 q $xq end $xend]
+    return $r
 }
 
 # The D flip-flop with active-low reset (dfrtp): RESET_B low forces M = 1 and Y = 1

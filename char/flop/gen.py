@@ -80,6 +80,13 @@ def dfr_core(out_nf=2):
 CELLS = {
     "dfxtp_1": ("D flip-flop, rising edge, Q", ["CLK", "D"], ["Q"], dfx_core(2),
                 "  always @(posedge CLK) Q <= D;"),
+    "dfxtp_2": ("D flip-flop, rising edge, Q, drive 2", ["CLK", "D"], ["Q"], dfx_core(4),
+                "  always @(posedge CLK) Q <= D;"),
+    "dfxtp_4": ("D flip-flop, rising edge, Q, drive 4", ["CLK", "D"], ["Q"], dfx_core(8),
+                "  always @(posedge CLK) Q <= D;"),
+    "dfxbp_1": ("D flip-flop, rising edge, Q and Q_N", ["CLK", "D"], ["Q", "Q_N"],
+                dfx_core(2) + inv("qn", "Q", "Q_N"),
+                "  always @(posedge CLK) Q <= D;\n  always @* Q_N = !Q;"),
     "dfrtp_1": ("D flip-flop, rising edge, active-low asynchronous reset, Q",
                 ["CLK", "D", "RESET_B"], ["Q"], dfr_core(),
                 "  always @(posedge CLK or negedge RESET_B)\n"
