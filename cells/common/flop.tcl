@@ -174,7 +174,7 @@ proc ff_dfx {x0 nfo {qn 0}} {
 #   RB | Y_P, its contact right under it in the low row; Y_P joins Y on the high track.
 #   I_s (Y -> Q, nfo fingers) takes Y in the low row; Q li in the high row to C4.
 #   RESET_B: the three contacts on the low track.
-proc ff_dfr {x0 nfo} {
+proc ff_dfr {x0 nfo {qn 0}} {
     global lt row
     set yl $lt(yl); set yh $lt(yh)
     lassign [ff_master $x0] xa g1 xc sc
@@ -214,10 +214,20 @@ proc ff_dfr {x0 nfo} {
     lt_pdiff $xend $yp
     lt_pgate $gp $yl; lt_pc $gp $yl
     lt_pdrain $yp 1.83
+    set r [dict create d $x0 clk $g1 q $xq rb $gp end $yp]
+    if {$qn} {
+        # I_q Q -> Q_N after the pull-up; Q li in the high row over the pull-up, its
+        # contact over I_q's source column in the high row
+        set sq [expr {$yp + 0.56}]
+        lassign [ff_inv $sq 1 yh] xqn xe
+        lt_hli $xq $sq $yh
+        dict set r qn $xqn
+        dict set r end $xe
+    }
     ff_met1 $xa $xc $c0 $xy $xf $si $g1 $g3 yl
     lt_via $yp 2.1; lt_hm1 $si $yp 2.1
     # RESET_B on the low track
     foreach x [list $rb $sf $gp] { lt_via $x $yl; lt_vm1 $x 0.5 $yl }
     lt_hm1 $rb $gp 0.5
-    return [dict create d $x0 clk $g1 q $xq rb $gp end $yp]
+    return $r
 }

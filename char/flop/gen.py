@@ -91,6 +91,14 @@ CELLS = {
                 ["CLK", "D", "RESET_B"], ["Q"], dfr_core(),
                 "  always @(posedge CLK or negedge RESET_B)\n"
                 "    if (!RESET_B) Q <= 1'b0; else Q <= D;"),
+    "dfrtp_2": ("D flip-flop, rising edge, active-low asynchronous reset, Q, drive 2",
+                ["CLK", "D", "RESET_B"], ["Q"], dfr_core(4),
+                "  always @(posedge CLK or negedge RESET_B)\n"
+                "    if (!RESET_B) Q <= 1'b0; else Q <= D;"),
+    "dfrbp_1": ("D flip-flop, rising edge, active-low asynchronous reset, Q and Q_N",
+                ["CLK", "D", "RESET_B"], ["Q", "Q_N"], dfr_core(2) + inv("qn", "Q", "Q_N"),
+                "  always @(posedge CLK or negedge RESET_B)\n"
+                "    if (!RESET_B) Q <= 1'b0; else Q <= D;\n  always @* Q_N = !Q;"),
 }
 
 

@@ -1,0 +1,16 @@
+// urow272__dfrbp_1: D flip-flop, rising edge, active-low asynchronous reset, Q and Q_N.  Port order follows the schematic (char/flop/gen.py).
+`timescale 1ns/1ps
+module urow272__dfrbp_1 (CLK, D, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif Q, Q_N);
+  input CLK, D, RESET_B;
+  output Q, Q_N;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+  reg Q, Q_N;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0; else Q <= D;
+  always @* Q_N = !Q;
+endmodule
