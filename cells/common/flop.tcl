@@ -174,9 +174,20 @@ proc ff_dfx {x0 nfo {qn 0}} {
 #   RB | Y_P, its contact right under it in the low row; Y_P joins Y on the high track.
 #   I_s (Y -> Q, nfo fingers) takes Y in the low row; Q li in the high row to C4.
 #   RESET_B: the three contacts on the low track.
-proc ff_dfr {x0 nfo {qn 0}} {
+#
+# set 1 (dfstp): the same core storing !D: an input inverter D -> DN sharing TG1's
+# input column, and the output a buffer Y -> I_a -> YB -> I_s -> Q (C4 takes YB):
+# forcing the core's Q side low (RESET_B := SET_B) then sets Q.
+proc ff_dfr {x0 nfo {qn 0} {set 0}} {
     global lt row
     set yl $lt(yl); set yh $lt(yh)
+    if {$set} {
+        set s0 $x0; set x0 [expr {$x0 + 0.46}]
+        lt_ndiff $s0 $x0; lt_pdiff $s0 $x0
+        lt_col $s0 s
+        lt_gate [expr {$s0 + 0.23}]
+        lt_pc $s0 $yl; lt_hpoly $s0 [expr {$s0 + 0.23}] $yl
+    }
     lassign [ff_master $x0] xa g1 xc sc
     set c0 [expr {$sc + 0.56}]
     set c1 [expr {$c0 + 0.46}]; set c2 [expr {$c1 + 0.46}]
@@ -208,13 +219,21 @@ proc ff_dfr {x0 nfo {qn 0}} {
     lt_hpoly [expr {$xf + 0.95}] $sf $yl; lt_pc $sf $yl
     # I_s, then the P-only pull-up
     set si [expr {$sf + 0.56}]
-    lassign [ff_inv $si $nfo yl] xq xend
-    lt_hli $sf $xq $yh
+    if {$set} {
+        # I_a Y -> YB (Y's contact in the low row), YB li in the high row to C4 and I_s
+        lassign [ff_inv $si 1 yl] xyb xe
+        set s2 [expr {$xe + 0.56}]
+        lassign [ff_inv $s2 $nfo yh] xq xend
+        lt_hli $sf $s2 $yh
+    } else {
+        lassign [ff_inv $si $nfo yl] xq xend
+        lt_hli $sf $xq $yh
+    }
     set gp [expr {$xend + 0.23}]; set yp [expr {$xend + 0.46}]
     lt_pdiff $xend $yp
     lt_pgate $gp $yl; lt_pc $gp $yl
     lt_pdrain $yp 1.83
-    set r [dict create d $x0 clk $g1 q $xq rb $gp end $yp]
+    set r [dict create d [expr {$set ? $s0 : $x0}] clk $g1 q $xq rb $gp end $yp]
     if {$qn} {
         # I_q Q -> Q_N after the pull-up; Q li in the high row over the pull-up, its
         # contact over I_q's source column in the high row

@@ -65,7 +65,20 @@ def dfx_core(out_nf=2):
 # With RESET_B (no inverter of it): I_m becomes NAND2(X, RESET_B) (M = 1 in reset), C4 a
 # clocked NAND (N stack Y-CKB2-Q-RESET_B-VGND) and a pull-up P (RESET_B) holds Y = 1
 # while CLK = 0, so Q = !Y = 0 in either clock phase.
-def dfr_core(out_nf=2):
+def dfr_core(out_nf=2, rb="RESET_B", set_=False):
+    """set_: the core stores !D (input inverter D -> DN) and Q = buffer of Y (I_a Y ->
+    YB, I_s YB -> Q, C4 takes YB), so that rb (then SET_B) low sets Q."""
+    d, q = ("DN", "YB") if set_ else ("D", "Q")
+    pre = inv("di", "D", "DN") if set_ else []
+    out = (inv("a", "Y", "YB") + inv("s", "YB", "Q", out_nf)) if set_ else inv("s", "Y", "Q", out_nf)
+    core = dfr_core_(out_nf)
+    core = [(n, m, w, g.replace("RESET_B", rb) if g == "RESET_B" else (q if g == "Q" else g),
+             dr, sr) for n, m, w, g, dr, sr in core if not n.endswith("s")]
+    core = [(n, m, w, g, dr, "DN" if (set_ and sr == "D") else sr) for n, m, w, g, dr, sr in core]
+    return pre + core + out
+
+
+def dfr_core_(out_nf=2):
     return (tg("t1", "D", "X", "CKB", "CLK") + inv("ck", "CLK", "CKB")
             + cinv("c2", "M", "X", "CLK", "CKB") + nand2("m", "X", "RESET_B", "M")
             + tg("t2", "M", "Y", "CLK", "CKB2") + inv("ck2", "CLK", "CKB2")
@@ -95,6 +108,10 @@ CELLS = {
                 ["CLK", "D", "RESET_B"], ["Q"], dfr_core(4),
                 "  always @(posedge CLK or negedge RESET_B)\n"
                 "    if (!RESET_B) Q <= 1'b0; else Q <= D;"),
+    "dfstp_1": ("D flip-flop, rising edge, active-low asynchronous set, Q",
+                ["CLK", "D", "SET_B"], ["Q"], dfr_core(2, "SET_B", True),
+                "  always @(posedge CLK or negedge SET_B)\n"
+                "    if (!SET_B) Q <= 1'b1; else Q <= D;"),
     "dfrbp_1": ("D flip-flop, rising edge, active-low asynchronous reset, Q and Q_N",
                 ["CLK", "D", "RESET_B"], ["Q", "Q_N"], dfr_core(2) + inv("qn", "Q", "Q_N"),
                 "  always @(posedge CLK or negedge RESET_B)\n"
