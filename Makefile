@@ -10,7 +10,8 @@
 #   make lef        LEF from Magic into lib/<lib>/
 #   make retarget   urow272 -> urow333 (build/urow333/cells/), by urowlift retarget
 #   make signoff    all of the above for every cell of both libraries
-#   make lib        Liberty (3 corners), Verilog and datasheets from the extracted cells
+#   make lib        Liberty (3 corners), Verilog, flip-flop metastability sweeps and
+#                   datasheets from the extracted cells
 #   make block      route and sign off the urow333 blocks (docs/block.md; needs signoff, lib)
 #   make block-compare  the OR8 bank from the kit's hs cells on sky130hs (not in check)
 #   make check      signoff, lib, block, then the test suite (the README's test command)
@@ -110,6 +111,7 @@ retarget: setup
 # Liberty, Verilog and datasheets for both libraries at three corners (needs make signoff)
 lib: setup
 	$(PY) -m urowlift.characterize
+	$(PY) char/flop/meta.py
 	$(PY) -m urowlift.datasheet
 
 # Routed blocks on urow333_site (flow/blocks/, docs/block.md).  One block at a

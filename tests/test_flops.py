@@ -183,9 +183,10 @@ def test_dfflibmap_maps_every_flop_onto_our_cells(top, files):
     if top == "gcd":
         assert sum(ours.values()) == 35, ours
     else:
-        # 16 flip-flops: plain, reset, set (a reset cell between inverters) and a
-        # synchronous reset (logic before a plain cell)
-        assert sum(ours.values()) == 16 and ours.get("urow333__dfrtp_1", 0) >= 4, ours
+        # 16 flip-flops: plain, reset, set and a synchronous reset (logic before a
+        # plain cell)
+        assert sum(ours.values()) == 16, ours
+        assert ours.get("urow333__dfrtp_1", 0) == 4 and ours.get("urow333__dfstp_1", 0) == 4, ours
 
 
 def test_dfflibmap_check_fails_without_ff_groups(tmp_path):

@@ -84,6 +84,7 @@ FUNCTION_TEXT = {
     "gate": "An integrated clock gate ({icg}): an enable latch, open while CLK is low, holds "
             "{ens}; GCLK = CLK & latched enable, so GCLK pulses only in cycles whose enable "
             "was set before CLK rose.",
+    "flop": "A D flip-flop: Q takes D at each rising edge of CLK and holds it otherwise.{asy}",
     "domino": "A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; "
               "once X has risen it stays high until CLK falls. **The inputs must be low "
               "during precharge and stable (or only rising) before CLK rises**; the "
@@ -112,6 +113,15 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
         md.append("")
         md += [f"- Liberty: `latch (IQ, IQ_N)`, enable `{la.attrs['enable']}`, data_in "
                f"`{la.attrs['data_in']}`" + (f", clear `{clear}`" if clear else "")]
+        md += [f"- {p.args[0]} = {p.attrs['function']}" for p in tt.find("pin") if "function" in p.attrs]
+    elif tt.find("ff"):
+        ff = tt.one("ff")
+        asy = "".join(f" {ff.attrs[k].lstrip('!')} low {w} it (Q = {v}) at once, whatever CLK."
+                      for k, w, v in (("clear", "clears", 0), ("preset", "sets", 1)) if k in ff.attrs)
+        md.append(FUNCTION_TEXT["flop"].format(asy=asy))
+        md += ["", f"- Liberty: `ff (IQ, IQ_N)`, clocked_on `{ff.attrs['clocked_on']}`, next_state "
+               f"`{ff.attrs['next_state']}`" + "".join(f", {k} `{ff.attrs[k]}`" for k in ("clear", "preset")
+                                                         if k in ff.attrs)]
         md += [f"- {p.args[0]} = {p.attrs['function']}" for p in tt.find("pin") if "function" in p.attrs]
     elif tt.attrs.get("clock_gating_integrated_cell"):
         ens = [p.args[0] for p in tt.find("pin") if p.attrs.get("clock_gate_enable_pin")
@@ -166,6 +176,8 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
                 if pin.args[0] not in ("A1", "A2", "A3", "A4", "A5", "A6", "A7"):
                     md.append(f"| {corner} | {pin.args[0]} | {ttype} | {t.attrs['related_pin']} | "
                               f"{r[0]} | {r[1]} |")
+    if tt.find("ff"):
+        md += metastability(tt.args[0])
     if _is_domino(tt):
         md += ["", "A0's checks stand for all eight inputs (each drives the same PDN device).", "",
                "## Keeper margins", "",
@@ -181,6 +193,31 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
                       f"{g.attrs.get('urowlift_share_x_peak_mv', '-')} |")
     md.append("")
     return md
+
+
+def metastability(full: str) -> list[str]:
+    """The metastability window (char/flop/meta.py's figure and boundary), if swept."""
+    import json
+    lib, name = full.split("__", 1)
+    j = ROOT / "docs" / "datasheets" / lib / "img" / f"{name}.meta.json"
+    md = ["", "## Metastability window (tt)", ""]
+    if not j.exists():
+        return md + ["Not swept yet: `.venv/bin/python char/flop/meta.py " + name + "`.", ""]
+    d = json.loads(j.read_text())
+    md += [f"![CLK->Q against data arrival](img/{name}.meta.svg)", "",
+           "CLK->Q (50 %-50 %, 10 fF, 50 ps 0-100 % edges, extracted netlist, tt) against the time "
+           "the D edge arrives before the CLK edge; below the capture boundary the old value "
+           "stays.  Close to the boundary the slave resolves late: CLK->Q grows without bound.", "",
+           "| D edge | capture boundary (ps) | CLK->Q far from it (ps) | CLK->Q 10 ps above it (ps) |",
+           "|---|---|---|---|"]
+    for tag, v in d.items():
+        pts = [(a, q) for a, q in v["points"] if q is not None]
+        far = max(pts)[1]
+        b = v["boundary_ps"]
+        near = min((p for p in pts if p[0] >= b + 10), default=None)
+        md.append(f"| {tag} | {b:.2f} | {far:.1f} | {near[1]:.1f} |" if near else
+                  f"| {tag} | {b:.2f} | {far:.1f} | - |")
+    return md + ["", f"Regenerate: `.venv/bin/python char/flop/meta.py {name} --lib {lib}`.", ""]
 
 
 def page(lib: str, name: str) -> tuple[str, str, str]:
@@ -208,7 +245,7 @@ def page(lib: str, name: str) -> tuple[str, str, str]:
     if tt is None:
         md += ["Not characterised (run `make lib`). The Verilog model is "
                f"`{c.src.relative_to(ROOT) if c.src.is_relative_to(ROOT) else c.src}/{name}.v`.", ""]
-    elif tt.find("latch") or tt.attrs.get("clock_gating_integrated_cell") or _is_domino(tt):
+    elif tt.find("latch") or tt.find("ff") or tt.attrs.get("clock_gating_integrated_cell") or _is_domino(tt):
         md += clocked_sections(tt, libs)
     else:
         outs = [p for p in tt.find("pin") if p.attrs.get("direction") == "output"]
