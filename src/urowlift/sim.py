@@ -336,14 +336,36 @@ def model_outputs(model: Model, vectors: list[int], work: Path) -> list[dict[str
 
 
 # ---------------------------------------------------------------- ngspice
-def _lib_line(corner: Corner) -> str:
+def _lib_line(corner: Corner, sub: "Subckt | None" = None) -> str:
+    """The models line of a deck.  With the cell's netlist given and only the devices
+    urowlift.models cuts (the lvt nfet and the pfet), the cut-down model file of the
+    corner (written once under build/models/): the kit's full library takes some 6 s
+    to parse per run, the cut file a fraction of that, with the same figures
+    (tests/test_liberty.py)."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SimError("PDK_ROOT is not set")
     lib = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not lib.is_file():
         raise SimError(f"{lib} not found")
+    if sub is not None:
+        from . import models
+        used = set(re.findall(r"\b(sky130_fd_pr__\w+)", sub.text))
+        if used and used <= set(models.DEVICES):
+            return f".include {_cut_models(corner.name)}"
     return f".lib {lib} {corner.name}"
+
+
+def _cut_models(section: str) -> Path:
+    from . import models
+    dst = ROOT / "build" / "models" / f"models_{section}.spice"
+    if not dst.is_file():
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        # parallel make jobs may race here: each writes its own file, then renames
+        tmp = dst.with_suffix(f".{os.getpid()}.tmp")
+        models.write(section, tmp)
+        os.replace(tmp, dst)
+    return dst
 
 
 def _run_ngspice(deck: str, work: Path, name: str, progress=None) -> str:
@@ -435,7 +457,7 @@ def check_logic(sub: Subckt, model: Model, corner: Corner, work: Path, res: Resu
         res.failures.append(f"netlist ports {unknown} are neither model ports nor rails")
         return
     tstop = len(vectors) * PERIOD
-    lines = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner),
+    lines = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner, sub),
              f".include {bench.name}", f".temp {corner.temp}",
              # 1 Tohm from every node to ground: a floating node converges (and then fails
              # the function check) instead of aborting the run; 1.8 pA is negligible.
@@ -543,7 +565,7 @@ def check_conb(sub: Subckt, corner: Corner, work: Path, res: Result) -> None:
         return
     res.info.append(f"load: HI {TIE_LOAD/1e3:g} kOhm to VGND, LO {TIE_LOAD/1e3:g} kOhm to "
                     f"VPWR; pass HI >= {TIE_HI_FRAC}*VDD, LO <= {TIE_LO_FRAC}*VDD (DC op)")
-    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner),
+    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner, sub),
             f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
             f"Vvdd vdd 0 {vdd}", f"Rhi hi 0 {TIE_LOAD:g}", f"Rlo lo vdd {TIE_LOAD:g}",
             _dut_line(sub.name, ports, netmap), ".control", "option numdgt=7", "op",
@@ -580,7 +602,7 @@ def check_decap(sub: Subckt, corner: Corner, work: Path, res: Result,
     if "VPWR" not in ports or "VGND" not in ports:
         res.failures.append(f"VPWR/VGND not both ports: {ports}")
         return
-    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner),
+    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner, sub),
             f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
             f"Vvdd vdd 0 DC {corner.vdd} AC 1", _dut_line(sub.name, ports, netmap),
             ".control", "option numdgt=7", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",

@@ -126,7 +126,7 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
     tstop = (n + 2) * cyc
     tcyc1 = n * cyc           # timing cycle 1: A0 applied before CLK rises
     tcyc2 = (n + 1) * cyc     # timing cycle 2: A0 rises DATA_LATE after CLK rises
-    lines = [f"* urowlift.sim_domino {sub.name} {corner.name}", _lib_line(corner),
+    lines = [f"* urowlift.sim_domino {sub.name} {corner.name}", _lib_line(corner, sub),
              f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
              f"Vvdd vdd 0 {vdd}"]
     lines.append(f"Vin_{CLOCK} in_{CLOCK} 0 PWL(" +

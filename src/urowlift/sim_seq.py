@@ -141,7 +141,7 @@ def check_seq(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result
     if unknown:
         res.failures.append(f"netlist ports {unknown} are neither model ports nor rails")
         return
-    lines = [f"* urowlift.sim_seq {sub.name} {corner.name}", _lib_line(corner),
+    lines = [f"* urowlift.sim_seq {sub.name} {corner.name}", _lib_line(corner, sub),
              f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
              f"Vvdd vdd 0 {vdd}"]
     for p in model.inputs:
