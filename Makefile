@@ -3,7 +3,8 @@
 #   make setup      Python venv with the pinned packages
 #   make cells      redraw every .mag from its Magic script (cells/<lib>/<cell>/<cell>.tcl)
 #   make sch        schematic netlists          build/<lib>/sch/<lib>__<cell>.spice
-#   make drc        GDS + Magic full DRC + the kit's KLayout deck, between taps and in the array
+#   make drc        GDS + Magic full DRC (per cell), then the kit's KLayout deck over all
+#                   cells in one run, between taps and in the array
 #   make lvs        extraction + netgen LVS     build/<lib>/ext/<lib>__<cell>.spice (with C)
 #   make sim        extracted simulation at tt and ss against each cell's Verilog model
 #   make xor        KLayout XOR against every kit hd and hs cell
@@ -32,7 +33,7 @@ SIG    := $(PY) -m urowlift.signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after block block-compare check test summary clean
+.PHONY: all setup cells sch magic-drc klayout drc lvs sim lef lib xor signoff retarget before-after block block-compare check test summary clean
 all: signoff
 
 setup: .venv/.done
@@ -68,8 +69,6 @@ define CELL_RULES
 $(call SCH_RULE,$(1))
 $(call ok,$(1),drc): $(CELLDIR)/$(1)/$(LIB)__$(1).mag $(CELLDIR)/$(TAP)/$(LIB)__$(TAP).mag | setup
 	@$(SIG) drc --lib $(LIB) --cell $(1) --tap $(TAP) && mkdir -p $$(@D) && touch $$@
-$(call ok,$(1),klayout): $(call ok,$(1),drc)
-	@$(SIG) klayout --lib $(LIB) --cell $(1) && touch $$@
 $(call ok,$(1),ext): $(CELLDIR)/$(1)/$(LIB)__$(1).mag | setup
 	@$(SIG) ext --lib $(LIB) --cell $(1) && mkdir -p $$(@D) && touch $$@
 $(call ok,$(1),lvs): $(call ok,$(1),ext) $(call ok,$(1),sch)
@@ -87,7 +86,13 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 oks = $(foreach c,$(CELLS),$(call ok,$(c),$(1)))
 sch: $(call oks,sch)
-drc: $(call oks,drc) $(call oks,klayout)
+# Magic DRC per cell (in parallel), then the kit's KLayout deck over every cell
+# that passed it, in one run (its start-up dominated when it ran once per cell)
+magic-drc: $(call oks,drc)
+klayout: | setup
+	@$(SIG) klayout-batch --lib $(LIB) --cells "$(CELLS)"
+drc: magic-drc
+	@$(MAKE) --no-print-directory LIB=$(LIB) CELLS="$(CELLS)" klayout
 lvs: $(call oks,lvs)
 sim: $(call oks,sim_tt) $(call oks,sim_ss)
 lef: $(call oks,lef)
@@ -100,7 +105,9 @@ $(B)/ok/xor: $(call oks,drc)
 # The source library goes first: the retargeter reads its schematic netlists.
 signoff: setup
 	@rc=0; for l in $(LIBS); do \
-	  $(MAKE) --no-print-directory -k -j$(NPROC) LIB=$$l sch drc lvs sim lef xor || rc=1; \
+	  $(MAKE) --no-print-directory -k -j$(NPROC) LIB=$$l sch magic-drc lvs sim lef || rc=1; \
+	  $(MAKE) --no-print-directory LIB=$$l klayout || rc=1; \
+	  $(MAKE) --no-print-directory LIB=$$l xor || rc=1; \
 	  $(PY) -m urowlift.report --lib $$l; done; exit $$rc
 
 retarget: setup

@@ -1,8 +1,11 @@
 """Planted faults: each damages a copy of a real cell and must be caught by
 the named check.  (The loosened rule-table spacing is in test_rules.py.)"""
+import shutil
+
 import pytest
 
-from urowlift.signoff import SignoffError, cell, step_drc, step_ext, step_klayout, step_lvs, step_sch
+from urowlift.signoff import (SignoffError, cell, step_drc, step_ext, step_klayout,
+                              step_klayout_batch, step_lvs, step_sch)
 from urowlift.sim import simulate
 
 LIB = "urow272"
@@ -16,6 +19,24 @@ def test_spacing_cut_below_rule_fails_both_drc_decks(edit):
         step_drc(c, cell(LIB, "tap_1"))
     with pytest.raises(SignoffError, match=r"li\.3"):
         step_klayout(c)
+
+
+@pytest.mark.damage("li1 spacing cut below li.3 (inv_1) among clean cells", "KLayout deck, library batch")
+def test_batched_klayout_gives_the_fault_to_its_cell(edit, tmp_path):
+    # make's KLayout step runs the deck once over many cells: the damaged cell must
+    # fail with its rule and the clean cells beside it must not
+    bad = edit(LIB, "inv_1", "box values 0.63um 1.075um 0.70um 1.245um\npaint locali")
+    with pytest.raises(SignoffError):
+        step_drc(bad, cell(LIB, "tap_1"))          # writes the wrappers' GDS, then fails
+    good = []
+    for n in ("buf_2", "tap_1", "dlxtp_1"):      # copies: the real build is not written
+        g = cell(LIB, n, build=tmp_path / "good" / LIB)
+        shutil.copytree(cell(LIB, n).work, g.work)
+        good.append(g)
+    res = step_klayout_batch([good[0], bad, *good[1:]], tmp_path / "batch")
+    assert res[bad.full] > 0
+    assert "li.3" in bad.out("drc", ".klayout.txt").read_text()
+    assert all(res[g.full] == 0 for g in good), res
 
 
 def test_undamaged_copy_passes_both_drc_decks(edit):

@@ -272,6 +272,112 @@ def step_klayout(c: Cell) -> Path:
     return out
 
 
+# The kit's deck takes ~3 s to start and set up whatever the layout's size, and two
+# runs per cell (taps, array) made the KLayout step the slowest of the sign-off.  The
+# batch places every cell's two wrappers side by side in one layout, far enough apart
+# that no rule sees two of them at once, runs the deck once (threads = cores) and
+# gives each marker to the wrapper whose box holds it.
+BATCH_GAP_UM = 25.0        # between wrappers: beyond every rule distance of the deck
+
+
+def _wrapper_regions(cells: list[Cell]):
+    import klayout.db as kdb
+    out = kdb.Layout()
+    out.dbu = 0.001
+    top = out.create_cell("URWL_BATCH")
+    regions = []          # (cell, wrap, box in um)
+    x = 0.0
+    for c in cells:
+        for wrap in ("taps", "array"):
+            gds = c.work / f"{c.full}__{wrap}.gds"
+            if not gds.exists():
+                raise SignoffError(f"{c.full}: {gds} missing (run the drc step first)")
+            src = kdb.Layout()
+            src.read(str(gds))
+            st = src.cell(f"{c.full}__{wrap}")
+            if st is None:
+                raise SignoffError(f"{c.full}: {gds} has no cell {c.full}__{wrap}")
+            st.flatten(True)
+            dst = out.create_cell(f"{c.full}__{wrap}")
+            for li in src.layer_indexes():
+                info = src.get_info(li)
+                dst.shapes(out.layer(info)).insert(st.shapes(li))
+            b = dst.dbbox()
+            if b.empty():
+                continue
+            dx = x - b.left
+            top.insert(kdb.DCellInstArray(dst.cell_index(), kdb.DTrans(dx, 0.0)))
+            regions.append((c, wrap, (b.left + dx, b.bottom, b.right + dx, b.top)))
+            x += b.width() + BATCH_GAP_UM
+    return out, regions
+
+
+_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e-?\d+)?")
+
+
+def _marker_xy(item) -> tuple[float, float] | None:
+    for v in item.iter("value"):
+        nums = _NUM.findall(v.text or "")
+        if len(nums) >= 2:
+            return float(nums[0]), float(nums[1])
+    return None
+
+
+def step_klayout_batch(cells: list[Cell], work: Path, threads: int | None = None) -> dict:
+    """The KLayout deck over every cell's wrappers in one run.  Writes each cell's
+    drc/<cell>.klayout.txt as step_klayout does and returns {cell full name: error
+    count}; a marker that lies in no wrapper is an error of the batch itself."""
+    work = work.resolve()         # the deck resolves a relative report path against its input
+    work.mkdir(parents=True, exist_ok=True)
+    layout, regions = _wrapper_regions(cells)
+    gds = work / "klayout_batch.gds"
+    layout.write(str(gds))
+    db = work / "klayout_batch.lyrdb"
+    if db.exists():
+        db.unlink()
+    log = work / "klayout_batch.log"
+    thr = threads or os.cpu_count() or 1
+    p = run(["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={gds}",
+             "-rd", "top_cell=URWL_BATCH", "-rd", f"report={db}",
+             "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={thr}"], log)
+    if p.returncode != 0 or not db.exists():
+        raise SignoffError(f"KLayout deck failed on the batch, see {log}")
+    counts: dict[tuple[str, str], dict[str, int]] = {(c.full, w): {} for c, w, _ in regions}
+    stray = 0
+    for item in ET.parse(db).getroot().iter("item"):
+        cat = (item.findtext("category") or "?").strip("'\"")
+        # deep mode reports a marker in the cell where it was found (a wrapper, in that
+        # wrapper's coordinates); only one found at the top is placed by its position
+        owner = (item.findtext("cell") or "").strip()
+        hit = next(((c.full, w) for c, w, _ in regions if owner == f"{c.full}__{w}"), None)
+        xy = _marker_xy(item) if hit is None and owner == "URWL_BATCH" else None
+        if xy is not None:
+            for c, w, (x0, y0, x1, y1) in regions:
+                if x0 - 1.0 <= xy[0] <= x1 + 1.0 and y0 - 1.0 <= xy[1] <= y1 + 1.0:
+                    hit = (c.full, w)
+                    break
+        if hit is None:
+            stray += 1
+            continue
+        counts[hit][cat] = counts[hit].get(cat, 0) + 1
+    if stray:
+        raise SignoffError(f"{stray} KLayout markers lie in no wrapper, see {db}")
+    result = {}
+    for c in cells:
+        lines, total = [], 0
+        for wrap in ("taps", "array"):
+            cc = counts.get((c.full, wrap), {})
+            n = sum(cc.values())
+            total += n
+            lines.append(f"{c.full}__{wrap} {n}")
+            lines += [f"  {k}: {v}" for k, v in sorted(cc.items())]
+        rpt = c.out("drc", ".klayout.txt")
+        rpt.parent.mkdir(parents=True, exist_ok=True)
+        rpt.write_text("\n".join(lines) + "\n")
+        result[c.full] = total
+    return result
+
+
 def step_ext(c: Cell) -> tuple[Path, Path]:
     lvs = c.out("ext", ".lvs.spice")
     sim = c.out("ext", ".spice")
@@ -427,7 +533,46 @@ def step_lef(c: Cell, libdir: Path) -> Path:
     return lef
 
 
+def klayout_batch_main(lib: str, names: list[str]) -> int:
+    """make's KLayout step: the deck over every cell of `names` that passed Magic DRC
+    since its last KLayout verdict, in one run; ok/<cell>.klayout for each clean cell."""
+    todo = []
+    for n in names:
+        c = cell(lib, n)
+        drc_ok, kl_ok = c.build / "ok" / f"{n}.drc", c.build / "ok" / f"{n}.klayout"
+        if drc_ok.exists() and (not kl_ok.exists() or kl_ok.stat().st_mtime < drc_ok.stat().st_mtime):
+            todo.append(c)
+    if not todo:
+        return 0
+    print(f"klayout  {lib}: {len(todo)} cells in one run of the kit's deck", flush=True)
+    try:
+        res = step_klayout_batch(todo, ROOT / "build" / lib / "work" / "_klayout_batch")
+    except SignoffError as e:
+        print(f"FAIL klayout {lib}: {e}", file=sys.stderr)
+        return 1
+    rc = 0
+    for c in todo:
+        ok = c.build / "ok" / f"{c.name}.klayout"
+        if res[c.full] == 0:
+            ok.touch()
+            print(f"ok   klayout  {c.full}  {c.out('drc', '.klayout.txt')}")
+        else:
+            ok.unlink(missing_ok=True)
+            rc = 1
+            print(f"FAIL klayout {c.full}: KLayout DRC {res[c.full]} errors:\n"
+                  f"{c.out('drc', '.klayout.txt').read_text()}", file=sys.stderr)
+    return rc
+
+
 def main(argv: list[str] | None = None) -> int:
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["klayout-batch"]:
+        bp = argparse.ArgumentParser(prog="urowlift signoff klayout-batch")
+        bp.add_argument("--lib", default="urow272")
+        bp.add_argument("--cells", required=True, help="space-separated cell names")
+        b = bp.parse_args(argv[1:])
+        return klayout_batch_main(b.lib, b.cells.split())
     ap = argparse.ArgumentParser(prog="urowlift signoff")
     ap.add_argument("step", choices=["sch", "drc", "klayout", "ext", "lvs", "lef"])
     ap.add_argument("--lib", default="urow272")
