@@ -31,6 +31,31 @@ HI_FRAC, LO_FRAC = 0.9, 0.1
 DATA_LATE = 0.3e-9      # timing cycle: A0 rises this long after CLK
 
 
+TMAX = 100e-12          # largest time step of the functional cycles
+TIMING_STEP = 10e-12    # largest time step in the timing cycles
+
+
+def _dense(pwl: list[tuple[float, float]], windows) -> list[tuple[float, float]]:
+    """pwl with extra points on its own line every TIMING_STEP inside each window."""
+    def at(t):
+        for (t0, v0), (t1, v1) in zip(pwl, pwl[1:]):
+            if t0 <= t <= t1:
+                return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return pwl[-1][1]
+    extra = []
+    for w0, w1 in windows:
+        k = 1
+        while w0 + k * TIMING_STEP < w1:
+            extra.append((w0 + k * TIMING_STEP, at(w0 + k * TIMING_STEP)))
+            k += 1
+    out = []
+    for t, v in sorted(pwl + extra):
+        if out and t - out[-1][0] < 1e-13:
+            continue
+        out.append((t, v))
+    return out
+
+
 def model_cycles(model: Model, vectors: list[int], work: Path) -> list[tuple[int, int]]:
     """(X at end of precharge, X at end of evaluate) per vector, from the Verilog model."""
     if CLOCK not in model.inputs or len(model.outputs) != 1:
@@ -126,6 +151,11 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
     tstop = (n + 2) * cyc
     tcyc1 = n * cyc           # timing cycle 1: A0 applied before CLK rises
     tcyc2 = (n + 1) * cyc     # timing cycle 2: A0 rises DATA_LATE after CLK rises
+    # The run's largest step is TMAX: the 2^n functional cycles are judged by levels.
+    # In the two timing cycles' evaluate phases, points on CLK's own waveform every
+    # TIMING_STEP bound the step there as a 10 ps largest step over the whole run did
+    # (each PWL point is a breakpoint the simulator must land on).
+    clk = _dense(clk, [(tcyc1 + PHASE - SETUP - SLEW, tcyc1 + cyc), (tcyc2 + PHASE, tstop)])
     lines = [f"* urowlift.sim_domino {sub.name} {corner.name}", _lib_line(corner, sub),
              f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
              f"Vvdd vdd 0 {vdd}"]
@@ -148,7 +178,7 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
                      " ".join(f"{t:.7e} {v * vdd:g}" for t, v in pts) + ")")
     lines.append(f"Cl_{out} out_{out} 0 {C_LOAD:g}")
     lines.append(" ".join(["Xdut"] + [netmap[p] for p in ports] + [sub.name]))
-    lines.append(f".tran 5p {tstop:.7e} 0 10p")
+    lines.append(f".tran 5p {tstop:.7e} 0 {TMAX:g}")
     h = vdd / 2
     meas = [f"meas tran t_clk_x trig v(in_{CLOCK}) val={h:g} td={tcyc1 + PHASE/2:.4e} rise=1 "
             f"targ v(out_{out}) val={h:g} td={tcyc1 + PHASE - SETUP/2:.4e} rise=1",
