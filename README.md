@@ -48,7 +48,7 @@ stamps that exist only for a step the cell passed.
 ## Make targets
 
 `make cells` redraws every urow272 `.mag` from its script; `make retarget`
-makes urow333; `make before-after` measures both rows; `make sch`, `make drc`,
+makes urow333; `make before-after` measures both rows; `make sch`, `make drc` (Magic full DRC per cell, `make magic-drc`, then the kit's KLayout deck over all cells in one run, `make klayout`),
 `make lvs`, `make sim`, `make lef`, `make xor` run one step for every cell
 of `LIB` (default urow272; `make LIB=urow333 drc`; `make -j` runs cells in parallel); `make signoff` runs them all with
 `-k -j$(nproc)` and prints the table; `make lib` characterises (docs/characterization.md);
