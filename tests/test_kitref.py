@@ -87,6 +87,18 @@ def test_load_is_the_bench_load():
     assert b > 1.5 * a
 
 
+def test_worst_arc_per_output():
+    r = kitref.measure_comb([dut("hs", "dlxbp_1")], Bench())[HS_PREFIX + "dlxbp_1"]
+    assert set(r["worst_by_out"]) == {"Q", "Q_N"}
+    assert r["worst_ps"] == max(r["worst_by_out"].values())
+
+
+def test_deck_makes_its_folder(tmp_path):
+    deck = kitref.Deck(Bench(), tmp_path / "a" / "b")
+    deck.instance("x", dut("hs", "inv_1"), {"A": "a", "Y": "y"})
+    assert (tmp_path / "a" / "b" / f"{HS_PREFIX}inv_1.dut.spice").is_file()
+
+
 def test_bench_refuses_an_unconnected_input(tmp_path):
     d = dut("hs", "nand2_1")
     deck = kitref.Deck(Bench(), tmp_path)

@@ -396,6 +396,7 @@ class Deck:
         """Xname with each port on nets[port]; rails on vdd/0, VSUBS on 0; a signal
         port not in nets is an error (no silent floating input)."""
         if d.full not in self._included:
+            self.work.mkdir(parents=True, exist_ok=True)
             bench_file, ports = _bench_netlist(read_subckt(d.spice, d.full), self.work)
             self._included[d.full] = ports
         ports = self._included[d.full]
@@ -486,6 +487,8 @@ def measure_comb(duts: list[Dut], bench: Bench = Bench(), work: Path | None = No
         worst = max(r["arcs"], key=lambda x: max(x["rise_ps"], x["fall_ps"]))
         r["worst_ps"] = max(worst["rise_ps"], worst["fall_ps"])
         r["worst_arc"] = _arc_name(worst)
+        r["worst_by_out"] = {o: max(max(x["rise_ps"], x["fall_ps"]) for x in r["arcs"] if x["out"] == o)
+                             for o in {x["out"] for x in r["arcs"]}}
     return res
 
 
