@@ -1,6 +1,6 @@
 """Timing models of the clocked cells (lib/<lib>/<lib>_timing.v) in Icarus Verilog:
 the specify delays show at the output, and a violated check (setup of a latch or a
-clock gate, hold of a domino input) turns the output to x.  Icarus parses $setuphold
+clock gate or a flip-flop, hold of a domino input) turns the output to x.  Icarus parses $setuphold
 and $width but does not run them; the models repeat the limits in plain Verilog for
 it (`ifdef __ICARUS__), and the planted fault below removes that block."""
 import re
@@ -57,6 +57,19 @@ def _bench(name: str, full: str, block: str) -> tuple[str, str, list]:
                 f"    #2 c = 1;\n    #2 c = 0;\n    #{3 - setup / 2:.4f} g = 1;\n    #{setup / 2:.4f} c = 1;\n")
         expect = [(5 + r - 0.01, "0"), (5 + r + 0.01, "1"), (7 + f - 0.01, "1"), (7 + f + 0.01, "0"),
                   (11, "0"), (16, "x")]
+        return stim, conn, expect
+    if kind == "flop":
+        r = _num(block, r"\(posedge CLK => \(Q \+: D\)\) = \(([\d.]+)")
+        f = _num(block, r"\(posedge CLK => \(Q \+: D\)\) = \([\d.]+, ([\d.]+)")
+        setup = _num(block, r"\$setuphold\(posedge CLK, posedge D, ([\d.]+)")
+        assert setup > 0, "no positive setup limit to violate"
+        head = block.split(";")[0]
+        conn = ".CLK(c), .D(d), .Q(q)" + "".join(f", .{p}(1'b1)" for p in ("RESET_B", "SET_B") if p in head)
+        conn += ", .Q_N()" if "Q_N" in head else ""
+        stim = (f"c = 0; d = 0;\n    #5 d = 1;\n    #5 c = 1;\n    #5 c = 0; d = 0;\n    #5 c = 1;\n"
+                f"    #5 c = 0;\n    #{5 - setup / 2:.4f} d = 1;\n    #{setup / 2:.4f} c = 1;\n")
+        expect = [(10 + r - 0.01, "x"), (10 + r + 0.01, "1"), (20 + f - 0.01, "1"), (20 + f + 0.01, "0"),
+                  (31, "x")]
         return stim, conn, expect
     d = _num(block, r"\(A0 => X\) = \(([\d.]+)")
     cf = _num(block, r"\(CLK => X\) = \([\d.]+, ([\d.]+)")
