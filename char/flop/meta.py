@@ -16,7 +16,9 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -178,18 +180,24 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--lib", nargs="+", default=["urow272", "urow333"])
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)
-    for lib in a.lib:
-        d = ROOT / "docs" / "datasheets" / lib / "img"
-        d.mkdir(parents=True, exist_ok=True)
-        for cell in a.cells or flops():
-            data = sweep(lib, cell, a.corner)
+    jobs = [(lib, cell, a.corner) for lib in a.lib for cell in (a.cells or flops())]
+    with ProcessPoolExecutor(a.jobs) as ex:
+        for lib, cell, data in ex.map(_job, jobs):
+            d = ROOT / "docs" / "datasheets" / lib / "img"
+            d.mkdir(parents=True, exist_ok=True)
             setup = _liberty_setup(lib, cell)
             (d / f"{cell}.meta.json").write_text(json.dumps(data, indent=1) + "\n")
             (d / f"{cell}.meta.svg").write_text(svg(f"{lib}__{cell}", data, setup))
             print(f"{lib}__{cell}: boundary rise {data['rise']['boundary_ps']:.2f} ps, "
-                  f"fall {data['fall']['boundary_ps']:.2f} ps")
+                  f"fall {data['fall']['boundary_ps']:.2f} ps", flush=True)
     return 0
+
+
+def _job(job):
+    lib, cell, corner = job
+    return lib, cell, sweep(lib, cell, corner)
 
 
 def _liberty_setup(lib: str, cell: str) -> dict | None:
