@@ -3,6 +3,7 @@ their timing checks, and Yosys dfflibmap of real RTL onto our Liberty."""
 import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -195,3 +196,48 @@ def test_dfflibmap_check_fails_without_ff_groups(tmp_path):
     bad.write_text(tt_lib("urow333").read_text().replace("ff (\"IQ\"", "ff_removed (\"IQ\""))
     counts = ffmap.mapped(bad, "gcd", [GCD])
     assert ffmap.unmapped(counts)
+
+
+# ---------------------------------------------------------------- OpenSTA
+
+def _sta_flop_path(lib_file: Path, lib: str, tmp_path: Path) -> str:
+    nl = tmp_path / "top.v"
+    nl.write_text(f"""module top (clk, rst_n, d, q);
+  input clk, rst_n, d; output q; wire a, b;
+  {lib}__dfxtp_1 ff1 (.CLK(clk), .D(d), .Q(a));
+  {lib}__inv_1 i1 (.A(a), .Y(b));
+  {lib}__dfrtp_1 ff2 (.CLK(clk), .D(b), .RESET_B(rst_n), .Q(q));
+endmodule
+""")
+    (tmp_path / "t.tcl").write_text(f"""read_liberty {lib_file}
+read_verilog {nl}
+link_design top
+create_clock -name clk -period 1 [get_ports clk]
+set_input_delay 0.1 -clock clk [get_ports {{d rst_n}}]
+report_checks -path_delay max -from [get_pins ff1/CLK] -to [get_pins ff2/D]
+report_checks -path_delay min -to [get_pins ff2/D]
+report_checks -path_delay max -to [get_pins ff2/RESET_B]
+puts DONE
+""")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "t.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    return r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_opensta_times_flop_to_flop_paths(lib, tmp_path):
+    """OpenSTA reads the Liberty and times ff1 CLK->Q -> inv -> ff2 D with the setup and
+    hold of D, and RESET_B against the recovery check."""
+    out = _sta_flop_path(tt_lib(lib), lib, tmp_path)
+    assert "DONE" in out and "Error" not in out and "Warning" not in out, out[-3000:]
+    assert out.count("library setup time") == 1 and "library hold time" in out, out[-3000:]
+    assert "library recovery time" in out, out[-3000:]
+    assert "ff1/Q (" in out and "ff2/D (" in out, out[-3000:]
+
+
+def test_opensta_check_fails_without_the_setup_group(tmp_path):
+    bad = tmp_path / "nosetup.lib"
+    bad.write_text(tt_lib("urow333").read_text().replace("timing_type : setup_rising;",
+                                                         "timing_type : non_seq_setup_rising;"))
+    out = _sta_flop_path(bad, "urow333", tmp_path)
+    assert "library setup time" not in out
