@@ -141,8 +141,8 @@ def row(ours: dict, hs: dict | None) -> str:
     sc = ours["setup_clkq_worst"] / hs["setup_clkq_worst"]
     ar = ours["area_um2"] / hs["area_um2"]
 
-    def mark(x, lim):
-        return f"{x:.2f}" + ("" if x <= lim else " **miss**")
+    def mark(x, lim):      # rounded first: 24 x 0.48 um against 9.6 um is 1.2 exactly
+        return f"{x:.2f}" + ("" if round(x, 6) <= lim else " **miss**")
     return (cells + f" {f(hs)} | {mark(cq, TARGET_CQ)} | {mark(sc, TARGET_CQ)} | {mark(ar, TARGET_AREA)} |")
 
 
