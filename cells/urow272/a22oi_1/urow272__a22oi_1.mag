@@ -1,0 +1,230 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797439970
+<< checkpaint >>
+rect -1260 1842 1812 1852
+rect -1298 -999 1850 1842
+rect -1260 -1308 1812 -999
+<< nwell >>
+rect -38 261 590 582
+<< pwell >>
+rect 0 -17 552 261
+<< pmos >>
+rect 117 297 147 497
+rect 213 297 243 497
+rect 309 297 339 497
+rect 405 297 435 497
+<< nmoslvt >>
+rect 117 47 147 177
+rect 213 47 243 177
+rect 309 47 339 177
+rect 405 47 435 177
+<< ndiff >>
+rect 39 149 117 177
+rect 39 67 47 149
+rect 81 67 117 149
+rect 39 47 117 67
+rect 147 47 213 177
+rect 243 149 309 177
+rect 243 59 259 149
+rect 293 59 309 149
+rect 243 47 309 59
+rect 339 47 405 177
+rect 435 149 513 177
+rect 435 67 471 149
+rect 505 67 513 149
+rect 435 47 513 67
+<< pdiff >>
+rect 39 477 117 497
+rect 39 315 47 477
+rect 81 315 117 477
+rect 39 297 117 315
+rect 147 485 213 497
+rect 147 315 163 485
+rect 197 315 213 485
+rect 147 297 213 315
+rect 243 477 309 497
+rect 243 315 259 477
+rect 293 315 309 477
+rect 243 297 309 315
+rect 339 477 405 497
+rect 339 315 355 477
+rect 389 315 405 477
+rect 339 297 405 315
+rect 435 477 513 497
+rect 435 315 471 477
+rect 505 315 513 477
+rect 435 297 513 315
+<< ndiffc >>
+rect 47 67 81 149
+rect 259 59 293 149
+rect 471 67 505 149
+<< pdiffc >>
+rect 47 315 81 477
+rect 163 315 197 485
+rect 259 315 293 477
+rect 355 315 389 477
+rect 471 315 505 477
+<< poly >>
+rect 117 497 147 523
+rect 213 497 243 523
+rect 309 497 339 523
+rect 405 497 435 523
+rect 117 265 147 297
+rect 213 265 243 297
+rect 309 265 339 297
+rect 405 265 435 297
+rect 105 249 159 265
+rect 105 215 115 249
+rect 149 215 159 249
+rect 105 199 159 215
+rect 201 249 255 265
+rect 201 215 211 249
+rect 245 215 255 249
+rect 201 199 255 215
+rect 297 249 351 265
+rect 297 215 307 249
+rect 341 215 351 249
+rect 297 199 351 215
+rect 393 249 447 265
+rect 393 215 403 249
+rect 437 215 447 249
+rect 393 199 447 215
+rect 117 177 147 199
+rect 213 177 243 199
+rect 309 177 339 199
+rect 405 177 435 199
+rect 117 21 147 47
+rect 213 21 243 47
+rect 309 21 339 47
+rect 405 21 435 47
+<< polycont >>
+rect 115 215 149 249
+rect 211 215 245 249
+rect 307 215 341 249
+rect 403 215 437 249
+<< locali >>
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 552 561
+rect 47 477 81 493
+rect 47 299 81 315
+rect 163 485 197 527
+rect 163 299 197 315
+rect 259 477 293 493
+rect 259 299 293 315
+rect 355 477 389 493
+rect 471 477 505 493
+rect 471 299 505 315
+rect 115 249 149 265
+rect 115 199 149 215
+rect 211 249 245 265
+rect 211 199 245 215
+rect 307 249 341 265
+rect 307 199 341 215
+rect 403 249 437 265
+rect 403 199 437 215
+rect 47 51 81 67
+rect 259 149 293 165
+rect 259 17 293 59
+rect 471 51 505 67
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 552 17
+<< viali >>
+rect 29 527 63 561
+rect 121 527 155 561
+rect 213 527 247 561
+rect 305 527 339 561
+rect 397 527 431 561
+rect 489 527 523 561
+rect 47 428 81 462
+rect 259 428 293 462
+rect 355 315 389 333
+rect 355 299 389 315
+rect 471 428 505 462
+rect 47 149 81 165
+rect 47 131 81 149
+rect 471 149 505 165
+rect 471 131 505 149
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+<< metal1 >>
+rect 0 561 552 592
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 552 561
+rect 0 496 552 527
+rect 35 462 517 468
+rect 35 428 47 462
+rect 81 428 259 462
+rect 293 428 471 462
+rect 505 428 517 462
+rect 35 422 517 428
+rect 35 333 517 339
+rect 35 299 355 333
+rect 389 299 517 333
+rect 35 293 517 299
+rect 41 165 87 293
+rect 41 131 47 165
+rect 81 131 87 165
+rect 41 119 87 131
+rect 465 165 511 293
+rect 465 131 471 165
+rect 505 131 511 165
+rect 465 119 511 131
+rect 0 17 552 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 552 17
+rect 0 -48 552 -17
+<< labels >>
+flabel locali 115 215 149 249 0 FreeSans 320 0 0 0 A1
+port 1 nsew signal input
+flabel locali 211 215 245 249 0 FreeSans 320 0 0 0 A2
+port 2 nsew signal input
+flabel locali 403 215 437 249 0 FreeSans 320 0 0 0 B1
+port 3 nsew signal input
+flabel locali 307 215 341 249 0 FreeSans 320 0 0 0 B2
+port 4 nsew signal input
+flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
+port 5 nsew ground bidirectional abutment
+flabel pwell 29 43 63 77 0 FreeSans 320 0 0 0 VNB
+port 6 nsew ground bidirectional
+flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
+port 7 nsew power bidirectional
+flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
+port 8 nsew power bidirectional abutment
+flabel locali 47 91 81 125 0 FreeSans 320 0 0 0 Y
+port 9 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 552 544
+string LEFclass CORE
+string LEFsite urow272_site
+string LEFsymmetry X Y
+string MASKHINTS_LVTN 0 0 552 261
+string MASKHINTS_NSDM 0 -38 552 203
+string MASKHINTS_PSDM 0 271 552 582
+string MASKHINTS_STDCELL 0 0 552 544
+<< end >>
