@@ -90,3 +90,47 @@ def test_device_size_differs_from_schematic_fails_lvs(edit):
     sch.write_text(sch.read_text().replace("W=0.65", "W=0.42"))
     with pytest.raises(SignoffError, match="property errors"):
         _lvs(c)
+
+
+# a21oi_1 (cells/gates.json): the pads of A1 and B1 trade places in a copy of
+# the layout, each keeping its own name and port.  The gate is asymmetric
+# (Y = !((A1 & A2) | B1)), so the swapped copy is a different function with
+# the same devices: LVS must say so, and so must the extracted simulation.
+def _swap_pins(c, a, b):
+    import re
+    mag = c.mag
+    text = mag.read_text()
+    pat = re.compile(r"^(flabel locali) (-?\d+ -?\d+ -?\d+ -?\d+)( .* )(\S+)$", re.M)
+    rects = {m.group(4): m.group(2) for m in pat.finditer(text)}
+    assert a in rects and b in rects, rects
+
+    def sub(m):
+        name = m.group(4)
+        if name in (a, b):
+            return f"{m.group(1)} {rects[b if name == a else a]}{m.group(3)}{name}"
+        return m.group(0)
+    mag.write_text(pat.sub(sub, text))
+    return c
+
+
+@pytest.mark.damage("inputs A1 and B1 swapped (a21oi_1)", "netgen LVS")
+def test_swapped_inputs_fail_lvs(edit):
+    c = _swap_pins(edit(LIB, "a21oi_1", ""), "A1", "B1")
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        _lvs(c)
+
+
+@pytest.mark.damage("inputs A1 and B1 swapped (a21oi_1)", "extracted simulation vs model")
+def test_swapped_inputs_fail_simulation(edit, tmp_path):
+    c = _swap_pins(edit(LIB, "a21oi_1", ""), "A1", "B1")
+    _, sim = step_ext(c)
+    res = simulate(c.full, "tt", sim, c.src / "a21oi_1.v", tmp_path / "sim")
+    assert res.passed is False, res.report()
+
+
+def test_undamaged_a21oi_1_passes_lvs_and_simulation(edit, tmp_path):
+    c = edit(LIB, "a21oi_1", "")
+    _lvs(c)
+    _, sim = step_ext(c)
+    res = simulate(c.full, "tt", sim, c.src / "a21oi_1.v", tmp_path / "sim")
+    assert res.passed, res.report()

@@ -34,7 +34,7 @@
 #   poly contact and li1 pad in the N-P gap at its own x (that is why the
 #   pitch is 0.48: two 0.27 poly pads need poly.2); contact strips stop 0.17
 #   below/above the pads.  The output crosses the gap on li1 in an end column
-#   0.34 from its gate (li.3 to the pad); nets joining more columns run on
+#   0.39 from its gate (li.3 to the pad, which widens by 0.05 towards it); nets joining more columns run on
 #   met1 tracks: NL above VGND, PL at the bottom of the P contacts, PH below
 #   VPWR, with mcon on the columns' li1 (and, for an input whose fingers are
 #   apart, MID over the pads).  The choice of trail, end widths and tracks is
@@ -45,9 +45,17 @@
 
 set sg(pitch) 0.48
 set sg(end) 0.24
-set sg(wide) 0.34
+# an end column whose li1 (or met1) crosses the gap: li.3 (m1.2) from the
+# pad, plus sg(xshift) by which that pad widens towards it
+set sg(wide) 0.39
+set sg(xshift) 0.05
+# a pad beyond the end finger of a run of fingers of one input
+set sg(pshift) 0.10
 set sg(dext) 0.125
 set sg(m1s) 0.14
+# output li1 beyond its column towards the cell edge (li.3/2 from the edge)
+set sg(oslack) 0.09
+set sg(xshift) 0.05
 
 proc sg_g {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -181,6 +189,15 @@ proc sg_israil {net} { return [expr {$net eq "VGND" || $net eq "VPWR"}] }
 # Plan one gate stage: returns a dict with the chosen trail, end widths,
 # gate and column x (relative to column 0 = 0) and met1 routes.
 proc sg_plan {out pdn f wn wp first outright} {
+    global sg sg_pcache
+    set key [list $out $pdn $f $wn $wp $first $outright $sg(wide) $sg(xshift)]
+    if {![info exists sg_pcache($key)]} {
+        set sg_pcache($key) [sg_plan1 $out $pdn $f $wn $wp $first $outright]
+    }
+    return $sg_pcache($key)
+}
+
+proc sg_plan1 {out pdn f wn wp first outright} {
     global sg sg_cnt
     array unset sg_cnt
     set dn [sg_devices $pdn $out VGND m]
@@ -192,48 +209,63 @@ proc sg_plan {out pdn f wn wp first outright} {
         for {set k 0} {$k < $f} {incr k} { lappend devN $a; lappend devP $pdev([lindex $a 0]) }
     }
     array set g [sg_ygeom $wn $wp]
-    set trails [sg_trails $devN $devP $first 400]
+    set trails [sg_trails $devN $devP $first 200]
     if {![llength $trails]} { error "no common Euler trail for $pdn (first $first)" }
-    set best ""; set bestcost 1e9
-    foreach tr $trails {
-        lassign $tr order cN cP
-        set G [llength $order]
-        set ins {}
-        foreach i $order { lappend ins [lindex $devN $i 0] }
-        # the output crosses the gap on li1 in an end column
-        set xcols {}
-        foreach c [list 0 $G] {
-            if {[lindex $cN $c] eq $out && [lindex $cP $c] eq $out} { lappend xcols $c }
-        }
-        if {$outright || $first ne ""} { set xcols [lsearch -all -inline -exact $xcols $G] }
-        # or no li1 crossing: the output joins N and P on met1 over a wide end
-        if {!$outright} { lappend xcols -1 }
-        foreach xc $xcols {
-            foreach wl {0 1} {
-                foreach wr {0 1} {
-                    if {$xc == 0 && !$wl} continue
-                    if {$xc == $G && !$wr} continue
-                    set p [sg_route $ins $cN $cP $xc $wl $wr g]
+    # narrowest first (wide ends cost width), then li1 for the output, then least met1
+    foreach {wl wr} {0 0 1 0 0 1 1 1} {
+        set best ""; set bestcost 1e9
+        foreach tr $trails {
+            lassign $tr order cN cP
+            set G [llength $order]
+            set ins {}
+            foreach i $order { lappend ins [lindex $devN $i 0] }
+            # runs of fingers of one input: {in first last}, and where each
+            # may have its pad: on any finger, or beyond an end finger
+            set runs {}
+            set k 0
+            while {$k < $G} {
+                set j $k
+                while {$j + 1 < $G && [lindex $ins [expr {$j + 1}]] eq [lindex $ins $k]} { incr j }
+                lappend runs [list [lindex $ins $k] $k $j]
+                set k [expr {$j + 1}]
+            }
+            set combos [list {}]
+            foreach run $runs {
+                lassign $run in k j
+                set opts {}
+                for {set i $k} {$i <= $j} {incr i} { lappend opts [list $i 0.0] }
+                if {$j > $k && $k == 0} { lappend opts [list 0 -$sg(pshift)] }
+                if {$j > $k && $j == $G - 1} { lappend opts [list $j $sg(pshift)] }
+                set nc {}
+                foreach cb $combos { foreach o $opts { lappend nc [concat $cb [list $o]] } }
+                set combos $nc
+            }
+            foreach cb $combos {
+                # the output crosses the gap on li1 in every column that has it
+                # on both sides and room (li), or only on met1 (none)
+                foreach xm [expr {$outright ? "li" : "li none"}] {
+                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright g]
                     if {$p eq ""} continue
-                    # narrowest first, then li1 for the output, then least met1
-                    set cost [expr {($wl + $wr) * 3.0 + ($xc < 0 ? 2.0 : 0.0) + [dict get $p m1len]}]
+                    set cost [expr {($xm eq "none" ? 2.0 : 0.0) + [dict get $p m1len]}]
                     if {$cost < $bestcost} {
                         set bestcost $cost
-                        set best [dict merge $p [dict create ins $ins cN $cN cP $cP xc $xc wl $wl wr $wr]]
+                        set best [dict merge $p [dict create ins $ins cN $cN cP $cP wl $wl wr $wr]]
                     }
                 }
             }
         }
+        if {$best ne ""} break
     }
-    if {$best eq ""} { error "no routable layout for $pdn" }
+    if {$best eq ""} { error "no routable layout for $pdn x$f" }
     dict set best wn $wn
     dict set best wp $wp
     dict set best out $out
     return $best
 }
 
-# Columns' x, contacts and met1 routes for one trail; "" when the met1 clashes.
-proc sg_route {ins cN cP xc wl wr gname} {
+# Columns' x, pads, contacts and met1 routes for one trail, pad choice and
+# output column; "" when it does not fit (li.3 or m1.2).
+proc sg_route {ins cN cP xm wl wr runs padch out first outright gname} {
     global sg
     upvar $gname g
     set G [llength $ins]
@@ -243,6 +275,29 @@ proc sg_route {ins cN cP xc wl wr gname} {
     set cx [list 0.0]
     for {set k 1} {$k < $G} {incr k} { lappend cx [sg_g [expr {[lindex $gx $k] - $sg(pitch) / 2.0}]] }
     lappend cx [sg_g [expr {[lindex $gx end] + ($wr ? $sg(wide) : $sg(end))}]]
+    # pads: {in x first last}; li1 0.17 wide, a crossing li1 column keeps
+    # li.3 (and a pad widens towards it by sg(xshift) where it is at 0.34 + xshift)
+    set pads {}
+    foreach run $runs pc $padch {
+        lassign $run in k j
+        lassign $pc i sh
+        lappend pads [list $in [sg_g [expr {[lindex $gx $i] + $sh}]] $k $j]
+    }
+    set xcs {}
+    if {$xm eq "li"} {
+        for {set c 0} {$c <= $G} {incr c} {
+            if {[lindex $cN $c] ne $out || [lindex $cP $c] ne $out} continue
+            # an input fed from the left comes in on the mid track past column 0
+            if {$c == 0 && $first ne ""} continue
+            set ok 1
+            foreach pd $pads {
+                if {abs([lindex $pd 1] - [lindex $cx $c]) < 0.34 - 1e-6} { set ok 0 }
+            }
+            if {$ok} { lappend xcs $c }
+        }
+        if {![llength $xcs]} { return "" }
+        if {$outright && [lindex $xcs end] != $G} { return "" }
+    }
     # contacted columns per side; net -> terminals {x lo hi}
     set terms [dict create]
     for {set side 0} {$side < 2} {incr side} {
@@ -250,13 +305,14 @@ proc sg_route {ins cN cP xc wl wr gname} {
         for {set c 0} {$c <= $G} {incr c} {
             set net [lindex $cols $c]
             if {[sg_israil $net]} continue
-            if {[llength [lsearch -all -exact $cols $net]] == 1 && $c != $xc} {
+            set isx [expr {[lsearch -exact $xcs $c] >= 0}]
+            if {[llength [lsearch -all -exact $cols $net]] == 1 && !$isx} {
                 # an internal node between its two devices only: no contact
                 set other [expr {$side ? $cN : $cP}]
                 if {[lsearch -exact $other $net] < 0} continue
             }
             set x [lindex $cx $c]
-            if {$c == $xc} {
+            if {$isx} {
                 if {$side} continue
                 dict lappend terms $net [list $x [expr {$g(nc0d) - 0.08}] [expr {$g(pc1d) + 0.08 - 0.17}]]
             } elseif {$side == 0} {
@@ -266,25 +322,18 @@ proc sg_route {ins cN cP xc wl wr gname} {
             }
         }
     }
-    # inputs whose fingers are not side by side
-    set k 0
-    set runs [dict create]
-    while {$k < $G} {
-        set in [lindex $ins $k]
-        set j $k
-        while {$j + 1 < $G && [lindex $ins [expr {$j + 1}]] eq $in} { incr j }
-        dict lappend runs $in [list [lindex $gx $k] [lindex $gx $j]]
-        set k [expr {$j + 1}]
-    }
+    # met1 stays m1.2 off every pad (a router lands there); an input with
+    # pads apart joins them on met1 over the pads (MID)
     set keep {}
-    dict for {in rl} $runs {
-        foreach rr $rl {
-            lappend keep [list $in [expr {[lindex $rr 0] - 0.085}] $g(pad0) [expr {[lindex $rr 1] + 0.085}] $g(pad1)]
-        }
-        if {[llength $rl] > 1} {
-            foreach rr $rl {
-                dict lappend terms $in [list [lindex $rr 0] $g(pad0) [expr {$g(pad1) - 0.17}] pad]
-            }
+    set npads [dict create]
+    foreach pd $pads {
+        lassign $pd in x
+        lappend keep [list $in [expr {$x - 0.085}] $g(pad0) [expr {$x + 0.085}] $g(pad1)]
+        dict lappend npads $in $x
+    }
+    dict for {in xl} $npads {
+        if {[llength $xl] > 1} {
+            foreach x $xl { dict lappend terms $in [list $x $g(pad0) [expr {$g(pad1) - 0.17}] pad] }
         }
     }
     # nets needing met1: two or more terminals
@@ -292,7 +341,7 @@ proc sg_route {ins cN cP xc wl wr gname} {
     dict for {net tl} $terms { if {[llength $tl] > 1} { lappend nets $net } }
     set choices [list {}]
     foreach net $nets {
-        set isin [dict exists $runs $net]
+        set isin [dict exists $npads $net]
         set tracks [expr {$isin ? "MID" : "NL PL PH"}]
         set nc {}
         foreach ch $choices { foreach t $tracks { lappend nc [concat $ch [list $t]] } }
@@ -336,6 +385,18 @@ proc sg_route {ins cN cP xc wl wr gname} {
     if {$best eq ""} { return "" }
     dict set best gx $gx
     dict set best cx $cx
+    dict set best pads $pads
+    dict set best xcs $xcs
+    # the output pin's column: an end one if any (its li1 reaches out)
+    if {![llength $xcs]} {
+        dict set best xc -1
+    } elseif {[lsearch -exact $xcs $G] >= 0} {
+        dict set best xc $G
+    } elseif {[lsearch -exact $xcs 0] >= 0} {
+        dict set best xc 0
+    } else {
+        dict set best xc [lindex $xcs 0]
+    }
     dict set best width [lindex $cx end]
     return $best
 }
@@ -376,7 +437,7 @@ proc sr {layer x1 y1 x2 y2} {
 
 # Draw a planned gate stage with column 0 at x = ox.
 proc sg_draw_gate {p ox} {
-    global row
+    global row sg
     set wn [dict get $p wn]
     set wp [dict get $p wp]
     array set g [sg_ygeom $wn $wp]
@@ -385,7 +446,7 @@ proc sg_draw_gate {p ox} {
     set ins [dict get $p ins]
     set cN [dict get $p cN]
     set cP [dict get $p cP]
-    set xc [dict get $p xc]
+    set xcs [dict get $p xcs]
     set G [llength $ins]
     set xa [lindex $cx 0]
     set xb [lindex $cx end]
@@ -397,20 +458,19 @@ proc sg_draw_gate {p ox} {
         sr nmoslvt [expr {$x - 0.075}] $g(ny0) [expr {$x + 0.075}] $g(ny1)
         sr pmos [expr {$x - 0.075}] $g(py0) [expr {$x + 0.075}] $g(py1)
     }
-    # pads: one per run of fingers of one input
-    set k 0
-    while {$k < $G} {
-        set in [lindex $ins $k]
-        set j $k
-        while {$j + 1 < $G && [lindex $ins [expr {$j + 1}]] eq $in} { incr j }
-        set x0 [lindex $gx $k]; set x1 [lindex $gx $j]
-        sr poly [expr {$x0 - 0.135}] $g(pad0) [expr {$x1 + 0.135}] $g(pad1)
-        for {set i $k} {$i <= $j} {incr i} {
-            set x [lindex $gx $i]
-            sr polycont [expr {$x - 0.085}] $row(mid_li_y0) [expr {$x + 0.085}] $row(mid_li_y1)
-        }
-        sr locali [expr {$x0 - 0.085}] $g(pad0) [expr {$x1 + 0.085}] $g(pad1)
-        set k [expr {$j + 1}]
+    # pads: a poly bar over the run's fingers in the gap, the contact and
+    # li1 at the pad's x; the li1 wider where it has room (li.3), so that the
+    # retargeter can put the pin on its row's x track without a stub
+    set pads [dict get $p pads]
+    foreach pd $pads i [lsearch -all $pads *] {
+        lassign $pd in x k j
+        set x [sg_g [expr {$x + $ox}]]
+        set xa [expr {min($x - 0.135, [lindex $gx $k] - 0.075)}]
+        set xb [expr {max($x + 0.135, [lindex $gx $j] + 0.075)}]
+        sr poly $xa $g(pad0) $xb $g(pad1)
+        sr polycont [expr {$x - 0.085}] $row(mid_li_y0) [expr {$x + 0.085}] $row(mid_li_y1)
+        lassign [sg_padslack $p $i] el er
+        sr locali [expr {$x - 0.085 - $el}] $g(pad0) [expr {$x + 0.085 + $er}] $g(pad1)
     }
     # contact columns
     for {set c 0} {$c <= $G} {incr c} {
@@ -420,7 +480,8 @@ proc sg_draw_gate {p ox} {
         set pn [lindex $cP $c]
         set ncon [expr {$c == 0 || $c == $G || [sg_israil $nn] || [llength [lsearch -all -exact $cN $nn]] > 1 || [lsearch -exact $cP $nn] >= 0}]
         set pcon [expr {$c == 0 || $c == $G || [sg_israil $pn] || [llength [lsearch -all -exact $cP $pn]] > 1 || [lsearch -exact $cN $pn] >= 0}]
-        if {$c == $xc} {
+        if {[lsearch -exact $xcs $c] >= 0} {
+            # an output column: li1 from N to P through the gap
             sr ndiffc $xl $g(nc0d) $xr $g(nc1x)
             sr pdiffc $xl $g(pc0x) $xr $g(pc1d)
             sr locali $xl [expr {$g(nc0d) - 0.08}] $xr [expr {$g(pc1d) + 0.08}]
@@ -455,10 +516,68 @@ proc sg_draw_gate {p ox} {
     }
 }
 
+# Room (left, right) for pad i's li1 to widen: li.3 to the other pads and
+# to the output column's li1 in the gap, at most 0.07 (the next pad's share).
+proc sg_padslack {p i} {
+    set pads [dict get $p pads]
+    set x [lindex $pads $i 1]
+    set objs {}
+    foreach pd $pads j [lsearch -all $pads *] { if {$j != $i} { lappend objs [lindex $pd 1] } }
+    foreach c [dict get $p xcs] { lappend objs [lindex [dict get $p cx] $c] }
+    set el 0.07; set er 0.07
+    foreach o $objs {
+        if {$o < $x} {
+            set el [expr {min($el, $x - $o - 0.34)}]
+        } else {
+            set er [expr {min($er, $o - $x - 0.34)}]
+        }
+    }
+    return [list [sg_g [expr {max(0.0, $el)}]] [sg_g [expr {max(0.0, $er)}]]]
+}
+
+# Offset of the content in the cell: the one that puts the pins nearest the
+# site centres (the retargeter maps site centres onto its x tracks), among
+# those that keep the content inside.  pins: list of {x left_slack right_slack}.
+proc sg_align {pins lo hi w} {
+    global row
+    set s $row(site)
+    set omin [expr {-$lo}]
+    set omax [expr {$w - $hi}]
+    set best ""; set bestc 1e9
+    set mid [expr {($omin + $omax) / 2.0}]
+    for {set o [sg_g $omin]} {$o <= $omax + 1e-9} {set o [sg_g [expr {$o + 0.005}]]} {
+        if {$o < $omin - 1e-9} continue
+        set worst 0.0; set sum 0.0
+        foreach p $pins {
+            lassign $p x tl tr
+            # 0.02 inside the slack where there is slack: the retargeter's
+            # stretch moves things by a few nm
+            set m [expr {min(0.02, ($tl + $tr) / 2.0)}]
+            set a [expr {$x + $o - $tl + $m}]
+            set b [expr {$x + $o + $tr - $m}]
+            # nearest site centre to the interval [a, b]
+            set k [expr {round(($a + $b) / 2.0 / $s - 0.5)}]
+            set d 1e9
+            foreach kk [list [expr {$k - 1}] $k [expr {$k + 1}]] {
+                set c [expr {($kk + 0.5) * $s}]
+                set dd [expr {$c < $a ? $a - $c : ($c > $b ? $c - $b : 0.0)}]
+                if {$dd < $d} { set d $dd }
+            }
+            if {$d > $worst} { set worst $d }
+            set sum [expr {$sum + $d}]
+        }
+        set cost [expr {$worst * 100 + $sum + abs($o - $mid) * 0.01}]
+        if {$cost < $bestc - 1e-9} { set bestc $cost; set best $o }
+    }
+    return [list $best $bestc]
+}
+
 # Width from column 0 to the last column of an sc_stage of nf fingers.
 proc sg_invspan {nf} { return [expr {$nf * 0.46}] }
 
-proc sg_cell {name ports stages} {
+# Plan the stages with the output column sg(xshift) farther out: returns
+# {plans pos nsites ox cost} (cost: how far the pins are from the site centres)
+proc sg_layout {stages egap} {
     global row sg
     set ns [llength $stages]
     # plan: each stage's x extent relative to its own origin, and the
@@ -480,7 +599,7 @@ proc sg_cell {name ports stages} {
             set p [sg_plan $out $pdn $f $wn $wp $first [expr {$next ne ""}]]
             if {$k > 0} {
                 # from the inverter's last column: diffusion 0.145 + difftap.3 + 0.125
-                set x [sg_g [expr {$x + 0.145 + 0.27 + 0.125}]]
+                set x [sg_g [expr {$x + 0.145 + 0.27 + 0.125 + $egap}]]
             }
             lappend plans $p
             lappend pos $x
@@ -491,7 +610,7 @@ proc sg_cell {name ports stages} {
             lassign $st _ out in nf wn wp nfn
             if {$k > 0} {
                 # from the gate's last (output) column: 0.125 + difftap.3 + 0.145
-                set x [sg_g [expr {$x + 0.125 + 0.27 + 0.145}]]
+                set x [sg_g [expr {$x + 0.125 + 0.27 + 0.145 + $egap}]]
             }
             lappend plans {}
             lappend pos $x
@@ -502,7 +621,59 @@ proc sg_cell {name ports stages} {
     }
     set span [expr {$hi - $lo}]
     set nsites [expr {int(ceil($span / $row(site) - 1e-6))}]
-    set ox [sg_g [expr {($nsites * $row(site) - $span) / 2.0 - $lo}]]
+    # pins and their slack inside their li1 (relative x)
+    set apins {}
+    for {set k 0} {$k < $ns} {incr k} {
+        set st [lindex $stages $k]
+        set x0 [lindex $pos $k]
+        set p [lindex $plans $k]
+        if {[lindex $st 0] eq "gate"} {
+            set xc [dict get $p xc]
+            set pads [dict get $p pads]
+            foreach pd $pads i [lsearch -all $pads *] {
+                lassign [sg_padslack $p $i] el er
+                lappend apins [list [expr {[lindex $pd 1] + $x0}] $el $er]
+            }
+            set G [llength [dict get $p gx]]
+            if {$xc >= 0 && $k == $ns - 1} {
+                set sl [expr {$xc == 0 ? $sg(oslack) : 0}]
+                set sr [expr {$xc == $G ? $sg(oslack) : 0}]
+                lappend apins [list [expr {[lindex [dict get $p cx] $xc] + $x0}] $sl $sr]
+            }
+        } else {
+            if {$k == 0} { lappend apins [list $x0 0.085 0.085] }
+            if {$k == $ns - 1} { lappend apins [list [expr {$x0 + 0.46}] 0 $sg(oslack)] }
+        }
+    }
+    lassign [sg_align $apins $lo $hi [expr {$nsites * $row(site)}]] ox cost
+    return [dict create plans $plans pos $pos nsites $nsites ox $ox cost $cost]
+}
+
+proc sg_cell {name ports stages} {
+    global row sg
+    set ns [llength $stages]
+    # the narrowest cell, then the one whose pins sit best on the site centres
+    set best ""
+    # (a wider gap between stages is free where the cell has room: the mid
+    # li1 track spans it)
+    set egaps [expr {$ns > 1 ? {0.0 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.2} : {0.0}}]
+    foreach xs {0.05 0.03 0.0} {
+        set sg(xshift) $xs
+        set sg(wide) [expr {0.34 + $xs}]
+        foreach eg $egaps {
+            set L [sg_layout $stages $eg]
+            if {$best eq "" || [dict get $L nsites] < [dict get $best nsites] ||
+                ([dict get $L nsites] == [dict get $best nsites] && [dict get $L cost] < [dict get $best cost] - 1e-9)} {
+                set best [dict merge $L [dict create xs $xs eg $eg]]
+            }
+        }
+    }
+    set sg(xshift) [dict get $best xs]
+    set sg(wide) [expr {0.34 + $sg(xshift)}]
+    set plans [dict get $best plans]
+    set pos [dict get $best pos]
+    set nsites [dict get $best nsites]
+    set ox [dict get $best ox]
     sc_begin $name $nsites
     sc_implants
     set pins {}
@@ -515,13 +686,23 @@ proc sg_cell {name ports stages} {
             sg_draw_gate $p $x0
             set gx [dict get $p gx]
             set ins [dict get $p ins]
-            foreach in $ins gxi $gx {
-                if {![dict exists $pins $in]} { dict set pins $in [list [sg_g [expr {$gxi + $x0}]] [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]] }
+            foreach pd [dict get $p pads] {
+                set in [lindex $pd 0]
+                if {![dict exists $pins $in]} { dict set pins $in [list [sg_g [expr {[lindex $pd 1] + $x0}]] [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]] }
             }
             set xc [dict get $p xc]
             if {$xc >= 0} {
                 set xo [sg_g [expr {[lindex [dict get $p cx] $xc] + $x0}]]
                 dict set pins [lindex $st 1] [list $xo [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]]
+                if {$last && ($xc == 0 || $xc == [llength [dict get $p gx]])} {
+                    # the output pin's li1 reaches out of the column towards the
+                    # cell edge (room for the retargeter's x track)
+                    if {$xc} {
+                        sr locali $xo $row(mid_li_y0) [expr {$xo + 0.085 + $sg(oslack)}] $row(mid_li_y1)
+                    } else {
+                        sr locali [expr {$xo - 0.085 - $sg(oslack)}] $row(mid_li_y0) $xo $row(mid_li_y1)
+                    }
+                }
             } else {
                 # no li1 crossing: the label on the output's first N column
                 array set g [sg_ygeom [dict get $p wn] [dict get $p wp]]
@@ -544,6 +725,10 @@ proc sg_cell {name ports stages} {
                 set xend [sg_g [expr {[lindex [dict get $pn gx] 0] + $xn}]]
             }
             sc_stage $x0 $nf $wn $wp $xend $nfn
+            if {$last} {
+                set xo [sg_g [expr {$x0 + 0.46}]]
+                sr locali $xo $row(mid_li_y0) [expr {$xo + 0.085 + $sg(oslack)}] $row(mid_li_y1)
+            }
             if {$k == 0} { sc_inpad $x0 }
             dict set pins $in [list $x0 [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]]
             dict set pins $out [list [sg_g [expr {$x0 + 0.46}]] [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439966
+timestamp 1797441092
 << checkpaint >>
 rect -1260 1842 1628 1852
 rect -1298 -999 1666 1842
@@ -11,79 +11,85 @@ rect -38 261 406 582
 << pwell >>
 rect 0 -17 368 261
 << pmos >>
-rect 131 297 161 497
-rect 227 297 257 497
+rect 123 297 153 497
+rect 219 297 249 497
 << nmoslvt >>
-rect 131 47 161 177
-rect 227 47 257 177
+rect 123 47 153 177
+rect 219 47 249 177
 << ndiff >>
-rect 53 165 131 177
-rect 53 67 61 165
-rect 95 67 131 165
-rect 53 47 131 67
-rect 161 47 227 177
-rect 257 149 315 177
-rect 257 59 273 149
-rect 307 59 315 149
-rect 257 47 315 59
+rect 35 165 123 177
+rect 35 67 43 165
+rect 77 67 123 165
+rect 35 47 123 67
+rect 153 47 219 177
+rect 249 149 307 177
+rect 249 59 265 149
+rect 299 59 307 149
+rect 249 47 307 59
 << pdiff >>
-rect 53 477 131 497
-rect 53 309 61 477
-rect 95 309 131 477
-rect 53 297 131 309
-rect 161 485 227 497
-rect 161 315 177 485
-rect 211 315 227 485
-rect 161 297 227 315
-rect 257 477 315 497
-rect 257 315 273 477
-rect 307 315 315 477
-rect 257 297 315 315
+rect 35 477 123 497
+rect 35 309 43 477
+rect 77 309 123 477
+rect 35 297 123 309
+rect 153 485 219 497
+rect 153 315 169 485
+rect 203 315 219 485
+rect 153 297 219 315
+rect 249 477 307 497
+rect 249 315 265 477
+rect 299 315 307 477
+rect 249 297 307 315
 << ndiffc >>
-rect 61 67 95 165
-rect 273 59 307 149
+rect 43 67 77 165
+rect 265 59 299 149
 << pdiffc >>
-rect 61 309 95 477
-rect 177 315 211 485
-rect 273 315 307 477
+rect 43 309 77 477
+rect 169 315 203 485
+rect 265 315 299 477
 << poly >>
-rect 131 497 161 523
-rect 227 497 257 523
-rect 131 265 161 297
-rect 227 265 257 297
-rect 119 249 173 265
-rect 119 215 129 249
-rect 163 215 173 249
-rect 119 199 173 215
-rect 215 249 269 265
-rect 215 215 225 249
-rect 259 215 269 249
-rect 215 199 269 215
-rect 131 177 161 199
-rect 227 177 257 199
-rect 131 21 161 47
-rect 227 21 257 47
+rect 123 497 153 523
+rect 219 497 249 523
+rect 123 265 153 297
+rect 219 265 249 297
+rect 111 249 165 265
+rect 111 215 121 249
+rect 155 215 165 249
+rect 111 199 165 215
+rect 207 249 261 265
+rect 207 215 217 249
+rect 251 215 261 249
+rect 207 199 261 215
+rect 123 177 153 199
+rect 219 177 249 199
+rect 123 21 153 47
+rect 219 21 249 47
 << polycont >>
-rect 129 215 163 249
-rect 225 215 259 249
+rect 121 215 155 249
+rect 217 215 251 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 368 561
-rect 61 477 95 493
-rect 177 485 211 527
-rect 177 299 211 315
-rect 273 477 307 493
-rect 61 165 95 299
-rect 129 249 163 265
-rect 129 199 163 215
-rect 225 249 259 265
-rect 225 199 259 215
-rect 61 51 95 67
-rect 273 149 307 165
-rect 273 17 307 59
+rect 43 477 77 493
+rect 169 485 203 527
+rect 169 299 203 315
+rect 265 477 299 493
+rect 43 249 77 299
+rect 25 215 77 249
+rect 43 165 77 215
+rect 111 249 169 265
+rect 111 215 121 249
+rect 155 215 169 249
+rect 111 199 169 215
+rect 203 249 265 265
+rect 203 215 217 249
+rect 251 215 265 249
+rect 203 199 265 215
+rect 43 51 77 67
+rect 265 149 299 165
+rect 265 17 299 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -94,10 +100,10 @@ rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
-rect 61 309 95 333
-rect 61 299 95 309
-rect 273 315 307 333
-rect 273 299 307 315
+rect 43 309 77 333
+rect 43 299 77 309
+rect 265 315 299 333
+rect 265 299 299 315
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -110,11 +116,11 @@ rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 368 561
 rect 0 496 368 527
-rect 49 333 319 339
-rect 49 299 61 333
-rect 95 299 273 333
-rect 307 299 319 333
-rect 49 293 319 299
+rect 31 333 311 339
+rect 31 299 43 333
+rect 77 299 265 333
+rect 299 299 311 333
+rect 31 293 311 299
 rect 0 17 368 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -123,9 +129,9 @@ rect 247 -17 305 17
 rect 339 -17 368 17
 rect 0 -48 368 -17
 << labels >>
-flabel locali 129 215 163 249 0 FreeSans 320 0 0 0 A
+flabel locali 121 215 155 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 225 215 259 249 0 FreeSans 320 0 0 0 B
+flabel locali 217 215 251 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -135,7 +141,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali 61 215 95 249 0 FreeSans 320 0 0 0 Y
+flabel locali 43 215 77 249 0 FreeSans 320 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 368 544

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439969
+timestamp 1797441096
 << checkpaint >>
 rect -1260 1842 1720 1852
 rect -1298 -999 1758 1842
@@ -11,78 +11,78 @@ rect -38 261 498 582
 << pwell >>
 rect 0 -17 460 261
 << pmos >>
-rect 129 297 159 497
-rect 225 297 255 497
-rect 321 297 351 497
+rect 123 297 153 497
+rect 219 297 249 497
+rect 315 297 345 497
 << nmoslvt >>
-rect 129 47 159 177
-rect 225 47 255 177
-rect 321 47 351 177
+rect 123 47 153 177
+rect 219 47 249 177
+rect 315 47 345 177
 << ndiff >>
-rect 51 165 129 177
-rect 51 67 59 165
-rect 93 67 129 165
-rect 51 47 129 67
-rect 159 47 225 177
-rect 255 47 321 177
-rect 351 149 409 177
-rect 351 59 367 149
-rect 401 59 409 149
-rect 351 47 409 59
+rect 35 165 123 177
+rect 35 67 43 165
+rect 77 67 123 165
+rect 35 47 123 67
+rect 153 47 219 177
+rect 249 47 315 177
+rect 345 149 403 177
+rect 345 59 361 149
+rect 395 59 403 149
+rect 345 47 403 59
 << pdiff >>
-rect 51 477 129 497
-rect 51 309 59 477
-rect 93 309 129 477
-rect 51 297 129 309
-rect 159 485 225 497
-rect 159 315 175 485
-rect 209 315 225 485
-rect 159 297 225 315
-rect 255 477 321 497
-rect 255 315 271 477
-rect 305 315 321 477
-rect 255 297 321 315
-rect 351 485 409 497
-rect 351 315 367 485
-rect 401 315 409 485
-rect 351 297 409 315
+rect 35 477 123 497
+rect 35 309 43 477
+rect 77 309 123 477
+rect 35 297 123 309
+rect 153 485 219 497
+rect 153 315 169 485
+rect 203 315 219 485
+rect 153 297 219 315
+rect 249 477 315 497
+rect 249 315 265 477
+rect 299 315 315 477
+rect 249 297 315 315
+rect 345 485 403 497
+rect 345 315 361 485
+rect 395 315 403 485
+rect 345 297 403 315
 << ndiffc >>
-rect 59 67 93 165
-rect 367 59 401 149
+rect 43 67 77 165
+rect 361 59 395 149
 << pdiffc >>
-rect 59 309 93 477
-rect 175 315 209 485
-rect 271 315 305 477
-rect 367 315 401 485
+rect 43 309 77 477
+rect 169 315 203 485
+rect 265 315 299 477
+rect 361 315 395 485
 << poly >>
-rect 129 497 159 523
-rect 225 497 255 523
-rect 321 497 351 523
-rect 129 265 159 297
-rect 225 265 255 297
-rect 321 265 351 297
-rect 117 249 171 265
-rect 117 215 127 249
-rect 161 215 171 249
-rect 117 199 171 215
-rect 213 249 267 265
-rect 213 215 223 249
-rect 257 215 267 249
-rect 213 199 267 215
-rect 309 249 363 265
-rect 309 215 319 249
-rect 353 215 363 249
-rect 309 199 363 215
-rect 129 177 159 199
-rect 225 177 255 199
-rect 321 177 351 199
-rect 129 21 159 47
-rect 225 21 255 47
-rect 321 21 351 47
+rect 123 497 153 523
+rect 219 497 249 523
+rect 315 497 345 523
+rect 123 265 153 297
+rect 219 265 249 297
+rect 315 265 345 297
+rect 111 249 165 265
+rect 111 215 121 249
+rect 155 215 165 249
+rect 111 199 165 215
+rect 207 249 261 265
+rect 207 215 217 249
+rect 251 215 261 249
+rect 207 199 261 215
+rect 303 249 357 265
+rect 303 215 313 249
+rect 347 215 357 249
+rect 303 199 357 215
+rect 123 177 153 199
+rect 219 177 249 199
+rect 315 177 345 199
+rect 123 21 153 47
+rect 219 21 249 47
+rect 315 21 345 47
 << polycont >>
-rect 127 215 161 249
-rect 223 215 257 249
-rect 319 215 353 249
+rect 121 215 155 249
+rect 217 215 251 249
+rect 313 215 347 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -90,22 +90,30 @@ rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
-rect 59 477 93 493
-rect 175 485 209 527
-rect 175 299 209 315
-rect 271 477 305 493
-rect 367 485 401 527
-rect 367 299 401 315
-rect 59 165 93 299
-rect 127 249 161 265
-rect 127 199 161 215
-rect 223 249 257 265
-rect 223 199 257 215
-rect 319 249 353 265
-rect 319 199 353 215
-rect 59 51 93 67
-rect 367 149 401 165
-rect 367 17 401 59
+rect 43 477 77 493
+rect 169 485 203 527
+rect 169 299 203 315
+rect 265 477 299 493
+rect 361 485 395 527
+rect 361 299 395 315
+rect 43 249 77 299
+rect 25 215 77 249
+rect 43 165 77 215
+rect 111 249 169 265
+rect 111 215 121 249
+rect 155 215 169 249
+rect 111 199 169 215
+rect 203 249 265 265
+rect 203 215 217 249
+rect 251 215 265 249
+rect 203 199 265 215
+rect 299 249 361 265
+rect 299 215 313 249
+rect 347 215 361 249
+rect 299 199 361 215
+rect 43 51 77 67
+rect 361 149 395 165
+rect 361 17 395 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -118,10 +126,10 @@ rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
-rect 59 309 93 333
-rect 59 299 93 309
-rect 271 315 305 333
-rect 271 299 305 315
+rect 43 309 77 333
+rect 43 299 77 309
+rect 265 315 299 333
+rect 265 299 299 315
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -136,11 +144,11 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
 rect 0 496 460 527
-rect 47 333 317 339
-rect 47 299 59 333
-rect 93 299 271 333
-rect 305 299 317 333
-rect 47 293 317 299
+rect 31 333 311 339
+rect 31 299 43 333
+rect 77 299 265 333
+rect 299 299 311 333
+rect 31 293 311 299
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -150,11 +158,11 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
 << labels >>
-flabel locali 127 215 161 249 0 FreeSans 320 0 0 0 A
+flabel locali 121 215 155 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 223 215 257 249 0 FreeSans 320 0 0 0 B
+flabel locali 217 215 251 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
-flabel locali 319 215 353 249 0 FreeSans 320 0 0 0 C
+flabel locali 313 215 347 249 0 FreeSans 320 0 0 0 C
 port 3 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -164,7 +172,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali 59 215 93 249 0 FreeSans 320 0 0 0 Y
+flabel locali 43 215 77 249 0 FreeSans 320 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 460 544

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439969
+timestamp 1797441097
 << checkpaint >>
 rect -1260 1842 1720 1852
 rect -1298 -999 1758 1842
@@ -11,78 +11,78 @@ rect -38 261 498 582
 << pwell >>
 rect 0 -17 460 261
 << pmos >>
-rect 109 297 139 497
-rect 205 297 235 497
-rect 301 297 331 497
+rect 115 297 145 497
+rect 211 297 241 497
+rect 307 297 337 497
 << nmoslvt >>
-rect 109 47 139 177
-rect 205 47 235 177
-rect 301 47 331 177
+rect 115 47 145 177
+rect 211 47 241 177
+rect 307 47 337 177
 << ndiff >>
-rect 51 149 109 177
-rect 51 59 59 149
-rect 93 59 109 149
-rect 51 47 109 59
-rect 139 149 205 177
-rect 139 67 155 149
-rect 189 67 205 149
-rect 139 47 205 67
-rect 235 149 301 177
-rect 235 59 251 149
-rect 285 59 301 149
-rect 235 47 301 59
-rect 331 165 409 177
-rect 331 67 367 165
-rect 401 67 409 165
-rect 331 47 409 67
+rect 57 149 115 177
+rect 57 59 65 149
+rect 99 59 115 149
+rect 57 47 115 59
+rect 145 149 211 177
+rect 145 67 161 149
+rect 195 67 211 149
+rect 145 47 211 67
+rect 241 149 307 177
+rect 241 59 257 149
+rect 291 59 307 149
+rect 241 47 307 59
+rect 337 165 425 177
+rect 337 67 383 165
+rect 417 67 425 165
+rect 337 47 425 67
 << pdiff >>
-rect 51 485 109 497
-rect 51 315 59 485
-rect 93 315 109 485
-rect 51 297 109 315
-rect 139 297 205 497
-rect 235 297 301 497
-rect 331 477 409 497
-rect 331 309 367 477
-rect 401 309 409 477
-rect 331 297 409 309
+rect 57 485 115 497
+rect 57 315 65 485
+rect 99 315 115 485
+rect 57 297 115 315
+rect 145 297 211 497
+rect 241 297 307 497
+rect 337 477 425 497
+rect 337 309 383 477
+rect 417 309 425 477
+rect 337 297 425 309
 << ndiffc >>
-rect 59 59 93 149
-rect 155 67 189 149
-rect 251 59 285 149
-rect 367 67 401 165
+rect 65 59 99 149
+rect 161 67 195 149
+rect 257 59 291 149
+rect 383 67 417 165
 << pdiffc >>
-rect 59 315 93 485
-rect 367 309 401 477
+rect 65 315 99 485
+rect 383 309 417 477
 << poly >>
-rect 109 497 139 523
-rect 205 497 235 523
-rect 301 497 331 523
-rect 109 265 139 297
-rect 205 265 235 297
-rect 301 265 331 297
-rect 97 249 151 265
-rect 97 215 107 249
-rect 141 215 151 249
-rect 97 199 151 215
-rect 193 249 247 265
-rect 193 215 203 249
-rect 237 215 247 249
-rect 193 199 247 215
-rect 289 249 343 265
-rect 289 215 299 249
-rect 333 215 343 249
-rect 289 199 343 215
-rect 109 177 139 199
-rect 205 177 235 199
-rect 301 177 331 199
-rect 109 21 139 47
-rect 205 21 235 47
-rect 301 21 331 47
+rect 115 497 145 523
+rect 211 497 241 523
+rect 307 497 337 523
+rect 115 265 145 297
+rect 211 265 241 297
+rect 307 265 337 297
+rect 103 249 157 265
+rect 103 215 113 249
+rect 147 215 157 249
+rect 103 199 157 215
+rect 199 249 253 265
+rect 199 215 209 249
+rect 243 215 253 249
+rect 199 199 253 215
+rect 295 249 349 265
+rect 295 215 305 249
+rect 339 215 349 249
+rect 295 199 349 215
+rect 115 177 145 199
+rect 211 177 241 199
+rect 307 177 337 199
+rect 115 21 145 47
+rect 211 21 241 47
+rect 307 21 337 47
 << polycont >>
-rect 107 215 141 249
-rect 203 215 237 249
-rect 299 215 333 249
+rect 113 215 147 249
+rect 209 215 243 249
+rect 305 215 339 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -90,23 +90,31 @@ rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
-rect 59 485 93 527
-rect 59 299 93 315
-rect 367 477 401 493
-rect 107 249 141 265
-rect 107 199 141 215
-rect 203 249 237 265
-rect 203 199 237 215
-rect 299 249 333 265
-rect 299 199 333 215
-rect 367 165 401 309
-rect 59 149 93 165
-rect 59 17 93 59
-rect 155 149 189 165
-rect 155 51 189 67
-rect 251 149 285 165
-rect 251 17 285 59
-rect 367 51 401 67
+rect 65 485 99 527
+rect 65 299 99 315
+rect 383 477 417 493
+rect 99 249 161 265
+rect 99 215 113 249
+rect 147 215 161 249
+rect 99 199 161 215
+rect 195 249 257 265
+rect 195 215 209 249
+rect 243 215 257 249
+rect 195 199 257 215
+rect 291 249 349 265
+rect 291 215 305 249
+rect 339 215 349 249
+rect 291 199 349 215
+rect 383 249 417 309
+rect 383 215 435 249
+rect 383 165 417 215
+rect 65 149 99 165
+rect 65 17 99 59
+rect 161 149 195 165
+rect 161 51 195 67
+rect 257 149 291 165
+rect 257 17 291 59
+rect 383 51 417 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -119,8 +127,8 @@ rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
-rect 155 82 189 116
-rect 367 82 401 116
+rect 161 82 195 116
+rect 383 82 417 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -135,11 +143,11 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
 rect 0 496 460 527
-rect 143 116 413 122
-rect 143 82 155 116
-rect 189 82 367 116
-rect 401 82 413 116
-rect 143 76 413 82
+rect 149 116 429 122
+rect 149 82 161 116
+rect 195 82 383 116
+rect 417 82 429 116
+rect 149 76 429 82
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -149,11 +157,11 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
 << labels >>
-flabel locali 107 215 141 249 0 FreeSans 320 0 0 0 A
+flabel locali 113 215 147 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 203 215 237 249 0 FreeSans 320 0 0 0 B
+flabel locali 209 215 243 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
-flabel locali 299 215 333 249 0 FreeSans 320 0 0 0 C
+flabel locali 305 215 339 249 0 FreeSans 320 0 0 0 C
 port 3 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -163,7 +171,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali 367 215 401 249 0 FreeSans 320 0 0 0 Y
+flabel locali 383 215 417 249 0 FreeSans 320 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 460 544

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439968
+timestamp 1797441095
 << checkpaint >>
 rect -1260 1842 1720 1852
 rect -1298 -999 1758 1842
@@ -11,82 +11,82 @@ rect -38 261 498 582
 << pwell >>
 rect 0 -17 460 261
 << pmos >>
-rect 129 297 159 497
-rect 225 297 255 497
-rect 321 297 351 497
+rect 115 297 145 497
+rect 211 297 241 497
+rect 307 297 337 497
 << nmoslvt >>
-rect 129 47 159 177
-rect 225 47 255 177
-rect 321 47 351 177
+rect 115 47 145 177
+rect 211 47 241 177
+rect 307 47 337 177
 << ndiff >>
-rect 51 165 129 177
-rect 51 67 59 165
-rect 93 67 129 165
-rect 51 47 129 67
-rect 159 149 225 177
-rect 159 67 175 149
-rect 209 67 225 149
-rect 159 47 225 67
-rect 255 149 321 177
-rect 255 59 271 149
-rect 305 59 321 149
-rect 255 47 321 59
-rect 351 149 409 177
-rect 351 67 367 149
-rect 401 67 409 149
-rect 351 47 409 67
+rect 57 149 115 177
+rect 57 67 65 149
+rect 99 67 115 149
+rect 57 47 115 67
+rect 145 149 211 177
+rect 145 59 161 149
+rect 195 59 211 149
+rect 145 47 211 59
+rect 241 149 307 177
+rect 241 67 257 149
+rect 291 67 307 149
+rect 241 47 307 67
+rect 337 165 425 177
+rect 337 67 383 165
+rect 417 67 425 165
+rect 337 47 425 67
 << pdiff >>
-rect 51 477 129 497
-rect 51 309 59 477
-rect 93 309 129 477
-rect 51 297 129 309
-rect 159 485 225 497
-rect 159 315 175 485
-rect 209 315 225 485
-rect 159 297 225 315
-rect 255 297 321 497
-rect 351 477 409 497
-rect 351 315 367 477
-rect 401 315 409 477
-rect 351 297 409 315
+rect 57 477 115 497
+rect 57 315 65 477
+rect 99 315 115 477
+rect 57 297 115 315
+rect 145 297 211 497
+rect 241 485 307 497
+rect 241 315 257 485
+rect 291 315 307 485
+rect 241 297 307 315
+rect 337 477 425 497
+rect 337 309 383 477
+rect 417 309 425 477
+rect 337 297 425 309
 << ndiffc >>
-rect 59 67 93 165
-rect 175 67 209 149
-rect 271 59 305 149
-rect 367 67 401 149
+rect 65 67 99 149
+rect 161 59 195 149
+rect 257 67 291 149
+rect 383 67 417 165
 << pdiffc >>
-rect 59 309 93 477
-rect 175 315 209 485
-rect 367 315 401 477
+rect 65 315 99 477
+rect 257 315 291 485
+rect 383 309 417 477
 << poly >>
-rect 129 497 159 523
-rect 225 497 255 523
-rect 321 497 351 523
-rect 129 265 159 297
-rect 225 265 255 297
-rect 321 265 351 297
-rect 117 249 171 265
-rect 117 215 127 249
-rect 161 215 171 249
-rect 117 199 171 215
-rect 213 249 267 265
-rect 213 215 223 249
-rect 257 215 267 249
-rect 213 199 267 215
-rect 309 249 363 265
-rect 309 215 319 249
-rect 353 215 363 249
-rect 309 199 363 215
-rect 129 177 159 199
-rect 225 177 255 199
-rect 321 177 351 199
-rect 129 21 159 47
-rect 225 21 255 47
-rect 321 21 351 47
+rect 115 497 145 523
+rect 211 497 241 523
+rect 307 497 337 523
+rect 115 265 145 297
+rect 211 265 241 297
+rect 307 265 337 297
+rect 103 249 157 265
+rect 103 215 113 249
+rect 147 215 157 249
+rect 103 199 157 215
+rect 199 249 253 265
+rect 199 215 209 249
+rect 243 215 253 249
+rect 199 199 253 215
+rect 295 249 349 265
+rect 295 215 305 249
+rect 339 215 349 249
+rect 295 199 349 215
+rect 115 177 145 199
+rect 211 177 241 199
+rect 307 177 337 199
+rect 115 21 145 47
+rect 211 21 241 47
+rect 307 21 337 47
 << polycont >>
-rect 127 215 161 249
-rect 223 215 257 249
-rect 319 215 353 249
+rect 113 215 147 249
+rect 209 215 243 249
+rect 305 215 339 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -94,24 +94,32 @@ rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
-rect 59 477 93 493
-rect 175 485 209 527
-rect 175 299 209 315
-rect 367 477 401 493
-rect 59 165 93 299
-rect 127 249 161 265
-rect 127 199 161 215
-rect 223 249 257 265
-rect 223 199 257 215
-rect 319 249 353 265
-rect 319 199 353 215
-rect 59 51 93 67
-rect 175 149 209 165
-rect 175 51 209 67
-rect 271 149 305 165
-rect 271 17 305 59
-rect 367 149 401 165
-rect 367 51 401 67
+rect 65 477 99 493
+rect 257 485 291 527
+rect 257 299 291 315
+rect 383 477 417 493
+rect 99 249 161 265
+rect 99 215 113 249
+rect 147 215 161 249
+rect 99 199 161 215
+rect 195 249 257 265
+rect 195 215 209 249
+rect 243 215 257 249
+rect 195 199 257 215
+rect 291 249 349 265
+rect 291 215 305 249
+rect 339 215 349 249
+rect 291 199 349 215
+rect 383 249 417 299
+rect 383 215 435 249
+rect 383 165 417 215
+rect 65 149 99 165
+rect 65 51 99 67
+rect 161 149 195 165
+rect 161 17 195 59
+rect 257 149 291 165
+rect 257 51 291 67
+rect 383 51 417 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -124,12 +132,12 @@ rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
-rect 59 309 93 333
-rect 59 299 93 309
-rect 367 315 401 333
-rect 367 299 401 315
-rect 175 82 209 116
-rect 367 82 401 116
+rect 65 315 99 333
+rect 65 299 99 315
+rect 383 309 417 333
+rect 383 299 417 309
+rect 65 82 99 116
+rect 257 82 291 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -144,16 +152,16 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
 rect 0 496 460 527
-rect 47 333 413 339
-rect 47 299 59 333
-rect 93 299 367 333
-rect 401 299 413 333
-rect 47 293 413 299
-rect 163 116 413 122
-rect 163 82 175 116
-rect 209 82 367 116
-rect 401 82 413 116
-rect 163 76 413 82
+rect 53 333 429 339
+rect 53 299 65 333
+rect 99 299 383 333
+rect 417 299 429 333
+rect 53 293 429 299
+rect 53 116 303 122
+rect 53 82 65 116
+rect 99 82 257 116
+rect 291 82 303 116
+rect 53 76 303 82
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -163,11 +171,11 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
 << labels >>
-flabel locali 223 215 257 249 0 FreeSans 320 0 0 0 A1
+flabel locali 209 215 243 249 0 FreeSans 320 0 0 0 A1
 port 1 nsew signal input
-flabel locali 319 215 353 249 0 FreeSans 320 0 0 0 A2
+flabel locali 113 215 147 249 0 FreeSans 320 0 0 0 A2
 port 2 nsew signal input
-flabel locali 127 215 161 249 0 FreeSans 320 0 0 0 B1
+flabel locali 305 215 339 249 0 FreeSans 320 0 0 0 B1
 port 3 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -177,7 +185,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali 59 215 93 249 0 FreeSans 320 0 0 0 Y
+flabel locali 383 215 417 249 0 FreeSans 320 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 460 544

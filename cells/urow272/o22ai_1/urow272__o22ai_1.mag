@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439971
+timestamp 1797441099
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -21,10 +21,10 @@ rect 213 47 243 177
 rect 309 47 339 177
 rect 405 47 435 177
 << ndiff >>
-rect 39 149 117 177
-rect 39 67 47 149
-rect 81 67 117 149
-rect 39 47 117 67
+rect 29 149 117 177
+rect 29 67 37 149
+rect 71 67 117 149
+rect 29 47 117 67
 rect 147 149 213 177
 rect 147 67 163 149
 rect 197 67 213 149
@@ -37,15 +37,15 @@ rect 339 149 405 177
 rect 339 67 355 149
 rect 389 67 405 149
 rect 339 47 405 67
-rect 435 149 513 177
-rect 435 67 471 149
-rect 505 67 513 149
-rect 435 47 513 67
+rect 435 149 523 177
+rect 435 67 481 149
+rect 515 67 523 149
+rect 435 47 523 67
 << pdiff >>
-rect 39 477 117 497
-rect 39 315 47 477
-rect 81 315 117 477
-rect 39 297 117 315
+rect 29 477 117 497
+rect 29 315 37 477
+rect 71 315 117 477
+rect 29 297 117 315
 rect 147 485 213 497
 rect 147 315 163 485
 rect 197 315 213 485
@@ -55,21 +55,21 @@ rect 339 477 405 497
 rect 339 315 355 477
 rect 389 315 405 477
 rect 339 297 405 315
-rect 435 477 513 497
-rect 435 315 471 477
-rect 505 315 513 477
-rect 435 297 513 315
+rect 435 477 523 497
+rect 435 315 481 477
+rect 515 315 523 477
+rect 435 297 523 315
 << ndiffc >>
-rect 47 67 81 149
+rect 37 67 71 149
 rect 163 67 197 149
 rect 259 59 293 149
 rect 355 67 389 149
-rect 471 67 505 149
+rect 481 67 515 149
 << pdiffc >>
-rect 47 315 81 477
+rect 37 315 71 477
 rect 163 315 197 485
 rect 355 315 389 477
-rect 471 315 505 477
+rect 481 315 515 477
 << poly >>
 rect 117 497 147 523
 rect 213 497 243 523
@@ -116,29 +116,37 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
-rect 47 477 81 493
-rect 47 299 81 315
+rect 37 477 71 493
+rect 37 299 71 315
 rect 163 485 197 527
 rect 163 299 197 315
 rect 355 477 389 493
-rect 471 477 505 493
-rect 471 299 505 315
-rect 115 249 149 265
-rect 115 199 149 215
-rect 211 249 245 265
-rect 211 199 245 215
-rect 307 249 341 265
-rect 307 199 341 215
-rect 403 249 437 265
-rect 403 199 437 215
-rect 47 51 81 67
+rect 481 477 515 493
+rect 481 299 515 315
+rect 101 249 163 265
+rect 101 215 115 249
+rect 149 215 163 249
+rect 101 199 163 215
+rect 197 249 259 265
+rect 197 215 211 249
+rect 245 215 259 249
+rect 197 199 259 215
+rect 293 249 355 265
+rect 293 215 307 249
+rect 341 215 355 249
+rect 293 199 355 215
+rect 389 249 451 265
+rect 389 215 403 249
+rect 437 215 451 249
+rect 389 199 451 215
+rect 37 51 71 67
 rect 163 149 197 165
 rect 163 51 197 67
 rect 259 149 293 165
 rect 259 17 293 59
 rect 355 149 389 165
 rect 355 51 389 67
-rect 471 51 505 67
+rect 481 51 515 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -153,16 +161,16 @@ rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
-rect 47 428 81 462
+rect 37 428 71 462
 rect 355 315 389 333
 rect 355 299 389 315
-rect 471 428 505 462
-rect 47 149 81 165
-rect 47 131 81 149
+rect 481 428 515 462
+rect 37 149 71 165
+rect 37 131 71 149
 rect 163 82 197 116
 rect 355 82 389 116
-rect 471 149 505 165
-rect 471 131 505 149
+rect 481 149 515 165
+rect 481 131 515 149
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -179,24 +187,24 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 0 496 552 527
-rect 35 462 517 468
-rect 35 428 47 462
-rect 81 428 471 462
-rect 505 428 517 462
-rect 35 422 517 428
-rect 35 333 517 339
-rect 35 299 355 333
-rect 389 299 517 333
-rect 35 293 517 299
-rect 41 165 87 293
-rect 41 131 47 165
-rect 81 131 87 165
-rect 41 119 87 131
-rect 465 165 511 293
-rect 465 131 471 165
-rect 505 131 511 165
+rect 25 462 527 468
+rect 25 428 37 462
+rect 71 428 481 462
+rect 515 428 527 462
+rect 25 422 527 428
+rect 25 333 527 339
+rect 25 299 355 333
+rect 389 299 527 333
+rect 25 293 527 299
+rect 31 165 77 293
+rect 31 131 37 165
+rect 71 131 77 165
+rect 31 119 77 131
+rect 475 165 521 293
+rect 475 131 481 165
+rect 515 131 521 165
 rect 151 116 401 122
-rect 465 119 511 131
+rect 475 119 521 131
 rect 151 82 163 116
 rect 197 82 355 116
 rect 389 82 401 116
@@ -227,7 +235,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali 47 91 81 125 0 FreeSans 320 0 0 0 Y
+flabel locali 37 91 71 125 0 FreeSans 320 0 0 0 Y
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 552 544
