@@ -188,16 +188,19 @@ proc sg_israil {net} { return [expr {$net eq "VGND" || $net eq "VPWR"}] }
 
 # Plan one gate stage: returns a dict with the chosen trail, end widths,
 # gate and column x (relative to column 0 = 0) and met1 routes.
-proc sg_plan {out pdn f wn wp first outright} {
+proc sg_plan {out pdn f wn wp first outright {egap 0.0}} {
     global sg sg_pcache
-    set key [list $out $pdn $f $wn $wp $first $outright $sg(wide) $sg(xshift)]
+    set key [list $out $pdn $f $wn $wp $first $outright $sg(wide) $sg(xshift) $egap]
     if {![info exists sg_pcache($key)]} {
-        set sg_pcache($key) [sg_plan1 $out $pdn $f $wn $wp $first $outright]
+        set sg_pcache($key) [sg_plan1 $out $pdn $f $wn $wp $first $outright $egap]
     }
     return $sg_pcache($key)
 }
 
-proc sg_plan1 {out pdn f wn wp first outright} {
+# outright: the output feeds the next stage's input pad (an sc_stage at
+# 0.54 + egap right of the last column): through the mid li1 track from an
+# output column at the right end, or on met1.
+proc sg_plan1 {out pdn f wn wp first outright egap} {
     global sg sg_cnt
     array unset sg_cnt
     set dn [sg_devices $pdn $out VGND m]
@@ -243,8 +246,8 @@ proc sg_plan1 {out pdn f wn wp first outright} {
             foreach cb $combos {
                 # the output crosses the gap on li1 in every column that has it
                 # on both sides and room (li), or only on met1 (none)
-                foreach xm [expr {$outright ? "li" : "li none"}] {
-                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright g]
+                foreach xm {li none} {
+                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright $egap g]
                     if {$p eq ""} continue
                     set cost [expr {($xm eq "none" ? 2.0 : 0.0) + [dict get $p m1len]}]
                     if {$cost < $bestcost} {
@@ -265,7 +268,7 @@ proc sg_plan1 {out pdn f wn wp first outright} {
 
 # Columns' x, pads, contacts and met1 routes for one trail, pad choice and
 # output column; "" when it does not fit (li.3 or m1.2).
-proc sg_route {ins cN cP xm wl wr runs padch out first outright gname} {
+proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
     global sg
     upvar $gname g
     set G [llength $ins]
@@ -321,6 +324,12 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright gname} {
                 dict lappend terms $net [list $x [expr {$g(pc0) - 0.08}] [expr {$g(pc1d) + 0.08 - 0.17}]]
             }
         }
+    }
+    if {$outright && $xm eq "none"} {
+        # met1 to the next stage's input pad (its li1 on the mid track)
+        global row
+        set ext [sg_g [expr {[lindex $cx end] + 0.125 + 0.27 + 0.145 + $egap}]]
+        dict lappend terms $out [list $ext $row(mid_li_y0) $row(mid_li_y0)]
     }
     # met1 stays m1.2 off every pad (a router lands there); an input with
     # pads apart joins them on met1 over the pads (MID)
@@ -596,7 +605,7 @@ proc sg_layout {stages egap} {
             lassign $st _ out pdn f wn wp
             set first ""
             if {$prev eq "inv"} { set first [lindex $stages [expr {$k - 1}] 1] }
-            set p [sg_plan $out $pdn $f $wn $wp $first [expr {$next ne ""}]]
+            set p [sg_plan $out $pdn $f $wn $wp $first [expr {$next ne ""}] $egap]
             if {$k > 0} {
                 # from the inverter's last column: diffusion 0.145 + difftap.3 + 0.125
                 set x [sg_g [expr {$x + 0.145 + 0.27 + 0.125 + $egap}]]
@@ -710,7 +719,7 @@ proc sg_cell {name ports stages} {
                 set xo [sg_g [expr {[lindex [dict get $p cx] $c] + $x0}]]
                 dict set pins [lindex $st 1] [list $xo [sg_g [expr {($g(nc0d) + $g(nc1)) / 2.0}]]]
             }
-            if {!$last} {
+            if {!$last && $xc >= 0} {
                 # output on the mid track to the next stage's input pad
                 set xn [sg_g [expr {[lindex $pos [expr {$k + 1}]] + $ox}]]
                 sr locali [expr {$xo - 0.085}] $row(mid_li_y0) [expr {$xn + 0.17}] $row(mid_li_y1)
@@ -729,7 +738,7 @@ proc sg_cell {name ports stages} {
                 set xo [sg_g [expr {$x0 + 0.46}]]
                 sr locali $xo $row(mid_li_y0) [expr {$xo + 0.085 + $sg(oslack)}] $row(mid_li_y1)
             }
-            if {$k == 0} { sc_inpad $x0 }
+            sc_inpad $x0
             dict set pins $in [list $x0 [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]]
             dict set pins $out [list [sg_g [expr {$x0 + 0.46}]] [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]]
         }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441101
+timestamp 1797441991
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -11,92 +11,92 @@ rect -38 261 590 582
 << pwell >>
 rect 0 -17 552 261
 << pmos >>
-rect 117 297 147 497
-rect 213 297 243 497
-rect 435 297 465 497
+rect 119 297 149 497
+rect 215 297 245 497
+rect 431 297 461 497
 << nmoslvt >>
-rect 117 47 147 177
-rect 213 47 243 177
-rect 435 47 465 177
+rect 119 47 149 177
+rect 215 47 245 177
+rect 431 47 461 177
 << ndiff >>
-rect 59 149 117 177
-rect 59 59 67 149
-rect 101 59 117 149
-rect 59 47 117 59
-rect 147 47 213 177
-rect 243 165 321 177
-rect 243 67 279 165
-rect 313 67 321 165
-rect 243 47 321 67
-rect 375 165 435 177
-rect 375 59 387 165
-rect 421 59 435 165
-rect 375 47 435 59
-rect 465 165 525 177
-rect 465 67 479 165
-rect 513 67 525 165
-rect 465 47 525 67
+rect 31 149 119 177
+rect 31 67 39 149
+rect 73 67 119 149
+rect 31 47 119 67
+rect 149 47 215 177
+rect 245 149 303 177
+rect 245 59 261 149
+rect 295 59 303 149
+rect 245 47 303 59
+rect 371 165 431 177
+rect 371 59 383 165
+rect 417 59 431 165
+rect 371 47 431 59
+rect 461 165 521 177
+rect 461 67 475 165
+rect 509 67 521 165
+rect 461 47 521 67
 << pdiff >>
-rect 59 477 117 497
-rect 59 315 67 477
-rect 101 315 117 477
-rect 59 297 117 315
-rect 147 485 213 497
-rect 147 315 163 485
-rect 197 315 213 485
-rect 147 297 213 315
-rect 243 477 321 497
-rect 243 309 279 477
-rect 313 309 321 477
-rect 243 297 321 309
-rect 375 485 435 497
-rect 375 309 387 485
-rect 421 309 435 485
-rect 375 297 435 309
-rect 465 477 525 497
-rect 465 309 479 477
-rect 513 309 525 477
-rect 465 297 525 309
+rect 31 477 119 497
+rect 31 315 39 477
+rect 73 315 119 477
+rect 31 297 119 315
+rect 149 485 215 497
+rect 149 315 165 485
+rect 199 315 215 485
+rect 149 297 215 315
+rect 245 477 303 497
+rect 245 315 261 477
+rect 295 315 303 477
+rect 245 297 303 315
+rect 371 485 431 497
+rect 371 309 383 485
+rect 417 309 431 485
+rect 371 297 431 309
+rect 461 477 521 497
+rect 461 309 475 477
+rect 509 309 521 477
+rect 461 297 521 309
 << ndiffc >>
-rect 67 59 101 149
-rect 279 67 313 165
-rect 387 59 421 165
-rect 479 67 513 165
+rect 39 67 73 149
+rect 261 59 295 149
+rect 383 59 417 165
+rect 475 67 509 165
 << pdiffc >>
-rect 67 315 101 477
-rect 163 315 197 485
-rect 279 309 313 477
-rect 387 309 421 485
-rect 479 309 513 477
+rect 39 315 73 477
+rect 165 315 199 485
+rect 261 315 295 477
+rect 383 309 417 485
+rect 475 309 509 477
 << poly >>
-rect 117 497 147 523
-rect 213 497 243 523
-rect 435 497 465 523
-rect 117 265 147 297
-rect 213 265 243 297
-rect 105 249 159 265
-rect 105 215 115 249
-rect 149 215 159 249
-rect 105 199 159 215
-rect 201 249 255 265
-rect 435 259 465 297
-rect 201 215 211 249
-rect 245 215 255 249
-rect 201 199 255 215
-rect 371 249 465 259
-rect 371 215 387 249
-rect 421 215 465 249
-rect 371 205 465 215
-rect 117 177 147 199
-rect 213 177 243 199
-rect 435 177 465 205
-rect 117 21 147 47
-rect 213 21 243 47
-rect 435 21 465 47
+rect 119 497 149 523
+rect 215 497 245 523
+rect 431 497 461 523
+rect 119 265 149 297
+rect 215 265 245 297
+rect 107 249 161 265
+rect 107 215 117 249
+rect 151 215 161 249
+rect 107 199 161 215
+rect 203 249 257 265
+rect 431 259 461 297
+rect 203 215 213 249
+rect 247 215 257 249
+rect 203 199 257 215
+rect 367 249 461 259
+rect 367 215 383 249
+rect 417 215 461 249
+rect 367 205 461 215
+rect 119 177 149 199
+rect 215 177 245 199
+rect 431 177 461 205
+rect 119 21 149 47
+rect 215 21 245 47
+rect 431 21 461 47
 << polycont >>
-rect 115 215 149 249
-rect 211 215 245 249
-rect 387 215 421 249
+rect 117 215 151 249
+rect 213 215 247 249
+rect 383 215 417 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -105,33 +105,32 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
-rect 67 477 101 493
-rect 163 485 197 527
-rect 163 299 197 315
-rect 279 477 313 493
-rect 101 249 163 265
-rect 101 215 115 249
-rect 149 215 163 249
-rect 101 199 163 215
-rect 197 249 245 265
-rect 197 215 211 249
-rect 197 199 245 215
-rect 279 249 313 299
-rect 387 485 421 527
-rect 387 293 421 309
-rect 479 477 513 493
-rect 479 249 513 309
-rect 279 215 387 249
-rect 421 215 438 249
-rect 479 215 531 249
-rect 279 165 313 215
-rect 67 149 101 165
-rect 67 17 101 59
-rect 279 51 313 67
-rect 387 165 421 181
-rect 387 17 421 59
-rect 479 165 513 215
-rect 479 51 513 67
+rect 39 477 73 493
+rect 165 485 199 527
+rect 165 299 199 315
+rect 261 477 295 493
+rect 383 485 417 527
+rect 383 293 417 309
+rect 475 477 509 493
+rect 103 249 165 265
+rect 103 215 117 249
+rect 151 215 165 249
+rect 103 199 165 215
+rect 199 249 261 265
+rect 475 249 509 309
+rect 199 215 213 249
+rect 247 215 261 249
+rect 366 215 383 249
+rect 417 215 434 249
+rect 475 215 527 249
+rect 199 199 261 215
+rect 383 165 417 181
+rect 39 51 73 67
+rect 261 149 295 165
+rect 261 17 295 59
+rect 383 17 417 59
+rect 475 165 509 215
+rect 475 51 509 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -146,10 +145,13 @@ rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
-rect 67 315 101 333
-rect 67 299 101 315
-rect 279 309 313 333
-rect 279 299 313 309
+rect 39 315 73 333
+rect 39 299 73 315
+rect 261 315 295 333
+rect 261 299 295 315
+rect 383 215 417 249
+rect 39 149 73 165
+rect 39 131 73 149
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -166,11 +168,19 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 0 496 552 527
-rect 55 333 325 339
-rect 55 299 67 333
-rect 101 299 279 333
-rect 313 299 325 333
-rect 55 293 325 299
+rect 27 333 429 339
+rect 27 299 39 333
+rect 73 299 261 333
+rect 295 299 429 333
+rect 27 293 429 299
+rect 33 165 79 293
+rect 377 249 423 293
+rect 377 215 383 249
+rect 417 215 423 249
+rect 377 203 423 215
+rect 33 131 39 165
+rect 73 131 79 165
+rect 33 119 79 131
 rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -181,9 +191,9 @@ rect 431 -17 489 17
 rect 523 -17 552 17
 rect 0 -48 552 -17
 << labels >>
-flabel locali 211 215 245 249 0 FreeSans 320 0 0 0 A
+flabel locali 117 215 151 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 115 215 149 249 0 FreeSans 320 0 0 0 B
+flabel locali 213 215 247 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -193,7 +203,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali 479 215 513 249 0 FreeSans 320 0 0 0 X
+flabel locali 475 215 509 249 0 FreeSans 320 0 0 0 X
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 552 544

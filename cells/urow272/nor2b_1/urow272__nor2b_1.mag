@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441117
+timestamp 1797442006
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842

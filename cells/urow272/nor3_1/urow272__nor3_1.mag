@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441097
+timestamp 1797441988
 << checkpaint >>
 rect -1260 1842 1720 1852
 rect -1298 -999 1758 1842
@@ -11,78 +11,78 @@ rect -38 261 498 582
 << pwell >>
 rect 0 -17 460 261
 << pmos >>
-rect 115 297 145 497
-rect 211 297 241 497
-rect 307 297 337 497
+rect 123 297 153 497
+rect 219 297 249 497
+rect 315 297 345 497
 << nmoslvt >>
-rect 115 47 145 177
-rect 211 47 241 177
-rect 307 47 337 177
+rect 123 47 153 177
+rect 219 47 249 177
+rect 315 47 345 177
 << ndiff >>
-rect 57 149 115 177
-rect 57 59 65 149
-rect 99 59 115 149
-rect 57 47 115 59
-rect 145 149 211 177
-rect 145 67 161 149
-rect 195 67 211 149
-rect 145 47 211 67
-rect 241 149 307 177
-rect 241 59 257 149
-rect 291 59 307 149
-rect 241 47 307 59
-rect 337 165 425 177
-rect 337 67 383 165
-rect 417 67 425 165
-rect 337 47 425 67
+rect 35 165 123 177
+rect 35 67 43 165
+rect 77 67 123 165
+rect 35 47 123 67
+rect 153 149 219 177
+rect 153 59 169 149
+rect 203 59 219 149
+rect 153 47 219 59
+rect 249 149 315 177
+rect 249 67 265 149
+rect 299 67 315 149
+rect 249 47 315 67
+rect 345 149 403 177
+rect 345 59 361 149
+rect 395 59 403 149
+rect 345 47 403 59
 << pdiff >>
-rect 57 485 115 497
-rect 57 315 65 485
-rect 99 315 115 485
-rect 57 297 115 315
-rect 145 297 211 497
-rect 241 297 307 497
-rect 337 477 425 497
-rect 337 309 383 477
-rect 417 309 425 477
-rect 337 297 425 309
+rect 35 477 123 497
+rect 35 309 43 477
+rect 77 309 123 477
+rect 35 297 123 309
+rect 153 297 219 497
+rect 249 297 315 497
+rect 345 485 403 497
+rect 345 315 361 485
+rect 395 315 403 485
+rect 345 297 403 315
 << ndiffc >>
-rect 65 59 99 149
-rect 161 67 195 149
-rect 257 59 291 149
-rect 383 67 417 165
+rect 43 67 77 165
+rect 169 59 203 149
+rect 265 67 299 149
+rect 361 59 395 149
 << pdiffc >>
-rect 65 315 99 485
-rect 383 309 417 477
+rect 43 309 77 477
+rect 361 315 395 485
 << poly >>
-rect 115 497 145 523
-rect 211 497 241 523
-rect 307 497 337 523
-rect 115 265 145 297
-rect 211 265 241 297
-rect 307 265 337 297
-rect 103 249 157 265
-rect 103 215 113 249
-rect 147 215 157 249
-rect 103 199 157 215
-rect 199 249 253 265
-rect 199 215 209 249
-rect 243 215 253 249
-rect 199 199 253 215
-rect 295 249 349 265
-rect 295 215 305 249
-rect 339 215 349 249
-rect 295 199 349 215
-rect 115 177 145 199
-rect 211 177 241 199
-rect 307 177 337 199
-rect 115 21 145 47
-rect 211 21 241 47
-rect 307 21 337 47
+rect 123 497 153 523
+rect 219 497 249 523
+rect 315 497 345 523
+rect 123 265 153 297
+rect 219 265 249 297
+rect 315 265 345 297
+rect 111 249 165 265
+rect 111 215 121 249
+rect 155 215 165 249
+rect 111 199 165 215
+rect 207 249 261 265
+rect 207 215 217 249
+rect 251 215 261 249
+rect 207 199 261 215
+rect 303 249 357 265
+rect 303 215 313 249
+rect 347 215 357 249
+rect 303 199 357 215
+rect 123 177 153 199
+rect 219 177 249 199
+rect 315 177 345 199
+rect 123 21 153 47
+rect 219 21 249 47
+rect 315 21 345 47
 << polycont >>
-rect 113 215 147 249
-rect 209 215 243 249
-rect 305 215 339 249
+rect 121 215 155 249
+rect 217 215 251 249
+rect 313 215 347 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -90,31 +90,31 @@ rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
-rect 65 485 99 527
-rect 65 299 99 315
-rect 383 477 417 493
-rect 99 249 161 265
-rect 99 215 113 249
-rect 147 215 161 249
-rect 99 199 161 215
-rect 195 249 257 265
-rect 195 215 209 249
-rect 243 215 257 249
-rect 195 199 257 215
-rect 291 249 349 265
-rect 291 215 305 249
-rect 339 215 349 249
-rect 291 199 349 215
-rect 383 249 417 309
-rect 383 215 435 249
-rect 383 165 417 215
-rect 65 149 99 165
-rect 65 17 99 59
-rect 161 149 195 165
-rect 161 51 195 67
-rect 257 149 291 165
-rect 257 17 291 59
-rect 383 51 417 67
+rect 43 477 77 493
+rect 43 249 77 309
+rect 361 485 395 527
+rect 361 299 395 315
+rect 25 215 77 249
+rect 43 165 77 215
+rect 111 249 169 265
+rect 111 215 121 249
+rect 155 215 169 249
+rect 111 199 169 215
+rect 203 249 265 265
+rect 203 215 217 249
+rect 251 215 265 249
+rect 203 199 265 215
+rect 299 249 361 265
+rect 299 215 313 249
+rect 347 215 361 249
+rect 299 199 361 215
+rect 43 51 77 67
+rect 169 149 203 165
+rect 169 17 203 59
+rect 265 149 299 165
+rect 265 51 299 67
+rect 361 149 395 165
+rect 361 17 395 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -127,8 +127,8 @@ rect 121 527 155 561
 rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
-rect 161 82 195 116
-rect 383 82 417 116
+rect 43 82 77 116
+rect 265 82 299 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -143,11 +143,11 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 460 561
 rect 0 496 460 527
-rect 149 116 429 122
-rect 149 82 161 116
-rect 195 82 383 116
-rect 417 82 429 116
-rect 149 76 429 82
+rect 31 116 311 122
+rect 31 82 43 116
+rect 77 82 265 116
+rect 299 82 311 116
+rect 31 76 311 82
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -157,11 +157,11 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
 << labels >>
-flabel locali 113 215 147 249 0 FreeSans 320 0 0 0 A
+flabel locali 313 215 347 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 209 215 243 249 0 FreeSans 320 0 0 0 B
+flabel locali 217 215 251 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
-flabel locali 305 215 339 249 0 FreeSans 320 0 0 0 C
+flabel locali 121 215 155 249 0 FreeSans 320 0 0 0 C
 port 3 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -171,7 +171,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali 383 215 417 249 0 FreeSans 320 0 0 0 Y
+flabel locali 43 215 77 249 0 FreeSans 320 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 460 544

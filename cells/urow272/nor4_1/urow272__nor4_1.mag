@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441104
+timestamp 1797441993
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -11,95 +11,95 @@ rect -38 261 590 582
 << pwell >>
 rect 0 -17 552 261
 << pmos >>
-rect 113 297 143 497
-rect 209 297 239 497
-rect 305 297 335 497
-rect 401 297 431 497
+rect 121 297 151 497
+rect 217 297 247 497
+rect 313 297 343 497
+rect 409 297 439 497
 << nmoslvt >>
-rect 113 47 143 177
-rect 209 47 239 177
-rect 305 47 335 177
-rect 401 47 431 177
+rect 121 47 151 177
+rect 217 47 247 177
+rect 313 47 343 177
+rect 409 47 439 177
 << ndiff >>
-rect 55 149 113 177
-rect 55 67 63 149
-rect 97 67 113 149
-rect 55 47 113 67
-rect 143 149 209 177
-rect 143 59 159 149
-rect 193 59 209 149
-rect 143 47 209 59
-rect 239 149 305 177
-rect 239 67 255 149
-rect 289 67 305 149
-rect 239 47 305 67
-rect 335 149 401 177
-rect 335 59 351 149
-rect 385 59 401 149
-rect 335 47 401 59
-rect 431 165 519 177
-rect 431 67 477 165
-rect 511 67 519 165
-rect 431 47 519 67
+rect 33 165 121 177
+rect 33 67 41 165
+rect 75 67 121 165
+rect 33 47 121 67
+rect 151 149 217 177
+rect 151 59 167 149
+rect 201 59 217 149
+rect 151 47 217 59
+rect 247 149 313 177
+rect 247 67 263 149
+rect 297 67 313 149
+rect 247 47 313 67
+rect 343 149 409 177
+rect 343 59 359 149
+rect 393 59 409 149
+rect 343 47 409 59
+rect 439 149 497 177
+rect 439 67 455 149
+rect 489 67 497 149
+rect 439 47 497 67
 << pdiff >>
-rect 55 485 113 497
-rect 55 315 63 485
-rect 97 315 113 485
-rect 55 297 113 315
-rect 143 297 209 497
-rect 239 297 305 497
-rect 335 297 401 497
-rect 431 477 519 497
-rect 431 309 477 477
-rect 511 309 519 477
-rect 431 297 519 309
+rect 33 477 121 497
+rect 33 309 41 477
+rect 75 309 121 477
+rect 33 297 121 309
+rect 151 297 217 497
+rect 247 297 313 497
+rect 343 297 409 497
+rect 439 485 497 497
+rect 439 315 455 485
+rect 489 315 497 485
+rect 439 297 497 315
 << ndiffc >>
-rect 63 67 97 149
-rect 159 59 193 149
-rect 255 67 289 149
-rect 351 59 385 149
-rect 477 67 511 165
+rect 41 67 75 165
+rect 167 59 201 149
+rect 263 67 297 149
+rect 359 59 393 149
+rect 455 67 489 149
 << pdiffc >>
-rect 63 315 97 485
-rect 477 309 511 477
+rect 41 309 75 477
+rect 455 315 489 485
 << poly >>
-rect 113 497 143 523
-rect 209 497 239 523
-rect 305 497 335 523
-rect 401 497 431 523
-rect 113 265 143 297
-rect 209 265 239 297
-rect 305 265 335 297
-rect 401 265 431 297
-rect 101 249 155 265
-rect 101 215 111 249
-rect 145 215 155 249
-rect 101 199 155 215
-rect 197 249 251 265
-rect 197 215 207 249
-rect 241 215 251 249
-rect 197 199 251 215
-rect 293 249 347 265
-rect 293 215 303 249
-rect 337 215 347 249
-rect 293 199 347 215
-rect 389 249 443 265
-rect 389 215 399 249
-rect 433 215 443 249
-rect 389 199 443 215
-rect 113 177 143 199
-rect 209 177 239 199
-rect 305 177 335 199
-rect 401 177 431 199
-rect 113 21 143 47
-rect 209 21 239 47
-rect 305 21 335 47
-rect 401 21 431 47
+rect 121 497 151 523
+rect 217 497 247 523
+rect 313 497 343 523
+rect 409 497 439 523
+rect 121 265 151 297
+rect 217 265 247 297
+rect 313 265 343 297
+rect 409 265 439 297
+rect 109 249 163 265
+rect 109 215 119 249
+rect 153 215 163 249
+rect 109 199 163 215
+rect 205 249 259 265
+rect 205 215 215 249
+rect 249 215 259 249
+rect 205 199 259 215
+rect 301 249 355 265
+rect 301 215 311 249
+rect 345 215 355 249
+rect 301 199 355 215
+rect 397 249 451 265
+rect 397 215 407 249
+rect 441 215 451 249
+rect 397 199 451 215
+rect 121 177 151 199
+rect 217 177 247 199
+rect 313 177 343 199
+rect 409 177 439 199
+rect 121 21 151 47
+rect 217 21 247 47
+rect 313 21 343 47
+rect 409 21 439 47
 << polycont >>
-rect 111 215 145 249
-rect 207 215 241 249
-rect 303 215 337 249
-rect 399 215 433 249
+rect 119 215 153 249
+rect 215 215 249 249
+rect 311 215 345 249
+rect 407 215 441 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -108,37 +108,37 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
-rect 63 485 97 527
-rect 63 299 97 315
-rect 477 477 511 493
-rect 97 249 159 265
-rect 97 215 111 249
-rect 145 215 159 249
-rect 97 199 159 215
-rect 193 249 255 265
-rect 193 215 207 249
-rect 241 215 255 249
-rect 193 199 255 215
-rect 289 249 351 265
-rect 289 215 303 249
-rect 337 215 351 249
-rect 289 199 351 215
-rect 385 249 443 265
-rect 385 215 399 249
-rect 433 215 443 249
-rect 385 199 443 215
-rect 477 249 511 309
-rect 477 215 529 249
-rect 477 165 511 215
-rect 63 149 97 165
-rect 63 51 97 67
-rect 159 149 193 165
-rect 159 17 193 59
-rect 255 149 289 165
-rect 255 51 289 67
-rect 351 149 385 165
-rect 351 17 385 59
-rect 477 51 511 67
+rect 41 477 75 493
+rect 41 249 75 309
+rect 455 485 489 527
+rect 455 299 489 315
+rect 23 215 75 249
+rect 41 165 75 215
+rect 109 249 167 265
+rect 109 215 119 249
+rect 153 215 167 249
+rect 109 199 167 215
+rect 201 249 263 265
+rect 201 215 215 249
+rect 249 215 263 249
+rect 201 199 263 215
+rect 297 249 359 265
+rect 297 215 311 249
+rect 345 215 359 249
+rect 297 199 359 215
+rect 393 249 455 265
+rect 393 215 407 249
+rect 441 215 455 249
+rect 393 199 455 215
+rect 41 51 75 67
+rect 167 149 201 165
+rect 167 17 201 59
+rect 263 149 297 165
+rect 263 51 297 67
+rect 359 149 393 165
+rect 359 17 393 59
+rect 455 149 489 165
+rect 455 51 489 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -153,9 +153,9 @@ rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
-rect 63 82 97 116
-rect 255 82 289 116
-rect 477 82 511 116
+rect 41 82 75 116
+rect 263 82 297 116
+rect 455 82 489 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -172,12 +172,12 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 0 496 552 527
-rect 51 116 523 122
-rect 51 82 63 116
-rect 97 82 255 116
-rect 289 82 477 116
-rect 511 82 523 116
-rect 51 76 523 82
+rect 29 116 501 122
+rect 29 82 41 116
+rect 75 82 263 116
+rect 297 82 455 116
+rect 489 82 501 116
+rect 29 76 501 82
 rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -188,13 +188,13 @@ rect 431 -17 489 17
 rect 523 -17 552 17
 rect 0 -48 552 -17
 << labels >>
-flabel locali 111 215 145 249 0 FreeSans 320 0 0 0 A
+flabel locali 407 215 441 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 207 215 241 249 0 FreeSans 320 0 0 0 B
+flabel locali 311 215 345 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
-flabel locali 303 215 337 249 0 FreeSans 320 0 0 0 C
+flabel locali 215 215 249 249 0 FreeSans 320 0 0 0 C
 port 3 nsew signal input
-flabel locali 399 215 433 249 0 FreeSans 320 0 0 0 D
+flabel locali 119 215 153 249 0 FreeSans 320 0 0 0 D
 port 4 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 5 nsew ground bidirectional abutment
@@ -204,7 +204,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali 477 215 511 249 0 FreeSans 320 0 0 0 Y
+flabel locali 41 215 75 249 0 FreeSans 320 0 0 0 Y
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 552 544

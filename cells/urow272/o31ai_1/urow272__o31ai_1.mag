@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441108
+timestamp 1797441997
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -11,99 +11,99 @@ rect -38 261 590 582
 << pwell >>
 rect 0 -17 552 261
 << pmos >>
-rect 113 297 143 497
-rect 209 297 239 497
-rect 305 297 335 497
-rect 401 297 431 497
+rect 121 297 151 497
+rect 217 297 247 497
+rect 313 297 343 497
+rect 409 297 439 497
 << nmoslvt >>
-rect 113 47 143 177
-rect 209 47 239 177
-rect 305 47 335 177
-rect 401 47 431 177
+rect 121 47 151 177
+rect 217 47 247 177
+rect 313 47 343 177
+rect 409 47 439 177
 << ndiff >>
-rect 55 149 113 177
-rect 55 59 63 149
-rect 97 59 113 149
-rect 55 47 113 59
-rect 143 149 209 177
-rect 143 67 159 149
-rect 193 67 209 149
-rect 143 47 209 67
-rect 239 149 305 177
-rect 239 59 255 149
-rect 289 59 305 149
-rect 239 47 305 59
-rect 335 149 401 177
-rect 335 67 351 149
-rect 385 67 401 149
-rect 335 47 401 67
-rect 431 165 519 177
-rect 431 67 477 165
-rect 511 67 519 165
-rect 431 47 519 67
+rect 33 165 121 177
+rect 33 67 41 165
+rect 75 67 121 165
+rect 33 47 121 67
+rect 151 149 217 177
+rect 151 67 167 149
+rect 201 67 217 149
+rect 151 47 217 67
+rect 247 149 313 177
+rect 247 59 263 149
+rect 297 59 313 149
+rect 247 47 313 59
+rect 343 149 409 177
+rect 343 67 359 149
+rect 393 67 409 149
+rect 343 47 409 67
+rect 439 149 497 177
+rect 439 59 455 149
+rect 489 59 497 149
+rect 439 47 497 59
 << pdiff >>
-rect 55 477 113 497
-rect 55 315 63 477
-rect 97 315 113 477
-rect 55 297 113 315
-rect 143 297 209 497
-rect 239 297 305 497
-rect 335 485 401 497
-rect 335 315 351 485
-rect 385 315 401 485
-rect 335 297 401 315
-rect 431 477 519 497
-rect 431 309 477 477
-rect 511 309 519 477
-rect 431 297 519 309
+rect 33 477 121 497
+rect 33 309 41 477
+rect 75 309 121 477
+rect 33 297 121 309
+rect 151 485 217 497
+rect 151 315 167 485
+rect 201 315 217 485
+rect 151 297 217 315
+rect 247 297 313 497
+rect 343 297 409 497
+rect 439 477 497 497
+rect 439 315 455 477
+rect 489 315 497 477
+rect 439 297 497 315
 << ndiffc >>
-rect 63 59 97 149
-rect 159 67 193 149
-rect 255 59 289 149
-rect 351 67 385 149
-rect 477 67 511 165
+rect 41 67 75 165
+rect 167 67 201 149
+rect 263 59 297 149
+rect 359 67 393 149
+rect 455 59 489 149
 << pdiffc >>
-rect 63 315 97 477
-rect 351 315 385 485
-rect 477 309 511 477
+rect 41 309 75 477
+rect 167 315 201 485
+rect 455 315 489 477
 << poly >>
-rect 113 497 143 523
-rect 209 497 239 523
-rect 305 497 335 523
-rect 401 497 431 523
-rect 113 265 143 297
-rect 209 265 239 297
-rect 305 265 335 297
-rect 401 265 431 297
-rect 101 249 155 265
-rect 101 215 111 249
-rect 145 215 155 249
-rect 101 199 155 215
-rect 197 249 251 265
-rect 197 215 207 249
-rect 241 215 251 249
-rect 197 199 251 215
-rect 293 249 347 265
-rect 293 215 303 249
-rect 337 215 347 249
-rect 293 199 347 215
-rect 389 249 443 265
-rect 389 215 399 249
-rect 433 215 443 249
-rect 389 199 443 215
-rect 113 177 143 199
-rect 209 177 239 199
-rect 305 177 335 199
-rect 401 177 431 199
-rect 113 21 143 47
-rect 209 21 239 47
-rect 305 21 335 47
-rect 401 21 431 47
+rect 121 497 151 523
+rect 217 497 247 523
+rect 313 497 343 523
+rect 409 497 439 523
+rect 121 265 151 297
+rect 217 265 247 297
+rect 313 265 343 297
+rect 409 265 439 297
+rect 109 249 163 265
+rect 109 215 119 249
+rect 153 215 163 249
+rect 109 199 163 215
+rect 205 249 259 265
+rect 205 215 215 249
+rect 249 215 259 249
+rect 205 199 259 215
+rect 301 249 355 265
+rect 301 215 311 249
+rect 345 215 355 249
+rect 301 199 355 215
+rect 397 249 451 265
+rect 397 215 407 249
+rect 441 215 451 249
+rect 397 199 451 215
+rect 121 177 151 199
+rect 217 177 247 199
+rect 313 177 343 199
+rect 409 177 439 199
+rect 121 21 151 47
+rect 217 21 247 47
+rect 313 21 343 47
+rect 409 21 439 47
 << polycont >>
-rect 111 215 145 249
-rect 207 215 241 249
-rect 303 215 337 249
-rect 399 215 433 249
+rect 119 215 153 249
+rect 215 215 249 249
+rect 311 215 345 249
+rect 407 215 441 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -112,38 +112,38 @@ rect 247 527 305 561
 rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
-rect 63 477 97 493
-rect 351 485 385 527
-rect 351 299 385 315
-rect 477 477 511 493
-rect 97 249 159 265
-rect 97 215 111 249
-rect 145 215 159 249
-rect 97 199 159 215
-rect 193 249 255 265
-rect 193 215 207 249
-rect 241 215 255 249
-rect 193 199 255 215
-rect 289 249 351 265
-rect 289 215 303 249
-rect 337 215 351 249
-rect 289 199 351 215
-rect 385 249 443 265
-rect 385 215 399 249
-rect 433 215 443 249
-rect 385 199 443 215
-rect 477 249 511 299
-rect 477 215 529 249
-rect 477 165 511 215
-rect 63 149 97 165
-rect 63 17 97 59
-rect 159 149 193 165
-rect 159 51 193 67
-rect 255 149 289 165
-rect 255 17 289 59
-rect 351 149 385 165
-rect 351 51 385 67
-rect 477 51 511 67
+rect 41 477 75 493
+rect 167 485 201 527
+rect 167 299 201 315
+rect 455 477 489 493
+rect 41 249 75 299
+rect 23 215 75 249
+rect 41 165 75 215
+rect 109 249 167 265
+rect 109 215 119 249
+rect 153 215 167 249
+rect 109 199 167 215
+rect 201 249 263 265
+rect 201 215 215 249
+rect 249 215 263 249
+rect 201 199 263 215
+rect 297 249 359 265
+rect 297 215 311 249
+rect 345 215 359 249
+rect 297 199 359 215
+rect 393 249 455 265
+rect 393 215 407 249
+rect 441 215 455 249
+rect 393 199 455 215
+rect 41 51 75 67
+rect 167 149 201 165
+rect 167 51 201 67
+rect 263 149 297 165
+rect 263 17 297 59
+rect 359 149 393 165
+rect 359 51 393 67
+rect 455 149 489 165
+rect 455 17 489 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -158,12 +158,12 @@ rect 213 527 247 561
 rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
-rect 63 315 97 333
-rect 63 299 97 315
-rect 477 309 511 333
-rect 477 299 511 309
-rect 159 82 193 116
-rect 351 82 385 116
+rect 41 309 75 333
+rect 41 299 75 309
+rect 455 315 489 333
+rect 455 299 489 315
+rect 167 82 201 116
+rect 359 82 393 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -180,16 +180,16 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 552 561
 rect 0 496 552 527
-rect 51 333 523 339
-rect 51 299 63 333
-rect 97 299 477 333
-rect 511 299 523 333
-rect 51 293 523 299
-rect 147 116 397 122
-rect 147 82 159 116
-rect 193 82 351 116
-rect 385 82 397 116
-rect 147 76 397 82
+rect 29 333 501 339
+rect 29 299 41 333
+rect 75 299 455 333
+rect 489 299 501 333
+rect 29 293 501 299
+rect 155 116 405 122
+rect 155 82 167 116
+rect 201 82 359 116
+rect 393 82 405 116
+rect 155 76 405 82
 rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -200,13 +200,13 @@ rect 431 -17 489 17
 rect 523 -17 552 17
 rect 0 -48 552 -17
 << labels >>
-flabel locali 303 215 337 249 0 FreeSans 320 0 0 0 A1
+flabel locali 215 215 249 249 0 FreeSans 320 0 0 0 A1
 port 1 nsew signal input
-flabel locali 207 215 241 249 0 FreeSans 320 0 0 0 A2
+flabel locali 311 215 345 249 0 FreeSans 320 0 0 0 A2
 port 2 nsew signal input
-flabel locali 111 215 145 249 0 FreeSans 320 0 0 0 A3
+flabel locali 407 215 441 249 0 FreeSans 320 0 0 0 A3
 port 3 nsew signal input
-flabel locali 399 215 433 249 0 FreeSans 320 0 0 0 B1
+flabel locali 119 215 153 249 0 FreeSans 320 0 0 0 B1
 port 4 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 5 nsew ground bidirectional abutment
@@ -216,7 +216,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali 477 215 511 249 0 FreeSans 320 0 0 0 Y
+flabel locali 41 215 75 249 0 FreeSans 320 0 0 0 Y
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 552 544

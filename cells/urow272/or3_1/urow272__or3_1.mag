@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441113
+timestamp 1797442002
 << checkpaint >>
 rect -1260 1842 1904 1852
 rect -1298 -999 1942 1842
@@ -11,109 +11,109 @@ rect -38 261 682 582
 << pwell >>
 rect 0 -17 644 261
 << pmos >>
-rect 113 297 143 497
-rect 209 297 239 497
-rect 305 297 335 497
-rect 527 297 557 497
+rect 119 297 149 497
+rect 215 297 245 497
+rect 311 297 341 497
+rect 523 297 553 497
 << nmoslvt >>
-rect 113 47 143 177
-rect 209 47 239 177
-rect 305 47 335 177
-rect 527 47 557 177
+rect 119 47 149 177
+rect 215 47 245 177
+rect 311 47 341 177
+rect 523 47 553 177
 << ndiff >>
-rect 55 149 113 177
-rect 55 59 63 149
-rect 97 59 113 149
-rect 55 47 113 59
-rect 143 149 209 177
-rect 143 67 159 149
-rect 193 67 209 149
-rect 143 47 209 67
-rect 239 149 305 177
-rect 239 59 255 149
-rect 289 59 305 149
-rect 239 47 305 59
-rect 335 165 413 177
-rect 335 67 371 165
-rect 405 67 413 165
-rect 335 47 413 67
-rect 467 165 527 177
-rect 467 59 479 165
-rect 513 59 527 165
-rect 467 47 527 59
-rect 557 165 617 177
-rect 557 67 571 165
-rect 605 67 617 165
-rect 557 47 617 67
+rect 31 149 119 177
+rect 31 67 39 149
+rect 73 67 119 149
+rect 31 47 119 67
+rect 149 149 215 177
+rect 149 59 165 149
+rect 199 59 215 149
+rect 149 47 215 59
+rect 245 149 311 177
+rect 245 67 261 149
+rect 295 67 311 149
+rect 245 47 311 67
+rect 341 149 399 177
+rect 341 59 357 149
+rect 391 59 399 149
+rect 341 47 399 59
+rect 463 165 523 177
+rect 463 59 475 165
+rect 509 59 523 165
+rect 463 47 523 59
+rect 553 165 613 177
+rect 553 67 567 165
+rect 601 67 613 165
+rect 553 47 613 67
 << pdiff >>
-rect 55 485 113 497
-rect 55 315 63 485
-rect 97 315 113 485
-rect 55 297 113 315
-rect 143 297 209 497
-rect 239 297 305 497
-rect 335 477 413 497
-rect 335 309 371 477
-rect 405 309 413 477
-rect 335 297 413 309
-rect 467 485 527 497
-rect 467 309 479 485
-rect 513 309 527 485
-rect 467 297 527 309
-rect 557 477 617 497
-rect 557 309 571 477
-rect 605 309 617 477
-rect 557 297 617 309
+rect 31 477 119 497
+rect 31 315 39 477
+rect 73 315 119 477
+rect 31 297 119 315
+rect 149 297 215 497
+rect 245 297 311 497
+rect 341 485 399 497
+rect 341 315 357 485
+rect 391 315 399 485
+rect 341 297 399 315
+rect 463 485 523 497
+rect 463 309 475 485
+rect 509 309 523 485
+rect 463 297 523 309
+rect 553 477 613 497
+rect 553 309 567 477
+rect 601 309 613 477
+rect 553 297 613 309
 << ndiffc >>
-rect 63 59 97 149
-rect 159 67 193 149
-rect 255 59 289 149
-rect 371 67 405 165
-rect 479 59 513 165
-rect 571 67 605 165
+rect 39 67 73 149
+rect 165 59 199 149
+rect 261 67 295 149
+rect 357 59 391 149
+rect 475 59 509 165
+rect 567 67 601 165
 << pdiffc >>
-rect 63 315 97 485
-rect 371 309 405 477
-rect 479 309 513 485
-rect 571 309 605 477
+rect 39 315 73 477
+rect 357 315 391 485
+rect 475 309 509 485
+rect 567 309 601 477
 << poly >>
-rect 113 497 143 523
-rect 209 497 239 523
-rect 305 497 335 523
-rect 527 497 557 523
-rect 113 265 143 297
-rect 209 265 239 297
-rect 305 265 335 297
-rect 101 249 155 265
-rect 101 215 111 249
-rect 145 215 155 249
-rect 101 199 155 215
-rect 197 249 251 265
-rect 197 215 207 249
-rect 241 215 251 249
-rect 197 199 251 215
-rect 293 249 347 265
-rect 527 259 557 297
-rect 293 215 303 249
-rect 337 215 347 249
-rect 293 199 347 215
-rect 463 249 557 259
-rect 463 215 479 249
-rect 513 215 557 249
-rect 463 205 557 215
-rect 113 177 143 199
-rect 209 177 239 199
-rect 305 177 335 199
-rect 527 177 557 205
-rect 113 21 143 47
-rect 209 21 239 47
-rect 305 21 335 47
-rect 527 21 557 47
+rect 119 497 149 523
+rect 215 497 245 523
+rect 311 497 341 523
+rect 523 497 553 523
+rect 119 265 149 297
+rect 215 265 245 297
+rect 311 265 341 297
+rect 107 249 161 265
+rect 107 215 117 249
+rect 151 215 161 249
+rect 107 199 161 215
+rect 203 249 257 265
+rect 203 215 213 249
+rect 247 215 257 249
+rect 203 199 257 215
+rect 299 249 353 265
+rect 523 259 553 297
+rect 299 215 309 249
+rect 343 215 353 249
+rect 299 199 353 215
+rect 459 249 553 259
+rect 459 215 475 249
+rect 509 215 553 249
+rect 459 205 553 215
+rect 119 177 149 199
+rect 215 177 245 199
+rect 311 177 341 199
+rect 523 177 553 205
+rect 119 21 149 47
+rect 215 21 245 47
+rect 311 21 341 47
+rect 523 21 553 47
 << polycont >>
-rect 111 215 145 249
-rect 207 215 241 249
-rect 303 215 337 249
-rect 479 215 513 249
+rect 117 215 151 249
+rect 213 215 247 249
+rect 309 215 343 249
+rect 475 215 509 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -123,40 +123,40 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 644 561
-rect 63 485 97 527
-rect 63 299 97 315
-rect 371 477 405 493
-rect 97 249 159 265
-rect 97 215 111 249
-rect 145 215 159 249
-rect 97 199 159 215
-rect 193 249 255 265
-rect 193 215 207 249
-rect 241 215 255 249
-rect 193 199 255 215
-rect 289 249 337 265
-rect 289 215 303 249
-rect 289 199 337 215
-rect 371 249 405 309
-rect 479 485 513 527
-rect 479 293 513 309
-rect 571 477 605 493
-rect 571 249 605 309
-rect 371 215 479 249
-rect 513 215 530 249
-rect 571 215 623 249
-rect 371 165 405 215
-rect 63 149 97 165
-rect 63 17 97 59
-rect 159 149 193 165
-rect 159 51 193 67
-rect 255 149 289 165
-rect 255 17 289 59
-rect 371 51 405 67
-rect 479 165 513 181
-rect 479 17 513 59
-rect 571 165 605 215
-rect 571 51 605 67
+rect 39 477 73 493
+rect 357 485 391 527
+rect 357 299 391 315
+rect 475 485 509 527
+rect 475 293 509 309
+rect 567 477 601 493
+rect 103 249 165 265
+rect 103 215 117 249
+rect 151 215 165 249
+rect 103 199 165 215
+rect 199 249 261 265
+rect 199 215 213 249
+rect 247 215 261 249
+rect 199 199 261 215
+rect 295 249 357 265
+rect 567 249 601 309
+rect 295 215 309 249
+rect 343 215 357 249
+rect 458 215 475 249
+rect 509 215 526 249
+rect 567 215 619 249
+rect 295 199 357 215
+rect 475 165 509 181
+rect 39 149 73 165
+rect 39 51 73 67
+rect 165 149 199 165
+rect 165 17 199 59
+rect 261 149 295 165
+rect 261 51 295 67
+rect 357 149 391 165
+rect 357 17 391 59
+rect 475 17 509 59
+rect 567 165 601 215
+rect 567 51 601 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -173,8 +173,11 @@ rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
 rect 581 527 615 561
-rect 159 82 193 116
-rect 371 82 405 116
+rect 39 315 73 333
+rect 39 299 73 315
+rect 475 215 509 249
+rect 39 82 73 116
+rect 261 82 295 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -193,11 +196,19 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 644 561
 rect 0 496 644 527
-rect 147 116 417 122
-rect 147 82 159 116
-rect 193 82 371 116
-rect 405 82 417 116
-rect 147 76 417 82
+rect 33 333 79 345
+rect 33 299 39 333
+rect 73 299 79 333
+rect 33 122 79 299
+rect 469 249 515 261
+rect 469 215 475 249
+rect 509 215 515 249
+rect 469 122 515 215
+rect 27 116 521 122
+rect 27 82 39 116
+rect 73 82 261 116
+rect 295 82 521 116
+rect 27 76 521 82
 rect 0 17 644 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -209,11 +220,11 @@ rect 523 -17 581 17
 rect 615 -17 644 17
 rect 0 -48 644 -17
 << labels >>
-flabel locali 111 215 145 249 0 FreeSans 320 0 0 0 A
+flabel locali 309 215 343 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 207 215 241 249 0 FreeSans 320 0 0 0 B
+flabel locali 213 215 247 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
-flabel locali 303 215 337 249 0 FreeSans 320 0 0 0 C
+flabel locali 117 215 151 249 0 FreeSans 320 0 0 0 C
 port 3 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -223,7 +234,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali 571 215 605 249 0 FreeSans 320 0 0 0 X
+flabel locali 567 215 601 249 0 FreeSans 320 0 0 0 X
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 644 544

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441115
+timestamp 1797442005
 << checkpaint >>
 rect -1260 1842 1996 1852
 rect -1298 -999 2034 1842
@@ -11,126 +11,126 @@ rect -38 261 774 582
 << pwell >>
 rect 0 -17 736 261
 << pmos >>
-rect 109 297 139 497
-rect 205 297 235 497
-rect 301 297 331 497
-rect 397 297 427 497
-rect 619 297 649 497
+rect 119 297 149 497
+rect 215 297 245 497
+rect 311 297 341 497
+rect 407 297 437 497
+rect 615 297 645 497
 << nmoslvt >>
-rect 109 47 139 177
-rect 205 47 235 177
-rect 301 47 331 177
-rect 397 47 427 177
-rect 619 47 649 177
+rect 119 47 149 177
+rect 215 47 245 177
+rect 311 47 341 177
+rect 407 47 437 177
+rect 615 47 645 177
 << ndiff >>
-rect 51 149 109 177
-rect 51 67 59 149
-rect 93 67 109 149
-rect 51 47 109 67
-rect 139 149 205 177
-rect 139 59 155 149
-rect 189 59 205 149
-rect 139 47 205 59
-rect 235 149 301 177
-rect 235 67 251 149
-rect 285 67 301 149
-rect 235 47 301 67
-rect 331 149 397 177
-rect 331 59 347 149
-rect 381 59 397 149
-rect 331 47 397 59
-rect 427 165 505 177
-rect 427 67 463 165
-rect 497 67 505 165
-rect 427 47 505 67
-rect 559 165 619 177
-rect 559 59 571 165
-rect 605 59 619 165
-rect 559 47 619 59
-rect 649 165 709 177
-rect 649 67 663 165
-rect 697 67 709 165
-rect 649 47 709 67
+rect 31 149 119 177
+rect 31 67 39 149
+rect 73 67 119 149
+rect 31 47 119 67
+rect 149 149 215 177
+rect 149 59 165 149
+rect 199 59 215 149
+rect 149 47 215 59
+rect 245 149 311 177
+rect 245 67 261 149
+rect 295 67 311 149
+rect 245 47 311 67
+rect 341 149 407 177
+rect 341 59 357 149
+rect 391 59 407 149
+rect 341 47 407 59
+rect 437 149 495 177
+rect 437 67 453 149
+rect 487 67 495 149
+rect 437 47 495 67
+rect 555 165 615 177
+rect 555 59 567 165
+rect 601 59 615 165
+rect 555 47 615 59
+rect 645 165 705 177
+rect 645 67 659 165
+rect 693 67 705 165
+rect 645 47 705 67
 << pdiff >>
-rect 51 485 109 497
-rect 51 315 59 485
-rect 93 315 109 485
-rect 51 297 109 315
-rect 139 297 205 497
-rect 235 297 301 497
-rect 331 297 397 497
-rect 427 477 505 497
-rect 427 309 463 477
-rect 497 309 505 477
-rect 427 297 505 309
-rect 559 485 619 497
-rect 559 309 571 485
-rect 605 309 619 485
-rect 559 297 619 309
-rect 649 477 709 497
-rect 649 309 663 477
-rect 697 309 709 477
-rect 649 297 709 309
+rect 31 477 119 497
+rect 31 315 39 477
+rect 73 315 119 477
+rect 31 297 119 315
+rect 149 297 215 497
+rect 245 297 311 497
+rect 341 297 407 497
+rect 437 485 495 497
+rect 437 315 453 485
+rect 487 315 495 485
+rect 437 297 495 315
+rect 555 485 615 497
+rect 555 309 567 485
+rect 601 309 615 485
+rect 555 297 615 309
+rect 645 477 705 497
+rect 645 309 659 477
+rect 693 309 705 477
+rect 645 297 705 309
 << ndiffc >>
-rect 59 67 93 149
-rect 155 59 189 149
-rect 251 67 285 149
-rect 347 59 381 149
-rect 463 67 497 165
-rect 571 59 605 165
-rect 663 67 697 165
+rect 39 67 73 149
+rect 165 59 199 149
+rect 261 67 295 149
+rect 357 59 391 149
+rect 453 67 487 149
+rect 567 59 601 165
+rect 659 67 693 165
 << pdiffc >>
-rect 59 315 93 485
-rect 463 309 497 477
-rect 571 309 605 485
-rect 663 309 697 477
+rect 39 315 73 477
+rect 453 315 487 485
+rect 567 309 601 485
+rect 659 309 693 477
 << poly >>
-rect 109 497 139 523
-rect 205 497 235 523
-rect 301 497 331 523
-rect 397 497 427 523
-rect 619 497 649 523
-rect 109 265 139 297
-rect 205 265 235 297
-rect 301 265 331 297
-rect 397 265 427 297
-rect 97 249 151 265
-rect 97 215 107 249
-rect 141 215 151 249
-rect 97 199 151 215
-rect 193 249 247 265
-rect 193 215 203 249
-rect 237 215 247 249
-rect 193 199 247 215
-rect 289 249 343 265
-rect 289 215 299 249
-rect 333 215 343 249
-rect 289 199 343 215
-rect 385 249 439 265
-rect 619 259 649 297
-rect 385 215 395 249
-rect 429 215 439 249
-rect 385 199 439 215
-rect 555 249 649 259
-rect 555 215 571 249
-rect 605 215 649 249
-rect 555 205 649 215
-rect 109 177 139 199
-rect 205 177 235 199
-rect 301 177 331 199
-rect 397 177 427 199
-rect 619 177 649 205
-rect 109 21 139 47
-rect 205 21 235 47
-rect 301 21 331 47
-rect 397 21 427 47
-rect 619 21 649 47
+rect 119 497 149 523
+rect 215 497 245 523
+rect 311 497 341 523
+rect 407 497 437 523
+rect 615 497 645 523
+rect 119 265 149 297
+rect 215 265 245 297
+rect 311 265 341 297
+rect 407 265 437 297
+rect 107 249 161 265
+rect 107 215 117 249
+rect 151 215 161 249
+rect 107 199 161 215
+rect 203 249 257 265
+rect 203 215 213 249
+rect 247 215 257 249
+rect 203 199 257 215
+rect 299 249 353 265
+rect 299 215 309 249
+rect 343 215 353 249
+rect 299 199 353 215
+rect 395 249 449 265
+rect 615 259 645 297
+rect 395 215 405 249
+rect 439 215 449 249
+rect 395 199 449 215
+rect 551 249 645 259
+rect 551 215 567 249
+rect 601 215 645 249
+rect 551 205 645 215
+rect 119 177 149 199
+rect 215 177 245 199
+rect 311 177 341 199
+rect 407 177 437 199
+rect 615 177 645 205
+rect 119 21 149 47
+rect 215 21 245 47
+rect 311 21 341 47
+rect 407 21 437 47
+rect 615 21 645 47
 << polycont >>
-rect 107 215 141 249
-rect 203 215 237 249
-rect 299 215 333 249
-rect 395 215 429 249
-rect 571 215 605 249
+rect 117 215 151 249
+rect 213 215 247 249
+rect 309 215 343 249
+rect 405 215 439 249
+rect 567 215 601 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -141,46 +141,46 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 736 561
-rect 59 485 93 527
-rect 59 299 93 315
-rect 463 477 497 493
-rect 93 249 155 265
-rect 93 215 107 249
-rect 141 215 155 249
-rect 93 199 155 215
-rect 189 249 251 265
-rect 189 215 203 249
-rect 237 215 251 249
-rect 189 199 251 215
-rect 285 249 347 265
-rect 285 215 299 249
-rect 333 215 347 249
-rect 285 199 347 215
-rect 381 249 429 265
-rect 381 215 395 249
-rect 381 199 429 215
-rect 463 249 497 309
-rect 571 485 605 527
-rect 571 293 605 309
-rect 663 477 697 493
-rect 663 249 697 309
-rect 463 215 571 249
-rect 605 215 622 249
-rect 663 215 715 249
-rect 463 165 497 215
-rect 59 149 93 165
-rect 59 51 93 67
-rect 155 149 189 165
-rect 155 17 189 59
-rect 251 149 285 165
-rect 251 51 285 67
-rect 347 149 381 165
-rect 347 17 381 59
-rect 463 51 497 67
-rect 571 165 605 181
-rect 571 17 605 59
-rect 663 165 697 215
-rect 663 51 697 67
+rect 39 477 73 493
+rect 453 485 487 527
+rect 453 299 487 315
+rect 567 485 601 527
+rect 567 293 601 309
+rect 659 477 693 493
+rect 103 249 165 265
+rect 103 215 117 249
+rect 151 215 165 249
+rect 103 199 165 215
+rect 199 249 261 265
+rect 199 215 213 249
+rect 247 215 261 249
+rect 199 199 261 215
+rect 295 249 357 265
+rect 295 215 309 249
+rect 343 215 357 249
+rect 295 199 357 215
+rect 391 249 453 265
+rect 659 249 693 309
+rect 391 215 405 249
+rect 439 215 453 249
+rect 550 215 567 249
+rect 601 215 618 249
+rect 659 215 711 249
+rect 391 199 453 215
+rect 567 165 601 181
+rect 39 149 73 165
+rect 39 51 73 67
+rect 165 149 199 165
+rect 165 17 199 59
+rect 261 149 295 165
+rect 261 51 295 67
+rect 357 149 391 165
+rect 357 17 391 59
+rect 453 149 487 165
+rect 453 51 487 67
+rect 567 17 601 59
+rect 659 165 693 215
+rect 659 51 693 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -199,9 +199,12 @@ rect 397 527 431 561
 rect 489 527 523 561
 rect 581 527 615 561
 rect 673 527 707 561
-rect 59 82 93 116
-rect 251 82 285 116
-rect 463 82 497 116
+rect 39 315 73 333
+rect 39 299 73 315
+rect 567 215 601 249
+rect 39 82 73 116
+rect 261 82 295 116
+rect 453 82 487 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -222,12 +225,20 @@ rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 736 561
 rect 0 496 736 527
-rect 47 116 509 122
-rect 47 82 59 116
-rect 93 82 251 116
-rect 285 82 463 116
-rect 497 82 509 116
-rect 47 76 509 82
+rect 33 333 79 345
+rect 33 299 39 333
+rect 73 299 79 333
+rect 33 122 79 299
+rect 561 249 607 261
+rect 561 215 567 249
+rect 601 215 607 249
+rect 561 122 607 215
+rect 27 116 613 122
+rect 27 82 39 116
+rect 73 82 261 116
+rect 295 82 453 116
+rect 487 82 613 116
+rect 27 76 613 82
 rect 0 17 736 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -240,13 +251,13 @@ rect 615 -17 673 17
 rect 707 -17 736 17
 rect 0 -48 736 -17
 << labels >>
-flabel locali 107 215 141 249 0 FreeSans 320 0 0 0 A
+flabel locali 405 215 439 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 203 215 237 249 0 FreeSans 320 0 0 0 B
+flabel locali 309 215 343 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
-flabel locali 299 215 333 249 0 FreeSans 320 0 0 0 C
+flabel locali 213 215 247 249 0 FreeSans 320 0 0 0 C
 port 3 nsew signal input
-flabel locali 395 215 429 249 0 FreeSans 320 0 0 0 D
+flabel locali 117 215 151 249 0 FreeSans 320 0 0 0 D
 port 4 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 5 nsew ground bidirectional abutment
@@ -256,7 +267,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali 663 215 697 249 0 FreeSans 320 0 0 0 X
+flabel locali 659 215 693 249 0 FreeSans 320 0 0 0 X
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 736 544

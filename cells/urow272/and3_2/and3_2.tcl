@@ -1,0 +1,5 @@
+# urow272__and3_2: X = A & B & C
+# static CMOS, cells/common/gates.tcl
+# Written by cells/gen_gates.py from cells/gates.json.
+# Ports (schematic order): A B C VGND VNB VPB VPWR X
+sg_cell urow272__and3_2 {A B C VGND VNB VPB VPWR X} {{gate nx {s A B C} 1 0.65 1.0} {inv X nx 2 0.65 1.0}}

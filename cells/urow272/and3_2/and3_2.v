@@ -1,0 +1,16 @@
+// urow272__and3_2: X = A & B & C
+// Functional model, written by cells/gen_gates.py.  Port order follows the schematic.
+`timescale 1ns/1ps
+module urow272__and3_2 (A, B, C, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif X);
+  input A, B, C;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+  wire nx;
+  assign nx = ~(A & B & C);
+  assign X = ~nx;
+endmodule

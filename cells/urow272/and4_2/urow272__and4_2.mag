@@ -1,0 +1,307 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797442020
+<< checkpaint >>
+rect -1260 1842 2088 1852
+rect -1298 -999 2126 1842
+rect -1260 -1308 2088 -999
+<< nwell >>
+rect -38 261 866 582
+<< pwell >>
+rect 0 -17 828 261
+<< pmos >>
+rect 119 297 149 497
+rect 215 297 245 497
+rect 311 297 341 497
+rect 407 297 437 497
+rect 615 297 645 497
+rect 707 297 737 497
+<< nmoslvt >>
+rect 119 47 149 177
+rect 215 47 245 177
+rect 311 47 341 177
+rect 407 47 437 177
+rect 615 47 645 177
+rect 707 47 737 177
+<< ndiff >>
+rect 31 149 119 177
+rect 31 67 39 149
+rect 73 67 119 149
+rect 31 47 119 67
+rect 149 47 215 177
+rect 245 47 311 177
+rect 341 47 407 177
+rect 437 149 495 177
+rect 437 59 453 149
+rect 487 59 495 149
+rect 437 47 495 59
+rect 555 165 615 177
+rect 555 59 567 165
+rect 601 59 615 165
+rect 555 47 615 59
+rect 645 165 707 177
+rect 645 67 659 165
+rect 693 67 707 165
+rect 645 47 707 67
+rect 737 165 797 177
+rect 737 59 751 165
+rect 785 59 797 165
+rect 737 47 797 59
+<< pdiff >>
+rect 31 477 119 497
+rect 31 315 39 477
+rect 73 315 119 477
+rect 31 297 119 315
+rect 149 485 215 497
+rect 149 315 165 485
+rect 199 315 215 485
+rect 149 297 215 315
+rect 245 477 311 497
+rect 245 315 261 477
+rect 295 315 311 477
+rect 245 297 311 315
+rect 341 485 407 497
+rect 341 315 357 485
+rect 391 315 407 485
+rect 341 297 407 315
+rect 437 477 495 497
+rect 437 315 453 477
+rect 487 315 495 477
+rect 437 297 495 315
+rect 555 485 615 497
+rect 555 309 567 485
+rect 601 309 615 485
+rect 555 297 615 309
+rect 645 477 707 497
+rect 645 309 659 477
+rect 693 309 707 477
+rect 645 297 707 309
+rect 737 485 797 497
+rect 737 309 751 485
+rect 785 309 797 485
+rect 737 297 797 309
+<< ndiffc >>
+rect 39 67 73 149
+rect 453 59 487 149
+rect 567 59 601 165
+rect 659 67 693 165
+rect 751 59 785 165
+<< pdiffc >>
+rect 39 315 73 477
+rect 165 315 199 485
+rect 261 315 295 477
+rect 357 315 391 485
+rect 453 315 487 477
+rect 567 309 601 485
+rect 659 309 693 477
+rect 751 309 785 485
+<< poly >>
+rect 119 497 149 523
+rect 215 497 245 523
+rect 311 497 341 523
+rect 407 497 437 523
+rect 615 497 645 523
+rect 707 497 737 523
+rect 119 265 149 297
+rect 215 265 245 297
+rect 311 265 341 297
+rect 407 265 437 297
+rect 107 249 161 265
+rect 107 215 117 249
+rect 151 215 161 249
+rect 107 199 161 215
+rect 203 249 257 265
+rect 203 215 213 249
+rect 247 215 257 249
+rect 203 199 257 215
+rect 299 249 353 265
+rect 299 215 309 249
+rect 343 215 353 249
+rect 299 199 353 215
+rect 395 249 449 265
+rect 615 259 645 297
+rect 707 259 737 297
+rect 395 215 405 249
+rect 439 215 449 249
+rect 395 199 449 215
+rect 551 249 737 259
+rect 551 215 567 249
+rect 601 215 737 249
+rect 551 205 737 215
+rect 119 177 149 199
+rect 215 177 245 199
+rect 311 177 341 199
+rect 407 177 437 199
+rect 615 177 645 205
+rect 707 177 737 205
+rect 119 21 149 47
+rect 215 21 245 47
+rect 311 21 341 47
+rect 407 21 437 47
+rect 615 21 645 47
+rect 707 21 737 47
+<< polycont >>
+rect 117 215 151 249
+rect 213 215 247 249
+rect 309 215 343 249
+rect 405 215 439 249
+rect 567 215 601 249
+<< locali >>
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 673 561
+rect 707 527 765 561
+rect 799 527 828 561
+rect 39 477 73 493
+rect 165 485 199 527
+rect 165 299 199 315
+rect 261 477 295 493
+rect 357 485 391 527
+rect 357 299 391 315
+rect 453 477 487 493
+rect 567 485 601 527
+rect 567 293 601 309
+rect 659 477 693 493
+rect 103 249 165 265
+rect 103 215 117 249
+rect 151 215 165 249
+rect 103 199 165 215
+rect 199 249 261 265
+rect 199 215 213 249
+rect 247 215 261 249
+rect 199 199 261 215
+rect 295 249 357 265
+rect 295 215 309 249
+rect 343 215 357 249
+rect 295 199 357 215
+rect 391 249 453 265
+rect 659 249 693 309
+rect 751 485 785 527
+rect 751 293 785 309
+rect 391 215 405 249
+rect 439 215 453 249
+rect 550 215 567 249
+rect 601 215 618 249
+rect 659 215 711 249
+rect 391 199 453 215
+rect 567 165 601 181
+rect 39 51 73 67
+rect 453 149 487 165
+rect 453 17 487 59
+rect 567 17 601 59
+rect 659 165 693 215
+rect 659 51 693 67
+rect 751 165 785 181
+rect 751 17 785 59
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 828 17
+<< viali >>
+rect 29 527 63 561
+rect 121 527 155 561
+rect 213 527 247 561
+rect 305 527 339 561
+rect 397 527 431 561
+rect 489 527 523 561
+rect 581 527 615 561
+rect 673 527 707 561
+rect 765 527 799 561
+rect 39 315 73 333
+rect 39 299 73 315
+rect 261 315 295 333
+rect 261 299 295 315
+rect 453 315 487 333
+rect 453 299 487 315
+rect 567 215 601 249
+rect 39 149 73 165
+rect 39 131 73 149
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+rect 765 -17 799 17
+<< metal1 >>
+rect 0 561 828 592
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 673 561
+rect 707 527 765 561
+rect 799 527 828 561
+rect 0 496 828 527
+rect 27 333 613 339
+rect 27 299 39 333
+rect 73 299 261 333
+rect 295 299 453 333
+rect 487 299 613 333
+rect 27 293 613 299
+rect 33 165 79 293
+rect 561 249 607 293
+rect 561 215 567 249
+rect 601 215 607 249
+rect 561 203 607 215
+rect 33 131 39 165
+rect 73 131 79 165
+rect 33 119 79 131
+rect 0 17 828 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 828 17
+rect 0 -48 828 -17
+<< labels >>
+flabel locali 117 215 151 249 0 FreeSans 320 0 0 0 A
+port 1 nsew signal input
+flabel locali 213 215 247 249 0 FreeSans 320 0 0 0 B
+port 2 nsew signal input
+flabel locali 309 215 343 249 0 FreeSans 320 0 0 0 C
+port 3 nsew signal input
+flabel locali 405 215 439 249 0 FreeSans 320 0 0 0 D
+port 4 nsew signal input
+flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
+port 5 nsew ground bidirectional abutment
+flabel pwell 29 43 63 77 0 FreeSans 320 0 0 0 VNB
+port 6 nsew ground bidirectional
+flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
+port 7 nsew power bidirectional
+flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
+port 8 nsew power bidirectional abutment
+flabel locali 659 215 693 249 0 FreeSans 320 0 0 0 X
+port 9 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 828 544
+string LEFclass CORE
+string LEFsite urow272_site
+string LEFsymmetry X Y
+string MASKHINTS_LVTN 0 0 828 261
+string MASKHINTS_NSDM 0 -38 828 203
+string MASKHINTS_PSDM 0 271 828 582
+string MASKHINTS_STDCELL 0 0 828 544
+<< end >>

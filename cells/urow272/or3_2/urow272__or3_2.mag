@@ -1,0 +1,274 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797442019
+<< checkpaint >>
+rect -1260 1842 1996 1852
+rect -1298 -999 2034 1842
+rect -1260 -1308 1996 -999
+<< nwell >>
+rect -38 261 774 582
+<< pwell >>
+rect 0 -17 736 261
+<< pmos >>
+rect 119 297 149 497
+rect 215 297 245 497
+rect 311 297 341 497
+rect 523 297 553 497
+rect 615 297 645 497
+<< nmoslvt >>
+rect 119 47 149 177
+rect 215 47 245 177
+rect 311 47 341 177
+rect 523 47 553 177
+rect 615 47 645 177
+<< ndiff >>
+rect 31 149 119 177
+rect 31 67 39 149
+rect 73 67 119 149
+rect 31 47 119 67
+rect 149 149 215 177
+rect 149 59 165 149
+rect 199 59 215 149
+rect 149 47 215 59
+rect 245 149 311 177
+rect 245 67 261 149
+rect 295 67 311 149
+rect 245 47 311 67
+rect 341 149 399 177
+rect 341 59 357 149
+rect 391 59 399 149
+rect 341 47 399 59
+rect 463 165 523 177
+rect 463 59 475 165
+rect 509 59 523 165
+rect 463 47 523 59
+rect 553 165 615 177
+rect 553 67 567 165
+rect 601 67 615 165
+rect 553 47 615 67
+rect 645 165 705 177
+rect 645 59 659 165
+rect 693 59 705 165
+rect 645 47 705 59
+<< pdiff >>
+rect 31 477 119 497
+rect 31 315 39 477
+rect 73 315 119 477
+rect 31 297 119 315
+rect 149 297 215 497
+rect 245 297 311 497
+rect 341 485 399 497
+rect 341 315 357 485
+rect 391 315 399 485
+rect 341 297 399 315
+rect 463 485 523 497
+rect 463 309 475 485
+rect 509 309 523 485
+rect 463 297 523 309
+rect 553 477 615 497
+rect 553 309 567 477
+rect 601 309 615 477
+rect 553 297 615 309
+rect 645 485 705 497
+rect 645 309 659 485
+rect 693 309 705 485
+rect 645 297 705 309
+<< ndiffc >>
+rect 39 67 73 149
+rect 165 59 199 149
+rect 261 67 295 149
+rect 357 59 391 149
+rect 475 59 509 165
+rect 567 67 601 165
+rect 659 59 693 165
+<< pdiffc >>
+rect 39 315 73 477
+rect 357 315 391 485
+rect 475 309 509 485
+rect 567 309 601 477
+rect 659 309 693 485
+<< poly >>
+rect 119 497 149 523
+rect 215 497 245 523
+rect 311 497 341 523
+rect 523 497 553 523
+rect 615 497 645 523
+rect 119 265 149 297
+rect 215 265 245 297
+rect 311 265 341 297
+rect 107 249 161 265
+rect 107 215 117 249
+rect 151 215 161 249
+rect 107 199 161 215
+rect 203 249 257 265
+rect 203 215 213 249
+rect 247 215 257 249
+rect 203 199 257 215
+rect 299 249 353 265
+rect 523 259 553 297
+rect 615 259 645 297
+rect 299 215 309 249
+rect 343 215 353 249
+rect 299 199 353 215
+rect 459 249 645 259
+rect 459 215 475 249
+rect 509 215 645 249
+rect 459 205 645 215
+rect 119 177 149 199
+rect 215 177 245 199
+rect 311 177 341 199
+rect 523 177 553 205
+rect 615 177 645 205
+rect 119 21 149 47
+rect 215 21 245 47
+rect 311 21 341 47
+rect 523 21 553 47
+rect 615 21 645 47
+<< polycont >>
+rect 117 215 151 249
+rect 213 215 247 249
+rect 309 215 343 249
+rect 475 215 509 249
+<< locali >>
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 673 561
+rect 707 527 736 561
+rect 39 477 73 493
+rect 357 485 391 527
+rect 357 299 391 315
+rect 475 485 509 527
+rect 475 293 509 309
+rect 567 477 601 493
+rect 103 249 165 265
+rect 103 215 117 249
+rect 151 215 165 249
+rect 103 199 165 215
+rect 199 249 261 265
+rect 199 215 213 249
+rect 247 215 261 249
+rect 199 199 261 215
+rect 295 249 357 265
+rect 567 249 601 309
+rect 659 485 693 527
+rect 659 293 693 309
+rect 295 215 309 249
+rect 343 215 357 249
+rect 458 215 475 249
+rect 509 215 526 249
+rect 567 215 619 249
+rect 295 199 357 215
+rect 475 165 509 181
+rect 39 149 73 165
+rect 39 51 73 67
+rect 165 149 199 165
+rect 165 17 199 59
+rect 261 149 295 165
+rect 261 51 295 67
+rect 357 149 391 165
+rect 357 17 391 59
+rect 475 17 509 59
+rect 567 165 601 215
+rect 567 51 601 67
+rect 659 165 693 181
+rect 659 17 693 59
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 736 17
+<< viali >>
+rect 29 527 63 561
+rect 121 527 155 561
+rect 213 527 247 561
+rect 305 527 339 561
+rect 397 527 431 561
+rect 489 527 523 561
+rect 581 527 615 561
+rect 673 527 707 561
+rect 39 315 73 333
+rect 39 299 73 315
+rect 475 215 509 249
+rect 39 82 73 116
+rect 261 82 295 116
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+<< metal1 >>
+rect 0 561 736 592
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 673 561
+rect 707 527 736 561
+rect 0 496 736 527
+rect 33 333 79 345
+rect 33 299 39 333
+rect 73 299 79 333
+rect 33 122 79 299
+rect 469 249 515 261
+rect 469 215 475 249
+rect 509 215 515 249
+rect 469 122 515 215
+rect 27 116 521 122
+rect 27 82 39 116
+rect 73 82 261 116
+rect 295 82 521 116
+rect 27 76 521 82
+rect 0 17 736 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 736 17
+rect 0 -48 736 -17
+<< labels >>
+flabel locali 309 215 343 249 0 FreeSans 320 0 0 0 A
+port 1 nsew signal input
+flabel locali 213 215 247 249 0 FreeSans 320 0 0 0 B
+port 2 nsew signal input
+flabel locali 117 215 151 249 0 FreeSans 320 0 0 0 C
+port 3 nsew signal input
+flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
+port 4 nsew ground bidirectional abutment
+flabel pwell 29 43 63 77 0 FreeSans 320 0 0 0 VNB
+port 5 nsew ground bidirectional
+flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
+port 6 nsew power bidirectional
+flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
+port 7 nsew power bidirectional abutment
+flabel locali 567 215 601 249 0 FreeSans 320 0 0 0 X
+port 8 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 736 544
+string LEFclass CORE
+string LEFsite urow272_site
+string LEFsymmetry X Y
+string MASKHINTS_LVTN 0 0 736 261
+string MASKHINTS_NSDM 0 -38 736 203
+string MASKHINTS_PSDM 0 271 736 582
+string MASKHINTS_STDCELL 0 0 736 544
+<< end >>
