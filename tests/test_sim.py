@@ -270,3 +270,9 @@ def test_tap_rails_shorted_fails(tmp_path):
 def test_fill_not_applicable(tmp_path):
     r = run(tmp_path, "fill_1", tmp_path / "absent.spice")
     assert r.passed is None and r.kind == "fill"
+
+
+def test_cell_kind_delay_buffer_is_logic_not_latch():
+    assert sim.cell_kind("urow272__dlygate4_1") == "logic"
+    assert sim.cell_kind("urow272__dlxtp_1") == "seq"
+    assert sim.cell_kind("urow333__dlclkp_1") == "seq"

@@ -657,7 +657,8 @@ def check_tap(sub: Subckt, ext_path: Path, res: Result) -> None:
 # Clocked families have their own protocols, each in its own module:
 # sim_domino.check_domino (precharge/evaluate) and sim_seq.check_seq
 # (latches and clock gates), both called as check(sub, model, corner, work, res).
-FAMILY_PREFIX = {"domor8": "domino", "dl": "seq", "sdl": "seq"}
+# checked in order: the delay buffers (dlygate*) are plain logic, not latches (dl*)
+FAMILY_PREFIX = {"dly": "logic", "domor8": "domino", "dl": "seq", "sdl": "seq"}
 
 
 def cell_kind(cell: str) -> str:
