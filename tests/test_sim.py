@@ -276,3 +276,45 @@ def test_cell_kind_delay_buffer_is_logic_not_latch():
     assert sim.cell_kind("urow272__dlygate4_1") == "logic"
     assert sim.cell_kind("urow272__dlxtp_1") == "seq"
     assert sim.cell_kind("urow333__dlclkp_1") == "seq"
+
+
+@needs_tools
+def test_diode_passes(tmp_path):
+    r = run(tmp_path, "diode_2", case("sim_diode_2.spice"))
+    assert r.passed, r.report()
+    assert r.kind == "diode"
+    assert abs(r.measures["I_fwd_uA"]) > 1 and abs(r.measures["I_rev_nA"]) < 1
+
+
+@needs_tools
+def test_diode_missing_fails(tmp_path):
+    # No diffusion under the pin: DIODE is only wire, nothing drains the charge.
+    ext = damaged(tmp_path, "sim_diode_2.spice", [
+        ("X0 VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 perim=2.56e+06 area=4.095e+11\n", "")])
+    r = run(tmp_path, "diode_2", ext)
+    assert r.passed is False
+    assert any("forward current" in f for f in r.failures), r.report()
+
+
+@needs_tools
+def test_diode_turned_round_fails(tmp_path):
+    # Anode and cathode swapped: DIODE conducts into the p-well as soon as it rises.
+    ext = damaged(tmp_path, "sim_diode_2.spice", [("X0 VNB DIODE", "X0 DIODE VNB")])
+    r = run(tmp_path, "diode_2", ext)
+    assert r.passed is False
+    assert any("at DIODE = VDD" in f for f in r.failures), r.report()
+
+
+def test_diode_units_rewritten_for_the_model_only():
+    line = "X0 VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 perim=2.56e+06 area=4.095e+11"
+    out = sim._diode_units(line + "\nX1 a b c d sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15\n")
+    assert "perim=2.56 area=0.4095" in out
+    assert "w=0.65 l=0.15" in out
+
+
+def test_model_note_exception_is_only_the_diode_ikr_note():
+    note = "Warning: xdut.x0:ndiode: IKR too small - model effect disabled!"
+    assert any(p.match(note) for p in sim.MODEL_NOTES)
+    for real in ("doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21",
+                 "Error: timestep too small", "Warning: xdut.x0:ndiode: IKR too small - abort"):
+        assert not any(p.match(real) for p in sim.MODEL_NOTES), real

@@ -3,7 +3,7 @@
 Logic cells: every input combination (Gray-code walk, then binary walk) is applied in one
 transient; the expected outputs come from the Verilog model run in iverilog, never from a
 hand-typed table. Special cells: conb (tie outputs under a resistive load), decap
-(AC capacitance between the rails), tap (rail/well nets joined, static check), fill (n/a).
+(AC capacitance between the rails), diode (forward conduction to VGND, no reverse leak), tap (rail/well nets joined, static check), fill (n/a).
 
     python -m urowlift.sim --lib urow272 --cell inv_1 --corner tt \
         --ext build/urow272/ext/urow272__inv_1.spice --model cells/urow272/inv_1/inv_1.v \
@@ -346,6 +346,11 @@ def _lib_line(corner: Corner) -> str:
     return f".lib {lib} {corner.name}"
 
 
+# Notes the kit's models print for themselves, not failures of a run: the diode models
+# have IKR = 0 (no high-injection knee), which ngspice reports at every load.
+MODEL_NOTES = (re.compile(r"^Warning: \S+: IKR too small - model effect disabled!$"),)
+
+
 def _run_ngspice(deck: str, work: Path, name: str, progress=None) -> str:
     # hsa: the kit's models assume HSPICE-compatible nf/W handling; nomodcheck: faster load;
     # num_threads=1: make runs one session per core, and ngspice's OpenMP threads
@@ -373,7 +378,8 @@ def _run_ngspice(deck: str, work: Path, name: str, progress=None) -> str:
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|singular|too small|aborted", l, re.I)
            and "no error" not in l.lower()
-           and "measure" not in l.lower()]   # a failed measure is reported by the caller
+           and "measure" not in l.lower()    # a failed measure is reported by the caller
+           and not any(p.match(l.strip()) for p in MODEL_NOTES)]
     if r.returncode or bad:
         raise SimError(f"ngspice failed ({work / (name + '.log')}): "
                        + "; ".join(bad[:5] or log.splitlines()[-5:]))
@@ -601,6 +607,66 @@ def check_decap(sub: Subckt, corner: Corner, work: Path, res: Result,
         res.failures.append(f"C(VPWR,VGND) = {c*1e15:.3f} fF < bound {bound*1e15:.3f} fF")
 
 
+# Antenna diode: DIODE is a cathode over the p-well.  Pulled below VGND it must conduct
+# (that is what drains the charge a long wire collects while it is etched), and from
+# VGND up to VDD it must only leak.  Forward: DIODE at -DIODE_FWD_V must draw more than
+# DIODE_FWD_MIN; reverse: at VDD less than DIODE_REV_MAX.  A cell with no diode, a diode to
+# the n-well (VPB) or one turned round fails one of the two.
+DIODE_FWD_V = 0.8
+DIODE_FWD_MIN = 1e-6
+DIODE_REV_MAX = 1e-9
+
+
+def _diode_units(text: str) -> str:
+    """Magic writes a diode's area in um^2 x 1e12 and its perimeter in um x 1e6 (the tech
+    file's a=area*1E12 p=pj*1E6, the form LVS compares); the kit's diode models take um^2
+    and um.  Rewrite the diode instances of a bench copy (never the netlist LVS reads)."""
+    def fix(m: re.Match) -> str:
+        key, val = m.group(1), _num(m.group(2))
+        scale = 1e12 if key == "area" else 1e6
+        return f"{key}={val / scale:.6g}" if val > 1e3 else m.group(0)
+    out = []
+    for line in text.splitlines():
+        if line[:1].upper() == "X" and "sky130_fd_pr__diode_" in line:
+            line = re.sub(r"\b(area|perim)=([-+0-9.eE]+)", fix, line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def check_diode(sub: Subckt, corner: Corner, work: Path, res: Result) -> None:
+    if "DIODE" not in sub.ports:
+        res.failures.append(f"port DIODE missing from .subckt ports {sub.ports}")
+        return
+    bench, ports = _bench_netlist(sub, work)
+    bench.write_text(_diode_units(bench.read_text()))
+    netmap, unknown = _map_ports(ports, {"DIODE": "d"})
+    if unknown:
+        res.failures.append(f"unexpected ports {unknown}")
+        return
+    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner),
+            f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
+            f"Vvdd vdd 0 {corner.vdd}", "Vd d 0 0", _dut_line(sub.name, ports, netmap),
+            ".control", "option numdgt=7",
+            f"op", "let i0 = -i(Vd)", "print i0",
+            f"alter Vd = {-DIODE_FWD_V:g}", "op", "let ifwd = -i(Vd)", "print ifwd",
+            f"alter Vd = {corner.vdd:g}", "op", "let irev = -i(Vd)", "print irev",
+            ".endc", ".end"]
+    log = _run_ngspice("\n".join(deck) + "\n", work, "dc")
+    ifwd, irev = _meas(log, "ifwd"), _meas(log, "irev")
+    if ifwd is None or irev is None:
+        raise SimError(f"no DC result in {work / 'dc.log'}")
+    res.measures.update({"I_fwd_uA": ifwd * 1e6, "I_rev_nA": irev * 1e9})
+    res.info.append(f"DC, VGND=VNB=0, VPWR=VPB=VDD; DIODE at -{DIODE_FWD_V:g} V must draw "
+                    f"> {DIODE_FWD_MIN*1e6:g} uA (forward), at VDD < {DIODE_REV_MAX*1e9:g} nA "
+                    f"(reverse)")
+    if abs(ifwd) < DIODE_FWD_MIN:
+        res.failures.append(f"forward current at DIODE = -{DIODE_FWD_V:g} V is "
+                            f"{abs(ifwd)*1e6:.4g} uA < {DIODE_FWD_MIN*1e6:g} uA: no diode to VGND")
+    if abs(irev) > DIODE_REV_MAX:
+        res.failures.append(f"current at DIODE = VDD is {abs(irev)*1e9:.4g} nA > "
+                            f"{DIODE_REV_MAX*1e9:g} nA: DIODE leaks or conducts to a rail")
+
+
 def check_tap(sub: Subckt, ext_path: Path, res: Result) -> None:
     """A tap joins VPWR to the n-well (VPB) and VGND to the p-well (VNB). Magic merges ports
     that land on one net: its .ext file records `equiv "VPB" "VPWR"` and ext2spice writes
@@ -663,7 +729,7 @@ FAMILY_PREFIX = {"dly": "logic", "domor8": "domino", "dl": "seq", "sdl": "seq"}
 
 def cell_kind(cell: str) -> str:
     base = cell.split("__")[-1]
-    for k in ("conb", "decap", "tap", "fill"):
+    for k in ("conb", "decap", "tap", "fill", "diode"):
         if base.startswith(k):
             return k
     for prefix, kind in FAMILY_PREFIX.items():
@@ -695,6 +761,8 @@ def simulate(cell: str, corner: str, ext: Path, model: Path | None, work: Path,
         check_decap(sub, c, work, res, width_um)
     elif kind == "tap":
         check_tap(sub, Path(ext), res)
+    elif kind == "diode":
+        check_diode(sub, c, work, res)
     elif kind == "domino":
         from .sim_domino import check_domino
         check_domino(sub, read_model(Path(model), cell), c, work, res)
@@ -715,7 +783,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--ext", required=True, type=Path, help="extracted C netlist")
     ap.add_argument("--model", type=Path, help="Verilog model (logic cells)")
-    ap.add_argument("--kind", choices=["logic", "conb", "decap", "tap", "fill", "domino", "seq"])
+    ap.add_argument("--kind", choices=["logic", "conb", "decap", "tap", "fill", "diode", "domino", "seq"])
     ap.add_argument("--width", type=float, help="cell width in um (decap figure per um)")
     ap.add_argument("--out", type=Path, help="report file")
     ap.add_argument("--work", type=Path, help="scratch dir (default build/<lib>/sim/work/..)")
