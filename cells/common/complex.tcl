@@ -1,0 +1,191 @@
+# complex.tcl -- Magic procedures for urowlift cells beyond the plain
+# inverting chain of stdcell.tcl: stages with a longer gate (delay cells).
+# Units: um everywhere, on the row template of stdcell.tcl.
+
+# One inverting stage as sc_stage, but with gate length ln: contact columns
+# 0.31 + ln apart (0.07 contact-to-gate on each side, as sc_stage's 0.46 for
+# L = 0.15).  Returns the x of its last column.
+proc cx_stage {x0 nf wn wp ln {x_out_end ""} {nfn ""}} {
+    global row
+    set pitch [expr {0.31 + $ln}]
+    set h [expr {$ln / 2.0}]
+    if {$nfn eq ""} { set nfn $nf }
+    set xl [expr {$x0 + $nf * $pitch}]
+    set xln [expr {$x0 + $nfn * $pitch}]
+    set ny0 $row(ndiff_y0)
+    set ny1 [expr {$ny0 + $wn}]
+    set py1 $row(pdiff_y1)
+    set py0 [expr {$py1 - $wp}]
+    r ndiff [expr {$x0 - 0.145}] $ny0 [expr {$xln + 0.145}] $ny1
+    r pdiff [expr {$x0 - 0.145}] $py0 [expr {$xl + 0.145}] $py1
+    for {set i 0} {$i < $nf} {incr i} {
+        set g [expr {$x0 + ($i + 0.5) * $pitch}]
+        if {$i < $nfn} {
+            r poly [expr {$g - $h}] [expr {$ny0 - 0.13}] [expr {$g + $h}] [expr {$py1 + 0.13}]
+            r nmoslvt [expr {$g - $h}] $ny0 [expr {$g + $h}] $ny1
+        } else {
+            r poly [expr {$g - $h}] $row(mid_po_y0) [expr {$g + $h}] [expr {$py1 + 0.13}]
+        }
+        r pmos [expr {$g - $h}] $py0 [expr {$g + $h}] $py1
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i <= $nfn} {
+            sc_column [expr {$x0 + $i * $pitch}] [expr {$i % 2 ? "d" : "s"}] $wn $wp
+        } else {
+            sc_column [expr {$x0 + $i * $pitch}] [expr {$i % 2 ? "dp" : "s"}] 0 $wp
+        }
+    }
+    set glast [expr {$x0 + ($nf - 0.5) * $pitch + $h}]
+    r poly [expr {$x0 - 0.165}] $row(mid_po_y0) $glast $row(mid_po_y1)
+    r polycont [expr {$x0 - 0.085}] $row(mid_li_y0) [expr {$x0 + 0.085}] $row(mid_li_y1)
+    if {$x_out_end eq ""} {
+        set x_out_end [expr {$x0 + (($nf % 2) ? $nf : $nf - 1) * $pitch + 0.085}]
+    }
+    r locali [expr {$x0 + $pitch - 0.085}] $row(mid_li_y0) $x_out_end $row(mid_li_y1)
+    return $xl
+}
+
+# A chain of stages as sc_chain; spec is a list of {nf wn wp nfn ln}.
+# Returns {x_in x_out}.
+proc cx_chain {nsites spec} {
+    global row cellw
+    set span 0
+    set n [llength $spec]
+    foreach st $spec {
+        lassign $st nf wn wp nfn ln
+        set span [expr {$span + $nf * (0.31 + $ln)}]
+    }
+    set span [expr {$span + ($n - 1) * 0.56}]
+    set x0 [expr {round(($cellw - $span) / 2.0 * 200) / 200.0}]
+    if {$x0 < 0.33} { error "cell too narrow for its stages" }
+    set xi $x0
+    sc_inpad $x0
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lindex $spec $k] nf wn wp nfn ln
+        set xnext [expr {$xi + $nf * (0.31 + $ln) + 0.56}]
+        if {$k < $n - 1} {
+            set xl [cx_stage $xi $nf $wn $wp $ln [expr {$xnext + 0.17}] $nfn]
+        } else {
+            set xl [cx_stage $xi $nf $wn $wp $ln "" $nfn]
+            set xo [expr {$xi + 0.31 + $ln}]
+        }
+        set xi $xnext
+    }
+    if {$xl + 0.28 > $cellw} { error "cell too narrow for its stages" }
+    return [list $x0 $xo]
+}
+
+# ------------------------------------------------------------------ mux core
+# One-sided contact columns on the latch family's narrow diffusions (lt_init):
+# kind rail (li1 to the rail), loc (contact and its li1 only), or a number y
+# (a drain whose li1 runs into the N-P gap to y).
+proc cx_ncol {x kind} {
+    global row lt
+    if {$kind eq "rail"} {
+        set c0 [expr {$row(ndiff_y0) + 0.06}]
+        set c1 [expr {$lt(ny1) - 0.06}]
+        r ndiffc [expr {$x - 0.085}] $c0 [expr {$x + 0.085}] $c1
+        r locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$c1 + 0.08}]
+    } elseif {$kind eq "loc"} {
+        lt_ndrain $x [expr {$lt(ny1) - 0.06}]
+    } else {
+        lt_ndrain $x $kind
+    }
+}
+proc cx_pcol {x kind} {
+    global row lt
+    if {$kind eq "rail"} {
+        set c0 [expr {$lt(py0) + 0.06}]
+        set c1 [expr {$row(pdiff_y1) - 0.06}]
+        r pdiffc [expr {$x - 0.085}] $c0 [expr {$x + 0.085}] $c1
+        r locali [expr {$x - 0.085}] [expr {$c0 - 0.08}] [expr {$x + 0.085}] $row(h)
+    } elseif {$kind eq "loc"} {
+        lt_pdrain $x [expr {$lt(py0) + 0.06}]
+    } else {
+        lt_pdrain $x $kind
+    }
+}
+
+# Inverting 2:1 mux core, Z = !(S ? D1 : D0), as an AOI22 with its own select
+# inverter, on lt_init's diffusions (two contact rows yl, yh in the gap).
+#   core gates  g0 SB | g1 D0 | g2 D1 | g3 S    (one diffusion, c0..c4)
+#   N: c0 VGND | x | c2 Z | y | c4 VGND        (D0.SB and D1.S in series)
+#   P: c0 m | c1 VPWR | c2 m | c3 Z | c4 m     ((SB|D0) in series with (D1|S))
+#   select inverter after a diffusion break: i0 SB (drain) | gi S | i1 rails
+# Z: c2's N drain and c3's P drain joined in li1 along yl (c3 is placed 0.19
+# further out so that D1's contact fits at yh between g2 and c3's li1).
+# m: met1 over the P row (y = ym).  S: poly along yh from g3 to the inverter's
+# gate, its contact at c4.  SB: met1 from the inverter's drain (low N track)
+# up to g0's contact at yl.  Returns a dict of x positions:
+#   d0 d1 s (pin contacts, row yh) z (c3: Z's li1 runs yl .. P row) i1 (last column)
+proc cx_mux_core {c0} {
+    # pin li1 pads are 0.33 x 0.17 (li.5 0.08 both ways along one axis, li.6 area)
+    global row lt
+    set yl $lt(yl); set yh $lt(yh)
+    set ym 2.225
+    set yn 0.5
+    set c1 [expr {$c0 + 0.46}]
+    set c2 [expr {$c1 + 0.46}]
+    set c3 [expr {$c2 + 0.65}]
+    set c4 [expr {$c3 + 0.46}]
+    set g0 [expr {$c0 + 0.23}]
+    set g1 [expr {$c1 + 0.23}]
+    set g2 [expr {$c2 + 0.23}]
+    set g3 [expr {$c3 + 0.23}]
+    set xp [expr {$c2 + 0.31}]
+    set i0 [expr {$c4 + 0.56}]
+    set gi [expr {$i0 + 0.23}]
+    set i1 [expr {$i0 + 0.46}]
+    # core diffusion, gates, columns
+    lt_ndiff $c0 $c4; lt_pdiff $c0 $c4
+    foreach g [list $g0 $g1 $g2 $g3] { lt_gate $g }
+    cx_ncol $c0 rail;  cx_pcol $c0 loc
+    cx_pcol $c1 rail
+    cx_ncol $c2 $yl;   cx_pcol $c2 loc
+    cx_pcol $c3 $yl
+    cx_ncol $c4 rail;  cx_pcol $c4 loc
+    # Z jog
+    lt_hli $c2 $c3 $yl
+    # m on met1
+    foreach c [list $c0 $c2 $c4] { lt_via $c $ym }
+    lt_hm1 $c0 $c4 $ym
+    # gate contacts: SB on g0 (yl), D0 on g1 (yh), D1 beside g2 with its li1
+    # upright (li.5 both ends), 0.04 below yh to keep li.3 to m's contact
+    lt_pc $g0 $yl
+    lt_pc $g1 $yh
+    lt_pcv $xp [expr {$yh - 0.04}]
+    # select inverter
+    lt_ndiff $i0 $i1; lt_pdiff $i0 $i1
+    lt_gate $gi
+    lt_col $i0 d; lt_col $i1 s
+    # S: poly along yh from g3 to gi, contact at c4
+    lt_hpoly $g3 $gi $yh
+    lt_pc $c4 $yh
+    # SB: inverter drain -> g0 on met1 along the low N track
+    lt_via $i0 $yn
+    lt_via $g0 $yl
+    lt_vm1 $g0 $yn $yl
+    lt_hm1 $g0 $i0 $yn
+    return [dict create d0 $g1 d1 $xp s $c4 z $c3 i1 $i1 c4 $c4]
+}
+
+# Output inverter after cx_mux_core (a mux2 from the inverting core): nf
+# fingers of 0.65/1.00 (sc_stage, full row widths) after a diffusion break
+# from the select inverter; its input pad at its first column (mid track).
+# Z reaches it on met1: from c3's li1 at y 1.85 (between the P row's m track
+# and the core's pin pads) right to the first column, then down to the pad.
+# Returns the x of the output's first drain column.
+proc cx_mux_out {p nf} {
+    global row
+    set o0 [expr {[dict get $p i1] + 0.56}]
+    sc_inpad $o0
+    sc_stage $o0 $nf 0.65 1.00
+    set z [dict get $p z]
+    set yz 1.85
+    set ymid [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]
+    lt_via $z $yz
+    lt_hm1 $z $o0 $yz
+    lt_vm1 $o0 $ymid $yz
+    lt_via $o0 $ymid
+    return [expr {$o0 + 0.46}]
+}
