@@ -87,7 +87,8 @@ proc cx_ncol {x kind} {
         r ndiffc [expr {$x - 0.085}] $c0 [expr {$x + 0.085}] $c1
         r locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$c1 + 0.08}]
     } elseif {$kind eq "loc"} {
-        lt_ndrain $x [expr {$lt(ny1) - 0.06}]
+        # li1 0.08 beyond the contact at both ends (li.5)
+        lt_ndrain $x [expr {$lt(ny1) - 0.065}]
     } else {
         lt_ndrain $x $kind
     }
@@ -118,7 +119,11 @@ proc cx_pcol {x kind} {
 # gate, its contact at c4.  SB: met1 from the inverter's drain (low N track)
 # up to g0's contact at yl.  Returns a dict of x positions:
 #   d0 d1 s (pin contacts, row yh) z (c3: Z's li1 runs yl .. P row) i1 (last column)
-proc cx_mux_core {c0} {
+# xpo: D1's contact this far right of c2 (0.31 at least; a mux puts it on a
+# site centre, since D1 is a pin there and the retargeter wants pins on the
+# target's tracks).  Pin li1 reaches a site centre for A0 (to g1 + 0.28) and S
+# (to c4 + 0.26); Z's jog at yl passes c2 + 0.36.
+proc cx_mux_core {c0 {xpo 0.31}} {
     # pin li1 pads are 0.33 x 0.17 (li.5 0.08 both ways along one axis, li.6 area)
     global row lt
     set yl $lt(yl); set yh $lt(yh)
@@ -126,13 +131,13 @@ proc cx_mux_core {c0} {
     set yn 0.5
     set c1 [expr {$c0 + 0.46}]
     set c2 [expr {$c1 + 0.46}]
-    set c3 [expr {$c2 + 0.65}]
+    set xp [expr {$c2 + $xpo}]
+    set c3 [expr {$xp + 0.34}]
     set c4 [expr {$c3 + 0.46}]
     set g0 [expr {$c0 + 0.23}]
     set g1 [expr {$c1 + 0.23}]
     set g2 [expr {$c2 + 0.23}]
     set g3 [expr {$c3 + 0.23}]
-    set xp [expr {$c2 + 0.31}]
     set i0 [expr {$c4 + 0.56}]
     set gi [expr {$i0 + 0.23}]
     set i1 [expr {$i0 + 0.46}]
@@ -153,6 +158,7 @@ proc cx_mux_core {c0} {
     # upright (li.5 both ends), 0.04 below yh to keep li.3 to m's contact
     lt_pc $g0 $yl
     lt_pc $g1 $yh
+    lt_hli $g1 [expr {$g1 + 0.195}] $yh
     lt_pcv $xp [expr {$yh - 0.04}]
     # select inverter
     lt_ndiff $i0 $i1; lt_pdiff $i0 $i1
@@ -161,12 +167,13 @@ proc cx_mux_core {c0} {
     # S: poly along yh from g3 to gi, contact at c4
     lt_hpoly $g3 $gi $yh
     lt_pc $c4 $yh
+    lt_hli $c4 [expr {$c4 + 0.175}] $yh
     # SB: inverter drain -> g0 on met1 along the low N track
     lt_via $i0 $yn
     lt_via $g0 $yl
     lt_vm1 $g0 $yn $yl
     lt_hm1 $g0 $i0 $yn
-    return [dict create d0 $g1 d1 $xp s $c4 z $c3 i1 $i1 c4 $c4]
+    return [dict create d0 $g1 d1 $xp s $c4 z $c3 i1 $i1 c4 $c4 c2 $c2]
 }
 
 # Output inverter after cx_mux_core (a mux2 from the inverting core): nf
@@ -187,5 +194,60 @@ proc cx_mux_out {p nf} {
     lt_hm1 $z $o0 $yz
     lt_vm1 $o0 $ymid $yz
     lt_via $o0 $ymid
-    return [expr {$o0 + 0.46}]
+    # X's li1 along the mid track on to the next site centre (the pin's track)
+    set o1 [expr {$o0 + 0.46}]
+    set xl [expr {0.23 + 0.46 * ceil(($o1 - 0.23) / 0.46 - 1e-9)}]
+    lt_hli $o1 $xl $ymid
+    return $xl
+}
+
+# XOR / XNOR: cx_mux_core with S = A and a second input inverter B -> BB to
+# the right of the select inverter (sharing its rail column i1).  The B
+# inverter's drain j1 joins its N and P contacts on met1 (no li1 in the gap),
+# so its gate takes its contact on the gate at yl.  B runs on met1 along yl
+# to the core's data gate that wants B, BB on met1 along y 1.85 (over the P
+# row, below m's track) to the other.
+#   xnor 0: D0 = B (g1), D1 = BB (beside g2): Z = !(A ? !B : B) = XNOR
+#   xor  1: D0 = BB, D1 = B:                  Z = !(A ? B : !B) = XOR
+# Returns the core's dict plus b (x of B's contact, row yl) and j1.
+proc cx_xor_core {c0 xor} {
+    global row lt
+    set yl $lt(yl); set yh $lt(yh)
+    set yn 0.5
+    set ybb 1.85
+    set p [cx_mux_core $c0]
+    set i1 [dict get $p i1]
+    set gb [expr {$i1 + 0.23}]
+    set j1 [expr {$i1 + 0.46}]
+    lt_ndiff $i1 $j1; lt_pdiff $i1 $j1
+    lt_gate $gb
+    cx_ncol $j1 loc; cx_pcol $j1 loc
+    lt_via $j1 $yn; lt_via $j1 $ybb; lt_vm1 $j1 $yn $ybb
+    # B's contact on gb at yl; its li1 runs left to the via at i1 - 0.06 (a
+    # via on gb would come within met1.2 of j1's met1)
+    lt_pc $gb $yl
+    set xb [expr {$i1 - 0.06}]
+    lt_hli $xb $gb $yl
+    lt_via $xb $yl
+    set g1 [dict get $p d0]
+    set xp [dict get $p d1]
+    set yp [expr {$yh - 0.11}]
+    if {$xor} { set tb $xp; set tbb $g1 } else { set tb $g1; set tbb $xp }
+    # B along yl, up to its data gate's contact
+    lt_hm1 $tb $xb $yl
+    if {$tb == $g1} {
+        lt_vm1 $g1 $yl $yh; lt_via $g1 $yh
+    } else {
+        lt_vm1 $xp $yl $yp; lt_via $xp $yp
+    }
+    # BB along ybb, down to the other
+    lt_hm1 $tbb $j1 $ybb
+    if {$tbb == $g1} {
+        lt_vm1 $g1 $yh $ybb; lt_via $g1 $yh
+    } else {
+        lt_vm1 $xp $yp $ybb; lt_via $xp $yp
+    }
+    dict set p b $gb
+    dict set p j1 $j1
+    return $p
 }

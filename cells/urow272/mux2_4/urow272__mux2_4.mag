@@ -1,0 +1,418 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797441420
+<< checkpaint >>
+rect -1260 1842 2548 1852
+rect -1298 -999 2586 1842
+rect -1260 -1308 2548 -999
+<< nwell >>
+rect -38 261 1326 582
+<< pwell >>
+rect 0 -17 1288 261
+<< pmos >>
+rect 97 353 127 497
+rect 189 353 219 497
+rect 281 353 311 497
+rect 421 353 451 497
+rect 625 353 655 497
+rect 829 297 859 497
+rect 921 297 951 497
+rect 1013 297 1043 497
+rect 1105 297 1135 497
+<< nmoslvt >>
+rect 97 47 127 137
+rect 189 47 219 137
+rect 281 47 311 137
+rect 421 47 451 137
+rect 625 47 655 137
+rect 829 47 859 177
+rect 921 47 951 177
+rect 1013 47 1043 177
+rect 1105 47 1135 177
+<< ndiff >>
+rect 769 165 829 177
+rect 37 125 97 137
+rect 37 59 49 125
+rect 83 59 97 125
+rect 37 47 97 59
+rect 127 47 189 137
+rect 219 125 281 137
+rect 219 67 233 125
+rect 267 67 281 125
+rect 219 47 281 67
+rect 311 47 421 137
+rect 451 125 511 137
+rect 451 59 465 125
+rect 499 59 511 125
+rect 451 47 511 59
+rect 565 125 625 137
+rect 565 67 577 125
+rect 611 67 625 125
+rect 565 47 625 67
+rect 655 125 715 137
+rect 655 59 669 125
+rect 703 59 715 125
+rect 655 47 715 59
+rect 769 59 781 165
+rect 815 59 829 165
+rect 769 47 829 59
+rect 859 165 921 177
+rect 859 67 873 165
+rect 907 67 921 165
+rect 859 47 921 67
+rect 951 165 1013 177
+rect 951 59 965 165
+rect 999 59 1013 165
+rect 951 47 1013 59
+rect 1043 165 1105 177
+rect 1043 67 1057 165
+rect 1091 67 1105 165
+rect 1043 47 1105 67
+rect 1135 165 1195 177
+rect 1135 59 1149 165
+rect 1183 59 1195 165
+rect 1135 47 1195 59
+<< pdiff >>
+rect 37 477 97 497
+rect 37 365 49 477
+rect 83 365 97 477
+rect 37 353 97 365
+rect 127 485 189 497
+rect 127 365 141 485
+rect 175 365 189 485
+rect 127 353 189 365
+rect 219 477 281 497
+rect 219 365 233 477
+rect 267 365 281 477
+rect 219 353 281 365
+rect 311 477 421 497
+rect 311 365 373 477
+rect 407 365 421 477
+rect 311 353 421 365
+rect 451 477 511 497
+rect 451 365 465 477
+rect 499 365 511 477
+rect 451 353 511 365
+rect 565 477 625 497
+rect 565 365 577 477
+rect 611 365 625 477
+rect 565 353 625 365
+rect 655 485 715 497
+rect 655 365 669 485
+rect 703 365 715 485
+rect 655 353 715 365
+rect 769 485 829 497
+rect 769 309 781 485
+rect 815 309 829 485
+rect 769 297 829 309
+rect 859 477 921 497
+rect 859 309 873 477
+rect 907 309 921 477
+rect 859 297 921 309
+rect 951 485 1013 497
+rect 951 309 965 485
+rect 999 309 1013 485
+rect 951 297 1013 309
+rect 1043 477 1105 497
+rect 1043 309 1057 477
+rect 1091 309 1105 477
+rect 1043 297 1105 309
+rect 1135 485 1195 497
+rect 1135 309 1149 485
+rect 1183 309 1195 485
+rect 1135 297 1195 309
+<< ndiffc >>
+rect 49 59 83 125
+rect 233 67 267 125
+rect 465 59 499 125
+rect 577 67 611 125
+rect 669 59 703 125
+rect 781 59 815 165
+rect 873 67 907 165
+rect 965 59 999 165
+rect 1057 67 1091 165
+rect 1149 59 1183 165
+<< pdiffc >>
+rect 49 365 83 477
+rect 141 365 175 485
+rect 233 365 267 477
+rect 373 365 407 477
+rect 465 365 499 477
+rect 577 365 611 477
+rect 669 365 703 485
+rect 781 309 815 485
+rect 873 309 907 477
+rect 965 309 999 485
+rect 1057 309 1091 477
+rect 1149 309 1183 485
+<< poly >>
+rect 97 497 127 523
+rect 189 497 219 523
+rect 281 497 311 523
+rect 421 497 451 523
+rect 625 497 655 523
+rect 829 497 859 523
+rect 921 497 951 523
+rect 1013 497 1043 523
+rect 1105 497 1135 523
+rect 97 219 127 353
+rect 189 316 219 353
+rect 171 306 237 316
+rect 171 272 187 306
+rect 221 272 237 306
+rect 171 262 237 272
+rect 281 308 311 353
+rect 421 316 451 353
+rect 281 298 355 308
+rect 281 264 305 298
+rect 339 264 355 298
+rect 79 209 145 219
+rect 79 175 95 209
+rect 129 175 145 209
+rect 79 165 145 175
+rect 97 137 127 165
+rect 189 137 219 262
+rect 281 254 355 264
+rect 421 306 515 316
+rect 625 306 655 353
+rect 421 272 465 306
+rect 499 272 655 306
+rect 421 262 515 272
+rect 281 137 311 254
+rect 421 137 451 262
+rect 625 137 655 272
+rect 829 259 859 297
+rect 921 259 951 297
+rect 1013 259 1043 297
+rect 1105 259 1135 297
+rect 765 249 1135 259
+rect 765 215 781 249
+rect 815 215 1135 249
+rect 765 205 1135 215
+rect 829 177 859 205
+rect 921 177 951 205
+rect 1013 177 1043 205
+rect 1105 177 1135 205
+rect 97 21 127 47
+rect 189 21 219 47
+rect 281 21 311 47
+rect 421 21 451 47
+rect 625 21 655 47
+rect 829 21 859 47
+rect 921 21 951 47
+rect 1013 21 1043 47
+rect 1105 21 1135 47
+<< polycont >>
+rect 187 272 221 306
+rect 305 264 339 298
+rect 95 175 129 209
+rect 465 272 499 306
+rect 781 215 815 249
+<< locali >>
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 673 561
+rect 707 527 765 561
+rect 799 527 857 561
+rect 891 527 949 561
+rect 983 527 1041 561
+rect 1075 527 1133 561
+rect 1167 527 1225 561
+rect 1259 527 1288 561
+rect 49 477 83 493
+rect 49 348 83 365
+rect 141 485 175 527
+rect 141 349 175 365
+rect 233 477 267 493
+rect 233 348 267 365
+rect 373 477 407 493
+rect 171 272 187 306
+rect 221 272 260 306
+rect 305 298 339 314
+rect 305 248 339 264
+rect 373 209 407 353
+rect 465 477 499 493
+rect 465 348 499 365
+rect 577 477 611 493
+rect 449 272 465 306
+rect 499 272 534 306
+rect 79 175 95 209
+rect 129 175 145 209
+rect 233 175 407 209
+rect 49 125 83 141
+rect 49 17 83 59
+rect 233 125 267 175
+rect 233 51 267 67
+rect 465 125 499 141
+rect 465 17 499 59
+rect 577 125 611 365
+rect 669 485 703 527
+rect 669 349 703 365
+rect 781 485 815 527
+rect 781 293 815 309
+rect 873 477 907 493
+rect 873 249 907 309
+rect 965 485 999 527
+rect 965 293 999 309
+rect 1057 477 1091 493
+rect 1057 249 1091 309
+rect 1149 485 1183 527
+rect 1149 293 1183 309
+rect 764 215 781 249
+rect 815 215 832 249
+rect 873 215 1091 249
+rect 781 165 815 181
+rect 577 51 611 67
+rect 669 125 703 141
+rect 669 17 703 59
+rect 781 17 815 59
+rect 873 165 907 215
+rect 873 51 907 67
+rect 965 165 999 181
+rect 965 17 999 59
+rect 1057 165 1091 215
+rect 1057 51 1091 67
+rect 1149 165 1183 181
+rect 1149 17 1183 59
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1288 17
+<< viali >>
+rect 29 527 63 561
+rect 121 527 155 561
+rect 213 527 247 561
+rect 305 527 339 561
+rect 397 527 431 561
+rect 489 527 523 561
+rect 581 527 615 561
+rect 673 527 707 561
+rect 765 527 799 561
+rect 857 527 891 561
+rect 949 527 983 561
+rect 1041 527 1075 561
+rect 1133 527 1167 561
+rect 1225 527 1259 561
+rect 49 428 83 462
+rect 233 428 267 462
+rect 373 365 407 387
+rect 373 353 407 365
+rect 465 428 499 462
+rect 95 175 129 209
+rect 781 215 815 249
+rect 577 83 611 117
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+rect 765 -17 799 17
+rect 857 -17 891 17
+rect 949 -17 983 17
+rect 1041 -17 1075 17
+rect 1133 -17 1167 17
+rect 1225 -17 1259 17
+<< metal1 >>
+rect 0 561 1288 592
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 673 561
+rect 707 527 765 561
+rect 799 527 857 561
+rect 891 527 949 561
+rect 983 527 1041 561
+rect 1075 527 1133 561
+rect 1167 527 1225 561
+rect 1259 527 1288 561
+rect 0 496 1288 527
+rect 37 462 511 468
+rect 37 428 49 462
+rect 83 428 233 462
+rect 267 428 465 462
+rect 499 428 511 462
+rect 37 422 511 428
+rect 361 387 827 393
+rect 361 353 373 387
+rect 407 353 827 387
+rect 361 347 827 353
+rect 769 249 827 347
+rect 769 215 781 249
+rect 815 215 827 249
+rect 83 209 141 215
+rect 769 209 827 215
+rect 83 175 95 209
+rect 129 175 141 209
+rect 83 123 141 175
+rect 83 117 623 123
+rect 83 83 577 117
+rect 611 83 623 117
+rect 83 77 623 83
+rect 0 17 1288 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1288 17
+rect 0 -48 1288 -17
+<< labels >>
+flabel locali 213 272 247 306 0 FreeSans 320 0 0 0 A0
+port 1 nsew signal input
+flabel locali 305 264 339 298 0 FreeSans 320 0 0 0 A1
+port 2 nsew signal input
+flabel locali 489 272 523 306 0 FreeSans 320 0 0 0 S
+port 3 nsew signal input
+flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
+port 4 nsew ground bidirectional abutment
+flabel pwell 29 43 63 77 0 FreeSans 320 0 0 0 VNB
+port 5 nsew ground bidirectional
+flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
+port 6 nsew power bidirectional
+flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
+port 7 nsew power bidirectional abutment
+flabel locali 949 215 983 249 0 FreeSans 320 0 0 0 X
+port 8 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 1288 544
+string LEFclass CORE
+string LEFsite urow272_site
+string LEFsymmetry X Y
+string MASKHINTS_LVTN 0 0 1288 261
+string MASKHINTS_NSDM 0 -38 1288 203
+string MASKHINTS_PSDM 0 271 1288 582
+string MASKHINTS_STDCELL 0 0 1288 544
+<< end >>
