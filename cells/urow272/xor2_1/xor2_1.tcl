@@ -1,0 +1,16 @@
+# urow272__xor2_1: X = A ^ B, the mux2i core with S = A, D0 = !B, D1 = B
+# and a B inverter (cx_xor_core in cells/common/complex.tcl): AOI22
+# nfet_01v8_lvt 0.45 / pfet_01v8 0.72, two in series each way; input
+# inverters 0.45/0.72.
+# Pin labels on site centres (0.23 + 0.46 k): the retargeter puts them on
+# urow333's tracks without moving them.
+# Ports (schematic order): A B VGND VNB VPB VPWR X
+sc_begin urow272__xor2_1 9
+sc_implants
+lt_init 0.45 0.72
+set p [cx_xor_core 0.33 1]
+sc_pin A 1 2.53 $lt(yh) input signal
+sc_pin B 2 3.45 $lt(yl) input signal
+sc_rails 3 4 5 6
+sc_pin X 7 1.61 $lt(yl) output signal
+sc_end
