@@ -29,28 +29,29 @@ from .magfile import write_atomic
 from .signoff import cell as signoff_cell, cells_of, fixed_bbox
 from .sim import (Corner, _bench_netlist, _run_ngspice, model_outputs, read_model,
                   read_subckt)
-from . import char_seq, liberty_seq, models
+from . import char_seq, corners as _corners, liberty_seq, logic, models
 from .chargrid import (EDGE_WINDOW, FAST, LOADS_X1, SLEWS, T_RISE, CellInfo, Steps, indent as _indent, pg_pins as _pg_pins,
                        table as _table)
 
 LIBS = ("urow272", "urow333")
-CORNERS = {
-    "tt_025C_1v80": Corner("tt", 1.80, 25.0),
-    "ss_100C_1v60": Corner("ss", 1.60, 100.0),
-    "ff_n40C_1v95": Corner("ff", 1.95, -40.0),
-}
-PROCESS = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
+# the corners: char/corners.yaml (urowlift.corners), the one list other code reads too
+CORNERS, PROCESS = _corners.CORNERS, _corners.PROCESS
 MERGE_SYMMETRIC = True
 
-def classify(lib: str, name: str, work: Path) -> CellInfo:
+def classify(lib: str, name: str, work: Path, ext: Path | None = None, model_path: Path | None = None,
+             area: float | None = None) -> CellInfo:
+    """The cell's kind, pins and functions from its Verilog model.  ext, model_path, area:
+    a netlist, model and area from elsewhere (a test case) instead of the cell's build."""
     c = signoff_cell(lib, name)
-    sub = read_subckt(c.out("ext", ".spice"), c.full)
-    x0, y0, x1, y1, s = fixed_bbox(c.mag)
-    k = 0.005 * (2 // s)
-    info = CellInfo(lib, name, "skip", sub.ports, area=round((x1 - x0) * k * (y1 - y0) * k, 6))
+    sub = read_subckt(ext or c.out("ext", ".spice"), c.full)
+    if area is None:
+        x0, y0, x1, y1, s = fixed_bbox(c.mag)
+        k = 0.005 * (2 // s)
+        area = round((x1 - x0) * k * (y1 - y0) * k, 6)
+    info = CellInfo(lib, name, "skip", sub.ports, area=area, ext=ext)
     m = re.search(r"_(\d+)$", name)
     info.drive = int(m.group(1)) if m else 1
-    model = read_model(c.src / f"{name}.v", c.full)
+    model = read_model(model_path or c.src / f"{name}.v", c.full)
     info.inputs, info.outputs = list(model.inputs), list(model.outputs)
     if char_seq.family(name):
         info.kind = char_seq.family(name)      # latch | gate | domino: char_seq measures them
@@ -76,7 +77,18 @@ def classify(lib: str, name: str, work: Path) -> CellInfo:
             return info
         info.kind = "comb1"
         return info
-    info.note = "multi-input combinational: not characterised yet"
+    # any other combinational cell: the function and the arcs from the truth table
+    table = {v: {y: int(o[y]) if str(o[y]) in "01" else -1 for y in info.outputs}
+             for v, o in zip(vecs, outs)}
+    if any(x < 0 for o in table.values() for x in o.values()):
+        info.note = "the model gives x or z for some input state"
+        return info
+    info.functions = {y: logic.function(table, info.inputs, y) for y in info.outputs}
+    info.arcs = logic.arcs(table, info.inputs, info.outputs)
+    if not info.arcs or any(not any(a.out == y for a in info.arcs) for y in info.outputs):
+        info.note = "an output follows no input"
+        return info
+    info.kind = "comb"
     return info
 
 
@@ -125,6 +137,30 @@ def _pwl(slew_2080_ns: float, vdd: float) -> str:
     return (f"0 0 {T_RISE:.6g} 0 {T_RISE + full:.6g} {vdd} {t2:.6g} {vdd} {t2 + full:.6g} 0")
 
 
+def arc_id(ci: CellInfo, k: int) -> str:
+    """The instance (and result key) of a multi-input cell's k-th arc."""
+    return f"{ci.full}_a{k}"
+
+
+def _delay_measures(i: str, y: str, inv: bool, v: float, tend: float, si: int, li: int) -> list[str]:
+    """Delays, transitions, VPWR and input charge of one swept instance over both edges."""
+    e1, e2 = ("fall", "rise") if inv else ("rise", "fall")
+    t2 = T_RISE + EDGE_WINDOW
+    return [
+        f"meas tran d1 trig v(in_{i}) val={v / 2} rise=1 targ v({y}) val={v / 2} {e1}=1",
+        f"meas tran d2 trig v(in_{i}) val={v / 2} fall=1 targ v({y}) val={v / 2} {e2}=1",
+        f"meas tran s1 trig v({y}) val={v * (0.8 if inv else 0.2)} {e1}=1 "
+        f"targ v({y}) val={v * (0.2 if inv else 0.8)} {e1}=1",
+        f"meas tran s2 trig v({y}) val={v * (0.2 if inv else 0.8)} {e2}=1 "
+        f"targ v({y}) val={v * (0.8 if inv else 0.2)} {e2}=1",
+        f"meas tran q1 integ i(vdd_{i}) from={T_RISE * 0.9:.6g} to={t2 * 0.999:.6g}",
+        f"meas tran q2 integ i(vdd_{i}) from={t2 * 0.999:.6g} to={tend * 0.999:.6g}",
+        f"meas tran qa1 integ i(vin_{i}) from={T_RISE * 0.9:.6g} to={t2 * 0.999:.6g}",
+        f"meas tran qa2 integ i(vin_{i}) from={t2 * 0.999:.6g} to={tend * 0.999:.6g}",
+        f"meas tran il avg i(vdd_{i}) from={T_RISE * 0.2:.6g} to={T_RISE * 0.8:.6g}",
+        f"echo \"R {i} {si} {li} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&qa1 $&qa2 $&il\""]
+
+
 def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps = FAST,
                points: set | None = None, cpoints: set | None = None) -> tuple[str, char_seq.Plan]:
     """The session's deck: the logic cells' circuit with the control script that also
@@ -134,7 +170,7 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps =
         if ci.kind == "skip":
             continue
         c = signoff_cell(ci.lib, ci.name)
-        sub = read_subckt(c.out("ext", ".spice"), c.full)
+        sub = read_subckt(ci.ext or c.out("ext", ".spice"), c.full)
         bench, ports = _bench_netlist(sub, work)
         bench.write_text(merge_parallel(bench.read_text(), MERGE_SYMMETRIC))
         benches[ci.full] = (sub.name, ports, bench.name)
@@ -142,10 +178,27 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps =
             f".temp {corner.temp}", ".option rshunt=1e12", steps.option_line()]
     lines = [f"* urowlift characterize {corner.name}", *head]
     plan = char_seq.Plan(cells, corner.vdd, steps, points, cpoints)
-    cells = [ci for ci in cells if ci.kind in ("comb1", "tie", "phys")]
+    cells = [ci for ci in cells if ci.kind in ("comb1", "comb", "tie", "phys")]
     lines += [f".include {benches[ci.full][2]}" for ci in cells]
+    v = corner.vdd
+    timed = []          # (instance, drive, output node, inverting): one swept input each
     for ci in cells:
         sub_name, ports, _ = benches[ci.full]
+        if ci.kind == "comb":
+            # one instance per arc: the swept input, the side inputs held at the arc's state
+            for k, arc in enumerate(ci.arcs):
+                i = arc_id(ci, k)
+                net = {"VPWR": f"vdd_{i}", "VPB": f"vdd_{i}", "VGND": "0", "VNB": "0", "VSUBS": "0",
+                       arc.pin: f"in_{i}"}
+                net.update({p: f"s_{i}_{p}" for p, _ in arc.side})
+                net.update({p: f"out_{i}_{p}" for p in ci.outputs})
+                lines.append(f"Vdd_{i} vdd_{i} 0 {v}")
+                lines.append(f"X_{i} {' '.join(net.get(p, f'nc_{i}_{p}') for p in ports)} {sub_name}")
+                lines.append(f"Vin_{i} in_{i} 0 pwl({_pwl(SLEWS[0], v)})")
+                lines += [f"Vs_{i}_{p} s_{i}_{p} 0 {v * lv:g}" for p, lv in arc.side]
+                lines += [f"Cl_{i}_{p} out_{i}_{p} 0 {LOADS_X1[0] * ci.drive}p" for p in ci.outputs]
+                timed.append((i, ci.drive, f"out_{i}_{arc.out}", arc.inverting, ci.outputs))
+            continue
         i = ci.full
         net = {"VPWR": f"vdd_{i}", "VPB": f"vdd_{i}", "VGND": "0", "VNB": "0", "VSUBS": "0"}
         for p in ci.inputs:
@@ -157,57 +210,51 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps =
         if ci.kind == "comb1":
             lines.append(f"Vin_{i} in_{i} 0 pwl({_pwl(SLEWS[0], corner.vdd)})")
             lines.append(f"Cl_{i} out_{i}_{ci.outputs[0]} 0 {LOADS_X1[0] * ci.drive}p")
+            timed.append((i, ci.drive, f"out_{i}_{ci.outputs[0]}",
+                          ci.functions[ci.outputs[0]].startswith("(!"), None))
         elif ci.kind == "tie":
             for p in ci.outputs:
                 lines.append(f"Cl_{i}_{p} out_{i}_{p} 0 1f")
     tend = T_RISE + 2 * EDGE_WINDOW
     ctl = [".control", "set noaskquit", "option numdgt=8"]
-    comb = [c for c in cells if c.kind == "comb1"]
-    saves = [x for ci in comb for x in (f"v(in_{ci.full})", f"v(out_{ci.full}_{ci.outputs[0]})",
-                                        f"i(vdd_{ci.full})", f"i(vin_{ci.full})")]
-    saves += [f"i(vdd_{ci.full})" for ci in cells if ci.kind != "comb1"]
+    saves = [x for i, _, y, _, _ in timed for x in (f"v(in_{i})", f"v({y})", f"i(vdd_{i})", f"i(vin_{i})")]
+    saves += [f"i(vdd_{ci.full})" for ci in cells if ci.kind not in ("comb1", "comb")]
     ctl += ["save " + " ".join(saves[k:k + 16]) for k in range(0, len(saves), 16)]
     for si, slew in enumerate(SLEWS):
         for li, load in enumerate(LOADS_X1):
-            if not comb or (plan.sample and (si, li) not in (points or ())):
+            if not timed or (plan.sample and (si, li) not in (points or ())):
                 continue
-            for ci in comb:
-                ctl.append(f"alter @vin_{ci.full}[pwl] = [ {_pwl(slew, corner.vdd)} ]")
-                ctl.append(f"alter cl_{ci.full} = {load * ci.drive:.6g}p")
+            for i, drive, _, _, outs in timed:
+                ctl.append(f"alter @vin_{i}[pwl] = [ {_pwl(slew, v)} ]")
+                if outs is None:
+                    ctl.append(f"alter cl_{i} = {load * drive:.6g}p")
+                else:
+                    ctl += [f"alter cl_{i}_{p} = {load * drive:.6g}p" for p in outs]
             ctl += [steps.delay_option(li), steps.tran(tend)]
-            v = corner.vdd
-            for ci in comb:
-                i, y = ci.full, f"out_{ci.full}_{ci.outputs[0]}"
-                inv = ci.functions[ci.outputs[0]].startswith("(!")
-                e1, e2 = ("fall", "rise") if inv else ("rise", "fall")
-                t2 = T_RISE + EDGE_WINDOW
-                ms = [
-                    f"meas tran d1 trig v(in_{i}) val={v / 2} rise=1 targ v({y}) val={v / 2} {e1}=1",
-                    f"meas tran d2 trig v(in_{i}) val={v / 2} fall=1 targ v({y}) val={v / 2} {e2}=1",
-                    f"meas tran s1 trig v({y}) val={v * (0.8 if inv else 0.2)} {e1}=1 "
-                    f"targ v({y}) val={v * (0.2 if inv else 0.8)} {e1}=1",
-                    f"meas tran s2 trig v({y}) val={v * (0.2 if inv else 0.8)} {e2}=1 "
-                    f"targ v({y}) val={v * (0.8 if inv else 0.2)} {e2}=1",
-                    f"meas tran q1 integ i(vdd_{i}) from={T_RISE * 0.9:.6g} to={t2 * 0.999:.6g}",
-                    f"meas tran q2 integ i(vdd_{i}) from={t2 * 0.999:.6g} to={tend * 0.999:.6g}",
-                    f"meas tran qa1 integ i(vin_{i}) from={T_RISE * 0.9:.6g} to={t2 * 0.999:.6g}",
-                    f"meas tran qa2 integ i(vin_{i}) from={t2 * 0.999:.6g} to={tend * 0.999:.6g}",
-                    f"meas tran il avg i(vdd_{i}) from={T_RISE * 0.2:.6g} to={T_RISE * 0.8:.6g}",
-                ]
-                ctl += ms
-                ctl.append(f"echo \"R {i} {si} {li} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&qa1 $&qa2 $&il\"")
+            for i, _, y, inv, _ in timed:
+                ctl += _delay_measures(i, y, inv, v, tend, si, li)
             ctl.append(f"echo \"P {si} {li}\"")
             ctl.append("destroy all")
-    # leakage: every input state, DC operating point
-    for state in ((0, 1) if cells else ()):
+    # leakage: every input state, DC operating point (a comb cell: its first arc's instance)
+    nstates = max([2] + [1 << len(ci.inputs) for ci in cells if ci.kind == "comb"])
+    for state in (range(nstates) if cells else ()):
         for ci in cells:
-            if ci.kind == "comb1":
+            if ci.kind == "comb1" and state < 2:
                 lvl = corner.vdd * state
                 ctl.append(f"alter @vin_{ci.full}[pwl] = [ 0 {lvl} 1 {lvl} ]")
+            elif ci.kind == "comb" and state < 1 << len(ci.inputs):
+                i, arc = arc_id(ci, 0), ci.arcs[0]
+                lvl = {p: v * ((state >> b) & 1) for b, p in enumerate(ci.inputs)}
+                ctl.append(f"alter @vin_{i}[pwl] = [ 0 {lvl[arc.pin]:g} 1 {lvl[arc.pin]:g} ]")
+                ctl += [f"alter vs_{i}_{p} = {lvl[p]:g}" for p, _ in arc.side]
         ctl.append("op")
         for ci in cells:
-            ctl.append(f"let lk = i(vdd_{ci.full})")
-            ctl.append(f"echo \"L {ci.full} {state} $&lk\"")
+            if ci.kind == "comb":
+                if state < 1 << len(ci.inputs):
+                    ctl += [f"let lk = i(vdd_{arc_id(ci, 0)})", f"echo \"L {ci.full} {state} $&lk\""]
+            elif state < 2:
+                ctl.append(f"let lk = i(vdd_{ci.full})")
+                ctl.append(f"echo \"L {ci.full} {state} $&lk\"")
         ctl.append("destroy all")
     ctl += plan.circuit_files(head, lambda ci: benches[ci.full][:2],
                               lambda ci: f".include {benches[ci.full][2]}", work)
@@ -246,10 +293,12 @@ def run_corner(corner_name: str, cells: list[CellInfo], steps: Steps = FAST,
         elif t[:1] == ["L"] and len(t) == 4:
             res["leak"].setdefault(t[1], {})[int(t[2])] = float(t[3])
     for ci in cells:
-        if ci.kind == "comb1" and not plan.sample and \
-                len(res["arcs"].get(ci.full, {})) != len(SLEWS) * len(LOADS_X1):
-            raise RuntimeError(f"{corner_name}: {ci.full} has {len(res['arcs'].get(ci.full, {}))} "
-                               f"of {len(SLEWS) * len(LOADS_X1)} points; see {work / 'char.log'}")
+        keys = [ci.full] if ci.kind == "comb1" else \
+            [arc_id(ci, k) for k in range(len(ci.arcs))] if ci.kind == "comb" else []
+        for key in keys:
+            if not plan.sample and len(res["arcs"].get(key, {})) != len(SLEWS) * len(LOADS_X1):
+                raise RuntimeError(f"{corner_name}: {key} has {len(res['arcs'].get(key, {}))} "
+                                   f"of {len(SLEWS) * len(LOADS_X1)} points; see {work / 'char.log'}")
     res["notes"] = plan.check(res["seq"], f"{corner_name} ({work / 'char.log'})")
     return res
 
@@ -289,10 +338,10 @@ def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str
             "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
             "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
             "  slew_derate_from_library : 1;",
-            f"  nom_process : {PROCESS[c.name]};", f"  nom_temperature : {c.temp:g};",
+            f"  nom_process : {PROCESS[corner_name]};", f"  nom_temperature : {c.temp:g};",
             f"  nom_voltage : {v:g};",
             f"  operating_conditions (\"{corner_name}\") {{",
-            f"    process : {PROCESS[c.name]};", f"    temperature : {c.temp:g};",
+            f"    process : {PROCESS[corner_name]};", f"    temperature : {c.temp:g};",
             f"    voltage : {v:g};", "  }",
             f"  default_operating_conditions : \"{corner_name}\";",
             "  default_max_transition : 1.5;", "  default_fanout_load : 1;",
@@ -331,6 +380,10 @@ def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str
             cl.append("  dont_touch : true;")
         if lk:
             cl.append(f"  cell_leakage_power : {sum(lk.values()) / len(lk):.6f};")
+        if ci.kind == "comb":
+            for s in logic.leak_order(ci.inputs):
+                cl += ["  leakage_power () {", f"    value : {lk[s]:.6f};",
+                       f"    when : \"{logic.leak_text(s, ci.inputs)}\";", "  }"]
         if ci.kind == "comb1":
             a = ci.inputs[0]
             for s in states:
@@ -344,6 +397,8 @@ def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str
                        "    related_power_pin : \"VPWR\";", "    related_ground_pin : \"VGND\";", "  }"]
         if ci.kind == "comb1":
             cl += _comb_pins(ci, res["arcs"][ci.full], v)
+        if ci.kind == "comb":
+            cl += _multi_pins(ci, res["arcs"], v)
         cl.append("}")
         body += _indent(cl, 2)
     return "\n".join(head + body + ["}"]) + "\n"
@@ -351,50 +406,115 @@ def liberty(lib: str, corner_name: str, cells: list[CellInfo], res: dict) -> str
 
 
 
+class _ArcTables:
+    """One swept instance's grid (res["arcs"][key]: (slew, load) -> d1 d2 s1 s2 q1 q2 qa1 qa2
+    il; edge 1 = input rise) as Liberty tables: ns, pJ, pF."""
+
+    def __init__(self, arcs: dict, inv: bool, drive: int, vdd: float):
+        self.arcs, self.inv, self.vdd = arcs, inv, vdd
+        self.loads = [l * drive for l in LOADS_X1]
+        n = len(SLEWS)
+        self.cin_r = sum(abs(arcs[(si, 0)][6]) for si in range(n)) / n / vdd * 1e12
+        self.cin_f = sum(abs(arcs[(si, 0)][7]) for si in range(n)) / n / vdd * 1e12
+
+    def grid(self, k, f=lambda x, li: x):
+        return [[f(self.arcs[(si, li)][k], li) for li in range(len(self.loads))] for si in range(len(SLEWS))]
+
+    def delays(self) -> dict[str, list]:
+        ns = 1e9
+        d_rise, d_fall = (1, 0) if self.inv else (0, 1)   # output rise comes from edge 2 when inverting
+        return {"cell_rise": self.grid(d_rise, lambda x, li: x * ns),
+                "cell_fall": self.grid(d_fall, lambda x, li: x * ns),
+                "rise_transition": self.grid(2 + d_rise, lambda x, li: x * ns),
+                "fall_transition": self.grid(2 + d_fall, lambda x, li: x * ns)}
+
+    def energy(self) -> dict[str, list]:
+        vdd = self.vdd
+        cv2 = [l * 1e-12 * vdd * vdd for l in self.loads]
+
+        def energy(k, rising):
+            def f(q, li):
+                # energy from VPWR over the edge, leakage removed, less the load's C V^2 if it rose (pJ)
+                il = self.arcs[(0, li)][8]
+                e = -(q - il * EDGE_WINDOW) * vdd
+                return (e - (cv2[li] if rising else 0.0)) * 1e12
+            return self.grid(k, f)
+        rise_e, fall_e = (5, 4) if self.inv else (4, 5)      # power tables by output edge
+        return {"rise_power": energy(rise_e, True), "fall_power": energy(fall_e, False)}
+
+
+def _delay_tables(t: _ArcTables) -> list[str]:
+    tbl = []
+    for k, g in t.delays().items():
+        tbl += _table(k, "delay_7x7", SLEWS, t.loads, g)
+    return tbl
+
+
+def _power_tables(energies: dict[str, list], loads) -> list[str]:
+    return [x for k, g in energies.items() for x in _table(k, "energy_7x7", SLEWS, loads, g)]
+
+
 def _comb_pins(ci: CellInfo, arcs: dict, vdd: float) -> list[str]:
     a, y = ci.inputs[0], ci.outputs[0]
     inv = ci.functions[y].startswith("(!")
-    loads = [l * ci.drive for l in LOADS_X1]
-    n, m = len(SLEWS), len(loads)
-
-    def grid(k, f=lambda x, li: x):
-        return [[f(arcs[(si, li)][k], li) for li in range(m)] for si in range(n)]
-    # arcs values: d1 d2 s1 s2 q1 q2 qa1 qa2 il ; edge 1 = input rise
-    d_rise, d_fall = (1, 0) if inv else (0, 1)       # output rise comes from edge 2 when inverting
-    ns = 1e9
-    cv2 = [l * 1e-12 * vdd * vdd for l in loads]
-
-    def energy(k, rising):
-        def f(q, li):
-            # energy from VPWR over the edge, leakage removed, less the load's C V^2 if it rose (pJ)
-            il = arcs[(0, li)][8]
-            e = -(q - il * EDGE_WINDOW) * vdd
-            return (e - (cv2[li] if rising else 0.0)) * 1e12
-        return grid(k, f)
-    cin_r = sum(abs(arcs[(si, 0)][6]) for si in range(n)) / n / vdd * 1e12
-    cin_f = sum(abs(arcs[(si, 0)][7]) for si in range(n)) / n / vdd * 1e12
-    cin = (cin_r + cin_f) / 2
-    # when the output rises: edge (d_rise); power tables by output edge
-    rise_e, fall_e = (5, 4) if inv else (4, 5)
+    t = _ArcTables(arcs, inv, ci.drive, vdd)
+    cin = (t.cin_r + t.cin_f) / 2
     lines = [f"  pin (\"{a}\") {{", "    direction : input;", f"    capacitance : {cin:.6f};",
-             f"    rise_capacitance : {cin_r:.6f};", f"    fall_capacitance : {cin_f:.6f};",
+             f"    rise_capacitance : {t.cin_r:.6f};", f"    fall_capacitance : {t.cin_f:.6f};",
              "    max_transition : 1.5;",
              "    related_power_pin : \"VPWR\";", "    related_ground_pin : \"VGND\";", "  }",
              f"  pin (\"{y}\") {{", "    direction : output;", f"    function : \"{ci.functions[y]}\";",
-             f"    max_capacitance : {loads[-1]:.6f};",
+             f"    max_capacitance : {t.loads[-1]:.6f};",
              "    related_power_pin : \"VPWR\";", "    related_ground_pin : \"VGND\";",
              "    timing () {", f"      related_pin : \"{a}\";",
              f"      timing_sense : {'negative_unate' if inv else 'positive_unate'};",
              "      timing_type : combinational;"]
-    tbl = []
-    tbl += _table("cell_rise", "delay_7x7", SLEWS, loads, grid(d_rise, lambda x, li: x * ns))
-    tbl += _table("cell_fall", "delay_7x7", SLEWS, loads, grid(d_fall, lambda x, li: x * ns))
-    tbl += _table("rise_transition", "delay_7x7", SLEWS, loads, grid(2 + d_rise, lambda x, li: x * ns))
-    tbl += _table("fall_transition", "delay_7x7", SLEWS, loads, grid(2 + d_fall, lambda x, li: x * ns))
-    lines += _indent(tbl, 6) + ["    }", "    internal_power () {", f"      related_pin : \"{a}\";"]
-    pw = _table("rise_power", "energy_7x7", SLEWS, loads, energy(rise_e, True))
-    pw += _table("fall_power", "energy_7x7", SLEWS, loads, energy(fall_e, False))
-    lines += _indent(pw, 6) + ["    }", "  }"]
+    lines += _indent(_delay_tables(t), 6) + ["    }", "    internal_power () {", f"      related_pin : \"{a}\";"]
+    lines += _indent(_power_tables(t.energy(), t.loads), 6) + ["    }", "  }"]
+    return lines
+
+
+def _multi_pins(ci: CellInfo, res_arcs: dict, vdd: float) -> list[str]:
+    """A multi-input cell's pins, as the kit's hs library writes them: one timing group
+    per arc (input, output, sensitising state of the other inputs), with when/sdf_cond
+    when the pair has several; one internal_power group per input and sense (when: the
+    states of that sense; energies averaged over them); each input's capacitance
+    averaged over its arcs."""
+    tabs = [_ArcTables(res_arcs[arc_id(ci, k)], a.inverting, ci.drive, vdd) for k, a in enumerate(ci.arcs)]
+    lines = []
+    for p in ci.inputs:
+        mine = [t for t, a in zip(tabs, ci.arcs) if a.pin == p]
+        cr = sum(t.cin_r for t in mine) / len(mine)
+        cf = sum(t.cin_f for t in mine) / len(mine)
+        lines += [f"  pin (\"{p}\") {{", "    direction : input;", f"    capacitance : {(cr + cf) / 2:.6f};",
+                  f"    rise_capacitance : {cr:.6f};", f"    fall_capacitance : {cf:.6f};",
+                  "    max_transition : 1.5;",
+                  "    related_power_pin : \"VPWR\";", "    related_ground_pin : \"VGND\";", "  }"]
+    for y in ci.outputs:
+        loads = [l * ci.drive for l in LOADS_X1]
+        lines += [f"  pin (\"{y}\") {{", "    direction : output;", f"    function : \"{ci.functions[y]}\";",
+                  f"    max_capacitance : {loads[-1]:.6f};",
+                  "    related_power_pin : \"VPWR\";", "    related_ground_pin : \"VGND\";"]
+        mine = [(t, a) for t, a in zip(tabs, ci.arcs) if a.out == y]
+        for t, a in mine:
+            several = sum(1 for _, b in mine if b.pin == a.pin) > 1
+            cond = logic.state_text(a.side)
+            lines += ["    timing () {", f"      related_pin : \"{a.pin}\";"]
+            lines += [f"      when : \"{cond}\";", f"      sdf_cond : \"{cond}\";"] if several else []
+            lines += [f"      timing_sense : {a.sense};", "      timing_type : combinational;"]
+            lines += _indent(_delay_tables(t), 6) + ["    }"]
+        groups: dict = {}
+        for t, a in mine:
+            groups.setdefault((a.pin, a.sense), []).append((t, a))
+        for (p, _), members in groups.items():
+            when = logic.union_text([a.side for _, a in members]) if members[0][1].side else ""
+            es = [t.energy() for t, _ in members]
+            avg = {k: [[sum(e[k][si][li] for e in es) / len(es) for li in range(len(loads))]
+                       for si in range(len(SLEWS))] for k in es[0]}
+            lines += ["    internal_power () {", f"      related_pin : \"{p}\";"]
+            lines += [f"      when : \"{when}\";"] if when else []
+            lines += _indent(_power_tables(avg, loads), 6) + ["    }"]
+        lines.append("  }")
     return lines
 
 
@@ -449,6 +569,19 @@ def verilog_timing(lib: str, cells: list[CellInfo], res: dict, tt_lib: str) -> s
             rise, fall = (d2, d1) if inv else (d1, d2)
             body += [f"  assign {y} = {'~' if inv else ''}{a};", "  specify",
                      f"    ({a} => {y}) = ({rise:.4f}, {fall:.4f});", "  endspecify"]
+        elif ci.kind == "comb":
+            # state-dependent path delays (if (...)) where an input has several arcs
+            body += [f"  assign {y} = {logic.verilog_expr(ci.functions[y])};" for y in ci.outputs]
+            body.append("  specify")
+            for k, arc in enumerate(ci.arcs):
+                d = res["arcs"][arc_id(ci, k)][NOMINAL]
+                rise, fall = (d[1], d[0]) if arc.inverting else (d[0], d[1])
+                several = sum(1 for b in ci.arcs if (b.pin, b.out) == (arc.pin, arc.out)) > 1
+                cond = f"if {logic.state_text(arc.side).replace('!', '~').replace('&', ' & ')} " \
+                    if several else ""
+                pol = "-" if arc.inverting else "+"
+                body.append(f"    {cond}({arc.pin} {pol}=> {arc.out}) = ({rise * 1e9:.4f}, {fall * 1e9:.4f});")
+            body.append("  endspecify")
         body.append("endmodule")
         out += body + [""]
     return "\n".join(out)
@@ -461,7 +594,8 @@ def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
     one output edge at one (transition, load); a constraint point one bisected figure
     at one (clock, data) transition pair."""
     plan = char_seq.Plan(cells, 1.8)
-    narcs = sum(1 for c in cells if c.kind == "comb1") * len(SLEWS) * len(LOADS_X1) * 2
+    narcs = sum(1 if c.kind == "comb1" else len(c.arcs) if c.kind == "comb" else 0
+                for c in cells) * len(SLEWS) * len(LOADS_X1) * 2
     ncons = 0
     for n in range(len(plan.slots)):
         r = plan.delay_role(n, 1e-10)
@@ -498,7 +632,7 @@ def main(argv=None) -> int:
             p = a.out / lib / f"{lib}__{corner_name}.lib"
             text = liberty(lib, corner_name, cells, res)
             write_atomic(p, text)
-            if corner_name == "tt_025C_1v80":
+            if corner_name == _corners.TYPICAL:
                 write_atomic(a.out / lib / f"{lib}.v", verilog_functional(lib, cells))
                 write_atomic(a.out / lib / f"{lib}_timing.v", verilog_timing(lib, cells, res, text))
         for note in res["notes"]:

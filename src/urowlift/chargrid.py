@@ -3,6 +3,7 @@ delay runs, the cell record and the Liberty text helpers."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 # input transitions (20-80 %, ns) and output loads (pF) for a drive-1 cell;
 # loads scale with the drive strength in the cell's name
@@ -57,7 +58,7 @@ COARSE = Steps(50e-12, 5e-12, "klu", (7,) * 7, 7)  # ngspice's tolerances, 50 ps
 class CellInfo:
     lib: str
     name: str
-    kind: str                    # comb1 | tie | phys | latch | gate | domino | skip
+    kind: str                    # comb1 | comb | tie | phys | latch | gate | domino | skip
     ports: list[str]
     inputs: list[str] = field(default_factory=list)
     outputs: list[str] = field(default_factory=list)
@@ -65,6 +66,8 @@ class CellInfo:
     area: float = 0.0
     drive: int = 1
     note: str = ""
+    arcs: list = field(default_factory=list)      # comb: logic.Arc, one transient instance each
+    ext: Path | None = None      # the extracted netlist (None: build/<lib>/ext/)
 
     @property
     def full(self) -> str:

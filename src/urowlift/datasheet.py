@@ -183,6 +183,47 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
     return md
 
 
+def _holds(cond: str, state: str) -> bool:
+    """Whether a side state ("(A&!B)") satisfies a when condition ("(A) | (!B)")."""
+    env = {}
+    for lit in state.strip("()").split("&"):
+        env[lit.lstrip("!")] = not lit.startswith("!")
+    expr = cond.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(expr, {"__builtins__": {}}, env))
+
+
+def multi_arc_section(libs: dict) -> list[str]:
+    """Delay and energy of every arc of a multi-input cell (tt; the other corners: each
+    input's first arc), with its sensitising state."""
+    md = ["## Delay and energy", "",
+          f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
+          "internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded). "
+          "One arc per input and state of the other inputs that passes it (the `when` of the Liberty).", "",
+          "| corner | output | arc | when | sense | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, g in libs.items():
+        for pin in [p for p in g.find("pin") if p.attrs.get("direction") == "output"]:
+            seen = set()
+            for t in pin.find("timing"):
+                rel, when = t.attrs["related_pin"], t.attrs.get("when", "")
+                if corner != "tt_025C_1v80" and rel in seen:
+                    continue
+                seen.add(rel)
+                pws = [w for w in pin.find("internal_power") if w.attrs.get("related_pin") == rel]
+                if len(pws) > 1 and when:
+                    pws = [w for w in pws if _holds(w.attrs.get("when", "1"), when)]
+                pw = pws[0]
+                for load in LOADS_PF:
+                    md.append(f"| {corner} | {pin.args[0]} | {rel} | {when or '-'} | "
+                              f"{t.attrs['timing_sense'].split('_')[0]} | {load * 1000:g} | "
+                              f"{liberty.lookup(t.one('cell_rise'), SLEW_NS, load) * 1000:.1f} | "
+                              f"{liberty.lookup(t.one('cell_fall'), SLEW_NS, load) * 1000:.1f} | "
+                              f"{liberty.lookup(pw.one('rise_power'), SLEW_NS, load) * 1000:.2f} | "
+                              f"{liberty.lookup(pw.one('fall_power'), SLEW_NS, load) * 1000:.2f} |")
+    md.append("")
+    return md
+
+
 def page(lib: str, name: str) -> tuple[str, str, str]:
     c = signoff_cell(lib, name)
     mag = magfile.read(c.mag)
@@ -217,7 +258,9 @@ def page(lib: str, name: str) -> tuple[str, str, str]:
         else:
             md += ["No signal pins: the cell serves the row (wells, rails, fill or decoupling).", ""]
         timed = [p for p in outs if p.find("timing")]
-        if timed:
+        if timed and (len(timed) > 1 or len(timed[0].find("timing")) > 1):
+            md += multi_arc_section(libs)
+        elif timed:
             md += ["## Delay and energy", "",
                    f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
                    "internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).", "",
