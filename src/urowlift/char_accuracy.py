@@ -15,6 +15,7 @@ FLOOR, not with itself.
 from __future__ import annotations
 
 import argparse
+import pickle
 import sys
 import time
 from pathlib import Path
@@ -91,13 +92,26 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m urowlift.char_accuracy", description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt_025C_1v80")
     ap.add_argument("--cells", default=",".join(CELLS))
+    ap.add_argument("--reuse-fine", action="store_true",
+                    help="compare with the reference of an earlier run (build/char_accuracy/<corner>/fine)")
     a = ap.parse_args(argv)
     names = a.cells.split(",")
     work = ROOT / "build" / "char_accuracy" / a.corner
     got = {}
+    # the reference depends only on the cells' netlists and the sample: kept between runs
+    # (--reuse-fine) while the fast steps are tuned
+    key = work / "fine" / "result.pkl"
     for tag, steps in (("fast", FAST), ("fine", FINE)):
         t0 = time.monotonic()
-        got[tag], plan = run(a.corner, names, steps, work / tag)
+        if tag == "fine" and a.reuse_fine and key.exists():
+            got[tag], plan = pickle.loads(key.read_bytes())
+            if got[tag].get("sample") != (sorted(names), sorted(POINTS), sorted(CPOINTS)):
+                raise SystemExit(f"{key} is for another sample: run without --reuse-fine")
+        else:
+            got[tag], plan = run(a.corner, names, steps, work / tag)
+            if tag == "fine":
+                got[tag]["sample"] = (sorted(names), sorted(POINTS), sorted(CPOINTS))
+                key.write_bytes(pickle.dumps((got[tag], plan)))
         print(f"{tag}: {time.monotonic() - t0:.1f} s", file=sys.stderr)
     worst = compare(got["fast"], got["fine"], plan)
     print(f"{a.corner}, cells {', '.join(names)} (urow272), slews {sorted({s for s, _ in POINTS})}, "
