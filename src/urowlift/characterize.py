@@ -1,11 +1,14 @@
-"""urowlift characterize: Liberty (NLDM) for both libraries at three corners.
+"""urowlift characterize: Liberty (NLDM) for both libraries at every corner
+of char/corners.yaml (urowlift.corners).
 
-One ngspice session per corner: the model library loads once, every cell of
+One ngspice session per corner: the model library loads once, every logic cell of
 both libraries is instantiated side by side (each with its own supply, input
-source and load), and a .control script runs one transient per (slew, load)
-point of the 7 x 7 grid for all of them at once, then the leakage states.
-Corners run in parallel.  The Liberty writer is deterministic, so the
-committed files equal a regenerated run byte for byte.
+source and load; a multi-input cell once per arc, its other inputs held at the
+arc's sensitising state), and a .control script runs one transient per (slew,
+load) point of the 7 x 7 grid for all of them at once, then the leakage states;
+the clocked cells follow in circuits of their own (char_seq).  Corners run in
+parallel.  The Liberty writer is deterministic, so the committed files equal a
+regenerated run byte for byte.
 
     python -m urowlift.characterize                 # all corners -> lib/<lib>/<lib>__<corner>.lib
     python -m urowlift.characterize --corner tt_025C_1v80
@@ -13,7 +16,10 @@ committed files equal a regenerated run byte for byte.
 Conventions (as the kit's libraries): delays 50 %-50 %, transitions 20 %-80 %
 (slew_derate 1), internal energy = energy from VPWR over the edge, less
 C_load * VDD^2 on a rising output (the load's charge, which the tool counts as
-switching power), units ns, pF, pJ (mW x ns), nW.
+switching power), units ns, pF, pJ (mW x ns), nW.  Multi-input cells as the kit's
+hs library writes them (urowlift.logic): function as a sum of products, one
+timing arc per sensitising state (when/sdf_cond where a pin has several),
+internal power per pin and sense, leakage per input state.
 """
 from __future__ import annotations
 

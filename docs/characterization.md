@@ -4,15 +4,27 @@
     .venv/bin/python -m urowlift.characterize [--corner tt_025C_1v80]
     .venv/bin/python -m urowlift.datasheet
 
-Every cell of both libraries (urow272, urow333) at three corners
-(tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), from the extracted netlists with
-C (`build/<lib>/ext/`), whatever their sizes are when `make lib` runs.
+Every cell of both libraries (urow272, urow333) at every corner of
+`char/corners.yaml` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80,
+ss_n40C_1v60), from the extracted netlists with C (`build/<lib>/ext/`),
+whatever their sizes are when `make lib` runs.
+
+## Corners
+
+`char/corners.yaml` is the one list: name (the Liberty file's suffix), the
+kit's model section, VDD, temperature. `urowlift.corners` reads it
+(`CORNERS`, `TYPICAL`, `liberty_path(lib, corner)`); the characteriser, the
+datasheets and the tests take the corners from there, and other code (the
+blocks' timing report) should too. tests/test_corners.py checks that every
+corner has a committed Liberty per library with the listed voltage and
+temperature (planted fault: a changed supply in a copy of the list).
 
 ## What is characterised
 
 | family | cells | Liberty | arcs (7 x 7 transition x load) | checks (3 x 3, searched) |
 |---|---|---|---|---|
 | logic | inv, buf, clkbuf, conb, phys | function | A -> Y/X combinational | - |
+| multi-input logic | nand, nor, and, or, aoi/oai, xor, mux, ... (any combinational Verilog model) | function: minimal sum of products from the model's truth table | one per input, output and sensitising state of the other inputs; positive_unate or negative_unate; `when`/`sdf_cond` where an input has several states (a non-unate pin such as a xor input or a mux select then has one arc per sense) | - |
 | latches | dlxtp_1, dlxtn_1, dlxbp_1, dlrtp_1 | `latch ("IQ", "IQ_N")` with `enable` (`!GATE_N` for dlxtn), `data_in`, `clear : "!RESET_B"` (dlrtp); Q = IQ, Q_N = IQ_N | D -> Q combinational positive_unate (Q_N negative_unate); GATE -> Q rising_edge (GATE_N falling_edge) non_unate; RESET_B -> Q clear | D setup/hold_falling (dlxtn: _rising) rise and fall; RESET_B recovery/removal_falling; min_pulse_width of GATE (high; GATE_N low) and RESET_B (low) |
 | clock gates | dlclkp_1, dlclkp_4, sdlclkp_1 | `clock_gating_integrated_cell : "latch_posedge"` (sdlclkp: `"latch_posedge_precontrol"`), `statetable ("CLK GATE [SCE]", "M0")`, internal pin M0, GCLK `state_function : "(CLK*M0)"`, `clock_gate_clock/enable/test/out_pin` | CLK -> GCLK combinational positive_unate; CLK pin power with the gate closed | GATE (and SCE) setup/hold_rising rise and fall; CLK min_pulse_width (low) |
 | domino OR8 | domor8_cd/cdf/dfd/k3/sk2_1 | X has no function (timed from its arcs); keeper margins as `urowlift_ung_v`, `urowlift_share_droop_mv`, `urowlift_share_x_peak_mv` (defined attributes) | CLK -> X rising_edge (evaluate) and falling_edge (precharge); A0..A7 -> X combinational_rise positive_unate, each input measured | A0 setup_rising and hold_rising on the clock pin CLK (not non_seq_*: OpenSTA then pairs the wrong edge for an input from a falling-edge latch, tests/test_liberty.py; fall_constraint; A0 stands for all eight inputs, the same PDN device each); CLK min_pulse_width high and low |
@@ -26,6 +38,26 @@ counts that as switching power). Leakage: DC operating points of states
 whose DC solution is unique (latch open or reset, clock gate with CLK low,
 domino precharged or evaluated high): a closed latch is bistable and its
 transient current takes microseconds to settle, so it is not given.
+
+Multi-input cells follow the kit's hs Liberty (`sky130_fd_sc_hs__*`, the
+form it writes for nand2, a21oi, a22oi, xor2, mux2): `urowlift.logic` takes
+the truth table of the cell's Verilog model (Icarus, every input vector) and
+gives the function (a minimal cover by prime implicants, e.g. `(!A1&!B1) |
+(!A2&!B1)`), the arcs (input `a`, output `y`, side state `s` where
+`y(s, a=0) != y(s, a=1)`; positive_unate when `y` follows `a`), a timing
+group per arc with `when`/`sdf_cond` = the side state (`(A2&!B1&B2)`) when
+the pin has more than one, one `internal_power` per pin and sense whose
+`when` is the minimal sum of its states (`(!A1) | (!A2)`; energies averaged
+over them), one `leakage_power` per input state (`!A1&A2&!B1`), and pin
+capacitance averaged over the pin's arcs. tests/test_comb_char.py checks
+these texts against the hs Liberty for nand2/3, nor2, nand2b, xor2, xnor2,
+mux2, mux2i, a21oi, o21ai, a22oi, o211ai and maj3 (planted fault: a mux whose
+select reads inverted). Each arc is an instance of its own in the logic
+circuit (side inputs from DC sources, so their Miller charge is not counted
+as VPWR energy), swept like the one-input cells, both edges per transient.
+The timing Verilog gives each arc a path delay (`if (...)` state-dependent
+paths where the pin has several); the datasheet lists every arc at tt and
+each input's first arc at the other corners.
 
 ## How
 
@@ -163,6 +195,10 @@ supported"), so each model repeats its limits in plain Verilog under
 | test_liberty: yosys_clockgate_uses_our_clock_gate | `clockgate -liberty <lib>` on an enabled 8-bit register bank picks `<lib>__dlclkp_1` and converts the 8 flops | without `clock_gating_integrated_cell` no clock gate is found |
 | test_liberty: cut_model_file_simulates_like_the_kit_library | the cut model file equals the full library at tt, ss, ff | the ff file in a tt run differs |
 | test_timing_models | every clocked cell's timing model in Icarus: specify delays at the output, and a setup (latch, clock gate) or hold (domino) violation makes the output x | with the Icarus check block cut out, no x |
+| test_comb_char: function_arcs_and_conditions_are_the_kits | function terms, arcs with when/sdf_cond and senses, internal_power conditions from the truth table equal the hs Liberty's (13 functions) | a mux with its select inverted |
+| test_comb_char: nand (tests/cases stand-in, characterised at tt in the test) | OpenSTA reads and times it without warning; Yosys `abc -liberty` maps a 4-input NAND tree onto it with no generic cell left; the timing Verilog's state paths show in Icarus; the datasheet lists every arc | - |
+| test_comb_char: independent_bench_agrees (nand, and every multi-input cell of the committed tt Liberty) | a fixed-step (1 ps) bench of its own, every arc at its `when` state (or the one state the function gives), 50 ps / 10 fF: within 10 % of the table, rise and fall | the nand's delays halved: all four caught |
+| test_corners | every corner of char/corners.yaml has a committed Liberty per library with its voltage and temperature; the tools read the one list | a changed supply in a copy of the list |
 | test_liberty: verilog/datasheets | both Verilog files compile; logic cells' specify delays show; every datasheet equals what the committed files give | - |
 | test_signoff: committed_lef_equals_regenerated | `git status lib/` is clean after `make lib` (the Liberty is deterministic: one thread per ngspice, canonical netlists, fixed formats) | - |
 
