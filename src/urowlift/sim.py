@@ -746,7 +746,8 @@ def check_tap(sub: Subckt, ext_path: Path, res: Result) -> None:
 # sim_domino.check_domino (precharge/evaluate) and sim_seq.check_seq
 # (latches and clock gates), both called as check(sub, model, corner, work, res).
 # checked in order: the delay buffers (dlygate*) are plain logic, not latches (dl*)
-FAMILY_PREFIX = {"dly": "logic", "domor8": "domino", "dl": "seq", "sdl": "seq"}
+FAMILY_PREFIX = {"dly": "logic", "domor8": "domino", "dl": "seq", "sdl": "seq", "df": "seq",
+                 "edf": "seq", "sdf": "seq"}
 
 
 def cell_kind(cell: str) -> str:
