@@ -58,3 +58,45 @@ def test_domino_protocol_catches_a_wrong_model(edit, tmp_path):
     res = simulate(c.full, "tt", sim, model, tmp_path / "sim")
     assert res.passed is False
     assert any("evaluate" in f for f in res.failures), res.report()
+
+
+# ---- the characteriser fails (never cuts a table) when a domino output stops switching
+def _plan_and_full_result():
+    from urowlift.char_seq import CSLEWS, Plan
+    from urowlift.chargrid import SLEWS, CellInfo
+    ins = [f"A{i}" for i in range(8)] + ["CLK"]
+    ci = CellInfo("urow272", "domor8_dfd_1", "domino", ins + ["VGND", "VNB", "VPB", "VPWR", "X"],
+                  inputs=ins, outputs=["X"])
+    plan = Plan([ci], 1.6)
+    res = {"delay": {}, "cons": {}, "ung": {}, "share": {}, "leak": {}}
+    for n in range(len(plan.slots)):
+        r = plan.delay_role(n, 1e-10)
+        if r is not None:
+            res["delay"][n] = {(si, li): [1e-10] * len(plan.delay_fields(r))
+                               for si in range(len(SLEWS)) for li in r.loads}
+        else:
+            res["cons"][n] = {(a, b): (0.0, 0.0, 0.0, 0.0, 0.0)
+                              for a in range(len(CSLEWS)) for b in range(len(CSLEWS))}
+    return plan, res
+
+
+def test_characteriser_accepts_a_cell_that_switches_everywhere():
+    plan, res = _plan_and_full_result()
+    plan.check(res, "ss")
+
+
+@pytest.mark.damage("domino output stops switching at the slowest input edge (A0 -> X, ss)",
+                    "characteriser (char_seq.Plan.check)")
+def test_characteriser_fails_when_the_output_stops_switching():
+    # the state urow272 domor8_dfd_1 was in at ss before its keeper got longer: A0 -> X
+    # does not switch at the slowest input transitions; the characteriser used to cut the
+    # tables and print a note
+    from urowlift.chargrid import SLEWS
+    plan, res = _plan_and_full_result()
+    n = next(k for k in range(len(plan.slots))
+             if (r := plan.delay_role(k, 1e-10)) is not None and r.arc == "A0")
+    for (si, li), vals in res["delay"][n].items():
+        if si == len(SLEWS) - 1:
+            vals[0] = None
+    with pytest.raises(RuntimeError, match="does not switch .* inside the promised range"):
+        plan.check(res, "ss")

@@ -910,13 +910,13 @@ class Plan:
                 if len(pts) != npts or any(len(x) != want for x in pts.values()):
                     raise RuntimeError(f"{where}: {ci.full} slot {n} ({r.arc}): delay points missing")
                 nr = self.rows(res, n) if not self.sample else len(SLEWS)
-                if nr == 0:
-                    raise RuntimeError(f"{where}: {ci.full} {r.arc}: an output does not switch "
-                                       f"even at {SLEWS[0]} ns input transition")
                 if nr < len(SLEWS):
+                    # a cell that stops switching inside the range the library promises
+                    # (chargrid.SLEWS x LOADS_X1) fails: no table is cut to hide it
                     bad = sorted(p for p, x in pts.items() if None in x)
-                    notes.append(f"{ci.full} {r.arc}: the output does not switch at (slew, load) "
-                                 f"index {bad}: tables and max_transition stop at {SLEWS[nr - 1]} ns")
+                    raise RuntimeError(f"{where}: {ci.full} {r.arc}: the output does not switch "
+                                       f"at (slew, load) index {bad} inside the promised range "
+                                       f"(input transitions to {SLEWS[-1]} ns): fix the cell")
             for ci_, cs in enumerate(CSLEWS):
                 for di, ds in enumerate(CSLEWS):
                     c = self.cons_role(n, ramp(cs), ramp(ds))
