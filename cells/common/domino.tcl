@@ -278,8 +278,11 @@ proc dom_pdn_nf {x0 nf wn footed} {
 
 # Clock/keeper block (see above).  Returns {c0 r0 r2 xk} (c0 = "" without a
 # left slot; xk = x of MK1's gate pad).
-proc dom_clk2 {r0 wp left wl keepers {wk ""} {mpx 0}} {
+proc dom_clk2 {r0 wp left wl keepers {wk ""} {mpx 0} {kl 0.15}} {
     if {$wk eq ""} { set wk $wp }
+    # kl: MK1's gate length (a longer keeper is weaker at the same width: the
+    # evaluate must win the DC fight with a slow input, docs/domino.md)
+    set hl [expr {$kl / 2.0}]
     global row dom
     set ny0 $row(ndiff_y0)
     set py1 $row(pdiff_y1)
@@ -287,12 +290,12 @@ proc dom_clk2 {r0 wp left wl keepers {wk ""} {mpx 0}} {
     set r1 [expr {$r0 + 0.46}]
     set g0 [expr {$r0 + 0.23}]
     # MK1 0.25 from R1: room for the diffusion step (poly.4, poly.7)
-    set g1 [expr {$r1 + 0.25}]
+    set g1 [expr {$r1 + 0.175 + $hl}]
+    set dk [expr {$kl - 0.15}]
     set gk {}
-    if {$keepers >= 2} { lappend gk [expr {$g1 + 0.55}] }
-    if {$keepers >= 3} { lappend gk [expr {$g1 + 0.91}] }
-    set glast [expr {[llength $gk] ? [lindex $gk end] : $g1}]
-    set r2 [expr {$glast + 0.23}]
+    if {$keepers >= 2} { lappend gk [expr {$r1 + 0.25 + $dk + 0.55}] }
+    if {$keepers >= 3} { lappend gk [expr {$r1 + 0.25 + $dk + 0.91}] }
+    set r2 [expr {[llength $gk] ? [lindex $gk end] + 0.23 : $g1 + $hl + 0.155}]
     set c0 ""
     set xp0 [expr {$r0 - 0.145}]
     if {$mpx > 0} {
@@ -390,8 +393,8 @@ proc dom_clk2 {r0 wp left wl keepers {wk ""} {mpx 0}} {
     # MK1 (gate X), pad right of R1
     set ky $dom(keeper_y)
     set xk [expr {$r1 + 0.36}]
-    r poly [expr {$g1 - 0.075}] $ky [expr {$g1 + 0.075}] [expr {$py1 + 0.13}]
-    r pmos [expr {$g1 - 0.075}] $pk0 [expr {$g1 + 0.075}] $py1
+    r poly [expr {$g1 - $hl}] $ky [expr {$g1 + $hl}] [expr {$py1 + 0.13}]
+    r pmos [expr {$g1 - $hl}] $pk0 [expr {$g1 + $hl}] $py1
     dom_gatepad $xk $ky
     # always-on keepers: gate to VGND through a contact on the rail
     if {[llength $gk]} {
@@ -542,7 +545,7 @@ proc dom_or8 {name nsites o} {
     # mpx: extra precharge fingers left of R0 (dom_clk2)
     set mpx [dom_opt $o mpx 0]
     set r0 [expr {$cl + 0.56 + ($left ne "" ? 0.46 : 0) + 0.46 * $mpx}]
-    lassign [dom_clk2 $r0 $wp $left $wl $keepers $wk $mpx] c0 r0 r2 xk
+    lassign [dom_clk2 $r0 $wp $left $wl $keepers $wk $mpx [dom_opt $o kl 0.15]] c0 r0 r2 xk
     set xi [expr {$r2 + 0.56}]
     set xe [dom_inv_nf $xi $inf $winn $winp $xk [dom_opt $o inv_nn $inf]]
     set dyn1 [expr {$xi + 0.46}]

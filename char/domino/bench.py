@@ -100,6 +100,70 @@ def delay(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     return ps, txt
 
 
+# slow-input evaluate: the characteriser's promised range (urowlift.chargrid): input
+# transitions up to SLEWS[-1] ns (20-80 %), loads up to LOADS_X1[-1] pF x drive
+SLOW_SLEWS = (0.282, 0.651, 1.5)
+SLOW_LOADS = (0.5e-15, 8.8e-15, 151.2e-15)
+
+
+def slow(cell: str, ext: Path, work: Path, corner: str = "ss") -> tuple[float, str]:
+    """The characteriser's A_k -> X arc at the slow end of its range: CLK rises (evaluate),
+    then A0 rises with a 20-80 % transition of SLOW_SLEWS ns into SLOW_LOADS; X must reach
+    90 % VDD within 8 ns (the characteriser's edge window).  Also the DC level of dyn with
+    A0 high and X held low (the keeper fighting the pull-down): the evaluate works for any
+    input slew only if that level is below the output inverter's switching point."""
+    c = CORNERS[corner]
+    vdd = c.vdd
+    t1, win = 1e-9, 8e-9
+    pts = [(sl, cl) for sl in SLOW_SLEWS for cl in SLOW_LOADS]
+    src = [f"Vin_CLK in_CLK 0 {_pwl([(0, 0), (0.4e-9, 0), (0.46e-9, vdd)])}",
+           f"Vin_A0 in_A0 0 {_pwl([(0, 0), (t1, 0), (t1 + 1e-10, vdd)])}"]
+    src += [f"Vin_{p} in_{p} 0 0" for p in INPUTS[1:]]
+    tstop = t1 + SLOW_SLEWS[-1] * 1e-9 / 0.6 + win
+    ctl = []
+    for k, (sl, cl) in enumerate(pts):
+        full = sl * 1e-9 / 0.6
+        ctl += [f"alter @Vin_A0[pwl] = [ 0 0 {t1:.4e} 0 {t1 + full:.4e} {vdd:g} ]",
+                f"alter Cl = {cl:g}", "run",
+                f"meas tran tpd{k} trig v(in_A0) val={vdd/2} rise=1 targ v(x) val={vdd/2} rise=1",
+                f"meas tran t90{k} when v(x)={0.9 * vdd} rise=1",
+                f"meas tran xmax{k} max v(x) from={t1:.4e} to={tstop:.4e}",
+                f"echo SLOW {k} $&tpd{k} $&t90{k} $&xmax{k}", "destroy all"]
+    deck = _deck(cell, ext, work, corner, None, src, f".tran 2p {tstop:.4e}", ctl)
+    log = _run_ngspice(deck, work, f"slow_{corner}")
+    got = {}
+    for line in log.splitlines():
+        t = line.split()
+        if t[:1] == ["SLOW"] and len(t) == 5:
+            got[int(t[1])] = [None if x.startswith("$") or "undef" in x else float(x)
+                              for x in t[2:]]
+    rows, ok, worst = [], True, 0.0
+    for k, (sl, cl) in enumerate(pts):
+        tpd, t90, xm = got.get(k, [None, None, None])
+        good = tpd is not None and t90 is not None and t90 < t1 + sl * 1e-9 / 0.6 + win
+        ok &= good
+        if tpd is not None:
+            worst = max(worst, tpd * 1e12)
+        rows.append(f"  slew {sl:.3f} ns  load {cl*1e15:6.1f} fF  "
+                    + (f"tpd {tpd*1e12:8.1f} ps" if tpd is not None else "tpd    none   ")
+                    + f"  X max {xm if xm is not None else float('nan'):.3f} V"
+                    + ("" if good else "  DOES NOT EVALUATE"))
+    # DC: A0 high, X forced low through a stiff source, dyn where keeper = pull-down
+    src = [f"Vin_CLK in_CLK 0 {vdd}", f"Vin_A0 in_A0 0 {vdd}"]
+    src += [f"Vin_{p} in_{p} 0 0" for p in INPUTS[1:]]
+    deck = _deck(cell, ext, work, corner, None, src + ["Vxlow x 0 0"], "",
+                 ["op", "print v(xdut.dyn)"])
+    log = _run_ngspice(deck, work, f"slowdc_{corner}")
+    dc = [l.strip() for l in log.splitlines() if l.strip().startswith("v(xdut.dyn)")]
+    txt = (f"slow {cell} ({LIB}, {corner}, {vdd:g} V {c.temp:g} C): CLK high, then A0 rises "
+           f"(20-80 % transition) into the load, A1..A7 low; X must reach 90 % VDD within "
+           f"{win*1e9:g} ns of the end of the ramp\n"
+           + "\n".join(rows) + "\n"
+           + f"DC, A0 high, X held at 0 V: {'; '.join(dc)}\n"
+           + f"{'PASS' if ok else 'FAIL'}\n")
+    return worst, txt
+
+
 def ung(cell: str, ext: Path, work: Path) -> tuple[float | None, str]:
     """Unity noise gain: amplitude of a NOISE_W pulse on A0 (others low, during evaluate)
     at which the peak of X equals the pulse amplitude."""
@@ -208,7 +272,7 @@ def idle(cell: str, ext: Path, work: Path) -> tuple[float, str]:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["delay", "ung", "share", "power", "idle", "all"])
+    ap.add_argument("bench", choices=["delay", "slow", "ung", "share", "power", "idle", "all"])
     ap.add_argument("cell")
     ap.add_argument("--lib", default="urow272")
     ap.add_argument("--ext", type=Path)
@@ -234,11 +298,11 @@ def main(argv: list[str] | None = None) -> int:
         work.mkdir(parents=True, exist_ok=True)
         try:
             val, txt = {"delay": delay, "ung": ung, "share": share, "power": power,
-                        "idle": idle}[b](
+                        "idle": idle, "slow": slow}[b](
                 a.cell, ext, work)
         except SimError as e:
             txt, rc = f"{b} {a.cell}: ERROR {e}\n", 2
-        if b == "delay" and "FAIL" in txt:
+        if b in ("delay", "slow") and "FAIL" in txt:
             rc = max(rc, 1)
         (a.out / f"{a.cell}.{b}.txt").write_text(txt)
         sys.stdout.write(txt)

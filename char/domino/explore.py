@@ -11,6 +11,8 @@ then measures on both rows:
           evaluate, precharge with every input low, A0 rises SETUP = 0.2 ns before CLK
           does; t_clk_x = X rise - CLK rise (50 %), negative when the pull-down beats the
           precharge; at tt and at ss (1.6 V, 100 C).
+  --slow  the slow-input evaluate bench at ss on both rows (bench.py slow: the characteriser's
+          slowest input transitions and largest loads; "slow ok" or the failing points)
   --drc   Magic full DRC of the urow333 cell in the sign-off's tap wrappers (a cell wider
           than about 28 um breaks LU.2/LU.3: diffusion too far from the taps beside it).
 Columns: tpd, fight tt, fight ss on each row (ps), urow272 sites, DRC.
@@ -98,8 +100,18 @@ def measure(lib: str, name: str, ext: Path, work: Path, cload: float | None) -> 
     return r
 
 
-def one(args: tuple[str, dict, bool, float | None, bool]) -> tuple[str, dict]:
-    name, spec, do333, cload, drc = args
+def slow_ok(lib: str, name: str, ext: Path, work: Path) -> str:
+    bench.LIB = lib
+    work.mkdir(parents=True, exist_ok=True)
+    _, txt = bench.slow(name, ext, work)
+    dc = re.search(r"v\(xdut.dyn\) = ([0-9.eE+-]+)", txt)
+    bad = txt.count("DOES NOT EVALUATE")
+    return (f"slow{lib[-3:]} " + ("ok" if "PASS" in txt else f"FAIL{bad}")
+            + (f" dc {float(dc.group(1)):.3f}" if dc else ""))
+
+
+def one(args: tuple) -> tuple[str, dict]:
+    name, spec, do333, cload, drc, slow = args
     cells272 = SCRATCH / "cells/urow272"
     out: dict = {}
     try:
@@ -120,6 +132,8 @@ def one(args: tuple[str, dict, bool, float | None, bool]) -> tuple[str, dict]:
         c = cell("urow272", name, src=cells272 / name, build=SCRATCH / "urow272")
         _, sim = step_ext(c)
         out["urow272"] = measure("urow272", name, sim, SCRATCH / "urow272/bench" / name, cload)
+        if slow:
+            out["slow"] = slow_ok("urow272", name, sim, SCRATCH / "urow272/bench" / name)
         if do333:
             table = load_rules()
             res = retarget_mag(cells272 / name / f"urow272__{name}.mag",
@@ -131,6 +145,8 @@ def one(args: tuple[str, dict, bool, float | None, bool]) -> tuple[str, dict]:
             c3 = cell("urow333", name, src=d333, build=SCRATCH / "urow333")
             _, sim3 = step_ext(c3)
             out["urow333"] = measure("urow333", name, sim3, SCRATCH / "urow333/bench" / name, cload)
+            if slow:
+                out["slow"] += " " + slow_ok("urow333", name, sim3, SCRATCH / "urow333/bench" / name)
             if drc:
                 # Magic full DRC between taps and in the array (the sign-off's wrappers)
                 try:
@@ -156,6 +172,7 @@ def main(argv=None) -> int:
     ap.add_argument("--no333", action="store_true")
     ap.add_argument("--cload", type=float, default=None, help="tpd load in fF (default 5)")
     ap.add_argument("--drc", action="store_true", help="also Magic DRC of the urow333 cell")
+    ap.add_argument("--slow", action="store_true", help="also the slow-input bench at ss")
     a = ap.parse_args(argv)
     base = json.loads(gen.SPECS.read_text())
     specs = json.loads(a.specs.read_text())
@@ -169,7 +186,7 @@ def main(argv=None) -> int:
                 if k in s:
                     b[k] = s[k]
             s = b
-        jobs.append((n, s, not a.no333, a.cload, a.drc))
+        jobs.append((n, s, not a.no333, a.cload, a.drc, a.slow))
     print(f"{'spec':28s} {'tpd272':>6s} {'ft272':>6s} {'fs272':>6s} | {'tpd333':>6s} "
           f"{'ft333':>6s} {'fs333':>6s}", flush=True)
     with ProcessPoolExecutor(a.j) as ex:
@@ -180,7 +197,7 @@ def main(argv=None) -> int:
             x, y = r.get("urow272", {}), r.get("urow333", {})
             print(f"{n:28s} {fmt(x.get('tpd'))} {fmt(x.get('fight_tt'))} "
                   f"{fmt(x.get('fight_ss'))} | {fmt(y.get('tpd'))} {fmt(y.get('fight_tt'))} "
-                  f"{fmt(y.get('fight_ss'))} {r.get('sites', '')} {r.get('drc', '')}" + (f"  ERR {r['error']}" if "error" in r else ""),
+                  f"{fmt(y.get('fight_ss'))} {r.get('sites', '')} {r.get('drc', '')} {r.get('slow', '')}" + (f"  ERR {r['error']}" if "error" in r else ""),
                   flush=True)
     return 0
 

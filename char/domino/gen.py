@@ -33,12 +33,22 @@ ROLES = {("foot", frozenset({"foot", "VGND"})): "diode",
          ("CLK", frozenset({"foot", "VGND"})): "footer"}
 
 
+# gate lengths other than L, by device name (set by devices(); the drawing's kl)
+GATE_L: dict[str, float] = {}
+
+
+def gl(name: str) -> float:
+    return GATE_L.get(name, L)
+
+
 def w(x: float) -> float:
     return round(x, 4)
 
 
 def devices(o: dict, names: dict) -> list[tuple[str, str, float, str, str, str, str]]:
-    """(name, model, W, gate, drain, source, body), in the order of the schematic."""
+    """(name, model, W, gate, drain, source, body), in the order of the schematic;
+    gate lengths other than L in GATE_L (gl(name))."""
+    GATE_L.clear()
     nf = o.get("pdn_nf", 1)
     wpdn = o.get("wpdn", 0.42)
     footed = o.get("footed", 0)
@@ -53,6 +63,9 @@ def devices(o: dict, names: dict) -> list[tuple[str, str, float, str, str, str, 
     chain = ["dyn"] + [f"k{i}" for i in range(1, keepers)] + ["VPWR"]
     for i in range(keepers):
         d.append((f"MK{i + 1}", P, wk, "X" if i == 0 else "VGND", chain[i], chain[i + 1], "VPB"))
+    if o.get("kl", L) != L:
+        # MK1 longer than L (a weaker keeper at the same width): its length rides in GATE_L
+        GATE_L["MK1"] = o["kl"]
     src = "foot" if footed else "VGND"
     for i in range(8):
         d.append((f"MN{i}", N, w(wpdn * nf), f"A{i}", "dyn", src, "VNB"))
@@ -98,7 +111,8 @@ def fmt(x: float) -> str:
 
 
 def sizes_line(devs) -> str:
-    return ", ".join(f"{n} {fmt(wd)}" for n, _, wd, *_ in devs)
+    return ", ".join(f"{n} {fmt(wd)}" + (f"/{fmt(gl(n))}" if gl(n) != L else "")
+                     for n, _, wd, *_ in devs)
 
 
 def mirror_ratio(devs, names) -> str | None:
@@ -112,7 +126,7 @@ def mirror_ratio(devs, names) -> str | None:
 def tcl(cell: str, spec: dict, devs) -> str:
     o = spec["opts"]
     lines = [f"# {LIB}__{cell}: domino OR8, {spec['title']}.",
-             f"# Sizes (um, L = 0.15): {sizes_line(devs)}."]
+             f"# Sizes (um, L = 0.15{' unless W/L' if GATE_L else ''}): {sizes_line(devs)}."]
     mr = mirror_ratio(devs, spec.get("names", {}))
     if mr:
         lines.append(f"# {mr[0].upper() + mr[1:]}.")
@@ -135,7 +149,7 @@ def sch(cell: str, spec: dict, devs) -> str:
            f"T {{{LIB}__{cell}: domino OR8, {spec['title']}}} 0 -560 0 0 0.4 0.4 {{}}",
            "T {X = 0 while CLK = 0 (precharge); X = A0|..|A7 while CLK = 1; inputs low in "
            "precharge, stable before CLK rises} 0 -500 0 0 0.25 0.25 {}",
-           f"T {{sizes (um, L = 0.15 everywhere): {sizes_line(devs)}}} 0 -470 0 0 0.2 0.2 {{}}"]
+           f"T {{sizes (um, L = 0.15 {'unless given as W/L' if GATE_L else 'everywhere'}): {sizes_line(devs)}}} 0 -470 0 0 0.2 0.2 {{}}"]
     mr = mirror_ratio(devs, spec.get("names", {}))
     if mr:
         out.append(f"T {{{mr}}} 0 -440 0 0 0.25 0.25 {{}}")
@@ -144,7 +158,7 @@ def sch(cell: str, spec: dict, devs) -> str:
         out.append(f"C {{{sym}.sym}} 0 {-300 + 30 * i} 0 0 {{name=p{i + 1} lab={p}}}")
     for k, (n, model, wd, g, dr, s, b) in enumerate(devs):
         x, y = 200 + 200 * (k % 6), -120 + 260 * (k // 6)
-        out += [f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={n} L={L} W={fmt(wd)} nf=1 "
+        out += [f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={n} L={gl(n)} W={fmt(wd)} nf=1 "
                 f"mult=1 model={model} spiceprefix=X}}",
                 f"C {{lab_pin.sym}} {x - 20} {y} 0 0 {{name=l{n}g lab={g}}}",
                 f"C {{lab_pin.sym}} {x + 20} {y - 30} 0 1 {{name=l{n}d lab={dr}}}",
@@ -186,7 +200,7 @@ def spice(cell: str, devs) -> str:
     """Pre-layout netlist (no parasitics) for quick exploration."""
     out = [f".subckt {LIB}__{cell} " + " ".join(PORTS)]
     for n, model, wd, g, dr, s, b in devs:
-        out.append(f"X{n} {dr} {g} {s} {b} sky130_fd_pr__{model} L={L} W={fmt(wd)} nf=1 "
+        out.append(f"X{n} {dr} {g} {s} {b} sky130_fd_pr__{model} L={gl(n)} W={fmt(wd)} nf=1 "
                    f"ad={fmt(wd * 0.29)} as={fmt(wd * 0.29)} pd={fmt(2 * wd + 0.58)} "
                    f"ps={fmt(2 * wd + 0.58)}")
     out.append(".ends")
