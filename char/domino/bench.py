@@ -31,6 +31,23 @@ MAX_PS = None           # --max: judge the delay against a speed target instead 
 C_LOAD = 5e-15          # the dissertation's load; --cload changes it (delay bench only)
 SLEW = 50e-12
 INPUTS = [f"A{i}" for i in range(8)]
+# the bench drives the cell's first data input as "A0" (in_A0); an AND-OR cell's partner of
+# that input (SIDE) is tied high, so that the driven input decides X (_configure)
+PORT_NET: dict[str, str] = {}
+SIDE: list[str] = []
+
+
+def _configure(cell: str, ext: Path) -> None:
+    global INPUTS, SIDE, PORT_NET
+    sub = read_subckt(ext, f"{LIB}__{cell}")
+    data = [p for p in sub.ports if p not in ("CLK", "X", "VGND", "VNB", "VPB", "VPWR")]
+    if data == [f"A{i}" for i in range(8)]:
+        INPUTS, SIDE, PORT_NET = data, [], {}
+    else:
+        # AND-OR (X = A1.A2 + ...): drive A1, A2 high, the other terms low
+        INPUTS = ["A0"] + data[2:]
+        SIDE = [data[1]]
+        PORT_NET = {data[0]: "in_A0", data[1]: "vdd"}
 # UNG: trapezoid noise pulse on A0 during evaluate (others low): 50 ps edges, NOISE_W at top
 NOISE_W = 200e-12
 UNG_STEPS = [round(0.05 * k, 3) for k in range(1, 37)]     # 0.05 .. 1.80 V
@@ -47,7 +64,7 @@ def _deck(cell: str, ext: Path, work: Path, corner: str, temp: float | None,
         c = replace(c, temp=temp)
     bench, ports = _bench_netlist(sub, work)
     netmap, unknown = _map_ports(ports, {**{p: f"in_{p}" for p in INPUTS + ["CLK"]},
-                                         "X": "x"})
+                                         **PORT_NET, "X": "x"})
     if unknown:
         raise SimError(f"unknown ports {unknown}")
     lines = [f"* domino bench {cell}", _lib_line(c), f".include {bench.name}",
@@ -73,6 +90,7 @@ def _clk(vdd: float, period: float, ncyc: int) -> list[tuple[float, float]]:
 
 
 def delay(cell: str, ext: Path, work: Path) -> tuple[float, str]:
+    _configure(cell, ext)
     vdd = CORNERS["tt"].vdd
     # precharge 1 ns, CLK rises at 1 ns, A0 rises 0.3 ns into evaluate
     src = [f"Vin_CLK in_CLK 0 {_pwl([(0, 0), (1e-9, 0), (1e-9 + SLEW, vdd)])}",
@@ -112,6 +130,7 @@ def slow(cell: str, ext: Path, work: Path, corner: str = "ss") -> tuple[float, s
     90 % VDD within 8 ns (the characteriser's edge window).  Also the DC level of dyn with
     A0 high and X held low (the keeper fighting the pull-down): the evaluate works for any
     input slew only if that level is below the output inverter's switching point."""
+    _configure(cell, ext)
     c = CORNERS[corner]
     vdd = c.vdd
     t1, win = 1e-9, 8e-9
@@ -167,6 +186,7 @@ def slow(cell: str, ext: Path, work: Path, corner: str = "ss") -> tuple[float, s
 def ung(cell: str, ext: Path, work: Path) -> tuple[float | None, str]:
     """Unity noise gain: amplitude of a NOISE_W pulse on A0 (others low, during evaluate)
     at which the peak of X equals the pulse amplitude."""
+    _configure(cell, ext)
     vdd = CORNERS["tt"].vdd
     t1 = 1.2e-9     # pulse starts 0.2 ns into evaluate
     pulse = f"PULSE(0 0.1 {t1:.4e} 50p 50p {NOISE_W:.4e} 1)"
@@ -206,6 +226,7 @@ def share(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     inputs low (internal nodes that are not reset stay low), then in evaluate A0 makes a
     50 ps-wide pulse to VDD/2 (0.9 V): too small to switch, enough to open A0's nfet and
     join dyn to the low node under it. Reported: the droop of dyn and the peak of X."""
+    _configure(cell, ext)
     vdd = CORNERS["tt"].vdd
     per = 2e-9
     clk = _clk(vdd, per, 2)
@@ -234,6 +255,7 @@ def share(cell: str, ext: Path, work: Path) -> tuple[float, str]:
 
 
 def power(cell: str, ext: Path, work: Path, idle: bool = False) -> tuple[float, str]:
+    _configure(cell, ext)
     vdd = CORNERS["tt"].vdd
     per = 1 / POWER_F
     ncyc = 4
@@ -275,6 +297,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("bench", choices=["delay", "slow", "ung", "share", "power", "idle", "all"])
     ap.add_argument("cell")
     ap.add_argument("--lib", default="urow272")
+    ap.add_argument("--corner", default="ss", help="slow bench: the corner (default ss)")
     ap.add_argument("--ext", type=Path)
     ap.add_argument("--out", type=Path, default=None, help="default build/LIB/char")
     ap.add_argument("--cload", type=float, default=None, help="load in fF (default 5)")
@@ -298,13 +321,14 @@ def main(argv: list[str] | None = None) -> int:
         work.mkdir(parents=True, exist_ok=True)
         try:
             val, txt = {"delay": delay, "ung": ung, "share": share, "power": power,
-                        "idle": idle, "slow": slow}[b](
+                        "idle": idle, "slow": lambda c, e, w: slow(c, e, w, a.corner)}[b](
                 a.cell, ext, work)
         except SimError as e:
             txt, rc = f"{b} {a.cell}: ERROR {e}\n", 2
         if b in ("delay", "slow") and "FAIL" in txt:
             rc = max(rc, 1)
-        (a.out / f"{a.cell}.{b}.txt").write_text(txt)
+        tag = f"{b}_{a.corner}" if b == "slow" else b
+        (a.out / f"{a.cell}.{tag}.txt").write_text(txt)
         sys.stdout.write(txt)
     return rc
 

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {urow272__domor8_dfd_1: domino OR8, diode-footed domino (dissertation Fig. 2.2/4.5): diode M1, mirror M2, M3 (CLKB) and M4 (X) foot to VGND, clock inverter} 0 -560 0 0 0.4 0.4 {}
+T {urow272__domor8_dfd_1: domino OR8, diode-footed domino (dissertation Fig. 2.2/4.5): diode M1, mirror M2, M3 (CLKB) and M4 (X) foot to VGND, clock inverter; keeper MK1 L 0.35 (evaluates with slow inputs at ss)} 0 -560 0 0 0.4 0.4 {}
 T {X = 0 while CLK = 0 (precharge); X = A0|..|A7 while CLK = 1; inputs low in precharge, stable before CLK rises} 0 -500 0 0 0.25 0.25 {}
-T {sizes (um, L = 0.15 everywhere): MP 0.55, MK1 0.42, MN0 0.65, MN1 0.65, MN2 0.65, MN3 0.65, MN4 0.65, MN5 0.65, MN6 0.65, MN7 0.65, MP2 0.55, MP3 0.55, MCP 0.55, MCN 0.42, MIP 3, MIN 0.42, M1 20.8, M2 1.3, M3 0.65, M4 0.65} 0 -470 0 0 0.2 0.2 {}
-T {mirror ratio M = (W/L)M2 / (W/L)M1 = 0.062} 0 -440 0 0 0.25 0.25 {}
+T {sizes (um, L = 0.15 unless given as W/L): MP 0.55, MK1 0.42/0.35, MN0 0.65, MN1 0.65, MN2 0.65, MN3 0.65, MN4 0.65, MN5 0.65, MN6 0.65, MN7 0.65, MP2 0.55, MP3 0.55, MCP 0.55, MCN 0.42, MIP 3, MIN 0.42, M1 15.6, M2 1.3, M3 0.65, M4 0.65} 0 -470 0 0 0.2 0.2 {}
+T {mirror ratio M = (W/L)M2 / (W/L)M1 = 0.083} 0 -440 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=A0}
 C {ipin.sym} 0 -270 0 0 {name=p2 lab=A1}
 C {ipin.sym} 0 -240 0 0 {name=p3 lab=A2}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 180 -120 0 0 {name=lMPg lab=CLK}
 C {lab_pin.sym} 220 -150 0 1 {name=lMPd lab=dyn}
 C {lab_pin.sym} 220 -90 0 1 {name=lMPs lab=VPWR}
 C {lab_pin.sym} 220 -120 0 1 {name=lMPb lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=MK1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=MK1 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -120 0 0 {name=lMK1g lab=X}
 C {lab_pin.sym} 420 -150 0 1 {name=lMK1d lab=dyn}
 C {lab_pin.sym} 420 -90 0 1 {name=lMK1s lab=VPWR}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 780 400 0 0 {name=lMINg lab=dyn}
 C {lab_pin.sym} 820 370 0 1 {name=lMINd lab=X}
 C {lab_pin.sym} 820 430 0 1 {name=lMINs lab=VGND}
 C {lab_pin.sym} 820 400 0 1 {name=lMINb lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=M1 L=0.15 W=20.8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=M1 L=0.15 W=15.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 400 0 0 {name=lM1g lab=foot}
 C {lab_pin.sym} 1020 370 0 1 {name=lM1d lab=foot}
 C {lab_pin.sym} 1020 430 0 1 {name=lM1s lab=VGND}

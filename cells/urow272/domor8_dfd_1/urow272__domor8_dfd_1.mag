@@ -1,24 +1,24 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797402041
+timestamp 1797440370
 << checkpaint >>
-rect -1260 1842 6596 1852
-rect -1298 -999 6634 1842
-rect -1260 -1308 6596 -999
+rect -1260 1842 5860 1852
+rect -1298 -999 5898 1842
+rect -1260 -1308 5860 -999
 << nwell >>
-rect -38 261 5374 582
+rect -38 261 4638 582
 << pwell >>
-rect 0 -17 5336 261
+rect 0 -17 4600 261
 << pmos >>
 rect 977 387 1007 497
 rect 1069 387 1099 497
 rect 1161 387 1191 497
 rect 1253 387 1283 497
-rect 1349 413 1379 497
-rect 1553 297 1583 497
-rect 1645 297 1675 497
-rect 1737 297 1767 497
+rect 1349 413 1419 497
+rect 1593 297 1623 497
+rect 1685 297 1715 497
+rect 1777 297 1807 497
 << nmoslvt >>
 rect 99 47 129 177
 rect 195 47 225 177
@@ -29,43 +29,35 @@ rect 579 47 609 177
 rect 675 47 705 177
 rect 771 47 801 177
 rect 977 47 1007 131
-rect 1553 47 1583 131
-rect 1941 47 1971 177
-rect 2033 47 2063 177
-rect 2125 47 2155 177
-rect 2217 47 2247 177
-rect 2309 47 2339 177
-rect 2401 47 2431 177
-rect 2493 47 2523 177
-rect 2585 47 2615 177
-rect 2677 47 2707 177
-rect 2769 47 2799 177
-rect 2861 47 2891 177
-rect 2953 47 2983 177
-rect 3045 47 3075 177
-rect 3137 47 3167 177
-rect 3229 47 3259 177
-rect 3321 47 3351 177
-rect 3413 47 3443 177
-rect 3505 47 3535 177
-rect 3597 47 3627 177
-rect 3689 47 3719 177
-rect 3781 47 3811 177
-rect 3873 47 3903 177
-rect 3965 47 3995 177
-rect 4057 47 4087 177
-rect 4149 47 4179 177
-rect 4241 47 4271 177
-rect 4333 47 4363 177
-rect 4425 47 4455 177
-rect 4517 47 4547 177
-rect 4609 47 4639 177
-rect 4701 47 4731 177
-rect 4793 47 4823 177
-rect 4885 47 4915 177
-rect 4977 47 5007 177
-rect 5069 47 5099 177
-rect 5161 47 5191 177
+rect 1593 47 1623 131
+rect 1981 47 2011 177
+rect 2073 47 2103 177
+rect 2165 47 2195 177
+rect 2257 47 2287 177
+rect 2349 47 2379 177
+rect 2441 47 2471 177
+rect 2533 47 2563 177
+rect 2625 47 2655 177
+rect 2717 47 2747 177
+rect 2809 47 2839 177
+rect 2901 47 2931 177
+rect 2993 47 3023 177
+rect 3085 47 3115 177
+rect 3177 47 3207 177
+rect 3269 47 3299 177
+rect 3361 47 3391 177
+rect 3453 47 3483 177
+rect 3545 47 3575 177
+rect 3637 47 3667 177
+rect 3729 47 3759 177
+rect 3821 47 3851 177
+rect 3913 47 3943 177
+rect 4005 47 4035 177
+rect 4097 47 4127 177
+rect 4189 47 4219 177
+rect 4281 47 4311 177
+rect 4373 47 4403 177
+rect 4465 47 4495 177
 << ndiff >>
 rect 37 165 99 177
 rect 37 67 49 165
@@ -102,7 +94,7 @@ rect 705 47 771 67
 rect 801 165 863 177
 rect 801 67 817 165
 rect 851 67 863 165
-rect 1881 165 1941 177
+rect 1921 165 1981 177
 rect 801 47 863 67
 rect 917 119 977 131
 rect 917 67 929 119
@@ -112,161 +104,129 @@ rect 1007 119 1067 131
 rect 1007 59 1021 119
 rect 1055 59 1067 119
 rect 1007 47 1067 59
-rect 1493 119 1553 131
-rect 1493 67 1505 119
-rect 1539 67 1553 119
-rect 1493 47 1553 67
-rect 1583 119 1643 131
-rect 1583 59 1597 119
-rect 1631 59 1643 119
-rect 1583 47 1643 59
-rect 1881 59 1893 165
-rect 1927 59 1941 165
-rect 1881 47 1941 59
-rect 1971 165 2033 177
-rect 1971 67 1985 165
-rect 2019 67 2033 165
-rect 1971 47 2033 67
-rect 2063 165 2125 177
-rect 2063 59 2077 165
-rect 2111 59 2125 165
-rect 2063 47 2125 59
-rect 2155 165 2217 177
-rect 2155 67 2169 165
-rect 2203 67 2217 165
-rect 2155 47 2217 67
-rect 2247 165 2309 177
-rect 2247 59 2261 165
-rect 2295 59 2309 165
-rect 2247 47 2309 59
-rect 2339 165 2401 177
-rect 2339 67 2353 165
-rect 2387 67 2401 165
-rect 2339 47 2401 67
-rect 2431 165 2493 177
-rect 2431 59 2445 165
-rect 2479 59 2493 165
-rect 2431 47 2493 59
-rect 2523 165 2585 177
-rect 2523 67 2537 165
-rect 2571 67 2585 165
-rect 2523 47 2585 67
-rect 2615 165 2677 177
-rect 2615 59 2629 165
-rect 2663 59 2677 165
-rect 2615 47 2677 59
-rect 2707 165 2769 177
-rect 2707 67 2721 165
-rect 2755 67 2769 165
-rect 2707 47 2769 67
-rect 2799 165 2861 177
-rect 2799 59 2813 165
-rect 2847 59 2861 165
-rect 2799 47 2861 59
-rect 2891 165 2953 177
-rect 2891 67 2905 165
-rect 2939 67 2953 165
-rect 2891 47 2953 67
-rect 2983 165 3045 177
-rect 2983 59 2997 165
-rect 3031 59 3045 165
-rect 2983 47 3045 59
-rect 3075 165 3137 177
-rect 3075 67 3089 165
-rect 3123 67 3137 165
-rect 3075 47 3137 67
-rect 3167 165 3229 177
-rect 3167 59 3181 165
-rect 3215 59 3229 165
-rect 3167 47 3229 59
-rect 3259 165 3321 177
-rect 3259 67 3273 165
-rect 3307 67 3321 165
-rect 3259 47 3321 67
-rect 3351 165 3413 177
-rect 3351 59 3365 165
-rect 3399 59 3413 165
-rect 3351 47 3413 59
-rect 3443 165 3505 177
-rect 3443 67 3457 165
-rect 3491 67 3505 165
-rect 3443 47 3505 67
-rect 3535 165 3597 177
-rect 3535 59 3549 165
-rect 3583 59 3597 165
-rect 3535 47 3597 59
-rect 3627 165 3689 177
-rect 3627 67 3641 165
-rect 3675 67 3689 165
-rect 3627 47 3689 67
-rect 3719 165 3781 177
-rect 3719 59 3733 165
-rect 3767 59 3781 165
-rect 3719 47 3781 59
-rect 3811 165 3873 177
-rect 3811 67 3825 165
-rect 3859 67 3873 165
-rect 3811 47 3873 67
-rect 3903 165 3965 177
-rect 3903 59 3917 165
-rect 3951 59 3965 165
-rect 3903 47 3965 59
-rect 3995 165 4057 177
-rect 3995 67 4009 165
-rect 4043 67 4057 165
-rect 3995 47 4057 67
-rect 4087 165 4149 177
-rect 4087 59 4101 165
-rect 4135 59 4149 165
-rect 4087 47 4149 59
-rect 4179 165 4241 177
-rect 4179 67 4193 165
-rect 4227 67 4241 165
-rect 4179 47 4241 67
-rect 4271 165 4333 177
-rect 4271 59 4285 165
-rect 4319 59 4333 165
-rect 4271 47 4333 59
-rect 4363 165 4425 177
-rect 4363 67 4377 165
-rect 4411 67 4425 165
-rect 4363 47 4425 67
-rect 4455 165 4517 177
-rect 4455 59 4469 165
-rect 4503 59 4517 165
-rect 4455 47 4517 59
-rect 4547 165 4609 177
-rect 4547 67 4561 165
-rect 4595 67 4609 165
-rect 4547 47 4609 67
-rect 4639 165 4701 177
-rect 4639 59 4653 165
-rect 4687 59 4701 165
-rect 4639 47 4701 59
-rect 4731 165 4793 177
-rect 4731 67 4745 165
-rect 4779 67 4793 165
-rect 4731 47 4793 67
-rect 4823 165 4885 177
-rect 4823 59 4837 165
-rect 4871 59 4885 165
-rect 4823 47 4885 59
-rect 4915 165 4977 177
-rect 4915 67 4929 165
-rect 4963 67 4977 165
-rect 4915 47 4977 67
-rect 5007 165 5069 177
-rect 5007 59 5021 165
-rect 5055 59 5069 165
-rect 5007 47 5069 59
-rect 5099 165 5161 177
-rect 5099 67 5113 165
-rect 5147 67 5161 165
-rect 5099 47 5161 67
-rect 5191 165 5251 177
-rect 5191 59 5205 165
-rect 5239 59 5251 165
-rect 5191 47 5251 59
+rect 1533 119 1593 131
+rect 1533 67 1545 119
+rect 1579 67 1593 119
+rect 1533 47 1593 67
+rect 1623 119 1683 131
+rect 1623 59 1637 119
+rect 1671 59 1683 119
+rect 1623 47 1683 59
+rect 1921 59 1933 165
+rect 1967 59 1981 165
+rect 1921 47 1981 59
+rect 2011 165 2073 177
+rect 2011 67 2025 165
+rect 2059 67 2073 165
+rect 2011 47 2073 67
+rect 2103 165 2165 177
+rect 2103 59 2117 165
+rect 2151 59 2165 165
+rect 2103 47 2165 59
+rect 2195 165 2257 177
+rect 2195 67 2209 165
+rect 2243 67 2257 165
+rect 2195 47 2257 67
+rect 2287 165 2349 177
+rect 2287 59 2301 165
+rect 2335 59 2349 165
+rect 2287 47 2349 59
+rect 2379 165 2441 177
+rect 2379 67 2393 165
+rect 2427 67 2441 165
+rect 2379 47 2441 67
+rect 2471 165 2533 177
+rect 2471 59 2485 165
+rect 2519 59 2533 165
+rect 2471 47 2533 59
+rect 2563 165 2625 177
+rect 2563 67 2577 165
+rect 2611 67 2625 165
+rect 2563 47 2625 67
+rect 2655 165 2717 177
+rect 2655 59 2669 165
+rect 2703 59 2717 165
+rect 2655 47 2717 59
+rect 2747 165 2809 177
+rect 2747 67 2761 165
+rect 2795 67 2809 165
+rect 2747 47 2809 67
+rect 2839 165 2901 177
+rect 2839 59 2853 165
+rect 2887 59 2901 165
+rect 2839 47 2901 59
+rect 2931 165 2993 177
+rect 2931 67 2945 165
+rect 2979 67 2993 165
+rect 2931 47 2993 67
+rect 3023 165 3085 177
+rect 3023 59 3037 165
+rect 3071 59 3085 165
+rect 3023 47 3085 59
+rect 3115 165 3177 177
+rect 3115 67 3129 165
+rect 3163 67 3177 165
+rect 3115 47 3177 67
+rect 3207 165 3269 177
+rect 3207 59 3221 165
+rect 3255 59 3269 165
+rect 3207 47 3269 59
+rect 3299 165 3361 177
+rect 3299 67 3313 165
+rect 3347 67 3361 165
+rect 3299 47 3361 67
+rect 3391 165 3453 177
+rect 3391 59 3405 165
+rect 3439 59 3453 165
+rect 3391 47 3453 59
+rect 3483 165 3545 177
+rect 3483 67 3497 165
+rect 3531 67 3545 165
+rect 3483 47 3545 67
+rect 3575 165 3637 177
+rect 3575 59 3589 165
+rect 3623 59 3637 165
+rect 3575 47 3637 59
+rect 3667 165 3729 177
+rect 3667 67 3681 165
+rect 3715 67 3729 165
+rect 3667 47 3729 67
+rect 3759 165 3821 177
+rect 3759 59 3773 165
+rect 3807 59 3821 165
+rect 3759 47 3821 59
+rect 3851 165 3913 177
+rect 3851 67 3865 165
+rect 3899 67 3913 165
+rect 3851 47 3913 67
+rect 3943 165 4005 177
+rect 3943 59 3957 165
+rect 3991 59 4005 165
+rect 3943 47 4005 59
+rect 4035 165 4097 177
+rect 4035 67 4049 165
+rect 4083 67 4097 165
+rect 4035 47 4097 67
+rect 4127 165 4189 177
+rect 4127 59 4141 165
+rect 4175 59 4189 165
+rect 4127 47 4189 59
+rect 4219 165 4281 177
+rect 4219 67 4233 165
+rect 4267 67 4281 165
+rect 4219 47 4281 67
+rect 4311 165 4373 177
+rect 4311 59 4325 165
+rect 4359 59 4373 165
+rect 4311 47 4373 59
+rect 4403 165 4465 177
+rect 4403 67 4417 165
+rect 4451 67 4465 165
+rect 4403 47 4465 67
+rect 4495 165 4555 177
+rect 4495 59 4509 165
+rect 4543 59 4555 165
+rect 4495 47 4555 59
 << pdiff >>
 rect 917 477 977 497
 rect 917 399 929 477
@@ -288,27 +248,27 @@ rect 1283 477 1349 497
 rect 1283 425 1297 477
 rect 1331 425 1349 477
 rect 1283 413 1349 425
-rect 1379 485 1439 497
-rect 1379 425 1393 485
-rect 1427 425 1439 485
-rect 1379 413 1439 425
-rect 1493 477 1553 497
+rect 1419 485 1479 497
+rect 1419 425 1433 485
+rect 1467 425 1479 485
+rect 1419 413 1479 425
+rect 1533 477 1593 497
 rect 1283 387 1334 413
-rect 1493 309 1505 477
-rect 1539 309 1553 477
-rect 1493 297 1553 309
-rect 1583 485 1645 497
-rect 1583 309 1597 485
-rect 1631 309 1645 485
-rect 1583 297 1645 309
-rect 1675 477 1737 497
-rect 1675 309 1689 477
-rect 1723 309 1737 477
-rect 1675 297 1737 309
-rect 1767 485 1827 497
-rect 1767 309 1781 485
-rect 1815 309 1827 485
-rect 1767 297 1827 309
+rect 1533 309 1545 477
+rect 1579 309 1593 477
+rect 1533 297 1593 309
+rect 1623 485 1685 497
+rect 1623 309 1637 485
+rect 1671 309 1685 485
+rect 1623 297 1685 309
+rect 1715 477 1777 497
+rect 1715 309 1729 477
+rect 1763 309 1777 477
+rect 1715 297 1777 309
+rect 1807 485 1867 497
+rect 1807 309 1821 485
+rect 1855 309 1867 485
+rect 1807 297 1867 309
 << ndiffc >>
 rect 49 67 83 165
 rect 145 67 179 165
@@ -321,65 +281,57 @@ rect 721 67 755 165
 rect 817 67 851 165
 rect 929 67 963 119
 rect 1021 59 1055 119
-rect 1505 67 1539 119
-rect 1597 59 1631 119
-rect 1893 59 1927 165
-rect 1985 67 2019 165
-rect 2077 59 2111 165
-rect 2169 67 2203 165
-rect 2261 59 2295 165
-rect 2353 67 2387 165
-rect 2445 59 2479 165
-rect 2537 67 2571 165
-rect 2629 59 2663 165
-rect 2721 67 2755 165
-rect 2813 59 2847 165
-rect 2905 67 2939 165
-rect 2997 59 3031 165
-rect 3089 67 3123 165
-rect 3181 59 3215 165
-rect 3273 67 3307 165
-rect 3365 59 3399 165
-rect 3457 67 3491 165
-rect 3549 59 3583 165
-rect 3641 67 3675 165
-rect 3733 59 3767 165
-rect 3825 67 3859 165
-rect 3917 59 3951 165
-rect 4009 67 4043 165
-rect 4101 59 4135 165
-rect 4193 67 4227 165
-rect 4285 59 4319 165
-rect 4377 67 4411 165
-rect 4469 59 4503 165
-rect 4561 67 4595 165
-rect 4653 59 4687 165
-rect 4745 67 4779 165
-rect 4837 59 4871 165
-rect 4929 67 4963 165
-rect 5021 59 5055 165
-rect 5113 67 5147 165
-rect 5205 59 5239 165
+rect 1545 67 1579 119
+rect 1637 59 1671 119
+rect 1933 59 1967 165
+rect 2025 67 2059 165
+rect 2117 59 2151 165
+rect 2209 67 2243 165
+rect 2301 59 2335 165
+rect 2393 67 2427 165
+rect 2485 59 2519 165
+rect 2577 67 2611 165
+rect 2669 59 2703 165
+rect 2761 67 2795 165
+rect 2853 59 2887 165
+rect 2945 67 2979 165
+rect 3037 59 3071 165
+rect 3129 67 3163 165
+rect 3221 59 3255 165
+rect 3313 67 3347 165
+rect 3405 59 3439 165
+rect 3497 67 3531 165
+rect 3589 59 3623 165
+rect 3681 67 3715 165
+rect 3773 59 3807 165
+rect 3865 67 3899 165
+rect 3957 59 3991 165
+rect 4049 67 4083 165
+rect 4141 59 4175 165
+rect 4233 67 4267 165
+rect 4325 59 4359 165
+rect 4417 67 4451 165
+rect 4509 59 4543 165
 << pdiffc >>
 rect 929 399 963 477
 rect 1021 399 1055 485
 rect 1113 399 1147 477
 rect 1205 399 1239 485
 rect 1297 425 1331 477
-rect 1393 425 1427 485
-rect 1505 309 1539 477
-rect 1597 309 1631 485
-rect 1689 309 1723 477
-rect 1781 309 1815 485
+rect 1433 425 1467 485
+rect 1545 309 1579 477
+rect 1637 309 1671 485
+rect 1729 309 1763 477
+rect 1821 309 1855 485
 << poly >>
 rect 977 497 1007 523
 rect 1069 497 1099 523
 rect 1161 497 1191 523
 rect 1253 497 1283 523
-rect 1349 497 1379 523
-rect 1553 497 1583 523
-rect 1645 497 1675 523
-rect 1737 497 1767 523
+rect 1349 497 1419 523
+rect 1593 497 1623 523
+rect 1685 497 1715 523
+rect 1777 497 1807 523
 rect 87 274 141 290
 rect 87 240 97 274
 rect 131 240 141 274
@@ -416,15 +368,15 @@ rect 977 259 1007 387
 rect 1069 259 1099 387
 rect 1161 259 1191 387
 rect 1253 259 1283 387
-rect 1349 326 1379 413
-rect 1349 310 1413 326
+rect 1349 310 1419 413
 rect 1349 293 1369 310
 rect 1359 276 1369 293
-rect 1403 276 1413 310
-rect 1929 427 1983 443
-rect 1929 393 1939 427
-rect 1973 393 1983 427
-rect 1929 377 1983 393
+rect 1403 293 1419 310
+rect 1969 427 2023 443
+rect 1969 393 1979 427
+rect 2013 393 2023 427
+rect 1969 377 2023 393
+rect 1403 276 1413 293
 rect 1359 260 1413 276
 rect 977 249 1283 259
 rect 99 177 129 224
@@ -438,74 +390,62 @@ rect 771 177 801 224
 rect 977 215 1205 249
 rect 1239 215 1283 249
 rect 977 205 1283 215
-rect 1553 259 1583 297
-rect 1645 259 1675 297
-rect 1737 259 1767 297
-rect 1553 249 1767 259
-rect 1553 215 1597 249
-rect 1631 215 1767 249
-rect 1553 205 1767 215
+rect 1593 259 1623 297
+rect 1685 259 1715 297
+rect 1777 259 1807 297
+rect 1593 249 1807 259
+rect 1593 215 1637 249
+rect 1671 215 1807 249
+rect 1593 205 1807 215
 rect 977 131 1007 205
-rect 1553 131 1583 205
-rect 1941 177 1971 377
-rect 2021 332 2075 348
-rect 2021 298 2031 332
-rect 2065 298 2075 332
-rect 2021 282 2075 298
-rect 2033 177 2063 282
-rect 2125 249 5191 259
-rect 2125 215 2353 249
-rect 2387 215 2537 249
-rect 2571 215 2721 249
-rect 2755 215 2905 249
-rect 2939 215 3089 249
-rect 3123 215 3273 249
-rect 3307 215 3457 249
-rect 3491 215 3641 249
-rect 3675 215 3825 249
-rect 3859 215 4009 249
-rect 4043 215 4193 249
-rect 4227 215 4377 249
-rect 4411 215 4561 249
-rect 4595 215 4745 249
-rect 4779 215 4929 249
-rect 4963 215 5113 249
-rect 5147 215 5191 249
-rect 2125 205 5191 215
-rect 2125 177 2155 205
-rect 2217 177 2247 205
-rect 2309 177 2339 205
-rect 2401 177 2431 205
-rect 2493 177 2523 205
-rect 2585 177 2615 205
-rect 2677 177 2707 205
-rect 2769 177 2799 205
-rect 2861 177 2891 205
-rect 2953 177 2983 205
-rect 3045 177 3075 205
-rect 3137 177 3167 205
-rect 3229 177 3259 205
-rect 3321 177 3351 205
-rect 3413 177 3443 205
-rect 3505 177 3535 205
-rect 3597 177 3627 205
-rect 3689 177 3719 205
-rect 3781 177 3811 205
-rect 3873 177 3903 205
-rect 3965 177 3995 205
-rect 4057 177 4087 205
-rect 4149 177 4179 205
-rect 4241 177 4271 205
-rect 4333 177 4363 205
-rect 4425 177 4455 205
-rect 4517 177 4547 205
-rect 4609 177 4639 205
-rect 4701 177 4731 205
-rect 4793 177 4823 205
-rect 4885 177 4915 205
-rect 4977 177 5007 205
-rect 5069 177 5099 205
-rect 5161 177 5191 205
+rect 1593 131 1623 205
+rect 1981 177 2011 377
+rect 2061 332 2115 348
+rect 2061 298 2071 332
+rect 2105 298 2115 332
+rect 2061 282 2115 298
+rect 2073 177 2103 282
+rect 2165 249 4495 259
+rect 2165 215 2393 249
+rect 2427 215 2577 249
+rect 2611 215 2761 249
+rect 2795 215 2945 249
+rect 2979 215 3129 249
+rect 3163 215 3313 249
+rect 3347 215 3497 249
+rect 3531 215 3681 249
+rect 3715 215 3865 249
+rect 3899 215 4049 249
+rect 4083 215 4233 249
+rect 4267 215 4417 249
+rect 4451 215 4495 249
+rect 2165 205 4495 215
+rect 2165 177 2195 205
+rect 2257 177 2287 205
+rect 2349 177 2379 205
+rect 2441 177 2471 205
+rect 2533 177 2563 205
+rect 2625 177 2655 205
+rect 2717 177 2747 205
+rect 2809 177 2839 205
+rect 2901 177 2931 205
+rect 2993 177 3023 205
+rect 3085 177 3115 205
+rect 3177 177 3207 205
+rect 3269 177 3299 205
+rect 3361 177 3391 205
+rect 3453 177 3483 205
+rect 3545 177 3575 205
+rect 3637 177 3667 205
+rect 3729 177 3759 205
+rect 3821 177 3851 205
+rect 3913 177 3943 205
+rect 4005 177 4035 205
+rect 4097 177 4127 205
+rect 4189 177 4219 205
+rect 4281 177 4311 205
+rect 4373 177 4403 205
+rect 4465 177 4495 205
 rect 99 21 129 47
 rect 195 21 225 47
 rect 291 21 321 47
@@ -515,43 +455,35 @@ rect 579 21 609 47
 rect 675 21 705 47
 rect 771 21 801 47
 rect 977 21 1007 47
-rect 1553 21 1583 47
-rect 1941 21 1971 47
-rect 2033 21 2063 47
-rect 2125 21 2155 47
-rect 2217 21 2247 47
-rect 2309 21 2339 47
-rect 2401 21 2431 47
-rect 2493 21 2523 47
-rect 2585 21 2615 47
-rect 2677 21 2707 47
-rect 2769 21 2799 47
-rect 2861 21 2891 47
-rect 2953 21 2983 47
-rect 3045 21 3075 47
-rect 3137 21 3167 47
-rect 3229 21 3259 47
-rect 3321 21 3351 47
-rect 3413 21 3443 47
-rect 3505 21 3535 47
-rect 3597 21 3627 47
-rect 3689 21 3719 47
-rect 3781 21 3811 47
-rect 3873 21 3903 47
-rect 3965 21 3995 47
-rect 4057 21 4087 47
-rect 4149 21 4179 47
-rect 4241 21 4271 47
-rect 4333 21 4363 47
-rect 4425 21 4455 47
-rect 4517 21 4547 47
-rect 4609 21 4639 47
-rect 4701 21 4731 47
-rect 4793 21 4823 47
-rect 4885 21 4915 47
-rect 4977 21 5007 47
-rect 5069 21 5099 47
-rect 5161 21 5191 47
+rect 1593 21 1623 47
+rect 1981 21 2011 47
+rect 2073 21 2103 47
+rect 2165 21 2195 47
+rect 2257 21 2287 47
+rect 2349 21 2379 47
+rect 2441 21 2471 47
+rect 2533 21 2563 47
+rect 2625 21 2655 47
+rect 2717 21 2747 47
+rect 2809 21 2839 47
+rect 2901 21 2931 47
+rect 2993 21 3023 47
+rect 3085 21 3115 47
+rect 3177 21 3207 47
+rect 3269 21 3299 47
+rect 3361 21 3391 47
+rect 3453 21 3483 47
+rect 3545 21 3575 47
+rect 3637 21 3667 47
+rect 3729 21 3759 47
+rect 3821 21 3851 47
+rect 3913 21 3943 47
+rect 4005 21 4035 47
+rect 4097 21 4127 47
+rect 4189 21 4219 47
+rect 4281 21 4311 47
+rect 4373 21 4403 47
+rect 4465 21 4495 47
 << polycont >>
 rect 97 240 131 274
 rect 193 240 227 274
@@ -562,26 +494,22 @@ rect 577 240 611 274
 rect 673 240 707 274
 rect 769 240 803 274
 rect 1369 276 1403 310
-rect 1939 393 1973 427
+rect 1979 393 2013 427
 rect 1205 215 1239 249
-rect 1597 215 1631 249
-rect 2031 298 2065 332
-rect 2353 215 2387 249
-rect 2537 215 2571 249
-rect 2721 215 2755 249
-rect 2905 215 2939 249
-rect 3089 215 3123 249
-rect 3273 215 3307 249
-rect 3457 215 3491 249
-rect 3641 215 3675 249
-rect 3825 215 3859 249
-rect 4009 215 4043 249
-rect 4193 215 4227 249
-rect 4377 215 4411 249
-rect 4561 215 4595 249
-rect 4745 215 4779 249
-rect 4929 215 4963 249
-rect 5113 215 5147 249
+rect 1637 215 1671 249
+rect 2071 298 2105 332
+rect 2393 215 2427 249
+rect 2577 215 2611 249
+rect 2761 215 2795 249
+rect 2945 215 2979 249
+rect 3129 215 3163 249
+rect 3313 215 3347 249
+rect 3497 215 3531 249
+rect 3681 215 3715 249
+rect 3865 215 3899 249
+rect 4049 215 4083 249
+rect 4233 215 4267 249
+rect 4417 215 4451 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -633,15 +561,7 @@ rect 4203 527 4261 561
 rect 4295 527 4353 561
 rect 4387 527 4445 561
 rect 4479 527 4537 561
-rect 4571 527 4629 561
-rect 4663 527 4721 561
-rect 4755 527 4813 561
-rect 4847 527 4905 561
-rect 4939 527 4997 561
-rect 5031 527 5089 561
-rect 5123 527 5181 561
-rect 5215 527 5273 561
-rect 5307 527 5336 561
+rect 4571 527 4600 561
 rect 929 477 963 493
 rect 97 274 131 290
 rect 97 224 131 240
@@ -684,137 +604,113 @@ rect 1297 477 1331 493
 rect 1188 215 1205 249
 rect 1239 215 1256 249
 rect 1297 190 1331 425
-rect 1393 485 1427 527
-rect 1393 409 1427 425
-rect 1505 477 1539 493
+rect 1433 485 1467 527
+rect 1433 409 1467 425
+rect 1545 477 1579 493
 rect 1369 310 1403 326
-rect 1403 298 1505 310
-rect 1403 276 1539 298
-rect 1597 485 1631 527
-rect 1597 293 1631 309
-rect 1689 477 1723 493
+rect 1403 298 1545 310
+rect 1403 276 1579 298
+rect 1637 485 1671 527
+rect 1637 293 1671 309
+rect 1729 477 1763 493
 rect 1369 260 1403 276
 rect 929 51 963 67
 rect 1021 119 1055 135
 rect 1021 17 1055 59
-rect 1505 119 1539 276
-rect 1580 215 1597 249
-rect 1631 215 1648 249
-rect 1505 51 1539 67
-rect 1597 119 1631 135
-rect 1597 17 1631 59
-rect 1689 51 1723 298
-rect 1781 485 1815 527
-rect 1939 427 1973 443
-rect 1939 377 1973 393
-rect 1781 293 1815 309
-rect 2031 332 2065 348
-rect 2031 282 2065 298
-rect 2336 215 2353 249
-rect 2387 215 2404 249
-rect 2520 215 2537 249
-rect 2571 215 2588 249
-rect 2704 215 2721 249
-rect 2755 215 2772 249
-rect 2888 215 2905 249
-rect 2939 215 2956 249
-rect 3072 215 3089 249
-rect 3123 215 3140 249
-rect 3256 215 3273 249
-rect 3307 215 3324 249
-rect 3440 215 3457 249
-rect 3491 215 3508 249
-rect 3624 215 3641 249
-rect 3675 215 3692 249
-rect 3808 215 3825 249
-rect 3859 215 3876 249
-rect 3992 215 4009 249
-rect 4043 215 4060 249
-rect 4176 215 4193 249
-rect 4227 215 4244 249
-rect 4360 215 4377 249
-rect 4411 215 4428 249
-rect 4544 215 4561 249
-rect 4595 215 4612 249
-rect 4728 215 4745 249
-rect 4779 215 4796 249
-rect 4912 215 4929 249
-rect 4963 215 4980 249
-rect 5096 215 5113 249
-rect 5147 215 5164 249
-rect 1893 165 1927 181
-rect 1893 17 1927 59
-rect 1985 165 2019 181
-rect 1985 51 2019 67
-rect 2077 165 2111 181
-rect 2077 17 2111 59
-rect 2169 51 2203 67
-rect 2261 165 2295 181
-rect 2261 17 2295 59
-rect 2353 165 2387 215
-rect 2353 51 2387 67
-rect 2445 165 2479 181
-rect 2445 17 2479 59
-rect 2537 165 2571 215
-rect 2537 51 2571 67
-rect 2629 165 2663 181
-rect 2629 17 2663 59
-rect 2721 165 2755 215
-rect 2721 51 2755 67
-rect 2813 165 2847 181
-rect 2813 17 2847 59
-rect 2905 165 2939 215
-rect 2905 51 2939 67
-rect 2997 165 3031 181
-rect 2997 17 3031 59
-rect 3089 165 3123 215
-rect 3089 51 3123 67
-rect 3181 165 3215 181
-rect 3181 17 3215 59
-rect 3273 165 3307 215
-rect 3273 51 3307 67
-rect 3365 165 3399 181
-rect 3365 17 3399 59
-rect 3457 165 3491 215
-rect 3457 51 3491 67
-rect 3549 165 3583 181
-rect 3549 17 3583 59
-rect 3641 165 3675 215
-rect 3641 51 3675 67
-rect 3733 165 3767 181
-rect 3733 17 3767 59
-rect 3825 165 3859 215
-rect 3825 51 3859 67
-rect 3917 165 3951 181
-rect 3917 17 3951 59
-rect 4009 165 4043 215
-rect 4009 51 4043 67
-rect 4101 165 4135 181
-rect 4101 17 4135 59
-rect 4193 165 4227 215
-rect 4193 51 4227 67
-rect 4285 165 4319 181
-rect 4285 17 4319 59
-rect 4377 165 4411 215
-rect 4377 51 4411 67
-rect 4469 165 4503 181
-rect 4469 17 4503 59
-rect 4561 165 4595 215
-rect 4561 51 4595 67
-rect 4653 165 4687 181
-rect 4653 17 4687 59
-rect 4745 165 4779 215
-rect 4745 51 4779 67
-rect 4837 165 4871 181
-rect 4837 17 4871 59
-rect 4929 165 4963 215
-rect 4929 51 4963 67
-rect 5021 165 5055 181
-rect 5021 17 5055 59
-rect 5113 165 5147 215
-rect 5113 51 5147 67
-rect 5205 165 5239 181
-rect 5205 17 5239 59
+rect 1545 119 1579 276
+rect 1620 215 1637 249
+rect 1671 215 1688 249
+rect 1545 51 1579 67
+rect 1637 119 1671 135
+rect 1637 17 1671 59
+rect 1729 51 1763 298
+rect 1821 485 1855 527
+rect 1979 427 2013 443
+rect 1979 377 2013 393
+rect 1821 293 1855 309
+rect 2071 332 2105 348
+rect 2071 282 2105 298
+rect 2376 215 2393 249
+rect 2427 215 2444 249
+rect 2560 215 2577 249
+rect 2611 215 2628 249
+rect 2744 215 2761 249
+rect 2795 215 2812 249
+rect 2928 215 2945 249
+rect 2979 215 2996 249
+rect 3112 215 3129 249
+rect 3163 215 3180 249
+rect 3296 215 3313 249
+rect 3347 215 3364 249
+rect 3480 215 3497 249
+rect 3531 215 3548 249
+rect 3664 215 3681 249
+rect 3715 215 3732 249
+rect 3848 215 3865 249
+rect 3899 215 3916 249
+rect 4032 215 4049 249
+rect 4083 215 4100 249
+rect 4216 215 4233 249
+rect 4267 215 4284 249
+rect 4400 215 4417 249
+rect 4451 215 4468 249
+rect 1933 165 1967 181
+rect 1933 17 1967 59
+rect 2025 165 2059 181
+rect 2025 51 2059 67
+rect 2117 165 2151 181
+rect 2117 17 2151 59
+rect 2209 51 2243 67
+rect 2301 165 2335 181
+rect 2301 17 2335 59
+rect 2393 165 2427 215
+rect 2393 51 2427 67
+rect 2485 165 2519 181
+rect 2485 17 2519 59
+rect 2577 165 2611 215
+rect 2577 51 2611 67
+rect 2669 165 2703 181
+rect 2669 17 2703 59
+rect 2761 165 2795 215
+rect 2761 51 2795 67
+rect 2853 165 2887 181
+rect 2853 17 2887 59
+rect 2945 165 2979 215
+rect 2945 51 2979 67
+rect 3037 165 3071 181
+rect 3037 17 3071 59
+rect 3129 165 3163 215
+rect 3129 51 3163 67
+rect 3221 165 3255 181
+rect 3221 17 3255 59
+rect 3313 165 3347 215
+rect 3313 51 3347 67
+rect 3405 165 3439 181
+rect 3405 17 3439 59
+rect 3497 165 3531 215
+rect 3497 51 3531 67
+rect 3589 165 3623 181
+rect 3589 17 3623 59
+rect 3681 165 3715 215
+rect 3681 51 3715 67
+rect 3773 165 3807 181
+rect 3773 17 3807 59
+rect 3865 165 3899 215
+rect 3865 51 3899 67
+rect 3957 165 3991 181
+rect 3957 17 3991 59
+rect 4049 165 4083 215
+rect 4049 51 4083 67
+rect 4141 165 4175 181
+rect 4141 17 4175 59
+rect 4233 165 4267 215
+rect 4233 51 4267 67
+rect 4325 165 4359 181
+rect 4325 17 4359 59
+rect 4417 165 4451 215
+rect 4417 51 4451 67
+rect 4509 165 4543 181
+rect 4509 17 4543 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -865,15 +761,7 @@ rect 4203 -17 4261 17
 rect 4295 -17 4353 17
 rect 4387 -17 4445 17
 rect 4479 -17 4537 17
-rect 4571 -17 4629 17
-rect 4663 -17 4721 17
-rect 4755 -17 4813 17
-rect 4847 -17 4905 17
-rect 4939 -17 4997 17
-rect 5031 -17 5089 17
-rect 5123 -17 5181 17
-rect 5215 -17 5273 17
-rect 5307 -17 5336 17
+rect 4571 -17 4600 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -925,14 +813,6 @@ rect 4261 527 4295 561
 rect 4353 527 4387 561
 rect 4445 527 4479 561
 rect 4537 527 4571 561
-rect 4629 527 4663 561
-rect 4721 527 4755 561
-rect 4813 527 4847 561
-rect 4905 527 4939 561
-rect 4997 527 5031 561
-rect 5089 527 5123 561
-rect 5181 527 5215 561
-rect 5273 527 5307 561
 rect 929 399 963 427
 rect 929 393 963 399
 rect 49 82 83 116
@@ -949,33 +829,29 @@ rect 721 165 755 190
 rect 721 156 755 165
 rect 817 82 851 116
 rect 1113 156 1147 190
-rect 1505 309 1539 332
-rect 1505 298 1539 309
-rect 1689 309 1723 332
-rect 1689 298 1723 309
+rect 1545 309 1579 332
+rect 1545 298 1579 309
+rect 1729 309 1763 332
+rect 1729 298 1763 309
 rect 1297 156 1331 190
-rect 1597 215 1631 249
-rect 1939 393 1973 427
-rect 2031 298 2065 332
-rect 1985 82 2019 116
-rect 2169 165 2203 190
-rect 2169 156 2203 165
-rect 2353 82 2387 116
-rect 2537 82 2571 116
-rect 2721 82 2755 116
-rect 2905 82 2939 116
-rect 3089 82 3123 116
-rect 3273 82 3307 116
-rect 3457 82 3491 116
-rect 3641 82 3675 116
-rect 3825 82 3859 116
-rect 4009 82 4043 116
-rect 4193 82 4227 116
-rect 4377 82 4411 116
-rect 4561 82 4595 116
-rect 4745 82 4779 116
-rect 4929 82 4963 116
-rect 5113 82 5147 116
+rect 1637 215 1671 249
+rect 1979 393 2013 427
+rect 2071 298 2105 332
+rect 2025 82 2059 116
+rect 2209 165 2243 190
+rect 2209 156 2243 165
+rect 2393 82 2427 116
+rect 2577 82 2611 116
+rect 2761 82 2795 116
+rect 2945 82 2979 116
+rect 3129 82 3163 116
+rect 3313 82 3347 116
+rect 3497 82 3531 116
+rect 3681 82 3715 116
+rect 3865 82 3899 116
+rect 4049 82 4083 116
+rect 4233 82 4267 116
+rect 4417 82 4451 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -1026,16 +902,8 @@ rect 4261 -17 4295 17
 rect 4353 -17 4387 17
 rect 4445 -17 4479 17
 rect 4537 -17 4571 17
-rect 4629 -17 4663 17
-rect 4721 -17 4755 17
-rect 4813 -17 4847 17
-rect 4905 -17 4939 17
-rect 4997 -17 5031 17
-rect 5089 -17 5123 17
-rect 5181 -17 5215 17
-rect 5273 -17 5307 17
 << metal1 >>
-rect 0 561 5336 592
+rect 0 561 4600 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -1086,67 +954,55 @@ rect 4203 527 4261 561
 rect 4295 527 4353 561
 rect 4387 527 4445 561
 rect 4479 527 4537 561
-rect 4571 527 4629 561
-rect 4663 527 4721 561
-rect 4755 527 4813 561
-rect 4847 527 4905 561
-rect 4939 527 4997 561
-rect 5031 527 5089 561
-rect 5123 527 5181 561
-rect 5215 527 5273 561
-rect 5307 527 5336 561
-rect 0 496 5336 527
-rect 917 427 1985 433
+rect 4571 527 4600 561
+rect 0 496 4600 527
+rect 917 427 2025 433
 rect 917 393 929 427
-rect 963 393 1939 427
-rect 1973 393 1985 427
-rect 917 387 1985 393
-rect 1493 332 2077 338
-rect 1493 298 1505 332
-rect 1539 298 1689 332
-rect 1723 298 2031 332
-rect 2065 298 2077 332
-rect 1493 292 2077 298
-rect 1591 249 1637 261
-rect 1591 215 1597 249
+rect 963 393 1979 427
+rect 2013 393 2025 427
+rect 917 387 2025 393
+rect 1533 332 2117 338
+rect 1533 298 1545 332
+rect 1579 298 1729 332
+rect 1763 298 2071 332
+rect 2105 298 2117 332
+rect 1533 292 2117 298
+rect 1631 249 1677 261
 rect 1631 215 1637 249
-rect 1591 196 1637 215
-rect 133 190 2215 196
+rect 1671 215 1677 249
+rect 1631 196 1677 215
+rect 133 190 2255 196
 rect 133 156 145 190
 rect 179 156 337 190
 rect 371 156 529 190
 rect 563 156 721 190
 rect 755 156 1113 190
 rect 1147 156 1297 190
-rect 1331 156 2169 190
-rect 2203 156 2215 190
-rect 133 150 2215 156
-rect 37 116 5159 122
+rect 1331 156 2209 190
+rect 2243 156 2255 190
+rect 133 150 2255 156
+rect 37 116 4463 122
 rect 37 82 49 116
 rect 83 82 241 116
 rect 275 82 433 116
 rect 467 82 625 116
 rect 659 82 817 116
-rect 851 82 1985 116
-rect 2019 82 2353 116
-rect 2387 82 2537 116
-rect 2571 82 2721 116
-rect 2755 82 2905 116
-rect 2939 82 3089 116
-rect 3123 82 3273 116
-rect 3307 82 3457 116
-rect 3491 82 3641 116
-rect 3675 82 3825 116
-rect 3859 82 4009 116
-rect 4043 82 4193 116
-rect 4227 82 4377 116
-rect 4411 82 4561 116
-rect 4595 82 4745 116
-rect 4779 82 4929 116
-rect 4963 82 5113 116
-rect 5147 82 5159 116
-rect 37 76 5159 82
-rect 0 17 5336 48
+rect 851 82 2025 116
+rect 2059 82 2393 116
+rect 2427 82 2577 116
+rect 2611 82 2761 116
+rect 2795 82 2945 116
+rect 2979 82 3129 116
+rect 3163 82 3313 116
+rect 3347 82 3497 116
+rect 3531 82 3681 116
+rect 3715 82 3865 116
+rect 3899 82 4049 116
+rect 4083 82 4233 116
+rect 4267 82 4417 116
+rect 4451 82 4463 116
+rect 37 76 4463 82
+rect 0 17 4600 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -1197,16 +1053,8 @@ rect 4203 -17 4261 17
 rect 4295 -17 4353 17
 rect 4387 -17 4445 17
 rect 4479 -17 4537 17
-rect 4571 -17 4629 17
-rect 4663 -17 4721 17
-rect 4755 -17 4813 17
-rect 4847 -17 4905 17
-rect 4939 -17 4997 17
-rect 5031 -17 5089 17
-rect 5123 -17 5181 17
-rect 5215 -17 5273 17
-rect 5307 -17 5336 17
-rect 0 -48 5336 -17
+rect 4571 -17 4600 17
+rect 0 -48 4600 -17
 << labels >>
 flabel metal1 241 156 275 190 0 FreeSans 160 0 0 0 dyn
 flabel metal1 145 82 179 116 0 FreeSans 160 0 0 0 foot
@@ -1236,15 +1084,15 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 12 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 13 nsew power bidirectional abutment
-flabel locali 1505 215 1539 249 0 FreeSans 320 0 0 0 X
+flabel locali 1545 215 1579 249 0 FreeSans 320 0 0 0 X
 port 14 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 5336 544
+string FIXED_BBOX 0 0 4600 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 5336 261
-string MASKHINTS_NSDM 0 -38 5336 203
-string MASKHINTS_PSDM 0 271 5336 582
-string MASKHINTS_STDCELL 0 0 5336 544
+string MASKHINTS_LVTN 0 0 4600 261
+string MASKHINTS_NSDM 0 -38 4600 203
+string MASKHINTS_PSDM 0 271 4600 582
+string MASKHINTS_STDCELL 0 0 4600 544
 << end >>
