@@ -515,6 +515,49 @@ proc dom_fblock {x0 wn cols gates} {
     return [list $xl $xx $xb $xd $xf]
 }
 
+# AND-OR pull-down (X = P0.P1 + ... over four terms, footed): one N strip of
+# two-high stacks at the 0.48 pitch, nu units per term, a unit being
+#   foot | P1 | n | P0 | dyn | P0 | n | P1 | foot
+# (columns F, n, D, n, F; n = the stack's own node, not contacted), units and
+# terms sharing their foot columns.  Each gate has its own pad on the pad row;
+# a term's P0 pads are joined on li above them (y 1.66..1.84, the free P
+# region over the strip), its P1 pads by met1 on the pad row.  Returns
+# {x_last pad(P0 of term 0) pad(P1 of term 0) ...}.
+proc dom_pdn_ao {x0 nu wn} {
+    global row dom
+    set p $dom(pitch)
+    set py $dom(pad_y)
+    set ny0 $row(ndiff_y0)
+    set ny1 [expr {$ny0 + $wn}]
+    set ng [expr {16 * $nu}]
+    set xl [expr {$x0 + $ng * $p}]
+    r ndiff [expr {$x0 - 0.145}] $ny0 [expr {$xl + 0.145}] $ny1
+    set pads {}
+    for {set t 0} {$t < 4} {incr t} {
+        set g0s {}; set g1s {}
+        for {set j [expr {4 * $nu * $t}]} {$j < 4 * $nu * ($t + 1)} {incr j} {
+            set g [expr {$x0 + ($j + 0.5) * $p}]
+            r poly [expr {$g - 0.075}] [expr {$ny0 - 0.13}] [expr {$g + 0.075}] $py
+            r nmoslvt [expr {$g - 0.075}] $ny0 [expr {$g + 0.075}] $ny1
+            dom_gatepad $g $py
+            if {$j % 4 == 1 || $j % 4 == 2} { lappend g0s $g } else { lappend g1s $g }
+        }
+        foreach g $g0s { r locali [expr {$g - 0.085}] $py [expr {$g + 0.085}] 1.84 }
+        r locali [expr {[lindex $g0s 0] - 0.085}] 1.66 [expr {[lindex $g0s end] + 0.085}] 1.84
+        foreach g $g1s { dom_mcon $g $py }
+        dom_strip [lindex $g1s 0] [lindex $g1s end] $py
+        lappend pads [lindex $g0s 0] [lindex $g1s 0]
+    }
+    for {set k 0} {$k <= $ng} {incr k} {
+        set x [expr {$x0 + $k * $p}]
+        switch [expr {$k % 4}] {
+            0 { dom_ncol $x $wn foot }
+            2 { dom_ncol $x $wn dyn }
+        }
+    }
+    return [concat $xl $pads]
+}
+
 proc dom_opt {o key def} {
     if {[dict exists $o $key]} { return [dict get $o $key] }
     return $def
@@ -539,7 +582,14 @@ proc dom_or8 {name nsites o} {
     sc_begin $name $nsites
     sc_implants
     set x0 0.33
-    set pd [dom_pdn_nf $x0 $nf $wpdn $footed]
+    # ao NU: the AND-OR pull-down (dom_pdn_ao), NU units per term; pins: the input names
+    set ao [dom_opt $o ao 0]
+    set pins [dom_opt $o pins {A0 A1 A2 A3 A4 A5 A6 A7}]
+    if {$ao} {
+        set pd [dom_pdn_ao $x0 $ao $wpdn]
+    } else {
+        set pd [dom_pdn_nf $x0 $nf $wpdn $footed]
+    }
     set cl [lindex $pd 0]
     set pads [lrange $pd 1 end]
     # mpx: extra precharge fingers left of R0 (dom_clk2)
@@ -576,15 +626,15 @@ proc dom_or8 {name nsites o} {
         if {$inf == 1} { dom_mcon $xi $dom(t4) }
         dom_track $xi $t4end $dom(t4)
     }
-    set p1 [expr {$nf == 1 ? $dom(pitch) : 0.46}]
-    dom_strip [expr {$x0 + $p1}] $dyn1 $dom(dyn_y)
-    dom_netlabel dyn [expr {$x0 + 2 * $p1 + ($nf == 1 ? 0 : 0.46)}] $dom(dyn_y)
+    set p1 [expr {$nf == 1 || $ao ? $dom(pitch) : 0.46}]
+    dom_strip [expr {$x0 + ($ao ? 2 : 1) * $p1}] $dyn1 $dom(dyn_y)
+    dom_netlabel dyn [expr {$x0 + 2 * $p1 + ($nf == 1 || $ao ? 0 : 0.46)}] $dom(dyn_y)
     if {$footed || $left eq "footer"} {
         dom_strip $x0 $foot1 $dom(foot_y)
         dom_netlabel foot [expr {$x0 + $p1}] $dom(foot_y)
     }
     for {set i 0} {$i < 8} {incr i} {
-        sc_pin A$i [expr {$i + 1}] [lindex $pads $i] $dom(pad_y) input signal
+        sc_pin [lindex $pins $i] [expr {$i + 1}] [lindex $pads $i] $dom(pad_y) input signal
     }
     sc_pin CLK 9 $r0 1.16 input clock
     sc_rails 10 11 12 13

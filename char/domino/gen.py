@@ -23,6 +23,26 @@ LIB = "urow272"
 L = 0.15
 N, P = "nfet_01v8_lvt", "pfet_01v8"
 PORTS = [f"A{i}" for i in range(8)] + ["CLK", "VGND", "VNB", "VPB", "VPWR", "X"]
+# the AND-OR domino (option "ao"): X = A1.A2 + B1.B2 + C1.C2 + D1.D2, the kit's a22o pin names
+AO_PINS = ["A1", "A2", "B1", "B2", "C1", "C2", "D1", "D2"]
+
+
+def pins(o: dict) -> list[str]:
+    return o.get("pins") or (AO_PINS if o.get("ao") else PORTS[:8])
+
+
+def ports(o: dict) -> list[str]:
+    return pins(o) + PORTS[8:]
+
+
+def function(o: dict) -> tuple[str, str, str]:
+    """(kind, function as text, Verilog expression) of the cell's logic."""
+    p = pins(o)
+    if o.get("ao"):
+        terms = [f"{p[2 * t]} & {p[2 * t + 1]}" for t in range(4)]
+        return ("AND-OR 2-2-2-2", " + ".join(f"{p[2*t]}.{p[2*t+1]}" for t in range(4)),
+                " | ".join(f"({x})" for x in terms))
+    return "OR8", "A0|..|A7", " | ".join(p)
 FOOT_NETS = {"G": "VGND", "F": "foot", "FG": "foot", "D": "dyn"}
 GATE_NETS = {"f": "foot", "x": "X", "b": "CLKB", "c": "CLK"}
 # foot-block roles: (gate, {drain, source}) -> role
@@ -67,8 +87,17 @@ def devices(o: dict, names: dict) -> list[tuple[str, str, float, str, str, str, 
         # MK1 longer than L (a weaker keeper at the same width): its length rides in GATE_L
         GATE_L["MK1"] = o["kl"]
     src = "foot" if footed else "VGND"
-    for i in range(8):
-        d.append((f"MN{i}", N, w(wpdn * nf), f"A{i}", "dyn", src, "VNB"))
+    if o.get("ao"):
+        # two-high stacks, 2 x ao per term (dom_pdn_ao): P0 at dyn, P1 at the foot, each
+        # stack on a node of its own
+        p = pins(o)
+        for t in range(4):
+            for k in range(2 * o["ao"]):
+                d.append((f"MN{p[2*t]}_{k}", N, w(wpdn), p[2 * t], "dyn", f"s{t}{k}", "VNB"))
+                d.append((f"MN{p[2*t+1]}_{k}", N, w(wpdn), p[2 * t + 1], f"s{t}{k}", src, "VNB"))
+    else:
+        for i in range(8):
+            d.append((f"MN{i}", N, w(wpdn * nf), f"A{i}", "dyn", src, "VNB"))
     if left == "mp2":
         d.append(("MP2", P, wp, "CLK", "dyn", "VPWR", "VPB"))
     elif left == "footer":
@@ -125,7 +154,8 @@ def mirror_ratio(devs, names) -> str | None:
 
 def tcl(cell: str, spec: dict, devs) -> str:
     o = spec["opts"]
-    lines = [f"# {LIB}__{cell}: domino OR8, {spec['title']}.",
+    kind = function(o)[0]
+    lines = [f"# {LIB}__{cell}: domino {kind}, {spec['title']}.",
              f"# Sizes (um, L = 0.15{' unless W/L' if GATE_L else ''}): {sizes_line(devs)}."]
     mr = mirror_ratio(devs, spec.get("names", {}))
     if mr:
@@ -134,10 +164,12 @@ def tcl(cell: str, spec: dict, devs) -> str:
               else "# Fast drive, sized for speed at 10 fF: see docs/domino.md "
                    "(char/domino/bench.py delay --lib urow333 --cload 10 --max 60).",
               "# Written by char/domino/gen.py from char/domino/specs.json.",
-              "# Ports (schematic order): A0..A7 CLK VGND VNB VPB VPWR X"]
+              "# Ports (schematic order): " + (' '.join(ports(o)) if o.get('ao') else "A0..A7 CLK VGND VNB VPB VPWR X")]
     def val(k, v):
         if k == "fblock":
             return f"{{{v[0]} {{{' '.join(v[1])}}} {{{' '.join(v[2])}}}}}"
+        if isinstance(v, list):
+            return "{" + " ".join(str(x) for x in v) + "}"
         return str(v) if v != "" else "{}"
     opts = " ".join(f"{k} {val(k, v)}" for k, v in o.items())
     lines.append(f"dom_or8 {LIB}__{cell} {spec['sites']} {{{opts}}}")
@@ -146,14 +178,14 @@ def tcl(cell: str, spec: dict, devs) -> str:
 
 def sch(cell: str, spec: dict, devs) -> str:
     out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-           f"T {{{LIB}__{cell}: domino OR8, {spec['title']}}} 0 -560 0 0 0.4 0.4 {{}}",
-           "T {X = 0 while CLK = 0 (precharge); X = A0|..|A7 while CLK = 1; inputs low in "
+           f"T {{{LIB}__{cell}: domino {function(spec['opts'])[0]}, {spec['title']}}} 0 -560 0 0 0.4 0.4 {{}}",
+           f"T {{X = 0 while CLK = 0 (precharge); X = {function(spec['opts'])[1]} while CLK = 1; inputs low in "
            "precharge, stable before CLK rises} 0 -500 0 0 0.25 0.25 {}",
            f"T {{sizes (um, L = 0.15 {'unless given as W/L' if GATE_L else 'everywhere'}): {sizes_line(devs)}}} 0 -470 0 0 0.2 0.2 {{}}"]
     mr = mirror_ratio(devs, spec.get("names", {}))
     if mr:
         out.append(f"T {{{mr}}} 0 -440 0 0 0.25 0.25 {{}}")
-    for i, p in enumerate(PORTS):
+    for i, p in enumerate(ports(spec["opts"])):
         sym = "opin" if p == "X" else ("iopin" if p.startswith("V") else "ipin")
         out.append(f"C {{{sym}.sym}} 0 {-300 + 30 * i} 0 0 {{name=p{i + 1} lab={p}}}")
     for k, (n, model, wd, g, dr, s, b) in enumerate(devs):
@@ -167,19 +199,23 @@ def sch(cell: str, spec: dict, devs) -> str:
     return "\n".join(out) + "\n"
 
 
-def verilog(cell: str) -> str:
-    return f"""// {LIB}__{cell}: functional model of a domino OR8.  Port order follows the schematic.
-// CLK low: precharge, X = 0.  CLK high: evaluate, X = A0|..|A7.
+def verilog(cell: str, o: dict | None = None) -> str:
+    o = o or {}
+    kind, ftxt, fv = function(o)
+    p = pins(o)
+    plist = ", ".join(p)
+    return f"""// {LIB}__{cell}: functional model of a domino {kind}.  Port order follows the schematic.
+// CLK low: precharge, X = 0.  CLK high: evaluate, X = {ftxt}.
 // Domino timing rule: the inputs must be stable (or only rise) before CLK
 // rises and while CLK is high; once X has risen it stays high until CLK
 // falls (the dynamic node does not recover), which the model keeps.
 `timescale 1ns/1ps
-module {LIB}__{cell} (A0, A1, A2, A3, A4, A5, A6, A7, CLK,
+module {LIB}__{cell} ({plist}, CLK,
 `ifdef USE_POWER_PINS
   VGND, VNB, VPB, VPWR,
 `endif
   X);
-  input A0, A1, A2, A3, A4, A5, A6, A7, CLK;
+  input {plist}, CLK;
   output X;
 `ifdef USE_POWER_PINS
   inout VGND, VNB, VPB, VPWR;
@@ -190,15 +226,15 @@ module {LIB}__{cell} (A0, A1, A2, A3, A4, A5, A6, A7, CLK,
   reg x_r;
   always @(*)
     if (!CLK) x_r = 1'b0;
-    else if (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7) x_r = 1'b1;
+    else if ({fv}) x_r = 1'b1;
   assign X = x_r;
 endmodule
 """
 
 
-def spice(cell: str, devs) -> str:
+def spice(cell: str, devs, o: dict | None = None) -> str:
     """Pre-layout netlist (no parasitics) for quick exploration."""
-    out = [f".subckt {LIB}__{cell} " + " ".join(PORTS)]
+    out = [f".subckt {LIB}__{cell} " + " ".join(ports(o or {}))]
     for n, model, wd, g, dr, s, b in devs:
         out.append(f"X{n} {dr} {g} {s} {b} sky130_fd_pr__{model} L={gl(n)} W={fmt(wd)} nf=1 "
                    f"ad={fmt(wd * 0.29)} as={fmt(wd * 0.29)} pd={fmt(2 * wd + 0.58)} "
@@ -212,7 +248,7 @@ def write(cell: str, spec: dict, outdir: Path) -> None:
     outdir.mkdir(parents=True, exist_ok=True)
     (outdir / f"{cell}.tcl").write_text(tcl(cell, spec, devs))
     (outdir / f"{cell}.sch").write_text(sch(cell, spec, devs))
-    (outdir / f"{cell}.v").write_text(verilog(cell))
+    (outdir / f"{cell}.v").write_text(verilog(cell, spec["opts"]))
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -228,7 +264,7 @@ def main(argv: list[str] | None = None) -> int:
     for c in names:
         s = specs[c]
         if a.spice:
-            a.spice.write_text(spice(c, devices(s["opts"], s.get("names", {}))))
+            a.spice.write_text(spice(c, devices(s["opts"], s.get("names", {})), s["opts"]))
             continue
         write(c, s, (a.out or ROOT / "cells" / LIB) / c)
         print(f"wrote {c}")

@@ -657,7 +657,7 @@ def check_tap(sub: Subckt, ext_path: Path, res: Result) -> None:
 # Clocked families have their own protocols, each in its own module:
 # sim_domino.check_domino (precharge/evaluate) and sim_seq.check_seq
 # (latches and clock gates), both called as check(sub, model, corner, work, res).
-FAMILY_PREFIX = {"domor8": "domino", "dl": "seq", "sdl": "seq"}
+FAMILY_PREFIX = {"domor8": "domino", "doma": "domino", "dl": "seq", "sdl": "seq"}
 
 
 def cell_kind(cell: str) -> str:

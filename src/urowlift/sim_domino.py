@@ -11,7 +11,8 @@ clocked sequence, never from a hand-typed table. All 2^n input vectors, in binar
 
 Two extra cycles at the end measure timing (reported, not judged here; the iso-delay bench
 is char/domino/): CLK rise -> X rise with A0 already high, and A0 rise -> X rise with A0
-rising during evaluate (the way a domino stage is driven by the one before it).
+rising during evaluate (the way a domino stage is driven by the one before it).  "A0" is
+the first data input; in an AND-OR cell its term partner is high in both cycles.
 """
 from __future__ import annotations
 
@@ -101,6 +102,13 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
     out = model.outputs[0] if len(model.outputs) == 1 else None
     vectors = list(range(1 << len(data)))
     expect = model_cycles(model, vectors, work)
+    # the timing cycles apply the smallest vector with the first input high that makes X
+    # rise (OR: the first input alone; AND-OR: its term); in cycle 2 the first input comes last
+    first = min((v for v in vectors if v & 1 and expect[v][1]),
+                key=lambda v: (bin(v).count("1"), v), default=None)
+    if first is None:
+        res.failures.append(f"the model never sets {out} with {data[0]} high")
+        return
     cyc = 2 * PHASE
     res.info.append(
         f"domino protocol: inputs {data} clock {CLOCK} output {out}: {len(vectors)} cycles "
@@ -137,9 +145,9 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
         seq = []
         for k, v in enumerate(vectors):
             seq += [(k * cyc + SLEW, 0), (k * cyc + PHASE - SETUP, (v >> i) & 1)]
-        a0 = 1 if i == 0 else 0
-        seq += [(tcyc1 + SLEW, 0), (tcyc1 + PHASE - SETUP, a0),
-                (tcyc2 + SLEW, 0), (tcyc2 + PHASE + DATA_LATE, a0)]
+        b = (first >> i) & 1
+        seq += [(tcyc1 + SLEW, 0), (tcyc1 + PHASE - SETUP, b), (tcyc2 + SLEW, 0),
+                (tcyc2 + PHASE + DATA_LATE if i == 0 else tcyc2 + PHASE - SETUP, b)]
         for t, b in seq:
             if b != prev:
                 pts += [(t, prev), (t + SLEW, b)]
