@@ -63,13 +63,28 @@ UNG_STEP = 0.05
 
 
 def family(name: str) -> str | None:
-    if name.startswith("domor8"):
+    if name.startswith(("domor8", "doma")):
         return "domino"
     if "clkp" in name:
         return "gate"
     if name.startswith("dl"):
         return "latch"
     return None
+
+
+def dom_data(ci: CellInfo) -> list[str]:
+    """A domino cell's data inputs; the first ("A0" of an OR8) is the one its benches drive."""
+    return [p for p in ci.inputs if p != "CLK"]
+
+
+def dom_side(ci: CellInfo, pin: str) -> dict[str, "Wave"]:
+    """Inputs held high while pin decides X: none in an OR8; the term partner in an AND-OR
+    (doma*: X = A1.A2 + B1.B2 + ..., inputs in pairs)."""
+    data = dom_data(ci)
+    if not ci.name.startswith("doma"):
+        return {}
+    i = data.index(pin)
+    return {data[i ^ 1]: Wave(1)}
 
 
 def ramp(slew_ns: float) -> float:
@@ -216,7 +231,9 @@ def leak_states(ci: CellInfo) -> list[dict[str, int]]:
                 for v in range(1 << len(ens))]
     if ci.kind == "domino":
         low = {p: 0 for p in ci.inputs if p != "CLK"}
-        return [dict(low, CLK=0, X=0), dict(low, CLK=1, A0=1, X=1)]
+        a0 = dom_data(ci)[0]
+        on = {a0: 1, **{p: 1 for p in dom_side(ci, a0)}}
+        return [dict(low, CLK=0, X=0), dict(low, CLK=1, **on, X=1)]
     return []
 
 
@@ -270,8 +287,10 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
                                    loads=(0,)))
         return roles
     if ci.kind == "domino":
+        data = dom_data(ci)
+        a0 = data[0]
         w = {"CLK": Wave(0).start(T1, 1, s).start(T2, 0, s),
-             "A0": Wave(0).start(T1 - AUXR, 1, AUXR).start(T2 - 1.5e-9, 0, AUXR)}
+             a0: Wave(0).start(T1 - AUXR, 1, AUXR).start(T2 - 1.5e-9, 0, AUXR), **dom_side(ci, a0)}
         roles = [DelayRole("CLK", _with_idle(ci, w), [
             Edge("CLK", "rise", T1, [("X", "rise")], T1 - AUXR - E_PRE, T2 - 1.55e-9),
             Edge("CLK", "fall", T2, [("X", "fall")], T2 - E_PRE, W2)],
@@ -279,9 +298,8 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
         # each input's arc in a slot of its own: CLK rises (evaluate), then A_k rises
         # (measured).  All eight slots switch at the same two times, so they share their
         # time points; no precharge in between (that would be two more edges for all).
-        for k in range(8):
-            a = f"A{k}"
-            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR), a: Wave(0).start(T1, 1, s)}
+        for a in data:
+            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR), a: Wave(0).start(T1, 1, s), **dom_side(ci, a)}
             roles.append(DelayRole(a, _with_idle(ci, w), [
                 Edge(a, "rise", T1, [("X", "rise")], T1 - E_PRE, T2 - E_PRE)],
                 [(a, "rise", T1 - E_PRE, T2 - E_PRE)]))
@@ -347,22 +365,24 @@ def cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
                               rc + PW_SPAN))
         return roles
     if ci.kind == "domino":
+        a0 = dom_data(ci)[0]
+        side = dom_side(ci, a0)
         clk = Wave(0).to(TC, 1, rc)
-        w = {"CLK": clk, "A0": Wave(1).to(Aff(TC, -1), 0, rd)}
-        roles.append(ConsRole("setup_fall", "A0", "CLK", _with_idle(ci, w),
+        w = {"CLK": clk, a0: Wave(1).to(Aff(TC, -1), 0, rd), **side}
+        roles.append(ConsRole("setup_fall", a0, "CLK", _with_idle(ci, w),
                               Check("steady", "X", 0, t_from=Aff(TC - rc / 2)), -SPAN, SPAN, SPAN))
         t_up = TC - rc / 2 - AUXR / 2      # A0 high when the clock ramp starts, not before:
         #                                     a footless cell would fight its precharge
         lo = t_up + AUXR / 2 + rd / 2 + 0.01e-9 - TC      # the fall may not start before the rise ends
-        w = {"CLK": clk, "A0": Wave(0).to(t_up, 1, AUXR).to(Aff(TC, 1), 0, rd)}
-        roles.append(ConsRole("hold_fall", "A0", "CLK", _with_idle(ci, w),
+        w = {"CLK": clk, a0: Wave(0).to(t_up, 1, AUXR).to(Aff(TC, 1), 0, rd), **side}
+        roles.append(ConsRole("hold_fall", a0, "CLK", _with_idle(ci, w),
                               Check("capture", "X", 1, Aff(TC), rc), max(lo, -SPAN), SPAN, SPAN))
         w = {"CLK": Wave(0).to(TP, 1, rc).to(Aff(TP) + P, 0, rc),
-             "A0": Wave(0).to(TP - rc / 2 - AUXR / 2, 1, AUXR)}
+             a0: Wave(0).to(TP - rc / 2 - AUXR / 2, 1, AUXR), **side}
         roles.append(ConsRole("mpw_hi", "CLK", "CLK", _with_idle(ci, w),
                               Check("peak", "X", 1, Aff(TP), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
         w = {"CLK": Wave(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc),
-             "A0": Wave(1).start(0.3e-9, 0, AUXR)}
+             a0: Wave(1).start(0.3e-9, 0, AUXR), **side}
         roles.append(ConsRole("mpw_lo", "CLK", "CLK", _with_idle(ci, w),
                               Check("steady", "X", 0, t_from=Aff(TP + rc / 2 + 1e-9) + P),
                               rc, rc + PW_SPAN, rc + PW_SPAN))
@@ -834,22 +854,24 @@ class Plan:
             ci, k = self.slots[n][:2]
             if ci.kind != "domino" or k:
                 continue
-            ctl += self._alter(n, idle_waves(ci)) + self._load(n, UNG_LOAD * 1e12)
+            a0 = _n(dom_data(ci)[0])
+            ctl += self._alter(n, {**idle_waves(ci), **dom_side(ci, dom_data(ci)[0])})
+            ctl += self._load(n, UNG_LOAD * 1e12)
             # unity noise gain: a 50 ps-edged, 200 ps-topped pulse on A0 0.2 ns into evaluate
             ctl += ["setplot const", "let glo = 0", f"let ghi = {len(self.ung_amps()) + 1}",
                     "let ulo = 0", "let uhi = 0", "while ghi - glo > 1",
                     "setplot const", "let gm = floor((glo + ghi) / 2)", f"let ga = gm * {UNG_STEP}",
                     f"alter @v{n}_clk[pwl] = [ 0 0 1e-09 0 1.05e-09 {v:g} ]",
-                    f"alter @v{n}_a0[pwl] = [ 0 0 1.2e-09 0 1.25e-09 $&ga 1.45e-09 $&ga 1.5e-09 0 ]",
+                    f"alter @v{n}_{a0}[pwl] = [ 0 0 1.2e-09 0 1.25e-09 $&ga 1.45e-09 $&ga 1.5e-09 0 ]",
                     self.steps.tran(3e-9), f"meas tran u{n} max v(o{n}_x) from=1e-09 to=3e-09",
                     "setplot const", f"if tran.u{n} ge ga", "let ghi = gm", f"let uhi = tran.u{n}",
                     "else", "let glo = gm", f"let ulo = tran.u{n}", "end", "destroy all", "end",
                     f"echo \"G {n} $&glo $&ulo $&ghi $&uhi\""]
             # charge sharing: A0 evaluates in cycle 1, then a VDD/2 50 ps pulse in cycle 2
             clk = "0 0 1e-09 0 1.05e-09 {v} 2e-09 {v} 2.05e-09 0 3e-09 0 3.05e-09 {v}".format(v=f"{v:g}")
-            a0 = ("0 0 8e-10 0 8.5e-10 {v} 2e-09 {v} 2.05e-09 0 3.2e-09 0 3.225e-09 {h} 3.275e-09 {h} "
+            a0w = ("0 0 8e-10 0 8.5e-10 {v} 2e-09 {v} 2.05e-09 0 3.2e-09 0 3.225e-09 {h} 3.275e-09 {h} "
                   "3.3e-09 0").format(v=f"{v:g}", h=f"{v / 2:g}")
-            ctl += [f"alter @v{n}_clk[pwl] = [ {clk} ]", f"alter @v{n}_a0[pwl] = [ {a0} ]",
+            ctl += [f"alter @v{n}_clk[pwl] = [ {clk} ]", f"alter @v{n}_{a0}[pwl] = [ {a0w} ]",
                     self.steps.tran(4e-9),
                     f"meas tran h0x{n} find v(x{n}.dyn) at=2.95e-09",
                     f"meas tran h1x{n} min v(x{n}.dyn) from=3e-09 to=4e-09",

@@ -293,6 +293,13 @@ def cell_groups(ci: CellInfo, plan: Plan, res: dict, vdd: float) -> list[str]:
 
 # ---------------------------------------------------------------- Verilog timing models
 
+def _dom_expr(ci: CellInfo, data: list[str]) -> str:
+    """The evaluate condition: OR of the inputs, or of the input pairs of an AND-OR (doma*)."""
+    if ci.name.startswith("doma"):
+        return " | ".join(f"({data[i]} & {data[i + 1]})" for i in range(0, len(data), 2))
+    return " | ".join(data)
+
+
 SLEW_NOM, LOAD_NOM = 0.053, LOADS_X1[NOM_LOAD]
 PW = ["`ifdef USE_POWER_PINS", "  inout VGND, VNB, VPB, VPWR;", "`else",
       "  supply0 VGND, VNB;", "  supply1 VPB, VPWR;", "`endif"]
@@ -388,7 +395,7 @@ def verilog_model(ci: CellInfo, cell: libread.Group) -> list[str]:
         data = [p for p in ci.inputs if p != "CLK"]
         x = cell.one("pin", "X")
         m += ["  reg xr;", "  always @*", "    if (!CLK) xr = 1'b0;",
-              f"    else if ({' | '.join(data)}) xr = 1'b1;",
+              f"    else if ({_dom_expr(ci, data)}) xr = 1'b1;",
               "  always @(notifier) xr = 1'bx;", "  buf (X, xr);"]
         r, f = _timing_of(x, "CLK", "rising_edge"), _timing_of(x, "CLK", "falling_edge")
         spec.append(f"    (CLK => X) = ({_d(r, 'cell_rise', load):.4f}, {_d(f, 'cell_fall', load):.4f});")
