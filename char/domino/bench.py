@@ -35,12 +35,15 @@ INPUTS = [f"A{i}" for i in range(8)]
 # that input (SIDE) is tied high, so that the driven input decides X (_configure)
 PORT_NET: dict[str, str] = {}
 SIDE: list[str] = []
+DRV = "A0"              # the driven input as the reports name it
 
 
 def _configure(cell: str, ext: Path) -> None:
     global INPUTS, SIDE, PORT_NET
     sub = read_subckt(ext, f"{LIB}__{cell}")
     data = [p for p in sub.ports if p not in ("CLK", "X", "VGND", "VNB", "VPB", "VPWR")]
+    global DRV
+    DRV = data[0] if data == [f"A{i}" for i in range(8)] else f"{data[0]} ({data[1]} high)"
     if data == [f"A{i}" for i in range(8)]:
         INPUTS, SIDE, PORT_NET = data, [], {}
     else:
@@ -110,7 +113,7 @@ def delay(cell: str, ext: Path, work: Path) -> tuple[float, str]:
     else:
         ok = abs(ps - TARGET_PS) <= TOL * TARGET_PS
         goal = f"target_ps = {TARGET_PS:g} +- {TOL*100:g} %"
-    txt = (f"delay {cell} ({LIB}): A0 rise -> X rise (50%-50%), A0 rising 0.3 ns into evaluate, "
+    txt = (f"delay {cell} ({LIB}): {DRV} rise -> X rise (50%-50%), rising 0.3 ns into evaluate, "
            f"others low; tt 25 C 1.8 V, {C_LOAD*1e15:g} fF, {SLEW*1e12:g} ps slews, "
            f"extracted C netlist\n"
            f"tpd_ps = {ps:.1f}\n{goal}\n"
@@ -174,7 +177,7 @@ def slow(cell: str, ext: Path, work: Path, corner: str = "ss") -> tuple[float, s
                  ["op", "print v(xdut.dyn)"])
     log = _run_ngspice(deck, work, f"slowdc_{corner}")
     dc = [l.strip() for l in log.splitlines() if l.strip().startswith("v(xdut.dyn)")]
-    txt = (f"slow {cell} ({LIB}, {corner}, {vdd:g} V {c.temp:g} C): CLK high, then A0 rises "
+    txt = (f"slow {cell} ({LIB}, {corner}, {vdd:g} V {c.temp:g} C): CLK high, then {DRV} rises "
            f"(20-80 % transition) into the load, A1..A7 low; X must reach 90 % VDD within "
            f"{win*1e9:g} ns of the end of the ramp\n"
            + "\n".join(rows) + "\n"
@@ -211,7 +214,7 @@ def ung(cell: str, ext: Path, work: Path) -> tuple[float | None, str]:
             f0, f1 = v0 - a0, v1 - a1
             u = a0 + (a1 - a0) * (-f0) / (f1 - f0)
             break
-    txt = (f"ung {cell}: trapezoid pulse on A0, 50 ps edges, {NOISE_W*1e12:g} ps at top, "
+    txt = (f"ung {cell}: trapezoid pulse on {DRV}, 50 ps edges, {NOISE_W*1e12:g} ps at top, "
            f"starting 0.2 ns into evaluate, A1..A7 low; amplitude swept "
            f"{UNG_STEPS[0]}..{UNG_STEPS[-1]} V; output noise = peak of X in evaluate; "
            f"tt 25 C 1.8 V, {C_LOAD*1e15:g} fF\n"
@@ -245,7 +248,7 @@ def share(cell: str, ext: Path, work: Path) -> tuple[float, str]:
         raise SimError("charge-sharing measures missing (is the dynamic node named dyn?)")
     droop = v0 - vmin
     glitch = vx > 0.1 * vdd
-    txt = (f"share {cell}: A1..A7 low; cycle 1 evaluates A0 = 1 (dyn and internal nodes "
+    txt = (f"share {cell}: {DRV}; the other inputs low; cycle 1 evaluates it = 1 (dyn and internal nodes "
            f"discharged); cycle 2 precharges with all inputs low, then A0 pulses to VDD/2 "
            f"for 50 ps (25 ps edges) 0.2 ns into evaluate\n"
            f"tt 25 C 1.8 V, {C_LOAD*1e15:g} fF\n"
