@@ -22,8 +22,11 @@ from dataclasses import replace
 from pathlib import Path
 
 from urowlift import ROOT
-from urowlift.sim import (CORNERS, SimError, _bench_netlist, _lib_line, _map_ports, _meas,
+from urowlift.sim import (CORNERS, Corner, SimError, _bench_netlist, _lib_line, _map_ports, _meas,
                           _run_ngspice, read_subckt)
+
+# the slow bench also runs at the characteriser's ff point (urowlift.characterize.CORNERS)
+CORNERS = {**CORNERS, "ff": Corner("ff", 1.95, -40.0)}
 
 TARGET_PS = 135.0       # iso-delay target for every variant (A0 rise -> X rise, tt, 25 C, 5 fF); docs/domino.md says why
 TOL = 0.03
