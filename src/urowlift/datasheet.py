@@ -78,6 +78,15 @@ def _is_domino(cell: liberty.Group) -> bool:
                for p in cell.find("pin") for t in p.find("timing"))
 
 
+def _dom_first(cell: liberty.Group) -> str:
+    """A domino cell's first data input (A0 of an OR8, A1 of an AND-OR): its checks stand for all."""
+    for p in cell.find("pin"):
+        for t in p.find("timing"):
+            if t.attrs.get("timing_type") == "combinational_rise":
+                return t.attrs["related_pin"]
+    return "A0"
+
+
 FUNCTION_TEXT = {
     "latch": "A D latch: Q follows D while the latch is open ({open}) and holds while it is "
              "closed.{clear}",
@@ -89,6 +98,12 @@ FUNCTION_TEXT = {
               "during precharge and stable (or only rising) before CLK rises**; the "
               "setup and hold on CLK below say by how much. The Liberty gives X no "
               "function (the tools time it from the arcs).",
+    "domino_ao": "A domino AND-OR. CLK low: precharge, X = 0. CLK high: evaluate, "
+                 "X = A1.A2 + B1.B2 + C1.C2 + D1.D2; once X has risen it stays high until CLK "
+                 "falls. **The inputs must be low during precharge and stable (or only rising) "
+                 "before CLK rises**; the setup and hold on CLK below say by how much (measured "
+                 "on A1 with A2 high). The Liberty gives X no function (the tools time it from "
+                 "the arcs).",
 }
 
 
@@ -121,7 +136,8 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
         md += ["", f"- statetable: `{tt.one('statetable').attrs['table']}`",
                f"- GCLK = {tt.one('pin', 'GCLK').attrs['state_function']}"]
     else:
-        md.append(FUNCTION_TEXT["domino"])
+        md.append(FUNCTION_TEXT["domino_ao" if "__doma" in tt.args[0] else "domino"])
+    first = _dom_first(tt)
     md += ["", "## Delay and energy", "",
            f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
            "internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where "
@@ -135,7 +151,7 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
         for pin in [p for p in g.find("pin") if p.attrs.get("direction") == "output"]:
             rows = _timing_rows(pin, corner)
             if corner != "tt_025C_1v80":      # the other corners: the main arcs only
-                rows = [r for r in rows if r[1] != "combinational_rise" or r[0] == "A0"]
+                rows = [r for r in rows if r[1] != "combinational_rise" or r[0] == first]
             for rel, ttype, t in rows:
                 pws = [w for w in pin.find("internal_power") if w.attrs.get("related_pin") == rel]
                 pw = pws[0] if pws else None
@@ -163,11 +179,11 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
                          for k in ("rise_constraint", "fall_constraint")]
                 else:
                     continue
-                if pin.args[0] not in ("A1", "A2", "A3", "A4", "A5", "A6", "A7"):
+                if not _is_domino(tt) or pin.args[0] == first or pin.args[0] == "CLK":
                     md.append(f"| {corner} | {pin.args[0]} | {ttype} | {t.attrs['related_pin']} | "
                               f"{r[0]} | {r[1]} |")
     if _is_domino(tt):
-        md += ["", "A0's checks stand for all eight inputs (each drives the same PDN device).", "",
+        md += ["", f"{first}'s checks stand for all eight inputs (each drives the same kind of PDN device).", "",
                "## Keeper margins", "",
                "Measured by `urowlift characterize` in each corner's session under the conditions of "
                "`char/domino/bench.py` (docs/domino.md): unity noise gain (UNG) = amplitude of a "
