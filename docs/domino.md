@@ -1,10 +1,13 @@
-# Domino OR8 family (issue 3)
+# Domino family: OR8 (issue 3) and AND-OR (issue 12)
 
 Source: the dissertation in /work/shared/reference/000_210ff970ee90dc9f.txt, chapters 2 to 4
-(its figures are missing from the text copy). Six cells, all signed off on urow272 and
+(its figures are missing from the text copy). Seven cells, all signed off on urow272 and
 urow333 (Magic full DRC and the KLayout deck in both wrappers, LVS, the domino protocol at
-tt and ss, LEF, kit XOR): five drive-1 variants sized to **one iso-delay, 135 ps**, and one
-fast drive, `domor8_cdf_2`, sized for the mission's 60 ps at 10 fF.
+tt and ss, LEF, kit XOR): five drive-1 OR8 variants sized to **one iso-delay, 135 ps**, one
+fast OR8 drive, `domor8_cdf_2`, sized for the mission's 60 ps at 10 fF, and the AND-OR
+domino `doma2222o_2` (X = A1.A2 + B1.B2 + C1.C2 + D1.D2, footed, sized for speed like
+cdf_2). `domor8_dfd_1` was resized (issue 11 item 2) so that it evaluates over the
+characteriser's whole slew/load range at every corner: see "Slow input edges" below.
 
 ## Circuits
 
@@ -19,6 +22,7 @@ A0|..|A7 while CLK = 1; inputs low in precharge and stable (or only rising) befo
 | `domor8_dfd_1` | diode-footed (Fig. 2.2): diode M1 (foot, gate = drain), mirror M2 dyn to VGND (gate foot), M3 foot to VGND (CLKB), M4 foot to VGND (X), clock inverter, keeper | 18 / 20 |
 | `domor8_k3_1` | Kumar et al. (Fig. 2.9): diode Mn1 (`MDN1`) under the PDN, Mn2 (`MDN2`, gate X) foot to VGND, keepers MK1 (X), MK2, MK3 (VGND) in series | 16 / 16 |
 | `domor8_sk2_1` | proposed (Fig. 3.2): like dfd with series keepers MK1 (X) + MK2 (VGND); Md1, Mm1, M1 (CLKB), M2 (X) | 19 / 21 |
+| `doma2222o_2` | AND-OR: four terms of two-high stacks (A1 at dyn, A2 at the foot; four parallel stacks per term, each on a node of its own), footer MF (CLK), precharge MP, keeper MK1 (X), output inverter; pins A1 A2 B1 B2 C1 C2 D1 D2 CLK VGND VNB VPB VPWR X | 37 / 37 |
 
 "Drawn" counts the parallel precharge fingers (MP2, MP3) as the schematic lists them;
 netgen merges them, and the circuit counts equal the dissertation's Table 4.6. Two
@@ -63,13 +67,18 @@ k3 107.3 ps; cd reaches 83.4 ps in 22 sites with a 33 ps precharge margin on uro
 the footed cdf 57.0 ps (that is `domor8_cdf_2`), so the conventional cells were slowed to
 the target (`char/domino/explore_limits.json`).
 
+Since the dfd's keeper got longer (issue 11, "Slow input edges" below), the dfd that fills
+the 28 um (58 sites, 32 diode fingers) reaches 122.6 ps (`explore_dfd_slow.json`), so the
+limit of the family is now sk2's 122.2 ps at 28 um. The target stays at 135 ps in this
+release: the new and resized cells are held to the family's one delay.
+
 ## Cells at the target (sizes in um, L 0.15; also in each `.tcl` header and schematic title)
 
 | cell | sites 272 (um) / 333 (um) | sizes | A0->X urow272 (iso bench) | A0->X urow333 |
 |---|---|---|---|---|
 | cd_1 | 17 (7.82) / 17 (8.16) | PDN 8 x 0.45, MP + MP2 2 x 0.70, MK1 0.42, inverter P 0.64 / N 0.42 | **134.5 ps (-0.4 %)** | 113.2 ps |
 | cdf_1 | 18 (8.28) / 18 (8.64) | PDN 8 x 0.65, MF 0.65, MP 0.42, MK1 0.42, inverter P 0.74 / N 0.42 | **134.5 ps (-0.4 %)** | 115.1 ps |
-| dfd_1 | 58 (26.68) / 58 (27.84) | PDN 8 x 0.65, MP/MP2/MP3 3 x 0.55, MK1 0.42, clock inverter 0.55 / 0.42, inverter P 3 x 1.0 / N 0.42, **M1 20.8, M2 1.3 (M = 0.062)**, M3 0.65, M4 0.65 | **136.0 ps (+0.7 %)** | 109.1 ps |
+| dfd_1 | 50 (23.00) / 50 (24.00) | PDN 8 x 0.65, MP/MP2/MP3 3 x 0.55, **MK1 0.42 / L 0.35**, clock inverter 0.55 / 0.42, inverter P 3 x 1.0 / N 0.42, **M1 15.6, M2 1.3 (M = 0.083)**, M3 0.65, M4 0.65 | **136.9 ps (+1.4 %)** | 114.2 ps |
 | k3_1 | 42 (19.32) / 42 (20.16) | PDN 8 x 0.65, MP 0.70, MK1/MK2/MK3 0.42, inverter P 3 x 0.85 / N 0.42, **Mn1 13.0**, Mn2 0.65 | **135.1 ps (+0.1 %)** | 114.7 ps |
 | sk2_1 | 51 (23.46) / 51 (24.48) | PDN 8 x 0.65, MP/MP2/MP3 3 x 0.55, MK1 + MK2 0.42, clock inverter 0.55 / 0.42, inverter P 3 x 1.0 / N 0.42, **Md1 15.6, Mm1 1.3 (M = 0.083)**, M1 0.65, M2 0.65 | **135.6 ps (+0.4 %)** | 114.5 ps |
 
@@ -82,10 +91,12 @@ arrives 0.2 ns before CLK; sim_domino.py reports it, > 0 is required):
 
 | t_clk_x (ps) | cd_1 | cdf_1 | dfd_1 | k3_1 | sk2_1 | cdf_2 |
 |---|---|---|---|---|---|---|
-| urow272 tt / ss | 95.4 / 162.7 | 145.7 / 226.6 | 97.6 / 200.1 | 157.5 / 454.1 | 76.9 / 154.1 | 55.6 / 76.8 |
-| urow333 tt / ss | 64.1 / 114.5 | 126.1 / 188.5 | 61.9 / 125.3 | 113.7 / 302.9 | **49.7** / 105.8 | 49.8 / 65.1 |
+| urow272 tt / ss | 95.4 / 162.7 | 145.7 / 226.6 | 78.7 / 158.7 | 157.5 / 454.1 | 76.9 / 154.1 | 55.6 / 76.8 |
+| urow333 tt / ss | 64.1 / 114.5 | 126.1 / 188.5 | **49.0** / 106.1 | 113.7 / 302.9 | 49.7 / 105.8 | 49.8 / 65.1 |
 
-sk2's thin margin on urow333 (5.5 ps before) is now 49.7 ps; the smallest is 49.7 ps.
+sk2's thin margin on urow333 (5.5 ps before) is now 49.7 ps; the smallest is dfd_1's 49.0 ps
+on urow333 at tt (61.9 ps before its resize: the smaller diode grounds less of the foot's
+charge). doma2222o_2: 64.3 / 94.2 (urow272 tt / ss), 57.2 / 81.3 (urow333).
 
 ## The fast drive: `domor8_cdf_2`
 
@@ -103,6 +114,31 @@ The drive-1 cells at 10 fF on urow333 (bench): cd 150.5, cdf 149.5, dfd 129.4, k
 sk2 135.7 ps: they are the iso-delay family and do not aim at 60 ps. cdf_2 pays for its
 speed in noise margin (UNG 0.86 V) and charge sharing (below).
 
+## The AND-OR domino: `doma2222o_2` (issue 12 item 3)
+
+X = A1.A2 + B1.B2 + C1.C2 + D1.D2 (the kit's a22o pin names), footed, sized for speed like
+`domor8_cdf_2` and built from the same blocks (footer MF 0.65 + 8 x 0.65 in the foot block,
+MP 0.70, MK1 0.42, inverter P 6 x 1.0 / N 0.42); only the pull-down is new
+(`dom_pdn_ao`): one N strip at the 0.48 pitch, per term two units of
+`foot | A2 | node | A1 | dyn | A1 | node | A2 | foot` (four parallel two-high stacks of
+0.65 um, each on an uncontacted node of its own, units and terms sharing the foot
+columns); every gate has its pad on the pad row, a term's A1 pads are joined on li over the
+free P region above the strip (y 1.66-1.84), its A2 pads by met1 on the pad row. 56 sites
+(25.76 um; 26.88 um on urow333, under the 28 um tap limit: three units per term would not
+fit). `gen.py` writes the schematic with every stack as two devices and its own node
+(netgen does not merge parallel stacks), so LVS checks the stack order too.
+
+| A1 rise -> X rise (A2 high, others low), tt, 50 ps slew | urow272 | urow333 |
+|---|---|---|
+| 10 fF, `bench.py delay doma2222o_2 --cload 10 --max 60 [--lib urow333]` | 70.2 ps | 61.2 ps |
+| 5 fF, protocol t_a_x, tt / ss | 63.4 / 97.4 ps | 56.0 / 83.7 ps |
+| one unit per term (`explore_ao.json` ao_nu1, 39 sites), 5 fF | 78.4 ps | 66.8 ps |
+
+The two-high stack costs about 5 ps against cdf_2 at 10 fF on urow333 (61.2 vs 56.7 ps):
+the cell does not meet the mission's 60 ps for the fastest domino, which stays cdf_2's.
+
+RACE_TABLE
+
 ## Keeper margin and power at the common delay (urow272, extracted, `bench.py all`)
 
 Conditions (unchanged, never tuned toward the dissertation): UNG: trapezoid pulse on A0
@@ -112,25 +148,13 @@ all inputs low, then A0 pulses to VDD/2 for 50 ps. Power: 110 C, 1.8 V, tt model
 50 % duty, A0 low in precharge and high in evaluate (applied 0.2 ns before CLK), others low,
 5 fF, VPWR only (clock and input drivers not counted). Idle: the same, all inputs low.
 
-| | cd_1 | cdf_1 | dfd_1 | k3_1 | sk2_1 | cdf_2 |
-|---|---|---|---|---|---|---|
-| tpd A0->X (ps) | 134.5 | 134.5 | 136.0 | 135.1 | 135.6 | 57.0 |
-| UNG (V) | 1.180 | 1.177 | 1.495 | 1.437 | 1.437 | 0.858 |
-| charge sharing: dyn droop (mV) / X peak (mV), glitch | 219.0 / 5.4, no | 241.1 / 4.3, no | 182.0 / 8.4, no | 187.3 / 4.9, no | 181.1 / 8.9, no | 431.5 / 29.3, no |
-| power (uW) | 6.675 | 3.329 | 9.088 | 6.032 | 8.731 | 9.255 |
-| idle power (uW) | 0.137 | 0.069 | 0.863 | 0.135 | 0.875 | 0.403 |
-| transistors (circuit / drawn) | 12 / 13 | 13 / 13 | 18 / 20 | 16 / 16 | 19 / 21 | 13 / 13 |
+<!-- keeper table: begin (char/domino/table.py --write) -->
+<!-- keeper table: end -->
 
-## Against the dissertation's Table 4.6 (180 nm, Spectre; absolute values not comparable)
-
-| | CD w/o foot | CD with foot | DFD | Kumar | proposed |
-|---|---|---|---|---|---|
-| dissertation PD (uW) | 66.52 | 49.41 | 15.95 | 49.12 | 12.36 |
-| ours PD (uW) | 6.675 | 3.329 | 9.088 | 6.032 | 8.731 |
-| dissertation UNM (V) | 0.949 | 0.783 | 1.081 | 1.095 | 1.102 |
-| ours UNG (V) | 1.180 | 1.177 | 1.495 | 1.437 | 1.437 |
-| transistors (both) | 12 | 13 | 18 | 16 | 19 |
-| iso-delay | 120 ps / ours 135 ps | | | | |
+Generated by `.venv/bin/python char/domino/table.py --write` (runs `bench.py all` on each
+urow272 cell whose figures are missing, `--rerun` for all). The AND-OR cell's benches drive
+A1 with A2 high (its term) and the other inputs low. Variants with no cell are listed as
+not built (see "Not built" below). The dissertation's iso-delay is 120 ps, ours 135 ps.
 
 Proposed (sk2) against conventional without foot (cd):
 
@@ -151,6 +175,18 @@ Proposed (sk2) against conventional without foot (cd):
   diode-footed cells with a clock inverter highest; the dissertation puts the proposed
   design lowest and DFD next.
 
+## Not built in this release (issue 12 item 1, issue 18)
+
+| variant | state | cause |
+|---|---|---|
+| VCD OR8 (Fig. 2.4) | not drawn | a second dynamic node (the sense amplifier's output) beside the PDN's A and B, a differential pair and M_Dis: more nets than the OR8 floor plan's four met1 tracks (foot, dyn, X, CLKB) carry; needs a floor plan of its own |
+| LPD OR8 (Fig. 2.5) | not drawn | the same: node A (PDN drains, on the dyn track), node B (PDN sources, on the foot track) and the new Dyn node; B must reach the gates of M1 (P) and M2 (N) and Dyn the inverter, and every route from the foot track up crosses the A track; tried on paper, no floor plan within the 2.72 um row's tracks was finished |
+| CKCCD OR8 (Fig. 2.7) | not drawn | the reference-current replica of the PDN (M5-M8) and the keeper's control node K need their own tracks as above |
+| PDB OR8 with keeper, dual-output AND4/NAND4 (issue 18) | not drawn | after the three above |
+
+So the keeper table lists them as not built, and the reduced-swing levels (VCD, LPD) are not
+measured. The AND-OR domino reuses the OR8 floor plan and is built.
+
 ## Planted faults (tests/test_domino.py)
 
 - **Keeper gate contact removed** in a copy of `domor8_cd_1` (polycont at x 5.925..6.095,
@@ -159,6 +195,13 @@ Proposed (sk2) against conventional without foot (cd):
   connection"). cd_1's left part is unchanged by this re-sizing (only the inverter P
   changed), so the coordinates still hit the keeper contact; the tests pass.
 - A wrong (AND8) model against the same extracted cell: the protocol fails in evaluate.
+- **AND-OR stack node contacted to the foot** in a copy of `doma2222o_2` (a diffusion
+  contact, li and mcon on the uncontacted node of term A's first stack, x 0.81, so A2 is
+  bypassed in that stack): caught by **LVS** and by the **domino protocol** (A1 = 1 with
+  A2 = 0 evaluates high; the model says low). A stack's own node is the new kind of node
+  of this cell.
+- **The characteriser fails when an output stops switching** (char_seq.Plan.check on a
+  result with A0 -> X missing at the slowest slew): see "Slow input edges".
 
 ## Layout (cells/common/domino.tcl, `dom_or8`)
 
@@ -175,6 +218,7 @@ LVS checks that they agree.
 ```
 .venv/bin/python char/domino/gen.py                      # .tcl/.sch/.v from specs.json
 for c in cd_1 cdf_1 dfd_1 k3_1 sk2_1 cdf_2; do flow/draw.sh urow272 domor8_$c; done
+flow/draw.sh urow272 doma2222o_2
 make LIB=urow272 -k -j4 sch drc lvs sim lef xor && make LIB=urow333 -k -j4 sch drc lvs sim lef xor
 make -C char/domino delay        # iso-delay of the *_1 cells; cdf_2 against 60 ps (urow333, 10 fF)
 for c in cd_1 cdf_1 dfd_1 k3_1 sk2_1 cdf_2; do .venv/bin/python char/domino/bench.py all domor8_$c; done
@@ -182,6 +226,12 @@ for c in cd_1 cdf_1 dfd_1 k3_1 sk2_1 cdf_2; do .venv/bin/python char/domino/benc
 .venv/bin/python char/domino/explore.py --drc char/domino/explore_dfd.json     # the sizing evidence
 .venv/bin/python char/domino/explore.py --drc char/domino/explore_limits.json  # each cell's limit
 grep measure build/urow333/sim/urow333__domor8_*.tt.txt                        # t_clk_x, t_a_x
+.venv/bin/python char/domino/table.py --write                                  # the keeper table
+make -C char/domino slow                          # every *_1 cell, slow input edges at ss, both rows
+.venv/bin/python char/domino/bench.py slow domor8_dfd_1 --lib urow333 --corner ff
+.venv/bin/python char/domino/explore.py --slow --drc char/domino/explore_dfd_slow.json   # the dfd_1 resize
+.venv/bin/python char/domino/explore.py --drc char/domino/explore_ao.json      # the AND-OR sizes
+.venv/bin/python char/domino/bench.py delay doma2222o_2 --lib urow333 --cload 10 --max 60
 .venv/bin/pytest -q tests/test_domino.py
 ```
 
@@ -199,11 +249,41 @@ In the CLK -> X arc A0 is high exactly when the CLK ramp starts: earlier, a
 footless cell or a diode-footed one (foot grounded in precharge) fights its
 precharge device.
 
-## Known weakness: dfd_1 at ss with slow inputs
+## Slow input edges: dfd_1 resized (issue 11 item 2)
 
-urow272 `domor8_dfd_1` at ss (1.60 V, 100 C) does not evaluate when an input
-rises in 0.282 ns (20-80 %) into 151 fF, in 0.651 ns into 8.8 fF or more, or
-in 1.5 ns at any load (loads per drive): X stays low (checked with 1.9 ps steps). Its Liberty tables at ss stop at
-0.122 ns (`max_transition`); docs/characterization.md, Known limits. Not yet
-resized.
+Before: urow272 `domor8_dfd_1` at ss (1.60 V, 100 C) did not evaluate when an input rose
+in 0.282 ns (20-80 %) into 151 fF, in 0.651 ns into 8.8 fF or more, or in 1.5 ns at any
+load, and the characteriser cut its ss tables at 0.122 ns with a note.
+
+Cause: a DC fight. With a slow edge dyn follows the DC balance of the keeper MK1 (on while
+X is low) against the PDN nfet in series with the diode-held foot. `bench.py slow` holds A0
+high and X at 0 V: dyn settled at **1.084 V** at ss, above the point where the
+high-threshold output inverter switches, so X never rose (a fast edge gets through because
+dyn's charge is removed before the balance matters). The foot sits at 0.62 V there (32
+diode fingers of 0.65 um), which takes most of the PDN nfet's drive.
+
+Fix (sizing search `char/domino/explore_dfd_slow.json`, `explore.py --slow --drc`): a
+longer keeper, **MK1 W 0.42 / L 0.35** (the drawing's `kl`; gen.py writes its L into the
+schematic), which weakens it without a wider device; then 24 diode fingers instead of 32 to
+come back to the iso-delay (a weaker keeper is faster: 122.6 ps with 32 fingers).
+
+| candidate (explore) | urow272 tpd (ps) | DC dyn at ss, urow272 / urow333 (V) | slow points | sites |
+|---|---|---|---|---|
+| before: L 0.15, 32 diode fingers | 136.0 | 1.084 / - | 6 of 9 fail | 58 |
+| L 0.35, 32 | 122.6 | 0.721 / 0.653 | all evaluate | 58 |
+| L 0.35, 28 | 128.5 | 0.731 / 0.662 | all evaluate | 54 |
+| **L 0.35, 24 (chosen)** | **136.9** | **0.743 / 0.671** | **all evaluate** | **50** |
+| L 0.30, 28 | 129.3 | 0.775 / 0.686 | all evaluate | 54 |
+
+The chosen cell is 8 sites smaller than before. Its slow bench on the signed-off netlists
+(`bench.py slow domor8_dfd_1 [--lib urow333] --corner ss|tt|ff`: A0 rising in 0.282, 0.651
+and 1.5 ns into 0.5, 8.8 and 151 fF, X must reach 90 % VDD within 8 ns; reports in
+build/<lib>/char/domor8_dfd_1.slow_<corner>.txt):
+
+SLOW_TABLE
+
+The characteriser no longer cuts tables: `char_seq.Plan.check` raises when an output does
+not switch at any (slew, load) point of the promised range (`make lib` fails), and
+tests/test_domino.py plants that state (A0 -> X missing at the slowest slew) and expects the
+failure; turning the failure back into a note makes that test fail.
 
