@@ -3,7 +3,8 @@
     python char/domino/table.py            run bench.py all on every urow272 domino cell whose
                                            figures are missing, then print the tables
     python char/domino/table.py --rerun    run every bench again first
-    python char/domino/table.py --write    ... and replace the generated block of docs/domino.md
+    python char/domino/table.py --write    ... and replace the generated blocks of docs/domino.md
+                                           (also the slow-input table from bench.py slow's reports)
 
 Rows: the variants of the dissertation's sections 2-4 (and the AND-OR domino), in one order;
 a variant with no cell in cells/urow272 is listed as not built, so the gap stays visible.
@@ -30,6 +31,7 @@ import gen  # noqa: E402
 CHAR = ROOT / "build/urow272/char"
 DOC = ROOT / "docs/domino.md"
 BEGIN, END = "<!-- keeper table: begin (char/domino/table.py --write) -->", "<!-- keeper table: end -->"
+SBEGIN, SEND = "<!-- slow table: begin (char/domino/table.py --write) -->", "<!-- slow table: end -->"
 # (variant, dissertation name, our cell or None, its Table 4.6 PD uW, UNM V, transistors)
 VARIANTS = [
     ("CD without foot (Fig. 2.1a)", "domor8_cd_1", (66.52, 0.949, 12)),
@@ -99,6 +101,28 @@ def tables() -> str:
             + cmp_head + "\n".join(cmp_) + "\n")
 
 
+def slow_table() -> str:
+    """The slow-input bench (bench.py slow) of every cell and row and corner that has a report
+    in build/<lib>/char/CELL.slow_<corner>.txt (the reports are made by make -C char/domino
+    slow and bench.py slow --lib L --corner C)."""
+    out = ["| cell | row | corner | dyn at DC, A0 high, X held low (V) | slowest A0 -> X of the 9 "
+           "points (ps) | points that evaluate |", "|---|---|---|---|---|---|"]
+    for _, cell, _ in VARIANTS:
+        for lib in ("urow272", "urow333"):
+            for corner in ("ss", "tt", "ff"):
+                rep = ROOT / f"build/{lib}/char/{cell}.slow_{corner}.txt"
+                if not cell or not rep.exists():
+                    continue
+                t = rep.read_text()
+                dc = re.search(r"v\(xdut.dyn\) = ([-0-9.eE+]+)", t)
+                tp = [float(x) for x in re.findall(r"tpd +([0-9.]+) ps", t)]
+                n = len(re.findall(r"^  slew", t, re.M))
+                bad = t.count("DOES NOT EVALUATE")
+                out.append(f"| `{cell}` | {lib} | {corner} | {f(dc and float(dc.group(1)), '.3f')} | "
+                           f"{f(max(tp) if tp else None, '.1f')} | {n - bad} of {n} |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--rerun", action="store_true")
@@ -108,12 +132,14 @@ def main(argv=None) -> int:
         if cell and (a.rerun or any(v is None for v in figures(cell).values())):
             print(f"bench.py all {cell}", file=sys.stderr, flush=True)
             run(cell)
-    t = tables()
-    sys.stdout.write(t)
+    t, st = tables(), slow_table()
+    sys.stdout.write(t + "\n" + st)
     if a.write:
         doc = DOC.read_text()
-        i, j = doc.index(BEGIN), doc.index(END)
-        DOC.write_text(doc[:i + len(BEGIN)] + "\n" + t + doc[j:])
+        for b, e, x in ((BEGIN, END, t), (SBEGIN, SEND, st)):
+            i, j = doc.index(b), doc.index(e)
+            doc = doc[:i + len(b)] + "\n" + x + doc[j:]
+        DOC.write_text(doc)
     return 0
 
 

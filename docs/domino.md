@@ -280,7 +280,8 @@ The chosen cell is 8 sites smaller than before. Its slow bench on the signed-off
 and 1.5 ns into 0.5, 8.8 and 151 fF, X must reach 90 % VDD within 8 ns; reports in
 build/<lib>/char/domor8_dfd_1.slow_<corner>.txt):
 
-SLOW_TABLE
+<!-- slow table: begin (char/domino/table.py --write) -->
+<!-- slow table: end -->
 
 The characteriser no longer cuts tables: `char_seq.Plan.check` raises when an output does
 not switch at any (slew, load) point of the promised range (`make lib` fails), and
