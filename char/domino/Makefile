@@ -13,7 +13,7 @@ PY    := $(ROOT)/.venv/bin/python
 CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard $(ROOT)/cells/urow272/dom*/*.tcl)))))
 # the iso-delay family: drive 1; higher drives are sized for speed at 10 fF
 ISO   := $(filter %_1,$(CELLS))
-FAST  := $(filter-out %_1,$(CELLS))
+FAST  := $(filter-out %_1,$(filter domor8_%,$(CELLS)))
 OUT   := $(ROOT)/build/urow272/char
 OUT3  := $(ROOT)/build/urow333/char
 
