@@ -63,6 +63,7 @@ ARCS = [
     (("dlxtp_", "dlxbp_", "dlrtp_"), "D", "Q", {"GATE": 1, "RESET_B": 1}, False, True),
     (("dlclkp_", "sdlclkp_"), "CLK", "GCLK", {"GATE": 1, "SCE": 0}, False, True),
     (("domor8_",), "A0", "X", {"CLK": "evaluate"}, False, False),
+    (("doma",), "A1", "X", {"CLK": "evaluate", "A2": 1}, False, False),   # AND-OR: A1 with A2 high
 ]
 
 
