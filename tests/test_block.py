@@ -184,3 +184,52 @@ def test_platform_is_built_not_committed():
     text = tlef.read_text()
     assert re.search(r"^SITE urow333_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.480 BY 3.330 ;", text, re.M)
     assert "LAYER met5" in text
+
+
+# ---------------------------------------------------------------- allcells from the cell list
+
+from urowlift.allcells import TEMPLATE, generate, hand_placed, kind  # noqa: E402
+
+
+def test_allcells_instantiates_every_cell_of_the_list():
+    v = generate("urow333")
+    hand = hand_placed(TEMPLATE.read_text(), "urow333")
+    for c in cells_of("urow333"):
+        if c.startswith("tap_"):
+            continue
+        assert c in hand or re.search(rf"\burow333__{c}\s+u_g_{c}\s*\(", v), f"{c} not placed"
+
+
+@pytest.mark.damage("a new cell added to cells/ without touching allcells", "allcells generator")
+def test_a_new_cell_is_placed_the_day_it_is_added(tmp_path):
+    """A cell directory that did not exist when allcells.v.in was written (a
+    flip-flop) gets an explicit instance, clocked by clk, its Q on o[]."""
+    src = ROOT / "cells/urow272"
+    dst = tmp_path / "cells/urow272"
+    for c in cells_of("urow333"):
+        (dst / c).mkdir(parents=True)
+        for ext in (".v",):
+            (dst / c / f"{c}{ext}").write_text((src / c / f"{c}{ext}").read_text())
+        (dst / c / f"urow272__{c}.mag").write_text("")
+    new = dst / "dfxtp_9"
+    new.mkdir()
+    (new / "urow272__dfxtp_9.mag").write_text("")
+    (new / "dfxtp_9.v").write_text(
+        "module urow272__dfxtp_9 (CLK, D, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif Q);\n"
+        "  input CLK, D;\n  output Q;\n"
+        "`ifdef USE_POWER_PINS\n  inout VGND, VNB, VPB, VPWR;\n`endif\n"
+        "  reg Q;\n  always @(posedge CLK) Q <= D;\nendmodule\n")
+    v = generate("urow333", TEMPLATE, root=tmp_path)
+    m = re.search(r"urow333__dfxtp_9 u_g_dfxtp_9 \((.*)\);", v)
+    assert m, "the new cell is not instantiated"
+    assert ".CLK(clk)" in m.group(1) and re.search(r"\.D\(g\[\d\]\)", m.group(1))
+    assert re.search(r"assign o\[\d+\] = u_g_dfxtp_9_Q;", v)
+
+
+@pytest.mark.parametrize("ins,outs,want", [
+    (["A", "B"], ["Y"], "comb"), (["CLK", "D"], ["Q"], "flop"), (["CLK", "D", "RESET_B"], ["Q", "Q_N"], "flop"),
+    (["D", "GATE"], ["Q"], "latch"), (["CLK", "GATE", "SCE"], ["GCLK"], "gate"),
+    ([f"A{i}" for i in range(8)] + ["CLK"], ["X"], "domino"), (["DIODE"], [], "diode"), ([], [], "phys"),
+    ([], ["HI", "LO"], "comb")])
+def test_allcells_kinds(ins, outs, want):
+    assert kind(ins, outs) == want

@@ -12,7 +12,8 @@ Stages, each timed (build/blocks/<block>/signoff.json):
   klayout  the kit's sky130A_mr.drc, feol beol offgrid on
   ext      Magic extraction of the merged GDS (flow/magic/block_ext.tcl)
   lvs      netgen, our setup (flow/netgen/urow333_setup.tcl)
-  sta      OpenSTA at tt and ss on our Liberty with the flow's SPEF; power at tt
+  sta      OpenSTA at every corner of our Liberty (characterize.CORNERS) with
+           the flow's SPEF; power at tt at the block's period and at 1.0 ns
 A block config (flow/blocks/<block>/config.mk) names its platform: urow333
 (build/platform/urow333, made by urowlift.platform) or a kit platform (for
 the comparison build, which is only routed and timed).
@@ -30,13 +31,19 @@ import time
 from pathlib import Path
 
 from . import ROOT
+from .allcells import AllcellsError, generate as generate_verilog
+from .characterize import CORNERS as LIB_CORNERS
 from .platform import FLOW_HOME, PlatformError, build as build_platform
 from .signoff import KLAYOUT_DECK, MAGICRC, SignoffError, klayout_count, run
 
 BLOCKS = ROOT / "flow/blocks"
 BUILD = ROOT / "build/blocks"
 NETGEN_SETUP = ROOT / "flow/netgen/urow333_setup.tcl"
-CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+# Every corner of our Liberty is timed.  The two the blocks were first signed
+# off at keep their short keys (tt, ss); the others go by their full name.
+SHORT = {"tt_025C_1v80": "tt", "ss_100C_1v60": "ss"}
+CORNERS = {SHORT.get(c, c): c for c in LIB_CORNERS}
+POWER_PERIOD = 1.0     # ns: power of every block also at this clock
 PHYSICAL = re.compile(r"__(tap|fill|decap|tapvpwrvgnd)_\d+$")
 
 
@@ -58,14 +65,14 @@ def config(block: str) -> dict[str, str]:
 
 
 class Block:
-    def __init__(self, name: str, root: Path = ROOT):
+    def __init__(self, name: str, root: Path = ROOT, work: Path | None = None):
         self.name = name
         self.cfg = config(name)
         self.platform = self.cfg["PLATFORM"]
         self.top = self.cfg["DESIGN_NAME"]
         self.ours = not self.platform.startswith("sky130")
         self.lib = self.platform if self.ours else None
-        self.work = BUILD / name
+        self.work = work or BUILD / name
         nick = self.cfg.get("DESIGN_NICKNAME", self.top)
         self.res = self.work / "results" / self.platform / nick / "base"
         self.so = self.work / "signoff"
@@ -78,20 +85,36 @@ class Block:
     def out(self, suffix: str) -> Path:
         return self.so / f"{self.top}{suffix}"
 
+    @property
+    def template(self) -> Path:
+        """<top>.v.in: a block whose Verilog is generated (urowlift.allcells)."""
+        return BLOCKS / self.name / f"{self.top}.v.in"
+
+    def verilog(self) -> list[Path]:
+        """The block's own Verilog files (the generated one once written)."""
+        vs = sorted((BLOCKS / self.name).glob("*.v"))
+        gen = self.work / f"{self.top}.v"
+        return vs + [gen] if self.template.exists() and gen.exists() else vs
+
 
 # ---------------------------------------------------------------- stages
 
 def stage_flow(b: Block, cores: int) -> dict[str, int]:
+    if b.work.exists():
+        for d in ("results", "logs", "objects", "reports"):
+            shutil.rmtree(b.work / d, ignore_errors=True)
+    b.work.mkdir(parents=True, exist_ok=True)
+    if b.template.exists():
+        try:
+            (b.work / f"{b.top}.v").write_text(generate_verilog(b.lib, b.template))
+        except (AllcellsError, OSError, RuntimeError) as e:
+            raise BlockError(f"{b.name}: generating {b.top}.v: {e}")
     if b.ours:
         try:
             build_platform(b.platform)
         except PlatformError as e:
             raise BlockError(str(e))
         check_liberty(b)
-    if b.work.exists():
-        for d in ("results", "logs", "objects", "reports"):
-            shutil.rmtree(b.work / d, ignore_errors=True)
-    b.work.mkdir(parents=True, exist_ok=True)
     env = {"TMPDIR": "/tmp", "TERM": "dumb", "WORK_HOME": b.work, "NUM_CORES": cores,
            "PLATFORM_DIR": b.platform_dir, "FLOW_HOME": FLOW_HOME}
     extra = os.environ.get("UROW_BLOCK_EXTRA_LIBS", "")
@@ -134,11 +157,11 @@ def check_liberty(b: Block) -> None:
     for extra in filter(None, os.environ.get("UROW_BLOCK_EXTRA_LIBS", "").split()):
         have |= liberty_cells(Path(extra))
     used = set()
-    for v in (BLOCKS / b.name).glob("*.v"):
+    for v in b.verilog():
         used |= set(re.findall(rf"\b({b.lib}__\w+)\s+\w+\s*\(", v.read_text()))
     used |= {f"{b.lib}__{c}" for c in ("dlxtp_1", "dlxtn_1", "dlclkp_1")
              if re.search(r"always\s*@\*|OPENROAD_CLKGATE",
-                          "".join(v.read_text() for v in (BLOCKS / b.name).glob("*.v")))}
+                          "".join(v.read_text() for v in b.verilog()))}
     missing = sorted(used - have)
     if missing:
         raise BlockError(f"{b.name}: {lib.relative_to(ROOT)} has no timing for "
@@ -357,6 +380,15 @@ def liberty_of(b: Block, corner: str) -> Path | None:
     return p if p.exists() else None
 
 
+def sdc_at(sdc: str, period: float) -> str:
+    """The flow's final SDC with another clock period (for power only: the
+    I/O delays stay those of the block's own period)."""
+    out, n = re.subn(r"(create_clock\b.*?-period\s+)\S+", rf"\g<1>{period:g}", sdc)
+    if n != 1:
+        raise BlockError(f"{n} create_clock lines with -period in the final SDC")
+    return out
+
+
 def stage_sta(b: Block) -> dict:
     if os.environ.get("UROW_BLOCK_EXTRA_LIBS"):
         return {"note": "stub Liberty in the flow: no timing reported"}
@@ -367,7 +399,17 @@ def stage_sta(b: Block) -> dict:
             out[corner] = {"note": f"{b.platform} has no {CORNERS[corner]} Liberty"}
             continue
         out[corner] = sta(b, corner, lib)
+    # power at one clock for every block (OpenSTA's default activities)
+    sdc = b.so / f"power_{POWER_PERIOD:g}ns.sdc"
+    sdc.write_text(sdc_at((b.res / "6_final.sdc").read_text(), POWER_PERIOD))
+    r = sta(b, f"tt_{POWER_PERIOD:g}ns", liberty_of(b, "tt"), sdc=sdc)
+    out["tt"]["power_at_1ns_w"] = r["power_w"]
     return out
+
+
+def foreign_cells(b: Block, cells: dict[str, int]) -> list[str]:
+    """Masters in a block of ours that are not cells of its library."""
+    return sorted(c for c in cells if not c.startswith(f"{b.lib}__"))
 
 
 AREA_TCL = """read_db {odb}
@@ -415,8 +457,9 @@ def stages_for(b: Block) -> list[str]:
     return ["flow", "area", "sta"]
 
 
-def run_block(name: str, cores: int, only: list[str] | None = None) -> dict:
-    b = Block(name)
+def run_block(name: str, cores: int, only: list[str] | None = None,
+              work: Path | None = None) -> dict:
+    b = Block(name, work=work)
     res_file = b.work / "signoff.json"
     # a full run starts from nothing: a failed run must not leave an old result behind
     if not only:
@@ -437,6 +480,9 @@ def run_block(name: str, cores: int, only: list[str] | None = None) -> dict:
             result["flow_steps"] = stage_flow(b, cores)
         elif st == "area":
             result["area"] = stage_area(b)
+            bad = foreign_cells(b, result["area"]["cells"]) if b.ours else []
+            if bad:
+                raise BlockError(f"{name}: cells not of {b.lib} in the block: {', '.join(bad)}")
         elif st == "netlist":
             stage_netlist(b)
         elif st == "drc":
@@ -478,11 +524,14 @@ def verdict(r: dict) -> list[str]:
 
 
 def table(results: list[dict]) -> str:
-    """One row per block: what docs/block.md reports."""
+    """One row per block: what docs/block.md reports.  Slack columns: worst
+    setup / hold slack at each corner of our Liberty (a kit platform has only
+    its own corners)."""
+    corners = list(CORNERS)
     rows = ["| block | platform | logic cells | cell area (um2) | core (um2) | utilisation | "
-            "period (ns) | tt setup / hold slack (ns) | ss setup / hold slack (ns) | power tt (mW) | "
-            "DRC Magic / KLayout | LVS | seconds |",
-            "|" + "---|" * 13]
+            "period (ns) | " + " | ".join(f"{c} setup / hold (ns)" for c in corners)
+            + " | power tt (mW) | power tt at 1.0 ns (mW) | DRC Magic / KLayout | LVS | seconds |",
+            "|" + "---|" * (12 + len(corners))]
     for r in results:
         a, s = r.get("area", {}), r.get("sta", {})
         n = sum(v for k, v in a.get("cells", {}).items() if not PHYSICAL.search(k))
@@ -490,15 +539,18 @@ def table(results: list[dict]) -> str:
         def slack(c):
             x = s.get(c, {})
             return f"{x['setup_ws']:.3f} / {x['hold_ws']:.3f}" if "setup_ws" in x else "-"
+
+        def mw(x):
+            return "-" if x is None else f"{x * 1e3:.3f}"
         period = next((f"{s[c]['clock_period']:g}" for c in CORNERS if "clock_period" in s.get(c, {})), "-")
-        power = s.get("tt", {}).get("power_w")
+        tt = s.get("tt", {})
         drc = f"{r['magic_drc']} / {sum(r['klayout_drc'].values())}" if "magic_drc" in r else "-"
         lvs = ("match" if r.get("lvs_ok") else "FAIL") if "lvs" in r else "-"
         note = " (stub Liberty)" if r.get("stub_liberty") else ""
         rows.append(f"| {r['block']}{note} | {r['platform']} | {n} | {a.get('cell_um2', '-')} | "
                     f"{a.get('core_um2', 0):.0f} | {a.get('utilisation', 0):.1%} | {period} | "
-                    f"{slack('tt')} | {slack('ss')} | "
-                    f"{'-' if power is None else f'{power * 1e3:.3f}'} | {drc} | {lvs} | "
+                    + " | ".join(slack(c) for c in corners) + " | "
+                    f"{mw(tt.get('power_w'))} | {mw(tt.get('power_at_1ns_w'))} | {drc} | {lvs} | "
                     f"{sum(r.get('seconds', {}).values()):.0f} |")
     return "\n".join(rows)
 

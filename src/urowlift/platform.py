@@ -98,6 +98,10 @@ def build(lib: str = "urow333", out: Path | None = None, root: Path = ROOT) -> P
     if missing:
         raise PlatformError("missing (run make signoff first): "
                             + " ".join(str(p.relative_to(root)) for p in missing))
+    # the router's antenna repair inserts the library's diode (its LEF says
+    # CLASS CORE ANTENNACELL); without one, repair is off
+    diodes = [c for c in cells if c.startswith("diode_")
+              and re.search(r"^\s*CLASS\s+CORE\s+ANTENNACELL\s*;", (libdir / f"{lib}__{c}.lef").read_text(), re.M)]
     fills = [f"{lib}__{c}" for c in sorted(cells, key=lambda c: -int(c.rsplit("_", 1)[1]))
              if c.startswith(("fill_", "decap_"))]
     values = {
@@ -113,6 +117,9 @@ def build(lib: str = "urow333", out: Path | None = None, root: Path = ROOT) -> P
         "RAIL_PITCH": f"{2 * t.height:.3f}",
         "ROW_HEIGHT": f"{t.height:.3f}",
         "TAP_DISTANCE": f"{t.max_tap_distance:g}",
+        "SKIP_ANTENNA": "0" if diodes else "1",
+        "ANTENNA_NOTE": (f"on, with {lib}__{diodes[0]}" if diodes
+                         else "off, the library has no antenna diode cell"),
     }
     write_atomic(out / f"{lib}.tlef", tech_lef(libdir / f"{lib}_site.lef"))
     write_atomic(out / f"{lib}_merged.lef", merged_lef(lefs))
