@@ -12,7 +12,8 @@
 #   make signoff    all of the above for every cell of both libraries
 #   make lib        Liberty (3 corners), Verilog and datasheets from the extracted cells
 #   make block      route and sign off the urow333 blocks (docs/block.md; needs signoff, lib)
-#   make block-compare  the OR8 bank from the kit's hs cells on sky130hs (not in check)
+#   make block-compare  the OR8 bank and gcd from the kit's hs cells on sky130hs (not in check)
+#   make min-period the minimum clock period of gcd and gcd_hs (bench/min_period.py; not in check)
 #   make check      signoff, lib, block, then the test suite (the README's test command)
 #
 # Each step leaves build/<lib>/ok/<cell>.<step> only when the cell passes.
@@ -32,7 +33,7 @@ SIG    := $(PY) -m urowlift.signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after block block-compare check test summary clean
+.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after block block-compare min-period check test summary clean
 all: signoff
 
 setup: .venv/.done
@@ -121,8 +122,14 @@ block: setup
 	  $(PY) -m urowlift.block report; exit $$rc
 
 block-compare: setup
-	@$(PY) -m urowlift.block run or8bank_hs --cores $(BLOCK_CORES); rc=$$?; \
+	@$(PY) -m urowlift.block run or8bank_hs gcd_hs --cores $(BLOCK_CORES); rc=$$?; \
 	  $(PY) -m urowlift.block report; exit $$rc
+
+# minimum clock period of gcd on urow333 and on the kit's hs cells (a
+# benchmark, not in check: bench/min_period.py, docs/block.md)
+PERIOD_BLOCKS ?= gcd_hs gcd
+min-period: setup
+	$(PY) bench/min_period.py $(PERIOD_BLOCKS) --cores $(BLOCK_CORES)
 
 # the before/after table of the retarget (needs make signoff)
 before-after: setup

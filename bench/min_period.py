@@ -10,9 +10,10 @@ figure, as the flow itself would read it from a literal SDC), then OpenSTA on
 the routed netlist with the flow's SPEF at every corner of the Liberty
 (urowlift.block.stage_sta: ours from characterize.CORNERS, a kit platform's
 own).  A period closes when the setup and the hold worst slack at --corner
-are >= 0.  The search: the first trial's slack gives the next guess
+are >= 0.  The search: the nearest trial's slack gives the next guess
 (P - slack) until a closing and a failing period bracket the minimum, then
-bisection on a --res grid.  The flow re-optimises at every period, so closure
+bisection on a --res grid (with --parallel k: k-section, k trials at a time,
+the cores shared).  The flow re-optimises at every period, so closure
 need not be monotonic: the answer is the lowest period that closed, with the
 highest failing period below it and every trial listed.
 
@@ -32,6 +33,7 @@ import re
 import shutil
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from urowlift import ROOT
@@ -83,50 +85,60 @@ def closes(r: dict, corner: str) -> bool:
     return "setup_ws" in s and s["setup_ws"] >= 0 and s["hold_ws"] >= 0
 
 
-def search(block: str, start: float, res: float, cores: int, corner: str, max_trials: int) -> dict:
-    trials: list[dict] = []
-    lo = hi = None            # highest failing, lowest closing
+def _trial(args):
+    block, period, cores, corner = args
+    r = trial(block, period, cores)      # in its own process: CLK_PERIOD is per process
+    r["closes"] = closes(r, corner)
+    return r
 
-    def run(p):
+
+def next_points(trials: list[dict], corner: str, start: float, res: float, k: int) -> list[float]:
+    """k untried periods: bracket interior points once a closing and a failing
+    period are known, else guesses from the nearest trial's slack."""
+    tried = {t["period"] for t in trials}
+    ok = [t for t in trials if t["closes"]]
+    bad = [t for t in trials if not t["closes"]]
+    hi = min((t["period"] for t in ok), default=None)
+    lo = max((t["period"] for t in bad if hi is None or t["period"] < hi), default=None)
+    if not trials:
+        pts = [start * (1 - 0.03 * i) for i in range(k)]
+    elif hi is not None and lo is not None:
+        pts = [lo + (hi - lo) * (i + 1) / (k + 1) for i in range(k)]
+    elif hi is not None:
+        t = next(t for t in ok if t["period"] == hi)
+        g = hi - max(t["sta"][corner]["setup_ws"], 2 * res)
+        pts = [g * (1 - 0.05 * i) for i in range(k)]
+    else:
+        t = next(t for t in bad if t["period"] == lo)
+        s = (t.get("sta") or {}).get(corner, {})
+        g = lo + max(-s.get("setup_ws", -0.25 * lo), 2 * res)
+        pts = [g * (1 + 0.05 * i) for i in range(k)]
+    out = []
+    for p in pts:
         p = grid(p, res)
-        done = next((t for t in trials if t["period"] == p), None)
-        if done:
-            return done
-        print(f"[min_period {block}] trial {len(trials) + 1}: {p:g} ns", flush=True)
-        r = trial(block, p, cores)
-        r["closes"] = closes(r, corner)
-        s = (r.get("sta") or {}).get(corner, {})
-        print(f"[min_period {block}] {p:g} ns: {'closes' if r['closes'] else 'fails'} "
-              f"(setup {s.get('setup_ws')}, hold {s.get('hold_ws')}, {r['wall_s']} s)", flush=True)
-        trials.append(r)
-        return r
+        if p not in tried and p not in out and (hi is None or p < hi) and (lo is None or p > lo):
+            out.append(p)
+    return out
 
-    p = start
+
+def search(block: str, start: float, res: float, cores: int, corner: str, max_trials: int,
+           parallel: int) -> dict:
+    trials: list[dict] = []
+    per = max(1, cores // parallel)
     while len(trials) < max_trials:
-        r = run(p)
-        s = (r.get("sta") or {}).get(corner, {})
-        if "error" in r or "setup_ws" not in s:
-            # the flow itself failed at this period: treat it as failing, try longer
-            lo = p if lo is None else max(lo, p)
-            p = p * 1.25
-            continue
-        if r["closes"]:
-            hi = p if hi is None else min(hi, p)
-        else:
-            lo = p if lo is None else max(lo, p)
-        if lo is not None and hi is not None and hi - lo <= res + 1e-9:
+        pts = next_points(trials, corner, start, res, min(parallel, max_trials - len(trials)))
+        if not pts:
             break
-        if lo is not None and hi is not None and lo < hi:
-            nxt = grid((lo + hi) / 2, res)
-            if nxt in (grid(lo, res), grid(hi, res)):
-                break
-        elif hi is not None:
-            # closes: the slack says how far down to look, at least 2 grid steps
-            nxt = grid(p - max(s["setup_ws"], 2 * res), res)
-        else:
-            # fails: the negative slack (or a failing hold) says how far up
-            nxt = grid(p + max(-s["setup_ws"], 2 * res), res)
-        p = nxt
+        print(f"[min_period {block}] trials {len(trials) + 1}..{len(trials) + len(pts)}: "
+              + ", ".join(f"{p:g}" for p in pts) + f" ns ({per} cores each)", flush=True)
+        with ProcessPoolExecutor(len(pts)) as ex:
+            rs = list(ex.map(_trial, [(block, p, per, corner) for p in pts]))
+        for r in rs:
+            s = (r.get("sta") or {}).get(corner, {})
+            print(f"[min_period {block}] {r['period']:g} ns: {'closes' if r['closes'] else 'fails'} "
+                  f"(setup {s.get('setup_ws')}, hold {s.get('hold_ws')}, {r['wall_s']} s)"
+                  + (f" {r['error'].splitlines()[0]}" if "error" in r else ""), flush=True)
+        trials += rs
     best = min((t for t in trials if t["closes"]), key=lambda t: t["period"], default=None)
     return {"block": block, "corner": corner, "res": res, "min_period": best and best["period"],
             "highest_failing_below": max((t["period"] for t in trials if not t["closes"]
@@ -167,6 +179,7 @@ def main() -> int:
     ap.add_argument("--cores", type=int, default=min(4, os.cpu_count() or 1))
     ap.add_argument("--corner", default="tt", choices=list(CORNERS))
     ap.add_argument("--max-trials", type=int, default=12)
+    ap.add_argument("--parallel", type=int, default=1, help="trials at a time (cores are shared)")
     ap.add_argument("--table", action="store_true", help="print the table of the blocks measured")
     a = ap.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
@@ -177,7 +190,7 @@ def main() -> int:
             return 1
         m = re.search(r"^set clk_period (\S+)", sdc, re.M)
         start = a.start or float(m.group(1))
-        res = search(block, start, a.res, a.cores, a.corner, a.max_trials)
+        res = search(block, start, a.res, a.cores, a.corner, a.max_trials, a.parallel)
         (OUT / f"{block}.json").write_text(json.dumps(res, indent=1) + "\n")
         print(HEAD)
         print(row(res))

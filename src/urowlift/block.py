@@ -398,6 +398,8 @@ def stage_sta(b: Block) -> dict:
         if lib is None:
             out[corner] = {"note": f"{b.platform} has no {CORNERS[corner]} Liberty"}
             continue
+        if not lib.exists():
+            raise BlockError(f"{b.name}: no Liberty {lib.relative_to(ROOT)} (make lib)")
         out[corner] = sta(b, corner, lib)
     # power at one clock for every block (OpenSTA's default activities)
     sdc = b.so / f"power_{POWER_PERIOD:g}ns.sdc"
