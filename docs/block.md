@@ -1,7 +1,8 @@
-# Routed blocks on urow333_site (issue 7)
+# Routed blocks on urow333_site (issues 7 and 15)
 
-    make block            # platform, then combo, or8bank, allcells: flow + sign-off (part of make check)
-    make block-compare    # the OR8 bank from the kit's hs cells on the flow's sky130hs platform
+    make block            # platform, then the blocks of BLOCK_LIST: flow + sign-off (part of make check)
+    make block-compare    # the OR8 bank and gcd from the kit's hs cells on the flow's sky130hs platform
+    make min-period       # benchmark: minimum clock period of gcd_hs and gcd (bench/min_period.py)
     .venv/bin/python -m urowlift.block run or8bank [--only drc klayout ...]   # one block, some stages
     .venv/bin/python -m urowlift.block report                                # the table below
     .venv/bin/pytest -q tests/test_block.py
@@ -42,8 +43,19 @@ nothing of it is committed.
   stub that reaches it fails the KLayout deck's m3.6 (min area).
   `tests/test_block.py` checks the layers of every merged GDS.
 - Layer R/C (`setRC.tcl`) and the RCX rules are the flow's sky130hd files
-  (process data). There are no antenna diodes in the library, so antenna
-  repair is off. The router reports 0 antenna violations on all three blocks.
+  (process data).
+- **Antenna repair** is on only when the library has a `diode_*` cell whose
+  LEF says `CLASS CORE ANTENNACELL` (the router's repair inserts that class);
+  otherwise it is off. Without a diode the router reported 0 antenna
+  violations on combo, or8bank and allcells.
+- **Fill** (`FILL_CELLS`): every `decap_N` and `fill_N`, widest first. The
+  filler step takes the first cell of each width, so a `fill_8` listed after
+  a `decap_8` is never used by it (allcells places it by hand).
+- **New cells need no template change**: synthesis maps flip-flops with
+  `dfflibmap` from the platform's Liberty (any cell with an `ff` group:
+  `dfxtp_1` for gcd), combinational logic with abc over every cell that is
+  not dont_use, ties with `conb_1`; CTS takes the clock buffers and hold repair
+  the buffers and delay cells from the same Liberty.
 
 ## Blocks (`flow/blocks/`)
 
@@ -51,7 +63,9 @@ nothing of it is committed.
 |---|---|---|
 | `combo` | combinational only, so it needs no clocked Liberty: `y = ~a` and constants (synthesised: inv_1, conb_1, buf_2 port buffers), buf_8 and inv_4 by hand | 16 logic + tap/fill/decap |
 | `or8bank` | the OR8 bank, structural (`or8bank.v`): 8 lanes × (dlclkp_1 on en[i], 8 × dlxtn_1 on the gated clock, domor8_cdf_2 on the gated clock, dlxtp_1 on the gated clock) | 88 + CTS buffers |
-| `allcells` | every urow333 cell: synthesised latches (dlxtn_1, dlxtp_1), clock gate (dlclkp_1), inverters, tie, port buffers; CTS clkbuf_4; by hand dlclkp_4, sdlclkp_1, dlrtp_1, dlxbp_1, the five domino gates, buf_8, inv_4, clkbuf_4; tap_1, fill_1, fill_2, decap_8 from the flow | all 22 |
+| `allcells` | every urow333 cell, generated from the cell list (below): synthesised latches (dlxtn_1, dlxtp_1), clock gate (dlclkp_1), inverters, tie, port buffers; by hand dlclkp_4, sdlclkp_1, dlrtp_1, dlxbp_1, the domino gates, buf_8, inv_4, clkbuf_4; one generated instance of every other cell; tap_1 (and fill, decap) from the flow | every cell of `cells/urow272` |
+| `gcd` | the OpenROAD flow's `designs/src/gcd/gcd.v`, unchanged, on urow333 cells only (issue 15): the settings of the flow's own `designs/sky130hs/gcd/config.mk` (`ABC_AREA = 1`, no adder map, 50 % utilisation, `PLACE_DENSITY_LB_ADDON = 0.1`, `TNS_END_PERCENT = 100`), SDC `flow/blocks/gcd/constraint.sdc` | needs a flip-flop (`dfxtp_1`) and NAND/NOR-class cells in the Liberty |
+| `gcd_hs` | reference: the same gcd.v, settings and SDC on the kit's hs cells and `$FLOW_HOME/platforms/sky130hs` | routed and timed only |
 | `or8bank_hs` | comparison: the same bank from kit hs cells (dlclkp_1, dlxtn_1, dlxtp_1 by hand, a static OR8 per lane from synthesis) on `$FLOW_HOME/platforms/sky130hs`, same SDC, same core utilisation (40 %) | routed and timed only |
 
 Both banks use one SDC (`flow/blocks/or8bank/constraint.sdc`): clk 2.0 ns,
@@ -87,6 +101,23 @@ driven from the same gated clock, so no input moves while it evaluates; the
 charge-sharing case (seven inputs low, A0 pulsed to VDD/2) droops the
 dynamic node 432 mV without an X glitch.
 
+### allcells from the cell list (`src/urowlift/allcells.py`)
+
+`flow/blocks/allcells/allcells.v.in` is the hand part; `block.py` writes
+`build/blocks/allcells/allcells.v` from it before the flow (`python -m
+urowlift.allcells` prints it). Every cell of `signoff.cells_of("urow333")`
+that the hand part does not instantiate by name gets one instance
+`u_g_<cell>` (dont_touch until CTS, like every `u_*`), wired from its Verilog
+model by the kit's pin names: combinational and tie cells from `g[7:0]` to
+`o[]`; flip-flops and latches on `clk` (`RESET_B`/`SET_B` on `rst_n`, `SCE`
+on `se`); a clock gate on `clk`/`en` whose `GCLK` opens a synthesised latch;
+a domino gate on the held inputs `dl[]` and `gclk4`, its X captured by a
+latch on `gclk4` as the hand part does; an antenna diode on `g`; fill and
+decap with `(* keep *)`. `tap_1` comes from the tap step. The core is sized
+by utilisation (35 %), so it grows with the library.
+`tests/test_block.py::test_a_new_cell_is_placed_the_day_it_is_added` adds a
+flip-flop to a copy of the cell list and finds it instantiated and clocked.
+
 ## Sign-off of a block (`src/urowlift/block.py`)
 
 1. **flow**: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/blocks/<b>/config.mk
@@ -107,11 +138,15 @@ dynamic node 432 mV without an X glitch.
    joins). `decap_8` is compared instance by instance (no parallel merging,
    so a missing decap is a mismatch). netgen also matches every cell's
    extracted layout against its schematic, inside the block.
-7. **sta**: OpenSTA with our Liberty at tt (25 C, 1.80 V) and ss (100 C,
-   1.60 V), `6_final.v`, `6_final.sdc`, and the flow's SPEF (OpenRCX, typical
-   RC, also used at ss), propagated clocks. Worst setup and hold slack, TNS,
-   and `report_power` (OpenSTA default activities) at tt. "Met" means both
-   slacks are >= 0.
+7. **sta**: OpenSTA with our Liberty at every characterisation corner
+   (`characterize.CORNERS`: tt 25 C 1.80 V and ss 100 C 1.60 V under the keys
+   `tt` and `ss`, the others under their full names), `6_final.v`,
+   `6_final.sdc`, and the flow's SPEF (OpenRCX, typical RC, used at every
+   corner), propagated clocks. Worst setup and hold slack, TNS, and
+   `report_power` (OpenSTA default activities) at tt, at the block's period
+   and at 1.0 ns (the same netlist, the clock period changed). "Met" means
+   both slacks are >= 0. A missing corner Liberty is an error. A block of
+   ours with a master that is not of its library fails after the area step.
 
 Planted faults (`tests/test_block.py`, on `combo`):
 - a 0.07 um cut across a routed met1 wire fails Magic (met1.2) and the KLayout deck (m1.2);
