@@ -32,6 +32,7 @@ CHAR = ROOT / "build/urow272/char"
 DOC = ROOT / "docs/domino.md"
 BEGIN, END = "<!-- keeper table: begin (char/domino/table.py --write) -->", "<!-- keeper table: end -->"
 SBEGIN, SEND = "<!-- slow table: begin (char/domino/table.py --write) -->", "<!-- slow table: end -->"
+RBEGIN, REND = "<!-- race table: begin (char/domino/table.py --write) -->", "<!-- race table: end -->"
 # (variant, dissertation name, our cell or None, its Table 4.6 PD uW, UNM V, transistors)
 VARIANTS = [
     ("CD without foot (Fig. 2.1a)", "domor8_cd_1", (66.52, 0.949, 12)),
@@ -123,6 +124,16 @@ def slow_table() -> str:
     return "\n".join(out) + "\n"
 
 
+def race_table() -> str:
+    """The AND-OR race reports of char/domino/race.py (build/urow333/char/doma2222o_2.race_*.txt)."""
+    out = []
+    for corner in ("tt", "ss"):
+        f = ROOT / f"build/urow333/char/doma2222o_2.race_{corner}.txt"
+        if f.exists():
+            out += ["```", f.read_text().rstrip(), "```", ""]
+    return "\n".join(out) if out else "(no race report: run char/domino/race.py)\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--rerun", action="store_true")
@@ -136,7 +147,7 @@ def main(argv=None) -> int:
     sys.stdout.write(t + "\n" + st)
     if a.write:
         doc = DOC.read_text()
-        for b, e, x in ((BEGIN, END, t), (SBEGIN, SEND, st)):
+        for b, e, x in ((BEGIN, END, t), (SBEGIN, SEND, st), (RBEGIN, REND, race_table())):
             i, j = doc.index(b), doc.index(e)
             doc = doc[:i + len(b)] + "\n" + x + doc[j:]
         DOC.write_text(doc)

@@ -137,7 +137,13 @@ fit). `gen.py` writes the schematic with every stack as two devices and its own 
 The two-high stack costs about 5 ps against cdf_2 at 10 fF on urow333 (61.2 vs 56.7 ps):
 the cell does not meet the mission's 60 ps for the fastest domino, which stays cdf_2's.
 
-RACE_TABLE
+Its race against a static reference from the kit's hs cells on one bench
+(`char/domino/race.py --corner tt|ss`, urowlift.kitref's bench: extracted C netlists, 50 ps
+10-90 % ramp, 10 fF on X; the reference is two `a22oi_N` into a `nand2_M`, every N, M in
+1, 2, 4, the fastest taken; A1 rise -> X rise with A2 high):
+
+<!-- race table: begin (char/domino/table.py --write) -->
+<!-- race table: end -->
 
 ## Keeper margin and power at the common delay (urow272, extracted, `bench.py all`)
 
