@@ -143,6 +143,45 @@ Its race against a static reference from the kit's hs cells on one bench
 1, 2, 4, the fastest taken; A1 rise -> X rise with A2 high):
 
 <!-- race table: begin (char/domino/table.py --write) -->
+```
+race doma2222o_2 against hs static gates: A1 rise -> X rise (A2 high, the other terms low; the domino in evaluate), extracted (C), tt 25 C 1.80 V, 50 ps 10-90 % input, 10 fF, delays 50-50
+
+ours `urow333__doma2222o_2`                 63.4 ps   area 91.11 um2
+ours `urow272__doma2222o_2`                 72.4 ps   area 70.07 um2
+hs a22oi_1 x 2 + nand2_1                   131.3 ps   area 23.98 um2
+hs a22oi_1 x 2 + nand2_2                   118.4 ps   area 27.17 um2
+hs a22oi_1 x 2 + nand2_4                   143.5 ps   area 33.57 um2
+hs a22oi_2 x 2 + nand2_1                   125.0 ps   area 36.76 um2
+hs a22oi_2 x 2 + nand2_2                   105.2 ps   area 39.96 um2
+hs a22oi_2 x 2 + nand2_4                   122.6 ps   area 46.35 um2
+hs a22oi_4 x 2 + nand2_1                   116.4 ps   area 59.14 um2
+hs a22oi_4 x 2 + nand2_2                    93.2 ps   area 62.34 um2
+hs a22oi_4 x 2 + nand2_4                   106.7 ps   area 68.73 um2
+
+static reference (fastest) = hs a22oi_4 x 2 + nand2_2: 93.2 ps
+ours `urow333__doma2222o_2`: 63.4 ps = 0.68 x the static reference
+ours `urow272__doma2222o_2`: 72.4 ps = 0.78 x the static reference
+```
+
+```
+race doma2222o_2 against hs static gates: A1 rise -> X rise (A2 high, the other terms low; the domino in evaluate), extracted (C), ss 100 C 1.60 V, 50 ps 10-90 % input, 10 fF, delays 50-50
+
+ours `urow333__doma2222o_2`                 93.7 ps   area 91.11 um2
+ours `urow272__doma2222o_2`                110.1 ps   area 70.07 um2
+hs a22oi_1 x 2 + nand2_1                   191.6 ps   area 23.98 um2
+hs a22oi_1 x 2 + nand2_2                   178.6 ps   area 27.17 um2
+hs a22oi_1 x 2 + nand2_4                   217.1 ps   area 33.57 um2
+hs a22oi_2 x 2 + nand2_1                   181.4 ps   area 36.76 um2
+hs a22oi_2 x 2 + nand2_2                   157.9 ps   area 39.96 um2
+hs a22oi_2 x 2 + nand2_4                   184.0 ps   area 46.35 um2
+hs a22oi_4 x 2 + nand2_1                   166.8 ps   area 59.14 um2
+hs a22oi_4 x 2 + nand2_2                   137.9 ps   area 62.34 um2
+hs a22oi_4 x 2 + nand2_4                   157.8 ps   area 68.73 um2
+
+static reference (fastest) = hs a22oi_4 x 2 + nand2_2: 137.9 ps
+ours `urow333__doma2222o_2`: 93.7 ps = 0.68 x the static reference
+ours `urow272__doma2222o_2`: 110.1 ps = 0.80 x the static reference
+```
 <!-- race table: end -->
 
 ## Keeper margin and power at the common delay (urow272, extracted, `bench.py all`)
