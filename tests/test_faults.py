@@ -111,3 +111,33 @@ def test_device_size_differs_from_schematic_fails_lvs(edit):
     sch.write_text(sch.read_text().replace("W=0.65", "W=0.42"))
     with pytest.raises(SignoffError, match="property errors"):
         _lvs(c)
+
+
+# ---- the AND-OR domino (doma2222o_2): a stack's own node, a new kind of node in the library
+# doma2222o_2: the first stack of term A is foot | A2 | node | A1 | dyn from x 0.33 at the
+# 0.48 pitch (cells/common/domino.tcl dom_pdn_ao); its node is the uncontacted column at
+# x 0.81.  Contacting it to the foot strip bypasses A2 in that stack: X = A1 + ...
+AO = "doma2222o_2"
+AO_STACK_SHORT = ("box values 0.725um 0.335um 0.895um 0.825um\npaint ndiffc\n"
+                  "box values 0.725um 0.255um 0.895um 0.905um\npaint locali\n"
+                  "box values 0.725um 0.41um 0.895um 0.58um\npaint mcon")
+
+
+@pytest.mark.damage("AND-OR domino stack node contacted to the foot (doma2222o_2)", "netgen LVS")
+def test_and_or_stack_node_short_fails_lvs(edit):
+    c = edit(LIB, AO, AO_STACK_SHORT)
+    step_sch(c)
+    step_ext(c)
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        step_lvs(c)
+
+
+@pytest.mark.damage("AND-OR domino stack node contacted to the foot (doma2222o_2)",
+                    "extracted simulation (domino protocol)")
+def test_and_or_stack_node_short_fails_simulation(edit, tmp_path):
+    c = edit(LIB, AO, AO_STACK_SHORT)
+    _, sim = step_ext(c)
+    res = simulate(c.full, "tt", sim, c.src / f"{AO}.v", tmp_path / "sim")
+    assert res.passed is False
+    # A1 = 1 with A2 = 0 now evaluates high: the model says low
+    assert any("A1=1 A2=0" in f and "evaluate" in f for f in res.failures), res.report()

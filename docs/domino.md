@@ -270,7 +270,7 @@ measured. The AND-OR domino reuses the OR8 floor plan and is built.
   connection"). cd_1's left part is unchanged by this re-sizing (only the inverter P
   changed), so the coordinates still hit the keeper contact; the tests pass.
 - A wrong (AND8) model against the same extracted cell: the protocol fails in evaluate.
-- **AND-OR stack node contacted to the foot** in a copy of `doma2222o_2` (a diffusion
+- **AND-OR stack node contacted to the foot** (tests/test_faults.py) in a copy of `doma2222o_2` (a diffusion
   contact, li and mcon on the uncontacted node of term A's first stack, x 0.81, so A2 is
   bypassed in that stack): caught by **LVS** and by the **domino protocol** (A1 = 1 with
   A2 = 0 evaluates high; the model says low). A stack's own node is the new kind of node
