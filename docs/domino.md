@@ -358,12 +358,16 @@ build/<lib>/char/domor8_dfd_1.slow_<corner>.txt):
 <!-- slow table: begin (char/domino/table.py --write) -->
 | cell | row | corner | dyn at DC, A0 high, X held low (V) | slowest A0 -> X of the 9 points (ps) | points that evaluate |
 |---|---|---|---|---|---|
+| `domor8_cd_1` | urow272 | ss | 0.171 | 2685.6 | 9 of 9 |
+| `domor8_cdf_1` | urow272 | ss | 0.212 | 2434.6 | 9 of 9 |
 | `domor8_dfd_1` | urow272 | ss | 0.743 | 3237.9 | 9 of 9 |
 | `domor8_dfd_1` | urow272 | tt | 0.682 | 2024.3 | 9 of 9 |
 | `domor8_dfd_1` | urow272 | ff | 0.655 | 1482.4 | 9 of 9 |
 | `domor8_dfd_1` | urow333 | ss | 0.671 | 2531.5 | 9 of 9 |
 | `domor8_dfd_1` | urow333 | tt | 0.647 | 1742.2 | 9 of 9 |
 | `domor8_dfd_1` | urow333 | ff | 0.630 | 1290.3 | 9 of 9 |
+| `domor8_k3_1` | urow272 | ss | 0.685 | 3328.4 | 9 of 9 |
+| `domor8_sk2_1` | urow272 | ss | 0.744 | 3386.6 | 9 of 9 |
 <!-- slow table: end -->
 
 The characteriser no longer cuts tables: `char_seq.Plan.check` raises when an output does
