@@ -110,8 +110,8 @@ T5), MP 0.70, MK1 0.42, inverter P 6 x 1.0 / N 0.42; 55 sites (25.3 um; 26.88 um
 | 10 fF, docs/before_after.md (compare_rows) | 65.5 ps | 59.1 ps |
 | 5 fF, protocol t_a_x | 57.0 ps | 52.3 ps |
 
-The drive-1 cells at 10 fF on urow333 (bench): cd 150.5, cdf 149.5, dfd 129.4, k3 141.4,
-sk2 135.7 ps: they are the iso-delay family and do not aim at 60 ps. cdf_2 pays for its
+The drive-1 cells at 10 fF on urow333 (bench): cd 150.5, cdf 149.5, dfd 134.4 (129.4 before
+its resize), k3 141.4, sk2 135.7 ps: they are the iso-delay family and do not aim at 60 ps. cdf_2 pays for its
 speed in noise margin (UNG 0.86 V) and charge sharing (below).
 
 ## The AND-OR domino: `doma2222o_2` (issue 12 item 3)
