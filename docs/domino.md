@@ -110,8 +110,8 @@ T5), MP 0.70, MK1 0.42, inverter P 6 x 1.0 / N 0.42; 55 sites (25.3 um; 26.88 um
 | 10 fF, docs/before_after.md (compare_rows) | 65.5 ps | 59.1 ps |
 | 5 fF, protocol t_a_x | 57.0 ps | 52.3 ps |
 
-The drive-1 cells at 10 fF on urow333 (bench): cd 150.5, cdf 149.5, dfd 129.4, k3 141.4,
-sk2 135.7 ps: they are the iso-delay family and do not aim at 60 ps. cdf_2 pays for its
+The drive-1 cells at 10 fF on urow333 (bench): cd 150.5, cdf 149.5, dfd 134.4 (129.4 before
+its resize), k3 141.4, sk2 135.7 ps: they are the iso-delay family and do not aim at 60 ps. cdf_2 pays for its
 speed in noise margin (UNG 0.86 V) and charge sharing (below).
 
 ## The AND-OR domino: `doma2222o_2` (issue 12 item 3)
@@ -137,7 +137,52 @@ fit). `gen.py` writes the schematic with every stack as two devices and its own 
 The two-high stack costs about 5 ps against cdf_2 at 10 fF on urow333 (61.2 vs 56.7 ps):
 the cell does not meet the mission's 60 ps for the fastest domino, which stays cdf_2's.
 
-RACE_TABLE
+Its race against a static reference from the kit's hs cells on one bench
+(`char/domino/race.py --corner tt|ss`, urowlift.kitref's bench: extracted C netlists, 50 ps
+10-90 % ramp, 10 fF on X; the reference is two `a22oi_N` into a `nand2_M`, every N, M in
+1, 2, 4, the fastest taken; A1 rise -> X rise with A2 high):
+
+<!-- race table: begin (char/domino/table.py --write) -->
+```
+race doma2222o_2 against hs static gates: A1 rise -> X rise (A2 high, the other terms low; the domino in evaluate), extracted (C), tt 25 C 1.80 V, 50 ps 10-90 % input, 10 fF, delays 50-50
+
+ours `urow333__doma2222o_2`                 63.4 ps   area 91.11 um2
+ours `urow272__doma2222o_2`                 72.4 ps   area 70.07 um2
+hs a22oi_1 x 2 + nand2_1                   131.3 ps   area 23.98 um2
+hs a22oi_1 x 2 + nand2_2                   118.4 ps   area 27.17 um2
+hs a22oi_1 x 2 + nand2_4                   143.5 ps   area 33.57 um2
+hs a22oi_2 x 2 + nand2_1                   125.0 ps   area 36.76 um2
+hs a22oi_2 x 2 + nand2_2                   105.2 ps   area 39.96 um2
+hs a22oi_2 x 2 + nand2_4                   122.6 ps   area 46.35 um2
+hs a22oi_4 x 2 + nand2_1                   116.4 ps   area 59.14 um2
+hs a22oi_4 x 2 + nand2_2                    93.2 ps   area 62.34 um2
+hs a22oi_4 x 2 + nand2_4                   106.7 ps   area 68.73 um2
+
+static reference (fastest) = hs a22oi_4 x 2 + nand2_2: 93.2 ps
+ours `urow333__doma2222o_2`: 63.4 ps = 0.68 x the static reference
+ours `urow272__doma2222o_2`: 72.4 ps = 0.78 x the static reference
+```
+
+```
+race doma2222o_2 against hs static gates: A1 rise -> X rise (A2 high, the other terms low; the domino in evaluate), extracted (C), ss 100 C 1.60 V, 50 ps 10-90 % input, 10 fF, delays 50-50
+
+ours `urow333__doma2222o_2`                 93.7 ps   area 91.11 um2
+ours `urow272__doma2222o_2`                110.1 ps   area 70.07 um2
+hs a22oi_1 x 2 + nand2_1                   191.6 ps   area 23.98 um2
+hs a22oi_1 x 2 + nand2_2                   178.6 ps   area 27.17 um2
+hs a22oi_1 x 2 + nand2_4                   217.1 ps   area 33.57 um2
+hs a22oi_2 x 2 + nand2_1                   181.4 ps   area 36.76 um2
+hs a22oi_2 x 2 + nand2_2                   157.9 ps   area 39.96 um2
+hs a22oi_2 x 2 + nand2_4                   184.0 ps   area 46.35 um2
+hs a22oi_4 x 2 + nand2_1                   166.8 ps   area 59.14 um2
+hs a22oi_4 x 2 + nand2_2                   137.9 ps   area 62.34 um2
+hs a22oi_4 x 2 + nand2_4                   157.8 ps   area 68.73 um2
+
+static reference (fastest) = hs a22oi_4 x 2 + nand2_2: 137.9 ps
+ours `urow333__doma2222o_2`: 93.7 ps = 0.68 x the static reference
+ours `urow272__doma2222o_2`: 110.1 ps = 0.80 x the static reference
+```
+<!-- race table: end -->
 
 ## Keeper margin and power at the common delay (urow272, extracted, `bench.py all`)
 
@@ -225,7 +270,7 @@ measured. The AND-OR domino reuses the OR8 floor plan and is built.
   connection"). cd_1's left part is unchanged by this re-sizing (only the inverter P
   changed), so the coordinates still hit the keeper contact; the tests pass.
 - A wrong (AND8) model against the same extracted cell: the protocol fails in evaluate.
-- **AND-OR stack node contacted to the foot** in a copy of `doma2222o_2` (a diffusion
+- **AND-OR stack node contacted to the foot** (tests/test_faults.py) in a copy of `doma2222o_2` (a diffusion
   contact, li and mcon on the uncontacted node of term A's first stack, x 0.81, so A2 is
   bypassed in that stack): caught by **LVS** and by the **domino protocol** (A1 = 1 with
   A2 = 0 evaluates high; the model says low). A stack's own node is the new kind of node
@@ -313,12 +358,16 @@ build/<lib>/char/domor8_dfd_1.slow_<corner>.txt):
 <!-- slow table: begin (char/domino/table.py --write) -->
 | cell | row | corner | dyn at DC, A0 high, X held low (V) | slowest A0 -> X of the 9 points (ps) | points that evaluate |
 |---|---|---|---|---|---|
+| `domor8_cd_1` | urow272 | ss | 0.171 | 2685.6 | 9 of 9 |
+| `domor8_cdf_1` | urow272 | ss | 0.212 | 2434.6 | 9 of 9 |
 | `domor8_dfd_1` | urow272 | ss | 0.743 | 3237.9 | 9 of 9 |
 | `domor8_dfd_1` | urow272 | tt | 0.682 | 2024.3 | 9 of 9 |
 | `domor8_dfd_1` | urow272 | ff | 0.655 | 1482.4 | 9 of 9 |
 | `domor8_dfd_1` | urow333 | ss | 0.671 | 2531.5 | 9 of 9 |
 | `domor8_dfd_1` | urow333 | tt | 0.647 | 1742.2 | 9 of 9 |
 | `domor8_dfd_1` | urow333 | ff | 0.630 | 1290.3 | 9 of 9 |
+| `domor8_k3_1` | urow272 | ss | 0.685 | 3328.4 | 9 of 9 |
+| `domor8_sk2_1` | urow272 | ss | 0.744 | 3386.6 | 9 of 9 |
 <!-- slow table: end -->
 
 The characteriser no longer cuts tables: `char_seq.Plan.check` raises when an output does
