@@ -103,6 +103,20 @@ tt, 50 ps 10-90 % ramps, 10 fF, delays 50 %-50 %), setup and hold by bisection w
 Liberty's criterion.  See that file for the figures and the ratios against the issue's
 targets (CLK->Q <= 0.8x, setup + CLK->Q <= 0.8x, area <= 1.2x).
 
+On urow333 (the kit's row): dfrtp_1 and dfrtp_2 meet all three targets; dfxtp_1,
+dfxtp_2, dfxbp_1 and dfrbp_1 meet both delay targets (CLK->Q 0.62-0.73x, setup + CLK->Q
+0.60-0.69x of the kit's) and dfxbp_1 the area exactly (1.20x); the misses are rows of the
+unmet list below.  Our hold times are near 0 (-10..+26 ps) where the kit's are -25..-70 ps:
+TG1 closes one clock-inverter delay after CLK rises.
+
+### Unmet (issue 14 targets, `docs/flop_compare.md`)
+
+| cell (urow333) | target | cause |
+|---|---|---|
+| dfxtp_1, dfxtp_2, dfxtp_4, dfrbp_1, dfstp_1 | area <= 1.2x | split-gate strips need a 0.81 um gap wherever a gate's contact leaves its strip, and each half has its own clock inverter; the kit's cells pack denser |
+| dfxtp_4 | CLK->Q, setup + CLK->Q <= 0.8x | I_s of 8 fingers hangs on Y, which a one-finger I_m drives through TG2: CLK->Q fall at 10 fF is the slow edge; a buffered output stage is the fix |
+| dfstp_1 | CLK->Q, setup + CLK->Q <= 0.8x | the set is the reset core storing !D: one more stage in front (setup) and behind (CLK->Q) |
+
 ## Metastability window
 
 `char/flop/meta.py` (run by `make lib`) sweeps the data arrival before the CLK edge and
