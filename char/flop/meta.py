@@ -181,10 +181,12 @@ def main(argv=None) -> int:
     ap.add_argument("--lib", nargs="+", default=["urow272", "urow333"])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--svg-only", action="store_true",
+                    help="redraw the figures from the saved sweeps (after a Liberty change)")
     a = ap.parse_args(argv)
     jobs = [(lib, cell, a.corner) for lib in a.lib for cell in (a.cells or flops())]
     with ProcessPoolExecutor(a.jobs) as ex:
-        for lib, cell, data in ex.map(_job, jobs):
+        for lib, cell, data in (map(_saved, jobs) if a.svg_only else ex.map(_job, jobs)):
             d = ROOT / "docs" / "datasheets" / lib / "img"
             d.mkdir(parents=True, exist_ok=True)
             setup = _liberty_setup(lib, cell)
@@ -193,6 +195,12 @@ def main(argv=None) -> int:
             print(f"{lib}__{cell}: boundary rise {data['rise']['boundary_ps']:.2f} ps, "
                   f"fall {data['fall']['boundary_ps']:.2f} ps", flush=True)
     return 0
+
+
+def _saved(job):
+    lib, cell, _ = job
+    p = ROOT / "docs" / "datasheets" / lib / "img" / f"{cell}.meta.json"
+    return lib, cell, json.loads(p.read_text())
 
 
 def _job(job):
