@@ -416,18 +416,28 @@ def cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
 # ---------------------------------------------------------------- flip-flops
 # Rising-edge D flip-flops (df*): Q takes D at CLK's rising edge; RESET_B / SET_B
 # (active low, asynchronous) force Q to 0 / 1.  Every run first loads a known Q with a
-# short CLK pulse (PRE: rising edge at 0.1 ns, falling at 0.4 ns, D changing at
-# 0.55 ns with CLK low), so that no role depends on the bistable start.
-PRE_RISE, PRE_FALL, PRE_D = 0.1e-9, 0.4e-9, 0.55e-9
+# CLK pulse (PRE), so that no role depends on the bistable start.  The pulse stays high
+# until Q has crossed: the slave's feedback C4 takes Q, so a CLK fall before Q's 50 %
+# point restores the old value (a 0.3 ns pulse lost it at ss into 58.6 and 151 fF).
+# (rise, fall, D's loading edge, breakpoint) per kind of run; the delay runs' edges then
+# come at T1F and T2F, the constraint runs keep TC with a +-SPAN_F bracket and pulse at TPF.
+PRE = {"delay": (0.1e-9, 2.5e-9, 2.8e-9, 3.35e-9), "cons": (0.1e-9, 1.2e-9, 1.4e-9, 1.85e-9)}
+T1F, T2F = 3.5e-9, 9.5e-9
+SPAN_F = 1.2e-9         # setup/hold/recovery/removal (D's earliest ramp then starts after PRE)
+TPF = 4.5e-9            # a measured pulse's leading edge (its ramp starts after PRE)
 
 
-def _pre_clk(start: int = 0) -> Wave:
+def _pre_clk(start: int = 0, kind: str = "cons") -> Wave:
     """CLK with the loading pulse: low-high-low (start 0), or high-low-high (start 1).
-    The flat 'edge' at 0.85 ns is a breakpoint: without a time point there, one long
-    step from the end of D's loading edge (0.61 ns, supply current still flowing) to
-    the measured edge put a ramp of current into the energy window (9 fC at one load)."""
-    return (Wave(start).start(PRE_RISE, 1 - start, AUXR).start(PRE_FALL, start, AUXR)
-            .start(0.85e-9, start, 0.01e-9))
+    The flat 'edge' at the breakpoint: without a time point there, one long step from
+    the end of D's loading edge (supply current still flowing) to the measured edge put
+    a ramp of supply current into the energy window (9 fC at one load)."""
+    r, f, _, bp = PRE[kind]
+    return Wave(start).start(r, 1 - start, AUXR).start(f, start, AUXR).start(bp, start, 0.01e-9)
+
+
+def _pre_d(kind: str = "cons") -> float:
+    return PRE[kind][2]
 
 
 def flop_delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
@@ -435,29 +445,30 @@ def flop_delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
     roles = []
     # CLK -> Q, one slot per output direction: Q loaded with the complement, D changed
     # with CLK low, then the measured rising edge
+    _, fall, d0, _ = PRE["delay"]
     for lvl in (1, 0):
-        w = {"CLK": _pre_clk().start(T1, 1, s), "D": Wave(1 - lvl).start(PRE_D, lvl, AUXR)}
-        caps = [("CLK", "rise", T1 - E_PRE, T2 - E_PRE),
-                ("CLK", "fall", PRE_FALL - E_PRE, PRE_D - E_PRE)]
+        w = {"CLK": _pre_clk(0, "delay").start(T1F, 1, s), "D": Wave(1 - lvl).start(d0, lvl, AUXR)}
+        caps = [("CLK", "rise", T1F - E_PRE, T2F - E_PRE),
+                ("CLK", "fall", fall - E_PRE, d0 - E_PRE)]
         roles.append(DelayRole("CLK", _with_idle(ci, w), [
-            Edge("CLK", "rise", T1, _outs(ci, lvl), T1 - E_PRE, T2 - E_PRE)],
+            Edge("CLK", "rise", T1F, _outs(ci, lvl), T1F - E_PRE, T2F - E_PRE)],
             caps if lvl else []))
     # asynchronous pins: the forced value from the other one, then released (no output edge)
     for p, q in ASYNC.items():
         if p not in ci.inputs:
             continue
-        w = {"CLK": _pre_clk(), "D": Wave(1 - q), p: Wave(1).start(T1, 0, s).start(T2, 1, s)}
+        w = {"CLK": _pre_clk(0, "delay"), "D": Wave(1 - q), p: Wave(1).start(T1F, 0, s).start(T2F, 1, s)}
         roles.append(DelayRole(p, _with_idle(ci, w), [
-            Edge(p, "fall", T1, _outs(ci, q), T1 - E_PRE, T2 - E_PRE),
-            Edge(p, "rise", T2, [], T2 - E_PRE, W2)],
-            [(p, "fall", T1 - E_PRE, T2 - E_PRE), (p, "rise", T2 - E_PRE, W2)]))
+            Edge(p, "fall", T1F, _outs(ci, q), T1F - E_PRE, T2F - E_PRE),
+            Edge(p, "rise", T2F, [], T2F - E_PRE, W2)],
+            [(p, "fall", T1F - E_PRE, T2F - E_PRE), (p, "rise", T2F - E_PRE, W2)]))
     # the data pins' capacitance and energy, CLK low (the master open)
     for p in [x for x in ci.inputs if x not in ASYNC and x != "CLK"]:
-        w = {p: Wave(0).start(T1, 1, s).start(T2, 0, s)}
+        w = {p: Wave(0).start(T1F, 1, s).start(T2F, 0, s)}
         roles.append(DelayRole(f"cap_{p}", _with_idle(ci, w), [
-            Edge(p, "rise", T1, [], T1 - E_PRE, T2 - E_PRE),
-            Edge(p, "fall", T2, [], T2 - E_PRE, W2)],
-            [(p, "rise", T1 - E_PRE, T2 - E_PRE), (p, "fall", T2 - E_PRE, W2)], loads=(0,)))
+            Edge(p, "rise", T1F, [], T1F - E_PRE, T2F - E_PRE),
+            Edge(p, "fall", T2F, [], T2F - E_PRE, W2)],
+            [(p, "rise", T1F - E_PRE, T2F - E_PRE), (p, "fall", T2F - E_PRE, W2)], loads=(0,)))
     return roles
 
 
@@ -473,24 +484,24 @@ def flop_cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
         # setup: Q loaded 1-lvl, D moves to lvl s before the edge, Q must take lvl
         w = {"CLK": edge, "D": Wave(1 - lvl).to(Aff(TC, -1), lvl, rd)}
         roles.append(ConsRole(f"setup_{_dir(lvl)}", "D", "CLK", _with_idle(ci, w),
-                              Check("capture", "Q", lvl, Aff(TC), rc), -SPAN, SPAN, SPAN))
+                              Check("capture", "Q", lvl, Aff(TC), rc), -SPAN_F, SPAN_F, SPAN_F))
     for lvl in (1, 0):
         # hold: D = 1-lvl through the edge (Q loaded lvl before), moving to lvl h after
         # it; Q must take 1-lvl
-        w = {"CLK": edge, "D": Wave(lvl).start(PRE_D, 1 - lvl, AUXR).to(Aff(TC, 1), lvl, rd)}
+        w = {"CLK": edge, "D": Wave(lvl).start(_pre_d(), 1 - lvl, AUXR).to(Aff(TC, 1), lvl, rd)}
         roles.append(ConsRole(f"hold_{_dir(lvl)}", "D", "CLK", _with_idle(ci, w),
-                              Check("capture", "Q", 1 - lvl, Aff(TC), rc), -SPAN, SPAN, SPAN))
+                              Check("capture", "Q", 1 - lvl, Aff(TC), rc), -SPAN_F, SPAN_F, SPAN_F))
     for lvl in (1, 0):
         # CLK high pulse (rising edge at TP): Q must take lvl and keep it
-        w = {"CLK": _pre_clk().to(TP, 1, rc).to(Aff(TP) + P, 0, rc),
-             "D": Wave(1 - lvl).start(PRE_D, lvl, AUXR)}
+        w = {"CLK": _pre_clk().to(TPF, 1, rc).to(Aff(TPF) + P, 0, rc),
+             "D": Wave(1 - lvl).start(_pre_d(), lvl, AUXR)}
         roles.append(ConsRole(f"mpw_hi{lvl}", "CLK", "CLK", _with_idle(ci, w),
-                              Check("capture", "Q", lvl, Aff(TP), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
+                              Check("capture", "Q", lvl, Aff(TPF), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
         # CLK low pulse (from high): the master must take lvl for the rising edge after it
-        w = {"CLK": _pre_clk(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc),
-             "D": Wave(1 - lvl).start(PRE_D, lvl, AUXR)}
+        w = {"CLK": _pre_clk(1).to(TPF, 0, rc).to(Aff(TPF) + P, 1, rc),
+             "D": Wave(1 - lvl).start(_pre_d(), lvl, AUXR)}
         roles.append(ConsRole(f"mpw_lo{lvl}", "CLK", "CLK", _with_idle(ci, w),
-                              Check("capture", "Q", lvl, Aff(TP) + P, rc), rc, rc + PW_SPAN,
+                              Check("capture", "Q", lvl, Aff(TPF) + P, rc), rc, rc + PW_SPAN,
                               rc + PW_SPAN))
     for p, q in ASYNC.items():
         if p not in ci.inputs:
@@ -498,15 +509,15 @@ def flop_cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
         # recovery: released s before the edge, which must load D = 1-q
         w = {"CLK": Wave(0).to(TC, 1, rc), "D": Wave(1 - q), p: Wave(0).to(Aff(TC, -1), 1, rd)}
         roles.append(ConsRole(f"recovery_{p}", p, "CLK", _with_idle(ci, w),
-                              Check("capture", "Q", 1 - q, Aff(TC), rc), -SPAN, SPAN, SPAN))
+                              Check("capture", "Q", 1 - q, Aff(TC), rc), -SPAN_F, SPAN_F, SPAN_F))
         # removal: released h after the edge, which then must not load D
         w = {"CLK": Wave(0).to(TC, 1, rc), "D": Wave(1 - q), p: Wave(0).to(Aff(TC, 1), 1, rd)}
         roles.append(ConsRole(f"removal_{p}", p, "CLK", _with_idle(ci, w),
-                              Check("steady", "Q", q, t_from=Aff(0.7e-9)), -SPAN, SPAN, SPAN))
+                              Check("steady", "Q", q, t_from=Aff(0.7e-9)), -SPAN_F, SPAN_F, SPAN_F))
         # pulse width: Q loaded 1-q (D = 1-q), a pulse of p must force q for good
-        w = {"CLK": _pre_clk(), "D": Wave(1 - q), p: Wave(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc)}
+        w = {"CLK": _pre_clk(), "D": Wave(1 - q), p: Wave(1).to(TPF, 0, rc).to(Aff(TPF) + P, 1, rc)}
         roles.append(ConsRole(f"mpw_{p}", p, p, _with_idle(ci, w),
-                              Check("capture", "Q", q, Aff(TP), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
+                              Check("capture", "Q", q, Aff(TPF), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
     return roles
 
 
@@ -734,7 +745,7 @@ class Plan:
         """A flip-flop's states have no unique DC solution (the operating point of a
         closed latch can settle at its metastable point, a crowbar current): the state is
         loaded in a transient instead (D from the start, the loading CLK pulse, CLK at
-        its level from 1 ns) and the supply current averaged over its last 0.5 ns."""
+        its level from 2 ns) and the supply current averaged over its last 0.5 ns."""
         ctl = []
         for n in slots:
             ci, k = self.slots[n][:2]
@@ -744,7 +755,7 @@ class Plan:
             waves = idle_waves(ci)
             waves.update({p: Wave(st[k][p]) for p in ci.inputs if p != "CLK"})
             clk = _pre_clk()
-            waves["CLK"] = clk.start(1e-9, 1, AUXR) if st[k]["CLK"] else clk
+            waves["CLK"] = clk.start(2e-9, 1, AUXR) if st[k]["CLK"] else clk
             ctl += self._alter(n, waves)
         # tmax 0.1 ns: with the delay grid's 1 ns no time point may fall in the window
         ctl.append(f"tran {self.steps.tstep:.6g} 3.2e-09 0 1e-10")
