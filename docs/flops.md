@@ -116,6 +116,7 @@ TG1 closes one clock-inverter delay after CLK rises.
 | dfxtp_1, dfxtp_2, dfxtp_4, dfrbp_1, dfstp_1 | area <= 1.2x | split-gate strips need a 0.81 um gap wherever a gate's contact leaves its strip, and each half has its own clock inverter; the kit's cells pack denser |
 | dfxtp_4 | CLK->Q, setup + CLK->Q <= 0.8x | I_s of 8 fingers hangs on Y, which a one-finger I_m drives through TG2: CLK->Q fall at 10 fF is the slow edge; a buffered output stage is the fix |
 | dfstp_1 | CLK->Q, setup + CLK->Q <= 0.8x | the set is the reset core storing !D: one more stage in front (setup) and behind (CLK->Q) |
+| all | CLK high pulse independent of the load | the slave's feedback C4 takes Q (as the latch family's C2 does): a CLK fall before Q's 50 % point restores the old value, so the minimum high pulse grows with the load on Q (a 0.3 ns pulse failed at ss into 58.6 fF and 151 fF, found by the characterisation's loading pulse); the Liberty's min_pulse_width is measured at 8.8 fF per drive.  Fix: feed C4 from Y through its own small inverter |
 
 ## Metastability window
 
