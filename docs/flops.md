@@ -1,6 +1,6 @@
 # Flip-flops on the 2.72 um row and, retargeted, on the 3.33 um row (issue 14)
 
-Status: **9 cells** through every sign-off step on both rows (urow272 drawn, urow333 from
+Status: **8 cells** through every sign-off step on both rows (urow272 drawn, urow333 from
 `urowlift retarget` with no site growth: sch, Magic DRC full, KLayout deck, ext, LVS,
 sim_tt, sim_ss, LEF, kit XOR): `dfxtp_1`, `dfxtp_2`, `dfxtp_4`, `dfxbp_1`, `dfrtp_1`,
 `dfrtp_2`, `dfrbp_1`, `dfstp_1`; Liberty ff groups at three corners, timing Verilog,
@@ -130,5 +130,5 @@ shows the curve (CLK->Q grows without bound at the boundary) with the Liberty se
 * Area: every cell but dfrtp_1 is wider than 1.2x the kit's hs cell (docs/flop_compare.md):
   the latch family's split-gate strips need a gap (0.81 um) wherever a gate's contact
   leaves its strip; the kit packs its flip-flops denser.
-* The characterisation adds 18 cells of 11-14 constraint roles each to every corner's
+* The characterisation adds 16 cells of 8-11 constraint roles each to every corner's
   session (about 1 min per cell on a loaded machine).
