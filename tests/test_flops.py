@@ -166,11 +166,12 @@ def test_every_flop_has_its_liberty_groups(lib):
 
 
 def test_liberty_check_catches_a_missing_hold():
-    text = tt_lib("urow272").read_text()
+    text = tt_lib("urow333").read_text()
+    assert not ff_problems(libread.parse(text), "urow333__dfxtp_1")
     g = libread.parse(text.replace("timing_type : hold_rising;", "timing_type : hold_falling;"))
-    assert "D setup/hold" in ff_problems(g, "urow272__dfxtp_1")
+    assert "D setup/hold" in ff_problems(g, "urow333__dfxtp_1")
     g = libread.parse(text.replace("timing_type : removal_rising;", "timing_type : removal_falling;"))
-    assert "RESET_B recovery/removal" in ff_problems(g, "urow272__dfrtp_1")
+    assert "RESET_B recovery/removal" in ff_problems(g, "urow333__dfrtp_1")
 
 
 # ---------------------------------------------------------------- Yosys dfflibmap
@@ -194,7 +195,11 @@ def test_dfflibmap_check_fails_without_ff_groups(tmp_path):
     # the planted fault: the same Liberty with its ff groups renamed away
     bad = tmp_path / "noff.lib"
     bad.write_text(tt_lib("urow333").read_text().replace("ff (\"IQ\"", "ff_removed (\"IQ\""))
-    counts = ffmap.mapped(bad, "gcd", [GCD])
+    try:
+        counts = ffmap.mapped(bad, "gcd", [GCD])
+    except RuntimeError as e:        # Yosys refuses: no flip-flop cell to legalise onto
+        assert "cannot be legalized" in str(e), e
+        return
     assert ffmap.unmapped(counts)
 
 

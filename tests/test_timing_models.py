@@ -64,8 +64,9 @@ def _bench(name: str, full: str, block: str) -> tuple[str, str, list]:
         setup = _num(block, r"\$setuphold\(posedge CLK, posedge D, ([\d.]+)")
         assert setup > 0, "no positive setup limit to violate"
         head = block.split(";")[0]
-        conn = ".CLK(c), .D(d), .Q(q)" + "".join(f", .{p}(1'b1)" for p in ("RESET_B", "SET_B") if p in head)
-        conn += ", .Q_N()" if "Q_N" in head else ""
+        ports = set(re.findall(r"\w+", head))
+        conn = ".CLK(c), .D(d), .Q(q)" + "".join(f", .{p}(1'b1)" for p in ("RESET_B", "SET_B") if p in ports)
+        conn += ", .Q_N()" if "Q_N" in ports else ""
         stim = (f"c = 0; d = 0;\n    #5 d = 1;\n    #5 c = 1;\n    #5 c = 0; d = 0;\n    #5 c = 1;\n"
                 f"    #5 c = 0;\n    #{5 - setup / 2:.4f} d = 1;\n    #{setup / 2:.4f} c = 1;\n")
         expect = [(10 + r - 0.01, "x"), (10 + r + 0.01, "1"), (20 + f - 0.01, "1"), (20 + f + 0.01, "0"),
