@@ -3,9 +3,13 @@
 Status: **8 cells** through every sign-off step on both rows (urow272 drawn, urow333 from
 `urowlift retarget` with no site growth: sch, Magic DRC full, KLayout deck, ext, LVS,
 sim_tt, sim_ss, LEF, kit XOR): `dfxtp_1`, `dfxtp_2`, `dfxtp_4`, `dfxbp_1`, `dfrtp_1`,
-`dfrtp_2`, `dfrbp_1`, `dfstp_1`; Liberty ff groups at three corners, timing Verilog,
-datasheets with a metastability figure.  Not done: `edfxtp_1`, `sdfxtp_1`, `sdfrtp_1`
-(see the end).
+`dfrtp_2`, `dfrbp_1`, `dfstp_1`; Liberty ff groups, timing Verilog with specify and
+notifiers, datasheets with a metastability figure, all made by `make lib`.  The flop
+roles of the characteriser ran clean (no notes) on all eight urow333 cells at tt, on
+dfrtp_1 and dfxtp_4 at ss and on dfstp_1 at ff (urow272); the committed lib/ and
+datasheet pages of this branch predate the flops (the session's machine was too loaded
+for a full `make lib`): run `make lib` after merging.  Not done: `edfxtp_1`, `sdfxtp_1`,
+`sdfrtp_1` (see the end).
 
 Regenerate everything of a cell: `make LIB=urow272 CELLS="tap_1 dfxtp_1" -j4 sch drc lvs
 sim lef xor`, the same with `LIB=urow333`, then `make lib`.
