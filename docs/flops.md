@@ -5,8 +5,10 @@ Status: **8 cells** through every sign-off step on both rows (urow272 drawn, uro
 sim_tt, sim_ss, LEF, kit XOR): `dfxtp_1`, `dfxtp_2`, `dfxtp_4`, `dfxbp_1`, `dfrtp_1`,
 `dfrtp_2`, `dfrbp_1`, `dfstp_1`; Liberty ff groups, timing Verilog with specify and
 notifiers, datasheets with a metastability figure, all made by `make lib`.  The flop
-roles of the characteriser ran clean (no notes) on all eight urow333 cells at tt, on
-dfrtp_1 and dfxtp_4 at ss and on dfstp_1 at ff (urow272); the committed lib/ and
+roles of the characteriser ran clean (no notes) on all eight urow333 cells at tt, at
+ss_100C on dfrtp_1, dfxtp_4 (urow272), dfxbp_1, dfrbp_1 (urow333), at ff_n40C on dfstp_1
+(urow272), dfrtp_1, dfxbp_1 (urow333) and at ss_n40C on dfstp_1, dfxtp_4 (urow333), about
+75 s per cell and corner on this (loaded) machine; the committed lib/ and
 datasheet pages of this branch predate the flops (the session's machine was too loaded
 for a full `make lib`): run `make lib` after merging.  Not done: `edfxtp_1`, `sdfxtp_1`,
 `sdfrtp_1` (see the end).
