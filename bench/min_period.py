@@ -105,14 +105,16 @@ def next_points(trials: list[dict], corner: str, start: float, res: float, k: in
     elif hi is not None and lo is not None:
         pts = [lo + (hi - lo) * (i + 1) / (k + 1) for i in range(k)]
     elif hi is not None:
+        # below the lowest closing period by its slack, then in steps of it
         t = next(t for t in ok if t["period"] == hi)
-        g = hi - max(t["sta"][corner]["setup_ws"], 2 * res)
-        pts = [g * (1 - 0.05 * i) for i in range(k)]
+        d = max(t["sta"][corner]["setup_ws"], 2 * res)
+        pts = [hi - d * (i + 1) for i in range(k)]
     else:
+        # above the highest failing period by its negative slack, then in steps of it
         t = next(t for t in bad if t["period"] == lo)
         s = (t.get("sta") or {}).get(corner, {})
-        g = lo + max(-s.get("setup_ws", -0.25 * lo), 2 * res)
-        pts = [g * (1 + 0.05 * i) for i in range(k)]
+        d = max(-s.get("setup_ws", -0.25 * lo), 2 * res)
+        pts = [lo + d * (i + 1) for i in range(k)]
     out = []
     for p in pts:
         p = grid(p, res)
@@ -121,9 +123,25 @@ def next_points(trials: list[dict], corner: str, start: float, res: float, k: in
     return out
 
 
+def earlier_trials(block: str, corner: str) -> list[dict]:
+    """Trials of an earlier search of this block that finished (--resume)."""
+    out = []
+    for f in sorted((OUT / block).glob("p*/signoff.json")):
+        r = json.loads(f.read_text())
+        if "sta" in r:
+            r["period"] = float(f.parent.name[1:])
+            r["closes"] = closes(r, corner)
+            out.append(r)
+    return out
+
+
 def search(block: str, start: float, res: float, cores: int, corner: str, max_trials: int,
-           parallel: int) -> dict:
-    trials: list[dict] = []
+           parallel: int, resume: bool = False) -> dict:
+    trials: list[dict] = earlier_trials(block, corner) if resume else []
+    if trials:
+        print(f"[min_period {block}] resumed: " + ", ".join(
+            f"{t['period']:g} {'closes' if t['closes'] else 'fails'}" for t in trials), flush=True)
+    max_trials += len(trials)
     per = max(1, cores // parallel)
     while len(trials) < max_trials:
         pts = next_points(trials, corner, start, res, min(parallel, max_trials - len(trials)))
@@ -180,6 +198,7 @@ def main() -> int:
     ap.add_argument("--corner", default="tt", choices=list(CORNERS))
     ap.add_argument("--max-trials", type=int, default=12)
     ap.add_argument("--parallel", type=int, default=1, help="trials at a time (cores are shared)")
+    ap.add_argument("--resume", action="store_true", help="start from the finished trials of the last search")
     ap.add_argument("--table", action="store_true", help="print the table of the blocks measured")
     a = ap.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
@@ -190,7 +209,7 @@ def main() -> int:
             return 1
         m = re.search(r"^set clk_period (\S+)", sdc, re.M)
         start = a.start or float(m.group(1))
-        res = search(block, start, a.res, a.cores, a.corner, a.max_trials, a.parallel)
+        res = search(block, start, a.res, a.cores, a.corner, a.max_trials, a.parallel, a.resume)
         (OUT / f"{block}.json").write_text(json.dumps(res, indent=1) + "\n")
         print(HEAD)
         print(row(res))
