@@ -186,6 +186,45 @@ is that area over the core area.
   hold with the tt Liberty only; without the margin the input path d[7] ->
   dlxtn_1 met hold at tt (+0.092) and missed it at ss by 86 ps.
 
+## gcd: the flow's RTL on our cells (issue 15)
+
+`flow/blocks/gcd` builds `$FLOW_HOME/designs/src/gcd/gcd.v` unchanged on
+urow333; `flow/blocks/gcd_hs` builds the same file with the same settings on
+the kit's hs cells (`$FLOW_HOME/platforms/sky130hs`). Settings: those of the
+flow's own `designs/sky130hs/gcd/config.mk` (`ABC_AREA = 1`, no adder map,
+`CORE_UTILIZATION = 50`, `PLACE_DENSITY_LB_ADDON = 0.1`, `TNS_END_PERCENT =
+100`). One SDC for both (`flow/blocks/gcd/constraint.sdc`): the flow's own,
+clock `core_clock` on `clk`, input and output delay 0.2 x period on every
+non-clock port; the period is the literal `set clk_period 2.4` (the flow reads
+it with sed for abc) unless `CLK_PERIOD` is set.
+
+### Minimum period (`bench/min_period.py`, `make min-period`)
+
+A benchmark, not a test. Each trial runs the whole flow at period P
+(`CLK_PERIOD`; abc gets the same figure through `ABC_CLOCK_PERIOD_IN_PS`, as
+the flow would read it from a literal SDC) in `build/bench/min_period/<block>/pP/`,
+then `block.stage_sta` (OpenSTA, the flow's SPEF, every corner). P closes when
+the worst setup and hold slack at tt are >= 0. The nearest trial's slack
+gives the next periods until a closing and a failing one bracket the minimum,
+then k-section on a 10 ps grid (`--parallel k` trials at a time).
+`--resume` starts from the finished trials. The flow re-optimises at every
+period, so closure is not monotonic: the answer is the lowest period that
+closed, with the highest failing one below it.
+
+    .venv/bin/python bench/min_period.py gcd_hs --start 2.34 --parallel 3 --cores 3
+    .venv/bin/python bench/min_period.py --table
+
+Measured 2026-12-16 (8 trials: 2.20, 2.27, 2.34, 2.35, 2.37 fail; 2.36, 2.38,
+2.40 close):
+
+| block | platform | min period (ns) at corner (highest failing below) | slack there setup / hold | other corners setup / hold (ns) | cell area (um2) | core (um2) | power tt at min period (mW) | power tt at 1.0 ns (mW) | logic instances | flip-flops | trials |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gcd_hs | sky130hs | 2.36 (2.35 fails) | 0.009 / 0.218 | ss no Liberty; ff_n40C_1v95 no Liberty | 3980.0 | 6213 | 2.955 | 6.973 | 367 | 35 | 8 |
+
+The platform has Liberty at tt 25 C and tt 100 C only, so the hs gcd has no
+ss figure. Issue 15's target for ours: <= 0.8 x 2.36 = 1.89 ns at tt, with no
+more than 3980 um2 of cells.
+
 ## Step times
 
 Seconds from `signoff.json`, from a clean clone's `taskset -c 0,1 bash .ci/run`
