@@ -39,6 +39,9 @@ from .signoff import KLAYOUT_DECK, MAGICRC, SignoffError, klayout_count, run
 BLOCKS = ROOT / "flow/blocks"
 BUILD = ROOT / "build/blocks"
 NETGEN_SETUP = ROOT / "flow/netgen/urow333_setup.tcl"
+# where the urow333 platform is written (UROW_PLATFORM_ROOT: a second build
+# beside a running one, e.g. another cell set)
+PLATFORMS = Path(os.environ.get("UROW_PLATFORM_ROOT", ROOT / "build/platform"))
 # Every corner of our Liberty is timed.  The two the blocks were first signed
 # off at keep their short keys (tt, ss); the others go by their full name.
 SHORT = {"tt_025C_1v80": "tt", "ss_100C_1v60": "ss"}
@@ -79,7 +82,7 @@ class Block:
 
     @property
     def platform_dir(self) -> Path:
-        return (ROOT / "build/platform" / self.platform if self.ours
+        return (PLATFORMS / self.platform if self.ours
                 else FLOW_HOME / "platforms" / self.platform)
 
     def out(self, suffix: str) -> Path:
@@ -111,7 +114,7 @@ def stage_flow(b: Block, cores: int) -> dict[str, int]:
             raise BlockError(f"{b.name}: generating {b.top}.v: {e}")
     if b.ours:
         try:
-            build_platform(b.platform)
+            build_platform(b.platform, out=b.platform_dir)
         except PlatformError as e:
             raise BlockError(str(e))
         check_liberty(b)
