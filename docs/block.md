@@ -225,6 +225,32 @@ The platform has Liberty at tt 25 C and tt 100 C only, so the hs gcd has no
 ss figure. Issue 15's target for ours: <= 0.8 x 2.36 = 1.89 ns at tt, with no
 more than 3980 um2 of cells.
 
+### gcd on urow333 before the cells are on main (test merge)
+
+Run 2026-12-16 on a throw-away merge of main (508b037), wip-gates-sp
+(fe64bcf), wip-flops (a6296e3) and wip-gates-misc (357124c): 74 cells.
+The new cells had no Liberty yet, so the flow ran with
+`bench/stub_liberty.py` (functions from the cells' models, areas from their
+LEF, made-up scalar delays; `UROW_BLOCK_EXTRA_LIBS`, timing not reported) and
+`GPL_TIMING_DRIVEN=0` (with scalar delays the timing-driven placer's
+rebuffering made no progress in 15 min).
+
+- Synthesis of the unchanged gcd.v works on our cells alone: 397 cells,
+  3924 um2 (Yosys, area mapping): 35 `dfxtp_1` (1231 um2, 31 %; 35.2 um2 each
+  against 27.2 um2 for the kit's hs dfxtp_1), nor2_1 109, clkinv_1 52,
+  nand2_1 35, o21ai_1 32, a21oi_1 25, a31oi_1 18, nand3_1 17, clkbuf_1 14,
+  nand2b_1 13, and a few of the others. No kit cell.
+- Detailed routing left met1 spacing violations for many iterations, at pins
+  of `dfxtp_1` (local x 1.18 and 5.76, y 1.95, near CLK), `nor2_1`,
+  `clkinv_1`, `o21ai_1` and `a211oi_1` (reports
+  `build/blocks/gcd/reports/urow333/gcd/base/5_route_drc.rpt-5.rpt`): cell
+  pin access, for the cell owners.
+- allcells with all 74 cells (generated instances for the 51 new ones): every
+  cell placed, LVS match, but one Magic error and KLayout ct.1 (1) + ct.1_a (2)
+  at the router's mcon on a pin of `u_g_dfrtp_2` (cell-local x 7.20-7.37,
+  y 1.20-1.37, MX): the via partially overlaps the cell's own contact
+  ("can't abut or partially overlap between subcells", mcon.1).
+
 ## Step times
 
 Seconds from `signoff.json`, from a clean clone's `taskset -c 0,1 bash .ci/run`
