@@ -247,11 +247,19 @@ rebuffering made no progress in 15 min).
   against 27.2 um2 for the kit's hs dfxtp_1), nor2_1 109, clkinv_1 52,
   nand2_1 35, o21ai_1 32, a21oi_1 25, a31oi_1 18, nand3_1 17, clkbuf_1 14,
   nand2b_1 13, and a few of the others. No kit cell.
-- Detailed routing left met1 spacing violations for many iterations, at pins
-  of `dfxtp_1` (local x 1.18 and 5.76, y 1.95, near CLK), `nor2_1`,
-  `clkinv_1`, `o21ai_1` and `a211oi_1` (reports
-  `build/blocks/gcd/reports/urow333/gcd/base/5_route_drc.rpt-5.rpt`): cell
-  pin access, for the cell owners.
+- Routed and signed off: Magic full DRC 0, KLayout deck 0, netgen LVS
+  match (against the cells' schematics), router antenna check 0 net / 0 pin
+  violations (no diode cell yet, repair off). 458 logic cells (35 dfxtp_1,
+  53 buf_2 port buffers, 22 CTS clock buffers and the synthesised gates),
+  4657.7 um2 of cells with taps (the hs gcd: 3980.0), core 7313 um2 (6213).
+  Timing not reported (stub Liberty).
+- Detailed routing needed 11 iterations and 1390 CPU-s (the whole flow 1507
+  CPU-s against 156 for the hs gcd): met1 spacing violations stayed for many
+  iterations at pins of `dfxtp_1` (cell-local x 1.18 and 5.76, y 1.95, near
+  CLK), `nor2_1`, `clkinv_1`, `o21ai_1` and `a211oi_1` (router reports of
+  iterations 5 and 10). Cell pin access, for the cell owners; until it is
+  fixed gcd costs CI about 12 min of detailed routing on 2 cores instead of
+  about 2.
 - allcells with all 74 cells (generated instances for the 51 new ones): every
   cell placed, LVS match, but one Magic error and KLayout ct.1 (1) + ct.1_a (2)
   at the router's mcon on a pin of `u_g_dfrtp_2` (cell-local x 7.20-7.37,
