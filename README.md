@@ -29,7 +29,7 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 | `flow/` | Magic batch scripts (draw, DRC + GDS, extraction, LEF; block DRC and extraction) |
 | `flow/platform/`, `flow/blocks/`, `flow/netgen/` | the OpenROAD platform templates for urow333, the block configs (Verilog, SDC, config.mk), the netgen setup for blocks of our cells (docs/block.md) |
 | `cells/common/latch.tcl`, `domino.tcl` | the latch/clock-gate and domino families' own drawing procedures |
-| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` (+ `char_seq.py`: clocked cells' arcs and bisected checks, `liberty_seq.py`: their Liberty groups and Verilog timing models, `chargrid.py`: the shared grid, `models.py`: the cut-down model file) + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py`, `platform.py` + `block.py` (OpenROAD platform, routed-block sign-off) |
+| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` (+ `char_seq.py`: clocked cells' arcs and bisected checks, `liberty_seq.py`: their Liberty groups and Verilog timing models, `chargrid.py`: the shared grid, `models.py`: the cut-down model file) + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py`, `platform.py` + `block.py` + `allcells.py` (OpenROAD platform, routed-block sign-off, the every-cell block's Verilog) |
 | `char/` | family benches: `char/latch/` (setup/hold, D->Q, glitch sweep), `char/domino/` (sizing, UNG, charge sharing, power) |
 | `lib/<lib>/` | committed views: cell LEF from Magic, Liberty per corner, `<lib>.v`, `<lib>_timing.v`, `<lib>_site.lef`, `<lib>_tracks.tcl` |
 | `bench/` | benchmarks (not tests) |
@@ -52,4 +52,4 @@ makes urow333; `make before-after` measures both rows; `make sch`, `make drc`,
 `make lvs`, `make sim`, `make lef`, `make xor` run one step for every cell
 of `LIB` (default urow272; `make LIB=urow333 drc`; `make -j` runs cells in parallel); `make signoff` runs them all with
 `-k -j$(nproc)` and prints the table; `make lib` characterises (docs/characterization.md);
-`make block` builds the urow333 platform under build/platform/ and routes and signs off the blocks (docs/block.md); `make block-compare` builds the OR8 bank from the kit's hs cells for comparison; `make check` adds the blocks and the tests.
+`make block` builds the urow333 platform under build/platform/ and routes and signs off the blocks (docs/block.md; allcells is generated from the cell list by `allcells.py`); `make block-compare` builds the OR8 bank and the flow's gcd from the kit's hs cells for comparison; `make min-period` measures the minimum clock period of gcd and gcd_hs (bench/min_period.py, a benchmark); `make check` adds the blocks and the tests.
