@@ -176,26 +176,40 @@ proc cx_mux_core {c0 {xpo 0.31}} {
     return [dict create d0 $g1 d1 $xp s $c4 z $c3 i1 $i1 c4 $c4 c2 $c2]
 }
 
-# Output inverter after cx_mux_core (a mux2 from the inverting core): nf
-# fingers of 0.65/1.00 (sc_stage, full row widths) after a diffusion break
-# from the select inverter; its input pad at its first column (mid track).
-# Z reaches it on met1: from c3's li1 at y 1.85 (between the P row's m track
-# and the core's pin pads) right to the first column, then down to the pad.
-# Returns the x of the output's first drain column.
-proc cx_mux_out {p nf} {
+# Output inverters after cx_mux_core (a mux2 from the inverting core): spec
+# is a finger count (one stage of nf x 0.65/1.00) or a list of stages
+# {nf wn wp} (an odd number: X = !Z), drawn by sc_stage at full row widths
+# after a diffusion break from the select inverter; the first stage's input
+# pad at its first column (mid track), each later one fed as in sc_chain.
+# Z reaches the first pad on met1: from c3's li1 at y 1.85 (between the P
+# row's m track and the core's pin pads) right to the first column, then down.
+# Returns the x of the site centre where X's li1 ends (the pin's track).
+proc cx_mux_out {p spec} {
     global row
+    if {[llength $spec] == 1 && [string is integer $spec]} { set spec [list [list $spec 0.65 1.00]] }
     set o0 [expr {[dict get $p i1] + 0.56}]
-    sc_inpad $o0
-    sc_stage $o0 $nf 0.65 1.00
     set z [dict get $p z]
     set yz 1.85
     set ymid [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]
+    sc_inpad $o0
+    set xi $o0
+    set n [llength $spec]
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lindex $spec $k] nf wn wp
+        set xnext [expr {$xi + $nf * 0.46 + 0.56}]
+        if {$k < $n - 1} {
+            sc_stage $xi $nf $wn $wp [expr {$xnext + 0.17}]
+        } else {
+            sc_stage $xi $nf $wn $wp
+            set o1 [expr {$xi + 0.46}]
+        }
+        set xi $xnext
+    }
     lt_via $z $yz
     lt_hm1 $z $o0 $yz
     lt_vm1 $o0 $ymid $yz
     lt_via $o0 $ymid
     # X's li1 along the mid track on to the next site centre (the pin's track)
-    set o1 [expr {$o0 + 0.46}]
     set xl [expr {0.23 + 0.46 * ceil(($o1 - 0.23) / 0.46 - 1e-9)}]
     lt_hli $o1 $xl $ymid
     return $xl

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIB = "urow272"
 L = 0.15
 N, P = "nfet_01v8_lvt", "pfet_01v8"
-WN, WP = 0.45, 0.72          # lt_init 0.45 0.72: the core's diffusions
+WN, WP = 0.42, 0.755        # lt_init 0.42 0.755: the core's diffusions (two contact rows)
 RAILS = ["VGND", "VNB", "VPB", "VPWR"]
 
 
@@ -52,11 +52,19 @@ CELLS["xor2_1"] = dict(title="X = A ^ B (mux2i core: S = A, D0 = !B, D1 = B)", i
                        out="X", expr="A ^ B", devs=core("BB", "B", "A", "AB", "X") + binv("B", "BB"))
 CELLS["xnor2_1"] = dict(title="Y = !(A ^ B) (mux2i core: S = A, D0 = B, D1 = !B)", inputs=["A", "B"],
                         out="Y", expr="~(A ^ B)", devs=core("B", "BB", "A", "AB", "Y") + binv("B", "BB"))
-for _nf in (1, 2, 4):
+# mux2_2's output pfets are 0.70 (not 1.00): less load on the core's slow rising Z
+for _nf, _wp in ((1, 1.0), (2, 0.7)):
     CELLS[f"mux2_{_nf}"] = dict(
         title=f"2:1 mux, X = S ? A1 : A0 (inverting core, output inverter of {_nf} finger(s))",
         inputs=["A0", "A1", "S"], out="X", expr="S ? A1 : A0",
-        devs=core("A0", "A1", "S", "SB", "Z") + out_inv("Z", "X", _nf, 0.65, 1.0))
+        devs=core("A0", "A1", "S", "SB", "Z") + out_inv("Z", "X", _nf, 0.65, _wp))
+# mux2_4: the core drives one finger; three inverters 1, 2, 4 fingers (cx_mux_out)
+CELLS["mux2_4"] = dict(
+    title="2:1 mux, X = S ? A1 : A0 (inverting core, output inverters of 1, 2, 4 fingers)",
+    inputs=["A0", "A1", "S"], out="X", expr="S ? A1 : A0",
+    devs=core("A0", "A1", "S", "SB", "Z")
+    + [(n + s, m, w, g, d, src) for s, (a, x) in (("1", ("Z", "o1")), ("2", ("o1", "o2")), ("3", ("o2", "X")))
+       for n, m, w, g, d, src in out_inv(a, x, {"1": 1, "2": 2, "3": 4}[s], 0.65, 0.7 if s == "1" else 1.0)])
 
 
 def ports(spec: dict) -> list[str]:

@@ -1,12 +1,12 @@
 # urow272__mux2_1: 2:1 mux, X = S ? A1 : A0: the inverting core of mux2i_1
-# (cx_mux_core: AOI22 0.45/0.72 with its select inverter) and an output
+# (cx_mux_core: AOI22 0.42/0.755 with its select inverter) and an output
 # inverter of 1 finger(s) 0.65/1.00 (cx_mux_out), cells/common/complex.tcl.
 # Pin labels on site centres (0.23 + 0.46 k): the retargeter puts them on
 # urow333's tracks without moving them.
 # Ports (schematic order): A0 A1 S VGND VNB VPB VPWR X
 sc_begin urow272__mux2_1 11
 sc_implants
-lt_init 0.45 0.72
+lt_init 0.42 0.755
 set p [cx_mux_core 0.33 0.36]
 set xx [cx_mux_out $p 1]
 sc_pin A0 1 1.15 $lt(yh) input signal

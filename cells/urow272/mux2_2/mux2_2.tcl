@@ -1,14 +1,15 @@
 # urow272__mux2_2: 2:1 mux, X = S ? A1 : A0: the inverting core of mux2i_1
-# (cx_mux_core: AOI22 0.45/0.72 with its select inverter) and an output
-# inverter of 2 finger(s) 0.65/1.00 (cx_mux_out), cells/common/complex.tcl.
+# (cx_mux_core: AOI22 0.42/0.755 with its select inverter) and an output
+# inverter of 2 fingers 0.65/0.70 (cx_mux_out, cells/common/complex.tcl): its
+# pfets are narrower than the row allows to load the core's slow rising Z less.
 # Pin labels on site centres (0.23 + 0.46 k): the retargeter puts them on
 # urow333's tracks without moving them.
 # Ports (schematic order): A0 A1 S VGND VNB VPB VPWR X
 sc_begin urow272__mux2_2 12
 sc_implants
-lt_init 0.45 0.72
+lt_init 0.42 0.755
 set p [cx_mux_core 0.33 0.36]
-set xx [cx_mux_out $p 2]
+set xx [cx_mux_out $p {{2 0.65 0.70}}]
 sc_pin A0 1 1.15 $lt(yh) input signal
 sc_pin A1 2 [dict get $p d1] [expr {$lt(yh) - 0.04}] input signal
 sc_pin S 3 2.53 $lt(yh) input signal

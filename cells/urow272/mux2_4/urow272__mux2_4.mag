@@ -1,151 +1,207 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441420
+timestamp 1797443694
 << checkpaint >>
-rect -1260 1842 2548 1852
-rect -1298 -999 2586 1842
-rect -1260 -1308 2548 -999
+rect -1260 1842 3008 1852
+rect -1298 -999 3046 1842
+rect -1260 -1308 3008 -999
 << nwell >>
-rect -38 261 1326 582
+rect -38 261 1786 582
 << pwell >>
-rect 0 -17 1288 261
+rect 0 -17 1748 261
 << pmos >>
-rect 97 353 127 497
-rect 189 353 219 497
-rect 281 353 311 497
-rect 421 353 451 497
-rect 625 353 655 497
-rect 829 297 859 497
-rect 921 297 951 497
-rect 1013 297 1043 497
-rect 1105 297 1135 497
+rect 97 346 127 497
+rect 189 346 219 497
+rect 281 346 311 497
+rect 421 346 451 497
+rect 625 346 655 497
+rect 829 357 859 497
+rect 1033 297 1063 497
+rect 1125 297 1155 497
+rect 1329 297 1359 497
+rect 1421 297 1451 497
+rect 1513 297 1543 497
+rect 1605 297 1635 497
 << nmoslvt >>
-rect 97 47 127 137
-rect 189 47 219 137
-rect 281 47 311 137
-rect 421 47 451 137
-rect 625 47 655 137
+rect 97 47 127 131
+rect 189 47 219 131
+rect 281 47 311 131
+rect 421 47 451 131
+rect 625 47 655 131
 rect 829 47 859 177
-rect 921 47 951 177
-rect 1013 47 1043 177
-rect 1105 47 1135 177
+rect 1033 47 1063 177
+rect 1125 47 1155 177
+rect 1329 47 1359 177
+rect 1421 47 1451 177
+rect 1513 47 1543 177
+rect 1605 47 1635 177
 << ndiff >>
 rect 769 165 829 177
-rect 37 125 97 137
-rect 37 59 49 125
-rect 83 59 97 125
+rect 37 119 97 131
+rect 37 59 49 119
+rect 83 59 97 119
 rect 37 47 97 59
-rect 127 47 189 137
-rect 219 125 281 137
-rect 219 67 233 125
-rect 267 67 281 125
+rect 127 47 189 131
+rect 219 119 281 131
+rect 219 67 233 119
+rect 267 67 281 119
 rect 219 47 281 67
-rect 311 47 421 137
-rect 451 125 511 137
-rect 451 59 465 125
-rect 499 59 511 125
+rect 311 47 421 131
+rect 451 119 511 131
+rect 451 59 465 119
+rect 499 59 511 119
 rect 451 47 511 59
-rect 565 125 625 137
-rect 565 67 577 125
-rect 611 67 625 125
+rect 565 119 625 131
+rect 565 67 577 119
+rect 611 67 625 119
 rect 565 47 625 67
-rect 655 125 715 137
-rect 655 59 669 125
-rect 703 59 715 125
+rect 655 119 715 131
+rect 655 59 669 119
+rect 703 59 715 119
 rect 655 47 715 59
 rect 769 59 781 165
 rect 815 59 829 165
 rect 769 47 829 59
-rect 859 165 921 177
+rect 859 165 919 177
 rect 859 67 873 165
-rect 907 67 921 165
-rect 859 47 921 67
-rect 951 165 1013 177
-rect 951 59 965 165
-rect 999 59 1013 165
-rect 951 47 1013 59
-rect 1043 165 1105 177
-rect 1043 67 1057 165
-rect 1091 67 1105 165
-rect 1043 47 1105 67
-rect 1135 165 1195 177
-rect 1135 59 1149 165
-rect 1183 59 1195 165
-rect 1135 47 1195 59
+rect 907 67 919 165
+rect 859 47 919 67
+rect 973 165 1033 177
+rect 973 59 985 165
+rect 1019 59 1033 165
+rect 973 47 1033 59
+rect 1063 165 1125 177
+rect 1063 67 1077 165
+rect 1111 67 1125 165
+rect 1063 47 1125 67
+rect 1155 165 1215 177
+rect 1155 59 1169 165
+rect 1203 59 1215 165
+rect 1155 47 1215 59
+rect 1269 165 1329 177
+rect 1269 59 1281 165
+rect 1315 59 1329 165
+rect 1269 47 1329 59
+rect 1359 165 1421 177
+rect 1359 67 1373 165
+rect 1407 67 1421 165
+rect 1359 47 1421 67
+rect 1451 165 1513 177
+rect 1451 59 1465 165
+rect 1499 59 1513 165
+rect 1451 47 1513 59
+rect 1543 165 1605 177
+rect 1543 67 1557 165
+rect 1591 67 1605 165
+rect 1543 47 1605 67
+rect 1635 165 1695 177
+rect 1635 59 1649 165
+rect 1683 59 1695 165
+rect 1635 47 1695 59
 << pdiff >>
 rect 37 477 97 497
-rect 37 365 49 477
-rect 83 365 97 477
-rect 37 353 97 365
+rect 37 358 49 477
+rect 83 358 97 477
+rect 37 346 97 358
 rect 127 485 189 497
-rect 127 365 141 485
-rect 175 365 189 485
-rect 127 353 189 365
+rect 127 358 141 485
+rect 175 358 189 485
+rect 127 346 189 358
 rect 219 477 281 497
-rect 219 365 233 477
-rect 267 365 281 477
-rect 219 353 281 365
+rect 219 358 233 477
+rect 267 358 281 477
+rect 219 346 281 358
 rect 311 477 421 497
-rect 311 365 373 477
-rect 407 365 421 477
-rect 311 353 421 365
+rect 311 358 373 477
+rect 407 358 421 477
+rect 311 346 421 358
 rect 451 477 511 497
-rect 451 365 465 477
-rect 499 365 511 477
-rect 451 353 511 365
+rect 451 358 465 477
+rect 499 358 511 477
+rect 451 346 511 358
 rect 565 477 625 497
-rect 565 365 577 477
-rect 611 365 625 477
-rect 565 353 625 365
+rect 565 358 577 477
+rect 611 358 625 477
+rect 565 346 625 358
 rect 655 485 715 497
-rect 655 365 669 485
-rect 703 365 715 485
-rect 655 353 715 365
+rect 655 358 669 485
+rect 703 358 715 485
+rect 655 346 715 358
 rect 769 485 829 497
-rect 769 309 781 485
-rect 815 309 829 485
-rect 769 297 829 309
-rect 859 477 921 497
-rect 859 309 873 477
-rect 907 309 921 477
-rect 859 297 921 309
-rect 951 485 1013 497
-rect 951 309 965 485
-rect 999 309 1013 485
-rect 951 297 1013 309
-rect 1043 477 1105 497
-rect 1043 309 1057 477
-rect 1091 309 1105 477
-rect 1043 297 1105 309
-rect 1135 485 1195 497
-rect 1135 309 1149 485
-rect 1183 309 1195 485
-rect 1135 297 1195 309
+rect 769 369 781 485
+rect 815 369 829 485
+rect 769 357 829 369
+rect 859 477 919 497
+rect 859 369 873 477
+rect 907 369 919 477
+rect 859 357 919 369
+rect 973 485 1033 497
+rect 973 309 985 485
+rect 1019 309 1033 485
+rect 973 297 1033 309
+rect 1063 477 1125 497
+rect 1063 309 1077 477
+rect 1111 309 1125 477
+rect 1063 297 1125 309
+rect 1155 485 1215 497
+rect 1155 309 1169 485
+rect 1203 309 1215 485
+rect 1155 297 1215 309
+rect 1269 485 1329 497
+rect 1269 309 1281 485
+rect 1315 309 1329 485
+rect 1269 297 1329 309
+rect 1359 477 1421 497
+rect 1359 309 1373 477
+rect 1407 309 1421 477
+rect 1359 297 1421 309
+rect 1451 485 1513 497
+rect 1451 309 1465 485
+rect 1499 309 1513 485
+rect 1451 297 1513 309
+rect 1543 477 1605 497
+rect 1543 309 1557 477
+rect 1591 309 1605 477
+rect 1543 297 1605 309
+rect 1635 485 1695 497
+rect 1635 309 1649 485
+rect 1683 309 1695 485
+rect 1635 297 1695 309
 << ndiffc >>
-rect 49 59 83 125
-rect 233 67 267 125
-rect 465 59 499 125
-rect 577 67 611 125
-rect 669 59 703 125
+rect 49 59 83 119
+rect 233 67 267 119
+rect 465 59 499 119
+rect 577 67 611 119
+rect 669 59 703 119
 rect 781 59 815 165
 rect 873 67 907 165
-rect 965 59 999 165
-rect 1057 67 1091 165
-rect 1149 59 1183 165
+rect 985 59 1019 165
+rect 1077 67 1111 165
+rect 1169 59 1203 165
+rect 1281 59 1315 165
+rect 1373 67 1407 165
+rect 1465 59 1499 165
+rect 1557 67 1591 165
+rect 1649 59 1683 165
 << pdiffc >>
-rect 49 365 83 477
-rect 141 365 175 485
-rect 233 365 267 477
-rect 373 365 407 477
-rect 465 365 499 477
-rect 577 365 611 477
-rect 669 365 703 485
-rect 781 309 815 485
-rect 873 309 907 477
-rect 965 309 999 485
-rect 1057 309 1091 477
-rect 1149 309 1183 485
+rect 49 358 83 477
+rect 141 358 175 485
+rect 233 358 267 477
+rect 373 358 407 477
+rect 465 358 499 477
+rect 577 358 611 477
+rect 669 358 703 485
+rect 781 369 815 485
+rect 873 369 907 477
+rect 985 309 1019 485
+rect 1077 309 1111 477
+rect 1169 309 1203 485
+rect 1281 309 1315 485
+rect 1373 309 1407 477
+rect 1465 309 1499 485
+rect 1557 309 1591 477
+rect 1649 309 1683 485
 << poly >>
 rect 97 497 127 523
 rect 189 497 219 523
@@ -153,62 +209,84 @@ rect 281 497 311 523
 rect 421 497 451 523
 rect 625 497 655 523
 rect 829 497 859 523
-rect 921 497 951 523
-rect 1013 497 1043 523
-rect 1105 497 1135 523
-rect 97 219 127 353
-rect 189 316 219 353
-rect 171 306 237 316
-rect 171 272 187 306
-rect 221 272 237 306
-rect 171 262 237 272
-rect 281 308 311 353
-rect 421 316 451 353
-rect 281 298 355 308
-rect 281 264 305 298
-rect 339 264 355 298
-rect 79 209 145 219
-rect 79 175 95 209
-rect 129 175 145 209
-rect 79 165 145 175
-rect 97 137 127 165
-rect 189 137 219 262
-rect 281 254 355 264
-rect 421 306 515 316
-rect 625 306 655 353
-rect 421 272 465 306
-rect 499 272 655 306
-rect 421 262 515 272
-rect 281 137 311 254
-rect 421 137 451 262
-rect 625 137 655 272
-rect 829 259 859 297
-rect 921 259 951 297
-rect 1013 259 1043 297
-rect 1105 259 1135 297
-rect 765 249 1135 259
+rect 1033 497 1063 523
+rect 1125 497 1155 523
+rect 1329 497 1359 523
+rect 1421 497 1451 523
+rect 1513 497 1543 523
+rect 1605 497 1635 523
+rect 97 213 127 346
+rect 189 309 219 346
+rect 171 299 237 309
+rect 171 265 187 299
+rect 221 265 237 299
+rect 171 255 237 265
+rect 281 301 311 346
+rect 421 309 451 346
+rect 281 291 355 301
+rect 281 257 305 291
+rect 339 257 355 291
+rect 79 203 145 213
+rect 79 169 95 203
+rect 129 169 145 203
+rect 79 159 145 169
+rect 97 131 127 159
+rect 189 131 219 255
+rect 281 247 355 257
+rect 421 299 515 309
+rect 625 299 655 346
+rect 421 265 465 299
+rect 499 265 655 299
+rect 421 255 515 265
+rect 281 131 311 247
+rect 421 131 451 255
+rect 625 131 655 265
+rect 829 259 859 357
+rect 1033 259 1063 297
+rect 1125 259 1155 297
+rect 1329 259 1359 297
+rect 1421 259 1451 297
+rect 1513 259 1543 297
+rect 1605 259 1635 297
+rect 765 249 859 259
 rect 765 215 781 249
-rect 815 215 1135 249
-rect 765 205 1135 215
+rect 815 215 859 249
+rect 765 205 859 215
+rect 969 249 1155 259
+rect 969 215 985 249
+rect 1019 215 1155 249
+rect 969 205 1155 215
+rect 1265 249 1635 259
+rect 1265 215 1281 249
+rect 1315 215 1635 249
+rect 1265 205 1635 215
 rect 829 177 859 205
-rect 921 177 951 205
-rect 1013 177 1043 205
-rect 1105 177 1135 205
+rect 1033 177 1063 205
+rect 1125 177 1155 205
+rect 1329 177 1359 205
+rect 1421 177 1451 205
+rect 1513 177 1543 205
+rect 1605 177 1635 205
 rect 97 21 127 47
 rect 189 21 219 47
 rect 281 21 311 47
 rect 421 21 451 47
 rect 625 21 655 47
 rect 829 21 859 47
-rect 921 21 951 47
-rect 1013 21 1043 47
-rect 1105 21 1135 47
+rect 1033 21 1063 47
+rect 1125 21 1155 47
+rect 1329 21 1359 47
+rect 1421 21 1451 47
+rect 1513 21 1543 47
+rect 1605 21 1635 47
 << polycont >>
-rect 187 272 221 306
-rect 305 264 339 298
-rect 95 175 129 209
-rect 465 272 499 306
+rect 187 265 221 299
+rect 305 257 339 291
+rect 95 169 129 203
+rect 465 265 499 299
 rect 781 215 815 249
+rect 985 215 1019 249
+rect 1281 215 1315 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -224,62 +302,91 @@ rect 891 527 949 561
 rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
-rect 1259 527 1288 561
+rect 1259 527 1317 561
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1593 561
+rect 1627 527 1685 561
+rect 1719 527 1748 561
 rect 49 477 83 493
-rect 49 348 83 365
+rect 49 341 83 358
 rect 141 485 175 527
-rect 141 349 175 365
+rect 141 342 175 358
 rect 233 477 267 493
-rect 233 348 267 365
+rect 233 341 267 358
 rect 373 477 407 493
-rect 171 272 187 306
-rect 221 272 260 306
-rect 305 298 339 314
-rect 305 248 339 264
-rect 373 209 407 353
+rect 171 265 187 299
+rect 221 265 260 299
+rect 305 291 339 307
+rect 305 241 339 257
+rect 373 203 407 353
 rect 465 477 499 493
-rect 465 348 499 365
+rect 465 341 499 358
 rect 577 477 611 493
-rect 449 272 465 306
-rect 499 272 534 306
-rect 79 175 95 209
-rect 129 175 145 209
-rect 233 175 407 209
-rect 49 125 83 141
+rect 449 265 465 299
+rect 499 265 534 299
+rect 79 169 95 203
+rect 129 169 145 203
+rect 233 169 407 203
+rect 49 119 83 135
 rect 49 17 83 59
-rect 233 125 267 175
+rect 233 119 267 169
 rect 233 51 267 67
-rect 465 125 499 141
+rect 465 119 499 135
 rect 465 17 499 59
-rect 577 125 611 365
+rect 577 119 611 358
 rect 669 485 703 527
-rect 669 349 703 365
+rect 669 342 703 358
 rect 781 485 815 527
-rect 781 293 815 309
+rect 781 353 815 369
 rect 873 477 907 493
-rect 873 249 907 309
-rect 965 485 999 527
-rect 965 293 999 309
-rect 1057 477 1091 493
-rect 1057 249 1091 309
-rect 1149 485 1183 527
-rect 1149 293 1183 309
+rect 873 249 907 369
+rect 985 485 1019 527
+rect 985 293 1019 309
+rect 1077 477 1111 493
+rect 1077 249 1111 309
+rect 1169 485 1203 527
+rect 1169 293 1203 309
+rect 1281 485 1315 527
+rect 1281 293 1315 309
+rect 1373 477 1407 493
+rect 1373 249 1407 309
+rect 1465 485 1499 527
+rect 1465 293 1499 309
+rect 1557 477 1591 493
+rect 1557 249 1591 309
+rect 1649 485 1683 527
+rect 1649 293 1683 309
 rect 764 215 781 249
 rect 815 215 832 249
-rect 873 215 1091 249
+rect 873 215 985 249
+rect 1019 215 1036 249
+rect 1077 215 1281 249
+rect 1315 215 1332 249
+rect 1373 215 1591 249
 rect 781 165 815 181
 rect 577 51 611 67
-rect 669 125 703 141
+rect 669 119 703 135
 rect 669 17 703 59
 rect 781 17 815 59
 rect 873 165 907 215
 rect 873 51 907 67
-rect 965 165 999 181
-rect 965 17 999 59
-rect 1057 165 1091 215
-rect 1057 51 1091 67
-rect 1149 165 1183 181
-rect 1149 17 1183 59
+rect 985 165 1019 181
+rect 985 17 1019 59
+rect 1077 165 1111 215
+rect 1077 51 1111 67
+rect 1169 165 1203 181
+rect 1169 17 1203 59
+rect 1281 165 1315 181
+rect 1281 17 1315 59
+rect 1373 165 1407 215
+rect 1373 51 1407 67
+rect 1465 165 1499 181
+rect 1465 17 1499 59
+rect 1557 165 1591 215
+rect 1557 51 1591 67
+rect 1649 165 1683 181
+rect 1649 17 1683 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -294,7 +401,12 @@ rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
-rect 1259 -17 1288 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1593 17
+rect 1627 -17 1685 17
+rect 1719 -17 1748 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -310,12 +422,17 @@ rect 949 527 983 561
 rect 1041 527 1075 561
 rect 1133 527 1167 561
 rect 1225 527 1259 561
+rect 1317 527 1351 561
+rect 1409 527 1443 561
+rect 1501 527 1535 561
+rect 1593 527 1627 561
+rect 1685 527 1719 561
 rect 49 428 83 462
 rect 233 428 267 462
-rect 373 365 407 387
-rect 373 353 407 365
+rect 373 358 407 387
+rect 373 353 407 358
 rect 465 428 499 462
-rect 95 175 129 209
+rect 95 169 129 203
 rect 781 215 815 249
 rect 577 83 611 117
 rect 29 -17 63 17
@@ -332,8 +449,13 @@ rect 949 -17 983 17
 rect 1041 -17 1075 17
 rect 1133 -17 1167 17
 rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
+rect 1593 -17 1627 17
+rect 1685 -17 1719 17
 << metal1 >>
-rect 0 561 1288 592
+rect 0 561 1748 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -348,8 +470,13 @@ rect 891 527 949 561
 rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
-rect 1259 527 1288 561
-rect 0 496 1288 527
+rect 1259 527 1317 561
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1593 561
+rect 1627 527 1685 561
+rect 1719 527 1748 561
+rect 0 496 1748 527
 rect 37 462 511 468
 rect 37 428 49 462
 rect 83 428 233 462
@@ -363,16 +490,16 @@ rect 361 347 827 353
 rect 769 249 827 347
 rect 769 215 781 249
 rect 815 215 827 249
-rect 83 209 141 215
 rect 769 209 827 215
-rect 83 175 95 209
-rect 129 175 141 209
-rect 83 123 141 175
+rect 83 203 141 209
+rect 83 169 95 203
+rect 129 169 141 203
+rect 83 123 141 169
 rect 83 117 623 123
 rect 83 83 577 117
 rect 611 83 623 117
 rect 83 77 623 83
-rect 0 17 1288 48
+rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -387,14 +514,19 @@ rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
-rect 1259 -17 1288 17
-rect 0 -48 1288 -17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1593 17
+rect 1627 -17 1685 17
+rect 1719 -17 1748 17
+rect 0 -48 1748 -17
 << labels >>
-flabel locali 213 272 247 306 0 FreeSans 320 0 0 0 A0
+flabel locali 213 265 247 299 0 FreeSans 320 0 0 0 A0
 port 1 nsew signal input
-flabel locali 305 264 339 298 0 FreeSans 320 0 0 0 A1
+flabel locali 305 257 339 291 0 FreeSans 320 0 0 0 A1
 port 2 nsew signal input
-flabel locali 489 272 523 306 0 FreeSans 320 0 0 0 S
+flabel locali 489 265 523 299 0 FreeSans 320 0 0 0 S
 port 3 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -404,15 +536,15 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali 949 215 983 249 0 FreeSans 320 0 0 0 X
+flabel locali 1409 215 1443 249 0 FreeSans 320 0 0 0 X
 port 8 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1288 544
+string FIXED_BBOX 0 0 1748 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 1288 261
-string MASKHINTS_NSDM 0 -38 1288 203
-string MASKHINTS_PSDM 0 271 1288 582
-string MASKHINTS_STDCELL 0 0 1288 544
+string MASKHINTS_LVTN 0 0 1748 261
+string MASKHINTS_NSDM 0 -38 1748 203
+string MASKHINTS_PSDM 0 271 1748 582
+string MASKHINTS_STDCELL 0 0 1748 544
 << end >>

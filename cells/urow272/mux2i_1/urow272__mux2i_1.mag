@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441218
+timestamp 1797443362
 << checkpaint >>
 rect -1260 1842 2088 1852
 rect -1298 -999 2126 1842
@@ -11,125 +11,125 @@ rect -38 261 866 582
 << pwell >>
 rect 0 -17 828 261
 << pmos >>
-rect 97 353 127 497
-rect 189 353 219 497
-rect 281 353 311 497
-rect 421 353 451 497
-rect 625 353 655 497
+rect 97 346 127 497
+rect 189 346 219 497
+rect 281 346 311 497
+rect 421 346 451 497
+rect 625 346 655 497
 << nmoslvt >>
-rect 97 47 127 137
-rect 189 47 219 137
-rect 281 47 311 137
-rect 421 47 451 137
-rect 625 47 655 137
+rect 97 47 127 131
+rect 189 47 219 131
+rect 281 47 311 131
+rect 421 47 451 131
+rect 625 47 655 131
 << ndiff >>
-rect 37 125 97 137
-rect 37 59 49 125
-rect 83 59 97 125
+rect 37 119 97 131
+rect 37 59 49 119
+rect 83 59 97 119
 rect 37 47 97 59
-rect 127 47 189 137
-rect 219 125 281 137
-rect 219 67 233 125
-rect 267 67 281 125
+rect 127 47 189 131
+rect 219 119 281 131
+rect 219 67 233 119
+rect 267 67 281 119
 rect 219 47 281 67
-rect 311 47 421 137
-rect 451 125 511 137
-rect 451 59 465 125
-rect 499 59 511 125
+rect 311 47 421 131
+rect 451 119 511 131
+rect 451 59 465 119
+rect 499 59 511 119
 rect 451 47 511 59
-rect 565 125 625 137
-rect 565 67 577 125
-rect 611 67 625 125
+rect 565 119 625 131
+rect 565 67 577 119
+rect 611 67 625 119
 rect 565 47 625 67
-rect 655 125 715 137
-rect 655 59 669 125
-rect 703 59 715 125
+rect 655 119 715 131
+rect 655 59 669 119
+rect 703 59 715 119
 rect 655 47 715 59
 << pdiff >>
 rect 37 477 97 497
-rect 37 365 49 477
-rect 83 365 97 477
-rect 37 353 97 365
+rect 37 358 49 477
+rect 83 358 97 477
+rect 37 346 97 358
 rect 127 485 189 497
-rect 127 365 141 485
-rect 175 365 189 485
-rect 127 353 189 365
+rect 127 358 141 485
+rect 175 358 189 485
+rect 127 346 189 358
 rect 219 477 281 497
-rect 219 365 233 477
-rect 267 365 281 477
-rect 219 353 281 365
+rect 219 358 233 477
+rect 267 358 281 477
+rect 219 346 281 358
 rect 311 477 421 497
-rect 311 365 373 477
-rect 407 365 421 477
-rect 311 353 421 365
+rect 311 358 373 477
+rect 407 358 421 477
+rect 311 346 421 358
 rect 451 477 511 497
-rect 451 365 465 477
-rect 499 365 511 477
-rect 451 353 511 365
+rect 451 358 465 477
+rect 499 358 511 477
+rect 451 346 511 358
 rect 565 477 625 497
-rect 565 365 577 477
-rect 611 365 625 477
-rect 565 353 625 365
+rect 565 358 577 477
+rect 611 358 625 477
+rect 565 346 625 358
 rect 655 485 715 497
-rect 655 365 669 485
-rect 703 365 715 485
-rect 655 353 715 365
+rect 655 358 669 485
+rect 703 358 715 485
+rect 655 346 715 358
 << ndiffc >>
-rect 49 59 83 125
-rect 233 67 267 125
-rect 465 59 499 125
-rect 577 67 611 125
-rect 669 59 703 125
+rect 49 59 83 119
+rect 233 67 267 119
+rect 465 59 499 119
+rect 577 67 611 119
+rect 669 59 703 119
 << pdiffc >>
-rect 49 365 83 477
-rect 141 365 175 485
-rect 233 365 267 477
-rect 373 365 407 477
-rect 465 365 499 477
-rect 577 365 611 477
-rect 669 365 703 485
+rect 49 358 83 477
+rect 141 358 175 485
+rect 233 358 267 477
+rect 373 358 407 477
+rect 465 358 499 477
+rect 577 358 611 477
+rect 669 358 703 485
 << poly >>
 rect 97 497 127 523
 rect 189 497 219 523
 rect 281 497 311 523
 rect 421 497 451 523
 rect 625 497 655 523
-rect 97 219 127 353
-rect 189 316 219 353
-rect 171 306 237 316
-rect 171 272 187 306
-rect 221 272 237 306
-rect 171 262 237 272
-rect 281 308 311 353
-rect 421 316 451 353
-rect 281 298 355 308
-rect 281 264 305 298
-rect 339 264 355 298
-rect 79 209 145 219
-rect 79 175 95 209
-rect 129 175 145 209
-rect 79 165 145 175
-rect 97 137 127 165
-rect 189 137 219 262
-rect 281 254 355 264
-rect 421 306 515 316
-rect 625 306 655 353
-rect 421 272 465 306
-rect 499 272 655 306
-rect 421 262 515 272
-rect 281 137 311 254
-rect 421 137 451 262
-rect 625 137 655 272
+rect 97 213 127 346
+rect 189 309 219 346
+rect 171 299 237 309
+rect 171 265 187 299
+rect 221 265 237 299
+rect 171 255 237 265
+rect 281 301 311 346
+rect 421 309 451 346
+rect 281 291 355 301
+rect 281 257 305 291
+rect 339 257 355 291
+rect 79 203 145 213
+rect 79 169 95 203
+rect 129 169 145 203
+rect 79 159 145 169
+rect 97 131 127 159
+rect 189 131 219 255
+rect 281 247 355 257
+rect 421 299 515 309
+rect 625 299 655 346
+rect 421 265 465 299
+rect 499 265 655 299
+rect 421 255 515 265
+rect 281 131 311 247
+rect 421 131 451 255
+rect 625 131 655 265
 rect 97 21 127 47
 rect 189 21 219 47
 rect 281 21 311 47
 rect 421 21 451 47
 rect 625 21 655 47
 << polycont >>
-rect 187 272 221 306
-rect 305 264 339 298
-rect 95 175 129 209
-rect 465 272 499 306
+rect 187 265 221 299
+rect 305 257 339 291
+rect 95 169 129 203
+rect 465 265 499 299
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -142,36 +142,36 @@ rect 615 527 673 561
 rect 707 527 765 561
 rect 799 527 828 561
 rect 49 477 83 493
-rect 49 348 83 365
+rect 49 341 83 358
 rect 141 485 175 527
-rect 141 349 175 365
+rect 141 342 175 358
 rect 233 477 267 493
-rect 233 348 267 365
+rect 233 341 267 358
 rect 373 477 407 493
-rect 171 272 187 306
-rect 221 272 260 306
-rect 305 298 339 314
-rect 305 248 339 264
-rect 373 209 407 365
+rect 171 265 187 299
+rect 221 265 260 299
+rect 305 291 339 307
+rect 305 241 339 257
+rect 373 203 407 358
 rect 465 477 499 493
-rect 465 348 499 365
+rect 465 341 499 358
 rect 577 477 611 493
-rect 449 272 465 306
-rect 499 272 534 306
-rect 79 175 95 209
-rect 129 175 145 209
-rect 233 175 407 209
-rect 49 125 83 141
+rect 449 265 465 299
+rect 499 265 534 299
+rect 79 169 95 203
+rect 129 169 145 203
+rect 233 169 407 203
+rect 49 119 83 135
 rect 49 17 83 59
-rect 233 125 267 175
+rect 233 119 267 169
 rect 233 51 267 67
-rect 465 125 499 141
+rect 465 119 499 135
 rect 465 17 499 59
-rect 577 125 611 365
+rect 577 119 611 358
 rect 669 485 703 527
-rect 669 349 703 365
+rect 669 342 703 358
 rect 577 51 611 67
-rect 669 125 703 141
+rect 669 119 703 135
 rect 669 17 703 59
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -196,7 +196,7 @@ rect 765 527 799 561
 rect 49 428 83 462
 rect 233 428 267 462
 rect 465 428 499 462
-rect 95 175 129 209
+rect 95 169 129 203
 rect 577 83 611 117
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -226,10 +226,10 @@ rect 83 428 233 462
 rect 267 428 465 462
 rect 499 428 511 462
 rect 37 422 511 428
-rect 83 209 141 215
-rect 83 175 95 209
-rect 129 175 141 209
-rect 83 123 141 175
+rect 83 203 141 209
+rect 83 169 95 203
+rect 129 169 141 203
+rect 83 123 141 169
 rect 83 117 623 123
 rect 83 83 577 117
 rect 611 83 623 117
@@ -247,11 +247,11 @@ rect 707 -17 765 17
 rect 799 -17 828 17
 rect 0 -48 828 -17
 << labels >>
-flabel locali 213 272 247 306 0 FreeSans 320 0 0 0 A0
+flabel locali 213 265 247 299 0 FreeSans 320 0 0 0 A0
 port 1 nsew signal input
-flabel locali 305 264 339 298 0 FreeSans 320 0 0 0 A1
+flabel locali 305 257 339 291 0 FreeSans 320 0 0 0 A1
 port 2 nsew signal input
-flabel locali 489 272 523 306 0 FreeSans 320 0 0 0 S
+flabel locali 489 265 523 299 0 FreeSans 320 0 0 0 S
 port 3 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -261,7 +261,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali 305 175 339 209 0 FreeSans 320 0 0 0 Y
+flabel locali 305 169 339 203 0 FreeSans 320 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 828 544
