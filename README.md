@@ -29,10 +29,11 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 | `flow/` | Magic batch scripts (draw, DRC + GDS, extraction, LEF; block DRC and extraction) |
 | `flow/platform/`, `flow/blocks/`, `flow/netgen/` | the OpenROAD platform templates for urow333, the block configs (Verilog, SDC, config.mk), the netgen setup for blocks of our cells (docs/block.md) |
 | `cells/common/latch.tcl`, `domino.tcl` | the latch/clock-gate and domino families' own drawing procedures |
+| `cells/common/complex.tcl` | long-gate chains (delay cell), the mux/xor core (docs/gates_misc.md) |
 | `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` (+ `char_seq.py`: clocked cells' arcs and bisected checks, `liberty_seq.py`: their Liberty groups and Verilog timing models, `chargrid.py`: the shared grid, `models.py`: the cut-down model file) + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py`, `platform.py` + `block.py` (OpenROAD platform, routed-block sign-off) |
-| `char/` | family benches: `char/latch/` (setup/hold, D->Q, glitch sweep), `char/domino/` (sizing, UNG, charge sharing, power) |
+| `char/` | family benches: `char/latch/` (setup/hold, D->Q, glitch sweep), `char/domino/` (sizing, UNG, charge sharing, power); cells as data: `char/chain/` (inverters, buffers, delay), `char/complex/` (mux, xor) |
 | `lib/<lib>/` | committed views: cell LEF from Magic, Liberty per corner, `<lib>.v`, `<lib>_timing.v`, `<lib>_site.lef`, `<lib>_tracks.tcl` |
-| `bench/` | benchmarks (not tests) |
+| `bench/` | benchmarks (not tests); `bench/kit_compare.py` writes docs/kit_compare.md (our cells beside the kit hs cells) |
 | `docs/` | reports, each saying how to regenerate it |
 | `tests/` | the test suite; `tests/cases/` inputs the project wrote |
 

@@ -21,9 +21,9 @@ Bench: extracted (C), tt 25 C 1.80 V, 50 ps 10-90 % input, 10 fF (40 fF from dri
 | clkbuf_8 | clkbuf_8 | 40 fF | A->X fall | 112.8 | 122.8 | 122.8 | A->X fall | 0.92 | 13 / 13 / 11 | 1.18 | met |
 | clkbuf_16 | clkbuf_16 | 40 fF | A->X fall | 90.5 | 96.5 | 107.8 | A->X fall | 0.84 | 24 / 24 / 20 | 1.20 | met |
 | dlygate4_1 | dlygate4sd3_1 | 10 fF | A->X rise | 525.9 | 521.4 | 362.5 | A->X fall | 1.45 | 11 / 11 / 8 | 1.38 | area > 1.2x |
-| mux2i_1 | mux2i_1 | 10 fF | S->Y rise (A0=1,A1=0) | 238.8 | 269.0 | 202.3 | S->Y rise (A0=1,A1=0) | 1.18 | 9 / 9 / 8 | 1.13 | slower |
-| mux2_1 | mux2_1 | 10 fF | S->X fall (A0=1,A1=0) | 210.6 | 225.7 | 210.5 | S->X fall (A0=1,A1=0) | 1.00 | 11 / 11 / 9 | 1.22 | slower, area > 1.2x |
-| mux2_2 | mux2_2 | 10 fF | S->X fall (A0=1,A1=0) | 231.3 | 240.8 | 222.6 | S->X fall (A0=1,A1=0) | 1.04 | 12 / 12 / 11 | 1.09 | slower |
-| mux2_4 | mux2_4 | 40 fF | S->X fall (A0=1,A1=0) | 333.4 | 347.7 | 244.4 | S->X fall (A0=1,A1=0) | 1.36 | 14 / 14 / 18 | 0.78 | slower |
-| xor2_1 | xor2_1 | 10 fF | A->X rise (B=0) | 240.1 | 270.6 | 183.4 | B->X rise (A=0) | 1.31 | 9 / 9 / 8 | 1.13 | slower |
-| xnor2_1 | xnor2_1 | 10 fF | A->Y rise (B=1) | 241.0 | 271.7 | 176.9 | A->Y rise (B=0) | 1.36 | 9 / 9 / 7 | 1.29 | slower, area > 1.2x |
+| mux2i_1 | mux2i_1 | 10 fF | S->Y rise (A0=1,A1=0) | 230.5 | 259.9 | 202.3 | S->Y rise (A0=1,A1=0) | 1.14 | 9 / 9 / 8 | 1.13 | slower |
+| mux2_1 | mux2_1 | 10 fF | S->X fall (A0=1,A1=0) | 205.3 | 220.9 | 210.5 | S->X fall (A0=1,A1=0) | 0.98 | 11 / 11 / 9 | 1.22 | area > 1.2x |
+| mux2_2 | mux2_2 | 10 fF | S->X fall (A0=1,A1=0) | 211.7 | 221.0 | 222.6 | S->X fall (A0=1,A1=0) | 0.95 | 12 / 12 / 11 | 1.09 | met |
+| mux2_4 | mux2_4 | 40 fF | S->X rise (A0=1,A1=0) | 276.3 | 302.3 | 244.4 | S->X fall (A0=1,A1=0) | 1.13 | 19 / 19 / 18 | 1.06 | slower |
+| xor2_1 | xor2_1 | 10 fF | A->X rise (B=0) | 231.9 | 261.6 | 183.4 | B->X rise (A=0) | 1.26 | 9 / 9 / 8 | 1.13 | slower |
+| xnor2_1 | xnor2_1 | 10 fF | A->Y rise (B=1) | 232.9 | 262.8 | 176.9 | A->Y rise (B=0) | 1.32 | 9 / 9 / 7 | 1.29 | slower, area > 1.2x |
