@@ -111,3 +111,77 @@ def test_device_size_differs_from_schematic_fails_lvs(edit):
     sch.write_text(sch.read_text().replace("W=0.65", "W=0.42"))
     with pytest.raises(SignoffError, match="property errors"):
         _lvs(c)
+
+
+# a21oi_1 (cells/gates.json): the pads of A1 and B1 trade places in a copy of
+# the layout, each keeping its own name and port.  The gate is asymmetric
+# (Y = !((A1 & A2) | B1)), so the swapped copy is a different function with
+# the same devices: LVS must say so, and so must the extracted simulation.
+def _swap_pins(c, a, b):
+    import re
+    mag = c.mag
+    text = mag.read_text()
+    pat = re.compile(r"^(flabel locali) (-?\d+ -?\d+ -?\d+ -?\d+)( .* )(\S+)$", re.M)
+    rects = {m.group(4): m.group(2) for m in pat.finditer(text)}
+    assert a in rects and b in rects, rects
+
+    def sub(m):
+        name = m.group(4)
+        if name in (a, b):
+            return f"{m.group(1)} {rects[b if name == a else a]}{m.group(3)}{name}"
+        return m.group(0)
+    mag.write_text(pat.sub(sub, text))
+    return c
+
+
+@pytest.mark.damage("inputs A1 and B1 swapped (a21oi_1)", "netgen LVS")
+def test_swapped_inputs_fail_lvs(edit):
+    c = _swap_pins(edit(LIB, "a21oi_1", ""), "A1", "B1")
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        _lvs(c)
+
+
+@pytest.mark.damage("inputs A1 and B1 swapped (a21oi_1)", "extracted simulation vs model")
+def test_swapped_inputs_fail_simulation(edit, tmp_path):
+    c = _swap_pins(edit(LIB, "a21oi_1", ""), "A1", "B1")
+    _, sim = step_ext(c)
+    res = simulate(c.full, "tt", sim, c.src / "a21oi_1.v", tmp_path / "sim")
+    assert res.passed is False, res.report()
+
+
+def test_undamaged_a21oi_1_passes_lvs_and_simulation(edit, tmp_path):
+    c = edit(LIB, "a21oi_1", "")
+    _lvs(c)
+    _, sim = step_ext(c)
+    res = simulate(c.full, "tt", sim, c.src / "a21oi_1.v", tmp_path / "sim")
+    assert res.passed, res.report()
+
+
+# ---- the AND-OR domino (doma2222o_2): a stack's own node, a new kind of node in the library
+# doma2222o_2: the first stack of term A is foot | A2 | node | A1 | dyn from x 0.33 at the
+# 0.48 pitch (cells/common/domino.tcl dom_pdn_ao); its node is the uncontacted column at
+# x 0.81.  Contacting it to the foot strip bypasses A2 in that stack: X = A1 + ...
+AO = "doma2222o_2"
+AO_STACK_SHORT = ("box values 0.725um 0.335um 0.895um 0.825um\npaint ndiffc\n"
+                  "box values 0.725um 0.255um 0.895um 0.905um\npaint locali\n"
+                  "box values 0.725um 0.41um 0.895um 0.58um\npaint mcon")
+
+
+@pytest.mark.damage("AND-OR domino stack node contacted to the foot (doma2222o_2)", "netgen LVS")
+def test_and_or_stack_node_short_fails_lvs(edit):
+    c = edit(LIB, AO, AO_STACK_SHORT)
+    step_sch(c)
+    step_ext(c)
+    with pytest.raises(SignoffError, match="LVS does not match"):
+        step_lvs(c)
+
+
+@pytest.mark.damage("AND-OR domino stack node contacted to the foot (doma2222o_2)",
+                    "extracted simulation (domino protocol)")
+def test_and_or_stack_node_short_fails_simulation(edit, tmp_path):
+    c = edit(LIB, AO, AO_STACK_SHORT)
+    _, sim = step_ext(c)
+    res = simulate(c.full, "tt", sim, c.src / f"{AO}.v", tmp_path / "sim")
+    assert res.passed is False
+    # A1 = 1 with A2 = 0 now evaluates high: the model says low
+    assert any("A1=1 A2=0" in f and "evaluate" in f for f in res.failures), res.report()
