@@ -7,7 +7,9 @@ A spec gives the cell's sites and its stages, input to output, each
 [nf, wn, wp] or [nf, wn, wp, nfn] (sc_chain in cells/common/stdcell.tcl: nf
 fingers of wn nfet_01v8_lvt / wp pfet_01v8 per finger, the nfet only on the
 first nfn fingers) or with a fifth field L (gate length; then the cell is
-drawn by cx_chain in cells/common/complex.tcl).  An odd number of stages
+drawn by cx_chain in cells/common/complex.tcl).  "out_li_to_edge": the output's
+li1 runs on along the mid track to the right edge (a pin a compacting retarget
+can put on a track without growing the cell).  An odd number of stages
 inverts (output Y), an even number buffers (output X).  The schematic's
 devices come from the same numbers as the drawing; LVS (make lvs) proves
 they agree.
@@ -96,8 +98,12 @@ def tcl(cell: str, spec: dict) -> str:
              f"# Ports (schematic order): {' '.join(ports(spec))}",
              f"sc_begin {LIB}__{cell} {sites}",
              "sc_implants",
-             f"lassign [{'cx_chain' if long_l else 'sc_chain'} {sites} {{{' '.join(sts)}}}] xa xo",
-             "sc_pin A 1 $xa 1.16 input signal",
+             f"lassign [{'cx_chain' if long_l else 'sc_chain'} {sites} {{{' '.join(sts)}}}] xa xo"]
+    if spec.get("out_li_to_edge"):
+        lines += ["# X li1 along the mid track to 0.085 from the right edge: room for the pin to",
+                  "# reach a track when the retargeter compacts the cell",
+                  "r locali $xo $row(mid_li_y0) [expr {$cellw - 0.085}] $row(mid_li_y1)"]
+    lines += ["sc_pin A 1 $xa 1.16 input signal",
              "sc_rails 2 3 4 5",
              f"sc_pin {o} 6 $xo 1.16 output signal",
              "sc_end"]

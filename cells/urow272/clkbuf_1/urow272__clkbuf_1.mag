@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797439520
+timestamp 1797444389
 << checkpaint >>
 rect -1260 1842 1720 1852
 rect -1298 -999 1758 1842
@@ -94,17 +94,19 @@ rect 157 249 191 309
 rect 269 485 303 527
 rect 269 293 303 309
 rect 361 477 395 493
+rect 361 249 395 309
 rect 48 215 65 249
 rect 99 215 116 249
 rect 157 215 269 249
 rect 303 215 320 249
+rect 361 215 443 249
 rect 65 119 99 135
 rect 65 17 99 59
 rect 157 119 191 215
 rect 157 51 191 67
 rect 269 119 303 135
 rect 269 17 303 59
-rect 361 119 395 309
+rect 361 119 395 215
 rect 361 51 395 67
 rect 0 -17 29 17
 rect 63 -17 121 17
