@@ -25,6 +25,11 @@ pairs' middle node and SB run on met1.  Every signal pin label sits on a
 site centre (0.23 + 0.46 k), which the retargeter maps onto urow333's tracks
 without moving anything: before that, mux2i_1 and the mux2 cells grew by two
 sites under the retarget.  Every cell keeps its site count on urow333.
+The compacting retargeter on branch wip-retarget2, run on these cells from a
+scratch copy (site counts only, not signed off), keeps or shrinks every one of
+them (inv_2, clkinv_1, clkinv_2 to 3 sites, mux2i_1 to 8, mux2_1 to 10)
+once buf_1 and clkbuf_1 carry their output li1 to the right edge
+(`out_li_to_edge`; without it they grew 5 -> 6).
 
 ## Measured (docs/kit_compare.md, generated)
 
