@@ -69,8 +69,8 @@ def family(name: str) -> str | None:
         return "flop"
     if "clkp" in name:
         return "gate"
-    if name.startswith("dl"):
-        return "latch"
+    if name.startswith("dl") and not name.startswith("dlygate"):
+        return "latch"          # dlygate*: the hold-fixing delay buffers are plain logic
     return None
 
 
