@@ -29,6 +29,7 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 | `flow/` | Magic batch scripts (draw, DRC + GDS, extraction, LEF; block DRC and extraction) |
 | `flow/platform/`, `flow/blocks/`, `flow/netgen/` | the OpenROAD platform templates for urow333, the block configs (Verilog, SDC, config.mk), the netgen setup for blocks of our cells (docs/block.md) |
 | `cells/common/latch.tcl`, `domino.tcl` | the latch/clock-gate and domino families' own drawing procedures |
+| `cells/common/gates.tcl`, `cells/gates.json`, `cells/gen_gates.py` | static-CMOS gates (NAND/NOR/AOI/OAI, AND/OR): one procedure draws a gate from its pull-down network; the spec and its generator write each cell's script, schematic and model (docs/gates.md) |
 | `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` (+ `char_seq.py`: clocked cells' arcs and bisected checks, `liberty_seq.py`: their Liberty groups and Verilog timing models, `chargrid.py`: the shared grid, `models.py`: the cut-down model file) + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py`, `platform.py` + `block.py` (OpenROAD platform, routed-block sign-off) |
 | `char/` | family benches: `char/latch/` (setup/hold, D->Q, glitch sweep), `char/domino/` (sizing, UNG, charge sharing, power) |
 | `lib/<lib>/` | committed views: cell LEF from Magic, Liberty per corner, `<lib>.v`, `<lib>_timing.v`, `<lib>_site.lef`, `<lib>_tracks.tcl` |
