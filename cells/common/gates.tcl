@@ -214,7 +214,11 @@ proc sg_plan1 {out pdn f wn wp first outright egap} {
     array set g [sg_ygeom $wn $wp]
     set trails [sg_trails $devN $devP $first 200]
     if {![llength $trails]} { error "no common Euler trail for $pdn (first $first)" }
-    # narrowest first (wide ends cost width), then li1 for the output, then least met1
+    # narrowest first (wide ends cost width), then li1 for the output, then
+    # least met1; li1 crossings inside with met1 on to the next stage last
+    set best ""
+    foreach modes [expr {$outright ? {{li none} {limet}} : {{li none}}}] {
+    if {$best ne ""} break
     foreach {wl wr} {0 0 1 0 0 1 1 1} {
         set best ""; set bestcost 1e9
         foreach tr $trails {
@@ -246,10 +250,10 @@ proc sg_plan1 {out pdn f wn wp first outright egap} {
             foreach cb $combos {
                 # the output crosses the gap on li1 in every column that has it
                 # on both sides and room (li), or only on met1 (none)
-                foreach xm {li none} {
+                foreach xm $modes {
                     set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright $egap g]
                     if {$p eq ""} continue
-                    set cost [expr {($xm eq "none" ? 2.0 : 0.0) + [dict get $p m1len]}]
+                    set cost [expr {($xm eq "li" ? 0.0 : 2.0) + [dict get $p m1len]}]
                     if {$cost < $bestcost} {
                         set bestcost $cost
                         set best [dict merge $p [dict create ins $ins cN $cN cP $cP wl $wl wr $wr]]
@@ -258,6 +262,7 @@ proc sg_plan1 {out pdn f wn wp first outright egap} {
             }
         }
         if {$best ne ""} break
+    }
     }
     if {$best eq ""} { error "no routable layout for $pdn x$f" }
     dict set best wn $wn
@@ -287,7 +292,7 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
         lappend pads [list $in [sg_g [expr {[lindex $gx $i] + $sh}]] $k $j]
     }
     set xcs {}
-    if {$xm eq "li"} {
+    if {$xm eq "li" || $xm eq "limet"} {
         for {set c 0} {$c <= $G} {incr c} {
             if {[lindex $cN $c] ne $out || [lindex $cP $c] ne $out} continue
             # an input fed from the left comes in on the mid track past column 0
@@ -299,7 +304,7 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
             if {$ok} { lappend xcs $c }
         }
         if {![llength $xcs]} { return "" }
-        if {$outright && [lindex $xcs end] != $G} { return "" }
+        if {$xm eq "li" && $outright && [lindex $xcs end] != $G} { return "" }
     }
     # contacted columns per side; net -> terminals {x lo hi}
     set terms [dict create]
@@ -325,7 +330,7 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
             }
         }
     }
-    if {$outright && $xm eq "none"} {
+    if {$outright && $xm ne "li"} {
         # met1 to the next stage's input pad (its li1 on the mid track)
         global row
         set ext [sg_g [expr {[lindex $cx end] + 0.125 + 0.27 + 0.145 + $egap}]]
@@ -396,8 +401,9 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
     dict set best cx $cx
     dict set best pads $pads
     dict set best xcs $xcs
-    # the output pin's column: an end one if any (its li1 reaches out)
-    if {![llength $xcs]} {
+    # the output pin's column: an end one if any (its li1 reaches out);
+    # none where the output reaches the next stage on met1
+    if {![llength $xcs] || $xm eq "limet"} {
         dict set best xc -1
     } elseif {[lsearch -exact $xcs $G] >= 0} {
         dict set best xc $G
@@ -660,6 +666,8 @@ proc sg_layout {stages egap} {
 
 proc sg_cell {name ports stages} {
     global row sg
+    # a cell that cannot be planned leaves no stale layout behind
+    catch {file delete -force $name.mag}
     set ns [llength $stages]
     # the narrowest cell, then the one whose pins sit best on the site centres
     set best ""

@@ -14,17 +14,17 @@ C {iopin.sym} 0 -180 0 0 {name=p5 lab=VNB}
 C {iopin.sym} 0 -150 0 0 {name=p6 lab=VPB}
 C {iopin.sym} 0 -120 0 0 {name=p7 lab=VPWR}
 C {opin.sym} 0 -90 0 0 {name=p8 lab=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MN0_0 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MN0_0 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -120 0 0 {name=lMN0_0g lab=A1}
 C {lab_pin.sym} 220 -150 0 1 {name=lMN0_0d lab=nx}
 C {lab_pin.sym} 220 -90 0 1 {name=lMN0_0s lab=s0m1}
 C {lab_pin.sym} 220 -120 0 1 {name=lMN0_0b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MN0_1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MN0_1 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -120 0 0 {name=lMN0_1g lab=A2}
 C {lab_pin.sym} 420 -150 0 1 {name=lMN0_1d lab=s0m1}
 C {lab_pin.sym} 420 -90 0 1 {name=lMN0_1s lab=VGND}
 C {lab_pin.sym} 420 -120 0 1 {name=lMN0_1b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -120 0 0 {name=MN0_2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -120 0 0 {name=MN0_2 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -120 0 0 {name=lMN0_2g lab=B1}
 C {lab_pin.sym} 620 -150 0 1 {name=lMN0_2d lab=nx}
 C {lab_pin.sym} 620 -90 0 1 {name=lMN0_2s lab=VGND}

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441999
+timestamp 1797443864
 << checkpaint >>
 rect -1260 1842 1904 1852
 rect -1298 -999 1942 1842
@@ -16,25 +16,25 @@ rect 215 297 245 497
 rect 311 297 341 497
 rect 523 297 553 497
 << nmoslvt >>
-rect 119 47 149 177
-rect 215 47 245 177
-rect 311 47 341 177
+rect 119 47 149 157
+rect 215 47 245 157
+rect 311 47 341 157
 rect 523 47 553 177
 << ndiff >>
-rect 31 149 119 177
-rect 31 67 39 149
-rect 73 67 119 149
-rect 31 47 119 67
-rect 149 149 215 177
-rect 149 59 165 149
-rect 199 59 215 149
-rect 149 47 215 59
-rect 245 47 311 177
-rect 341 149 399 177
-rect 341 67 357 149
-rect 391 67 399 149
-rect 341 47 399 67
 rect 463 165 523 177
+rect 31 145 119 157
+rect 31 67 39 145
+rect 73 67 119 145
+rect 31 47 119 67
+rect 149 145 215 157
+rect 149 59 165 145
+rect 199 59 215 145
+rect 149 47 215 59
+rect 245 47 311 157
+rect 341 145 399 157
+rect 341 67 357 145
+rect 391 67 399 145
+rect 341 47 399 67
 rect 463 59 475 165
 rect 509 59 523 165
 rect 463 47 523 59
@@ -68,9 +68,9 @@ rect 553 309 567 477
 rect 601 309 613 477
 rect 553 297 613 309
 << ndiffc >>
-rect 39 67 73 149
-rect 165 59 199 149
-rect 357 67 391 149
+rect 39 67 73 145
+rect 165 59 199 145
+rect 357 67 391 145
 rect 475 59 509 165
 rect 567 67 601 165
 << pdiffc >>
@@ -105,9 +105,9 @@ rect 459 249 553 259
 rect 459 215 475 249
 rect 509 215 553 249
 rect 459 205 553 215
-rect 119 177 149 199
-rect 215 177 245 199
-rect 311 177 341 199
+rect 119 157 149 199
+rect 215 157 245 199
+rect 311 157 341 199
 rect 523 177 553 205
 rect 119 21 149 47
 rect 215 21 245 47
@@ -152,11 +152,11 @@ rect 509 215 526 249
 rect 567 215 619 249
 rect 295 199 357 215
 rect 475 165 509 181
-rect 39 149 73 165
+rect 39 145 73 161
 rect 39 51 73 67
-rect 165 149 199 165
+rect 165 145 199 161
 rect 165 17 199 59
-rect 357 149 391 165
+rect 357 145 391 161
 rect 357 51 391 67
 rect 475 17 509 59
 rect 567 165 601 215

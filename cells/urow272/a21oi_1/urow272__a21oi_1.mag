@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441985
+timestamp 1797443849
 << checkpaint >>
 rect -1260 1842 1720 1852
 rect -1298 -999 1758 1842
@@ -15,22 +15,22 @@ rect 123 297 153 497
 rect 219 297 249 497
 rect 315 297 345 497
 << nmoslvt >>
-rect 123 47 153 177
-rect 219 47 249 177
-rect 315 47 345 177
+rect 123 47 153 157
+rect 219 47 249 157
+rect 315 47 345 157
 << ndiff >>
-rect 35 165 123 177
-rect 35 67 43 165
-rect 77 67 123 165
+rect 35 145 123 157
+rect 35 67 43 145
+rect 77 67 123 145
 rect 35 47 123 67
-rect 153 149 219 177
-rect 153 59 169 149
-rect 203 59 219 149
+rect 153 145 219 157
+rect 153 59 169 145
+rect 203 59 219 145
 rect 153 47 219 59
-rect 249 47 315 177
-rect 345 149 403 177
-rect 345 67 361 149
-rect 395 67 403 149
+rect 249 47 315 157
+rect 345 145 403 157
+rect 345 67 361 145
+rect 395 67 403 145
 rect 345 47 403 67
 << pdiff >>
 rect 35 477 123 497
@@ -50,9 +50,9 @@ rect 345 315 361 477
 rect 395 315 403 477
 rect 345 297 403 315
 << ndiffc >>
-rect 43 67 77 165
-rect 169 59 203 149
-rect 361 67 395 149
+rect 43 67 77 145
+rect 169 59 203 145
+rect 361 67 395 145
 << pdiffc >>
 rect 43 309 77 477
 rect 169 315 203 477
@@ -77,9 +77,9 @@ rect 303 249 357 265
 rect 303 215 313 249
 rect 347 215 357 249
 rect 303 199 357 215
-rect 123 177 153 199
-rect 219 177 249 199
-rect 315 177 345 199
+rect 123 157 153 199
+rect 219 157 249 199
+rect 315 157 345 199
 rect 123 21 153 47
 rect 219 21 249 47
 rect 315 21 345 47
@@ -101,7 +101,7 @@ rect 265 485 299 527
 rect 265 299 299 315
 rect 361 477 395 493
 rect 25 215 77 249
-rect 43 165 77 215
+rect 43 145 77 215
 rect 111 249 169 265
 rect 111 215 121 249
 rect 155 215 169 249
@@ -115,9 +115,9 @@ rect 299 215 313 249
 rect 347 215 361 249
 rect 299 199 361 215
 rect 43 51 77 67
-rect 169 149 203 165
+rect 169 145 203 161
 rect 169 17 203 59
-rect 361 149 395 165
+rect 361 145 395 161
 rect 361 51 395 67
 rect 0 -17 29 17
 rect 63 -17 121 17

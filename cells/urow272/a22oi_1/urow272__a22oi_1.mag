@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441989
+timestamp 1797443853
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -16,24 +16,24 @@ rect 213 297 243 497
 rect 309 297 339 497
 rect 405 297 435 497
 << nmoslvt >>
-rect 117 47 147 177
-rect 213 47 243 177
-rect 309 47 339 177
-rect 405 47 435 177
+rect 117 47 147 157
+rect 213 47 243 157
+rect 309 47 339 157
+rect 405 47 435 157
 << ndiff >>
-rect 29 149 117 177
-rect 29 67 37 149
-rect 71 67 117 149
+rect 29 145 117 157
+rect 29 67 37 145
+rect 71 67 117 145
 rect 29 47 117 67
-rect 147 47 213 177
-rect 243 149 309 177
-rect 243 59 259 149
-rect 293 59 309 149
+rect 147 47 213 157
+rect 243 145 309 157
+rect 243 59 259 145
+rect 293 59 309 145
 rect 243 47 309 59
-rect 339 47 405 177
-rect 435 149 523 177
-rect 435 67 481 149
-rect 515 67 523 149
+rect 339 47 405 157
+rect 435 145 523 157
+rect 435 67 481 145
+rect 515 67 523 145
 rect 435 47 523 67
 << pdiff >>
 rect 29 477 117 497
@@ -57,9 +57,9 @@ rect 435 315 481 477
 rect 515 315 523 477
 rect 435 297 523 315
 << ndiffc >>
-rect 37 67 71 149
-rect 259 59 293 149
-rect 481 67 515 149
+rect 37 67 71 145
+rect 259 59 293 145
+rect 481 67 515 145
 << pdiffc >>
 rect 37 315 71 477
 rect 163 315 197 485
@@ -91,10 +91,10 @@ rect 393 249 447 265
 rect 393 215 403 249
 rect 437 215 447 249
 rect 393 199 447 215
-rect 117 177 147 199
-rect 213 177 243 199
-rect 309 177 339 199
-rect 405 177 435 199
+rect 117 157 147 199
+rect 213 157 243 199
+rect 309 157 339 199
+rect 405 157 435 199
 rect 117 21 147 47
 rect 213 21 243 47
 rect 309 21 339 47
@@ -138,7 +138,7 @@ rect 389 215 403 249
 rect 437 215 451 249
 rect 389 199 451 215
 rect 37 51 71 67
-rect 259 149 293 165
+rect 259 145 293 161
 rect 259 17 293 59
 rect 481 51 515 67
 rect 0 -17 29 17
@@ -160,10 +160,10 @@ rect 259 428 293 462
 rect 355 315 389 333
 rect 355 299 389 315
 rect 481 428 515 462
-rect 37 149 71 165
-rect 37 131 71 149
-rect 481 149 515 165
-rect 481 131 515 149
+rect 37 145 71 161
+rect 37 127 71 145
+rect 481 145 515 161
+rect 481 127 515 145
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -190,14 +190,14 @@ rect 25 333 527 339
 rect 25 299 355 333
 rect 389 299 527 333
 rect 25 293 527 299
-rect 31 165 77 293
-rect 31 131 37 165
-rect 71 131 77 165
-rect 31 119 77 131
-rect 475 165 521 293
-rect 475 131 481 165
-rect 515 131 521 165
-rect 475 119 521 131
+rect 31 161 77 293
+rect 31 127 37 161
+rect 71 127 77 161
+rect 31 115 77 127
+rect 475 161 521 293
+rect 475 127 481 161
+rect 515 127 521 161
+rect 475 115 521 127
 rect 0 17 552 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -224,7 +224,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali 37 91 71 125 0 FreeSans 320 0 0 0 Y
+flabel locali 37 89 71 123 0 FreeSans 320 0 0 0 Y
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 552 544

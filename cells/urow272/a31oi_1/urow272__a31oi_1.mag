@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441996
+timestamp 1797443861
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -16,24 +16,24 @@ rect 217 297 247 497
 rect 313 297 343 497
 rect 409 297 439 497
 << nmoslvt >>
-rect 121 47 151 177
-rect 217 47 247 177
-rect 313 47 343 177
-rect 409 47 439 177
+rect 121 47 151 157
+rect 217 47 247 157
+rect 313 47 343 157
+rect 409 47 439 157
 << ndiff >>
-rect 33 165 121 177
-rect 33 67 41 165
-rect 75 67 121 165
+rect 33 145 121 157
+rect 33 67 41 145
+rect 75 67 121 145
 rect 33 47 121 67
-rect 151 149 217 177
-rect 151 59 167 149
-rect 201 59 217 149
+rect 151 145 217 157
+rect 151 59 167 145
+rect 201 59 217 145
 rect 151 47 217 59
-rect 247 47 313 177
-rect 343 47 409 177
-rect 439 149 497 177
-rect 439 67 455 149
-rect 489 67 497 149
+rect 247 47 313 157
+rect 343 47 409 157
+rect 439 145 497 157
+rect 439 67 455 145
+rect 489 67 497 145
 rect 439 47 497 67
 << pdiff >>
 rect 33 477 121 497
@@ -57,9 +57,9 @@ rect 439 315 455 485
 rect 489 315 497 485
 rect 439 297 497 315
 << ndiffc >>
-rect 41 67 75 165
-rect 167 59 201 149
-rect 455 67 489 149
+rect 41 67 75 145
+rect 167 59 201 145
+rect 455 67 489 145
 << pdiffc >>
 rect 41 309 75 477
 rect 167 315 201 477
@@ -91,10 +91,10 @@ rect 397 249 451 265
 rect 397 215 407 249
 rect 441 215 451 249
 rect 397 199 451 215
-rect 121 177 151 199
-rect 217 177 247 199
-rect 313 177 343 199
-rect 409 177 439 199
+rect 121 157 151 199
+rect 217 157 247 199
+rect 313 157 343 199
+rect 409 157 439 199
 rect 121 21 151 47
 rect 217 21 247 47
 rect 313 21 343 47
@@ -121,7 +121,7 @@ rect 359 477 393 493
 rect 455 485 489 527
 rect 455 299 489 315
 rect 23 215 75 249
-rect 41 165 75 215
+rect 41 145 75 215
 rect 109 249 167 265
 rect 109 215 119 249
 rect 153 215 167 249
@@ -139,9 +139,9 @@ rect 393 215 407 249
 rect 441 215 455 249
 rect 393 199 455 215
 rect 41 51 75 67
-rect 167 149 201 165
+rect 167 145 201 161
 rect 167 17 201 59
-rect 455 149 489 165
+rect 455 145 489 161
 rect 455 51 489 67
 rect 0 -17 29 17
 rect 63 -17 121 17

@@ -2,4 +2,4 @@
 # static CMOS, cells/common/gates.tcl
 # Written by cells/gen_gates.py from cells/gates.json.
 # Ports (schematic order): A B VGND VNB VPB VPWR Y
-sg_cell urow272__nand2_1 {A B VGND VNB VPB VPWR Y} {{gate Y {s A B} 1 0.65 1.0}}
+sg_cell urow272__nand2_1 {A B VGND VNB VPB VPWR Y} {{gate Y {s A B} 1 0.55 1.0}}

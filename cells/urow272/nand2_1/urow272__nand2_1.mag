@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441983
+timestamp 1797443847
 << checkpaint >>
 rect -1260 1842 1628 1852
 rect -1298 -999 1666 1842
@@ -14,17 +14,17 @@ rect 0 -17 368 261
 rect 123 297 153 497
 rect 219 297 249 497
 << nmoslvt >>
-rect 123 47 153 177
-rect 219 47 249 177
+rect 123 47 153 157
+rect 219 47 249 157
 << ndiff >>
-rect 35 165 123 177
-rect 35 67 43 165
-rect 77 67 123 165
+rect 35 145 123 157
+rect 35 67 43 145
+rect 77 67 123 145
 rect 35 47 123 67
-rect 153 47 219 177
-rect 249 149 307 177
-rect 249 59 265 149
-rect 299 59 307 149
+rect 153 47 219 157
+rect 249 145 307 157
+rect 249 59 265 145
+rect 299 59 307 145
 rect 249 47 307 59
 << pdiff >>
 rect 35 477 123 497
@@ -40,8 +40,8 @@ rect 249 315 265 477
 rect 299 315 307 477
 rect 249 297 307 315
 << ndiffc >>
-rect 43 67 77 165
-rect 265 59 299 149
+rect 43 67 77 145
+rect 265 59 299 145
 << pdiffc >>
 rect 43 309 77 477
 rect 169 315 203 485
@@ -59,8 +59,8 @@ rect 207 249 261 265
 rect 207 215 217 249
 rect 251 215 261 249
 rect 207 199 261 215
-rect 123 177 153 199
-rect 219 177 249 199
+rect 123 157 153 199
+rect 219 157 249 199
 rect 123 21 153 47
 rect 219 21 249 47
 << polycont >>
@@ -78,7 +78,7 @@ rect 169 299 203 315
 rect 265 477 299 493
 rect 43 249 77 299
 rect 25 215 77 249
-rect 43 165 77 215
+rect 43 145 77 215
 rect 111 249 169 265
 rect 111 215 121 249
 rect 155 215 169 249
@@ -88,7 +88,7 @@ rect 203 215 217 249
 rect 251 215 265 249
 rect 203 199 265 215
 rect 43 51 77 67
-rect 265 149 299 165
+rect 265 145 299 161
 rect 265 17 299 59
 rect 0 -17 29 17
 rect 63 -17 121 17

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442010
+timestamp 1797443878
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -16,30 +16,30 @@ rect 186 297 216 497
 rect 282 297 312 497
 rect 378 297 408 497
 << nmoslvt >>
-rect 90 47 120 177
-rect 186 47 216 177
-rect 282 47 312 177
-rect 378 47 408 177
+rect 90 47 120 131
+rect 186 47 216 131
+rect 282 47 312 131
+rect 378 47 408 131
 << ndiff >>
-rect 32 149 90 177
-rect 32 59 40 149
-rect 74 59 90 149
+rect 32 119 90 131
+rect 32 59 40 119
+rect 74 59 90 119
 rect 32 47 90 59
-rect 120 149 186 177
-rect 120 67 136 149
-rect 170 67 186 149
+rect 120 119 186 131
+rect 120 67 136 119
+rect 170 67 186 119
 rect 120 47 186 67
-rect 216 149 282 177
-rect 216 59 232 149
-rect 266 59 282 149
+rect 216 119 282 131
+rect 216 59 232 119
+rect 266 59 282 119
 rect 216 47 282 59
-rect 312 165 378 177
-rect 312 67 328 165
-rect 362 67 378 165
+rect 312 119 378 131
+rect 312 67 328 119
+rect 362 67 378 119
 rect 312 47 378 67
-rect 408 149 466 177
-rect 408 59 424 149
-rect 458 59 466 149
+rect 408 119 466 131
+rect 408 59 424 119
+rect 458 59 466 119
 rect 408 47 466 59
 << pdiff >>
 rect 32 477 90 497
@@ -63,11 +63,11 @@ rect 408 315 424 477
 rect 458 315 466 477
 rect 408 297 466 315
 << ndiffc >>
-rect 40 59 74 149
-rect 136 67 170 149
-rect 232 59 266 149
-rect 328 67 362 165
-rect 424 59 458 149
+rect 40 59 74 119
+rect 136 67 170 119
+rect 232 59 266 119
+rect 328 67 362 119
+rect 424 59 458 119
 << pdiffc >>
 rect 40 315 74 477
 rect 136 315 170 485
@@ -85,16 +85,16 @@ rect 78 249 216 265
 rect 78 215 88 249
 rect 122 215 216 249
 rect 78 199 216 215
-rect 90 177 120 199
-rect 186 177 216 199
+rect 90 131 120 199
+rect 186 131 216 199
 rect 282 265 312 297
 rect 378 265 408 297
 rect 282 249 440 265
 rect 282 215 396 249
 rect 430 215 440 249
 rect 282 199 440 215
-rect 282 177 312 199
-rect 378 177 408 199
+rect 282 131 312 199
+rect 378 131 408 199
 rect 90 21 120 47
 rect 186 21 216 47
 rect 282 21 312 47
@@ -119,19 +119,19 @@ rect 74 249 136 265
 rect 74 215 88 249
 rect 122 215 136 249
 rect 74 199 136 215
-rect 328 165 362 309
+rect 40 119 74 135
+rect 40 17 74 59
+rect 136 119 170 135
+rect 136 51 170 67
+rect 232 119 266 135
+rect 232 17 266 59
+rect 328 119 362 309
 rect 424 477 458 493
 rect 396 249 444 265
 rect 430 215 444 249
 rect 396 199 444 215
-rect 40 149 74 165
-rect 40 17 74 59
-rect 136 149 170 165
-rect 136 51 170 67
-rect 232 149 266 165
-rect 232 17 266 59
 rect 328 51 362 67
-rect 424 149 458 165
+rect 424 119 458 135
 rect 424 17 458 59
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -151,9 +151,9 @@ rect 40 315 74 333
 rect 40 299 74 315
 rect 232 315 266 333
 rect 232 299 266 315
+rect 136 82 170 116
 rect 424 315 458 333
 rect 424 299 458 315
-rect 136 82 170 116
 rect 328 82 362 116
 rect 29 -17 63 17
 rect 121 -17 155 17

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797441993
+timestamp 1797443859
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -16,30 +16,30 @@ rect 217 297 247 497
 rect 313 297 343 497
 rect 409 297 439 497
 << nmoslvt >>
-rect 121 47 151 177
-rect 217 47 247 177
-rect 313 47 343 177
-rect 409 47 439 177
+rect 121 47 151 131
+rect 217 47 247 131
+rect 313 47 343 131
+rect 409 47 439 131
 << ndiff >>
-rect 33 165 121 177
-rect 33 67 41 165
-rect 75 67 121 165
+rect 33 119 121 131
+rect 33 67 41 119
+rect 75 67 121 119
 rect 33 47 121 67
-rect 151 149 217 177
-rect 151 59 167 149
-rect 201 59 217 149
+rect 151 119 217 131
+rect 151 59 167 119
+rect 201 59 217 119
 rect 151 47 217 59
-rect 247 149 313 177
-rect 247 67 263 149
-rect 297 67 313 149
+rect 247 119 313 131
+rect 247 67 263 119
+rect 297 67 313 119
 rect 247 47 313 67
-rect 343 149 409 177
-rect 343 59 359 149
-rect 393 59 409 149
+rect 343 119 409 131
+rect 343 59 359 119
+rect 393 59 409 119
 rect 343 47 409 59
-rect 439 149 497 177
-rect 439 67 455 149
-rect 489 67 497 149
+rect 439 119 497 131
+rect 439 67 455 119
+rect 489 67 497 119
 rect 439 47 497 67
 << pdiff >>
 rect 33 477 121 497
@@ -54,11 +54,11 @@ rect 439 315 455 485
 rect 489 315 497 485
 rect 439 297 497 315
 << ndiffc >>
-rect 41 67 75 165
-rect 167 59 201 149
-rect 263 67 297 149
-rect 359 59 393 149
-rect 455 67 489 149
+rect 41 67 75 119
+rect 167 59 201 119
+rect 263 67 297 119
+rect 359 59 393 119
+rect 455 67 489 119
 << pdiffc >>
 rect 41 309 75 477
 rect 455 315 489 485
@@ -87,10 +87,10 @@ rect 397 249 451 265
 rect 397 215 407 249
 rect 441 215 451 249
 rect 397 199 451 215
-rect 121 177 151 199
-rect 217 177 247 199
-rect 313 177 343 199
-rect 409 177 439 199
+rect 121 131 151 199
+rect 217 131 247 199
+rect 313 131 343 199
+rect 409 131 439 199
 rect 121 21 151 47
 rect 217 21 247 47
 rect 313 21 343 47
@@ -113,7 +113,7 @@ rect 41 249 75 309
 rect 455 485 489 527
 rect 455 299 489 315
 rect 23 215 75 249
-rect 41 165 75 215
+rect 41 119 75 215
 rect 109 249 167 265
 rect 109 215 119 249
 rect 153 215 167 249
@@ -131,13 +131,13 @@ rect 393 215 407 249
 rect 441 215 455 249
 rect 393 199 455 215
 rect 41 51 75 67
-rect 167 149 201 165
+rect 167 119 201 135
 rect 167 17 201 59
-rect 263 149 297 165
+rect 263 119 297 135
 rect 263 51 297 67
-rect 359 149 393 165
+rect 359 119 393 135
 rect 359 17 393 59
-rect 455 149 489 165
+rect 455 119 489 135
 rect 455 51 489 67
 rect 0 -17 29 17
 rect 63 -17 121 17

@@ -2,4 +2,4 @@
 # static CMOS, cells/common/gates.tcl
 # Written by cells/gen_gates.py from cells/gates.json.
 # Ports (schematic order): A1 A2 B1 VGND VNB VPB VPWR X
-sg_cell urow272__o21a_1 {A1 A2 B1 VGND VNB VPB VPWR X} {{gate nx {s B1 {p A1 A2}} 1 0.65 1.0} {inv X nx 1 0.65 1.0}}
+sg_cell urow272__o21a_1 {A1 A2 B1 VGND VNB VPB VPWR X} {{gate nx {s B1 {p A1 A2}} 1 0.55 1.0} {inv X nx 1 0.65 1.0}}

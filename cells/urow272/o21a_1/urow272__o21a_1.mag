@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442000
+timestamp 1797443866
 << checkpaint >>
 rect -1260 1842 1904 1852
 rect -1298 -999 1942 1842
@@ -16,28 +16,28 @@ rect 215 297 245 497
 rect 311 297 341 497
 rect 523 297 553 497
 << nmoslvt >>
-rect 119 47 149 177
-rect 215 47 245 177
-rect 311 47 341 177
+rect 119 47 149 157
+rect 215 47 245 157
+rect 311 47 341 157
 rect 523 47 553 177
 << ndiff >>
-rect 31 149 119 177
-rect 31 67 39 149
-rect 73 67 119 149
-rect 31 47 119 67
-rect 149 149 215 177
-rect 149 67 165 149
-rect 199 67 215 149
-rect 149 47 215 67
-rect 245 149 311 177
-rect 245 59 261 149
-rect 295 59 311 149
-rect 245 47 311 59
-rect 341 149 399 177
-rect 341 67 357 149
-rect 391 67 399 149
-rect 341 47 399 67
 rect 463 165 523 177
+rect 31 145 119 157
+rect 31 67 39 145
+rect 73 67 119 145
+rect 31 47 119 67
+rect 149 145 215 157
+rect 149 67 165 145
+rect 199 67 215 145
+rect 149 47 215 67
+rect 245 145 311 157
+rect 245 59 261 145
+rect 295 59 311 145
+rect 245 47 311 59
+rect 341 145 399 157
+rect 341 67 357 145
+rect 391 67 399 145
+rect 341 47 399 67
 rect 463 59 475 165
 rect 509 59 523 165
 rect 463 47 523 59
@@ -68,10 +68,10 @@ rect 553 309 567 477
 rect 601 309 613 477
 rect 553 297 613 309
 << ndiffc >>
-rect 39 67 73 149
-rect 165 67 199 149
-rect 261 59 295 149
-rect 357 67 391 149
+rect 39 67 73 145
+rect 165 67 199 145
+rect 261 59 295 145
+rect 357 67 391 145
 rect 475 59 509 165
 rect 567 67 601 165
 << pdiffc >>
@@ -105,9 +105,9 @@ rect 459 249 553 259
 rect 459 215 475 249
 rect 509 215 553 249
 rect 459 205 553 215
-rect 119 177 149 199
-rect 215 177 245 199
-rect 311 177 341 199
+rect 119 157 149 199
+rect 215 157 245 199
+rect 311 157 341 199
 rect 523 177 553 205
 rect 119 21 149 47
 rect 215 21 245 47
@@ -152,11 +152,11 @@ rect 567 215 619 249
 rect 295 199 357 215
 rect 475 165 509 181
 rect 39 51 73 67
-rect 165 149 199 165
+rect 165 145 199 161
 rect 165 51 199 67
-rect 261 149 295 165
+rect 261 145 295 161
 rect 261 17 295 59
-rect 357 149 391 165
+rect 357 145 391 161
 rect 357 51 391 67
 rect 475 17 509 59
 rect 567 165 601 215
@@ -182,8 +182,8 @@ rect 39 299 73 315
 rect 357 315 391 333
 rect 357 299 391 315
 rect 475 215 509 249
-rect 39 149 73 165
-rect 39 131 73 149
+rect 39 145 73 161
+rect 39 127 73 145
 rect 165 82 199 116
 rect 357 82 391 116
 rect 29 -17 63 17
@@ -209,14 +209,14 @@ rect 27 299 39 333
 rect 73 299 357 333
 rect 391 299 521 333
 rect 27 293 521 299
-rect 33 165 79 293
+rect 33 161 79 293
 rect 469 249 515 293
 rect 469 215 475 249
 rect 509 215 515 249
 rect 469 203 515 215
-rect 33 131 39 165
-rect 73 131 79 165
-rect 33 119 79 131
+rect 33 127 39 161
+rect 73 127 79 161
+rect 33 115 79 127
 rect 153 116 403 122
 rect 153 82 165 116
 rect 199 82 357 116

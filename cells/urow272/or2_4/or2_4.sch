@@ -13,32 +13,32 @@ C {iopin.sym} 0 -210 0 0 {name=p4 lab=VNB}
 C {iopin.sym} 0 -180 0 0 {name=p5 lab=VPB}
 C {iopin.sym} 0 -150 0 0 {name=p6 lab=VPWR}
 C {opin.sym} 0 -120 0 0 {name=p7 lab=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MN0_0 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MN0_0 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 -120 0 0 {name=lMN0_0g lab=A}
 C {lab_pin.sym} 220 -150 0 1 {name=lMN0_0d lab=nx}
 C {lab_pin.sym} 220 -90 0 1 {name=lMN0_0s lab=VGND}
 C {lab_pin.sym} 220 -120 0 1 {name=lMN0_0b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MN0_1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MN0_1 L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -120 0 0 {name=lMN0_1g lab=B}
 C {lab_pin.sym} 420 -150 0 1 {name=lMN0_1d lab=nx}
 C {lab_pin.sym} 420 -90 0 1 {name=lMN0_1s lab=VGND}
 C {lab_pin.sym} 420 -120 0 1 {name=lMN0_1b lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MP0_0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MP0_0 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -120 0 0 {name=lMP0_0g lab=B}
 C {lab_pin.sym} 620 -150 0 1 {name=lMP0_0d lab=nx}
 C {lab_pin.sym} 620 -90 0 1 {name=lMP0_0s lab=s0n1}
 C {lab_pin.sym} 620 -120 0 1 {name=lMP0_0b lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -120 0 0 {name=MP0_1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -120 0 0 {name=MP0_1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -120 0 0 {name=lMP0_1g lab=A}
 C {lab_pin.sym} 820 -150 0 1 {name=lMP0_1d lab=s0n1}
 C {lab_pin.sym} 820 -90 0 1 {name=lMP0_1s lab=VPWR}
 C {lab_pin.sym} 820 -120 0 1 {name=lMP0_1b lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -120 0 0 {name=MN1 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -120 0 0 {name=MN1 L=0.15 W=1.95 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -120 0 0 {name=lMN1g lab=nx}
 C {lab_pin.sym} 1020 -150 0 1 {name=lMN1d lab=X}
 C {lab_pin.sym} 1020 -90 0 1 {name=lMN1s lab=VGND}
 C {lab_pin.sym} 1020 -120 0 1 {name=lMN1b lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -120 0 0 {name=MP1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -120 0 0 {name=MP1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -120 0 0 {name=lMP1g lab=nx}
 C {lab_pin.sym} 1220 -150 0 1 {name=lMP1d lab=X}
 C {lab_pin.sym} 1220 -90 0 1 {name=lMP1s lab=VPWR}

@@ -1,150 +1,170 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442017
+timestamp 1797443886
 << checkpaint >>
-rect -1260 1842 2088 1852
-rect -1298 -999 2126 1842
-rect -1260 -1308 2088 -999
+rect -1260 1842 2180 1852
+rect -1298 -999 2218 1842
+rect -1260 -1308 2180 -999
 << nwell >>
-rect -38 261 866 582
+rect -38 261 958 582
 << pwell >>
-rect 0 -17 828 261
+rect 0 -17 920 261
 << pmos >>
-rect 119 297 149 497
-rect 215 297 245 497
-rect 431 297 461 497
-rect 523 297 553 497
+rect 107 297 137 497
+rect 203 297 233 497
+rect 299 297 329 497
+rect 395 297 425 497
 rect 615 297 645 497
 rect 707 297 737 497
+rect 799 297 829 497
 << nmoslvt >>
-rect 119 47 149 177
-rect 215 47 245 177
-rect 431 47 461 177
-rect 523 47 553 177
+rect 107 47 137 177
+rect 203 47 233 177
+rect 299 47 329 177
+rect 395 47 425 177
 rect 615 47 645 177
 rect 707 47 737 177
+rect 799 47 829 177
 << ndiff >>
-rect 31 149 119 177
-rect 31 67 39 149
-rect 73 67 119 149
-rect 31 47 119 67
-rect 149 149 215 177
-rect 149 59 165 149
-rect 199 59 215 149
-rect 149 47 215 59
-rect 245 149 303 177
-rect 245 67 261 149
-rect 295 67 303 149
-rect 245 47 303 67
-rect 371 165 431 177
-rect 371 59 383 165
-rect 417 59 431 165
-rect 371 47 431 59
-rect 461 165 523 177
-rect 461 67 475 165
-rect 509 67 523 165
-rect 461 47 523 67
-rect 553 165 615 177
-rect 553 59 567 165
+rect 49 149 107 177
+rect 49 59 57 149
+rect 91 59 107 149
+rect 49 47 107 59
+rect 137 149 203 177
+rect 137 67 153 149
+rect 187 67 203 149
+rect 137 47 203 67
+rect 233 149 299 177
+rect 233 59 249 149
+rect 283 59 299 149
+rect 233 47 299 59
+rect 329 149 395 177
+rect 329 67 345 149
+rect 379 67 395 149
+rect 329 47 395 67
+rect 425 149 483 177
+rect 425 59 441 149
+rect 475 59 483 149
+rect 425 47 483 59
+rect 555 165 615 177
+rect 555 59 567 165
 rect 601 59 615 165
-rect 553 47 615 59
+rect 555 47 615 59
 rect 645 165 707 177
 rect 645 67 659 165
 rect 693 67 707 165
 rect 645 47 707 67
-rect 737 165 797 177
+rect 737 165 799 177
 rect 737 59 751 165
-rect 785 59 797 165
-rect 737 47 797 59
+rect 785 59 799 165
+rect 737 47 799 59
+rect 829 165 889 177
+rect 829 67 843 165
+rect 877 67 889 165
+rect 829 47 889 67
 << pdiff >>
-rect 31 477 119 497
-rect 31 315 39 477
-rect 73 315 119 477
-rect 31 297 119 315
-rect 149 297 215 497
-rect 245 485 303 497
-rect 245 315 261 485
-rect 295 315 303 485
-rect 245 297 303 315
-rect 371 485 431 497
-rect 371 309 383 485
-rect 417 309 431 485
-rect 371 297 431 309
-rect 461 477 523 497
-rect 461 309 475 477
-rect 509 309 523 477
-rect 461 297 523 309
-rect 553 485 615 497
-rect 553 309 567 485
+rect 49 477 107 497
+rect 49 315 57 477
+rect 91 315 107 477
+rect 49 297 107 315
+rect 137 485 203 497
+rect 137 315 153 485
+rect 187 315 203 485
+rect 137 297 203 315
+rect 233 477 299 497
+rect 233 315 249 477
+rect 283 315 299 477
+rect 233 297 299 315
+rect 329 477 395 497
+rect 329 315 345 477
+rect 379 315 395 477
+rect 329 297 395 315
+rect 425 477 483 497
+rect 425 315 441 477
+rect 475 315 483 477
+rect 425 297 483 315
+rect 555 485 615 497
+rect 555 309 567 485
 rect 601 309 615 485
-rect 553 297 615 309
+rect 555 297 615 309
 rect 645 477 707 497
 rect 645 309 659 477
 rect 693 309 707 477
 rect 645 297 707 309
-rect 737 485 797 497
+rect 737 485 799 497
 rect 737 309 751 485
-rect 785 309 797 485
-rect 737 297 797 309
+rect 785 309 799 485
+rect 737 297 799 309
+rect 829 477 889 497
+rect 829 309 843 477
+rect 877 309 889 477
+rect 829 297 889 309
 << ndiffc >>
-rect 39 67 73 149
-rect 165 59 199 149
-rect 261 67 295 149
-rect 383 59 417 165
-rect 475 67 509 165
+rect 57 59 91 149
+rect 153 67 187 149
+rect 249 59 283 149
+rect 345 67 379 149
+rect 441 59 475 149
 rect 567 59 601 165
 rect 659 67 693 165
 rect 751 59 785 165
+rect 843 67 877 165
 << pdiffc >>
-rect 39 315 73 477
-rect 261 315 295 485
-rect 383 309 417 485
-rect 475 309 509 477
+rect 57 315 91 477
+rect 153 315 187 485
+rect 249 315 283 477
+rect 345 315 379 477
+rect 441 315 475 477
 rect 567 309 601 485
 rect 659 309 693 477
 rect 751 309 785 485
+rect 843 309 877 477
 << poly >>
-rect 119 497 149 523
-rect 215 497 245 523
-rect 431 497 461 523
-rect 523 497 553 523
+rect 107 497 137 523
+rect 203 497 233 523
+rect 299 497 329 523
+rect 395 497 425 523
 rect 615 497 645 523
 rect 707 497 737 523
-rect 119 265 149 297
-rect 215 265 245 297
-rect 107 249 161 265
-rect 107 215 117 249
-rect 151 215 161 249
-rect 107 199 161 215
-rect 203 249 257 265
-rect 431 259 461 297
-rect 523 259 553 297
+rect 799 497 829 523
+rect 107 265 137 297
+rect 203 265 233 297
+rect 95 249 233 265
+rect 95 215 105 249
+rect 139 215 233 249
+rect 95 199 233 215
+rect 107 177 137 199
+rect 203 177 233 199
+rect 299 265 329 297
+rect 395 265 425 297
+rect 299 249 457 265
 rect 615 259 645 297
 rect 707 259 737 297
-rect 203 215 213 249
-rect 247 215 257 249
-rect 203 199 257 215
-rect 367 249 737 259
-rect 367 215 383 249
-rect 417 215 737 249
-rect 367 205 737 215
-rect 119 177 149 199
-rect 215 177 245 199
-rect 431 177 461 205
-rect 523 177 553 205
+rect 799 259 829 297
+rect 299 215 413 249
+rect 447 215 457 249
+rect 299 199 457 215
+rect 551 249 829 259
+rect 551 215 567 249
+rect 601 215 829 249
+rect 551 205 829 215
+rect 299 177 329 199
+rect 395 177 425 199
 rect 615 177 645 205
 rect 707 177 737 205
-rect 119 21 149 47
-rect 215 21 245 47
-rect 431 21 461 47
-rect 523 21 553 47
+rect 799 177 829 205
+rect 107 21 137 47
+rect 203 21 233 47
+rect 299 21 329 47
+rect 395 21 425 47
 rect 615 21 645 47
 rect 707 21 737 47
+rect 799 21 829 47
 << polycont >>
-rect 117 215 151 249
-rect 213 215 247 249
-rect 383 215 417 249
+rect 105 215 139 249
+rect 413 215 447 249
+rect 567 215 601 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -155,47 +175,54 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 765 561
-rect 799 527 828 561
-rect 39 477 73 493
-rect 261 485 295 527
-rect 261 299 295 315
-rect 383 485 417 527
-rect 383 293 417 309
-rect 475 477 509 493
-rect 103 249 165 265
-rect 103 215 117 249
-rect 151 215 165 249
-rect 103 199 165 215
-rect 199 249 261 265
-rect 475 249 509 309
+rect 799 527 857 561
+rect 891 527 920 561
+rect 57 477 91 493
+rect 57 299 91 315
+rect 153 485 187 527
+rect 153 299 187 315
+rect 249 477 283 493
+rect 249 299 283 315
+rect 345 477 379 493
+rect 441 477 475 493
+rect 441 299 475 315
 rect 567 485 601 527
 rect 567 293 601 309
 rect 659 477 693 493
+rect 91 249 153 265
+rect 91 215 105 249
+rect 139 215 153 249
+rect 91 199 153 215
+rect 399 249 461 265
 rect 659 249 693 309
 rect 751 485 785 527
 rect 751 293 785 309
-rect 199 215 213 249
-rect 247 215 261 249
-rect 366 215 383 249
-rect 417 215 434 249
-rect 475 215 693 249
-rect 199 199 261 215
-rect 383 165 417 181
-rect 39 149 73 165
-rect 39 51 73 67
-rect 165 149 199 165
-rect 165 17 199 59
-rect 261 149 295 165
-rect 261 51 295 67
-rect 383 17 417 59
-rect 475 165 509 215
-rect 475 51 509 67
+rect 843 477 877 493
+rect 843 249 877 309
+rect 399 215 413 249
+rect 447 215 461 249
+rect 550 215 567 249
+rect 601 215 618 249
+rect 659 215 877 249
+rect 399 199 461 215
 rect 567 165 601 181
+rect 57 149 91 165
+rect 57 17 91 59
+rect 153 149 187 165
+rect 153 51 187 67
+rect 249 149 283 165
+rect 249 17 283 59
+rect 345 149 379 165
+rect 345 51 379 67
+rect 441 149 475 165
+rect 441 17 475 59
 rect 567 17 601 59
 rect 659 165 693 215
 rect 659 51 693 67
 rect 751 165 785 181
 rect 751 17 785 59
+rect 843 165 877 215
+rect 843 51 877 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -205,7 +232,8 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 828 17
+rect 799 -17 857 17
+rect 891 -17 920 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -216,11 +244,15 @@ rect 489 527 523 561
 rect 581 527 615 561
 rect 673 527 707 561
 rect 765 527 799 561
-rect 39 315 73 333
-rect 39 299 73 315
-rect 383 215 417 249
-rect 39 82 73 116
-rect 261 82 295 116
+rect 857 527 891 561
+rect 57 428 91 462
+rect 249 428 283 462
+rect 345 315 379 333
+rect 345 299 379 315
+rect 441 428 475 462
+rect 567 215 601 249
+rect 153 82 187 116
+rect 345 82 379 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -230,8 +262,9 @@ rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
 rect 765 -17 799 17
+rect 857 -17 891 17
 << metal1 >>
-rect 0 561 828 592
+rect 0 561 920 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -241,22 +274,29 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 765 561
-rect 799 527 828 561
-rect 0 496 828 527
-rect 33 333 79 345
-rect 33 299 39 333
-rect 73 299 79 333
-rect 33 122 79 299
-rect 377 249 423 261
-rect 377 215 383 249
-rect 417 215 423 249
-rect 377 122 423 215
-rect 27 116 429 122
-rect 27 82 39 116
-rect 73 82 261 116
-rect 295 82 429 116
-rect 27 76 429 82
-rect 0 17 828 48
+rect 799 527 857 561
+rect 891 527 920 561
+rect 0 496 920 527
+rect 45 462 487 468
+rect 45 428 57 462
+rect 91 428 249 462
+rect 283 428 441 462
+rect 475 428 487 462
+rect 45 422 487 428
+rect 339 333 385 345
+rect 339 299 345 333
+rect 379 299 385 333
+rect 339 122 385 299
+rect 561 249 607 261
+rect 561 215 567 249
+rect 601 215 607 249
+rect 561 122 607 215
+rect 141 116 613 122
+rect 141 82 153 116
+rect 187 82 345 116
+rect 379 82 613 116
+rect 141 76 613 82
+rect 0 17 920 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -266,12 +306,13 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 828 17
-rect 0 -48 828 -17
+rect 799 -17 857 17
+rect 891 -17 920 17
+rect 0 -48 920 -17
 << labels >>
-flabel locali 213 215 247 249 0 FreeSans 320 0 0 0 A
+flabel locali 105 215 139 249 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel locali 117 215 151 249 0 FreeSans 320 0 0 0 B
+flabel locali 413 215 447 249 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -281,15 +322,15 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali 475 215 509 249 0 FreeSans 320 0 0 0 X
+flabel locali 659 215 693 249 0 FreeSans 320 0 0 0 X
 port 7 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 828 544
+string FIXED_BBOX 0 0 920 544
 string LEFclass CORE
 string LEFsite urow272_site
 string LEFsymmetry X Y
-string MASKHINTS_LVTN 0 0 828 261
-string MASKHINTS_NSDM 0 -38 828 203
-string MASKHINTS_PSDM 0 271 828 582
-string MASKHINTS_STDCELL 0 0 828 544
+string MASKHINTS_LVTN 0 0 920 261
+string MASKHINTS_NSDM 0 -38 920 203
+string MASKHINTS_PSDM 0 271 920 582
+string MASKHINTS_STDCELL 0 0 920 544
 << end >>

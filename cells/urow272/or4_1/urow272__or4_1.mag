@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442005
+timestamp 1797443870
 << checkpaint >>
 rect -1260 1842 1996 1852
 rect -1298 -999 2034 1842
@@ -17,33 +17,33 @@ rect 311 297 341 497
 rect 407 297 437 497
 rect 615 297 645 497
 << nmoslvt >>
-rect 119 47 149 177
-rect 215 47 245 177
-rect 311 47 341 177
-rect 407 47 437 177
+rect 119 47 149 131
+rect 215 47 245 131
+rect 311 47 341 131
+rect 407 47 437 131
 rect 615 47 645 177
 << ndiff >>
-rect 31 149 119 177
-rect 31 67 39 149
-rect 73 67 119 149
-rect 31 47 119 67
-rect 149 149 215 177
-rect 149 59 165 149
-rect 199 59 215 149
-rect 149 47 215 59
-rect 245 149 311 177
-rect 245 67 261 149
-rect 295 67 311 149
-rect 245 47 311 67
-rect 341 149 407 177
-rect 341 59 357 149
-rect 391 59 407 149
-rect 341 47 407 59
-rect 437 149 495 177
-rect 437 67 453 149
-rect 487 67 495 149
-rect 437 47 495 67
 rect 555 165 615 177
+rect 31 119 119 131
+rect 31 67 39 119
+rect 73 67 119 119
+rect 31 47 119 67
+rect 149 119 215 131
+rect 149 59 165 119
+rect 199 59 215 119
+rect 149 47 215 59
+rect 245 119 311 131
+rect 245 67 261 119
+rect 295 67 311 119
+rect 245 47 311 67
+rect 341 119 407 131
+rect 341 59 357 119
+rect 391 59 407 119
+rect 341 47 407 59
+rect 437 119 495 131
+rect 437 67 453 119
+rect 487 67 495 119
+rect 437 47 495 67
 rect 555 59 567 165
 rect 601 59 615 165
 rect 555 47 615 59
@@ -72,11 +72,11 @@ rect 645 309 659 477
 rect 693 309 705 477
 rect 645 297 705 309
 << ndiffc >>
-rect 39 67 73 149
-rect 165 59 199 149
-rect 261 67 295 149
-rect 357 59 391 149
-rect 453 67 487 149
+rect 39 67 73 119
+rect 165 59 199 119
+rect 261 67 295 119
+rect 357 59 391 119
+rect 453 67 487 119
 rect 567 59 601 165
 rect 659 67 693 165
 << pdiffc >>
@@ -115,10 +115,10 @@ rect 551 249 645 259
 rect 551 215 567 249
 rect 601 215 645 249
 rect 551 205 645 215
-rect 119 177 149 199
-rect 215 177 245 199
-rect 311 177 341 199
-rect 407 177 437 199
+rect 119 131 149 199
+rect 215 131 245 199
+rect 311 131 341 199
+rect 407 131 437 199
 rect 615 177 645 205
 rect 119 21 149 47
 rect 215 21 245 47
@@ -168,15 +168,15 @@ rect 601 215 618 249
 rect 659 215 711 249
 rect 391 199 453 215
 rect 567 165 601 181
-rect 39 149 73 165
+rect 39 119 73 135
 rect 39 51 73 67
-rect 165 149 199 165
+rect 165 119 199 135
 rect 165 17 199 59
-rect 261 149 295 165
+rect 261 119 295 135
 rect 261 51 295 67
-rect 357 149 391 165
+rect 357 119 391 135
 rect 357 17 391 59
-rect 453 149 487 165
+rect 453 119 487 135
 rect 453 51 487 67
 rect 567 17 601 59
 rect 659 165 693 215

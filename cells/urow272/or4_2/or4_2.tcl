@@ -2,4 +2,4 @@
 # static CMOS, cells/common/gates.tcl
 # Written by cells/gen_gates.py from cells/gates.json.
 # Ports (schematic order): A B C D VGND VNB VPB VPWR X
-sg_cell urow272__or4_2 {A B C D VGND VNB VPB VPWR X} {{gate nx {p A B C D} 1 0.65 1.0} {inv X nx 2 0.65 1.0}}
+sg_cell urow272__or4_2 {A B C D VGND VNB VPB VPWR X} {{gate nx {p A B C D} 1 0.42 1.0} {inv X nx 2 0.65 1.0}}
