@@ -23,23 +23,23 @@ C {lab_pin.sym} 380 -120 0 0 {name=lMP0g lab=B_N}
 C {lab_pin.sym} 420 -150 0 1 {name=lMP0d lab=bi}
 C {lab_pin.sym} 420 -90 0 1 {name=lMP0s lab=VPWR}
 C {lab_pin.sym} 420 -120 0 1 {name=lMP0b lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -120 0 0 {name=MN1_0 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 -120 0 0 {name=lMN1_0g lab=A}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -120 0 0 {name=MN1_0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -120 0 0 {name=lMN1_0g lab=bi}
 C {lab_pin.sym} 620 -150 0 1 {name=lMN1_0d lab=Y}
 C {lab_pin.sym} 620 -90 0 1 {name=lMN1_0s lab=VGND}
 C {lab_pin.sym} 620 -120 0 1 {name=lMN1_0b lab=VNB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -120 0 0 {name=MN1_1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 -120 0 0 {name=lMN1_1g lab=bi}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -120 0 0 {name=MN1_1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 -120 0 0 {name=lMN1_1g lab=A}
 C {lab_pin.sym} 820 -150 0 1 {name=lMN1_1d lab=Y}
 C {lab_pin.sym} 820 -90 0 1 {name=lMN1_1s lab=VGND}
 C {lab_pin.sym} 820 -120 0 1 {name=lMN1_1b lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -120 0 0 {name=MP1_0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -120 0 0 {name=lMP1_0g lab=bi}
+C {lab_pin.sym} 980 -120 0 0 {name=lMP1_0g lab=A}
 C {lab_pin.sym} 1020 -150 0 1 {name=lMP1_0d lab=Y}
 C {lab_pin.sym} 1020 -90 0 1 {name=lMP1_0s lab=s1n1}
 C {lab_pin.sym} 1020 -120 0 1 {name=lMP1_0b lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -120 0 0 {name=MP1_1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -120 0 0 {name=lMP1_1g lab=A}
+C {lab_pin.sym} 1180 -120 0 0 {name=lMP1_1g lab=bi}
 C {lab_pin.sym} 1220 -150 0 1 {name=lMP1_1d lab=s1n1}
 C {lab_pin.sym} 1220 -90 0 1 {name=lMP1_1s lab=VPWR}
 C {lab_pin.sym} 1220 -120 0 1 {name=lMP1_1b lab=VPB}

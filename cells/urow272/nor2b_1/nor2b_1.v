@@ -12,5 +12,5 @@ module urow272__nor2b_1 (A, B_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `en
 `endif
   wire bi;
   assign bi = ~B_N;
-  assign Y = ~(A | bi);
+  assign Y = ~(bi | A);
 endmodule
