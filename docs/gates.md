@@ -38,7 +38,19 @@ the P contacts, over the pads for an input whose fingers are apart), chosen so
 that met1 keeps m1.2 between nets and stays off the input pads (a router must
 land on each pin).  Of all trails, pad places and tracks the narrowest is
 drawn.  Two-stage cells (AND/OR, a21o, o21a, nand2b, nor2b) join a gate and an
-`sc_stage` inverter through the mid li1 track or on met1.
+`sc_stage` inverter through the mid li1 track or on met1 (a two-finger first
+stage, as in and2_4, crosses on li1 inside and reaches the inverter on met1).
+Drives: a gate stage takes F fingers per device (nand2_2/_4, nor2_2/_4; the
+fingers of one input side by side, the pad beyond the end finger so that the
+columns between them are free for the output); AND/OR drives widen the
+output inverter.
+
+Sizing: we optimise extracted delay.  Every finger starts at the row's full
+widths (nfet 0.65, pfet 1.00 on urow272, x1.5 / x1.25 on urow333); where the
+worst arc (a rising output through the pfet stack) was slower than the hs
+cell's, the nfets were narrowed (0.55 or 0.42: less drain capacitance on the
+output) and measured again on the kitref bench (`python -m urowlift.kitref
+compare CELL --lib urow333`); the figures are in docs/gates_vs_hs.md.
 
 The retargeter maps site centres onto its x tracks: the procedure widens each
 pad's li1 by the room it has and chooses the cell offset (and the gap between
@@ -52,4 +64,8 @@ site more on the 3.33 row (urow333 sites = urow272 sites for every cell).
   another input's, and the one met1 track over the pads cannot join both; the
   procedure reports "no routable layout".  They need a second way to join an
   input (e.g. met1 through the P strip) or two gate stages side by side.
-- Speed and area against the hs cells: docs/gates_vs_hs.md (generated).
+- Speed and area against the hs cells: docs/gates_vs_hs.md (generated); the
+  rows that say NO are misses.  Area: nand2_1 and nor2_1 (4 sites, hs 3),
+  a21oi_1 and nor3_1 (5, hs 4), and2_2 and or2_2 (7, hs 5): two input pads
+  need 0.48 between gates and the output column 0.34 from its pad, so a gate
+  of G inputs needs 0.48 (G - 1) + 0.58 between its end columns.
