@@ -16,6 +16,7 @@ import argparse
 import resource
 import sys
 import time
+from pathlib import Path
 
 from urowlift import ROOT
 from urowlift import characterize as C
@@ -27,9 +28,10 @@ def main() -> int:
     ap.add_argument("--corner", default="tt_025C_1v80")
     ap.add_argument("--lib", default="urow272")
     ap.add_argument("--cells", default="", help="comma-separated subset (default: all)")
+    ap.add_argument("--work", default="", help="scratch folder (default build/bench/char/<corner>)")
     a = ap.parse_args()
     names = [n for n in cells_of(a.lib) if not a.cells or n in a.cells.split(",")]
-    work = ROOT / "build" / "bench" / "char" / a.corner
+    work = Path(a.work) if a.work else ROOT / "build" / "bench" / "char" / a.corner
     cells = [C.classify(a.lib, n, work / "models" / f"{a.lib}__{n}") for n in names]
     narcs, ncons = C.count_arcs(cells)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -140,6 +140,7 @@ class DelayRole:
     caps: list[tuple[str, str, float, float]] = field(default_factory=list)   # pin, dir, window
     loads: tuple[int, ...] = tuple(range(len(LOADS_X1)))    # grid columns it needs
     group: str = ""              # roles of one group share a circuit (their edges coincide)
+    ic: tuple = ()               # (internal node, level) held in the operating point (.ic)
 
 
 @dataclass
@@ -279,12 +280,15 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
         # each input's arc in a slot of its own: CLK rises (evaluate), then A_k rises
         # (measured).  All eight slots switch at the same two times, so they share their
         # time points; no precharge in between (that would be two more edges for all).
+        # Evaluate from the start: CLK high in the operating point with the dynamic node
+        # held high there (.ic), as a precharge leaves it (a CLK edge first cost 40 % of
+        # these circuits' time points).
         for k in range(8):
             a = f"A{k}"
-            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR), a: Wave(0).start(T1, 1, s)}
+            w = {"CLK": Wave(1), a: Wave(0).start(T1, 1, s)}
             roles.append(DelayRole(a, _with_idle(ci, w), [
                 Edge(a, "rise", T1, [("X", "rise")], T1 - E_PRE, T2 - E_PRE)],
-                [(a, "rise", T1 - E_PRE, T2 - E_PRE)]))
+                [(a, "rise", T1 - E_PRE, T2 - E_PRE)], ic=(("dyn", 1),)))
         return roles
     return []
 
@@ -438,6 +442,8 @@ class Plan:
                 out.append(f"V{n}_{_n(p)} n{n}_{_n(p)} 0 pwl({self._pwl(w)})")
             for p in ci.outputs:
                 out.append(f"C{n}_{_n(p)} o{n}_{_n(p)} 0 {LOADS_X1[NOM_LOAD] * ci.drive}p")
+            r = self.delay_role(n, 1e-10)
+            out += [f".ic v(x{n}.{node})={lvl * self.vdd:g}" for node, lvl in (r.ic if r else ())]
         return out
 
     def circuit_files(self, head: list[str], ports_of, includes, work) -> list[str]:

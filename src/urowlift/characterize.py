@@ -25,6 +25,7 @@ from __future__ import annotations
 
 import argparse
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -615,7 +616,11 @@ def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
 
 def _corner_job(args):
     corner_name, cells = args
-    return corner_name, run_corner(corner_name, cells)
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    res = run_corner(corner_name, cells)
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    res["cpu"] = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime    # ngspice's CPU seconds
+    return corner_name, res
 
 
 def main(argv=None) -> int:
@@ -643,9 +648,12 @@ def main(argv=None) -> int:
                 write_atomic(a.out / lib / f"{lib}_timing.v", verilog_timing(lib, cells, res, text))
         for note in res["notes"]:
             print(f"{corner_name}: note: {note}", file=sys.stderr)
-        print(f"{corner_name}: {res['seconds']:.1f} s, {narcs} delay arc points and {ncons} "
-              f"constraint points ({(narcs + ncons) / res['seconds']:.1f} per s)")
-    print(f"characterize: {time.monotonic() - t0:.1f} s wall")
+        print(f"{corner_name}: {res['seconds']:.1f} s wall, {res['cpu']:.1f} s CPU, {narcs} delay arc "
+              f"points and {ncons} constraint points ({(narcs + ncons) / res['cpu']:.1f} per CPU s)")
+    cpu = sum(r["cpu"] for r in results.values())
+    print(f"characterize: {time.monotonic() - t0:.1f} s wall, {cpu:.1f} s ngspice CPU in all "
+          f"({cpu / 2:.0f} s on 2 cores if perfectly packed; the longest corner "
+          f"{max(r['cpu'] for r in results.values()):.0f} s)")
     return 0
 
 

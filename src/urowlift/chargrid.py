@@ -2,6 +2,7 @@
 delay runs, the cell record and the Liberty text helpers."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,6 +34,7 @@ class Steps:
     options: str = "klu chgtol=1e-17"                 # KLU: faster than Sparse 1.3 here
     trtol_delay: tuple = (1, 1, 1, 1, 1, 0.5, 0.25)   # per load index
     trtol_cons: float = 2
+    chgtol_delay: float | None = None    # the delay grid's chgtol (None: the options' one)
 
     def tran(self, tend: float) -> str:
         return f"tran {self.tstep:.6g} {tend:.6g} 0 {self.tmax:.6g}"
@@ -42,13 +44,22 @@ class Steps:
 
     def delay_option(self, li: int) -> str:
         """The control line that sets the delay grid's trtol before a point at load li."""
-        return f"option trtol={self.trtol_delay[li]:g}"
+        if self.chgtol_delay is None:
+            return f"option trtol={self.trtol_delay[li]:g}"
+        return f"option trtol={self.trtol_delay[li]:g} chgtol={self.chgtol_delay:g}"
 
     def cons_option(self) -> str:
-        return f"option trtol={self.trtol_cons:g}"
+        if self.chgtol_delay is None:
+            return f"option trtol={self.trtol_cons:g}"
+        m = re.search(r"chgtol=(\S+)", self.options)
+        return f"option trtol={self.trtol_cons:g} chgtol={m.group(1) if m else '1e-14'}"
 
 
-FAST = Steps(1e-9, 2e-10)            # what make lib uses (a 2 ps first step: 12 % faster than 0.05 ps)
+# what make lib uses (a 2 ps first step: 12 % faster than 0.05 ps).  The delay grid:
+# chgtol 1e-16 with half the trtol of before (1e-17 and 1, 1, 1, 1, 1, 0.5, 0.25): 15 %
+# fewer Newton iterations and closer to FINE (domino data arcs, 9 grid points:
+# delay 0.19 %, transition 1.19 % against 0.19 % and 1.95 %; docs/characterization.md)
+FAST = Steps(1e-9, 2e-10, trtol_delay=(0.5, 0.5, 0.5, 0.5, 0.5, 0.25, 0.125), chgtol_delay=1e-16)
 FINE = Steps(1.9e-12, 1e-12)         # the reference (1.9 ps, not 2: steps that add up to a
 #                                      breakpoint time trip ngspice's "timestep too small")
 COARSE = Steps(50e-12, 5e-12, "klu", (7,) * 7, 7)  # ngspice's tolerances, 50 ps steps: the old settings
