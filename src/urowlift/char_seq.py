@@ -280,15 +280,15 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
         # each input's arc in a slot of its own: CLK rises (evaluate), then A_k rises
         # (measured).  All eight slots switch at the same two times, so they share their
         # time points; no precharge in between (that would be two more edges for all).
-        # Evaluate from the start: CLK high in the operating point with the dynamic node
-        # held high there (.ic), as a precharge leaves it (a CLK edge first cost 40 % of
-        # these circuits' time points).
+        # (Starting in evaluate instead, CLK high in the operating point with the dynamic
+        # node held high by .ic, saved 40 % of these time points but put domor8_dfd_1's
+        # A -> X 10 % off: its diode foot is not where a CLK edge leaves it.)
         for k in range(8):
             a = f"A{k}"
-            w = {"CLK": Wave(1), a: Wave(0).start(T1, 1, s)}
+            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR), a: Wave(0).start(T1, 1, s)}
             roles.append(DelayRole(a, _with_idle(ci, w), [
                 Edge(a, "rise", T1, [("X", "rise")], T1 - E_PRE, T2 - E_PRE)],
-                [(a, "rise", T1 - E_PRE, T2 - E_PRE)], ic=(("dyn", 1),)))
+                [(a, "rise", T1 - E_PRE, T2 - E_PRE)]))
         return roles
     return []
 
