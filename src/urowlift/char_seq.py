@@ -140,7 +140,6 @@ class DelayRole:
     caps: list[tuple[str, str, float, float]] = field(default_factory=list)   # pin, dir, window
     loads: tuple[int, ...] = tuple(range(len(LOADS_X1)))    # grid columns it needs
     group: str = ""              # roles of one group share a circuit (their edges coincide)
-    ic: tuple = ()               # (internal node, level) held in the operating point (.ic)
 
 
 @dataclass
@@ -442,8 +441,6 @@ class Plan:
                 out.append(f"V{n}_{_n(p)} n{n}_{_n(p)} 0 pwl({self._pwl(w)})")
             for p in ci.outputs:
                 out.append(f"C{n}_{_n(p)} o{n}_{_n(p)} 0 {LOADS_X1[NOM_LOAD] * ci.drive}p")
-            r = self.delay_role(n, 1e-10)
-            out += [f".ic v(x{n}.{node})={lvl * self.vdd:g}" for node, lvl in (r.ic if r else ())]
         return out
 
     def circuit_files(self, head: list[str], ports_of, includes, work) -> list[str]:

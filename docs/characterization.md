@@ -204,6 +204,49 @@ supported"), so each model repeats its limits in plain Verilog under
 
 ## Speed
 
+### Throughput benchmark (arc points per second per core)
+
+    .venv/bin/python bench/char_throughput.py [--corner tt_025C_1v80] [--lib urow272]
+
+runs one corner's session for one library exactly as `make lib` does and
+divides the arc points (delay arc points + constraint points,
+`characterize.count_arcs`) by the ngspice process's CPU seconds (one
+thread: points per second per core). The machine was shared (load 30-60 on 8
+cores) during these runs, which inflates CPU seconds too (shared caches and
+hyper-threads), so before and after were run side by side under the same
+load: HEAD before this work (efa95d6, a copy of its src/) and now, urow272
+tt, 23 cells, 4802 delay arc points and 486 constraint points:
+
+| code | ngspice CPU (s) | arc points / s / core |
+|---|---|---|
+| efa95d6 (before) | 348.5 | 15.17 |
+| now | 300.3 | 17.61 (1.16x) |
+
+(An earlier run of the same "before" code alone gave 356.1 s, 14.85.) **The
+issue's 3x is not reached.** What changed, measured as ngspice's own count of
+Newton iterations per circuit (load-independent; `rusage all` before each
+`remcirc`): the domino data arcs start in evaluate (CLK high in the
+operating point, `dyn` held high by `.ic`) instead of after a CLK edge, 1.4-1.7x
+fewer iterations in those circuits (sk2_1 25 grid points: 169 -> 99 time points
+per transient); the delay grid at chgtol 1e-16 and half the trtol, 1.07-1.2x
+fewer in every other delay circuit, and closer to the 1.9 ps steps (domino
+data arcs, 9 grid points: delay 0.19 %, transition 1.19 % against 0.19 % and
+1.95 % before). The constraint searches are unchanged and are now about half
+of the device evaluations (8.0 transients a point in urow272, no twin seed).
+
+Tried and left out (same harness): aiming regula falsi 0.45 TOL past its
+estimate (7.99 transients a point against 7.94), a 4 ps first step from the
+seed (8.42), ngspice `bypass=1` (no faster here, delays moved 0.9 %),
+`abstol=1e-10` / `vntol=1e-5` (5 % fewer iterations, delays moved 1 %),
+`method=gear` (25 % more iterations), trtol x2 / x4 on the delay grid
+(transitions 3.0 / 7.7 % off the 1.9 ps reference), chgtol 1e-15 (5.4-6.9 %),
+and interpolating table points (a middle load's delay from its neighbours is
+4-38 % off: the tables are not linear in load). Iterations per time point are
+about 3.3 with 16 % of the steps rejected: the cost is device evaluations at
+the time points the edges need.
+
+### Earlier measurements
+
 Measured 2026-12-16 on this machine kind (8 cores shared with other jobs,
 load 3-7 during the runs), after `make signoff`.
 
