@@ -217,33 +217,44 @@ hyper-threads), so before and after were run side by side under the same
 load: HEAD before this work (efa95d6, a copy of its src/) and now, urow272
 tt, 23 cells, 4802 delay arc points and 486 constraint points:
 
-| code | ngspice CPU (s) | arc points / s / core |
-|---|---|---|
-| efa95d6 (before) | 348.5 | 15.17 |
-| now | 300.3 | 17.61 (1.16x) |
+| run (same load, side by side) | code | ngspice CPU (s) | arc points / s / core |
+|---|---|---|---|
+| 1 (load about 35) | efa95d6 (before) | 348.5 | 15.17 |
+| 1 | with the domino `.ic` start (left out, below) | 300.3 | 17.61 |
+| 2 (load about 30) | efa95d6 (before) | 326.0 | 16.22 |
+| 2 | now | 309.6 | 17.08 (1.05x) |
 
-(An earlier run of the same "before" code alone gave 356.1 s, 14.85.) **The
-issue's 3x is not reached.** What changed, measured as ngspice's own count of
-Newton iterations per circuit (load-independent; `rusage all` before each
-`remcirc`): the domino data arcs start in evaluate (CLK high in the
-operating point, `dyn` held high by `.ic`) instead of after a CLK edge, 1.4-1.7x
-fewer iterations in those circuits (sk2_1 25 grid points: 169 -> 99 time points
-per transient); the delay grid at chgtol 1e-16 and half the trtol, 1.07-1.2x
-fewer in every other delay circuit, and closer to the 1.9 ps steps (domino
-data arcs, 9 grid points: delay 0.19 %, transition 1.19 % against 0.19 % and
-1.95 % before). The constraint searches are unchanged and are now about half
-of the device evaluations (8.0 transients a point in urow272, no twin seed).
+(The same "before" code alone under load 50 gave 356.1 s, 14.85.)
 
-Tried and left out (same harness): aiming regula falsi 0.45 TOL past its
-estimate (7.99 transients a point against 7.94), a 4 ps first step from the
-seed (8.42), ngspice `bypass=1` (no faster here, delays moved 0.9 %),
-`abstol=1e-10` / `vntol=1e-5` (5 % fewer iterations, delays moved 1 %),
-`method=gear` (25 % more iterations), trtol x2 / x4 on the delay grid
-(transitions 3.0 / 7.7 % off the 1.9 ps reference), chgtol 1e-15 (5.4-6.9 %),
-and interpolating table points (a middle load's delay from its neighbours is
-4-38 % off: the tables are not linear in load). Iterations per time point are
-about 3.3 with 16 % of the steps rejected: the cost is device evaluations at
-the time points the edges need.
+**The issue's 3x is not reached.** What changed: the delay grid runs at
+chgtol 1e-16 with half the trtol (0.5 at loads 0-4, 0.25, 0.125; was chgtol
+1e-17, trtol 1, 0.5, 0.25): 1.07-1.2x fewer Newton iterations in every delay
+circuit (ngspice's own count, `rusage all` before each `remcirc`: load
+independent), and against the 1.9 ps reference (`python -m
+urowlift.char_accuracy --reuse-fine`, the sample below) delays within 0.42 %
+at every load but one near-zero point (domor8_cd_1 CLK->X rise at 1.5 ns CLK
+transition into 58.6 fF: -5 ps, 1.45 ps off, was 1.09 ps), transitions
+within 1.86 % (were 2.04 %), constraints 2.45 ps (unchanged). The constraint
+searches are unchanged and are about half of the device evaluations (8.0
+transients a point in urow272, which has no twin seed).
+
+Tried and left out (same harness): starting the domino data arcs in evaluate
+(CLK high in the operating point, `dyn` held high by `.ic`: 1.4-1.7x fewer
+iterations in those circuits, but domor8_dfd_1 A -> X came out 10 % off:
+its diode foot is not where a CLK edge leaves it); aiming regula falsi 0.45
+TOL past its estimate (7.99 transients a point against 7.94); a 4 ps first
+step from the seed (8.42); ngspice `bypass=1` (no faster here, delays moved
+0.9 %); `abstol=1e-10` / `vntol=1e-5` (5 % fewer iterations, delays moved
+1 %); `method=gear` (25 % more iterations); trtol x2 / x4 on the delay grid
+(transitions 3.0 / 7.7 % off the 1.9 ps reference); chgtol 1e-15 (5.4-6.9
+%); interpolating table points (a middle load's delay from its neighbours is
+4-38 % off: the tables are not linear in load). A transient needs about 3.3
+Newton iterations per time point with 16 % of the steps rejected, and its
+time points are where the edges are: the cost is device evaluations there.
+What is left to try: fewer constraint search transients (a search that
+starts from the other corner's boundary: the corners run in separate
+processes today), and the domino data arcs' CLK edge done once per circuit
+(`snsave`/`snload` of the evaluate state) instead of once per grid point.
 
 ### Earlier measurements
 
