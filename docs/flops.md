@@ -1,11 +1,15 @@
 # Flip-flops on the 2.72 um row and, retargeted, on the 3.33 um row (issue 14)
 
-Status: **9 cells** through every sign-off step on both rows (urow272 drawn, urow333 from
+Status: **8 cells** through every sign-off step on both rows (urow272 drawn, urow333 from
 `urowlift retarget` with no site growth: sch, Magic DRC full, KLayout deck, ext, LVS,
 sim_tt, sim_ss, LEF, kit XOR): `dfxtp_1`, `dfxtp_2`, `dfxtp_4`, `dfxbp_1`, `dfrtp_1`,
-`dfrtp_2`, `dfrbp_1`, `dfstp_1`; Liberty ff groups at three corners, timing Verilog,
-datasheets with a metastability figure.  Not done: `edfxtp_1`, `sdfxtp_1`, `sdfrtp_1`
-(see the end).
+`dfrtp_2`, `dfrbp_1`, `dfstp_1`; Liberty ff groups, timing Verilog with specify and
+notifiers, datasheets with a metastability figure, all made by `make lib`.  The flop
+roles of the characteriser ran clean (no notes) on all eight urow333 cells at tt, on
+dfrtp_1 and dfxtp_4 at ss and on dfstp_1 at ff (urow272); the committed lib/ and
+datasheet pages of this branch predate the flops (the session's machine was too loaded
+for a full `make lib`): run `make lib` after merging.  Not done: `edfxtp_1`, `sdfxtp_1`,
+`sdfrtp_1` (see the end).
 
 Regenerate everything of a cell: `make LIB=urow272 CELLS="tap_1 dfxtp_1" -j4 sch drc lvs
 sim lef xor`, the same with `LIB=urow333`, then `make lib`.
@@ -103,6 +107,21 @@ tt, 50 ps 10-90 % ramps, 10 fF, delays 50 %-50 %), setup and hold by bisection w
 Liberty's criterion.  See that file for the figures and the ratios against the issue's
 targets (CLK->Q <= 0.8x, setup + CLK->Q <= 0.8x, area <= 1.2x).
 
+On urow333 (the kit's row): dfrtp_1 and dfrtp_2 meet all three targets; dfxtp_1,
+dfxtp_2, dfxbp_1 and dfrbp_1 meet both delay targets (CLK->Q 0.62-0.73x, setup + CLK->Q
+0.60-0.69x of the kit's) and dfxbp_1 the area exactly (1.20x); the misses are rows of the
+unmet list below.  Our hold times are near 0 (-10..+26 ps) where the kit's are -25..-70 ps:
+TG1 closes one clock-inverter delay after CLK rises.
+
+### Unmet (issue 14 targets, `docs/flop_compare.md`)
+
+| cell (urow333) | target | cause |
+|---|---|---|
+| dfxtp_1, dfxtp_2, dfxtp_4, dfrbp_1, dfstp_1 | area <= 1.2x | split-gate strips need a 0.81 um gap wherever a gate's contact leaves its strip, and each half has its own clock inverter; the kit's cells pack denser |
+| dfxtp_4 | CLK->Q, setup + CLK->Q <= 0.8x | I_s of 8 fingers hangs on Y, which a one-finger I_m drives through TG2: CLK->Q fall at 10 fF is the slow edge; a buffered output stage is the fix |
+| dfstp_1 | CLK->Q, setup + CLK->Q <= 0.8x | the set is the reset core storing !D: one more stage in front (setup) and behind (CLK->Q) |
+| all | CLK high pulse independent of the load | the slave's feedback C4 takes Q (as the latch family's C2 does): a CLK fall before Q's 50 % point restores the old value, so the minimum high pulse grows with the load on Q (a 0.3 ns pulse failed at ss into 58.6 fF and 151 fF, found by the characterisation's loading pulse); the Liberty's min_pulse_width is measured at 8.8 fF per drive.  Fix: feed C4 from Y through its own small inverter |
+
 ## Metastability window
 
 `char/flop/meta.py` (run by `make lib`) sweeps the data arrival before the CLK edge and
@@ -115,5 +134,5 @@ shows the curve (CLK->Q grows without bound at the boundary) with the Liberty se
 * Area: every cell but dfrtp_1 is wider than 1.2x the kit's hs cell (docs/flop_compare.md):
   the latch family's split-gate strips need a gap (0.81 um) wherever a gate's contact
   leaves its strip; the kit packs its flip-flops denser.
-* The characterisation adds 18 cells of 11-14 constraint roles each to every corner's
+* The characterisation adds 16 cells of 8-11 constraint roles each to every corner's
   session (about 1 min per cell on a loaded machine).
