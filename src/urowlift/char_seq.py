@@ -63,13 +63,34 @@ UNG_STEP = 0.05
 
 
 def family(name: str) -> str | None:
-    if name.startswith("domor8"):
+    if name.startswith(("domor8", "doma")):
         return "domino"
+    if name.startswith(FLOP_PREFIX):
+        return "flop"
     if "clkp" in name:
         return "gate"
-    if name.startswith("dl"):
-        return "latch"
+    if name.startswith("dl") and not name.startswith("dlygate"):
+        return "latch"          # dlygate*: the hold-fixing delay buffers are plain logic
     return None
+
+
+FLOP_PREFIX = ("df", "edf", "sdf")
+ASYNC = {"RESET_B": 0, "SET_B": 1}     # an asynchronous pin (active low) -> the Q it forces
+
+
+def dom_data(ci: CellInfo) -> list[str]:
+    """A domino cell's data inputs; the first ("A0" of an OR8) is the one its benches drive."""
+    return [p for p in ci.inputs if p != "CLK"]
+
+
+def dom_side(ci: CellInfo, pin: str) -> dict[str, "Wave"]:
+    """Inputs held high while pin decides X: none in an OR8; the term partner in an AND-OR
+    (doma*: X = A1.A2 + B1.B2 + ..., inputs in pairs)."""
+    data = dom_data(ci)
+    if not ci.name.startswith("doma"):
+        return {}
+    i = data.index(pin)
+    return {data[i ^ 1]: Wave(1)}
 
 
 def ramp(slew_ns: float) -> float:
@@ -186,6 +207,8 @@ def enable_pin(ci: CellInfo) -> tuple[str, int]:
 
 
 def idle_waves(ci: CellInfo) -> dict[str, Wave]:
+    if ci.kind == "flop":
+        return {p: Wave(int(p in ASYNC)) for p in ci.inputs}
     if ci.kind == "latch":
         en, a = enable_pin(ci)
         return {p: Wave(1 - a if p == en else int(p == "RESET_B")) for p in ci.inputs}
@@ -210,13 +233,26 @@ def leak_states(ci: CellInfo) -> list[dict[str, int]]:
         if "RESET_B" in ci.inputs:
             out += [_state(ci, D=d, **{en: a}, RESET_B=0, Q=0) for d in (0, 1)]
         return out
+    if ci.kind == "flop":
+        # no state of a flip-flop has a unique DC solution (one of its latches is always
+        # closed) unless an asynchronous pin forces it: the operating point settles in one
+        # of the stored values; the states name the inputs only
+        out = [{"CLK": c, "D": d, **{p: 1 for p in ci.inputs if p in ASYNC}}
+               for c in (0, 1) for d in (0, 1)]
+        for p, q in ASYNC.items():
+            if p in ci.inputs:
+                out.append({"CLK": 0, "D": 1 - q, **{r: int(r != p) for r in ci.inputs if r in ASYNC},
+                            **_state(ci, Q=q)})
+        return out
     if ci.kind == "gate":
         ens = [p for p in ci.inputs if p != "CLK"]
         return [dict(CLK=0, **{p: (v >> i) & 1 for i, p in enumerate(ens)}, GCLK=0)
                 for v in range(1 << len(ens))]
     if ci.kind == "domino":
         low = {p: 0 for p in ci.inputs if p != "CLK"}
-        return [dict(low, CLK=0, X=0), dict(low, CLK=1, A0=1, X=1)]
+        a0 = dom_data(ci)[0]
+        on = {a0: 1, **{p: 1 for p in dom_side(ci, a0)}}
+        return [dict(low, CLK=0, X=0), dict(low, CLK=1, **on, X=1)]
     return []
 
 
@@ -225,6 +261,8 @@ def leak_states(ci: CellInfo) -> list[dict[str, int]]:
 def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
     """s: full ramp (s) of the swept edge."""
     W2 = TEND - E_PRE
+    if ci.kind == "flop":
+        return flop_delay_roles(ci, s)
     if ci.kind == "latch":
         en, a = enable_pin(ci)
         na = 1 - a
@@ -270,8 +308,10 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
                                    loads=(0,)))
         return roles
     if ci.kind == "domino":
+        data = dom_data(ci)
+        a0 = data[0]
         w = {"CLK": Wave(0).start(T1, 1, s).start(T2, 0, s),
-             "A0": Wave(0).start(T1 - AUXR, 1, AUXR).start(T2 - 1.5e-9, 0, AUXR)}
+             a0: Wave(0).start(T1 - AUXR, 1, AUXR).start(T2 - 1.5e-9, 0, AUXR), **dom_side(ci, a0)}
         roles = [DelayRole("CLK", _with_idle(ci, w), [
             Edge("CLK", "rise", T1, [("X", "rise")], T1 - AUXR - E_PRE, T2 - 1.55e-9),
             Edge("CLK", "fall", T2, [("X", "fall")], T2 - E_PRE, W2)],
@@ -279,9 +319,11 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
         # each input's arc in a slot of its own: CLK rises (evaluate), then A_k rises
         # (measured).  All eight slots switch at the same two times, so they share their
         # time points; no precharge in between (that would be two more edges for all).
-        for k in range(8):
-            a = f"A{k}"
-            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR), a: Wave(0).start(T1, 1, s)}
+        # (Starting in evaluate instead, CLK high in the operating point with the dynamic
+        # node held high by .ic, saved 40 % of these time points but put domor8_dfd_1's
+        # A -> X 10 % off: its diode foot is not where a CLK edge leaves it.)
+        for a in data:
+            w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR), a: Wave(0).start(T1, 1, s), **dom_side(ci, a)}
             roles.append(DelayRole(a, _with_idle(ci, w), [
                 Edge(a, "rise", T1, [("X", "rise")], T1 - E_PRE, T2 - E_PRE)],
                 [(a, "rise", T1 - E_PRE, T2 - E_PRE)]))
@@ -295,6 +337,8 @@ def cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
     """rc, rd: full ramps (s) of the related (clock) and the constrained pin."""
     P = Aff(0.0, 1.0)                # the bisected parameter itself
     roles = []
+    if ci.kind == "flop":
+        return flop_cons_roles(ci, rc, rd)
     if ci.kind == "latch":
         en, a = enable_pin(ci)
         na = 1 - a
@@ -347,27 +391,137 @@ def cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
                               rc + PW_SPAN))
         return roles
     if ci.kind == "domino":
+        a0 = dom_data(ci)[0]
+        side = dom_side(ci, a0)
         clk = Wave(0).to(TC, 1, rc)
-        w = {"CLK": clk, "A0": Wave(1).to(Aff(TC, -1), 0, rd)}
-        roles.append(ConsRole("setup_fall", "A0", "CLK", _with_idle(ci, w),
+        w = {"CLK": clk, a0: Wave(1).to(Aff(TC, -1), 0, rd), **side}
+        roles.append(ConsRole("setup_fall", a0, "CLK", _with_idle(ci, w),
                               Check("steady", "X", 0, t_from=Aff(TC - rc / 2)), -SPAN, SPAN, SPAN))
         t_up = TC - rc / 2 - AUXR / 2      # A0 high when the clock ramp starts, not before:
         #                                     a footless cell would fight its precharge
         lo = t_up + AUXR / 2 + rd / 2 + 0.01e-9 - TC      # the fall may not start before the rise ends
-        w = {"CLK": clk, "A0": Wave(0).to(t_up, 1, AUXR).to(Aff(TC, 1), 0, rd)}
-        roles.append(ConsRole("hold_fall", "A0", "CLK", _with_idle(ci, w),
+        w = {"CLK": clk, a0: Wave(0).to(t_up, 1, AUXR).to(Aff(TC, 1), 0, rd), **side}
+        roles.append(ConsRole("hold_fall", a0, "CLK", _with_idle(ci, w),
                               Check("capture", "X", 1, Aff(TC), rc), max(lo, -SPAN), SPAN, SPAN))
         w = {"CLK": Wave(0).to(TP, 1, rc).to(Aff(TP) + P, 0, rc),
-             "A0": Wave(0).to(TP - rc / 2 - AUXR / 2, 1, AUXR)}
+             a0: Wave(0).to(TP - rc / 2 - AUXR / 2, 1, AUXR), **side}
         roles.append(ConsRole("mpw_hi", "CLK", "CLK", _with_idle(ci, w),
                               Check("peak", "X", 1, Aff(TP), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
         w = {"CLK": Wave(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc),
-             "A0": Wave(1).start(0.3e-9, 0, AUXR)}
+             a0: Wave(1).start(0.3e-9, 0, AUXR), **side}
         roles.append(ConsRole("mpw_lo", "CLK", "CLK", _with_idle(ci, w),
                               Check("steady", "X", 0, t_from=Aff(TP + rc / 2 + 1e-9) + P),
                               rc, rc + PW_SPAN, rc + PW_SPAN))
         return roles
     return []
+
+
+# ---------------------------------------------------------------- flip-flops
+# Rising-edge D flip-flops (df*): Q takes D at CLK's rising edge; RESET_B / SET_B
+# (active low, asynchronous) force Q to 0 / 1.  Every run first loads a known Q with a
+# CLK pulse (PRE), so that no role depends on the bistable start.  The pulse stays high
+# until Q has crossed: the slave's feedback C4 takes Q, so a CLK fall before Q's 50 %
+# point restores the old value (a 0.3 ns pulse lost it at ss into 58.6 and 151 fF).
+# (rise, fall, D's loading edge, breakpoint) per kind of run; the delay runs' edges then
+# come at T1F and T2F, the constraint runs keep TC with a +-SPAN_F bracket and pulse at TPF.
+PRE = {"delay": (0.1e-9, 2.5e-9, 2.8e-9, 3.35e-9), "cons": (0.1e-9, 1.2e-9, 1.4e-9, 1.85e-9)}
+T1F, T2F = 3.5e-9, 9.5e-9
+SPAN_F = 1.2e-9         # setup/hold/recovery/removal (D's earliest ramp then starts after PRE)
+TPF = 4.5e-9            # a measured pulse's leading edge (its ramp starts after PRE)
+
+
+def _pre_clk(start: int = 0, kind: str = "cons") -> Wave:
+    """CLK with the loading pulse: low-high-low (start 0), or high-low-high (start 1).
+    The flat 'edge' at the breakpoint: without a time point there, one long step from
+    the end of D's loading edge (supply current still flowing) to the measured edge put
+    a ramp of supply current into the energy window (9 fC at one load)."""
+    r, f, _, bp = PRE[kind]
+    return Wave(start).start(r, 1 - start, AUXR).start(f, start, AUXR).start(bp, start, 0.01e-9)
+
+
+def _pre_d(kind: str = "cons") -> float:
+    return PRE[kind][2]
+
+
+def flop_delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
+    W2 = TEND - E_PRE
+    roles = []
+    # CLK -> Q, one slot per output direction: Q loaded with the complement, D changed
+    # with CLK low, then the measured rising edge
+    _, fall, d0, _ = PRE["delay"]
+    for lvl in (1, 0):
+        w = {"CLK": _pre_clk(0, "delay").start(T1F, 1, s), "D": Wave(1 - lvl).start(d0, lvl, AUXR)}
+        caps = [("CLK", "rise", T1F - E_PRE, T2F - E_PRE),
+                ("CLK", "fall", fall - E_PRE, d0 - E_PRE)]
+        roles.append(DelayRole("CLK", _with_idle(ci, w), [
+            Edge("CLK", "rise", T1F, _outs(ci, lvl), T1F - E_PRE, T2F - E_PRE)],
+            caps if lvl else []))
+    # asynchronous pins: the forced value from the other one, then released (no output edge)
+    for p, q in ASYNC.items():
+        if p not in ci.inputs:
+            continue
+        w = {"CLK": _pre_clk(0, "delay"), "D": Wave(1 - q), p: Wave(1).start(T1F, 0, s).start(T2F, 1, s)}
+        roles.append(DelayRole(p, _with_idle(ci, w), [
+            Edge(p, "fall", T1F, _outs(ci, q), T1F - E_PRE, T2F - E_PRE),
+            Edge(p, "rise", T2F, [], T2F - E_PRE, W2)],
+            [(p, "fall", T1F - E_PRE, T2F - E_PRE), (p, "rise", T2F - E_PRE, W2)]))
+    # the data pins' capacitance and energy, CLK low (the master open)
+    for p in [x for x in ci.inputs if x not in ASYNC and x != "CLK"]:
+        w = {p: Wave(0).start(T1F, 1, s).start(T2F, 0, s)}
+        roles.append(DelayRole(f"cap_{p}", _with_idle(ci, w), [
+            Edge(p, "rise", T1F, [], T1F - E_PRE, T2F - E_PRE),
+            Edge(p, "fall", T2F, [], T2F - E_PRE, W2)],
+            [(p, "rise", T1F - E_PRE, T2F - E_PRE), (p, "fall", T2F - E_PRE, W2)], loads=(0,)))
+    return roles
+
+
+def flop_cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
+    """Setup and hold of D on CLK's rising edge (capture: CLK -> Q no more than DEGRADE
+    slower than with D far from the edge), minimum CLK pulse widths (high: the slave must
+    pass the new value; low: the master must take it), recovery/removal and pulse width of
+    RESET_B / SET_B."""
+    P = Aff(0.0, 1.0)
+    roles = []
+    edge = _pre_clk().to(TC, 1, rc)
+    for lvl in (1, 0):
+        # setup: Q loaded 1-lvl, D moves to lvl s before the edge, Q must take lvl
+        w = {"CLK": edge, "D": Wave(1 - lvl).to(Aff(TC, -1), lvl, rd)}
+        roles.append(ConsRole(f"setup_{_dir(lvl)}", "D", "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", lvl, Aff(TC), rc), -SPAN_F, SPAN_F, SPAN_F))
+    for lvl in (1, 0):
+        # hold: D = 1-lvl through the edge (Q loaded lvl before), moving to lvl h after
+        # it; Q must take 1-lvl
+        w = {"CLK": edge, "D": Wave(lvl).start(_pre_d(), 1 - lvl, AUXR).to(Aff(TC, 1), lvl, rd)}
+        roles.append(ConsRole(f"hold_{_dir(lvl)}", "D", "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", 1 - lvl, Aff(TC), rc), -SPAN_F, SPAN_F, SPAN_F))
+    for lvl in (1, 0):
+        # CLK high pulse (rising edge at TP): Q must take lvl and keep it
+        w = {"CLK": _pre_clk().to(TPF, 1, rc).to(Aff(TPF) + P, 0, rc),
+             "D": Wave(1 - lvl).start(_pre_d(), lvl, AUXR)}
+        roles.append(ConsRole(f"mpw_hi{lvl}", "CLK", "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", lvl, Aff(TPF), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
+        # CLK low pulse (from high): the master must take lvl for the rising edge after it
+        w = {"CLK": _pre_clk(1).to(TPF, 0, rc).to(Aff(TPF) + P, 1, rc),
+             "D": Wave(1 - lvl).start(_pre_d(), lvl, AUXR)}
+        roles.append(ConsRole(f"mpw_lo{lvl}", "CLK", "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", lvl, Aff(TPF) + P, rc), rc, rc + PW_SPAN,
+                              rc + PW_SPAN))
+    for p, q in ASYNC.items():
+        if p not in ci.inputs:
+            continue
+        # recovery: released s before the edge, which must load D = 1-q
+        w = {"CLK": Wave(0).to(TC, 1, rc), "D": Wave(1 - q), p: Wave(0).to(Aff(TC, -1), 1, rd)}
+        roles.append(ConsRole(f"recovery_{p}", p, "CLK", _with_idle(ci, w),
+                              Check("capture", "Q", 1 - q, Aff(TC), rc), -SPAN_F, SPAN_F, SPAN_F))
+        # removal: released h after the edge, which then must not load D
+        w = {"CLK": Wave(0).to(TC, 1, rc), "D": Wave(1 - q), p: Wave(0).to(Aff(TC, 1), 1, rd)}
+        roles.append(ConsRole(f"removal_{p}", p, "CLK", _with_idle(ci, w),
+                              Check("steady", "Q", q, t_from=Aff(0.7e-9)), -SPAN_F, SPAN_F, SPAN_F))
+        # pulse width: Q loaded 1-q (D = 1-q), a pulse of p must force q for good
+        w = {"CLK": _pre_clk(), "D": Wave(1 - q), p: Wave(1).to(TPF, 0, rc).to(Aff(TPF) + P, 1, rc)}
+        roles.append(ConsRole(f"mpw_{p}", p, p, _with_idle(ci, w),
+                              Check("capture", "Q", q, Aff(TPF), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
+    return roles
 
 
 # ---------------------------------------------------------------- the session
@@ -396,7 +550,7 @@ class Plan:
         self.cons_done: dict[int, dict] = {}     # slot -> {(clock, data index): bracket low}
         self.cons_refs: dict[int, dict] = {}     # slot -> {trigger ramp (fs): point of its run}
         self.sample = points is not None or cpoints is not None
-        self.cells = [c for c in cells if c.kind in ("latch", "gate", "domino")]
+        self.cells = [c for c in cells if c.kind in ("latch", "gate", "domino", "flop")]
         self.slots: list[tuple[CellInfo, int, str, str]] = []   # (cell, role index, loop, circuit)
         for ci in self.cells:
             self.slots += [(ci, k, "delay", f"d{r.group or ('' if len(r.loads) == len(LOADS_X1) else '0')}_{ci.full}")
@@ -572,6 +726,8 @@ class Plan:
 
     # -- leakage: one DC operating point, each slot of a cell in one of its states
     def leak_control(self, slots: list[int]) -> list[str]:
+        if all(self.slots[n][0].kind == "flop" for n in slots):
+            return self.flop_leak_control(slots)
         ctl = []
         for n in slots:
             ci, k = self.slots[n][:2]
@@ -585,6 +741,32 @@ class Plan:
             ci, k = self.slots[n][:2]
             if k < len(leak_states(ci)):
                 ctl += [f"let lk = i(vdd{n})", f"echo \"K {n} $&lk\""]
+        ctl.append("destroy all")
+        return ctl
+
+    def flop_leak_control(self, slots: list[int]) -> list[str]:
+        """A flip-flop's states have no unique DC solution (the operating point of a
+        closed latch can settle at its metastable point, a crowbar current): the state is
+        loaded in a transient instead (D from the start, the loading CLK pulse, CLK at
+        its level from 2 ns) and the supply current averaged over its last 0.5 ns."""
+        ctl = []
+        for n in slots:
+            ci, k = self.slots[n][:2]
+            st = leak_states(ci)
+            if k >= len(st):
+                continue
+            waves = idle_waves(ci)
+            waves.update({p: Wave(st[k][p]) for p in ci.inputs if p != "CLK"})
+            clk = _pre_clk()
+            waves["CLK"] = clk.start(2e-9, 1, AUXR) if st[k]["CLK"] else clk
+            ctl += self._alter(n, waves)
+        # tmax 0.1 ns: with the delay grid's 1 ns no time point may fall in the window
+        ctl.append(f"tran {self.steps.tstep:.6g} 3.2e-09 0 1e-10")
+        for n in slots:
+            ci, k = self.slots[n][:2]
+            if k < len(leak_states(ci)):
+                ctl += [f"meas tran lk{n} avg i(vdd{n}) from=2.5e-09 to=3e-09",
+                        f"echo \"K {n} $&lk{n}\""]
         ctl.append("destroy all")
         return ctl
 
@@ -834,22 +1016,24 @@ class Plan:
             ci, k = self.slots[n][:2]
             if ci.kind != "domino" or k:
                 continue
-            ctl += self._alter(n, idle_waves(ci)) + self._load(n, UNG_LOAD * 1e12)
+            a0 = _n(dom_data(ci)[0])
+            ctl += self._alter(n, {**idle_waves(ci), **dom_side(ci, dom_data(ci)[0])})
+            ctl += self._load(n, UNG_LOAD * 1e12)
             # unity noise gain: a 50 ps-edged, 200 ps-topped pulse on A0 0.2 ns into evaluate
             ctl += ["setplot const", "let glo = 0", f"let ghi = {len(self.ung_amps()) + 1}",
                     "let ulo = 0", "let uhi = 0", "while ghi - glo > 1",
                     "setplot const", "let gm = floor((glo + ghi) / 2)", f"let ga = gm * {UNG_STEP}",
                     f"alter @v{n}_clk[pwl] = [ 0 0 1e-09 0 1.05e-09 {v:g} ]",
-                    f"alter @v{n}_a0[pwl] = [ 0 0 1.2e-09 0 1.25e-09 $&ga 1.45e-09 $&ga 1.5e-09 0 ]",
+                    f"alter @v{n}_{a0}[pwl] = [ 0 0 1.2e-09 0 1.25e-09 $&ga 1.45e-09 $&ga 1.5e-09 0 ]",
                     self.steps.tran(3e-9), f"meas tran u{n} max v(o{n}_x) from=1e-09 to=3e-09",
                     "setplot const", f"if tran.u{n} ge ga", "let ghi = gm", f"let uhi = tran.u{n}",
                     "else", "let glo = gm", f"let ulo = tran.u{n}", "end", "destroy all", "end",
                     f"echo \"G {n} $&glo $&ulo $&ghi $&uhi\""]
             # charge sharing: A0 evaluates in cycle 1, then a VDD/2 50 ps pulse in cycle 2
             clk = "0 0 1e-09 0 1.05e-09 {v} 2e-09 {v} 2.05e-09 0 3e-09 0 3.05e-09 {v}".format(v=f"{v:g}")
-            a0 = ("0 0 8e-10 0 8.5e-10 {v} 2e-09 {v} 2.05e-09 0 3.2e-09 0 3.225e-09 {h} 3.275e-09 {h} "
+            a0w = ("0 0 8e-10 0 8.5e-10 {v} 2e-09 {v} 2.05e-09 0 3.2e-09 0 3.225e-09 {h} 3.275e-09 {h} "
                   "3.3e-09 0").format(v=f"{v:g}", h=f"{v / 2:g}")
-            ctl += [f"alter @v{n}_clk[pwl] = [ {clk} ]", f"alter @v{n}_a0[pwl] = [ {a0} ]",
+            ctl += [f"alter @v{n}_clk[pwl] = [ {clk} ]", f"alter @v{n}_{a0}[pwl] = [ {a0w} ]",
                     self.steps.tran(4e-9),
                     f"meas tran h0x{n} find v(x{n}.dyn) at=2.95e-09",
                     f"meas tran h1x{n} min v(x{n}.dyn) from=3e-09 to=4e-09",
@@ -910,13 +1094,13 @@ class Plan:
                 if len(pts) != npts or any(len(x) != want for x in pts.values()):
                     raise RuntimeError(f"{where}: {ci.full} slot {n} ({r.arc}): delay points missing")
                 nr = self.rows(res, n) if not self.sample else len(SLEWS)
-                if nr == 0:
-                    raise RuntimeError(f"{where}: {ci.full} {r.arc}: an output does not switch "
-                                       f"even at {SLEWS[0]} ns input transition")
                 if nr < len(SLEWS):
+                    # a cell that stops switching inside the range the library promises
+                    # (chargrid.SLEWS x LOADS_X1) fails: no table is cut to hide it
                     bad = sorted(p for p, x in pts.items() if None in x)
-                    notes.append(f"{ci.full} {r.arc}: the output does not switch at (slew, load) "
-                                 f"index {bad}: tables and max_transition stop at {SLEWS[nr - 1]} ns")
+                    raise RuntimeError(f"{where}: {ci.full} {r.arc}: the output does not switch "
+                                       f"at (slew, load) index {bad} inside the promised range "
+                                       f"(input transitions to {SLEWS[-1]} ns): fix the cell")
             for ci_, cs in enumerate(CSLEWS):
                 for di, ds in enumerate(CSLEWS):
                     c = self.cons_role(n, ramp(cs), ramp(ds))

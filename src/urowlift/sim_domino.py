@@ -11,7 +11,8 @@ clocked sequence, never from a hand-typed table. All 2^n input vectors, in binar
 
 Two extra cycles at the end measure timing (reported, not judged here; the iso-delay bench
 is char/domino/): CLK rise -> X rise with A0 already high, and A0 rise -> X rise with A0
-rising during evaluate (the way a domino stage is driven by the one before it).
+rising during evaluate (the way a domino stage is driven by the one before it).  "A0" is
+the first data input; in an AND-OR cell its term partner is high in both cycles.
 """
 from __future__ import annotations
 
@@ -29,6 +30,31 @@ C_LOAD = 5e-15          # the dissertation's output load
 SAMPLE_BEFORE = 50e-12
 HI_FRAC, LO_FRAC = 0.9, 0.1
 DATA_LATE = 0.3e-9      # timing cycle: A0 rises this long after CLK
+
+
+TMAX = 100e-12          # largest time step of the functional cycles
+TIMING_STEP = 10e-12    # largest time step in the timing cycles
+
+
+def _dense(pwl: list[tuple[float, float]], windows) -> list[tuple[float, float]]:
+    """pwl with extra points on its own line every TIMING_STEP inside each window."""
+    def at(t):
+        for (t0, v0), (t1, v1) in zip(pwl, pwl[1:]):
+            if t0 <= t <= t1:
+                return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return pwl[-1][1]
+    extra = []
+    for w0, w1 in windows:
+        k = 1
+        while w0 + k * TIMING_STEP < w1:
+            extra.append((w0 + k * TIMING_STEP, at(w0 + k * TIMING_STEP)))
+            k += 1
+    out = []
+    for t, v in sorted(pwl + extra):
+        if out and t - out[-1][0] < 1e-13:
+            continue
+        out.append((t, v))
+    return out
 
 
 def model_cycles(model: Model, vectors: list[int], work: Path) -> list[tuple[int, int]]:
@@ -101,6 +127,13 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
     out = model.outputs[0] if len(model.outputs) == 1 else None
     vectors = list(range(1 << len(data)))
     expect = model_cycles(model, vectors, work)
+    # the timing cycles apply the smallest vector with the first input high that makes X
+    # rise (OR: the first input alone; AND-OR: its term); in cycle 2 the first input comes last
+    first = min((v for v in vectors if v & 1 and expect[v][1]),
+                key=lambda v: (bin(v).count("1"), v), default=None)
+    if first is None:
+        res.failures.append(f"the model never sets {out} with {data[0]} high")
+        return
     cyc = 2 * PHASE
     res.info.append(
         f"domino protocol: inputs {data} clock {CLOCK} output {out}: {len(vectors)} cycles "
@@ -126,7 +159,12 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
     tstop = (n + 2) * cyc
     tcyc1 = n * cyc           # timing cycle 1: A0 applied before CLK rises
     tcyc2 = (n + 1) * cyc     # timing cycle 2: A0 rises DATA_LATE after CLK rises
-    lines = [f"* urowlift.sim_domino {sub.name} {corner.name}", _lib_line(corner),
+    # The run's largest step is TMAX: the 2^n functional cycles are judged by levels.
+    # In the two timing cycles' evaluate phases, points on CLK's own waveform every
+    # TIMING_STEP bound the step there as a 10 ps largest step over the whole run did
+    # (each PWL point is a breakpoint the simulator must land on).
+    clk = _dense(clk, [(tcyc1 + PHASE - SETUP - SLEW, tcyc1 + cyc), (tcyc2 + PHASE, tstop)])
+    lines = [f"* urowlift.sim_domino {sub.name} {corner.name}", _lib_line(corner, sub),
              f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
              f"Vvdd vdd 0 {vdd}"]
     lines.append(f"Vin_{CLOCK} in_{CLOCK} 0 PWL(" +
@@ -137,9 +175,9 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
         seq = []
         for k, v in enumerate(vectors):
             seq += [(k * cyc + SLEW, 0), (k * cyc + PHASE - SETUP, (v >> i) & 1)]
-        a0 = 1 if i == 0 else 0
-        seq += [(tcyc1 + SLEW, 0), (tcyc1 + PHASE - SETUP, a0),
-                (tcyc2 + SLEW, 0), (tcyc2 + PHASE + DATA_LATE, a0)]
+        b = (first >> i) & 1
+        seq += [(tcyc1 + SLEW, 0), (tcyc1 + PHASE - SETUP, b), (tcyc2 + SLEW, 0),
+                (tcyc2 + PHASE + DATA_LATE if i == 0 else tcyc2 + PHASE - SETUP, b)]
         for t, b in seq:
             if b != prev:
                 pts += [(t, prev), (t + SLEW, b)]
@@ -148,7 +186,7 @@ def _check(sub: Subckt, model: Model, corner: Corner, work: Path, res: Result) -
                      " ".join(f"{t:.7e} {v * vdd:g}" for t, v in pts) + ")")
     lines.append(f"Cl_{out} out_{out} 0 {C_LOAD:g}")
     lines.append(" ".join(["Xdut"] + [netmap[p] for p in ports] + [sub.name]))
-    lines.append(f".tran 5p {tstop:.7e} 0 10p")
+    lines.append(f".tran 5p {tstop:.7e} 0 {TMAX:g}")
     h = vdd / 2
     meas = [f"meas tran t_clk_x trig v(in_{CLOCK}) val={h:g} td={tcyc1 + PHASE/2:.4e} rise=1 "
             f"targ v(out_{out}) val={h:g} td={tcyc1 + PHASE - SETUP/2:.4e} rise=1",
