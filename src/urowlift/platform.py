@@ -36,7 +36,8 @@ TEMPLATES = ROOT / "flow/platform"
 TT_CORNER = "tt_025C_1v80"
 
 # cells placed only by explicit instances: the resizer must not pick them
-HAND_PLACED = ("domor8_", "dlclkp_4", "sdlclkp_", "dlrtp_", "dlxbp_")
+# ("dom": every domino gate, domor8_* and the AND-OR doma*)
+HAND_PLACED = ("dom", "dlclkp_4", "sdlclkp_", "dlrtp_", "dlxbp_")
 PHYSICAL = ("tap_", "fill_", "decap_")
 
 
