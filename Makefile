@@ -124,7 +124,7 @@ lib: setup
 
 # Routed blocks on urow333_site (flow/blocks/, docs/block.md).  One block at a
 # time: the flow and the checks use the cores themselves (at most 4).
-BLOCK_LIST ?= combo or8bank allcells
+BLOCK_LIST ?= combo or8bank allcells gcd
 BLOCK_CORES := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
 block: setup
 	@$(PY) -m urowlift.block run $(BLOCK_LIST) --cores $(BLOCK_CORES); rc=$$?; \

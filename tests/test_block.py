@@ -14,7 +14,7 @@ from urowlift.block import (BLOCKS, Block, BlockError, klayout_drc, liberty_of, 
                             magic_count, netgen_lvs, run, verdict, verilog_to_spice, sta)
 from urowlift.signoff import MAGICRC, cells_of
 
-SIGNED_OFF = ["combo", "or8bank", "allcells"]
+SIGNED_OFF = ["combo", "or8bank", "allcells", "gcd"]
 
 
 def result(name):
@@ -49,6 +49,17 @@ def test_allcells_places_every_cell():
     missing = [c for c in cells_of("urow333") if f"urow333__{c}" not in cells]
     assert not missing
     assert not [c for c in cells if not c.startswith("urow333__")], "a cell not of ours"
+
+
+def test_gcd_is_the_flows_rtl_on_our_cells_only():
+    """gcd.v unchanged: its 35 state bits are flip-flops of ours, and no kit cell is in it."""
+    r = result("gcd")
+    cells = r["area"]["cells"]
+    assert not [c for c in cells if not c.startswith("urow333__")], cells
+    flops = sum(n for c, n in cells.items() if re.match(r"urow333__(s|e)?df", c))
+    assert flops == 35, cells
+    cfg = (BLOCKS / "gcd/config.mk").read_text()
+    assert "$(FLOW_HOME)/designs/src/gcd/gcd.v" in cfg
 
 
 def test_or8bank_is_eight_domino_lanes():
