@@ -174,7 +174,9 @@ def row(res: dict) -> str:
 
     def sl(c):
         x = s.get(c, {})
-        return f"{x['setup_ws']:.3f} / {x['hold_ws']:.3f}" if "setup_ws" in x else "no Liberty"
+        if "setup_ws" in x:
+            return f"{x['setup_ws']:.3f} / {x['hold_ws']:.3f}"
+        return "no Liberty" if "note" in x else "not timed"
     others = "; ".join(f"{c} {sl(c)}" for c in CORNERS if c != res["corner"])
     tt = s.get("tt", {})
     return (f"| {res['block']} | {b['platform']} | {res['min_period']:g} "
