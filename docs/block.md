@@ -226,10 +226,12 @@ Measured 2026-12-16 (8 trials: 2.20, 2.27, 2.34, 2.35, 2.37 fail; 2.36, 2.38,
 
 | block | platform | min period (ns) at corner (highest failing below) | slack there setup / hold | other corners setup / hold (ns) | cell area (um2) | core (um2) | power tt at min period (mW) | power tt at 1.0 ns (mW) | logic instances | flip-flops | trials |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gcd_hs | sky130hs | 2.36 (2.35 fails) | 0.009 / 0.218 | ss no Liberty; ff_n40C_1v95 no Liberty | 3980.0 | 6213 | 2.955 | 6.973 | 367 | 35 | 8 |
+| gcd_hs | sky130hs | 2.36 (2.35 fails) | 0.009 / 0.218 | ss no Liberty; ff_n40C_1v95 no Liberty; tt_100C_1v80 -0.027 / 0.229; ss_n40C_1v60 no Liberty | 3980.0 | 6213 | 2.955 | 6.973 | 367 | 35 | 8 |
 
 The platform has Liberty at tt 25 C and tt 100 C only, so the hs gcd has no
-ss figure. Issue 15's target for ours: <= 0.8 x 2.36 = 1.89 ns at tt, with no
+ss figure; at tt 100 C its 2.36 ns netlist misses setup by 27 ps (timed
+afterwards with `block.stage_sta` on the stored trial, when the corner list
+gained tt_100C_1v80). Issue 15's target for ours: <= 0.8 x 2.36 = 1.89 ns at tt, with no
 more than 3980 um2 of cells.
 
 ### gcd on urow333 before the cells are on main (test merge)
