@@ -118,6 +118,7 @@ def build(lib: str = "urow333", out: Path | None = None, root: Path = ROOT) -> P
         "RAIL_PITCH": f"{2 * t.height:.3f}",
         "ROW_HEIGHT": f"{t.height:.3f}",
         "TAP_DISTANCE": f"{t.max_tap_distance:g}",
+        "ABC_DRIVER": f"{lib}__{'buf_1' if 'buf_1' in cells else 'buf_2'}",
         "SKIP_ANTENNA": "0" if diodes else "1",
         "ANTENNA_NOTE": (f"on, with {lib}__{diodes[0]}" if diodes
                          else "off, the library has no antenna diode cell"),
