@@ -28,7 +28,8 @@ nothing of it is committed.
 - **Cells**: our LEFs merged into one, `lib/urow333/urow333__tt_025C_1v80.lib`,
   `build/urow333/gds/*.gds`. Tie cell `conb_1`; clock gate `dlclkp_1`
   (`OPENROAD_CLKGATE` map); latches `dlxtp_1`/`dlxtn_1` (latch map);
-  buffer `buf_2`. Fill: `decap_8`, `fill_2`, `fill_1`. The domino gates,
+  buffer `buf_2`; abc's driver cell `buf_1` once the library has it (as on
+  sky130hs), else `buf_2`. Fill: every `decap_N` and `fill_N`. The domino gates (`dom*`),
   `dlclkp_4`, `sdlclkp_1`, `dlrtp_1` and `dlxbp_1` are dont_use: only
   explicit instances place them. No kit cell is in the platform.
 - **Explicit instances** (`u_*`) and synthesised clock gates are dont_touch
