@@ -69,8 +69,8 @@ def family(name: str) -> str | None:
         return "flop"
     if "clkp" in name:
         return "gate"
-    if name.startswith("dl"):
-        return "latch"
+    if name.startswith("dl") and not name.startswith("dlygate"):
+        return "latch"          # dlygate*: the hold-fixing delay buffers are plain logic
     return None
 
 
@@ -319,6 +319,9 @@ def delay_roles(ci: CellInfo, s: float) -> list[DelayRole]:
         # each input's arc in a slot of its own: CLK rises (evaluate), then A_k rises
         # (measured).  All eight slots switch at the same two times, so they share their
         # time points; no precharge in between (that would be two more edges for all).
+        # (Starting in evaluate instead, CLK high in the operating point with the dynamic
+        # node held high by .ic, saved 40 % of these time points but put domor8_dfd_1's
+        # A -> X 10 % off: its diode foot is not where a CLK edge leaves it.)
         for a in data:
             w = {"CLK": Wave(0).start(0.4e-9, 1, AUXR), a: Wave(0).start(T1, 1, s), **dom_side(ci, a)}
             roles.append(DelayRole(a, _with_idle(ci, w), [
