@@ -125,3 +125,30 @@ def test_rail_contacts_sit_on_every_site_centre(lib):
             if xs:
                 assert xs == [i * site + site // 2 for i in range(w // site)], \
                     f"{c.full}: rail contacts at {xs} (y={yc})"
+
+
+@pytest.mark.parametrize("lib", LIBS)
+def test_lef_names_every_mcon_cut(lib):
+    """A router that does not know a cell's own li1-met1 cuts drops its mcon half over
+    one of them (ct.1 in the routed block): every cut is in the LEF's mcon OBS."""
+    from urowlift.signoff import cell, lef_mcon_missing, mcon_rects
+    missing = {}
+    for name in cells_of(lib):
+        c = cell(lib, name)
+        lef = (ROOT / "lib" / lib / f"{lib}__{name}.lef").read_text()
+        miss = lef_mcon_missing(lef, mcon_rects(c.mag))
+        if miss:
+            missing[name] = miss[:3]
+    assert not missing, missing
+
+
+@pytest.mark.damage("one mcon cut left out of dfrtp_1's LEF", "LEF names every mcon cut")
+def test_lef_without_a_cut_is_caught():
+    from urowlift.signoff import cell, lef_mcon_missing, mcon_rects
+    c = cell("urow272", "dfrtp_1")
+    rects = mcon_rects(c.mag)
+    lef = (ROOT / "lib" / "urow272" / "urow272__dfrtp_1.lef").read_text()
+    x0, y0, x1, y1 = rects[len(rects) // 2]
+    cut = f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;\n"
+    assert cut in lef
+    assert lef_mcon_missing(lef.replace(cut, ""), rects) == [rects[len(rects) // 2]]

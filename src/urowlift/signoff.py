@@ -529,8 +529,54 @@ def step_lef(c: Cell, libdir: Path) -> Path:
     # committed LEF equals a regenerated one
     body = [l for l in tmp.read_text().splitlines(keepends=True)
             if not l.lstrip().startswith(LEF_HEADER_KEYS)]
-    write_atomic(lef, LEF_HEADER + "".join(body))
+    write_atomic(lef, LEF_HEADER + with_mcon_obs("".join(body), mcon_rects(c.mag)))
     return lef
+
+
+def mcon_rects(mag: Path) -> list[tuple[float, float, float, float]]:
+    """The cell's li1-met1 contacts (Magic's viali), in um."""
+    text = mag.read_text()
+    m = re.search(r"^magscale (\d+) (\d+)", text, re.M)
+    k = 0.01 * (int(m.group(1)) / int(m.group(2))) if m else 0.01
+    out, on = [], False
+    for line in text.splitlines():
+        if line.startswith("<< "):
+            on = line.strip() in ("<< viali >>", "<< mcon >>")
+        elif on and line.startswith("rect "):
+            x0, y0, x1, y1 = (int(v) * k for v in line.split()[1:5])
+            out.append((x0, y0, x1, y1))
+    return sorted(out)
+
+
+def lef_mcon_missing(lef: str, rects) -> list[tuple[float, float, float, float]]:
+    """The cell's mcon cuts that its LEF does not name on the mcon layer."""
+    named, on = set(), False
+    for line in lef.splitlines():
+        t = line.split()
+        if t[:1] == ["LAYER"]:
+            on = t[1] == "mcon"
+        elif on and t[:1] == ["RECT"]:
+            named.add(tuple(round(float(v), 3) for v in t[1:5]))
+    return [r for r in rects if tuple(round(v, 3) for v in r) not in named]
+
+
+def with_mcon_obs(lef: str, rects) -> str:
+    """The LEF with the cell's own mcon cuts as OBS on the cut layer.  Magic's LEF names
+    no cut, so the router saw a pin's li1 pad with no contact on it and dropped its own
+    mcon half over the cell's one (ct.1 in a routed block: dfrtp_2's CLK pad); with
+    the cuts known it keeps its mcon 0.19 from them or lands on the pin's met1."""
+    if not rects:
+        return lef
+    obs = ["      LAYER mcon ;\n"] + [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;\n"
+                                        for x0, y0, x1, y1 in rects]
+    lines = lef.splitlines(keepends=True)
+    end_macro = next(i for i, l in enumerate(lines) if l.startswith("END ") and
+                     not l.startswith("END LIBRARY") and l.strip() != "END")
+    obs_at = next((i for i, l in enumerate(lines) if l.strip() == "OBS"), None)
+    if obs_at is None:
+        return "".join(lines[:end_macro] + ["  OBS\n"] + obs + ["  END\n"] + lines[end_macro:])
+    end_obs = next(i for i in range(obs_at + 1, len(lines)) if lines[i].strip() == "END")
+    return "".join(lines[:end_obs] + obs + lines[end_obs:])
 
 
 def klayout_batch_main(lib: str, names: list[str]) -> int:
