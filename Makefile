@@ -13,7 +13,9 @@
 #   make lib        Liberty (3 corners), Verilog and datasheets from the extracted cells
 #   make block      route and sign off the urow333 blocks (docs/block.md; needs signoff, lib)
 #   make block-compare  the OR8 bank from the kit's hs cells on sky130hs (not in check)
-#   make check      signoff, lib, block, then the test suite (the README's test command)
+#   make check      signoff, lib, block, the test suite, then the unmet table (the README's test command)
+#   make unmet      measure every target of rules/targets.yaml; print the table of those not met
+#   make release    refuse while that table has a row; else pack lib/ and docs/ into build/release/
 #
 # Each step leaves build/<lib>/ok/<cell>.<step> only when the cell passes.
 
@@ -32,7 +34,7 @@ SIG    := $(PY) -m urowlift.signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after block block-compare check test summary clean
+.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after block block-compare check test summary unmet release clean
 all: signoff
 
 setup: .venv/.done
@@ -131,12 +133,28 @@ before-after: setup
 summary:
 	@for l in $(LIBS); do $(PY) -m urowlift.report --lib $$l; done
 
+# The unmet table ends every run; it never fails the run by itself (make release does).
 check: setup
-	@mkdir -p build; : > build/stage_times.txt; rc=0; for stage in signoff lib block; do start=$$(date +%s); \
+	@mkdir -p build; echo "cores $(NPROC)" > build/stage_times.txt; rc=0; for stage in signoff lib block; do start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || { rc=1; echo "FAILED: make $$stage"; }; \
 	  echo "stage $$stage took $$(( $$(date +%s) - start )) s" | tee -a build/stage_times.txt; done; \
 	  start=$$(date +%s); .venv/bin/pytest -n $(NPROC) -q || rc=1; \
-	  echo "stage tests took $$(( $$(date +%s) - start )) s" | tee -a build/stage_times.txt; exit $$rc
+	  echo "stage tests took $$(( $$(date +%s) - start )) s" | tee -a build/stage_times.txt; \
+	  start=$$(date +%s); $(MAKE) --no-print-directory unmet || rc=1; \
+	  echo "stage unmet took $$(( $$(date +%s) - start )) s" | tee -a build/stage_times.txt; exit $$rc
+
+# Every promised figure (rules/targets.yaml) measured from this build; the table
+# lists those not met (build/unmet.md has them all).  Exit 0 whatever the table
+# says: only a broken measurement tool fails it.
+unmet: setup
+	@$(PY) -m urowlift.unmet -j $(NPROC)
+
+# A release is refused while the unmet table has a row.
+VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: setup
+	@$(PY) -m urowlift.unmet -j $(NPROC) --strict || { echo "make release: refused, the unmet table has rows"; exit 1; }
+	@mkdir -p build/release && tar czf build/release/urowlift-$(VERSION).tar.gz lib docs rules README.md \
+	  && echo "build/release/urowlift-$(VERSION).tar.gz"
 
 test: check
 
