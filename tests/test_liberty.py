@@ -77,14 +77,8 @@ def test_independent_bench_agrees_with_the_table(lib, name):
         assert abs(fall / bench_fall - 1) < 0.10, (fall, bench_fall)
 
 
-@pytest.mark.parametrize("lib,name", [("urow272", "inv_1"), ("urow333", "dlxtp_1"),
-                                      ("urow272", "dlclkp_1"), ("urow333", "domor8_cd_1")])
-@pytest.mark.damage("Liberty delay halved (cell_rise of the bench's arc)", "independent ngspice bench vs table")
-def test_halved_delay_is_caught_by_the_independent_bench(lib, name):
-    """A Liberty delay halved (the damage CI plants) falls outside 10 %."""
-    m = measure(lib, name)
-    rise, bench_rise, _, _ = _bench_vs_table(lib, name, m, scale=0.5)
-    assert abs(rise / bench_rise - 1) >= 0.10
+# The halved-delay damage runs the real re-simulation check (urowlift.arccheck) on a
+# damaged copy of a real Liberty file: tests/test_arccheck.py.
 
 
 @pytest.mark.parametrize("lib", LIBS)
