@@ -23,6 +23,17 @@ def magic_edit(src_cell, tmp: Path, tcl: str):
     return cell(src_cell.lib, src_cell.name, src=dst, build=tmp / "build" / src_cell.lib)
 
 
+TOOLS = ("magic", "netgen", "ngspice", "klayout", "xschem", "openroad", "sta", "yosys", "iverilog", "vvp")
+
+
+@pytest.fixture(scope="session")
+def tools():
+    """The EDA tools are part of the machine CI runs on: a missing one fails the tests
+    that need it (no skip can hide a check that did not run)."""
+    missing = [t for t in TOOLS if shutil.which(t) is None]
+    assert not missing, f"tools missing: {missing}"
+
+
 @pytest.fixture
 def edit(tmp_path):
     def _edit(lib, name, tcl):

@@ -1,6 +1,5 @@
 """Latches and clock gates (dl*, sdl*): the clocked-vector check (urowlift.sim_seq) and
 planted faults on copies of the real cells (pin labels swapped with Magic commands)."""
-import shutil
 from pathlib import Path
 
 import pytest
@@ -10,8 +9,8 @@ from urowlift.signoff import SignoffError, step_ext, step_lvs, step_sch
 
 LIB = "urow272"
 CASES = Path(__file__).parent / "cases"
-needs_tools = pytest.mark.skipif(
-    not (shutil.which("ngspice") and shutil.which("iverilog")), reason="ngspice/iverilog")
+# the tools are part of the machine: missing ones fail (conftest's `tools` fixture), never skip
+needs_tools = pytest.mark.usefixtures("tools")
 
 
 def swap_pins(a, b):

@@ -10,8 +10,8 @@ import yaml
 
 from urowlift import rules as R
 
-if not os.environ.get("PDK_ROOT") or not R.default_tech().is_file():
-    pytest.skip("PDK_ROOT/sky130A Magic tech file not available", allow_module_level=True)
+# the kit is part of the machine: without it these tests fail, they are never skipped
+assert os.environ.get("PDK_ROOT") and R.default_tech().is_file(), "PDK_ROOT/sky130A Magic tech file missing"
 
 SHIPPED = yaml.safe_load(R.DEFAULT_YAML.read_text())
 TABLE = R.load_rules()

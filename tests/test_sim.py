@@ -10,8 +10,8 @@ import pytest
 from urowlift import sim
 
 CASES = Path(__file__).parent / "cases"
-needs_tools = pytest.mark.skipif(
-    not (shutil.which("ngspice") and shutil.which("iverilog")), reason="ngspice/iverilog")
+# the tools are part of the machine: missing ones fail (conftest's `tools` fixture), never skip
+needs_tools = pytest.mark.usefixtures("tools")
 
 
 def case(name):

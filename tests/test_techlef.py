@@ -1,5 +1,4 @@
 """The rows as a router sees them: SITE and tracks, from the rule table."""
-import shutil
 import subprocess
 
 import pytest
@@ -22,7 +21,6 @@ def test_urow333_site_and_tracks():
     assert t.met1_tracks == 9 and "-y_pitch 0.370" in tracks_tcl(t)
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not installed")
 @pytest.mark.parametrize("lib", ["urow272", "urow333"])
 def test_openroad_reads_site_and_cells(lib, tmp_path):
     """OpenROAD reads the site and every cell LEF of the library, and each

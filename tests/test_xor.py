@@ -12,8 +12,8 @@ import pytest
 from urowlift import xor
 
 HD, HS = xor.kit_gds_paths()
-pytestmark = pytest.mark.skipif(not (HD.exists() and HS.exists()),
-                                reason="kit GDS missing")
+# the kit's GDS is part of the machine: without it these tests fail, never skip
+assert HD.exists() and HS.exists(), f"kit GDS missing: {HD} {HS}"
 
 _SRC = {}
 
