@@ -42,37 +42,44 @@
 
 The direction comes only from `rules/rows.yaml`: the code has no row height.
 
-## Results (2026-12-16, this machine)
+## Results
 
-Sign-off (`make signoff`; tables in build/<lib>/signoff.md): all 23 cells of
-each row (10 templates, 7 latches and clock gates, 6 domino gates) have 0 Magic
-DRC errors (full style, both wrappers), 0 KLayout errors, an LVS match
-without property errors, simulation PASS at tt and ss, and no cell equal to a
-kit hd or hs cell: 23/23 clean on each row.  Pins sit on the 0.48 grid
-(tests/test_signoff.py::test_urow333_pins_sit_on_the_site_grid).
+Generated from the build (`make signoff`, then `python -m urowlift.docgen`;
+`tests/test_docs.py` fails when a region below is out of date).
 
-Benchmark (`bench/retarget_speed.py`, median of 5 per cell): the whole
-library (16 cells) in 0.15 s of retargeter time on 8 cores and on 2
-(`taskset -c 0,1`) alike, against the 30 s target; slowest cell dlxtn_1
-(30 ms: its latch has the most coordinates); rule-table load with the kit
-check 25 ms; Magic's LEF step for all 16 cells in one batch session 0.28 s.
+Sign-off (`make signoff`; tables in build/<lib>/signoff.md): Magic DRC (full
+style, both wrappers), KLayout, LVS without property errors, simulation PASS
+at tt and ss, and no cell equal to a kit hd or hs cell:
+
+<!-- generated signoff-summary: python -m urowlift.docgen -->
+<!-- end generated signoff-summary -->
+
+Pins on the routing grid after the retarget (li1 pins on an x track, met1
+pins on a y track, `python -m urowlift.lefcheck --grid`): each urow333 cell is
+a target of rules/targets.yaml (`pins-on-grid/urow333/<cell>`), and a pin off
+the grid is a row of `make unmet`.
+
+Benchmark (`bench/retarget_speed.py`, median of 5 per cell; its times are
+machine figures and are not regenerated here):
+
+<!-- generated retarget-cells: python -m urowlift.docgen -->
+<!-- end generated retarget-cells -->
 
 Every cell got faster on the 3.33 row (docs/before_after.md): the 1.5x / 1.25x
 wider fingers win more than the added diffusion and wire capacitance cost.
 
-Mission speed targets on the 3.33 row (docs/before_after.md: slower edge,
-10 fF, 50 ps slew, tt):
+Mission speed targets on the 3.33 row (rules/targets.yaml, measured on the
+kit-reference bench of urowlift.kitref: extracted netlist with C, tt, 50 ps
+10-90 % input, 10 fF unless stated, delays 50-50, the worst arc; latches
+D->Q transparent, clock gates CLK->GCLK enabled, domino A0 rise -> X rise
+0.3 ns into evaluate).  A target not met is also a row of `make unmet`:
 
-| cell | measured | target | verdict |
-|---|---|---|---|
-| inv_1 | 45.1 ps | <= 61 ps | met (15.9 ps margin) |
-| buf_8 | 55.0 ps | <= 62 ps | met (7.0 ps margin) |
-| dlxtp_1 / dlxtn_1 / dlxbp_1 / dlrtp_1 D->Q | 200.8 / 209.8 / 207.1 / 207.3 ps | <= 210 ps | met |
-| dlclkp_1 / sdlclkp_1 CLK->GCLK | 87.8 / 87.7 ps | <= 90 ps | met |
-| dlclkp_4 CLK->GCLK at 40 fF | 84.5 ps (docs/latch.md) | <= 123 ps | met |
-| domor8_cdf_2 A0->X (the fast drive) | 59.1 ps | <= 60 ps | met |
-| domor8_cd_1 / cdf_1 A0->X | 153.2 / 152.0 ps | <= 60 ps | miss by 93 / 92 ps (iso-delay family) |
-| domor8_dfd_1 / k3_1 / sk2_1 A0->X | 132.4 / 143.8 / 137.7 ps | <= 60 ps | miss by 72 / 84 / 78 ps (iso-delay family) |
+<!-- generated speed-targets: python -m urowlift.docgen -->
+<!-- end generated speed-targets -->
+
+The paragraphs below are the design record of the source changes: their
+figures were measured on the drawings of the time (docs/before_after.md has
+today's).
 
 inv_1 and buf_8 met their targets only after a change at the source. The
 retargeter widens P fingers x1.25 and N fingers x1.5, and pfet_01v8 has about
