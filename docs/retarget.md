@@ -52,6 +52,8 @@ style, both wrappers), KLayout, LVS without property errors, simulation PASS
 at tt and ss, and no cell equal to a kit hd or hs cell:
 
 <!-- generated signoff-summary: python -m urowlift.docgen -->
+- urow272: 23 of 23 cells clean on every step (Magic DRC full style in both wrappers, KLayout deck, LVS, simulation at tt and ss, no kit cell equal)
+- urow333: 23 of 23 cells clean on every step (Magic DRC full style in both wrappers, KLayout deck, LVS, simulation at tt and ss, no kit cell equal)
 <!-- end generated signoff-summary -->
 
 Pins on the routing grid after the retarget (li1 pins on an x track, met1
@@ -63,6 +65,7 @@ Benchmark (`bench/retarget_speed.py`, median of 5 per cell; its times are
 machine figures and are not regenerated here):
 
 <!-- generated retarget-cells: python -m urowlift.docgen -->
+23 cells: every urow272 cell is retargeted to urow333 (`make retarget`) and `bench/retarget_speed.py` times each of them: buf_2, buf_8, clkbuf_4, conb_1, decap_8, dlclkp_1, dlclkp_4, dlrtp_1, dlxbp_1, dlxtn_1, dlxtp_1, domor8_cd_1, domor8_cdf_1, domor8_cdf_2, domor8_dfd_1, domor8_k3_1, domor8_sk2_1, fill_1, fill_2, inv_1, inv_4, sdlclkp_1, tap_1.
 <!-- end generated retarget-cells -->
 
 Every cell got faster on the 3.33 row (docs/before_after.md): the 1.5x / 1.25x
@@ -75,6 +78,19 @@ D->Q transparent, clock gates CLK->GCLK enabled, domino A0 rise -> X rise
 0.3 ns into evaluate).  A target not met is also a row of `make unmet`:
 
 <!-- generated speed-targets: python -m urowlift.docgen -->
+| target | limit | measured | margin | status |
+|---|---|---|---|---|
+| speed/urow333/inv_1: inv_1 worst arc, 10 fF | <= 61 ps | 45.1 ps | +15.9 ps | met |
+| speed/urow333/buf_8: buf_8 worst arc, 10 fF | <= 62 ps | 55.0 ps | +7.0 ps | met |
+| speed/urow333/dlclkp_1: dlclkp_1 worst arc, 10 fF | <= 90 ps | 87.8 ps | +2.2 ps | met |
+| speed/urow333/sdlclkp_1: sdlclkp_1 worst arc, 10 fF | <= 90 ps | 87.7 ps | +2.3 ps | met |
+| speed/urow333/dlxtp_1/D-Q: dlxtp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 200.8 ps | +9.2 ps | met |
+| speed/urow333/dlxtn_1/D-Q: dlxtn_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 209.8 ps | +0.2 ps | met |
+| speed/urow333/dlxbp_1/D-Q: dlxbp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 207.1 ps | +2.9 ps | met |
+| speed/urow333/dlrtp_1/D-Q: dlrtp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 207.3 ps | +2.7 ps | met |
+| speed/urow333/dlclkp_4@40fF: dlclkp_4 CLK->GCLK at 40 fF | <= 123 ps | 86.7 ps | +36.3 ps | met |
+| domino-race/urow333/tt: fastest domino A0->X rise, tt, 10 fF | <= 60 ps | 59.1 ps; domor8_cdf_2 | +0.9 ps | met |
+| domino-race/urow333/ss: fastest domino A0->X rise, ss 100 C 1.60 V, 10 fF | stated | 84.4 ps; domor8_cdf_2 | - | stated |
 <!-- end generated speed-targets -->
 
 The paragraphs below are the design record of the source changes: their
