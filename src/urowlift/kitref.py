@@ -30,7 +30,10 @@ the enable/test pins held).  The worst arc is the largest of all those delays.
 Sequential measurements (CLK->Q, setup, hold) build their own stimulus on the
 same pieces: `dut(lib, cell)` (extracted netlist, ports, pins, Liberty group,
 area), `Bench`, `Deck` (includes, sources, instances by port name, .meas) and
-`run_deck` (one ngspice session, every .meas value returned).
+`run_deck` (one ngspice session, every .meas value returned).  The unmet table
+(rules/targets.yaml, kind `seq`) calls `measure_seq(duts, what, bench)` once it
+exists here: what is "setup", "hold" or "clk_q", the result {dut.full: ps},
+every DUT measured on the same bench and by the same criterion.
 """
 from __future__ import annotations
 
