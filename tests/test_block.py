@@ -184,3 +184,63 @@ def test_platform_is_built_not_committed():
     text = tlef.read_text()
     assert re.search(r"^SITE urow333_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.480 BY 3.330 ;", text, re.M)
     assert "LAYER met5" in text
+
+
+# ---------------------------------------------------------------- the timing verdict beyond slack
+
+def _signed(sta_tt):
+    return {"platform": "urow333", "magic_drc": 0, "klayout_drc": {}, "lvs_ok": True,
+            "sta": {"tt": sta_tt, "ss": sta_tt}}
+
+
+def test_sta_checks_read_the_log():
+    from urowlift.block import sta_checks
+    log = ("Warning 1245: /x/urow333__tt_025C_1v80.lib line 1526, unknown timing_sense sideways_unate.\n"
+           "Warning: There are 2 unconstrained endpoints.\n  y\n  z\n"
+           "max_slew_violations 1\nmax_cap_violations 0\n")
+    c = sta_checks(log)
+    assert c["unconstrained_endpoints"] == 2 and c["max_slew_violations"] == 1 and c["max_cap_violations"] == 0
+    assert len(c["liberty_warnings"]) == 1
+    clean = sta_checks("max_slew_violations 0\nmax_cap_violations 0\n")
+    ok = {"met": True, "setup_ws": 0.1, "hold_ws": 0.1, **clean}
+    assert verdict(_signed(ok)) == []
+    assert verdict(_signed({"met": True, "setup_ws": 0.1, "hold_ws": 0.1})) != [], \
+        "a result without the checks is not signed off"
+
+
+def _sdc(combo, tmp_path, edit):
+    p = tmp_path / "edited.sdc"
+    p.write_text(edit((combo.res / "6_final.sdc").read_text()))
+    return p
+
+
+@pytest.mark.damage("combo SDC without output delays (unconstrained endpoints)", "block timing verdict")
+def test_unconstrained_endpoints_fail_the_verdict(combo, tmp_path):
+    sdc = _sdc(combo, tmp_path, lambda t: re.sub(r"^set_output_delay.*$", "", t, flags=re.M))
+    r = sta(combo, "tt", liberty_of(combo, "tt"), sdc=sdc, work=tmp_path)
+    assert r["unconstrained_endpoints"] > 0
+    assert any("unconstrained endpoints" in b for b in verdict(_signed(r)))
+
+
+@pytest.mark.damage("combo outputs loaded with 2 pF (max capacitance and slew)", "block timing verdict")
+def test_max_cap_and_slew_violations_fail_the_verdict(combo, tmp_path):
+    sdc = _sdc(combo, tmp_path, lambda t: t + "\nset_load 2.0 [all_outputs]\n")
+    r = sta(combo, "tt", liberty_of(combo, "tt"), sdc=sdc, work=tmp_path)
+    assert r["max_cap_violations"] > 0 and r["max_slew_violations"] > 0
+    bad = verdict(_signed(r))
+    assert any("max cap violations" in b for b in bad) and any("max slew violations" in b for b in bad)
+
+
+@pytest.mark.damage("Liberty copy OpenSTA warns about (sideways_unate)", "block timing verdict")
+def test_liberty_warnings_fail_the_verdict(combo, tmp_path):
+    bad_lib = tmp_path / "urow333__tt_025C_1v80.lib"
+    bad_lib.write_text(liberty_of(combo, "tt").read_text().replace(
+        "timing_sense : negative_unate;", "timing_sense : sideways_unate;", 1))
+    r = sta(combo, "tt", bad_lib, work=tmp_path)
+    assert r["liberty_warnings"]
+    assert any("warnings on the Liberty" in b for b in verdict(_signed(r)))
+
+
+def test_clean_combo_passes_the_new_checks(combo, tmp_path):
+    r = sta(combo, "tt", liberty_of(combo, "tt"), work=tmp_path)
+    assert verdict(_signed(r)) == [], r

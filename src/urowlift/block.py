@@ -327,6 +327,11 @@ puts "setup_tns [sta::format_time [sta::total_negative_slack_cmd max] 4]"
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_power -digits 6
+puts "sta_checks"
+check_setup -verbose -unconstrained_endpoints
+report_check_types -max_slew -max_capacitance -violators
+puts "max_slew_violations [sta::max_slew_violation_count]"
+puts "max_cap_violations [sta::max_capacitance_violation_count]"
 exit
 """
 
@@ -346,8 +351,22 @@ def sta(b: Block, corner: str, lib: Path, sdc: Path | None = None, work: Path | 
         raise BlockError(f"{b.name}: OpenSTA failed at {corner}, see {log}")
     r = {k: float(v) for k, v in vals.items()}
     r["power_w"] = float(pw.group(4))
+    r.update(sta_checks(text))
     r["met"] = r["setup_ws"] >= 0 and r["hold_ws"] >= 0
     return r
+
+
+def sta_checks(log: str) -> dict:
+    """What the verdict needs beyond slack, from an STA log: unconstrained endpoints
+    (check_setup), max slew / max capacitance violations (the Liberty's limits) and
+    OpenSTA's warnings about the Liberty it read."""
+    m = re.search(r"There (?:are|is) (\d+) unconstrained endpoints?", log)
+    counts = dict(re.findall(r"^(max_slew_violations|max_cap_violations) (\d+)$", log, re.M))
+    return {"unconstrained_endpoints": int(m.group(1)) if m else 0,
+            "max_slew_violations": int(counts["max_slew_violations"]) if "max_slew_violations" in counts else None,
+            "max_cap_violations": int(counts["max_cap_violations"]) if "max_cap_violations" in counts else None,
+            # OpenSTA: "Warning 1245: x.lib line 1526, unknown timing_sense ..."
+            "liberty_warnings": re.findall(r"^Warning(?: \d+)?: \S*\.lib\b.*$", log, re.M)}
 
 
 def liberty_of(b: Block, corner: str) -> Path | None:
@@ -474,6 +493,17 @@ def verdict(r: dict) -> list[str]:
         s = (r.get("sta") or {}).get(c, {})
         if not s.get("met"):
             bad.append(f"timing {c}: {s or 'not reported'}")
+            if not s:
+                continue
+        # met slack is not enough: every endpoint constrained, no slew or load beyond
+        # the Liberty's limits, and a Liberty OpenSTA reads without a warning
+        if s.get("unconstrained_endpoints") != 0:
+            bad.append(f"timing {c}: {s.get('unconstrained_endpoints', 'unknown')} unconstrained endpoints")
+        for k in ("max_slew_violations", "max_cap_violations"):
+            if s.get(k) != 0:
+                bad.append(f"timing {c}: {k.replace('_', ' ')} {s.get(k, 'not reported')}")
+        if s.get("liberty_warnings") is None or s["liberty_warnings"]:
+            bad.append(f"timing {c}: OpenSTA warnings on the Liberty {s.get('liberty_warnings', 'not reported')}")
     return bad
 
 
