@@ -19,6 +19,14 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 `make signoff` prints one sign-off table per library (also in
 `build/<lib>/signoff.md`).
 
+    make unmet        # every promised figure (rules/targets.yaml) measured from this build: the table of those not met
+    make release      # refused while that table has a row
+
+`make check` ends with the unmet table.  The tools are one command,
+`urowlift <retarget|signoff|characterize|block|unmet|kitref|...>` (`urowlift --help`);
+`python -m urowlift.kitref compare inv_1 --lib urow333 --load 10f` measures a
+cell of ours and the kit's hs cell of the same name on one bench.
+
 ## Layout of the repository
 
 | folder | what |
