@@ -27,6 +27,12 @@ measured from 50 % points:
   peak     (domino evaluate pulse) crosses as in capture and reaches within
            NEAR of the level before the end;
   steady   the output stays within NEAR of its level over a window.
+
+What each minimum pulse width guarantees (domino): CLK high (mpw_hi), an
+evaluate long enough for X to rise within NEAR of VDD (peak) when A0 is high;
+CLK low (mpw_lo), a precharge long enough that X, high before, is within NEAR
+of 0 when CLK's closing edge crosses 50 % and stays there: the next evaluate
+starts from a fully precharged gate.
 """
 from __future__ import annotations
 
@@ -363,8 +369,11 @@ def cons_roles(ci: CellInfo, rc: float, rd: float) -> list[ConsRole]:
                               Check("peak", "X", 1, Aff(TP), rc), rc, rc + PW_SPAN, rc + PW_SPAN))
         w = {"CLK": Wave(1).to(TP, 0, rc).to(Aff(TP) + P, 1, rc),
              "A0": Wave(1).start(0.3e-9, 0, AUXR)}
+        # the CLK low width guarantees a full precharge: X, evaluated high before, is
+        # within NEAR of 0 when the closing CLK edge crosses 50 % (the next evaluate
+        # starts) and stays there (not merely low some time later, held by the keeper)
         roles.append(ConsRole("mpw_lo", "CLK", "CLK", _with_idle(ci, w),
-                              Check("steady", "X", 0, t_from=Aff(TP + rc / 2 + 1e-9) + P),
+                              Check("steady", "X", 0, t_from=Aff(TP) + P),
                               rc, rc + PW_SPAN, rc + PW_SPAN))
         return roles
     return []
