@@ -12,39 +12,39 @@ RESET_B (dlrtp_1): held high; t_rb_q_fall = RESET_B fall -> Q fall with Q = 1 he
 
 Latch (clock pin GATE, or GATE_N active low), closing edge of the clock at t_c:
   setup  D changes s before t_c; pass: Q holds the new D value 2.8 ns after t_c
-         (>0.9 VDD / <0.1 VDD).  Setup = smallest passing s.
+         (>0.9 VDD / <0.1 VDD) and its D->Q delay is at most 10 % above the open latch's
+         (t_d_q_rise/fall).  Setup = smallest passing s.
   hold   D changes h after t_c; pass: Q holds the old value 2.8 ns after t_c and never
-         crosses 50 % VDD after t_c.  Hold = smallest passing h (negative: D may change
-         before the edge).
+         moves more than 10 % VDD from it after t_c.  Hold = smallest passing h
+         (negative: D may change before the edge).
 Clock gate (latch transparent while CLK low, closing edge = CLK rise at t_c, high 1 ns):
-  setup  GATE changes s before t_c; pass (rise): GCLK > 0.9 VDD 0.1 ns before CLK falls;
-         (fall): GCLK never above 0.1 VDD in the high phase.
+  setup  GATE changes s before t_c; pass (rise): GCLK > 0.9 VDD 0.1 ns before CLK falls
+         and its CLK->GCLK delay at most 10 % above t_clk_gclk_rise; (fall): GCLK never
+         above 0.1 VDD in the high phase.
   hold   GATE changes h after t_c; pass (fall, old 1): GCLK stays > 0.9 VDD from 0.35 ns
          after t_c until CLK falls; (rise, old 0): GCLK never above 0.1 VDD.
   glitch GATE toggles at t_c + o, o = 0 .. 1 ns (the whole high phase) in 50 ps steps
          (5 %); 0->1: GCLK must stay below 0.1 VDD; 1->0: GCLK must stay above 0.9 VDD from
          the time it first reached 0.9 VDD (from the delay run) until CLK falls.
-Kit figures: the kit's hd Liberty (tt_025C_1v80 only) for its cell of the same name at
-input transition 0.03 ns and the same load.
+These are the Liberty's criteria (src/urowlift/char_seq.py: the output right and its
+delay degraded by at most DEGRADE = 10 %; a hold glitch of at most NEAR = 10 % VDD).
+
+Kit figures: the kit's hs cell of the same name (sky130_fd_sc_hs__<cell>, extracted by
+urowlift.kitref into build/kitref/hs/) on this same bench, same load, same criteria.
 """
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from liberty import figure  # noqa: E402
 from urowlift.sim import CORNERS, _bench_netlist, _lib_line, _map_ports, _meas, _run_ngspice, read_subckt  # noqa: E402
 
 LIB = "urow272"
 BISECT = 14          # halvings: 1.3 ns / 2^14 = 0.08 ps
 SLEW = "50p"
 LOADS = {"dlclkp_4": 40e-15}
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 def kind_of(cell: str) -> str:
@@ -52,14 +52,16 @@ def kind_of(cell: str) -> str:
 
 
 def _bisect(name: str, src: str, shape: str, t_of: str, lo: float, hi: float, test: list[str],
-            tstop: float) -> list[str]:
+            tstop: float, pre: list[str] = ()) -> list[str]:
     """Control lines: bisection of the smallest passing value of `name` in [lo, hi].
     shape: pulse vector with $&td in it; t_of: expression of td in terms of mid.
+    pre: const-plot lines after td is set (e.g. the latest allowed output crossing).
     test: lines that set `ok` (1 pass) from measures in the current plot."""
     return [
         "setplot const", f"let lo = {lo:g}", f"let hi = {hi:g}", "let k = 0",
         f"while k < {BISECT}",
         "  setplot const", "  let mid = (lo + hi) / 2", f"  let td = {t_of}",
+        *["  " + t for t in pre],
         f"  alter @{src}[pulse] = [ {shape} ]",
         f"  tran 2p {tstop:g} 0 5p",
         *["  " + t for t in test[:-1]],
@@ -71,11 +73,20 @@ def _bisect(name: str, src: str, shape: str, t_of: str, lo: float, hi: float, te
     ]
 
 
-def deck(cell: str, corner: str, work: Path) -> tuple[str, dict]:
+def netlist(cell: str, lib: str) -> tuple[Path, str]:
+    """(extracted C netlist, subckt name): ours from build/<lib>/ext/, the kit's hs cell
+    extracted by urowlift.kitref."""
+    if lib == "hs":
+        from urowlift import kitref
+        return kitref.extract_hs(cell)[0], kitref.HS_PREFIX + cell
+    return ROOT / "build" / lib / "ext" / f"{lib}__{cell}.spice", f"{lib}__{cell}"
+
+
+def deck(cell: str, corner: str, work: Path, lib: str | None = None) -> tuple[str, dict]:
     c = CORNERS[corner]
     vdd = c.vdd
-    full = f"{LIB}__{cell}"
-    sub = read_subckt(ROOT / "build" / LIB / "ext" / f"{full}.spice", full)
+    spice, full = netlist(cell, lib or LIB)
+    sub = read_subckt(spice, full)
     bench, ports = _bench_netlist(sub, work)
     load = LOADS.get(cell, 10e-15)
     ins = [p for p in ports if p not in ("VGND", "VNB", "VPB", "VPWR", "VSUBS", "Q", "Q_N", "GCLK")]
@@ -113,19 +124,26 @@ def deck(cell: str, corner: str, work: Path) -> tuple[str, dict]:
                 "tran 2p 6n",
                 f"meas tran t_d_q_rise trig v(d) val={half} td=1.9n rise=1 targ v(q) val={half} td=1.9n rise=1",
                 f"meas tran t_d_q_fall trig v(d) val={half} td=3.9n fall=1 targ v(q) val={half} td=3.9n fall=1",
+                "setplot const", "let ref_dqr = tran.t_d_q_rise", "let ref_dqf = tran.t_d_q_fall",
                 "destroy all",
                 # open 1..3 ns, closing edge starts at t_c = 3 ns
                 f"alter @vck[pulse] = [ {ina} {act} 1n {SLEW} {SLEW} 1.95n 40n ]"]
         tstop = 5.9e-9
-        # setup: new value must be held at 5.8 ns
-        for edge, v1, v2, okexpr in (("rise", 0, vdd, f"tran.vq gt {hi90}"), ("fall", vdd, 0, f"tran.vq lt {lo10}")):
+        # setup: new value held at 5.8 ns, and Q past 50 % no later than D's 50 % point
+        # plus 1.1 x the open latch's D->Q delay (10 % push-out)
+        ramp50 = float(SLEW.rstrip("p")) * 1e-12 / 2
+        for edge, v1, v2, okexpr, ref in (
+                ("rise", 0, vdd, f"(tran.vq gt {hi90}) and (tran.vdl gt {half})", "ref_dqr"),
+                ("fall", vdd, 0, f"(tran.vq lt {lo10}) and (tran.vdl lt {half})", "ref_dqf")):
             ctl += _bisect(f"setup_{edge}", "vd", f"{v1} {v2} $&td {SLEW} {SLEW} 20n 40n",
                            "3e-9 - mid", -0.5e-9, 0.8e-9,
-                           ["meas tran vq find v(q) at=5.8n", f"let okv = {okexpr}"], tstop)
-        # hold: old value held, and Q never crosses 50 % after the edge
+                           ["meas tran vq find v(q) at=5.8n", "meas tran vdl find v(q) at=$&tdl",
+                            f"let okv = {okexpr}"], tstop,
+                           pre=[f"let tdl = td + {ramp50:g} + 1.1 * {ref}"])
+        # hold: old value held, and Q never moves more than 10 % VDD from it after the edge
         for edge, v1, v2, okexpr in (
-                ("fall", vdd, 0, f"(tran.vq gt {hi90}) and (tran.vx gt {half})"),
-                ("rise", 0, vdd, f"(tran.vq lt {lo10}) and (tran.vx lt {half})")):
+                ("fall", vdd, 0, f"(tran.vq gt {hi90}) and (tran.vx gt {hi90})"),
+                ("rise", 0, vdd, f"(tran.vq lt {lo10}) and (tran.vx lt {lo10})")):
             ext = "min" if v1 else "max"
             ctl += _bisect(f"hold_{edge}", "vd", f"{v1} {v2} $&td {SLEW} {SLEW} 20n 40n",
                            "3e-9 + mid", -0.8e-9, 0.5e-9,
@@ -154,11 +172,16 @@ def deck(cell: str, corner: str, work: Path) -> tuple[str, dict]:
                 f"meas tran t_clk_gclk_rise trig v(clk) val={half} td=2.9n rise=1 targ v(gclk) val={half} td=2.9n rise=1",
                 f"meas tran t_clk_gclk_fall trig v(clk) val={half} td=3.9n fall=1 targ v(gclk) val={half} td=3.9n fall=1",
                 f"meas tran t90 when v(gclk)={hi90} rise=1",
-                "setplot const", "let t90c = tran.t90", "set t90s = \"$&t90c\"", "destroy all"]
+                "setplot const", "let t90c = tran.t90", "set t90s = \"$&t90c\"",
+                "let ref_cg = tran.t_clk_gclk_rise", "destroy all"]
         tstop = 4.6e-9
+        # a full GCLK pulse, and its CLK->GCLK delay pushed out by at most 10 %
+        clk50 = 3e-9 + float(SLEW.rstrip("p")) * 1e-12 / 2
         ctl += _bisect("setup_rise", "vg", f"0 {vdd} $&td {SLEW} {SLEW} 20n 40n", "3e-9 - mid",
                        -0.5e-9, 0.8e-9,
-                       ["meas tran vq find v(gclk) at=3.9n", f"let okv = tran.vq gt {hi90}"], tstop)
+                       ["meas tran vq find v(gclk) at=3.9n", "meas tran vdl find v(gclk) at=$&tdl",
+                        f"let okv = (tran.vq gt {hi90}) and (tran.vdl gt {half})"], tstop,
+                       pre=[f"let tdl = {clk50:g} + 1.1 * ref_cg"])
         ctl += _bisect("setup_fall", "vg", f"{vdd} 0 $&td {SLEW} {SLEW} 20n 40n", "3e-9 - mid",
                        -0.5e-9, 0.8e-9,
                        ["meas tran vx max v(gclk) from=2.9n to=4.5n", f"let okv = tran.vx lt {lo10}"], tstop)
@@ -191,35 +214,11 @@ def deck(cell: str, corner: str, work: Path) -> tuple[str, dict]:
     return "\n".join(lines + ctl) + "\n", info
 
 
-def kit(cell: str, load: float) -> dict[str, float]:
-    k = f"sky130_fd_sc_hd__{cell}"
-    out: dict[str, float] = {}
-    s, cl = 0.03, load * 1e12
-    if kind_of(cell) == "latch":
-        ck = "GATE_N" if cell.startswith("dlxtn") else "GATE"
-        close = "setup_rising" if ck == "GATE_N" else "setup_falling"
-        hold = close.replace("setup", "hold")
-        for t, key in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            out[f"t_d_q_{key}"] = figure(KIT_LIB, k, "Q", "D", t, s, cl)
-            out[f"t_ck_q_{key}"] = figure(KIT_LIB, k, "Q", ck, t, s, cl)
-        if cell.startswith("dlrtp"):
-            out["t_rb_q_fall"] = figure(KIT_LIB, k, "Q", "RESET_B", "cell_fall", s, cl)
-        for t, key in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            out[f"setup_{key}"] = figure(KIT_LIB, k, "D", ck, t, s, s, close)
-            out[f"hold_{key}"] = figure(KIT_LIB, k, "D", ck, t, s, s, hold)
-    else:
-        for t, key in (("cell_rise", "rise"), ("cell_fall", "fall")):
-            out[f"t_clk_gclk_{key}"] = figure(KIT_LIB, k, "GCLK", "CLK", t, s, cl)
-        for t, key in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            out[f"setup_{key}"] = figure(KIT_LIB, k, "GATE", "CLK", t, s, s, "setup_rising")
-            out[f"hold_{key}"] = figure(KIT_LIB, k, "GATE", "CLK", t, s, s, "hold_rising")
-    return {a: v * 1e3 for a, v in out.items() if v is not None}
-
-
-def run(cell: str, corner: str) -> dict[str, float]:
-    work = ROOT / "build" / LIB / "char" / f"{cell}.{corner}"
+def run(cell: str, corner: str, lib: str | None = None) -> dict[str, float]:
+    lib = lib or LIB
+    work = ROOT / "build" / ("kitref" if lib == "hs" else lib) / "char" / f"{cell}.{corner}"
     work.mkdir(parents=True, exist_ok=True)
-    text, info = deck(cell, corner, work)
+    text, info = deck(cell, corner, work, lib)
     log = _run_ngspice(text, work, "bench")
     res: dict[str, float] = {}
     names = ["t_ck_q_rise", "t_ck_q_fall", "t_d_q_rise", "t_d_q_fall", "t_rb_q_fall", "t_clk_gclk_rise",
@@ -245,7 +244,7 @@ def main(argv=None) -> int:
     bad = 0
     for cell in a.cells:
         load = LOADS.get(cell, 10e-15)
-        kf = kit(cell, load)
+        kf = run(cell, "tt", "hs")      # the kit's hs cell on this bench
         for corner in a.corners:
             r = run(cell, corner)
             vdd = CORNERS[corner].vdd
@@ -261,7 +260,7 @@ def main(argv=None) -> int:
                             f"max GCLK when enabling {r['gl_up']/vdd*100:.1f} % VDD, min GCLK when "
                             f"disabling {r['gl_dn']/vdd*100:.1f} % VDD, failures {int(r['nbad'])}"
                             f" | {'PASS' if ok else 'FAIL'} |")
-    head = ["| cell | lib | corner | load | figure | ours (ps) | kit hd tt (ps) |",
+    head = ["| cell | lib | corner | load | figure | ours (ps) | kit hs tt, same bench (ps) |",
             "|---|---|---|---|---|---|---|"]
     text = "\n".join(head + rows) + "\n"
     sys.stdout.write(text)

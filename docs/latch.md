@@ -72,15 +72,17 @@ One figure per family, the worse of the two output edges, each cell within 5 %:
 Against the mission's 3.33-row speed targets: all four latches meet D->Q <= 210 ps on
 urow333 (worst 207.4 ps, dlxtn_1); dlclkp_1 and sdlclkp_1 meet CLK->GCLK <= 90 ps (85.7 /
 86.1 ps); dlclkp_4 meets <= 123 ps at 40 fF (84.5 ps).  dlrtp_1 RESET_B->Q fall:
-109.0 ps (urow272) / 99.8 ps (urow333), kit hd 141.8 ps.
+109.0 ps (urow272) / 99.8 ps (urow333), kit hs 110.6 ps on the same bench (`char/latch/bench.py`).
 
-Clock-gate GATE setup (tt, 10 fF; dlclkp_4 40 fF), rise / fall, ps:
+Clock-gate GATE setup (tt, 10 fF; dlclkp_4 40 fF), rise / fall, ps, on the Liberty's
+criterion (GCLK right and its CLK->GCLK delay pushed out by at most 10 %; `char/latch/bench.py`,
+the kit's hs cells on the same bench):
 
-| cell | urow272 | urow333 | kit hd |
+| cell | urow272 | urow333 | kit hs, same bench |
 |---|---|---|---|
-| dlclkp_1 | 62.8 / 166.4 | 54.3 / 168.7 | 103.3 / 128.2 |
-| dlclkp_4 | 78.7 / 209.3 (was 70.0 / 183.9) | 68.7 / 212.7 | 131.9 / 124.2 |
-| sdlclkp_1 | 76.0 / 178.2 (was 246.0 / 207.2) | 64.2 / 181.5 (was 241.2 / 192.7) | 99.8 / 178.4 |
+| dlclkp_1 | 154.9 / 166.4 | 146.3 / 168.7 | 97.1 / 86.6 |
+| dlclkp_4 | 192.4 / 209.3 | 183.3 / 212.7 | 100.6 / 70.9 |
+| sdlclkp_1 | 176.9 / 179.1 | 164.8 / 182.1 | 104.9 / 137.2 |
 
 The setup-fall figure (GATE falling, disabling) is the long one on every clock gate: X
 rises through C2's series P and M must be low before CLK rises or GCLK glitches above
@@ -89,239 +91,243 @@ rises through C2's series P and M must be low before CLK rises or GCLK glitches 
 ## Benches (`char/latch/bench.py`, extracted netlist, tt and ss)
 
 Criteria (also in the script's docstring): RESET_B held high except for t_rb_q_fall
-(RESET_B fall -> Q fall with Q = 1 held), SCE held low; 50 ps 0-100 % ramps (the kit figures are read at
-0.03 ns, the same ramp 20-80 %), delays 50 %-50 %.  Latch setup: D changes s before the
+(RESET_B fall -> Q fall with Q = 1 held), SCE held low; 50 ps 0-100 % ramps, delays
+50 %-50 %.  Latch setup: D changes s before the
 closing clock edge, pass = Q holds the new value 2.8 ns later (>0.9/<0.1 VDD); hold: D
-changes h after the edge, pass = Q keeps the old value and never crosses 50 % VDD.  Clock
-gate setup/hold of GATE against CLK rise: pass = a full GCLK pulse (>0.9 VDD 0.1 ns before
-CLK falls, and from 0.35 ns after the edge on, for hold) or none at all (<0.1 VDD for the
-whole high phase).  Both by bisection, 14 halvings of a 1.3 ns interval (0.08 ps), inside
+changes h after the edge, pass = Q keeps the old value and never moves more than 10 % VDD
+from it.  Latch setup also needs the D->Q delay pushed out by at most 10 % over the open
+latch's.  Clock gate setup/hold of GATE against CLK rise: pass = a full GCLK pulse (>0.9 VDD
+0.1 ns before CLK falls, and from 0.35 ns after the edge on, for hold; for setup also a
+CLK->GCLK delay at most 10 % above the enabled gate's) or none at all (<0.1 VDD for the
+whole high phase).  These are the Liberty's criteria (src/urowlift/char_seq.py: DEGRADE
+10 %, NEAR 10 % VDD): one criterion per constraint.  Both by bisection, 14 halvings of a 1.3 ns interval (0.08 ps), inside
 one ngspice session.  Glitch test: CLK high 1 ns; GATE toggles at 21 offsets 0..1 ns after
 CLK rise (50 ps = 5 % steps), both directions; enabling: GCLK must stay < 0.1 VDD;
 disabling: GCLK must stay > 0.9 VDD from its first 0.9 VDD crossing until CLK falls.
 
-| cell | lib | corner | load | figure | ours (ps) | kit hd tt (ps) |
+| cell | lib | corner | load | figure | ours (ps) | kit hs tt, same bench (ps) |
 |---|---|---|---|---|---|---|
-| dlxtp_1 | urow272 | tt | 10 fF | t_ck_q_rise | 135.0 | 345.7 |
-| dlxtp_1 | urow272 | tt | 10 fF | t_ck_q_fall | 219.9 | 290.0 |
-| dlxtp_1 | urow272 | tt | 10 fF | t_d_q_rise | 144.9 | 362.6 |
-| dlxtp_1 | urow272 | tt | 10 fF | t_d_q_fall | 207.6 | 245.4 |
-| dlxtp_1 | urow272 | tt | 10 fF | setup_rise | 98.9 | 194.7 |
-| dlxtp_1 | urow272 | tt | 10 fF | setup_fall | 154.4 | 36.8 |
-| dlxtp_1 | urow272 | tt | 10 fF | hold_rise | -98.8 | -183.0 |
-| dlxtp_1 | urow272 | tt | 10 fF | hold_fall | -154.0 | -25.5 |
+| dlxtp_1 | urow272 | tt | 10 fF | t_ck_q_rise | 135.0 | 227.8 |
+| dlxtp_1 | urow272 | tt | 10 fF | t_ck_q_fall | 219.9 | 203.6 |
+| dlxtp_1 | urow272 | tt | 10 fF | t_d_q_rise | 144.9 | 258.3 |
+| dlxtp_1 | urow272 | tt | 10 fF | t_d_q_fall | 207.6 | 193.1 |
+| dlxtp_1 | urow272 | tt | 10 fF | setup_rise | 106.8 | 124.9 |
+| dlxtp_1 | urow272 | tt | 10 fF | setup_fall | 154.6 | 29.9 |
+| dlxtp_1 | urow272 | tt | 10 fF | hold_rise | -96.8 | -118.9 |
+| dlxtp_1 | urow272 | tt | 10 fF | hold_fall | -145.0 | -24.3 |
 | dlxtp_1 | urow272 | ss | 10 fF | t_ck_q_rise | 210.3 | - |
 | dlxtp_1 | urow272 | ss | 10 fF | t_ck_q_fall | 331.6 | - |
 | dlxtp_1 | urow272 | ss | 10 fF | t_d_q_rise | 229.3 | - |
 | dlxtp_1 | urow272 | ss | 10 fF | t_d_q_fall | 307.0 | - |
-| dlxtp_1 | urow272 | ss | 10 fF | setup_rise | 166.7 | - |
-| dlxtp_1 | urow272 | ss | 10 fF | setup_fall | 226.0 | - |
-| dlxtp_1 | urow272 | ss | 10 fF | hold_rise | -166.6 | - |
-| dlxtp_1 | urow272 | ss | 10 fF | hold_fall | -225.8 | - |
-| dlxtn_1 | urow272 | tt | 10 fF | t_ck_q_rise | 194.2 | 429.1 |
-| dlxtn_1 | urow272 | tt | 10 fF | t_ck_q_fall | 183.6 | 274.1 |
-| dlxtn_1 | urow272 | tt | 10 fF | t_d_q_rise | 152.7 | 364.4 |
-| dlxtn_1 | urow272 | tt | 10 fF | t_d_q_fall | 212.7 | 248.1 |
-| dlxtn_1 | urow272 | tt | 10 fF | setup_rise | 74.5 | 158.2 |
-| dlxtn_1 | urow272 | tt | 10 fF | setup_fall | 193.4 | 114.5 |
-| dlxtn_1 | urow272 | tt | 10 fF | hold_rise | -74.5 | -148.1 |
-| dlxtn_1 | urow272 | tt | 10 fF | hold_fall | -193.2 | -101.7 |
+| dlxtp_1 | urow272 | ss | 10 fF | setup_rise | 177.6 | - |
+| dlxtp_1 | urow272 | ss | 10 fF | setup_fall | 234.0 | - |
+| dlxtp_1 | urow272 | ss | 10 fF | hold_rise | -150.0 | - |
+| dlxtp_1 | urow272 | ss | 10 fF | hold_fall | -187.9 | - |
+| dlxtn_1 | urow272 | tt | 10 fF | t_ck_q_rise | 194.2 | 275.2 |
+| dlxtn_1 | urow272 | tt | 10 fF | t_ck_q_fall | 183.6 | 208.0 |
+| dlxtn_1 | urow272 | tt | 10 fF | t_d_q_rise | 152.7 | 237.7 |
+| dlxtn_1 | urow272 | tt | 10 fF | t_d_q_fall | 212.7 | 194.6 |
+| dlxtn_1 | urow272 | tt | 10 fF | setup_rise | 87.6 | 87.8 |
+| dlxtn_1 | urow272 | tt | 10 fF | setup_fall | 193.4 | 89.3 |
+| dlxtn_1 | urow272 | tt | 10 fF | hold_rise | -68.4 | -81.7 |
+| dlxtn_1 | urow272 | tt | 10 fF | hold_fall | -189.0 | -83.8 |
 | dlxtn_1 | urow272 | ss | 10 fF | t_ck_q_rise | 295.3 | - |
 | dlxtn_1 | urow272 | ss | 10 fF | t_ck_q_fall | 276.7 | - |
 | dlxtn_1 | urow272 | ss | 10 fF | t_d_q_rise | 241.2 | - |
 | dlxtn_1 | urow272 | ss | 10 fF | t_d_q_fall | 314.3 | - |
-| dlxtn_1 | urow272 | ss | 10 fF | setup_rise | 132.2 | - |
-| dlxtn_1 | urow272 | ss | 10 fF | setup_fall | 272.8 | - |
-| dlxtn_1 | urow272 | ss | 10 fF | hold_rise | -132.1 | - |
-| dlxtn_1 | urow272 | ss | 10 fF | hold_fall | -272.4 | - |
-| dlxbp_1 | urow272 | tt | 10 fF | t_ck_q_rise | 142.8 | 361.1 |
-| dlxbp_1 | urow272 | tt | 10 fF | t_ck_q_fall | 226.3 | 312.5 |
-| dlxbp_1 | urow272 | tt | 10 fF | t_d_q_rise | 152.6 | 378.1 |
-| dlxbp_1 | urow272 | tt | 10 fF | t_d_q_fall | 213.9 | 266.4 |
-| dlxbp_1 | urow272 | tt | 10 fF | setup_rise | 101.8 | 204.3 |
-| dlxbp_1 | urow272 | tt | 10 fF | setup_fall | 159.4 | 39.3 |
-| dlxbp_1 | urow272 | tt | 10 fF | hold_rise | -101.8 | -190.3 |
-| dlxbp_1 | urow272 | tt | 10 fF | hold_fall | -158.8 | -26.8 |
+| dlxtn_1 | urow272 | ss | 10 fF | setup_rise | 150.8 | - |
+| dlxtn_1 | urow272 | ss | 10 fF | setup_fall | 273.1 | - |
+| dlxtn_1 | urow272 | ss | 10 fF | hold_rise | -102.1 | - |
+| dlxtn_1 | urow272 | ss | 10 fF | hold_fall | -251.2 | - |
+| dlxbp_1 | urow272 | tt | 10 fF | t_ck_q_rise | 142.8 | 220.6 |
+| dlxbp_1 | urow272 | tt | 10 fF | t_ck_q_fall | 226.3 | 218.3 |
+| dlxbp_1 | urow272 | tt | 10 fF | t_d_q_rise | 152.6 | 244.5 |
+| dlxbp_1 | urow272 | tt | 10 fF | t_d_q_fall | 213.9 | 204.0 |
+| dlxbp_1 | urow272 | tt | 10 fF | setup_rise | 110.8 | 106.6 |
+| dlxbp_1 | urow272 | tt | 10 fF | setup_fall | 159.7 | 31.1 |
+| dlxbp_1 | urow272 | tt | 10 fF | hold_rise | -98.7 | -100.2 |
+| dlxbp_1 | urow272 | tt | 10 fF | hold_fall | -146.8 | -24.9 |
 | dlxbp_1 | urow272 | ss | 10 fF | t_ck_q_rise | 220.9 | - |
 | dlxbp_1 | urow272 | ss | 10 fF | t_ck_q_fall | 340.8 | - |
 | dlxbp_1 | urow272 | ss | 10 fF | t_d_q_rise | 239.9 | - |
 | dlxbp_1 | urow272 | ss | 10 fF | t_d_q_fall | 316.2 | - |
-| dlxbp_1 | urow272 | ss | 10 fF | setup_rise | 171.9 | - |
-| dlxbp_1 | urow272 | ss | 10 fF | setup_fall | 232.6 | - |
-| dlxbp_1 | urow272 | ss | 10 fF | hold_rise | -171.8 | - |
-| dlxbp_1 | urow272 | ss | 10 fF | hold_fall | -232.4 | - |
-| dlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_rise | 99.4 | 167.1 |
-| dlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_fall | 84.0 | 146.0 |
-| dlclkp_1 | urow272 | tt | 10 fF | setup_rise | 62.8 | 103.3 |
-| dlclkp_1 | urow272 | tt | 10 fF | setup_fall | 166.4 | 128.2 |
-| dlclkp_1 | urow272 | tt | 10 fF | hold_rise | -62.7 | -57.3 |
-| dlclkp_1 | urow272 | tt | 10 fF | hold_fall | -166.2 | -123.0 |
+| dlxbp_1 | urow272 | ss | 10 fF | setup_rise | 184.0 | - |
+| dlxbp_1 | urow272 | ss | 10 fF | setup_fall | 241.2 | - |
+| dlxbp_1 | urow272 | ss | 10 fF | hold_rise | -151.5 | - |
+| dlxbp_1 | urow272 | ss | 10 fF | hold_fall | -189.8 | - |
+| dlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_rise | 99.4 | 110.5 |
+| dlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_fall | 84.0 | 99.5 |
+| dlclkp_1 | urow272 | tt | 10 fF | setup_rise | 154.9 | 97.1 |
+| dlclkp_1 | urow272 | tt | 10 fF | setup_fall | 166.4 | 86.6 |
+| dlclkp_1 | urow272 | tt | 10 fF | hold_rise | -62.7 | -39.5 |
+| dlclkp_1 | urow272 | tt | 10 fF | hold_fall | -166.2 | -67.0 |
 | dlclkp_1 | urow272 | tt | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.1 % VDD, failures 0 | PASS |
 | dlclkp_1 | urow272 | ss | 10 fF | t_clk_gclk_rise | 150.7 | - |
 | dlclkp_1 | urow272 | ss | 10 fF | t_clk_gclk_fall | 121.7 | - |
-| dlclkp_1 | urow272 | ss | 10 fF | setup_rise | 112.9 | - |
+| dlclkp_1 | urow272 | ss | 10 fF | setup_rise | 251.7 | - |
 | dlclkp_1 | urow272 | ss | 10 fF | setup_fall | 233.7 | - |
 | dlclkp_1 | urow272 | ss | 10 fF | hold_rise | -112.7 | - |
 | dlclkp_1 | urow272 | ss | 10 fF | hold_fall | -227.8 | - |
 | dlclkp_1 | urow272 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.7 % VDD, failures 0 | PASS |
-| dlclkp_4 | urow272 | tt | 40 fF | t_clk_gclk_rise | 98.1 | 219.1 |
-| dlclkp_4 | urow272 | tt | 40 fF | t_clk_gclk_fall | 82.9 | 208.1 |
-| dlclkp_4 | urow272 | tt | 40 fF | setup_rise | 78.7 | 131.9 |
-| dlclkp_4 | urow272 | tt | 40 fF | setup_fall | 209.3 | 124.2 |
-| dlclkp_4 | urow272 | tt | 40 fF | hold_rise | -78.7 | -50.7 |
-| dlclkp_4 | urow272 | tt | 40 fF | hold_fall | -208.7 | -105.8 |
+| dlclkp_4 | urow272 | tt | 40 fF | t_clk_gclk_rise | 98.1 | 151.5 |
+| dlclkp_4 | urow272 | tt | 40 fF | t_clk_gclk_fall | 82.9 | 141.8 |
+| dlclkp_4 | urow272 | tt | 40 fF | setup_rise | 192.4 | 100.6 |
+| dlclkp_4 | urow272 | tt | 40 fF | setup_fall | 209.3 | 70.9 |
+| dlclkp_4 | urow272 | tt | 40 fF | hold_rise | -78.7 | -39.6 |
+| dlclkp_4 | urow272 | tt | 40 fF | hold_fall | -208.7 | -69.9 |
 | dlclkp_4 | urow272 | tt | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.5 % VDD, failures 0 | PASS |
 | dlclkp_4 | urow272 | ss | 40 fF | t_clk_gclk_rise | 148.2 | - |
 | dlclkp_4 | urow272 | ss | 40 fF | t_clk_gclk_fall | 120.2 | - |
-| dlclkp_4 | urow272 | ss | 40 fF | setup_rise | 140.1 | - |
+| dlclkp_4 | urow272 | ss | 40 fF | setup_rise | 310.8 | - |
 | dlclkp_4 | urow272 | ss | 40 fF | setup_fall | 294.2 | - |
 | dlclkp_4 | urow272 | ss | 40 fF | hold_rise | -139.9 | - |
 | dlclkp_4 | urow272 | ss | 40 fF | hold_fall | -286.7 | - |
 | dlclkp_4 | urow272 | ss | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
-| sdlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_rise | 99.3 | 164.1 |
-| sdlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_fall | 84.0 | 141.9 |
-| sdlclkp_1 | urow272 | tt | 10 fF | setup_rise | 76.0 | 99.8 |
-| sdlclkp_1 | urow272 | tt | 10 fF | setup_fall | 178.2 | 178.4 |
-| sdlclkp_1 | urow272 | tt | 10 fF | hold_rise | -76.0 | -51.9 |
-| sdlclkp_1 | urow272 | tt | 10 fF | hold_fall | -177.9 | -172.0 |
+| sdlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_rise | 99.2 | 111.2 |
+| sdlclkp_1 | urow272 | tt | 10 fF | t_clk_gclk_fall | 84.0 | 99.6 |
+| sdlclkp_1 | urow272 | tt | 10 fF | setup_rise | 176.9 | 104.9 |
+| sdlclkp_1 | urow272 | tt | 10 fF | setup_fall | 179.1 | 137.2 |
+| sdlclkp_1 | urow272 | tt | 10 fF | hold_rise | -74.8 | -47.6 |
+| sdlclkp_1 | urow272 | tt | 10 fF | hold_fall | -178.9 | -136.7 |
 | sdlclkp_1 | urow272 | tt | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
-| sdlclkp_1 | urow272 | ss | 10 fF | t_clk_gclk_rise | 150.4 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | t_clk_gclk_rise | 150.2 | - |
 | sdlclkp_1 | urow272 | ss | 10 fF | t_clk_gclk_fall | 121.8 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | setup_rise | 133.6 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | setup_fall | 249.1 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | hold_rise | -133.4 | - |
-| sdlclkp_1 | urow272 | ss | 10 fF | hold_fall | -244.5 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | setup_rise | 284.8 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | setup_fall | 250.5 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | hold_rise | -131.4 | - |
+| sdlclkp_1 | urow272 | ss | 10 fF | hold_fall | -246.0 | - |
 | sdlclkp_1 | urow272 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.8 % VDD, failures 0 | PASS |
-| dlrtp_1 | urow272 | tt | 10 fF | t_ck_q_rise | 195.7 | 366.0 |
-| dlrtp_1 | urow272 | tt | 10 fF | t_ck_q_fall | 225.3 | 303.1 |
-| dlrtp_1 | urow272 | tt | 10 fF | t_d_q_rise | 205.3 | 405.7 |
-| dlrtp_1 | urow272 | tt | 10 fF | t_d_q_fall | 212.9 | 257.9 |
-| dlrtp_1 | urow272 | tt | 10 fF | t_rb_q_fall | 109.0 | 141.8 |
-| dlrtp_1 | urow272 | tt | 10 fF | setup_rise | 127.2 | 221.3 |
-| dlrtp_1 | urow272 | tt | 10 fF | setup_fall | 151.2 | 38.1 |
-| dlrtp_1 | urow272 | tt | 10 fF | hold_rise | -127.1 | -208.4 |
-| dlrtp_1 | urow272 | tt | 10 fF | hold_fall | -150.6 | -25.6 |
+| dlrtp_1 | urow272 | tt | 10 fF | t_ck_q_rise | 195.7 | 229.8 |
+| dlrtp_1 | urow272 | tt | 10 fF | t_ck_q_fall | 225.3 | 216.1 |
+| dlrtp_1 | urow272 | tt | 10 fF | t_d_q_rise | 205.3 | 252.5 |
+| dlrtp_1 | urow272 | tt | 10 fF | t_d_q_fall | 212.9 | 197.7 |
+| dlrtp_1 | urow272 | tt | 10 fF | t_rb_q_fall | 109.0 | 110.6 |
+| dlrtp_1 | urow272 | tt | 10 fF | setup_rise | 141.6 | 106.5 |
+| dlrtp_1 | urow272 | tt | 10 fF | setup_fall | 151.3 | 31.0 |
+| dlrtp_1 | urow272 | tt | 10 fF | hold_rise | -118.0 | -101.0 |
+| dlrtp_1 | urow272 | tt | 10 fF | hold_fall | -126.3 | -24.2 |
 | dlrtp_1 | urow272 | ss | 10 fF | t_ck_q_rise | 291.7 | - |
 | dlrtp_1 | urow272 | ss | 10 fF | t_ck_q_fall | 339.7 | - |
 | dlrtp_1 | urow272 | ss | 10 fF | t_d_q_rise | 310.1 | - |
 | dlrtp_1 | urow272 | ss | 10 fF | t_d_q_fall | 315.2 | - |
 | dlrtp_1 | urow272 | ss | 10 fF | t_rb_q_fall | 158.8 | - |
-| dlrtp_1 | urow272 | ss | 10 fF | setup_rise | 210.4 | - |
-| dlrtp_1 | urow272 | ss | 10 fF | setup_fall | 219.6 | - |
-| dlrtp_1 | urow272 | ss | 10 fF | hold_rise | -210.3 | - |
-| dlrtp_1 | urow272 | ss | 10 fF | hold_fall | -219.3 | - |
-| dlxtp_1 | urow333 | tt | 10 fF | t_ck_q_rise | 115.7 | 345.7 |
-| dlxtp_1 | urow333 | tt | 10 fF | t_ck_q_fall | 205.3 | 290.0 |
-| dlxtp_1 | urow333 | tt | 10 fF | t_d_q_rise | 124.1 | 362.6 |
-| dlxtp_1 | urow333 | tt | 10 fF | t_d_q_fall | 198.5 | 245.4 |
-| dlxtp_1 | urow333 | tt | 10 fF | setup_rise | 82.9 | 194.7 |
-| dlxtp_1 | urow333 | tt | 10 fF | setup_fall | 151.5 | 36.8 |
-| dlxtp_1 | urow333 | tt | 10 fF | hold_rise | -82.8 | -183.0 |
-| dlxtp_1 | urow333 | tt | 10 fF | hold_fall | -151.3 | -25.5 |
+| dlrtp_1 | urow272 | ss | 10 fF | setup_rise | 227.4 | - |
+| dlrtp_1 | urow272 | ss | 10 fF | setup_fall | 226.0 | - |
+| dlrtp_1 | urow272 | ss | 10 fF | hold_rise | -167.1 | - |
+| dlrtp_1 | urow272 | ss | 10 fF | hold_fall | -170.8 | - |
+| dlxtp_1 | urow333 | tt | 10 fF | t_ck_q_rise | 115.7 | 227.8 |
+| dlxtp_1 | urow333 | tt | 10 fF | t_ck_q_fall | 205.3 | 203.6 |
+| dlxtp_1 | urow333 | tt | 10 fF | t_d_q_rise | 124.1 | 258.3 |
+| dlxtp_1 | urow333 | tt | 10 fF | t_d_q_fall | 198.5 | 193.1 |
+| dlxtp_1 | urow333 | tt | 10 fF | setup_rise | 89.6 | 124.9 |
+| dlxtp_1 | urow333 | tt | 10 fF | setup_fall | 151.5 | 29.9 |
+| dlxtp_1 | urow333 | tt | 10 fF | hold_rise | -81.9 | -118.9 |
+| dlxtp_1 | urow333 | tt | 10 fF | hold_fall | -146.6 | -24.3 |
 | dlxtp_1 | urow333 | ss | 10 fF | t_ck_q_rise | 172.4 | - |
 | dlxtp_1 | urow333 | ss | 10 fF | t_ck_q_fall | 301.5 | - |
 | dlxtp_1 | urow333 | ss | 10 fF | t_d_q_rise | 187.5 | - |
 | dlxtp_1 | urow333 | ss | 10 fF | t_d_q_fall | 286.6 | - |
-| dlxtp_1 | urow333 | ss | 10 fF | setup_rise | 131.2 | - |
-| dlxtp_1 | urow333 | ss | 10 fF | setup_fall | 218.2 | - |
-| dlxtp_1 | urow333 | ss | 10 fF | hold_rise | -131.1 | - |
-| dlxtp_1 | urow333 | ss | 10 fF | hold_fall | -217.5 | - |
-| dlxtn_1 | urow333 | tt | 10 fF | t_ck_q_rise | 176.2 | 429.1 |
-| dlxtn_1 | urow333 | tt | 10 fF | t_ck_q_fall | 175.2 | 274.1 |
-| dlxtn_1 | urow333 | tt | 10 fF | t_d_q_rise | 134.3 | 364.4 |
-| dlxtn_1 | urow333 | tt | 10 fF | t_d_q_fall | 207.4 | 248.1 |
-| dlxtn_1 | urow333 | tt | 10 fF | setup_rise | 62.9 | 158.2 |
-| dlxtn_1 | urow333 | tt | 10 fF | setup_fall | 194.4 | 114.5 |
-| dlxtn_1 | urow333 | tt | 10 fF | hold_rise | -62.8 | -148.1 |
-| dlxtn_1 | urow333 | tt | 10 fF | hold_fall | -194.2 | -101.7 |
+| dlxtp_1 | urow333 | ss | 10 fF | setup_rise | 141.1 | - |
+| dlxtp_1 | urow333 | ss | 10 fF | setup_fall | 221.8 | - |
+| dlxtp_1 | urow333 | ss | 10 fF | hold_rise | -122.1 | - |
+| dlxtp_1 | urow333 | ss | 10 fF | hold_fall | -191.8 | - |
+| dlxtn_1 | urow333 | tt | 10 fF | t_ck_q_rise | 176.2 | 275.2 |
+| dlxtn_1 | urow333 | tt | 10 fF | t_ck_q_fall | 175.2 | 208.0 |
+| dlxtn_1 | urow333 | tt | 10 fF | t_d_q_rise | 134.3 | 237.7 |
+| dlxtn_1 | urow333 | tt | 10 fF | t_d_q_fall | 207.4 | 194.6 |
+| dlxtn_1 | urow333 | tt | 10 fF | setup_rise | 75.3 | 87.8 |
+| dlxtn_1 | urow333 | tt | 10 fF | setup_fall | 194.4 | 89.3 |
+| dlxtn_1 | urow333 | tt | 10 fF | hold_rise | -59.5 | -81.7 |
+| dlxtn_1 | urow333 | tt | 10 fF | hold_fall | -191.9 | -83.8 |
 | dlxtn_1 | urow333 | ss | 10 fF | t_ck_q_rise | 257.4 | - |
 | dlxtn_1 | urow333 | ss | 10 fF | t_ck_q_fall | 259.4 | - |
 | dlxtn_1 | urow333 | ss | 10 fF | t_d_q_rise | 203.2 | - |
 | dlxtn_1 | urow333 | ss | 10 fF | t_d_q_fall | 300.0 | - |
-| dlxtn_1 | urow333 | ss | 10 fF | setup_rise | 104.6 | - |
+| dlxtn_1 | urow333 | ss | 10 fF | setup_rise | 123.1 | - |
 | dlxtn_1 | urow333 | ss | 10 fF | setup_fall | 270.6 | - |
-| dlxtn_1 | urow333 | ss | 10 fF | hold_rise | -104.5 | - |
-| dlxtn_1 | urow333 | ss | 10 fF | hold_fall | -270.1 | - |
-| dlxbp_1 | urow333 | tt | 10 fF | t_ck_q_rise | 123.6 | 361.1 |
-| dlxbp_1 | urow333 | tt | 10 fF | t_ck_q_fall | 211.5 | 312.5 |
-| dlxbp_1 | urow333 | tt | 10 fF | t_d_q_rise | 131.9 | 378.1 |
-| dlxbp_1 | urow333 | tt | 10 fF | t_d_q_fall | 204.7 | 266.4 |
-| dlxbp_1 | urow333 | tt | 10 fF | setup_rise | 85.2 | 204.3 |
-| dlxbp_1 | urow333 | tt | 10 fF | setup_fall | 156.5 | 39.3 |
-| dlxbp_1 | urow333 | tt | 10 fF | hold_rise | -85.1 | -190.3 |
-| dlxbp_1 | urow333 | tt | 10 fF | hold_fall | -156.1 | -26.8 |
+| dlxtn_1 | urow333 | ss | 10 fF | hold_rise | -85.2 | - |
+| dlxtn_1 | urow333 | ss | 10 fF | hold_fall | -257.1 | - |
+| dlxbp_1 | urow333 | tt | 10 fF | t_ck_q_rise | 123.6 | 220.6 |
+| dlxbp_1 | urow333 | tt | 10 fF | t_ck_q_fall | 211.5 | 218.3 |
+| dlxbp_1 | urow333 | tt | 10 fF | t_d_q_rise | 131.9 | 244.5 |
+| dlxbp_1 | urow333 | tt | 10 fF | t_d_q_fall | 204.7 | 204.0 |
+| dlxbp_1 | urow333 | tt | 10 fF | setup_rise | 93.0 | 106.6 |
+| dlxbp_1 | urow333 | tt | 10 fF | setup_fall | 156.5 | 31.1 |
+| dlxbp_1 | urow333 | tt | 10 fF | hold_rise | -83.7 | -100.2 |
+| dlxbp_1 | urow333 | tt | 10 fF | hold_fall | -149.3 | -24.9 |
 | dlxbp_1 | urow333 | ss | 10 fF | t_ck_q_rise | 182.7 | - |
 | dlxbp_1 | urow333 | ss | 10 fF | t_ck_q_fall | 310.0 | - |
 | dlxbp_1 | urow333 | ss | 10 fF | t_d_q_rise | 197.7 | - |
 | dlxbp_1 | urow333 | ss | 10 fF | t_d_q_fall | 295.2 | - |
-| dlxbp_1 | urow333 | ss | 10 fF | setup_rise | 135.3 | - |
-| dlxbp_1 | urow333 | ss | 10 fF | setup_fall | 224.7 | - |
-| dlxbp_1 | urow333 | ss | 10 fF | hold_rise | -135.2 | - |
-| dlxbp_1 | urow333 | ss | 10 fF | hold_fall | -224.0 | - |
-| dlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_rise | 85.7 | 167.1 |
-| dlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_fall | 75.8 | 146.0 |
-| dlclkp_1 | urow333 | tt | 10 fF | setup_rise | 54.3 | 103.3 |
-| dlclkp_1 | urow333 | tt | 10 fF | setup_fall | 168.7 | 128.2 |
-| dlclkp_1 | urow333 | tt | 10 fF | hold_rise | -54.2 | -57.3 |
-| dlclkp_1 | urow333 | tt | 10 fF | hold_fall | -168.6 | -123.0 |
+| dlxbp_1 | urow333 | ss | 10 fF | setup_rise | 146.6 | - |
+| dlxbp_1 | urow333 | ss | 10 fF | setup_fall | 228.7 | - |
+| dlxbp_1 | urow333 | ss | 10 fF | hold_rise | -123.7 | - |
+| dlxbp_1 | urow333 | ss | 10 fF | hold_fall | -193.2 | - |
+| dlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_rise | 85.7 | 110.5 |
+| dlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_fall | 75.8 | 99.5 |
+| dlclkp_1 | urow333 | tt | 10 fF | setup_rise | 146.3 | 97.1 |
+| dlclkp_1 | urow333 | tt | 10 fF | setup_fall | 168.7 | 86.6 |
+| dlclkp_1 | urow333 | tt | 10 fF | hold_rise | -54.2 | -39.5 |
+| dlclkp_1 | urow333 | tt | 10 fF | hold_fall | -168.6 | -67.0 |
 | dlclkp_1 | urow333 | tt | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 91.4 % VDD, failures 0 | PASS |
 | dlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_rise | 124.9 | - |
 | dlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_fall | 106.1 | - |
-| dlclkp_1 | urow333 | ss | 10 fF | setup_rise | 91.4 | - |
+| dlclkp_1 | urow333 | ss | 10 fF | setup_rise | 226.3 | - |
 | dlclkp_1 | urow333 | ss | 10 fF | setup_fall | 232.9 | - |
 | dlclkp_1 | urow333 | ss | 10 fF | hold_rise | -91.4 | - |
 | dlclkp_1 | urow333 | ss | 10 fF | hold_fall | -230.5 | - |
 | dlclkp_1 | urow333 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.9 % VDD, failures 0 | PASS |
-| dlclkp_4 | urow333 | tt | 40 fF | t_clk_gclk_rise | 84.5 | 219.1 |
-| dlclkp_4 | urow333 | tt | 40 fF | t_clk_gclk_fall | 74.6 | 208.1 |
-| dlclkp_4 | urow333 | tt | 40 fF | setup_rise | 68.7 | 131.9 |
-| dlclkp_4 | urow333 | tt | 40 fF | setup_fall | 212.7 | 124.2 |
-| dlclkp_4 | urow333 | tt | 40 fF | hold_rise | -68.6 | -50.7 |
-| dlclkp_4 | urow333 | tt | 40 fF | hold_fall | -212.4 | -105.8 |
+| dlclkp_4 | urow333 | tt | 40 fF | t_clk_gclk_rise | 84.5 | 151.5 |
+| dlclkp_4 | urow333 | tt | 40 fF | t_clk_gclk_fall | 74.6 | 141.8 |
+| dlclkp_4 | urow333 | tt | 40 fF | setup_rise | 183.3 | 100.6 |
+| dlclkp_4 | urow333 | tt | 40 fF | setup_fall | 212.7 | 70.9 |
+| dlclkp_4 | urow333 | tt | 40 fF | hold_rise | -68.6 | -39.6 |
+| dlclkp_4 | urow333 | tt | 40 fF | hold_fall | -212.4 | -69.9 |
 | dlclkp_4 | urow333 | tt | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
 | dlclkp_4 | urow333 | ss | 40 fF | t_clk_gclk_rise | 122.8 | - |
 | dlclkp_4 | urow333 | ss | 40 fF | t_clk_gclk_fall | 104.4 | - |
-| dlclkp_4 | urow333 | ss | 40 fF | setup_rise | 114.8 | - |
+| dlclkp_4 | urow333 | ss | 40 fF | setup_rise | 282.3 | - |
 | dlclkp_4 | urow333 | ss | 40 fF | setup_fall | 293.9 | - |
 | dlclkp_4 | urow333 | ss | 40 fF | hold_rise | -114.7 | - |
 | dlclkp_4 | urow333 | ss | 40 fF | hold_fall | -290.4 | - |
 | dlclkp_4 | urow333 | ss | 40 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 90.2 % VDD, failures 0 | PASS |
-| sdlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_rise | 85.6 | 164.1 |
-| sdlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_fall | 75.8 | 141.9 |
-| sdlclkp_1 | urow333 | tt | 10 fF | setup_rise | 64.2 | 99.8 |
-| sdlclkp_1 | urow333 | tt | 10 fF | setup_fall | 181.5 | 178.4 |
-| sdlclkp_1 | urow333 | tt | 10 fF | hold_rise | -64.1 | -51.9 |
-| sdlclkp_1 | urow333 | tt | 10 fF | hold_fall | -181.3 | -172.0 |
+| sdlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_rise | 85.6 | 111.2 |
+| sdlclkp_1 | urow333 | tt | 10 fF | t_clk_gclk_fall | 75.8 | 99.6 |
+| sdlclkp_1 | urow333 | tt | 10 fF | setup_rise | 164.8 | 104.9 |
+| sdlclkp_1 | urow333 | tt | 10 fF | setup_fall | 182.1 | 137.2 |
+| sdlclkp_1 | urow333 | tt | 10 fF | hold_rise | -63.4 | -47.6 |
+| sdlclkp_1 | urow333 | tt | 10 fF | hold_fall | -181.9 | -136.7 |
 | sdlclkp_1 | urow333 | tt | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.1 % VDD, min GCLK when disabling 91.5 % VDD, failures 0 | PASS |
-| sdlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_rise | 124.8 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_rise | 124.7 | - |
 | sdlclkp_1 | urow333 | ss | 10 fF | t_clk_gclk_fall | 106.2 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | setup_rise | 106.8 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | setup_fall | 251.1 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | hold_rise | -106.6 | - |
-| sdlclkp_1 | urow333 | ss | 10 fF | hold_fall | -249.0 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | setup_rise | 254.1 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | setup_fall | 252.0 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | hold_rise | -105.5 | - |
+| sdlclkp_1 | urow333 | ss | 10 fF | hold_fall | -250.0 | - |
 | sdlclkp_1 | urow333 | ss | 10 fF | glitch (21 offsets x 2) | max GCLK when enabling 0.2 % VDD, min GCLK when disabling 91.0 % VDD, failures 0 | PASS |
-| dlrtp_1 | urow333 | tt | 10 fF | t_ck_q_rise | 170.7 | 366.0 |
-| dlrtp_1 | urow333 | tt | 10 fF | t_ck_q_fall | 211.6 | 303.1 |
-| dlrtp_1 | urow333 | tt | 10 fF | t_d_q_rise | 178.9 | 405.7 |
-| dlrtp_1 | urow333 | tt | 10 fF | t_d_q_fall | 204.9 | 257.9 |
-| dlrtp_1 | urow333 | tt | 10 fF | t_rb_q_fall | 99.8 | 141.8 |
-| dlrtp_1 | urow333 | tt | 10 fF | setup_rise | 104.9 | 221.3 |
-| dlrtp_1 | urow333 | tt | 10 fF | setup_fall | 150.4 | 38.1 |
-| dlrtp_1 | urow333 | tt | 10 fF | hold_rise | -104.8 | -208.4 |
-| dlrtp_1 | urow333 | tt | 10 fF | hold_fall | -149.9 | -25.6 |
+| dlrtp_1 | urow333 | tt | 10 fF | t_ck_q_rise | 170.7 | 229.8 |
+| dlrtp_1 | urow333 | tt | 10 fF | t_ck_q_fall | 211.6 | 216.1 |
+| dlrtp_1 | urow333 | tt | 10 fF | t_d_q_rise | 178.9 | 252.5 |
+| dlrtp_1 | urow333 | tt | 10 fF | t_d_q_fall | 204.9 | 197.7 |
+| dlrtp_1 | urow333 | tt | 10 fF | t_rb_q_fall | 99.8 | 110.6 |
+| dlrtp_1 | urow333 | tt | 10 fF | setup_rise | 117.9 | 106.5 |
+| dlrtp_1 | urow333 | tt | 10 fF | setup_fall | 150.4 | 31.0 |
+| dlrtp_1 | urow333 | tt | 10 fF | hold_rise | -100.1 | -101.0 |
+| dlrtp_1 | urow333 | tt | 10 fF | hold_fall | -131.7 | -24.2 |
 | dlrtp_1 | urow333 | ss | 10 fF | t_ck_q_rise | 245.9 | - |
 | dlrtp_1 | urow333 | ss | 10 fF | t_ck_q_fall | 311.0 | - |
 | dlrtp_1 | urow333 | ss | 10 fF | t_d_q_rise | 260.5 | - |
 | dlrtp_1 | urow333 | ss | 10 fF | t_d_q_fall | 296.4 | - |
 | dlrtp_1 | urow333 | ss | 10 fF | t_rb_q_fall | 140.0 | - |
-| dlrtp_1 | urow333 | ss | 10 fF | setup_rise | 166.3 | - |
-| dlrtp_1 | urow333 | ss | 10 fF | setup_fall | 215.0 | - |
-| dlrtp_1 | urow333 | ss | 10 fF | hold_rise | -166.3 | - |
-| dlrtp_1 | urow333 | ss | 10 fF | hold_fall | -214.4 | - |
+| dlrtp_1 | urow333 | ss | 10 fF | setup_rise | 182.2 | - |
+| dlrtp_1 | urow333 | ss | 10 fF | setup_fall | 217.8 | - |
+| dlrtp_1 | urow333 | ss | 10 fF | hold_rise | -138.1 | - |
+| dlrtp_1 | urow333 | ss | 10 fF | hold_fall | -173.2 | - |
 
 \* the window starts at GCLK's first 0.9 VDD crossing, so the minimum is that point: GCLK
-never drooped below it.  Kit figures: `sky130_fd_sc_hd__tt_025C_1v80.lib`, same-named cell,
-0.03 ns transition, same load (read only for comparison, `char/latch/liberty.py`).
+never drooped below it.  Kit figures: the kit's hs cell of the same name
+(`sky130_fd_sc_hs__<cell>`, extracted by `urowlift.kitref` into build/kitref/hs/) run
+through this same bench at tt with the same load and the same criteria (comparison only).
 
 ## Sign-off simulation (`src/urowlift/sim_seq.py`, `check_seq`)
 
@@ -364,11 +370,14 @@ clock states; untouched copies (dlclkp_1, dlrtp_1, sdlclkp_1) pass LVS and simul
 
 ## What remains
 
-* GATE setup-fall of the clock gates (166-213 ps, kit 124-178 ps): a wider C2 P stack or
-  a stronger I1 pull-down would shorten it.
-* Area: every cell is larger than the kit's (speed first).
-* Setup and hold come out as one boundary (setup = -hold) in this bench because both
-  criteria are the same capture decision in a noise-free simulation.  The Liberty
-  (`make lib`, docs/characterization.md) uses a 10 % delay push-out for setup and a
-  10 % VDD glitch for hold, which separates them, and characterises RESET_B
-  recovery/removal and the pulse widths as well.
+* GATE setup of the clock gates on the Liberty's criterion (urow333 tt: rise 146-183 ps,
+  fall 169-213 ps) against the kit's hs cells on the same bench (rise 97-105 ps, fall
+  71-137 ps): ours are slower to set up.  The setup-fall needs a wider C2 P stack or a
+  stronger I1 pull-down; the setup-rise the enable latch's own D->M delay.  Both are rows
+  of `make unmet` once the kit-reference bench measures them (rules/targets.yaml,
+  vs-hs/gate-setup).
+* Area: every cell is larger than the kit's (speed first); rows of `make unmet`
+  (vs-hs/area).
+* The bench and the Liberty (`make lib`, docs/characterization.md) now use the same
+  criteria: a 10 % delay push-out for setup and a 10 % VDD glitch for hold.  The
+  Liberty also characterises RESET_B recovery/removal and the pulse widths.
