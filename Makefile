@@ -3,16 +3,19 @@
 #   make setup      Python venv with the pinned packages
 #   make cells      redraw every .mag from its Magic script (cells/<lib>/<cell>/<cell>.tcl)
 #   make sch        schematic netlists          build/<lib>/sch/<lib>__<cell>.spice
-#   make drc        GDS + Magic full DRC + the kit's KLayout deck, between taps and in the array
+#   make drc        GDS + Magic full DRC (per cell), then the kit's KLayout deck over all
+#                   cells in one run, between taps and in the array
 #   make lvs        extraction + netgen LVS     build/<lib>/ext/<lib>__<cell>.spice (with C)
 #   make sim        extracted simulation at tt and ss against each cell's Verilog model
 #   make xor        KLayout XOR against every kit hd and hs cell
 #   make lef        LEF from Magic into lib/<lib>/
 #   make retarget   urow272 -> urow333 (build/urow333/cells/), by urowlift retarget
 #   make signoff    all of the above for every cell of both libraries
-#   make lib        Liberty (3 corners), Verilog and datasheets from the extracted cells
+#   make lib        Liberty (3 corners), Verilog, flip-flop metastability sweeps and
+#                   datasheets from the extracted cells
 #   make block      route and sign off the urow333 blocks (docs/block.md; needs signoff, lib)
-#   make block-compare  the OR8 bank from the kit's hs cells on sky130hs (not in check)
+#   make block-compare  the OR8 bank and gcd from the kit's hs cells on sky130hs (not in check)
+#   make min-period the minimum clock period of gcd and gcd_hs (bench/min_period.py; not in check)
 #   make check      signoff, lib, block, the test suite, then the unmet table (the README's test command)
 #   make unmet      measure every target of rules/targets.yaml; print the table of those not met
 #   make release    refuse while that table has a row; else pack lib/ and docs/ into build/release/
@@ -34,7 +37,7 @@ SIG    := $(PY) -m urowlift.signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after block block-compare check test summary unmet release clean
+.PHONY: all setup cells sch magic-drc klayout drc lvs sim lef lib xor signoff retarget before-after block block-compare min-period check test summary unmet release clean
 all: signoff
 
 setup: .venv/.done
@@ -70,8 +73,6 @@ define CELL_RULES
 $(call SCH_RULE,$(1))
 $(call ok,$(1),drc): $(CELLDIR)/$(1)/$(LIB)__$(1).mag $(CELLDIR)/$(TAP)/$(LIB)__$(TAP).mag | setup
 	@$(SIG) drc --lib $(LIB) --cell $(1) --tap $(TAP) && mkdir -p $$(@D) && touch $$@
-$(call ok,$(1),klayout): $(call ok,$(1),drc)
-	@$(SIG) klayout --lib $(LIB) --cell $(1) && touch $$@
 $(call ok,$(1),ext): $(CELLDIR)/$(1)/$(LIB)__$(1).mag | setup
 	@$(SIG) ext --lib $(LIB) --cell $(1) && mkdir -p $$(@D) && touch $$@
 $(call ok,$(1),lvs): $(call ok,$(1),ext) $(call ok,$(1),sch)
@@ -89,7 +90,13 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 oks = $(foreach c,$(CELLS),$(call ok,$(c),$(1)))
 sch: $(call oks,sch)
-drc: $(call oks,drc) $(call oks,klayout)
+# Magic DRC per cell (in parallel), then the kit's KLayout deck over every cell
+# that passed it, in one run (its start-up dominated when it ran once per cell)
+magic-drc: $(call oks,drc)
+klayout: | setup
+	@$(SIG) klayout-batch --lib $(LIB) --cells "$(CELLS)"
+drc: magic-drc
+	@$(MAKE) --no-print-directory LIB=$(LIB) CELLS="$(CELLS)" klayout
 lvs: $(call oks,lvs)
 sim: $(call oks,sim_tt) $(call oks,sim_ss)
 lef: $(call oks,lef)
@@ -102,7 +109,9 @@ $(B)/ok/xor: $(call oks,drc)
 # The source library goes first: the retargeter reads its schematic netlists.
 signoff: setup
 	@rc=0; for l in $(LIBS); do \
-	  $(MAKE) --no-print-directory -k -j$(NPROC) LIB=$$l sch drc lvs sim lef xor || rc=1; \
+	  $(MAKE) --no-print-directory -k -j$(NPROC) LIB=$$l sch magic-drc lvs sim lef || rc=1; \
+	  $(MAKE) --no-print-directory LIB=$$l klayout || rc=1; \
+	  $(MAKE) --no-print-directory LIB=$$l xor || rc=1; \
 	  $(PY) -m urowlift.report --lib $$l; done; exit $$rc
 
 retarget: setup
@@ -112,6 +121,7 @@ retarget: setup
 # Liberty, Verilog and datasheets for both libraries at three corners (needs make signoff)
 lib: setup
 	$(PY) -m urowlift.characterize
+	$(PY) char/flop/meta.py
 	$(PY) -m urowlift.datasheet
 
 # Routed blocks on urow333_site (flow/blocks/, docs/block.md).  One block at a
@@ -123,8 +133,14 @@ block: setup
 	  $(PY) -m urowlift.block report; exit $$rc
 
 block-compare: setup
-	@$(PY) -m urowlift.block run or8bank_hs --cores $(BLOCK_CORES); rc=$$?; \
+	@$(PY) -m urowlift.block run or8bank_hs gcd_hs --cores $(BLOCK_CORES); rc=$$?; \
 	  $(PY) -m urowlift.block report; exit $$rc
+
+# minimum clock period of gcd on urow333 and on the kit's hs cells (a
+# benchmark, not in check: bench/min_period.py, docs/block.md)
+PERIOD_BLOCKS ?= gcd_hs gcd
+min-period: setup
+	$(PY) bench/min_period.py $(PERIOD_BLOCKS) --cores $(BLOCK_CORES)
 
 # the before/after table of the retarget (needs make signoff)
 before-after: setup

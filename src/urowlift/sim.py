@@ -3,7 +3,7 @@
 Logic cells: every input combination (Gray-code walk, then binary walk) is applied in one
 transient; the expected outputs come from the Verilog model run in iverilog, never from a
 hand-typed table. Special cells: conb (tie outputs under a resistive load), decap
-(AC capacitance between the rails), tap (rail/well nets joined, static check), fill (n/a).
+(AC capacitance between the rails), diode (forward conduction to VGND, no reverse leak), tap (rail/well nets joined, static check), fill (n/a).
 
     python -m urowlift.sim --lib urow272 --cell inv_1 --corner tt \
         --ext build/urow272/ext/urow272__inv_1.spice --model cells/urow272/inv_1/inv_1.v \
@@ -336,14 +336,41 @@ def model_outputs(model: Model, vectors: list[int], work: Path) -> list[dict[str
 
 
 # ---------------------------------------------------------------- ngspice
-def _lib_line(corner: Corner) -> str:
+def _lib_line(corner: Corner, sub: "Subckt | None" = None) -> str:
+    """The models line of a deck.  With the cell's netlist given and only the devices
+    urowlift.models cuts (the lvt nfet and the pfet), the cut-down model file of the
+    corner (written once under build/models/): the kit's full library takes some 6 s
+    to parse per run, the cut file a fraction of that, with the same figures
+    (tests/test_liberty.py)."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SimError("PDK_ROOT is not set")
     lib = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not lib.is_file():
         raise SimError(f"{lib} not found")
+    if sub is not None:
+        from . import models
+        used = set(re.findall(r"\b(sky130_fd_pr__\w+)", sub.text))
+        if used and used <= set(models.DEVICES):
+            return f".include {_cut_models(corner.name)}"
     return f".lib {lib} {corner.name}"
+
+
+def _cut_models(section: str) -> Path:
+    from . import models
+    dst = ROOT / "build" / "models" / f"models_{section}.spice"
+    if not dst.is_file():
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        # parallel make jobs may race here: each writes its own file, then renames
+        tmp = dst.with_suffix(f".{os.getpid()}.tmp")
+        models.write(section, tmp)
+        os.replace(tmp, dst)
+    return dst
+
+
+# Notes the kit's models print for themselves, not failures of a run: the diode models
+# have IKR = 0 (no high-injection knee), which ngspice reports at every load.
+MODEL_NOTES = (re.compile(r"^Warning: \S+: IKR too small - model effect disabled!$"),)
 
 
 def _run_ngspice(deck: str, work: Path, name: str, progress=None) -> str:
@@ -373,7 +400,8 @@ def _run_ngspice(deck: str, work: Path, name: str, progress=None) -> str:
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|singular|too small|aborted", l, re.I)
            and "no error" not in l.lower()
-           and "measure" not in l.lower()]   # a failed measure is reported by the caller
+           and "measure" not in l.lower()    # a failed measure is reported by the caller
+           and not any(p.match(l.strip()) for p in MODEL_NOTES)]
     if r.returncode or bad:
         raise SimError(f"ngspice failed ({work / (name + '.log')}): "
                        + "; ".join(bad[:5] or log.splitlines()[-5:]))
@@ -435,7 +463,7 @@ def check_logic(sub: Subckt, model: Model, corner: Corner, work: Path, res: Resu
         res.failures.append(f"netlist ports {unknown} are neither model ports nor rails")
         return
     tstop = len(vectors) * PERIOD
-    lines = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner),
+    lines = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner, sub),
              f".include {bench.name}", f".temp {corner.temp}",
              # 1 Tohm from every node to ground: a floating node converges (and then fails
              # the function check) instead of aborting the run; 1.8 pA is negligible.
@@ -543,7 +571,7 @@ def check_conb(sub: Subckt, corner: Corner, work: Path, res: Result) -> None:
         return
     res.info.append(f"load: HI {TIE_LOAD/1e3:g} kOhm to VGND, LO {TIE_LOAD/1e3:g} kOhm to "
                     f"VPWR; pass HI >= {TIE_HI_FRAC}*VDD, LO <= {TIE_LO_FRAC}*VDD (DC op)")
-    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner),
+    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner, sub),
             f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
             f"Vvdd vdd 0 {vdd}", f"Rhi hi 0 {TIE_LOAD:g}", f"Rlo lo vdd {TIE_LOAD:g}",
             _dut_line(sub.name, ports, netmap), ".control", "option numdgt=7", "op",
@@ -580,7 +608,7 @@ def check_decap(sub: Subckt, corner: Corner, work: Path, res: Result,
     if "VPWR" not in ports or "VGND" not in ports:
         res.failures.append(f"VPWR/VGND not both ports: {ports}")
         return
-    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner),
+    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner, sub),
             f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
             f"Vvdd vdd 0 DC {corner.vdd} AC 1", _dut_line(sub.name, ports, netmap),
             ".control", "option numdgt=7", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
@@ -599,6 +627,66 @@ def check_decap(sub: Subckt, corner: Corner, work: Path, res: Result,
                     f"({COX_F_PER_UM2*1e15:.2f} fF/um^2) * gate area")
     if c < bound:
         res.failures.append(f"C(VPWR,VGND) = {c*1e15:.3f} fF < bound {bound*1e15:.3f} fF")
+
+
+# Antenna diode: DIODE is a cathode over the p-well.  Pulled below VGND it must conduct
+# (that is what drains the charge a long wire collects while it is etched), and from
+# VGND up to VDD it must only leak.  Forward: DIODE at -DIODE_FWD_V must draw more than
+# DIODE_FWD_MIN; reverse: at VDD less than DIODE_REV_MAX.  A cell with no diode, a diode to
+# the n-well (VPB) or one turned round fails one of the two.
+DIODE_FWD_V = 0.8
+DIODE_FWD_MIN = 1e-6
+DIODE_REV_MAX = 1e-9
+
+
+def _diode_units(text: str) -> str:
+    """Magic writes a diode's area in um^2 x 1e12 and its perimeter in um x 1e6 (the tech
+    file's a=area*1E12 p=pj*1E6, the form LVS compares); the kit's diode models take um^2
+    and um.  Rewrite the diode instances of a bench copy (never the netlist LVS reads)."""
+    def fix(m: re.Match) -> str:
+        key, val = m.group(1), _num(m.group(2))
+        scale = 1e12 if key == "area" else 1e6
+        return f"{key}={val / scale:.6g}" if val > 1e3 else m.group(0)
+    out = []
+    for line in text.splitlines():
+        if line[:1].upper() == "X" and "sky130_fd_pr__diode_" in line:
+            line = re.sub(r"\b(area|perim)=([-+0-9.eE]+)", fix, line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def check_diode(sub: Subckt, corner: Corner, work: Path, res: Result) -> None:
+    if "DIODE" not in sub.ports:
+        res.failures.append(f"port DIODE missing from .subckt ports {sub.ports}")
+        return
+    bench, ports = _bench_netlist(sub, work)
+    bench.write_text(_diode_units(bench.read_text()))
+    netmap, unknown = _map_ports(ports, {"DIODE": "d"})
+    if unknown:
+        res.failures.append(f"unexpected ports {unknown}")
+        return
+    deck = [f"* urowlift.sim {sub.name} {corner.name}", _lib_line(corner),
+            f".include {bench.name}", f".temp {corner.temp}", ".option rshunt=1e12",
+            f"Vvdd vdd 0 {corner.vdd}", "Vd d 0 0", _dut_line(sub.name, ports, netmap),
+            ".control", "option numdgt=7",
+            f"op", "let i0 = -i(Vd)", "print i0",
+            f"alter Vd = {-DIODE_FWD_V:g}", "op", "let ifwd = -i(Vd)", "print ifwd",
+            f"alter Vd = {corner.vdd:g}", "op", "let irev = -i(Vd)", "print irev",
+            ".endc", ".end"]
+    log = _run_ngspice("\n".join(deck) + "\n", work, "dc")
+    ifwd, irev = _meas(log, "ifwd"), _meas(log, "irev")
+    if ifwd is None or irev is None:
+        raise SimError(f"no DC result in {work / 'dc.log'}")
+    res.measures.update({"I_fwd_uA": ifwd * 1e6, "I_rev_nA": irev * 1e9})
+    res.info.append(f"DC, VGND=VNB=0, VPWR=VPB=VDD; DIODE at -{DIODE_FWD_V:g} V must draw "
+                    f"> {DIODE_FWD_MIN*1e6:g} uA (forward), at VDD < {DIODE_REV_MAX*1e9:g} nA "
+                    f"(reverse)")
+    if abs(ifwd) < DIODE_FWD_MIN:
+        res.failures.append(f"forward current at DIODE = -{DIODE_FWD_V:g} V is "
+                            f"{abs(ifwd)*1e6:.4g} uA < {DIODE_FWD_MIN*1e6:g} uA: no diode to VGND")
+    if abs(irev) > DIODE_REV_MAX:
+        res.failures.append(f"current at DIODE = VDD is {abs(irev)*1e9:.4g} nA > "
+                            f"{DIODE_REV_MAX*1e9:g} nA: DIODE leaks or conducts to a rail")
 
 
 def check_tap(sub: Subckt, ext_path: Path, res: Result) -> None:
@@ -657,12 +745,14 @@ def check_tap(sub: Subckt, ext_path: Path, res: Result) -> None:
 # Clocked families have their own protocols, each in its own module:
 # sim_domino.check_domino (precharge/evaluate) and sim_seq.check_seq
 # (latches and clock gates), both called as check(sub, model, corner, work, res).
-FAMILY_PREFIX = {"domor8": "domino", "dl": "seq", "sdl": "seq"}
+# checked in order: the delay buffers (dlygate*) are plain logic, not latches (dl*)
+FAMILY_PREFIX = {"dly": "logic", "domor8": "domino", "doma": "domino", "dl": "seq", "sdl": "seq",
+                 "df": "seq", "edf": "seq", "sdf": "seq"}
 
 
 def cell_kind(cell: str) -> str:
     base = cell.split("__")[-1]
-    for k in ("conb", "decap", "tap", "fill"):
+    for k in ("conb", "decap", "tap", "fill", "diode"):
         if base.startswith(k):
             return k
     for prefix, kind in FAMILY_PREFIX.items():
@@ -694,6 +784,8 @@ def simulate(cell: str, corner: str, ext: Path, model: Path | None, work: Path,
         check_decap(sub, c, work, res, width_um)
     elif kind == "tap":
         check_tap(sub, Path(ext), res)
+    elif kind == "diode":
+        check_diode(sub, c, work, res)
     elif kind == "domino":
         from .sim_domino import check_domino
         check_domino(sub, read_model(Path(model), cell), c, work, res)
@@ -714,7 +806,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--ext", required=True, type=Path, help="extracted C netlist")
     ap.add_argument("--model", type=Path, help="Verilog model (logic cells)")
-    ap.add_argument("--kind", choices=["logic", "conb", "decap", "tap", "fill", "domino", "seq"])
+    ap.add_argument("--kind", choices=["logic", "conb", "decap", "tap", "fill", "diode", "domino", "seq"])
     ap.add_argument("--width", type=float, help="cell width in um (decap figure per um)")
     ap.add_argument("--out", type=Path, help="report file")
     ap.add_argument("--work", type=Path, help="scratch dir (default build/<lib>/sim/work/..)")
