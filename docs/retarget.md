@@ -65,7 +65,7 @@ Benchmark (`bench/retarget_speed.py`, median of 5 per cell; its times are
 machine figures and are not regenerated here):
 
 <!-- generated retarget-cells: python -m urowlift.docgen -->
-23 cells: every urow272 cell is retargeted to urow333 (`make retarget`) and `bench/retarget_speed.py` times each of them: buf_2, buf_8, clkbuf_4, conb_1, decap_8, dlclkp_1, dlclkp_4, dlrtp_1, dlxbp_1, dlxtn_1, dlxtp_1, domor8_cd_1, domor8_cdf_1, domor8_cdf_2, domor8_dfd_1, domor8_k3_1, domor8_sk2_1, fill_1, fill_2, inv_1, inv_4, sdlclkp_1, tap_1.
+95 cells: every urow272 cell is retargeted to urow333 (`make retarget`) and `bench/retarget_speed.py` times each of them: a211oi_1, a21o_1, a21o_2, a21oi_1, a22oi_1, a31oi_1, and2_1, and2_2, and2_4, and3_1, and3_2, and4_1, and4_2, buf_1, buf_16, buf_2, buf_4, buf_8, clkbuf_1, clkbuf_16, clkbuf_2, clkbuf_4, clkbuf_8, clkinv_1, clkinv_2, clkinv_4, clkinv_8, conb_1, decap_12, decap_4, decap_8, dfrbp_1, dfrtp_1, dfrtp_2, dfstp_1, dfxbp_1, dfxtp_1, dfxtp_2, dfxtp_4, dlclkp_1, dlclkp_4, dlrtp_1, dlxbp_1, dlxtn_1, dlxtp_1, dlygate4_1, doma2222o_2, domor8_cd_1, domor8_cdf_1, domor8_cdf_2, domor8_dfd_1, domor8_k3_1, domor8_sk2_1, fill_1, fill_2, fill_4, fill_8, inv_1, inv_16, inv_2, inv_4, inv_8, mux2_1, mux2_2, mux2_4, mux2i_1, nand2_1, nand2_2, nand2_4, nand2b_1, nand3_1, nand4_1, nor2_1, nor2_2, nor2_4, nor2b_1, nor3_1, nor4_1, o211ai_1, o21a_1, o21a_2, o21ai_1, o22ai_1, o31ai_1, or2_1, or2_2, or2_4, or3_1, or3_2, or4_1, or4_2, sdlclkp_1, tap_1, xnor2_1, xor2_1.
 <!-- end generated retarget-cells -->
 
 Every cell got faster on the 3.33 row (docs/before_after.md): the 1.5x / 1.25x
