@@ -189,8 +189,9 @@ def test_platform_is_built_not_committed():
 # ---------------------------------------------------------------- the timing verdict beyond slack
 
 def _signed(sta_tt):
+    from urowlift.block import CORNERS
     return {"platform": "urow333", "magic_drc": 0, "klayout_drc": {}, "lvs_ok": True,
-            "sta": {"tt": sta_tt, "ss": sta_tt}}
+            "sta": {c: sta_tt for c in CORNERS}}
 
 
 def test_sta_checks_read_the_log():

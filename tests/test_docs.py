@@ -34,5 +34,5 @@ def test_a_retyped_figure_is_out_of_date(tmp_path):
     assert bad != text
     p = tmp_path / "foundation.md"
     p.write_text(bad)
-    assert docgen.stale([p], CHEAP) == [f"{p}: special-urow272"]
+    assert docgen.stale([p], {"special-urow272"}) == [f"{p}: special-urow272"]
     assert docgen.main([str(p), "--check", "--only", "special-urow272"]) == 1
