@@ -177,6 +177,45 @@ def _run(key: tuple) -> tuple[tuple, dict | str]:
         return key, f"measurement failed: {type(e).__name__}: {e}".splitlines()[0]
 
 
+DELAY_BATCH = 6
+
+
+def m_delay_batch(keys: tuple) -> dict[tuple, dict]:
+    """m_delay for several cells of one bench in one session (kitref.measure_comb)."""
+    _, lib, _, corner, slew_ps, load_ff, _ = keys[0]
+    b = kitref.Bench(corner, slew_ps * 1e-12, load_ff * 1e-15)
+    duts = []
+    for k in keys:
+        if k[6]:
+            duts.append(kitref.dut("hs", k[2]))
+        duts.append(kitref.dut(lib, k[2]))
+    r = kitref.measure_comb(duts, b, work=kitref.BUILD / "work" / f"unmet.{lib}.{keys[0][2]}+{len(keys)}"
+                            / f"{corner}.{slew_ps:g}p.{load_ff:g}f.{os.getpid()}")
+    out = {}
+    for k in keys:
+        ours = r[f"{lib}__{k[2]}"]
+        v = {"ours": ours["worst_ps"], "ours_arc": ours["worst_arc"],
+             "out": {o: {"ours": x} for o, x in ours["worst_by_out"].items()}}
+        if k[6]:
+            hs = r[kitref.HS_PREFIX + k[2]]
+            v["hs"] = hs["worst_ps"]
+            for o, x in hs["worst_by_out"].items():
+                v["out"].setdefault(o, {})["hs"] = x
+        out[k] = v
+    return out
+
+
+def _run_job(job: tuple) -> tuple[tuple, dict]:
+    """{key: result} of one job: a single key, or a batch of delay keys."""
+    if job[0] != "delay_batch":
+        return job, dict([_run(job)])
+    keys = job[1]
+    try:
+        return job, m_delay_batch(keys)
+    except Exception:
+        return job, dict(_run(k) for k in keys)
+
+
 # ---------------------------------------------------------------- targets
 @dataclass
 class Row:
@@ -346,11 +385,21 @@ def measure_all(rows: list[Row], jobs: int | None = None, progress=None) -> None
             if k not in keys:
                 keys.append(k)
     results: dict[tuple, dict | str] = {}
+    # delay keys of one bench share ngspice sessions, DELAY_BATCH cells each (the model
+    # load is most of a small cell's run); a batch that fails is measured cell by cell
+    batched: dict[tuple, list[tuple]] = {}
+    for k in keys:
+        if k[0] == "delay":
+            batched.setdefault((k[1],) + k[3:], []).append(k)
+    jobs_list: list[tuple] = [k for k in keys if k[0] != "delay"]
+    for group in batched.values():
+        for i in range(0, len(group), DELAY_BATCH):
+            jobs_list.append(("delay_batch", tuple(group[i:i + DELAY_BATCH])))
     with ProcessPoolExecutor(jobs or os.cpu_count()) as ex:
-        for n, (k, v) in enumerate(ex.map(_run, keys), 1):
-            results[k] = v
+        for n, (k, v) in enumerate(ex.map(_run_job, jobs_list), 1):
+            results.update(v)
             if progress:
-                progress(f"[{n}/{len(keys)}] {' '.join(map(str, k))}")
+                progress(f"[{n}/{len(jobs_list)}] {' '.join(map(str, k[:3] if k[0] != 'delay_batch' else [k[0], len(k[1])]))}")
     for r in rows:
         agg = r.aggregate
         ks = r.key if agg else (r.key,)
