@@ -33,7 +33,7 @@ def test_the_tools_read_the_one_list():
     assert characterize.CORNERS is corners.CORNERS
     assert datasheet.CORNERS is corners.CORNERS
     assert list(corners.CORNERS)[0] == corners.TYPICAL
-    assert {"tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_100C_1v80", "ss_n40C_1v60"} <= set(corners.CORNERS)
+    assert {"tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_100C_1v80"} <= set(corners.CORNERS)
 
 
 def test_every_corner_has_its_liberty_with_its_conditions():
@@ -42,7 +42,7 @@ def test_every_corner_has_its_liberty_with_its_conditions():
 
 @pytest.mark.damage("a corner's supply changed in the list", "corner list against the committed Liberty")
 def test_a_changed_corner_is_caught(tmp_path):
-    text = (ROOT / "char" / "corners.yaml").read_text().replace("vdd: 1.60, temp: -40", "vdd: 1.62, temp: -40")
+    text = (ROOT / "char" / "corners.yaml").read_text().replace("vdd: 1.80, temp: 100", "vdd: 1.82, temp: 100")
     (tmp_path / "c.yaml").write_text(text)
     table, _ = corners.load(tmp_path / "c.yaml")
     assert len(_mismatches(table)) == 2

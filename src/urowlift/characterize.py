@@ -271,7 +271,8 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps =
 
 
 def run_corner(corner_name: str, cells: list[CellInfo], steps: Steps = FAST,
-               work: Path | None = None, points: set | None = None, cpoints: set | None = None) -> dict:
+               work: Path | None = None, points: set | None = None, cpoints: set | None = None,
+               reuse_log: bool = False) -> dict:
     """One corner's session; steps, work, points, cpoints: see build_deck and char_seq.Plan
     (the accuracy check runs a sample with fine steps)."""
     corner = CORNERS[corner_name]
@@ -288,8 +289,12 @@ def run_corner(corner_name: str, cells: list[CellInfo], steps: Steps = FAST,
         if not what[0].isdigit() or time.monotonic() - t_last[0] > 60 or what == "0 0":
             t_last[0] = time.monotonic()
             print(f"{corner_name}: {time.monotonic() - t0:.0f} s, at {what}", file=sys.stderr, flush=True)
-    log = _run_ngspice(deck, work, "char", progress)
-    _write_profile(work / "profile.txt", t0, marks)
+    done = work / "char.log"
+    if reuse_log and done.exists() and "\nP done" in done.read_text():
+        log = done.read_text()           # the finished session of an earlier run (--reuse-logs)
+    else:
+        log = _run_ngspice(deck, work, "char", progress)
+        _write_profile(work / "profile.txt", t0, marks)
     res: dict = {"arcs": {}, "leak": {}, "seconds": time.monotonic() - t0,
                  "seq": plan.parse(log)}
     for line in log.splitlines():
@@ -615,9 +620,9 @@ def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
 
 
 def _corner_job(args):
-    corner_name, cells = args
+    corner_name, cells, reuse = args
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    res = run_corner(corner_name, cells)
+    res = run_corner(corner_name, cells, reuse_log=reuse)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     res["cpu"] = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime    # ngspice's CPU seconds
     return corner_name, res
@@ -627,6 +632,9 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="urowlift characterize", description=__doc__.split("\n")[0])
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
     ap.add_argument("--out", type=Path, default=ROOT / "lib")
+    ap.add_argument("--reuse-logs", action="store_true",
+                    help="parse a corner's finished session log (build/char/<corner>/char.log) "
+                         "instead of running it again (same cells, same code)")
     a = ap.parse_args(argv)
     corners = a.corner or list(CORNERS)
     t0 = time.monotonic()
@@ -636,7 +644,7 @@ def main(argv=None) -> int:
         if ci.kind == "skip":
             print(f"skip {ci.full}: {ci.note}", file=sys.stderr)
     with ProcessPoolExecutor(len(corners)) as ex:
-        results = dict(ex.map(_corner_job, [(c, cells) for c in corners]))
+        results = dict(ex.map(_corner_job, [(c, cells, a.reuse_logs) for c in corners]))
     narcs, ncons = count_arcs(cells)
     for corner_name, res in results.items():
         for lib in LIBS:
@@ -649,7 +657,7 @@ def main(argv=None) -> int:
         for note in res["notes"]:
             print(f"{corner_name}: note: {note}", file=sys.stderr)
         print(f"{corner_name}: {res['seconds']:.1f} s wall, {res['cpu']:.1f} s CPU, {narcs} delay arc "
-              f"points and {ncons} constraint points ({(narcs + ncons) / res['cpu']:.1f} per CPU s)")
+              f"points and {ncons} constraint points ({(narcs + ncons) / max(res['cpu'], 1e-9):.1f} per CPU s)")
     cpu = sum(r["cpu"] for r in results.values())
     print(f"characterize: {time.monotonic() - t0:.1f} s wall, {cpu:.1f} s ngspice CPU in all "
           f"({cpu / 2:.0f} s on 2 cores if perfectly packed; the longest corner "
