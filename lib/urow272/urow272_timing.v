@@ -86,7 +86,7 @@ module urow272__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   always @(notifier) en = 1'bx;
   and (GCLK, CLK, en);
   specify
-    (CLK => GCLK) = (0.1014, 0.0901);
+    (CLK => GCLK) = (0.1014, 0.0900);
     $setuphold(posedge CLK, posedge GATE, 0.1579, 0.0000, notifier);
     $setuphold(posedge CLK, negedge GATE, 0.1847, 0.0000, notifier);
     $width(negedge CLK, 0.2531, 0, notifier);
@@ -162,8 +162,8 @@ module urow272__dlrtp_1 (D, GATE, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.2010, 0.2164);
-    (posedge GATE => (Q +: D)) = (0.1924, 0.2264);
+    (D => Q) = (0.2010, 0.2163);
+    (posedge GATE => (Q +: D)) = (0.1924, 0.2263);
     (negedge RESET_B => (Q +: 1'b0)) = (0.1783, 0.1153);
     $setuphold(negedge GATE, posedge D, 0.1530, 0.0000, notifier);
     $setuphold(negedge GATE, negedge D, 0.1603, 0.0000, notifier);
@@ -209,9 +209,9 @@ module urow272__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   buf (Q, iq);
   not (Q_N, iq);
   specify
-    (D => Q) = (0.1539, 0.2175);
-    (D => Q_N) = (0.2175, 0.1539);
-    (posedge GATE => (Q +: D)) = (0.1448, 0.2276);
+    (D => Q) = (0.1540, 0.2174);
+    (D => Q_N) = (0.2174, 0.1540);
+    (posedge GATE => (Q +: D)) = (0.1448, 0.2275);
     $setuphold(negedge GATE, posedge D, 0.1309, 0.0000, notifier);
     $setuphold(negedge GATE, negedge D, 0.1614, 0.0000, notifier);
     $width(posedge GATE, 0.2307, 0, notifier);
@@ -249,7 +249,7 @@ module urow272__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, 
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.1537, 0.2161);
+    (D => Q) = (0.1538, 0.2161);
     (negedge GATE_N => (Q +: D)) = (0.1987, 0.1860);
     $setuphold(posedge GATE_N, posedge D, 0.0953, 0.0000, notifier);
     $setuphold(posedge GATE_N, negedge D, 0.2196, 0.0000, notifier);
@@ -288,7 +288,7 @@ module urow272__dlxtp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.1461, 0.2109);
+    (D => Q) = (0.1462, 0.2109);
     (posedge GATE => (Q +: D)) = (0.1370, 0.2210);
     $setuphold(negedge GATE, posedge D, 0.1268, 0.0000, notifier);
     $setuphold(negedge GATE, negedge D, 0.1561, 0.0000, notifier);
@@ -329,15 +329,15 @@ module urow272__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.1287, 0.1169);
-    (A0 => X) = (0.1795, 0.1795);
-    (A1 => X) = (0.1796, 0.1796);
-    (A2 => X) = (0.1796, 0.1796);
-    (A3 => X) = (0.1796, 0.1796);
-    (A4 => X) = (0.1796, 0.1796);
-    (A5 => X) = (0.1796, 0.1796);
-    (A6 => X) = (0.1796, 0.1796);
-    (A7 => X) = (0.1797, 0.1797);
+    (CLK => X) = (0.1290, 0.1170);
+    (A0 => X) = (0.1794, 0.1794);
+    (A1 => X) = (0.1795, 0.1795);
+    (A2 => X) = (0.1795, 0.1795);
+    (A3 => X) = (0.1795, 0.1795);
+    (A4 => X) = (0.1795, 0.1795);
+    (A5 => X) = (0.1795, 0.1795);
+    (A6 => X) = (0.1795, 0.1795);
+    (A7 => X) = (0.1796, 0.1796);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A0, 0.1053, notifier);
     $setup(negedge A1, posedge CLK, 0.0000, notifier);
@@ -404,7 +404,7 @@ module urow272__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.1802, 0.2173);
+    (CLK => X) = (0.1799, 0.2173);
     (A0 => X) = (0.1760, 0.1760);
     (A1 => X) = (0.1761, 0.1761);
     (A2 => X) = (0.1761, 0.1761);
@@ -629,7 +629,7 @@ module urow272__domor8_k3_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.1398, 0.2134);
+    (CLK => X) = (0.1397, 0.2134);
     (A0 => X) = (0.1707, 0.1707);
     (A1 => X) = (0.1709, 0.1709);
     (A2 => X) = (0.1709, 0.1709);
@@ -704,7 +704,7 @@ module urow272__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.0831, 0.1673);
+    (CLK => X) = (0.0831, 0.1674);
     (A0 => X) = (0.1664, 0.1664);
     (A1 => X) = (0.1666, 0.1666);
     (A2 => X) = (0.1666, 0.1666);
@@ -712,7 +712,7 @@ module urow272__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
     (A4 => X) = (0.1666, 0.1666);
     (A5 => X) = (0.1666, 0.1666);
     (A6 => X) = (0.1666, 0.1666);
-    (A7 => X) = (0.1665, 0.1665);
+    (A7 => X) = (0.1666, 0.1666);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A0, 0.0857, notifier);
     $setup(negedge A1, posedge CLK, 0.0000, notifier);
@@ -825,7 +825,7 @@ module urow272__sdlclkp_1 (CLK, GATE, SCE, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   always @(notifier) en = 1'bx;
   and (GCLK, CLK, en);
   specify
-    (CLK => GCLK) = (0.1012, 0.0901);
+    (CLK => GCLK) = (0.1013, 0.0901);
     $setuphold(posedge CLK, posedge GATE, 0.1796, 0.0000, notifier);
     $setuphold(posedge CLK, negedge GATE, 0.1950, 0.0000, notifier);
     $setuphold(posedge CLK, posedge SCE, 0.1800, 0.0000, notifier);

@@ -86,7 +86,7 @@ module urow333__dlclkp_1 (CLK, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR,
   always @(notifier) en = 1'bx;
   and (GCLK, CLK, en);
   specify
-    (CLK => GCLK) = (0.0883, 0.0826);
+    (CLK => GCLK) = (0.0884, 0.0825);
     $setuphold(posedge CLK, posedge GATE, 0.1496, 0.0000, notifier);
     $setuphold(posedge CLK, negedge GATE, 0.1877, 0.0000, notifier);
     $width(negedge CLK, 0.2463, 0, notifier);
@@ -162,7 +162,7 @@ module urow333__dlrtp_1 (D, GATE, RESET_B, `ifdef USE_POWER_PINS VGND, VNB, VPB,
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.1765, 0.2093);
+    (D => Q) = (0.1765, 0.2092);
     (posedge GATE => (Q +: D)) = (0.1691, 0.2125);
     (negedge RESET_B => (Q +: 1'b0)) = (0.1610, 0.1068);
     $setuphold(negedge GATE, posedge D, 0.1301, 0.0000, notifier);
@@ -209,8 +209,8 @@ module urow333__dlxbp_1 (D, GATE, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `e
   buf (Q, iq);
   not (Q_N, iq);
   specify
-    (D => Q) = (0.1342, 0.2091);
-    (D => Q_N) = (0.2091, 0.1342);
+    (D => Q) = (0.1342, 0.2092);
+    (D => Q_N) = (0.2092, 0.1342);
     (posedge GATE => (Q +: D)) = (0.1265, 0.2126);
     $setuphold(negedge GATE, posedge D, 0.1124, 0.0000, notifier);
     $setuphold(negedge GATE, negedge D, 0.1601, 0.0000, notifier);
@@ -249,7 +249,7 @@ module urow333__dlxtn_1 (D, GATE_N, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, 
   always @(notifier) iq = 1'bx;
   buf (Q, iq);
   specify
-    (D => Q) = (0.1363, 0.2117);
+    (D => Q) = (0.1363, 0.2118);
     (negedge GATE_N => (Q +: D)) = (0.1816, 0.1783);
     $setuphold(posedge GATE_N, posedge D, 0.0841, 0.0000, notifier);
     $setuphold(posedge GATE_N, negedge D, 0.2218, 0.0000, notifier);
@@ -329,15 +329,15 @@ module urow333__domor8_cd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   always @(notifier) xr = 1'bx;
   buf (X, xr);
   specify
-    (CLK => X) = (0.0957, 0.1017);
-    (A0 => X) = (0.1501, 0.1501);
-    (A1 => X) = (0.1502, 0.1502);
-    (A2 => X) = (0.1502, 0.1502);
-    (A3 => X) = (0.1502, 0.1502);
-    (A4 => X) = (0.1502, 0.1502);
-    (A5 => X) = (0.1502, 0.1502);
-    (A6 => X) = (0.1502, 0.1502);
-    (A7 => X) = (0.1502, 0.1502);
+    (CLK => X) = (0.0958, 0.1017);
+    (A0 => X) = (0.1503, 0.1503);
+    (A1 => X) = (0.1503, 0.1503);
+    (A2 => X) = (0.1503, 0.1503);
+    (A3 => X) = (0.1503, 0.1503);
+    (A4 => X) = (0.1503, 0.1503);
+    (A5 => X) = (0.1503, 0.1503);
+    (A6 => X) = (0.1503, 0.1503);
+    (A7 => X) = (0.1504, 0.1504);
     $setup(negedge A0, posedge CLK, 0.1208, notifier);
     $hold(posedge CLK, negedge A0, 0.0828, notifier);
     $setup(negedge A1, posedge CLK, 0.1208, notifier);
@@ -405,14 +405,14 @@ module urow333__domor8_cdf_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   buf (X, xr);
   specify
     (CLK => X) = (0.1535, 0.2019);
-    (A0 => X) = (0.1494, 0.1494);
-    (A1 => X) = (0.1495, 0.1495);
-    (A2 => X) = (0.1495, 0.1495);
-    (A3 => X) = (0.1495, 0.1495);
-    (A4 => X) = (0.1495, 0.1495);
-    (A5 => X) = (0.1495, 0.1495);
-    (A6 => X) = (0.1495, 0.1495);
-    (A7 => X) = (0.1495, 0.1495);
+    (A0 => X) = (0.1495, 0.1495);
+    (A1 => X) = (0.1496, 0.1496);
+    (A2 => X) = (0.1496, 0.1496);
+    (A3 => X) = (0.1496, 0.1496);
+    (A4 => X) = (0.1496, 0.1496);
+    (A5 => X) = (0.1496, 0.1496);
+    (A6 => X) = (0.1496, 0.1496);
+    (A7 => X) = (0.1496, 0.1496);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A0, 0.1184, notifier);
     $setup(negedge A1, posedge CLK, 0.0000, notifier);
@@ -561,7 +561,7 @@ module urow333__domor8_dfd_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
     (A3 => X) = (0.1347, 0.1347);
     (A4 => X) = (0.1347, 0.1347);
     (A5 => X) = (0.1347, 0.1347);
-    (A6 => X) = (0.1348, 0.1348);
+    (A6 => X) = (0.1347, 0.1347);
     (A7 => X) = (0.1347, 0.1347);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A0, 0.0748, notifier);
@@ -631,12 +631,12 @@ module urow333__domor8_k3_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_POW
   specify
     (CLK => X) = (0.1032, 0.1952);
     (A0 => X) = (0.1439, 0.1439);
-    (A1 => X) = (0.1441, 0.1441);
-    (A2 => X) = (0.1441, 0.1441);
-    (A3 => X) = (0.1441, 0.1441);
-    (A4 => X) = (0.1441, 0.1441);
-    (A5 => X) = (0.1441, 0.1441);
-    (A6 => X) = (0.1441, 0.1441);
+    (A1 => X) = (0.1440, 0.1440);
+    (A2 => X) = (0.1440, 0.1440);
+    (A3 => X) = (0.1440, 0.1440);
+    (A4 => X) = (0.1440, 0.1440);
+    (A5 => X) = (0.1440, 0.1440);
+    (A6 => X) = (0.1440, 0.1440);
     (A7 => X) = (0.1441, 0.1441);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A0, 0.0793, notifier);
@@ -705,14 +705,14 @@ module urow333__domor8_sk2_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, `ifdef USE_PO
   buf (X, xr);
   specify
     (CLK => X) = (0.0599, 0.1471);
-    (A0 => X) = (0.1390, 0.1390);
-    (A1 => X) = (0.1391, 0.1391);
-    (A2 => X) = (0.1391, 0.1391);
-    (A3 => X) = (0.1391, 0.1391);
-    (A4 => X) = (0.1391, 0.1391);
-    (A5 => X) = (0.1391, 0.1391);
-    (A6 => X) = (0.1391, 0.1391);
-    (A7 => X) = (0.1391, 0.1391);
+    (A0 => X) = (0.1389, 0.1389);
+    (A1 => X) = (0.1390, 0.1390);
+    (A2 => X) = (0.1390, 0.1390);
+    (A3 => X) = (0.1390, 0.1390);
+    (A4 => X) = (0.1390, 0.1390);
+    (A5 => X) = (0.1390, 0.1390);
+    (A6 => X) = (0.1390, 0.1390);
+    (A7 => X) = (0.1390, 0.1390);
     $setup(negedge A0, posedge CLK, 0.0000, notifier);
     $hold(posedge CLK, negedge A0, 0.0680, notifier);
     $setup(negedge A1, posedge CLK, 0.0000, notifier);

@@ -27,6 +27,7 @@ Size 2.30 x 2.72 um (5 sites of urow272_site), area 6.2560 um^2.
 | tt_025C_1v80 | 0.0582 |
 | ss_100C_1v60 | 0.0461 |
 | ff_n40C_1v95 | 0.0678 |
+| tt_100C_1v80 | 0.0583 |
 
 ## Devices (schematic netlist)
 

@@ -24,6 +24,7 @@ No signal pins: the cell serves the row (wells, rails, fill or decoupling).
 | tt_025C_1v80 | 0.0407 |
 | ss_100C_1v60 | 0.0327 |
 | ff_n40C_1v95 | 0.0473 |
+| tt_100C_1v80 | 0.0415 |
 
 ## Devices (schematic netlist)
 

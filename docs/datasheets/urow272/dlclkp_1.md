@@ -8,8 +8,8 @@ Size 9.66 x 2.72 um (21 sites of urow272_site), area 26.2752 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 11.27 |
-| GATE | input | signal | 2.13 |
+| CLK | input | clock | 10.96 |
+| GATE | input | signal | 2.25 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,15 +29,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 68.2 | 65.0 | 1.72 | 39.99 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.5 | 86.8 | 2.56 | 39.66 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 214.4 | 150.0 | 2.38 | 39.62 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 106.4 | 91.3 | 1.90 | 31.76 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 153.0 | 124.4 | 5.60 | 32.00 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 303.4 | 224.2 | 3.29 | 30.56 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.8 | 50.6 | 0.99 | 46.89 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 74.8 | 66.7 | 0.85 | 46.27 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 165.9 | 112.1 | 1.53 | 46.65 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 68.2 | 65.0 | 3.09 | 38.90 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.5 | 86.7 | -0.84 | 40.18 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 214.6 | 150.0 | 3.42 | 41.66 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 106.5 | 91.3 | 1.09 | 30.52 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 153.1 | 124.4 | 1.41 | 34.26 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 303.7 | 224.2 | 3.70 | 32.54 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.8 | 50.6 | 0.54 | 46.02 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 74.9 | 66.6 | 2.46 | 44.63 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 166.0 | 112.1 | 1.03 | 47.33 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 70.6 | 63.1 | 2.42 | 39.36 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 102.9 | 86.5 | 4.50 | 40.94 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 208.0 | 156.1 | 5.60 | 40.23 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -54,6 +57,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 179.7 |
 | ff_n40C_1v95 | GATE | setup_rising | CLK | 110.0 | 136.7 |
 | ff_n40C_1v95 | GATE | hold_rising | CLK | -44.0 | -121.4 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 234.4 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 163.3 | 166.6 |
+| tt_100C_1v80 | GATE | hold_rising | CLK | -75.7 | -146.3 |
 
 ## Leakage
 
@@ -62,6 +68,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 0.9863 |
 | ss_100C_1v60 | 5.3544 |
 | ff_n40C_1v95 | 0.4104 |
+| tt_100C_1v80 | 34.2445 |
 
 ## Devices (schematic netlist)
 

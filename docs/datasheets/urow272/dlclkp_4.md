@@ -8,8 +8,8 @@ Size 21.16 x 2.72 um (46 sites of urow272_site), area 57.5552 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 28.06 |
-| GATE | input | signal | 2.20 |
+| CLK | input | clock | 28.17 |
+| GATE | input | signal | 2.21 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,15 +29,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 59.3 | 58.5 | 16.72 | 116.27 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 69.4 | 65.9 | 16.16 | 114.96 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 100.2 | 85.7 | 17.78 | 114.18 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 92.9 | 81.7 | 21.40 | 90.96 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 107.7 | 92.6 | 13.03 | 90.61 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 150.6 | 123.0 | 13.73 | 93.48 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 42.2 | 45.7 | 14.73 | 138.81 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 49.8 | 51.3 | 16.65 | 125.74 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 74.1 | 65.9 | 18.87 | 132.52 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 59.4 | 58.5 | 13.29 | 112.62 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 69.4 | 65.8 | 21.34 | 112.42 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 100.2 | 85.7 | 14.14 | 114.01 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 92.9 | 81.7 | 14.50 | 90.65 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 107.7 | 92.6 | 21.46 | 90.51 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 150.6 | 123.0 | 22.13 | 90.90 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 42.2 | 45.7 | 12.91 | 130.08 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 49.8 | 51.3 | 16.04 | 128.72 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 74.1 | 65.9 | 16.72 | 132.64 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 61.6 | 56.4 | 23.89 | 118.20 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 71.7 | 64.1 | 17.96 | 120.46 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 101.5 | 85.5 | 22.58 | 119.61 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -54,6 +57,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 206.0 |
 | ff_n40C_1v95 | GATE | setup_rising | CLK | 137.1 | 170.1 |
 | ff_n40C_1v95 | GATE | hold_rising | CLK | -55.7 | -151.7 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 272.8 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 203.4 | 209.6 |
+| tt_100C_1v80 | GATE | hold_rising | CLK | -94.6 | -183.7 |
 
 ## Leakage
 
@@ -62,6 +68,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 2.8565 |
 | ss_100C_1v60 | 17.0281 |
 | ff_n40C_1v95 | 0.8573 |
+| tt_100C_1v80 | 111.7703 |
 
 ## Devices (schematic netlist)
 

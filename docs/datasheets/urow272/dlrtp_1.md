@@ -8,9 +8,9 @@ Size 8.28 x 2.72 um (18 sites of urow272_site), area 22.5216 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 2.35 |
-| GATE | input | clock | 4.40 |
-| RESET_B | input | signal | 2.48 |
+| D | input | signal | 2.32 |
+| GATE | input | clock | 4.27 |
+| RESET_B | input | signal | 2.47 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,33 +30,42 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 140.9 | 182.9 | 16.13 | 25.34 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 207.0 | 215.0 | 16.03 | 25.53 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 446.2 | 294.4 | 16.67 | 25.68 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 130.9 | 194.3 | 18.04 | 21.01 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 197.6 | 226.3 | 18.14 | 20.65 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 437.2 | 305.6 | 18.76 | 21.57 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 2 | 117.8 | 91.4 | 16.09 | 22.59 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 10 | 183.2 | 111.9 | 16.34 | 22.71 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 40 | 421.1 | 176.1 | 16.67 | 22.76 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 222.9 | 270.6 | 13.33 | 19.70 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 313.4 | 317.7 | 13.01 | 20.29 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 635.7 | 438.2 | 13.78 | 20.63 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 203.3 | 294.5 | 14.73 | 16.76 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 294.3 | 341.5 | 15.01 | 16.89 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 617.1 | 462.0 | 15.61 | 17.38 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 2 | 169.4 | 130.5 | 13.41 | 18.53 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 10 | 257.7 | 161.8 | 13.25 | 18.54 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 40 | 577.9 | 262.7 | 13.61 | 18.59 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 99.6 | 134.5 | 18.37 | 29.76 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 151.2 | 158.7 | 18.82 | 29.53 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 340.1 | 217.1 | 19.24 | 30.16 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 94.4 | 139.2 | 20.18 | 24.51 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 146.3 | 163.2 | 20.57 | 24.23 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 335.4 | 221.7 | 21.40 | 25.00 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 2 | 88.4 | 70.4 | 18.77 | 26.21 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 10 | 139.8 | 85.6 | 19.30 | 25.85 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 40 | 327.9 | 131.7 | 19.37 | 26.29 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 141.0 | 182.9 | 16.05 | 24.96 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 207.0 | 215.0 | 16.66 | 25.47 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 446.2 | 294.4 | 16.84 | 25.89 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 130.9 | 194.2 | 17.70 | 20.66 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 197.6 | 226.2 | 18.97 | 21.71 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 437.2 | 305.6 | 18.12 | 20.98 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 2 | 117.8 | 91.3 | 16.33 | 22.42 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 10 | 183.2 | 111.9 | 17.46 | 22.71 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 40 | 421.2 | 176.1 | 16.85 | 22.75 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 223.0 | 270.6 | 13.42 | 19.86 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 313.5 | 317.7 | 13.81 | 19.61 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 635.7 | 438.3 | 14.10 | 20.65 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 203.3 | 294.5 | 15.39 | 17.08 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 294.3 | 341.4 | 14.23 | 16.19 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 617.1 | 462.0 | 15.63 | 17.25 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 2 | 169.4 | 130.4 | 13.47 | 18.45 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 10 | 257.7 | 161.7 | 13.83 | 17.91 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 40 | 578.0 | 262.7 | 13.92 | 18.57 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 99.6 | 134.5 | 18.39 | 29.73 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 151.2 | 158.6 | 18.35 | 29.80 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 340.1 | 217.1 | 18.75 | 30.08 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 94.4 | 139.2 | 20.20 | 24.29 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 146.3 | 163.2 | 21.36 | 25.29 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 335.4 | 221.7 | 21.22 | 24.78 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 2 | 88.4 | 70.3 | 18.84 | 26.06 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 10 | 139.8 | 85.6 | 18.71 | 26.18 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 40 | 328.0 | 131.7 | 18.85 | 26.20 |
+| tt_100C_1v80 | Q | D (combinational) | 2 | 145.6 | 175.0 | 16.99 | 27.15 |
+| tt_100C_1v80 | Q | D (combinational) | 10 | 206.8 | 208.1 | 17.16 | 27.06 |
+| tt_100C_1v80 | Q | D (combinational) | 40 | 424.5 | 293.2 | 17.49 | 27.24 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 133.3 | 190.0 | 18.80 | 22.51 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 195.0 | 222.9 | 19.43 | 23.01 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 413.2 | 307.9 | 19.89 | 23.25 |
+| tt_100C_1v80 | Q | RESET_B (clear) | 2 | 115.2 | 90.4 | 17.11 | 24.00 |
+| tt_100C_1v80 | Q | RESET_B (clear) | 10 | 175.2 | 112.6 | 17.41 | 24.05 |
+| tt_100C_1v80 | Q | RESET_B (clear) | 40 | 391.9 | 183.1 | 17.55 | 24.12 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -82,6 +91,12 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 73.5 | - |
 | ff_n40C_1v95 | RESET_B | removal_falling | GATE | -22.3 | - |
 | ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 140.1 |
+| tt_100C_1v80 | D | setup_falling | GATE | 151.9 | 150.9 |
+| tt_100C_1v80 | D | hold_falling | GATE | -95.7 | -105.4 |
+| tt_100C_1v80 | GATE | min_pulse_width | GATE | 204.9 | - |
+| tt_100C_1v80 | RESET_B | recovery_falling | GATE | 103.2 | - |
+| tt_100C_1v80 | RESET_B | removal_falling | GATE | -36.4 | - |
+| tt_100C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 177.9 |
 
 ## Leakage
 
@@ -90,6 +105,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 0.9508 |
 | ss_100C_1v60 | 5.5082 |
 | ff_n40C_1v95 | 0.3666 |
+| tt_100C_1v80 | 35.0233 |
 
 ## Devices (schematic netlist)
 

@@ -8,8 +8,8 @@ Size 7.36 x 2.72 um (16 sites of urow272_site), area 20.0192 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 2.28 |
-| GATE | input | clock | 4.43 |
+| D | input | signal | 2.29 |
+| GATE | input | clock | 4.40 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -31,42 +31,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 121.3 | 185.6 | 19.39 | 29.77 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 155.0 | 216.1 | 20.32 | 30.23 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 269.0 | 294.2 | 20.95 | 30.41 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 111.0 | 197.0 | 21.51 | 25.14 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 144.9 | 227.4 | 21.62 | 25.17 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 259.2 | 305.5 | 22.40 | 25.63 |
-| tt_025C_1v80 | Q_N | D (combinational) | 2 | 231.6 | 152.2 | - | - |
-| tt_025C_1v80 | Q_N | D (combinational) | 10 | 333.9 | 239.0 | - | - |
-| tt_025C_1v80 | Q_N | D (combinational) | 40 | 674.8 | 547.7 | - | - |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 121.3 | 185.6 | 19.57 | 29.15 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 155.0 | 216.0 | 19.76 | 29.71 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 269.1 | 294.2 | 20.49 | 29.72 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 111.0 | 197.0 | 21.39 | 25.21 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 144.9 | 227.3 | 20.32 | 24.01 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 259.2 | 305.4 | 22.60 | 25.97 |
+| tt_025C_1v80 | Q_N | D (combinational) | 2 | 231.6 | 152.3 | - | - |
+| tt_025C_1v80 | Q_N | D (combinational) | 10 | 333.8 | 239.1 | - | - |
+| tt_025C_1v80 | Q_N | D (combinational) | 40 | 674.8 | 547.8 | - | - |
 | tt_025C_1v80 | Q_N | GATE (rising_edge) | 2 | 242.9 | 142.1 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 10 | 345.1 | 229.0 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 10 | 345.1 | 229.1 | - | - |
 | tt_025C_1v80 | Q_N | GATE (rising_edge) | 40 | 686.1 | 537.7 | - | - |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 195.5 | 273.8 | 15.92 | 23.31 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 243.4 | 318.8 | 16.17 | 23.62 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 396.8 | 437.8 | 16.49 | 24.22 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 175.6 | 297.8 | 17.46 | 20.15 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 223.7 | 342.6 | 18.07 | 20.25 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 377.2 | 461.6 | 18.27 | 20.80 |
-| ss_100C_1v60 | Q_N | D (combinational) | 2 | 340.2 | 249.2 | - | - |
-| ss_100C_1v60 | Q_N | D (combinational) | 10 | 485.2 | 381.2 | - | - |
-| ss_100C_1v60 | Q_N | D (combinational) | 40 | 969.7 | 844.9 | - | - |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 195.5 | 273.9 | 15.92 | 23.77 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 243.5 | 318.8 | 16.30 | 23.40 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 396.9 | 437.8 | 16.75 | 24.31 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 175.6 | 297.7 | 17.40 | 20.02 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 223.7 | 342.6 | 17.75 | 20.16 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 377.2 | 461.5 | 18.39 | 20.92 |
+| ss_100C_1v60 | Q_N | D (combinational) | 2 | 340.2 | 249.3 | - | - |
+| ss_100C_1v60 | Q_N | D (combinational) | 10 | 485.2 | 381.3 | - | - |
+| ss_100C_1v60 | Q_N | D (combinational) | 40 | 969.7 | 845.2 | - | - |
 | ss_100C_1v60 | Q_N | GATE (rising_edge) | 2 | 364.1 | 229.6 | - | - |
 | ss_100C_1v60 | Q_N | GATE (rising_edge) | 10 | 509.0 | 361.7 | - | - |
 | ss_100C_1v60 | Q_N | GATE (rising_edge) | 40 | 993.5 | 825.3 | - | - |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 84.9 | 136.9 | 22.24 | 35.08 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 111.0 | 159.7 | 23.05 | 34.72 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 202.4 | 217.1 | 23.33 | 35.12 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 79.3 | 141.6 | 24.48 | 29.22 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 105.6 | 164.3 | 25.15 | 29.46 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 197.2 | 221.7 | 25.82 | 29.86 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 84.9 | 136.9 | 22.43 | 35.14 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 111.0 | 159.6 | 22.58 | 35.16 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 202.4 | 217.1 | 23.72 | 34.99 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 79.3 | 141.6 | 22.65 | 27.52 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 105.6 | 164.3 | 24.50 | 28.81 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 197.2 | 221.7 | 25.42 | 29.66 |
 | ff_n40C_1v95 | Q_N | D (combinational) | 2 | 171.2 | 105.1 | - | - |
-| ff_n40C_1v95 | Q_N | D (combinational) | 10 | 249.9 | 168.7 | - | - |
-| ff_n40C_1v95 | Q_N | D (combinational) | 40 | 512.8 | 397.2 | - | - |
+| ff_n40C_1v95 | Q_N | D (combinational) | 10 | 249.9 | 168.8 | - | - |
+| ff_n40C_1v95 | Q_N | D (combinational) | 40 | 512.8 | 397.3 | - | - |
 | ff_n40C_1v95 | Q_N | GATE (rising_edge) | 2 | 175.8 | 99.6 | - | - |
 | ff_n40C_1v95 | Q_N | GATE (rising_edge) | 10 | 254.5 | 163.3 | - | - |
 | ff_n40C_1v95 | Q_N | GATE (rising_edge) | 40 | 517.4 | 391.9 | - | - |
+| tt_100C_1v80 | Q | D (combinational) | 2 | 127.9 | 178.2 | 20.74 | 31.25 |
+| tt_100C_1v80 | Q | D (combinational) | 10 | 160.8 | 209.5 | 21.07 | 31.75 |
+| tt_100C_1v80 | Q | D (combinational) | 40 | 267.7 | 293.3 | 21.54 | 32.03 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 115.3 | 193.1 | 20.53 | 25.19 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 148.4 | 224.3 | 22.82 | 26.72 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 255.5 | 308.1 | 23.73 | 27.41 |
+| tt_100C_1v80 | Q_N | D (combinational) | 2 | 221.2 | 161.0 | - | - |
+| tt_100C_1v80 | Q_N | D (combinational) | 10 | 320.4 | 249.6 | - | - |
+| tt_100C_1v80 | Q_N | D (combinational) | 40 | 651.8 | 560.4 | - | - |
+| tt_100C_1v80 | Q_N | GATE (rising_edge) | 2 | 236.1 | 148.6 | - | - |
+| tt_100C_1v80 | Q_N | GATE (rising_edge) | 10 | 335.2 | 237.3 | - | - |
+| tt_100C_1v80 | Q_N | GATE (rising_edge) | 40 | 666.7 | 548.1 | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -83,6 +95,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | D | setup_falling | GATE | 84.5 | 121.4 |
 | ff_n40C_1v95 | D | hold_falling | GATE | -52.8 | -84.5 |
 | ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.7 | - |
+| tt_100C_1v80 | D | setup_falling | GATE | 130.7 | 151.9 |
+| tt_100C_1v80 | D | hold_falling | GATE | -88.5 | -105.1 |
+| tt_100C_1v80 | GATE | min_pulse_width | GATE | 206.5 | - |
 
 ## Leakage
 
@@ -91,6 +106,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 0.9177 |
 | ss_100C_1v60 | 5.2862 |
 | ff_n40C_1v95 | 0.3323 |
+| tt_100C_1v80 | 34.0807 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 7.82 x 2.72 um (17 sites of urow272_site), area 21.2704 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 0.86 |
-| A1 | input | signal | 0.91 |
-| A2 | input | signal | 0.91 |
-| A3 | input | signal | 0.91 |
-| A4 | input | signal | 0.91 |
-| A5 | input | signal | 0.91 |
-| A6 | input | signal | 0.91 |
-| A7 | input | signal | 0.90 |
-| CLK | input | clock | 2.37 |
+| A0 | input | signal | 1.10 |
+| A1 | input | signal | 1.15 |
+| A2 | input | signal | 1.15 |
+| A3 | input | signal | 1.15 |
+| A4 | input | signal | 1.15 |
+| A5 | input | signal | 1.15 |
+| A6 | input | signal | 1.15 |
+| A7 | input | signal | 1.14 |
+| CLK | input | clock | 2.40 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 70.4 | - | 21.75 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 147.3 | - | 27.46 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 425.4 | - | 45.67 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 77.2 | - | 25.07 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 115.9 | - | 25.80 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 248.1 | - | 26.18 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 70.3 | - | 21.49 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 147.3 | - | 27.48 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 425.6 | - | 45.96 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 77.2 | - | 25.30 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 116.0 | - | 26.12 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 248.0 | - | 25.33 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 107.6 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 184.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 184.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 462.9 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 107.7 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 184.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 462.9 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 107.7 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 184.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 462.9 | - | - | - |
 | tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 107.7 | - | - | - |
 | tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 184.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 462.9 | - | - | - |
 | tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 107.7 | - | - | - |
 | tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 184.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 462.9 | - | - | - |
 | tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 107.7 | - | - | - |
 | tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 184.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 462.9 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 107.7 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 184.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 462.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 463.0 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 107.8 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 185.1 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 463.0 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 128.9 | - | 15.17 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 237.5 | - | 19.73 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 621.8 | - | 33.83 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 111.1 | - | 20.40 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 172.2 | - | 20.53 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 385.2 | - | 20.73 |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 185.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 463.1 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 128.8 | - | 15.23 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 237.3 | - | 19.84 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 621.7 | - | 34.23 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 111.1 | - | 19.82 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 172.2 | - | 21.62 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 385.1 | - | 19.84 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 166.3 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 275.2 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 659.3 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 41.4 | - | 30.31 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 99.9 | - | 37.14 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 313.8 | - | 60.15 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 58.8 | - | 27.80 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 86.7 | - | 29.36 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 180.2 | - | 28.85 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 275.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 659.5 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 41.4 | - | 29.75 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 99.9 | - | 37.23 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 313.9 | - | 59.82 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 58.8 | - | 29.50 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 86.7 | - | 29.37 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 180.2 | - | 28.71 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 77.8 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 136.6 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 350.4 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 350.7 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 78.0 | - | 24.01 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 152.3 | - | 30.09 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 417.1 | - | 51.93 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 75.9 | - | 25.34 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 118.3 | - | 24.97 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 264.5 | - | 25.13 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 110.5 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 185.2 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 449.9 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -11.9 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 73.4 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 120.3 | 68.6 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -43.9 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 110.9 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 267.9 | 73.4 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.1799 | 219.33 | 5.46 |
 | ss_100C_1v60 | 1.2855 | 58.30 | 7.46 |
 | ff_n40C_1v95 | 1.1260 | 429.56 | 6.24 |
+| tt_100C_1v80 | 1.2258 | 218.01 | 6.25 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 0.4700 |
 | ss_100C_1v60 | 2.6207 |
 | ff_n40C_1v95 | 0.1861 |
+| tt_100C_1v80 | 16.9744 |
 
 ## Devices (schematic netlist)
 

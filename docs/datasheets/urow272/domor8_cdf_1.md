@@ -8,15 +8,15 @@ Size 8.28 x 2.72 um (18 sites of urow272_site), area 22.5216 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.38 |
-| A1 | input | signal | 1.42 |
-| A2 | input | signal | 1.42 |
-| A3 | input | signal | 1.42 |
-| A4 | input | signal | 1.42 |
-| A5 | input | signal | 1.42 |
-| A6 | input | signal | 1.42 |
-| A7 | input | signal | 1.39 |
-| CLK | input | clock | 1.98 |
+| A0 | input | signal | 1.44 |
+| A1 | input | signal | 1.48 |
+| A2 | input | signal | 1.48 |
+| A3 | input | signal | 1.48 |
+| A4 | input | signal | 1.48 |
+| A5 | input | signal | 1.48 |
+| A6 | input | signal | 1.48 |
+| A7 | input | signal | 1.45 |
+| CLK | input | clock | 1.99 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 112.3 | - | 18.07 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 183.3 | - | 23.39 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 430.7 | - | 40.07 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 163.5 | - | 24.05 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 216.9 | - | 24.05 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 359.6 | - | 24.17 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 112.2 | - | 18.10 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 183.3 | - | 23.42 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 430.8 | - | 40.11 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 163.5 | - | 24.26 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 216.8 | - | 24.15 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 359.6 | - | 24.61 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 108.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 180.5 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 428.0 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 180.6 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 428.2 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 109.0 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 180.6 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 428.2 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 109.0 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 180.6 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 428.2 | - | - | - |
 | tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 109.0 | - | - | - |
 | tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 180.6 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 428.2 | - | - | - |
 | tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 109.0 | - | - | - |
 | tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 180.6 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 428.2 | - | - | - |
 | tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 109.0 | - | - | - |
 | tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 180.6 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 428.2 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 109.0 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 180.6 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 428.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 428.2 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 109.0 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 180.6 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 428.1 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 174.5 | - | 14.30 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 276.3 | - | 18.59 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 616.7 | - | 31.21 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 252.6 | - | 19.51 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 334.3 | - | 19.83 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 560.8 | - | 20.20 |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 428.3 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 174.5 | - | 14.32 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 276.1 | - | 18.59 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 616.9 | - | 31.28 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 252.6 | - | 19.54 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 334.4 | - | 20.11 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 560.9 | - | 19.88 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 170.6 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 273.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 613.5 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 80.8 | - | 21.79 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 136.0 | - | 28.40 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 332.5 | - | 49.67 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 116.2 | - | 27.22 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 154.8 | - | 27.44 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 256.8 | - | 27.55 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 272.9 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 613.8 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 80.8 | - | 21.81 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 135.9 | - | 28.42 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 332.8 | - | 50.07 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 116.2 | - | 27.58 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 154.8 | - | 27.56 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 256.9 | - | 27.54 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 78.1 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 133.6 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 330.4 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 330.8 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 118.3 | - | 19.12 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 189.5 | - | 25.45 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 430.4 | - | 45.21 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 158.6 | - | 24.52 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 214.4 | - | 24.80 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 370.3 | - | 24.64 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 113.6 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 185.4 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 426.5 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -61.0 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 93.6 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 180.8 | 110.0 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -100.2 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 136.8 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 231.0 | 133.6 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.1766 | 241.42 | 4.25 |
 | ss_100C_1v60 | 1.2789 | 81.30 | 5.64 |
 | ff_n40C_1v95 | 1.1155 | 462.31 | 6.71 |
+| tt_100C_1v80 | 1.2213 | 236.03 | 4.88 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 0.2548 |
 | ss_100C_1v60 | 1.2067 |
 | ff_n40C_1v95 | 0.1323 |
+| tt_100C_1v80 | 8.1925 |
 
 ## Devices (schematic netlist)
 

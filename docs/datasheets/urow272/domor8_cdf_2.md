@@ -8,15 +8,15 @@ Size 25.30 x 2.72 um (55 sites of urow272_site), area 68.8160 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 5.24 |
-| A1 | input | signal | 5.27 |
-| A2 | input | signal | 5.27 |
-| A3 | input | signal | 5.27 |
-| A4 | input | signal | 5.27 |
-| A5 | input | signal | 5.27 |
-| A6 | input | signal | 5.27 |
-| A7 | input | signal | 5.26 |
-| CLK | input | clock | 12.81 |
+| A0 | input | signal | 4.74 |
+| A1 | input | signal | 4.76 |
+| A2 | input | signal | 4.76 |
+| A3 | input | signal | 4.76 |
+| A4 | input | signal | 4.76 |
+| A5 | input | signal | 4.76 |
+| A6 | input | signal | 4.76 |
+| A7 | input | signal | 4.76 |
+| CLK | input | clock | 12.64 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,15 +33,15 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 44.1 | - | 35.41 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 44.1 | - | 35.38 | - |
 | tt_025C_1v80 | X | CLK (rising_edge) | 10 | 54.3 | - | 36.48 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 84.7 | - | 38.92 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 350.4 | - | 84.29 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 406.5 | - | 81.79 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 567.4 | - | 84.46 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 84.7 | - | 38.59 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 350.5 | - | 84.29 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 406.6 | - | 83.51 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 567.4 | - | 84.13 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 55.1 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 65.2 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 95.7 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 95.6 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 55.1 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 65.2 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 95.7 | - | - | - |
@@ -63,24 +63,33 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 55.1 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 65.2 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 95.7 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 69.8 | - | 26.47 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 84.0 | - | 27.16 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 125.3 | - | 28.93 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 531.6 | - | 69.32 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 616.0 | - | 69.69 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 864.7 | - | 69.98 |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 69.7 | - | 26.55 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 84.0 | - | 27.47 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 125.3 | - | 28.90 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 531.6 | - | 69.47 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 616.0 | - | 68.77 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 864.8 | - | 69.68 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 81.0 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 95.3 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 136.4 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 30.6 | - | 45.12 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 39.0 | - | 46.77 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 65.7 | - | 49.71 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 253.4 | - | 94.10 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 294.9 | - | 94.34 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 412.0 | - | 94.62 |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 30.6 | - | 44.96 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 39.0 | - | 46.41 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 65.7 | - | 49.74 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 253.4 | - | 91.69 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 294.9 | - | 94.27 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 412.0 | - | 94.55 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 41.2 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 49.7 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 76.4 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 44.4 | - | 36.50 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 54.9 | - | 37.89 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 84.9 | - | 40.33 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 352.6 | - | 88.19 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 408.1 | - | 87.70 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 577.6 | - | 87.59 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 55.6 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 66.0 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 95.9 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -18.9 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 43.7 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 65.7 | 220.1 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -32.1 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 57.9 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 74.4 | 291.5 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 0.8650 | 432.65 | 26.10 |
 | ss_100C_1v60 | 0.9230 | 115.80 | 34.44 |
 | ff_n40C_1v95 | 0.8070 | 854.43 | 153.40 |
+| tt_100C_1v80 | 0.8202 | 421.95 | 30.09 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.8206 |
 | ss_100C_1v60 | 9.5925 |
 | ff_n40C_1v95 | 0.5604 |
+| tt_100C_1v80 | 69.0139 |
 
 ## Devices (schematic netlist)
 

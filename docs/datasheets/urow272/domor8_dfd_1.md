@@ -8,15 +8,15 @@ Size 26.68 x 2.72 um (58 sites of urow272_site), area 72.5696 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.53 |
-| A1 | input | signal | 1.57 |
-| A2 | input | signal | 1.57 |
-| A3 | input | signal | 1.57 |
-| A4 | input | signal | 1.57 |
-| A5 | input | signal | 1.57 |
-| A6 | input | signal | 1.57 |
-| A7 | input | signal | 1.55 |
-| CLK | input | clock | 4.64 |
+| A0 | input | signal | 1.45 |
+| A1 | input | signal | 1.50 |
+| A2 | input | signal | 1.50 |
+| A3 | input | signal | 1.50 |
+| A4 | input | signal | 1.50 |
+| A5 | input | signal | 1.50 |
+| A6 | input | signal | 1.50 |
+| A7 | input | signal | 1.47 |
+| CLK | input | clock | 4.56 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 73.3 | - | 38.48 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 112.3 | - | 41.28 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 286.2 | - | 51.50 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 125.1 | - | 51.13 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 165.8 | - | 52.78 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 301.4 | - | 53.77 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 73.3 | - | 38.44 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 112.3 | - | 41.24 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 286.3 | - | 51.46 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 125.1 | - | 52.80 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 165.8 | - | 54.08 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 301.4 | - | 54.61 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 120.8 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 170.7 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 381.2 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 381.4 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 120.9 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 381.6 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 120.9 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 381.6 | - | - | - |
 | tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 120.9 | - | - | - |
 | tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 381.6 | - | - | - |
 | tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 120.9 | - | - | - |
 | tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 381.6 | - | - | - |
 | tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 120.9 | - | - | - |
 | tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 381.4 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 381.6 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 120.9 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 381.4 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 120.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 381.6 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 120.9 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 381.3 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 138.5 | - | 28.51 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 205.6 | - | 31.21 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 531.5 | - | 41.22 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 185.5 | - | 40.43 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 249.9 | - | 42.19 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 468.4 | - | 43.81 |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 381.6 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 138.5 | - | 28.49 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 205.6 | - | 31.29 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 531.7 | - | 40.75 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 185.5 | - | 41.30 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 249.9 | - | 44.03 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 468.5 | - | 44.04 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 185.7 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 264.0 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 656.9 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 43.9 | - | 50.46 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 71.4 | - | 53.35 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 191.6 | - | 64.99 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 92.1 | - | 60.00 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 121.1 | - | 59.78 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.0 | - | 63.13 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 264.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 657.4 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 43.9 | - | 50.47 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 71.4 | - | 53.28 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 191.5 | - | 64.98 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 92.1 | - | 60.21 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 121.1 | - | 61.35 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.0 | - | 63.33 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 89.7 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 127.0 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 268.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 268.5 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 79.7 | - | 40.88 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 117.7 | - | 43.76 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 266.5 | - | 55.03 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 124.8 | - | 54.33 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 169.1 | - | 55.97 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 319.2 | - | 53.54 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 116.8 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 159.0 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 317.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -24.7 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 66.7 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 138.6 | 83.8 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -61.2 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 104.9 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 202.1 | 96.1 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.4937 | 182.13 | 8.41 |
 | ss_100C_1v60 | 1.4471 | 60.88 | 10.92 |
 | ff_n40C_1v95 | 1.5380 | 315.67 | 6.62 |
+| tt_100C_1v80 | 1.4864 | 182.91 | 9.47 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.1588 |
 | ss_100C_1v60 | 6.4300 |
 | ff_n40C_1v95 | 0.3990 |
+| tt_100C_1v80 | 44.0600 |
 
 ## Devices (schematic netlist)
 

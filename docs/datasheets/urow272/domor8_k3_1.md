@@ -8,15 +8,15 @@ Size 19.32 x 2.72 um (42 sites of urow272_site), area 52.5504 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.32 |
-| A1 | input | signal | 1.38 |
-| A2 | input | signal | 1.38 |
-| A3 | input | signal | 1.38 |
-| A4 | input | signal | 1.38 |
-| A5 | input | signal | 1.38 |
-| A6 | input | signal | 1.38 |
-| A7 | input | signal | 1.35 |
-| CLK | input | clock | 1.28 |
+| A0 | input | signal | 1.43 |
+| A1 | input | signal | 1.48 |
+| A2 | input | signal | 1.48 |
+| A3 | input | signal | 1.48 |
+| A4 | input | signal | 1.48 |
+| A5 | input | signal | 1.48 |
+| A6 | input | signal | 1.48 |
+| A7 | input | signal | 1.46 |
+| CLK | input | clock | 1.30 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 88.1 | - | 26.57 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 152.4 | - | 28.19 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 367.4 | - | 33.22 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 167.9 | - | 31.35 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 213.0 | - | 31.89 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 351.8 | - | 32.92 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 88.1 | - | 26.56 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 152.4 | - | 28.18 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 367.4 | - | 33.23 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 167.9 | - | 31.73 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 213.0 | - | 32.40 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 351.8 | - | 33.24 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 115.5 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 172.5 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 380.7 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 115.7 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 172.7 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 380.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 115.7 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 172.7 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 380.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 115.7 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 172.7 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 380.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 115.7 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 172.7 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 380.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 115.7 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 172.7 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 380.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 115.7 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 172.7 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 380.9 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 380.5 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 115.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 172.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 380.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 115.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 172.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 380.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 115.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 172.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 380.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 115.6 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 172.6 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 380.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 115.6 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 172.6 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 380.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 115.6 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 172.6 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 380.7 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 115.7 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 172.8 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 381.0 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 147.1 | - | 19.35 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 247.2 | - | 20.87 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 620.2 | - | 25.62 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 247.4 | - | 25.35 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 316.9 | - | 26.23 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 538.2 | - | 26.49 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 174.4 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 380.9 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 147.2 | - | 19.38 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 247.3 | - | 20.86 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 620.3 | - | 25.33 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 247.5 | - | 25.29 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 317.0 | - | 25.83 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 538.3 | - | 26.85 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 174.3 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 258.2 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 593.7 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 50.3 | - | 34.36 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 91.0 | - | 35.63 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 229.6 | - | 40.75 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 125.1 | - | 36.04 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 158.1 | - | 36.58 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 257.2 | - | 37.12 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 83.6 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 593.8 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 50.3 | - | 34.30 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 90.9 | - | 35.62 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 229.4 | - | 40.72 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 125.1 | - | 35.91 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 158.1 | - | 35.61 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 257.2 | - | 37.06 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 83.5 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 123.4 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 262.1 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 261.9 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 79.8 | - | 28.59 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 128.7 | - | 29.82 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 286.2 | - | 34.19 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 166.2 | - | 32.73 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 214.2 | - | 31.99 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 366.7 | - | 33.47 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 109.4 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 154.3 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 307.7 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 194.5 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 65.1 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 116.0 | 111.3 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -58.2 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 94.7 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 158.2 | 131.6 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.4368 | 188.21 | 4.91 |
 | ss_100C_1v60 | 1.3914 | 53.45 | 6.15 |
 | ff_n40C_1v95 | 1.4348 | 342.39 | 3.91 |
+| tt_100C_1v80 | 1.3877 | 193.57 | 6.00 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 0.8819 |
 | ss_100C_1v60 | 4.5049 |
 | ff_n40C_1v95 | 0.3308 |
+| tt_100C_1v80 | 31.2070 |
 
 ## Devices (schematic netlist)
 

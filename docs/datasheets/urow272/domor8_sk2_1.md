@@ -8,15 +8,15 @@ Size 23.46 x 2.72 um (51 sites of urow272_site), area 63.8112 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.30 |
-| A1 | input | signal | 1.36 |
-| A2 | input | signal | 1.36 |
-| A3 | input | signal | 1.36 |
-| A4 | input | signal | 1.36 |
-| A5 | input | signal | 1.36 |
-| A6 | input | signal | 1.36 |
-| A7 | input | signal | 1.32 |
-| CLK | input | clock | 4.56 |
+| A0 | input | signal | 1.22 |
+| A1 | input | signal | 1.25 |
+| A2 | input | signal | 1.25 |
+| A3 | input | signal | 1.25 |
+| A4 | input | signal | 1.25 |
+| A5 | input | signal | 1.25 |
+| A6 | input | signal | 1.25 |
+| A7 | input | signal | 1.24 |
+| CLK | input | clock | 4.76 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,12 +33,12 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 66.3 | - | 34.44 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 100.6 | - | 35.88 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 237.2 | - | 40.62 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 125.9 | - | 50.96 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 166.5 | - | 54.32 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 302.2 | - | 54.68 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 66.2 | - | 34.26 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 100.5 | - | 36.20 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 237.1 | - | 40.78 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 125.9 | - | 49.87 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 166.6 | - | 52.54 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 302.2 | - | 55.30 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 119.4 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 167.3 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 348.5 | - | - | - |
@@ -62,25 +62,34 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 | tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 348.7 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 119.4 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 167.4 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 348.6 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 125.2 | - | 24.97 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 182.1 | - | 26.32 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 406.6 | - | 30.45 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 186.7 | - | 43.18 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 251.1 | - | 44.18 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 469.6 | - | 44.09 |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 348.7 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 125.2 | - | 24.95 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 182.1 | - | 26.34 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 406.7 | - | 30.72 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 186.7 | - | 43.94 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 251.2 | - | 44.22 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 469.7 | - | 42.30 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 181.2 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 252.5 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 537.8 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.9 | - | 45.70 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 63.6 | - | 47.21 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 162.2 | - | 52.66 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 92.6 | - | 60.72 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 121.7 | - | 63.97 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.6 | - | 64.14 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 538.0 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.9 | - | 45.82 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 63.6 | - | 47.10 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 162.2 | - | 52.70 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 92.6 | - | 60.12 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 121.7 | - | 61.14 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.6 | - | 61.28 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 89.0 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 125.0 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 252.9 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 124.9 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 252.8 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 72.0 | - | 36.26 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 105.2 | - | 38.00 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 226.8 | - | 43.07 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 125.6 | - | 55.30 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 169.9 | - | 56.65 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 320.0 | - | 54.95 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 114.3 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 153.7 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 289.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 129.9 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 56.9 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 130.0 | 83.8 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -36.3 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 89.1 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 190.9 | 96.4 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.4370 | 181.52 | 8.93 |
 | ss_100C_1v60 | 1.3930 | 52.21 | 11.57 |
 | ff_n40C_1v95 | 1.4427 | 331.62 | 7.01 |
+| tt_100C_1v80 | 1.3872 | 182.05 | 10.04 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.1783 |
 | ss_100C_1v60 | 6.4454 |
 | ff_n40C_1v95 | 0.4218 |
+| tt_100C_1v80 | 44.0793 |
 
 ## Devices (schematic netlist)
 

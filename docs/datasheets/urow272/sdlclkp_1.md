@@ -8,9 +8,9 @@ Size 11.96 x 2.72 um (26 sites of urow272_site), area 32.5312 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 12.83 |
-| GATE | input | signal | 3.77 |
-| SCE | input | signal | 3.78 |
+| CLK | input | clock | 12.49 |
+| GATE | input | signal | 3.71 |
+| SCE | input | signal | 3.72 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,15 +30,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 68.0 | 65.0 | -1.60 | 41.79 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.3 | 86.8 | -0.50 | 43.11 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 214.2 | 150.0 | -0.25 | 43.02 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 106.0 | 91.4 | -0.53 | 33.89 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 152.6 | 124.5 | -1.36 | 34.96 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 302.8 | 224.2 | -0.12 | 34.22 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.7 | 50.6 | -2.65 | 50.58 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 74.8 | 66.7 | -1.80 | 50.10 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 165.8 | 112.1 | -1.71 | 51.13 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 68.0 | 65.0 | -1.04 | 39.68 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 101.4 | 86.8 | 3.36 | 43.31 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 214.3 | 150.0 | 3.46 | 43.59 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 106.0 | 91.3 | -2.54 | 33.76 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 152.7 | 124.4 | 3.31 | 35.32 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 303.2 | 224.2 | 2.92 | 35.40 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 48.7 | 50.6 | -4.39 | 50.71 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 74.8 | 66.6 | -2.27 | 50.17 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 166.1 | 112.1 | -1.20 | 47.61 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 70.4 | 63.1 | -0.28 | 41.82 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 102.7 | 86.5 | -1.23 | 44.24 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 207.8 | 156.1 | 1.50 | 45.28 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -61,6 +64,11 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | GATE | hold_rising | CLK | -53.4 | -130.0 |
 | ff_n40C_1v95 | SCE | setup_rising | CLK | 125.4 | 143.9 |
 | ff_n40C_1v95 | SCE | hold_rising | CLK | -53.4 | -130.7 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 247.2 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 188.9 | 174.6 |
+| tt_100C_1v80 | GATE | hold_rising | CLK | -94.5 | -157.2 |
+| tt_100C_1v80 | SCE | setup_rising | CLK | 189.2 | 175.8 |
+| tt_100C_1v80 | SCE | hold_rising | CLK | -94.6 | -158.2 |
 
 ## Leakage
 
@@ -69,6 +77,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 1.0458 |
 | ss_100C_1v60 | 5.6769 |
 | ff_n40C_1v95 | 0.4766 |
+| tt_100C_1v80 | 35.4975 |
 
 ## Devices (schematic netlist)
 

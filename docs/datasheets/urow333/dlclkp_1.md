@@ -8,8 +8,8 @@ Size 10.08 x 3.33 um (21 sites of urow333_site), area 33.5664 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 13.56 |
-| GATE | input | signal | 2.92 |
+| CLK | input | clock | 13.96 |
+| GATE | input | signal | 2.85 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,15 +29,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.7 | 62.5 | 3.09 | 47.82 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.7 | 78.6 | 4.15 | 50.05 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.7 | 121.5 | 4.77 | 49.37 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.8 | 85.7 | 4.07 | 39.38 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.3 | 108.7 | 4.83 | 38.96 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.7 | 172.4 | 5.29 | 40.61 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 45.0 | 51.0 | 1.81 | 54.26 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.1 | 63.5 | 2.19 | 58.43 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.7 | 95.6 | 3.73 | 56.36 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.8 | 62.5 | 3.26 | 47.12 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.7 | 78.5 | 7.13 | 50.24 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.7 | 121.5 | 4.73 | 49.89 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.8 | 85.6 | 3.43 | 43.90 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.4 | 108.7 | 4.37 | 38.99 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 247.0 | 172.4 | 6.66 | 41.70 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 45.0 | 50.9 | 1.23 | 54.65 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.1 | 63.5 | 3.00 | 58.89 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.9 | 95.6 | 3.48 | 58.45 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 63.1 | 60.4 | 6.40 | 52.41 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 89.2 | 77.6 | 6.84 | 51.59 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 175.0 | 124.7 | 6.12 | 50.32 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -54,6 +57,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 185.0 |
 | ff_n40C_1v95 | GATE | setup_rising | CLK | 111.9 | 144.7 |
 | ff_n40C_1v95 | GATE | hold_rising | CLK | -39.5 | -128.3 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 227.1 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 154.1 | 169.7 |
+| tt_100C_1v80 | GATE | hold_rising | CLK | -66.2 | -148.5 |
 
 ## Leakage
 
@@ -62,6 +68,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 1.4090 |
 | ss_100C_1v60 | 7.1722 |
 | ff_n40C_1v95 | 0.5198 |
+| tt_100C_1v80 | 50.6851 |
 
 ## Devices (schematic netlist)
 

@@ -8,8 +8,8 @@ Size 22.08 x 3.33 um (46 sites of urow333_site), area 73.5264 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 34.53 |
-| GATE | input | signal | 3.03 |
+| CLK | input | clock | 35.12 |
+| GATE | input | signal | 3.01 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,15 +29,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 53.7 | 57.3 | 24.81 | 131.90 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 61.6 | 62.8 | 24.43 | 144.74 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 86.5 | 77.4 | 26.73 | 141.63 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 80.4 | 78.3 | 21.56 | 114.64 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 91.5 | 86.0 | 21.65 | 116.55 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 125.2 | 107.1 | 26.63 | 116.43 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 39.3 | 46.8 | 25.31 | 166.23 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 45.8 | 51.2 | 22.85 | 166.82 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 67.3 | 62.6 | 26.35 | 168.18 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 53.7 | 57.3 | 24.83 | 142.67 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 61.6 | 62.8 | 26.54 | 138.43 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 86.6 | 77.4 | 30.35 | 145.30 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 80.4 | 78.3 | 26.99 | 116.18 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 91.5 | 86.0 | 22.22 | 110.44 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 125.2 | 107.0 | 26.07 | 116.68 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 39.3 | 46.8 | 24.13 | 166.70 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 45.8 | 51.2 | 24.91 | 158.95 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 67.3 | 62.6 | 31.89 | 171.42 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 55.9 | 55.2 | 28.00 | 149.23 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 63.8 | 60.9 | 27.81 | 149.50 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 87.9 | 76.5 | 31.82 | 152.88 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -54,6 +57,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 213.2 |
 | ff_n40C_1v95 | GATE | setup_rising | CLK | 140.7 | 181.7 |
 | ff_n40C_1v95 | GATE | hold_rising | CLK | -50.0 | -161.0 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 265.2 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 193.5 | 212.7 |
+| tt_100C_1v80 | GATE | hold_rising | CLK | -83.8 | -186.8 |
 
 ## Leakage
 
@@ -62,6 +68,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 4.3658 |
 | ss_100C_1v60 | 23.1105 |
 | ff_n40C_1v95 | 1.3140 |
+| tt_100C_1v80 | 166.8915 |
 
 ## Devices (schematic netlist)
 

@@ -8,8 +8,8 @@ Size 6.72 x 3.33 um (14 sites of urow333_site), area 22.3776 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 3.21 |
-| GATE | input | clock | 5.63 |
+| D | input | signal | 3.00 |
+| GATE | input | clock | 5.69 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,24 +29,30 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 98.7 | 175.7 | 17.98 | 32.38 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 126.5 | 200.6 | 18.49 | 32.03 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 219.5 | 260.0 | 18.77 | 32.54 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 89.8 | 181.1 | 20.47 | 26.66 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 117.9 | 206.0 | 20.77 | 26.64 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 211.2 | 265.3 | 21.40 | 26.97 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 152.5 | 254.2 | 14.77 | 25.61 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 190.9 | 289.1 | 15.06 | 25.53 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 312.8 | 374.1 | 15.72 | 26.06 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 136.4 | 268.3 | 16.71 | 21.24 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 175.1 | 303.1 | 17.23 | 21.43 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 297.2 | 388.0 | 17.50 | 21.70 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 71.9 | 135.7 | 20.45 | 39.14 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 95.4 | 155.2 | 20.48 | 37.89 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 177.2 | 201.1 | 21.06 | 37.86 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 66.8 | 135.0 | 23.13 | 31.97 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 90.4 | 154.4 | 23.40 | 31.24 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 172.5 | 200.2 | 24.21 | 30.86 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 98.7 | 175.7 | 17.99 | 32.11 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 126.5 | 200.6 | 18.18 | 32.48 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 219.5 | 259.9 | 19.04 | 32.86 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 89.8 | 181.1 | 20.25 | 26.48 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 117.9 | 206.0 | 19.93 | 25.98 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 211.2 | 265.3 | 20.86 | 26.19 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 152.5 | 254.2 | 14.81 | 25.82 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 190.9 | 289.1 | 15.08 | 25.48 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 312.8 | 374.1 | 15.54 | 26.00 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 136.4 | 268.3 | 16.71 | 21.10 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 175.0 | 303.1 | 16.97 | 21.09 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 297.2 | 388.0 | 17.83 | 21.96 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 71.9 | 135.7 | 20.36 | 38.99 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 95.4 | 155.1 | 20.58 | 37.35 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 177.3 | 201.0 | 21.33 | 38.31 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 66.8 | 135.0 | 23.32 | 32.15 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 90.4 | 154.4 | 23.41 | 30.90 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 172.5 | 200.2 | 23.78 | 30.51 |
+| tt_100C_1v80 | Q | D (combinational) | 2 | 104.6 | 167.7 | 19.26 | 35.21 |
+| tt_100C_1v80 | Q | D (combinational) | 10 | 131.9 | 192.9 | 19.37 | 34.30 |
+| tt_100C_1v80 | Q | D (combinational) | 40 | 219.3 | 255.8 | 19.52 | 34.32 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 93.8 | 176.4 | 21.49 | 29.56 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 121.3 | 201.6 | 21.71 | 28.63 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 209.1 | 264.4 | 22.19 | 28.44 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -63,6 +69,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | D | setup_falling | GATE | 71.2 | 120.9 |
 | ff_n40C_1v95 | D | hold_falling | GATE | -44.1 | -87.7 |
 | ff_n40C_1v95 | GATE | min_pulse_width | GATE | 162.5 | - |
+| tt_100C_1v80 | D | setup_falling | GATE | 107.4 | 145.0 |
+| tt_100C_1v80 | D | hold_falling | GATE | -73.2 | -103.4 |
+| tt_100C_1v80 | GATE | min_pulse_width | GATE | 194.1 | - |
 
 ## Leakage
 
@@ -71,6 +80,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 1.1017 |
 | ss_100C_1v60 | 5.8505 |
 | ff_n40C_1v95 | 0.3697 |
+| tt_100C_1v80 | 41.4784 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 8.16 x 3.33 um (17 sites of urow333_site), area 27.1728 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.58 |
-| A1 | input | signal | 1.62 |
-| A2 | input | signal | 1.62 |
-| A3 | input | signal | 1.62 |
-| A4 | input | signal | 1.62 |
-| A5 | input | signal | 1.62 |
-| A6 | input | signal | 1.62 |
-| A7 | input | signal | 1.61 |
-| CLK | input | clock | 2.89 |
+| A0 | input | signal | 1.64 |
+| A1 | input | signal | 1.68 |
+| A2 | input | signal | 1.68 |
+| A3 | input | signal | 1.68 |
+| A4 | input | signal | 1.68 |
+| A5 | input | signal | 1.68 |
+| A6 | input | signal | 1.68 |
+| A7 | input | signal | 1.67 |
+| CLK | input | clock | 2.83 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,54 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 52.6 | - | 28.54 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 112.8 | - | 32.91 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 331.4 | - | 51.72 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 72.1 | - | 32.95 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 99.0 | - | 33.23 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 185.1 | - | 32.97 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 52.6 | - | 27.42 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 112.7 | - | 32.91 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 331.4 | - | 52.04 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 72.1 | - | 32.86 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 99.0 | - | 32.98 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 185.1 | - | 32.28 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 153.3 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 153.4 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 371.9 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 153.4 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 153.5 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 371.9 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 153.4 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 153.5 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 371.9 | - | - | - |
 | tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 153.4 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 153.5 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 371.9 | - | - | - |
 | tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 153.4 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 153.5 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 371.9 | - | - | - |
 | tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 153.4 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 153.5 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 371.9 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 153.4 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 372.0 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 153.5 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 371.9 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 93.0 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 153.5 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 372.1 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 95.6 | - | 18.65 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 177.6 | - | 23.41 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 470.9 | - | 38.15 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 100.5 | - | 26.92 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 140.3 | - | 26.51 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 270.7 | - | 27.03 |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 372.0 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 95.6 | - | 18.76 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 177.6 | - | 23.33 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 470.7 | - | 37.92 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 100.6 | - | 26.66 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 140.3 | - | 26.79 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 270.7 | - | 26.03 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 136.5 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 218.7 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 511.8 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 30.1 | - | 37.58 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 79.2 | - | 45.44 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 259.9 | - | 70.79 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 57.2 | - | 37.07 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 77.5 | - | 37.89 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 140.7 | - | 37.65 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 512.0 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 30.1 | - | 38.01 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 79.2 | - | 45.60 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 260.0 | - | 70.74 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 57.2 | - | 37.79 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 77.5 | - | 37.99 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 140.7 | - | 38.31 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 70.2 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 119.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 119.7 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 300.3 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 59.6 | - | 29.70 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 117.3 | - | 36.41 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 325.3 | - | 58.36 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 70.4 | - | 32.31 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 99.6 | - | 34.06 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 195.1 | - | 34.37 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 95.3 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 153.6 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 361.7 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 95.6 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 59.4 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 99.3 | 69.7 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -20.4 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 86.4 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 211.4 | 73.2 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.0948 | 275.49 | 4.40 |
 | ss_100C_1v60 | 1.1674 | 81.91 | 6.09 |
 | ff_n40C_1v95 | 1.0658 | 528.80 | 7.09 |
+| tt_100C_1v80 | 1.1248 | 272.99 | 5.16 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 0.7397 |
 | ss_100C_1v60 | 3.9289 |
 | ff_n40C_1v95 | 0.2482 |
+| tt_100C_1v80 | 27.4091 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 8.64 x 3.33 um (18 sites of urow333_site), area 28.7712 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.96 |
-| A1 | input | signal | 1.99 |
-| A2 | input | signal | 1.99 |
-| A3 | input | signal | 1.99 |
-| A4 | input | signal | 1.99 |
-| A5 | input | signal | 1.99 |
-| A6 | input | signal | 1.99 |
-| A7 | input | signal | 1.96 |
-| CLK | input | clock | 2.66 |
+| A0 | input | signal | 2.03 |
+| A1 | input | signal | 2.04 |
+| A2 | input | signal | 2.04 |
+| A3 | input | signal | 2.04 |
+| A4 | input | signal | 2.04 |
+| A5 | input | signal | 2.04 |
+| A6 | input | signal | 2.04 |
+| A7 | input | signal | 2.02 |
+| CLK | input | clock | 2.76 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,15 +33,15 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 98.9 | - | 21.90 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 155.0 | - | 27.35 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 351.6 | - | 44.67 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 159.5 | - | 32.14 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 200.0 | - | 32.54 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 300.6 | - | 32.71 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 98.8 | - | 21.91 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 155.0 | - | 27.37 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 351.7 | - | 44.84 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 159.5 | - | 32.32 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 200.0 | - | 32.46 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 300.5 | - | 33.05 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 95.5 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 152.1 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 349.1 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 152.2 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 349.0 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 95.6 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 152.2 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 349.1 | - | - | - |
@@ -63,24 +63,33 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 95.6 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 152.2 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 349.1 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 147.6 | - | 17.18 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 225.0 | - | 21.59 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 487.2 | - | 35.03 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 239.1 | - | 26.57 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 297.7 | - | 26.25 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 446.7 | - | 26.95 |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 147.5 | - | 17.19 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 224.9 | - | 21.60 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 487.3 | - | 34.92 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 239.1 | - | 26.51 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 297.7 | - | 27.12 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 446.7 | - | 26.82 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 143.7 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 221.9 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 484.0 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 75.2 | - | 27.15 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 123.5 | - | 34.37 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 297.4 | - | 58.65 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 113.3 | - | 35.99 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 143.4 | - | 36.65 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.6 | - | 36.96 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 484.3 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 75.2 | - | 26.95 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 123.5 | - | 34.39 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 297.3 | - | 58.51 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 113.4 | - | 36.27 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 143.4 | - | 36.67 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.5 | - | 36.86 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 72.3 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 120.8 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 295.1 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 120.9 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 295.2 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 104.0 | - | 23.40 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 159.7 | - | 29.70 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 349.6 | - | 50.22 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 153.3 | - | 32.87 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 194.9 | - | 33.70 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 303.3 | - | 33.47 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 99.4 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 155.7 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 345.8 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -52.9 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 82.5 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 158.7 | 111.0 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -85.0 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 113.9 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 186.9 | 134.4 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.0779 | 291.27 | 4.14 |
 | ss_100C_1v60 | 1.1412 | 101.67 | 4.55 |
 | ff_n40C_1v95 | 1.0252 | 551.02 | 7.32 |
+| tt_100C_1v80 | 1.1239 | 282.86 | 5.26 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 0.3986 |
 | ss_100C_1v60 | 2.0717 |
 | ff_n40C_1v95 | 0.1644 |
+| tt_100C_1v80 | 14.2479 |
 
 ## Devices (schematic netlist)
 

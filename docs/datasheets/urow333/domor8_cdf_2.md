@@ -8,15 +8,15 @@ Size 26.88 x 3.33 um (56 sites of urow333_site), area 89.5104 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 7.80 |
-| A1 | input | signal | 7.74 |
-| A2 | input | signal | 7.74 |
-| A3 | input | signal | 7.74 |
-| A4 | input | signal | 7.74 |
-| A5 | input | signal | 7.74 |
-| A6 | input | signal | 7.74 |
-| A7 | input | signal | 7.73 |
-| CLK | input | clock | 17.73 |
+| A0 | input | signal | 7.77 |
+| A1 | input | signal | 7.71 |
+| A2 | input | signal | 7.71 |
+| A3 | input | signal | 7.71 |
+| A4 | input | signal | 7.71 |
+| A5 | input | signal | 7.71 |
+| A6 | input | signal | 7.71 |
+| A7 | input | signal | 7.70 |
+| CLK | input | clock | 17.79 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,12 +33,12 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 40.6 | - | 45.19 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 48.5 | - | 46.19 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 72.8 | - | 48.85 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 354.4 | - | 113.77 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 395.4 | - | 113.48 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 512.5 | - | 113.57 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 40.6 | - | 45.25 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 48.5 | - | 46.40 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 72.8 | - | 48.92 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 354.4 | - | 114.00 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 395.5 | - | 113.72 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 512.5 | - | 114.05 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 50.9 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 58.8 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 83.0 | - | - | - |
@@ -63,24 +63,33 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 50.9 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 58.8 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 83.0 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 62.7 | - | 34.04 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 62.8 | - | 34.05 | - |
 | ss_100C_1v60 | X | CLK (rising_edge) | 10 | 73.6 | - | 34.79 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 106.2 | - | 36.73 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 523.7 | - | 94.20 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 582.6 | - | 94.48 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 752.5 | - | 94.45 |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 106.2 | - | 36.74 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 523.6 | - | 94.47 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 582.5 | - | 93.81 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 752.6 | - | 94.29 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 73.2 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 84.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 116.6 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.3 | - | 57.41 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 34.8 | - | 58.19 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 55.8 | - | 61.68 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 273.5 | - | 129.07 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 304.8 | - | 127.93 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 394.1 | - | 126.76 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 38.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 116.5 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.3 | - | 56.79 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 34.8 | - | 57.88 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 55.8 | - | 61.71 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 273.5 | - | 129.90 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 304.9 | - | 127.79 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 394.2 | - | 126.43 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 38.0 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 44.7 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 65.8 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 40.9 | - | 47.53 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 49.1 | - | 48.08 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 73.2 | - | 50.91 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 357.0 | - | 121.31 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 396.6 | - | 118.07 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 517.2 | - | 118.12 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 51.5 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 59.6 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 83.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -16.7 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 41.0 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 63.3 | 242.4 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -28.9 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 53.0 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 69.8 | 300.2 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 0.8213 | 504.85 | 20.28 |
 | ss_100C_1v60 | 0.8751 | 150.40 | 26.42 |
 | ff_n40C_1v95 | 0.7683 | 971.89 | 386.40 |
+| tt_100C_1v80 | 0.8075 | 494.43 | 33.90 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 2.0754 |
 | ss_100C_1v60 | 10.3112 |
 | ff_n40C_1v95 | 0.6808 |
+| tt_100C_1v80 | 81.6793 |
 
 ## Devices (schematic netlist)
 

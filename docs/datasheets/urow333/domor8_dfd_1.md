@@ -8,15 +8,15 @@ Size 27.84 x 3.33 um (58 sites of urow333_site), area 92.7072 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.05 |
-| A1 | input | signal | 2.06 |
-| A2 | input | signal | 2.06 |
-| A3 | input | signal | 2.06 |
-| A4 | input | signal | 2.06 |
-| A5 | input | signal | 2.06 |
-| A6 | input | signal | 2.06 |
-| A7 | input | signal | 2.05 |
-| CLK | input | clock | 5.89 |
+| A0 | input | signal | 2.04 |
+| A1 | input | signal | 2.07 |
+| A2 | input | signal | 2.07 |
+| A3 | input | signal | 2.07 |
+| A4 | input | signal | 2.07 |
+| A5 | input | signal | 2.07 |
+| A6 | input | signal | 2.07 |
+| A7 | input | signal | 2.04 |
+| CLK | input | clock | 5.98 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,18 +33,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 52.9 | - | 47.37 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 78.3 | - | 49.97 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 182.1 | - | 58.14 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 114.2 | - | 66.97 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 141.7 | - | 68.81 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 230.7 | - | 69.71 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 52.9 | - | 47.48 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 78.3 | - | 49.78 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 182.1 | - | 58.38 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 114.2 | - | 67.62 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 141.7 | - | 66.05 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 230.7 | - | 70.14 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 99.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 133.0 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 132.9 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 271.9 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 100.0 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 133.1 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 272.0 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 272.1 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 100.0 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 133.1 | - | - | - |
 | tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 272.1 | - | - | - |
@@ -61,26 +61,35 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 | tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 133.1 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 272.1 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 100.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 133.1 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 272.0 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 99.4 | - | 34.63 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 140.6 | - | 36.92 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 310.1 | - | 44.46 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 163.6 | - | 55.28 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 204.6 | - | 55.60 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 339.0 | - | 56.26 |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 133.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 272.1 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 99.4 | - | 34.67 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 140.6 | - | 37.18 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 310.2 | - | 44.58 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 163.6 | - | 54.04 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 204.6 | - | 56.21 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 339.1 | - | 55.95 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 147.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 195.5 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 404.2 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 29.9 | - | 62.85 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 48.5 | - | 65.54 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 124.3 | - | 75.13 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 86.4 | - | 78.16 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 106.8 | - | 80.96 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 171.9 | - | 81.00 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 195.6 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 404.4 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 29.9 | - | 62.74 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 48.5 | - | 65.42 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 124.2 | - | 75.03 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 86.4 | - | 77.56 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 106.8 | - | 78.33 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 171.9 | - | 78.32 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 75.9 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 101.8 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 205.0 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 101.7 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 204.9 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 59.1 | - | 50.39 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 84.4 | - | 53.08 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 181.6 | - | 62.83 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 113.6 | - | 70.93 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 143.5 | - | 69.72 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 242.0 | - | 73.72 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 97.9 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 126.6 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 235.3 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 1.1 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 51.0 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 87.6 | 83.6 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -34.8 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 78.1 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 158.9 | 94.8 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.3949 | 220.30 | 6.92 |
 | ss_100C_1v60 | 1.3422 | 79.72 | 9.03 |
 | ff_n40C_1v95 | 1.4386 | 371.75 | 5.36 |
+| tt_100C_1v80 | 1.3842 | 221.87 | 8.00 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.5343 |
 | ss_100C_1v60 | 8.2679 |
 | ff_n40C_1v95 | 0.4922 |
+| tt_100C_1v80 | 60.5271 |
 
 ## Devices (schematic netlist)
 

@@ -8,15 +8,15 @@ Size 20.16 x 3.33 um (42 sites of urow333_site), area 67.1328 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.02 |
-| A1 | input | signal | 2.05 |
-| A2 | input | signal | 2.05 |
-| A3 | input | signal | 2.05 |
-| A4 | input | signal | 2.05 |
-| A5 | input | signal | 2.05 |
-| A6 | input | signal | 2.04 |
-| A7 | input | signal | 2.02 |
-| CLK | input | clock | 1.54 |
+| A0 | input | signal | 2.05 |
+| A1 | input | signal | 2.08 |
+| A2 | input | signal | 2.08 |
+| A3 | input | signal | 2.08 |
+| A4 | input | signal | 2.08 |
+| A5 | input | signal | 2.08 |
+| A6 | input | signal | 2.08 |
+| A7 | input | signal | 2.06 |
+| CLK | input | clock | 1.55 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,14 +33,14 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 66.8 | - | 33.23 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 115.7 | - | 34.83 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 282.0 | - | 39.94 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 160.9 | - | 41.32 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 193.0 | - | 39.55 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 287.0 | - | 43.07 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 66.8 | - | 33.24 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 115.7 | - | 34.86 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 282.1 | - | 39.93 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 160.9 | - | 41.66 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 193.1 | - | 40.87 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 287.0 | - | 41.83 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 101.0 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 143.7 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 143.6 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 301.9 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 101.1 | - | - | - |
 | tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 143.8 | - | - | - |
@@ -61,26 +61,35 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 | tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 143.8 | - | - | - |
 | tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 302.1 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 101.2 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 143.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 302.3 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 110.0 | - | 24.30 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 179.7 | - | 25.72 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 441.3 | - | 30.30 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 230.3 | - | 33.70 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 277.0 | - | 33.78 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 417.2 | - | 34.62 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 145.7 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 143.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 302.2 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 110.1 | - | 24.32 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 179.7 | - | 25.76 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 441.4 | - | 30.70 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 230.4 | - | 34.20 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 277.0 | - | 33.42 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 417.2 | - | 34.56 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 145.8 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 205.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 437.7 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.2 | - | 42.93 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 71.5 | - | 44.22 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 185.9 | - | 49.44 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 126.4 | - | 46.46 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 151.1 | - | 46.75 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 221.2 | - | 47.69 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 437.6 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.2 | - | 42.86 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 71.5 | - | 44.79 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 185.8 | - | 49.44 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 126.4 | - | 46.77 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 151.2 | - | 47.05 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 221.2 | - | 48.14 |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 76.2 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 108.4 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 222.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 222.4 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 61.0 | - | 36.01 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 98.4 | - | 37.12 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 221.5 | - | 41.76 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 158.7 | - | 42.61 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 192.6 | - | 43.16 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 295.3 | - | 43.84 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 96.2 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 130.1 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 248.9 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 184.6 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 51.0 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 98.3 | 116.5 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | 225.7 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 72.1 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 117.3 | 132.2 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.3836 | 227.85 | 3.92 |
 | ss_100C_1v60 | 1.3228 | 76.99 | 4.99 |
 | ff_n40C_1v95 | 1.3900 | 393.53 | 3.06 |
+| tt_100C_1v80 | 1.3350 | 235.80 | 4.84 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.1851 |
 | ss_100C_1v60 | 5.9882 |
 | ff_n40C_1v95 | 0.4134 |
+| tt_100C_1v80 | 43.7024 |
 
 ## Devices (schematic netlist)
 

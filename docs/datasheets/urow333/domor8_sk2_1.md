@@ -8,15 +8,15 @@ Size 24.48 x 3.33 um (51 sites of urow333_site), area 81.5184 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.08 |
-| A1 | input | signal | 2.10 |
-| A2 | input | signal | 2.10 |
-| A3 | input | signal | 2.10 |
-| A4 | input | signal | 2.10 |
-| A5 | input | signal | 2.10 |
-| A6 | input | signal | 2.10 |
-| A7 | input | signal | 2.08 |
-| CLK | input | clock | 5.85 |
+| A0 | input | signal | 2.06 |
+| A1 | input | signal | 2.08 |
+| A2 | input | signal | 2.08 |
+| A3 | input | signal | 2.08 |
+| A4 | input | signal | 2.08 |
+| A5 | input | signal | 2.08 |
+| A6 | input | signal | 2.08 |
+| A7 | input | signal | 2.06 |
+| CLK | input | clock | 5.64 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,12 +33,12 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 51.0 | - | 44.39 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 74.6 | - | 45.90 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 164.6 | - | 50.12 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 117.3 | - | 69.13 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 144.6 | - | 71.52 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 233.4 | - | 72.00 |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 51.0 | - | 44.64 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 74.6 | - | 46.05 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 164.6 | - | 49.97 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 117.3 | - | 67.95 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 144.6 | - | 71.26 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 233.4 | - | 68.55 |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 103.8 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 137.8 | - | - | - |
 | tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 269.0 | - | - | - |
@@ -63,24 +63,33 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 | tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 103.9 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 137.9 | - | - | - |
 | tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 269.2 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 97.1 | - | 32.16 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 134.8 | - | 33.56 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 278.1 | - | 37.28 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 168.7 | - | 57.05 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 209.2 | - | 56.93 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 343.5 | - | 57.32 |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 97.1 | - | 32.31 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 134.8 | - | 33.51 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 278.0 | - | 37.11 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 168.7 | - | 54.45 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 209.2 | - | 56.24 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 343.6 | - | 56.66 |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 152.6 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 201.0 | - | - | - |
 | ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 389.7 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.0 | - | 58.95 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 45.4 | - | 60.47 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 111.2 | - | 65.36 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 88.5 | - | 78.23 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 108.7 | - | 79.88 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 173.7 | - | 81.85 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 78.6 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.0 | - | 58.77 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 45.3 | - | 60.66 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 111.2 | - | 65.45 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 88.5 | - | 78.27 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 108.7 | - | 78.37 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 173.7 | - | 80.18 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 78.5 | - | - | - |
 | ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 105.0 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 202.6 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 202.5 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 56.9 | - | 47.21 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 80.0 | - | 48.72 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 165.3 | - | 53.32 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 117.0 | - | 71.56 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 146.7 | - | 71.63 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 245.0 | - | 72.15 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 100.2 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 128.5 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 229.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,6 +106,9 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 125.3 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 46.3 |
 | ff_n40C_1v95 | CLK | min_pulse_width | CLK | 86.1 | 84.8 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -16.1 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 70.8 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 158.3 | 95.0 |
 
 A0's checks stand for all eight inputs (each drives the same PDN device).
 
@@ -109,6 +121,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.3713 | 219.63 | 7.33 |
 | ss_100C_1v60 | 1.3318 | 72.33 | 9.46 |
 | ff_n40C_1v95 | 1.3858 | 386.46 | 5.78 |
+| tt_100C_1v80 | 1.3300 | 221.55 | 8.40 |
 
 ## Leakage
 
@@ -117,6 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.5537 |
 | ss_100C_1v60 | 8.2846 |
 | ff_n40C_1v95 | 0.5150 |
+| tt_100C_1v80 | 60.5473 |
 
 ## Devices (schematic netlist)
 

@@ -8,9 +8,9 @@ Size 12.48 x 3.33 um (26 sites of urow333_site), area 41.5584 um^2.
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 15.82 |
-| GATE | input | signal | 4.52 |
-| SCE | input | signal | 4.51 |
+| CLK | input | clock | 15.51 |
+| GATE | input | signal | 4.95 |
+| SCE | input | signal | 4.93 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,15 +30,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.7 | 62.5 | 0.07 | 53.59 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.6 | 78.6 | 0.32 | 54.00 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.6 | 121.6 | 1.22 | 54.62 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.6 | 85.7 | 2.19 | 43.04 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.1 | 108.8 | 2.16 | 41.93 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.5 | 172.5 | 2.59 | 43.99 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 44.9 | 51.0 | -2.16 | 63.72 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.0 | 63.5 | -1.38 | 63.48 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.7 | 95.7 | -0.57 | 62.44 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.7 | 62.5 | 1.48 | 53.96 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.6 | 78.6 | 1.63 | 54.14 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.7 | 121.6 | 2.92 | 56.51 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.6 | 85.7 | 2.10 | 42.74 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.1 | 108.8 | 2.80 | 45.50 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.8 | 172.5 | 3.74 | 43.09 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 44.9 | 51.0 | -1.66 | 63.08 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.1 | 63.5 | -1.26 | 63.25 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.8 | 95.7 | -0.14 | 64.15 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 63.0 | 60.5 | 0.24 | 55.42 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 89.1 | 77.6 | 7.16 | 55.29 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 174.9 | 124.8 | 2.46 | 56.32 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -61,6 +64,11 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | ff_n40C_1v95 | GATE | hold_rising | CLK | -47.6 | -136.5 |
 | ff_n40C_1v95 | SCE | setup_rising | CLK | 125.3 | 151.8 |
 | ff_n40C_1v95 | SCE | hold_rising | CLK | -47.6 | -137.1 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 238.3 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 175.6 | 177.7 |
+| tt_100C_1v80 | GATE | hold_rising | CLK | -80.2 | -159.7 |
+| tt_100C_1v80 | SCE | setup_rising | CLK | 175.9 | 178.8 |
+| tt_100C_1v80 | SCE | hold_rising | CLK | -80.3 | -160.3 |
 
 ## Leakage
 
@@ -69,6 +77,7 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 | tt_025C_1v80 | 1.4544 |
 | ss_100C_1v60 | 7.5127 |
 | ff_n40C_1v95 | 0.5793 |
+| tt_100C_1v80 | 51.8992 |
 
 ## Devices (schematic netlist)
 

@@ -24,6 +24,7 @@ No signal pins: the cell serves the row (wells, rails, fill or decoupling).
 | tt_025C_1v80 | 0.0032 |
 | ss_100C_1v60 | 0.0026 |
 | ff_n40C_1v95 | 0.0038 |
+| tt_100C_1v80 | 0.0032 |
 
 ## Devices (schematic netlist)
 
