@@ -5,8 +5,8 @@
     .venv/bin/python -m urowlift.datasheet
 
 Every cell of both libraries (urow272, urow333) at every corner of
-`char/corners.yaml` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80,
-ss_n40C_1v60), from the extracted netlists with C (`build/<lib>/ext/`),
+`char/corners.yaml` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80),
+from the extracted netlists with C (`build/<lib>/ext/`),
 whatever their sizes are when `make lib` runs.
 
 ## Corners
@@ -18,6 +18,20 @@ datasheets and the tests take the corners from there, and other code (the
 blocks' timing report) should too. tests/test_corners.py checks that every
 corner has a committed Liberty per library with the listed voltage and
 temperature (planted fault: a changed supply in a copy of the list).
+
+ss_n40C_1v60 (ss, 1.60 V, -40 C), the cold slow corner issue 16 asks for, is
+not listed yet: its session stops at urow272 domor8_k3_1's constraint circuit
+(slot 208, the first with a delay criterion) because X never rises in the
+reference run there (`build/char/ss_n40C_1v60/char.log`); the other cells
+got that far (`make lib` run of 2026-12-16). Once the cell evaluates at that
+corner, add the line back to `char/corners.yaml` and run `make lib`.
+
+`make lib` with five corners on the shared machine (load about 30 on 8
+cores, five corner processes): 34 min 52 s wall, 60 min 11 s CPU in all
+(`time make lib`), about 12 min CPU a corner for both libraries: on 2 idle
+cores that is about 24 min for four corners and 30 min for five, over the
+15 min target. `python -m urowlift.characterize` now prints each corner's
+ngspice CPU seconds and the 2-core figure they give.
 
 ## What is characterised
 
