@@ -329,3 +329,30 @@ def test_cut_model_file_of_another_corner_is_caught(tmp_path):
     cut = models.write("ff", tmp_path / "models_ff.spice")
     full = _inverter_edge(tmp_path, f".lib {models.combined() / 'sky130.lib.spice'} tt", 1.8)
     assert _inverter_edge(tmp_path, f".include {cut}", 1.8) != full
+
+
+def test_corner_parts_renumber_to_the_whole_plan():
+    """make lib runs each corner as characterize.PARTS sessions; the clocked cells'
+    figures come back by slot and must land on the slots the Liberty writer's Plan
+    gives the same (cell, role, loop).  Planted fault: the parts' numbers kept as
+    they are put figures on the wrong cells."""
+    from urowlift import characterize as C, char_seq
+    names = ["dlxtp_1", "dlclkp_1", "dfxtp_1", "inv_1"]
+    cells = [C.classify(lib, n, ROOT / "build" / "char" / "models" / f"{lib}__{n}")
+             for lib in C.LIBS for n in names]
+    split = C.parts_of(cells, 2)
+    assert all(split) and sum(map(len, split)) == len(cells)
+    for part in split:       # a cell and its twin in the other library share a part
+        assert {ci.name for ci in part if ci.lib == "urow272"} == {ci.name for ci in part if ci.lib == "urow333"}
+
+    def fake(part):
+        plan = char_seq.Plan(part, 1.8)
+        return {"arcs": {}, "leak": {}, "notes": [], "seconds": 1.0, "cpu": 1.0,
+                "seq": {"delay": {n: (s[0].full, s[1], s[2]) for n, s in enumerate(plan.slots)}}}
+    merged = C.merge_parts(cells, 1.8, [(p, fake(p)) for p in split])
+    whole = char_seq.Plan(cells, 1.8)
+    assert merged["seq"]["delay"] == {n: (s[0].full, s[1], s[2]) for n, s in enumerate(whole.slots)}
+    kept = {}
+    for p in split:
+        kept.update(fake(p)["seq"]["delay"])
+    assert kept != merged["seq"]["delay"]

@@ -24,6 +24,7 @@ internal power per pin and sense, leakage per input state.
 from __future__ import annotations
 
 import argparse
+import os
 import re
 import resource
 import sys
@@ -168,25 +169,11 @@ def _delay_measures(i: str, y: str, inv: bool, v: float, tend: float, si: int, l
         f"echo \"R {i} {si} {li} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&qa1 $&qa2 $&il\""]
 
 
-def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps = FAST,
-               points: set | None = None, cpoints: set | None = None) -> tuple[str, char_seq.Plan]:
-    """The session's deck: the logic cells' circuit with the control script that also
-    loads the clocked cells' circuits (char_seq) one after the other."""
-    benches = {}
-    for ci in cells:
-        if ci.kind == "skip":
-            continue
-        c = signoff_cell(ci.lib, ci.name)
-        sub = read_subckt(ci.ext or c.out("ext", ".spice"), c.full)
-        bench, ports = _bench_netlist(sub, work)
-        bench.write_text(merge_parallel(bench.read_text(), MERGE_SYMMETRIC))
-        benches[ci.full] = (sub.name, ports, bench.name)
-    head = [models.lib_line(corner.name, work, [work / b[2] for b in benches.values()]),
-            f".temp {corner.temp}", ".option rshunt=1e12", steps.option_line()]
-    lines = [f"* urowlift characterize {corner.name}", *head]
-    plan = char_seq.Plan(cells, corner.vdd, steps, points, cpoints)
-    cells = [ci for ci in cells if ci.kind in ("comb1", "comb", "tie", "phys")]
-    lines += [f".include {benches[ci.full][2]}" for ci in cells]
+def _logic_circuit(cells: list[CellInfo], benches: dict, corner: Corner, steps: Steps,
+                   plan: "char_seq.Plan", points: set | None) -> tuple[list[str], list[str]]:
+    """The netlist of some logic cells (each arc of a multi-input cell an instance of its
+    own) and the control lines of their delay grid and leakage states."""
+    lines: list[str] = []
     v = corner.vdd
     timed = []          # (instance, drive, output node, inverting): one swept input each
     for ci in cells:
@@ -223,7 +210,7 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps =
             for p in ci.outputs:
                 lines.append(f"Cl_{i}_{p} out_{i}_{p} 0 1f")
     tend = T_RISE + 2 * EDGE_WINDOW
-    ctl = [".control", "set noaskquit", "option numdgt=8"]
+    ctl = []
     saves = [x for i, _, y, _, _ in timed for x in (f"v(in_{i})", f"v({y})", f"i(vdd_{i})", f"i(vin_{i})")]
     saves += [f"i(vdd_{ci.full})" for ci in cells if ci.kind not in ("comb1", "comb")]
     ctl += ["save " + " ".join(saves[k:k + 16]) for k in range(0, len(saves), 16)]
@@ -263,6 +250,46 @@ def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps =
                 ctl.append(f"let lk = i(vdd_{ci.full})")
                 ctl.append(f"echo \"L {ci.full} {state} $&lk\"")
         ctl.append("destroy all")
+    return lines, ctl
+
+
+def build_deck(cells: list[CellInfo], corner: Corner, work: Path, steps: Steps = FAST,
+               points: set | None = None, cpoints: set | None = None) -> tuple[str, char_seq.Plan]:
+    """The session's deck: the logic cells' circuit with the control script that also
+    loads the clocked cells' circuits (char_seq) one after the other."""
+    benches = {}
+    for ci in cells:
+        if ci.kind == "skip":
+            continue
+        c = signoff_cell(ci.lib, ci.name)
+        sub = read_subckt(ci.ext or c.out("ext", ".spice"), c.full)
+        bench, ports = _bench_netlist(sub, work)
+        bench.write_text(merge_parallel(bench.read_text(), MERGE_SYMMETRIC))
+        benches[ci.full] = (sub.name, ports, bench.name)
+    head = [models.lib_line(corner.name, work, [work / b[2] for b in benches.values()]),
+            f".temp {corner.temp}", ".option rshunt=1e12", steps.option_line()]
+    lines = [f"* urowlift characterize {corner.name}", *head,
+             # the deck's own circuit is a placeholder: every cell's circuit is loaded
+             # from its file by the control script, run and freed (remcirc)
+             "Vplaceholder urowlift_placeholder 0 0", "Rplaceholder urowlift_placeholder 0 1"]
+    plan = char_seq.Plan(cells, corner.vdd, steps, points, cpoints)
+    cells = [ci for ci in cells if ci.kind in ("comb1", "comb", "tie", "phys")]
+    ctl = [".control", "set noaskquit", "option numdgt=8"]
+    # One circuit per logic cell (the tie and physical cells together in one): a
+    # transient evaluates every device of its circuit at every time point any part of
+    # it needs, and one circuit of every cell's arcs (some 1500 instances in a full
+    # library) took minutes per grid point where the cells alone take seconds.
+    groups = [[ci] for ci in cells if ci.kind in ("comb1", "comb")]
+    other = [ci for ci in cells if ci.kind in ("tie", "phys")]
+    if other:
+        groups.append(other)
+    for g in groups:
+        name = "logic_" + g[0].full if len(g) == 1 else "logic_tie_phys"
+        body, gctl = _logic_circuit(g, benches, corner, steps, plan, points)
+        (work / f"{name}.cir").write_text("\n".join(
+            [f"* urowlift characterize: {name}", *head,
+             *[f".include {benches[ci.full][2]}" for ci in g], *body, ".end"]) + "\n")
+        ctl += [f"source {name}.cir", *gctl, "remcirc"]
     ctl += plan.circuit_files(head, lambda ci: benches[ci.full][:2],
                               lambda ci: f".include {benches[ci.full][2]}", work)
     ctl += ["echo \"P done\""]
@@ -619,13 +646,49 @@ def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
     return narcs, ncons
 
 
+# Each corner's cells run as PARTS sessions (cells by name, round robin: a cell's
+# twin in the other library stays in its session and seeds its searches).  The number
+# is fixed, not the core count: cells of one session share their time points, so the
+# split is part of what the Liberty says and must not change with the machine.
+PARTS = 3
+
+
+def parts_of(cells: list[CellInfo], parts: int = PARTS) -> list[list[CellInfo]]:
+    names = sorted({ci.name for ci in cells})
+    part = {n: i % parts for i, n in enumerate(names)}
+    return [[ci for ci in cells if part[ci.name] == k] for k in range(parts)]
+
+
 def _corner_job(args):
-    corner_name, cells, reuse = args
+    corner_name, k, cells, reuse = args
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    res = run_corner(corner_name, cells, reuse_log=reuse)
+    res = run_corner(corner_name, cells, work=ROOT / "build" / "char" / corner_name / f"part{k}",
+                     reuse_log=reuse)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     res["cpu"] = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime    # ngspice's CPU seconds
-    return corner_name, res
+    return corner_name, k, res
+
+
+def merge_parts(cells: list[CellInfo], vdd: float, parts: list[tuple[list[CellInfo], dict]]) -> dict:
+    """One corner's results from its parts' sessions: the clocked cells' figures are
+    kept by slot, and a part's slot numbers are renumbered as the whole corner's Plan
+    (the one the Liberty writer makes) numbers them."""
+    whole = char_seq.Plan(cells, vdd)
+    index = {(s[0].full, s[1], s[2]): n for n, s in enumerate(whole.slots)}
+    out: dict = {"arcs": {}, "leak": {}, "notes": [], "seconds": 0.0, "cpu": 0.0,
+                 "seq": {"delay": {}, "leak": {}, "cons": {}, "ung": {}, "share": {}}}
+    for part_cells, res in parts:
+        plan = char_seq.Plan(part_cells, vdd)
+        out["arcs"].update(res["arcs"])
+        out["leak"].update(res["leak"])
+        for kind, d in res["seq"].items():
+            for n, v in d.items():
+                s = plan.slots[n]
+                out["seq"].setdefault(kind, {})[index[(s[0].full, s[1], s[2])]] = v
+        out["notes"] += res["notes"]
+        out["seconds"] = max(out["seconds"], res["seconds"])
+        out["cpu"] += res["cpu"]
+    return out
 
 
 def main(argv=None) -> int:
@@ -643,8 +706,14 @@ def main(argv=None) -> int:
     for ci in cells:
         if ci.kind == "skip":
             print(f"skip {ci.full}: {ci.note}", file=sys.stderr)
-    with ProcessPoolExecutor(len(corners)) as ex:
-        results = dict(ex.map(_corner_job, [(c, cells, a.reuse_logs) for c in corners]))
+    split = parts_of(cells)
+    jobs = [(c, k, part, a.reuse_logs) for c in corners for k, part in enumerate(split) if part]
+    # the slow corners' parts first: the pool then ends with the short ones
+    jobs.sort(key=lambda j: (CORNERS[j[0]].name != "ss", j[0], j[1]))
+    with ProcessPoolExecutor(min(len(jobs), len(os.sched_getaffinity(0)))) as ex:
+        done = list(ex.map(_corner_job, jobs))
+    results = {c: merge_parts(cells, CORNERS[c].vdd, [(split[k], r) for cc, k, r in done if cc == c])
+               for c in corners}
     narcs, ncons = count_arcs(cells)
     for corner_name, res in results.items():
         for lib in LIBS:
