@@ -6,6 +6,8 @@
 A spec gives the cell's stages as `sg_cell` takes them (cells/common/gates.tcl):
     ["gate", OUT, PDN, F, WN, WP]     PDN: nested ["s"|"p", ...] lists of inputs, from OUT
                                       (first) to VGND; the pull-up is its dual
+    ["gate", OUT, PDN, F, WN, WP, C]  C copies of that network side by side, each with its
+                                      own internal nodes (the drive-2 complex gates)
     ["inv", OUT, IN, NF, WN, WP, NFN]  an inverting stage (NFN: fingers with an nfet)
 The devices below follow the same rules as gates.tcl (sg_devices, sg_dual), so the
 schematic and the layout are made from the same numbers; LVS (make lvs) proves they agree.
@@ -72,10 +74,16 @@ def devices(spec: dict) -> list[tuple[str, str, float, str, str, str, str]]:
     d = []
     for si, st in enumerate(spec["stages"]):
         if st[0] == "gate":
-            _, out, pdn, f, wn, wp = st
+            _, out, pdn, f, wn, wp, *rest = st
+            copies = rest[0] if rest else 1
             pre = f"s{si}" if len(spec["stages"]) > 1 else ""
-            dn = net_devices(pdn, out, "VGND", f"{pre}m", [0])
-            dp = net_devices(dual(pdn), out, "VPWR", f"{pre}n", [0])
+            # copies > 1: that many copies of the network, each with its own
+            # internal nodes (counted on, as sg_plan1 in gates.tcl)
+            cn, cp = [0], [0]
+            dn, dp = [], []
+            for _c in range(copies):
+                dn += net_devices(pdn, out, "VGND", f"{pre}m", cn)
+                dp += net_devices(dual(pdn), out, "VPWR", f"{pre}n", cp)
             for k, (g, a, b) in enumerate(dn):
                 d.append((f"MN{si}_{k}", N, w(f * wn), g, a, b, "VNB"))
             for k, (g, a, b) in enumerate(dp):

@@ -188,11 +188,11 @@ proc sg_israil {net} { return [expr {$net eq "VGND" || $net eq "VPWR"}] }
 
 # Plan one gate stage: returns a dict with the chosen trail, end widths,
 # gate and column x (relative to column 0 = 0) and met1 routes.
-proc sg_plan {out pdn f wn wp first outright {egap 0.0}} {
+proc sg_plan {out pdn f wn wp first outright {egap 0.0} {copies 1}} {
     global sg sg_pcache
-    set key [list $out $pdn $f $wn $wp $first $outright $sg(wide) $sg(xshift) $egap]
+    set key [list $out $pdn $f $wn $wp $first $outright $sg(wide) $sg(xshift) $egap $copies]
     if {![info exists sg_pcache($key)]} {
-        set sg_pcache($key) [sg_plan1 $out $pdn $f $wn $wp $first $outright $egap]
+        set sg_pcache($key) [sg_plan1 $out $pdn $f $wn $wp $first $outright $egap $copies]
     }
     return $sg_pcache($key)
 }
@@ -200,16 +200,20 @@ proc sg_plan {out pdn f wn wp first outright {egap 0.0}} {
 # outright: the output feeds the next stage's input pad (an sc_stage at
 # 0.54 + egap right of the last column): through the mid li1 track from an
 # output column at the right end, or on met1.
-proc sg_plan1 {out pdn f wn wp first outright egap} {
+proc sg_plan1 {out pdn f wn wp first outright egap {copies 1}} {
     global sg sg_cnt
     array unset sg_cnt
-    set dn [sg_devices $pdn $out VGND m]
-    set dp [sg_devices [sg_dual $pdn] $out VPWR n]
-    # pair each input's nfet with its pfet (the dual's order differs)
-    foreach b $dp { set pdev([lindex $b 0]) $b }
     set devN {}; set devP {}
-    foreach a $dn {
-        for {set k 0} {$k < $f} {incr k} { lappend devN $a; lappend devP $pdev([lindex $a 0]) }
+    # copies > 1: that many copies of the network side by side, each with
+    # its own internal nodes (m1.. and n1.. counted on across the copies)
+    for {set cp 0} {$cp < $copies} {incr cp} {
+        set dn [sg_devices $pdn $out VGND m]
+        set dp [sg_devices [sg_dual $pdn] $out VPWR n]
+        # pair each input's nfet with its pfet (the dual's order differs)
+        foreach b $dp { set pdev([lindex $b 0]) $b }
+        foreach a $dn {
+            for {set k 0} {$k < $f} {incr k} { lappend devN $a; lappend devP $pdev([lindex $a 0]) }
+        }
     }
     array set g [sg_ygeom $wn $wp]
     set trails [sg_trails $devN $devP $first 200]
@@ -217,6 +221,7 @@ proc sg_plan1 {out pdn f wn wp first outright egap} {
     # narrowest first (wide ends cost width), then li1 for the output, then
     # least met1; li1 crossings inside with met1 on to the next stage last
     set best ""
+    set alts {}
     foreach modes [expr {$outright ? {{li none} {limet}} : {{li none}}}] {
     if {$best ne ""} break
     foreach {wl wr} {0 0 1 0 0 1 1 1} {
@@ -251,9 +256,14 @@ proc sg_plan1 {out pdn f wn wp first outright egap} {
                 # the output crosses the gap on li1 in every column that has it
                 # on both sides and room (li), or only on met1 (none)
                 foreach xm $modes {
-                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright $egap g]
+                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright $egap g [expr {$copies > 1}]]
                     if {$p eq ""} continue
                     set cost [expr {($xm eq "li" ? 0.0 : 2.0) + [dict get $p m1len]}]
+                    if {$copies > 1} {
+                        # every routable layout is kept: sg_cell picks the one
+                        # whose pins sit best on the site centres
+                        lappend alts [list [expr {[dict get $p width] * 100 + $cost}] [dict merge $p [dict create ins $ins cN $cN cP $cP wl $wl wr $wr]]]
+                    }
                     if {$cost < $bestcost} {
                         set bestcost $cost
                         set best [dict merge $p [dict create ins $ins cN $cN cP $cP wl $wl wr $wr]]
@@ -261,19 +271,29 @@ proc sg_plan1 {out pdn f wn wp first outright egap} {
                 }
             }
         }
-        if {$best ne ""} break
+        if {$best ne "" && $copies == 1} break
     }
     }
     if {$best eq ""} { error "no routable layout for $pdn x$f" }
     dict set best wn $wn
     dict set best wp $wp
     dict set best out $out
+    if {$copies > 1} {
+        set al {}
+        # the 120 narrowest, with least met1
+        foreach a [lrange [lsort -real -index 0 $alts] 0 119] {
+            set q [lindex $a 1]
+            dict set q wn $wn; dict set q wp $wp; dict set q out $out
+            lappend al $q
+        }
+        dict set best alts $al
+    }
     return $best
 }
 
 # Columns' x, pads, contacts and met1 routes for one trail, pad choice and
 # output column; "" when it does not fit (li.3 or m1.2).
-proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
+proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname {anytrack 0}} {
     global sg
     upvar $gname g
     set G [llength $ins]
@@ -356,7 +376,9 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
     set choices [list {}]
     foreach net $nets {
         set isin [dict exists $npads $net]
-        set tracks [expr {$isin ? "MID" : "NL PL PH"}]
+        # (anytrack: an input may also leave its pads on met1 for a track
+        # above or below them)
+        set tracks [expr {$isin ? ($anytrack ? "MID NL PL PH" : "MID") : "NL PL PH"}]
         set nc {}
         foreach ch $choices { foreach t $tracks { lappend nc [concat $ch [list $t]] } }
         set choices $nc
@@ -608,10 +630,12 @@ proc sg_layout {stages egap} {
         set prev [expr {$k > 0 ? [lindex $stages [expr {$k - 1}] 0] : ""}]
         set next [expr {$k < $ns - 1 ? [lindex $stages [expr {$k + 1}] 0] : ""}]
         if {$kind eq "gate"} {
-            lassign $st _ out pdn f wn wp
+            lassign $st _ out pdn f wn wp copies
+            if {$copies eq ""} { set copies 1 }
             set first ""
             if {$prev eq "inv"} { set first [lindex $stages [expr {$k - 1}] 1] }
-            set p [sg_plan $out $pdn $f $wn $wp $first [expr {$next ne ""}] $egap]
+            set p [sg_plan $out $pdn $f $wn $wp $first [expr {$next ne ""}] $egap $copies]
+            if {[dict exists $p alts] && [info exists sg(alt)]} { set p [lindex [dict get $p alts] $sg(alt)] }
             if {$k > 0} {
                 # from the inverter's last column: diffusion 0.145 + difftap.3 + 0.125
                 set x [sg_g [expr {$x + 0.145 + 0.27 + 0.125 + $egap}]]
@@ -674,17 +698,35 @@ proc sg_cell {name ports stages} {
     # (a wider gap between stages is free where the cell has room: the mid
     # li1 track spans it)
     set egaps [expr {$ns > 1 ? {0.0 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.2} : {0.0}}]
+    # a gate of several copies: every routable layout of it (sg_plan1's alts)
+    set nalt 0
+    foreach st $stages {
+        if {[lindex $st 0] eq "gate" && [lindex $st 6] ne "" && [lindex $st 6] > 1} {
+            set sg(xshift) 0.05
+            set sg(wide) 0.39
+            lassign $st _ out pdn f wn wp copies
+            set nalt [llength [dict get [sg_plan $out $pdn $f $wn $wp "" 0 0.0 $copies] alts]]
+        }
+    }
     foreach xs {0.05 0.03 0.0} {
         set sg(xshift) $xs
         set sg(wide) [expr {0.34 + $xs}]
         foreach eg $egaps {
-            set L [sg_layout $stages $eg]
+          for {set ai 0} {$ai < max(1, $nalt)} {incr ai} {
+            if {$nalt} { set sg(alt) $ai } else { unset -nocomplain sg(alt) }
+            if {$nalt} {
+                if {[catch {set L [sg_layout $stages $eg]}]} continue
+            } else {
+                set L [sg_layout $stages $eg]
+            }
             if {$best eq "" || [dict get $L nsites] < [dict get $best nsites] ||
                 ([dict get $L nsites] == [dict get $best nsites] && [dict get $L cost] < [dict get $best cost] - 1e-9)} {
-                set best [dict merge $L [dict create xs $xs eg $eg]]
+                set best [dict merge $L [dict create xs $xs eg $eg alt $ai]]
             }
+          }
         }
     }
+    if {$nalt} { set sg(alt) [dict get $best alt] }
     set sg(xshift) [dict get $best xs]
     set sg(wide) [expr {0.34 + $sg(xshift)}]
     set plans [dict get $best plans]
