@@ -181,6 +181,9 @@ proc sg_ygeom {wn wp} {
     set g(t,MID) $row(mid_li_y0)
     set g(t,PL) [expr {$g(pc0) - 0.08}]
     set g(t,PH) [expr {$row(h) - $row(rail_m1) - 0.14 - 0.03 - 0.17}]
+    # NL2: a met1 line 0.14 wide (no contacts) m1.2 above NL, for inputs
+    # that leave their pads by stubs (gates of several copies only)
+    set g(t,NL2) [expr {$g(t,NL) + 0.2 + 0.14 + 0.03}]
     return [array get g]
 }
 
@@ -255,8 +258,18 @@ proc sg_plan1 {out pdn f wn wp first outright egap {copies 1}} {
             foreach cb $combos {
                 # the output crosses the gap on li1 in every column that has it
                 # on both sides and room (li), or only on met1 (none)
+                # several copies: also with the output crossing in an inner
+                # column, its neighbouring gates sg(pitch) from it
+                set wms {{}}
+                if {$copies > 1} {
+                    for {set c 1} {$c < $G} {incr c} {
+                        if {[lindex $cN $c] eq $out && [lindex $cP $c] eq $out} { lappend wms $c }
+                    }
+                }
                 foreach xm $modes {
-                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright $egap g [expr {$copies > 1}]]
+                  foreach wm $wms {
+                    if {$wm ne "" && $xm ne "li"} continue
+                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright $egap g [expr {$copies > 1}] $wm]
                     if {$p eq ""} continue
                     set cost [expr {($xm eq "li" ? 0.0 : 2.0) + [dict get $p m1len]}]
                     if {$copies > 1} {
@@ -268,6 +281,7 @@ proc sg_plan1 {out pdn f wn wp first outright egap {copies 1}} {
                         set bestcost $cost
                         set best [dict merge $p [dict create ins $ins cN $cN cP $cP wl $wl wr $wr]]
                     }
+                  }
                 }
             }
         }
@@ -293,15 +307,26 @@ proc sg_plan1 {out pdn f wn wp first outright egap {copies 1}} {
 
 # Columns' x, pads, contacts and met1 routes for one trail, pad choice and
 # output column; "" when it does not fit (li.3 or m1.2).
-proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname {anytrack 0}} {
+proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname {anytrack 0} {wm ""}} {
     global sg
     upvar $gname g
     set G [llength $ins]
     set gx {}
     set x0 [expr {$wl ? $sg(wide) : $sg(end)}]
-    for {set k 0} {$k < $G} {incr k} { lappend gx [sg_g [expr {$x0 + $k * $sg(pitch)}]] }
+    # wm: an inner column with its gates sg(pitch) away (an output crossing;
+    # the pads beside it then sit a track from it on either row)
+    set dw $sg(pitch)
+    for {set k 0} {$k < $G} {incr k} {
+        lappend gx [sg_g [expr {$x0 + $k * $sg(pitch) + ($wm ne "" && $k >= $wm ? $dw : 0.0)}]]
+    }
     set cx [list 0.0]
-    for {set k 1} {$k < $G} {incr k} { lappend cx [sg_g [expr {[lindex $gx $k] - $sg(pitch) / 2.0}]] }
+    for {set k 1} {$k < $G} {incr k} {
+        if {$k eq $wm} {
+            lappend cx [sg_g [expr {[lindex $gx $k] - $sg(pitch)}]]
+        } else {
+            lappend cx [sg_g [expr {[lindex $gx $k] - $sg(pitch) / 2.0}]]
+        }
+    }
     lappend cx [sg_g [expr {[lindex $gx end] + ($wr ? $sg(wide) : $sg(end))}]]
     # pads: {in x first last}; li1 0.17 wide, a crossing li1 column keeps
     # li.3 (and a pad widens towards it by sg(xshift) where it is at 0.34 + xshift)
@@ -362,7 +387,13 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname {anyt
     set npads [dict create]
     foreach pd $pads {
         lassign $pd in x
-        lappend keep [list $in [expr {$x - 0.085}] $g(pad0) [expr {$x + 0.085}] $g(pad1)]
+        if {$anytrack} {
+            # (several copies: kept clear is the met1 of a router's contact
+            # on the pad, as the MID track's)
+            lappend keep [list $in [expr {$x - 0.085}] [expr {$g(t,MID) - 0.03}] [expr {$x + 0.085}] [expr {$g(t,MID) + 0.2}]]
+        } else {
+            lappend keep [list $in [expr {$x - 0.085}] $g(pad0) [expr {$x + 0.085}] $g(pad1)]
+        }
         dict lappend npads $in $x
     }
     dict for {in xl} $npads {
@@ -378,7 +409,7 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname {anyt
         set isin [dict exists $npads $net]
         # (anytrack: an input may also leave its pads on met1 for a track
         # above or below them)
-        set tracks [expr {$isin ? ($anytrack ? "MID NL PL PH" : "MID") : "NL PL PH"}]
+        set tracks [expr {$isin ? ($anytrack ? "MID NL NL2 PL PH" : "MID") : "NL PL PH"}]
         set nc {}
         foreach ch $choices { foreach t $tracks { lappend nc [concat $ch [list $t]] } }
         set choices $nc
@@ -409,7 +440,13 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname {anyt
             }
             set xa [tcl::mathfunc::min {*}$xs]
             set xb [tcl::mathfunc::max {*}$xs]
-            lappend rects [list $net [expr {$xa - 0.145}] [expr {$ty - 0.03}] [expr {$xb + 0.145}] [expr {$ty + 0.2}]]
+            if {$t eq "NL2"} {
+                # no contact on it: 0.14 wide (NL preferred where it is free)
+                set len [expr {$len + 2.0}]
+                lappend rects [list $net [expr {$xa - 0.115}] [expr {$ty - 0.03}] [expr {$xb + 0.115}] [expr {$ty + 0.11}]]
+            } else {
+                lappend rects [list $net [expr {$xa - 0.145}] [expr {$ty - 0.03}] [expr {$xb + 0.145}] [expr {$ty + 0.2}]]
+            }
             set len [expr {$len + $xb - $xa}]
         }
         if {[sg_clash [concat $rects $keep]]} continue
@@ -435,6 +472,16 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname {anyt
         dict set best xc [lindex $xcs 0]
     }
     dict set best width [lindex $cx end]
+    if {$anytrack && [dict get $best xc] > 0 && [dict get $best xc] < $G} {
+        # an inner crossing: the output pin goes on an end column of the
+        # output (its li1 reaches out towards the cell edge)
+        foreach {c side} [list $G n $G p 0 n 0 p] {
+            if {[lindex [expr {$side eq "n" ? $cN : $cP}] $c] eq $out} {
+                dict set best pinc [list $c $side]
+                break
+            }
+        }
+    }
     return $best
 }
 
@@ -674,7 +721,12 @@ proc sg_layout {stages egap} {
                 lappend apins [list [expr {[lindex $pd 1] + $x0}] $el $er]
             }
             set G [llength [dict get $p gx]]
-            if {$xc >= 0 && $k == $ns - 1} {
+            if {[dict exists $p pinc] && $k == $ns - 1} {
+                set pc [lindex [dict get $p pinc] 0]
+                set sl [expr {$pc == 0 ? $sg(oslack) : 0}]
+                set sr [expr {$pc == $G ? $sg(oslack) : 0}]
+                lappend apins [list [expr {[lindex [dict get $p cx] $pc] + $x0}] $sl $sr]
+            } elseif {$xc >= 0 && $k == $ns - 1} {
                 set sl [expr {$xc == 0 ? $sg(oslack) : 0}]
                 set sr [expr {$xc == $G ? $sg(oslack) : 0}]
                 lappend apins [list [expr {[lindex [dict get $p cx] $xc] + $x0}] $sl $sr]
@@ -750,7 +802,19 @@ proc sg_cell {name ports stages} {
                 if {![dict exists $pins $in]} { dict set pins $in [list [sg_g [expr {[lindex $pd 1] + $x0}]] [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]] }
             }
             set xc [dict get $p xc]
-            if {$xc >= 0} {
+            if {[dict exists $p pinc] && $last} {
+                # the output pin on an end column's contact, its li1 reaching out
+                lassign [dict get $p pinc] pc side
+                array set g [sg_ygeom [dict get $p wn] [dict get $p wp]]
+                set xo [sg_g [expr {[lindex [dict get $p cx] $pc] + $x0}]]
+                set yo [sg_g [expr {$side eq "n" ? ($g(nc0d) + $g(nc1)) / 2.0 : ($g(pc0) + $g(pc1d)) / 2.0}]]
+                dict set pins [lindex $st 1] [list $xo $yo]
+                if {$pc} {
+                    sr locali $xo [expr {$yo - 0.085}] [expr {$xo + 0.085 + $sg(oslack)}] [expr {$yo + 0.085}]
+                } else {
+                    sr locali [expr {$xo - 0.085 - $sg(oslack)}] [expr {$yo - 0.085}] $xo [expr {$yo + 0.085}]
+                }
+            } elseif {$xc >= 0} {
                 set xo [sg_g [expr {[lindex [dict get $p cx] $xc] + $x0}]]
                 dict set pins [lindex $st 1] [list $xo [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]]
                 if {$last && ($xc == 0 || $xc == [llength [dict get $p gx]])} {

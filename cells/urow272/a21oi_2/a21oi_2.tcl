@@ -1,0 +1,5 @@
+# urow272__a21oi_2: Y = !((A1 & A2) | B1)
+# static CMOS, cells/common/gates.tcl
+# Written by cells/gen_gates.py from cells/gates.json.
+# Ports (schematic order): A1 A2 B1 VGND VNB VPB VPWR Y
+sg_cell urow272__a21oi_2 {A1 A2 B1 VGND VNB VPB VPWR Y} {{gate Y {p {s A1 A2} B1} 1 0.45 1.0 2}}
