@@ -1,0 +1,5 @@
+# urow272__nand4_2: Y = !(A & B & C & D)
+# static CMOS, cells/common/gates.tcl
+# Written by cells/gen_gates.py from cells/gates.json.
+# Ports (schematic order): A B C D VGND VNB VPB VPWR Y
+sg_cell urow272__nand4_2 {A B C D VGND VNB VPB VPWR Y} {{gate Y {s A B C D} 1 0.55 1.0 2}}

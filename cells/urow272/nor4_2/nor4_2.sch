@@ -1,0 +1,97 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {urow272__nor4_2: Y = !(A | B | C | D)} 0 -400 0 0 0.4 0.4 {}
+T {written by cells/gen_gates.py from cells/gates.json} 0 -360 0 0 0.25 0.25 {}
+C {ipin.sym} 0 -300 0 0 {name=p1 lab=A}
+C {ipin.sym} 0 -270 0 0 {name=p2 lab=B}
+C {ipin.sym} 0 -240 0 0 {name=p3 lab=C}
+C {ipin.sym} 0 -210 0 0 {name=p4 lab=D}
+C {iopin.sym} 0 -180 0 0 {name=p5 lab=VGND}
+C {iopin.sym} 0 -150 0 0 {name=p6 lab=VNB}
+C {iopin.sym} 0 -120 0 0 {name=p7 lab=VPB}
+C {iopin.sym} 0 -90 0 0 {name=p8 lab=VPWR}
+C {opin.sym} 0 -60 0 0 {name=p9 lab=Y}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MN0_0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 -120 0 0 {name=lMN0_0g lab=A}
+C {lab_pin.sym} 220 -150 0 1 {name=lMN0_0d lab=Y}
+C {lab_pin.sym} 220 -90 0 1 {name=lMN0_0s lab=VGND}
+C {lab_pin.sym} 220 -120 0 1 {name=lMN0_0b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MN0_1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 -120 0 0 {name=lMN0_1g lab=B}
+C {lab_pin.sym} 420 -150 0 1 {name=lMN0_1d lab=Y}
+C {lab_pin.sym} 420 -90 0 1 {name=lMN0_1s lab=VGND}
+C {lab_pin.sym} 420 -120 0 1 {name=lMN0_1b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -120 0 0 {name=MN0_2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -120 0 0 {name=lMN0_2g lab=C}
+C {lab_pin.sym} 620 -150 0 1 {name=lMN0_2d lab=Y}
+C {lab_pin.sym} 620 -90 0 1 {name=lMN0_2s lab=VGND}
+C {lab_pin.sym} 620 -120 0 1 {name=lMN0_2b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -120 0 0 {name=MN0_3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 -120 0 0 {name=lMN0_3g lab=D}
+C {lab_pin.sym} 820 -150 0 1 {name=lMN0_3d lab=Y}
+C {lab_pin.sym} 820 -90 0 1 {name=lMN0_3s lab=VGND}
+C {lab_pin.sym} 820 -120 0 1 {name=lMN0_3b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -120 0 0 {name=MN0_4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 -120 0 0 {name=lMN0_4g lab=A}
+C {lab_pin.sym} 1020 -150 0 1 {name=lMN0_4d lab=Y}
+C {lab_pin.sym} 1020 -90 0 1 {name=lMN0_4s lab=VGND}
+C {lab_pin.sym} 1020 -120 0 1 {name=lMN0_4b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -120 0 0 {name=MN0_5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 -120 0 0 {name=lMN0_5g lab=B}
+C {lab_pin.sym} 1220 -150 0 1 {name=lMN0_5d lab=Y}
+C {lab_pin.sym} 1220 -90 0 1 {name=lMN0_5s lab=VGND}
+C {lab_pin.sym} 1220 -120 0 1 {name=lMN0_5b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 140 0 0 {name=MN0_6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 140 0 0 {name=lMN0_6g lab=C}
+C {lab_pin.sym} 220 110 0 1 {name=lMN0_6d lab=Y}
+C {lab_pin.sym} 220 170 0 1 {name=lMN0_6s lab=VGND}
+C {lab_pin.sym} 220 140 0 1 {name=lMN0_6b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 140 0 0 {name=MN0_7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 140 0 0 {name=lMN0_7g lab=D}
+C {lab_pin.sym} 420 110 0 1 {name=lMN0_7d lab=Y}
+C {lab_pin.sym} 420 170 0 1 {name=lMN0_7s lab=VGND}
+C {lab_pin.sym} 420 140 0 1 {name=lMN0_7b lab=VNB}
+C {sky130_fd_pr/pfet_01v8.sym} 600 140 0 0 {name=MP0_0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 140 0 0 {name=lMP0_0g lab=D}
+C {lab_pin.sym} 620 110 0 1 {name=lMP0_0d lab=Y}
+C {lab_pin.sym} 620 170 0 1 {name=lMP0_0s lab=n1}
+C {lab_pin.sym} 620 140 0 1 {name=lMP0_0b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 800 140 0 0 {name=MP0_1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 140 0 0 {name=lMP0_1g lab=C}
+C {lab_pin.sym} 820 110 0 1 {name=lMP0_1d lab=n1}
+C {lab_pin.sym} 820 170 0 1 {name=lMP0_1s lab=n2}
+C {lab_pin.sym} 820 140 0 1 {name=lMP0_1b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 140 0 0 {name=MP0_2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 140 0 0 {name=lMP0_2g lab=B}
+C {lab_pin.sym} 1020 110 0 1 {name=lMP0_2d lab=n2}
+C {lab_pin.sym} 1020 170 0 1 {name=lMP0_2s lab=n3}
+C {lab_pin.sym} 1020 140 0 1 {name=lMP0_2b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MP0_3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 140 0 0 {name=lMP0_3g lab=A}
+C {lab_pin.sym} 1220 110 0 1 {name=lMP0_3d lab=n3}
+C {lab_pin.sym} 1220 170 0 1 {name=lMP0_3s lab=VPWR}
+C {lab_pin.sym} 1220 140 0 1 {name=lMP0_3b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP0_4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 400 0 0 {name=lMP0_4g lab=D}
+C {lab_pin.sym} 220 370 0 1 {name=lMP0_4d lab=Y}
+C {lab_pin.sym} 220 430 0 1 {name=lMP0_4s lab=n4}
+C {lab_pin.sym} 220 400 0 1 {name=lMP0_4b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MP0_5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 400 0 0 {name=lMP0_5g lab=C}
+C {lab_pin.sym} 420 370 0 1 {name=lMP0_5d lab=n4}
+C {lab_pin.sym} 420 430 0 1 {name=lMP0_5s lab=n5}
+C {lab_pin.sym} 420 400 0 1 {name=lMP0_5b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP0_6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 400 0 0 {name=lMP0_6g lab=B}
+C {lab_pin.sym} 620 370 0 1 {name=lMP0_6d lab=n5}
+C {lab_pin.sym} 620 430 0 1 {name=lMP0_6s lab=n6}
+C {lab_pin.sym} 620 400 0 1 {name=lMP0_6b lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MP0_7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 400 0 0 {name=lMP0_7g lab=A}
+C {lab_pin.sym} 820 370 0 1 {name=lMP0_7d lab=n6}
+C {lab_pin.sym} 820 430 0 1 {name=lMP0_7s lab=VPWR}
+C {lab_pin.sym} 820 400 0 1 {name=lMP0_7b lab=VPB}

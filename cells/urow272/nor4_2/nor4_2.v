@@ -1,0 +1,14 @@
+// urow272__nor4_2: Y = !(A | B | C | D)
+// Functional model, written by cells/gen_gates.py.  Port order follows the schematic.
+`timescale 1ns/1ps
+module urow272__nor4_2 (A, B, C, D, `ifdef USE_POWER_PINS VGND, VNB, VPB, VPWR, `endif Y);
+  input A, B, C, D;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VGND, VNB, VPB, VPWR;
+`else
+  supply0 VGND, VNB;
+  supply1 VPB, VPWR;
+`endif
+  assign Y = ~(A | B | C | D);
+endmodule
