@@ -40,6 +40,19 @@ land on each pin).  Of all trails, pad places and tracks the narrowest is
 drawn.  Two-stage cells (AND/OR, a21o, o21a, nand2b, nor2b) join a gate and an
 `sc_stage` inverter through the mid li1 track or on met1 (a two-finger first
 stage, as in and2_4, crosses on li1 inside and reaches the inverter on met1).
+Drive 2 of the three- and four-input and complex gates (nand3_2, nor3_2,
+nand4_2, nor4_2, a21oi_2, o21ai_2): `["gate", OUT, PDN, F, WN, WP, 2]`, two
+copies of the network side by side, each with its own internal nodes (the
+schematic is written the same way); the trail search then finds the mirrored
+floor plan (A B C C B A: the copies share their middle column, the inner
+input's two fingers share one pad).  The other inputs have a pad in each
+half, nested, so one met1 track over the pads cannot join them: with copies
+an input may also leave its pads on met1 stubs for NL, PL, PH or NL2 (a
+0.14 met1 line between NL and the pads), and the output may cross the gap in
+an inner column whose gates sit a track (0.48) from it, its pin then on an
+end column's contact.  Of every routable layout the procedure takes the one
+whose pins sit best on the site centres (the retargeter needs no site more).
+
 Drives: a gate stage takes F fingers per device (nand2_2/_4, nor2_2/_4; the
 fingers of one input side by side, the pad beyond the end finger so that the
 columns between them are free for the output); AND/OR drives widen the
@@ -59,11 +72,17 @@ site more on the 3.33 row (urow333 sites = urow272 sites for every cell).
 
 ## Not done
 
-- nand3_2, nor3_2, nand4_2, nor4_2, a21oi_2, a22oi_2, o21ai_2, o22ai_2: with
-  two fingers per device one input's fingers end up apart on both sides of
-  another input's, and the one met1 track over the pads cannot join both; the
-  procedure reports "no routable layout".  They need a second way to join an
-  input (e.g. met1 through the P strip) or two gate stages side by side.
+- a22oi_2, o22ai_2: two copies of their network have no common Euler trail
+  (each copy's P graph is a circuit through its own internal node n, and
+  the copies can only meet at a column that is Y on one side and n on the
+  other), so they need a diffusion break between the copies; then all four
+  inputs have a pad in each half and there are not tracks enough to join
+  them.  The procedure reports "no routable layout".  (Not drawn.)
+- nor3_2, nor4_2, o21ai_2 are slower than hs (1.04, 1.06, 1.02 x: a rising
+  output through the pfet stack, the pfet already at the row's full width and
+  the nfets at 0.42/0.50); o21ai_2 is also 1.29 x the hs area (9 sites,
+  hs 7): its output crosses the gap between the two copies with a track on
+  either side of it.
 - Speed and area against the hs cells: docs/gates_vs_hs.md (generated); the
   rows that say NO are misses.  Area: nand2_1 and nor2_1 (4 sites, hs 3),
   a21oi_1 and nor3_1 (5, hs 4), and2_2 and or2_2 (7, hs 5): two input pads
