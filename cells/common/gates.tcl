@@ -181,6 +181,9 @@ proc sg_ygeom {wn wp} {
     set g(t,MID) $row(mid_li_y0)
     set g(t,PL) [expr {$g(pc0) - 0.08}]
     set g(t,PH) [expr {$row(h) - $row(rail_m1) - 0.14 - 0.03 - 0.17}]
+    # NL2: a met1 line 0.14 wide (no contacts) m1.2 above NL, for inputs
+    # that leave their pads by stubs (gates of several copies only)
+    set g(t,NL2) [expr {$g(t,NL) + 0.2 + 0.14 + 0.03}]
     return [array get g]
 }
 
@@ -188,11 +191,11 @@ proc sg_israil {net} { return [expr {$net eq "VGND" || $net eq "VPWR"}] }
 
 # Plan one gate stage: returns a dict with the chosen trail, end widths,
 # gate and column x (relative to column 0 = 0) and met1 routes.
-proc sg_plan {out pdn f wn wp first outright {egap 0.0}} {
+proc sg_plan {out pdn f wn wp first outright {egap 0.0} {copies 1}} {
     global sg sg_pcache
-    set key [list $out $pdn $f $wn $wp $first $outright $sg(wide) $sg(xshift) $egap]
+    set key [list $out $pdn $f $wn $wp $first $outright $sg(wide) $sg(xshift) $egap $copies]
     if {![info exists sg_pcache($key)]} {
-        set sg_pcache($key) [sg_plan1 $out $pdn $f $wn $wp $first $outright $egap]
+        set sg_pcache($key) [sg_plan1 $out $pdn $f $wn $wp $first $outright $egap $copies]
     }
     return $sg_pcache($key)
 }
@@ -200,16 +203,20 @@ proc sg_plan {out pdn f wn wp first outright {egap 0.0}} {
 # outright: the output feeds the next stage's input pad (an sc_stage at
 # 0.54 + egap right of the last column): through the mid li1 track from an
 # output column at the right end, or on met1.
-proc sg_plan1 {out pdn f wn wp first outright egap} {
+proc sg_plan1 {out pdn f wn wp first outright egap {copies 1}} {
     global sg sg_cnt
     array unset sg_cnt
-    set dn [sg_devices $pdn $out VGND m]
-    set dp [sg_devices [sg_dual $pdn] $out VPWR n]
-    # pair each input's nfet with its pfet (the dual's order differs)
-    foreach b $dp { set pdev([lindex $b 0]) $b }
     set devN {}; set devP {}
-    foreach a $dn {
-        for {set k 0} {$k < $f} {incr k} { lappend devN $a; lappend devP $pdev([lindex $a 0]) }
+    # copies > 1: that many copies of the network side by side, each with
+    # its own internal nodes (m1.. and n1.. counted on across the copies)
+    for {set cp 0} {$cp < $copies} {incr cp} {
+        set dn [sg_devices $pdn $out VGND m]
+        set dp [sg_devices [sg_dual $pdn] $out VPWR n]
+        # pair each input's nfet with its pfet (the dual's order differs)
+        foreach b $dp { set pdev([lindex $b 0]) $b }
+        foreach a $dn {
+            for {set k 0} {$k < $f} {incr k} { lappend devN $a; lappend devP $pdev([lindex $a 0]) }
+        }
     }
     array set g [sg_ygeom $wn $wp]
     set trails [sg_trails $devN $devP $first 200]
@@ -217,6 +224,7 @@ proc sg_plan1 {out pdn f wn wp first outright egap} {
     # narrowest first (wide ends cost width), then li1 for the output, then
     # least met1; li1 crossings inside with met1 on to the next stage last
     set best ""
+    set alts {}
     foreach modes [expr {$outright ? {{li none} {limet}} : {{li none}}}] {
     if {$best ne ""} break
     foreach {wl wr} {0 0 1 0 0 1 1 1} {
@@ -250,38 +258,75 @@ proc sg_plan1 {out pdn f wn wp first outright egap} {
             foreach cb $combos {
                 # the output crosses the gap on li1 in every column that has it
                 # on both sides and room (li), or only on met1 (none)
+                # several copies: also with the output crossing in an inner
+                # column, its neighbouring gates sg(pitch) from it
+                set wms {{}}
+                if {$copies > 1} {
+                    for {set c 1} {$c < $G} {incr c} {
+                        if {[lindex $cN $c] eq $out && [lindex $cP $c] eq $out} { lappend wms $c }
+                    }
+                }
                 foreach xm $modes {
-                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright $egap g]
+                  foreach wm $wms {
+                    if {$wm ne "" && $xm ne "li"} continue
+                    set p [sg_route $ins $cN $cP $xm $wl $wr $runs $cb $out $first $outright $egap g [expr {$copies > 1}] $wm]
                     if {$p eq ""} continue
                     set cost [expr {($xm eq "li" ? 0.0 : 2.0) + [dict get $p m1len]}]
+                    if {$copies > 1} {
+                        # every routable layout is kept: sg_cell picks the one
+                        # whose pins sit best on the site centres
+                        lappend alts [list [expr {[dict get $p width] * 100 + $cost}] [dict merge $p [dict create ins $ins cN $cN cP $cP wl $wl wr $wr]]]
+                    }
                     if {$cost < $bestcost} {
                         set bestcost $cost
                         set best [dict merge $p [dict create ins $ins cN $cN cP $cP wl $wl wr $wr]]
                     }
+                  }
                 }
             }
         }
-        if {$best ne ""} break
+        if {$best ne "" && $copies == 1} break
     }
     }
     if {$best eq ""} { error "no routable layout for $pdn x$f" }
     dict set best wn $wn
     dict set best wp $wp
     dict set best out $out
+    if {$copies > 1} {
+        set al {}
+        # the 120 narrowest, with least met1
+        foreach a [lrange [lsort -real -index 0 $alts] 0 119] {
+            set q [lindex $a 1]
+            dict set q wn $wn; dict set q wp $wp; dict set q out $out
+            lappend al $q
+        }
+        dict set best alts $al
+    }
     return $best
 }
 
 # Columns' x, pads, contacts and met1 routes for one trail, pad choice and
 # output column; "" when it does not fit (li.3 or m1.2).
-proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
+proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname {anytrack 0} {wm ""}} {
     global sg
     upvar $gname g
     set G [llength $ins]
     set gx {}
     set x0 [expr {$wl ? $sg(wide) : $sg(end)}]
-    for {set k 0} {$k < $G} {incr k} { lappend gx [sg_g [expr {$x0 + $k * $sg(pitch)}]] }
+    # wm: an inner column with its gates sg(pitch) away (an output crossing;
+    # the pads beside it then sit a track from it on either row)
+    set dw $sg(pitch)
+    for {set k 0} {$k < $G} {incr k} {
+        lappend gx [sg_g [expr {$x0 + $k * $sg(pitch) + ($wm ne "" && $k >= $wm ? $dw : 0.0)}]]
+    }
     set cx [list 0.0]
-    for {set k 1} {$k < $G} {incr k} { lappend cx [sg_g [expr {[lindex $gx $k] - $sg(pitch) / 2.0}]] }
+    for {set k 1} {$k < $G} {incr k} {
+        if {$k eq $wm} {
+            lappend cx [sg_g [expr {[lindex $gx $k] - $sg(pitch)}]]
+        } else {
+            lappend cx [sg_g [expr {[lindex $gx $k] - $sg(pitch) / 2.0}]]
+        }
+    }
     lappend cx [sg_g [expr {[lindex $gx end] + ($wr ? $sg(wide) : $sg(end))}]]
     # pads: {in x first last}; li1 0.17 wide, a crossing li1 column keeps
     # li.3 (and a pad widens towards it by sg(xshift) where it is at 0.34 + xshift)
@@ -342,7 +387,13 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
     set npads [dict create]
     foreach pd $pads {
         lassign $pd in x
-        lappend keep [list $in [expr {$x - 0.085}] $g(pad0) [expr {$x + 0.085}] $g(pad1)]
+        if {$anytrack} {
+            # (several copies: kept clear is the met1 of a router's contact
+            # on the pad, as the MID track's)
+            lappend keep [list $in [expr {$x - 0.085}] [expr {$g(t,MID) - 0.03}] [expr {$x + 0.085}] [expr {$g(t,MID) + 0.2}]]
+        } else {
+            lappend keep [list $in [expr {$x - 0.085}] $g(pad0) [expr {$x + 0.085}] $g(pad1)]
+        }
         dict lappend npads $in $x
     }
     dict for {in xl} $npads {
@@ -356,7 +407,9 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
     set choices [list {}]
     foreach net $nets {
         set isin [dict exists $npads $net]
-        set tracks [expr {$isin ? "MID" : "NL PL PH"}]
+        # (anytrack: an input may also leave its pads on met1 for a track
+        # above or below them)
+        set tracks [expr {$isin ? ($anytrack ? "MID NL NL2 PL PH" : "MID") : "NL PL PH"}]
         set nc {}
         foreach ch $choices { foreach t $tracks { lappend nc [concat $ch [list $t]] } }
         set choices $nc
@@ -387,7 +440,13 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
             }
             set xa [tcl::mathfunc::min {*}$xs]
             set xb [tcl::mathfunc::max {*}$xs]
-            lappend rects [list $net [expr {$xa - 0.145}] [expr {$ty - 0.03}] [expr {$xb + 0.145}] [expr {$ty + 0.2}]]
+            if {$t eq "NL2"} {
+                # no contact on it: 0.14 wide (NL preferred where it is free)
+                set len [expr {$len + 2.0}]
+                lappend rects [list $net [expr {$xa - 0.115}] [expr {$ty - 0.03}] [expr {$xb + 0.115}] [expr {$ty + 0.11}]]
+            } else {
+                lappend rects [list $net [expr {$xa - 0.145}] [expr {$ty - 0.03}] [expr {$xb + 0.145}] [expr {$ty + 0.2}]]
+            }
             set len [expr {$len + $xb - $xa}]
         }
         if {[sg_clash [concat $rects $keep]]} continue
@@ -413,6 +472,16 @@ proc sg_route {ins cN cP xm wl wr runs padch out first outright egap gname} {
         dict set best xc [lindex $xcs 0]
     }
     dict set best width [lindex $cx end]
+    if {$anytrack && [dict get $best xc] > 0 && [dict get $best xc] < $G} {
+        # an inner crossing: the output pin goes on an end column of the
+        # output (its li1 reaches out towards the cell edge)
+        foreach {c side} [list $G n $G p 0 n 0 p] {
+            if {[lindex [expr {$side eq "n" ? $cN : $cP}] $c] eq $out} {
+                dict set best pinc [list $c $side]
+                break
+            }
+        }
+    }
     return $best
 }
 
@@ -608,10 +677,12 @@ proc sg_layout {stages egap} {
         set prev [expr {$k > 0 ? [lindex $stages [expr {$k - 1}] 0] : ""}]
         set next [expr {$k < $ns - 1 ? [lindex $stages [expr {$k + 1}] 0] : ""}]
         if {$kind eq "gate"} {
-            lassign $st _ out pdn f wn wp
+            lassign $st _ out pdn f wn wp copies
+            if {$copies eq ""} { set copies 1 }
             set first ""
             if {$prev eq "inv"} { set first [lindex $stages [expr {$k - 1}] 1] }
-            set p [sg_plan $out $pdn $f $wn $wp $first [expr {$next ne ""}] $egap]
+            set p [sg_plan $out $pdn $f $wn $wp $first [expr {$next ne ""}] $egap $copies]
+            if {[dict exists $p alts] && [info exists sg(alt)]} { set p [lindex [dict get $p alts] $sg(alt)] }
             if {$k > 0} {
                 # from the inverter's last column: diffusion 0.145 + difftap.3 + 0.125
                 set x [sg_g [expr {$x + 0.145 + 0.27 + 0.125 + $egap}]]
@@ -650,7 +721,12 @@ proc sg_layout {stages egap} {
                 lappend apins [list [expr {[lindex $pd 1] + $x0}] $el $er]
             }
             set G [llength [dict get $p gx]]
-            if {$xc >= 0 && $k == $ns - 1} {
+            if {[dict exists $p pinc] && $k == $ns - 1} {
+                set pc [lindex [dict get $p pinc] 0]
+                set sl [expr {$pc == 0 ? $sg(oslack) : 0}]
+                set sr [expr {$pc == $G ? $sg(oslack) : 0}]
+                lappend apins [list [expr {[lindex [dict get $p cx] $pc] + $x0}] $sl $sr]
+            } elseif {$xc >= 0 && $k == $ns - 1} {
                 set sl [expr {$xc == 0 ? $sg(oslack) : 0}]
                 set sr [expr {$xc == $G ? $sg(oslack) : 0}]
                 lappend apins [list [expr {[lindex [dict get $p cx] $xc] + $x0}] $sl $sr]
@@ -674,17 +750,35 @@ proc sg_cell {name ports stages} {
     # (a wider gap between stages is free where the cell has room: the mid
     # li1 track spans it)
     set egaps [expr {$ns > 1 ? {0.0 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.2} : {0.0}}]
+    # a gate of several copies: every routable layout of it (sg_plan1's alts)
+    set nalt 0
+    foreach st $stages {
+        if {[lindex $st 0] eq "gate" && [lindex $st 6] ne "" && [lindex $st 6] > 1} {
+            set sg(xshift) 0.05
+            set sg(wide) 0.39
+            lassign $st _ out pdn f wn wp copies
+            set nalt [llength [dict get [sg_plan $out $pdn $f $wn $wp "" 0 0.0 $copies] alts]]
+        }
+    }
     foreach xs {0.05 0.03 0.0} {
         set sg(xshift) $xs
         set sg(wide) [expr {0.34 + $xs}]
         foreach eg $egaps {
-            set L [sg_layout $stages $eg]
+          for {set ai 0} {$ai < max(1, $nalt)} {incr ai} {
+            if {$nalt} { set sg(alt) $ai } else { unset -nocomplain sg(alt) }
+            if {$nalt} {
+                if {[catch {set L [sg_layout $stages $eg]}]} continue
+            } else {
+                set L [sg_layout $stages $eg]
+            }
             if {$best eq "" || [dict get $L nsites] < [dict get $best nsites] ||
                 ([dict get $L nsites] == [dict get $best nsites] && [dict get $L cost] < [dict get $best cost] - 1e-9)} {
-                set best [dict merge $L [dict create xs $xs eg $eg]]
+                set best [dict merge $L [dict create xs $xs eg $eg alt $ai]]
             }
+          }
         }
     }
+    if {$nalt} { set sg(alt) [dict get $best alt] }
     set sg(xshift) [dict get $best xs]
     set sg(wide) [expr {0.34 + $sg(xshift)}]
     set plans [dict get $best plans]
@@ -708,7 +802,19 @@ proc sg_cell {name ports stages} {
                 if {![dict exists $pins $in]} { dict set pins $in [list [sg_g [expr {[lindex $pd 1] + $x0}]] [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]] }
             }
             set xc [dict get $p xc]
-            if {$xc >= 0} {
+            if {[dict exists $p pinc] && $last} {
+                # the output pin on an end column's contact, its li1 reaching out
+                lassign [dict get $p pinc] pc side
+                array set g [sg_ygeom [dict get $p wn] [dict get $p wp]]
+                set xo [sg_g [expr {[lindex [dict get $p cx] $pc] + $x0}]]
+                set yo [sg_g [expr {$side eq "n" ? ($g(nc0d) + $g(nc1)) / 2.0 : ($g(pc0) + $g(pc1d)) / 2.0}]]
+                dict set pins [lindex $st 1] [list $xo $yo]
+                if {$pc} {
+                    sr locali $xo [expr {$yo - 0.085}] [expr {$xo + 0.085 + $sg(oslack)}] [expr {$yo + 0.085}]
+                } else {
+                    sr locali [expr {$xo - 0.085 - $sg(oslack)}] [expr {$yo - 0.085}] $xo [expr {$yo + 0.085}]
+                }
+            } elseif {$xc >= 0} {
                 set xo [sg_g [expr {[lindex [dict get $p cx] $xc] + $x0}]]
                 dict set pins [lindex $st 1] [list $xo [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]]
                 if {$last && ($xc == 0 || $xc == [llength [dict get $p gx]])} {
