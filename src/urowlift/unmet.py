@@ -163,7 +163,25 @@ def m_stage_time(stages: tuple[str, ...], cores: int) -> dict:
     return {"ours": total}
 
 
-MEASURES = {"delay": m_delay, "domino": m_domino, "area": m_area, "seq": m_seq,
+def m_signed_off(lib: str, cell: str) -> dict:
+    """A promised cell: 1 when the library has it and it passed every sign-off step
+    (build/<lib>/ok/<cell>.<step>), else 0."""
+    from .signoff import cells_of
+    if cell not in cells_of(lib):
+        return {"ours": 0, "what": "not in the library"}
+    steps = ("sch", "drc", "klayout", "ext", "lvs", "sim_tt", "sim_ss", "lef")
+    missing = [s for s in steps if not (ROOT / "build" / lib / "ok" / f"{cell}.{s}").exists()]
+    return {"ours": 0 if missing else 1, "what": f"did not pass {', '.join(missing)}" if missing else ""}
+
+
+def m_corners(lib: str, corners: tuple[str, ...]) -> dict:
+    """Promised corners with no Liberty file of the library (or not in char/corners.yaml)."""
+    from .corners import CORNERS as listed
+    gone = [c for c in corners if c not in listed or not (ROOT / "lib" / lib / f"{lib}__{c}.lib").is_file()]
+    return {"ours": len(gone), "what": " ".join(gone)}
+
+
+MEASURES = {"signed_off": m_signed_off, "corners": m_corners, "delay": m_delay, "domino": m_domino, "area": m_area, "seq": m_seq,
             "tie": m_tie, "swing": m_swing, "stage_time": m_stage_time, "pin_grid": m_pin_grid}
 
 
@@ -375,6 +393,10 @@ def _key(kind: str, lib: str, cell: str | None, m: dict, vs_hs: bool) -> tuple:
         return (kind, lib, cell, corner)
     if kind == "stage_time":
         return ("stage_time", tuple(m["stages"]), m["cores"])
+    if kind == "signed_off":
+        return ("signed_off", lib, cell)
+    if kind == "corners":
+        return ("corners", lib, tuple(m["corners"]))
     raise ValueError(kind)
 
 
