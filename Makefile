@@ -22,17 +22,24 @@ LIBS   := urow272 urow333
 PY     := .venv/bin/python
 NPROC  := $(shell nproc)
 B      := build/$(LIB)
-# urow333 is made by the retargeter from urow272: its cells are build products
+# urow333 is made by the retargeter from urow272: its cells are build products.
+# urow272r is the round trip, urow333 lifted back onto the urow272 row
+# (`make roundtrip`): a build-only library on the 2.72 row.
 SRC_urow333 := urow272
+SRC_urow272r := urow333
+ROW_urow272r := urow272
 SRCLIB := $(or $(SRC_$(LIB)),$(LIB))
-CELLS  := $(sort $(patsubst cells/$(SRCLIB)/%/,%,$(dir $(wildcard cells/$(SRCLIB)/*/*.tcl))))
+DRAWN  := $(or $(SRC_$(SRCLIB)),$(SRCLIB))
+CELLS  := $(sort $(patsubst cells/$(DRAWN)/%/,%,$(dir $(wildcard cells/$(DRAWN)/*/*.tcl))))
 CELLDIR := $(if $(SRC_$(LIB)),build/$(LIB)/cells,cells/$(LIB))
+SRCDIR := $(if $(SRC_$(SRCLIB)),build/$(SRCLIB)/cells,cells/$(SRCLIB))
+ROW    := $(or $(ROW_$(LIB)),$(LIB))
 TAP    := tap_1
 SIG    := $(PY) -m urowlift.signoff
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget before-after block block-compare check test summary clean
+.PHONY: all setup cells sch drc lvs sim lef lib xor signoff retarget roundtrip sites before-after block block-compare check test summary clean
 all: signoff
 
 setup: .venv/.done
@@ -58,8 +65,8 @@ endef
 else
 # the retargeter writes the cell's .mag, model and schematic netlist together
 define SCH_RULE
-$(call ok,$(1),sch): cells/$(SRCLIB)/$(1)/$(SRCLIB)__$(1).mag build/$(SRCLIB)/ok/$(1).sch rules/rows.yaml $(RETARGET_SRC) | setup
-	@$(PY) -m urowlift.retarget $(1) --from $(SRCLIB) --to $(LIB) && mkdir -p $$(@D) && touch $$@
+$(call ok,$(1),sch): $(SRCDIR)/$(1)/$(SRCLIB)__$(1).mag build/$(SRCLIB)/ok/$(1).sch rules/rows.yaml $(RETARGET_SRC) | setup
+	@$(PY) -m urowlift.retarget $(1) --from $(SRCLIB) --to $(ROW) --lib $(LIB) && mkdir -p $$(@D) && touch $$@
 $(CELLDIR)/$(1)/$(LIB)__$(1).mag: $(call ok,$(1),sch) ;
 endef
 endif
@@ -123,6 +130,19 @@ block: setup
 block-compare: setup
 	@$(PY) -m urowlift.block run or8bank_hs --cores $(BLOCK_CORES); rc=$$?; \
 	  $(PY) -m urowlift.block report; exit $$rc
+
+# The round trip urow272 -> urow333 -> urow272 (issue 12 item 5): every
+# urow333 cell lifted back onto the 2.72 row as build/urow272r, signed off
+# like a urow272 cell, and the table against the drawn urow272 cells
+# (needs make signoff; not part of make check).
+roundtrip: setup
+	@rc=0; $(MAKE) --no-print-directory -k -j$(NPROC) LIB=urow272r sch drc lvs sim lef xor || rc=1; \
+	  $(PY) -m urowlift.report --lib urow272r; \
+	  $(PY) -m urowlift.roundtrip -j $(NPROC) --out docs/roundtrip.md || rc=1; exit $$rc
+
+# sites of every cell before and after the retarget, generated into docs/retarget.md
+sites: setup
+	$(PY) -m urowlift.roundtrip --sites docs/retarget.md
 
 # the before/after table of the retarget (needs make signoff)
 before-after: setup

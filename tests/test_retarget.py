@@ -122,13 +122,62 @@ def test_cell_that_cannot_fit_is_reported_with_its_constraints(tmp_path, need_so
     assert not (tmp_path / "out").exists()
 
 
-def test_cell_too_wide_for_the_target_row_is_a_positive_cycle(tmp_path, need_source_sch):
-    # gate lower bounds far to the right of the cell edge cannot hold
+def test_rows_that_cannot_hold_the_cell_are_a_positive_cycle(tmp_path, need_source_sch):
+    # a target whose P row starts just above the N row: the poly contact
+    # between them cannot keep licon.14 / licon.9 to both
     t = load_rules()
-    t.templates["urow333"] = dataclasses.replace(t.templates["urow333"], site_width=0.12)
-    with pytest.raises(RetargetError, match=r"urow272__inv_1: cannot fit along x: positive cycle"):
+    t.templates["urow333"] = dataclasses.replace(t.templates["urow333"], pdiff_bottom_min=1.30)
+    with pytest.raises(RetargetError, match=r"urow272__inv_1: cannot fit along y: positive cycle"):
         _run(_src_copy(tmp_path, lambda t: t), tmp_path / "out", t)
     assert not (tmp_path / "out").exists()
+
+
+def grown(src_lib: str, dst_lib: str, root=ROOT) -> list[str]:
+    """Cells whose lifted version has more sites than the source."""
+    from urowlift.roundtrip import sites_of
+    from urowlift.signoff import cells_of
+    out = []
+    for n in cells_of(src_lib, root):
+        a, b = sites_of(src_lib, n, root), sites_of(dst_lib, n, root)
+        assert b is not None, f"{dst_lib}__{n} not built: run make signoff first"
+        if b > a:
+            out.append(f"{n}: {a} -> {b} sites")
+    return out
+
+
+def test_no_cell_grows_under_the_retarget():
+    """Issue 17: the compacting retargeter never needs more sites than the source."""
+    assert grown("urow272", "urow333") == []
+
+
+def test_a_cell_that_needs_more_sites_is_reported_as_grown(tmp_path, need_source_sch):
+    """Planted fault for the check above: a target site of 0.12 um cannot
+    hold inv_1 in its 4 source sites; the result says it grew."""
+    t = load_rules()
+    t.templates["urow333"] = dataclasses.replace(t.templates["urow333"], site_width=0.12)
+    res = _run(_src_copy(tmp_path, lambda t: t), tmp_path / "out", t)
+    assert res.sites > res.src_sites and any("GROWS" in n for n in res.notes)
+
+
+def test_shapes_outside_the_cell_are_refused(tmp_path, need_source_sch):
+    def cut(text):
+        return text.replace("string FIXED_BBOX 0 0 368 544", "string FIXED_BBOX 0 0 184 544")
+    with pytest.raises(RetargetError, match=r"outside the cell"):
+        _run(_src_copy(tmp_path, cut), tmp_path / "out")
+
+
+def test_every_pin_sits_on_an_x_track():
+    """Signal and clock pins, li1 and met1, centred on 0.24 + k 0.48."""
+    from urowlift.retarget import _pins
+    from urowlift.signoff import cell, cells_of
+    off = []
+    for n in cells_of("urow333"):
+        m = magfile.read(cell("urow333", n).mag)
+        for i in _pins(m):
+            cx = (m.labels[i].rect[0] + m.labels[i].rect[2]) // 2
+            if cx % 96 != 48:
+                off.append(f"{n}.{m.labels[i].text}")
+    assert off == []
 
 
 def test_cli_exits_nonzero_on_a_bad_cell(tmp_path):

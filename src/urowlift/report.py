@@ -11,7 +11,7 @@ from pathlib import Path
 from . import ROOT
 from .signoff import cell, cells_of, fixed_bbox
 
-SITE = {"urow272": 0.46, "urow333": 0.48}
+SITE = {"urow272": 0.46, "urow333": 0.48, "urow272r": 0.46}
 
 
 def _status(ok: Path, detail: Path | None = None) -> str:

@@ -1,13 +1,21 @@
 """urowlift retarget: lift a cell from one row template to another.
 
 Stages, each a function with one job, all reading the one rule table:
-  read .mag (magfile) -> split device rows and routing (split_rows)
-  -> vertical and horizontal constraint graphs (build_graph) -> solve by
-  longest path (solve) -> re-finger policy check (check_widths) -> pins onto
-  the site grid (snap_pins) -> write .mag (write) -> LEF through Magic (lef).
+  read .mag (magfile) -> split device rows and routing (split_rows) -> take
+  the rail contacts out (strip_rails) -> vertical solve (_solve_y: the
+  stretch or squeeze between the templates as lower bounds, diffusion and
+  gates fixed by the width policy) -> horizontal solve (_solve_x:
+  compaction, pins on the x tracks, the fewest whole sites) -> re-finger
+  policy check -> rail contacts on the target's site centres -> write .mag;
+  LEF through Magic in batch (make lef).
+
+Both solves build a constraint graph from the rule table
+(compaction_constraints: every distance is at least min(source distance,
+rule), never the source gap itself) and take the longest path.
 
 The direction comes only from the two templates: nothing here knows 2.72 or
-3.33.  Coordinates are integers in Magic's internal units (5 nm).
+3.33, and the same code lifts 2.72 -> 3.33 and back.  Coordinates are
+integers in Magic's internal units (5 nm).
 """
 from __future__ import annotations
 
@@ -21,8 +29,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import networkx as nx
-
 from . import ROOT, magfile
 from .rules import RuleTable, RowTemplate, load_rules
 
@@ -33,31 +39,6 @@ PDEV = {"pmos"}
 DIFF = {"ndiff", "pdiff", "psubdiff", "nsubdiff"}
 CONT = {"ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont"}
 LI = {"locali"}
-
-# Relations between a rectangle edge at the lower coordinate (layer set A,
-# which edge) and one at the next coordinate (layer set B, which edge), and
-# the rule that governs the distance.  When the source distance equals the
-# kit's value of that rule the layout sits at the rule, and the target takes
-# the distance from the table: this is where the rule table shapes the cell.
-RELATIONS = [
-    (LI, "hi", LI, "lo", "li.3"),
-    ({"poly"}, "hi", {"poly"}, "lo", "poly.2"),
-    ({"ndiff", "pdiff"}, "hi", {"ndiff", "pdiff"}, "lo", "difftap.3"),
-    ({"metal1"}, "hi", {"metal1"}, "lo", "m1.2"),
-    ({"ndiffc"}, "hi", {"ndiff"}, "hi", "licon.5c"),
-    ({"ndiff"}, "lo", {"ndiffc"}, "lo", "licon.5c"),
-    ({"pdiffc"}, "hi", {"pdiff"}, "hi", "licon.5c"),
-    ({"pdiff"}, "lo", {"pdiffc"}, "lo", "licon.5c"),
-    (NDEV | PDEV, "hi", CONT, "lo", "licon.11"),
-    (CONT, "hi", NDEV | PDEV, "lo", "licon.11"),
-    ({"ndiffc", "pdiffc", "polycont"}, "hi", LI, "hi", "li.5"),
-    (LI, "lo", {"ndiffc", "pdiffc", "polycont"}, "lo", "li.5"),
-    (NDEV | PDEV, "hi", {"poly"}, "hi", "poly.8"),
-    ({"poly"}, "lo", NDEV | PDEV, "lo", "poly.8"),
-    ({"ndiff", "pdiff"}, "hi", {"polycont"}, "lo", "licon.14"),
-    ({"polycont"}, "hi", {"ndiff", "pdiff"}, "lo", "licon.14"),
-]
-
 
 class RetargetError(Exception):
     """A cell that cannot be retargeted; the message names cell and reason."""
@@ -145,159 +126,305 @@ def ymap(y: int, pts: list[tuple[int, int]]) -> int:
     return y0 + ((y - x0) * (y1 - y0) * 2 + (x1 - x0)) // (2 * (x1 - x0))
 
 
-def _edges_at(mag: magfile.Mag, axis: int) -> dict[int, list[tuple[str, str, list[int]]]]:
-    """coordinate -> [(layer, 'lo'|'hi', rect)] along axis 0 (x) or 1 (y)."""
-    at: dict[int, list] = {}
-    for layer, rects in mag.rects.items():
-        if layer == "checkpaint":
-            continue
-        for r in rects:
-            at.setdefault(r[axis], []).append((layer, "lo", r))
-            at.setdefault(r[axis + 2], []).append((layer, "hi", r))
-    return at
+# ---------------------------------------------------------------- compaction
+#
+# One axis at a time.  A node is a distinct source coordinate along the axis
+# (every rectangle edge and label edge).  Coordinates keep their order
+# (x' = f(x) is monotone), so the topology of every plane is kept; the
+# distances are then only what the rule table asks: for every pair of
+# facing edges the new distance is at least min(source distance, rule).  A
+# source distance below a rule is legal in the source only because the rule
+# holds another way (a directional enclosure met on the other axis, two
+# shapes of one net), so it is kept; everything above a rule can shrink to
+# it.  The graph has no source gap as a minimum.
+
+GATES = {"nmos", "nmoslvt", "pmos"}
+DCONT = {"ndiffc", "pdiffc"}
+TCONT = {"psubdiffcont", "nsubdiffcont"}
+LICON = DCONT | TCONT | {"polycont"}
+MCON = {"viali", "mcon"}
+UNIONS = {
+    "diff": {"ndiff", "pdiff", "psubdiff", "nsubdiff"} | GATES | DCONT | TCONT,
+    "ndiff": {"ndiff", "ndiffc", "nmos", "nmoslvt"},
+    "pdiff": {"pdiff", "pdiffc", "pmos"},
+    "sd": {"ndiff", "pdiff", "ndiffc", "pdiffc"},
+    "tap": {"psubdiff", "nsubdiff"} | TCONT,
+    "poly": {"poly", "polycont"} | GATES,
+    "fieldpoly": {"poly"},
+    "polycont": {"polycont"},
+    "gate": GATES,
+    "dcont": DCONT,
+    "tcont": TCONT,
+    "licon": LICON,
+    "li": {"locali"} | LICON | MCON,
+    "mcon": MCON,
+    "m1": {"metal1", "via1"} | MCON,
+    "via1": {"via1"},
+    "m2": {"metal2", "via1"},
+    "nwell": {"nwell"},
+    "pwell": {"pwell"},
+}
+# (union, rule): the merged width along the axis is at least min(source, rule);
+# rule None: at least the source (a layer without a rule in the table)
+WIDTH = [("diff", "difftap.1"), ("poly", "poly.1a"), ("licon", "licon.1"), ("li", "li.1"),
+         ("mcon", "ct.1"), ("m1", "m1.1"), ("nwell", "nwell.1"), ("via1", None), ("m2", None)]
+# (union a, union b, rule): spacing between a shape of a and one of b
+SPACING = [("diff", "diff", "difftap.3"), ("poly", "poly", "poly.2"), ("licon", "licon", "licon.2"),
+           ("li", "li", "li.3"), ("mcon", "mcon", "ct.2"), ("m1", "m1", "m1.2"),
+           ("nwell", "nwell", "nwell.2a"), ("via1", "via1", None), ("m2", "m2", None),
+           ("fieldpoly", "sd", "poly.4"), ("fieldpoly", "tap", "poly.5"),
+           ("polycont", "diff", "licon.14"), ("polycont", "pdiff", "licon.9+psdm.5a"),
+           ("gate", "dcont", "licon.11"), ("ndiff", "nwell", "difftap.9")]
+# (inner, outer, rule): the outer shape extends past the inner one by at
+# least min(source, rule) on each side (directional rules: met on one axis
+# in the source, kept there)
+ENCLOSE = [("dcont", "diff", "licon.5c"), ("tcont", "diff", "licon.7"), ("polycont", "poly", "licon.8a"),
+           ("licon", "li", "li.5"), ("mcon", "li", 0), ("mcon", "m1", "m1.5"),
+           ("gate", "diff", "poly.7"), ("gate", "poly", "poly.8"), ("pdiff", "nwell", "difftap.8"),
+           ("via1", "m1", None), ("via1", "m2", None)]
+INF = 1 << 40
+
+COMPACT_RULES = sorted({r for _, r in WIDTH if r} | {r for *_, r in SPACING if r}
+                       | {r for *_, r in ENCLOSE if isinstance(r, str)})
 
 
-def _facing(r1: list[int], r2: list[int], axis: int) -> bool:
+def _strips(rects: list[list[int]], axis: int) -> list[tuple[int, int, list[list[int]]]]:
+    """Bands across the axis where the union's merged intervals along the axis
+    do not change: [(o0, o1, [[lo, hi, ...], ...])].  Each interval also
+    lists the source rectangles it merges (for widths)."""
     o = 1 - axis
-    return min(r1[o + 2], r2[o + 2]) > max(r1[o], r2[o])
-
-
-def gap_weight(a: list, b: list, gap: int, axis: int, table: RuleTable) -> tuple[int, str | None]:
-    """Weight of the edge between consecutive coordinates: the source gap, or
-    the table's value where the source sits exactly at a rule."""
-    best, why = gap, None
-    # li1 cut by Magic around a contact is one shape: the contact carries li1
-    bridged = any(l in CONT | {"viali", "mcon"} and e == "lo" and r[axis + 2] == r[axis] + gap
-                  for (l, e, r) in a)
-    for la, ea, lb, eb, rule in RELATIONS:
-        if rule == "li.3" and bridged:
-            continue
-        if rule not in table.rules or rule not in table.kit:
-            continue
-        kit = u(table.kit[rule].value)
-        if gap != kit:
-            continue
-        for (l1, e1, r1) in a:
-            if l1 not in la or e1 != ea:
-                continue
-            for (l2, e2, r2) in b:
-                if l2 in lb and e2 == eb and _facing(r1, r2, axis):
-                    w = u(table.rules[rule])
-                    if why is None or w > best:
-                        best, why = w, rule
-    return best, why
-
-
-@dataclass
-class Graph:
-    axis: int
-    g: nx.DiGraph
-    nodes: list[int]
-    why: dict[tuple, str]
-
-
-SRC = "origin"
-
-
-def build_graph(mag: magfile.Mag, axis: int, table: RuleTable, lower: dict[int, int],
-                exact: dict[int, int], extra_coords: set[int]) -> Graph:
-    """Difference constraints along one axis.  Node = a distinct source
-    coordinate; x_v - x_u >= w is an edge u->v of weight w.  Consecutive
-    coordinates keep at least their source distance (or the rule's, where the
-    source is at a rule); `lower` gives lower bounds, `exact` fixed positions."""
-    at = _edges_at(mag, axis)
-    coords = sorted(set(at) | set(lower) | set(exact) | extra_coords)
-    g = nx.DiGraph()
-    why: dict[tuple, str] = {}
-    g.add_node(SRC)
-    for c in coords:
-        g.add_node(c)
-    for c0, c1 in zip(coords, coords[1:]):
-        w, rule = gap_weight(at.get(c0, []), at.get(c1, []), c1 - c0, axis, table)
-        g.add_edge(c0, c1, w=w)
-        why[(c0, c1)] = f"{rule} {w}" if rule else f"source gap {w}"
-    for c, v in lower.items():
-        if not g.has_edge(SRC, c) or g[SRC][c]["w"] < v:
-            g.add_edge(SRC, c, w=v)
-            why[(SRC, c)] = f"lower bound {v}"
-    for c, v in exact.items():
-        g.add_edge(SRC, c, w=v)
-        g.add_edge(c, SRC, w=-v)
-        why[(SRC, c)] = why[(c, SRC)] = f"fixed at {v}"
-    return Graph(axis, g, coords, why)
-
-
-def solve(gr: Graph, cell: str) -> dict[int, int]:
-    """Positions by longest path from the origin (Bellman-Ford on negated
-    weights).  A positive cycle means the constraints cannot all hold: it is
-    reported with the constraints that form it."""
-    neg = nx.DiGraph()
-    for a, b, d in gr.g.edges(data=True):
-        neg.add_edge(a, b, w=-d["w"])
-    try:
-        dist = nx.single_source_bellman_ford_path_length(neg, SRC, weight="w")
-    except nx.NetworkXUnbounded:
-        cyc = nx.find_negative_cycle(neg, SRC, weight="w")
-        steps = [f"{a}->{b}: {gr.why.get((a, b), '?')}" for a, b in zip(cyc, cyc[1:])]
-        axis = "xy"[gr.axis]
-        raise RetargetError(f"{cell}: cannot fit along {axis}: positive cycle " + "; ".join(steps))
-    return {c: -dist[c] for c in gr.nodes}
-
-
-# ---------------------------------------------------------------- pins
-
-def snap_pins(mag: magfile.Mag, site: int, cell: str, li3: int) -> list[str]:
-    """Signal pins on li1: move each label's centre onto an x track
-    (site/2 + k*site) inside its li1 shape; where no track lies inside, widen
-    the shape by a stub to the nearest track if li.3 allows."""
-    notes = []
-    # contact types carry li1 in Magic: they are part of the li1 shapes
-    li = [r for l in {"locali", "viali", "mcon"} | CONT for r in mag.rects.get(l, [])]
-    li_paint = mag.rects.setdefault("locali", [])
-    half = 17  # the label square is one contact wide (0.17)
-    for lb in mag.labels:
-        if lb.layer != "locali" or not lb.port or lb.port[2] != "signal":
-            continue
-        x1, y1, x2, y2 = lb.rect
-        cx = (x1 + x2) // 2
-        # li1 rects at the label's height that touch it form its shape
-        shape = [r for r in li if r[1] <= y1 and r[3] >= y2 and r[0] <= cx <= r[2]]
-        if not shape:
-            raise RetargetError(f"{cell}: pin {lb.text} has no li1 under its label")
-        s = shape[0]
-        # grow the run left/right through abutting rects at the same height
-        lo, hi = s[0], s[2]
-        changed = True
-        while changed:
-            changed = False
-            for r in li:
-                if r[1] <= y1 and r[3] >= y2:
-                    if r[2] == lo and r[0] < lo:
-                        lo, changed = r[0], True
-                    if r[0] == hi and r[2] > hi:
-                        hi, changed = r[2], True
-        tracks = [site // 2 + k * site for k in range(-1, 200)]
-        inside = [t for t in tracks if lo <= t - half and t + half <= hi]
-        if inside:
-            t = min(inside, key=lambda t: abs(t - cx))
+    if not rects:
+        return []
+    cuts = sorted({r[o] for r in rects} | {r[o + 2] for r in rects})
+    by_lo = sorted(rects, key=lambda r: r[o])
+    out = []
+    active: list[list[int]] = []
+    i = 0
+    prev = None
+    for b0, b1 in zip(cuts, cuts[1:]):
+        while i < len(by_lo) and by_lo[i][o] <= b0:
+            active.append(by_lo[i])
+            i += 1
+        active = [r for r in active if r[o + 2] > b0]
+        cur = [r for r in active if r[o] <= b0 and r[o + 2] >= b1]
+        cur.sort(key=lambda r: r[axis])
+        ivs: list[list[int]] = []
+        for r in cur:
+            if ivs and r[axis] <= ivs[-1][1]:
+                ivs[-1][1] = max(ivs[-1][1], r[axis + 2])
+            else:
+                ivs.append([r[axis], r[axis + 2]])
+        key = tuple(map(tuple, ivs))
+        if prev is not None and prev[2] == key and prev[1] == b0:
+            prev[1] = b1
         else:
-            # nearest track whose stub keeps li.3 to every other li1 shape
-            t, why = None, ""
-            for cand in sorted(tracks, key=lambda t: abs(t - cx))[:4]:
-                stub = [min(lo, cand - half), y1, max(hi, cand + half), y2]
-                clash = [r for r in li if not (r[3] <= y1 - li3 or r[1] >= y2 + li3)
-                         and not (r[0] >= lo and r[2] <= hi)
-                         and r[2] > stub[0] - li3 and r[0] < stub[2] + li3]
-                if not clash:
-                    t = cand
-                    break
-                why = why or f"li.3 against li1 at {clash[0]}"
-            if t is None:
-                raise RetargetError(f"{cell}: pin {lb.text} cannot reach an x track ({why})")
-            li_paint.append(stub)
-            notes.append(f"pin {lb.text}: li1 stub to track x={t * UNIT_NM / 1000:.3f}")
-        lb.rect = [t - half, y1, t + half, y2]
-    return notes
+            prev = [b0, b1, key]
+            out.append(prev)
+    return [(a, b, [list(iv) for iv in k]) for a, b, k in out if k]
+
+
+class Constraints:
+    """x_v >= x_u + w for every edge (u, v, w); the largest w per pair is kept."""
+
+    def __init__(self):
+        self.w: dict[tuple, int] = {}
+        self.why: dict[tuple, str] = {}
+
+    def add(self, u, v, w: int, why: str) -> None:
+        k = (u, v)
+        if k not in self.w or w > self.w[k]:
+            self.w[k] = w
+            self.why[k] = why
+
+    def exact(self, u, v, d: int, why: str) -> None:
+        self.add(u, v, d, why)
+        self.add(v, u, -d, why)
+
+
+def compaction_constraints(mag: magfile.Mag, axis: int, table: RuleTable, lo: int, hi: int,
+                           skip_labels: set[int] = frozenset()) -> tuple[Constraints, list]:
+    """Constraints along one axis for the cell between the boundaries lo and
+    hi (source coordinates).  Returns the constraints and the sorted nodes."""
+    C = Constraints()
+    R = {k: u(v) for k, v in table.rules.items()}
+    layers = {l: rs for l, rs in mag.rects.items() if l != "checkpaint" and rs}
+    coords = {lo, hi}
+    for rs in layers.values():
+        for r in rs:
+            coords.add(r[axis])
+            coords.add(r[axis + 2])
+    for i, lb in enumerate(mag.labels):
+        if i not in skip_labels:
+            coords.add(lb.rect[axis])
+            coords.add(lb.rect[axis + 2])
+    nodes = sorted(coords)
+    # order: the map is monotone
+    for a, b in zip(nodes, nodes[1:]):
+        C.add(a, b, 0, "order")
+    # every rectangle keeps a width (no tile vanishes)
+    for l, rs in layers.items():
+        for r in rs:
+            w = r[axis + 2] - r[axis]
+            if l in GATES and axis == 0:
+                C.exact(r[axis], r[axis + 2], w, f"gate length {w}")
+            else:
+                C.add(r[axis], r[axis + 2], min(w, 1), f"{l} tile")
+    strips = {}
+    for name, ls in UNIONS.items():
+        rs = [r for l in ls for r in layers.get(l, [])]
+        strips[name] = _strips(rs, axis)
+
+    def rule(name):
+        return INF if name is None else name if isinstance(name, int) else R[name]
+
+    for name, rname in WIDTH:
+        v = rule(rname)
+        for _, _, ivs in strips[name]:
+            for a, b in ivs:
+                C.add(a, b, min(b - a, v), f"{rname or name + ' width'} {name}")
+    for na, nb, rname in SPACING:
+        s = rule(rname)
+        sa, sb = strips[na], strips[nb]
+        if not sa or not sb:
+            continue
+        reach = s if s < INF else 0
+        for (a0, a1, ivs_a) in sa:
+            for (b0, b1, ivs_b) in sb:
+                # bands closer than the rule across the axis (corners included)
+                if b0 >= a1 + max(reach, 1) or a0 >= b1 + max(reach, 1):
+                    continue
+                # for each interval of a: the nearest interval of b to its right (and left)
+                for (x0, x1) in ivs_a:
+                    for (y0, y1) in ivs_b:
+                        if y0 >= x1:
+                            C.add(x1, y0, min(y0 - x1, s), f"{rname or na} {na}-{nb}")
+                            break
+                    for (y0, y1) in reversed(ivs_b):
+                        if y1 <= x0:
+                            C.add(y1, x0, min(x0 - y1, s), f"{rname or na} {nb}-{na}")
+                            break
+    for ni, no, rname in ENCLOSE:
+        e = rule(rname)
+        si, so = strips[ni], strips[no]
+        if not si or not so:
+            continue
+        reach = max(1, e if e < INF else 1)
+        for (a0, a1, ivs_i) in si:
+            for (b0, b1, ivs_o) in so:
+                # the outer shape in the inner one's bands and in the bands
+                # closer than the rule (the corners of the surround)
+                if b1 <= a0 - reach or b0 >= a1 + reach:
+                    continue
+                near = b1 <= a0 or b0 >= a1
+                for (x0, x1) in ivs_i:
+                    for (y0, y1) in ivs_o:
+                        if y1 <= x0 or y0 >= x1:
+                            continue
+                        if y0 <= x0:
+                            C.add(y0, x0, min(x0 - y0, e), f"{rname or no} {no} around {ni}")
+                        if x1 <= y1:
+                            C.add(x1, y1, min(y1 - x1, e), f"{rname or no} {no} around {ni}")
+                        if not near:
+                            break
+    # the cell boundary: every shape keeps half of each spacing rule that
+    # involves it from a boundary it does not touch (the neighbour, mirrored
+    # or not, keeps the other half)
+    half: dict[str, int] = {}
+    for na, nb, rname in SPACING:
+        if rname is None or na == "nwell" or nb == "nwell":
+            continue
+        for n in (na, nb):
+            half[n] = max(half.get(n, 0), (R[rname] + 1) // 2)
+    for name, h in half.items():
+        for (_, _, ivs) in strips[name]:
+            a, b = ivs[0][0], ivs[-1][1]
+            if lo < a:
+                C.add(lo, a, min(a - lo, h), f"half spacing to the cell edge {name}")
+            if b < hi:
+                C.add(b, hi, min(hi - b, h), f"half spacing to the cell edge {name}")
+    # small li1 / met1 shapes keep their source extent (area rules li.6, m1.6)
+    for name, arule in (("li", "li.6"), ("m1", "m1.6")):
+        rs = [r for l in UNIONS[name] for r in layers.get(l, [])]
+        amin = table.rules[arule] * 1e6 / UNIT_NM ** 2
+        for comp in _components(rs):
+            area = sum((r[2] - r[0]) * (r[3] - r[1]) for r in comp)
+            if area < 2 * amin:
+                a = min(r[axis] for r in comp)
+                b = max(r[axis + 2] for r in comp)
+                C.add(a, b, b - a, f"{arule} small {name} shape keeps its extent")
+    # labels stay inside their shape: they are nodes of the monotone order
+    return C, nodes
+
+
+def _components(rs: list[list[int]]) -> list[list[list[int]]]:
+    """Connected groups of touching or overlapping rectangles."""
+    n = len(rs)
+    parent = list(range(n))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    order = sorted(range(n), key=lambda i: rs[i][0])
+    active: list[int] = []
+    for i in order:
+        r = rs[i]
+        active = [j for j in active if rs[j][2] >= r[0]]
+        for j in active:
+            q = rs[j]
+            if q[1] <= r[3] and r[1] <= q[3] and q[0] <= r[2]:
+                # touching along a side (not only at a corner)
+                if (q[2] > r[0] or q[0] < r[2]) and not ((q[2] == r[0] or q[0] == r[2]) and (q[3] == r[1] or q[1] == r[3])):
+                    parent[find(i)] = find(j)
+        active.append(i)
+    groups: dict[int, list] = {}
+    for i in range(n):
+        groups.setdefault(find(i), []).append(rs[i])
+    return list(groups.values())
+
+
+def longest_path(C: Constraints, nodes, lower: dict, cell: str, axis: int) -> dict:
+    """Least positions with x_v >= x_u + w for every constraint and
+    x >= lower[x] (queue-based Bellman-Ford).  A positive cycle means the
+    constraints cannot all hold; it is reported with the constraints."""
+    out: dict = {}
+    for (a, b), w in C.w.items():
+        out.setdefault(a, []).append((b, w))
+    allnodes = set(nodes) | set(lower) | {a for a, _ in C.w} | {b for _, b in C.w}
+    dist = {n: lower.get(n, -INF) for n in allnodes}
+    pred: dict = {}
+    from collections import deque
+    q = deque(n for n in allnodes if dist[n] > -INF)
+    inq = set(q)
+    count: dict = {}
+    limit = len(allnodes) + 2
+    while q:
+        a = q.popleft()
+        inq.discard(a)
+        da = dist[a]
+        for b, w in out.get(a, ()):
+            if da + w > dist[b]:
+                dist[b] = da + w
+                pred[b] = a
+                if b not in inq:
+                    count[b] = count.get(b, 0) + 1
+                    if count[b] > limit:
+                        # walk back to a node on the cycle
+                        seen, x = [], b
+                        for _ in range(limit):
+                            x = pred[x]
+                        cyc, y = [x], pred[x]
+                        while y != x and len(cyc) < limit:
+                            cyc.append(y)
+                            y = pred[y]
+                        cyc.reverse()
+                        steps = [f"{p}->{s}: {C.why.get((p, s), '?')}" for p, s in zip(cyc, cyc[1:] + cyc[:1])]
+                        raise RetargetError(f"{cell}: cannot fit along {'xy'[axis]}: positive cycle "
+                                            + "; ".join(steps[:12]))
+                    q.append(b)
+                    inq.add(b)
+    return dist
 
 
 # ---------------------------------------------------------------- hints
@@ -325,43 +452,172 @@ def implant_hints(row: RowTemplate, w: int, tap: bool, table: RuleTable) -> dict
 
 # ---------------------------------------------------------------- main stage
 
-def _solve_x(mag, table, xlower, xexact, xs, pin_left, site, cell) -> dict[int, int]:
-    """Horizontal positions; each pin label's left edge in pin_left is pushed
-    to the next track until all sit on one (pushes only move things right)."""
-    half = 17
-    pin_lb: dict[int, int] = {}
-    for _ in range(8):
-        low = dict(xlower)
-        for c, v in pin_lb.items():
-            low[c] = max(low.get(c, v), v)
-        gx = build_graph(mag, 0, table, low, xexact, xs)
-        for r in [r for l in NDEV | PDEV for r in mag.rects.get(l, [])]:
-            gx.g.add_edge(r[2], r[0], w=-(r[2] - r[0]))  # L is kept: right - left <= L
-            gx.why[(r[2], r[0])] = f"gate length {r[2] - r[0]}"
-        xpos = solve(gx, cell)
-        off = [c for c in pin_left if (xpos[c] + half - site // 2) % site]
-        if not off:
-            return xpos
-        for c in off:
-            t = xpos[c] + half
-            pin_lb[c] = t + (site // 2 - t) % site - half
-    raise RetargetError(f"{cell}: pins do not settle on the x tracks")
+PIN_USES = ("signal", "clock")
+PIN_LAYERS = {"locali": "li", "metal1": "m1"}
 
 
-def _map(mag, xpos, ypos, dst_cell) -> magfile.Mag:
+def _pins(mag: magfile.Mag) -> list[int]:
+    return [i for i, lb in enumerate(mag.labels)
+            if lb.port and len(lb.port) > 2 and lb.port[2] in PIN_USES and lb.layer in PIN_LAYERS]
+
+
+def _pin_constraints(mag: magfile.Mag, C: Constraints, pins: list[int], table: RuleTable,
+                     cell: str) -> dict[int, int]:
+    """A pin label is its own pair of nodes: a square one contact wide that
+    stays inside its li1 (or met1) shape in every band it covers.  Returns
+    the label width per pin."""
+    widths = {}
+    for i in pins:
+        lb = mag.labels[i]
+        union = PIN_LAYERS[lb.layer]
+        rs = [r for l in UNIONS[union] for r in mag.rects.get(l, [])]
+        x0, y0, x1, y1 = lb.rect
+        cx = (x0 + x1) // 2
+        found = []
+        for b0, b1, ivs in _strips(rs, 0):
+            if b1 <= y0 or b0 >= y1:
+                continue
+            iv = [iv for iv in ivs if iv[0] <= cx <= iv[1]]
+            if not iv:
+                raise RetargetError(f"{cell}: pin {lb.text} label is not on its {lb.layer} shape")
+            found.append(iv[0])
+        if not found:
+            raise RetargetError(f"{cell}: pin {lb.text} has no {lb.layer} under its label")
+        w = min([u(table.rules["licon.1"]), x1 - x0] + [b - a for a, b in found])
+        w -= w % 2
+        lo, hi = ("pin", i, 0), ("pin", i, 1)
+        C.exact(lo, hi, w, f"pin {lb.text} label")
+        for a, b in found:
+            C.add(a, lo, 0, f"pin {lb.text} inside its shape")
+            C.add(hi, b, 0, f"pin {lb.text} inside its shape")
+        widths[i] = w
+    return widths
+
+
+def _solve_x(mag, table, src_w, site, pins, cell, min_sites: int = 1) -> tuple[dict, int, dict]:
+    """Horizontal positions: compaction by the rule table, pins on the x
+    tracks (site/2 + k site) as part of the solve, the smallest whole
+    number of sites.  Track alignment is not a difference constraint; it
+    is solved as the least fixed point of a monotone iteration: a pin off
+    its track gets a lower bound at the next track and the system is solved
+    again.  Every bound only moves things right and any legal placement
+    with pins on tracks lies above every iterate, so the first placement
+    with all pins on tracks is the narrowest one."""
+    C, nodes = compaction_constraints(mag, 0, table, 0, src_w, set(pins))
+    widths = _pin_constraints(mag, C, pins, table, cell)
+    O = "origin"
+    lower = {}
+    for c in nodes:
+        if c <= 0:
+            C.exact(O, c, c, "left of the cell: fixed")
+        elif c > src_w:
+            C.exact(src_w, c, c - src_w, "right overhang keeps its distance to the edge")
+        else:
+            C.add(O, c, 0, "inside the cell")
+    for i in pins:
+        C.add(O, ("pin", i, 0), 0, "inside the cell")
+    for _ in range(4 * len(pins) + 4):
+        pos = longest_path(C, nodes, {O: 0}, cell, 0)
+        moved = False
+        for i in pins:
+            lo = ("pin", i, 0)
+            c = pos[lo] + widths[i] // 2
+            off = (c - site // 2) % site
+            if off:
+                C.add(O, lo, pos[lo] + site - off, f"pin {mag.labels[i].text} on an x track")
+                moved = True
+        if not moved:
+            break
+    else:
+        raise RetargetError(f"{cell}: pins do not settle on the x tracks")
+    sites = max(min_sites, -(-pos[src_w] // site))
+    C.exact(O, src_w, sites * site, f"cell width {sites} sites")
+    pos = longest_path(C, nodes, {O: 0}, cell, 0)
+    return pos, sites, widths
+
+
+def _solve_y(mag, table, src: RowTemplate, dst: RowTemplate, cell) -> dict:
+    """Vertical positions: the template key points (rails, diffusion rows,
+    height) map by the stretch between the two rows and are lower bounds for
+    everything; diffusion and gate edges and the nwell edge are fixed; the
+    compaction constraints keep every rule (the shorter row of a reverse
+    retarget compresses, the taller one stretches)."""
+    H = u(src.height)
+    C, nodes = compaction_constraints(mag, 1, table, 0, H)
+    pts = ymap_points(src, dst)
+    O = "origin"
+    exact = {0: 0, H: u(dst.height)}
+    rail = u(max(src.met1_rail_width, src.li1_rail_width)) // 2
+    for y in nodes:
+        if abs(y) <= rail:
+            exact[y] = y
+        elif abs(y - H) <= rail:
+            exact[y] = y - H + u(dst.height)
+    for devs, dev in ((NDEV, "n"), (PDEV, "p")):
+        ratio = width_ratio(src, dst, dev)
+        for layer in devs:
+            for r in mag.rects.get(layer, []):
+                w1 = scale_width(r[3] - r[1], ratio)
+                if dev == "n":
+                    exact.setdefault(r[1], ymap(r[1], pts))
+                    exact.setdefault(r[3], exact[r[1]] + w1)
+                else:
+                    exact.setdefault(r[3], ymap(r[3], pts))
+                    exact.setdefault(r[1], exact[r[3]] - w1)
+    for layer in ("ndiff", "pdiff"):
+        for r in mag.rects.get(layer, []):
+            for y in (r[1], r[3]):
+                exact.setdefault(y, ymap(y, pts))
+    for r in mag.rects.get("nwell", []):
+        exact[r[1]] = u(dst.nwell_bottom)
+    for y in nodes:
+        if y in exact:
+            C.exact(O, y, exact[y], "fixed by the template")
+        else:
+            C.add(O, y, ymap(y, pts), "stretch between the templates")
+    return longest_path(C, nodes, {O: 0}, cell, 1)
+
+
+def _map(mag, xpos, ypos, dst_cell, pin_w) -> magfile.Mag:
     out = magfile.Mag(Path(dst_cell + ".mag"), mag.tech, (1, 2))
     for layer, rects in mag.rects.items():
         if layer == "checkpaint":
             continue
-        out.rects[layer] = [[xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]] for r in rects]
-    for lb in mag.labels:
+        out.rects[layer] = [q for q in ([xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]] for r in rects)
+                            if q[0] < q[2] and q[1] < q[3]]
+    for i, lb in enumerate(mag.labels):
         r = lb.rect
-        out.labels.append(magfile.Label(lb.kind, lb.layer, [xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]],
-                                        list(lb.rest_pre), lb.text, list(lb.port) if lb.port else None))
+        if i in pin_w:
+            x0 = xpos[("pin", i, 0)]
+            rect = [x0, ypos[r[1]], x0 + pin_w[i], ypos[r[3]]]
+        else:
+            rect = [xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]]
+        out.labels.append(magfile.Label(lb.kind, lb.layer, rect, list(lb.rest_pre), lb.text,
+                                        list(lb.port) if lb.port else None))
     return out
 
 
-def rail_contacts(out: magfile.Mag, site: int, sites: int, height: int) -> None:
+def strip_rails(mag: magfile.Mag, width: int, height: int) -> list[tuple[int, int, int]]:
+    """Take the rail contacts out before the solve (they are redrawn on the
+    target's site centres) and make the li1/met1 rail strip they sat in one
+    full-width rectangle.  Returns (row edge, y0, y1) of each strip."""
+    strips = []
+    for yc in (0, height):
+        strip = [r for r in mag.rects.get("viali", []) if r[1] + r[3] == 2 * yc]
+        if not strip:
+            continue
+        y0, y1 = strip[0][1], strip[0][3]
+        mag.rects["viali"] = [r for r in mag.rects["viali"] if r not in strip]
+        for layer in ("metal1", "locali"):
+            rs = mag.rects.get(layer, [])
+            inside = [r for r in rs if r[1] >= y0 and r[3] <= y1]
+            if inside:
+                mag.rects[layer] = [r for r in rs if r not in inside] + [[0, y0, width, y1]]
+        strips.append((yc, y0, y1))
+    return strips
+
+
+def rail_contacts(out: magfile.Mag, site: int, sites: int, strips: list[tuple[int, int]]) -> None:
     """Rail contacts on every target site centre, as the source row has them
     on every source site centre.  In a placed block the rows above and below
     share the rail at any site offset: contacts that follow the site grid
@@ -369,11 +625,7 @@ def rail_contacts(out: magfile.Mag, site: int, sites: int, height: int) -> None:
     overlap partially (two merged mcons: ct.1, and Magic's 'can't abut or
     partially overlap between subcells')."""
     w = sites * site
-    for yc in (0, height):
-        strip = [r for r in out.rects.get("viali", []) if r[1] + r[3] == 2 * yc]
-        if not strip:
-            continue
-        y0, y1 = strip[0][1], strip[0][3]
+    for y0, y1 in strips:
         half = (y1 - y0) // 2
         cuts = [[i * site + site // 2 - half, y0, i * site + site // 2 + half, y1]
                 for i in range(sites)]
@@ -382,14 +634,14 @@ def rail_contacts(out: magfile.Mag, site: int, sites: int, height: int) -> None:
             gaps.append([x, y0, c[0], y1])
             x = c[2]
         gaps.append([x, y0, w, y1])
-        out.rects["viali"] = [r for r in out.rects["viali"] if r not in strip] + cuts
+        out.rects["viali"] = out.rects.get("viali", []) + cuts
         for layer in ("metal1", "locali"):
             keep = [r for r in out.rects.get(layer, []) if not (r[1] >= y0 and r[3] <= y1)]
             out.rects[layer] = keep + [g for g in gaps if g[2] > g[0]]
 
 
 # rule values the retargeter reads directly (RELATIONS adds those it meets)
-REQUIRED_RULES = ["li.3", "nsd.2"] + sorted({r[4] for r in RELATIONS})
+REQUIRED_RULES = ["nsd.2", "li.6", "m1.6"] + COMPACT_RULES
 
 
 def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleTable,
@@ -413,83 +665,24 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
     if bx[2] % src_site:
         raise RetargetError(f"{cell}: width is not a whole number of {src.name} sites")
     nsites = bx[2] // src_site
+    # only the nwell may reach past the cell's sides (it joins the neighbours')
+    for layer, rs in mag.rects.items():
+        if layer not in ("nwell", "checkpaint"):
+            for r in rs:
+                if r[0] < 0 or r[2] > bx[2]:
+                    raise RetargetError(f"{cell}: {layer} at {r} outside the cell (FIXED_BBOX {bx})")
     rows = split_rows(mag, src, cell)
-    # ---- vertical: stretch by the template key points, diffusion edges fixed
-    pts = ymap_points(src, dst)
-    ys = set(_edges_at(mag, 1)) | {y for lb in mag.labels for y in (lb.rect[1], lb.rect[3])}
-    lower = {y: ymap(y, pts) for y in ys}
-    exact = {0: 0, u(src.height): u(dst.height)}
-    # the rails keep their widths: what lies within a rail of a row edge moves with that edge
-    rail = u(max(src.met1_rail_width, src.li1_rail_width)) // 2
-    for y in ys:
-        if abs(y) <= rail:
-            exact[y] = y
-        elif abs(y - u(src.height)) <= rail:
-            exact[y] = y - u(src.height) + u(dst.height)
-    # a gate keeps the edge on its row's fixed side (N: bottom, P: top) where
-    # the stretch puts it; its other edge is W' = policy(W) away
-    for devs, dev in ((NDEV, "n"), (PDEV, "p")):
-        ratio = width_ratio(src, dst, dev)
-        for layer in devs:
-            for r in mag.rects.get(layer, []):
-                w1 = scale_width(r[3] - r[1], ratio)
-                if dev == "n":
-                    exact.setdefault(r[1], ymap(r[1], pts))
-                    exact.setdefault(r[3], exact[r[1]] + w1)
-                else:
-                    exact.setdefault(r[3], ymap(r[3], pts))
-                    exact.setdefault(r[1], exact[r[3]] - w1)
-    for layer in ("ndiff", "pdiff"):
-        for r in mag.rects.get(layer, []):
-            for y in (r[1], r[3]):
-                exact.setdefault(y, ymap(y, pts))
-    for r in mag.rects.get("nwell", []):
-        exact[r[1]] = u(dst.nwell_bottom)
-    gy = build_graph(mag, 1, table, lower, exact, ys)
-    ypos = solve(gy, cell)
-    # ---- horizontal: gates keep L and start no earlier than their scaled
-    # place; everything else packs by the rules; the cell is whole sites
-    xs = set(_edges_at(mag, 0)) | {x for lb in mag.labels for x in (lb.rect[0], lb.rect[2])}
-    xlower, xexact = {}, {0: 0}
-    for layer in NDEV | PDEV:
-        for r in mag.rects.get(layer, []):
-            xlower[r[0]] = (r[0] * dst_site + src_site // 2) // src_site
-    # Pins onto the x tracks, in this order of preference, each tried with the
-    # source's site count and then one or two more: (grid) the pins' label
-    # edges are pushed in the graph until every label sits on a track; (stub)
-    # the plain solution, and li1 stubs from each pin to its nearest track.
-    pin_left = [lb.rect[0] for lb in mag.labels
-                if lb.port and lb.port[2] == "signal" and lb.layer == "locali"]
-    li3 = u(table.rules["li.3"])
-    last_err = None
-    for sites in (nsites, nsites + 1, nsites + 2):
-        xexact_s = dict(xexact)
-        xexact_s[bx[2]] = sites * dst_site
-        # what lies outside the cell (the nwell overhang) keeps its distance to the edge
-        for c in xs:
-            if c < 0:
-                xexact_s[c] = c
-            elif c > bx[2]:
-                xexact_s[c] = sites * dst_site + c - bx[2]
-        for mode in ("grid", "stub"):
-            try:
-                xpos = _solve_x(mag, table, xlower, xexact_s, xs, pin_left if mode == "grid" else [],
-                                dst_site, cell)
-                out = _map(mag, xpos, ypos, dst_cell)
-                notes = snap_pins(out, dst_site, dst_cell, li3)
-            except RetargetError as e:
-                last_err = e
-                continue
-            break
-        else:
-            continue
-        break
-    else:
-        raise last_err
-    rail_contacts(out, dst_site, sites, u(dst.height))
-    res = Result(dst_cell, out, sites, nsites, notes=notes)
-    if sites != nsites:
-        res.notes.append(f"needs {sites} sites (source {nsites})")
+    rails = strip_rails(mag, bx[2], bx[3])
+    ypos = _solve_y(mag, table, src, dst, cell)
+    pins = _pins(mag)
+    # fillers, decaps and taps are named by their width: they keep their sites
+    keep = nsites if re.match(r"(fill|decap|tap)_", cell.split("__")[-1]) else 1
+    xpos, sites, pin_w = _solve_x(mag, table, bx[2], dst_site, pins, cell, keep)
+    out = _map(mag, xpos, ypos, dst_cell, pin_w)
+    rail_contacts(out, dst_site, sites, [(ypos[y0], ypos[y1]) for _, y0, y1 in rails])
+    res = Result(dst_cell, out, sites, nsites)
+    if sites > nsites:
+        res.notes.append(f"GROWS: needs {sites} sites (source {nsites})")
     # ---- re-finger policy: every device's W follows the policy exactly
     for dev, layers in (("n", NDEV), ("p", PDEV)):
         ratio = width_ratio(src, dst, dev)
@@ -542,10 +735,15 @@ def retarget_model(src_v: Path, src_cell: str, dst_cell: str) -> str:
 # ---------------------------------------------------------------- driver
 
 def retarget_cell(name: str, src_lib: str, dst_lib: str, table: RuleTable,
-                  out_root: Path, src_root: Path = ROOT) -> Result:
-    src, dst = table.templates[src_lib], table.templates[dst_lib]
-    sdir = src_root / "cells" / src_lib / name
-    src_cell, dst_cell = f"{src_lib}__{name}", f"{dst_lib}__{name}"
+                  out_root: Path, src_root: Path = ROOT, dst_name: str | None = None) -> Result:
+    """Lift cell `name` of library src_lib onto the row of dst_lib; the
+    cells are named after dst_name (default dst_lib: a round trip back to a
+    drawn row is its own library, e.g. urow272r on the urow272 row)."""
+    from .signoff import cell_dir, template_of
+    dst_name = dst_name or dst_lib
+    src, dst = table.templates[template_of(src_lib)], table.templates[template_of(dst_lib)]
+    sdir = cell_dir(src_lib, name, src_root)
+    src_cell, dst_cell = f"{src_lib}__{name}", f"{dst_name}__{name}"
     res = retarget_mag(sdir / f"{src_cell}.mag", src, dst, table, dst_cell)
     ddir = out_root / "cells" / name
     sch = out_root / "sch" / f"{dst_cell}.spice"
@@ -561,13 +759,21 @@ def retarget_cell(name: str, src_lib: str, dst_lib: str, table: RuleTable,
     return res
 
 
+def default_name(dst: str, root: Path = ROOT) -> str:
+    """Cells lifted onto a drawn library's row never overwrite it: they form
+    a round-trip library named <row>r (urow333 -> urow272 gives urow272r)."""
+    return f"{dst}r" if (root / "cells" / dst).is_dir() else dst
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="urowlift retarget", description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="*", help="short names (default: every source cell)")
     ap.add_argument("--from", dest="src", default="urow272")
     ap.add_argument("--to", dest="dst", default="urow333")
     ap.add_argument("--rules", default=None, help="rule table (default rules/rows.yaml)")
-    ap.add_argument("--out", type=Path, default=None, help="default build/<to>")
+    ap.add_argument("--lib", default=None, help="name of the target library (default: --to, or "
+                    "--to + 'r' when --to is a drawn library, e.g. urow272r)")
+    ap.add_argument("--out", type=Path, default=None, help="default build/<lib>")
     a = ap.parse_args(argv)
     from .signoff import cells_of
     try:
@@ -575,17 +781,22 @@ def main(argv: list[str] | None = None) -> int:
     except Exception as e:  # RuleError
         print(f"FAIL rules: {e}", file=sys.stderr)
         return 1
-    out = a.out or ROOT / "build" / a.dst
+    name = a.lib or default_name(a.dst)
+    if name != a.dst and name in table.templates:
+        print(f"FAIL retarget: --lib {name} is a row of its own, not a library on the {a.dst} row",
+              file=sys.stderr)
+        return 1
+    out = a.out or ROOT / "build" / name
     names = a.cells or cells_of(a.src)
     rc = 0
     for n in names:
         try:
-            r = retarget_cell(n, a.src, a.dst, table, out)
+            r = retarget_cell(n, a.src, a.dst, table, out, dst_name=name)
         except (RetargetError, magfile.MagError) as e:
             print(f"FAIL retarget {a.src}__{n}: {e}", file=sys.stderr)
             rc = 1
             continue
-        print(f"ok   retarget {a.dst}__{n}: {r.src_sites} -> {r.sites} sites, {r.seconds * 1000:.0f} ms"
+        print(f"ok   retarget {name}__{n}: {r.src_sites} -> {r.sites} sites, {r.seconds * 1000:.0f} ms"
               + ("; " + "; ".join(r.notes) if r.notes else ""))
     return rc
 

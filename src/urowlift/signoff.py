@@ -25,7 +25,7 @@ XSCHEMRC = PDK / "libs.tech/xschem/xschemrc"
 NETGEN_SETUP = PDK / "libs.tech/netgen/sky130A_setup.tcl"
 KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
 
-ROW_HEIGHT = {"urow272": 2.72, "urow333": 3.33}
+ROW_HEIGHT = {"urow272": 2.72, "urow333": 3.33, "urow272r": 2.72}
 
 
 class SignoffError(Exception):
@@ -61,7 +61,22 @@ class Cell:
 
 # Libraries made by the retargeter from a drawn one; their cells live in
 # build/<lib>/cells/<cell>/ and are never committed.
-DERIVED = {"urow333": "urow272"}
+DERIVED = {"urow333": "urow272", "urow272r": "urow333"}
+# A round-trip library (urow272 -> urow333 -> urow272) sits on the row of
+# the library it is named after; it lives in build/ only, LEF included.
+TEMPLATE = {"urow272r": "urow272"}
+
+
+def template_of(lib: str) -> str:
+    """The row template (rules/rows.yaml) a library's cells sit on."""
+    return TEMPLATE.get(lib, lib)
+
+
+def drawn_of(lib: str) -> str:
+    """The drawn library a derived one comes from, through every step."""
+    while lib in DERIVED:
+        lib = DERIVED[lib]
+    return lib
 
 
 def cell_dir(lib: str, name: str, root: Path = ROOT) -> Path:
@@ -78,7 +93,7 @@ def cell(lib: str, name: str, root: Path = ROOT, build: Path | None = None,
 
 def cells_of(lib: str, root: Path = ROOT) -> list[str]:
     """Cells of a library: the drawn ones, or for a derived library those of its source."""
-    base = DERIVED.get(lib, lib)
+    base = drawn_of(lib)
     d = root / "cells" / base
     return sorted(p.name for p in d.iterdir() if (p / f"{base}__{p.name}.mag").exists())
 
@@ -175,7 +190,7 @@ def write_wrappers(c: Cell, tap: Cell) -> tuple[Path, Path]:
     # cells between two taps would leave diffusion farther than the largest
     # tap distance from both, a tap goes between each pair of cells.
     from .rules import load_rules
-    lu = int(round(load_rules().templates[c.lib].max_tap_distance * 200))
+    lu = int(round(load_rules().templates[template_of(c.lib)].max_tap_distance * 200))
     if 3 * cw > 2 * lu:
         base = [(tap.full, tw, 0), (c.full, cw, 0), (tap.full, tw, 0), (c.full, cw, 1),
                 (tap.full, tw, 0), (c.full, cw, 0), (tap.full, tw, 0)]
@@ -447,7 +462,7 @@ def main(argv: list[str] | None = None) -> int:
         elif a.step == "lvs":
             r = step_lvs(c)
         else:
-            r = step_lef(c, ROOT / "lib" / a.lib)
+            r = step_lef(c, ROOT / "lib" / a.lib if a.lib not in TEMPLATE else c.build / "lef")
     except SignoffError as e:
         print(f"FAIL {a.step} {c.full}: {e}", file=sys.stderr)
         return 1
