@@ -178,14 +178,20 @@ SPACING = [("diff", "diff", "difftap.3"), ("poly", "poly", "poly.2"), ("licon", 
 # (inner, outer, rule): the outer shape extends past the inner one by at
 # least min(source, rule) on each side (directional rules: met on one axis
 # in the source, kept there)
-ENCLOSE = [("dcont", "diff", "licon.5c"), ("tcont", "diff", "licon.7"), ("polycont", "poly", "licon.8a"),
-           ("licon", "li", "li.5"), ("mcon", "li", 0), ("mcon", "m1", "m1.5"),
-           ("gate", "diff", "poly.7"), ("gate", "poly", "poly.8"), ("pdiff", "nwell", "difftap.8"),
-           ("via1", "m1", None), ("via1", "m2", None)]
+#
+# A directional rule (the enclosure met on both sides along one axis) has an
+# all-round value beside it: where the source is below the directional value
+# on a side, the source met it along the other axis (it is legal), and this
+# side needs only min(source, all-round value).
+ENCLOSE = [("dcont", "diff", "licon.5c", "licon.5a"), ("tcont", "diff", "licon.7", "licon.5a"),
+           ("polycont", "poly", "licon.8a", "licon.8"), ("licon", "li", "li.5", 0),
+           ("mcon", "li", 0, 0), ("mcon", "m1", "m1.5", "m1.4"),
+           ("gate", "diff", "poly.7", "poly.7"), ("gate", "poly", "poly.8", "poly.8"),
+           ("pdiff", "nwell", "difftap.8", "difftap.8"), ("via1", "m1", None, None), ("via1", "m2", None, None)]
 INF = 1 << 40
 
 COMPACT_RULES = sorted({r for _, r in WIDTH if r} | {r for *_, r in SPACING if r}
-                       | {r for *_, r in ENCLOSE if isinstance(r, str)})
+                       | {r for e in ENCLOSE for r in e[2:] if isinstance(r, str)})
 
 
 def _strips(rects: list[list[int]], axis: int) -> list[tuple[int, int, list[list[int]]]]:
@@ -303,11 +309,35 @@ def compaction_constraints(mag: magfile.Mag, axis: int, table: RuleTable, lo: in
                         if y1 <= x0:
                             C.add(y1, x0, min(x0 - y1, s), f"{rname or na} {nb}-{na}")
                             break
-    for ni, no, rname in ENCLOSE:
-        e = rule(rname)
+    def side(src, e, e0):
+        return e if src >= e else min(src, e0)
+
+    for ni, no, rname, rname0 in ENCLOSE:
+        # gates are vertical: poly.7 (S/D beyond the gate) runs along L = x,
+        # poly.8 (end cap) along W = y; the width policy fixes the other axis
+        if (rname == "poly.7" and axis == 1) or (rname == "poly.8" and axis == 0):
+            continue
+        e, e0 = rule(rname), rule(rname0)
         si, so = strips[ni], strips[no]
         if not si or not so:
             continue
+        # vertical solve of a directional rule: inner shapes that meet it
+        # along x in the source keep it there (the x solve never lowers a
+        # side at or above e), so along y they need only the all-round value
+        met_x: list[list[int]] = []
+        if axis == 1 and e != e0:
+            outer0 = _strips([r for l in UNIONS[no] for r in layers.get(l, [])], 0)
+            for r in (r for l in UNIONS[ni] for r in layers.get(l, [])):
+                ok = True
+                for b0, b1, ivs in outer0:
+                    if b1 <= r[1] or b0 >= r[3]:
+                        continue
+                    iv = [iv for iv in ivs if iv[0] <= r[0] and r[2] <= iv[1]]
+                    if not iv or r[0] - iv[0][0] < e or iv[0][1] - r[2] < e:
+                        ok = False
+                        break
+                if ok:
+                    met_x.append(r)
         reach = max(1, e if e < INF else 1)
         for (a0, a1, ivs_i) in si:
             for (b0, b1, ivs_o) in so:
@@ -317,13 +347,19 @@ def compaction_constraints(mag: magfile.Mag, axis: int, table: RuleTable, lo: in
                     continue
                 near = b1 <= a0 or b0 >= a1
                 for (x0, x1) in ivs_i:
+                    ee = e
+                    if met_x:
+                        inner = [r for l in UNIONS[ni] for r in layers.get(l, [])
+                                 if r[0] < a1 and r[2] > a0 and x0 <= r[1] and r[3] <= x1]
+                        if inner and all(r in met_x for r in inner):
+                            ee = e0
                     for (y0, y1) in ivs_o:
                         if y1 <= x0 or y0 >= x1:
                             continue
                         if y0 <= x0:
-                            C.add(y0, x0, min(x0 - y0, e), f"{rname or no} {no} around {ni}")
+                            C.add(y0, x0, side(x0 - y0, ee, e0), f"{rname or no} {no} around {ni}")
                         if x1 <= y1:
-                            C.add(x1, y1, min(y1 - x1, e), f"{rname or no} {no} around {ni}")
+                            C.add(x1, y1, side(y1 - x1, ee, e0), f"{rname or no} {no} around {ni}")
                         if not near:
                             break
     # the cell boundary: every shape keeps half of each spacing rule that
@@ -351,7 +387,12 @@ def compaction_constraints(mag: magfile.Mag, axis: int, table: RuleTable, lo: in
             if area < 2 * amin:
                 a = min(r[axis] for r in comp)
                 b = max(r[axis + 2] for r in comp)
-                C.add(a, b, b - a, f"{arule} small {name} shape keeps its extent")
+                if axis == 0:
+                    need = b - a   # x keeps its extent ...
+                else:              # ... so y needs only what the area asks of it
+                    xe = max(r[2] for r in comp) - min(r[0] for r in comp)
+                    need = min(b - a, -(-int(amin * (b - a) * xe / area) // xe) + 1)
+                C.add(a, b, need, f"{arule} small {name} shape keeps its area")
     # labels stay inside their shape: they are nodes of the monotone order
     return C, nodes
 
@@ -564,18 +605,36 @@ def _solve_y(mag, table, src: RowTemplate, dst: RowTemplate, cell) -> dict:
                 else:
                     exact.setdefault(r[3], ymap(r[3], pts))
                     exact.setdefault(r[1], exact[r[3]] - w1)
+    # the diffusion outline is fixed; the edges of the tiles Magic splits
+    # around a contact are the contact's and float with it
+    cont = {y for l in DCONT for r in mag.rects.get(l, []) for y in (r[1], r[3])}
     for layer in ("ndiff", "pdiff"):
         for r in mag.rects.get(layer, []):
             for y in (r[1], r[3]):
-                exact.setdefault(y, ymap(y, pts))
+                if y not in cont:
+                    exact.setdefault(y, ymap(y, pts))
     for r in mag.rects.get("nwell", []):
         exact[r[1]] = u(dst.nwell_bottom)
     for y in nodes:
         if y in exact:
             C.exact(O, y, exact[y], "fixed by the template")
         else:
-            C.add(O, y, ymap(y, pts), "stretch between the templates")
-    return longest_path(C, nodes, {O: 0}, cell, 1)
+            C.add(O, y, 0, "inside the row")
+    # Everything free starts where the stretch puts it.  Where the target row
+    # is shorter (a reverse retarget) the squeeze can leave a rule short by
+    # a rounding unit with a fixed edge above it: then the free coordinates
+    # take the lowest places the rules allow instead.
+    try:
+        S = Constraints()
+        S.w, S.why = dict(C.w), dict(C.why)
+        for y in nodes:
+            if y not in exact:
+                S.add(O, y, ymap(y, pts), "stretch between the templates")
+        return longest_path(S, nodes, {O: 0}, cell, 1)
+    except RetargetError:
+        if u(dst.height) >= H:
+            raise
+        return longest_path(C, nodes, {O: 0}, cell, 1)
 
 
 def _map(mag, xpos, ypos, dst_cell, pin_w) -> magfile.Mag:
@@ -645,7 +704,9 @@ REQUIRED_RULES = ["nsd.2", "li.6", "m1.6"] + COMPACT_RULES
 
 
 def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleTable,
-                 dst_cell: str) -> Result:
+                 dst_cell: str, pin_tracks: bool = True) -> Result:
+    """Lift one .mag.  pin_tracks=False leaves the pins where the compaction
+    puts them (only to measure what the tracks cost: docs/roundtrip.md)."""
     t0 = time.monotonic()
     cell = src_mag.stem
     missing = [r for r in REQUIRED_RULES if r not in table.rules]
@@ -674,7 +735,7 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
     rows = split_rows(mag, src, cell)
     rails = strip_rails(mag, bx[2], bx[3])
     ypos = _solve_y(mag, table, src, dst, cell)
-    pins = _pins(mag)
+    pins = _pins(mag) if pin_tracks else []
     # fillers, decaps and taps are named by their width: they keep their sites
     keep = nsites if re.match(r"(fill|decap|tap)_", cell.split("__")[-1]) else 1
     xpos, sites, pin_w = _solve_x(mag, table, bx[2], dst_site, pins, cell, keep)
