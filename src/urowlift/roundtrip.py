@@ -89,9 +89,42 @@ def sites_table(root: Path = ROOT) -> str:
     return "\n".join(rows) + "\n"
 
 
+def refinger_candidates(lib: str = "urow333", root: Path = ROOT) -> str:
+    """Parallel fingers (same gate, same source/drain pair) of each built
+    cell whose total width would fit in fewer fingers of the row's tallest
+    diffusion: where re-fingering could make a cell narrower."""
+    t = load_rules().templates[template_of(lib)]
+    wmax = {"n": t.ndiff_top_max - t.ndiff_bottom, "p": t.pdiff_top - t.pdiff_bottom_min}
+    rows = [f"| cell | device | gate | source/drain | fingers now | W total (um) | fingers of "
+            f"{wmax['n']:g} (N) / {wmax['p']:g} (P) um |", "|---|---|---|---|---|---|---|"]
+    for n in cells_of(lib, root):
+        sch = root / "build" / lib / "sch" / f"{lib}__{n}.spice"
+        if not sch.exists():
+            continue
+        groups: dict = {}
+        for line in sch.read_text().splitlines():
+            tk = line.split()
+            if not tk or tk[0][:1] not in "Xx" or ("nfet" not in line and "pfet" not in line):
+                continue
+            d, g, s_, b = tk[1:5]
+            kind = "n" if "nfet" in line else "p"
+            w = float(re.search(r"\bW=([\d.]+)", line, re.I).group(1))
+            m = re.search(r"\bm=(\d+)", line)
+            groups.setdefault((kind, g, tuple(sorted((d, s_)))), []).append((w, int(m.group(1)) if m else 1))
+        for (kind, g, sd), v in groups.items():
+            tot = sum(w * k for w, k in v)
+            cnt = sum(k for _, k in v)
+            need = math.ceil(tot / wmax[kind] - 1e-9)
+            if need < cnt:
+                rows.append(f"| {n} | {kind}fet | {g} | {'/'.join(sd)} | {cnt} | {tot:.3f} | {need} |")
+    return "\n".join(rows) + "\n"
+
+
 def write_sites(doc: Path) -> None:
     text = doc.read_text()
-    body = f"{BEGIN}\n\n{sites_table()}\n{END}"
+    body = (f"{BEGIN}\n\n{sites_table()}\nRe-fingering candidates on urow333 (parallel fingers whose "
+            f"total width fits in fewer fingers of the taller diffusion; not re-fingered yet):\n\n"
+            f"{refinger_candidates()}\n{END}")
     if BEGIN in text and END in text:
         text = text[:text.index(BEGIN)] + body + text[text.index(END) + len(END):]
     else:

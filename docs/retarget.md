@@ -10,37 +10,79 @@
 
 1. **read** (`magfile.read`): Magic's .mag with magscale, layer sections,
    rects, flabel/rlabel + port lines, properties and subcell uses; anything
-   else is an error naming the file and line.
+   else is an error naming the file and line.  A shape other than the nwell
+   outside FIXED_BBOX is refused.
 2. **split_rows**: transistors into the N and P device rows of the source
    template (a device outside its row is an error), the rest is routing.
-3. **build_graph**, one per axis (networkx): a node per distinct coordinate;
-   consecutive coordinates keep their source distance, or the rule table's
-   value where the source sits exactly at a rule (li.3, poly.2, difftap.3,
-   m1.2, licon.5c, licon.11, li.5, poly.8, licon.14: `RELATIONS`).
-   - vertical: lower bounds from the stretch between the two templates' key
-     points (rails, N row, gap, P row, height); diffusion and gate edges fixed;
-     the rails keep their width; the nwell edge comes from the target template.
-   - horizontal: gates keep L and start no earlier than their place scaled
-     by the site ratio; everything else packs by the rules; the cell is a
-     whole number of target sites (one or two more if it does not fit).
-4. **solve**: longest path (Bellman-Ford on negated weights). A positive
-   cycle is reported with the constraints that form it.
-5. **re-finger policy** (`width_ratio`, `scale_width`): every finger takes
+3. **strip_rails**: the rail contacts come out (they are redrawn on the
+   target's site centres at the end) and the li1/met1 rail strip they sat
+   in becomes one full-width rectangle.
+4. **compaction_constraints**, one graph per axis.  A node is a distinct
+   source coordinate; coordinates keep their order (the map is monotone, so
+   every plane keeps its topology).  Along the axis, per band of the other
+   axis, the merged intervals of each layer union give the constraints, and
+   **every distance is at least min(source distance, rule), never the source
+   gap itself**: widths (difftap.1, poly.1a, licon.1, li.1, ct.1, m1.1,
+   nwell.1; gate length exact), spacings including the corners of bands
+   closer than the rule (difftap.3, poly.2, licon.2, li.3, ct.2, m1.2,
+   nwell.2a, poly.4, poly.5, licon.14, licon.9+psdm.5a, licon.11,
+   difftap.9), enclosures including the corners (licon.5c/5a, licon.7,
+   licon.8a/8, li.5, m1.5/m1.4, poly.7 along x, poly.8 along y,
+   difftap.8), half of each spacing rule to a cell side a shape does not
+   touch (the neighbour keeps the other half), and small li1/met1 shapes
+   keep their area (li.6, m1.6).  A source distance below a rule is legal
+   there only because the rule holds another way, so it is kept; a
+   directional enclosure the source meets along x needs only its all-round
+   value along y.  All values come from rules/rows.yaml (`COMPACT_RULES`).
+5. **_solve_y**: diffusion outlines, gate edges (width policy) and the
+   nwell edge fixed by the target template, the rails move with their row
+   edge, everything else starts where the stretch between the two templates
+   puts it (lower bounds).  Where the target row is shorter (the reverse
+   retarget) and the squeeze leaves a rule short with a fixed edge above,
+   the free coordinates take the lowest places the rules allow instead.
+6. **_solve_x**: longest path from the left edge, then **pins on the x
+   tracks as part of the solve**: a pin label is its own pair of nodes, a
+   square one contact wide that must stay inside its li1 (or met1) shape in
+   every band it covers; track alignment is not a difference constraint,
+   so it is solved as the least fixed point of a monotone iteration (a pin
+   off its track gets a lower bound at the next track and the graph is
+   solved again; any legal placement with pins on tracks lies above every
+   iterate, so the first one found is the narrowest).  The cell is then the
+   smallest whole number of sites that holds the result (fillers, decaps and
+   taps keep their sites: they are named by their width).
+7. **longest_path**: queue-based Bellman-Ford over the difference
+   constraints.  A positive cycle means the constraints cannot all hold: it
+   is reported with the constraints that form it (`cannot fit along y:
+   positive cycle ...`).
+8. **re-finger policy** (`width_ratio`, `scale_width`): every finger takes
    the same share of the target's diffusion row as of the source's, so
-   W' = W x 1.5 (N) and W' = W x 1.25 (P) for 2.72 -> 3.33: we optimise delay
-   and the taller row is free.  The stretch must give exactly that W for every
-   device, or the cell is refused.  The urow333 schematic netlist is made from
-   the urow272 schematic netlist by the same function (never from the layout),
-   and LVS compares against it.
-6. **snap_pins**: each signal pin's label moves to an x track (0.24 + k 0.48)
-   inside its li1 shape, or a li1 stub reaches the nearest track that keeps
-   li.3.
-7. **write**: .mag (FIXED_BBOX, LEFsite, MASKHINTS_STDCELL/LVTN/NSDM/PSDM from
-   the target template), the model renamed, the schematic netlist; all
-   computed before anything is written, each file written to a temporary file
-   and renamed.  LEF comes from Magic in batch (`make lef`).
+   W' = W x 1.5 (N) and W' = W x 1.25 (P) for 2.72 -> 3.33 and the inverse
+   back.  The layout must give exactly that W for every device, or the cell
+   is refused.  The target schematic netlist is made from the source
+   schematic netlist by the same function (never from the layout), and LVS
+   compares against it.
+9. **write**: .mag (FIXED_BBOX, LEFsite, MASKHINTS_STDCELL/LVTN/NSDM/PSDM from
+   the target template), rail contacts on every target site centre, the
+   model renamed, the schematic netlist; all computed before anything is
+   written, each file written to a temporary file and renamed.  LEF comes
+   from Magic in batch (`make lef`).
 
-The direction comes only from `rules/rows.yaml`: the code has no row height.
+The direction comes only from `rules/rows.yaml`: the code has no row height,
+and one rule table drives both directions.
+
+## The reverse retarget and the round trip (issue 12 item 5)
+
+    .venv/bin/python -m urowlift.retarget --from urow333 --to urow272     # -> build/urow272r/
+    make roundtrip          # LIB=urow272r sch drc lvs sim lef xor, then docs/roundtrip.md
+    make LIB=urow272r -j4 drc lvs sim  # any step, like LIB=urow272
+
+Lifting onto the row of a drawn library never overwrites it: the cells form
+the library `urow272r` (`--lib` names it; the default is `<to>r` when
+`cells/<to>/` exists).  urow272r cells sit on `urow272_site`, are signed
+off exactly like urow272 cells (both DRC decks between taps and in the
+array, LVS against the netlist the retargeter derived from the urow333
+one, extracted simulation at tt and ss) and their LEF goes to
+build/urow272r/lef/, never lib/.  docs/roundtrip.md holds the table.
 
 ## Results (2026-12-16, this machine)
 
