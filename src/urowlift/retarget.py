@@ -248,9 +248,16 @@ class Constraints:
 
 
 def compaction_constraints(mag: magfile.Mag, axis: int, table: RuleTable, lo: int, hi: int,
-                           skip_labels: set[int] = frozenset()) -> tuple[Constraints, list]:
+                           skip_labels: set[int] = frozenset(),
+                           across: dict[int, int] | None = None) -> tuple[Constraints, list]:
     """Constraints along one axis for the cell between the boundaries lo and
-    hi (source coordinates).  Returns the constraints and the sorted nodes."""
+    hi (source coordinates).  Returns the constraints and the sorted nodes.
+    `across` maps the other axis's source coordinates to their solved
+    places: two shapes face each other (and need a spacing along this axis)
+    when they end up closer than the rule across it, which a squeeze along
+    the other axis can make of two shapes that were not (corners)."""
+    def o(v):
+        return across[v] if across is not None else v
     C = Constraints()
     R = {k: u(v) for k, v in table.rules.items()}
     layers = {l: rs for l, rs in mag.rects.items() if l != "checkpaint" and rs}
@@ -297,7 +304,7 @@ def compaction_constraints(mag: magfile.Mag, axis: int, table: RuleTable, lo: in
         for (a0, a1, ivs_a) in sa:
             for (b0, b1, ivs_b) in sb:
                 # bands closer than the rule across the axis (corners included)
-                if b0 >= a1 + max(reach, 1) or a0 >= b1 + max(reach, 1):
+                if o(b0) >= o(a1) + max(reach, 1) or o(a0) >= o(b1) + max(reach, 1):
                     continue
                 # for each interval of a: the nearest interval of b to its right (and left)
                 for (x0, x1) in ivs_a:
@@ -343,7 +350,7 @@ def compaction_constraints(mag: magfile.Mag, axis: int, table: RuleTable, lo: in
             for (b0, b1, ivs_o) in so:
                 # the outer shape in the inner one's bands and in the bands
                 # closer than the rule (the corners of the surround)
-                if b1 <= a0 - reach or b0 >= a1 + reach:
+                if o(b1) <= o(a0) - reach or o(b0) >= o(a1) + reach:
                     continue
                 near = b1 <= a0 or b0 >= a1
                 for (x0, x1) in ivs_i:
@@ -535,7 +542,8 @@ def _pin_constraints(mag: magfile.Mag, C: Constraints, pins: list[int], table: R
     return widths
 
 
-def _solve_x(mag, table, src_w, site, pins, cell, min_sites: int = 1) -> tuple[dict, int, dict]:
+def _solve_x(mag, table, src_w, site, pins, cell, min_sites: int = 1,
+             ypos: dict | None = None) -> tuple[dict, int, dict]:
     """Horizontal positions: compaction by the rule table, pins on the x
     tracks (site/2 + k site) as part of the solve, the smallest whole
     number of sites.  Track alignment is not a difference constraint; it
@@ -544,7 +552,7 @@ def _solve_x(mag, table, src_w, site, pins, cell, min_sites: int = 1) -> tuple[d
     again.  Every bound only moves things right and any legal placement
     with pins on tracks lies above every iterate, so the first placement
     with all pins on tracks is the narrowest one."""
-    C, nodes = compaction_constraints(mag, 0, table, 0, src_w, set(pins))
+    C, nodes = compaction_constraints(mag, 0, table, 0, src_w, set(pins), ypos)
     widths = _pin_constraints(mag, C, pins, table, cell)
     O = "origin"
     lower = {}
@@ -738,7 +746,7 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
     pins = _pins(mag) if pin_tracks else []
     # fillers, decaps and taps are named by their width: they keep their sites
     keep = nsites if re.match(r"(fill|decap|tap)_", cell.split("__")[-1]) else 1
-    xpos, sites, pin_w = _solve_x(mag, table, bx[2], dst_site, pins, cell, keep)
+    xpos, sites, pin_w = _solve_x(mag, table, bx[2], dst_site, pins, cell, keep, ypos)
     out = _map(mag, xpos, ypos, dst_cell, pin_w)
     rail_contacts(out, dst_site, sites, [(ypos[y0], ypos[y1]) for _, y0, y1 in rails])
     res = Result(dst_cell, out, sites, nsites)

@@ -140,33 +140,48 @@ def _measure(lib: str, name: str) -> dict:
         return {"cell": name, "lib": lib, "skip": f"not measured: {e}"}
 
 
+def free_pin_sites(name: str) -> int:
+    """Sites of the reverse retarget with the pins left where compaction puts
+    them: what the 0.46 um pin tracks cost."""
+    from .retarget import retarget_mag
+    t = load_rules()
+    r = retarget_mag(cell("urow333", name).mag, t.templates["urow333"], t.templates["urow272"], t,
+                     f"urow272r__{name}", pin_tracks=False)
+    return r.sites
+
+
 def roundtrip_table(res: dict, names: list[str]) -> str:
-    rows = ["| cell | sites 272 / 272r | arc | delay 272 (ps) | delay 272r (ps) | change | energy 272 (fJ) "
+    rows = ["| cell | sites 272 / 272r (pins free) | arc | delay 272 (ps) | delay 272r (ps) | change | energy 272 (fJ) "
             "| energy 272r (fJ) | C out 272/272r (fF) | C internal 272/272r (fF) | bigger or slower because |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for n in names:
         sa, sb = sites_of("urow272", n), sites_of("urow272r", n)
         a, b = res[("urow272", n)], res[("urow272r", n)]
         why = []
+        free = free_pin_sites(n)
         if sb is not None and sb > sa:
-            why.append(f"{sb - sa} more sites")
+            why.append(f"{sb - sa} more sites: " + (
+                f"the pins on the 0.46 um tracks (with the pins free: {free} sites)" if free <= sa
+                else f"{free} sites even with the pins free"))
+        sites = f"{sa} / {sb} ({free})"
         if "skip" in a or "skip" in b:
-            rows.append(f"| {n} | {sa} / {sb} | {a.get('skip') or b.get('skip')} | | | | | | | | "
+            rows.append(f"| {n} | {sites} | {a.get('skip') or b.get('skip')} | | | | | | | | "
                         f"{'; '.join(why)} |")
             continue
         ch = (b["delay_ps"] / a["delay_ps"] - 1) * 100
         if ch > 0.5:
+            slow = []
             if b["c_out_fF"] > a["c_out_fF"]:
-                why.append(f"output net C +{b['c_out_fF'] - a['c_out_fF']:.2f} fF")
+                slow.append(f"output net C +{b['c_out_fF'] - a['c_out_fF']:.2f} fF")
             if b["c_int_fF"] > a["c_int_fF"]:
-                why.append(f"internal C +{b['c_int_fF'] - a['c_int_fF']:.2f} fF")
+                slow.append(f"internal C +{b['c_int_fF'] - a['c_int_fF']:.2f} fF")
             if b["c_in_fF"] > a["c_in_fF"]:
-                why.append(f"input net C +{b['c_in_fF'] - a['c_in_fF']:.2f} fF")
+                slow.append(f"input net C +{b['c_in_fF'] - a['c_in_fF']:.2f} fF")
             if (b["wn"], b["wp"]) != (a["wn"], a["wp"]):
-                why.append(f"W n/p {a['wn']:g}/{a['wp']:g} -> {b['wn']:g}/{b['wp']:g}")
-            if len(why) == (1 if sb is not None and sb > sa else 0):
-                why.append("no C or W grew: the layout moved (the nets' resistance and coupling)")
-        rows.append(f"| {n} | {sa} / {sb} | {a['arc']} | {a['delay_ps']:.1f} | {b['delay_ps']:.1f} | {ch:+.1f} % | "
+                slow.append(f"W n/p {a['wn']:g}/{a['wp']:g} -> {b['wn']:g}/{b['wp']:g}")
+            why.append("slower: " + ("; ".join(slow) if slow else
+                                     "no C or W grew (the nets' resistance and coupling moved)"))
+        rows.append(f"| {n} | {sites} | {a['arc']} | {a['delay_ps']:.1f} | {b['delay_ps']:.1f} | {ch:+.1f} % | "
                     f"{a['energy_fJ']:.1f} | {b['energy_fJ']:.1f} | {a['c_out_fF']:.2f} / {b['c_out_fF']:.2f} | "
                     f"{a['c_int_fF']:.2f} / {b['c_int_fF']:.2f} | {'; '.join(why)} |")
     return "\n".join(rows) + "\n"
