@@ -60,6 +60,9 @@ def table(lib: str, root: Path = ROOT) -> str:
             "|---|---|---|---|---|---|---|---|"]
     for name in cells_of(lib, root):
         c = cell(lib, name, root)
+        if not c.mag.exists():   # a derived cell the retargeter could not make
+            rows.append(f"| {c.full} | not built (the retarget step failed) | | | | | | |")
+            continue
         x0, _, x1, _, s = fixed_bbox(c.mag)
         sites = round((x1 - x0) * 0.005 * (2 // s) / SITE[lib], 3)
         ok = b / "ok"

@@ -863,6 +863,14 @@ def main(argv: list[str] | None = None) -> int:
             r = retarget_cell(n, a.src, a.dst, table, out, dst_name=name)
         except (RetargetError, magfile.MagError) as e:
             print(f"FAIL retarget {a.src}__{n}: {e}", file=sys.stderr)
+            # a cell that no longer lifts leaves nothing of an earlier lift
+            # behind: no stale layout, netlist or pass marker
+            shutil.rmtree(out / "cells" / n, ignore_errors=True)
+            shutil.rmtree(out / "work" / n, ignore_errors=True)
+            for stale in [*(out / "ok").glob(f"{n}.*"),
+                          *(p for d in ("sch", "drc", "lvs", "sim", "ext", "gds", "lef")
+                            for p in (out / d).glob(f"{name}__{n}.*"))]:
+                stale.unlink(missing_ok=True)
             rc = 1
             continue
         print(f"ok   retarget {name}__{n}: {r.src_sites} -> {r.sites} sites, {r.seconds * 1000:.0f} ms"

@@ -84,37 +84,34 @@ array, LVS against the netlist the retargeter derived from the urow333
 one, extracted simulation at tt and ss) and their LEF goes to
 build/urow272r/lef/, never lib/.  docs/roundtrip.md holds the table.
 
-## Results (2026-12-16, this machine)
+## Results (2026-12-16, this machine, compacting retargeter)
 
-Sign-off (`make signoff`; tables in build/<lib>/signoff.md): all 23 cells of
-each row (10 templates, 7 latches and clock gates, 6 domino gates) have 0 Magic
-DRC errors (full style, both wrappers), 0 KLayout errors, an LVS match
-without property errors, simulation PASS at tt and ss, and no cell equal to a
-kit hd or hs cell: 23/23 clean on each row.  Pins sit on the 0.48 grid
-(tests/test_signoff.py::test_urow333_pins_sit_on_the_site_grid).
+Sign-off (`make LIB=urow333 -j4 sch magic-drc lvs sim lef`, `make LIB=urow333
+klayout xor`; table in build/urow333/signoff.md): all 23 urow333 cells have 0
+Magic DRC errors (full style, between taps and in the array), 0 KLayout
+errors, an LVS match without property errors, simulation PASS at tt and ss,
+and no cell equal to a kit hd or hs cell.  No cell grows: every cell keeps or
+loses sites (table below; 16 of 23 are narrower than their urow272 source)
+and every signal and clock pin sits on an x track
+(tests/test_retarget.py::test_no_cell_grows_under_the_retarget,
+::test_every_pin_sits_on_an_x_track).  The hand-drawn awkward-pin cases
+(tests/cases/retarget/: awk_nand2, awk_inv2m) are clean on urow272, lift
+without growing and without refusal, and are clean and function-checked on
+urow333 (tests/test_retarget_cases.py).
 
-Benchmark (`bench/retarget_speed.py`, median of 5 per cell): the whole
-library (16 cells) in 0.15 s of retargeter time on 8 cores and on 2
-(`taskset -c 0,1`) alike, against the 30 s target; slowest cell dlxtn_1
-(30 ms: its latch has the most coordinates); rule-table load with the kit
-check 25 ms; Magic's LEF step for all 16 cells in one batch session 0.28 s.
+Wide cells against the row's taps: the flow's `tapcell -distance 14` puts a
+tap every floor(28 / 0.48) = 58 sites, so the widest free run is 57 sites =
+27.36 um.  After compaction the widest urow333 cell is domor8_dfd_1 at 53
+sites = 25.44 um (it was 58 sites = 27.84 um): every cell fits between two
+taps, none needs its own taps (column "row taps" below).
 
-Every cell got faster on the 3.33 row (docs/before_after.md): the 1.5x / 1.25x
-wider fingers win more than the added diffusion and wire capacitance cost.
+Benchmark (`bench/retarget_speed.py`): see the figures in the session
+report; the whole library retargets in well under the 30 s target in
+each direction.
 
-Mission speed targets on the 3.33 row (docs/before_after.md: slower edge,
-10 fF, 50 ps slew, tt):
+The reverse retarget (issue 12 item 5) and its table: docs/roundtrip.md.
 
-| cell | measured | target | verdict |
-|---|---|---|---|
-| inv_1 | 45.1 ps | <= 61 ps | met (15.9 ps margin) |
-| buf_8 | 55.0 ps | <= 62 ps | met (7.0 ps margin) |
-| dlxtp_1 / dlxtn_1 / dlxbp_1 / dlrtp_1 D->Q | 200.8 / 209.8 / 207.1 / 207.3 ps | <= 210 ps | met |
-| dlclkp_1 / sdlclkp_1 CLK->GCLK | 87.8 / 87.7 ps | <= 90 ps | met |
-| dlclkp_4 CLK->GCLK at 40 fF | 84.5 ps (docs/latch.md) | <= 123 ps | met |
-| domor8_cdf_2 A0->X (the fast drive) | 59.1 ps | <= 60 ps | met |
-| domor8_cd_1 / cdf_1 A0->X | 153.2 / 152.0 ps | <= 60 ps | miss by 93 / 92 ps (iso-delay family) |
-| domor8_dfd_1 / k3_1 / sk2_1 A0->X | 132.4 / 143.8 / 137.7 ps | <= 60 ps | miss by 72 / 84 / 78 ps (iso-delay family) |
+Delay and energy before/after: docs/before_after.md (`make before-after`).
 
 inv_1 and buf_8 met their targets only after a change at the source. The
 retargeter widens P fingers x1.25 and N fingers x1.5, and pfet_01v8 has about
