@@ -14,21 +14,28 @@ import sys
 import time
 
 from urowlift import ROOT
-from urowlift.retarget import retarget_cell
+from urowlift.retarget import RetargetError, retarget_cell
 from urowlift.rules import load_rules
 from urowlift.signoff import MAGICRC, cells_of
 
 TARGET_S = 30.0
 
 
+REFUSED: set[tuple[str, str]] = set()
+
+
 def run(src: str, dst: str, name: str, table, reps: int) -> dict[str, float]:
+    """Median seconds per cell; a refused cell is timed to its refusal."""
     out = ROOT / "build" / "bench" / name
     per = {}
     for cell in cells_of(src):
         times = []
         for _ in range(reps):
             t = time.perf_counter()
-            retarget_cell(cell, src, dst, table, out, dst_name=name)
+            try:
+                retarget_cell(cell, src, dst, table, out, dst_name=name)
+            except RetargetError:
+                REFUSED.add((name, cell))
             times.append(time.perf_counter() - t)
         per[cell] = statistics.median(times)
     return per
@@ -47,7 +54,9 @@ def main() -> int:
     print(f"| cell | urow272 -> urow333 (ms) | urow333 -> urow272r (ms) |")
     print("|---|---|---|")
     for name in sorted(fwd, key=lambda n: -fwd[n]):
-        print(f"| {name} | {fwd[name] * 1000:.1f} | {back.get(name, float('nan')) * 1000:.1f} |")
+        mark = lambda lib: " (refused)" if (lib, name) in REFUSED else ""
+        print(f"| {name} | {fwd[name] * 1000:.1f}{mark('urow333')} | "
+              f"{back.get(name, float('nan')) * 1000:.1f}{mark('urow272r')} |")
     ok = True
     for what, per in (("urow272 -> urow333", fwd), ("urow333 -> urow272r", back)):
         total = sum(per.values())

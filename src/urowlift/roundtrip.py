@@ -70,7 +70,7 @@ def sites_table(root: Path = ROOT) -> str:
     rows = [f"| cell | urow272 (source) | urow333 before (at {BASELINE}) | urow333 now | change vs source "
             f"| urow333 width (um) | row taps (gap {gap} um) | urow272r (round trip) |",
             "|---|---|---|---|---|---|---|---|"]
-    grew = []
+    grew, back = [], []
     for n in cells_of("urow272", root):
         a, b, c, r = (sites_of("urow272", n, root), baseline_sites(n, root), sites_of("urow333", n, root),
                       sites_of("urow272r", n, root))
@@ -80,12 +80,16 @@ def sites_table(root: Path = ROOT) -> str:
         w = c * s333
         taps = ("own well and substrate taps" if has_taps("urow333", n)
                 else f"fits ({gap - w:.2f} um to spare)" if w <= gap else "WIDER THAN THE GAP, no taps")
-        if c > a or (r is not None and r > a):
+        if c > a:
             grew.append(n)
+        if r is not None and r > a:
+            back.append(f"{n} ({a} -> {r})")
         rows.append(f"| {n} | {a} | {b if b is not None else '-'} | {c} | {c - a:+d} | {w:.2f} | {taps} | "
                     f"{r if r is not None else 'not built'} |")
     rows.append("")
-    rows.append(f"Cells that grew: {', '.join(grew) if grew else 'none'}.")
+    rows.append(f"urow333 cells that grew under the retarget: {', '.join(grew) if grew else 'none'}.  "
+                f"Round-trip cells wider than the drawn urow272 cell (cause: docs/roundtrip.md): "
+                f"{', '.join(back) if back else 'none'}.")
     return "\n".join(rows) + "\n"
 
 
@@ -150,12 +154,28 @@ def free_pin_sites(name: str) -> int:
     return r.sites
 
 
+def refusal(name: str) -> str | None:
+    """Why the reverse retarget refuses a cell (None when it lifts)."""
+    from .retarget import RetargetError, retarget_mag
+    t = load_rules()
+    try:
+        retarget_mag(cell("urow333", name).mag, t.templates["urow333"], t.templates["urow272"], t,
+                     f"urow272r__{name}")
+    except RetargetError as e:
+        return str(e)
+    return None
+
+
 def roundtrip_table(res: dict, names: list[str]) -> str:
     rows = ["| cell | sites 272 / 272r (pins free) | arc | delay 272 (ps) | delay 272r (ps) | change | energy 272 (fJ) "
             "| energy 272r (fJ) | C out 272/272r (fF) | C internal 272/272r (fF) | bigger or slower because |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for n in names:
         sa, sb = sites_of("urow272", n), sites_of("urow272r", n)
+        if sb is None:
+            why = refusal(n) or "not built (run make roundtrip)"
+            rows.append(f"| {n} | {sa} / - | | | | | | | | | REFUSED by the reverse retarget: {why} |")
+            continue
         a, b = res[("urow272", n)], res[("urow272r", n)]
         why = []
         free = free_pin_sites(n)
@@ -175,7 +195,7 @@ def roundtrip_table(res: dict, names: list[str]) -> str:
                 slow.append(f"output net C +{b['c_out_fF'] - a['c_out_fF']:.2f} fF")
             if b["c_int_fF"] > a["c_int_fF"]:
                 slow.append(f"internal C +{b['c_int_fF'] - a['c_int_fF']:.2f} fF")
-            if b["c_in_fF"] > a["c_in_fF"]:
+            if b["c_in_fF"] > a["c_in_fF"] + 0.005:
                 slow.append(f"input net C +{b['c_in_fF'] - a['c_in_fF']:.2f} fF")
             if (b["wn"], b["wp"]) != (a["wn"], a["wp"]):
                 slow.append(f"W n/p {a['wn']:g}/{a['wp']:g} -> {b['wn']:g}/{b['wp']:g}")
@@ -197,8 +217,9 @@ def main(argv=None) -> int:
         write_sites(a.sites)
         print(sites_table(), end="")
     if a.out:
-        names = [n for n in cells_of("urow272") if cell("urow272r", n).mag.exists()]
-        jobs = [(lib, n) for lib in ("urow272", "urow272r") for n in names]
+        names = cells_of("urow272")
+        built = [n for n in names if cell("urow272r", n).mag.exists()]
+        jobs = [(lib, n) for lib in ("urow272", "urow272r") for n in built]
         with ProcessPoolExecutor(a.j) as ex:
             res = dict(zip(jobs, ex.map(_measure, *zip(*jobs))))
         text = roundtrip_table(res, names)
