@@ -467,7 +467,8 @@ def longest_path(C: Constraints, nodes, lower: dict, cell: str, axis: int) -> di
                             cyc.append(y)
                             y = pred[y]
                         cyc.reverse()
-                        steps = [f"{p}->{s}: {C.why.get((p, s), '?')}" for p, s in zip(cyc, cyc[1:] + cyc[:1])]
+                        steps = [f"{p}->{s} ({C.w.get((p, s), '?')}): {C.why.get((p, s), '?')}"
+                                 for p, s in zip(cyc, cyc[1:] + cyc[:1])]
                         raise RetargetError(f"{cell}: cannot fit along {'xy'[axis]}: positive cycle "
                                             + "; ".join(steps[:12]))
                     q.append(b)

@@ -91,7 +91,8 @@ klayout xor`; table in build/urow333/signoff.md): all 23 urow333 cells have 0
 Magic DRC errors (full style, between taps and in the array), 0 KLayout
 errors, an LVS match without property errors, simulation PASS at tt and ss,
 and no cell equal to a kit hd or hs cell.  No cell grows: every cell keeps or
-loses sites (table below; 16 of 23 are narrower than their urow272 source)
+loses sites (table below: 18 of 23 are narrower than their urow272 source, the
+others keep their sites)
 and every signal and clock pin sits on an x track
 (tests/test_retarget.py::test_no_cell_grows_under_the_retarget,
 ::test_every_pin_sits_on_an_x_track).  The hand-drawn awkward-pin cases
@@ -105,11 +106,27 @@ tap every floor(28 / 0.48) = 58 sites, so the widest free run is 57 sites =
 sites = 25.44 um (it was 58 sites = 27.84 um): every cell fits between two
 taps, none needs its own taps (column "row taps" below).
 
-Benchmark (`bench/retarget_speed.py`): see the figures in the session
-report; the whole library retargets in well under the 30 s target in
-each direction.
+Benchmark (`.venv/bin/python bench/retarget_speed.py --reps 3`, median of 3
+per cell, measured while other sign-offs loaded the 8 cores to a load
+average of ~35): the whole library (23 cells) in 4.62 s from urow272 to
+urow333 and 5.13 s back to urow272r, against the 30 s target; slowest cells
+domor8_sk2_1 0.77 s forward and domor8_dfd_1 1.36 s back (the biggest
+graphs); rule-table load with the kit check 0.37 s; Magic's LEF step for all
+23 cells in one batch session 2.6 s.
 
-The reverse retarget (issue 12 item 5) and its table: docs/roundtrip.md.
+The reverse retarget (issue 12 item 5, `make roundtrip`, table in
+docs/roundtrip.md): 21 of the 23 urow333 cells lift back and are clean on
+the 2.72 row in both DRC decks (between taps and in the array), match in
+LVS and pass the extracted simulation at tt and ss (build/urow272r/
+signoff.md).  Two are refused with a positive cycle along y, dlclkp_4 and
+dlrtp_1: a stack of two poly-contact pads between a partial-height nfet and
+a partial-height pfet needs 0.025 um more than the 2.72 row leaves between
+the two gates' fixed edges (the chain is printed by the retargeter).  The
+round-trip cells that came back wider grew because of the pins: the
+retargeter puts every pin on the target's x tracks, and the drawn urow272
+cells do not (their input pads sit 0.48 apart, so on a 0.46 grid each needs
+two tracks); with the pins left where compaction puts them every one of
+them is as narrow as the drawn cell or narrower (column "pins free").
 
 Delay and energy before/after: docs/before_after.md (`make before-after`).
 
