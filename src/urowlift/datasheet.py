@@ -78,17 +78,33 @@ def _is_domino(cell: liberty.Group) -> bool:
                for p in cell.find("pin") for t in p.find("timing"))
 
 
+def _dom_first(cell: liberty.Group) -> str:
+    """A domino cell's first data input (A0 of an OR8, A1 of an AND-OR): its checks stand for all."""
+    for p in cell.find("pin"):
+        for t in p.find("timing"):
+            if t.attrs.get("timing_type") == "combinational_rise":
+                return t.attrs["related_pin"]
+    return "A0"
+
+
 FUNCTION_TEXT = {
     "latch": "A D latch: Q follows D while the latch is open ({open}) and holds while it is "
              "closed.{clear}",
     "gate": "An integrated clock gate ({icg}): an enable latch, open while CLK is low, holds "
             "{ens}; GCLK = CLK & latched enable, so GCLK pulses only in cycles whose enable "
             "was set before CLK rose.",
+    "flop": "A D flip-flop: Q takes D at each rising edge of CLK and holds it otherwise.{asy}",
     "domino": "A domino OR8. CLK low: precharge, X = 0. CLK high: evaluate, X = A0 | ... | A7; "
               "once X has risen it stays high until CLK falls. **The inputs must be low "
               "during precharge and stable (or only rising) before CLK rises**; the "
               "setup and hold on CLK below say by how much. The Liberty gives X no "
               "function (the tools time it from the arcs).",
+    "domino_ao": "A domino AND-OR. CLK low: precharge, X = 0. CLK high: evaluate, "
+                 "X = A1.A2 + B1.B2 + C1.C2 + D1.D2; once X has risen it stays high until CLK "
+                 "falls. **The inputs must be low during precharge and stable (or only rising) "
+                 "before CLK rises**; the setup and hold on CLK below say by how much (measured "
+                 "on A1 with A2 high). The Liberty gives X no function (the tools time it from "
+                 "the arcs).",
 }
 
 
@@ -113,6 +129,15 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
         md += [f"- Liberty: `latch (IQ, IQ_N)`, enable `{la.attrs['enable']}`, data_in "
                f"`{la.attrs['data_in']}`" + (f", clear `{clear}`" if clear else "")]
         md += [f"- {p.args[0]} = {p.attrs['function']}" for p in tt.find("pin") if "function" in p.attrs]
+    elif tt.find("ff"):
+        ff = tt.one("ff")
+        asy = "".join(f" {ff.attrs[k].lstrip('!')} low {w} it (Q = {v}) at once, whatever CLK."
+                      for k, w, v in (("clear", "clears", 0), ("preset", "sets", 1)) if k in ff.attrs)
+        md.append(FUNCTION_TEXT["flop"].format(asy=asy))
+        md += ["", f"- Liberty: `ff (IQ, IQ_N)`, clocked_on `{ff.attrs['clocked_on']}`, next_state "
+               f"`{ff.attrs['next_state']}`" + "".join(f", {k} `{ff.attrs[k]}`" for k in ("clear", "preset")
+                                                         if k in ff.attrs)]
+        md += [f"- {p.args[0]} = {p.attrs['function']}" for p in tt.find("pin") if "function" in p.attrs]
     elif tt.attrs.get("clock_gating_integrated_cell"):
         ens = [p.args[0] for p in tt.find("pin") if p.attrs.get("clock_gate_enable_pin")
                or p.attrs.get("clock_gate_test_pin")]
@@ -121,7 +146,8 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
         md += ["", f"- statetable: `{tt.one('statetable').attrs['table']}`",
                f"- GCLK = {tt.one('pin', 'GCLK').attrs['state_function']}"]
     else:
-        md.append(FUNCTION_TEXT["domino"])
+        md.append(FUNCTION_TEXT["domino_ao" if "__doma" in tt.args[0] else "domino"])
+    first = _dom_first(tt)
     md += ["", "## Delay and energy", "",
            f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
            "internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded); `-` where "
@@ -135,7 +161,7 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
         for pin in [p for p in g.find("pin") if p.attrs.get("direction") == "output"]:
             rows = _timing_rows(pin, corner)
             if corner != "tt_025C_1v80":      # the other corners: the main arcs only
-                rows = [r for r in rows if r[1] != "combinational_rise" or r[0] == "A0"]
+                rows = [r for r in rows if r[1] != "combinational_rise" or r[0] == first]
             for rel, ttype, t in rows:
                 pws = [w for w in pin.find("internal_power") if w.attrs.get("related_pin") == rel]
                 pw = pws[0] if pws else None
@@ -163,11 +189,13 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
                          for k in ("rise_constraint", "fall_constraint")]
                 else:
                     continue
-                if pin.args[0] not in ("A1", "A2", "A3", "A4", "A5", "A6", "A7"):
+                if not _is_domino(tt) or pin.args[0] == first or pin.args[0] == "CLK":
                     md.append(f"| {corner} | {pin.args[0]} | {ttype} | {t.attrs['related_pin']} | "
                               f"{r[0]} | {r[1]} |")
+    if tt.find("ff"):
+        md += metastability(tt.args[0])
     if _is_domino(tt):
-        md += ["", "A0's checks stand for all eight inputs (each drives the same PDN device).", "",
+        md += ["", f"{first}'s checks stand for all eight inputs (each drives the same kind of PDN device).", "",
                "## Keeper margins", "",
                "Measured by `urowlift characterize` in each corner's session under the conditions of "
                "`char/domino/bench.py` (docs/domino.md): unity noise gain (UNG) = amplitude of a "
@@ -181,6 +209,72 @@ def clocked_sections(tt: liberty.Group, libs: dict) -> list[str]:
                       f"{g.attrs.get('urowlift_share_x_peak_mv', '-')} |")
     md.append("")
     return md
+
+
+def _holds(cond: str, state: str) -> bool:
+    """Whether a side state ("(A&!B)") satisfies a when condition ("(A) | (!B)")."""
+    env = {}
+    for lit in state.strip("()").split("&"):
+        env[lit.lstrip("!")] = not lit.startswith("!")
+    expr = cond.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(expr, {"__builtins__": {}}, env))
+
+
+def multi_arc_section(libs: dict) -> list[str]:
+    """Delay and energy of every arc of a multi-input cell (tt; the other corners: each
+    input's first arc), with its sensitising state."""
+    md = ["## Delay and energy", "",
+          f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
+          "internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded). "
+          "One arc per input and state of the other inputs that passes it (the `when` of the Liberty).", "",
+          "| corner | output | arc | when | sense | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, g in libs.items():
+        for pin in [p for p in g.find("pin") if p.attrs.get("direction") == "output"]:
+            seen = set()
+            for t in pin.find("timing"):
+                rel, when = t.attrs["related_pin"], t.attrs.get("when", "")
+                if corner != "tt_025C_1v80" and rel in seen:
+                    continue
+                seen.add(rel)
+                pws = [w for w in pin.find("internal_power") if w.attrs.get("related_pin") == rel]
+                if len(pws) > 1 and when:
+                    pws = [w for w in pws if _holds(w.attrs.get("when", "1"), when)]
+                pw = pws[0]
+                for load in LOADS_PF:
+                    md.append(f"| {corner} | {pin.args[0]} | {rel} | {when or '-'} | "
+                              f"{t.attrs['timing_sense'].split('_')[0]} | {load * 1000:g} | "
+                              f"{liberty.lookup(t.one('cell_rise'), SLEW_NS, load) * 1000:.1f} | "
+                              f"{liberty.lookup(t.one('cell_fall'), SLEW_NS, load) * 1000:.1f} | "
+                              f"{liberty.lookup(pw.one('rise_power'), SLEW_NS, load) * 1000:.2f} | "
+                              f"{liberty.lookup(pw.one('fall_power'), SLEW_NS, load) * 1000:.2f} |")
+    md.append("")
+    return md
+
+
+def metastability(full: str) -> list[str]:
+    """The metastability window (char/flop/meta.py's figure and boundary), if swept."""
+    import json
+    lib, name = full.split("__", 1)
+    j = ROOT / "docs" / "datasheets" / lib / "img" / f"{name}.meta.json"
+    md = ["", "## Metastability window (tt)", ""]
+    if not j.exists():
+        return md + ["Not swept yet: `.venv/bin/python char/flop/meta.py " + name + "`.", ""]
+    d = json.loads(j.read_text())
+    md += [f"![CLK->Q against data arrival](img/{name}.meta.svg)", "",
+           "CLK->Q (50 %-50 %, 10 fF, 50 ps 0-100 % edges, extracted netlist, tt) against the time "
+           "the D edge arrives before the CLK edge; below the capture boundary the old value "
+           "stays.  Close to the boundary the slave resolves late: CLK->Q grows without bound.", "",
+           "| D edge | capture boundary (ps) | CLK->Q far from it (ps) | CLK->Q 10 ps above it (ps) |",
+           "|---|---|---|---|"]
+    for tag, v in d.items():
+        pts = [(a, q) for a, q in v["points"] if q is not None]
+        far = max(pts)[1]
+        b = v["boundary_ps"]
+        near = min((p for p in pts if p[0] >= b + 10), default=None)
+        md.append(f"| {tag} | {b:.2f} | {far:.1f} | {near[1]:.1f} |" if near else
+                  f"| {tag} | {b:.2f} | {far:.1f} | - |")
+    return md + ["", f"Regenerate: `.venv/bin/python char/flop/meta.py {name} --lib {lib}`.", ""]
 
 
 def page(lib: str, name: str) -> tuple[str, str, str]:
@@ -208,7 +302,7 @@ def page(lib: str, name: str) -> tuple[str, str, str]:
     if tt is None:
         md += ["Not characterised (run `make lib`). The Verilog model is "
                f"`{c.src.relative_to(ROOT) if c.src.is_relative_to(ROOT) else c.src}/{name}.v`.", ""]
-    elif tt.find("latch") or tt.attrs.get("clock_gating_integrated_cell") or _is_domino(tt):
+    elif tt.find("latch") or tt.find("ff") or tt.attrs.get("clock_gating_integrated_cell") or _is_domino(tt):
         md += clocked_sections(tt, libs)
     else:
         outs = [p for p in tt.find("pin") if p.attrs.get("direction") == "output"]
@@ -217,7 +311,9 @@ def page(lib: str, name: str) -> tuple[str, str, str]:
         else:
             md += ["No signal pins: the cell serves the row (wells, rails, fill or decoupling).", ""]
         timed = [p for p in outs if p.find("timing")]
-        if timed:
+        if timed and (len(timed) > 1 or len(timed[0].find("timing")) > 1):
+            md += multi_arc_section(libs)
+        elif timed:
             md += ["## Delay and energy", "",
                    f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; "
                    "internal energy per output edge (fJ; on a rising output the load's own C V^2 excluded).", "",
