@@ -168,31 +168,103 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 
 | cell | urow272 (source) | urow333 before (at efa95d6) | urow333 now | change vs source | urow333 width (um) | row taps (gap 27.36 um) | urow272r (round trip) |
 |---|---|---|---|---|---|---|---|
+| a211oi_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| a21o_1 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
+| a21o_2 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
+| a21oi_1 | 5 | - | 5 | +0 | 2.40 | fits (24.96 um to spare) | 5 |
+| a22oi_1 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
+| a31oi_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| and2_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| and2_2 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
+| and2_4 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
+| and3_1 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
+| and3_2 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
+| and4_1 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
+| and4_2 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
+| buf_1 | 5 | - | 6 | +1 | 2.88 | fits (24.48 um to spare) | 6 |
+| buf_16 | 26 | - | 23 | -3 | 11.04 | fits (16.32 um to spare) | 24 |
 | buf_2 | 6 | 6 | 6 | +0 | 2.88 | fits (24.48 um to spare) | 7 |
+| buf_4 | 9 | - | 8 | -1 | 3.84 | fits (23.52 um to spare) | 9 |
 | buf_8 | 17 | 17 | 15 | -2 | 7.20 | fits (20.16 um to spare) | 16 |
+| clkbuf_1 | 5 | - | 6 | +1 | 2.88 | fits (24.48 um to spare) | 6 |
+| clkbuf_16 | 24 | - | 22 | -2 | 10.56 | fits (16.80 um to spare) | 23 |
+| clkbuf_2 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 7 |
 | clkbuf_4 | 9 | 9 | 8 | -1 | 3.84 | fits (23.52 um to spare) | 9 |
+| clkbuf_8 | 13 | - | 12 | -1 | 5.76 | fits (21.60 um to spare) | 12 |
+| clkinv_1 | 4 | - | 3 | -1 | 1.44 | fits (25.92 um to spare) | 5 |
+| clkinv_2 | 4 | - | 3 | -1 | 1.44 | fits (25.92 um to spare) | 5 |
+| clkinv_4 | 8 | - | 7 | -1 | 3.36 | fits (24.00 um to spare) | 7 |
+| clkinv_8 | 14 | - | 12 | -2 | 5.76 | fits (21.60 um to spare) | 13 |
 | conb_1 | 5 | 5 | 4 | -1 | 1.92 | fits (25.44 um to spare) | 6 |
+| decap_12 | 12 | - | 12 | +0 | 5.76 | fits (21.60 um to spare) | 12 |
+| decap_4 | 4 | - | 4 | +0 | 1.92 | fits (25.44 um to spare) | 4 |
 | decap_8 | 8 | 8 | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
+| dfrbp_1 | 29 | - | 28 | -1 | 13.44 | fits (13.92 um to spare) | 30 |
+| dfrtp_1 | 26 | - | 25 | -1 | 12.00 | fits (15.36 um to spare) | 27 |
+| dfrtp_2 | 28 | - | 27 | -1 | 12.96 | fits (14.40 um to spare) | 28 |
+| dfstp_1 | 30 | - | 27 | -3 | 12.96 | fits (14.40 um to spare) | 29 |
+| dfxbp_1 | 24 | - | 24 | +0 | 11.52 | fits (15.84 um to spare) | 25 |
+| dfxtp_1 | 22 | - | 21 | -1 | 10.08 | fits (17.28 um to spare) | 22 |
+| dfxtp_2 | 24 | - | 23 | -1 | 11.04 | fits (16.32 um to spare) | 23 |
+| dfxtp_4 | 28 | - | 27 | -1 | 12.96 | fits (14.40 um to spare) | 27 |
 | dlclkp_1 | 21 | 21 | 19 | -2 | 9.12 | fits (18.24 um to spare) | 21 |
 | dlclkp_4 | 46 | 46 | 42 | -4 | 20.16 | fits (7.20 um to spare) | not built |
 | dlrtp_1 | 18 | 18 | 17 | -1 | 8.16 | fits (19.20 um to spare) | not built |
 | dlxbp_1 | 16 | 18 | 15 | -1 | 7.20 | fits (20.16 um to spare) | 17 |
 | dlxtn_1 | 13 | 15 | 12 | -1 | 5.76 | fits (21.60 um to spare) | 14 |
 | dlxtp_1 | 13 | 14 | 12 | -1 | 5.76 | fits (21.60 um to spare) | 14 |
+| dlygate4_1 | 11 | - | 11 | +0 | 5.28 | fits (22.08 um to spare) | 12 |
+| doma2222o_2 | 56 | - | 53 | -3 | 25.44 | fits (1.92 um to spare) | 57 |
 | domor8_cd_1 | 17 | 17 | 16 | -1 | 7.68 | fits (19.68 um to spare) | 24 |
 | domor8_cdf_1 | 18 | 18 | 16 | -2 | 7.68 | fits (19.68 um to spare) | 25 |
 | domor8_cdf_2 | 55 | 56 | 52 | -3 | 24.96 | fits (2.40 um to spare) | 53 |
-| domor8_dfd_1 | 58 | 58 | 53 | -5 | 25.44 | fits (1.92 um to spare) | 63 |
+| domor8_dfd_1 | 50 | 58 | 47 | -3 | 22.56 | fits (4.80 um to spare) | 55 |
 | domor8_k3_1 | 42 | 42 | 38 | -4 | 18.24 | fits (9.12 um to spare) | 47 |
 | domor8_sk2_1 | 51 | 51 | 47 | -4 | 22.56 | fits (4.80 um to spare) | 56 |
 | fill_1 | 1 | 1 | 1 | +0 | 0.48 | fits (26.88 um to spare) | 1 |
 | fill_2 | 2 | 2 | 2 | +0 | 0.96 | fits (26.40 um to spare) | 2 |
+| fill_4 | 4 | - | 4 | +0 | 1.92 | fits (25.44 um to spare) | 4 |
+| fill_8 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
 | inv_1 | 4 | 4 | 3 | -1 | 1.44 | fits (25.92 um to spare) | 5 |
+| inv_16 | 18 | - | 16 | -2 | 7.68 | fits (19.68 um to spare) | 17 |
+| inv_2 | 4 | - | 3 | -1 | 1.44 | fits (25.92 um to spare) | 5 |
 | inv_4 | 6 | 6 | 5 | -1 | 2.40 | fits (24.96 um to spare) | 5 |
+| inv_8 | 10 | - | 9 | -1 | 4.32 | fits (23.04 um to spare) | 9 |
+| mux2_1 | 11 | - | 10 | -1 | 4.80 | fits (22.56 um to spare) | 11 |
+| mux2_2 | 12 | - | 11 | -1 | 5.28 | fits (22.08 um to spare) | 12 |
+| mux2_4 | 14 | - | 13 | -1 | 6.24 | fits (21.12 um to spare) | 13 |
+| mux2i_1 | 9 | - | 8 | -1 | 3.84 | fits (23.52 um to spare) | 8 |
+| nand2_1 | 4 | - | 4 | +0 | 1.92 | fits (25.44 um to spare) | 4 |
+| nand2_2 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
+| nand2_4 | 10 | - | 11 | +1 | 5.28 | fits (22.08 um to spare) | 11 |
+| nand2b_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| nand3_1 | 5 | - | 5 | +0 | 2.40 | fits (24.96 um to spare) | 5 |
+| nand4_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| nor2_1 | 4 | - | 4 | +0 | 1.92 | fits (25.44 um to spare) | 4 |
+| nor2_2 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
+| nor2_4 | 10 | - | 10 | +0 | 4.80 | fits (22.56 um to spare) | 11 |
+| nor2b_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| nor3_1 | 5 | - | 5 | +0 | 2.40 | fits (24.96 um to spare) | 5 |
+| nor4_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| o211ai_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| o21a_1 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
+| o21a_2 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
+| o21ai_1 | 5 | - | 5 | +0 | 2.40 | fits (24.96 um to spare) | 5 |
+| o22ai_1 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
+| o31ai_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| or2_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| or2_2 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
+| or2_4 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
+| or3_1 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
+| or3_2 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
+| or4_1 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
+| or4_2 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
 | sdlclkp_1 | 26 | 26 | 23 | -3 | 11.04 | fits (16.32 um to spare) | 25 |
 | tap_1 | 1 | 1 | 1 | +0 | 0.48 | own well and substrate taps | 1 |
+| xnor2_1 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
+| xor2_1 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
 
-urow333 cells that grew under the retarget: none.  Round-trip cells wider than the drawn urow272 cell (cause: docs/roundtrip.md): buf_2 (6 -> 7), conb_1 (5 -> 6), dlxbp_1 (16 -> 17), dlxtn_1 (13 -> 14), dlxtp_1 (13 -> 14), domor8_cd_1 (17 -> 24), domor8_cdf_1 (18 -> 25), domor8_dfd_1 (58 -> 63), domor8_k3_1 (42 -> 47), domor8_sk2_1 (51 -> 56), inv_1 (4 -> 5).
+urow333 cells that grew under the retarget: a22oi_1, buf_1, clkbuf_1, nand2_2, nand2_4, nor2_2, o22ai_1.  Round-trip cells wider than the drawn urow272 cell (cause: docs/roundtrip.md): a22oi_1 (6 -> 7), buf_1 (5 -> 6), buf_2 (6 -> 7), clkbuf_1 (5 -> 6), clkbuf_2 (6 -> 7), clkinv_1 (4 -> 5), clkinv_2 (4 -> 5), conb_1 (5 -> 6), dfrbp_1 (29 -> 30), dfrtp_1 (26 -> 27), dfxbp_1 (24 -> 25), dlxbp_1 (16 -> 17), dlxtn_1 (13 -> 14), dlxtp_1 (13 -> 14), dlygate4_1 (11 -> 12), doma2222o_2 (56 -> 57), domor8_cd_1 (17 -> 24), domor8_cdf_1 (18 -> 25), domor8_dfd_1 (50 -> 55), domor8_k3_1 (42 -> 47), domor8_sk2_1 (51 -> 56), inv_1 (4 -> 5), inv_2 (4 -> 5), nand2_2 (6 -> 7), nand2_4 (10 -> 11), nor2_2 (6 -> 7), nor2_4 (10 -> 11), o22ai_1 (6 -> 7).
 
 Re-fingering candidates on urow333 (parallel fingers whose total width fits in fewer fingers of the taller diffusion; not re-fingered yet):
 
