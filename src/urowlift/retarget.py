@@ -502,7 +502,11 @@ def implant_hints(row: RowTemplate, w: int, tap: bool, table: RuleTable) -> dict
 # ---------------------------------------------------------------- main stage
 
 PIN_USES = ("signal", "clock")
-PIN_LAYERS = {"locali": "li", "metal1": "m1"}
+# Magic names a label's layer after the type under it: a pin on li1 over a
+# contact is labelled on the contact, a met1 pin over an mcon on viali
+PIN_LAYERS = {"locali": "li", "ndiffc": "li", "pdiffc": "li", "polycont": "li",
+              "psubdiffcont": "li", "nsubdiffcont": "li",
+              "metal1": "m1", "viali": "m1", "mcon": "m1", "via1": "m1"}
 
 
 def _pins(mag: magfile.Mag) -> list[int]:
@@ -655,12 +659,16 @@ def _map(mag, xpos, ypos, dst_cell, pin_w) -> magfile.Mag:
                             if q[0] < q[2] and q[1] < q[3]]
     for i, lb in enumerate(mag.labels):
         r = lb.rect
+        layer = lb.layer
         if i in pin_w:
             x0 = xpos[("pin", i, 0)]
             rect = [x0, ypos[r[1]], x0 + pin_w[i], ypos[r[3]]]
+            # a pin that moved off the contact it was labelled on is a label
+            # on the wire it now sits on (Magic attaches a label to its layer)
+            layer = "metal1" if PIN_LAYERS[lb.layer] == "m1" else "locali"
         else:
             rect = [xpos[r[0]], ypos[r[1]], xpos[r[2]], ypos[r[3]]]
-        out.labels.append(magfile.Label(lb.kind, lb.layer, rect, list(lb.rest_pre), lb.text,
+        out.labels.append(magfile.Label(lb.kind, layer, rect, list(lb.rest_pre), lb.text,
                                         list(lb.port) if lb.port else None))
     return out
 

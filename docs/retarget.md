@@ -86,19 +86,40 @@ build/urow272r/lef/, never lib/.  docs/roundtrip.md holds the table.
 
 ## Results (2026-12-16, this machine, compacting retargeter)
 
-Sign-off (`make LIB=urow333 -j4 sch magic-drc lvs sim lef`, `make LIB=urow333
-klayout xor`; table in build/urow333/signoff.md): all 23 urow333 cells have 0
-Magic DRC errors (full style, between taps and in the array), 0 KLayout
-errors, an LVS match without property errors, simulation PASS at tt and ss,
-and no cell equal to a kit hd or hs cell.  No cell grows: every cell keeps or
-loses sites (table below: 18 of 23 are narrower than their urow272 source, the
-others keep their sites)
-and every signal and clock pin sits on an x track
-(tests/test_retarget.py::test_no_cell_grows_under_the_retarget,
-::test_every_pin_sits_on_an_x_track).  The hand-drawn awkward-pin cases
-(tests/cases/retarget/: awk_nand2, awk_inv2m) are clean on urow272, lift
-without growing and without refusal, and are clean and function-checked on
-urow333 (tests/test_retarget_cases.py).
+Sign-off (`make LIB=urow333 -j8 sch magic-drc lvs sim lef`, `make LIB=urow333
+klayout xor`; table in build/urow333/signoff.md): all 95 urow333 cells (the
+23 of release 1 and the 72 merged from the other branches) have 0 Magic DRC
+errors (full style, between taps and in the array), 0 KLayout errors, an LVS
+match without property errors, simulation PASS at tt and ss, and no cell
+equal to a kit hd or hs cell.  Every signal and clock pin sits on an x track
+(tests/test_retarget.py::test_every_pin_sits_on_an_x_track).  The
+hand-drawn awkward-pin cases (tests/cases/retarget/: awk_nand2, awk_inv2m)
+are clean on urow272, lift without growing and without refusal, and are
+clean and function-checked on urow333 (tests/test_retarget_cases.py).
+
+Sites (table below): of the 23 release-1 cells none grows and 18 are
+narrower than their urow272 source.  Of the 72 merged cells 8 grow by one
+site, so tests/test_retarget.py::test_no_cell_grows_under_the_retarget
+fails on a22oi_1, buf_1, clkbuf_1, nand2_2, nand2_4, nor2_2, nor2b_1 and
+o22ai_1.  Each fits in its source sites with the pins left where
+compaction puts them; what costs the site is a pin track together with the
+solver's nodes: a node is a source x coordinate, so two unrelated edges
+that the drawing procedures put on the same x (nand2_2: the right edge of
+B's li1 pad and the left edge of a diffusion contact in the N row) move
+together for good, and the pin's push onto its track drags the other one.
+The fix is a node per shape edge with ordering only between shapes that
+face each other (a visibility graph), not done in this session.
+
+Delay: compaction packs to the rule values, and some cells got slower than
+with the previous retargeter (docs/before_after.md against its previous
+version): dlxbp_1 D->Q 207.1 -> 211.6 ps (the mission target <= 210 ps is
+now missed by 1.6 ps), dlxtp_1 200.8 -> 205.1, domor8_cd_1 153.2 -> 159.9,
+domor8_k3_1 143.8 -> 148.0, buf_2 81.8 -> 84.6 ps; others are within 1 ps
+or faster.  The internal nets' extracted capacitance rose where wires came
+closer (dlxbp_1 3.13 -> 3.28 fF).  Since delay comes first, the next step is
+to spread the layout back inside the smallest legal width: lower bounds
+min(source place scaled to the new width, greatest legal place) give the
+source spacing wherever the width leaves room.
 
 Wide cells against the row's taps: the flow's `tapcell -distance 14` puts a
 tap every floor(28 / 0.48) = 58 sites, so the widest free run is 57 sites =
@@ -199,10 +220,10 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 | decap_12 | 12 | - | 12 | +0 | 5.76 | fits (21.60 um to spare) | 12 |
 | decap_4 | 4 | - | 4 | +0 | 1.92 | fits (25.44 um to spare) | 4 |
 | decap_8 | 8 | 8 | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
-| dfrbp_1 | 29 | - | 28 | -1 | 13.44 | fits (13.92 um to spare) | 30 |
-| dfrtp_1 | 26 | - | 25 | -1 | 12.00 | fits (15.36 um to spare) | 27 |
-| dfrtp_2 | 28 | - | 27 | -1 | 12.96 | fits (14.40 um to spare) | 28 |
-| dfstp_1 | 30 | - | 27 | -3 | 12.96 | fits (14.40 um to spare) | 29 |
+| dfrbp_1 | 29 | - | 29 | +0 | 13.92 | fits (13.44 um to spare) | 30 |
+| dfrtp_1 | 26 | - | 26 | +0 | 12.48 | fits (14.88 um to spare) | 27 |
+| dfrtp_2 | 28 | - | 28 | +0 | 13.44 | fits (13.92 um to spare) | 29 |
+| dfstp_1 | 30 | - | 28 | -2 | 13.44 | fits (13.92 um to spare) | 29 |
 | dfxbp_1 | 24 | - | 24 | +0 | 11.52 | fits (15.84 um to spare) | 25 |
 | dfxtp_1 | 22 | - | 21 | -1 | 10.08 | fits (17.28 um to spare) | 22 |
 | dfxtp_2 | 24 | - | 23 | -1 | 11.04 | fits (16.32 um to spare) | 23 |
@@ -243,7 +264,7 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 | nor2_1 | 4 | - | 4 | +0 | 1.92 | fits (25.44 um to spare) | 4 |
 | nor2_2 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
 | nor2_4 | 10 | - | 10 | +0 | 4.80 | fits (22.56 um to spare) | 11 |
-| nor2b_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
+| nor2b_1 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
 | nor3_1 | 5 | - | 5 | +0 | 2.40 | fits (24.96 um to spare) | 5 |
 | nor4_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
 | o211ai_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
@@ -264,7 +285,7 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 | xnor2_1 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
 | xor2_1 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
 
-urow333 cells that grew under the retarget: a22oi_1, buf_1, clkbuf_1, nand2_2, nand2_4, nor2_2, o22ai_1.  Round-trip cells wider than the drawn urow272 cell (cause: docs/roundtrip.md): a22oi_1 (6 -> 7), buf_1 (5 -> 6), buf_2 (6 -> 7), clkbuf_1 (5 -> 6), clkbuf_2 (6 -> 7), clkinv_1 (4 -> 5), clkinv_2 (4 -> 5), conb_1 (5 -> 6), dfrbp_1 (29 -> 30), dfrtp_1 (26 -> 27), dfxbp_1 (24 -> 25), dlxbp_1 (16 -> 17), dlxtn_1 (13 -> 14), dlxtp_1 (13 -> 14), dlygate4_1 (11 -> 12), doma2222o_2 (56 -> 57), domor8_cd_1 (17 -> 24), domor8_cdf_1 (18 -> 25), domor8_dfd_1 (50 -> 55), domor8_k3_1 (42 -> 47), domor8_sk2_1 (51 -> 56), inv_1 (4 -> 5), inv_2 (4 -> 5), nand2_2 (6 -> 7), nand2_4 (10 -> 11), nor2_2 (6 -> 7), nor2_4 (10 -> 11), o22ai_1 (6 -> 7).
+urow333 cells that grew under the retarget: a22oi_1, buf_1, clkbuf_1, nand2_2, nand2_4, nor2_2, nor2b_1, o22ai_1.  Round-trip cells wider than the drawn urow272 cell (cause: docs/roundtrip.md): a22oi_1 (6 -> 7), buf_1 (5 -> 6), buf_2 (6 -> 7), clkbuf_1 (5 -> 6), clkbuf_2 (6 -> 7), clkinv_1 (4 -> 5), clkinv_2 (4 -> 5), conb_1 (5 -> 6), dfrbp_1 (29 -> 30), dfrtp_1 (26 -> 27), dfrtp_2 (28 -> 29), dfxbp_1 (24 -> 25), dlxbp_1 (16 -> 17), dlxtn_1 (13 -> 14), dlxtp_1 (13 -> 14), dlygate4_1 (11 -> 12), doma2222o_2 (56 -> 57), domor8_cd_1 (17 -> 24), domor8_cdf_1 (18 -> 25), domor8_dfd_1 (50 -> 55), domor8_k3_1 (42 -> 47), domor8_sk2_1 (51 -> 56), inv_1 (4 -> 5), inv_2 (4 -> 5), nand2_2 (6 -> 7), nand2_4 (10 -> 11), nor2_2 (6 -> 7), nor2_4 (10 -> 11), nor2b_1 (6 -> 7), o22ai_1 (6 -> 7).
 
 Re-fingering candidates on urow333 (parallel fingers whose total width fits in fewer fingers of the taller diffusion; not re-fingered yet):
 
