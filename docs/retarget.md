@@ -129,14 +129,17 @@ taps, none needs its own taps (column "row taps" below).
 
 Benchmark (`.venv/bin/python bench/retarget_speed.py --reps 3`, median of 3
 per cell, measured while other sign-offs loaded the 8 cores to a load
-average of ~35): the whole library (23 cells) in 4.62 s from urow272 to
-urow333 and 5.13 s back to urow272r, against the 30 s target; slowest cells
-domor8_sk2_1 0.77 s forward and domor8_dfd_1 1.36 s back (the biggest
-graphs); rule-table load with the kit check 0.37 s; Magic's LEF step for all
-23 cells in one batch session 2.6 s.
+average of ~20): the whole library (95 cells) in 5.9 s from urow272 to
+urow333 and 4.8 s back to urow272r, against the 30 s target; slowest cells
+doma2222o_2 0.38 s forward and domor8_sk2_1 0.48 s back (the biggest
+graphs); rule-table load with the kit check 0.11 s; Magic's LEF step for all
+95 cells in one batch session 1.2 s.  (With the 23 release-1 cells at a
+load average of ~35: 4.6 s and 5.1 s.)
 
 The reverse retarget (issue 12 item 5, `make roundtrip`, table in
-docs/roundtrip.md): 21 of the 23 urow333 cells lift back and are clean on
+docs/roundtrip.md; the 23 release-1 cells, signed off and measured; the 72
+merged cells are lifted back for the sites column below only, not signed
+off on the 2.72 row in this session): 21 of the 23 urow333 cells lift back and are clean on
 the 2.72 row in both DRC decks (between taps and in the array), match in
 LVS and pass the extracted simulation at tt and ss (build/urow272r/
 signoff.md).  Two are refused with a positive cycle along y, dlclkp_4 and
