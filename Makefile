@@ -10,6 +10,8 @@
 #   make xor        KLayout XOR against every kit hd and hs cell
 #   make lef        LEF from Magic into lib/<lib>/
 #   make retarget   urow272 -> urow333 (build/urow333/cells/), by urowlift retarget
+#   make roundtrip  urow333 -> urow272 as build/urow272r, signed off, docs/roundtrip.md
+#   make sites      sites of every cell before/after the retarget into docs/retarget.md
 #   make signoff    all of the above for every cell of both libraries
 #   make lib        Liberty (3 corners), Verilog, flip-flop metastability sweeps and
 #                   datasheets from the extracted cells
