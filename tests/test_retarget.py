@@ -197,3 +197,22 @@ def test_schematic_and_layout_follow_one_width_policy(need_source_sch):
     rn, rp = width_ratio(src, dst, "n"), width_ratio(src, dst, "p")
     assert scale_width(130, rn) == 195 and scale_width(200, rp) == 250   # 0.65 -> 0.975, 1.0 -> 1.25
     assert "W=0.63" in text and "W=1.25 " in text and "W=1.95" in text and "W=2.5" in text
+
+
+def test_spread_keeps_the_sites_the_tracks_and_the_rules(tmp_path, need_source_sch):
+    """--spread gives back source spacing inside the same width: same sites,
+    pins on tracks, clean in Magic full DRC and the KLayout deck."""
+    from urowlift.retarget import _pins
+    t = load_rules()
+    out = tmp_path / "urow333"
+    retarget_cell("tap_1", "urow272", "urow333", t, out)
+    a = retarget_cell("dlxtp_1", "urow272", "urow333", t, tmp_path / "compact")
+    b = retarget_cell("dlxtp_1", "urow272", "urow333", t, out, spread=True)
+    assert b.sites == a.sites
+    assert magfile.dumps(a.mag) != magfile.dumps(b.mag)
+    for i in _pins(b.mag):
+        r = b.mag.labels[i].rect
+        assert (r[0] + r[2]) // 2 % 96 == 48
+    c = cell("urow333", "dlxtp_1", src=out / "cells" / "dlxtp_1", build=out)
+    step_drc(c, cell("urow333", "tap_1", src=out / "cells" / "tap_1", build=out))
+    step_klayout(c)

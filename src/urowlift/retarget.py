@@ -548,7 +548,7 @@ def _pin_constraints(mag: magfile.Mag, C: Constraints, pins: list[int], table: R
 
 
 def _solve_x(mag, table, src_w, site, pins, cell, min_sites: int = 1,
-             ypos: dict | None = None) -> tuple[dict, int, dict]:
+             ypos: dict | None = None, spread: bool = False) -> tuple[dict, int, dict]:
     """Horizontal positions: compaction by the rule table, pins on the x
     tracks (site/2 + k site) as part of the solve, the smallest whole
     number of sites.  Track alignment is not a difference constraint; it
@@ -587,7 +587,33 @@ def _solve_x(mag, table, src_w, site, pins, cell, min_sites: int = 1,
     sites = max(min_sites, -(-pos[src_w] // site))
     C.exact(O, src_w, sites * site, f"cell width {sites} sites")
     pos = longest_path(C, nodes, {O: 0}, cell, 0)
+    if spread:
+        pos = _spread(C, nodes, pos, pins, src_w, sites * site, cell)
     return pos, sites, widths
+
+
+def _spread(C: Constraints, nodes, pos: dict, pins, src_w: int, W: int, cell: str) -> dict:
+    """Inside the smallest legal width, give back the source's spacing where
+    there is room: every coordinate starts no earlier than its source place
+    scaled to the new width, capped at the greatest place the constraints
+    allow (so the least solution above these bounds stays within W).  Pins
+    keep their tracks."""
+    O = "origin"
+    for i in pins:
+        C.exact(O, ("pin", i, 0), pos[("pin", i, 0)], "pin on its track")
+    # greatest positions: the least solution of the mirrored system y = W - x
+    R = Constraints()
+    for (a, b), w in C.w.items():
+        R.add(b, a, w, C.why[(a, b)])
+    S = "mirror origin"
+    R.exact(S, src_w, 0, "right edge")
+    R.exact(S, O, W, "left edge")
+    y = longest_path(R, list(nodes), {S: 0}, cell, 0)
+    for c in nodes:
+        if 0 < c < src_w:
+            g = W - y[c]
+            C.add(O, c, min((c * W + src_w // 2) // src_w, g), "source place, scaled")
+    return longest_path(C, nodes, {O: 0}, cell, 0)
 
 
 def _solve_y(mag, table, src: RowTemplate, dst: RowTemplate, cell) -> dict:
@@ -721,7 +747,7 @@ REQUIRED_RULES = ["nsd.2", "li.6", "m1.6"] + COMPACT_RULES
 
 
 def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleTable,
-                 dst_cell: str, pin_tracks: bool = True) -> Result:
+                 dst_cell: str, pin_tracks: bool = True, spread: bool = False) -> Result:
     """Lift one .mag.  pin_tracks=False leaves the pins where the compaction
     puts them (only to measure what the tracks cost: docs/roundtrip.md)."""
     t0 = time.monotonic()
@@ -755,7 +781,7 @@ def retarget_mag(src_mag: Path, src: RowTemplate, dst: RowTemplate, table: RuleT
     pins = _pins(mag) if pin_tracks else []
     # fillers, decaps and taps are named by their width: they keep their sites
     keep = nsites if re.match(r"(fill|decap|tap)_", cell.split("__")[-1]) else 1
-    xpos, sites, pin_w = _solve_x(mag, table, bx[2], dst_site, pins, cell, keep, ypos)
+    xpos, sites, pin_w = _solve_x(mag, table, bx[2], dst_site, pins, cell, keep, ypos, spread)
     out = _map(mag, xpos, ypos, dst_cell, pin_w)
     rail_contacts(out, dst_site, sites, [(ypos[y0], ypos[y1]) for _, y0, y1 in rails])
     res = Result(dst_cell, out, sites, nsites)
@@ -813,7 +839,8 @@ def retarget_model(src_v: Path, src_cell: str, dst_cell: str) -> str:
 # ---------------------------------------------------------------- driver
 
 def retarget_cell(name: str, src_lib: str, dst_lib: str, table: RuleTable,
-                  out_root: Path, src_root: Path = ROOT, dst_name: str | None = None) -> Result:
+                  out_root: Path, src_root: Path = ROOT, dst_name: str | None = None,
+                  spread: bool = False) -> Result:
     """Lift cell `name` of library src_lib onto the row of dst_lib; the
     cells are named after dst_name (default dst_lib: a round trip back to a
     drawn row is its own library, e.g. urow272r on the urow272 row)."""
@@ -822,7 +849,7 @@ def retarget_cell(name: str, src_lib: str, dst_lib: str, table: RuleTable,
     src, dst = table.templates[template_of(src_lib)], table.templates[template_of(dst_lib)]
     sdir = cell_dir(src_lib, name, src_root)
     src_cell, dst_cell = f"{src_lib}__{name}", f"{dst_name}__{name}"
-    res = retarget_mag(sdir / f"{src_cell}.mag", src, dst, table, dst_cell)
+    res = retarget_mag(sdir / f"{src_cell}.mag", src, dst, table, dst_cell, spread=spread)
     ddir = out_root / "cells" / name
     sch = out_root / "sch" / f"{dst_cell}.spice"
     src_sch = src_root / "build" / src_lib / "sch" / f"{src_cell}.spice"
@@ -852,6 +879,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--lib", default=None, help="name of the target library (default: --to, or "
                     "--to + 'r' when --to is a drawn library, e.g. urow272r)")
     ap.add_argument("--out", type=Path, default=None, help="default build/<lib>")
+    ap.add_argument("--spread", action="store_true",
+                    help="inside the smallest legal width, give back the source's spacing where there "
+                         "is room (less coupling, faster; docs/retarget.md)")
     a = ap.parse_args(argv)
     from .signoff import cells_of
     try:
@@ -869,7 +899,7 @@ def main(argv: list[str] | None = None) -> int:
     rc = 0
     for n in names:
         try:
-            r = retarget_cell(n, a.src, a.dst, table, out, dst_name=name)
+            r = retarget_cell(n, a.src, a.dst, table, out, dst_name=name, spread=a.spread)
         except (RetargetError, magfile.MagError) as e:
             print(f"FAIL retarget {a.src}__{n}: {e}", file=sys.stderr)
             # a cell that no longer lifts leaves nothing of an earlier lift

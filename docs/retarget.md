@@ -116,10 +116,24 @@ version): dlxbp_1 D->Q 207.1 -> 211.6 ps (the mission target <= 210 ps is
 now missed by 1.6 ps), dlxtp_1 200.8 -> 205.1, domor8_cd_1 153.2 -> 159.9,
 domor8_k3_1 143.8 -> 148.0, buf_2 81.8 -> 84.6 ps; others are within 1 ps
 or faster.  The internal nets' extracted capacitance rose where wires came
-closer (dlxbp_1 3.13 -> 3.28 fF).  Since delay comes first, the next step is
-to spread the layout back inside the smallest legal width: lower bounds
-min(source place scaled to the new width, greatest legal place) give the
-source spacing wherever the width leaves room.
+closer (dlxbp_1 3.13 -> 3.28 fF).  Since delay comes first, the retargeter has
+`--spread` (`_spread`): inside the smallest legal width, every coordinate
+starts no earlier than its source place scaled to the new width, capped at
+the greatest place the constraints allow (the least solution above these
+bounds then stays inside the width), pins on their tracks.  Measured on four
+cells (the same site counts; Magic DRC, KLayout and LVS clean; extracted
+delay as docs/before_after.md; script in the session report):
+
+| cell | sites | compacted (default) | --spread | previous retargeter |
+|---|---|---|---|---|
+| dlxbp_1 D->Q | 15 | 211.6 ps | 206.9 ps | 207.1 ps (16 sites) |
+| dlxtp_1 D->Q | 12 | 205.1 ps | 201.4 ps | 200.8 ps (13 sites) |
+| domor8_cd_1 A0->X | 16 | 159.9 ps | 158.9 ps | 153.2 ps (17 sites) |
+| buf_2 A->X | 6 | 84.6 ps | 82.9 ps | 81.8 ps (6 sites) |
+
+It is not the default yet: the whole library has not been signed off with
+it in this session.  Making it the default (and re-running make signoff,
+make roundtrip, make before-after) is the next step.
 
 Wide cells against the row's taps: the flow's `tapcell -distance 14` puts a
 tap every floor(28 / 0.48) = 58 sites, so the widest free run is 57 sites =
