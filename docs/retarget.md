@@ -131,9 +131,18 @@ delay as docs/before_after.md; script in the session report):
 | domor8_cd_1 A0->X | 16 | 159.9 ps | 158.9 ps | 153.2 ps (17 sites) |
 | buf_2 A->X | 6 | 84.6 ps | 82.9 ps | 81.8 ps (6 sites) |
 
-It is not the default yet: the whole library has not been signed off with
-it in this session.  Making it the default (and re-running make signoff,
-make roundtrip, make before-after) is the next step.
+It is not the default yet.  A full sign-off of the 95 cells with spreading
+as the default (session of 2026-12-16, 18:51-19:02) was clean in Magic DRC,
+LVS and simulation but gave KLayout npc.2 errors on three cells (decap_4,
+mux2i_1, nor2b_1): the nitride poly cut the deck grows 0.1 um around each
+poly contact must either merge with its neighbour's or keep 0.27 um from it,
+so two poly contacts may be at most 0.20 um or at least 0.47 um apart.
+Spreading moved some pairs into the gap between.  That rule is disjunctive
+(not one difference constraint); the next step is to add it to the graph as
+"stay merged where the source is merged (<= 0.20), else at least
+min(source, 0.47)", then make spreading the default and re-run make signoff,
+make roundtrip and make before-after.  The default stays the compacted
+result that is signed off here.
 
 Wide cells against the row's taps: the flow's `tapcell -distance 14` puts a
 tap every floor(28 / 0.48) = 58 sites, so the widest free run is 57 sites =
