@@ -19,6 +19,14 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 `make signoff` prints one sign-off table per library (also in
 `build/<lib>/signoff.md`).
 
+    make unmet        # every promised figure (rules/targets.yaml) measured from this build: the table of those not met
+    make release      # refused while that table has a row
+
+`make check` ends with the unmet table.  The tools are one command,
+`urowlift <retarget|signoff|characterize|block|unmet|kitref|...>` (`urowlift --help`);
+`python -m urowlift.kitref compare inv_1 --lib urow333 --load 10f` measures a
+cell of ours and the kit's hs cell of the same name on one bench.
+
 ## Layout of the repository
 
 | folder | what |
@@ -29,10 +37,12 @@ On a fresh machine of this kind (the EDA tools and the kit at `$PDK_ROOT`):
 | `flow/` | Magic batch scripts (draw, DRC + GDS, extraction, LEF; block DRC and extraction) |
 | `flow/platform/`, `flow/blocks/`, `flow/netgen/` | the OpenROAD platform templates for urow333, the block configs (Verilog, SDC, config.mk), the netgen setup for blocks of our cells (docs/block.md) |
 | `cells/common/latch.tcl`, `domino.tcl` | the latch/clock-gate and domino families' own drawing procedures |
-| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` (+ `char_seq.py`: clocked cells' arcs and bisected checks, `liberty_seq.py`: their Liberty groups and Verilog timing models, `chargrid.py`: the shared grid, `models.py`: the cut-down model file) + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py`, `platform.py` + `block.py` (OpenROAD platform, routed-block sign-off) |
-| `char/` | family benches: `char/latch/` (setup/hold, D->Q, glitch sweep), `char/domino/` (sizing, UNG, charge sharing, power, slow input edges, the keeper table, the AND-OR race) |
+| `cells/common/complex.tcl` | long-gate chains (delay cell), the mux/xor core (docs/gates_misc.md) |
+| `cells/common/gates.tcl`, `cells/gates.json`, `cells/gen_gates.py` | static-CMOS gates (NAND/NOR/AOI/OAI, AND/OR): one procedure draws a gate from its pull-down network; the spec and its generator write each cell's script, schematic and model (docs/gates.md) |
+| `src/urowlift/` | `signoff.py` (per-cell steps), `sim.py` (+ `sim_seq.py`, `sim_domino.py`: extracted simulation), `xor.py` (kit XOR), `rules.py` (rule table), `magfile.py` + `retarget.py` (the retargeter), `techlef.py` (sites, tracks), `characterize.py` (+ `char_seq.py`: clocked cells' arcs and bisected checks, `liberty_seq.py`: their Liberty groups and Verilog timing models, `chargrid.py`: the shared grid, `models.py`: the cut-down model file) + `liberty.py` + `datasheet.py` (Liberty, Verilog, datasheets), `compare_rows.py` (before/after table), `lefcheck.py`, `report.py`, `platform.py` + `block.py` + `allcells.py` (OpenROAD platform, routed-block sign-off, the every-cell block's Verilog) |
+| `char/` | family benches: `char/latch/` (setup/hold, D->Q, glitch sweep), `char/domino/` (sizing, UNG, charge sharing, power, slow input edges, the keeper table, the AND-OR race); cells as data: `char/chain/` (inverters, buffers, delay), `char/complex/` (mux, xor) |
 | `lib/<lib>/` | committed views: cell LEF from Magic, Liberty per corner, `<lib>.v`, `<lib>_timing.v`, `<lib>_site.lef`, `<lib>_tracks.tcl` |
-| `bench/` | benchmarks (not tests) |
+| `bench/` | benchmarks (not tests); `bench/kit_compare.py` writes docs/kit_compare.md (our cells beside the kit hs cells) |
 | `docs/` | reports, each saying how to regenerate it |
 | `tests/` | the test suite; `tests/cases/` inputs the project wrote |
 
@@ -52,4 +62,4 @@ makes urow333; `make before-after` measures both rows; `make sch`, `make drc` (M
 `make lvs`, `make sim`, `make lef`, `make xor` run one step for every cell
 of `LIB` (default urow272; `make LIB=urow333 drc`; `make -j` runs cells in parallel); `make signoff` runs them all with
 `-k -j$(nproc)` and prints the table; `make lib` characterises (docs/characterization.md);
-`make block` builds the urow333 platform under build/platform/ and routes and signs off the blocks (docs/block.md); `make block-compare` builds the OR8 bank from the kit's hs cells for comparison; `make check` adds the blocks and the tests.
+`make block` builds the urow333 platform under build/platform/ and routes and signs off the blocks (docs/block.md; allcells is generated from the cell list by `allcells.py`); `make block-compare` builds the OR8 bank and the flow's gcd from the kit's hs cells for comparison; `make min-period` measures the minimum clock period of gcd and gcd_hs (bench/min_period.py, a benchmark); `make check` adds the blocks and the tests.
