@@ -124,10 +124,10 @@ are clean on urow272, lift without growing and without refusal, and are
 clean and function-checked on urow333 (tests/test_retarget_cases.py).
 
 Sites (table below): of the 23 release-1 cells none grows and 18 are
-narrower than their urow272 source.  Of the 72 merged cells 8 grow by one
-site, so tests/test_retarget.py::test_no_cell_grows_under_the_retarget
-fails on a22oi_1, buf_1, clkbuf_1, nand2_2, nand2_4, nor2_2, nor2b_1 and
-o22ai_1.  Each fits in its source sites with the pins left where
+narrower than their urow272 source.  Of the 72 merged cells 5 grow by one
+site (after the last merge of main, which redrew 21 of them), so
+tests/test_retarget.py::test_no_cell_grows_under_the_retarget fails on
+a22oi_1, nand2_2, nand2_4, nor2_2 and o22ai_1.  Each fits in its source sites with the pins left where
 compaction puts them; what costs the site is a pin track together with the
 solver's nodes: a node is a source x coordinate, so two unrelated edges
 that the drawing procedures put on the same x (nand2_2: the right edge of
@@ -275,17 +275,17 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 | a31oi_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
 | and2_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
 | and2_2 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
-| and2_4 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
+| and2_4 | 10 | - | 10 | +0 | 4.80 | fits (22.56 um to spare) | 11 |
 | and3_1 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
 | and3_2 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
 | and4_1 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
 | and4_2 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
-| buf_1 | 5 | - | 6 | +1 | 2.88 | fits (24.48 um to spare) | 6 |
+| buf_1 | 5 | - | 5 | +0 | 2.40 | fits (24.96 um to spare) | 5 |
 | buf_16 | 26 | - | 23 | -3 | 11.04 | fits (16.32 um to spare) | 24 |
 | buf_2 | 6 | 6 | 6 | +0 | 2.88 | fits (24.48 um to spare) | 7 |
 | buf_4 | 9 | - | 8 | -1 | 3.84 | fits (23.52 um to spare) | 9 |
 | buf_8 | 17 | 17 | 15 | -2 | 7.20 | fits (20.16 um to spare) | 16 |
-| clkbuf_1 | 5 | - | 6 | +1 | 2.88 | fits (24.48 um to spare) | 6 |
+| clkbuf_1 | 5 | - | 5 | +0 | 2.40 | fits (24.96 um to spare) | 5 |
 | clkbuf_16 | 24 | - | 22 | -2 | 10.56 | fits (16.80 um to spare) | 23 |
 | clkbuf_2 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 7 |
 | clkbuf_4 | 9 | 9 | 8 | -1 | 3.84 | fits (23.52 um to spare) | 9 |
@@ -331,8 +331,8 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 | inv_8 | 10 | - | 9 | -1 | 4.32 | fits (23.04 um to spare) | 9 |
 | mux2_1 | 11 | - | 10 | -1 | 4.80 | fits (22.56 um to spare) | 11 |
 | mux2_2 | 12 | - | 11 | -1 | 5.28 | fits (22.08 um to spare) | 12 |
-| mux2_4 | 14 | - | 13 | -1 | 6.24 | fits (21.12 um to spare) | 13 |
-| mux2i_1 | 9 | - | 8 | -1 | 3.84 | fits (23.52 um to spare) | 8 |
+| mux2_4 | 19 | - | 18 | -1 | 8.64 | fits (18.72 um to spare) | 19 |
+| mux2i_1 | 9 | - | 8 | -1 | 3.84 | fits (23.52 um to spare) | 9 |
 | nand2_1 | 4 | - | 4 | +0 | 1.92 | fits (25.44 um to spare) | 4 |
 | nand2_2 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
 | nand2_4 | 10 | - | 11 | +1 | 5.28 | fits (22.08 um to spare) | 11 |
@@ -342,7 +342,7 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 | nor2_1 | 4 | - | 4 | +0 | 1.92 | fits (25.44 um to spare) | 4 |
 | nor2_2 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
 | nor2_4 | 10 | - | 10 | +0 | 4.80 | fits (22.56 um to spare) | 11 |
-| nor2b_1 | 6 | - | 7 | +1 | 3.36 | fits (24.00 um to spare) | 7 |
+| nor2b_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
 | nor3_1 | 5 | - | 5 | +0 | 2.40 | fits (24.96 um to spare) | 5 |
 | nor4_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
 | o211ai_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
@@ -353,7 +353,7 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 | o31ai_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
 | or2_1 | 6 | - | 6 | +0 | 2.88 | fits (24.48 um to spare) | 6 |
 | or2_2 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
-| or2_4 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
+| or2_4 | 10 | - | 9 | -1 | 4.32 | fits (23.04 um to spare) | 10 |
 | or3_1 | 7 | - | 7 | +0 | 3.36 | fits (24.00 um to spare) | 7 |
 | or3_2 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
 | or4_1 | 8 | - | 8 | +0 | 3.84 | fits (23.52 um to spare) | 8 |
@@ -363,7 +363,7 @@ still fits between taps (docs/domino.md), so they are not meant to meet 60 ps;
 | xnor2_1 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
 | xor2_1 | 9 | - | 9 | +0 | 4.32 | fits (23.04 um to spare) | 9 |
 
-urow333 cells that grew under the retarget: a22oi_1, buf_1, clkbuf_1, nand2_2, nand2_4, nor2_2, nor2b_1, o22ai_1.  Round-trip cells wider than the drawn urow272 cell (cause: docs/roundtrip.md): a22oi_1 (6 -> 7), buf_1 (5 -> 6), buf_2 (6 -> 7), clkbuf_1 (5 -> 6), clkbuf_2 (6 -> 7), clkinv_1 (4 -> 5), clkinv_2 (4 -> 5), conb_1 (5 -> 6), dfrbp_1 (29 -> 30), dfrtp_1 (26 -> 27), dfrtp_2 (28 -> 29), dfxbp_1 (24 -> 25), dlxbp_1 (16 -> 17), dlxtn_1 (13 -> 14), dlxtp_1 (13 -> 14), dlygate4_1 (11 -> 12), doma2222o_2 (56 -> 57), domor8_cd_1 (17 -> 24), domor8_cdf_1 (18 -> 25), domor8_dfd_1 (50 -> 55), domor8_k3_1 (42 -> 47), domor8_sk2_1 (51 -> 56), inv_1 (4 -> 5), inv_2 (4 -> 5), nand2_2 (6 -> 7), nand2_4 (10 -> 11), nor2_2 (6 -> 7), nor2_4 (10 -> 11), nor2b_1 (6 -> 7), o22ai_1 (6 -> 7).
+urow333 cells that grew under the retarget: a22oi_1, nand2_2, nand2_4, nor2_2, o22ai_1.  Round-trip cells wider than the drawn urow272 cell (cause: docs/roundtrip.md): a22oi_1 (6 -> 7), and2_4 (10 -> 11), buf_2 (6 -> 7), clkbuf_2 (6 -> 7), clkinv_1 (4 -> 5), clkinv_2 (4 -> 5), conb_1 (5 -> 6), dfrbp_1 (29 -> 30), dfrtp_1 (26 -> 27), dfrtp_2 (28 -> 29), dfxbp_1 (24 -> 25), dlxbp_1 (16 -> 17), dlxtn_1 (13 -> 14), dlxtp_1 (13 -> 14), dlygate4_1 (11 -> 12), doma2222o_2 (56 -> 57), domor8_cd_1 (17 -> 24), domor8_cdf_1 (18 -> 25), domor8_dfd_1 (50 -> 55), domor8_k3_1 (42 -> 47), domor8_sk2_1 (51 -> 56), inv_1 (4 -> 5), inv_2 (4 -> 5), nand2_2 (6 -> 7), nand2_4 (10 -> 11), nor2_2 (6 -> 7), nor2_4 (10 -> 11), o22ai_1 (6 -> 7).
 
 Re-fingering candidates on urow333 (parallel fingers whose total width fits in fewer fingers of the taller diffusion; not re-fingered yet):
 
