@@ -163,8 +163,19 @@ def m_stage_time(stages: tuple[str, ...], cores: int) -> dict:
     return {"ours": total}
 
 
+def m_sites_growth(lib: str, cell: str) -> dict:
+    """Sites a retargeted cell has beyond its drawn source (issue 17: none)."""
+    from .roundtrip import sites_of
+    from .signoff import drawn_of
+    a, b = sites_of(drawn_of(lib), cell), sites_of(lib, cell)
+    if a is None or b is None:
+        raise NotMeasured(f"{lib}__{cell} not built (make LIB={lib} sch)")
+    return {"ours": b - a}
+
+
 MEASURES = {"delay": m_delay, "domino": m_domino, "area": m_area, "seq": m_seq,
-            "tie": m_tie, "swing": m_swing, "stage_time": m_stage_time, "pin_grid": m_pin_grid}
+            "tie": m_tie, "swing": m_swing, "stage_time": m_stage_time, "pin_grid": m_pin_grid,
+            "sites_growth": m_sites_growth}
 
 
 def _run(key: tuple) -> tuple[tuple, dict | str]:
@@ -371,6 +382,8 @@ def _key(kind: str, lib: str, cell: str | None, m: dict, vs_hs: bool) -> tuple:
         return ("seq", lib, cell, m["what"], corner, slew, load_ff, vs_hs)
     if kind == "pin_grid":
         return ("pin_grid", lib, cell)
+    if kind == "sites_growth":
+        return ("sites_growth", lib, cell)
     if kind in ("tie", "swing"):
         return (kind, lib, cell, corner)
     if kind == "stage_time":

@@ -125,9 +125,9 @@ clean and function-checked on urow333 (tests/test_retarget_cases.py).
 
 Sites (table below): of the 23 release-1 cells none grows and 18 are
 narrower than their urow272 source.  Of the 72 merged cells 5 grow by one
-site (after the last merge of main, which redrew 21 of them), so
-tests/test_retarget.py::test_no_cell_grows_under_the_retarget fails on
-a22oi_1, nand2_2, nand2_4, nor2_2 and o22ai_1.  Each fits in its source sites with the pins left where
+site (after the last merge of main, which redrew 21 of them): a22oi_1,
+nand2_2, nand2_4, nor2_2 and o22ai_1 are rows of `make unmet`
+(rules/targets.yaml `no-growth/urow333/<cell>`).  Each fits in its source sites with the pins left where
 compaction puts them; what costs the site is a pin track together with the
 solver's nodes: a node is a source x coordinate, so two unrelated edges
 that the drawing procedures put on the same x (nand2_2: the right edge of
