@@ -11,7 +11,7 @@ from pathlib import Path
 from . import ROOT
 from .signoff import cell, cells_of, fixed_bbox
 
-SITE = {"urow272": 0.46, "urow333": 0.48}
+SITE = {"urow272": 0.46, "urow333": 0.48, "urow272r": 0.46}
 
 
 def _status(ok: Path, detail: Path | None = None) -> str:
@@ -60,6 +60,9 @@ def table(lib: str, root: Path = ROOT) -> str:
             "|---|---|---|---|---|---|---|---|"]
     for name in cells_of(lib, root):
         c = cell(lib, name, root)
+        if not c.mag.exists():   # a derived cell the retargeter could not make
+            rows.append(f"| {c.full} | not built (the retarget step failed) | | | | | | |")
+            continue
         x0, _, x1, _, s = fixed_bbox(c.mag)
         sites = round((x1 - x0) * 0.005 * (2 // s) / SITE[lib], 3)
         ok = b / "ok"
