@@ -646,11 +646,12 @@ def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
     return narcs, ncons
 
 
-# Each corner's cells run as PARTS sessions (cells by name, round robin: a cell's
-# twin in the other library stays in its session and seeds its searches).  The number
-# is fixed, not the core count: cells of one session share their time points, so the
-# split is part of what the Liberty says and must not change with the machine.
-PARTS = 3
+# Each corner's cells run as PARTS sessions in parallel (cells by name, round robin: a
+# cell's twin in the other library stays in its session and seeds its searches).
+# Every cell has circuits of its own, so no figure depends on the split; it is fixed
+# all the same (not the core count), and fine enough that the corners' parts keep
+# every core busy to the end on 2 cores or 8.
+PARTS = 8
 
 
 def parts_of(cells: list[CellInfo], parts: int = PARTS) -> list[list[CellInfo]]:
