@@ -14,3 +14,6 @@ export CORE_UTILIZATION = 50
 export PLACE_DENSITY_LB_ADDON = 0.1
 export TNS_END_PERCENT = 100
 export EQUIVALENCE_CHECK ?= 0
+# the flow repairs hold with the tt Liberty only; this margin covers the ff corner
+# (as allcells does for ss)
+export HOLD_SLACK_MARGIN = 0.15
