@@ -651,7 +651,7 @@ def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
 # Every cell has circuits of its own, so no figure depends on the split; it is fixed
 # all the same (not the core count), and fine enough that the corners' parts keep
 # every core busy to the end on 2 cores or 8.
-PARTS = 8
+PARTS = 3
 
 
 def parts_of(cells: list[CellInfo], parts: int = PARTS) -> list[list[CellInfo]]:
