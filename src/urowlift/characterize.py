@@ -648,9 +648,8 @@ def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
 
 # Each corner's cells run as PARTS sessions in parallel (cells by name, round robin: a
 # cell's twin in the other library stays in its session and seeds its searches).
-# Every cell has circuits of its own, so no figure depends on the split; it is fixed
-# all the same (not the core count), and fine enough that the corners' parts keep
-# every core busy to the end on 2 cores or 8.
+# Every cell has circuits of its own, so no figure should depend on the split; it is
+# fixed all the same (not the core count): the committed Liberty was made with it.
 PARTS = 3
 
 
