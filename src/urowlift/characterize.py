@@ -209,7 +209,10 @@ def _logic_circuit(cells: list[CellInfo], benches: dict, corner: Corner, steps: 
         elif ci.kind == "tie":
             for p in ci.outputs:
                 lines.append(f"Cl_{i}_{p} out_{i}_{p} 0 1f")
-    tend = T_RISE + 2 * EDGE_WINDOW
+    # the second edge (at T_RISE + EDGE_WINDOW) gets twice the window: a four-high pfet
+    # stack (nor4_1) rising into the grid's largest load at ss crosses 80 % some 9 ns
+    # after its input falls
+    tend = T_RISE + 3 * EDGE_WINDOW
     ctl = []
     saves = [x for i, _, y, _, _ in timed for x in (f"v(in_{i})", f"v({y})", f"i(vdd_{i})", f"i(vin_{i})")]
     saves += [f"i(vdd_{ci.full})" for ci in cells if ci.kind not in ("comb1", "comb")]
@@ -650,7 +653,7 @@ def count_arcs(cells: list[CellInfo]) -> tuple[int, int]:
 # cell's twin in the other library stays in its session and seeds its searches).
 # Every cell has circuits of its own, so no figure should depend on the split; it is
 # fixed all the same (not the core count): the committed Liberty was made with it.
-PARTS = 3
+PARTS = 8
 
 
 def parts_of(cells: list[CellInfo], parts: int = PARTS) -> list[list[CellInfo]]:
