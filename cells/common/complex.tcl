@@ -265,3 +265,82 @@ proc cx_xor_core {c0 xor} {
     dict set p j1 $j1
     return $p
 }
+
+# Buffered XOR / XNOR (drive 2): B inverter on the left, cx_mux_core, and an
+# output inverter of two fingers that shares the select inverter's rail
+# column i1 (the core's diffusion widths):
+#   js VPWR/VGND | gb B | jd BB | break | core c0..c4 | i0 SB | gi | i1 rails
+#   | go Z | ox X | go Z | o2 rails
+# Both data gates are reached from the left: g1 (D0) by met1 along yh, xp
+# (D1) by met1 along y 1.85 and down to its contact.  The B inverter's gate
+# takes its contact on gb at yh (not at the cell edge: npc), its li1 runs
+# left to B's via at js; the drain jd joins N and P in li1 round that
+# contact: arms along yl and 1.85 out to xm = jd + 0.22 and up xm.
+#   xor 1 (xor2_2):  D0 = B (yh), D1 = BB (1.85): Z = XNOR, X = !Z = XOR
+#   xor 0 (xnor2_2): D0 = BB (yh), D1 = B (up js, 1.85): Z = XOR, Y = XNOR
+# Z leaves c3 on met1 along yl (free right of the core now that B and BB
+# come from the left) to the output gates' contact at (o2, yl).  X's li1
+# runs along yh from ox to the next site centre (the pin's track).
+# c0 = js + 1.02.  Returns the core's dict plus b (pin B's x, row yh) and
+# x (X's pin x, row yh).
+proc cx_xor_buf {js xor} {
+    global row lt
+    set yl $lt(yl); set yh $lt(yh)
+    set ybb 1.85
+    set gb [expr {$js + 0.23}]
+    set jd [expr {$js + 0.46}]
+    set xm [expr {$jd + 0.22}]
+    set c0 [expr {$jd + 0.56}]
+    # B inverter
+    lt_ndiff $js $jd; lt_pdiff $js $jd
+    lt_gate $gb
+    lt_col $js s
+    cx_ncol $jd $yl; cx_pcol $jd loc
+    lt_hli $jd $xm $yl; lt_hli $jd $xm $ybb; lt_vli $xm $yl $ybb
+    # no li1 notch between jd's P contact li1 and xm (li.3)
+    r locali [expr {$jd + 0.085}] [expr {$lt(py0) - 0.025}] [expr {$xm - 0.085}] $ybb
+    lt_pc $gb $yh
+    lt_hli $js $gb $yh
+    lt_via $js $yh
+    # core and select inverter
+    set p [cx_mux_core $c0]
+    set g1 [dict get $p d0]
+    set xp [dict get $p d1]
+    set yp [expr {$yh - 0.11}]
+    set c3 [dict get $p z]
+    set i1 [dict get $p i1]
+    lt_via $g1 $yh
+    lt_via $xp $yp
+    lt_vm1 $xp $yp $ybb
+    if {$xor} {
+        # B along yh to g1; BB from xm along ybb to xp
+        lt_hm1 $js $g1 $yh
+        lt_via $xm $ybb
+        lt_hm1 $xm $xp $ybb
+    } else {
+        # BB from xm along yh to g1; B up from js and along ybb to xp
+        lt_via $xm $yh
+        lt_hm1 $xm $g1 $yh
+        lt_vm1 $js $yh $ybb
+        lt_hm1 $js $xp $ybb
+    }
+    # output inverter on i1: gates go1 go2, drain ox, rails o2
+    set ox [expr {$i1 + 0.46}]
+    set o2 [expr {$i1 + 0.92}]
+    lt_ndiff $i1 $o2; lt_pdiff $i1 $o2
+    lt_gate [expr {$i1 + 0.23}]; lt_gate [expr {$ox + 0.23}]
+    lt_col $ox d; lt_col $o2 s
+    lt_hpoly [expr {$i1 + 0.23}] $o2 $yl
+    lt_pc $o2 $yl
+    lt_via $o2 $yl
+    # Z: c3 -> (o2, yl) on met1
+    lt_via $c3 $yl
+    lt_hm1 $c3 $o2 $yl
+    # X along yh to the next site centre
+    set xl [expr {0.23 + 0.46 * ceil(($ox - 0.23) / 0.46 - 1e-9)}]
+    lt_hli $ox $xl $yh
+    dict set p b $js
+    dict set p x $xl
+    dict set p o2 $o2
+    return $p
+}
