@@ -270,7 +270,7 @@ proc cx_xor_core {c0 xor} {
 # output inverter of two fingers that shares the select inverter's rail
 # column i1 (the core's diffusion widths):
 #   js VPWR/VGND | gb B | jd BB | break | core c0..c4 | i0 SB | gi | i1 rails
-#   | go Z | ox X | go Z | o2 rails
+#   | go Z | ox X | go Z | o2 rails  (output nfets at full row width)
 # Both data gates are reached from the left: g1 (D0) by met1 along yh, xp
 # (D1) by met1 along y 1.85 and down to its contact.  The B inverter's gate
 # takes its contact on gb at yh (not at the cell edge: npc), its li1 runs
@@ -279,8 +279,8 @@ proc cx_xor_core {c0 xor} {
 #   xor 1 (xor2_2):  D0 = B (yh), D1 = BB (1.85): Z = XNOR, X = !Z = XOR
 #   xor 0 (xnor2_2): D0 = BB (yh), D1 = B (up js, 1.85): Z = XOR, Y = XNOR
 # Z leaves c3 on met1 along yl (free right of the core now that B and BB
-# come from the left) to the output gates' contact at (o2, yl).  X's li1
-# runs along yh from ox to the next site centre (the pin's track).
+# come from the left) and up to the output gates' contact at o2 (mid track).  X's li1
+# runs along yh from ox to the site centre on its left (the pin's track).
 # c0 = js + 1.02.  Returns the core's dict plus b (pin B's x, row yh) and
 # x (X's pin x, row yh).
 proc cx_xor_buf {js xor} {
@@ -324,20 +324,29 @@ proc cx_xor_buf {js xor} {
         lt_vm1 $js $yh $ybb
         lt_hm1 $js $xp $ybb
     }
-    # output inverter on i1: gates go1 go2, drain ox, rails o2
+    # output inverter on i1: gates go1 go2, drain ox, rails o2; its nfets at
+    # the row's full width (wno), on a diffusion that widens 0.075 right of gi
+    # (poly.4), go1 0.015 further right for 0.25 of diffusion beyond it (poly.7)
+    set wno $row(ndiff_maxw)
     set ox [expr {$i1 + 0.46}]
     set o2 [expr {$i1 + 0.92}]
+    set go1 [expr {$i1 + 0.245}]
     lt_ndiff $i1 $o2; lt_pdiff $i1 $o2
-    lt_gate [expr {$i1 + 0.23}]; lt_gate [expr {$ox + 0.23}]
-    lt_col $ox d; lt_col $o2 s
-    lt_hpoly [expr {$i1 + 0.23}] $o2 $yl
-    lt_pc $o2 $yl
-    lt_via $o2 $yl
-    # Z: c3 -> (o2, yl) on met1
+    r ndiff [expr {$i1 - 0.08}] $row(ndiff_y0) [expr {$o2 + 0.145}] [expr {$row(ndiff_y0) + $wno}]
+    lt_gate $go1 $wno; lt_gate [expr {$ox + 0.23}] $wno
+    lt_col $ox d $wno; lt_col $o2 s $wno
+    # their poly bar on the mid track, its contact at o2
+    set ymid [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]
+    lt_hpoly $go1 $o2 $ymid
+    lt_pc $o2 $ymid
+    lt_via $o2 $ymid
+    lt_vm1 $o2 $yl $ymid
+    # Z: c3 -> o2 on met1 along yl, up to the contact
     lt_via $c3 $yl
     lt_hm1 $c3 $o2 $yl
-    # X along yh to the next site centre
-    set xl [expr {0.23 + 0.46 * ceil(($ox - 0.23) / 0.46 - 1e-9)}]
+    # X along yh to the site centre on its left (the pin's track; o2's
+    # contact leaves no room on the right)
+    set xl [expr {0.23 + 0.46 * floor(($ox - 0.23) / 0.46 + 1e-9)}]
     lt_hli $ox $xl $yh
     dict set p b $js
     dict set p x $xl

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797449444
+timestamp 1797449548
 << checkpaint >>
 rect -1260 1842 2456 1852
 rect -1298 -999 2494 1842
@@ -17,7 +17,7 @@ rect 465 346 495 497
 rect 557 346 587 497
 rect 687 346 717 497
 rect 891 346 921 497
-rect 983 346 1013 497
+rect 986 346 1016 497
 rect 1075 346 1105 497
 << nmoslvt >>
 rect 169 47 199 131
@@ -26,9 +26,10 @@ rect 465 47 495 131
 rect 557 47 587 131
 rect 687 47 717 131
 rect 891 47 921 131
-rect 983 47 1013 131
-rect 1075 47 1105 131
+rect 986 47 1016 177
+rect 1075 47 1105 177
 << ndiff >>
+rect 936 131 986 177
 rect 109 119 169 131
 rect 109 59 121 119
 rect 155 59 169 119
@@ -55,17 +56,17 @@ rect 831 119 891 131
 rect 831 67 843 119
 rect 877 67 891 119
 rect 831 47 891 67
-rect 921 119 983 131
+rect 921 119 986 131
 rect 921 59 935 119
-rect 969 59 983 119
-rect 921 47 983 59
-rect 1013 119 1075 131
-rect 1013 67 1027 119
-rect 1061 67 1075 119
-rect 1013 47 1075 67
-rect 1105 119 1165 131
-rect 1105 59 1119 119
-rect 1153 59 1165 119
+rect 969 59 986 119
+rect 921 47 986 59
+rect 1016 165 1075 177
+rect 1016 67 1027 165
+rect 1061 67 1075 165
+rect 1016 47 1075 67
+rect 1105 165 1165 177
+rect 1105 59 1119 165
+rect 1153 59 1165 165
 rect 1105 47 1165 59
 << pdiff >>
 rect 109 485 169 497
@@ -100,14 +101,14 @@ rect 831 477 891 497
 rect 831 358 843 477
 rect 877 358 891 477
 rect 831 346 891 358
-rect 921 485 983 497
+rect 921 485 986 497
 rect 921 358 935 485
-rect 969 358 983 485
-rect 921 346 983 358
-rect 1013 477 1075 497
-rect 1013 358 1027 477
+rect 969 358 986 485
+rect 921 346 986 358
+rect 1016 477 1075 497
+rect 1016 358 1027 477
 rect 1061 358 1075 477
-rect 1013 346 1075 358
+rect 1016 346 1075 358
 rect 1105 485 1165 497
 rect 1105 358 1119 485
 rect 1153 358 1165 485
@@ -120,8 +121,8 @@ rect 509 67 543 119
 rect 731 59 765 119
 rect 843 67 877 119
 rect 935 59 969 119
-rect 1027 67 1061 119
-rect 1119 59 1153 119
+rect 1027 67 1061 165
+rect 1119 59 1153 165
 << pdiffc >>
 rect 121 358 155 485
 rect 213 358 247 477
@@ -141,7 +142,7 @@ rect 465 497 495 523
 rect 557 497 587 523
 rect 687 497 717 523
 rect 891 497 921 523
-rect 983 497 1013 523
+rect 986 497 1016 523
 rect 1075 497 1105 523
 rect 169 309 199 346
 rect 151 299 217 309
@@ -175,21 +176,21 @@ rect 687 255 781 265
 rect 557 131 587 247
 rect 687 131 717 255
 rect 891 131 921 265
-rect 983 203 1013 346
-rect 1075 213 1105 346
-rect 1075 203 1169 213
-rect 983 169 1119 203
-rect 1153 169 1169 203
-rect 983 131 1013 169
-rect 1075 159 1169 169
-rect 1075 131 1105 159
+rect 986 249 1016 346
+rect 1075 259 1105 346
+rect 1075 249 1169 259
+rect 986 215 1119 249
+rect 1153 215 1169 249
+rect 986 177 1016 215
+rect 1075 205 1169 215
+rect 1075 177 1105 205
 rect 169 21 199 47
 rect 373 21 403 47
 rect 465 21 495 47
 rect 557 21 587 47
 rect 687 21 717 47
 rect 891 21 921 47
-rect 983 21 1013 47
+rect 986 21 1016 47
 rect 1075 21 1105 47
 << polycont >>
 rect 167 265 201 299
@@ -197,7 +198,7 @@ rect 463 265 497 299
 rect 571 257 605 291
 rect 371 169 405 203
 rect 731 265 765 299
-rect 1119 169 1153 203
+rect 1119 215 1153 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -260,15 +261,15 @@ rect 1027 477 1061 493
 rect 1027 299 1061 358
 rect 1119 485 1153 527
 rect 1119 342 1153 358
-rect 1027 265 1075 299
+rect 949 265 1061 299
+rect 1027 165 1061 265
+rect 1103 215 1119 249
+rect 1153 215 1169 249
 rect 843 51 877 67
 rect 935 119 969 135
 rect 935 17 969 59
-rect 1027 119 1061 265
-rect 1103 169 1119 203
-rect 1153 169 1169 203
 rect 1027 51 1061 67
-rect 1119 119 1153 135
+rect 1119 165 1153 181
 rect 1119 17 1153 59
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -308,8 +309,8 @@ rect 571 243 605 257
 rect 731 428 765 462
 rect 371 169 405 203
 rect 639 169 673 203
+rect 1119 215 1153 249
 rect 843 83 877 117
-rect 1119 169 1153 203
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -360,14 +361,17 @@ rect 559 277 617 347
 rect 559 243 571 277
 rect 605 243 617 277
 rect 559 237 617 243
+rect 1107 249 1165 255
+rect 1107 215 1119 249
+rect 1153 215 1165 249
+rect 1107 209 1165 215
 rect 359 203 417 209
 rect 359 169 371 203
 rect 405 169 417 203
 rect 359 123 417 169
 rect 627 203 1165 209
 rect 627 169 639 203
-rect 673 169 1119 203
-rect 1153 169 1165 203
+rect 673 169 1165 203
 rect 627 163 1165 169
 rect 359 117 889 123
 rect 359 83 843 117
@@ -402,7 +406,7 @@ flabel nwell 29 467 63 501 0 FreeSans 320 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 29 527 63 561 0 FreeSans 320 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali 1041 265 1075 299 0 FreeSans 320 0 0 0 Y
+flabel locali 949 265 983 299 0 FreeSans 320 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1196 544

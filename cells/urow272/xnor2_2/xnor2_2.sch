@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {urow272__xnor2_2: Y = !(A ^ B), drive 2 (core Z = XOR: S = A, D0 = !B, D1 = B; output inverter 2 fingers)} 0 -560 0 0 0.4 0.4 {}
-T {MN0 0.42, MN1 0.42, MN2 0.42, MN3 0.42, MP0 0.755, MP1 0.755, MP2 0.755, MP3 0.755, MNI 0.42, MPI 0.755, MNB 0.42, MPB 0.755, MNO 0.84, MPO 1.51 (um, L = 0.15)} 0 -500 0 0 0.2 0.2 {}
+T {MN0 0.42, MN1 0.42, MN2 0.42, MN3 0.42, MP0 0.755, MP1 0.755, MP2 0.755, MP3 0.755, MNI 0.42, MPI 0.755, MNB 0.42, MPB 0.755, MNO 1.3, MPO 1.51 (um, L = 0.15)} 0 -500 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=A}
 C {ipin.sym} 0 -370 0 0 {name=p2 lab=B}
 C {iopin.sym} 0 -340 0 0 {name=p3 lab=VGND}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1180 140 0 0 {name=lMPBg lab=B}
 C {lab_pin.sym} 1220 110 0 1 {name=lMPBd lab=BB}
 C {lab_pin.sym} 1220 170 0 1 {name=lMPBs lab=VPWR}
 C {lab_pin.sym} 1220 140 0 1 {name=lMPBb lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MNO L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MNO L=0.15 W=1.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=lMNOg lab=Z}
 C {lab_pin.sym} 220 370 0 1 {name=lMNOd lab=Y}
 C {lab_pin.sym} 220 430 0 1 {name=lMNOs lab=VGND}
