@@ -25,7 +25,8 @@ from urowlift import ROOT, kitref
 
 CELLS = ["inv_2", "inv_8", "inv_16", "clkinv_1", "clkinv_2", "clkinv_4", "clkinv_8",
          "buf_1", "buf_4", "buf_16", "clkbuf_1", "clkbuf_2", "clkbuf_8", "clkbuf_16",
-         "dlygate4_1", "mux2i_1", "mux2_1", "mux2_2", "mux2_4", "xor2_1", "xnor2_1"]
+         "dlygate4_1", "mux2i_1", "mux2_1", "mux2_2", "mux2_4", "xor2_1", "xnor2_1",
+         "xor2_2", "xnor2_2"]
 # cells the hs library lacks: the hs cell of the same function compared instead
 HS_NAME = {"dlygate4_1": "dlygate4sd3_1"}
 AREA_MAX = 1.2
