@@ -123,7 +123,7 @@ proc cx_pcol {x kind} {
 # site centre, since D1 is a pin there and the retargeter wants pins on the
 # target's tracks).  Pin li1 reaches a site centre for A0 (to g1 + 0.28) and S
 # (to c4 + 0.26); Z's jog at yl passes c2 + 0.36.
-proc cx_mux_core {c0 {xpo 0.31}} {
+proc cx_mux_core {c0 {xpo 0.31} {nsel 1}} {
     # pin li1 pads are 0.33 x 0.17 (li.5 0.08 both ways along one axis, li.6 area)
     global row lt
     set yl $lt(yl); set yh $lt(yh)
@@ -138,7 +138,9 @@ proc cx_mux_core {c0 {xpo 0.31}} {
     set g1 [expr {$c1 + 0.23}]
     set g2 [expr {$c2 + 0.23}]
     set g3 [expr {$c3 + 0.23}]
-    set i0 [expr {$c4 + 0.56}]
+    # nsel 2: a second select finger on the left (rail column ia, gate gia)
+    set ia [expr {$c4 + 0.56}]
+    set i0 [expr {$ia + ($nsel - 1) * 0.46}]
     set gi [expr {$i0 + 0.23}]
     set i1 [expr {$i0 + 0.46}]
     # core diffusion, gates, columns
@@ -161,9 +163,10 @@ proc cx_mux_core {c0 {xpo 0.31}} {
     lt_hli $g1 [expr {$g1 + 0.195}] $yh
     lt_pcv $xp [expr {$yh - 0.04}]
     # select inverter
-    lt_ndiff $i0 $i1; lt_pdiff $i0 $i1
+    lt_ndiff $ia $i1; lt_pdiff $ia $i1
     lt_gate $gi
     lt_col $i0 d; lt_col $i1 s
+    if {$nsel == 2} { lt_gate [expr {$ia + 0.23}]; lt_col $ia s }
     # S: poly along yh from g3 to gi, contact at c4
     lt_hpoly $g3 $gi $yh
     lt_pc $c4 $yh
@@ -303,7 +306,7 @@ proc cx_xor_buf {js xor} {
     lt_hli $js $gb $yh
     lt_via $js $yh
     # core and select inverter
-    set p [cx_mux_core $c0]
+    set p [cx_mux_core $c0 0.31 2]
     set g1 [dict get $p d0]
     set xp [dict get $p d1]
     set yp [expr {$yh - 0.11}]

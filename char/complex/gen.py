@@ -52,14 +52,19 @@ CELLS["xor2_1"] = dict(title="X = A ^ B (mux2i core: S = A, D0 = !B, D1 = B)", i
                        out="X", expr="A ^ B", devs=core("BB", "B", "A", "AB", "X") + binv("B", "BB"))
 CELLS["xnor2_1"] = dict(title="Y = !(A ^ B) (mux2i core: S = A, D0 = B, D1 = !B)", inputs=["A", "B"],
                         out="Y", expr="~(A ^ B)", devs=core("B", "BB", "A", "AB", "Y") + binv("B", "BB"))
+def sel2(devs: list) -> list:
+    """The select inverter of two fingers (cx_mux_core nsel 2)."""
+    return [(n, m, round(w * 2, 4) if n in ("MNI", "MPI") else w, *rest) for n, m, w, *rest in devs]
+
+
 # drive 2 (cx_xor_buf): the core makes the complement, an output inverter of two
 # fingers (nfets 0.65, pfets at the core's 0.755; on the select inverter's rail column) drives the pin
 CELLS["xor2_2"] = dict(title="X = A ^ B, drive 2 (core Z = XNOR: S = A, D0 = B, D1 = !B; output inverter 2 fingers)",
                        inputs=["A", "B"], out="X", expr="A ^ B",
-                       devs=core("B", "BB", "A", "AB", "Z") + binv("B", "BB") + out_inv("Z", "X", 2, 0.65, WP))
+                       devs=sel2(core("B", "BB", "A", "AB", "Z")) + binv("B", "BB") + out_inv("Z", "X", 2, 0.65, WP))
 CELLS["xnor2_2"] = dict(title="Y = !(A ^ B), drive 2 (core Z = XOR: S = A, D0 = !B, D1 = B; output inverter 2 fingers)",
                         inputs=["A", "B"], out="Y", expr="~(A ^ B)",
-                        devs=core("BB", "B", "A", "AB", "Z") + binv("B", "BB") + out_inv("Z", "Y", 2, 0.65, WP))
+                        devs=sel2(core("BB", "B", "A", "AB", "Z")) + binv("B", "BB") + out_inv("Z", "Y", 2, 0.65, WP))
 # mux2_2's output pfets are 0.70 (not 1.00): less load on the core's slow rising Z
 for _nf, _wp in ((1, 1.0), (2, 0.7)):
     CELLS[f"mux2_{_nf}"] = dict(

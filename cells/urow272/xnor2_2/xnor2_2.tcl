@@ -6,7 +6,7 @@
 # Pin labels on site centres (0.23 + 0.46 k): the retargeter puts them on
 # urow333's tracks without moving them.
 # Ports (schematic order): A B VGND VNB VPB VPWR Y
-sc_begin urow272__xnor2_2 13
+sc_begin urow272__xnor2_2 14
 sc_implants
 lt_init 0.42 0.755
 set p [cx_xor_buf 0.69 0]

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {urow272__xor2_2: X = A ^ B, drive 2 (core Z = XNOR: S = A, D0 = B, D1 = !B; output inverter 2 fingers)} 0 -560 0 0 0.4 0.4 {}
-T {MN0 0.42, MN1 0.42, MN2 0.42, MN3 0.42, MP0 0.755, MP1 0.755, MP2 0.755, MP3 0.755, MNI 0.42, MPI 0.755, MNB 0.42, MPB 0.755, MNO 1.3, MPO 1.51 (um, L = 0.15)} 0 -500 0 0 0.2 0.2 {}
+T {MN0 0.42, MN1 0.42, MN2 0.42, MN3 0.42, MP0 0.755, MP1 0.755, MP2 0.755, MP3 0.755, MNI 0.84, MPI 1.51, MNB 0.42, MPB 0.755, MNO 1.3, MPO 1.51 (um, L = 0.15)} 0 -500 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=A}
 C {ipin.sym} 0 -370 0 0 {name=p2 lab=B}
 C {iopin.sym} 0 -340 0 0 {name=p3 lab=VGND}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 380 140 0 0 {name=lMP3g lab=A}
 C {lab_pin.sym} 420 110 0 1 {name=lMP3d lab=Z}
 C {lab_pin.sym} 420 170 0 1 {name=lMP3s lab=pm}
 C {lab_pin.sym} 420 140 0 1 {name=lMP3b lab=VPB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 140 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 140 0 0 {name=MNI L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 140 0 0 {name=lMNIg lab=A}
 C {lab_pin.sym} 620 110 0 1 {name=lMNId lab=AB}
 C {lab_pin.sym} 620 170 0 1 {name=lMNIs lab=VGND}
 C {lab_pin.sym} 620 140 0 1 {name=lMNIb lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 800 140 0 0 {name=MPI L=0.15 W=0.755 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 140 0 0 {name=MPI L=0.15 W=1.51 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 140 0 0 {name=lMPIg lab=A}
 C {lab_pin.sym} 820 110 0 1 {name=lMPId lab=AB}
 C {lab_pin.sym} 820 170 0 1 {name=lMPIs lab=VPWR}
