@@ -286,7 +286,7 @@ proc cx_xor_core {c0 xor} {
 # runs along yh from ox to the site centre on its left (the pin's track).
 # c0 = js + 1.02.  Returns the core's dict plus b (pin B's x, row yh) and
 # x (X's pin x, row yh).
-proc cx_xor_buf {js xor} {
+proc cx_xor_buf {js xor {wpo ""}} {
     global row lt
     set yl $lt(yl); set yh $lt(yh)
     set ybb 1.85
@@ -329,15 +329,23 @@ proc cx_xor_buf {js xor} {
     }
     # output inverter on i1: gates go1 go2, drain ox, rails o2; its nfets at
     # the row's full width (wno), on a diffusion that widens 0.075 right of gi
-    # (poly.4), go1 0.015 further right for 0.25 of diffusion beyond it (poly.7)
+    # (poly.4), go1 0.015 further right for 0.25 of diffusion beyond it (poly.7).
+    # wpo: narrower output pfets (less load on the core's slow rising Z); go1
+    # then 0.075 clear of the select inverter's wider P diffusion (poly.4)
     set wno $row(ndiff_maxw)
-    set ox [expr {$i1 + 0.46}]
-    set o2 [expr {$i1 + 0.92}]
-    set go1 [expr {$i1 + 0.245}]
-    lt_ndiff $i1 $o2; lt_pdiff $i1 $o2
+    if {$wpo eq ""} {
+        set wpo $lt(wp)
+        set go1 [expr {$i1 + 0.245}]
+        set ox [expr {$i1 + 0.46}]
+    } else {
+        set go1 [expr {$i1 + 0.295}]
+        set ox [expr {$i1 + 0.51}]
+    }
+    set o2 [expr {$ox + 0.46}]
+    lt_ndiff $i1 $o2; lt_pdiff $i1 $o2 $wpo
     r ndiff [expr {$i1 - 0.08}] $row(ndiff_y0) [expr {$o2 + 0.145}] [expr {$row(ndiff_y0) + $wno}]
-    lt_gate $go1 $wno; lt_gate [expr {$ox + 0.23}] $wno
-    lt_col $ox d $wno; lt_col $o2 s $wno
+    lt_gate $go1 $wno $wpo; lt_gate [expr {$ox + 0.23}] $wno $wpo
+    lt_col $ox d $wno $wpo; lt_col $o2 s $wno $wpo
     # their poly bar on the mid track, its contact at o2
     set ymid [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]
     lt_hpoly $go1 $o2 $ymid
@@ -352,6 +360,7 @@ proc cx_xor_buf {js xor} {
     set xl [expr {0.23 + 0.46 * floor(($ox - 0.23) / 0.46 + 1e-9)}]
     lt_hli $ox $xl $yh
     dict set p b $js
+    dict set p gb $gb
     dict set p x $xl
     dict set p o2 $o2
     return $p

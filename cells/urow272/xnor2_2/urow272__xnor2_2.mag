@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797450480
+timestamp 1797450543
 << checkpaint >>
 rect -1260 1842 2548 1852
 rect -1298 -999 2586 1842
@@ -11,210 +11,211 @@ rect -38 261 1326 582
 << pwell >>
 rect 0 -17 1288 261
 << pmos >>
-rect 169 346 199 497
-rect 373 346 403 497
-rect 465 346 495 497
-rect 557 346 587 497
-rect 687 346 717 497
-rect 891 346 921 497
-rect 983 346 1013 497
-rect 1078 346 1108 497
-rect 1167 346 1197 497
+rect 123 346 153 497
+rect 327 346 357 497
+rect 419 346 449 497
+rect 511 346 541 497
+rect 641 346 671 497
+rect 845 346 875 497
+rect 937 346 967 497
+rect 1042 387 1072 497
+rect 1131 387 1161 497
 << nmoslvt >>
-rect 169 47 199 131
-rect 373 47 403 131
-rect 465 47 495 131
-rect 557 47 587 131
-rect 687 47 717 131
-rect 891 47 921 131
-rect 983 47 1013 131
-rect 1078 47 1108 177
-rect 1167 47 1197 177
+rect 123 47 153 131
+rect 327 47 357 131
+rect 419 47 449 131
+rect 511 47 541 131
+rect 641 47 671 131
+rect 845 47 875 131
+rect 937 47 967 131
+rect 1042 47 1072 177
+rect 1131 47 1161 177
 << ndiff >>
-rect 1028 131 1078 177
-rect 109 119 169 131
-rect 109 59 121 119
-rect 155 59 169 119
-rect 109 47 169 59
-rect 199 119 259 131
-rect 199 67 213 119
-rect 247 67 259 119
-rect 199 47 259 67
-rect 313 119 373 131
-rect 313 59 325 119
-rect 359 59 373 119
-rect 313 47 373 59
-rect 403 47 465 131
-rect 495 119 557 131
-rect 495 67 509 119
-rect 543 67 557 119
-rect 495 47 557 67
-rect 587 47 687 131
-rect 717 119 777 131
-rect 717 59 731 119
-rect 765 59 777 119
-rect 717 47 777 59
-rect 831 119 891 131
-rect 831 59 843 119
-rect 877 59 891 119
-rect 831 47 891 59
-rect 921 119 983 131
-rect 921 67 935 119
-rect 969 67 983 119
-rect 921 47 983 67
-rect 1013 119 1078 131
-rect 1013 59 1027 119
-rect 1061 59 1078 119
-rect 1013 47 1078 59
-rect 1108 165 1167 177
-rect 1108 67 1119 165
-rect 1153 67 1167 165
-rect 1108 47 1167 67
-rect 1197 165 1257 177
-rect 1197 59 1211 165
-rect 1245 59 1257 165
-rect 1197 47 1257 59
+rect 982 131 1042 177
+rect 63 119 123 131
+rect 63 59 75 119
+rect 109 59 123 119
+rect 63 47 123 59
+rect 153 119 213 131
+rect 153 67 167 119
+rect 201 67 213 119
+rect 153 47 213 67
+rect 267 119 327 131
+rect 267 59 279 119
+rect 313 59 327 119
+rect 267 47 327 59
+rect 357 47 419 131
+rect 449 119 511 131
+rect 449 67 463 119
+rect 497 67 511 119
+rect 449 47 511 67
+rect 541 47 641 131
+rect 671 119 731 131
+rect 671 59 685 119
+rect 719 59 731 119
+rect 671 47 731 59
+rect 785 119 845 131
+rect 785 59 797 119
+rect 831 59 845 119
+rect 785 47 845 59
+rect 875 119 937 131
+rect 875 67 889 119
+rect 923 67 937 119
+rect 875 47 937 67
+rect 967 119 1042 131
+rect 967 59 981 119
+rect 1015 59 1042 119
+rect 967 47 1042 59
+rect 1072 165 1131 177
+rect 1072 67 1083 165
+rect 1117 67 1131 165
+rect 1072 47 1131 67
+rect 1161 165 1221 177
+rect 1161 59 1175 165
+rect 1209 59 1221 165
+rect 1161 47 1221 59
 << pdiff >>
-rect 109 485 169 497
-rect 109 358 121 485
-rect 155 358 169 485
-rect 109 346 169 358
-rect 199 477 259 497
-rect 199 358 213 477
-rect 247 358 259 477
-rect 199 346 259 358
-rect 313 477 373 497
-rect 313 358 325 477
-rect 359 358 373 477
-rect 313 346 373 358
-rect 403 485 465 497
-rect 403 358 417 485
-rect 451 358 465 485
-rect 403 346 465 358
-rect 495 477 557 497
-rect 495 358 509 477
-rect 543 358 557 477
-rect 495 346 557 358
-rect 587 477 687 497
-rect 587 358 639 477
-rect 673 358 687 477
-rect 587 346 687 358
-rect 717 477 777 497
-rect 717 358 731 477
-rect 765 358 777 477
-rect 717 346 777 358
-rect 831 485 891 497
-rect 831 358 843 485
-rect 877 358 891 485
-rect 831 346 891 358
-rect 921 477 983 497
-rect 921 358 935 477
-rect 969 358 983 477
-rect 921 346 983 358
-rect 1013 485 1078 497
-rect 1013 358 1027 485
-rect 1061 358 1078 485
-rect 1013 346 1078 358
-rect 1108 477 1167 497
-rect 1108 358 1119 477
-rect 1153 358 1167 477
-rect 1108 346 1167 358
-rect 1197 485 1257 497
-rect 1197 358 1211 485
-rect 1245 358 1257 485
-rect 1197 346 1257 358
+rect 63 485 123 497
+rect 63 358 75 485
+rect 109 358 123 485
+rect 63 346 123 358
+rect 153 477 213 497
+rect 153 358 167 477
+rect 201 358 213 477
+rect 153 346 213 358
+rect 267 477 327 497
+rect 267 358 279 477
+rect 313 358 327 477
+rect 267 346 327 358
+rect 357 485 419 497
+rect 357 358 371 485
+rect 405 358 419 485
+rect 357 346 419 358
+rect 449 477 511 497
+rect 449 358 463 477
+rect 497 358 511 477
+rect 449 346 511 358
+rect 541 477 641 497
+rect 541 358 593 477
+rect 627 358 641 477
+rect 541 346 641 358
+rect 671 477 731 497
+rect 671 358 685 477
+rect 719 358 731 477
+rect 671 346 731 358
+rect 785 485 845 497
+rect 785 358 797 485
+rect 831 358 845 485
+rect 785 346 845 358
+rect 875 477 937 497
+rect 875 358 889 477
+rect 923 358 937 477
+rect 875 346 937 358
+rect 967 485 1042 497
+rect 967 358 981 485
+rect 1015 387 1042 485
+rect 1072 477 1131 497
+rect 1072 399 1083 477
+rect 1117 399 1131 477
+rect 1072 387 1131 399
+rect 1161 485 1221 497
+rect 1161 399 1175 485
+rect 1209 399 1221 485
+rect 1161 387 1221 399
+rect 1015 358 1027 387
+rect 967 346 1027 358
 << ndiffc >>
-rect 121 59 155 119
-rect 213 67 247 119
-rect 325 59 359 119
-rect 509 67 543 119
-rect 731 59 765 119
-rect 843 59 877 119
-rect 935 67 969 119
-rect 1027 59 1061 119
-rect 1119 67 1153 165
-rect 1211 59 1245 165
+rect 75 59 109 119
+rect 167 67 201 119
+rect 279 59 313 119
+rect 463 67 497 119
+rect 685 59 719 119
+rect 797 59 831 119
+rect 889 67 923 119
+rect 981 59 1015 119
+rect 1083 67 1117 165
+rect 1175 59 1209 165
 << pdiffc >>
-rect 121 358 155 485
-rect 213 358 247 477
-rect 325 358 359 477
-rect 417 358 451 485
-rect 509 358 543 477
-rect 639 358 673 477
-rect 731 358 765 477
-rect 843 358 877 485
-rect 935 358 969 477
-rect 1027 358 1061 485
-rect 1119 358 1153 477
-rect 1211 358 1245 485
+rect 75 358 109 485
+rect 167 358 201 477
+rect 279 358 313 477
+rect 371 358 405 485
+rect 463 358 497 477
+rect 593 358 627 477
+rect 685 358 719 477
+rect 797 358 831 485
+rect 889 358 923 477
+rect 981 358 1015 485
+rect 1083 399 1117 477
+rect 1175 399 1209 485
 << poly >>
-rect 169 497 199 523
-rect 373 497 403 523
-rect 465 497 495 523
-rect 557 497 587 523
-rect 687 497 717 523
-rect 891 497 921 523
-rect 983 497 1013 523
-rect 1078 497 1108 523
-rect 1167 497 1197 523
-rect 169 309 199 346
-rect 151 299 217 309
-rect 151 265 167 299
-rect 201 265 217 299
-rect 151 255 217 265
-rect 169 131 199 255
-rect 373 213 403 346
-rect 465 309 495 346
-rect 447 299 513 309
-rect 557 301 587 346
-rect 687 309 717 346
-rect 447 265 463 299
-rect 497 265 513 299
-rect 447 255 513 265
-rect 555 291 621 301
-rect 555 257 571 291
-rect 605 257 621 291
-rect 355 203 421 213
-rect 355 169 371 203
-rect 405 169 421 203
-rect 355 159 421 169
-rect 373 131 403 159
-rect 465 131 495 255
-rect 555 247 621 257
-rect 687 299 781 309
-rect 891 299 921 346
-rect 983 299 1013 346
-rect 687 265 731 299
-rect 765 265 1013 299
-rect 687 255 781 265
-rect 557 131 587 247
-rect 687 131 717 255
-rect 891 131 921 265
-rect 983 131 1013 265
-rect 1078 249 1108 346
-rect 1167 259 1197 346
-rect 1167 249 1261 259
-rect 1078 215 1211 249
-rect 1245 215 1261 249
-rect 1078 177 1108 215
-rect 1167 205 1261 215
-rect 1167 177 1197 205
-rect 169 21 199 47
-rect 373 21 403 47
-rect 465 21 495 47
-rect 557 21 587 47
-rect 687 21 717 47
-rect 891 21 921 47
-rect 983 21 1013 47
-rect 1078 21 1108 47
-rect 1167 21 1197 47
+rect 123 497 153 523
+rect 327 497 357 523
+rect 419 497 449 523
+rect 511 497 541 523
+rect 641 497 671 523
+rect 845 497 875 523
+rect 937 497 967 523
+rect 1042 497 1072 523
+rect 1131 497 1161 523
+rect 123 309 153 346
+rect 105 299 171 309
+rect 105 265 121 299
+rect 155 265 171 299
+rect 105 255 171 265
+rect 123 131 153 255
+rect 327 213 357 346
+rect 419 309 449 346
+rect 401 299 467 309
+rect 511 301 541 346
+rect 641 309 671 346
+rect 401 265 417 299
+rect 451 265 467 299
+rect 401 255 467 265
+rect 509 291 575 301
+rect 509 257 525 291
+rect 559 257 575 291
+rect 309 203 375 213
+rect 309 169 325 203
+rect 359 169 375 203
+rect 309 159 375 169
+rect 327 131 357 159
+rect 419 131 449 255
+rect 509 247 575 257
+rect 641 299 735 309
+rect 845 299 875 346
+rect 937 299 967 346
+rect 641 265 685 299
+rect 719 265 967 299
+rect 641 255 735 265
+rect 511 131 541 247
+rect 641 131 671 255
+rect 845 131 875 265
+rect 937 131 967 265
+rect 1042 249 1072 387
+rect 1131 259 1161 387
+rect 1131 249 1225 259
+rect 1042 215 1175 249
+rect 1209 215 1225 249
+rect 1042 177 1072 215
+rect 1131 205 1225 215
+rect 1131 177 1161 205
+rect 123 21 153 47
+rect 327 21 357 47
+rect 419 21 449 47
+rect 511 21 541 47
+rect 641 21 671 47
+rect 845 21 875 47
+rect 937 21 967 47
+rect 1042 21 1072 47
+rect 1131 21 1161 47
 << polycont >>
-rect 167 265 201 299
-rect 463 265 497 299
-rect 571 257 605 291
-rect 371 169 405 203
-rect 731 265 765 299
-rect 1211 215 1245 249
+rect 121 265 155 299
+rect 417 265 451 299
+rect 525 257 559 291
+rect 325 169 359 203
+rect 685 265 719 299
+rect 1175 215 1209 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -231,67 +232,67 @@ rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
 rect 1259 527 1288 561
-rect 121 485 155 527
-rect 121 342 155 358
-rect 213 477 247 493
-rect 325 477 359 493
-rect 247 358 291 387
-rect 213 341 291 358
-rect 325 341 359 358
-rect 417 485 451 527
-rect 417 342 451 358
-rect 509 477 543 493
-rect 509 341 543 358
-rect 639 477 673 493
-rect 257 299 291 341
-rect 155 265 167 299
-rect 201 265 217 299
-rect 447 265 463 299
-rect 497 265 536 299
-rect 571 291 605 307
-rect 257 203 291 265
-rect 571 241 605 243
-rect 639 203 673 358
-rect 731 477 765 493
-rect 731 341 765 358
-rect 843 485 877 527
-rect 843 342 877 358
-rect 935 477 969 493
-rect 715 265 731 299
-rect 765 265 800 299
-rect 213 169 291 203
-rect 355 169 371 203
-rect 405 169 421 203
-rect 509 169 639 203
-rect 121 119 155 135
-rect 121 17 155 59
-rect 213 119 247 169
-rect 213 51 247 67
-rect 325 119 359 135
-rect 325 17 359 59
-rect 509 119 543 169
-rect 509 51 543 67
-rect 731 119 765 135
-rect 731 17 765 59
-rect 843 119 877 135
-rect 843 17 877 59
-rect 935 119 969 358
-rect 1027 485 1061 527
-rect 1027 342 1061 358
-rect 1119 477 1153 493
-rect 1119 299 1153 358
-rect 1211 485 1245 527
-rect 1211 342 1245 358
-rect 1041 265 1153 299
-rect 1119 165 1153 265
-rect 1195 215 1211 249
-rect 1245 215 1261 249
-rect 935 51 969 67
-rect 1027 119 1061 135
-rect 1027 17 1061 59
-rect 1119 51 1153 67
-rect 1211 165 1245 181
-rect 1211 17 1245 59
+rect 75 485 109 527
+rect 75 342 109 358
+rect 167 477 201 493
+rect 279 477 313 493
+rect 201 358 245 387
+rect 167 341 245 358
+rect 279 341 313 358
+rect 371 485 405 527
+rect 371 342 405 358
+rect 463 477 497 493
+rect 463 341 497 358
+rect 593 477 627 493
+rect 211 299 245 341
+rect 109 265 121 299
+rect 155 265 171 299
+rect 401 265 417 299
+rect 451 265 490 299
+rect 525 291 559 307
+rect 211 203 245 265
+rect 525 241 559 243
+rect 593 203 627 358
+rect 685 477 719 493
+rect 685 341 719 358
+rect 797 485 831 527
+rect 797 342 831 358
+rect 889 477 923 493
+rect 669 265 685 299
+rect 719 265 754 299
+rect 167 169 245 203
+rect 309 169 325 203
+rect 359 169 375 203
+rect 463 169 593 203
+rect 75 119 109 135
+rect 75 17 109 59
+rect 167 119 201 169
+rect 167 51 201 67
+rect 279 119 313 135
+rect 279 17 313 59
+rect 463 119 497 169
+rect 463 51 497 67
+rect 685 119 719 135
+rect 685 17 719 59
+rect 797 119 831 135
+rect 797 17 831 59
+rect 889 119 923 358
+rect 981 485 1015 527
+rect 981 342 1015 358
+rect 1083 477 1117 493
+rect 1083 299 1117 399
+rect 1175 485 1209 527
+rect 1175 383 1209 399
+rect 1041 265 1117 299
+rect 1083 165 1117 265
+rect 1159 215 1175 249
+rect 1209 215 1225 249
+rect 889 51 923 67
+rect 981 119 1015 135
+rect 981 17 1015 59
+rect 1083 51 1117 67
+rect 1175 165 1209 181
+rect 1175 17 1209 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -322,18 +323,18 @@ rect 949 527 983 561
 rect 1041 527 1075 561
 rect 1133 527 1167 561
 rect 1225 527 1259 561
-rect 325 428 359 462
-rect 509 428 543 462
-rect 121 265 155 299
-rect 257 265 291 299
-rect 463 265 497 299
-rect 571 257 605 277
-rect 571 243 605 257
-rect 731 428 765 462
-rect 371 169 405 203
-rect 639 169 673 203
-rect 1211 215 1245 249
-rect 935 83 969 117
+rect 279 428 313 462
+rect 463 428 497 462
+rect 75 265 109 299
+rect 211 265 245 299
+rect 417 265 451 299
+rect 525 257 559 277
+rect 525 243 559 257
+rect 685 428 719 462
+rect 325 169 359 203
+rect 593 169 627 203
+rect 1175 215 1209 249
+rect 889 83 923 117
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -366,42 +367,42 @@ rect 1075 527 1133 561
 rect 1167 527 1225 561
 rect 1259 527 1288 561
 rect 0 496 1288 527
-rect 313 462 777 468
-rect 313 428 325 462
-rect 359 428 509 462
-rect 543 428 731 462
-rect 765 428 777 462
-rect 313 422 777 428
-rect 109 347 617 393
-rect 109 299 167 347
+rect 267 462 731 468
+rect 267 428 279 462
+rect 313 428 463 462
+rect 497 428 685 462
+rect 719 428 731 462
+rect 267 422 731 428
+rect 63 347 571 393
+rect 63 299 121 347
+rect 63 265 75 299
 rect 109 265 121 299
-rect 155 265 167 299
-rect 109 259 167 265
-rect 245 299 509 305
-rect 245 265 257 299
-rect 291 265 463 299
-rect 497 265 509 299
-rect 245 259 509 265
-rect 559 277 617 347
+rect 63 259 121 265
+rect 199 299 463 305
+rect 199 265 211 299
+rect 245 265 417 299
+rect 451 265 463 299
+rect 199 259 463 265
+rect 513 277 571 347
+rect 513 243 525 277
 rect 559 243 571 277
-rect 605 243 617 277
-rect 559 237 617 243
-rect 1199 249 1257 255
-rect 1199 215 1211 249
-rect 1245 215 1257 249
-rect 1199 209 1257 215
-rect 359 203 417 209
+rect 513 237 571 243
+rect 1163 249 1221 255
+rect 1163 215 1175 249
+rect 1209 215 1221 249
+rect 1163 209 1221 215
+rect 313 203 371 209
+rect 313 169 325 203
 rect 359 169 371 203
-rect 405 169 417 203
-rect 359 123 417 169
-rect 627 203 1257 209
-rect 627 169 639 203
-rect 673 169 1257 203
-rect 627 163 1257 169
-rect 359 117 981 123
-rect 359 83 935 117
-rect 969 83 981 117
-rect 359 77 981 83
+rect 313 123 371 169
+rect 581 203 1221 209
+rect 581 169 593 203
+rect 627 169 1221 203
+rect 581 163 1221 169
+rect 313 117 935 123
+rect 313 83 889 117
+rect 923 83 935 117
+rect 313 77 935 83
 rect 0 17 1288 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -420,9 +421,9 @@ rect 1167 -17 1225 17
 rect 1259 -17 1288 17
 rect 0 -48 1288 -17
 << labels >>
-flabel locali 765 265 799 299 0 FreeSans 320 0 0 0 A
+flabel locali 673 265 707 299 0 FreeSans 320 0 0 0 A
 port 1 nsew signal input
-flabel viali 121 265 155 299 0 FreeSans 320 0 0 0 B
+flabel locali 121 265 155 299 0 FreeSans 320 0 0 0 B
 port 2 nsew signal input
 flabel metal1 29 -17 63 17 0 FreeSans 320 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
