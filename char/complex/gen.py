@@ -58,11 +58,11 @@ def sel2(devs: list) -> list:
 
 
 # drive 2 (cx_xor_buf): the core makes the complement, an output inverter of two
-# fingers (nfets 0.65, pfets 0.55: less load on the core's slow rising Z; on the select
+# fingers (nfets 0.65, pfets 0.45 in xor2_2 and 0.55 in xnor2_2, the fastest of each: less load on the core's slow rising Z; on the select
 # inverter's rail column) drives the pin; the select inverter has two fingers
 CELLS["xor2_2"] = dict(title="X = A ^ B, drive 2 (core Z = XNOR: S = A, D0 = B, D1 = !B; output inverter 2 fingers)",
                        inputs=["A", "B"], out="X", expr="A ^ B",
-                       devs=sel2(core("B", "BB", "A", "AB", "Z")) + binv("B", "BB") + out_inv("Z", "X", 2, 0.65, 0.55))
+                       devs=sel2(core("B", "BB", "A", "AB", "Z")) + binv("B", "BB") + out_inv("Z", "X", 2, 0.65, 0.45))
 CELLS["xnor2_2"] = dict(title="Y = !(A ^ B), drive 2 (core Z = XOR: S = A, D0 = !B, D1 = B; output inverter 2 fingers)",
                         inputs=["A", "B"], out="Y", expr="~(A ^ B)",
                         devs=sel2(core("BB", "B", "A", "AB", "Z")) + binv("B", "BB") + out_inv("Z", "Y", 2, 0.65, 0.55))

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797450542
+timestamp 1797450597
 << checkpaint >>
 rect -1260 1842 2548 1852
 rect -1298 -999 2586 1842
@@ -18,8 +18,8 @@ rect 511 346 541 497
 rect 641 346 671 497
 rect 845 346 875 497
 rect 937 346 967 497
-rect 1042 387 1072 497
-rect 1131 387 1161 497
+rect 1042 407 1072 497
+rect 1131 407 1161 497
 << nmoslvt >>
 rect 123 47 153 131
 rect 327 47 357 131
@@ -113,16 +113,16 @@ rect 923 358 937 477
 rect 875 346 937 358
 rect 967 485 1042 497
 rect 967 358 981 485
-rect 1015 387 1042 485
+rect 1015 407 1042 485
 rect 1072 477 1131 497
-rect 1072 399 1083 477
-rect 1117 399 1131 477
-rect 1072 387 1131 399
+rect 1072 419 1083 477
+rect 1117 419 1131 477
+rect 1072 407 1131 419
 rect 1161 485 1221 497
-rect 1161 399 1175 485
-rect 1209 399 1221 485
-rect 1161 387 1221 399
-rect 1015 358 1027 387
+rect 1161 419 1175 485
+rect 1209 419 1221 485
+rect 1161 407 1221 419
+rect 1015 358 1027 407
 rect 967 346 1027 358
 << ndiffc >>
 rect 75 59 109 119
@@ -146,8 +146,8 @@ rect 685 358 719 477
 rect 797 358 831 485
 rect 889 358 923 477
 rect 981 358 1015 485
-rect 1083 399 1117 477
-rect 1175 399 1209 485
+rect 1083 419 1117 477
+rect 1175 419 1209 485
 << poly >>
 rect 123 497 153 523
 rect 327 497 357 523
@@ -192,8 +192,8 @@ rect 511 131 541 247
 rect 641 131 671 255
 rect 845 131 875 265
 rect 937 131 967 265
-rect 1042 249 1072 387
-rect 1131 259 1161 387
+rect 1042 249 1072 407
+rect 1131 259 1161 407
 rect 1131 249 1225 259
 rect 1042 215 1175 249
 rect 1209 215 1225 249
@@ -280,9 +280,9 @@ rect 889 119 923 358
 rect 981 485 1015 527
 rect 981 342 1015 358
 rect 1083 477 1117 493
-rect 1083 299 1117 399
+rect 1083 299 1117 419
 rect 1175 485 1209 527
-rect 1175 383 1209 399
+rect 1175 403 1209 419
 rect 1041 265 1117 299
 rect 1083 165 1117 265
 rect 1159 215 1175 249

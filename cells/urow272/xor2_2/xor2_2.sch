@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {urow272__xor2_2: X = A ^ B, drive 2 (core Z = XNOR: S = A, D0 = B, D1 = !B; output inverter 2 fingers)} 0 -560 0 0 0.4 0.4 {}
-T {MN0 0.42, MN1 0.42, MN2 0.42, MN3 0.42, MP0 0.755, MP1 0.755, MP2 0.755, MP3 0.755, MNI 0.84, MPI 1.51, MNB 0.42, MPB 0.755, MNO 1.3, MPO 1.1 (um, L = 0.15)} 0 -500 0 0 0.2 0.2 {}
+T {MN0 0.42, MN1 0.42, MN2 0.42, MN3 0.42, MP0 0.755, MP1 0.755, MP2 0.755, MP3 0.755, MNI 0.84, MPI 1.51, MNB 0.42, MPB 0.755, MNO 1.3, MPO 0.9 (um, L = 0.15)} 0 -500 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=A}
 C {ipin.sym} 0 -370 0 0 {name=p2 lab=B}
 C {iopin.sym} 0 -340 0 0 {name=p3 lab=VGND}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 180 400 0 0 {name=lMNOg lab=Z}
 C {lab_pin.sym} 220 370 0 1 {name=lMNOd lab=X}
 C {lab_pin.sym} 220 430 0 1 {name=lMNOs lab=VGND}
 C {lab_pin.sym} 220 400 0 1 {name=lMNOb lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPO L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPO L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=lMPOg lab=Z}
 C {lab_pin.sym} 420 370 0 1 {name=lMPOd lab=X}
 C {lab_pin.sym} 420 430 0 1 {name=lMPOs lab=VPWR}
