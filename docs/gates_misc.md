@@ -15,7 +15,7 @@
 | delay | dlygate4_1 | `cx_chain` (complex.tcl): sc_chain with a gate length per stage; min inverter, two L = 0.55 inverters, output inverter |
 | mux | mux2i_1, mux2_1/2/4 | `cx_mux_core` (AOI22 Z = !(S ? D1 : D0) with its select inverter) and `cx_mux_out` (output inverters) |
 | xor | xor2_1, xnor2_1 | `cx_xor_core`: the mux core with S = A and a B inverter |
-| xor, drive 2 | xor2_2, xnor2_2 | `cx_xor_buf`: B inverter on the left, the mux core, an output inverter of two fingers on the select inverter's rail column |
+| xor, drive 2 | xor2_2, xnor2_2 | `cx_xor_buf`: B inverter on the left, the mux core with a select inverter of two fingers (`cx_mux_core` nsel 2), an output inverter of two fingers on the select inverter's rail column |
 | physical | fill_4/8 (LEF CLASS CORE SPACER), decap_4/12 | sc_begin only; `sc_tie` with long gates |
 
 The mux core uses the latch family's narrow diffusions (`lt_init 0.42 0.755`)
@@ -47,7 +47,7 @@ Inverters and buffers are faster than the hs cells on the same bench (0.73 to
   the input pad beside the first gate) is the fix.  buf_4 fits 8 sites with a
   one-finger input stage, but that drawing measured 128 ps against the hs
   cell's 120 ps at 40 fF, and delay comes first.
-- Slower than hs: mux2i_1, mux2_4, xor2_1, xnor2_1 (1.13 to 1.32 x), xor2_2, xnor2_2 (1.20, 1.68 x; below).  Cause:
+- Slower than hs: mux2i_1, mux2_4, xor2_1, xnor2_1 (1.13 to 1.32 x), xor2_2, xnor2_2 (1.07, 1.55 x; below).  Cause:
   the AOI22 core's rising output goes through two pfet_01v8 in series (Vt near
   1 V; the second one turns on only as the middle node passes it), and the
   two contact rows cap the pfet at 0.755 um on urow272 (0.94 on urow333).
@@ -63,30 +63,35 @@ Inverters and buffers are faster than the hs cells on the same bench (0.73 to
 
 The core makes the complement (xor2_2: Z = XNOR with D0 = B, D1 = !B;
 xnor2_2: Z = XOR with D0 = !B, D1 = B) and an inverter of two fingers
-(nfets 0.65 at the row's full width, pfets 0.755) drives the pin.  In
-cx_xor_core Z had no way out: B (yl), BB (1.85), SB (0.5) and m (2.225) all
-cross c3 on met1 and the B inverter's drain is a met1 wall from 0.5 to 1.85.
-cx_xor_buf moves the B inverter to the left of the core, so that both data
-gates are fed from the left (g1 along yh, xp along 1.85 and down) and yl is
-free right of c3: Z runs on met1 along yl to the output gates' contact at o2
-(mid track).  The output inverter shares the select inverter's rail column
-i1; its nfets' diffusion widens 0.075 right of the select gate (poly.4) and
-its first gate sits 0.015 further right (poly.7).  The B inverter's gate
-takes its contact on the gate, not at its rail column on the cell edge: the
-retargeter keeps no npc half-spacing to the cell edge (a contact there
-landed 0.195 from the edge on urow333 and gave npc.1/npc.2 in the mirrored
-array); its drain joins N and P in li1 round that contact.
+drives the pin: nfets 0.65 (the row's full width), pfets 0.45 (xor2_2) or
+0.55 (xnor2_2), narrow to load the core's slow rising Z less (each the
+fastest of 0.8 / 1.0 / 1.2 x on its extracted urow333 netlist).  The select
+inverter has two fingers (`cx_mux_core` nsel 2; nsel 1, the default, redraws
+the mux and xor cells unchanged).  In cx_xor_core Z had no way out: B (yl),
+BB (1.85), SB (0.5) and m (2.225) all cross c3 on met1 and the B inverter's
+drain is a met1 wall from 0.5 to 1.85.  cx_xor_buf moves the B inverter to
+the left of the core, so that both data gates are fed from the left (g1
+along yh, xp along 1.85 and down) and yl is free right of c3: Z runs on
+met1 along yl to the output gates' contact at o2 (mid track).  The output
+inverter shares the select inverter's rail column i1; its nfets' diffusion
+widens 0.075 right of the select gate (poly.4), its first gate sits 0.075
+clear of the select inverter's wider P diffusion (poly.4) with 0.25 of N
+diffusion beyond it (poly.7).  The B inverter's gate takes its contact on
+the gate, not at its rail column on the cell edge: the retargeter keeps no
+npc half-spacing to the cell edge (a contact there landed 0.195 from the
+edge on urow333 and gave npc.1/npc.2 in the mirrored array); its drain joins
+N and P in li1 round that contact.
 
-13 sites on urow272, 12 on urow333 (the retargeter's compaction); both rows
+14 sites on urow272, 13 on urow333 (the retargeter's compaction); both rows
 signed off (Magic full, KLayout, LVS, sim tt/ss, LEF, XOR against the kit).
-Against hs (docs/kit_compare.md): area 1.20 x (xor2_2, 12 / 10 sites) and
-1.09 x (xnor2_2, 12 / 11): met; delay 1.20 x and 1.68 x: slower.  The worst
-arc is Z's rise through the core's two series pfets after the select
-inverter (A rise, 217 ps).  Measured by scaling devices in the extracted
-urow333 netlist of xor2_2 (not drawn): a select inverter of two fingers
-206 ps, output pfets x 0.7 206 ps; the first needs 0.46 um more, the second
-a P diffusion that narrows next to a gate (poly.4).  Reaching the hs cells
-(180, 128 ps) needs a core without series pfets (see above).
+Against hs (docs/kit_compare.md): delay 1.07 x (xor2_2, 193 against 180 ps)
+and 1.55 x (xnor2_2, 198 against 128 ps): slower; area 1.30 x (xor2_2, 13 /
+10 sites: a miss) and 1.18 x (xnor2_2, 13 / 11).  Delay came first: the
+version with a one-finger select inverter and 0.755 output pfets (commit
+acf6b05) is 13 / 12 sites and meets area (1.20 x, 1.09 x) at 217 and 216
+ps.  The worst arc is Z's rise through the core's two series pfets after an
+input inverter; reaching the hs cells (xnor2_2 above all) needs a core
+without series pfets (see above).
 
 ## diode_2 (branch wip-gates-misc-diode)
 

@@ -27,5 +27,5 @@ Bench: extracted (C), tt 25 C 1.80 V, 50 ps 10-90 % input, 10 fF (40 fF from dri
 | mux2_4 | mux2_4 | 40 fF | S->X rise (A0=1,A1=0) | 276.3 | 302.3 | 244.4 | S->X fall (A0=1,A1=0) | 1.13 | 19 / 19 / 18 | 1.06 | slower |
 | xor2_1 | xor2_1 | 10 fF | A->X rise (B=0) | 231.9 | 261.6 | 183.4 | B->X rise (A=0) | 1.26 | 9 / 9 / 8 | 1.13 | slower |
 | xnor2_1 | xnor2_1 | 10 fF | A->Y rise (B=1) | 232.9 | 262.8 | 176.9 | A->Y rise (B=0) | 1.32 | 9 / 9 / 7 | 1.29 | slower, area > 1.2x |
-| xor2_2 | xor2_2 | 10 fF | A->X fall (B=1) | 216.9 | 229.2 | 180.0 | A->X fall (B=0) | 1.20 | 12 / 13 / 10 | 1.20 | slower |
-| xnor2_2 | xnor2_2 | 10 fF | A->Y fall (B=0) | 215.5 | 227.5 | 128.2 | A->Y rise (B=0) | 1.68 | 12 / 13 / 11 | 1.09 | slower |
+| xor2_2 | xor2_2 | 10 fF | A->X fall (B=1) | 192.9 | 218.2 | 180.0 | A->X fall (B=0) | 1.07 | 13 / 14 / 10 | 1.30 | slower, area > 1.2x |
+| xnor2_2 | xnor2_2 | 10 fF | B->Y fall (A=0) | 198.1 | 218.3 | 128.2 | A->Y rise (B=0) | 1.55 | 13 / 14 / 11 | 1.18 | slower |
