@@ -123,7 +123,7 @@ proc cx_pcol {x kind} {
 # site centre, since D1 is a pin there and the retargeter wants pins on the
 # target's tracks).  Pin li1 reaches a site centre for A0 (to g1 + 0.28) and S
 # (to c4 + 0.26); Z's jog at yl passes c2 + 0.36.
-proc cx_mux_core {c0 {xpo 0.31}} {
+proc cx_mux_core {c0 {xpo 0.31} {nsel 1}} {
     # pin li1 pads are 0.33 x 0.17 (li.5 0.08 both ways along one axis, li.6 area)
     global row lt
     set yl $lt(yl); set yh $lt(yh)
@@ -138,7 +138,9 @@ proc cx_mux_core {c0 {xpo 0.31}} {
     set g1 [expr {$c1 + 0.23}]
     set g2 [expr {$c2 + 0.23}]
     set g3 [expr {$c3 + 0.23}]
-    set i0 [expr {$c4 + 0.56}]
+    # nsel 2: a second select finger on the left (rail column ia, gate gia)
+    set ia [expr {$c4 + 0.56}]
+    set i0 [expr {$ia + ($nsel - 1) * 0.46}]
     set gi [expr {$i0 + 0.23}]
     set i1 [expr {$i0 + 0.46}]
     # core diffusion, gates, columns
@@ -161,9 +163,10 @@ proc cx_mux_core {c0 {xpo 0.31}} {
     lt_hli $g1 [expr {$g1 + 0.195}] $yh
     lt_pcv $xp [expr {$yh - 0.04}]
     # select inverter
-    lt_ndiff $i0 $i1; lt_pdiff $i0 $i1
+    lt_ndiff $ia $i1; lt_pdiff $ia $i1
     lt_gate $gi
     lt_col $i0 d; lt_col $i1 s
+    if {$nsel == 2} { lt_gate [expr {$ia + 0.23}]; lt_col $ia s }
     # S: poly along yh from g3 to gi, contact at c4
     lt_hpoly $g3 $gi $yh
     lt_pc $c4 $yh
@@ -263,5 +266,102 @@ proc cx_xor_core {c0 xor} {
     }
     dict set p b $gb
     dict set p j1 $j1
+    return $p
+}
+
+# Buffered XOR / XNOR (drive 2): B inverter on the left, cx_mux_core, and an
+# output inverter of two fingers that shares the select inverter's rail
+# column i1 (the core's diffusion widths):
+#   js VPWR/VGND | gb B | jd BB | break | core c0..c4 | i0 SB | gi | i1 rails
+#   | go Z | ox X | go Z | o2 rails  (output nfets at full row width)
+# Both data gates are reached from the left: g1 (D0) by met1 along yh, xp
+# (D1) by met1 along y 1.85 and down to its contact.  The B inverter's gate
+# takes its contact on gb at yh (not at the cell edge: npc), its li1 runs
+# left to B's via at js; the drain jd joins N and P in li1 round that
+# contact: arms along yl and 1.85 out to xm = jd + 0.22 and up xm.
+#   xor 1 (xor2_2):  D0 = B (yh), D1 = BB (1.85): Z = XNOR, X = !Z = XOR
+#   xor 0 (xnor2_2): D0 = BB (yh), D1 = B (up js, 1.85): Z = XOR, Y = XNOR
+# Z leaves c3 on met1 along yl (free right of the core now that B and BB
+# come from the left) and up to the output gates' contact at o2 (mid track).  X's li1
+# runs along yh from ox to the site centre on its left (the pin's track).
+# c0 = js + 1.02.  Returns the core's dict plus b (pin B's x, row yh) and
+# x (X's pin x, row yh).
+proc cx_xor_buf {js xor {wpo ""}} {
+    global row lt
+    set yl $lt(yl); set yh $lt(yh)
+    set ybb 1.85
+    set gb [expr {$js + 0.23}]
+    set jd [expr {$js + 0.46}]
+    set xm [expr {$jd + 0.22}]
+    set c0 [expr {$jd + 0.56}]
+    # B inverter
+    lt_ndiff $js $jd; lt_pdiff $js $jd
+    lt_gate $gb
+    lt_col $js s
+    cx_ncol $jd $yl; cx_pcol $jd loc
+    lt_hli $jd $xm $yl; lt_hli $jd $xm $ybb; lt_vli $xm $yl $ybb
+    # no li1 notch between jd's P contact li1 and xm (li.3)
+    r locali [expr {$jd + 0.085}] [expr {$lt(py0) - 0.025}] [expr {$xm - 0.085}] $ybb
+    lt_pc $gb $yh
+    lt_hli $js $gb $yh
+    lt_via $js $yh
+    # core and select inverter
+    set p [cx_mux_core $c0 0.31 2]
+    set g1 [dict get $p d0]
+    set xp [dict get $p d1]
+    set yp [expr {$yh - 0.11}]
+    set c3 [dict get $p z]
+    set i1 [dict get $p i1]
+    lt_via $g1 $yh
+    lt_via $xp $yp
+    lt_vm1 $xp $yp $ybb
+    if {$xor} {
+        # B along yh to g1; BB from xm along ybb to xp
+        lt_hm1 $js $g1 $yh
+        lt_via $xm $ybb
+        lt_hm1 $xm $xp $ybb
+    } else {
+        # BB from xm along yh to g1; B up from js and along ybb to xp
+        lt_via $xm $yh
+        lt_hm1 $xm $g1 $yh
+        lt_vm1 $js $yh $ybb
+        lt_hm1 $js $xp $ybb
+    }
+    # output inverter on i1: gates go1 go2, drain ox, rails o2; its nfets at
+    # the row's full width (wno), on a diffusion that widens 0.075 right of gi
+    # (poly.4), go1 0.015 further right for 0.25 of diffusion beyond it (poly.7).
+    # wpo: narrower output pfets (less load on the core's slow rising Z); go1
+    # then 0.075 clear of the select inverter's wider P diffusion (poly.4)
+    set wno $row(ndiff_maxw)
+    if {$wpo eq ""} {
+        set wpo $lt(wp)
+        set go1 [expr {$i1 + 0.245}]
+        set ox [expr {$i1 + 0.46}]
+    } else {
+        set go1 [expr {$i1 + 0.295}]
+        set ox [expr {$i1 + 0.51}]
+    }
+    set o2 [expr {$ox + 0.46}]
+    lt_ndiff $i1 $o2; lt_pdiff $i1 $o2 $wpo
+    r ndiff [expr {$i1 - 0.08}] $row(ndiff_y0) [expr {$o2 + 0.145}] [expr {$row(ndiff_y0) + $wno}]
+    lt_gate $go1 $wno $wpo; lt_gate [expr {$ox + 0.23}] $wno $wpo
+    lt_col $ox d $wno $wpo; lt_col $o2 s $wno $wpo
+    # their poly bar on the mid track, its contact at o2
+    set ymid [expr {($row(mid_li_y0) + $row(mid_li_y1)) / 2.0}]
+    lt_hpoly $go1 $o2 $ymid
+    lt_pc $o2 $ymid
+    lt_via $o2 $ymid
+    lt_vm1 $o2 $yl $ymid
+    # Z: c3 -> o2 on met1 along yl, up to the contact
+    lt_via $c3 $yl
+    lt_hm1 $c3 $o2 $yl
+    # X along yh to the site centre on its left (the pin's track; o2's
+    # contact leaves no room on the right)
+    set xl [expr {0.23 + 0.46 * floor(($ox - 0.23) / 0.46 + 1e-9)}]
+    lt_hli $ox $xl $yh
+    dict set p b $js
+    dict set p gb $gb
+    dict set p x $xl
+    dict set p o2 $o2
     return $p
 }
