@@ -99,18 +99,18 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 |---|---|---|---|---|---|
 | tt_025C_1v80 | A0 | setup_rising | CLK | - | -32.7 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 100.1 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 259.1 | 75.5 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 259.1 | 189.5 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | -72.9 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 159.6 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 372.0 | 89.0 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 372.0 | 275.3 |
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -11.9 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 73.4 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 120.3 | 68.6 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 120.3 | 148.8 |
 | tt_100C_1v80 | A0 | setup_rising | CLK | - | -43.9 |
 | tt_100C_1v80 | A0 | hold_rising | CLK | - | 110.9 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 267.9 | 73.4 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 267.9 | 200.5 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 

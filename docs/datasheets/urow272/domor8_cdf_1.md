@@ -99,18 +99,18 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 |---|---|---|---|---|---|
 | tt_025C_1v80 | A0 | setup_rising | CLK | - | -90.8 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 125.7 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 219.4 | 139.2 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 219.4 | 291.3 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | -149.3 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 191.2 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 302.2 | 198.7 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 302.2 | 437.1 |
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -61.0 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 93.6 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 180.8 | 110.0 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 180.8 | 217.5 |
 | tt_100C_1v80 | A0 | setup_rising | CLK | - | -100.2 |
 | tt_100C_1v80 | A0 | hold_rising | CLK | - | 136.8 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 231.0 | 133.6 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 231.0 | 297.6 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 

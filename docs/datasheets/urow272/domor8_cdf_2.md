@@ -99,18 +99,18 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 |---|---|---|---|---|---|
 | tt_025C_1v80 | A0 | setup_rising | CLK | - | -33.7 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 56.7 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 74.2 | 288.3 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 74.2 | 592.2 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | -58.2 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 81.3 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 91.6 | 430.5 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 91.6 | 909.0 |
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | -18.9 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 43.7 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 65.7 | 220.1 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 65.7 | 435.4 |
 | tt_100C_1v80 | A0 | setup_rising | CLK | - | -32.1 |
 | tt_100C_1v80 | A0 | hold_rising | CLK | - | 57.9 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 74.4 | 291.5 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 74.4 | 612.2 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 

@@ -2,21 +2,21 @@
 
 ![layout](img/domor8_dfd_1.svg) ![symbol](img/domor8_dfd_1.sym.svg)
 
-Size 26.68 x 2.72 um (58 sites of urow272_site), area 72.5696 um^2.
+Size 23.00 x 2.72 um (50 sites of urow272_site), area 62.5600 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.45 |
-| A1 | input | signal | 1.50 |
-| A2 | input | signal | 1.50 |
-| A3 | input | signal | 1.50 |
-| A4 | input | signal | 1.50 |
-| A5 | input | signal | 1.50 |
-| A6 | input | signal | 1.50 |
-| A7 | input | signal | 1.47 |
-| CLK | input | clock | 4.56 |
+| A0 | input | signal | 1.36 |
+| A1 | input | signal | 1.41 |
+| A2 | input | signal | 1.41 |
+| A3 | input | signal | 1.41 |
+| A4 | input | signal | 1.41 |
+| A5 | input | signal | 1.41 |
+| A6 | input | signal | 1.41 |
+| A7 | input | signal | 1.38 |
+| CLK | input | clock | 4.43 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,63 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 73.3 | - | 38.44 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 112.3 | - | 41.24 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 286.3 | - | 51.46 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 125.1 | - | 52.80 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 165.8 | - | 54.08 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 301.4 | - | 54.61 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 120.8 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 170.7 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 381.4 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 120.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 381.6 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 120.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 381.6 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 120.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 381.6 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 120.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 381.6 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 120.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 381.6 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 120.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 381.6 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 120.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 170.8 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 381.6 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 138.5 | - | 28.49 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 205.6 | - | 31.29 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 531.7 | - | 40.75 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 185.5 | - | 41.30 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 249.9 | - | 44.03 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 468.5 | - | 44.04 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 185.7 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 264.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 657.4 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 43.9 | - | 50.47 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 71.4 | - | 53.28 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 191.5 | - | 64.98 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 92.1 | - | 60.21 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 121.1 | - | 61.35 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.0 | - | 63.33 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 89.7 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 127.0 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 268.5 | - | - | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 79.7 | - | 40.88 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 117.7 | - | 43.76 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 266.5 | - | 55.03 | - |
-| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 124.8 | - | 54.33 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 169.1 | - | 55.97 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 319.2 | - | 53.54 |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 116.8 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 159.0 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 317.6 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 68.3 | - | 34.21 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 101.7 | - | 35.25 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 230.5 | - | 38.40 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 126.8 | - | 53.70 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 167.3 | - | 54.09 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 302.9 | - | 55.98 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 121.5 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 167.5 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 337.2 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 121.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 167.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 337.4 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 121.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 167.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 337.4 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 121.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 167.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 337.4 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 121.6 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 167.6 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 337.4 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 121.6 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 167.6 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 337.4 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 121.6 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 167.6 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 337.4 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 121.6 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 167.6 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 337.4 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 129.5 | - | 24.97 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 185.1 | - | 26.13 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 396.1 | - | 28.61 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 188.2 | - | 43.83 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 252.5 | - | 46.81 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 471.0 | - | 45.79 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 185.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 253.7 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 516.5 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 40.1 | - | 45.13 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 64.2 | - | 46.53 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 157.1 | - | 49.75 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 93.3 | - | 61.70 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 122.2 | - | 63.30 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 218.0 | - | 63.70 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 90.3 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 124.9 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 246.5 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 74.0 | - | 36.12 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 106.3 | - | 37.27 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 222.4 | - | 40.58 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 126.8 | - | 56.09 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 171.0 | - | 55.85 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 321.1 | - | 59.07 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 116.1 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 154.0 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 283.3 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,20 +97,20 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -52.7 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 95.3 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 208.1 | 97.6 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -120.8 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 165.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 323.8 | 123.3 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -24.7 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 66.7 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 138.6 | 83.8 |
-| tt_100C_1v80 | A0 | setup_rising | CLK | - | -61.2 |
-| tt_100C_1v80 | A0 | hold_rising | CLK | - | 104.9 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 202.1 | 96.1 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -28.0 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 80.2 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 198.2 | 256.0 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -72.3 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 137.0 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 304.8 | 380.3 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 132.4 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 56.0 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 129.0 | 193.7 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -36.2 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 88.4 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 192.0 | 271.7 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 
@@ -118,26 +118,26 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.4937 | 182.13 | 8.41 |
-| ss_100C_1v60 | 1.4471 | 60.88 | 10.92 |
-| ff_n40C_1v95 | 1.5380 | 315.67 | 6.62 |
-| tt_100C_1v80 | 1.4864 | 182.91 | 9.47 |
+| tt_025C_1v80 | 1.3929 | 181.98 | 9.67 |
+| ss_100C_1v60 | 1.3917 | 54.30 | 12.46 |
+| ff_n40C_1v95 | 1.4316 | 328.94 | 7.62 |
+| tt_100C_1v80 | 1.3771 | 182.35 | 10.80 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.1588 |
-| ss_100C_1v60 | 6.4300 |
-| ff_n40C_1v95 | 0.3990 |
-| tt_100C_1v80 | 44.0600 |
+| tt_025C_1v80 | 1.1488 |
+| ss_100C_1v60 | 6.3351 |
+| ff_n40C_1v95 | 0.3995 |
+| tt_100C_1v80 | 43.1799 |
 
 ## Devices (schematic netlist)
 
 ```
 .subckt urow272__domor8_dfd_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
 XMP VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.55 nf=1 m=1
-XMK1 VPWR X dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMK1 VPWR X dyn VPB sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 m=1
 XMN0 dyn A0 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.65 nf=1 m=1
 XMN1 dyn A1 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.65 nf=1 m=1
 XMN2 dyn A2 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.65 nf=1 m=1
@@ -152,7 +152,7 @@ XMCP VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.55 nf=1 m=1
 XMCN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
 XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 m=1
 XMIN X dyn VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
-XM1 foot foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20.8 nf=1 m=1
+XM1 foot foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15.6 nf=1 m=1
 XM2 dyn foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.3 nf=1 m=1
 XM3 foot CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.65 nf=1 m=1
 XM4 foot X VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.65 nf=1 m=1

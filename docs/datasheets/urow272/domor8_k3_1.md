@@ -99,18 +99,18 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 |---|---|---|---|---|---|
 | tt_025C_1v80 | A0 | setup_rising | CLK | - | 253.6 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 96.1 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 183.1 | 133.3 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 183.1 | 296.8 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | 369.0 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 162.9 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 296.1 | 177.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 296.1 | 434.6 |
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 194.5 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 65.1 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 116.0 | 111.3 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 116.0 | 226.6 |
 | tt_100C_1v80 | A0 | setup_rising | CLK | - | -58.2 |
 | tt_100C_1v80 | A0 | hold_rising | CLK | - | 94.7 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 158.2 | 131.6 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 158.2 | 308.2 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 

@@ -99,18 +99,18 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 |---|---|---|---|---|---|
 | tt_025C_1v80 | A0 | setup_rising | CLK | - | -28.2 |
 | tt_025C_1v80 | A0 | hold_rising | CLK | - | 80.9 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 196.9 | 98.5 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 196.9 | 253.0 |
 | ss_100C_1v60 | A0 | setup_rising | CLK | - | -71.1 |
 | ss_100C_1v60 | A0 | hold_rising | CLK | - | 136.9 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 300.9 | 124.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 300.9 | 374.2 |
 | ff_n40C_1v95 | A0 | setup_rising | CLK | - | 129.9 |
 | ff_n40C_1v95 | A0 | hold_rising | CLK | - | 56.9 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 130.0 | 83.8 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 130.0 | 191.1 |
 | tt_100C_1v80 | A0 | setup_rising | CLK | - | -36.3 |
 | tt_100C_1v80 | A0 | hold_rising | CLK | - | 89.1 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 190.9 | 96.4 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 190.9 | 266.4 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 

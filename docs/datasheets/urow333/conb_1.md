@@ -2,7 +2,7 @@
 
 ![layout](img/conb_1.svg) ![symbol](img/conb_1.sym.svg)
 
-Size 2.40 x 3.33 um (5 sites of urow333_site), area 7.9920 um^2.
+Size 1.92 x 3.33 um (4 sites of urow333_site), area 6.3936 um^2.
 
 ## Pins
 

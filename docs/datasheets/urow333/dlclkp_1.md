@@ -2,14 +2,14 @@
 
 ![layout](img/dlclkp_1.svg) ![symbol](img/dlclkp_1.sym.svg)
 
-Size 10.08 x 3.33 um (21 sites of urow333_site), area 33.5664 um^2.
+Size 9.12 x 3.33 um (19 sites of urow333_site), area 30.3696 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 13.96 |
-| GATE | input | signal | 2.85 |
+| CLK | input | clock | 13.64 |
+| GATE | input | signal | 2.90 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,18 +29,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.8 | 62.5 | 3.26 | 47.12 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.7 | 78.5 | 7.13 | 50.24 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.7 | 121.5 | 4.73 | 49.89 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.8 | 85.6 | 3.43 | 43.90 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.4 | 108.7 | 4.37 | 38.99 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 247.0 | 172.4 | 6.66 | 41.70 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 45.0 | 50.9 | 1.23 | 54.65 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.1 | 63.5 | 3.00 | 58.89 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.9 | 95.6 | 3.48 | 58.45 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 63.1 | 60.4 | 6.40 | 52.41 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 89.2 | 77.6 | 6.84 | 51.59 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 175.0 | 124.7 | 6.12 | 50.32 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.8 | 62.5 | 3.46 | 49.77 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.8 | 78.5 | 3.69 | 50.66 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 180.0 | 121.4 | 5.42 | 50.86 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.8 | 85.5 | 6.04 | 40.13 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.3 | 108.5 | 4.00 | 40.40 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.8 | 172.1 | 5.14 | 41.53 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 45.1 | 51.0 | 2.43 | 58.04 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.2 | 63.4 | 3.14 | 58.88 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 150.0 | 95.6 | 3.68 | 59.77 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 63.1 | 60.4 | 5.30 | 50.51 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 89.2 | 77.5 | 7.08 | 51.59 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 175.0 | 124.6 | 6.26 | 50.60 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -48,27 +48,27 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 226.0 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 149.4 | 178.6 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -58.1 | -157.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 313.5 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 227.5 | 244.2 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -97.0 | -215.9 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 185.0 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 111.9 | 144.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 225.6 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 148.8 | 178.5 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -58.1 | -157.6 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 313.0 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 226.6 | 244.2 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -97.0 | -215.8 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 184.7 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 111.3 | 144.7 |
 | ff_n40C_1v95 | GATE | hold_rising | CLK | -39.5 | -128.3 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 227.1 |
-| tt_100C_1v80 | GATE | setup_rising | CLK | 154.1 | 169.7 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 226.6 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 153.7 | 169.7 |
 | tt_100C_1v80 | GATE | hold_rising | CLK | -66.2 | -148.5 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.4090 |
-| ss_100C_1v60 | 7.1722 |
-| ff_n40C_1v95 | 0.5198 |
-| tt_100C_1v80 | 50.6851 |
+| tt_025C_1v80 | 1.4252 |
+| ss_100C_1v60 | 7.1844 |
+| ff_n40C_1v95 | 0.5389 |
+| tt_100C_1v80 | 50.7006 |
 
 ## Devices (schematic netlist)
 

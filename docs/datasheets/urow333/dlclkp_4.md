@@ -2,14 +2,14 @@
 
 ![layout](img/dlclkp_4.svg) ![symbol](img/dlclkp_4.sym.svg)
 
-Size 22.08 x 3.33 um (46 sites of urow333_site), area 73.5264 um^2.
+Size 20.16 x 3.33 um (42 sites of urow333_site), area 67.1328 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 35.12 |
-| GATE | input | signal | 3.01 |
+| CLK | input | clock | 33.05 |
+| GATE | input | signal | 2.76 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,18 +29,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 53.7 | 57.3 | 24.83 | 142.67 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 61.6 | 62.8 | 26.54 | 138.43 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 86.6 | 77.4 | 30.35 | 145.30 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 80.4 | 78.3 | 26.99 | 116.18 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 91.5 | 86.0 | 22.22 | 110.44 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 125.2 | 107.0 | 26.07 | 116.68 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 39.3 | 46.8 | 24.13 | 166.70 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 45.8 | 51.2 | 24.91 | 158.95 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 67.3 | 62.6 | 31.89 | 171.42 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 55.9 | 55.2 | 28.00 | 149.23 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 63.8 | 60.9 | 27.81 | 149.50 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 87.9 | 76.5 | 31.82 | 152.88 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 53.8 | 57.4 | 23.55 | 142.38 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 61.7 | 62.9 | 29.29 | 142.68 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 86.7 | 77.5 | 25.04 | 147.70 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 80.5 | 78.4 | 27.52 | 115.38 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 91.7 | 86.1 | 24.51 | 115.68 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 125.4 | 107.3 | 29.93 | 120.79 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 39.3 | 46.9 | 28.70 | 166.47 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 45.9 | 51.3 | 29.78 | 166.55 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 67.4 | 62.7 | 31.24 | 168.09 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 56.0 | 55.3 | 29.81 | 148.17 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 63.9 | 61.0 | 30.08 | 147.32 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 88.0 | 76.6 | 33.78 | 150.38 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -48,27 +48,27 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 262.4 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 187.1 | 222.8 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -73.5 | -197.4 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 367.8 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 283.7 | 305.1 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -120.7 | -269.4 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 213.2 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 140.7 | 181.7 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -50.0 | -161.0 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 265.2 |
-| tt_100C_1v80 | GATE | setup_rising | CLK | 193.5 | 212.7 |
-| tt_100C_1v80 | GATE | hold_rising | CLK | -83.8 | -186.8 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 261.6 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 185.8 | 222.7 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -73.4 | -196.7 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 366.4 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 281.8 | 305.0 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -119.4 | -268.5 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 212.6 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 139.8 | 180.6 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -50.0 | -160.5 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 264.0 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 192.0 | 212.7 |
+| tt_100C_1v80 | GATE | hold_rising | CLK | -82.7 | -186.0 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 4.3658 |
-| ss_100C_1v60 | 23.1105 |
-| ff_n40C_1v95 | 1.3140 |
-| tt_100C_1v80 | 166.8915 |
+| tt_025C_1v80 | 4.3626 |
+| ss_100C_1v60 | 23.1078 |
+| ff_n40C_1v95 | 1.3102 |
+| tt_100C_1v80 | 166.8880 |
 
 ## Devices (schematic netlist)
 

@@ -2,15 +2,15 @@
 
 ![layout](img/dlrtp_1.svg) ![symbol](img/dlrtp_1.sym.svg)
 
-Size 8.64 x 3.33 um (18 sites of urow333_site), area 28.7712 um^2.
+Size 8.16 x 3.33 um (17 sites of urow333_site), area 27.1728 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 3.04 |
-| GATE | input | clock | 5.81 |
-| RESET_B | input | signal | 3.27 |
+| D | input | signal | 3.07 |
+| GATE | input | clock | 5.74 |
+| RESET_B | input | signal | 3.25 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,42 +30,42 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 127.4 | 182.8 | 21.32 | 33.38 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 180.6 | 207.1 | 21.67 | 33.39 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 374.0 | 266.1 | 22.13 | 34.24 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 118.8 | 188.0 | 22.06 | 26.58 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 172.5 | 212.3 | 23.87 | 28.14 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 366.7 | 271.3 | 24.46 | 28.43 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 2 | 111.4 | 88.0 | 21.51 | 29.33 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 10 | 164.3 | 102.7 | 21.72 | 29.80 |
-| tt_025C_1v80 | Q | RESET_B (clear) | 40 | 356.7 | 146.3 | 22.12 | 29.32 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 192.6 | 265.0 | 17.53 | 26.17 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 263.7 | 298.9 | 18.06 | 27.22 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 519.4 | 383.6 | 17.68 | 27.27 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 176.7 | 278.8 | 19.54 | 22.20 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 248.3 | 312.6 | 19.84 | 22.36 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 504.9 | 397.2 | 20.25 | 23.00 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 2 | 155.7 | 121.8 | 17.56 | 23.63 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 10 | 225.7 | 142.9 | 18.37 | 24.74 |
-| ss_100C_1v60 | Q | RESET_B (clear) | 40 | 479.7 | 207.3 | 17.70 | 24.19 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 94.4 | 140.8 | 23.76 | 39.73 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 138.7 | 159.9 | 23.28 | 38.60 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 301.8 | 205.6 | 24.58 | 39.55 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 89.6 | 140.0 | 26.53 | 33.03 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 134.3 | 159.0 | 25.90 | 31.71 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 297.6 | 204.6 | 27.07 | 32.09 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 2 | 87.6 | 71.4 | 24.08 | 33.73 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 10 | 132.0 | 82.9 | 23.96 | 32.61 |
-| ff_n40C_1v95 | Q | RESET_B (clear) | 40 | 294.5 | 115.7 | 24.93 | 34.12 |
-| tt_100C_1v80 | Q | D (combinational) | 2 | 131.6 | 174.4 | 22.29 | 36.48 |
-| tt_100C_1v80 | Q | D (combinational) | 10 | 180.7 | 199.2 | 22.40 | 36.73 |
-| tt_100C_1v80 | Q | D (combinational) | 40 | 357.1 | 262.0 | 22.99 | 36.09 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 121.0 | 183.0 | 23.51 | 29.73 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 170.7 | 207.8 | 24.66 | 29.87 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 347.9 | 270.4 | 25.65 | 30.38 |
-| tt_100C_1v80 | Q | RESET_B (clear) | 2 | 109.0 | 86.6 | 22.40 | 31.37 |
-| tt_100C_1v80 | Q | RESET_B (clear) | 10 | 157.7 | 102.4 | 22.74 | 31.76 |
-| tt_100C_1v80 | Q | RESET_B (clear) | 40 | 333.4 | 150.3 | 23.08 | 31.41 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 128.3 | 183.6 | 21.40 | 33.66 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 181.5 | 207.9 | 21.65 | 33.94 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 374.9 | 267.1 | 22.52 | 34.33 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 119.6 | 189.5 | 23.86 | 28.81 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 173.4 | 213.7 | 23.95 | 28.55 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 367.5 | 272.8 | 24.40 | 28.66 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 2 | 111.2 | 87.7 | 21.71 | 29.79 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 10 | 164.1 | 102.4 | 21.82 | 29.42 |
+| tt_025C_1v80 | Q | RESET_B (clear) | 40 | 356.6 | 145.9 | 22.42 | 29.43 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 193.9 | 266.3 | 17.58 | 26.71 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 265.0 | 300.3 | 18.85 | 26.92 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 520.8 | 385.0 | 18.28 | 27.09 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 177.9 | 281.0 | 19.37 | 22.37 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 249.6 | 314.8 | 19.64 | 22.65 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 506.2 | 399.5 | 19.78 | 22.64 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 2 | 155.4 | 121.4 | 17.58 | 23.86 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 10 | 225.4 | 142.3 | 18.34 | 23.78 |
+| ss_100C_1v60 | Q | RESET_B (clear) | 40 | 479.5 | 206.7 | 17.91 | 23.44 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 95.1 | 141.4 | 23.88 | 39.42 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 139.4 | 160.5 | 23.92 | 39.72 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 302.4 | 206.2 | 24.98 | 39.95 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 90.2 | 141.1 | 26.37 | 33.09 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 134.9 | 160.1 | 27.10 | 33.05 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 298.2 | 205.7 | 28.09 | 33.43 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 2 | 87.6 | 71.2 | 24.12 | 31.78 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 10 | 132.0 | 82.7 | 24.22 | 33.88 |
+| ff_n40C_1v95 | Q | RESET_B (clear) | 40 | 294.4 | 115.4 | 25.10 | 33.98 |
+| tt_100C_1v80 | Q | D (combinational) | 2 | 132.4 | 175.2 | 22.41 | 36.80 |
+| tt_100C_1v80 | Q | D (combinational) | 10 | 181.5 | 200.0 | 22.57 | 36.01 |
+| tt_100C_1v80 | Q | D (combinational) | 40 | 358.0 | 262.8 | 23.17 | 36.38 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 121.9 | 184.4 | 24.28 | 30.66 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 171.5 | 209.1 | 24.47 | 30.47 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 348.7 | 271.9 | 25.47 | 30.87 |
+| tt_100C_1v80 | Q | RESET_B (clear) | 2 | 108.9 | 86.3 | 22.43 | 31.23 |
+| tt_100C_1v80 | Q | RESET_B (clear) | 10 | 157.5 | 102.1 | 22.75 | 30.69 |
+| tt_100C_1v80 | Q | RESET_B (clear) | 40 | 333.3 | 149.9 | 23.14 | 31.29 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -73,39 +73,39 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 122.2 | 158.7 |
-| tt_025C_1v80 | D | hold_falling | GATE | -73.7 | -116.9 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.3 | - |
-| tt_025C_1v80 | RESET_B | recovery_falling | GATE | 88.1 | - |
-| tt_025C_1v80 | RESET_B | removal_falling | GATE | -25.3 | - |
-| tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 171.7 |
-| ss_100C_1v60 | D | setup_falling | GATE | 186.0 | 227.3 |
-| ss_100C_1v60 | D | hold_falling | GATE | -119.5 | -171.6 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 276.8 | - |
-| ss_100C_1v60 | RESET_B | recovery_falling | GATE | 130.9 | - |
-| ss_100C_1v60 | RESET_B | removal_falling | GATE | -41.1 | - |
-| ss_100C_1v60 | RESET_B | min_pulse_width | RESET_B | - | 229.7 |
-| ff_n40C_1v95 | D | setup_falling | GATE | 87.8 | 125.0 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -48.8 | -89.9 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.4 | - |
-| ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 64.1 | - |
-| ff_n40C_1v95 | RESET_B | removal_falling | GATE | -15.5 | - |
-| ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 144.1 |
-| tt_100C_1v80 | D | setup_falling | GATE | 128.7 | 149.7 |
-| tt_100C_1v80 | D | hold_falling | GATE | -81.0 | -106.3 |
-| tt_100C_1v80 | GATE | min_pulse_width | GATE | 199.5 | - |
-| tt_100C_1v80 | RESET_B | recovery_falling | GATE | 86.9 | - |
-| tt_100C_1v80 | RESET_B | removal_falling | GATE | -26.5 | - |
-| tt_100C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 171.6 |
+| tt_025C_1v80 | D | setup_falling | GATE | 122.7 | 158.8 |
+| tt_025C_1v80 | D | hold_falling | GATE | -74.0 | -116.9 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.7 | - |
+| tt_025C_1v80 | RESET_B | recovery_falling | GATE | 87.8 | - |
+| tt_025C_1v80 | RESET_B | removal_falling | GATE | -24.4 | - |
+| tt_025C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 172.0 |
+| ss_100C_1v60 | D | setup_falling | GATE | 186.9 | 226.7 |
+| ss_100C_1v60 | D | hold_falling | GATE | -120.0 | -172.0 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 278.0 | - |
+| ss_100C_1v60 | RESET_B | recovery_falling | GATE | 130.3 | - |
+| ss_100C_1v60 | RESET_B | removal_falling | GATE | -39.7 | - |
+| ss_100C_1v60 | RESET_B | min_pulse_width | RESET_B | - | 230.7 |
+| ff_n40C_1v95 | D | setup_falling | GATE | 88.2 | 125.0 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -49.0 | -89.9 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 167.1 | - |
+| ff_n40C_1v95 | RESET_B | recovery_falling | GATE | 63.8 | - |
+| ff_n40C_1v95 | RESET_B | removal_falling | GATE | -14.9 | - |
+| ff_n40C_1v95 | RESET_B | min_pulse_width | RESET_B | - | 144.6 |
+| tt_100C_1v80 | D | setup_falling | GATE | 129.3 | 150.3 |
+| tt_100C_1v80 | D | hold_falling | GATE | -81.3 | -106.5 |
+| tt_100C_1v80 | GATE | min_pulse_width | GATE | 199.6 | - |
+| tt_100C_1v80 | RESET_B | recovery_falling | GATE | 86.5 | - |
+| tt_100C_1v80 | RESET_B | removal_falling | GATE | -25.6 | - |
+| tt_100C_1v80 | RESET_B | min_pulse_width | RESET_B | - | 172.1 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
 | tt_025C_1v80 | 1.3601 |
-| ss_100C_1v60 | 7.3230 |
+| ss_100C_1v60 | 7.3228 |
 | ff_n40C_1v95 | 0.4698 |
-| tt_100C_1v80 | 51.3809 |
+| tt_100C_1v80 | 51.3806 |
 
 ## Devices (schematic netlist)
 

@@ -2,14 +2,14 @@
 
 ![layout](img/dlxbp_1.svg) ![symbol](img/dlxbp_1.sym.svg)
 
-Size 8.64 x 3.33 um (18 sites of urow333_site), area 28.7712 um^2.
+Size 7.20 x 3.33 um (15 sites of urow333_site), area 23.9760 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 3.04 |
-| GATE | input | clock | 5.67 |
+| D | input | signal | 3.05 |
+| GATE | input | clock | 5.68 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -31,54 +31,54 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 107.5 | 184.2 | 26.12 | 39.23 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 134.3 | 206.9 | 26.73 | 39.82 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 227.0 | 264.5 | 27.04 | 40.43 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 98.7 | 189.6 | 28.60 | 34.44 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 125.7 | 212.3 | 29.02 | 34.39 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 218.7 | 269.8 | 29.70 | 34.76 |
-| tt_025C_1v80 | Q_N | D (combinational) | 2 | 229.7 | 134.2 | - | - |
-| tt_025C_1v80 | Q_N | D (combinational) | 10 | 308.8 | 197.5 | - | - |
-| tt_025C_1v80 | Q_N | D (combinational) | 40 | 572.4 | 424.1 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 2 | 235.0 | 125.6 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 10 | 314.1 | 189.1 | - | - |
-| tt_025C_1v80 | Q_N | GATE (rising_edge) | 40 | 577.7 | 415.8 | - | - |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 164.6 | 265.9 | 21.34 | 31.50 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 201.2 | 297.8 | 21.77 | 31.46 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 322.4 | 380.5 | 22.35 | 32.44 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 148.5 | 279.9 | 23.08 | 27.49 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 185.4 | 311.8 | 24.31 | 28.12 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 306.8 | 394.4 | 24.97 | 28.80 |
-| ss_100C_1v60 | Q_N | D (combinational) | 2 | 330.1 | 209.9 | - | - |
-| ss_100C_1v60 | Q_N | D (combinational) | 10 | 437.8 | 302.1 | - | - |
-| ss_100C_1v60 | Q_N | D (combinational) | 40 | 796.2 | 628.8 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 2 | 344.1 | 194.1 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 10 | 451.8 | 286.5 | - | - |
-| ss_100C_1v60 | Q_N | GATE (rising_edge) | 40 | 810.1 | 613.2 | - | - |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 79.4 | 142.5 | 29.71 | 46.99 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 102.2 | 160.2 | 30.24 | 45.94 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 184.0 | 204.6 | 31.79 | 47.75 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 74.3 | 141.8 | 32.50 | 40.18 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 97.3 | 159.4 | 32.93 | 39.46 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 179.3 | 203.8 | 33.62 | 39.45 |
-| ff_n40C_1v95 | Q_N | D (combinational) | 2 | 178.8 | 96.8 | - | - |
-| ff_n40C_1v95 | Q_N | D (combinational) | 10 | 244.6 | 146.3 | - | - |
-| ff_n40C_1v95 | Q_N | D (combinational) | 40 | 466.0 | 325.0 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 2 | 178.0 | 91.8 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 10 | 243.8 | 141.4 | - | - |
-| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 40 | 465.1 | 320.3 | - | - |
-| tt_100C_1v80 | Q | D (combinational) | 2 | 113.5 | 176.4 | 27.61 | 43.75 |
-| tt_100C_1v80 | Q | D (combinational) | 10 | 139.5 | 199.5 | 27.89 | 43.39 |
-| tt_100C_1v80 | Q | D (combinational) | 40 | 226.4 | 260.7 | 28.70 | 42.80 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 102.8 | 185.1 | 30.03 | 37.43 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 129.0 | 208.2 | 29.90 | 36.86 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 216.2 | 269.3 | 30.88 | 36.61 |
-| tt_100C_1v80 | Q_N | D (combinational) | 2 | 219.3 | 142.1 | - | - |
-| tt_100C_1v80 | Q_N | D (combinational) | 10 | 295.6 | 206.4 | - | - |
-| tt_100C_1v80 | Q_N | D (combinational) | 40 | 550.6 | 433.1 | - | - |
-| tt_100C_1v80 | Q_N | GATE (rising_edge) | 2 | 228.0 | 131.6 | - | - |
-| tt_100C_1v80 | Q_N | GATE (rising_edge) | 10 | 304.3 | 196.0 | - | - |
-| tt_100C_1v80 | Q_N | GATE (rising_edge) | 40 | 559.3 | 422.9 | - | - |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 110.3 | 188.7 | 26.39 | 39.98 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 137.2 | 211.5 | 26.92 | 40.72 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 229.9 | 269.4 | 27.91 | 40.60 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 101.4 | 194.6 | 28.54 | 34.52 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 128.5 | 217.3 | 29.40 | 35.16 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 221.5 | 275.2 | 30.36 | 35.54 |
+| tt_025C_1v80 | Q_N | D (combinational) | 2 | 231.4 | 135.1 | - | - |
+| tt_025C_1v80 | Q_N | D (combinational) | 10 | 310.9 | 199.0 | - | - |
+| tt_025C_1v80 | Q_N | D (combinational) | 40 | 574.9 | 425.8 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 2 | 237.2 | 126.4 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 10 | 316.6 | 190.5 | - | - |
+| tt_025C_1v80 | Q_N | GATE (rising_edge) | 40 | 580.6 | 417.4 | - | - |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 169.2 | 273.0 | 21.58 | 32.56 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 205.9 | 304.9 | 21.94 | 32.91 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 327.2 | 388.2 | 22.30 | 33.04 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 153.0 | 287.5 | 23.70 | 27.89 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 189.9 | 319.5 | 24.26 | 28.34 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 311.4 | 402.6 | 24.95 | 28.93 |
+| ss_100C_1v60 | Q_N | D (combinational) | 2 | 332.7 | 211.3 | - | - |
+| ss_100C_1v60 | Q_N | D (combinational) | 10 | 441.1 | 304.6 | - | - |
+| ss_100C_1v60 | Q_N | D (combinational) | 40 | 800.2 | 631.6 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 2 | 347.3 | 195.4 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 10 | 455.7 | 288.8 | - | - |
+| ss_100C_1v60 | Q_N | GATE (rising_edge) | 40 | 814.7 | 616.0 | - | - |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 81.5 | 145.8 | 30.16 | 47.57 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 104.2 | 163.5 | 30.66 | 47.74 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 186.0 | 208.2 | 32.19 | 46.84 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 76.3 | 145.4 | 32.75 | 40.47 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 99.3 | 163.1 | 33.68 | 40.33 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 181.3 | 207.7 | 34.57 | 40.65 |
+| ff_n40C_1v95 | Q_N | D (combinational) | 2 | 180.1 | 97.4 | - | - |
+| ff_n40C_1v95 | Q_N | D (combinational) | 10 | 246.0 | 147.3 | - | - |
+| ff_n40C_1v95 | Q_N | D (combinational) | 40 | 467.7 | 326.2 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 2 | 179.6 | 92.3 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 10 | 245.6 | 142.4 | - | - |
+| ff_n40C_1v95 | Q_N | GATE (rising_edge) | 40 | 467.2 | 321.5 | - | - |
+| tt_100C_1v80 | Q | D (combinational) | 2 | 116.5 | 180.7 | 27.97 | 42.69 |
+| tt_100C_1v80 | Q | D (combinational) | 10 | 142.5 | 203.9 | 28.29 | 42.79 |
+| tt_100C_1v80 | Q | D (combinational) | 40 | 229.4 | 265.4 | 29.42 | 43.04 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 105.6 | 189.9 | 29.95 | 37.54 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 131.9 | 213.0 | 30.45 | 37.38 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 219.1 | 274.4 | 32.26 | 37.75 |
+| tt_100C_1v80 | Q_N | D (combinational) | 2 | 220.7 | 142.8 | - | - |
+| tt_100C_1v80 | Q_N | D (combinational) | 10 | 297.6 | 207.8 | - | - |
+| tt_100C_1v80 | Q_N | D (combinational) | 40 | 553.0 | 434.8 | - | - |
+| tt_100C_1v80 | Q_N | GATE (rising_edge) | 2 | 229.8 | 132.2 | - | - |
+| tt_100C_1v80 | Q_N | GATE (rising_edge) | 10 | 306.6 | 197.3 | - | - |
+| tt_100C_1v80 | Q_N | GATE (rising_edge) | 40 | 562.0 | 424.5 | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -86,27 +86,27 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 103.0 | 158.5 |
-| tt_025C_1v80 | D | hold_falling | GATE | -68.2 | -115.6 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 203.4 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 157.9 | 225.1 |
-| ss_100C_1v60 | D | hold_falling | GATE | -111.0 | -169.0 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 275.8 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 74.0 | 125.4 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -45.0 | -89.3 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 166.6 | - |
-| tt_100C_1v80 | D | setup_falling | GATE | 111.4 | 149.4 |
-| tt_100C_1v80 | D | hold_falling | GATE | -74.7 | -105.6 |
-| tt_100C_1v80 | GATE | min_pulse_width | GATE | 199.0 | - |
+| tt_025C_1v80 | D | setup_falling | GATE | 105.2 | 162.1 |
+| tt_025C_1v80 | D | hold_falling | GATE | -69.7 | -118.1 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 207.3 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 161.5 | 230.8 |
+| ss_100C_1v60 | D | hold_falling | GATE | -113.4 | -173.3 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 281.2 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 75.4 | 128.3 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -45.9 | -91.1 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 169.6 | - |
+| tt_100C_1v80 | D | setup_falling | GATE | 113.7 | 153.2 |
+| tt_100C_1v80 | D | hold_falling | GATE | -76.3 | -108.0 |
+| tt_100C_1v80 | GATE | min_pulse_width | GATE | 203.0 | - |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
 | tt_025C_1v80 | 1.3388 |
-| ss_100C_1v60 | 7.0904 |
+| ss_100C_1v60 | 7.0892 |
 | ff_n40C_1v95 | 0.4415 |
-| tt_100C_1v80 | 50.4564 |
+| tt_100C_1v80 | 50.4552 |
 
 ## Devices (schematic netlist)
 

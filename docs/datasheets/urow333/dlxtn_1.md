@@ -2,13 +2,13 @@
 
 ![layout](img/dlxtn_1.svg) ![symbol](img/dlxtn_1.sym.svg)
 
-Size 7.20 x 3.33 um (15 sites of urow333_site), area 23.9760 um^2.
+Size 5.76 x 3.33 um (12 sites of urow333_site), area 19.1808 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 3.26 |
+| D | input | signal | 3.17 |
 | GATE_N | input | clock | 4.96 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
@@ -29,30 +29,30 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 109.5 | 186.0 | 25.39 | 31.06 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 136.7 | 209.7 | 25.60 | 30.56 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 229.6 | 268.4 | 26.20 | 31.94 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 2 | 152.0 | 153.2 | 43.24 | 37.54 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 10 | 179.2 | 176.8 | 43.82 | 37.70 |
-| tt_025C_1v80 | Q | GATE_N (falling_edge) | 40 | 272.2 | 235.6 | 43.81 | 37.89 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 169.6 | 269.6 | 20.74 | 25.25 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 206.9 | 302.6 | 20.85 | 25.45 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 328.5 | 386.8 | 21.39 | 25.83 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 2 | 223.3 | 227.6 | 35.07 | 30.19 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 10 | 260.6 | 260.7 | 35.42 | 30.59 |
-| ss_100C_1v60 | Q | GATE_N (falling_edge) | 40 | 382.1 | 344.8 | 35.36 | 30.51 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 79.7 | 143.4 | 28.74 | 36.70 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 102.8 | 161.8 | 29.15 | 36.78 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 184.6 | 207.3 | 29.86 | 36.68 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 2 | 117.7 | 115.2 | 50.11 | 44.37 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 10 | 140.8 | 133.6 | 50.19 | 43.55 |
-| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 40 | 222.7 | 179.0 | 50.82 | 43.89 |
-| tt_100C_1v80 | Q | D (combinational) | 2 | 115.6 | 177.6 | 26.71 | 34.94 |
-| tt_100C_1v80 | Q | D (combinational) | 10 | 142.2 | 201.6 | 26.75 | 34.21 |
-| tt_100C_1v80 | Q | D (combinational) | 40 | 229.4 | 263.9 | 26.68 | 33.87 |
-| tt_100C_1v80 | Q | GATE_N (falling_edge) | 2 | 154.0 | 147.2 | 45.03 | 40.54 |
-| tt_100C_1v80 | Q | GATE_N (falling_edge) | 10 | 180.5 | 171.2 | 45.25 | 40.04 |
-| tt_100C_1v80 | Q | GATE_N (falling_edge) | 40 | 267.8 | 233.5 | 45.61 | 40.06 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 108.2 | 184.7 | 24.63 | 31.37 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 135.6 | 208.8 | 24.91 | 31.25 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 228.6 | 267.9 | 25.48 | 31.58 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 2 | 151.0 | 151.5 | 42.84 | 37.37 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 10 | 178.4 | 175.6 | 42.88 | 37.22 |
+| tt_025C_1v80 | Q | GATE_N (falling_edge) | 40 | 271.5 | 234.6 | 43.19 | 37.60 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 167.5 | 267.7 | 20.06 | 24.96 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 205.2 | 301.3 | 20.22 | 25.03 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 327.1 | 386.0 | 20.76 | 25.38 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 2 | 221.7 | 225.1 | 34.03 | 29.44 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 10 | 259.4 | 258.9 | 34.50 | 30.06 |
+| ss_100C_1v60 | Q | GATE_N (falling_edge) | 40 | 381.2 | 343.5 | 34.99 | 30.61 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 78.8 | 142.5 | 28.14 | 37.20 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 102.0 | 161.2 | 28.37 | 35.98 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 183.9 | 206.9 | 29.03 | 36.01 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 2 | 117.0 | 114.0 | 49.18 | 43.71 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 10 | 140.3 | 132.6 | 49.99 | 43.88 |
+| ff_n40C_1v95 | Q | GATE_N (falling_edge) | 40 | 222.1 | 178.2 | 49.96 | 43.35 |
+| tt_100C_1v80 | Q | D (combinational) | 2 | 114.3 | 176.3 | 25.97 | 34.34 |
+| tt_100C_1v80 | Q | D (combinational) | 10 | 141.1 | 200.7 | 26.02 | 33.78 |
+| tt_100C_1v80 | Q | D (combinational) | 40 | 228.5 | 263.3 | 25.62 | 33.53 |
+| tt_100C_1v80 | Q | GATE_N (falling_edge) | 2 | 152.9 | 145.5 | 44.05 | 40.06 |
+| tt_100C_1v80 | Q | GATE_N (falling_edge) | 10 | 179.8 | 169.9 | 44.47 | 39.69 |
+| tt_100C_1v80 | Q | GATE_N (falling_edge) | 40 | 267.1 | 232.6 | 45.03 | 39.84 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -60,27 +60,27 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_rising | GATE_N | 81.6 | 209.5 |
-| tt_025C_1v80 | D | hold_rising | GATE_N | -52.8 | -156.3 |
-| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 194.5 |
-| ss_100C_1v60 | D | setup_rising | GATE_N | 130.8 | 287.2 |
-| ss_100C_1v60 | D | hold_rising | GATE_N | -84.3 | -224.0 |
-| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 262.7 |
-| ff_n40C_1v95 | D | setup_rising | GATE_N | 56.6 | 169.7 |
-| ff_n40C_1v95 | D | hold_rising | GATE_N | -36.9 | -122.8 |
-| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 160.0 |
-| tt_100C_1v80 | D | setup_rising | GATE_N | 87.5 | 197.5 |
-| tt_100C_1v80 | D | hold_rising | GATE_N | -57.3 | -143.3 |
-| tt_100C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 187.9 |
+| tt_025C_1v80 | D | setup_rising | GATE_N | 80.8 | 207.9 |
+| tt_025C_1v80 | D | hold_rising | GATE_N | -52.5 | -155.7 |
+| tt_025C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 194.2 |
+| ss_100C_1v60 | D | setup_rising | GATE_N | 129.5 | 286.6 |
+| ss_100C_1v60 | D | hold_rising | GATE_N | -83.7 | -223.3 |
+| ss_100C_1v60 | GATE_N | min_pulse_width | GATE_N | - | 261.8 |
+| ff_n40C_1v95 | D | setup_rising | GATE_N | 56.1 | 169.0 |
+| ff_n40C_1v95 | D | hold_rising | GATE_N | -36.7 | -122.4 |
+| ff_n40C_1v95 | GATE_N | min_pulse_width | GATE_N | - | 159.9 |
+| tt_100C_1v80 | D | setup_rising | GATE_N | 86.6 | 196.5 |
+| tt_100C_1v80 | D | hold_rising | GATE_N | -56.9 | -142.8 |
+| tt_100C_1v80 | GATE_N | min_pulse_width | GATE_N | - | 187.6 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
 | tt_025C_1v80 | 0.6855 |
-| ss_100C_1v60 | 3.4645 |
+| ss_100C_1v60 | 3.4633 |
 | ff_n40C_1v95 | 0.2875 |
-| tt_100C_1v80 | 23.8604 |
+| tt_100C_1v80 | 23.8590 |
 
 ## Devices (schematic netlist)
 

@@ -2,14 +2,14 @@
 
 ![layout](img/dlxtp_1.svg) ![symbol](img/dlxtp_1.sym.svg)
 
-Size 6.72 x 3.33 um (14 sites of urow333_site), area 22.3776 um^2.
+Size 5.76 x 3.33 um (12 sites of urow333_site), area 19.1808 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| D | input | signal | 3.00 |
-| GATE | input | clock | 5.69 |
+| D | input | signal | 3.16 |
+| GATE | input | clock | 6.33 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -29,30 +29,30 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | Q | D (combinational) | 2 | 98.7 | 175.7 | 17.99 | 32.11 |
-| tt_025C_1v80 | Q | D (combinational) | 10 | 126.5 | 200.6 | 18.18 | 32.48 |
-| tt_025C_1v80 | Q | D (combinational) | 40 | 219.5 | 259.9 | 19.04 | 32.86 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 89.8 | 181.1 | 20.25 | 26.48 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 117.9 | 206.0 | 19.93 | 25.98 |
-| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 211.2 | 265.3 | 20.86 | 26.19 |
-| ss_100C_1v60 | Q | D (combinational) | 2 | 152.5 | 254.2 | 14.81 | 25.82 |
-| ss_100C_1v60 | Q | D (combinational) | 10 | 190.9 | 289.1 | 15.08 | 25.48 |
-| ss_100C_1v60 | Q | D (combinational) | 40 | 312.8 | 374.1 | 15.54 | 26.00 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 136.4 | 268.3 | 16.71 | 21.10 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 175.0 | 303.1 | 16.97 | 21.09 |
-| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 297.2 | 388.0 | 17.83 | 21.96 |
-| ff_n40C_1v95 | Q | D (combinational) | 2 | 71.9 | 135.7 | 20.36 | 38.99 |
-| ff_n40C_1v95 | Q | D (combinational) | 10 | 95.4 | 155.1 | 20.58 | 37.35 |
-| ff_n40C_1v95 | Q | D (combinational) | 40 | 177.3 | 201.0 | 21.33 | 38.31 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 66.8 | 135.0 | 23.32 | 32.15 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 90.4 | 154.4 | 23.41 | 30.90 |
-| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 172.5 | 200.2 | 23.78 | 30.51 |
-| tt_100C_1v80 | Q | D (combinational) | 2 | 104.6 | 167.7 | 19.26 | 35.21 |
-| tt_100C_1v80 | Q | D (combinational) | 10 | 131.9 | 192.9 | 19.37 | 34.30 |
-| tt_100C_1v80 | Q | D (combinational) | 40 | 219.3 | 255.8 | 19.52 | 34.32 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 93.8 | 176.4 | 21.49 | 29.56 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 121.3 | 201.6 | 21.71 | 28.63 |
-| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 209.1 | 264.4 | 22.19 | 28.44 |
+| tt_025C_1v80 | Q | D (combinational) | 2 | 101.2 | 179.9 | 19.03 | 34.14 |
+| tt_025C_1v80 | Q | D (combinational) | 10 | 129.1 | 204.9 | 19.30 | 33.45 |
+| tt_025C_1v80 | Q | D (combinational) | 40 | 222.2 | 264.6 | 20.18 | 33.86 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 2 | 92.3 | 185.7 | 21.24 | 27.87 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 10 | 120.3 | 210.7 | 21.71 | 27.78 |
+| tt_025C_1v80 | Q | GATE (rising_edge) | 40 | 213.7 | 270.4 | 22.20 | 27.94 |
+| ss_100C_1v60 | Q | D (combinational) | 2 | 156.7 | 260.9 | 15.69 | 26.46 |
+| ss_100C_1v60 | Q | D (combinational) | 10 | 195.2 | 295.8 | 15.91 | 26.01 |
+| ss_100C_1v60 | Q | D (combinational) | 40 | 317.2 | 381.4 | 16.56 | 26.76 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 2 | 140.4 | 275.5 | 17.42 | 21.92 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 10 | 179.1 | 310.4 | 17.98 | 22.32 |
+| ss_100C_1v60 | Q | GATE (rising_edge) | 40 | 301.5 | 395.9 | 18.30 | 22.48 |
+| ff_n40C_1v95 | Q | D (combinational) | 2 | 73.7 | 138.8 | 21.50 | 39.91 |
+| ff_n40C_1v95 | Q | D (combinational) | 10 | 97.1 | 158.1 | 21.63 | 38.45 |
+| ff_n40C_1v95 | Q | D (combinational) | 40 | 179.1 | 204.4 | 22.67 | 38.44 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 2 | 68.5 | 138.4 | 24.21 | 33.29 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 10 | 92.1 | 157.8 | 24.48 | 32.04 |
+| ff_n40C_1v95 | Q | GATE (rising_edge) | 40 | 174.3 | 203.9 | 25.36 | 32.18 |
+| tt_100C_1v80 | Q | D (combinational) | 2 | 107.2 | 171.7 | 20.19 | 37.77 |
+| tt_100C_1v80 | Q | D (combinational) | 10 | 134.6 | 197.0 | 20.43 | 34.41 |
+| tt_100C_1v80 | Q | D (combinational) | 40 | 222.1 | 260.2 | 20.61 | 35.29 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 2 | 96.4 | 180.9 | 22.41 | 30.89 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 10 | 123.9 | 206.1 | 22.43 | 30.11 |
+| tt_100C_1v80 | Q | GATE (rising_edge) | 40 | 211.7 | 269.3 | 23.12 | 29.17 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -60,27 +60,27 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | D | setup_falling | GATE | 99.2 | 153.0 |
-| tt_025C_1v80 | D | hold_falling | GATE | -67.0 | -113.4 |
-| tt_025C_1v80 | GATE | min_pulse_width | GATE | 197.7 | - |
-| ss_100C_1v60 | D | setup_falling | GATE | 152.1 | 217.7 |
-| ss_100C_1v60 | D | hold_falling | GATE | -108.8 | -165.9 |
-| ss_100C_1v60 | GATE | min_pulse_width | GATE | 268.4 | - |
-| ff_n40C_1v95 | D | setup_falling | GATE | 71.2 | 120.9 |
-| ff_n40C_1v95 | D | hold_falling | GATE | -44.1 | -87.7 |
-| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 162.5 | - |
-| tt_100C_1v80 | D | setup_falling | GATE | 107.4 | 145.0 |
-| tt_100C_1v80 | D | hold_falling | GATE | -73.2 | -103.4 |
-| tt_100C_1v80 | GATE | min_pulse_width | GATE | 194.1 | - |
+| tt_025C_1v80 | D | setup_falling | GATE | 101.2 | 156.4 |
+| tt_025C_1v80 | D | hold_falling | GATE | -68.3 | -115.9 |
+| tt_025C_1v80 | GATE | min_pulse_width | GATE | 202.3 | - |
+| ss_100C_1v60 | D | setup_falling | GATE | 155.4 | 223.7 |
+| ss_100C_1v60 | D | hold_falling | GATE | -111.1 | -169.9 |
+| ss_100C_1v60 | GATE | min_pulse_width | GATE | 273.9 | - |
+| ff_n40C_1v95 | D | setup_falling | GATE | 72.5 | 123.5 |
+| ff_n40C_1v95 | D | hold_falling | GATE | -45.0 | -89.4 |
+| ff_n40C_1v95 | GATE | min_pulse_width | GATE | 165.8 | - |
+| tt_100C_1v80 | D | setup_falling | GATE | 109.5 | 147.9 |
+| tt_100C_1v80 | D | hold_falling | GATE | -74.6 | -105.6 |
+| tt_100C_1v80 | GATE | min_pulse_width | GATE | 197.5 | - |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
 | tt_025C_1v80 | 1.1017 |
-| ss_100C_1v60 | 5.8505 |
+| ss_100C_1v60 | 5.8512 |
 | ff_n40C_1v95 | 0.3697 |
-| tt_100C_1v80 | 41.4784 |
+| tt_100C_1v80 | 41.4792 |
 
 ## Devices (schematic netlist)
 

@@ -2,21 +2,21 @@
 
 ![layout](img/domor8_cd_1.svg) ![symbol](img/domor8_cd_1.sym.svg)
 
-Size 8.16 x 3.33 um (17 sites of urow333_site), area 27.1728 um^2.
+Size 7.68 x 3.33 um (16 sites of urow333_site), area 25.5744 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.64 |
-| A1 | input | signal | 1.68 |
-| A2 | input | signal | 1.68 |
-| A3 | input | signal | 1.68 |
-| A4 | input | signal | 1.68 |
-| A5 | input | signal | 1.68 |
-| A6 | input | signal | 1.68 |
-| A7 | input | signal | 1.67 |
-| CLK | input | clock | 2.83 |
+| A0 | input | signal | 1.59 |
+| A1 | input | signal | 1.59 |
+| A2 | input | signal | 1.60 |
+| A3 | input | signal | 1.60 |
+| A4 | input | signal | 1.60 |
+| A5 | input | signal | 1.60 |
+| A6 | input | signal | 1.60 |
+| A7 | input | signal | 1.60 |
+| CLK | input | clock | 2.70 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,63 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 52.6 | - | 27.42 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 112.7 | - | 32.91 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 331.4 | - | 52.04 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 72.1 | - | 32.86 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 99.0 | - | 32.98 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 185.1 | - | 32.28 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 153.4 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 371.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 153.5 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 371.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 153.5 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 371.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 153.5 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 371.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 153.5 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 371.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 153.5 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 371.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 92.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 153.5 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 371.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 93.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 153.5 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 372.0 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 95.6 | - | 18.76 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 177.6 | - | 23.33 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 470.7 | - | 37.92 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 100.6 | - | 26.66 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 140.3 | - | 26.79 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 270.7 | - | 26.03 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 136.5 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 218.7 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 512.0 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 30.1 | - | 38.01 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 79.2 | - | 45.60 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 260.0 | - | 70.74 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 57.2 | - | 37.79 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 77.5 | - | 37.99 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 140.7 | - | 38.31 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 70.2 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 119.7 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 300.3 | - | - | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 59.6 | - | 29.70 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 117.3 | - | 36.41 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 325.3 | - | 58.36 | - |
-| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 70.4 | - | 32.31 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 99.6 | - | 34.06 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 195.1 | - | 34.37 |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 95.3 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 153.6 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 361.7 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 59.3 | - | 29.08 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 119.3 | - | 35.00 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 338.2 | - | 54.91 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 76.0 | - | 34.83 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 102.4 | - | 32.29 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 188.5 | - | 35.43 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 99.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 160.2 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 378.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 99.8 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 160.3 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 378.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 99.8 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 160.3 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 378.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 99.8 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 160.3 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 378.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 99.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 160.3 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 378.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 99.8 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 160.3 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 378.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 99.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 160.3 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 378.9 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 100.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 160.4 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 379.0 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 106.3 | - | 20.53 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 187.8 | - | 24.94 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 481.3 | - | 39.56 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 106.8 | - | 28.80 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 145.9 | - | 28.53 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 276.1 | - | 28.74 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 147.4 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 229.3 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 522.4 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 34.8 | - | 40.29 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 83.9 | - | 47.48 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 264.8 | - | 73.42 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 59.9 | - | 39.67 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 79.9 | - | 40.18 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 143.0 | - | 40.00 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 75.0 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 124.4 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 305.4 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 66.3 | - | 31.78 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 123.8 | - | 38.28 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 331.9 | - | 60.25 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 74.5 | - | 35.54 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 103.3 | - | 33.72 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 198.7 | - | 35.16 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 102.3 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 160.3 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 368.4 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,20 +97,20 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | 114.6 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 76.8 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 128.1 | 75.4 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | 85.3 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 115.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 180.6 | 87.8 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 95.6 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 59.4 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 99.3 | 69.7 |
-| tt_100C_1v80 | A0 | setup_rising | CLK | - | -20.4 |
-| tt_100C_1v80 | A0 | hold_rising | CLK | - | 86.4 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 211.4 | 73.2 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | 119.8 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 80.0 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 133.2 | 165.8 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | 89.6 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 121.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 188.7 | 226.6 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 99.3 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 61.5 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 102.5 | 134.7 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -21.5 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 90.0 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 221.7 | 173.1 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 
@@ -118,19 +118,19 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.0948 | 275.49 | 4.40 |
-| ss_100C_1v60 | 1.1674 | 81.91 | 6.09 |
-| ff_n40C_1v95 | 1.0658 | 528.80 | 7.09 |
-| tt_100C_1v80 | 1.1248 | 272.99 | 5.16 |
+| tt_025C_1v80 | 1.1201 | 271.78 | 4.73 |
+| ss_100C_1v60 | 1.1800 | 80.44 | 6.51 |
+| ff_n40C_1v95 | 1.0695 | 523.22 | 7.28 |
+| tt_100C_1v80 | 1.1266 | 269.82 | 5.54 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
 | tt_025C_1v80 | 0.7397 |
-| ss_100C_1v60 | 3.9289 |
+| ss_100C_1v60 | 3.9309 |
 | ff_n40C_1v95 | 0.2482 |
-| tt_100C_1v80 | 27.4091 |
+| tt_100C_1v80 | 27.4113 |
 
 ## Devices (schematic netlist)
 

@@ -2,21 +2,21 @@
 
 ![layout](img/domor8_cdf_1.svg) ![symbol](img/domor8_cdf_1.sym.svg)
 
-Size 8.64 x 3.33 um (18 sites of urow333_site), area 28.7712 um^2.
+Size 7.68 x 3.33 um (16 sites of urow333_site), area 25.5744 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.03 |
-| A1 | input | signal | 2.04 |
-| A2 | input | signal | 2.04 |
-| A3 | input | signal | 2.04 |
-| A4 | input | signal | 2.04 |
-| A5 | input | signal | 2.04 |
-| A6 | input | signal | 2.04 |
-| A7 | input | signal | 2.02 |
-| CLK | input | clock | 2.76 |
+| A0 | input | signal | 2.08 |
+| A1 | input | signal | 2.06 |
+| A2 | input | signal | 2.07 |
+| A3 | input | signal | 2.07 |
+| A4 | input | signal | 2.07 |
+| A5 | input | signal | 2.07 |
+| A6 | input | signal | 2.07 |
+| A7 | input | signal | 2.03 |
+| CLK | input | clock | 2.57 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,63 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 98.8 | - | 21.91 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 155.0 | - | 27.37 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 351.7 | - | 44.84 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 159.5 | - | 32.32 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 200.0 | - | 32.46 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 300.5 | - | 33.05 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 95.5 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 152.2 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 349.0 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 95.6 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 152.2 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 349.1 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 95.6 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 152.2 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 349.1 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 95.6 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 152.2 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 349.1 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 95.6 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 152.2 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 349.1 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 95.6 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 152.2 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 349.1 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 95.6 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 152.2 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 349.1 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 95.6 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 152.2 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 349.1 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 147.5 | - | 17.19 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 224.9 | - | 21.60 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 487.3 | - | 34.92 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 239.1 | - | 26.51 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 297.7 | - | 27.12 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 446.7 | - | 26.82 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 143.7 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 221.9 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 484.3 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 75.2 | - | 26.95 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 123.5 | - | 34.39 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 297.3 | - | 58.51 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 113.4 | - | 36.27 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 143.4 | - | 36.67 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 217.5 | - | 36.86 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 72.3 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 120.9 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 295.2 | - | - | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 104.0 | - | 23.40 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 159.7 | - | 29.70 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 349.6 | - | 50.22 | - |
-| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 153.3 | - | 32.87 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 194.9 | - | 33.70 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 303.3 | - | 33.47 |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 99.4 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 155.7 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 345.8 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 101.1 | - | 21.76 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 157.3 | - | 27.65 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 354.0 | - | 45.11 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 163.5 | - | 33.25 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 204.1 | - | 33.29 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 305.1 | - | 33.40 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 154.6 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 351.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 154.6 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 351.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 154.6 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 351.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 154.6 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 351.6 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 154.6 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 351.6 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 154.6 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 351.6 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 154.6 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 351.6 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 154.6 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 351.6 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 151.6 | - | 17.53 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 229.1 | - | 21.93 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 491.5 | - | 35.19 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 245.8 | - | 27.28 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 304.6 | - | 27.45 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 454.3 | - | 27.72 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 147.9 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 226.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 488.4 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 76.7 | - | 27.35 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 125.0 | - | 34.68 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 299.1 | - | 59.29 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 115.8 | - | 37.72 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 145.9 | - | 36.99 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 220.3 | - | 37.89 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 73.9 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 122.5 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 297.0 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 106.4 | - | 23.70 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 162.1 | - | 29.98 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 352.3 | - | 50.42 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 157.1 | - | 33.95 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 198.8 | - | 32.89 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 307.8 | - | 34.26 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 102.0 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 158.2 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 348.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,20 +97,20 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -76.9 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 105.2 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 176.6 | 140.8 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -122.4 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 153.8 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 233.5 | 193.5 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -52.9 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 82.5 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 158.7 | 111.0 |
-| tt_100C_1v80 | A0 | setup_rising | CLK | - | -85.0 |
-| tt_100C_1v80 | A0 | hold_rising | CLK | - | 113.9 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 186.9 | 134.4 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -77.4 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 106.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 179.1 | 267.8 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -123.4 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 156.8 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 239.1 | 386.6 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -53.2 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 83.3 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 160.7 | 201.8 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -85.6 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 115.6 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 190.5 | 268.5 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 
@@ -118,19 +118,19 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.0779 | 291.27 | 4.14 |
-| ss_100C_1v60 | 1.1412 | 101.67 | 4.55 |
-| ff_n40C_1v95 | 1.0252 | 551.02 | 7.32 |
-| tt_100C_1v80 | 1.1239 | 282.86 | 5.26 |
+| tt_025C_1v80 | 1.0789 | 286.14 | 4.10 |
+| ss_100C_1v60 | 1.1763 | 99.63 | 4.37 |
+| ff_n40C_1v95 | 1.0259 | 544.71 | 7.27 |
+| tt_100C_1v80 | 1.1255 | 278.61 | 5.18 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
 | tt_025C_1v80 | 0.3986 |
-| ss_100C_1v60 | 2.0717 |
+| ss_100C_1v60 | 2.0720 |
 | ff_n40C_1v95 | 0.1644 |
-| tt_100C_1v80 | 14.2479 |
+| tt_100C_1v80 | 14.2481 |
 
 ## Devices (schematic netlist)
 

@@ -2,21 +2,21 @@
 
 ![layout](img/domor8_cdf_2.svg) ![symbol](img/domor8_cdf_2.sym.svg)
 
-Size 26.88 x 3.33 um (56 sites of urow333_site), area 89.5104 um^2.
+Size 24.96 x 3.33 um (52 sites of urow333_site), area 83.1168 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 7.77 |
-| A1 | input | signal | 7.71 |
-| A2 | input | signal | 7.71 |
-| A3 | input | signal | 7.71 |
-| A4 | input | signal | 7.71 |
-| A5 | input | signal | 7.71 |
-| A6 | input | signal | 7.71 |
-| A7 | input | signal | 7.70 |
-| CLK | input | clock | 17.79 |
+| A0 | input | signal | 7.39 |
+| A1 | input | signal | 7.49 |
+| A2 | input | signal | 7.49 |
+| A3 | input | signal | 7.49 |
+| A4 | input | signal | 7.49 |
+| A5 | input | signal | 7.49 |
+| A6 | input | signal | 7.49 |
+| A7 | input | signal | 7.47 |
+| CLK | input | clock | 16.32 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,63 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 40.6 | - | 45.25 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 48.5 | - | 46.40 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 72.8 | - | 48.92 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 354.4 | - | 114.00 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 395.5 | - | 113.72 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 512.5 | - | 114.05 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 50.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 58.8 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 83.0 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 50.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 58.8 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 83.0 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 50.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 58.8 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 83.0 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 50.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 58.8 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 83.0 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 50.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 58.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 83.0 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 50.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 58.8 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 83.0 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 50.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 58.8 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 83.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 50.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 58.8 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 83.0 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 62.8 | - | 34.05 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 73.6 | - | 34.79 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 106.2 | - | 36.74 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 523.6 | - | 94.47 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 582.5 | - | 93.81 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 752.6 | - | 94.29 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 73.2 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 84.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 116.5 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.3 | - | 56.79 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 34.8 | - | 57.88 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 55.8 | - | 61.71 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 273.5 | - | 129.90 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 304.9 | - | 127.79 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 394.2 | - | 126.43 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 38.0 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 44.7 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 65.8 | - | - | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 40.9 | - | 47.53 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 49.1 | - | 48.08 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 73.2 | - | 50.91 | - |
-| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 357.0 | - | 121.31 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 396.6 | - | 118.07 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 517.2 | - | 118.12 |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 51.5 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 59.6 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 83.6 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 39.5 | - | 44.81 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 47.5 | - | 45.63 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 71.8 | - | 48.36 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 346.5 | - | 110.71 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 388.3 | - | 110.42 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 505.7 | - | 110.34 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 49.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 57.8 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 82.1 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 49.8 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 57.8 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 82.1 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 49.8 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 57.8 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 82.1 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 49.8 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 57.8 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 82.1 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 49.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 57.8 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 82.1 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 49.8 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 57.8 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 82.1 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 49.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 57.8 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 82.1 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 49.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 57.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 82.1 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 60.9 | - | 33.38 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 71.9 | - | 34.01 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 104.6 | - | 36.06 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 510.5 | - | 92.30 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 570.4 | - | 91.29 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 741.1 | - | 90.77 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 71.3 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 82.4 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 115.0 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 27.5 | - | 56.44 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 34.1 | - | 57.61 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 55.1 | - | 61.42 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 268.5 | - | 126.04 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 300.2 | - | 125.12 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 389.7 | - | 123.45 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 37.3 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 44.0 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 65.1 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 39.7 | - | 47.09 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 48.0 | - | 47.23 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 72.2 | - | 50.21 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 349.3 | - | 119.17 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 389.3 | - | 116.73 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 510.2 | - | 114.18 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 50.3 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 58.6 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 82.6 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,20 +97,20 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -30.3 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 52.1 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 69.9 | 297.0 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -51.8 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 72.2 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 83.2 | 425.9 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -16.7 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 41.0 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 63.3 | 242.4 |
-| tt_100C_1v80 | A0 | setup_rising | CLK | - | -28.9 |
-| tt_100C_1v80 | A0 | hold_rising | CLK | - | 53.0 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 69.8 | 300.2 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -29.9 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 51.5 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 69.2 | 531.7 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | -51.2 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 71.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 82.1 | 777.6 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | -16.4 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 40.7 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 63.3 | 414.9 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -28.5 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 52.4 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 69.1 | 543.3 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 
@@ -118,19 +118,19 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 0.8213 | 504.85 | 20.28 |
-| ss_100C_1v60 | 0.8751 | 150.40 | 26.42 |
-| ff_n40C_1v95 | 0.7683 | 971.89 | 386.40 |
-| tt_100C_1v80 | 0.8075 | 494.43 | 33.90 |
+| tt_025C_1v80 | 0.8211 | 510.35 | 18.64 |
+| ss_100C_1v60 | 0.8747 | 155.58 | 24.60 |
+| ff_n40C_1v95 | 0.7682 | 979.93 | 418.51 |
+| tt_100C_1v80 | 0.8042 | 499.87 | 36.46 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 2.0754 |
-| ss_100C_1v60 | 10.3112 |
-| ff_n40C_1v95 | 0.6808 |
-| tt_100C_1v80 | 81.6793 |
+| tt_025C_1v80 | 2.0900 |
+| ss_100C_1v60 | 10.3191 |
+| ff_n40C_1v95 | 0.6979 |
+| tt_100C_1v80 | 81.6899 |
 
 ## Devices (schematic netlist)
 

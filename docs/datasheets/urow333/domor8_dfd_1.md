@@ -2,21 +2,21 @@
 
 ![layout](img/domor8_dfd_1.svg) ![symbol](img/domor8_dfd_1.sym.svg)
 
-Size 27.84 x 3.33 um (58 sites of urow333_site), area 92.7072 um^2.
+Size 22.56 x 3.33 um (47 sites of urow333_site), area 75.1248 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.04 |
-| A1 | input | signal | 2.07 |
-| A2 | input | signal | 2.07 |
-| A3 | input | signal | 2.07 |
-| A4 | input | signal | 2.07 |
-| A5 | input | signal | 2.07 |
-| A6 | input | signal | 2.07 |
-| A7 | input | signal | 2.04 |
-| CLK | input | clock | 5.98 |
+| A0 | input | signal | 1.75 |
+| A1 | input | signal | 1.74 |
+| A2 | input | signal | 1.74 |
+| A3 | input | signal | 1.74 |
+| A4 | input | signal | 1.74 |
+| A5 | input | signal | 1.74 |
+| A6 | input | signal | 1.74 |
+| A7 | input | signal | 1.72 |
+| CLK | input | clock | 6.07 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,63 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 52.9 | - | 47.48 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 78.3 | - | 49.78 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 182.1 | - | 58.38 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 114.2 | - | 67.62 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 141.7 | - | 66.05 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 230.7 | - | 70.14 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 99.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 132.9 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 271.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 100.0 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 133.1 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 272.1 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 100.0 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 133.1 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 272.1 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 100.0 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 133.1 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 272.1 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 100.0 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 133.1 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 272.1 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 100.0 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 133.1 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 272.1 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 100.0 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 133.1 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 272.1 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 100.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 133.0 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 272.1 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 99.4 | - | 34.67 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 140.6 | - | 37.18 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 310.2 | - | 44.58 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 163.6 | - | 54.04 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 204.6 | - | 56.21 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 339.1 | - | 55.95 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 147.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 195.6 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 404.4 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 29.9 | - | 62.74 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 48.5 | - | 65.42 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 124.2 | - | 75.03 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 86.4 | - | 77.56 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 106.8 | - | 78.33 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 171.9 | - | 78.32 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 75.9 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 101.7 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 204.9 | - | - | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 59.1 | - | 50.39 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 84.4 | - | 53.08 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 181.6 | - | 62.83 | - |
-| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 113.6 | - | 70.93 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 143.5 | - | 69.72 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 242.0 | - | 73.72 |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 97.9 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 126.6 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 235.3 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 53.2 | - | 43.72 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 76.5 | - | 44.61 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 164.0 | - | 47.43 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 118.7 | - | 70.25 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 145.8 | - | 69.52 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 234.6 | - | 70.08 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 141.5 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 267.3 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 141.5 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 267.3 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 141.5 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 267.3 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 141.5 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 267.3 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 141.5 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 267.3 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 141.5 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 267.3 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 141.5 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 267.3 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 107.7 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 141.5 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 267.3 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 101.6 | - | 31.76 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 139.3 | - | 32.67 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 279.1 | - | 35.18 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 170.7 | - | 57.51 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 211.3 | - | 60.29 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 345.7 | - | 59.11 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 159.1 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 207.6 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 389.9 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 29.2 | - | 57.78 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 46.2 | - | 58.33 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 109.6 | - | 61.38 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 89.4 | - | 81.91 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 109.5 | - | 85.38 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 174.5 | - | 81.50 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 80.9 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 106.8 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 200.0 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 59.0 | - | 45.94 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 82.0 | - | 46.96 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 165.0 | - | 50.39 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 118.6 | - | 73.04 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 148.1 | - | 73.53 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 246.5 | - | 73.21 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 103.4 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 131.4 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 229.3 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,20 +97,20 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -24.0 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 69.7 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 132.2 | 96.2 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -65.2 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 112.4 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 228.4 | 118.3 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 1.1 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 51.0 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 87.6 | 83.6 |
-| tt_100C_1v80 | A0 | setup_rising | CLK | - | -34.8 |
-| tt_100C_1v80 | A0 | hold_rising | CLK | - | 78.1 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 158.9 | 94.8 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -0.7 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 62.7 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 130.8 | 220.2 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | 223.5 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 101.4 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 236.0 | 310.2 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 127.9 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 45.7 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 87.1 | 172.1 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -14.7 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 70.9 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 161.6 | 231.2 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 
@@ -118,26 +118,26 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.3949 | 220.30 | 6.92 |
-| ss_100C_1v60 | 1.3422 | 79.72 | 9.03 |
-| ff_n40C_1v95 | 1.4386 | 371.75 | 5.36 |
-| tt_100C_1v80 | 1.3842 | 221.87 | 8.00 |
+| tt_025C_1v80 | 1.3369 | 217.07 | 7.86 |
+| ss_100C_1v60 | 1.2925 | 72.64 | 10.16 |
+| ff_n40C_1v95 | 1.3492 | 382.49 | 6.19 |
+| tt_100C_1v80 | 1.2895 | 219.33 | 8.94 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.5343 |
-| ss_100C_1v60 | 8.2679 |
-| ff_n40C_1v95 | 0.4922 |
-| tt_100C_1v80 | 60.5271 |
+| tt_025C_1v80 | 1.5077 |
+| ss_100C_1v60 | 7.9185 |
+| ff_n40C_1v95 | 0.5053 |
+| tt_100C_1v80 | 58.1473 |
 
 ## Devices (schematic netlist)
 
 ```
 .subckt urow333__domor8_dfd_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
 XMP VPWR CLK dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.69 nf=1 m=1
-XMK1 VPWR X dyn VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.525 nf=1 m=1
+XMK1 VPWR X dyn VPB sky130_fd_pr__pfet_01v8 L=0.35 W=0.525 nf=1 m=1
 XMN0 dyn A0 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 XMN1 dyn A1 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 XMN2 dyn A2 foot VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
@@ -152,7 +152,7 @@ XMCP VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.69 nf=1 m=1
 XMCN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
 XMIP VPWR dyn X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 m=1
 XMIN X dyn VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
-XM1 foot foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=31.2 nf=1 m=1
+XM1 foot foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=23.4 nf=1 m=1
 XM2 dyn foot VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.95 nf=1 m=1
 XM3 foot CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1
 XM4 foot X VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.975 nf=1 m=1

@@ -2,21 +2,21 @@
 
 ![layout](img/domor8_k3_1.svg) ![symbol](img/domor8_k3_1.sym.svg)
 
-Size 20.16 x 3.33 um (42 sites of urow333_site), area 67.1328 um^2.
+Size 18.24 x 3.33 um (38 sites of urow333_site), area 60.7392 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.05 |
-| A1 | input | signal | 2.08 |
-| A2 | input | signal | 2.08 |
-| A3 | input | signal | 2.08 |
-| A4 | input | signal | 2.08 |
-| A5 | input | signal | 2.08 |
-| A6 | input | signal | 2.08 |
-| A7 | input | signal | 2.06 |
-| CLK | input | clock | 1.55 |
+| A0 | input | signal | 2.06 |
+| A1 | input | signal | 2.04 |
+| A2 | input | signal | 2.05 |
+| A3 | input | signal | 2.05 |
+| A4 | input | signal | 2.05 |
+| A5 | input | signal | 2.05 |
+| A6 | input | signal | 2.05 |
+| A7 | input | signal | 2.03 |
+| CLK | input | clock | 1.59 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,63 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 66.8 | - | 33.24 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 115.7 | - | 34.86 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 282.1 | - | 39.93 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 160.9 | - | 41.66 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 193.1 | - | 40.87 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 287.0 | - | 41.83 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 101.0 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 143.6 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 301.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 101.1 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 143.8 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 302.1 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 101.1 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 143.8 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 302.1 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 101.1 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 143.8 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 302.1 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 101.1 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 143.8 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 302.1 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 101.1 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 143.8 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 302.1 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 101.1 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 143.8 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 302.1 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 101.2 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 143.8 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 302.2 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 110.1 | - | 24.32 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 179.7 | - | 25.76 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 441.4 | - | 30.70 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 230.4 | - | 34.20 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 277.0 | - | 33.42 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 417.2 | - | 34.56 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 145.8 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 205.1 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 437.6 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 38.2 | - | 42.86 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 71.5 | - | 44.79 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 185.8 | - | 49.44 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 126.4 | - | 46.77 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 151.2 | - | 47.05 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 221.2 | - | 48.14 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 76.2 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 108.4 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 222.4 | - | - | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 61.0 | - | 36.01 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 98.4 | - | 37.12 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 221.5 | - | 41.76 | - |
-| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 158.7 | - | 42.61 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 192.6 | - | 43.16 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 295.3 | - | 43.84 |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 96.2 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 130.1 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 248.9 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 70.4 | - | 33.26 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 119.9 | - | 34.88 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 286.8 | - | 39.99 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 161.4 | - | 41.56 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 193.7 | - | 41.11 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 287.9 | - | 42.00 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 103.3 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 147.7 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 308.9 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 103.4 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 147.7 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 308.9 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 103.4 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 147.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 308.9 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 103.4 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 147.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 308.9 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 103.4 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 147.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 308.9 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 103.4 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 147.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 308.9 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 103.4 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 147.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 308.9 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 103.4 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 147.8 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 309.1 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 116.3 | - | 24.28 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 190.4 | - | 25.78 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 461.5 | - | 30.28 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 231.3 | - | 33.87 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 278.2 | - | 34.28 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 418.8 | - | 35.12 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 150.0 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 213.0 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 457.6 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 39.5 | - | 42.81 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 72.7 | - | 43.99 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 186.9 | - | 49.27 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 126.6 | - | 46.50 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 151.4 | - | 47.34 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 221.6 | - | 48.16 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 77.4 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 110.2 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 224.5 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 63.6 | - | 36.05 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 101.5 | - | 37.12 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 224.8 | - | 41.68 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 159.1 | - | 42.84 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 193.2 | - | 43.13 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 296.0 | - | 43.76 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 98.0 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 132.9 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 253.2 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,20 +97,20 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -51.7 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 71.7 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 136.7 | 134.2 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | 313.1 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 114.5 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 210.9 | 174.0 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 184.6 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 51.0 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 98.3 | 116.5 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -52.1 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 76.0 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 140.8 | 263.2 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | 313.3 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 120.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 222.6 | 368.1 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 184.7 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 53.3 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 99.6 | 212.5 |
 | tt_100C_1v80 | A0 | setup_rising | CLK | - | 225.7 |
-| tt_100C_1v80 | A0 | hold_rising | CLK | - | 72.1 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 117.3 | 132.2 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 76.8 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 120.3 | 271.0 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 
@@ -118,10 +118,10 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.3836 | 227.85 | 3.92 |
-| ss_100C_1v60 | 1.3228 | 76.99 | 4.99 |
-| ff_n40C_1v95 | 1.3900 | 393.53 | 3.06 |
-| tt_100C_1v80 | 1.3350 | 235.80 | 4.84 |
+| tt_025C_1v80 | 1.3890 | 223.44 | 4.11 |
+| ss_100C_1v60 | 1.3392 | 75.58 | 5.24 |
+| ff_n40C_1v95 | 1.4303 | 385.25 | 3.20 |
+| tt_100C_1v80 | 1.3462 | 231.69 | 5.05 |
 
 ## Leakage
 
@@ -130,7 +130,7 @@ Measured by `urowlift characterize` in each corner's session under the condition
 | tt_025C_1v80 | 1.1851 |
 | ss_100C_1v60 | 5.9882 |
 | ff_n40C_1v95 | 0.4134 |
-| tt_100C_1v80 | 43.7024 |
+| tt_100C_1v80 | 43.7023 |
 
 ## Devices (schematic netlist)
 

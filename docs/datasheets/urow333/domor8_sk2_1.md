@@ -2,21 +2,21 @@
 
 ![layout](img/domor8_sk2_1.svg) ![symbol](img/domor8_sk2_1.sym.svg)
 
-Size 24.48 x 3.33 um (51 sites of urow333_site), area 81.5184 um^2.
+Size 22.56 x 3.33 um (47 sites of urow333_site), area 75.1248 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.06 |
-| A1 | input | signal | 2.08 |
-| A2 | input | signal | 2.08 |
-| A3 | input | signal | 2.08 |
-| A4 | input | signal | 2.08 |
-| A5 | input | signal | 2.08 |
-| A6 | input | signal | 2.08 |
-| A7 | input | signal | 2.06 |
-| CLK | input | clock | 5.64 |
+| A0 | input | signal | 1.99 |
+| A1 | input | signal | 1.96 |
+| A2 | input | signal | 1.96 |
+| A3 | input | signal | 1.96 |
+| A4 | input | signal | 1.96 |
+| A5 | input | signal | 1.96 |
+| A6 | input | signal | 1.96 |
+| A7 | input | signal | 1.94 |
+| CLK | input | clock | 6.01 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -33,63 +33,63 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 51.0 | - | 44.64 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 74.6 | - | 46.05 | - |
-| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 164.6 | - | 49.97 | - |
-| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 117.3 | - | 67.95 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 144.6 | - | 71.26 |
-| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 233.4 | - | 68.55 |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 103.8 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 137.8 | - | - | - |
-| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 269.0 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 103.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 137.9 | - | - | - |
-| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 269.2 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 103.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 137.9 | - | - | - |
-| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 269.2 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 103.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 137.9 | - | - | - |
-| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 269.2 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 103.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 137.9 | - | - | - |
-| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 269.2 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 103.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 137.9 | - | - | - |
-| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 269.2 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 103.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 137.9 | - | - | - |
-| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 269.2 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 103.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 137.9 | - | - | - |
-| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 269.2 | - | - | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 97.1 | - | 32.31 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 134.8 | - | 33.51 | - |
-| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 278.0 | - | 37.11 | - |
-| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 168.7 | - | 54.45 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 209.2 | - | 56.24 |
-| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 343.6 | - | 56.66 |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 152.6 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 201.0 | - | - | - |
-| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 389.7 | - | - | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 28.0 | - | 58.77 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 45.3 | - | 60.66 | - |
-| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 111.2 | - | 65.45 | - |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 88.5 | - | 78.27 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 108.7 | - | 78.37 |
-| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 173.7 | - | 80.18 |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 78.5 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 105.0 | - | - | - |
-| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 202.5 | - | - | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 56.9 | - | 47.21 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 80.0 | - | 48.72 | - |
-| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 165.3 | - | 53.32 | - |
-| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 117.0 | - | 71.56 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 146.7 | - | 71.63 |
-| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 245.0 | - | 72.15 |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 100.2 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 128.5 | - | - | - |
-| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 229.6 | - | - | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 2 | 49.0 | - | 42.66 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 10 | 73.1 | - | 43.90 | - |
+| tt_025C_1v80 | X | CLK (rising_edge) | 40 | 165.1 | - | 48.11 | - |
+| tt_025C_1v80 | X | CLK (falling_edge) | 2 | - | 114.4 | - | 65.56 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 10 | - | 142.1 | - | 64.19 |
+| tt_025C_1v80 | X | CLK (falling_edge) | 40 | - | 231.0 | - | 68.55 |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 2 | 102.4 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 10 | 137.7 | - | - | - |
+| tt_025C_1v80 | X | A0 (combinational_rise) | 40 | 272.2 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 2 | 102.5 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 10 | 137.7 | - | - | - |
+| tt_025C_1v80 | X | A1 (combinational_rise) | 40 | 272.2 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 2 | 102.5 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 10 | 137.7 | - | - | - |
+| tt_025C_1v80 | X | A2 (combinational_rise) | 40 | 272.2 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 2 | 102.5 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 10 | 137.7 | - | - | - |
+| tt_025C_1v80 | X | A3 (combinational_rise) | 40 | 272.2 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 2 | 102.5 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 10 | 137.7 | - | - | - |
+| tt_025C_1v80 | X | A4 (combinational_rise) | 40 | 272.2 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 2 | 102.5 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 10 | 137.7 | - | - | - |
+| tt_025C_1v80 | X | A5 (combinational_rise) | 40 | 272.2 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 2 | 102.5 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 10 | 137.7 | - | - | - |
+| tt_025C_1v80 | X | A6 (combinational_rise) | 40 | 272.2 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 2 | 102.5 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 10 | 137.7 | - | - | - |
+| tt_025C_1v80 | X | A7 (combinational_rise) | 40 | 272.2 | - | - | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 2 | 94.0 | - | 30.35 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 10 | 133.2 | - | 32.05 | - |
+| ss_100C_1v60 | X | CLK (rising_edge) | 40 | 281.3 | - | 35.67 | - |
+| ss_100C_1v60 | X | CLK (falling_edge) | 2 | - | 164.1 | - | 54.97 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 10 | - | 205.2 | - | 56.74 |
+| ss_100C_1v60 | X | CLK (falling_edge) | 40 | - | 339.8 | - | 56.92 |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 2 | 150.6 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 10 | 201.6 | - | - | - |
+| ss_100C_1v60 | X | A0 (combinational_rise) | 40 | 399.3 | - | - | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 2 | 26.6 | - | 56.95 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 10 | 44.1 | - | 58.73 | - |
+| ff_n40C_1v95 | X | CLK (rising_edge) | 40 | 110.8 | - | 63.54 | - |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 2 | - | 86.5 | - | 75.30 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 10 | - | 106.9 | - | 74.94 |
+| ff_n40C_1v95 | X | CLK (falling_edge) | 40 | - | 172.1 | - | 82.23 |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 2 | 77.5 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 10 | 104.5 | - | - | - |
+| ff_n40C_1v95 | X | A0 (combinational_rise) | 40 | 202.7 | - | - | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 2 | 54.8 | - | 45.29 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 10 | 78.6 | - | 46.80 | - |
+| tt_100C_1v80 | X | CLK (rising_edge) | 40 | 165.4 | - | 51.52 | - |
+| tt_100C_1v80 | X | CLK (falling_edge) | 2 | - | 113.8 | - | 68.86 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 10 | - | 143.8 | - | 73.48 |
+| tt_100C_1v80 | X | CLK (falling_edge) | 40 | - | 242.2 | - | 70.45 |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 2 | 98.8 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 10 | 128.1 | - | - | - |
+| tt_100C_1v80 | X | A0 (combinational_rise) | 40 | 230.8 | - | - | - |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -97,20 +97,20 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | A0 | setup_rising | CLK | - | -4.3 |
-| tt_025C_1v80 | A0 | hold_rising | CLK | - | 62.9 |
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | 131.6 | 97.0 |
-| ss_100C_1v60 | A0 | setup_rising | CLK | - | -36.8 |
-| ss_100C_1v60 | A0 | hold_rising | CLK | - | 100.0 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | 229.2 | 119.6 |
-| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 125.3 |
-| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 46.3 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 86.1 | 84.8 |
-| tt_100C_1v80 | A0 | setup_rising | CLK | - | -16.1 |
-| tt_100C_1v80 | A0 | hold_rising | CLK | - | 70.8 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | 158.3 | 95.0 |
+| tt_025C_1v80 | A0 | setup_rising | CLK | - | -4.0 |
+| tt_025C_1v80 | A0 | hold_rising | CLK | - | 62.5 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | 130.5 | 211.3 |
+| ss_100C_1v60 | A0 | setup_rising | CLK | - | 210.9 |
+| ss_100C_1v60 | A0 | hold_rising | CLK | - | 100.2 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | 227.5 | 296.9 |
+| ff_n40C_1v95 | A0 | setup_rising | CLK | - | 122.6 |
+| ff_n40C_1v95 | A0 | hold_rising | CLK | - | 46.0 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | 85.3 | 167.3 |
+| tt_100C_1v80 | A0 | setup_rising | CLK | - | -15.7 |
+| tt_100C_1v80 | A0 | hold_rising | CLK | - | 70.5 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | 156.6 | 221.8 |
 
-A0's checks stand for all eight inputs (each drives the same PDN device).
+A0's checks stand for all eight inputs (each drives the same kind of PDN device).
 
 ## Keeper margins
 
@@ -118,19 +118,19 @@ Measured by `urowlift characterize` in each corner's session under the condition
 
 | corner | UNG (V) | dyn droop (mV) | X peak (mV) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.3713 | 219.63 | 7.33 |
-| ss_100C_1v60 | 1.3318 | 72.33 | 9.46 |
-| ff_n40C_1v95 | 1.3858 | 386.46 | 5.78 |
-| tt_100C_1v80 | 1.3300 | 221.55 | 8.40 |
+| tt_025C_1v80 | 1.3829 | 217.51 | 7.06 |
+| ss_100C_1v60 | 1.3371 | 71.89 | 9.23 |
+| ff_n40C_1v95 | 1.4061 | 382.29 | 5.51 |
+| tt_100C_1v80 | 1.3334 | 219.58 | 8.15 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.5537 |
-| ss_100C_1v60 | 8.2846 |
-| ff_n40C_1v95 | 0.5150 |
-| tt_100C_1v80 | 60.5473 |
+| tt_025C_1v80 | 1.5699 |
+| ss_100C_1v60 | 8.2961 |
+| ff_n40C_1v95 | 0.5340 |
+| tt_100C_1v80 | 60.5622 |
 
 ## Devices (schematic netlist)
 

@@ -2,15 +2,15 @@
 
 ![layout](img/sdlclkp_1.svg) ![symbol](img/sdlclkp_1.sym.svg)
 
-Size 12.48 x 3.33 um (26 sites of urow333_site), area 41.5584 um^2.
+Size 11.04 x 3.33 um (23 sites of urow333_site), area 36.7632 um^2.
 
 ## Pins
 
 | pin | direction | use | capacitance tt (fF) |
 |---|---|---|---|
-| CLK | input | clock | 15.51 |
-| GATE | input | signal | 4.95 |
-| SCE | input | signal | 4.93 |
+| CLK | input | clock | 15.68 |
+| GATE | input | signal | 4.84 |
+| SCE | input | signal | 4.82 |
 | VGND | bidirectional | ground |  |
 | VNB | bidirectional | ground |  |
 | VPB | bidirectional | power |  |
@@ -30,18 +30,18 @@ Input transition 37.5 ps (20-80 %, = 50 ps 10-90 %); delay 50 %-50 %; internal e
 
 | corner | output | arc | load (fF) | rise (ps) | fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.7 | 62.5 | 1.48 | 53.96 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.6 | 78.6 | 1.63 | 54.14 |
-| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.7 | 121.6 | 2.92 | 56.51 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.6 | 85.7 | 2.10 | 42.74 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.1 | 108.8 | 2.80 | 45.50 |
-| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.8 | 172.5 | 3.74 | 43.09 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 44.9 | 51.0 | -1.66 | 63.08 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.1 | 63.5 | -1.26 | 63.25 |
-| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 149.8 | 95.7 | -0.14 | 64.15 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 63.0 | 60.5 | 0.24 | 55.42 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 89.1 | 77.6 | 7.16 | 55.29 |
-| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 174.9 | 124.8 | 2.46 | 56.32 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 2 | 60.8 | 62.6 | 2.94 | 53.12 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 10 | 87.7 | 78.5 | 1.22 | 55.38 |
+| tt_025C_1v80 | GCLK | CLK (combinational) | 40 | 179.8 | 121.4 | 0.69 | 54.75 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 2 | 90.7 | 85.7 | 1.56 | 43.28 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 10 | 127.2 | 108.6 | 0.47 | 44.82 |
+| ss_100C_1v60 | GCLK | CLK (combinational) | 40 | 246.7 | 172.2 | 3.73 | 41.94 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 2 | 45.1 | 51.0 | -2.27 | 63.07 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 10 | 68.2 | 63.5 | -0.73 | 64.00 |
+| ff_n40C_1v95 | GCLK | CLK (combinational) | 40 | 150.1 | 95.6 | -1.10 | 64.00 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 2 | 63.1 | 60.5 | 3.24 | 55.06 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 10 | 89.1 | 77.6 | 2.34 | 50.89 |
+| tt_100C_1v80 | GCLK | CLK (combinational) | 40 | 175.1 | 124.7 | 3.45 | 53.60 |
 
 ## Setup, hold, recovery, removal, pulse width
 
@@ -49,35 +49,35 @@ Both transitions 37.5 ps (interpolated in the 3 x 3 tables at 10, 500, 1500 ps);
 
 | corner | pin | check | related | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 236.1 |
-| tt_025C_1v80 | GATE | setup_rising | CLK | 167.7 | 189.5 |
-| tt_025C_1v80 | GATE | hold_rising | CLK | -69.8 | -171.8 |
-| tt_025C_1v80 | SCE | setup_rising | CLK | 167.8 | 190.7 |
-| tt_025C_1v80 | SCE | hold_rising | CLK | -69.8 | -172.6 |
-| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 327.9 |
-| ss_100C_1v60 | GATE | setup_rising | CLK | 254.6 | 262.6 |
-| ss_100C_1v60 | GATE | hold_rising | CLK | -113.2 | -237.7 |
-| ss_100C_1v60 | SCE | setup_rising | CLK | 254.8 | 262.7 |
-| ss_100C_1v60 | SCE | hold_rising | CLK | -113.2 | -238.9 |
-| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 192.3 |
-| ff_n40C_1v95 | GATE | setup_rising | CLK | 125.1 | 150.6 |
-| ff_n40C_1v95 | GATE | hold_rising | CLK | -47.6 | -136.5 |
-| ff_n40C_1v95 | SCE | setup_rising | CLK | 125.3 | 151.8 |
-| ff_n40C_1v95 | SCE | hold_rising | CLK | -47.6 | -137.1 |
-| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 238.3 |
-| tt_100C_1v80 | GATE | setup_rising | CLK | 175.6 | 177.7 |
-| tt_100C_1v80 | GATE | hold_rising | CLK | -80.2 | -159.7 |
-| tt_100C_1v80 | SCE | setup_rising | CLK | 175.9 | 178.8 |
-| tt_100C_1v80 | SCE | hold_rising | CLK | -80.3 | -160.3 |
+| tt_025C_1v80 | CLK | min_pulse_width | CLK | - | 234.6 |
+| tt_025C_1v80 | GATE | setup_rising | CLK | 165.7 | 187.0 |
+| tt_025C_1v80 | GATE | hold_rising | CLK | -68.6 | -169.3 |
+| tt_025C_1v80 | SCE | setup_rising | CLK | 166.0 | 188.1 |
+| tt_025C_1v80 | SCE | hold_rising | CLK | -68.5 | -170.0 |
+| ss_100C_1v60 | CLK | min_pulse_width | CLK | - | 325.6 |
+| ss_100C_1v60 | GATE | setup_rising | CLK | 251.4 | 257.7 |
+| ss_100C_1v60 | GATE | hold_rising | CLK | -110.8 | -233.8 |
+| ss_100C_1v60 | SCE | setup_rising | CLK | 251.6 | 258.9 |
+| ss_100C_1v60 | SCE | hold_rising | CLK | -111.8 | -234.8 |
+| ff_n40C_1v95 | CLK | min_pulse_width | CLK | - | 191.4 |
+| ff_n40C_1v95 | GATE | setup_rising | CLK | 123.9 | 149.3 |
+| ff_n40C_1v95 | GATE | hold_rising | CLK | -46.5 | -134.8 |
+| ff_n40C_1v95 | SCE | setup_rising | CLK | 124.0 | 149.3 |
+| ff_n40C_1v95 | SCE | hold_rising | CLK | -46.4 | -135.3 |
+| tt_100C_1v80 | CLK | min_pulse_width | CLK | - | 236.5 |
+| tt_100C_1v80 | GATE | setup_rising | CLK | 173.5 | 175.2 |
+| tt_100C_1v80 | GATE | hold_rising | CLK | -79.0 | -157.3 |
+| tt_100C_1v80 | SCE | setup_rising | CLK | 173.9 | 176.3 |
+| tt_100C_1v80 | SCE | hold_rising | CLK | -79.0 | -158.0 |
 
 ## Leakage
 
 | corner | average (nW) |
 |---|---|
-| tt_025C_1v80 | 1.4544 |
-| ss_100C_1v60 | 7.5127 |
-| ff_n40C_1v95 | 0.5793 |
-| tt_100C_1v80 | 51.8992 |
+| tt_025C_1v80 | 1.4706 |
+| ss_100C_1v60 | 7.5244 |
+| ff_n40C_1v95 | 0.5984 |
+| tt_100C_1v80 | 51.9142 |
 
 ## Devices (schematic netlist)
 

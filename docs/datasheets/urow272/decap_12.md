@@ -1,0 +1,39 @@
+# urow272__decap_12
+
+![layout](img/decap_12.svg) ![symbol](img/decap_12.sym.svg)
+
+Size 5.52 x 2.72 um (12 sites of urow272_site), area 15.0144 um^2.
+
+## Pins
+
+| pin | direction | use | capacitance tt (fF) |
+|---|---|---|---|
+| VGND | bidirectional | ground |  |
+| VNB | bidirectional | ground |  |
+| VPB | bidirectional | power |  |
+| VPWR | bidirectional | power |  |
+
+## Function
+
+No signal pins: the cell serves the row (wells, rails, fill or decoupling).
+
+## Leakage
+
+| corner | average (nW) |
+|---|---|
+| tt_025C_1v80 | 0.0569 |
+| ss_100C_1v60 | 0.0455 |
+| ff_n40C_1v95 | 0.0663 |
+| tt_100C_1v80 | 0.0577 |
+
+## Devices (schematic netlist)
+
+```
+.subckt urow272__decap_12 VGND VNB VPB VPWR
+XMPD n2 n2 VPWR VPB sky130_fd_pr__pfet_01v8 L=0.5 W=1.0 nf=1 m=1
+XMN0 lo n2 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.65 nf=1 m=1
+XMP0 hi lo VPWR VPB sky130_fd_pr__pfet_01v8 L=1.6 W=2.0 nf=1 m=1
+.ends
+```
+
+Regenerate: `make signoff lib` (this page: `python -m urowlift.datasheet`).
