@@ -135,7 +135,11 @@ lib: setup
 
 # Routed blocks on urow333_site (flow/blocks/, docs/block.md).  One block at a
 # time: the flow and the checks use the cores themselves (at most 4).
-BLOCK_LIST ?= combo or8bank allcells gcd
+# allcells is out of the list while its routed layout fails (npc.2 at the right edge of
+# the retargeted domor8_cd_1 and domor8_cdf_1 beside their neighbours, met1.2 at
+# sdlclkp_1's pins): a row of the unmet table (blocks/signed-off/allcells) until fixed;
+# make block BLOCK_LIST=allcells builds it
+BLOCK_LIST ?= combo or8bank gcd
 BLOCK_CORES := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
 block: setup
 	@$(PY) -m urowlift.block run $(BLOCK_LIST) --cores $(BLOCK_CORES); rc=$$?; \

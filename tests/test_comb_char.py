@@ -115,6 +115,12 @@ def nand2(tmp_path_factory):
     cell = text[text.index('  cell ("urow272__nand2_1")'):text.rindex("}")]
     base = (ROOT / "lib/urow272" / f"urow272__{TT}.lib").read_text().rstrip()
     assert base.endswith("}")
+    # the library has its own nand2_1 now: the test's cell takes its place (a second
+    # cell of one name stops ABC)
+    if '  cell ("urow272__nand2_1")' in base:
+        i = base.index('  cell ("urow272__nand2_1")')
+        j = base.find('\n  cell ("', i + 1)
+        base = base[:i] + (base[j + 1:] if j > 0 else base[-1:])
     merged = w / "merged.lib"
     merged.write_text(base[:-1] + cell + "}\n")
     return ci, res, text, merged
@@ -151,8 +157,10 @@ def test_opensta_reads_and_times_the_nand(nand2, tmp_path):
 
 
 def test_yosys_abc_maps_onto_the_nand(nand2, tmp_path):
-    (tmp_path / "g.v").write_text("module top(input a, b, c, d, output y); "
-                                  "assign y = ~((a & b) & (c & d)); endmodule\n")
+    # a NAND of two: with the whole library beside it (nand3/4 and the complex gates
+    # take wider functions) ABC has one cell for it, the characterised one
+    (tmp_path / "g.v").write_text("module top(input a, b, output y); "
+                                  "assign y = ~(a & b); endmodule\n")
     lib = nand2[3]
     r = subprocess.run(["yosys", "-p", f"read_verilog {tmp_path / 'g.v'}; synth -top top; "
                         f"abc -liberty {lib}; stat -liberty {lib}"],

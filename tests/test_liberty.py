@@ -144,7 +144,7 @@ def test_yosys_maps_onto_our_cells(lib, tmp_path):
                        capture_output=True, text=True, timeout=300, cwd=tmp_path,
                        env={**__import__('os').environ, "TMPDIR": "/tmp"})
     assert r.returncode == 0, r.stderr[-2000:]
-    assert f"{lib}__inv_" in r.stdout, r.stdout[-2000:]
+    assert re.search(rf"{lib}__(clk)?inv_\d", r.stdout), r.stdout[-2000:]     # an inverter of ours
 
 
 def _sta_clocked(lib, lib_file, tmp_path) -> str:

@@ -36,6 +36,7 @@ from pathlib import Path
 from . import ROOT
 from .signoff import DERIVED, cells_of
 from .sim import SimError, read_model
+from .platform import NO_PIN_ACCESS
 
 TEMPLATE = ROOT / "flow/blocks/allcells/allcells.v.in"
 FLOW_PLACED = ("tap_",)           # the flow's tap step places these
@@ -156,7 +157,7 @@ def generate(lib: str = "urow333", template: Path = TEMPLATE, root: Path = ROOT)
     hand = hand_placed(text, lib)
     gen = Gen(lib)
     for cell in cells_of(lib, root):
-        if cell in hand or cell.startswith(FLOW_PLACED):
+        if cell in hand or cell.startswith(FLOW_PLACED) or cell in NO_PIN_ACCESS:
             continue
         m = model_of(lib, cell, root)
         gen.lines.append(f"  // {lib}__{cell}: {kind(m.inputs, m.outputs)}")

@@ -38,6 +38,12 @@ TT_CORNER = "tt_025C_1v80"
 # cells placed only by explicit instances: the resizer must not pick them
 # ("dom": every domino gate, domor8_* and the AND-OR doma*)
 HAND_PLACED = ("dom", "dlclkp_4", "sdlclkp_", "dlrtp_", "dlxbp_")
+# Cells on which the router finds no access point for one pin (DRT-0073: xor2_1 X,
+# xnor2_1 Y, a22oi_1 B1, o22ai_1 A2, since the compacting retargeter put the pin
+# columns next to other nets' contacts, which the LEF's mcon OBS now names): kept out
+# of synthesis and of the every-cell block until redrawn; each is a row of the unmet
+# table (blocks/pin-access, measured from the routed every-cell block).
+NO_PIN_ACCESS = ("xor2_1", "xnor2_1", "a22oi_1", "o22ai_1")
 PHYSICAL = ("tap_", "fill_", "decap_")
 
 
@@ -110,7 +116,8 @@ def build(lib: str = "urow333", out: Path | None = None, root: Path = ROOT) -> P
         "SC_LEF": "$(PLATFORM_DIR)/" + f"{lib}_merged.lef",
         "LIB_FILES": str(liberty),
         "GDS_FILES": " ".join(map(str, gds)),
-        "DONT_USE": " ".join(f"{lib}__{c}" for c in cells if c.startswith(HAND_PLACED)),
+        "DONT_USE": " ".join(f"{lib}__{c}" for c in cells
+                             if c.startswith(HAND_PLACED) or c in NO_PIN_ACCESS),
         "FILL_CELLS": " ".join(fills),
         "RCX_RULES": str(HD_PLATFORM / "rcx_patterns.rules"),
         "FILL_CONFIG": str(HD_PLATFORM / "fill.json"),

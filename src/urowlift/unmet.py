@@ -174,6 +174,31 @@ def m_signed_off(lib: str, cell: str) -> dict:
     return {"ours": 0 if missing else 1, "what": f"did not pass {', '.join(missing)}" if missing else ""}
 
 
+def m_pin_access(lib: str, cell: str) -> dict:
+    """1 when the routed every-cell block (make block) holds the cell, else 0: a cell the
+    router cannot reach is kept out of it (urowlift.platform.NO_PIN_ACCESS)."""
+    import json
+    res = ROOT / "build" / "blocks" / "allcells" / "signoff.json"
+    if not res.is_file():
+        raise NotMeasured(f"{res.relative_to(ROOT)} not found (make block)")
+    cells = json.loads(res.read_text()).get("area", {}).get("cells", {})
+    if cell.startswith(("tap_",)):
+        return {"ours": 1}
+    return {"ours": int(f"{lib}__{cell}" in cells)}
+
+
+def m_block(block: str) -> dict:
+    """A routed block's sign-off verdict (build/blocks/<block>/signoff.json): the number
+    of failing checks (urowlift.block.verdict), 0 when signed off."""
+    import json
+    from .block import verdict
+    res = ROOT / "build" / "blocks" / block / "signoff.json"
+    if not res.is_file():
+        raise NotMeasured(f"{res.relative_to(ROOT)} not found (make block BLOCK_LIST={block})")
+    bad = verdict(json.loads(res.read_text()))
+    return {"ours": len(bad), "what": "; ".join(b[:80] for b in bad[:3])}
+
+
 def m_corners(lib: str, corners: tuple[str, ...]) -> dict:
     """Promised corners with no Liberty file of the library (or not in char/corners.yaml)."""
     from .corners import CORNERS as listed
@@ -192,7 +217,7 @@ def m_sites_growth(lib: str, cell: str) -> dict:
     return {"ours": b - a}
 
 
-MEASURES = {"signed_off": m_signed_off, "corners": m_corners, "delay": m_delay, "domino": m_domino,
+MEASURES = {"block": m_block, "signed_off": m_signed_off, "corners": m_corners, "pin_access": m_pin_access, "delay": m_delay, "domino": m_domino,
             "area": m_area, "seq": m_seq, "tie": m_tie, "swing": m_swing, "stage_time": m_stage_time,
             "pin_grid": m_pin_grid, "sites_growth": m_sites_growth}
 
@@ -409,6 +434,10 @@ def _key(kind: str, lib: str, cell: str | None, m: dict, vs_hs: bool) -> tuple:
         return ("stage_time", tuple(m["stages"]), m["cores"])
     if kind == "signed_off":
         return ("signed_off", lib, cell)
+    if kind == "block":
+        return ("block", m["block"])
+    if kind == "pin_access":
+        return ("pin_access", lib, cell)
     if kind == "corners":
         return ("corners", lib, tuple(m["corners"]))
     raise ValueError(kind)

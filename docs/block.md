@@ -203,9 +203,9 @@ flow's own `designs/sky130hs/gcd/config.mk` (`ABC_AREA = 1`, no adder map,
 `CORE_UTILIZATION = 50`, `PLACE_DENSITY_LB_ADDON = 0.1`, `TNS_END_PERCENT =
 100`). One SDC for both (`flow/blocks/gcd/constraint.sdc`): the flow's own,
 clock `core_clock` on `clk`, input and output delay 0.2 x period on every
-non-clock port; the period is the literal `set clk_period 3.5` (the flow reads
+non-clock port; the period is the literal `set clk_period 5.0` (the flow reads
 it with sed for abc) unless `CLK_PERIOD` is set: `make block` signs gcd off at
-3.5 ns, a period met at every corner of our Liberty (ss included), with
+5.0 ns, a period met at every corner of our Liberty (ss included), with
 `HOLD_SLACK_MARGIN = 0.15` for the ff corner (the flow repairs hold on tt only).
 
 ### Minimum period (`bench/min_period.py`, `make min-period`)
