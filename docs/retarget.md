@@ -94,8 +94,8 @@ style, both wrappers), KLayout, LVS without property errors, simulation PASS
 at tt and ss, and no cell equal to a kit hd or hs cell:
 
 <!-- generated signoff-summary: python -m urowlift.docgen -->
-- urow272: 23 of 23 cells clean on every step (Magic DRC full style in both wrappers, KLayout deck, LVS, simulation at tt and ss, no kit cell equal)
-- urow333: 23 of 23 cells clean on every step (Magic DRC full style in both wrappers, KLayout deck, LVS, simulation at tt and ss, no kit cell equal)
+- urow272: 103 of 103 cells clean on every step (Magic DRC full style in both wrappers, KLayout deck, LVS, simulation at tt and ss, no kit cell equal)
+- urow333: 103 of 103 cells clean on every step (Magic DRC full style in both wrappers, KLayout deck, LVS, simulation at tt and ss, no kit cell equal)
 <!-- end generated signoff-summary -->
 
 Pins on the routing grid after the retarget (li1 pins on an x track, met1
@@ -107,7 +107,7 @@ Benchmark (`bench/retarget_speed.py`, median of 5 per cell; its times are
 machine figures and are not regenerated here):
 
 <!-- generated retarget-cells: python -m urowlift.docgen -->
-95 cells: every urow272 cell is retargeted to urow333 (`make retarget`) and `bench/retarget_speed.py` times each of them: a211oi_1, a21o_1, a21o_2, a21oi_1, a22oi_1, a31oi_1, and2_1, and2_2, and2_4, and3_1, and3_2, and4_1, and4_2, buf_1, buf_16, buf_2, buf_4, buf_8, clkbuf_1, clkbuf_16, clkbuf_2, clkbuf_4, clkbuf_8, clkinv_1, clkinv_2, clkinv_4, clkinv_8, conb_1, decap_12, decap_4, decap_8, dfrbp_1, dfrtp_1, dfrtp_2, dfstp_1, dfxbp_1, dfxtp_1, dfxtp_2, dfxtp_4, dlclkp_1, dlclkp_4, dlrtp_1, dlxbp_1, dlxtn_1, dlxtp_1, dlygate4_1, doma2222o_2, domor8_cd_1, domor8_cdf_1, domor8_cdf_2, domor8_dfd_1, domor8_k3_1, domor8_sk2_1, fill_1, fill_2, fill_4, fill_8, inv_1, inv_16, inv_2, inv_4, inv_8, mux2_1, mux2_2, mux2_4, mux2i_1, nand2_1, nand2_2, nand2_4, nand2b_1, nand3_1, nand4_1, nor2_1, nor2_2, nor2_4, nor2b_1, nor3_1, nor4_1, o211ai_1, o21a_1, o21a_2, o21ai_1, o22ai_1, o31ai_1, or2_1, or2_2, or2_4, or3_1, or3_2, or4_1, or4_2, sdlclkp_1, tap_1, xnor2_1, xor2_1.
+103 cells: every urow272 cell is retargeted to urow333 (`make retarget`) and `bench/retarget_speed.py` times each of them: a211oi_1, a21o_1, a21o_2, a21oi_1, a21oi_2, a22oi_1, a31oi_1, and2_1, and2_2, and2_4, and3_1, and3_2, and4_1, and4_2, buf_1, buf_16, buf_2, buf_4, buf_8, clkbuf_1, clkbuf_16, clkbuf_2, clkbuf_4, clkbuf_8, clkinv_1, clkinv_2, clkinv_4, clkinv_8, conb_1, decap_12, decap_4, decap_8, dfrbp_1, dfrtp_1, dfrtp_2, dfstp_1, dfxbp_1, dfxtp_1, dfxtp_2, dfxtp_4, dlclkp_1, dlclkp_4, dlrtp_1, dlxbp_1, dlxtn_1, dlxtp_1, dlygate4_1, doma2222o_2, domor8_cd_1, domor8_cdf_1, domor8_cdf_2, domor8_dfd_1, domor8_k3_1, domor8_sk2_1, fill_1, fill_2, fill_4, fill_8, inv_1, inv_16, inv_2, inv_4, inv_8, mux2_1, mux2_2, mux2_4, mux2i_1, nand2_1, nand2_2, nand2_4, nand2b_1, nand3_1, nand3_2, nand4_1, nand4_2, nor2_1, nor2_2, nor2_4, nor2b_1, nor3_1, nor3_2, nor4_1, nor4_2, o211ai_1, o21a_1, o21a_2, o21ai_1, o21ai_2, o22ai_1, o31ai_1, or2_1, or2_2, or2_4, or3_1, or3_2, or4_1, or4_2, sdlclkp_1, tap_1, xnor2_1, xnor2_2, xor2_1, xor2_2.
 <!-- end generated retarget-cells -->
 
 ### The compacting retargeter (issue 17), measured 2026-12-16
@@ -212,17 +212,17 @@ D->Q transparent, clock gates CLK->GCLK enabled, domino A0 rise -> X rise
 <!-- generated speed-targets: python -m urowlift.docgen -->
 | target | limit | measured | margin | status |
 |---|---|---|---|---|
-| speed/urow333/inv_1: inv_1 worst arc, 10 fF | <= 61 ps | 45.1 ps | +15.9 ps | met |
-| speed/urow333/buf_8: buf_8 worst arc, 10 fF | <= 62 ps | 55.0 ps | +7.0 ps | met |
+| speed/urow333/inv_1: inv_1 worst arc, 10 fF | <= 61 ps | 45.0 ps | +16.0 ps | met |
+| speed/urow333/buf_8: buf_8 worst arc, 10 fF | <= 62 ps | 54.6 ps | +7.4 ps | met |
 | speed/urow333/dlclkp_1: dlclkp_1 worst arc, 10 fF | <= 90 ps | 87.8 ps | +2.2 ps | met |
-| speed/urow333/sdlclkp_1: sdlclkp_1 worst arc, 10 fF | <= 90 ps | 87.7 ps | +2.3 ps | met |
-| speed/urow333/dlxtp_1/D-Q: dlxtp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 200.8 ps | +9.2 ps | met |
-| speed/urow333/dlxtn_1/D-Q: dlxtn_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 209.8 ps | +0.2 ps | met |
-| speed/urow333/dlxbp_1/D-Q: dlxbp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 207.1 ps | +2.9 ps | met |
-| speed/urow333/dlrtp_1/D-Q: dlrtp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 207.3 ps | +2.7 ps | met |
-| speed/urow333/dlclkp_4@40fF: dlclkp_4 CLK->GCLK at 40 fF | <= 123 ps | 86.7 ps | +36.3 ps | met |
-| domino-race/urow333/tt: fastest domino A0->X rise, tt, 10 fF | <= 60 ps | 59.1 ps; domor8_cdf_2 | +0.9 ps | met |
-| domino-race/urow333/ss: fastest domino A0->X rise, ss 100 C 1.60 V, 10 fF | stated | 84.4 ps; domor8_cdf_2 | - | stated |
+| speed/urow333/sdlclkp_1: sdlclkp_1 worst arc, 10 fF | <= 90 ps | 87.8 ps | +2.2 ps | met |
+| speed/urow333/dlxtp_1/D-Q: dlxtp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 205.1 ps | +4.9 ps | met |
+| speed/urow333/dlxtn_1/D-Q: dlxtn_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 208.9 ps | +1.1 ps | met |
+| speed/urow333/dlxbp_1/D-Q: dlxbp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 211.6 ps | -1.6 ps | unmet |
+| speed/urow333/dlrtp_1/D-Q: dlrtp_1 D->Q (transparent) worst edge, 10 fF | <= 210 ps | 208.1 ps | +1.9 ps | met |
+| speed/urow333/dlclkp_4@40fF: dlclkp_4 CLK->GCLK at 40 fF | <= 123 ps | 86.8 ps | +36.2 ps | met |
+| domino-race/urow333/tt: fastest domino A0->X rise, tt, 10 fF | <= 60 ps | 58.1 ps; domor8_cdf_2 | +1.9 ps | met |
+| domino-race/urow333/ss: fastest domino A0->X rise, ss 100 C 1.60 V, 10 fF | stated | 82.7 ps; domor8_cdf_2 | - | stated |
 <!-- end generated speed-targets -->
 
 The paragraphs below are the design record of the source changes: their
