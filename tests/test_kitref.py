@@ -110,4 +110,4 @@ def test_cli_compare(capsys):
     assert kitref.main(["compare", "inv_1", "--lib", "urow333", "--load", "10f"]) == 0
     out = capsys.readouterr().out
     assert "| hs | inv_1 | A->Y |" in out and "| urow333 | inv_1 | A->Y |" in out
-    assert kitref.main(["compare", "nand2_1"]) == 2     # no urow333 nand2_1 (yet)
+    assert kitref.main(["compare", "maj3_1"]) == 2      # a kit hs cell we have no cell for

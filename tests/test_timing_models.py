@@ -72,12 +72,18 @@ def _bench(name: str, full: str, block: str) -> tuple[str, str, list]:
         expect = [(10 + r - 0.01, "x"), (10 + r + 0.01, "1"), (20 + f - 0.01, "1"), (20 + f + 0.01, "0"),
                   (31, "x")]
         return stim, conn, expect
-    d = _num(block, r"\(A0 => X\) = \(([\d.]+)")
+    # the driven data input: A0 of an OR8, A1 of an AND-OR (its term partner A2 held high)
+    head = set(re.findall(r"\w+", block.split(";")[0]))
+    data = sorted(p for p in head if re.fullmatch(r"[A-D]\d", p))
+    a0 = data[0]
+    d = _num(block, rf"\({a0} => X\) = \(([\d.]+)")
     cf = _num(block, r"\(CLK => X\) = \([\d.]+, ([\d.]+)")
-    hold = _num(block, r"\$hold\(posedge CLK, negedge A0, ([\d.]+)")
+    hold = _num(block, rf"\$hold\(posedge CLK, negedge {a0}, ([\d.]+)")
     assert hold > 0, "no positive hold limit to violate"
-    ins = ", ".join(f".A{k}(1'b0)" for k in range(1, 8))
-    conn = f".A0(a), {ins}, .CLK(c), .X(q)"
+    low, high = "1'b0", "1'b1"
+    side = {"A2": high} if name.startswith("doma") else {}
+    ins = ", ".join(f".{p}({side.get(p, low)})" for p in data[1:])
+    conn = f".{a0}(a), {ins}, .CLK(c), .X(q)"
     stim = (f"a = 0; c = 1;\n    #1 c = 0;\n    #4 c = 1;\n    #1 a = 1;\n    #2 c = 0;\n    #0.5 a = 0;\n"
             f"    #1.5 a = 1;\n    #0.5 c = 1;\n    #{hold / 2:.4f} a = 0;\n")
     expect = [(6 + d - 0.01, "0"), (6 + d + 0.01, "1"), (8 + cf - 0.01, "1"), (8 + cf + 0.01, "0"), (12, "x")]

@@ -58,7 +58,7 @@ def device_widths(spice: Path, cell: str) -> tuple[float, float]:
 # domino gate in evaluate after a precharge (only its A-rise-to-X-rise edge).
 ARCS = [
     (("inv_",), None, None, {}, True, True),
-    (("buf_", "clkbuf_"), None, None, {}, False, True),
+    (("buf_", "clkbuf_", "dlygate"), None, None, {}, False, True),
     (("dlxtn_",), "D", "Q", {"GATE_N": 0}, False, True),
     (("dlxtp_", "dlxbp_", "dlrtp_"), "D", "Q", {"GATE": 1, "RESET_B": 1}, False, True),
     (("dlclkp_", "sdlclkp_"), "CLK", "GCLK", {"GATE": 1, "SCE": 0}, False, True),
